@@ -1,0 +1,102 @@
+bbpd offset by a 1 ps vernier sweep, and clock to q
+.param tper=4n
+.param lead0=12p
+.csparam vsup={vdd}
+.csparam tper={tper}
+.option method=trap
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+
+* ref, one kit inverter per flop so the two flops do not load each other
+Vref refs 0 pulse({vdd} 0 1n 20p 20p {tper/2-20p} {tper})
+Xrefa vss vdd refs refa INVx1_ASAP7_75t_R
+Xrefb vss vdd refs refb INVx1_ASAP7_75t_R
+Cwra refa vss {cwire*cscale}
+Cwrb refb vss {cwire*cscale}
+
+* sweep, fb period 1 ps longer so the skew steps by 1 ps a cycle from -lead0
+Vfba fbas 0 pulse({vdd} 0 {1n-lead0} 20p 20p {tper/2-20p} {tper+1p})
+Xfba vss vdd fbas fba INVx1_ASAP7_75t_R
+Cwfa fba vss {cwire*cscale}
+Xsweep vdd vss refa fba qa bbpd
+Xqa vss vdd qa qab INVx1_ASAP7_75t_R
+Cwqa qa vss {cwire*cscale}
+Cwqab qab vss {cwire*cscale}
+
+* clock to q, fb at half the ref rate and 1 ns early so q toggles every cycle
+Vfbb fbbs 0 pulse({vdd} 0 0 20p 20p {tper-20p} {2*tper})
+Xfbb vss vdd fbbs fbb INVx1_ASAP7_75t_R
+Cwfb fbb vss {cwire*cscale}
+Xtoggle vdd vss refb fbb qb bbpd
+Xqb vss vdd qb qbb INVx1_ASAP7_75t_R
+Cwqb qb vss {cwire*cscale}
+Cwqbb qbb vss {cwire*cscale}
+
+* start state and a 1 Tohm shunt on every node, the operating point fails at ff_cold without them
+.option rshunt=1e12
+.nodeset v(xsweep.ra)={vdd} v(xsweep.fa)={vdd} v(xsweep.m)=0 v(xsweep.mk)={vdd} v(xsweep.s)={vdd} v(xsweep.sk)=0 v(qa)=0
+.nodeset v(xtoggle.ra)={vdd} v(xtoggle.fa)={vdd} v(xtoggle.m)=0 v(xtoggle.mk)={vdd} v(xtoggle.s)={vdd} v(xtoggle.sk)=0 v(qb)=0
+
+.control
+set noaskquit
+let ncyc = 25
+tran 1p 102n
+let tend_ns = time[length(time)-1]*1e9
+let vh = vsup/2
+let skew = vector(ncyc)
+let qv = vector(ncyc)
+let k = 0
+while k < ncyc
+  let kk = k + 1
+  let tr = -1
+  let tf = -1
+  meas tran tr when v(refa)=$&vh rise=$&kk
+  meas tran tf when v(fba)=$&vh rise=$&kk
+  let skew[k] = (tf - tr)*1e12
+  let ts = tr + 3n
+  meas tran qs find v(qa) at=$&ts
+  let qv[k] = qs gt vh
+  let k = k + 1
+end
+
+* offset from the one place the decision flips, with the flips counted
+let flips = 0
+let offset_ps = 99
+let k = 1
+while k < ncyc
+  if qv[k] <> qv[k-1]
+    let flips = flips + 1
+    let offset_ps = (skew[k] + skew[k-1])/2
+  end
+  let k = k + 1
+end
+let q_first = qv[0]
+let q_last = qv[ncyc-1]
+
+* clock to q on the toggling flop, cycles 3 to 6
+let tq = vector(4)
+let k = 0
+while k < 4
+  let kk = k + 3
+  let tr = -1
+  let tqq = -1
+  meas tran tr when v(refb)=$&vh rise=$&kk
+  let ts = tr + 1p
+  meas tran tqq when v(qb)=$&vh cross=1 td=$&ts
+  let tq[k] = (tqq - tr)*1e12
+  let k = k + 1
+end
+let clk_to_q_ps = vecmax(tq)
+let clk_to_q_min_ps = vecmin(tq)
+
+* q low and high levels held to the end of the cycle
+meas tran qlow min v(qb) from=13.5n to=16.9n
+meas tran qhigh max v(qb) from=9.5n to=12.9n
+meas tran qhigh_min min v(qb) from=9.5n to=12.9n
+meas tran qlow_max max v(qb) from=13.5n to=16.9n
+let q_swing_pct = 100*(qhigh_min - qlow_max)/vsup
+
+print offset_ps flips q_first q_last clk_to_q_ps clk_to_q_min_ps q_swing_pct tend_ns
+.endc
+.end

@@ -1,0 +1,37 @@
+bias block at one corner
+.param rd=625k
+vsup vdd 0 {vdd}
+xbias vdd 0 vbn vbp vref bias
+
+* vbn copy at the ring tail's drain level
+vtail tail 0 0.4
+Ntail tail vbn 0 0 nmos_lvt l=20n nfin=2
+
+* dac unit and pump up unit on vref, drains at mid vc range
+vdu du 0 {vdd-0.25}
+Ndu du vref su 0 nmos_lvt l=40n nfin=1
+Rdu su 0 {rd*rscale}
+vpu pu 0 {vdd-0.25}
+Npu pu vref sp 0 nmos_lvt l=40n nfin=3
+Rpu sp 0 {220.8k*rscale}
+
+* pump source unit on vbp
+vps ps 0 {vdd-0.25}
+Nps ps vbp vdd vdd pmos_lvt l=40n nfin=8
+
+.tran 1n 2u uic
+.meas tran i_unit avg i(vdu) from=1.5u to=2u
+.meas tran i_u avg i(vpu) from=1.5u to=2u
+.meas tran i_vbn avg i(vtail) from=1.5u to=2u
+.meas tran i_sup avg i(vsup) from=1.5u to=2u
+.meas tran i_src avg i(vps) from=1.5u to=2u
+.meas tran vref_v avg v(vref) from=1.5u to=2u
+.meas tran vbp_v avg v(vbp) from=1.5u to=2u
+.meas tran vbn_v avg v(vbn) from=1.5u to=2u
+.meas tran i_unit_ua param='-i_unit*1e6'
+.meas tran iu_ua param='-i_u*1e6'
+.meas tran i_src_ua param='i_src*1e6'
+.meas tran i_vbn_ua param='-i_vbn*1e6'
+.meas tran iu_rl_mv param='-i_u*10k*rscale*1e3'
+.meas tran power_uw param='-i_sup*vdd*1e6'
+.end

@@ -1,0 +1,55 @@
+.subckt bias vdd vss vbn vbp vref
+
+* beta multiplier
+* nfin 2 diode at 10 uA a fin is the tail reference the ring mirrors
+Mn1 vbn vbn vss vss nmos_lvt l=20n nfin=2
+* nfin 8: 4x density step sets about 0.1 V across rb
+Mn2 nx vbn ns vss nmos_lvt l=20n nfin=8
+Rb ns vss {4.6k*rscale}
+* nfin 4 keeps vsg near 0.38 V so mn2 stays saturated at ss_hot
+Mp1 nx nx vdd vdd pmos_lvt l=20n nfin=4
+Mp2 vbn nx vdd vdd pmos_lvt l=20n nfin=4
+
+* start-up
+* long weak pull-up, overpowered by mns2 once vbn is up
+Mps1 st vss vdd vdd pmos_rvt l=200n nfin=1
+Mns2 st vbn vss vss nmos_lvt l=20n nfin=1
+Mns3 nx st vbn vss nmos_lvt l=20n nfin=1
+
+* reference voltage, half the supply
+Rt vdd vx {500k*rscale}
+Rbt vx vss {500k*rscale}
+
+* error amplifier
+* l 60n sets about 5 uA from vbn
+Mt tail vbn vss vss nmos_lvt l=60n nfin=1
+* slvt pair keeps the tail in saturation with inputs at vdd/2
+Mi1 od x tail vss nmos_slvt l=20n nfin=4
+Mi2 vbp vx tail vss nmos_slvt l=20n nfin=4
+Ml1 od od vdd vdd pmos_lvt l=40n nfin=4
+Ml2 vbp od vdd vdd pmos_lvt l=40n nfin=4
+
+* v/r reference, iref = vdd/2 over rr, about 0.96 uA at tt
+* nfin 8: 0.12 uA a fin keeps vsg low and the drain saturated
+Mr1 x vbp vdd vdd pmos_lvt l=40n nfin=8
+Rr x vss {364.6k*rscale}
+* dominant pole on x; the amplifier output stays fast
+Cx x vss {2p*cscale}
+
+* unit replica for the sinks, four units of 0.24 uA at 0.15 V degeneration
+Mr2 vref vbp vdd vdd pmos_lvt l=40n nfin=8
+Mu vref vref nu vss nmos_lvt l=40n nfin=4
+Ru nu vss {156.25k*rscale}
+* holds vref against drain kicks from the dac and pump cells
+Cref vref vss {2p*cscale}
+
+Cw1 vbn vss {cwire*cscale}
+Cw2 nx vss {cwire*cscale}
+Cw3 ns vss {cwire*cscale}
+Cw4 st vss {cwire*cscale}
+Cw5 vx vss {cwire*cscale}
+Cw6 tail vss {cwire*cscale}
+Cw7 od vss {cwire*cscale}
+Cw8 vbp vss {cwire*cscale}
+Cw9 nu vss {cwire*cscale}
+.ends

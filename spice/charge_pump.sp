@@ -1,0 +1,181 @@
+.subckt charge_pump vdd vss up dn en guard n0 n1 n2 n3 n4 vbn vbp vc
+
+* up sinks, nfin 3 a unit at the dac unit's density, 0.69 uA a unit
+* 6 % more degeneration than three dac units trims iu*r_l to 6.9 mV
+Mu0 a0 vbn su0 vss nmos_lvt l=40n nfin=3
+Mu1 a1 vbn su1 vss nmos_lvt l=40n nfin=6
+Mu2 a2 vbn su2 vss nmos_lvt l=40n nfin=12
+Mu3 a3 vbn su3 vss nmos_lvt l=40n nfin=24
+Mu4 a4 vbn su4 vss nmos_lvt l=40n nfin=48
+Ru0 su0 vss {220.8k*rscale}
+Ru1 su1 vss {110.4k*rscale}
+Ru2 su2 vss {55.2k*rscale}
+Ru3 su3 vss {27.6k*rscale}
+Ru4 su4 vss {13.8k*rscale}
+
+* up weight select, one fin a unit
+Mus0 hu n0 a0 vss nmos_rvt l=20n nfin=1
+Mus1 hu n1 a1 vss nmos_rvt l=20n nfin=2
+Mus2 hu n2 a2 vss nmos_rvt l=20n nfin=4
+Mus3 hu n3 a3 vss nmos_rvt l=20n nfin=8
+Mus4 hu n4 a4 vss nmos_rvt l=20n nfin=16
+
+* up steering, the idle current goes to vdd so the cells never stop
+* one fin a unit at n = 16, as in the replica
+Muon vc upon hu vss nmos_lvt l=20n nfin=16
+Muoff vdd upoff hu vss nmos_lvt l=20n nfin=16
+
+* dn sources, two fins a unit, gate from the matching loop
+Md0 b0 vbl vdd vdd pmos_lvt l=40n nfin=4
+Md1 b1 vbl vdd vdd pmos_lvt l=40n nfin=8
+Md2 b2 vbl vdd vdd pmos_lvt l=40n nfin=16
+Md3 b3 vbl vdd vdd pmos_lvt l=40n nfin=32
+Md4 b4 vbl vdd vdd pmos_lvt l=40n nfin=64
+
+* dn weight select, two fins a unit for a few mV drop
+Mds0 hd nb0 b0 vdd pmos_rvt l=20n nfin=4
+Mds1 hd nb1 b1 vdd pmos_rvt l=20n nfin=8
+Mds2 hd nb2 b2 vdd pmos_rvt l=20n nfin=16
+Mds3 hd nb3 b3 vdd pmos_rvt l=20n nfin=32
+Mds4 hd nb4 b4 vdd pmos_rvt l=20n nfin=64
+
+* dn steering, idle current dumped into a diode
+* the diode holds hd near the middle of the vc range so the switch to vc moves little charge
+Mdon vc dnon hd vdd pmos_lvt l=20n nfin=32
+Mdoff dd dnoff hd vdd pmos_lvt l=20n nfin=32
+Mdd dd dd vss vss nmos_lvt l=20n nfin=1
+
+* matching replica, one unit each side with its switches held on
+Mrp rb vbl vdd vdd pmos_lvt l=40n nfin=4
+Mrps rh vss rb vdd pmos_rvt l=20n nfin=4
+Mrpo r vss rh vdd pmos_lvt l=20n nfin=2
+Mrno r vdd rn vss nmos_lvt l=20n nfin=1
+Mrns rn vdd ra vss nmos_rvt l=20n nfin=1
+Mrn ra vbn rs vss nmos_lvt l=40n nfin=3
+Rrn rs vss {220.8k*rscale}
+* small on purpose, the loop's dominant pole sits on vbl
+Cr r vss {100f*cscale}
+
+* matching amplifier, moves vbl until the replica node sits at vc
+* so dn equals up at any vc in the dac range
+* symmetric ota, mirror loads give no systematic offset
+* tail mirrored from vbp, about 0.9 uA
+Mtp tb vbp vdd vdd pmos_lvt l=40n nfin=8
+Mtd tb tb vss vss nmos_lvt l=40n nfin=1
+Mt tl tb vss vss nmos_lvt l=40n nfin=1
+* slvt pair works down to vc = 0.28 V at ss_hot
+Mia da vc tl vss nmos_slvt l=20n nfin=2
+Mib db r tl vss nmos_slvt l=20n nfin=2
+* nfin 8 diodes sit about 0.15 V below vdd, leaving the pair its drain room with vc near vdd
+Mla da da vdd vdd pmos_lvt l=40n nfin=8
+Mlb db db vdd vdd pmos_lvt l=40n nfin=8
+Mob vbl db vdd vdd pmos_lvt l=40n nfin=8
+Moa na da vdd vdd pmos_lvt l=40n nfin=8
+Mna na na vss vss nmos_lvt l=40n nfin=1
+Mnb vbl na vss vss nmos_lvt l=40n nfin=1
+* dominant pole on vbl, the series resistor puts a zero near the replica node's pole
+Rz vbl vz {21k*rscale}
+Cz vz vdd {2.5p*cscale}
+
+* weight select inverters
+Mnp0 nb0 n0 vdd vdd pmos_rvt l=20n nfin=1
+Mnn0 nb0 n0 vss vss nmos_rvt l=20n nfin=1
+Mnp1 nb1 n1 vdd vdd pmos_rvt l=20n nfin=1
+Mnn1 nb1 n1 vss vss nmos_rvt l=20n nfin=1
+Mnp2 nb2 n2 vdd vdd pmos_rvt l=20n nfin=1
+Mnn2 nb2 n2 vss vss nmos_rvt l=20n nfin=1
+Mnp3 nb3 n3 vdd vdd pmos_rvt l=20n nfin=1
+Mnn3 nb3 n3 vss vss nmos_rvt l=20n nfin=1
+Mnp4 nb4 n4 vdd vdd pmos_rvt l=20n nfin=1
+Mnn4 nb4 n4 vss vss nmos_rvt l=20n nfin=1
+
+* pulse guard
+* any pump pulse, low while the pfd is reset
+Mxp1 x1 up vdd vdd pmos_rvt l=20n nfin=2
+Mxp2 idle dn x1 vdd pmos_rvt l=20n nfin=2
+Mxn1 idle up vss vss nmos_rvt l=20n nfin=2
+Mxn2 idle dn vss vss nmos_rvt l=20n nfin=2
+* rc timer, slow charge while a pulse lasts, fast reset when the pfd resets
+Mtcp tp idle vdd vdd pmos_rvt l=20n nfin=1
+Rtc tp tm {40k*rscale}
+Mtcn tm idle vss vss nmos_rvt l=20n nfin=2
+Ctc tm vss {4f*cscale}
+* allow falls once a pulse outlasts the timer and returns when idle clears it
+Mgp1 allow tm vdd vdd pmos_rvt l=20n nfin=2
+Mgp2 allow guard vdd vdd pmos_rvt l=20n nfin=2
+Mgn1 allow tm g1 vss nmos_rvt l=20n nfin=2
+Mgn2 g1 guard vss vss nmos_rvt l=20n nfin=2
+
+* up gating, nand3 of up, en, allow
+Map1 upoff up vdd vdd pmos_rvt l=20n nfin=2
+Map2 upoff en vdd vdd pmos_rvt l=20n nfin=2
+Map3 upoff allow vdd vdd pmos_rvt l=20n nfin=2
+Man1 upoff up u1 vss nmos_rvt l=20n nfin=3
+Man2 u1 en u2 vss nmos_rvt l=20n nfin=3
+Man3 u2 allow vss vss nmos_rvt l=20n nfin=3
+Mbp1 upon upoff vdd vdd pmos_rvt l=20n nfin=2
+Mbn1 upon upoff vss vss nmos_rvt l=20n nfin=2
+
+* dn gating, same nand3 and two inverters for the pmos switch polarity
+Mcp1 dnb dn vdd vdd pmos_rvt l=20n nfin=2
+Mcp2 dnb en vdd vdd pmos_rvt l=20n nfin=2
+Mcp3 dnb allow vdd vdd pmos_rvt l=20n nfin=2
+Mcn1 dnb dn w1 vss nmos_rvt l=20n nfin=3
+Mcn2 w1 en w2 vss nmos_rvt l=20n nfin=3
+Mcn3 w2 allow vss vss nmos_rvt l=20n nfin=3
+Mep1 dnoff dnb vdd vdd pmos_rvt l=20n nfin=2
+Men1 dnoff dnb vss vss nmos_rvt l=20n nfin=2
+Mfp1 dnon dnoff vdd vdd pmos_rvt l=20n nfin=2
+Mfn1 dnon dnoff vss vss nmos_rvt l=20n nfin=2
+
+Cw1 a0 vss {cwire*cscale}
+Cw2 a1 vss {cwire*cscale}
+Cw3 a2 vss {cwire*cscale}
+Cw4 a3 vss {cwire*cscale}
+Cw5 a4 vss {cwire*cscale}
+Cw6 su0 vss {cwire*cscale}
+Cw7 su1 vss {cwire*cscale}
+Cw8 su2 vss {cwire*cscale}
+Cw9 su3 vss {cwire*cscale}
+Cw10 su4 vss {cwire*cscale}
+Cw11 hu vss {cwire*cscale}
+Cw12 b0 vss {cwire*cscale}
+Cw13 b1 vss {cwire*cscale}
+Cw14 b2 vss {cwire*cscale}
+Cw15 b3 vss {cwire*cscale}
+Cw16 b4 vss {cwire*cscale}
+Cw17 hd vss {cwire*cscale}
+Cw18 rb vss {cwire*cscale}
+Cw19 rh vss {cwire*cscale}
+Cw20 rn vss {cwire*cscale}
+Cw21 ra vss {cwire*cscale}
+Cw22 rs vss {cwire*cscale}
+Cw23 tb vss {cwire*cscale}
+Cw24 tl vss {cwire*cscale}
+Cw25 da vss {cwire*cscale}
+Cw26 db vss {cwire*cscale}
+Cw27 vbl vss {cwire*cscale}
+Cw28 nb0 vss {cwire*cscale}
+Cw29 nb1 vss {cwire*cscale}
+Cw30 nb2 vss {cwire*cscale}
+Cw31 nb3 vss {cwire*cscale}
+Cw32 nb4 vss {cwire*cscale}
+Cw33 x1 vss {cwire*cscale}
+Cw34 idle vss {cwire*cscale}
+Cw35 tp vss {cwire*cscale}
+Cw36 allow vss {cwire*cscale}
+Cw37 g1 vss {cwire*cscale}
+Cw38 upoff vss {cwire*cscale}
+Cw39 u1 vss {cwire*cscale}
+Cw40 u2 vss {cwire*cscale}
+Cw41 upon vss {cwire*cscale}
+Cw42 dnb vss {cwire*cscale}
+Cw43 w1 vss {cwire*cscale}
+Cw44 w2 vss {cwire*cscale}
+Cw45 dnoff vss {cwire*cscale}
+Cw46 dnon vss {cwire*cscale}
+Cw47 vc vss {cwire*cscale}
+Cw48 na vss {cwire*cscale}
+Cw49 vz vss {cwire*cscale}
+Cw50 dd vss {cwire*cscale}
+.ends
