@@ -24,7 +24,7 @@ from farin import measure  # noqa: E402
 FREF = 250e6
 N_DIV = 16
 F_TARGET = N_DIV * FREF
-KI = 6
+KI = 8
 PHASE_START = 100e-12
 CODE_OFFSET = -0.5
 FRACTION_BITS = 12
@@ -99,31 +99,44 @@ def static_ties(band, n):
     return lines
 
 
+KICKED = {"xpll.xvco.p1": "{vdd}", "xpll.xvco.n1": "0", "xpll.xvco.p3": "0", "xpll.xvco.n3": "{vdd}"}
+
+
 def ring_kick():
     # asymmetric start so the ring leaves its metastable state
-    return [".ic v(xpll.xvco.p1)={vdd} v(xpll.xvco.n1)=0 v(xpll.xvco.p3)=0 v(xpll.xvco.n3)={vdd}"]
+    return [".ic " + " ".join(f"v({node})={value}" for node, value in KICKED.items())]
 
 
-def bias_point(env, code, name):
-    """Node voltages of the bias block and the DAC at a static code.
+def bias_point(env, band, code, name):
+    """Node voltages of the bias, DAC, idle pump and still ring at a static code.
 
     The dynamic logic of the whole top has no DC solution, so the loop
     decks start with uic from these voltages instead of an operating point.
+    The subcircuit keeps the parent's instance and net names.
     """
     deck = env["dir"] / f"{name}.cir"
     table = deck.with_suffix(".txt")
-    lines = [f"bias point at code {code}"] + common_lines(env)[:2] + [
-        ".subckt bias_dac vdd vss d0 d1 d2 d3 d4 d5 d6 vc",
+    lines = [f"bias point at code {code}"] + common_lines(env)[:3] + [
+        ".subckt bias_point vdd vss ref fast slow trim0 trim1 trim2 n0 n1 n2 n3 n4",
+        "+ d0 d1 d2 d3 d4 d5 d6 pump_en guard vc",
         "Xbias vdd vss vbn vbp vref bias",
+        "Xvco vdd vss vc vbn fast slow trim0 trim1 trim2 outp outn vco",
+        "Xbuffer vdd vss outp outn ring_clk vco_buffer",
+        "Xpump vdd vss up dn pump_en guard n0 n1 n2 n3 n4 vref vbp vc charge_pump",
         "Xdac vdd vss d0 d1 d2 d3 d4 d5 d6 vref vc dac",
-        ".ends bias_dac",
+        "Xup_low vss vdd up TIELOx1_ASAP7_75t_R",
+        "Xdn_low vss vdd dn TIELOx1_ASAP7_75t_R",
+        ".ends bias_point",
         "Vdd vdd 0 {vdd}",
         "Vddl vddl 0 {vdd}",
-    ]
+    ] + static_ties(band, N_DIV)
     for bit in range(7):
         lines.append(tie(f"d{bit}", (code >> bit) & 1))
+    for net in ("ref", "pump_en", "guard"):
+        lines.append(tie(net, 0))
     lines += [
-        "Xpll vdd 0 d0 d1 d2 d3 d4 d5 d6 vc bias_dac",
+        "Xpll vdd 0 ref fast slow trim0 trim1 trim2 n0 n1 n2 n3 n4",
+        "+ d0 d1 d2 d3 d4 d5 d6 pump_en guard vc bias_point",
         ".control",
         "op",
         f"print all > {table}",
@@ -141,10 +154,11 @@ def bias_point(env, code, name):
         if len(fields) != 2:
             continue
         node = fields[0].strip()
-        if node == "vc" or node.startswith("xpll."):
+        if (node == "vc" or node.startswith("xpll.")) and node not in KICKED \
+                and not node.startswith(("xpll.xup_low.", "xpll.xdn_low.")):
             voltages[node] = float(fields[1])
-    if not {"vc", "xpll.vref", "xpll.vbp", "xpll.vbn"} <= set(voltages):
-        raise BenchError(f"{table.name} lacks vc or the bias outputs")
+    if not {"vc", "xpll.vref", "xpll.vbp", "xpll.vbn", "xpll.xpump.vx"} <= set(voltages):
+        raise BenchError(f"{table.name} lacks vc, the bias outputs or the pump's follower")
     return voltages
 
 
@@ -194,7 +208,7 @@ def run_spice(deck, data=True):
 
 def ring_frequency(env, band, code):
     deck = env["dir"] / f"code_b{band}_c{code}.cir"
-    voltages = bias_point(env, code, f"bias_c{code}")
+    voltages = bias_point(env, band, code, f"bias_b{band}_c{code}")
     code_deck(env, band, code, deck, voltages)
     time_axis, values = measure.read_wrdata(run_spice(deck))
     clock = values[:, 0]
@@ -342,7 +356,7 @@ def main():
     preset = int(round(start_code * (1 << FRACTION_BITS)))
     vvp = compile_integral(env, preset)
 
-    voltages = bias_point(env, preset >> FRACTION_BITS, "bias_start")
+    voltages = bias_point(env, band, preset >> FRACTION_BITS, "bias_start")
     ref_delay = first_reference_delay(env, band, vvp, voltages)
     t_stop = T_ENABLE + T_RUN
     deck = env["dir"] / "loop.cir"

@@ -23,6 +23,15 @@ Bias outputs missed by the start state
    they started at zero and vc ran 70 mV towards code 0. The start state
    now takes every node of the small deck.
 
+Pump started from zero
+   The second closed-loop run still drifted to -1.3 ns. The pump was not
+   in the start state, so under uic its matching loop (2.5 pF on the DN
+   gate line) and the vx follower started from zero and took tens of
+   nanoseconds to settle, with DN mismatched meanwhile and vx 50 mV under
+   vc. The start state now comes from an operating point of the bias, the
+   DAC, the idle pump, the ring and its buffer, with the ring's kick nodes
+   left out. The next run decayed from 100 ps to 15 ps in 15 cycles.
+
 Time step too small at 4 ps
    With a 4 ps maximum step the closed-loop deck stopped at 2.9 to 6.4 ns
    with "timestep too small", with and without d_cosim, while 1 ps and
@@ -53,8 +62,119 @@ vc moves when the ring runs
    band runs last 16 ns and count over the last 6 ns.
 
 Gear of the loop run
-   The edge model (``model/edge_loop.py``) with Kvco = 3.2 GHz/V,
-   Iu*R_L = 6.85 mV and a DAC step of 7.6 MHz, from the loop bench's lock
-   band at tt, settles from half an LSB and 100 ps in 136 ns at KI = 6
-   with a limit cycle near 10 ps. KI = 4 and 5 settle in 160 to 280 ns
-   and KI = 7 in 232 ns. The loop run uses KI = 6.
+   The first edge model had one cycle of decision latency and no pole on
+   vc, and chose KI = 6 (136 ns to settle from half an LSB and 100 ps). At
+   KI = 6 the transistor loop at tt crossed zero at cycle 21 and swung to
+   -37 ps at cycle 45, so lock_phase_ps was 36.6 ps. The model now has the
+   three cycles from the sampling flop's edge to the DAC bits and the
+   R_L*C_p lag on both paths. With 0.8 of the lock band's Kvco and the
+   closed-loop lock code at the start code, it follows that run within
+   8.8 ps rms and gives 11 ps over the last 32 cycles at KI = 8. The
+   closed-loop lock code sits below the open-loop one because the pump
+   sinks 0.29 fC a cycle at zero phase error. ``python3
+   model/edge_loop.py`` prints the sweep.
+
+Charge pump idle nodes
+   In the first closed-loop run at tt the phase error went from +100 ps
+   through zero to -330 ps and was still there at 300 ns. A pump sweep with
+   the PFD at fixed skews showed 0.9 fC a cycle of net sink charge at zero
+   phase error, as much as 80 ps of UP current. The DN idle current was
+   dumped into a diode near 0.41 V, so each DN pulse first charged the
+   large steering node hd from there up to vc, and the UP idle current
+   went to VDD. Both idle currents now go to vx, a copy of vc made by a
+   five-transistor follower. The offset fell to 0.29 fC a cycle (about
+   25 ps of equivalent phase), the pump bench's 40 ps pair charge from
+   0.62 to 0.18 fC, and UP to DN mismatch stayed under 1.2 % at tt.
+   Steering the idle currents into the matching replica's node was tried
+   first and failed: with DN held on, the replica loop lost the DN idle
+   current and raised DN to 177 uA.
+
+Oscillator
+----------
+
+Ring far too fast
+   With minimum-length devices the first stage ran 7.7 to 19.6 GHz with
+   about 40 GHz/V (vco_quick at tt). The stage acted as a rail-to-rail
+   latch and the vc clamp moved the PMOS gate one for one. The pair and
+   loads went to l = 40n, the latch was split into a vc-controlled half
+   and a fixed half, and the control devices were made small.
+
+Slow group stopped at high vc
+   The swapped skewed pull-ups fought the pair while the latch was at full
+   strength, and the tail could not flip the stage. A 24-fin tail slice is
+   switched in by slow.
+
+Gap between fast trim 0 and 1
+   The first trim gave a -6.2 % overlap. Frequency is strongly concave in
+   tail current, because the PMOS pull-up and not the tail sets the rise
+   time, so equal binary current steps give unequal frequency steps.
+   Halving the trim unit to 3 fins narrowed it to +3.05 % at tt, still
+   under the 5 % row. A stage whose frequency follows the tail, or
+   non-binary trim weights, is needed (listed in ``signoff/pending``).
+
+Bias start at ff_cold
+   The ring decks stopped with "timestep too small" on vbn at ff_cold. The
+   ring bench sets a nodeset on vbn.
+
+Few edges in slow bands
+   The slowest bands run below 1 GHz at ss_hot and ff_cold, and the
+   frequency count found too few edges. The count uses a 6 ns window and
+   at least three cycles.
+
+Current blocks
+--------------
+
+DN current moved with vc
+   A plain PMOS source lost 22 % between 0.4 V and 0.1 V of drain-source
+   voltage even at l = 160n. A replica UP and DN branch is held at vc by a
+   matching amplifier that moves the DN gates.
+
+Matching amplifier offset
+   The first amplifier, with resistor loads and a source follower, held
+   the replica 15 to 30 mV off vc, giving 5 to 13 % mismatch. A symmetric
+   amplifier with mirror loads and a series RC on the DN gate line
+   replaced it.
+
+DN leakage at ss_hot
+   Unselected DN cells leaked through lvt select switches at 125 °C, adding
+   about 9 % at N = 8. The select switches are rvt.
+
+Guard cut-off at ss_hot
+   The pulse guard's RC timer cuts off at 317 to 337 ps at ss_hot against
+   200 ps, because the timer scales with rscale and cscale and the gates
+   slow down. Not fixed yet (listed in ``signoff/pending``).
+
+Timing blocks
+-------------
+
+Sampling flop on the wrong edge
+   The capture clock of the sampling flop had five inverters and so
+   sampled on the inverted reference. It has an even count now.
+
+Sampling flop offset
+   The capture came about 47 ps after the reference edge, before the
+   nfin-1 master had settled, giving -4.5 ps of offset. Two l = 40n delay
+   stages and an nfin-2 master with a matched dummy brought it to -0.5 ps
+   (bbpd bench at tt).
+
+PFD reset pulse
+   Two extra reset delay inverters made the overlap pulse 58 ps at tt. They
+   were removed, giving 46 ps at tt and 70 ps at ss_hot.
+
+Divider and PFD operating point
+   The divider has no DC operating point at any corner, the PFD and the
+   sampling flop none at ff_cold. Their benches start with uic, a nodeset,
+   or both.
+
+Divider clock edge
+   The divider bench stopped with "timestep too small" in the kit inverter
+   driving its clock at ff_cold. The clock is driven through 1 kOhm with
+   20 ps edges and the step is capped at 2 ps.
+
+Output path
+-----------
+
+Clock gate operating point at ff_cold
+   The clock gate has no DC solution at ff_cold, because with clk high and
+   en low its stack nodes float between off devices. The gate bench starts
+   from initial conditions with the gate closed.

@@ -22,7 +22,8 @@ class LoopParams:
     ki: int = 5                  # gear: 2**-ki LSB a reference cycle
     frac_bits: int = 12
     flop_offset: float = 0.0     # s, positive: flop calls lead late
-    latency: int = 1             # reference cycles from decision to code
+    latency: int = 3             # reference cycles from the flop's edge to the DAC bits
+    tau: float = 10e-9           # s, R_L*C_p on vc
 
 
 @dataclass
@@ -34,35 +35,55 @@ class LoopRun:
 
 
 def run(params, code_error_lsb, phase0, cycles):
-    """Start code_error_lsb from the lock code with phase error phase0."""
+    """Start code_error_lsb from the lock code with phase error phase0.
+
+    vc is a first-order lag of R_L*C_p behind the DAC's current and the
+    pump's charge, so both paths act through the same pole.  Within one
+    reference period the state of vc is stepped exactly for a constant
+    input; the pump's charge arrives at the edge.
+    """
     period = 1.0 / params.fref
     kp = params.kvco * params.n * params.iu_rl
     one = 1 << params.frac_bits
     step = one >> params.ki
+    decay = math.exp(-period / params.tau)
     accumulator = int(round(code_error_lsb * one))
     sigma_delta = 0
     decisions = [0] * params.latency
+    dac_error = 0.0
     error = phase0
+    pump_state = 0.0             # Hz of frequency error held on C_p by pump charge
+    dac_state = code_error_lsb * params.lsb_hz
     result = LoopRun()
     for cycle in range(cycles):
+        # pump charge: Icp*e on C_p gives Kp*e/tau of frequency error at once
+        pump_state += kp * error / params.tau
+        # the DAC target moves the vc state towards it through the lag
+        target = dac_error * params.lsb_hz
+        start_dac = dac_state
+        dac_state = target + (dac_state - target) * decay
+        start_pump = pump_state
+        pump_state *= decay
+        # cycles gained over the period, from the mean of each lagged state
+        mean_dac = target + (start_dac - target) * (1 - decay) * params.tau / period
+        mean_pump = start_pump * (1 - decay) * params.tau / period
+        freq_error = mean_dac + mean_pump
+        error -= freq_error * period / (params.n * params.fref)
+
+        result.time.append((cycle + 1) * period)
+        result.phase.append(error)
+        result.freq_error.append(freq_error)
+        result.code.append(accumulator / one)
+
+        decisions.append(1 if error + params.flop_offset < 0 else 0)
+        feedback_leads = decisions.pop(0)
+        accumulator += -step if feedback_leads else step
         integer, fraction = divmod(accumulator, one)
         sigma_delta += fraction
         carry = sigma_delta >= one
         if carry:
             sigma_delta -= one
         dac_error = integer + carry
-        freq_error = dac_error * params.lsb_hz
-        cycles_gained = freq_error * period + kp * error * 1.0
-        error -= cycles_gained / (params.n * params.fref)
-
-        result.time.append((cycle + 1) * period)
-        result.phase.append(error)
-        result.freq_error.append(freq_error + kp * max(min(error, period), -period) / 1.0 * params.fref * 0)
-        result.code.append(accumulator / one)
-
-        decisions.append(1 if error + params.flop_offset < 0 else 0)
-        feedback_leads = decisions.pop(0)
-        accumulator += -step if feedback_leads else step
     return result
 
 
@@ -75,18 +96,19 @@ def settle_time(run_result, band):
 
 
 def main():
-    params = LoopParams()
-    print("ki  settle_ns  tail_max_ps")
-    for ki in range(2, 10):
-        params.ki = ki
-        worst_settle = 0.0
-        worst_tail = 0.0
-        for phase0 in (-100e-12, 100e-12):
-            for code_error in (-0.5, 0.5):
-                result = run(params, code_error, phase0, 75)
-                worst_settle = max(worst_settle, settle_time(result, 15e-12))
-                worst_tail = max(worst_tail, max(abs(p) for p in result.phase[-32:]))
-        print(f"{ki:2d}  {worst_settle * 1e9:8.1f}  {worst_tail * 1e12:8.2f}")
+    # loop bench at tt: Kvco from the lock band's step, 0.8 of it fitted to
+    # the first transistor run, Iu*R_L from the bias bench
+    params = LoopParams(kvco=0.8 * 3.2e9, iu_rl=6.85e-3, lsb_hz=7.53e6)
+    print("start_lsb  ki  settle_ns  tail_max_ps  limit_cycle_ps")
+    for start in (0.0, -0.2, -0.5):
+        for ki in range(5, 10):
+            params.ki = ki
+            short = run(params, start, 100e-12, 75)
+            long = run(params, start, 100e-12, 3000)
+            tail = max(abs(phase) for phase in short.phase[-32:])
+            limit = max(abs(phase) for phase in long.phase[-500:])
+            print(f"{start:9.1f}  {ki:2d}  {settle_time(short, 15e-12) * 1e9:9.1f}"
+                  f"  {tail * 1e12:11.2f}  {limit * 1e12:14.2f}")
 
 
 if __name__ == "__main__":

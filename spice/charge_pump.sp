@@ -20,10 +20,10 @@ Mus2 hu n2 a2 vss nmos_rvt l=20n nfin=4
 Mus3 hu n3 a3 vss nmos_rvt l=20n nfin=8
 Mus4 hu n4 a4 vss nmos_rvt l=20n nfin=16
 
-* up steering, the idle current goes to vdd so the cells never stop
+* up steering, the idle current goes to vx, a copy of vc
 * one fin a unit at n = 16, as in the replica
 Muon vc upon hu vss nmos_lvt l=20n nfin=16
-Muoff vdd upoff hu vss nmos_lvt l=20n nfin=16
+Muoff vx upoff hu vss nmos_lvt l=20n nfin=16
 
 * dn sources, two fins a unit, gate from the matching loop
 Md0 b0 vbl vdd vdd pmos_lvt l=40n nfin=4
@@ -39,11 +39,22 @@ Mds2 hd nb2 b2 vdd pmos_rvt l=20n nfin=16
 Mds3 hd nb3 b3 vdd pmos_rvt l=20n nfin=32
 Mds4 hd nb4 b4 vdd pmos_rvt l=20n nfin=64
 
-* dn steering, idle current dumped into a diode
-* the diode holds hd near the middle of the vc range so the switch to vc moves little charge
+* dn steering, the idle current goes to vx too
+* hd then idles at vc, so turning dn on moves no charge out of vc into hd
 Mdon vc dnon hd vdd pmos_lvt l=20n nfin=32
-Mdoff dd dnoff hd vdd pmos_lvt l=20n nfin=32
-Mdd dd dd vss vss nmos_lvt l=20n nfin=1
+Mdoff vx dnoff hd vdd pmos_lvt l=20n nfin=32
+
+* vx follower
+* nfin 16 tail, about 14 uA, absorbs the whole idle current of n = 16 while a
+* long pulse holds one side on, so vx never runs to a rail
+Mft fl tb vss vss nmos_lvt l=40n nfin=16
+Mfa fa vc fl vss nmos_slvt l=20n nfin=8
+Mfb vx vx fl vss nmos_slvt l=20n nfin=8
+* nfin 32 loads keep vx up to vdd-0.1 at ss_hot
+Mfla fa fa vdd vdd pmos_lvt l=40n nfin=32
+Mflb vx fa vdd vdd pmos_lvt l=40n nfin=32
+* holds vx through a lone up or dn pulse, 11 ua for 100 ps moves it 5 mV
+Cvx vx vss {200f*cscale}
 
 * matching replica, one unit each side with its switches held on
 Mrp rb vbl vdd vdd pmos_lvt l=40n nfin=4
@@ -177,5 +188,7 @@ Cw46 dnon vss {cwire*cscale}
 Cw47 vc vss {cwire*cscale}
 Cw48 na vss {cwire*cscale}
 Cw49 vz vss {cwire*cscale}
-Cw50 dd vss {cwire*cscale}
+Cw50 fl vss {cwire*cscale}
+Cw51 fa vss {cwire*cscale}
+Cw52 vx vss {cwire*cscale}
 .ends
