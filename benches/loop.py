@@ -169,6 +169,23 @@ def initial_lines(voltages):
     return lines
 
 
+def top_and_run(voltages, signals, step, t_stop, path):
+    """The analog top with its tile load, its start state and the transient."""
+    return [
+        "Xpll vdd 0 ref fast slow trim0 trim1 trim2 n0 n1 n2 n3 n4 d0 d1 d2 d3 d4 d5 d6",
+        "+ pump_en guard gate_en q fb clk_out vc farin_analog",
+        "Cload clk_out 0 20f",
+    ] + ring_kick() + initial_lines(voltages) + [
+        ".control",
+        "save " + " ".join(signals),
+        f"tran {step:.3e} {t_stop:.6e} 0 {step:.3e} uic",
+        f"wrdata {path.with_suffix('.dat')} " + " ".join(signals),
+        "quit",
+        ".endc",
+        ".end",
+    ]
+
+
 def code_deck(env, band, code, path, voltages):
     lines = [f"lock band code {code} band {band}"] + common_lines(env) + static_ties(band, N_DIV)
     lines.append("* static code and idle proportional path")
@@ -176,19 +193,7 @@ def code_deck(env, band, code, path, voltages):
         lines.append(tie(f"d{bit}", (code >> bit) & 1))
     for name, level in {"pump_en": 0, "guard": 0, "gate_en": 1, "ref": 0}.items():
         lines.append(tie(name, level))
-    lines += [
-        "Xpll vdd 0 ref fast slow trim0 trim1 trim2 n0 n1 n2 n3 n4 d0 d1 d2 d3 d4 d5 d6",
-        "+ pump_en guard gate_en q fb clk_out vc farin_analog",
-        "Cload clk_out 0 20f",
-    ] + ring_kick() + initial_lines(voltages) + [
-        ".control",
-        "save v(xpll.ring_clk) v(vc)",
-        f"tran 1p {T_CODE:.3e} 0 1p uic",
-        f"wrdata {path.with_suffix('.dat')} v(xpll.ring_clk) v(vc)",
-        "quit",
-        ".endc",
-        ".end",
-    ]
+    lines += top_and_run(voltages, ["v(xpll.ring_clk)", "v(vc)"], 1e-12, T_CODE, path)
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -293,19 +298,7 @@ def loop_deck(env, band, vvp, ref_delay, t_stop, path, signals, voltages):
     for bit in range(7):
         lines.append(f"Xbit{bit}a 0 vddl db{bit} dn{bit} INVx1_ASAP7_75t_R")
         lines.append(f"Xbit{bit}b 0 vddl dn{bit} d{bit} INVx2_ASAP7_75t_R")
-    lines += [
-        "Xpll vdd 0 ref fast slow trim0 trim1 trim2 n0 n1 n2 n3 n4 d0 d1 d2 d3 d4 d5 d6",
-        "+ pump_en guard gate_en q fb clk_out vc farin_analog",
-        "Cload clk_out 0 20f",
-    ] + ring_kick() + initial_lines(voltages) + [
-        ".control",
-        "save " + " ".join(signals),
-        f"tran {MAX_STEP:.3e} {t_stop:.6e} 0 {MAX_STEP:.3e} uic",
-        f"wrdata {path.with_suffix('.dat')} " + " ".join(signals),
-        "quit",
-        ".endc",
-        ".end",
-    ]
+    lines += top_and_run(voltages, signals, MAX_STEP, t_stop, path)
     path.write_text("\n".join(lines) + "\n")
 
 

@@ -74,6 +74,23 @@ Gear of the loop run
    sinks 0.29 fC a cycle at zero phase error. ``python3
    model/edge_loop.py`` prints the sweep.
 
+CPU time of the loop bench
+   In run A (the clean-clone ``make test`` of 2026-12-21) the loop bench
+   took 14.9 CPU minutes and 15.6 wall minutes at tt, and 12.6 CPU minutes
+   at ss_hot, with all three corners, the ring and the short benches
+   sharing 8 cores. That covers the lock band (two to four pairs of 16 ns
+   runs on two workers), the 18 ns start run and the 312 ns closed loop at
+   a 2 ps maximum step. It is under the 30 minutes that would call for the
+   specification's two-run form.
+
+Start state at ff_cold
+   At ff_cold the operating point of the start-state deck fails with the
+   charge pump in it (with the pump's first version too), while bias and
+   DAC alone converge. A nodeset on vbn and on the pump's internal nodes,
+   rshunt, gmin and raised iteration limits did not help. The loop bench
+   therefore gives no figure at ff_cold yet (listed in
+   ``signoff/pending``).
+
 Charge pump idle nodes
    In the first closed-loop run at tt the phase error went from +100 ps
    through zero to -330 ps and was still there at 300 ns. A pump sweep with
@@ -178,3 +195,23 @@ Clock gate operating point at ff_cold
    The clock gate has no DC solution at ff_cold, because with clk high and
    en low its stack nodes float between off devices. The gate bench starts
    from initial conditions with the gate closed.
+
+Integral path and co-simulation
+-------------------------------
+
+Preset never loaded
+   The first co-simulation wrapper held its internal reset low from time
+   zero, so the flops never saw a falling edge, the power-on counter stayed
+   unknown and the code ran up from 0. The cosim bench's wrapper starts its
+   reset high and pulls it low at 5 ps. The loop bench's wrapper takes its
+   reset from the bench instead.
+
+Time step too small with d_cosim at 100 ps
+   With a 100 ps maximum step the cosim bench stopped at 19 ns on a kit
+   inverter node next to a d_cosim output edge, while the same deck without
+   d_cosim ran. The maximum step is 10 ps or less.
+
+Double clocking through the bridge
+   With the adc_bridge's low and high thresholds apart, an edge passes
+   through an unknown state and Verilog counts 0 to x and x to 1 as two
+   rising edges. Both thresholds sit at VDD/2.

@@ -15,9 +15,30 @@ FARIN is a per-tile clock generator for a many-tile processor. It is a hybrid PL
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from transistors (hand-written schematics with estimated wire loads, no layout) in the run named beside it. Run A is `make test` in a clean clone on 2026-12-21, whose `signoff run signoff/farin.toml` took 946 s on 8 cores. Rows not listed here are open and stand in `signoff/pending`.
 
-Figures marked *transistors* come from ngspice runs of the hand-written schematics with estimated wire loads (no layout exists). Nothing here is an extracted-layout figure, and no figure is yet from the model.
+| Row | Limit | tt | ss_hot | ff_cold | Run | Status |
+|---|---|---|---|---|---|---|
+| lock phase error, last 32 cycles | ≤ 20 ps | 5.94 ps | 47.1 ps | no start state | A, loop | met at tt, open at the other corners |
+| lock frequency error, last 32 cycles | ≤ 1000 ppm | 15.3 ppm | 326 ppm | no start state | A, loop | met at tt, open at the other corners |
+| power of the locked loop at 4.0 GHz, driver and 20 fF included | ≤ 12 mW | 0.498 mW | | | A, loop | met |
+| lowest frequency, slowest band at code 0 | ≤ 2.0 GHz | 1.257 GHz | 1.142 GHz | 0.584 GHz | A, ring | met |
+| highest frequency, fastest band at code 127 | ≥ 4.0 GHz | 6.03 GHz | 4.51 GHz | 7.02 GHz | A, ring | met |
+| smallest adjacent band overlap | ≥ 5 % | 3.05 % | −22.2 % | 13.1 % | A, ring | unmet |
+| shortest output phase while gating | ≥ 90 ps | 124.9 ps | 123.8 ps | 124.6 ps | A, gate | met |
+| vc below VDD at DAC code 0 (project row) | ≥ 80 mV | 101.0 mV | 98.3 mV | 104.9 mV | A, dac | met |
+| UP to DN mismatch at code 0, N = 8 (project row) | ≤ 5 % | 1.15 % | 3.90 % | 0.74 % | A, pump | met |
+| UP to DN mismatch at code 0, N = 16 (project row) | ≤ 5 % | 0.92 % | 2.78 % | 0.61 % | A, pump | met |
+
+Other figures of run A: the tt loop locked on band 11 (fast group, trim 3) at lock code 46.35 with a DAC step of 7.53 MHz, started 99.6 ps from lock and half an LSB low, and its phase error stayed within 15 ps from 72 ns on. It took 14.9 CPU minutes (15.6 wall). Kvco spans 1.74 to 5.23 GHz/V over the bands at tt, against a flat ±20 % target. No band started in a higher mode at any corner.
+
+No random jitter, bandwidth, phase margin or relock figure exists yet, because the model is not built. ngspice's devices are silent in transient, so the loop run above says nothing about random jitter.
+
+![Lock transient at tt](doc/lock_tt.png)
+
+![Tuning curves at tt](doc/tuning_tt.png)
+
+The plots are made by `make plots` (scripts/plots.py) from the last ring and loop runs at tt, here run A.
 
 ## Sign-off
 
