@@ -76,7 +76,7 @@ Gear of the loop run
 
 CPU time of the loop bench
    In run A (the clean-clone ``make test`` of 2026-12-21) the loop bench
-   took 14.9 CPU minutes and 15.6 wall minutes at tt, and 12.6 CPU minutes
+   took 15.1 CPU minutes and 15.8 wall minutes at tt, and 12.6 CPU minutes
    at ss_hot, with all three corners, the ring and the short benches
    sharing 8 cores. That covers the lock band (two to four pairs of 16 ns
    runs on two workers), the 18 ns start run and the 312 ns closed loop at

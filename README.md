@@ -15,7 +15,7 @@ FARIN is a per-tile clock generator for a many-tile processor. It is a hybrid PL
 
 ## Results
 
-Every figure below comes from transistors (hand-written schematics with estimated wire loads, no layout) in the run named beside it. Run A is `make test` in a clean clone on 2026-12-21, whose `signoff run signoff/farin.toml` took 946 s on 8 cores. Rows not listed here are open and stand in `signoff/pending`.
+Every figure below comes from transistors (hand-written schematics with estimated wire loads, no layout) in the run named beside it. Run A is `make test` in a clean clone on 2026-12-21, whose `signoff run signoff/farin.toml` took 966 s on 8 cores. Rows not listed here are open and stand in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run | Status |
 |---|---|---|---|---|---|---|
@@ -30,7 +30,7 @@ Every figure below comes from transistors (hand-written schematics with estimate
 | UP to DN mismatch at code 0, N = 8 (project row) | ≤ 5 % | 1.15 % | 3.90 % | 0.74 % | A, pump | met |
 | UP to DN mismatch at code 0, N = 16 (project row) | ≤ 5 % | 0.92 % | 2.78 % | 0.61 % | A, pump | met |
 
-Other figures of run A: the tt loop locked on band 11 (fast group, trim 3) at lock code 46.35 with a DAC step of 7.53 MHz, started 99.6 ps from lock and half an LSB low, and its phase error stayed within 15 ps from 72 ns on. It took 14.9 CPU minutes (15.6 wall). Kvco spans 1.74 to 5.23 GHz/V over the bands at tt, against a flat ±20 % target. No band started in a higher mode at any corner.
+Other figures of run A: the tt loop locked on band 11 (fast group, trim 3) at lock code 46.35 with a DAC step of 7.53 MHz, started 99.6 ps from lock and half an LSB low, and its phase error stayed within 15 ps from 72 ns on. It took 15.1 CPU minutes (15.8 wall). Kvco spans 1.74 to 5.23 GHz/V over the bands at tt, against a flat ±20 % target. No band started in a higher mode at any corner.
 
 No random jitter, bandwidth, phase margin or relock figure exists yet, because the model is not built. ngspice's devices are silent in transient, so the loop run above says nothing about random jitter.
 
