@@ -315,8 +315,10 @@ def first_reference_delay(env, band, vvp, voltages):
     """Source delay that puts the first reference edge after the enable
     PHASE_START ahead of its feedback edge.
 
-    Before the enable the pump is off, so the feedback edges do not depend on
-    the reference phase, and one run with any delay serves.
+    Before the enable the pump is off, so the feedback edges depend on the
+    reference phase only through the timing of the sigma-delta's dither,
+    a few picoseconds, and one run with any delay serves. The run prints
+    the start error it got as start_phase_ps.
     """
     trial = 1e-9
     t_stop = T_ENABLE + 3 / FREF

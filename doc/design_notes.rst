@@ -71,7 +71,7 @@ Gear of the loop run
    closed-loop lock code at the start code, it follows that run within
    8.8 ps rms and gives 11 ps over the last 32 cycles at KI = 8. The
    closed-loop lock code sits below the open-loop one because the pump
-   sinks 0.29 fC a cycle at zero phase error. ``python3
+   sinks about 0.3 fC a cycle at zero phase error. ``python3
    model/edge_loop.py`` prints the sweep.
 
 CPU time of the loop bench
@@ -99,12 +99,19 @@ Charge pump idle nodes
    dumped into a diode near 0.41 V, so each DN pulse first charged the
    large steering node hd from there up to vc, and the UP idle current
    went to VDD. Both idle currents now go to vx, a copy of vc made by a
-   five-transistor follower. The offset fell to 0.29 fC a cycle (about
-   25 ps of equivalent phase), the pump bench's 40 ps pair charge from
-   0.62 to 0.18 fC, and UP to DN mismatch stayed under 1.2 % at tt.
-   Steering the idle currents into the matching replica's node was tried
-   first and failed: with DN held on, the replica loop lost the DN idle
-   current and raised DN to 177 uA.
+   five-transistor follower. In the same skew sweep with the final pump
+   the offset is 0.34 fC a cycle (about 31 ps of equivalent phase), the
+   pump bench's 40 ps pair charge went from 0.62 to 0.28 fC, and UP to DN
+   mismatch stayed under 1.2 % at tt. Steering the idle currents into the
+   matching replica's node was tried first and failed: with DN held on,
+   the replica loop lost the DN idle current and raised DN to 177 uA.
+
+Weak vx follower
+   The first follower had a one-unit tail (about 0.9 uA). With one side of
+   the pump held on, it could not absorb the other side's idle current,
+   vx ran away from vc and the pump bench's mismatch at N = 8 with vc at
+   the top reached 5.44 % at ss_hot. A 16-fin tail with wider pair and
+   loads brought it to 3.90 % at ss_hot and 1.15 % at tt.
 
 Oscillator
 ----------

@@ -4,8 +4,8 @@ Each reference period the phase error e (feedback edge time minus
 reference edge time, seconds) moves by the frequency error of the ring
 integrated over the period.  The proportional path adds Kp*e output
 cycles a period, the DAC code comes from the integral accumulator through
-a first-order sigma-delta, and the sampling flop sees sign(e) one period
-late.
+a first-order sigma-delta, and the sampling flop's sign(e) reaches the
+DAC bits a few periods late.
 """
 
 import math

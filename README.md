@@ -19,8 +19,8 @@ Every figure below comes from transistors (hand-written schematics with estimate
 
 | Row | Limit | tt | ss_hot | ff_cold | Run | Status |
 |---|---|---|---|---|---|---|
-| lock phase error, last 32 cycles | ≤ 20 ps | 5.94 ps | 47.1 ps | no start state | A, loop | met at tt, open at the other corners |
-| lock frequency error, last 32 cycles | ≤ 1000 ppm | 15.3 ppm | 326 ppm | no start state | A, loop | met at tt, open at the other corners |
+| lock phase error, last 32 cycles | ≤ 20 ps | 5.94 ps | 47.1 ps | no start state | A, loop | met at tt, unmet at ss_hot, no figure at ff_cold |
+| lock frequency error, last 32 cycles | ≤ 1000 ppm | 15.3 ppm | 326 ppm | no start state | A, loop | met at tt and ss_hot, no figure at ff_cold |
 | power of the locked loop at 4.0 GHz, driver and 20 fF included | ≤ 12 mW | 0.498 mW | | | A, loop | met |
 | lowest frequency, slowest band at code 0 | ≤ 2.0 GHz | 1.257 GHz | 1.142 GHz | 0.584 GHz | A, ring | met |
 | highest frequency, fastest band at code 127 | ≥ 4.0 GHz | 6.03 GHz | 4.51 GHz | 7.02 GHz | A, ring | met |
