@@ -48,7 +48,7 @@ Mdoff vx dnoff hd vdd pmos_lvt l=20n nfin=32
 * nfin 16 tail, about 14 uA, absorbs the whole idle current of n = 16 while a
 * long pulse holds one side on; one unit let vx run off and cost 5 % of match
 Mft fl tb vss vss nmos_lvt l=40n nfin=16
-* slvt pair, nfin 8 for 7 ua a side, follows vc down to 0.28 v at ss_hot like the matching pair
+* slvt pair as in the matching amplifier, nfin 8 for 7 ua a side
 Mfa fa vc fl vss nmos_slvt l=20n nfin=8
 Mfb vx vx fl vss nmos_slvt l=20n nfin=8
 * nfin 32 loads keep vx up to vdd-0.1 at ss_hot
