@@ -31,9 +31,10 @@ FRACTION_BITS = 12
 T_ENABLE = 12e-9
 T_RUN = 300e-9
 MAX_STEP = 2e-12
+CODE_STEP = 1e-12
 LOCK_CYCLES = 32
 T_CODE = 16e-9
-BAND_START = {"tt": 12, "ss_hot": 14, "ff_cold": 9}
+BAND_START = {"tt": 11, "ss_hot": 14, "ff_cold": 11}
 BAND_TRIES = 6
 PAIR_TRIES = 4
 WORKERS = 2
@@ -76,8 +77,9 @@ def divider_bits(n):
 
 
 def tie(name, level):
-    cell = "TIEHIx1_ASAP7_75t_R" if level else "TIELOx1_ASAP7_75t_R"
-    return f"Xtie_{name} 0 vddl {name} {cell}"
+    # a register bit through 1 kOhm, as in the ring bench; a tie cell's inner
+    # gate node holds by leakage and stopped the ff_cold runs
+    return f"Vtie_{name} {name}_source 0 {{{level}*vdd}}\nRtie_{name} {name}_source {name} {{1k*rscale}}"
 
 
 def common_lines(env):
@@ -93,7 +95,7 @@ def common_lines(env):
 
 
 def static_ties(band, n):
-    lines = ["* band and division ratio from tie cells"]
+    lines = ["* band and division ratio, static"]
     for name, level in {**band_bits(band), **divider_bits(n)}.items():
         lines.append(tie(name, level))
     return lines
@@ -124,8 +126,8 @@ def bias_point(env, band, code, name):
         "Xbuffer vdd vss outp outn ring_clk vco_buffer",
         "Xpump vdd vss up dn pump_en guard n0 n1 n2 n3 n4 vref vbp vc charge_pump",
         "Xdac vdd vss d0 d1 d2 d3 d4 d5 d6 vref vc dac",
-        "Xup_low vss vdd up TIELOx1_ASAP7_75t_R",
-        "Xdn_low vss vdd dn TIELOx1_ASAP7_75t_R",
+        "Xup_low vss vdd vdd up INVx1_ASAP7_75t_R",
+        "Xdn_low vss vdd vdd dn INVx1_ASAP7_75t_R",
         ".ends bias_point",
         "Vdd vdd 0 {vdd}",
         "Vddl vddl 0 {vdd}",
@@ -137,6 +139,9 @@ def bias_point(env, band, code, name):
     lines += [
         "Xpll vdd 0 ref fast slow trim0 trim1 trim2 n0 n1 n2 n3 n4",
         "+ d0 d1 d2 d3 d4 d5 d6 pump_en guard vc bias_point",
+        # at ff_cold the operating point at code 96 ended in nan without a
+        # shunt; 1 pS a node is far below any driven node's conductance
+        ".option rshunt=1e12",
         ".control",
         "op",
         f"print all > {table}",
@@ -193,7 +198,9 @@ def code_deck(env, band, code, path, voltages):
         lines.append(tie(f"d{bit}", (code >> bit) & 1))
     for name, level in {"pump_en": 0, "guard": 0, "gate_en": 1, "ref": 0}.items():
         lines.append(tie(name, level))
-    lines += top_and_run(voltages, ["v(xpll.ring_clk)", "v(vc)"], 1e-12, T_CODE, path)
+    # 1 ps puts the ring 0.12 % faster than the loop run's 2 ps, but a lock
+    # code taken at 2 ps left the loop unsettled (see the design notes)
+    lines += top_and_run(voltages, ["v(xpll.ring_clk)", "v(vc)"], CODE_STEP, T_CODE, path)
     path.write_text("\n".join(lines) + "\n")
 
 

@@ -15,11 +15,12 @@ from farin.measure import crossings, mean_frequency, read_wrdata  # noqa: E402
 STAGES = 9
 FUNDAMENTAL_DEG = 180.0 / STAGES
 MODE_TOLERANCE_DEG = 8.0
-WORKERS = 4
+WORKERS = 2
 
-# code 0 from rest, then code 127 once the DAC's filter has settled
-T_SWITCH = 10e-9
-T_STOP = 70e-9
+# each code from its own operating point; counting over 10 to 16 ns moved
+# no band edge by more than 0.014 % at tt
+CODES = (0, 127)
+T_STOP = 10e-9
 WINDOW = 6e-9
 MIN_CYCLES = 3
 T_STEP = 2e-12
@@ -102,10 +103,10 @@ def overlaps_pct(bands, low=None, high=None):
     return result
 
 
-def deck(fast, trim, header, netlist, vco, kit_inverter):
+def deck(fast, trim, code, header, netlist, vco, kit_inverter):
     bits = [(trim >> k) & 1 for k in range(3)]
     lines = [
-        f"ring band fast={fast} trim={trim}",
+        f"ring band fast={fast} trim={trim} code={code}",
         f".include {header}",
         f".include {netlist}",
         f".include {vco}",
@@ -126,17 +127,17 @@ def deck(fast, trim, header, netlist, vco, kit_inverter):
     ]
     for k, bit in enumerate(bits):
         lines += [f"Vtrim{k} trim{k}d 0 {{{bit}*vdd}}", f"Rtrim{k} trim{k}d trim{k} {{1k*rscale}}"]
-    lines += ["", "* dac code 0, then 127"]
-    edge = 25e-12
+    lines += ["", f"* dac code {code}, static"]
     for k in range(7):
+        bit = (code >> k) & 1
         if kit_inverter:
             lines += [
-                f"Vd{k} dn{k} 0 pwl(0 {{vdd}} {T_SWITCH} {{vdd}} {T_SWITCH + edge} 0)",
+                f"Vd{k} dn{k} 0 {{{1 - bit}*vdd}}",
                 f"Xd{k} vss vdd dn{k} d{k} INVx1_ASAP7_75t_R",
             ]
         else:
             lines += [
-                f"Vd{k} dd{k} 0 pwl(0 0 {T_SWITCH} 0 {T_SWITCH + edge} {{vdd}})",
+                f"Vd{k} dd{k} 0 {{{bit}*vdd}}",
                 f"Rd{k} dd{k} d{k} {{1k*rscale}}",
             ]
     lines += [
@@ -153,7 +154,7 @@ def deck(fast, trim, header, netlist, vco, kit_inverter):
         ".options method=trap",
         ".control",
         "run",
-        f"wrdata band_f{fast}_t{trim}.txt v(out) v(xvco.p1)-v(xvco.n1) v(xvco.p2)-v(xvco.n2) v(vc)",
+        f"wrdata band_f{fast}_t{trim}_c{code}.txt v(out) v(xvco.p1)-v(xvco.n1) v(xvco.p2)-v(xvco.n2) v(vc)",
         "quit",
         ".endc",
         ".end",
@@ -161,10 +162,10 @@ def deck(fast, trim, header, netlist, vco, kit_inverter):
     return "\n".join(lines) + "\n"
 
 
-def simulate(workdir, fast, trim, texts):
-    name = f"band_f{fast}_t{trim}"
+def simulate(workdir, fast, trim, code, texts):
+    name = f"band_f{fast}_t{trim}_c{code}"
     path = workdir / f"{name}.sp"
-    path.write_text(deck(fast, trim, *texts))
+    path.write_text(deck(fast, trim, code, *texts))
     data = workdir / f"{name}.txt"
     if data.exists():
         data.unlink()
@@ -178,11 +179,11 @@ def simulate(workdir, fast, trim, texts):
     return t, values
 
 
-def measure_band(t, values, vdd):
-    out, first, second, vc = values.T
-    windows = {"lo": (T_SWITCH - WINDOW, T_SWITCH), "hi": (T_STOP - WINDOW, T_STOP)}
+def measure_band(low_run, high_run, vdd):
     result = {}
-    for key, (start, stop) in windows.items():
+    start, stop = T_STOP - WINDOW, T_STOP
+    for key, (t, values) in (("lo", low_run), ("hi", high_run)):
+        out, first, second, vc = values.T
         result[f"f_{key}"] = window_frequency(t, out, vdd / 2, start, stop)
         result[f"phase_{key}"] = stage_phase_deg(t, first, second, start, stop)
         inside = (t >= start) & (t <= stop)
@@ -205,13 +206,14 @@ def main():
     texts = (header, netlist, str(ROOT / "spice" / "vco.sp"), kit_inverter)
 
     bands = [(fast, trim) for fast in (0, 1) for trim in range(8)]
+    jobs = [(fast, trim, code) for fast, trim in bands for code in CODES]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        runs = list(pool.map(lambda band: simulate(workdir, band[0], band[1], texts), bands))
+        runs = dict(zip(jobs, pool.map(lambda job: simulate(workdir, *job, texts), jobs)))
 
     figures = []
-    for (fast, trim), (t, values) in zip(bands, runs):
+    for fast, trim in bands:
         try:
-            figure = measure_band(t, values, vdd)
+            figure = measure_band(runs[fast, trim, CODES[0]], runs[fast, trim, CODES[1]], vdd)
         except ValueError as error:
             raise ValueError(f"band fast={fast} trim={trim}: {error}") from error
         figure["code"] = 8 * fast + trim

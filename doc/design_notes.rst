@@ -35,7 +35,12 @@ Pump started from zero
 Time step too small at 4 ps
    With a 4 ps maximum step the closed-loop deck stopped at 2.9 to 6.4 ns
    with "timestep too small", with and without d_cosim, while 1 ps and
-   2 ps ran. The loop runs trap with a 2 ps maximum step.
+   2 ps ran. The loop runs trap with a 2 ps maximum step. A lock band deck
+   at tt (band 11, code 96) fails the same way at 4 and 10 ps, always on
+   the band line ``fast``, which gates the eighteen switches of the skewed
+   inputs. It still failed with the tie cell replaced by a kit inverter
+   or by a source through 1 Ohm to 100 kOhm, with 20 fF on the band lines,
+   with gear integration, with a larger gmin and with looser tolerances.
 
 d_cosim output delay
    d_cosim's outputs followed their inputs by its default 1 ns, which put
@@ -84,12 +89,16 @@ CPU time of the loop bench
    specification's two-run form.
 
 Start state at ff_cold
-   At ff_cold the operating point of the start-state deck fails with the
-   charge pump in it (with the pump's first version too), while bias and
-   DAC alone converge. A nodeset on vbn and on the pump's internal nodes,
-   rshunt, gmin and raised iteration limits did not help. The loop bench
-   therefore gives no figure at ff_cold yet (listed in
-   ``signoff/pending``).
+   At ff_cold the operating point of the start-state deck failed with the
+   charge pump in it, while bias and DAC alone converged, and every node
+   came out as nan. Nodesets, rshunt, gmin and raised iteration limits did
+   not help. The cause is in the pump's gating logic. While the pump is
+   disabled and the guard is low, the nodes between the en (or guard)
+   device and the one below it sit between two off rvt devices, and at
+   -40 °C two off nfin-3 rvt devices leave the node about 16 pS (880 pS at
+   tt). The devices on en and guard are lvt now, and the start-state deck
+   converges at ff_cold. The pump bench's mismatch figures did not move at
+   any corner and the guard cut-off came 0.5 to 2 ps earlier.
 
 Charge pump idle nodes
    In the first closed-loop run at tt the phase error went from +100 ps

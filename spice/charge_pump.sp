@@ -116,14 +116,17 @@ Ctc tm vss {4f*cscale}
 Mgp1 allow tm vdd vdd pmos_rvt l=20n nfin=2
 Mgp2 allow guard vdd vdd pmos_rvt l=20n nfin=2
 Mgn1 allow tm g1 vss nmos_rvt l=20n nfin=2
-Mgn2 g1 guard vss vss nmos_rvt l=20n nfin=2
+* lvt so g1 keeps a leakage path while tm and guard are both low, with rvt
+* the operating point at ff_cold went to nan
+Mgn2 g1 guard vss vss nmos_lvt l=20n nfin=2
 
 * up gating, nand3 of up, en, allow
 Map1 upoff up vdd vdd pmos_rvt l=20n nfin=2
 Map2 upoff en vdd vdd pmos_rvt l=20n nfin=2
 Map3 upoff allow vdd vdd pmos_rvt l=20n nfin=2
 Man1 upoff up u1 vss nmos_rvt l=20n nfin=3
-Man2 u1 en u2 vss nmos_rvt l=20n nfin=3
+* lvt on en for the same reason, u1 sits between two off devices while disabled
+Man2 u1 en u2 vss nmos_lvt l=20n nfin=3
 Man3 u2 allow vss vss nmos_rvt l=20n nfin=3
 Mbp1 upon upoff vdd vdd pmos_rvt l=20n nfin=2
 Mbn1 upon upoff vss vss nmos_rvt l=20n nfin=2
@@ -133,7 +136,8 @@ Mcp1 dnb dn vdd vdd pmos_rvt l=20n nfin=2
 Mcp2 dnb en vdd vdd pmos_rvt l=20n nfin=2
 Mcp3 dnb allow vdd vdd pmos_rvt l=20n nfin=2
 Mcn1 dnb dn w1 vss nmos_rvt l=20n nfin=3
-Mcn2 w1 en w2 vss nmos_rvt l=20n nfin=3
+* lvt on en, as man2
+Mcn2 w1 en w2 vss nmos_lvt l=20n nfin=3
 Mcn3 w2 allow vss vss nmos_rvt l=20n nfin=3
 Mep1 dnoff dnb vdd vdd pmos_rvt l=20n nfin=2
 Men1 dnoff dnb vss vss nmos_rvt l=20n nfin=2
