@@ -140,8 +140,9 @@ def bias_point(env, band, code, name):
         "Xpll vdd 0 ref fast slow trim0 trim1 trim2 n0 n1 n2 n3 n4",
         "+ d0 d1 d2 d3 d4 d5 d6 pump_en guard vc bias_point",
         # at ff_cold the operating point at code 96 ended in nan without a
-        # shunt; 1 pS a node is far below any driven node's conductance
-        ".option rshunt=1e12",
+        # shunt, and with 1 TOhm in band 11; 100 pS a node is far below any
+        # driven node's conductance and moved vc by 0.02 mV
+        ".option rshunt=1e10",
         ".control",
         "op",
         f"print all > {table}",

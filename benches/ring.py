@@ -150,6 +150,8 @@ def deck(fast, trim, code, header, netlist, vco, kit_inverter):
         "",
         "* the bias cell's operating point needs a hint at ff_cold",
         ".nodeset v(vbn)=0.35",
+        "* and at code 127 a 10 GOhm shunt a node, which moved band 0 at tt by 0.012 %",
+        ".option rshunt=1e10",
         f".tran {T_STEP} {T_STOP} 0 {T_STEP}",
         ".options method=trap",
         ".control",

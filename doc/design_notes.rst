@@ -79,6 +79,49 @@ Gear of the loop run
    sinks about 0.3 fC a cycle at zero phase error. ``python3
    model/edge_loop.py`` prints the sweep.
 
+Lock code taken at the loop's step
+   With the lock band runs at the loop run's 2 ps step in place of 1 ps,
+   the lock code at tt came out 0.46 LSB higher (46.81) and the loop,
+   started half an LSB below it, did not settle. Its phase error passed
+   zero at cycle 12 and ran on to -155 ps at 300 ns, with the frequency
+   still 379 ppm high (``signoff sim ... loop --corner tt`` of
+   2026-12-22, 77 CPU minutes). The closed-loop code sits about 1 LSB
+   below the open-loop code at the same step (run A locked from 45.85),
+   and the pump's net charge at zero phase error accounts for about 0.36
+   LSB of that. The KI = 8 gear moves the code by 1/256 LSB a reference
+   cycle, about 0.3 LSB in the whole run. The edge model agrees: started
+   1 LSB either side of the lock code, no gear from 4 to 8 ends the run
+   within 20 ps. The lock band runs went
+   back to 1 ps, the method of run A. The gear's reach is an open item
+   for the logic's acquisition gears (listed in ``signoff/pending``).
+
+Tie cells in the loop decks
+   At ff_cold the start-state operating point ended in nan at code 96,
+   and the lock band runs stopped with "timestep too small" on the inner
+   gate node of the TIEHI cell driving ``fast``, and on a kit inverter in
+   its place. The static bits now come from sources through 1 kOhm, as in
+   the ring bench, which also made a lock band run 16 % faster at tt. The
+   start-state deck carries ``rshunt`` of 10 GOhm. At ff_cold and code 96
+   1 TOhm was enough in band 9 but not in band 11, and 10 GOhm moved vc
+   by 0.02 mV against 100 GOhm.
+
+CI time of the transistor benches
+   The project's first CI run failed after 4552 s, close to the loop
+   bench's limit of 75 minutes. A repeat in a clean clone on 2026-12-22
+   showed that the loop bench could not finish in that time. On that machine a 16 ns lock band run took 2.5 to 4.5 CPU
+   minutes, where run A's whole tt loop bench had taken 15.1, and the
+   ring bench's twelve workers, the loop's six and the short decks kept
+   about twenty ngspice runs on 8 cores, so the tt closed-loop run started
+   only after 41 minutes. The repeat was stopped there. The ring bench
+   then ran one 70 ns transient a band, with code 0 for 10 ns and code 127
+   after 60 ns for the DAC's filter. It now runs each code from its own
+   operating point for 10 ns on two workers (11 CPU minutes at tt, the
+   band figures within 0.014 % of a 16 ns count). The DAC's 2^k units of
+   a bit share gate, drain and ground and are simulated as one sink (a
+   lock band run 17 % faster, lock frequency within 0.007 %). The lock
+   band search starts at the band found last, and the loop bench's limit
+   is 110 minutes.
+
 CPU time of the loop bench
    In run A (the clean-clone ``make test`` of 2026-12-21) the loop bench
    took 15.1 CPU minutes and 15.8 wall minutes at tt, and 12.6 CPU minutes
