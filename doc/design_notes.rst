@@ -123,13 +123,17 @@ CI time of the transistor benches
    is 110 minutes.
 
 CPU time of the loop bench
-   In run A (the clean-clone ``make test`` of 2026-12-21) the loop bench
-   took 15.1 CPU minutes and 15.8 wall minutes at tt, and 12.6 CPU minutes
+   In run B (the clean-clone ``make test`` of 2026-12-22) the loop bench
+   took 79.6 CPU minutes and 74.2 wall minutes at tt, and 78.1 CPU minutes
    at ss_hot, with all three corners, the ring and the short benches
-   sharing 8 cores. That covers the lock band (two to four pairs of 16 ns
-   runs on two workers), the 18 ns start run and the 312 ns closed loop at
-   a 2 ps maximum step. It is under the 30 minutes that would call for the
-   specification's two-run form.
+   sharing 8 cores. That covers the lock band (four pairs of 16 ns runs at
+   a 1 ps step on two workers), the 18 ns start run and the 312 ns closed
+   loop at a 2 ps maximum step, which alone took 53 wall minutes. This is
+   over the 30 minutes past which the specification's two-run form should
+   serve, and that form is not built yet (listed in ``signoff/pending``).
+   Run A had taken 15.1 CPU minutes at tt for the same work on another
+   machine. On a machine with two cores the whole sign-off run would not
+   fit CI's time.
 
 Start state at ff_cold
    At ff_cold the operating point of the start-state deck failed with the
@@ -185,12 +189,24 @@ Gap between fast trim 0 and 1
    tail current, because the PMOS pull-up and not the tail sets the rise
    time, so equal binary current steps give unequal frequency steps.
    Halving the trim unit to 3 fins narrowed it to +3.05 % at tt, still
-   under the 5 % row. A stage whose frequency follows the tail, or
+   under the 5 % row. Run B reads 3.50 % for the same pair, with each code
+   started from its own operating point, where run A reached code 127
+   from a running ring at code 0; the cause of the difference has not
+   been traced. A stage whose frequency follows the tail, or
    non-binary trim weights, is needed (listed in ``signoff/pending``).
 
 Bias start at ff_cold
    The ring decks stopped with "timestep too small" on vbn at ff_cold. The
    ring bench sets a nodeset on vbn.
+
+Slow start of the fast trim 0 band at ff_cold
+   Started from rest at code 127, the fast group's trim 0 band at ff_cold
+   does not settle into the fundamental mode. Between 2 and 24 ns its
+   stage phase wanders from 10.7 to 27 degrees (20 in the fundamental)
+   and its frequency creeps from 3.32 to 3.60 GHz, so the ring bench
+   counts one mode error there. Run A reached code 127 from a ring already
+   running at code 0 and saw none. Not fixed yet (listed in
+   ``signoff/pending``).
 
 Few edges in slow bands
    The slowest bands run below 1 GHz at ss_hot and ff_cold, and the

@@ -15,22 +15,22 @@ FARIN is a per-tile clock generator for a many-tile processor. It is a hybrid PL
 
 ## Results
 
-Every figure below comes from transistors (hand-written schematics with estimated wire loads, no layout) in the run named beside it. Run A is `make test` in a clean clone on 2026-12-21, whose `signoff run signoff/farin.toml` took 966 s on 8 cores. Rows not listed here are open and stand in `signoff/pending`.
+Every figure below comes from transistors (hand-written schematics with estimated wire loads, no layout) in the run named beside it. Run B is `make test` in a clean clone on 2026-12-22, whose `signoff run signoff/farin.toml` took 4486 s on 8 cores and ended SIGNOFF OPEN. Run A, the same on 2026-12-21 on another machine, is named in the design notes. Rows not listed here are open and stand in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run | Status |
 |---|---|---|---|---|---|---|
-| lock phase error, last 32 cycles | ≤ 20 ps | 5.94 ps | 47.1 ps | no start state | A, loop | met at tt, unmet at ss_hot, no figure at ff_cold |
-| lock frequency error, last 32 cycles | ≤ 1000 ppm | 15.3 ppm | 326 ppm | no start state | A, loop | met at tt and ss_hot, no figure at ff_cold |
-| power of the locked loop at 4.0 GHz, driver and 20 fF included | ≤ 12 mW | 0.498 mW | | | A, loop | met |
-| lowest frequency, slowest band at code 0 | ≤ 2.0 GHz | 1.257 GHz | 1.142 GHz | 0.584 GHz | A, ring | met |
-| highest frequency, fastest band at code 127 | ≥ 4.0 GHz | 6.03 GHz | 4.51 GHz | 7.02 GHz | A, ring | met |
-| smallest adjacent band overlap | ≥ 5 % | 3.05 % | −22.2 % | 13.1 % | A, ring | unmet |
-| shortest output phase while gating | ≥ 90 ps | 124.9 ps | 123.8 ps | 124.6 ps | A, gate | met |
-| vc below VDD at DAC code 0 (project row) | ≥ 80 mV | 101.0 mV | 98.3 mV | 104.9 mV | A, dac | met |
-| UP to DN mismatch at code 0, N = 8 (project row) | ≤ 5 % | 1.15 % | 3.90 % | 0.74 % | A, pump | met |
-| UP to DN mismatch at code 0, N = 16 (project row) | ≤ 5 % | 0.92 % | 2.78 % | 0.61 % | A, pump | met |
+| lock phase error, last 32 cycles | ≤ 20 ps | 9.23 ps | 19.4 ps | no lock band | B, loop | met at tt and ss_hot, no figure at ff_cold |
+| lock frequency error, last 32 cycles | ≤ 1000 ppm | 30.1 ppm | 304 ppm | no lock band | B, loop | met at tt and ss_hot, no figure at ff_cold |
+| power of the locked loop at 4.0 GHz, driver and 20 fF included | ≤ 12 mW | 0.498 mW | | | B, loop | met |
+| lowest frequency, slowest band at code 0 | ≤ 2.0 GHz | 1.257 GHz | 1.142 GHz | 0.584 GHz | B, ring | met |
+| highest frequency, fastest band at code 127 | ≥ 4.0 GHz | 6.04 GHz | 4.53 GHz | 7.03 GHz | B, ring | met |
+| smallest adjacent band overlap | ≥ 5 % | 3.50 % | −20.7 % | 12.8 % | B, ring | unmet |
+| shortest output phase while gating | ≥ 90 ps | 124.9 ps | 123.8 ps | 124.6 ps | B, gate | met |
+| vc below VDD at DAC code 0 (project row) | ≥ 80 mV | 101.0 mV | 98.3 mV | 104.9 mV | B, dac | met |
+| UP to DN mismatch at code 0, N = 8 (project row) | ≤ 5 % | 1.15 % | 3.90 % | 0.74 % | B, pump | met |
+| UP to DN mismatch at code 0, N = 16 (project row) | ≤ 5 % | 0.92 % | 2.78 % | 0.61 % | B, pump | met |
 
-Other figures of run A: the tt loop locked on band 11 (fast group, trim 3) at lock code 46.35 with a DAC step of 7.53 MHz, started 99.6 ps from lock and half an LSB low, and its phase error stayed within 15 ps from 72 ns on. It took 15.1 CPU minutes (15.8 wall). Kvco spans 1.74 to 5.23 GHz/V over the bands at tt, against a flat ±20 % target. No band started in a higher mode at any corner.
+Other figures of run B: the tt loop locked on band 11 (fast group, trim 3) at lock code 46.34 with a DAC step of 7.55 MHz, started 99.5 ps from lock and half an LSB low, and its phase error stayed within 15 ps from 72 ns on. At ss_hot it locked on band 14 but was still outside 15 ps at the end of the run. The loop bench took 79.6 CPU minutes at tt (74.2 wall), over the 30 minutes past which the specification's two-run form should serve; that form is not built yet. At ff_cold no band holds 4.0 GHz between codes 32 and 96, so the bench stops at the lock band search. Kvco spans 1.79 to 5.27 GHz/V over the bands at tt, against a flat ±20 % target. At ff_cold the fast group's trim 0 band, started from rest at code 127, did not settle into the fundamental mode (one mode error); no other band at any corner started in a higher mode.
 
 No random jitter, bandwidth, phase margin or relock figure exists yet, because the model is not built. ngspice's devices are silent in transient, so the loop run above says nothing about random jitter.
 
@@ -38,7 +38,7 @@ No random jitter, bandwidth, phase margin or relock figure exists yet, because t
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 
-The plots are made by `make plots` (scripts/plots.py) from the last ring and loop runs at tt, here run A.
+The plots are made by `make plots` (scripts/plots.py, which needs matplotlib) from the last ring and loop runs at tt, here run B.
 
 ## Sign-off
 
