@@ -141,7 +141,7 @@ def bias_point(env, band, code, name):
         "+ d0 d1 d2 d3 d4 d5 d6 pump_en guard vc bias_point",
         # at ff_cold the operating point at code 96 ended in nan without a
         # shunt, and with 1 TOhm in band 11; 100 pS a node is far below any
-        # driven node's conductance and moved vc by 0.02 mV
+        # driven node's conductance and moved vc by 0.02 mV against 100 GOhm
         ".option rshunt=1e10",
         ".control",
         "op",

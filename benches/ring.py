@@ -204,7 +204,7 @@ def main():
 
     kit_inverter = "INVx1_ASAP7_75t_R" in Path(netlist).read_text()
     if not kit_inverter:
-        log("ring: no kit inverter in the netlist, dac bits driven by 25 ps sources through 1 kOhm")
+        log("ring: no kit inverter in the netlist, dac bits driven by static sources through 1 kOhm")
     texts = (header, netlist, str(ROOT / "spice" / "vco.sp"), kit_inverter)
 
     bands = [(fast, trim) for fast in (0, 1) for trim in range(8)]

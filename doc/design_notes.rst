@@ -197,7 +197,11 @@ Gap between fast trim 0 and 1
 
 Bias start at ff_cold
    The ring decks stopped with "timestep too small" on vbn at ff_cold. The
-   ring bench sets a nodeset on vbn.
+   ring bench sets a nodeset on vbn. Once each code started from its own
+   operating point, the one at code 127 failed at ff_cold (run of
+   2026-12-22, fast group trim 0) with every node nan. The ring decks carry
+   a 10 GOhm shunt on every node, which moved band 0's top at tt by
+   0.012 %.
 
 Slow start of the fast trim 0 band at ff_cold
    Started from rest at code 127, the fast group's trim 0 band at ff_cold

@@ -15,8 +15,8 @@ Cwo2 os vss {cwire*cscale}
 * unit sinks, nfin 1 l 40n at 0.24 uA with 0.15 V across 625k
 * l 40n for drain rejection, the units see vc through the on switch
 * a bit's 2^k units are drawn apart but share gate, drain and ground, so each
-* bit is simulated as one sink of 2^k fins over 625k / 2^k, which cuts the
-* loop run's device count by a fifth
+* bit is simulated as one sink of 2^k fins over 625k / 2^k, with one wire load
+* in place of 2^k behind the degeneration; a lock band run is 17 % faster
 
 * bit 0
 * nfin 2 complement drives the 1-fin dump switch
