@@ -199,7 +199,7 @@ Bias start at ff_cold
    The ring decks stopped with "timestep too small" on vbn at ff_cold. The
    ring bench sets a nodeset on vbn. Once each code started from its own
    operating point, the one at code 127 failed at ff_cold (run of
-   2026-12-22, fast group trim 0) with every node nan. The ring decks carry
+   2026-12-22, slow group trim 0) with every node nan. The ring decks carry
    a 10 GOhm shunt on every node, which moved band 0's top at tt by
    0.012 %.
 
