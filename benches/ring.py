@@ -181,6 +181,31 @@ def simulate(workdir, fast, trim, code, texts):
     return t, values
 
 
+def measure(workdir, header, netlist, jobs, vdd, workers=WORKERS):
+    """Frequency, mean vc and stage phase of each (band, code) in jobs.
+
+    band is the register index 8*fast + trim. Other benches call this to
+    measure the ring at their own corner, so its keys stay put.
+    """
+    kit_inverter = "INVx1_ASAP7_75t_R" in Path(netlist).read_text()
+    texts = (header, netlist, str(ROOT / "spice" / "vco.sp"), kit_inverter)
+    start, stop = T_STOP - WINDOW, T_STOP
+
+    def one(job):
+        band, code = job
+        t, values = simulate(workdir, band // 8, band % 8, code, texts)
+        out, first, second, vc = values.T
+        inside = (t >= start) & (t <= stop)
+        return {
+            "f_hz": window_frequency(t, out, vdd / 2, start, stop),
+            "vc_v": float(np.mean(vc[inside])),
+            "phase_deg": stage_phase_deg(t, first, second, start, stop),
+        }
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return dict(zip(jobs, pool.map(one, jobs)))
+
+
 def measure_band(low_run, high_run, vdd):
     result = {}
     start, stop = T_STOP - WINDOW, T_STOP
