@@ -2,27 +2,31 @@ PYTHON ?= python3
 CONFIG := signoff/farin.toml
 CORNER ?= tt
 
-.PHONY: test unit signoff lock loop ring bench cosim plots clean
+.PHONY: test setup unit signoff lock loop ring bench cosim plots clean
 
 test: unit signoff
 
-unit:
+# python packages, from the requirements file
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
+unit: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: setup
 	@status=0; signoff run $(CONFIG) || status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
-loop:
+loop: setup
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-ring:
+ring: setup
 	signoff sim $(CONFIG) ring --corner $(CORNER)
 
-bench:
+bench: setup
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # the cosim bench loads this image by its path under the project root
@@ -36,7 +40,7 @@ build/cosim/loop_wrapper.vvp: benches/loop_wrapper.sv rtl/integral_path.sv
 cosim: build/cosim/loop_wrapper.vvp
 	signoff sim $(CONFIG) cosim --corner $(CORNER)
 
-plots:
+plots: setup
 	$(PYTHON) scripts/plots.py
 
 clean:
