@@ -345,8 +345,6 @@ def main():
     workdir = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     sigma_vt = float(os.environ["SIGNOFF_SIGMA_VT"])
-    rscale = float(os.environ["SIGNOFF_RSCALE"])
-    cscale = float(os.environ["SIGNOFF_CSCALE"])
     prepare(workdir)
     if "INVx1_ASAP7_75t_R" not in Path(netlist).read_text():
         raise RuntimeError("no kit inverter in the netlist for the bit drivers")
@@ -374,7 +372,6 @@ def main():
     # the carry glitch lasts about 1 ns, so the fit starts 3 ns after the step
     tau = step_tau(t, wave, T_STEP + 3e-9, T_TOGGLE - T_EDGE)
     ripple = peak_to_peak(t, wave, RIPPLE_FROM, T_STOP)
-    print(f"rl_cp_ns = {10e3 * rscale * 0.65e-12 * cscale * 1e9:.3f}")
     print(f"step_tau_ns = {tau * 1e9:.3f}")
     print(f"pole_mhz = {1e-6 / (2 * math.pi * tau):.2f}")
     print(f"ripple_toggle_mv = {1e3 * ripple:.4f}")

@@ -13,9 +13,10 @@ HEAD = """\
 .subckt dac vdd vss d0 d1 d2 d3 d4 d5 d6 vbn vc
 
 * load and ripple filter
-* r_l*c_p stays at or under 8.6 ns with both at +15 %
+* 0.62p so that with the device load on vc the time constant stays at or
+* under 8.6 ns with both passives at +15 %, 0.65p gave 8.89 ns at ss_hot
 Rl vdd vc {10k*rscale}
-Cp vc vss {0.65p*cscale}
+Cp vc vss {0.62p*cscale}
 
 * offset sink, 42 units for code 0 at vdd - 0.1
 * the always-on cascode copies the on switch of the units

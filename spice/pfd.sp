@@ -59,10 +59,20 @@ Mrsna rsb up rsn vss nmos_rvt l=20n nfin=2
 * nfin 2: series partner
 Mrsnb rsn dn vss vss nmos_rvt l=20n nfin=2
 
+* reset delay, two inverters so the reset pulse outlasts the pump's dn turn-on
+* nfin 1 l 40n: slow on purpose, the delay is wanted
+Mrd1p rd1 rsb vdd vdd pmos_rvt l=40n nfin=1
+* nfin 1: as the pmos
+Mrd1n rd1 rsb vss vss nmos_rvt l=40n nfin=1
+* nfin 1 l 40n: as the first
+Mrd2p rd2 rd1 vdd vdd pmos_rvt l=40n nfin=1
+* nfin 1: as the pmos
+Mrd2n rd2 rd1 vss vss nmos_rvt l=40n nfin=1
+
 * nfin 2: drives the eight reset gates of both sides
-Mrstp rst rsb vdd vdd pmos_rvt l=20n nfin=2
+Mrstp rst rd2 vdd vdd pmos_rvt l=20n nfin=2
 * nfin 2: as the pmos
-Mrstn rst rsb vss vss nmos_rvt l=20n nfin=2
+Mrstn rst rd2 vss vss nmos_rvt l=20n nfin=2
 
 * wiring
 Cw1 upa vss {cwire*cscale}
@@ -78,4 +88,6 @@ Cw10 dn vss {cwire*cscale}
 Cw11 rsb vss {cwire*cscale}
 Cw12 rsn vss {cwire*cscale}
 Cw13 rst vss {cwire*cscale}
+Cw14 rd1 vss {cwire*cscale}
+Cw15 rd2 vss {cwire*cscale}
 .ends pfd
