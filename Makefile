@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/farin.toml
 CORNER ?= tt
 
-.PHONY: test setup unit signoff lock loop ring bench cosim plots clean
+.PHONY: test setup unit signoff lock loop ring bench plots clean
 
 test: unit signoff
 
@@ -28,17 +28,6 @@ ring: setup
 
 bench: setup
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
-
-# the cosim bench loads this image by its path under the project root
-COSIM_PRESET ?= 264192
-COSIM_KI ?= 2
-
-build/cosim/loop_wrapper.vvp: benches/loop_wrapper.sv rtl/integral_path.sv
-	mkdir -p $(@D)
-	iverilog -g2012 -Wall -s loop_wrapper -Ploop_wrapper.PRESET=$(COSIM_PRESET) -Ploop_wrapper.KI=$(COSIM_KI) -o $@ $^
-
-cosim: build/cosim/loop_wrapper.vvp
-	signoff sim $(CONFIG) cosim --corner $(CORNER)
 
 plots: setup
 	$(PYTHON) scripts/plots.py

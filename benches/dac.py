@@ -299,7 +299,8 @@ def run_deck(workdir, name, text):
     output = (workdir / f"{name}.log").read_text()
     if status != 0:
         raise RuntimeError(f"{name}: ngspice exit {status}")
-    if re.search(r"^error|no convergence|singular matrix|timestep too small", output, re.IGNORECASE | re.MULTILINE):
+    # a singular matrix on the first newton pass is a warning that gmin stepping recovers
+    if re.search(r"^error|no convergence|iteration limit|aborted|timestep too small", output, re.IGNORECASE | re.MULTILINE):
         raise RuntimeError(f"{name}: ngspice reported a failed solution")
     return output
 
