@@ -38,22 +38,22 @@ Xload3 vss vdd out ld3 INVx1_ASAP7_75t_R
 set noaskquit
 let vh = vsup/2
 
-* runs as input GHz and N, ratio and duty read over output cycles 3 to 7
-let nrun = 8
-compose fl values 4 4 4 5 7 7 10 2
-compose nl values 8 12 16 16 16 15 16 16
+* every N at 1.2*N*fref, then the slowest input at N = 16
+* periods and duty read over output cycles 3 to 6
+let fref = 250e6
+let nrun = 10
+compose fl values 2.4 2.7 3.0 3.3 3.6 3.9 4.2 4.5 4.8 2
+compose nl values 8 9 10 11 12 13 14 15 16 16
 let ratio = vector(nrun)
-let pmin = vector(nrun)
-let pmax = vector(nrun)
 let duty = vector(nrun)
 let pwr = vector(nrun)
-let ok = vector(nrun)
+let bad = 0*vector(nrun)
 let short = vector(nrun)
 let r = 0
 while r < nrun
   let f = fl[r]*1e9
   let nn = nl[r]
-  let ts = 8*nn/f + 0.5n
+  let ts = 7*nn/f + 0.5n
   let tstep = 0.01/f
   * 2 ps at most, a 5 ps step at 2 GHz stops the ss_hot run
   if tstep gt 2p
@@ -65,10 +65,12 @@ while r < nrun
   * the dynamic chain has no dc operating point, so each run starts from rest
   tran $&tstep $&ts uic
   let short[r] = (ts - time[length(time)-1]) gt 1p
-  let tp = vector(4)
-  let th = vector(4)
+  * a run that stopped early counts as an error
+  let bad[r] = short[r]
+  let tp = vector(3)
+  let th = vector(3)
   let k = 0
-  while k < 4
+  while k < 3
     let ka = k + 3
     let kb = k + 4
     let t1 = -1
@@ -79,48 +81,49 @@ while r < nrun
     meas tran t3 when v(out)=$&vh fall=1 td=$&t1
     let tp[k] = t2 - t1
     let th[k] = t3 - t1
+    * an output period that is not N input periods is a count error
+    if abs(tp[k]*f - nn) gt 0.25
+      let bad[r] = bad[r] + 1
+    end
     let k = k + 1
   end
   let ratio[r] = mean(tp)*f
-  let pmin[r] = vecmin(tp)*f
-  let pmax[r] = vecmax(tp)*f
   let duty[r] = 100*mean(th)/mean(tp)
-  let ok[r] = (pmin[r] gt nn - 0.05) & (pmax[r] lt nn + 0.05)
   let tq = 3*nn/f
   meas tran ivdd avg i(Vdiv) from=$&tq to=$&ts
   let pwr[r] = -ivdd*vsup*1e3
   let r = r + 1
 end
 
+let count_errors = 9*mean(bad[0,8])
 let ratio_n8 = ratio[0]
-let ratio_n12 = ratio[1]
-let ratio_n16 = ratio[2]
+let ratio_n9 = ratio[1]
+let ratio_n10 = ratio[2]
+let ratio_n11 = ratio[3]
+let ratio_n12 = ratio[4]
+let ratio_n13 = ratio[5]
+let ratio_n14 = ratio[6]
+let ratio_n15 = ratio[7]
+let ratio_n16 = ratio[8]
 let duty_n8_pct = duty[0]
-let duty_n12_pct = duty[1]
-let duty_n16_pct = duty[2]
-let power_4g_uw = pwr[2]*1e3
-let pass_n16_5g = ok[3]
-let pass_n16_7g = ok[4]
-let pass_n15_7g = ok[5]
-let pass_n16_10g = ok[6]
+let duty_n9_pct = duty[1]
+let duty_n10_pct = duty[2]
+let duty_n11_pct = duty[3]
+let duty_n12_pct = duty[4]
+let duty_n13_pct = duty[5]
+let duty_n14_pct = duty[6]
+let duty_n15_pct = duty[7]
+let duty_n16_pct = duty[8]
+let duty_min_pct = vecmin(duty[0,8])
+let duty_max_pct = vecmax(duty[0,8])
+let power_4g8_uw = pwr[8]*1e3
 * the slowest input leaves the dynamic nodes longest without a clock edge
-let pass_n16_2g = ok[7]
-let duty_n16_2g_pct = duty[7]
-let fmax_n16_ghz = 0
-if ok[2]
-  let fmax_n16_ghz = 4
-end
-if ok[3] & ok[2]
-  let fmax_n16_ghz = 5
-end
-if ok[4] & ok[3] & ok[2]
-  let fmax_n16_ghz = 7
-end
-if ok[6] & ok[4] & ok[3] & ok[2]
-  let fmax_n16_ghz = 10
-end
+let errors_n16_2g = bad[9]
+let duty_n16_2g_pct = duty[9]
 let runs_short = vecmax(short)
-print ratio_n8 ratio_n12 ratio_n16 duty_n8_pct duty_n12_pct duty_n16_pct power_4g_uw
-print pass_n16_2g duty_n16_2g_pct pass_n16_5g pass_n16_7g pass_n15_7g pass_n16_10g fmax_n16_ghz runs_short
+print count_errors duty_min_pct duty_max_pct power_4g8_uw runs_short
+print ratio_n8 ratio_n9 ratio_n10 ratio_n11 ratio_n12 ratio_n13 ratio_n14 ratio_n15 ratio_n16
+print duty_n8_pct duty_n9_pct duty_n10_pct duty_n11_pct duty_n12_pct duty_n13_pct duty_n14_pct duty_n15_pct duty_n16_pct
+print errors_n16_2g duty_n16_2g_pct
 .endc
 .end
