@@ -1,6 +1,8 @@
 pfd pulse widths and linearity around zero phase error
 .param tper=4n
 .param skew=0
+.param refdel=1n refwid={tper/2-20p} refper={tper}
+.param fbdel={1n+skew} fbwid={tper/2-20p} fbper={tper}
 .csparam vsup={vdd}
 .option method=trap
 
@@ -8,8 +10,8 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 
 * ref and fb through kit inverters, both rise near 1n + k*tper, fb later by skew
-Vref refs 0 pulse({vdd} 0 1n 20p 20p {tper/2-20p} {tper})
-Vfb fbs 0 pulse({vdd} 0 {1n+skew} 20p 20p {tper/2-20p} {tper})
+Vref refs 0 pulse({vdd} 0 {refdel} 20p 20p {refwid} {refper})
+Vfb fbs 0 pulse({vdd} 0 {fbdel} 20p 20p {fbwid} {fbper})
 Xrefinv vss vdd refs ref INVx1_ASAP7_75t_R
 Xfbinv vss vdd fbs fb INVx1_ASAP7_75t_R
 Cwref ref vss {cwire*cscale}
@@ -17,11 +19,10 @@ Cwfb fb vss {cwire*cscale}
 
 Xpfd vdd vss ref fb up dn pfd
 
-* the start state, without it the operating point fails at ff_cold
-* up and dn are held low through the operating point, a nodeset alone let
-* a run start with up high and pair each fb edge with the previous ref edge
-.ic v(up)=0 v(dn)=0
-.nodeset v(xpfd.rst)=0 v(xpfd.rsb)={vdd} v(xpfd.rd1)=0 v(xpfd.rd2)={vdd} v(xpfd.upb)={vdd} v(xpfd.dnb)={vdd} v(xpfd.uparm)={vdd} v(xpfd.dnarm)={vdd}
+* the start state, raised iteration limits and a 1 Tohm shunt on every node,
+* without them the operating point with the pump fails at ff_cold
+.options itl1=1000 itl2=1000 rshunt=1e12
+.nodeset v(up)=0 v(dn)=0 v(xpfd.rst)=0 v(xpfd.rsb)={vdd} v(xpfd.rd1)=0 v(xpfd.rd2)={vdd} v(xpfd.upb)={vdd} v(xpfd.dnb)={vdd} v(xpfd.uparm)={vdd} v(xpfd.dnarm)={vdd}
 
 * the charge pump as load, enabled at n = 16 with the guard low and vc held at vdd - 0.25
 Xbias vdd vss vbn vbp vref bias
@@ -59,8 +60,6 @@ let skews[3] = 5e-12
 let skews[4] = -5e-12
 let skews[5] = 1e-12
 let skews[6] = -1e-12
-let skews[7] = 150e-12
-let skews[8] = -150e-12
 let wup = vector(nskew)
 let wdn = vector(nskew)
 let qnet = vector(nskew)
@@ -68,7 +67,7 @@ let qpump = vector(nskew)
 let tend = vector(nskew)
 let ton = vector(nskew)
 let k = 0
-while k < nskew
+while k < 7
   let sk = skews[k]
   alterparam skew = $&sk
   reset
@@ -93,24 +92,45 @@ while k < nskew
   let qnet[k] = (qu - qd)/vsup
   meas tran qp integ i(Vvc) from=4.5n to=8.5n
   let qpump[k] = qp
-
-  * pump turn-on, 50 % of the current 120 ps into a 150 ps pulse
-  if k gt 6
-    let tfirst = ur
-    if k eq 8
-      let tfirst = dr
-    end
-    let tbase = tfirst - 20p
-    let tplat = tfirst + 120p
-    meas tran ibase find i(Vvc) at=$&tbase
-    meas tran iplat find i(Vvc) at=$&tplat
-    let ihalf = (ibase + iplat)/2
-    let thalf = -1
-    meas tran thalf when i(Vvc)=$&ihalf cross=1 td=$&tbase
-    let ton[k] = thalf - tfirst
-  end
   let k = k + 1
 end
+
+* pump turn-on, 50 % of the current 120 ps after up or dn rises with the other input held
+* The other input rises once at 0.5 ns and stays high, so up or dn stays high from its last
+* rise whatever state the run starts in. A tri-state pfd started with an output high pairs
+* each edge with the previous one.
+alterparam fbdel = 0.5n
+alterparam fbwid = 100n
+alterparam fbper = 200n
+reset
+tran 1p 10n
+let tend[7] = time[length(time)-1]
+meas tran tup when v(up)=$&vh rise=last
+let tbase = tup - 20p
+let tplat = tup + 120p
+meas tran ibase find i(Vvc) at=$&tbase
+meas tran iplat find i(Vvc) at=$&tplat
+let ihalf = (ibase + iplat)/2
+meas tran thalf when i(Vvc)=$&ihalf cross=1 td=$&tbase
+let ton[7] = thalf - tup
+
+alterparam fbdel = 1n
+alterparam fbwid = 1.98n
+alterparam fbper = 4n
+alterparam refdel = 0.5n
+alterparam refwid = 100n
+alterparam refper = 200n
+reset
+tran 1p 10n
+let tend[8] = time[length(time)-1]
+meas tran tdn when v(dn)=$&vh rise=last
+let tbase = tdn - 20p
+let tplat = tdn + 120p
+meas tran ibase find i(Vvc) at=$&tbase
+meas tran iplat find i(Vvc) at=$&tplat
+let ihalf = (ibase + iplat)/2
+meas tran thalf when i(Vvc)=$&ihalf cross=1 td=$&tbase
+let ton[8] = thalf - tdn
 
 let up_ps = wup[0]*1e12
 let dn_ps = wdn[0]*1e12
