@@ -2,7 +2,8 @@
 
 module loop_integral #(
     parameter int PRESET = 0,
-    parameter int KI = 6
+    parameter int KI = 6,
+    parameter int N = 16
 ) (
     input  logic       clk,
     input  logic       decision,
@@ -19,6 +20,7 @@ module loop_integral #(
         .rst_n      (rst_n),
         .decision   (decision),
         .ki         (4'(KI)),
+        .n          (5'(N)),
         .hold       (1'b0),
         .load       (!run),
         .load_value (19'(PRESET)),

@@ -2,7 +2,8 @@
 
 module loop_wrapper #(
     parameter int PRESET = 'h40800,
-    parameter int KI = 2
+    parameter int KI = 2,
+    parameter int N = 16
 ) (
     input  logic       clk,
     input  logic       decision,
@@ -32,6 +33,7 @@ module loop_wrapper #(
         .rst_n      (rst_n),
         .decision   (decision),
         .ki         (4'(KI)),
+        .n          (5'(N)),
         .hold       (1'b0),
         .load       (power_on != 2'd2),
         .load_value (19'(PRESET)),

@@ -5,6 +5,7 @@ module integral_path (
     input  logic        rst_n,
     input  logic        decision,
     input  logic [3:0]  ki,
+    input  logic [4:0]  n,
     input  logic        hold,
     input  logic        load,
     input  logic [18:0] load_value,
@@ -12,15 +13,20 @@ module integral_path (
     output logic [6:0]  dac
 );
 
-    localparam logic [18:0] CODE_MAX = '1;
+    localparam logic [22:0] TOTAL_MAX = '1;
 
+    // four bits below the code's fraction carry the step's n/16 share
     logic        decision_q;
-    logic [18:0] step;
-    logic [19:0] raised;
-    logic [19:0] lowered;
+    logic [3:0]  shift;
+    logic [22:0] step;
+    logic [22:0] total;
+    logic [23:0] raised;
+    logic [23:0] lowered;
     logic [11:0] residue;
     logic [12:0] modulator_sum;
     logic [7:0]  dac_next;
+
+    assign code = total[22:4];
 
     // decision retimed
 
@@ -32,22 +38,24 @@ module integral_path (
 
     // accumulator
 
-    // gears above 12 are clamped to the finest step
-    assign step = (ki > 4'd12) ? 19'd1 : (19'd1 << (4'd12 - ki));
+    // step is 2^-ki * n/16 lsb, so the integral zero keeps its place as n
+    // moves, and gears above 12 are clamped to the finest step
+    assign shift = (ki > 4'd12) ? 4'd0 : 4'd12 - ki;
+    assign step  = 23'(n) << shift;
 
-    assign raised  = {1'b0, code} + {1'b0, step};
-    assign lowered = {1'b0, code} - {1'b0, step};
+    assign raised  = {1'b0, total} + {1'b0, step};
+    assign lowered = {1'b0, total} - {1'b0, step};
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)
-            code <= '0;
+            total <= '0;
         else if (load)
-            code <= load_value;
+            total <= {load_value, 4'd0};
         else if (!hold) begin
             if (decision_q)
-                code <= lowered[19] ? '0 : lowered[18:0];
+                total <= lowered[23] ? '0 : lowered[22:0];
             else
-                code <= raised[19] ? CODE_MAX : raised[18:0];
+                total <= raised[23] ? TOTAL_MAX : raised[22:0];
         end
 
     // first-order sigma-delta on the fraction

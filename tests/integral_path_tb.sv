@@ -9,6 +9,7 @@ module integral_path_tb;
     logic        rst_n = 1'b0;
     logic        decision = 1'b0;
     logic [3:0]  ki = 4'd0;
+    logic [4:0]  n = 5'd16;
     logic        hold = 1'b0;
     logic        load = 1'b0;
     logic [18:0] load_value = '0;
@@ -54,10 +55,12 @@ module integral_path_tb;
             $display("FAIL unknown output at %0t", $time);
         end
 
-    task automatic step_check(input int gear, input bit down);
+    // code counts of five steps, 5 * 2^(12 - ki) * n/16
+    task automatic step_check(input int gear, input bit down, input int ratio = 16);
         int expected;
         logic [18:0] start;
         ki = gear[3:0];
+        n = ratio[4:0];
         hold = 1'b1;
         preset(fixed(64, 0));
         decision = down;
@@ -65,13 +68,31 @@ module integral_path_tb;
         hold = 1'b0;
         start = code;
         cycles(5);
-        expected = 5 * (1 << (12 - gear));
+        expected = 5 * (1 << (12 - gear)) * ratio / 16;
         if (down)
             check(int'(start) - int'(code) == expected,
-                  $sformatf("step down at ki %0d", gear));
+                  $sformatf("step down at ki %0d n %0d", gear, ratio));
         else
             check(int'(code) - int'(start) == expected,
-                  $sformatf("step up at ki %0d", gear));
+                  $sformatf("step up at ki %0d n %0d", gear, ratio));
+        n = 5'd16;
+    endtask
+
+    // sixteen steps of the finest gear, which fall below the code's fraction
+    task automatic fine_check(input int ratio);
+        logic [18:0] start;
+        ki = 4'd12;
+        n = ratio[4:0];
+        hold = 1'b1;
+        preset(fixed(64, 0));
+        decision = 1'b0;
+        cycles(2);
+        hold = 1'b0;
+        start = code;
+        cycles(16);
+        check(int'(code) - int'(start) == ratio,
+              $sformatf("sixteen fine steps at n %0d", ratio));
+        n = 5'd16;
     endtask
 
     task automatic mean_check(input int integer_part, input int fraction);
@@ -106,6 +127,17 @@ module integral_path_tb;
         step_check(7, 1'b1);
         step_check(12, 1'b0);
         step_check(12, 1'b1);
+
+        // step scaled with n
+        step_check(0, 1'b0, 8);
+        step_check(0, 1'b1, 8);
+        step_check(5, 1'b0, 12);
+        step_check(5, 1'b1, 12);
+        step_check(8, 1'b0, 8);
+        step_check(8, 1'b1, 13);
+        fine_check(8);
+        fine_check(11);
+        fine_check(16);
 
         // gear beyond 12 takes the finest step
         ki = 4'd15;

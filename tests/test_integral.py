@@ -4,6 +4,7 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+CHECKS = 36
 
 
 def tool(name):
@@ -26,4 +27,5 @@ def test_integral_path_bench(tmp_path):
     tally = re.search(r"^(\d+) passed, (\d+) failed$", run.stdout, re.M)
     assert tally, run.stdout
     assert int(tally.group(2)) == 0, run.stdout
-    assert int(tally.group(1)) >= 20, run.stdout
+    # every check of the bench, so a dropped check shows too
+    assert int(tally.group(1)) == CHECKS, run.stdout
