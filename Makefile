@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/farin.toml
 CORNER ?= tt
 
-.PHONY: test setup unit signoff lock loop ring bench cosim plots clean
+.PHONY: test setup unit signoff lock loop loop-whole ring bench cosim plots clean
 
 test: unit signoff
 
@@ -22,6 +22,10 @@ lock:
 
 loop: setup
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# the whole closed loop on transistors at tt, over an hour, outside CI
+loop-whole: setup
+	LOOP_FORM=whole signoff sim $(CONFIG) loop --corner tt
 
 ring: setup
 	signoff sim $(CONFIG) ring --corner $(CORNER)

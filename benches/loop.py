@@ -1,10 +1,11 @@
-"""Whole-loop bench on transistors.
+"""Loop bench in the specification's two-run form, or the whole transistor loop.
 
-Measures the lock band and lock code of the corner on the assembled
-analog top with the pump off, then runs the closed loop with the integral
-path's RTL in d_cosim from half an LSB below the lock code and a 100 ps
-phase error, and prints the lock figures over the last 32 reference
-cycles.
+The two-run form finds the lock band and code from the ring's curve and one
+short run of the analog top, runs the settling run with the oscillator and
+divider behavioural (fitted here at the corner) and the other blocks on
+transistors, and then a pair of short runs of the whole top on transistors,
+started in lock with the feedback 40 ps early and 40 ps late. LOOP_FORM=whole
+runs the whole transistor loop instead.
 """
 
 import concurrent.futures
@@ -16,32 +17,77 @@ import subprocess
 import sys
 import time
 
+import numpy as np
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from farin import measure  # noqa: E402
+from model import edge_loop  # noqa: E402
+import ring  # noqa: E402
 
 FREF = 250e6
+PERIOD = 1 / FREF
 N_DIV = 16
 F_TARGET = N_DIV * FREF
+FRACTION_BITS = 12
+PUMP_GAIN = 4
+LOCK_CYCLES = 32
+WORKERS = 2
+
+# whole transistor loop
 KI = 8
 PHASE_START = 100e-12
 CODE_OFFSET = -0.5
-FRACTION_BITS = 12
 T_ENABLE = 12e-9
 T_RUN = 300e-9
 MAX_STEP = 2e-12
 CODE_STEP = 1e-12
-LOCK_CYCLES = 32
 T_CODE = 16e-9
 BAND_START = {"tt": 11, "ss_hot": 14, "ff_cold": 11}
 BAND_TRIES = 6
 PAIR_TRIES = 4
-WORKERS = 2
+
+# settling run
+SETTLE_ENABLE = 12e-9
+SETTLE_STEP = 5e-12
+SETTLE_CODE_STEP = -0.2
+SETTLE_BAND = 15e-12
+SETTLE_WITHIN = 150e-9
+LIMIT_CYCLE = 10e-12
+GEARS = range(4, 11)
+FIT_CODES = (-3, 0, 1, 4)
+EDGE_GAIN = 35.0
+
+# transistor pair
+PAIR_SKEW = 40e-12
+PAIR_CYCLES = 11
+MIN_CYCLES = 10
+TRACKING_KI = 12
+FLOP_THRESHOLD = 5e-12
+PUMP_SKEWS = (0.0, PAIR_SKEW, -PAIR_SKEW)
+PUMP_CYCLES = 6
+
+TOP_PORTS = {
+    "vdd", "vss", "ref", "fast", "slow", "trim0", "trim1", "trim2", "n0", "n1", "n2", "n3", "n4",
+    "g0", "g1", "g2", "d0", "d1", "d2", "d3", "d4", "d5", "d6", "pump_en", "guard", "gate_en",
+    "q", "fb", "clk_out", "vc",
+}
+BEHAVIOURAL = ("vco", "vco_buffer", "divider", "clock_gate", "driver")
 
 
 class BenchError(RuntimeError):
     pass
+
+
+def log(message):
+    print(message, file=sys.stderr)
+
+
+def cpu_minutes():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
 
 
 def environment():
@@ -65,6 +111,81 @@ def environment():
     }
 
 
+# netlist text
+
+def logical_lines(text):
+    """SPICE lines with '+' continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise BenchError("continuation line before any line")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subckt(text, name):
+    """(ports, body lines) of subcircuit name in text."""
+    lines = logical_lines(text)
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if fields[0].lower() == ".subckt" and fields[1] == name:
+            for end, inner in enumerate(lines[index + 1:], start=index + 1):
+                if inner.split()[0].lower() == ".ends":
+                    return fields[2:], lines[index + 1:end]
+            raise BenchError(f"subcircuit {name} has no .ends")
+    raise BenchError(f"no subcircuit {name}")
+
+
+def top_ports():
+    ports, _ = subckt((ROOT / "spice/farin_analog.sp").read_text(), "farin_analog")
+    unknown = [port for port in ports if port not in TOP_PORTS]
+    if unknown:
+        raise BenchError("farin_analog has ports the bench does not drive: " + ", ".join(unknown))
+    return ports
+
+
+def instance_line(name, ports, cell, extra=()):
+    """Instance of cell whose ports take the bench's nets of the same name, vss on ground."""
+    nets = ["0" if port == "vss" else port for port in ports] + list(extra)
+    return f"{name} " + " ".join(nets) + f" {cell}"
+
+
+def probed_top(name, ports, drop=()):
+    """farin_analog as subcircuit name, with the pump's vc pin brought out on port pump_out.
+
+    Instances of the cells in drop are left out. The bench puts a 0 V source
+    between pump_out and vc to read the pump's current.
+    """
+    _, body = subckt((ROOT / "spice/farin_analog.sp").read_text(), "farin_analog")
+    pump_ports, _ = subckt((ROOT / "spice/charge_pump.sp").read_text(), "charge_pump")
+    out_pin = pump_ports.index("vc")
+    lines = [f".subckt {name} " + " ".join(ports) + " pump_out"]
+    pumps = 0
+    for line in body:
+        fields = line.split()
+        cell = fields[-1]
+        if cell in drop:
+            continue
+        if cell == "charge_pump":
+            if len(fields) != len(pump_ports) + 2:
+                raise BenchError("the pump instance does not match its subcircuit's ports")
+            fields[1 + out_pin] = "pump_out"
+            pumps += 1
+        lines.append(" ".join(fields))
+    if pumps != 1:
+        raise BenchError(f"farin_analog holds {pumps} pump instances")
+    lines.append(f".ends {name}")
+    return lines
+
+
+# bit maps
+
 def band_bits(band):
     fast = 1 if band >= 8 else 0
     trim = band - 8 * fast
@@ -74,6 +195,21 @@ def band_bits(band):
 
 def divider_bits(n):
     return {f"n{bit}": (n >> bit) & 1 for bit in range(5)}
+
+
+def gain_bits(gain):
+    return {f"g{bit}": (gain >> bit) & 1 for bit in range(3)}
+
+
+def code_bits(code):
+    if not 0 <= code <= 127:
+        raise BenchError(f"DAC code {code} is outside 0 to 127")
+    return {f"d{bit}": (code >> bit) & 1 for bit in range(7)}
+
+
+def msb_first(prefix, width):
+    # d_cosim lists a vector's bits from the most significant down
+    return " ".join(f"{prefix}{bit}" for bit in reversed(range(width)))
 
 
 def tie(name, level):
@@ -94,9 +230,12 @@ def common_lines(env):
     ]
 
 
-def static_ties(band, n):
-    lines = ["* band and division ratio, static"]
-    for name, level in {**band_bits(band), **divider_bits(n)}.items():
+def static_ties(band, n, ports=None):
+    bits = {**band_bits(band), **divider_bits(n)}
+    if ports is None or "g0" in ports:
+        bits.update(gain_bits(PUMP_GAIN))
+    lines = ["* band, division ratio and pump gain, static"]
+    for name, level in bits.items():
         lines.append(tie(name, level))
     return lines
 
@@ -109,7 +248,21 @@ def ring_kick():
     return [".ic " + " ".join(f"v({node})={value}" for node, value in KICKED.items())]
 
 
-def bias_point(env, band, code, name):
+def run_spice(deck, data=True):
+    log_path = deck.with_suffix(".log")
+    with open(log_path, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    text = log_path.read_text(errors="replace")
+    if result.returncode != 0:
+        raise BenchError(f"ngspice failed on {deck.name}: exit {result.returncode}")
+    for marker in ("Error", "error:", "Timestep too small", "singular matrix"):
+        if marker in text:
+            raise BenchError(f"ngspice reported '{marker}' in {log_path.name}")
+    return deck.with_suffix(".dat") if data else None
+
+
+def bias_point(env, band, code, name, ports):
     """Node voltages of the bias, DAC, idle pump and still ring at a static code.
 
     The dynamic logic of the whole top has no DC solution, so the loop
@@ -118,26 +271,27 @@ def bias_point(env, band, code, name):
     """
     deck = env["dir"] / f"{name}.cir"
     table = deck.with_suffix(".txt")
+    gain = " g0 g1 g2" if "g0" in ports else ""
     lines = [f"bias point at code {code}"] + common_lines(env)[:3] + [
-        ".subckt bias_point vdd vss ref fast slow trim0 trim1 trim2 n0 n1 n2 n3 n4",
+        ".subckt bias_point vdd vss ref fast slow trim0 trim1 trim2 n0 n1 n2 n3 n4" + gain,
         "+ d0 d1 d2 d3 d4 d5 d6 pump_en guard vc",
         "Xbias vdd vss vbn vbp vref bias",
         "Xvco vdd vss vc vbn fast slow trim0 trim1 trim2 outp outn vco",
         "Xbuffer vdd vss outp outn ring_clk vco_buffer",
-        "Xpump vdd vss up dn pump_en guard n0 n1 n2 n3 n4 vref vbp vc charge_pump",
+        pump_instance(ports),
         "Xdac vdd vss d0 d1 d2 d3 d4 d5 d6 vref vc dac",
         "Xup_low vss vdd vdd up INVx1_ASAP7_75t_R",
         "Xdn_low vss vdd vdd dn INVx1_ASAP7_75t_R",
         ".ends bias_point",
         "Vdd vdd 0 {vdd}",
         "Vddl vddl 0 {vdd}",
-    ] + static_ties(band, N_DIV)
-    for bit in range(7):
-        lines.append(tie(f"d{bit}", (code >> bit) & 1))
+    ] + static_ties(band, N_DIV, ports)
+    for bit, level in code_bits(code).items():
+        lines.append(tie(bit, level))
     for net in ("ref", "pump_en", "guard"):
         lines.append(tie(net, 0))
     lines += [
-        "Xpll vdd 0 ref fast slow trim0 trim1 trim2 n0 n1 n2 n3 n4",
+        "Xpll vdd 0 ref fast slow trim0 trim1 trim2 n0 n1 n2 n3 n4" + gain,
         "+ d0 d1 d2 d3 d4 d5 d6 pump_en guard vc bias_point",
         # at ff_cold the operating point at code 96 ended in nan without a
         # shunt, and with 1 TOhm in band 11; 100 pS a node is far below any
@@ -168,20 +322,25 @@ def bias_point(env, band, code, name):
     return voltages
 
 
-def initial_lines(voltages):
+def pump_instance(ports):
+    """The top's pump line, read from farin_analog so its gain pins follow."""
+    _, body = subckt((ROOT / "spice/farin_analog.sp").read_text(), "farin_analog")
+    lines = [line for line in body if line.split()[-1] == "charge_pump"]
+    if len(lines) != 1:
+        raise BenchError("farin_analog must hold one pump instance")
+    return lines[0]
+
+
+def initial_lines(voltages, keep=None):
     lines = ["* start from the bias block's and the DAC's own operating point"]
     for node, value in sorted(voltages.items()):
-        lines.append(f".ic v({node})={value:.6e}")
+        if keep is None or keep(node):
+            lines.append(f".ic v({node})={value:.6e}")
     return lines
 
 
-def top_and_run(voltages, signals, step, t_stop, path):
-    """The analog top with its tile load, its start state and the transient."""
+def run_lines(signals, step, t_stop, path):
     return [
-        "Xpll vdd 0 ref fast slow trim0 trim1 trim2 n0 n1 n2 n3 n4 d0 d1 d2 d3 d4 d5 d6",
-        "+ pump_en guard gate_en q fb clk_out vc farin_analog",
-        "Cload clk_out 0 20f",
-    ] + ring_kick() + initial_lines(voltages) + [
         ".control",
         "save " + " ".join(signals),
         f"tran {step:.3e} {t_stop:.6e} 0 {step:.3e} uic",
@@ -192,57 +351,67 @@ def top_and_run(voltages, signals, step, t_stop, path):
     ]
 
 
-def code_deck(env, band, code, path, voltages):
-    lines = [f"lock band code {code} band {band}"] + common_lines(env) + static_ties(band, N_DIV)
+def top_and_run(voltages, signals, step, t_stop, path, ports, probed=False):
+    """The analog top with its tile load, its start state and the transient."""
+    if probed:
+        top = [instance_line("Xpll", ports, "farin_probed", ["pump_out"]),
+               "Vpump_meter pump_out vc 0"]
+    else:
+        top = [instance_line("Xpll", ports, "farin_analog")]
+    return top + ["Cload clk_out 0 20f"] + ring_kick() + initial_lines(voltages) \
+        + run_lines(signals, step, t_stop, path)
+
+
+def read_signals(path, signals, t_stop):
+    time_axis, values = measure.read_wrdata(path, repeated_times=True)
+    if values.shape[1] != len(signals):
+        raise BenchError(f"{path.name} holds {values.shape[1]} vectors, not {len(signals)}")
+    if time_axis[-1] < t_stop * 0.9999:
+        raise BenchError(f"{path.name} stopped at {time_axis[-1]:.4e} s of {t_stop:.4e} s")
+    return {name: values[:, index] for index, name in enumerate(signals)}, time_axis
+
+
+# lock band and code
+
+def code_deck(env, band, code, path, voltages, ports):
+    lines = [f"lock band code {code} band {band}"] + common_lines(env) + static_ties(band, N_DIV, ports)
     lines.append("* static code and idle proportional path")
-    for bit in range(7):
-        lines.append(tie(f"d{bit}", (code >> bit) & 1))
+    for bit, level in code_bits(code).items():
+        lines.append(tie(bit, level))
     for name, level in {"pump_en": 0, "guard": 0, "gate_en": 1, "ref": 0}.items():
         lines.append(tie(name, level))
     # 1 ps puts the ring 0.12 % faster than the loop run's 2 ps, but a lock
     # code taken at 2 ps left the loop unsettled (see the design notes)
-    lines += top_and_run(voltages, ["v(xpll.ring_clk)", "v(vc)"], CODE_STEP, T_CODE, path)
+    lines += top_and_run(voltages, ["v(xpll.ring_clk)", "v(vc)"], CODE_STEP, T_CODE, path, ports)
     path.write_text("\n".join(lines) + "\n")
 
 
-def run_spice(deck, data=True):
-    log = deck.with_suffix(".log")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent,
-                                stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed on {deck.name}: exit {result.returncode}")
-    for marker in ("Error", "error:", "Timestep too small", "singular matrix"):
-        if marker in text:
-            raise BenchError(f"ngspice reported '{marker}' in {log.name}")
-    return deck.with_suffix(".dat") if data else None
-
-
-def ring_frequency(env, band, code):
+def ring_frequency(env, band, code, ports):
+    """Frequency and mean vc of the whole top's ring at a static code, pump off."""
     deck = env["dir"] / f"code_b{band}_c{code}.cir"
-    voltages = bias_point(env, band, code, f"bias_b{band}_c{code}")
-    code_deck(env, band, code, deck, voltages)
+    voltages = bias_point(env, band, code, f"bias_b{band}_c{code}", ports)
+    code_deck(env, band, code, deck, voltages, ports)
     time_axis, values = measure.read_wrdata(run_spice(deck))
-    clock = values[:, 0]
     if time_axis[-1] < T_CODE * 0.999:
         raise BenchError(f"{deck.name} stopped at {time_axis[-1]:.3e} s")
-    edges = measure.crossings(time_axis, clock, env["vdd"] / 2, rising=True)
+    edges = measure.crossings(time_axis, values[:, 0], env["vdd"] / 2, rising=True)
     # the ring's gate load pulls vc a few millivolts below the static bias
     # point within about 8 ns, so the count starts after that
-    return measure.mean_frequency(edges[edges > T_CODE - 6e-9])
+    window = time_axis > T_CODE - 6e-9
+    return measure.mean_frequency(edges[edges > T_CODE - 6e-9]), float(np.mean(values[window, 1]))
 
 
-def measure_codes(env, band, codes):
+def measure_codes(env, band, codes, ports):
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {code: pool.submit(ring_frequency, env, band, code) for code in codes}
-        return {code: future.result() for code, future in futures.items()}
+        futures = {code: pool.submit(ring_frequency, env, band, code, ports) for code in codes}
+        return {code: future.result()[0] for code, future in futures.items()}
 
 
-def lock_code(env):
+def whole_lock_code(env, ports):
+    """Lock band and code from lock band runs of the whole top (the whole form)."""
     band = BAND_START.get(env["corner"], 8)
     for _ in range(BAND_TRIES):
-        low, high = measure_codes(env, band, (32, 96)).values()
+        low, high = measure_codes(env, band, (32, 96), ports).values()
         if low > F_TARGET and band > 0:
             band -= 1
             continue
@@ -258,7 +427,7 @@ def lock_code(env):
     estimate = 32 + (F_TARGET - low) / (high - low) * 64
     for _ in range(PAIR_TRIES):
         floor_code = min(max(int(math.floor(estimate)), 0), 126)
-        below, above = measure_codes(env, band, (floor_code, floor_code + 1)).values()
+        below, above = measure_codes(env, band, (floor_code, floor_code + 1), ports).values()
         points.update({floor_code: below, floor_code + 1: above})
         if not below < above:
             raise BenchError(f"codes {floor_code} and {floor_code + 1} are not monotonic")
@@ -268,71 +437,139 @@ def lock_code(env):
     raise BenchError(f"the lock code did not settle between adjacent codes near {estimate:.2f}")
 
 
-def compile_integral(env, preset):
-    vvp = env["dir"] / "loop_integral.vvp"
-    command = ["iverilog", "-g2012", f"-Ploop_integral.PRESET={preset}", f"-Ploop_integral.KI={KI}",
-               "-o", str(vvp), str(ROOT / "benches/loop_integral.sv"), str(ROOT / "rtl/integral_path.sv")]
+def ring_points(env, jobs):
+    folder = env["dir"] / "ring"
+    folder.mkdir(exist_ok=True)
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {env['osdi']}\n")
+    try:
+        return ring.measure(folder, env["header"], env["netlist"], list(jobs), env["vdd"], WORKERS)
+    except (RuntimeError, ValueError) as error:
+        raise BenchError(f"ring runs: {error}") from error
+
+
+def ring_band(env):
+    """The band whose codes 32 and 96 bracket N*fref on the ring's curve."""
+    band = BAND_START.get(env["corner"], 8)
+    seen = set()
+    for _ in range(BAND_TRIES):
+        seen.add(band)
+        points = ring_points(env, [(band, 32), (band, 96)])
+        low, high = points[band, 32]["f_hz"], points[band, 96]["f_hz"]
+        log(f"ring band {band}: {low / 1e9:.4f} GHz at code 32, {high / 1e9:.4f} GHz at code 96")
+        step = -1 if low > F_TARGET else 1 if high < F_TARGET else 0
+        if step == 0:
+            return band, low, high
+        if not 0 <= band + step <= 15 or band + step in seen:
+            break
+        band += step
+    raise BenchError("no band's codes 32 to 96 bracket the target frequency")
+
+
+def bracket_code(codes, frequencies, target):
+    """Fractional code where frequency crosses target, between the two nearest codes."""
+    codes = list(codes)
+    for low, high in zip(codes, codes[1:]):
+        f_low, f_high = frequencies[low], frequencies[high]
+        if not f_low < f_high:
+            raise BenchError(f"codes {low} and {high} are not monotonic")
+        if f_low <= target <= f_high:
+            return low + (target - f_low) / (f_high - f_low) * (high - low)
+    raise BenchError("the measured codes do not bracket the target")
+
+
+def fit_curve(vc, f_hz):
+    """Quadratic f(vc) through the ring's points, about their mean vc."""
+    vc, f_hz = np.asarray(vc, dtype=float), np.asarray(f_hz, dtype=float)
+    if vc.size < 3 or vc.size != f_hz.size:
+        raise BenchError("the fit needs three or more (vc, f) points")
+    centre = float(np.mean(vc))
+    coefficients = np.polyfit(vc - centre, f_hz, 2)
+    residual = f_hz - np.polyval(coefficients, vc - centre)
+    return {"centre": centre, "a2": coefficients[0], "a1": coefficients[1], "a0": coefficients[2],
+            "residual_hz": float(np.max(np.abs(residual)))}
+
+
+def curve_value(fit, vc):
+    x = vc - fit["centre"]
+    return fit["a0"] + fit["a1"] * x + fit["a2"] * x * x
+
+
+def curve_slope(fit, vc):
+    return fit["a1"] + 2 * fit["a2"] * (vc - fit["centre"])
+
+
+def curve_expression(fit, node="v(vc)"):
+    x = f"({node}-{fit['centre']:.9e})"
+    return f"{fit['a0']:.9e}+{fit['a1']:.9e}*{x}+{fit['a2']:.9e}*{x}*{x}"
+
+
+# integral path
+
+def compile_integral(env, preset, ki, name):
+    vvp = env["dir"] / f"{name}.vvp"
+    command = ["iverilog", "-g2012", f"-Ploop_integral.PRESET={preset}", f"-Ploop_integral.KI={ki}",
+               f"-Ploop_integral.N={N_DIV}", "-o", str(vvp),
+               str(ROOT / "benches/loop_integral.sv"), str(ROOT / "rtl/integral_path.sv")]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError("iverilog failed: " + result.stderr.strip())
     return vvp
 
 
-def loop_deck(env, band, vvp, ref_delay, t_stop, path, signals, voltages):
-    bits = " ".join(f"dd{bit}" for bit in range(7))
-    msb_first = " ".join(f"dd{bit}" for bit in reversed(range(7)))
-    lines = [f"closed loop band {band}"] + common_lines(env) + static_ties(band, N_DIV)
-    lines += [
+def reference_lines(ref_delay):
+    return [
         "* reference through two kit inverters",
         f"Vref ref_source 0 pulse(0 {{vdd}} {ref_delay:.6e} 20p 20p {0.5 / FREF - 20e-12:.6e} {1 / FREF:.6e})",
         "Xref1 0 vddl ref_source ref_bar INVx1_ASAP7_75t_R",
         "Xref2 0 vddl ref_bar ref INVx2_ASAP7_75t_R",
+    ]
+
+
+def integral_lines(vvp, t_enable, guard):
+    return [
         "* loop enable",
-        f"Vrun run_source 0 pulse({{vdd}} 0 {T_ENABLE:.6e} 20p 20p 1 2)",
+        f"Vrun run_source 0 pulse({{vdd}} 0 {t_enable:.6e} 20p 20p 1 2)",
         "Xrun1 0 vddl run_source pump_en INVx1_ASAP7_75t_R",
-        tie("guard", 0),
-        tie("gate_en", 1),
+        tie("guard", guard),
         "* integral path RTL",
         "Aclock [ref q pump_en reset_n] [dclk dq drun dreset_n] bridge_in",
         ".model bridge_in adc_bridge in_low={vdd*0.5} in_high={vdd*0.5} rise_delay=1e-12 fall_delay=1e-12",
         "* power-on reset, whose release also makes d_cosim publish the preset",
         "Vreset reset_n 0 pulse(0 {vdd} 20p 1p 1p 1 2)",
-        # d_cosim lists a vector's bits from the most significant down
-        f"Adut [dclk dq drun dreset_n] [{msb_first}] integral_rtl",
+        f"Adut [dclk dq drun dreset_n] [{msb_first('dd', 7)}] integral_rtl",
         f".model integral_rtl d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay=10p",
-        f"Abits [{bits}] [" + " ".join(f"db{bit}" for bit in range(7)) + "] bridge_out",
+        "Abits [" + " ".join(f"dd{bit}" for bit in range(7)) + "] ["
+        + " ".join(f"db{bit}" for bit in range(7)) + "] bridge_out",
         ".model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p",
-    ]
-    for bit in range(7):
-        lines.append(f"Xbit{bit}a 0 vddl db{bit} dn{bit} INVx1_ASAP7_75t_R")
-        lines.append(f"Xbit{bit}b 0 vddl dn{bit} d{bit} INVx2_ASAP7_75t_R")
-    lines += top_and_run(voltages, signals, MAX_STEP, t_stop, path)
+    ] + [line for bit in range(7) for line in (
+        f"Xbit{bit}a 0 vddl db{bit} dn{bit} INVx1_ASAP7_75t_R",
+        f"Xbit{bit}b 0 vddl dn{bit} d{bit} INVx2_ASAP7_75t_R")]
+
+
+def loop_deck(env, band, vvp, ref_delay, t_stop, path, signals, voltages, ports,
+              guard=0, probed=False):
+    lines = [f"closed loop band {band}"] + common_lines(env) + static_ties(band, N_DIV, ports)
+    if probed:
+        lines += probed_top("farin_probed", ports)
+    lines += reference_lines(ref_delay) + integral_lines(vvp, T_ENABLE, guard)
+    lines.append(tie("gate_en", 1))
+    lines += top_and_run(voltages, signals, MAX_STEP, t_stop, path, ports, probed)
     path.write_text("\n".join(lines) + "\n")
 
 
-def read_signals(path, signals, t_stop):
-    time_axis, values = measure.read_wrdata(path, repeated_times=True)
-    if values.shape[1] != len(signals):
-        raise BenchError(f"{path.name} holds {values.shape[1]} vectors, not {len(signals)}")
-    if time_axis[-1] < t_stop * 0.9999:
-        raise BenchError(f"{path.name} stopped at {time_axis[-1]:.4e} s of {t_stop:.4e} s")
-    return {name: values[:, index] for index, name in enumerate(signals)}, time_axis
-
-
-def first_reference_delay(env, band, vvp, voltages):
+def first_reference_delay(env, band, vvp, voltages, ports, guard, phase):
     """Source delay that puts the first reference edge after the enable
-    PHASE_START ahead of its feedback edge.
+    phase ahead of its feedback edge.
 
     Before the enable the pump is off, so the feedback edges depend on the
     reference phase only through the timing of the sigma-delta's dither,
-    a few picoseconds, and one run with any delay serves. The run prints
-    the start error it got as start_phase_ps.
+    a few picoseconds, and one run with any delay serves.
     """
     trial = 1e-9
     t_stop = T_ENABLE + 3 / FREF
     deck = env["dir"] / "loop_start.cir"
     signals = ["v(ref)", "v(fb)"]
-    loop_deck(env, band, vvp, trial, t_stop, deck, signals, voltages)
+    loop_deck(env, band, vvp, trial, t_stop, deck, signals, voltages, ports, guard)
     values, time_axis = read_signals(run_spice(deck), signals, t_stop)
     level = env["vdd"] / 2
     ref_edges = measure.crossings(time_axis, values["v(ref)"], level, rising=True)
@@ -341,30 +578,221 @@ def first_reference_delay(env, band, vvp, voltages):
     ref_lag = ref_edges[ref_edges > trial / 2][0] - (trial + 10e-12)
     if not 0 < ref_lag < 100e-12:
         raise BenchError(f"reference buffer delay {ref_lag:.3e} s is not plausible")
-    after = fb_edges[fb_edges - PHASE_START > T_ENABLE]
+    return [(target - ref_lag - 10e-12) % PERIOD for target in
+            (after_enable(fb_edges, max(phase)) - value for value in phase)]
+
+
+def after_enable(fb_edges, lead):
+    after = fb_edges[fb_edges - lead > T_ENABLE]
     if after.size == 0:
         raise BenchError("the divider gave no feedback edge after the loop enable")
-    target = after[0] - PHASE_START
-    return (target - ref_lag - 10e-12) % (1 / FREF)
+    return after[0]
 
 
-def main():
-    started = time.time()
-    env = environment()
-    env["dir"].mkdir(parents=True, exist_ok=True)
-    (env["dir"] / ".spiceinit").write_text(f"set num_threads=1\nosdi {env['osdi']}\n")
+# block runs for the settling run's fit
 
-    band, code, lsb_hz, points = lock_code(env)
+def admittance(env, band, code, ports, with_ring):
+    """Real and imaginary admittance of vc at 10 MHz, with or without the still ring."""
+    name = f"vc_admittance_{'ring' if with_ring else 'bare'}"
+    deck = env["dir"] / f"{name}.cir"
+    table = deck.with_suffix(".txt")
+    gain = " g0 g1 g2" if "g0" in ports else ""
+    inner = ["Xbias vdd vss vbn vbp vref bias"]
+    if with_ring:
+        inner += ["Xvco vdd vss vc vbn fast slow trim0 trim1 trim2 outp outn vco",
+                  "Xbuffer vdd vss outp outn ring_clk vco_buffer"]
+    inner += [pump_instance(ports), "Xdac vdd vss d0 d1 d2 d3 d4 d5 d6 vref vc dac",
+              "Xup_low vss vdd vdd up INVx1_ASAP7_75t_R", "Xdn_low vss vdd vdd dn INVx1_ASAP7_75t_R"]
+    lines = [f"vc admittance at code {code}"] + common_lines(env)[:3] + [
+        f".subckt vc_load vdd vss fast slow trim0 trim1 trim2 n0 n1 n2 n3 n4{gain} d0 d1 d2 d3 d4 d5 d6 pump_en guard vc",
+    ] + inner + [".ends vc_load", "Vdd vdd 0 {vdd}", "Vddl vddl 0 {vdd}"] + static_ties(band, N_DIV, ports)
+    for bit, level in code_bits(code).items():
+        lines.append(tie(bit, level))
+    lines += [tie("pump_en", 0), tie("guard", 0),
+              f"Xpll vdd 0 fast slow trim0 trim1 trim2 n0 n1 n2 n3 n4{gain} d0 d1 d2 d3 d4 d5 d6 pump_en guard vc vc_load",
+              "Iprobe 0 vc dc 0 ac 1",
+              ".option rshunt=1e10",
+              ".control", "op", "ac lin 1 10meg 10meg",
+              f"print real(1/v(vc)) imag(1/v(vc)) > {table}", "quit", ".endc", ".end"]
+    deck.write_text("\n".join(lines) + "\n")
+    run_spice(deck, data=False)
+    values = printed_values(table)
+    if len(values) != 2:
+        raise BenchError(f"{table.name} holds {len(values)} values, not 2")
+    return values[0], values[1] / (2 * math.pi * 10e6)
+
+
+def printed_values(table):
+    if not table.is_file():
+        raise BenchError(f"no table {table.name}")
+    values = []
+    for line in table.read_text().splitlines():
+        fields = line.split()
+        if len(fields) >= 3 and fields[0].isdigit():
+            values += [float(field) for field in fields[2:]]
+    return values
+
+
+def divider_delay(env):
+    """Delay from the divider's clock edge to its output edge at N, loaded as in the top."""
+    deck = env["dir"] / "divider_delay.cir"
+    t_stop = 14e-9
+    clock_period = 1 / F_TARGET
+    lines = ["divider delay"] + common_lines(env) + [tie(name, level) for name, level in divider_bits(N_DIV).items()]
+    lines += [
+        f"Vclk clk_source 0 pulse(0 {{vdd}} 0.1n 15p 15p {clock_period / 2 - 15e-12:.6e} {clock_period:.6e})",
+        "Xclk1 0 vddl clk_source clk_bar INVx1_ASAP7_75t_R",
+        "Xclk2 0 vddl clk_bar clk INVx2_ASAP7_75t_R",
+        "Xdivider vdd 0 clk n0 n1 n2 n3 n4 fb divider",
+        "* the top's feedback load, with the reference low",
+        tie("ref", 0),
+        "Xpfd vdd 0 ref fb up dn pfd",
+        "Xbbpd vdd 0 ref fb q bbpd",
+    ] + run_lines(["v(clk)", "v(fb)"], 1e-12, t_stop, deck)
+    deck.write_text("\n".join(lines) + "\n")
+    values, time_axis = read_signals(run_spice(deck), ["v(clk)", "v(fb)"], t_stop)
+    level = env["vdd"] / 2
+    clock = measure.crossings(time_axis, values["v(clk)"], level, rising=True)
+    fb = measure.crossings(time_axis, values["v(fb)"], level, rising=True)
+    fb = fb[fb > 4e-9]
+    if fb.size < 2:
+        raise BenchError("the divider gave fewer than two settled output edges")
+    counts = measure.edge_counts(fb, clock)
+    if np.any(counts != N_DIV):
+        raise BenchError(f"the divider counted {counts.tolist()} clock edges, not {N_DIV}")
+    delays = [edge - clock[clock < edge][-1] for edge in fb]
+    return float(np.mean(delays))
+
+
+def pump_charge(env, band, code, ports, voltages):
+    """Pump charge a cycle into vc at the skews of PUMP_SKEWS, guard asserted."""
+    signals = ["v(ref)", "v(fb)", "i(vpump_meter)"]
+    t_stop = (PUMP_CYCLES + 0.5) * PERIOD
+
+    def one(skew):
+        name = f"pump_skew{int(round(skew * 1e12)):+d}".replace("+", "p").replace("-", "m")
+        deck = env["dir"] / f"{name}.cir"
+        lines = [f"pump charge at skew {skew:.3e}"] + common_lines(env) + static_ties(band, N_DIV, ports)
+        lines += probed_top("farin_pump", ports, drop=BEHAVIOURAL)
+        lines += reference_lines(1e-9)
+        lines += [
+            "* feedback through the same two inverters, skewed",
+            f"Vfb fb_source 0 pulse(0 {{vdd}} {1e-9 + skew:.6e} 20p 20p {0.5 / FREF - 20e-12:.6e} {PERIOD:.6e})",
+            "Xfb1 0 vddl fb_source fb_bar INVx1_ASAP7_75t_R",
+            "Xfb2 0 vddl fb_bar fb INVx2_ASAP7_75t_R",
+        ]
+        for bit, level in code_bits(code).items():
+            lines.append(tie(bit, level))
+        for net, level in {"pump_en": 1, "guard": 1, "gate_en": 0}.items():
+            lines.append(tie(net, level))
+        lines += [instance_line("Xpll", ports, "farin_pump", ["pump_out"]),
+                  "Vpump_meter pump_out vc 0", "Rclk_out clk_out 0 1meg"]
+        lines += initial_lines(voltages, keep=transistor_node) + run_lines(signals, MAX_STEP, t_stop, deck)
+        deck.write_text("\n".join(lines) + "\n")
+        values, time_axis = read_signals(run_spice(deck), signals, t_stop)
+        ref = measure.crossings(time_axis, values["v(ref)"], env["vdd"] / 2, rising=True)
+        ref = ref[(ref > 2 * PERIOD) & (ref < t_stop - PERIOD / 2)]
+        if ref.size < 3:
+            raise BenchError(f"{deck.name} gave {ref.size} settled reference edges")
+        charge = measure.cycle_charge(time_axis, values["i(vpump_meter)"], ref, PERIOD)
+        return float(np.mean(charge))
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        return dict(zip(PUMP_SKEWS, pool.map(one, PUMP_SKEWS)))
+
+
+def transistor_node(node):
+    removed = ("xpll.xvco.", "xpll.xbuffer.", "xpll.xdivider.", "xpll.xgate.", "xpll.xdriver.")
+    return not node.startswith(removed) and node not in ("xpll.outp", "xpll.outn", "xpll.ring_clk")
+
+
+# settling run
+
+def settling_deck(env, band, vvp, ref_delay, t_stop, path, voltages, ports, fit, c_ring, offset_cycles):
+    lines = [f"settling run band {band}"] + common_lines(env) + static_ties(band, N_DIV, ports)
+    lines += probed_top("farin_settling", ports, drop=BEHAVIOURAL)
+    lines += reference_lines(ref_delay) + integral_lines(vvp, SETTLE_ENABLE, 1)
+    lines += [
+        tie("gate_en", 0),
+        instance_line("Xpll", ports, "farin_settling", ["pump_out"]),
+        "Vpump_meter pump_out vc 0",
+        "Rclk_out clk_out 0 1meg",
+        "* behavioural ring: its phase less N*fref*time, in cycles on 1 nF",
+        f"Bring 0 drift i=1e-9*({curve_expression(fit)}-{F_TARGET:.9e})",
+        "Cdrift drift 0 1n",
+        "* the ring's control gates on vc",
+        f"Cring vc 0 {c_ring:.6e}",
+        "* behavioural divider: an edge every N cycles, late by its delay, into a kit inverter",
+        f"Bdivider fb_edge 0 v={{vdd}}*(0.5-0.5*tanh({EDGE_GAIN}*sin(6.283185307*"
+        f"({F_TARGET:.9e}*time+v(drift)-{offset_cycles:.9e})/{N_DIV})))",
+        "Rdivider fb_edge fb_bar {1k*rscale}",
+        "Xdivider_out 0 vdd fb_bar fb INVx2_ASAP7_75t_R",
+        ".ic v(drift)=0",
+    ]
+    lines += initial_lines(voltages, keep=transistor_node)
+    lines += run_lines(["v(ref)", "v(fb)", "v(fb_edge)", "v(drift)", "v(vc)"], SETTLE_STEP, t_stop, path)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def settling_reference_delay(env, offset_cycles):
+    """Source delay for a feedback lag of PHASE_START at the first edge after the enable.
+
+    The behavioural divider's edges are known before the run; the reference
+    buffer's and the output inverter's delays are taken as 15 ps and 8 ps,
+    and the run prints the start error it got.
+    """
+    divider_period = N_DIV / F_TARGET
+    first = offset_cycles / F_TARGET
+    fb_edge = first + math.ceil((SETTLE_ENABLE + PHASE_START - first) / divider_period) * divider_period + 8e-12
+    return (fb_edge - PHASE_START - 15e-12 - 10e-12) % PERIOD
+
+
+def model_params(fit, vc_lock, lsb_hz, icp, r_eff, c_total, ki):
+    return edge_loop.LoopParams(
+        fref=FREF, n=N_DIV, kvco=abs(curve_slope(fit, vc_lock)), iu_rl=icp * r_eff / N_DIV,
+        lsb_hz=lsb_hz, ki=ki, tau=r_eff * c_total)
+
+
+def choose_gear(params, code_error, phase):
+    """The finest gear the model settles within SETTLE_WITHIN with a limit cycle under LIMIT_CYCLE."""
+    table = []
+    for ki in GEARS:
+        params.ki = ki
+        short = edge_loop.run(params, code_error, phase, int(T_RUN / PERIOD))
+        long = edge_loop.run(params, code_error, phase, 3000)
+        settle = edge_loop.settle_time(short, SETTLE_BAND)
+        limit = max(abs(value) for value in long.phase[-500:])
+        table.append((ki, settle, limit))
+        log(f"model gear KI = {ki}: settles in {settle * 1e9:.1f} ns, limit cycle {limit * 1e12:.2f} ps")
+    good = [row for row in table if row[1] <= SETTLE_WITHIN and row[2] < LIMIT_CYCLE]
+    if good:
+        return good[0][0], table
+    best = min(table, key=lambda row: row[1])
+    log(f"no gear settles within {SETTLE_WITHIN * 1e9:.0f} ns under {LIMIT_CYCLE * 1e12:.0f} ps; "
+        f"taking KI = {best[0]}, the fastest")
+    return best[0], table
+
+
+def step_response(times, phases, frequencies, initial, f_target):
+    settling = measure.settling_time(times, phases, SETTLE_BAND, start=times[0])
+    overshoot = measure.overshoot(frequencies, f_target, initial)
+    return settling, overshoot
+
+
+# whole transistor loop
+
+def whole_loop(env, ports):
+    band, code, lsb_hz, points = whole_lock_code(env, ports)
     start_code = code + CODE_OFFSET
     preset = int(round(start_code * (1 << FRACTION_BITS)))
-    vvp = compile_integral(env, preset)
+    vvp = compile_integral(env, preset, KI, "loop_integral")
 
-    voltages = bias_point(env, band, preset >> FRACTION_BITS, "bias_start")
-    ref_delay = first_reference_delay(env, band, vvp, voltages)
+    voltages = bias_point(env, band, preset >> FRACTION_BITS, "bias_start", ports)
+    ref_delay = first_reference_delay(env, band, vvp, voltages, ports, 1, [PHASE_START])[0]
     t_stop = T_ENABLE + T_RUN
     deck = env["dir"] / "loop.cir"
     signals = ["v(ref)", "v(fb)", "v(clk_out)", "v(vc)", "i(vdd)"]
-    loop_deck(env, band, vvp, ref_delay, t_stop, deck, signals, voltages)
+    loop_deck(env, band, vvp, ref_delay, t_stop, deck, signals, voltages, ports, guard=1)
     values, time_axis = read_signals(run_spice(deck), signals, t_stop)
 
     vdd = env["vdd"]
@@ -373,32 +801,309 @@ def main():
     out_edges = measure.crossings(time_axis, values["v(clk_out)"], vdd / 2, rising=True)
     ref_edges = ref_edges[ref_edges > T_ENABLE]
     errors = measure.phase_errors(ref_edges, fb_edges)
-    start_phase = errors[0]
-    lock_phase = measure.lock_phase_ps(ref_edges, fb_edges, LOCK_CYCLES)
-    lock_freq = measure.lock_freq_ppm(ref_edges, out_edges, F_TARGET, LOCK_CYCLES)
     window_start = ref_edges[-LOCK_CYCLES - 1]
-    power = measure.mean_power(time_axis, values["i(vdd)"], vdd, window_start, ref_edges[-1])
-    settling = measure.settling_time(ref_edges, errors, 15e-12, start=T_ENABLE)
-    trace = env["dir"] / "loop_phase.csv"
-    trace.write_text("".join(f"{edge:.6e},{error:.6e}\n" for edge, error in zip(ref_edges, errors)))
+    settling = measure.settling_time(ref_edges, errors, SETTLE_BAND, start=T_ENABLE)
+    (env["dir"] / "loop_phase.csv").write_text(
+        "".join(f"{edge:.6e},{error:.6e}\n" for edge, error in zip(ref_edges, errors)))
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"lock_band = {band}")
-    print(f"lock_code = {code:.4f}")
-    print(f"start_code = {preset / (1 << FRACTION_BITS):.4f}")
-    print(f"lsb_mhz = {lsb_hz / 1e6:.4f}")
-    print(f"start_phase_ps = {start_phase * 1e12:.2f}")
-    print(f"lock_phase_ps = {lock_phase:.3f}")
-    print(f"lock_freq_ppm = {lock_freq:.2f}")
-    print(f"power_mw = {power * 1e3:.4f}")
+    run = "from the whole transistor loop"
+    figures = {
+        "lock_band": (f"{band}", run),
+        "lock_code": (f"{code:.4f}", run),
+        "start_code": (f"{preset / (1 << FRACTION_BITS):.4f}", run),
+        "lsb_mhz": (f"{lsb_hz / 1e6:.4f}", run),
+        "start_phase_ps": (f"{errors[0] * 1e12:.2f}", run),
+        "lock_phase_ps": (f"{measure.lock_phase_ps(ref_edges, fb_edges, LOCK_CYCLES):.3f}", run),
+        "lock_freq_ppm": (f"{measure.lock_freq_ppm(ref_edges, out_edges, F_TARGET, LOCK_CYCLES):.2f}", run),
+        "power_mw": (f"{measure.mean_power(time_axis, values['i(vdd)'], vdd, window_start, ref_edges[-1]) * 1e3:.4f}", run),
+    }
     if math.isfinite(settling):
-        print(f"settling_ns = {settling * 1e9:.2f}")
+        figures["settling_ns"] = (f"{settling * 1e9:.2f}", run)
     else:
-        print("phase error still outside 15 ps at the end of the run", file=sys.stderr)
-    print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
-    print(f"wall_minutes = {(time.time() - started) / 60:.2f}")
+        log("phase error still outside 15 ps at the end of the run")
     for code_point, frequency in sorted(points.items()):
-        print(f"f_code{code_point}_ghz = {frequency / 1e9:.5f}", file=sys.stderr)
+        log(f"f_code{code_point}_ghz = {frequency / 1e9:.5f}")
+    return figures
+
+
+# two-run form
+
+def two_run(env, ports):
+    figures = {}
+    parts = {}
+    mark = cpu_minutes()
+
+    def part(name):
+        nonlocal mark
+        now = cpu_minutes()
+        parts[name] = now - mark
+        mark = now
+
+    # lock band and code on the ring's curve
+    band, low, high = ring_band(env)
+    frequencies = {32: low, 96: high}
+    points = {}
+    estimate = 32 + (F_TARGET - low) / (high - low) * 64
+    for _ in range(PAIR_TRIES):
+        floor_code = min(max(int(math.floor(estimate)), 3), 122)
+        jobs = [(band, floor_code + step) for step in FIT_CODES if floor_code + step not in frequencies]
+        points.update(ring_points(env, jobs))
+        frequencies.update({code: points[band, code]["f_hz"] for _, code in jobs})
+        estimate = bracket_code(sorted(frequencies), frequencies, F_TARGET)
+        below = int(math.floor(estimate))
+        if (band, below) in points and (band, below + 1) in points:
+            break
+    else:
+        raise BenchError(f"the ring's lock code {estimate:.2f} lies outside the codes measured near it")
+    ring_code = estimate
+    codes = sorted(code for _, code in points)
+    floor_code = below
+    lsb_hz = frequencies[below + 1] - frequencies[below]
+    vc_per_code = points[band, below + 1]["vc_v"] - points[band, below]["vc_v"]
+    part("ring curve")
+
+    # one short run of the whole top shifts the ring's curve to the top
+    top_code = int(round(ring_code))
+    f_top, vc_top = ring_frequency(env, band, top_code, ports)
+    shift_hz = f_top - (frequencies[below] + (top_code - below) * lsb_hz)
+    lock_code = below + (F_TARGET - shift_hz - frequencies[below]) / lsb_hz
+    run = "from the ring's curve and one 16 ns run of the whole top on transistors"
+    figures["lock_band"] = (f"{band}", run)
+    figures["lock_code"] = (f"{lock_code:.4f}", run)
+    figures["lsb_mhz"] = (f"{lsb_hz / 1e6:.4f}", "from the ring runs at the two codes about the lock code")
+    log(f"ring lock code {ring_code:.3f}, top at code {top_code}: {f_top / 1e9:.5f} GHz, "
+        f"vc {vc_top:.4f} V, {shift_hz / 1e6:+.3f} MHz from the ring's curve")
+    part("lock code")
+
+    # fit: f(vc) of the lock band, the top's shift, vc's load and the divider's delay
+    fit_codes = [code for code in codes if abs(code - floor_code) <= 4]
+    fit = fit_curve([points[band, code]["vc_v"] for code in fit_codes],
+                    [points[band, code]["f_hz"] for code in fit_codes])
+    fit["a0"] += shift_hz
+    log(f"f(vc) fit through codes {fit_codes}: residual {fit['residual_hz'] / 1e3:.1f} kHz, "
+        f"shifted {shift_hz / 1e6:+.3f} MHz to the top")
+    g_ring, c_ring_total = admittance(env, band, top_code, ports, True)
+    g_bare, c_bare = admittance(env, band, top_code, ports, False)
+    c_ring = c_ring_total - c_bare
+    r_eff = 1 / g_ring
+    if not (0 < c_ring < 1e-12 and r_eff > 0):
+        raise BenchError(f"vc load out of range: ring {c_ring:.3e} F, {r_eff:.3e} Ohm")
+    delay = divider_delay(env)
+    log(f"vc: {r_eff / 1e3:.3f} kOhm, {c_ring_total * 1e15:.1f} fF of which the ring's gates "
+        f"{c_ring * 1e15:.1f} fF; divider delay {delay * 1e12:.1f} ps")
+    part("fit")
+
+    # the pump at zero phase error and at +-40 ps, guard asserted
+    base = bias_point(env, band, top_code, "bias_lock", ports)
+    charge = pump_charge(env, band, top_code, ports, base)
+    icp = -(charge[PAIR_SKEW] - charge[-PAIR_SKEW]) / (2 * PAIR_SKEW)
+    if icp <= 0:
+        raise BenchError(f"the pump's charge does not fall with the feedback's lag ({charge})")
+    # pump charge drawn off vc at zero error acts as a higher code
+    static_codes = -charge[0.0] * FREF * r_eff / abs(vc_per_code)
+    log(f"pump: {charge[0.0] * 1e15:+.3f} fC a cycle at zero error ({static_codes:+.3f} LSB), "
+        f"Icp {icp * 1e6:.2f} uA from the charge at +-40 ps")
+    part("pump")
+
+    # closed-loop code of the behavioural oscillator on the DAC's static vc
+    vc_a = base["vc"]
+    vc_b = bias_point(env, band, top_code + 2, "bias_lock_plus2", ports)["vc"]
+    static_slope = (vc_b - vc_a) / 2
+    behavioural_lock = top_code + (bisect_vc(fit, vc_a, static_slope) - vc_a) / static_slope
+    closed_code = behavioural_lock - static_codes
+    start_code = closed_code + SETTLE_CODE_STEP
+    log(f"behavioural lock code {behavioural_lock:.3f} on the static vc, closed-loop code {closed_code:.3f}")
+    preset = int(round(start_code * (1 << FRACTION_BITS)))
+    start_state = bias_point(env, band, preset >> FRACTION_BITS, "bias_settle", ports)
+
+    vc_lock = bisect_vc(fit, vc_a, static_slope)
+    lsb_static = abs(curve_slope(fit, vc_lock) * static_slope)
+    params = model_params(fit, vc_lock, lsb_static, icp, r_eff, c_ring_total, KI)
+    code_error = (preset / (1 << FRACTION_BITS)) - closed_code
+    ki, _ = choose_gear(params, code_error, PHASE_START)
+    params.ki = ki
+    log(f"model: Kvco {params.kvco / 1e9:.3f} GHz/V, Iu*R_L {params.iu_rl * 1e3:.3f} mV, "
+        f"LSB {params.lsb_hz / 1e6:.3f} MHz, R_L*C_p {params.tau * 1e9:.2f} ns, latency {params.latency}")
+
+    offset_cycles = F_TARGET * delay
+    vvp = compile_integral(env, preset, ki, "settling_integral")
+    t_stop = SETTLE_ENABLE + T_RUN
+    deck = env["dir"] / "settling.cir"
+    settling_deck(env, band, vvp, settling_reference_delay(env, offset_cycles), t_stop, deck,
+                  start_state, ports, fit, c_ring, offset_cycles)
+    signals = ["v(ref)", "v(fb)", "v(fb_edge)", "v(drift)", "v(vc)"]
+    values, time_axis = read_signals(run_spice(deck), signals, t_stop)
+    part("settling run")
+
+    vdd = env["vdd"]
+    ref_all = measure.crossings(time_axis, values["v(ref)"], vdd / 2, rising=True)
+    fb_edges = measure.crossings(time_axis, values["v(fb)"], vdd / 2, rising=True)
+    edge_times = measure.crossings(time_axis, values["v(fb_edge)"], vdd / 2, rising=False)
+    ref_edges = ref_all[ref_all > SETTLE_ENABLE]
+    before = ref_all[ref_all <= SETTLE_ENABLE]
+    if before.size < 2 or ref_edges.size < LOCK_CYCLES + 2:
+        raise BenchError("the settling run holds too few reference edges")
+    errors = measure.phase_errors(ref_edges, fb_edges)
+    drift = np.interp(np.concatenate((before[-2:], ref_edges)), time_axis, values["v(drift)"])
+    cycle_freq = F_TARGET + np.diff(drift) / PERIOD
+    f_initial_run = cycle_freq[0]
+    cycle_freq = cycle_freq[1:]
+    inverter = float(np.median([edge - edge_times[edge_times < edge][-1]
+                                for edge in fb_edges if np.any(edge_times < edge)]))
+    log(f"settling run: feedback inverter {inverter * 1e12:.1f} ps, so the feedback follows the ring's "
+        f"phase by {(delay + inverter) * 1e12:.1f} ps against the divider's {delay * 1e12:.1f} ps; "
+        f"{(f_initial_run - F_TARGET) / 1e6:+.3f} MHz before the enable")
+
+    lock_phase = measure.lock_phase_ps(ref_edges, fb_edges, LOCK_CYCLES)
+    window = slice(-LOCK_CYCLES - 1, None)
+    lock_freq = abs((drift[window][-1] - drift[window][0]) / (ref_edges[-1] - ref_edges[-LOCK_CYCLES - 1])) \
+        / F_TARGET * 1e6
+    code_error = (f_initial_run - F_TARGET) / params.lsb_hz + static_codes
+    initial = F_TARGET + code_error * params.lsb_hz
+    settle_t, over_t = step_response(ref_edges, errors, cycle_freq, initial, F_TARGET)
+
+    model = edge_loop.run(params, code_error, errors[0], ref_edges.size - 1)
+    model_times = np.concatenate(([0.0], model.time)) + ref_edges[0]
+    model_phase = np.concatenate(([errors[0]], model.phase))
+    settle_m, over_m = step_response(model_times, model_phase, F_TARGET + np.asarray(model.freq_error),
+                                     initial, F_TARGET)
+    (env["dir"] / "settling_phase.csv").write_text("".join(
+        f"{edge:.6e},{error:.6e},{modelled:.6e}\n" for edge, error, modelled in zip(ref_edges, errors, model_phase)))
+
+    run = "from the settling run (behavioural oscillator and divider, transistor bias, pump, PFD, DAC, flop)"
+    figures.update({
+        "settle_ki": (f"{ki}", "chosen on the model for the settling run"),
+        "start_code": (f"{preset / (1 << FRACTION_BITS):.4f}", run),
+        "start_phase_ps": (f"{errors[0] * 1e12:.2f}", run),
+        "lock_phase_ps": (f"{lock_phase:.3f}", run),
+        "lock_freq_ppm": (f"{lock_freq:.2f}", run),
+        "overshoot_pct": (f"{over_t * 100:.2f}", run),
+        "model_settling_ns": (f"{settle_m * 1e9:.2f}", "from the model's run from the settling run's start"),
+        "model_overshoot_pct": (f"{over_m * 100:.2f}", "from the model's run from the settling run's start"),
+        "static_charge_fc": (f"{charge[0.0] * 1e15:.4f}", "from the pump runs at zero phase error"),
+    })
+    if math.isfinite(settle_t):
+        figures["settling_ns"] = (f"{settle_t * 1e9:.2f}", run)
+        figures["settling_error_pct"] = (f"{measure.comparison_pct(settle_m, settle_t, 20e-9):.2f}",
+                                         "from the settling run against the model's run")
+    else:
+        log("settling run: phase error still outside 15 ps at the end, so settling_error_pct has no figure")
+    figures["overshoot_error_pct"] = (f"{measure.comparison_pct(over_m, over_t, 0.10):.2f}",
+                                      "from the settling run against the model's run")
+
+    # transistor pair
+    preset_pair = int(round(lock_code * (1 << FRACTION_BITS)))
+    vvp_pair = compile_integral(env, preset_pair, TRACKING_KI, "pair_integral")
+    pair_state = bias_point(env, band, preset_pair >> FRACTION_BITS, "bias_pair", ports)
+    delays = first_reference_delay(env, band, vvp_pair, pair_state, ports, 1, [PAIR_SKEW, -PAIR_SKEW])
+    t_pair = T_ENABLE + (PAIR_CYCLES + 1.5) * PERIOD
+    signals = ["v(ref)", "v(fb)", "v(xpll.ring_clk)", "v(q)", "i(vdd)", "i(vpump_meter)"]
+
+    def pair_run(item):
+        name, ref_delay = item
+        deck = env["dir"] / f"pair_{name}.cir"
+        loop_deck(env, band, vvp_pair, ref_delay, t_pair, deck, signals, pair_state, ports,
+                  guard=1, probed=True)
+        return read_signals(run_spice(deck), signals, t_pair)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        late, early = pool.map(pair_run, [("late", delays[0]), ("early", delays[1])])
+    part("transistor pair")
+
+    judged = [judge_pair_run(values, time_axis, vdd) for values, time_axis in (late, early)]
+    cycles = min(len(result["errors"]) for result in judged)
+    if cycles < MIN_CYCLES:
+        raise BenchError(f"the transistor pair judged {cycles} cycles, fewer than {MIN_CYCLES}")
+    late_j, early_j = (
+        {key: value[:cycles] if isinstance(value, np.ndarray) else value for key, value in result.items()}
+        for result in judged)
+    phase_difference = late_j["errors"] - early_j["errors"]
+    charge_difference = late_j["charge"] - early_j["charge"]
+    wrong = measure.correction_wrong(phase_difference, charge_difference)
+    for result in (late_j, early_j):
+        wrong |= measure.flop_wrong(result["errors"], result["decisions"], FLOP_THRESHOLD)
+    count_errors = sum(int(np.sum(result["counts"] != N_DIV)) for result in (late_j, early_j))
+
+    params.ki = TRACKING_KI
+    params.kvco = abs(curve_slope(fit, vc_top))
+    model_late = edge_loop.run(params, 0.0, late_j["errors"][0], cycles - 1)
+    model_early = edge_loop.run(params, 0.0, early_j["errors"][0], cycles - 1)
+    model_difference = np.concatenate(([phase_difference[0]],
+                                       np.subtract(model_late.phase, model_early.phase)))
+    decay_t = measure.decay_fraction(phase_difference)
+    decay_m = measure.decay_fraction(model_difference)
+    (env["dir"] / "pair_phase.csv").write_text("".join(
+        f"{a:.6e},{b:.6e},{c:.6e},{d:.6e}\n" for a, b, c, d in
+        zip(late_j["errors"], early_j["errors"], charge_difference, model_difference)))
+
+    run = "from the transistor pair (whole top on transistors, started in lock 40 ps late and 40 ps early)"
+    power = (late_j["power"] + early_j["power"]) / 2
+    figures.update({
+        "power_mw": (f"{power * 1e3:.4f}", run),
+        "cycles_run": (f"{cycles}", run),
+        "count_errors": (f"{count_errors}", run),
+        "correction_errors": (f"{int(np.sum(wrong))}", run),
+        "pair_decay_pct": (f"{decay_t * 100:.2f}", run),
+        "model_pair_decay_pct": (f"{decay_m * 100:.2f}", "from the model's runs from the pair's start"),
+        "pair_decay_error_pct": (f"{measure.comparison_pct(decay_m, decay_t, 1e-9):.2f}",
+                                 "from the transistor pair against the model's runs"),
+    })
+    for name, minutes in parts.items():
+        log(f"cpu minutes of the {name}: {minutes:.2f}")
+    return figures
+
+
+def bisect_vc(fit, vc_start, slope):
+    """vc on the static DAC line where the fit gives N*fref, by Newton steps along the fit."""
+    vc = vc_start
+    for _ in range(20):
+        error = curve_value(fit, vc) - F_TARGET
+        gradient = curve_slope(fit, vc)
+        if gradient == 0:
+            raise BenchError("the fit is flat at the lock point")
+        vc -= error / gradient
+        if abs(error) < 1e3:
+            return vc
+    raise BenchError("the fit gives no vc for the target frequency")
+
+
+def judge_pair_run(values, time_axis, vdd):
+    """Per-cycle phase error, pump charge, flop decision, edge count and the power of one pair run."""
+    ref = measure.crossings(time_axis, values["v(ref)"], vdd / 2, rising=True)
+    fb = measure.crossings(time_axis, values["v(fb)"], vdd / 2, rising=True)
+    ring_clk = measure.crossings(time_axis, values["v(xpll.ring_clk)"], vdd / 2, rising=True)
+    ref = ref[(ref > T_ENABLE) & (ref + PERIOD / 2 < time_axis[-1])]
+    errors = measure.phase_errors(ref, fb)
+    # each cycle needs its feedback edge and the next one
+    nearest = errors + ref
+    following = np.array([np.any(fb > edge + PERIOD / 2) for edge in nearest])
+    ref, errors, nearest = ref[following], errors[following], nearest[following]
+    if ref.size < 2:
+        raise BenchError("a pair run holds fewer than two judged cycles")
+    next_fb = np.array([fb[fb > edge + PERIOD / 2][0] for edge in nearest])
+    counts = np.array([measure.edge_counts([start, stop], ring_clk)[0] for start, stop in zip(nearest, next_fb)])
+    charge = measure.cycle_charge(time_axis, values["i(vpump_meter)"], ref, PERIOD)
+    decisions = measure.levels_at(time_axis, values["v(q)"], ref + PERIOD / 2, vdd / 2)
+    power = measure.mean_power(time_axis, values["i(vdd)"], vdd, ref[0], ref[-1])
+    return {"errors": errors, "charge": charge, "decisions": decisions, "counts": counts, "power": power}
+
+
+def main():
+    started = time.time()
+    form = os.environ.get("LOOP_FORM", "two_run")
+    if form not in ("two_run", "whole"):
+        raise BenchError(f"LOOP_FORM is {form}, not two_run or whole")
+    env = environment()
+    env["dir"].mkdir(parents=True, exist_ok=True)
+    (env["dir"] / ".spiceinit").write_text(f"set num_threads=1\nosdi {env['osdi']}\n")
+    ports = top_ports()
+
+    figures = whole_loop(env, ports) if form == "whole" else two_run(env, ports)
+    for name, (value, run) in figures.items():
+        print(f"{name} = {value}")
+        log(f"{name} {run}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
+    print(f"wall_minutes = {(time.time() - started) / 60:.2f}")
 
 
 if __name__ == "__main__":

@@ -236,3 +236,82 @@ def mean_power(t, current, vdd, start, stop, source_current=True):
     if drawn < 0:
         raise ValueError("the supply absorbs power, so the current's sign is wrong")
     return float(vdd * drawn)
+
+
+# runs started in lock
+
+def edge_counts(fb_edges, out_edges):
+    """Output edges in [fb_k, fb_k+1) for each pair of consecutive feedback edges."""
+    fb_edges = _increasing(fb_edges, "feedback edges", 2)
+    out_edges = _increasing(out_edges, "output edges", 2)
+    if out_edges[0] > fb_edges[0] or out_edges[-1] < fb_edges[-1]:
+        raise ValueError("output edges do not cover the feedback edges")
+    first = np.searchsorted(out_edges, fb_edges, side="left")
+    return np.diff(first)
+
+
+def cycle_charge(t, current, centres, period):
+    """Charge of current over [c - period/2, c + period/2] around each centre."""
+    t, current = _waveform(t, current)
+    centres = _increasing(centres, "centres")
+    period = float(period)
+    if not (math.isfinite(period) and period > 0):
+        raise ValueError("period must be positive")
+    if centres[0] - period / 2 < t[0] or centres[-1] + period / 2 > t[-1]:
+        raise ValueError("a cycle's window lies outside the waveform")
+    running = np.concatenate(([0.0], np.cumsum((current[1:] + current[:-1]) * np.diff(t) / 2)))
+    return np.interp(centres + period / 2, t, running) - np.interp(centres - period / 2, t, running)
+
+
+def levels_at(t, v, times, level):
+    """Whether v lies above level at each of times."""
+    t, v = _waveform(t, v)
+    times = _vector(times, "times")
+    if times.min() < t[0] or times.max() > t[-1]:
+        raise ValueError("a sample time lies outside the waveform")
+    return np.interp(times, t, v) > float(level)
+
+
+def correction_wrong(phase_difference, charge_difference):
+    """Cycles whose charge difference does not oppose the phase difference.
+
+    The phase error is feedback minus reference, positive when the feedback
+    lags, and the charge flows into vc, so a lagging feedback must take
+    charge off vc. A zero in either counts as wrong.
+    """
+    phase_difference = _vector(phase_difference, "phase difference")
+    charge_difference = _vector(charge_difference, "charge difference")
+    if phase_difference.size != charge_difference.size:
+        raise ValueError(f"{phase_difference.size} phase and {charge_difference.size} charge values")
+    return ~(np.sign(phase_difference) * np.sign(charge_difference) < 0)
+
+
+def flop_wrong(phase_errors, decisions, threshold=5e-12):
+    """Cycles whose flop decision is wrong while |phase error| exceeds threshold.
+
+    A decision of True says the feedback leads, a negative phase error.
+    """
+    phase_errors = _vector(phase_errors, "phase errors")
+    decisions = np.asarray(decisions)
+    if decisions.dtype != bool or decisions.shape != phase_errors.shape:
+        raise ValueError("decisions must be booleans, one a phase error")
+    threshold = float(threshold)
+    if not (math.isfinite(threshold) and threshold >= 0):
+        raise ValueError("threshold must not be negative")
+    return (np.abs(phase_errors) > threshold) & (decisions != (phase_errors < 0))
+
+
+def decay_fraction(differences):
+    """Share of the first value removed by the last, 1 - d[-1]/d[0]."""
+    differences = _vector(differences, "differences", 2)
+    if differences[0] == 0:
+        raise ValueError("the first difference is zero")
+    return float(1 - differences[-1] / differences[0])
+
+
+def comparison_pct(model, transistors, floor):
+    """100 * |model - transistors| / max(|transistors|, floor)."""
+    values = _vector([model, transistors, floor], "comparison inputs", 3)
+    if values[2] <= 0:
+        raise ValueError("floor must be positive")
+    return float(100 * abs(values[0] - values[1]) / max(abs(values[1]), values[2]))

@@ -1,0 +1,137 @@
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import loop  # noqa: E402
+
+
+def tied(lines):
+    """Net and level of each tie in the deck lines."""
+    text = "\n".join(lines)
+    return {name: int(level) for name, level in re.findall(r"Vtie_(\w+) \w+ 0 \{(\d)\*vdd\}", text)}
+
+
+def test_band_bits_known():
+    assert loop.band_bits(0) == {"fast": 0, "slow": 1, "trim0": 0, "trim1": 0, "trim2": 0}
+    assert loop.band_bits(6) == {"fast": 0, "slow": 1, "trim0": 0, "trim1": 1, "trim2": 1}
+    assert loop.band_bits(11) == {"fast": 1, "slow": 0, "trim0": 1, "trim1": 1, "trim2": 0}
+    assert loop.band_bits(12) == {"fast": 1, "slow": 0, "trim0": 0, "trim1": 0, "trim2": 1}
+
+
+def test_divider_bits_known():
+    assert loop.divider_bits(16) == {"n0": 0, "n1": 0, "n2": 0, "n3": 0, "n4": 1}
+    assert loop.divider_bits(11) == {"n0": 1, "n1": 1, "n2": 0, "n3": 1, "n4": 0}
+
+
+def test_code_bits_known_and_range():
+    assert loop.code_bits(1) == {f"d{bit}": int(bit == 0) for bit in range(7)}
+    assert loop.code_bits(64) == {f"d{bit}": int(bit == 6) for bit in range(7)}
+    assert loop.code_bits(45) == {"d0": 1, "d1": 0, "d2": 1, "d3": 1, "d4": 0, "d5": 1, "d6": 0}
+    for code in (-1, 128):
+        with pytest.raises(loop.BenchError):
+            loop.code_bits(code)
+
+
+def test_gain_bits_tie_four():
+    assert loop.gain_bits(loop.PUMP_GAIN) == {"g0": 0, "g1": 0, "g2": 1}
+
+
+def test_static_ties_group_lines():
+    ports = loop.top_ports()
+    levels = tied(loop.static_ties(11, 16, ports))
+    assert {key: levels[key] for key in ("fast", "slow", "trim0", "trim1", "trim2")} == loop.band_bits(11)
+    assert {f"n{bit}": levels[f"n{bit}"] for bit in range(5)} == loop.divider_bits(16)
+    assert ("g2" in levels) == ("g0" in ports)
+    if "g0" in ports:
+        assert (levels["g0"], levels["g1"], levels["g2"]) == (0, 0, 1)
+
+
+def test_tie_goes_through_a_resistor():
+    lines = loop.tie("fast", 1).splitlines()
+    assert lines[0] == "Vtie_fast fast_source 0 {1*vdd}"
+    assert lines[1] == "Rtie_fast fast_source fast {1k*rscale}"
+
+
+def test_cosim_bits_most_significant_first():
+    assert loop.msb_first("dd", 7) == "dd6 dd5 dd4 dd3 dd2 dd1 dd0"
+    lines = loop.integral_lines(Path("/x/integral.vvp"), 12e-9, 1)
+    adut = next(line for line in lines if line.startswith("Adut"))
+    assert adut.endswith("[dd6 dd5 dd4 dd3 dd2 dd1 dd0] integral_rtl")
+    bridge = next(line for line in lines if line.startswith("Abits"))
+    assert bridge == "Abits [dd0 dd1 dd2 dd3 dd4 dd5 dd6] [db0 db1 db2 db3 db4 db5 db6] bridge_out"
+    # each DAC bit through two inverters onto its own pin
+    for bit in range(7):
+        assert f"Xbit{bit}b 0 vddl dn{bit} d{bit} INVx2_ASAP7_75t_R" in lines
+    assert tied(lines) == {"guard": 1}
+
+
+def test_top_instance_maps_ports_by_name():
+    ports = ["vdd", "vss", "ref", "n4", "g0", "g1", "g2", "vc"]
+    assert loop.instance_line("Xpll", ports, "farin_analog") == "Xpll vdd 0 ref n4 g0 g1 g2 vc farin_analog"
+    assert loop.instance_line("Xpll", ports, "top", ["pump_out"]).endswith("vc pump_out top")
+
+
+def test_top_ports_from_the_netlist():
+    ports = loop.top_ports()
+    assert ports[:3] == ["vdd", "vss", "ref"]
+    assert ports.index("n4") < ports.index("d0")
+    assert ports[-1] == "vc"
+
+
+def test_subckt_joins_continuations():
+    text = "* c\n.subckt a x y\n+ z\nR1 x y 1\n* skip\nR2 y\n+ z 2\n.ends a\n"
+    ports, body = loop.subckt(text, "a")
+    assert ports == ["x", "y", "z"]
+    assert body == ["R1 x y 1", "R2 y z 2"]
+    with pytest.raises(loop.BenchError):
+        loop.subckt(text, "b")
+    with pytest.raises(loop.BenchError):
+        loop.subckt(".subckt a x\nR1 x 0 1\n", "a")
+
+
+def test_probed_top_moves_the_pump_pin_only():
+    ports = loop.top_ports()
+    lines = loop.probed_top("probed", ports)
+    pump = next(line for line in lines if line.endswith("charge_pump"))
+    fields = pump.split()
+    assert "pump_out" in fields and "vc" not in fields
+    dac = next(line for line in lines if line.endswith(" dac"))
+    assert dac.split()[-2] == "vc"
+    assert lines[0].endswith(" vc pump_out")
+    kept = loop.probed_top("bare", ports, drop=loop.BEHAVIOURAL)
+    cells = {line.split()[-1] for line in kept[1:-1]}
+    assert cells == {"bias", "pfd", "charge_pump", "dac", "bbpd"}
+
+
+def test_fit_and_curve_known():
+    vc = np.array([0.50, 0.51, 0.52, 0.53])
+    f = 4e9 - 2e9 * (vc - 0.515) + 5e9 * (vc - 0.515) ** 2
+    fit = loop.fit_curve(vc, f)
+    assert loop.curve_value(fit, 0.515) == pytest.approx(4e9, rel=1e-9)
+    assert loop.curve_slope(fit, 0.515) == pytest.approx(-2e9, rel=1e-6)
+    assert fit["residual_hz"] < 1.0
+    vc_lock = loop.bisect_vc(fit, 0.5, -2.5e-3)
+    assert vc_lock == pytest.approx(0.515, abs=1e-6)
+    with pytest.raises(loop.BenchError):
+        loop.fit_curve([0.5, 0.51], [4e9, 4.1e9])
+
+
+def test_curve_expression_evaluates_like_the_fit():
+    fit = {"centre": 0.5, "a0": 4e9, "a1": -2e9, "a2": 1e9}
+    expression = loop.curve_expression(fit, "v")
+    assert eval(expression, {"v": 0.52}) == pytest.approx(loop.curve_value(fit, 0.52))
+
+
+def test_bracket_code():
+    frequencies = {40: 3.98e9, 43: 3.995e9, 44: 4.003e9, 96: 4.3e9}
+    assert loop.bracket_code(sorted(frequencies), frequencies, 4.0e9) == pytest.approx(43.625)
+    with pytest.raises(loop.BenchError):
+        loop.bracket_code([40, 43], {40: 3.98e9, 43: 3.99e9}, 4.0e9)
+    with pytest.raises(loop.BenchError):
+        loop.bracket_code([40, 43], {40: 4.01e9, 43: 3.99e9}, 4.0e9)
