@@ -50,7 +50,7 @@ BAND_TRIES = 6
 PAIR_TRIES = 4
 
 # settling run
-SETTLE_ENABLE = 12e-9
+SETTLE_ENABLE = 40e-9
 SETTLE_STEP = 5e-12
 SETTLE_CODE_STEP = -0.2
 SETTLE_BAND = 15e-12
@@ -59,6 +59,8 @@ LIMIT_CYCLE = 10e-12
 GEARS = range(4, 11)
 FIT_CODES = (-3, 0, 1, 4)
 EDGE_GAIN = 35.0
+REFERENCE_LAG = 15e-12
+FEEDBACK_INVERTER = 10e-12
 
 # transistor pair
 PAIR_SKEW = 40e-12
@@ -67,7 +69,8 @@ MIN_CYCLES = 10
 TRACKING_KI = 12
 FLOP_THRESHOLD = 5e-12
 PUMP_SKEWS = (0.0, PAIR_SKEW, -PAIR_SKEW)
-PUMP_CYCLES = 6
+PUMP_CYCLES = 10
+PUMP_SETTLE = 7
 
 TOP_PORTS = {
     "vdd", "vss", "ref", "fast", "slow", "trim0", "trim1", "trim2", "n0", "n1", "n2", "n3", "n4",
@@ -525,14 +528,14 @@ def reference_lines(ref_delay):
     ]
 
 
-def integral_lines(vvp, t_enable, guard):
+def integral_lines(vvp, t_enable, guard, run_net="pump_en"):
     return [
         "* loop enable",
         f"Vrun run_source 0 pulse({{vdd}} 0 {t_enable:.6e} 20p 20p 1 2)",
-        "Xrun1 0 vddl run_source pump_en INVx1_ASAP7_75t_R",
+        f"Xrun1 0 vddl run_source {run_net} INVx1_ASAP7_75t_R",
         tie("guard", guard),
         "* integral path RTL",
-        "Aclock [ref q pump_en reset_n] [dclk dq drun dreset_n] bridge_in",
+        f"Aclock [ref q {run_net} reset_n] [dclk dq drun dreset_n] bridge_in",
         ".model bridge_in adc_bridge in_low={vdd*0.5} in_high={vdd*0.5} rise_delay=1e-12 fall_delay=1e-12",
         "* power-on reset, whose release also makes d_cosim publish the preset",
         "Vreset reset_n 0 pulse(0 {vdd} 20p 1p 1p 1 2)",
@@ -623,13 +626,17 @@ def admittance(env, band, code, ports, with_ring):
 
 
 def printed_values(table):
+    """Values of a one-point print, written as "name = value" lines."""
     if not table.is_file():
         raise BenchError(f"no table {table.name}")
     values = []
     for line in table.read_text().splitlines():
-        fields = line.split()
-        if len(fields) >= 3 and fields[0].isdigit():
-            values += [float(field) for field in fields[2:]]
+        fields = line.split("=")
+        if len(fields) == 2:
+            try:
+                values.append(float(fields[1]))
+            except ValueError as error:
+                raise BenchError(f"{table.name}: unreadable line {line.strip()}") from error
     return values
 
 
@@ -691,7 +698,8 @@ def pump_charge(env, band, code, ports, voltages):
         deck.write_text("\n".join(lines) + "\n")
         values, time_axis = read_signals(run_spice(deck), signals, t_stop)
         ref = measure.crossings(time_axis, values["v(ref)"], env["vdd"] / 2, rising=True)
-        ref = ref[(ref > 2 * PERIOD) & (ref < t_stop - PERIOD / 2)]
+        # the pump's inner nodes take about six cycles of pulses to settle
+        ref = ref[(ref > PUMP_SETTLE * PERIOD) & (ref < t_stop - PERIOD / 2)]
         if ref.size < 3:
             raise BenchError(f"{deck.name} gave {ref.size} settled reference edges")
         charge = measure.cycle_charge(time_axis, values["i(vpump_meter)"], ref, PERIOD)
@@ -708,17 +716,25 @@ def transistor_node(node):
 
 # settling run
 
-def settling_deck(env, band, vvp, ref_delay, t_stop, path, voltages, ports, fit, c_ring, offset_cycles):
+def settling_deck(env, band, vvp, reference, enable, t_stop, path, voltages, ports, fit, c_ring, offset_cycles):
     lines = [f"settling run band {band}"] + common_lines(env) + static_ties(band, N_DIV, ports)
     lines += probed_top("farin_settling", ports, drop=BEHAVIOURAL)
-    lines += reference_lines(ref_delay) + integral_lines(vvp, SETTLE_ENABLE, 1)
     lines += [
+        "* reference with its phase step, through two kit inverters",
+        "Vref ref_source 0 pwl(" + " ".join(f"{time:.6e} {level}" for time, level in reference) + ")",
+        "Xref1 0 vddl ref_source ref_bar INVx1_ASAP7_75t_R",
+        "Xref2 0 vddl ref_bar ref INVx2_ASAP7_75t_R",
+    ]
+    lines += integral_lines(vvp, enable, 1, run_net="integral_run")
+    lines += [
+        tie("pump_en", 1),
         tie("gate_en", 0),
         instance_line("Xpll", ports, "farin_settling", ["pump_out"]),
         "Vpump_meter pump_out vc 0",
         "Rclk_out clk_out 0 1meg",
         "* behavioural ring: its phase less N*fref*time, in cycles on 1 nF",
-        f"Bring 0 drift i=1e-9*({curve_expression(fit)}-{F_TARGET:.9e})",
+        # held at N*fref until the enable, so that the pump settles at zero phase error first
+        f"Bring 0 drift i=1e-9*({curve_expression(fit)}-{F_TARGET:.9e})*u(time-{enable:.6e})",
         "Cdrift drift 0 1n",
         "* the ring's control gates on vc",
         f"Cring vc 0 {c_ring:.6e}",
@@ -734,17 +750,33 @@ def settling_deck(env, band, vvp, ref_delay, t_stop, path, voltages, ports, fit,
     path.write_text("\n".join(lines) + "\n")
 
 
-def settling_reference_delay(env, offset_cycles):
-    """Source delay for a feedback lag of PHASE_START at the first edge after the enable.
+def settling_reference(offset_cycles, t_stop, phase, shift=0.0):
+    """PWL corners of the reference source and the enable time.
 
-    The behavioural divider's edges are known before the run; the reference
-    buffer's and the output inverter's delays are taken as 15 ps and 8 ps,
-    and the run prints the start error it got.
+    The reference is aligned with the behavioural feedback until the enable,
+    half a period before the first edge after SETTLE_ENABLE, and phase earlier
+    from then on, so that the feedback lags by phase. shift moves every
+    reference edge later, by the error a trial run found at the enable.
     """
-    divider_period = N_DIV / F_TARGET
-    first = offset_cycles / F_TARGET
-    fb_edge = first + math.ceil((SETTLE_ENABLE + PHASE_START - first) / divider_period) * divider_period + 8e-12
-    return (fb_edge - PHASE_START - 15e-12 - 10e-12) % PERIOD
+    first = offset_cycles / F_TARGET + FEEDBACK_INVERTER - REFERENCE_LAG - 10e-12 + shift
+    edges = first % PERIOD + PERIOD * np.arange(int(t_stop / PERIOD) + 2)
+    step = edges[edges > SETTLE_ENABLE][0]
+    enable = step - phase - PERIOD / 2
+    edges = np.where(edges >= step, edges - phase, edges)
+    edges = edges[(edges > 0.2e-9) & (edges < t_stop)]
+    corners = [(0.0, 0)]
+    for edge in edges:
+        corners += [(edge, 0), (edge + 20e-12, "{vdd}"), (edge + PERIOD / 2, "{vdd}"), (edge + PERIOD / 2 + 20e-12, 0)]
+    return corners, enable
+
+
+def held_frequency(time_axis, vc, enable, fit):
+    """The fit's frequency at the mean vc of the last reference period before the enable."""
+    held = (time_axis > enable - PERIOD) & (time_axis < enable)
+    if np.count_nonzero(held) < 10:
+        raise BenchError("too few samples before the enable")
+    mean = np.trapezoid(vc[held], time_axis[held]) / (time_axis[held][-1] - time_axis[held][0])
+    return curve_value(fit, float(mean))
 
 
 def model_params(fit, vc_lock, lsb_hz, icp, r_eff, c_total, ki):
@@ -859,7 +891,6 @@ def two_run(env, ports):
     codes = sorted(code for _, code in points)
     floor_code = below
     lsb_hz = frequencies[below + 1] - frequencies[below]
-    vc_per_code = points[band, below + 1]["vc_v"] - points[band, below]["vc_v"]
     part("ring curve")
 
     # one short run of the whole top shifts the ring's curve to the top
@@ -899,67 +930,82 @@ def two_run(env, ports):
     icp = -(charge[PAIR_SKEW] - charge[-PAIR_SKEW]) / (2 * PAIR_SKEW)
     if icp <= 0:
         raise BenchError(f"the pump's charge does not fall with the feedback's lag ({charge})")
-    # pump charge drawn off vc at zero error acts as a higher code
-    static_codes = -charge[0.0] * FREF * r_eff / abs(vc_per_code)
-    log(f"pump: {charge[0.0] * 1e15:+.3f} fC a cycle at zero error ({static_codes:+.3f} LSB), "
-        f"Icp {icp * 1e6:.2f} uA from the charge at +-40 ps")
-    part("pump")
-
-    # closed-loop code of the behavioural oscillator on the DAC's static vc
     vc_a = base["vc"]
     vc_b = bias_point(env, band, top_code + 2, "bias_lock_plus2", ports)["vc"]
     static_slope = (vc_b - vc_a) / 2
+    # pump charge drawn off vc at zero error acts as a higher code
+    static_codes = -charge[0.0] * FREF * r_eff / abs(static_slope)
+    log(f"pump: {charge[0.0] * 1e15:+.3f} fC a cycle at zero error ({static_codes:+.3f} LSB), "
+        f"Icp {icp * 1e6:.2f} uA from the charge at +-40 ps; DAC {static_slope * 1e3:.3f} mV a code")
+    part("pump")
+
+    # closed-loop code of the behavioural oscillator on the DAC's static vc
     behavioural_lock = top_code + (bisect_vc(fit, vc_a, static_slope) - vc_a) / static_slope
     closed_code = behavioural_lock - static_codes
     start_code = closed_code + SETTLE_CODE_STEP
     log(f"behavioural lock code {behavioural_lock:.3f} on the static vc, closed-loop code {closed_code:.3f}")
-    preset = int(round(start_code * (1 << FRACTION_BITS)))
-    start_state = bias_point(env, band, preset >> FRACTION_BITS, "bias_settle", ports)
 
     vc_lock = bisect_vc(fit, vc_a, static_slope)
     lsb_static = abs(curve_slope(fit, vc_lock) * static_slope)
     params = model_params(fit, vc_lock, lsb_static, icp, r_eff, c_ring_total, KI)
-    code_error = (preset / (1 << FRACTION_BITS)) - closed_code
-    ki, _ = choose_gear(params, code_error, PHASE_START)
+    ki, _ = choose_gear(params, SETTLE_CODE_STEP, PHASE_START)
     params.ki = ki
     log(f"model: Kvco {params.kvco / 1e9:.3f} GHz/V, Iu*R_L {params.iu_rl * 1e3:.3f} mV, "
         f"LSB {params.lsb_hz / 1e6:.3f} MHz, R_L*C_p {params.tau * 1e9:.2f} ns, latency {params.latency}")
 
-    offset_cycles = F_TARGET * delay
-    vvp = compile_integral(env, preset, ki, "settling_integral")
-    t_stop = SETTLE_ENABLE + T_RUN
-    deck = env["dir"] / "settling.cir"
-    settling_deck(env, band, vvp, settling_reference_delay(env, offset_cycles), t_stop, deck,
-                  start_state, ports, fit, c_ring, offset_cycles)
-    signals = ["v(ref)", "v(fb)", "v(fb_edge)", "v(drift)", "v(vc)"]
-    values, time_axis = read_signals(run_spice(deck), signals, t_stop)
+    # a run of the settling deck up to the enable measures the frequency that
+    # the pump's settled charge leaves, and the start code is moved by it once
+    offset_cycles = F_TARGET * (delay - FEEDBACK_INVERTER)
+    t_stop = SETTLE_ENABLE + PERIOD + T_RUN
+    shift = 0.0
+    for attempt in ("settling_trial", "settling"):
+        preset = int(round(start_code * (1 << FRACTION_BITS)))
+        start_state = bias_point(env, band, preset >> FRACTION_BITS, f"bias_{attempt}", ports)
+        vvp = compile_integral(env, preset, ki, f"{attempt}_integral")
+        reference, enable = settling_reference(offset_cycles, t_stop, PHASE_START, shift)
+        stop = enable + PERIOD / 4 if attempt == "settling_trial" else t_stop
+        deck = env["dir"] / f"{attempt}.cir"
+        settling_deck(env, band, vvp, reference, enable, stop, deck, start_state, ports, fit, c_ring, offset_cycles)
+        signals = ["v(ref)", "v(fb)", "v(fb_edge)", "v(drift)", "v(vc)"]
+        values, time_axis = read_signals(run_spice(deck), signals, stop)
+        if attempt == "settling":
+            break
+        ref_trial = measure.crossings(time_axis, values["v(ref)"], env["vdd"] / 2, rising=True)
+        fb_trial = measure.crossings(time_axis, values["v(fb)"], env["vdd"] / 2, rising=True)
+        aligned = measure.phase_errors(ref_trial[ref_trial < enable][-1:], fb_trial)[0]
+        step = (held_frequency(time_axis, values["v(vc)"], enable, fit) - F_TARGET) / lsb_static
+        log(f"settling trial from code {preset / (1 << FRACTION_BITS):.4f}: {step:+.3f} LSB and "
+            f"{aligned * 1e12:+.2f} ps at the enable")
+        start_code -= step - SETTLE_CODE_STEP
+        shift = aligned
     part("settling run")
 
     vdd = env["vdd"]
     ref_all = measure.crossings(time_axis, values["v(ref)"], vdd / 2, rising=True)
     fb_edges = measure.crossings(time_axis, values["v(fb)"], vdd / 2, rising=True)
     edge_times = measure.crossings(time_axis, values["v(fb_edge)"], vdd / 2, rising=False)
-    ref_edges = ref_all[ref_all > SETTLE_ENABLE]
-    before = ref_all[ref_all <= SETTLE_ENABLE]
+    ref_edges = ref_all[ref_all > enable]
+    before = ref_all[ref_all < enable]
     if before.size < 2 or ref_edges.size < LOCK_CYCLES + 2:
         raise BenchError("the settling run holds too few reference edges")
     errors = measure.phase_errors(ref_edges, fb_edges)
-    drift = np.interp(np.concatenate((before[-2:], ref_edges)), time_axis, values["v(drift)"])
+    aligned = measure.phase_errors(before[-1:], fb_edges)[0]
+    drift = np.interp(ref_edges, time_axis, values["v(drift)"])
     cycle_freq = F_TARGET + np.diff(drift) / PERIOD
-    f_initial_run = cycle_freq[0]
-    cycle_freq = cycle_freq[1:]
+    f_initial = held_frequency(time_axis, values["v(vc)"], enable, fit)
     inverter = float(np.median([edge - edge_times[edge_times < edge][-1]
                                 for edge in fb_edges if np.any(edge_times < edge)]))
     log(f"settling run: feedback inverter {inverter * 1e12:.1f} ps, so the feedback follows the ring's "
         f"phase by {(delay + inverter) * 1e12:.1f} ps against the divider's {delay * 1e12:.1f} ps; "
-        f"{(f_initial_run - F_TARGET) / 1e6:+.3f} MHz before the enable")
+        f"{aligned * 1e12:+.2f} ps at the PFD while the pump settled, then "
+        f"{(f_initial - F_TARGET) / 1e6:+.3f} MHz at the enable")
 
     lock_phase = measure.lock_phase_ps(ref_edges, fb_edges, LOCK_CYCLES)
     window = slice(-LOCK_CYCLES - 1, None)
     lock_freq = abs((drift[window][-1] - drift[window][0]) / (ref_edges[-1] - ref_edges[-LOCK_CYCLES - 1])) \
         / F_TARGET * 1e6
-    code_error = (f_initial_run - F_TARGET) / params.lsb_hz + static_codes
-    initial = F_TARGET + code_error * params.lsb_hz
+    code_error = (f_initial - F_TARGET) / params.lsb_hz
+    initial = f_initial
     settle_t, over_t = step_response(ref_edges, errors, cycle_freq, initial, F_TARGET)
 
     model = edge_loop.run(params, code_error, errors[0], ref_edges.size - 1)
@@ -975,6 +1021,7 @@ def two_run(env, ports):
         "settle_ki": (f"{ki}", "chosen on the model for the settling run"),
         "start_code": (f"{preset / (1 << FRACTION_BITS):.4f}", run),
         "start_phase_ps": (f"{errors[0] * 1e12:.2f}", run),
+        "start_step_lsb": (f"{code_error:.4f}", run),
         "lock_phase_ps": (f"{lock_phase:.3f}", run),
         "lock_freq_ppm": (f"{lock_freq:.2f}", run),
         "overshoot_pct": (f"{over_t * 100:.2f}", run),
