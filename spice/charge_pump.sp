@@ -1,17 +1,41 @@
-.subckt charge_pump vdd vss up dn en guard n0 n1 n2 n3 n4 vbn vbp vc
+.subckt charge_pump vdd vss up dn en guard n0 n1 n2 n3 n4 g0 g1 g2 vbn vbp vc
 
-* up sinks, nfin 3 a unit at the dac unit's density, 0.69 uA a unit
-* 6 % more degeneration than three dac units trims iu*r_l to 6.9 mV
-Mu0 a0 vbn su0 vss nmos_lvt l=40n nfin=3
-Mu1 a1 vbn su1 vss nmos_lvt l=40n nfin=6
-Mu2 a2 vbn su2 vss nmos_lvt l=40n nfin=12
-Mu3 a3 vbn su3 vss nmos_lvt l=40n nfin=24
-Mu4 a4 vbn su4 vss nmos_lvt l=40n nfin=48
-Ru0 su0 vss {220.8k*rscale}
-Ru1 su1 vss {110.4k*rscale}
-Ru2 su2 vss {55.2k*rscale}
-Ru3 su3 vss {27.6k*rscale}
-Ru4 su4 vss {13.8k*rscale}
+* gain reference, 3 + k dac units in sevenths of the k = 4 current
+* the units are copies of the dac's own, so iu*r_l follows vdd only
+Mgr0 gs0 vbn gr0 vss nmos_lvt l=40n nfin=3
+Mgr1 gs1 vbn gr1 vss nmos_lvt l=40n nfin=1
+Mgr2 gs2 vbn gr2 vss nmos_lvt l=40n nfin=2
+Mgr3 gs3 vbn gr3 vss nmos_lvt l=40n nfin=4
+Rgr0 gr0 vss {208.33k*rscale}
+Rgr1 gr1 vss {625k*rscale}
+Rgr2 gr2 vss {312.5k*rscale}
+Rgr3 gr3 vss {156.25k*rscale}
+* gain switches, the base slice has an always-on copy for the same drop
+Mgw0 pg vdd gs0 vss nmos_lvt l=20n nfin=3
+Mgw1 pg g0 gs1 vss nmos_lvt l=20n nfin=1
+Mgw2 pg g1 gs2 vss nmos_lvt l=20n nfin=2
+Mgw3 pg g2 gs3 vss nmos_lvt l=20n nfin=4
+* l 320n mirror into the unit bias, 0.1 to 0.3 ua a fin
+Mgp pg pg vdd vdd pmos_lvt l=320n nfin=8
+Mgq vbg pg vdd vdd pmos_lvt l=320n nfin=8
+* unit bias diode, eight fins at the units' density
+Mgd vbg vbg gd vss nmos_lvt l=40n nfin=8
+Rgd gd vss {96.4k*rscale}
+* holds vbg against drain kicks from the unit sinks
+Cg vbg vss {1p*cscale}
+
+* up sinks, nfin 3 a unit at 3/8 of the bias diode's current, 3 % more
+* degeneration sets iu*r_l near 6.1 mV at k = 4
+Mu0 a0 vbg su0 vss nmos_lvt l=40n nfin=3
+Mu1 a1 vbg su1 vss nmos_lvt l=40n nfin=6
+Mu2 a2 vbg su2 vss nmos_lvt l=40n nfin=12
+Mu3 a3 vbg su3 vss nmos_lvt l=40n nfin=24
+Mu4 a4 vbg su4 vss nmos_lvt l=40n nfin=48
+Ru0 su0 vss {265k*rscale}
+Ru1 su1 vss {132.5k*rscale}
+Ru2 su2 vss {66.25k*rscale}
+Ru3 su3 vss {33.125k*rscale}
+Ru4 su4 vss {16.5625k*rscale}
 
 * up weight select, one fin a unit
 Mus0 hu n0 a0 vss nmos_rvt l=20n nfin=1
@@ -63,8 +87,8 @@ Mrps rh vss rb vdd pmos_rvt l=20n nfin=4
 Mrpo r vss rh vdd pmos_lvt l=20n nfin=2
 Mrno r vdd rn vss nmos_lvt l=20n nfin=1
 Mrns rn vdd ra vss nmos_rvt l=20n nfin=1
-Mrn ra vbn rs vss nmos_lvt l=40n nfin=3
-Rrn rs vss {220.8k*rscale}
+Mrn ra vbg rs vss nmos_lvt l=40n nfin=3
+Rrn rs vss {265k*rscale}
 * small on purpose, the loop's dominant pole sits on vbl
 Cr r vss {100f*cscale}
 
@@ -105,43 +129,45 @@ Mnn4 nb4 n4 vss vss nmos_rvt l=20n nfin=1
 * any pump pulse, low while the pfd is reset
 Mxp1 x1 up vdd vdd pmos_rvt l=20n nfin=2
 Mxp2 idle dn x1 vdd pmos_rvt l=20n nfin=2
-Mxn1 idle up vss vss nmos_rvt l=20n nfin=2
-Mxn2 idle dn vss vss nmos_rvt l=20n nfin=2
+Mxn1 idle up vss vss nmos_lvt l=20n nfin=2
+Mxn2 idle dn vss vss nmos_lvt l=20n nfin=2
 * rc timer, slow charge while a pulse lasts, fast reset when the pfd resets
-Mtcp tp idle vdd vdd pmos_rvt l=20n nfin=1
-Rtc tp tm {40k*rscale}
+* lvt gates and 20k keep the cut-off near 185 ps at ss_hot, where the gates
+* alone take about 120 ps
+Mtcp tp idle vdd vdd pmos_lvt l=20n nfin=2
+Rtc tp tm {20k*rscale}
 Mtcn tm idle vss vss nmos_rvt l=20n nfin=2
 Ctc tm vss {4f*cscale}
 * allow falls once a pulse outlasts the timer and returns when idle clears it
 Mgp1 allow tm vdd vdd pmos_rvt l=20n nfin=2
 Mgp2 allow guard vdd vdd pmos_rvt l=20n nfin=2
-Mgn1 allow tm g1 vss nmos_rvt l=20n nfin=2
-* lvt so g1 keeps a leakage path while tm and guard are both low, with rvt
+Mgn1 allow tm gk vss nmos_lvt l=20n nfin=2
+* lvt so gk keeps a leakage path while tm and guard are both low, with rvt
 * the operating point at ff_cold went to nan
-Mgn2 g1 guard vss vss nmos_lvt l=20n nfin=2
+Mgn2 gk guard vss vss nmos_lvt l=20n nfin=2
 
 * up gating, nand3 of up, en, allow
 Map1 upoff up vdd vdd pmos_rvt l=20n nfin=2
 Map2 upoff en vdd vdd pmos_rvt l=20n nfin=2
-Map3 upoff allow vdd vdd pmos_rvt l=20n nfin=2
+Map3 upoff allow vdd vdd pmos_lvt l=20n nfin=2
 Man1 upoff up u1 vss nmos_rvt l=20n nfin=3
 * lvt on en for the same reason, u1 sits between two off devices while disabled
 Man2 u1 en u2 vss nmos_lvt l=20n nfin=3
 Man3 u2 allow vss vss nmos_rvt l=20n nfin=3
 Mbp1 upon upoff vdd vdd pmos_rvt l=20n nfin=2
-Mbn1 upon upoff vss vss nmos_rvt l=20n nfin=2
+Mbn1 upon upoff vss vss nmos_lvt l=20n nfin=2
 
 * dn gating, same nand3 and two inverters for the pmos switch polarity
 Mcp1 dnb dn vdd vdd pmos_rvt l=20n nfin=2
 Mcp2 dnb en vdd vdd pmos_rvt l=20n nfin=2
-Mcp3 dnb allow vdd vdd pmos_rvt l=20n nfin=2
+Mcp3 dnb allow vdd vdd pmos_lvt l=20n nfin=2
 Mcn1 dnb dn w1 vss nmos_rvt l=20n nfin=3
 * lvt on en, as man2
 Mcn2 w1 en w2 vss nmos_lvt l=20n nfin=3
 Mcn3 w2 allow vss vss nmos_rvt l=20n nfin=3
 Mep1 dnoff dnb vdd vdd pmos_rvt l=20n nfin=2
-Men1 dnoff dnb vss vss nmos_rvt l=20n nfin=2
-Mfp1 dnon dnoff vdd vdd pmos_rvt l=20n nfin=2
+Men1 dnoff dnb vss vss nmos_lvt l=20n nfin=2
+Mfp1 dnon dnoff vdd vdd pmos_lvt l=20n nfin=2
 Mfn1 dnon dnoff vss vss nmos_rvt l=20n nfin=2
 
 Cw1 a0 vss {cwire*cscale}
@@ -180,7 +206,7 @@ Cw33 x1 vss {cwire*cscale}
 Cw34 idle vss {cwire*cscale}
 Cw35 tp vss {cwire*cscale}
 Cw36 allow vss {cwire*cscale}
-Cw37 g1 vss {cwire*cscale}
+Cw37 gk vss {cwire*cscale}
 Cw38 upoff vss {cwire*cscale}
 Cw39 u1 vss {cwire*cscale}
 Cw40 u2 vss {cwire*cscale}
@@ -196,4 +222,15 @@ Cw49 vz vss {cwire*cscale}
 Cw50 fl vss {cwire*cscale}
 Cw51 fa vss {cwire*cscale}
 Cw52 vx vss {cwire*cscale}
+Cw53 gs0 vss {cwire*cscale}
+Cw54 gs1 vss {cwire*cscale}
+Cw55 gs2 vss {cwire*cscale}
+Cw56 gs3 vss {cwire*cscale}
+Cw57 gr0 vss {cwire*cscale}
+Cw58 gr1 vss {cwire*cscale}
+Cw59 gr2 vss {cwire*cscale}
+Cw60 gr3 vss {cwire*cscale}
+Cw61 pg vss {cwire*cscale}
+Cw62 vbg vss {cwire*cscale}
+Cw63 gd vss {cwire*cscale}
 .ends

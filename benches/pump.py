@@ -1,0 +1,621 @@
+import importlib.util
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from farin.measure import crossings, read_wrdata  # noqa: E402
+
+_spec = importlib.util.spec_from_file_location("ring_bench", ROOT / "benches" / "ring.py")
+ring = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(ring)
+
+FREF = 250e6
+TREF = 1 / FREF
+F_LOCK = 4.0e9
+N_LOCK = 16
+GAIN_CODES = (4, 0, 7)
+NOMINAL_GAIN = 4
+SEEDS = (1, 2, 3, 4, 5)
+SEEDED_CELLS = ("pfd", "charge_pump", "dac")
+WORKERS = 2
+
+# codes 32 to 96 of the lock band must bracket F_LOCK
+WINDOW_CODES = (32, 96)
+KVCO_STEP = 8
+FIRST_BAND = 11
+MAX_BAND_STEPS = 8
+
+# spur and stopped-reference run, in reference periods
+SETTLE_CYCLES = 8
+SPUR_CYCLES = 4
+STOP_CYCLES = 8
+AFTER_CYCLES = 1
+DAC_DELAY = 200e-12
+
+HOLD_V = 0.25
+
+
+def log(message):
+    print(message, file=sys.stderr)
+
+
+# measurements
+
+def pulse_cutoff(t, control, current, level, start, stop, smoothing=25e-12):
+    """Time from control's first rising crossing of level after start until the
+    current, rising with the pulse, last falls below half its on level before stop.
+
+    The on level is the largest running median over smoothing, so switching
+    spikes set neither the level nor the cut-off.
+    """
+    t = np.asarray(t, dtype=float)
+    control = np.asarray(control, dtype=float)
+    current = np.asarray(current, dtype=float)
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 3:
+        raise ValueError("window holds too few samples")
+    edge = crossings(t[inside], control[inside], level)[0]
+    step = 1e-12
+    grid = np.arange(edge, stop, step)
+    width = int(round(smoothing / step))
+    if grid.size < 2 * width:
+        raise ValueError("window too short after the edge")
+    samples = np.interp(grid, t, current)
+    medians = np.median(np.lib.stride_tricks.sliding_window_view(samples, width), axis=1)
+    on = float(np.max(medians))
+    if not on > 0:
+        raise ValueError("the current never rises with the pulse")
+    above = np.nonzero(samples >= on / 2)[0]
+    last = above[-1]
+    if last >= samples.size - width:
+        raise ValueError("the current is not cut off inside the window")
+    share = (samples[last] - on / 2) / (samples[last] - samples[last + 1])
+    return float(grid[last] + share * step - edge)
+
+
+def net_charge(t, current, start, stop):
+    """Integral of current over [start, stop], trapezoidal, with the ends interpolated."""
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if not (t.size >= 2 and t[0] <= start < stop <= t[-1]):
+        raise ValueError("the window lies outside the waveform")
+    inside = (t > start) & (t < stop)
+    tw = np.concatenate(([start], t[inside], [stop]))
+    iw = np.concatenate(([np.interp(start, t, current)], current[inside], [np.interp(stop, t, current)]))
+    return float(np.trapezoid(iw, tw))
+
+
+def tone_amplitude(t, v, frequency, start, cycles, points=256):
+    """Amplitude of v's component at frequency over whole cycles from start,
+    after removing an offset and a linear drift."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    stop = start + cycles / frequency
+    if cycles < 1 or not (t.size >= 2 and t[0] <= start and stop <= t[-1] * (1 + 1e-9)):
+        raise ValueError("the window lies outside the waveform")
+    if np.count_nonzero((t >= start) & (t <= stop)) < 8:
+        raise ValueError("window holds too few samples")
+    grid = start + (stop - start) * np.arange(points * cycles) / (points * cycles)
+    samples = np.interp(grid, t, v)
+    phase = 2 * math.pi * frequency * grid
+    basis = np.column_stack((np.ones_like(grid), grid - start, np.cos(phase), np.sin(phase)))
+    coefficients = np.linalg.lstsq(basis, samples, rcond=None)[0]
+    return float(math.hypot(coefficients[2], coefficients[3]))
+
+
+def spur_dbc(kvco, v1, fref=FREF):
+    """Reference spur from the fref component v1 of vc, narrow-band FM."""
+    if not (math.isfinite(kvco) and math.isfinite(v1) and v1 > 0 and kvco != 0):
+        raise ValueError("spur needs a finite Kvco and a positive tone")
+    beta = abs(kvco) * v1 / fref
+    return 20 * math.log10(beta / 2)
+
+
+def frequency_error_pct(kvco, excursion, frequency=F_LOCK):
+    if not (math.isfinite(kvco) and math.isfinite(excursion)):
+        raise ValueError("frequency error needs finite inputs")
+    return 100 * abs(kvco) * abs(excursion) / frequency
+
+
+def largest_excursion(t, v, reference, start, stop):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    inside = (t >= start) & (t <= stop)
+    if not (t.size and t[0] <= start and t[-1] >= stop) or np.count_nonzero(inside) < 2:
+        raise ValueError("the window lies outside the waveform")
+    return float(np.max(np.abs(v[inside] - reference)))
+
+
+def parse_figures(text, names):
+    """Values of 'name = number' lines; every name must be there once."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", line)
+        if match and match.group(1) in names:
+            if match.group(1) in found:
+                raise ValueError(f"{match.group(1)} printed twice")
+            value = float(match.group(2))
+            if not math.isfinite(value):
+                raise ValueError(f"{match.group(1)} is not finite")
+            found[match.group(1)] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ValueError(f"missing figures: {', '.join(missing)}")
+    return found
+
+
+def load_resistance(netlist_text, rscale):
+    """R_L of the dac cell, the resistor from vdd to vc, scaled."""
+    body = re.search(r"^\.subckt\s+dac\b.*?^\.ends", netlist_text, re.M | re.S | re.I)
+    if not body:
+        raise ValueError("no dac cell in the netlist")
+    match = re.search(r"^R\w*\s+vdd\s+vc\s+\{?\s*([\d.]+)\s*(k|meg)?\s*\*\s*rscale\s*\}?", body.group(0), re.M | re.I)
+    if not match:
+        raise ValueError("no load resistor from vdd to vc in the dac cell")
+    scale = {"k": 1e3, "meg": 1e6, None: 1.0}[match.group(2) and match.group(2).lower()]
+    return float(match.group(1)) * scale * rscale
+
+
+def seeded_netlist(text, cells, seed, sigma):
+    """Copy of a netlist with delvtrand drawn at sigma on every device of cells."""
+    rng = np.random.default_rng(seed)
+    joined = re.sub(r"\n\+", " ", text)
+    out = []
+    current = None
+    seen = set()
+    count = 0
+    for line in joined.splitlines():
+        head = line.split()[0].lower() if line.split() else ""
+        if head == ".subckt":
+            current = line.split()[1].lower()
+            if current in cells:
+                seen.add(current)
+        elif head.startswith(".ends"):
+            current = None
+        elif current in cells and head[:1] in ("n", "m") and "delvtrand" not in line.lower():
+            line = f"{line} delvtrand={rng.normal(0.0, sigma):.6f}"
+            count += 1
+        out.append(line)
+    missing = set(cells) - seen
+    if missing:
+        raise ValueError(f"cells not in the netlist: {', '.join(sorted(missing))}")
+    if count == 0:
+        raise ValueError("no device drawn")
+    return "\n".join(out) + "\n"
+
+
+def find_lock_band(measure_codes, first=FIRST_BAND, target=F_LOCK, steps=MAX_BAND_STEPS):
+    """Band whose window codes bracket target, stepping from first.
+
+    measure_codes(band) returns the frequencies at the two window codes.
+    """
+    band = first
+    tried = set()
+    for _ in range(steps):
+        if band in tried or not 0 <= band <= 15:
+            break
+        tried.add(band)
+        low, high = measure_codes(band)
+        if not low < high:
+            raise ValueError(f"band {band} does not rise from code {WINDOW_CODES[0]} to {WINDOW_CODES[1]}")
+        if low <= target <= high:
+            return band, low, high
+        band += 1 if high < target else -1
+    raise ValueError(f"no band brackets {target / 1e9:.2f} GHz between codes {WINDOW_CODES[0]} and {WINDOW_CODES[1]}")
+
+
+def lock_code(low, high, target=F_LOCK, codes=WINDOW_CODES):
+    return codes[0] + (codes[1] - codes[0]) * (target - low) / (high - low)
+
+
+# decks
+
+def stimulus(name, node, levels, vdd_expr="vdd"):
+    """Piecewise source, driven inverted through a kit inverter."""
+    points = " ".join(f"{t:.6g} {{{(1 - level)}*{vdd_expr}}}" for t, level in levels)
+    return [f"V{name} {node}i 0 pwl({points})", f"X{name} 0 vdd {node}i {node} INVx1_ASAP7_75t_R"]
+
+
+def static_level(node, level):
+    return [f"V{node} {node}i 0 {{{1 - level}*vdd}}", f"X{node} 0 vdd {node}i {node} INVx1_ASAP7_75t_R"]
+
+
+def static_bits(prefix, bits, width):
+    lines = []
+    for k in range(width):
+        bit = (bits >> k) & 1
+        lines += [f"V{prefix}{k} {prefix}{k}i 0 {{{1 - bit}*vdd}}",
+                  f"X{prefix}{k} 0 vdd {prefix}{k}i {prefix}{k} INVx1_ASAP7_75t_R"]
+    return lines
+
+
+def current_deck(header, netlist):
+    lines = [
+        "pump currents and matching at three gains",
+        f".include {header}",
+        f".include {netlist}",
+        "vsup vdd 0 {vdd}",
+        "xbias vdd 0 vbn vbp vref bias",
+        "xcp vdd 0 up dn en guard n0 n1 n2 n3 n4 g0 g1 g2 vref vbp vc charge_pump",
+        "* vc held at vdd - voff, the source current is the pump's",
+        "vvc vdd vc dc 0.25",
+        ".options itl1=1000 itl2=1000",
+        "vup upi 0 {vdd}",
+        "vdn dni 0 {vdd}",
+        "ven eni 0 0",
+        "vguard guardi 0 {vdd}",
+    ]
+    for node in ("up", "dn", "en", "guard"):
+        lines.append(f"xi{node} 0 vdd {node}i {node} INVx1_ASAP7_75t_R")
+    for k in range(5):
+        lines += [f"vn{k} n{k}i 0 {{vdd}}", f"xin{k} 0 vdd n{k}i n{k} INVx1_ASAP7_75t_R"]
+    for k in range(3):
+        lines += [f"vg{k} g{k}i 0 {{vdd}}", f"xig{k} 0 vdd g{k}i g{k} INVx1_ASAP7_75t_R"]
+    lines += [".control", "op", "let vs = v(vdd)", 'set vsv = "$&vs"']
+
+    def sweep(name, sign):
+        return [
+            "dc vvc 0.1 0.4 0.15",
+            f"let i_{name} = {sign}i(vvc)*1e6",
+            f"let tmp = i_{name}[0]", f"echo \"{name}_top = $&tmp\"",
+            f"let tmp = i_{name}[1]", f"echo \"{name}_mid = $&tmp\"",
+            f"let tmp = i_{name}[2]", f"echo \"{name}_bottom = $&tmp\"",
+        ]
+
+    for gain in GAIN_CODES:
+        for k in range(3):
+            lines.append(f"alter vg{k} dc = {'0' if (gain >> k) & 1 else '$vsv'}")
+        for n in (8, 16):
+            for k in range(5):
+                lines.append(f"alter vn{k} dc = {'0' if (n >> k) & 1 else '$vsv'}")
+            lines += ["alter vup dc = 0"] + sweep(f"up_k{gain}_n{n}", "") + ["alter vup dc = $vsv"]
+            lines += ["alter vdn dc = 0"] + sweep(f"dn_k{gain}_n{n}", "-") + ["alter vdn dc = $vsv"]
+        lines += sweep(f"idle_k{gain}", "")
+    lines += [
+        "* en low, up and dn both asserted",
+        "alter ven dc = $vsv", "alter vup dc = 0", "alter vdn dc = 0",
+    ] + sweep("off", "") + [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def guard_deck(header, netlist):
+    up = [(0, 0), (1e-9, 0), (1.02e-9, 1), (2e-9, 1), (2.02e-9, 0)]
+    dn = [(0, 0), (6e-9, 0), (6.02e-9, 1), (7e-9, 1), (7.02e-9, 0)]
+    lines = [
+        "pump pulse guard at n = 16",
+        f".include {header}",
+        f".include {netlist}",
+        "vsup vdd 0 {vdd}",
+        "xbias vdd 0 vbn vbp vref bias",
+        "xcp vdd 0 up dn en guard n0 n1 n2 n3 n4 g0 g1 g2 vref vbp vc charge_pump",
+        f"vvc vdd vc dc {HOLD_V}",
+        ".options itl1=1000 itl2=1000",
+    ]
+    lines += stimulus("up", "up", up) + stimulus("dn", "dn", dn)
+    lines += static_level("en", 1) + static_level("guard", 1)
+    lines += static_bits("n", N_LOCK, 5) + static_bits("g", NOMINAL_GAIN, 3)
+    lines += [
+        ".tran 1p 9n 0 2p",
+        ".control", "run",
+        "wrdata guard.txt v(up) v(dn) i(vvc)",
+        "quit", ".endc", ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def pfd_nodesets():
+    return (".nodeset v(up)=0 v(dn)=0 v(xpfd.rst)=0 v(xpfd.rsb)={vdd} v(xpfd.upb)={vdd} "
+            "v(xpfd.dnb)={vdd} v(xpfd.uparm)={vdd} v(xpfd.dnarm)={vdd} v(vbn)=0.35")
+
+
+def clock_points(start, cycles, stop_from=None, stop_cycles=0):
+    """ref-like clock as (time, level) pairs, rising at start + i*TREF, 20 ps edges,
+    held low for stop_cycles periods from period stop_from."""
+    points = [(0.0, 0)]
+    for i in range(cycles):
+        if stop_from is not None and stop_from <= i < stop_from + stop_cycles:
+            continue
+        rise = start + i * TREF
+        points += [(rise, 0), (rise + 20e-12, 1), (rise + TREF / 2, 1), (rise + TREF / 2 + 20e-12, 0)]
+    return points
+
+
+def static_charge_deck(header, netlist, cycles):
+    lines = [
+        "pump static charge at zero phase error",
+        f".include {header}",
+        f".include {netlist}",
+        "vsup vdd 0 {vdd}",
+        "xbias vdd 0 vbn vbp vref bias",
+        "xpfd vdd 0 ref fb up dn pfd",
+        "xcp vdd 0 up dn en guard n0 n1 n2 n3 n4 g0 g1 g2 vref vbp vc charge_pump",
+        f"vvc vdd vc dc {HOLD_V}",
+        ".options itl1=1000 itl2=1000 method=trap",
+        "Cwref ref 0 {cwire*cscale}",
+        "Cwfb fb 0 {cwire*cscale}",
+    ]
+    clock = clock_points(1e-9, cycles)
+    lines += stimulus("ref", "ref", clock) + stimulus("fb", "fb", clock)
+    lines += static_level("en", 1) + static_level("guard", 1)
+    lines += static_bits("n", N_LOCK, 5) + static_bits("g", NOMINAL_GAIN, 3)
+    lines += [pfd_nodesets(), f".tran 1p {1e-9 + cycles * TREF:.6g} 0 5p",
+              ".control", "run", "wrdata static.txt i(vvc) v(up) v(dn)", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ring_load_deck(header, netlist, band, vc):
+    fast, trim = band // 8, band % 8
+    lines = [
+        "ring load on vc",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'spice' / 'vco.sp'}",
+        "Vdd vdd 0 {vdd}",
+        "Vss vss 0 0",
+        "Xbias vdd vss vbn vbp vref bias",
+        "Xvco vdd vss vc vbn fast slow trim0 trim1 trim2 outp outn vco",
+        "Xbuf vdd vss outp outn out vco_buffer",
+        f"Vvc vc 0 dc {vc:.6f} ac 1",
+        f"Vfast fastd 0 {{{fast}*vdd}}", "Rfast fastd fast {1k*rscale}",
+        f"Vslow slowd 0 {{{1 - fast}*vdd}}", "Rslow slowd slow {1k*rscale}",
+    ]
+    for k in range(3):
+        lines += [f"Vtrim{k} trim{k}d 0 {{{(trim >> k) & 1}*vdd}}", f"Rtrim{k} trim{k}d trim{k} {{1k*rscale}}"]
+    lines += [
+        "Cload out vss {1f*cscale}",
+        ".nodeset v(vbn)=0.35",
+        ".option rshunt=1e10",
+        ".control",
+        f"ac lin 1 {FREF} {FREF}",
+        "let y = -i(Vvc)",
+        f"let c = imag(y)/(2*pi*{FREF})",
+        "let g = real(y)",
+        "echo \"ring_c = $&c\"",
+        "echo \"ring_g = $&g\"",
+        "quit", ".endc", ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def spur_deck(header, netlist, code, ring_c, ring_g, stop_reference):
+    cycles = SETTLE_CYCLES + SPUR_CYCLES + (STOP_CYCLES + AFTER_CYCLES if stop_reference else 0)
+    stop_from = SETTLE_CYCLES + SPUR_CYCLES if stop_reference else None
+    lines = [
+        "pump, pfd and dac at lock with a toggling dac lsb",
+        f".include {header}",
+        f".include {netlist}",
+        "vsup vdd 0 {vdd}",
+        "xbias vdd 0 vbn vbp vref bias",
+        "xpfd vdd 0 ref fb up dn pfd",
+        "xcp vdd 0 up dn en guard n0 n1 n2 n3 n4 g0 g1 g2 vref vbp vc charge_pump",
+        "xdac vdd 0 d0 d1 d2 d3 d4 d5 d6 vref vc dac",
+        "* the ring's control gates, measured at this corner and band",
+        f"Cring vc 0 {ring_c:.6g}",
+        f"Rring vc 0 {1 / ring_g if ring_g > 1e-12 else 1e12:.6g}",
+        ".options itl1=1000 itl2=1000 method=trap",
+        "Cwref ref 0 {cwire*cscale}",
+        "Cwfb fb 0 {cwire*cscale}",
+    ]
+    start = 1e-9
+    lines += stimulus("ref", "ref", clock_points(start, cycles, stop_from, STOP_CYCLES))
+    lines += stimulus("fb", "fb", clock_points(start, cycles))
+    lines += static_level("en", 1) + static_level("guard", 1)
+    lines += static_bits("n", N_LOCK, 5) + static_bits("g", NOMINAL_GAIN, 3)
+
+    # the lsb pattern steps one clock-to-output after each reference edge and
+    # holds while the reference is stopped
+    codes = []
+    value = code
+    for i in range(cycles):
+        if stop_from is not None and stop_from <= i < stop_from + STOP_CYCLES:
+            codes.append(None)
+            continue
+        value = code + (i % 2)
+        codes.append(value)
+    for k in range(7):
+        points = [(0.0, (code >> k) & 1)]
+        for i, value in enumerate(codes):
+            if value is None:
+                continue
+            bit = (value >> k) & 1
+            if bit != points[-1][1]:
+                edge = start + i * TREF + DAC_DELAY
+                points += [(edge, points[-1][1]), (edge + 20e-12, bit)]
+        points.append((start + cycles * TREF, points[-1][1]))
+        lines += stimulus(f"d{k}", f"d{k}", points)
+    stop = start + cycles * TREF
+    lines += [pfd_nodesets(), f".tran 1p {stop:.6g} 0 10p",
+              ".control", "run", "wrdata spur.txt v(vc) v(up) v(dn)", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(workdir, name, text):
+    (workdir / f"{name}.sp").write_text(text)
+    with open(workdir / f"{name}.log", "w") as out:
+        code = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, stdout=out, stderr=subprocess.STDOUT).returncode
+    output = (workdir / f"{name}.log").read_text()
+    if code != 0:
+        raise RuntimeError(f"{name}: ngspice exit {code}")
+    return output
+
+
+def run_transient(workdir, name, text, data, stop):
+    path = workdir / data
+    if path.exists():
+        path.unlink()
+    run_deck(workdir, name, text)
+    t, values = read_wrdata(path, repeated_times=True)
+    if t[-1] < stop * (1 - 1e-6):
+        raise RuntimeError(f"{name}: stopped at {t[-1]:.4g} s before {stop:.4g} s")
+    return t, values
+
+
+# parts of the bench
+
+def currents(workdir, header, netlist, r_load):
+    names = []
+    for gain in GAIN_CODES:
+        for n in (8, 16):
+            for side in ("up", "dn"):
+                names += [f"{side}_k{gain}_n{n}_{where}" for where in ("top", "mid", "bottom")]
+        names += [f"idle_k{gain}_{where}" for where in ("top", "mid", "bottom")]
+    names += [f"off_{where}" for where in ("top", "mid", "bottom")]
+    values = parse_figures(run_deck(workdir, "currents", current_deck(header, netlist)), names)
+
+    figures = {}
+    for gain in GAIN_CODES:
+        suffix = "" if gain == NOMINAL_GAIN else f"_k{gain}"
+        figures[f"iu_rl_mv_k{gain}"] = values[f"up_k{gain}_n16_mid"] / 16 * 1e-6 * r_load * 1e3
+        for n in (8, 16):
+            for where in ("top", "bottom"):
+                up = values[f"up_k{gain}_n{n}_{where}"]
+                dn = values[f"dn_k{gain}_n{n}_{where}"]
+                if not up > 0:
+                    raise ValueError(f"no up current at k = {gain}, n = {n}, {where}")
+                if gain == NOMINAL_GAIN:
+                    figures[f"i_up_ua_n{n}_{where}"] = up
+                    figures[f"i_dn_ua_n{n}_{where}"] = dn
+                figures[f"mismatch_pct_n{n}_{where}{suffix}"] = 100 * (dn - up) / up
+        figures[f"i_idle_na_{'top'}{suffix}"] = values[f"idle_k{gain}_top"] * 1e3
+    figures["i_off_na_top"] = abs(values["off_top"]) * 1e3
+    figures["i_off_na_bottom"] = abs(values["off_bottom"]) * 1e3
+    figures["gain_ratio_k0"] = 7 * values["up_k0_n16_mid"] / values["up_k4_n16_mid"]
+    figures["gain_ratio_k7"] = 7 * values["up_k7_n16_mid"] / values["up_k4_n16_mid"]
+    return figures
+
+
+def guard(workdir, header, netlist, vdd):
+    t, values = run_transient(workdir, "guard", guard_deck(header, netlist), "guard.txt", 9e-9)
+    up, dn, icp = values.T
+    cut_up = pulse_cutoff(t, up, icp, vdd / 2, 0.5e-9, 1.95e-9)
+    cut_dn = pulse_cutoff(t, dn, -icp, vdd / 2, 5.5e-9, 6.95e-9)
+    return {
+        "guard_cutoff_up_ps": cut_up * 1e12,
+        "guard_cutoff_dn_ps": cut_dn * 1e12,
+        "guard_cutoff_ps": max(cut_up, cut_dn) * 1e12,
+    }
+
+
+def static_charge(workdir, header, netlist):
+    cycles = 6
+    stop = 1e-9 + cycles * TREF
+    t, values = run_transient(workdir, "static", static_charge_deck(header, netlist, cycles), "static.txt", stop)
+    sink = net_charge(t, values[:, 0], stop - 2 * TREF - 0.5e-9, stop - 0.5e-9) / 2
+    return {"static_sink_charge_fc": sink * 1e15, "static_charge_fc": abs(sink) * 1e15}
+
+
+def lock_band(workdir, header, netlist, vdd):
+    def measure_codes(band):
+        result = ring.measure(workdir, header, netlist, [(band, code) for code in WINDOW_CODES], vdd, WORKERS)
+        low, high = (result[band, code]["f_hz"] for code in WINDOW_CODES)
+        log(f"pump: band {band} {low / 1e9:.4f} to {high / 1e9:.4f} GHz at codes {WINDOW_CODES}")
+        return low, high
+
+    band, low, high = find_lock_band(measure_codes)
+    code = lock_code(low, high)
+    below = max(0, int(math.floor(code)) - KVCO_STEP // 2)
+    above = min(127, below + KVCO_STEP)
+    result = ring.measure(workdir, header, netlist, [(band, below), (band, above)], vdd, WORKERS)
+    f_below, f_above = result[band, below]["f_hz"], result[band, above]["f_hz"]
+    vc_below, vc_above = result[band, below]["vc_v"], result[band, above]["vc_v"]
+    if not (f_above > f_below and vc_above < vc_below):
+        raise ValueError(f"band {band}: codes {below} and {above} do not step frequency up and vc down")
+    kvco = (f_above - f_below) / (vc_below - vc_above)
+    vc_lock = vc_below + (vc_above - vc_below) * (F_LOCK - f_below) / (f_above - f_below)
+    return band, code, kvco, vc_lock
+
+
+def ring_load(workdir, header, netlist, band, vc):
+    values = parse_figures(run_deck(workdir, "ring_load", ring_load_deck(header, netlist, band, vc)), ["ring_c", "ring_g"])
+    if not values["ring_c"] > 0:
+        raise ValueError("the ring's vc load is not capacitive")
+    return values["ring_c"], values["ring_g"]
+
+
+def spur_run(workdir, header, netlist, name, code, load, stop_reference):
+    cycles = SETTLE_CYCLES + SPUR_CYCLES + (STOP_CYCLES + AFTER_CYCLES if stop_reference else 0)
+    stop = 1e-9 + cycles * TREF
+    text = spur_deck(header, netlist, code, *load, stop_reference)
+    t, values = run_transient(workdir, name, text.replace("spur.txt", f"{name}.txt"), f"{name}.txt", stop)
+    return t, values[:, 0]
+
+
+def main():
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    workdir = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    rscale = float(os.environ["SIGNOFF_RSCALE"])
+    sigma = float(os.environ["SIGNOFF_SIGMA_VT"])
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text(f"osdi {osdi}\nset num_threads=1\n")
+    netlist_text = Path(netlist).read_text()
+    if "INVx1_ASAP7_75t_R" not in netlist_text:
+        raise ValueError("the netlist holds no kit inverter for the bench's drivers")
+    r_load = load_resistance(netlist_text, rscale)
+
+    figures = {}
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        parts = [pool.submit(currents, workdir, header, netlist, r_load),
+                 pool.submit(guard, workdir, header, netlist, vdd),
+                 pool.submit(static_charge, workdir, header, netlist)]
+        for part in parts:
+            figures.update(part.result())
+
+    band, code, kvco, vc_lock = lock_band(workdir, header, netlist, vdd)
+    load = ring_load(workdir, header, netlist, band, vc_lock)
+    dac_code = int(math.floor(code))
+    log(f"pump: lock band {band}, code {code:.2f}, Kvco {kvco / 1e9:.3f} GHz/V, vc {vc_lock:.4f} V, "
+        f"ring load {load[0] * 1e15:.2f} fF")
+    figures.update({"lock_band": band, "lock_code": code, "kvco_hz_per_v": kvco, "ring_load_ff": load[0] * 1e15})
+
+    spur_start = 1e-9 + SETTLE_CYCLES * TREF
+
+    def seeded(seed):
+        path = workdir / f"seed{seed}.spice"
+        path.write_text(seeded_netlist(netlist_text, SEEDED_CELLS, seed, sigma))
+        t, vc = spur_run(workdir, header, str(path), f"spur_seed{seed}", dac_code, load, False)
+        return spur_dbc(kvco, tone_amplitude(t, vc, FREF, spur_start, SPUR_CYCLES))
+
+    def stopped():
+        t, vc = spur_run(workdir, header, netlist, "stopped", dac_code, load, True)
+        stop_start = spur_start + SPUR_CYCLES * TREF
+        inside = (t >= spur_start) & (t <= stop_start)
+        locked = float(np.mean(vc[inside]))
+        excursion = largest_excursion(t, vc, locked, stop_start, stop_start + (STOP_CYCLES + AFTER_CYCLES) * TREF)
+        return excursion, spur_dbc(kvco, tone_amplitude(t, vc, FREF, spur_start, SPUR_CYCLES))
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        nominal = pool.submit(stopped)
+        spurs = list(pool.map(seeded, SEEDS))
+        excursion, spur_nominal = nominal.result()
+    for seed, value in zip(SEEDS, spurs):
+        figures[f"spur_dbc_seed{seed}"] = value
+    figures["spur_dbc_nominal"] = spur_nominal
+    figures["spur_dbc"] = max(spurs)
+    figures["stopped_ref_excursion_mv"] = excursion * 1e3
+    figures["stopped_ref_error_pct"] = frequency_error_pct(kvco, excursion)
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError, KeyError, OSError) as error:
+        log(f"pump: {error}")
+        sys.exit(1)
