@@ -27,16 +27,16 @@ GAIN_CODES = (4, 0, 7)
 NOMINAL_GAIN = 4
 SEEDS = (1, 2, 3, 4, 5)
 SEEDED_CELLS = ("pfd", "charge_pump", "dac")
-WORKERS = 2
+WORKERS = 1
 
 # codes 32 to 96 of the lock band must bracket F_LOCK
 WINDOW_CODES = (32, 96)
 KVCO_STEP = 8
 FIRST_BAND = 11
-MAX_BAND_STEPS = 8
+MAX_BAND_STEPS = 16
 
 # spur and stopped-reference run, in reference periods
-SETTLE_CYCLES = 8
+SETTLE_CYCLES = 4
 SPUR_CYCLES = 4
 STOP_CYCLES = 8
 AFTER_CYCLES = 1
@@ -96,21 +96,29 @@ def net_charge(t, current, start, stop):
 
 
 def tone_amplitude(t, v, frequency, start, cycles, points=256):
-    """Amplitude of v's component at frequency over whole cycles from start,
-    after removing an offset and a linear drift."""
+    """Amplitude of v's component at frequency over whole cycles from start.
+
+    A linear drift is taken from the means of the first and last two cycles and
+    removed first, which is exact for a signal whose period is two cycles (a
+    toggling dac lsb) riding on a drift.
+    """
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     stop = start + cycles / frequency
-    if cycles < 1 or not (t.size >= 2 and t[0] <= start and stop <= t[-1] * (1 + 1e-9)):
+    if cycles < 4 or cycles % 2:
+        raise ValueError("the window needs an even number of cycles, at least four")
+    if not (t.size >= 2 and t[0] <= start and stop <= t[-1] * (1 + 1e-9)):
         raise ValueError("the window lies outside the waveform")
     if np.count_nonzero((t >= start) & (t <= stop)) < 8:
         raise ValueError("window holds too few samples")
-    grid = start + (stop - start) * np.arange(points * cycles) / (points * cycles)
+    count = points * cycles
+    grid = start + (stop - start) * np.arange(count) / count
     samples = np.interp(grid, t, v)
-    phase = 2 * math.pi * frequency * grid
-    basis = np.column_stack((np.ones_like(grid), grid - start, np.cos(phase), np.sin(phase)))
-    coefficients = np.linalg.lstsq(basis, samples, rcond=None)[0]
-    return float(math.hypot(coefficients[2], coefficients[3]))
+    span = 2 * points
+    slope = (np.mean(samples[-span:]) - np.mean(samples[:span])) / ((cycles - 2) / frequency)
+    samples = samples - slope * (grid - start)
+    tone = 2 * np.mean(samples * np.exp(-2j * math.pi * frequency * grid))
+    return float(abs(tone))
 
 
 def spur_dbc(kvco, v1, fref=FREF):
@@ -119,6 +127,13 @@ def spur_dbc(kvco, v1, fref=FREF):
         raise ValueError("spur needs a finite Kvco and a positive tone")
     beta = abs(kvco) * v1 / fref
     return 20 * math.log10(beta / 2)
+
+
+def worst(values):
+    values = [float(value) for value in values]
+    if not values or not all(math.isfinite(value) for value in values):
+        raise ValueError("a seed gave no figure")
+    return max(values)
 
 
 def frequency_error_pct(kvco, excursion, frequency=F_LOCK):
@@ -131,7 +146,7 @@ def largest_excursion(t, v, reference, start, stop):
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     inside = (t >= start) & (t <= stop)
-    if not (t.size and t[0] <= start and t[-1] >= stop) or np.count_nonzero(inside) < 2:
+    if not (t.size and t[0] <= start and t[-1] >= stop * (1 - 1e-9)) or np.count_nonzero(inside) < 2:
         raise ValueError("the window lies outside the waveform")
     return float(np.max(np.abs(v[inside] - reference)))
 
@@ -387,6 +402,30 @@ def ring_load_deck(header, netlist, band, vc):
     return "\n".join(lines) + "\n"
 
 
+def dac_deck(header, netlist, code):
+    lines = [
+        f"dac alone at code {code}",
+        f".include {header}",
+        f".include {netlist}",
+        "vsup vdd 0 {vdd}",
+        "xbias vdd 0 vbn vbp vref bias",
+        "xdac vdd 0 d0 d1 d2 d3 d4 d5 d6 vref vc dac",
+    ] + static_bits("d", code, 7) + [
+        ".nodeset v(vbn)=0.35",
+        ".control", "op", "let v = v(vc)", "echo \"vc_static = $&v\"", "quit", ".endc", ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def ring_conductance(vc_static, vc_ring, r_load):
+    """Mean conductance of the running ring on vc, from the drop it causes
+    below the dac's own operating point, taking r_load as the node's source
+    resistance. Negative when the ring lifts vc."""
+    if not (r_load > 0 and vc_ring > 0):
+        raise ValueError("ring conductance needs a load and a positive vc")
+    return (vc_static - vc_ring) / (r_load * vc_ring)
+
+
 def spur_deck(header, netlist, code, ring_c, ring_g, stop_reference):
     cycles = SETTLE_CYCLES + SPUR_CYCLES + (STOP_CYCLES + AFTER_CYCLES if stop_reference else 0)
     stop_from = SETTLE_CYCLES + SPUR_CYCLES if stop_reference else None
@@ -401,7 +440,7 @@ def spur_deck(header, netlist, code, ring_c, ring_g, stop_reference):
         "xdac vdd 0 d0 d1 d2 d3 d4 d5 d6 vref vc dac",
         "* the ring's control gates, measured at this corner and band",
         f"Cring vc 0 {ring_c:.6g}",
-        f"Rring vc 0 {1 / ring_g if ring_g > 1e-12 else 1e12:.6g}",
+        f"Rring vc {'0' if ring_g > 0 else 'vdd'} {1 / max(abs(ring_g), 1e-12):.6g}",
         ".options itl1=1000 itl2=1000 method=trap",
         "Cwref ref 0 {cwire*cscale}",
         "Cwfb fb 0 {cwire*cscale}",
@@ -434,7 +473,8 @@ def spur_deck(header, netlist, code, ring_c, ring_g, stop_reference):
         points.append((start + cycles * TREF, points[-1][1]))
         lines += stimulus(f"d{k}", f"d{k}", points)
     stop = start + cycles * TREF
-    lines += [pfd_nodesets(), f".tran 1p {stop:.6g} 0 10p",
+    # a 10 ps step limit stopped at the first edge on the bias node vbn
+    lines += [pfd_nodesets(), f".tran 1p {stop:.6g} 0 5p",
               ".control", "run", "wrdata spur.txt v(vc) v(up) v(dn)", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -531,8 +571,10 @@ def lock_band(workdir, header, netlist, vdd):
     if not (f_above > f_below and vc_above < vc_below):
         raise ValueError(f"band {band}: codes {below} and {above} do not step frequency up and vc down")
     kvco = (f_above - f_below) / (vc_below - vc_above)
-    vc_lock = vc_below + (vc_above - vc_below) * (F_LOCK - f_below) / (f_above - f_below)
-    return band, code, kvco, vc_lock
+    share = (F_LOCK - f_below) / (f_above - f_below)
+    code = below + (above - below) * share
+    vc_lock = vc_below + (vc_above - vc_below) * share
+    return band, code, kvco, vc_lock, (vc_above - vc_below) / (above - below)
 
 
 def ring_load(workdir, header, netlist, band, vc):
@@ -573,12 +615,18 @@ def main():
         for part in parts:
             figures.update(part.result())
 
-    band, code, kvco, vc_lock = lock_band(workdir, header, netlist, vdd)
-    load = ring_load(workdir, header, netlist, band, vc_lock)
+    band, code, kvco, vc_ring, slope = lock_band(workdir, header, netlist, vdd)
     dac_code = int(math.floor(code))
-    log(f"pump: lock band {band}, code {code:.2f}, Kvco {kvco / 1e9:.3f} GHz/V, vc {vc_lock:.4f} V, "
-        f"ring load {load[0] * 1e15:.2f} fF")
-    figures.update({"lock_band": band, "lock_code": code, "kvco_hz_per_v": kvco, "ring_load_ff": load[0] * 1e15})
+    statics = [parse_figures(run_deck(workdir, f"dac_{value}", dac_deck(header, netlist, value)), ["vc_static"])["vc_static"]
+               for value in (dac_code, dac_code + 1)]
+    vc_lock = vc_ring + slope * (dac_code + 0.5 - code)
+    ring_c, ring_g = ring_load(workdir, header, netlist, band, vc_lock)
+    ring_dc = ring_conductance(float(np.mean(statics)), vc_lock, r_load)
+    load = (ring_c, ring_g + ring_dc)
+    log(f"pump: lock band {band}, code {code:.2f}, Kvco {kvco / 1e9:.3f} GHz/V, vc {vc_lock:.4f} V "
+        f"({np.mean(statics):.4f} V without the ring), ring load {ring_c * 1e15:.2f} fF and {load[1] * 1e6:.3f} uS")
+    figures.update({"lock_band": band, "lock_code": code, "kvco_hz_per_v": kvco, "vc_lock_v": vc_lock,
+                    "ring_load_ff": ring_c * 1e15, "ring_load_us": load[1] * 1e6})
 
     spur_start = 1e-9 + SETTLE_CYCLES * TREF
 
@@ -603,7 +651,7 @@ def main():
     for seed, value in zip(SEEDS, spurs):
         figures[f"spur_dbc_seed{seed}"] = value
     figures["spur_dbc_nominal"] = spur_nominal
-    figures["spur_dbc"] = max(spurs)
+    figures["spur_dbc"] = worst(spurs)
     figures["stopped_ref_excursion_mv"] = excursion * 1e3
     figures["stopped_ref_error_pct"] = frequency_error_pct(kvco, excursion)
 

@@ -1,0 +1,251 @@
+import importlib.util
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+spec = importlib.util.spec_from_file_location("pump_bench", Path(__file__).resolve().parent.parent / "benches" / "pump.py")
+pump = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(pump)
+
+FREF = 250e6
+
+
+# tone and spur
+
+def vc_wave(amplitude, t):
+    drift = 0.45 + 2e3 * t
+    return drift + amplitude * np.sin(2 * np.pi * FREF * t + 0.7) + 3e-3 * np.sign(np.sin(np.pi * FREF * t))
+
+
+def test_tone_amplitude_of_a_known_sinusoid():
+    t = np.linspace(0, 40e-9, 40001)
+    assert pump.tone_amplitude(t, vc_wave(1e-3, t), FREF, 8e-9, 4) == pytest.approx(1e-3, rel=0.02)
+
+
+def test_tone_amplitude_doubles_with_the_sinusoid():
+    t = np.linspace(0, 40e-9, 40001)
+    small = pump.tone_amplitude(t, vc_wave(1e-3, t), FREF, 8e-9, 4)
+    large = pump.tone_amplitude(t, vc_wave(2e-3, t), FREF, 8e-9, 4)
+    assert large / small == pytest.approx(2.0, rel=0.02)
+
+
+def test_tone_amplitude_ignores_the_second_harmonic():
+    t = np.linspace(0, 40e-9, 40001)
+    v = 0.4 + 1e-3 * np.sin(4 * np.pi * FREF * t)
+    assert pump.tone_amplitude(t, v, FREF, 8e-9, 4) < 1e-6
+
+
+def test_tone_window_past_the_data_fails():
+    t = np.linspace(0, 20e-9, 2001)
+    with pytest.raises(ValueError):
+        pump.tone_amplitude(t, vc_wave(1e-3, t), FREF, 8e-9, 4)
+
+
+def test_spur_of_a_known_tone():
+    # beta = 3e9 * 1e-3 / 250e6 = 0.012
+    assert pump.spur_dbc(3e9, 1e-3, FREF) == pytest.approx(20 * math.log10(0.006), abs=1e-9)
+
+
+def test_spur_rises_6_db_for_twice_the_gain_or_tone():
+    base = pump.spur_dbc(3e9, 1e-3)
+    assert pump.spur_dbc(6e9, 1e-3) - base == pytest.approx(6.0206, abs=1e-3)
+    assert pump.spur_dbc(3e9, 2e-3) - base == pytest.approx(6.0206, abs=1e-3)
+    assert pump.spur_dbc(-3e9, 1e-3) == pytest.approx(base)
+
+
+@pytest.mark.parametrize("v1", [0.0, float("nan"), -1e-3])
+def test_spur_of_no_tone_fails(v1):
+    with pytest.raises(ValueError):
+        pump.spur_dbc(3e9, v1)
+
+
+@pytest.mark.parametrize("values", [[-50.0, -40.0, -45.0], [-40.0, -50.0, -45.0], [-45.0, -50.0, -40.0]])
+def test_worst_spur_in_any_order(values):
+    assert pump.worst(values) == -40.0
+
+
+@pytest.mark.parametrize("values", [[], [-40.0, float("nan")]])
+def test_worst_of_missing_values_fails(values):
+    with pytest.raises(ValueError):
+        pump.worst(values)
+
+
+# charge
+
+def test_net_charge_of_a_rectangular_pulse():
+    t = np.array([0, 1e-9, 1.001e-9, 1.101e-9, 1.102e-9, 4e-9])
+    i = np.array([0, 0, 10e-6, 10e-6, 0, 0])
+    assert pump.net_charge(t, i, 0.5e-9, 3e-9) == pytest.approx(1.01e-15, rel=0.01)
+    assert pump.net_charge(t, -i, 0.5e-9, 3e-9) == pytest.approx(-1.01e-15, rel=0.01)
+
+
+def test_net_charge_interpolates_the_window_ends():
+    t = np.array([0.0, 2e-9])
+    i = np.array([1e-6, 1e-6])
+    assert pump.net_charge(t, i, 0.5e-9, 1.5e-9) == pytest.approx(1e-15)
+
+
+def test_net_charge_window_outside_the_data_fails():
+    t = np.linspace(0, 4e-9, 100)
+    with pytest.raises(ValueError):
+        pump.net_charge(t, np.zeros_like(t), 1e-9, 5e-9)
+
+
+# guard cut-off
+
+def guard_wave(cut, on=10e-6, spikes=True):
+    t = np.arange(0, 3e-9, 1e-12)
+    control = np.where(t >= 1.0e-9, 0.7, 0.0)
+    current = np.where((t >= 1.02e-9) & (t < 1.0e-9 + cut), on, 0.0)
+    if spikes:
+        current[(t >= 1.02e-9) & (t < 1.03e-9)] = 2 * on
+        off = int(round((1.0e-9 + cut) / 1e-12))
+        current[off - 15:off - 5] = 0.3 * on
+    return t, control, current
+
+
+@pytest.mark.parametrize("cut", [80e-12, 150e-12, 300e-12])
+def test_cutoff_of_a_known_pulse(cut):
+    t, control, current = guard_wave(cut)
+    assert pump.pulse_cutoff(t, control, current, 0.35, 0.5e-9, 2.5e-9) == pytest.approx(cut, abs=2e-12)
+
+
+def test_cutoff_of_a_sinking_pulse_with_its_sign_turned():
+    t, control, current = guard_wave(150e-12)
+    assert pump.pulse_cutoff(t, control, -(-current), 0.35, 0.5e-9, 2.5e-9) == pytest.approx(150e-12, abs=2e-12)
+    with pytest.raises(ValueError):
+        pump.pulse_cutoff(t, control, -current, 0.35, 0.5e-9, 2.5e-9)
+
+
+def test_cutoff_of_a_pulse_never_cut_fails():
+    t, control, current = guard_wave(2.5e-9, spikes=False)
+    with pytest.raises(ValueError):
+        pump.pulse_cutoff(t, control, current, 0.35, 0.5e-9, 2.5e-9)
+
+
+def test_cutoff_without_an_edge_fails():
+    t, _, current = guard_wave(150e-12)
+    with pytest.raises(ValueError):
+        pump.pulse_cutoff(t, np.zeros_like(t), current, 0.35, 0.5e-9, 2.5e-9)
+
+
+# stopped reference
+
+def test_frequency_error_of_a_known_excursion():
+    # 3 GHz/V and 1 mV give 3 MHz at 4 GHz
+    assert pump.frequency_error_pct(3e9, 1e-3, 4e9) == pytest.approx(0.075)
+    assert pump.frequency_error_pct(3e9, -2e-3, 4e9) == pytest.approx(0.15)
+
+
+def test_largest_excursion_either_side():
+    t = np.linspace(0, 10e-9, 1001)
+    v = np.full_like(t, 0.45)
+    v[400] = 0.452
+    v[600] = 0.447
+    assert pump.largest_excursion(t, v, 0.45, 2e-9, 8e-9) == pytest.approx(3e-3)
+    with pytest.raises(ValueError):
+        pump.largest_excursion(t, v, 0.45, 2e-9, 12e-9)
+
+
+# printed figures
+
+def test_parse_figures_reads_every_name():
+    text = "noise\nup_top = 1.5\n dn_top = -2e-6 \nother = 3\n"
+    assert pump.parse_figures(text, ["up_top", "dn_top"]) == {"up_top": 1.5, "dn_top": -2e-6}
+
+
+@pytest.mark.parametrize("text", [
+    "up_top = 1.5\n",
+    "up_top = 1.5\ndn_top = garbled\n",
+    "up_top = 1.5\ndn_top = nan\n",
+    "up_top = 1.5\ndn_top = 1\ndn_top = 2\n",
+])
+def test_parse_figures_missing_or_garbled_fails(text):
+    with pytest.raises(ValueError):
+        pump.parse_figures(text, ["up_top", "dn_top"])
+
+
+# netlists
+
+NETLIST = """.subckt dac vdd vss d0 vbn vc
+Rl vdd vc {10k*rscale}
+NMa vc d0 t vss nmos_lvt l=20n nfin=1
+.ends
+.subckt pfd vdd vss ref fb up dn
+NMb up ref vss vss nmos_rvt l=20n
++ nfin=2
+NMc dn fb vdd vdd pmos_rvt l=20n nfin=2
+.ends pfd
+.subckt bias vdd vss vbn
+NMd vbn vbn vss vss nmos_lvt l=20n nfin=2
+.ends
+"""
+
+
+def test_load_resistance_from_the_dac():
+    assert pump.load_resistance(NETLIST, 1.15) == pytest.approx(11.5e3)
+
+
+def test_load_resistance_missing_fails():
+    with pytest.raises(ValueError):
+        pump.load_resistance(NETLIST.replace("Rl vdd vc", "Rl vdd vx"), 1.0)
+    with pytest.raises(ValueError):
+        pump.load_resistance(NETLIST.replace("subckt dac", "subckt dak"), 1.0)
+
+
+def test_seeded_netlist_draws_every_device_of_the_cells_only():
+    text = pump.seeded_netlist(NETLIST, ("pfd", "dac"), 3, 0.015)
+    lines = [line for line in text.splitlines() if line.startswith("NM")]
+    drawn = {line.split()[0]: "delvtrand=" in line for line in lines}
+    assert drawn == {"NMa": True, "NMb": True, "NMc": True, "NMd": False}
+    assert "nfin=2 delvtrand=" in text
+
+
+def test_seeded_netlist_is_fixed_by_its_seed():
+    assert pump.seeded_netlist(NETLIST, ("pfd",), 3, 0.015) == pump.seeded_netlist(NETLIST, ("pfd",), 3, 0.015)
+    assert pump.seeded_netlist(NETLIST, ("pfd",), 3, 0.015) != pump.seeded_netlist(NETLIST, ("pfd",), 4, 0.015)
+
+
+def test_seeded_netlist_spread_is_sigma():
+    body = "".join(f"NM{k} a b c d nmos_lvt l=20n nfin=1\n" for k in range(4000))
+    text = pump.seeded_netlist(f".subckt pfd a b\n{body}.ends\n", ("pfd",), 1, 0.015)
+    values = [float(line.split("delvtrand=")[1]) for line in text.splitlines() if "delvtrand=" in line]
+    assert np.std(values) == pytest.approx(0.015, rel=0.05)
+
+
+def test_seeded_netlist_missing_cell_fails():
+    with pytest.raises(ValueError):
+        pump.seeded_netlist(NETLIST, ("pfd", "charge_pump"), 1, 0.015)
+
+
+# lock band
+
+def fake_ring(band, code):
+    return 2.0e9 + 0.3e9 * band + 0.6e9 * code / 127
+
+
+@pytest.mark.parametrize("first", [3, 11, 15])
+def test_lock_band_found_from_either_side(first):
+    def codes(band):
+        return tuple(fake_ring(band, code) for code in pump.WINDOW_CODES)
+    band, low, high = pump.find_lock_band(codes, first, 4.0e9)
+    assert low <= 4.0e9 <= high
+    assert band == 6
+    assert pump.lock_code(low, high, 4.0e9) == pytest.approx((4.0e9 - 2.0e9 - 0.3e9 * 6) / 0.6e9 * 127)
+
+
+def test_lock_band_out_of_range_fails():
+    def codes(band):
+        return tuple(fake_ring(band, code) for code in pump.WINDOW_CODES)
+    with pytest.raises(ValueError):
+        pump.find_lock_band(codes, 11, 9.0e9)
+
+
+def test_ring_conductance_from_its_drop():
+    # 10 mV below 0.5 V through 10 kOhm is 1 uA at 0.49 V
+    assert pump.ring_conductance(0.50, 0.49, 10e3) == pytest.approx(1e-6 / 0.49)
+    assert pump.ring_conductance(0.49, 0.50, 10e3) == pytest.approx(-1e-6 / 0.50)
+    with pytest.raises(ValueError):
+        pump.ring_conductance(0.50, 0.49, 0.0)
