@@ -569,7 +569,8 @@ def first_reference_delay(env, band, vvp, voltages, ports, guard, phase):
     a few picoseconds, and one run with any delay serves.
     """
     trial = 1e-9
-    t_stop = T_ENABLE + 3 / FREF
+    # one feedback edge after the enable is all this run needs
+    t_stop = T_ENABLE + 1.25 / FREF
     deck = env["dir"] / "loop_start.cir"
     signals = ["v(ref)", "v(fb)"]
     loop_deck(env, band, vvp, trial, t_stop, deck, signals, voltages, ports, guard)
