@@ -60,6 +60,8 @@ GEARS = range(4, 11)
 FIT_CODES = (-3, 0, 1, 4)
 EDGE_GAIN = 35.0
 REFERENCE_LAG = 15e-12
+TRIALS = ("settling_trial1", "settling_trial2")
+TRIAL_TOLERANCE = 0.05
 FEEDBACK_INVERTER = 10e-12
 
 # transistor pair
@@ -954,23 +956,26 @@ def two_run(env, ports):
     log(f"model: Kvco {params.kvco / 1e9:.3f} GHz/V, Iu*R_L {params.iu_rl * 1e3:.3f} mV, "
         f"LSB {params.lsb_hz / 1e6:.3f} MHz, R_L*C_p {params.tau * 1e9:.2f} ns, latency {params.latency}")
 
-    # a run of the settling deck up to the enable measures the frequency that
-    # the pump's settled charge leaves, and the start code is moved by it once
+    # runs of the settling deck up to the enable measure the frequency that
+    # the pump's settled charge leaves, and move the start code by it
     offset_cycles = F_TARGET * (delay - FEEDBACK_INVERTER)
     t_stop = SETTLE_ENABLE + PERIOD + T_RUN
     shift = 0.0
-    for attempt in ("settling_trial", "settling"):
-        preset = int(round(start_code * (1 << FRACTION_BITS)))
-        start_state = bias_point(env, band, preset >> FRACTION_BITS, f"bias_{attempt}", ports)
-        vvp = compile_integral(env, preset, ki, f"{attempt}_integral")
+    signals = ["v(ref)", "v(fb)", "v(fb_edge)", "v(drift)", "v(vc)"]
+
+    def settling_case(name, code, stop_at_enable):
+        preset = int(round(code * (1 << FRACTION_BITS)))
+        start_state = bias_point(env, band, preset >> FRACTION_BITS, f"bias_{name}", ports)
+        vvp = compile_integral(env, preset, ki, f"{name}_integral")
         reference, enable = settling_reference(offset_cycles, t_stop, PHASE_START, shift)
-        stop = enable + PERIOD / 4 if attempt == "settling_trial" else t_stop
-        deck = env["dir"] / f"{attempt}.cir"
+        stop = enable + PERIOD / 4 if stop_at_enable else t_stop
+        deck = env["dir"] / f"{name}.cir"
         settling_deck(env, band, vvp, reference, enable, stop, deck, start_state, ports, fit, c_ring, offset_cycles)
-        signals = ["v(ref)", "v(fb)", "v(fb_edge)", "v(drift)", "v(vc)"]
         values, time_axis = read_signals(run_spice(deck), signals, stop)
-        if attempt == "settling":
-            break
+        return preset, enable, values, time_axis
+
+    for name in TRIALS:
+        preset, enable, values, time_axis = settling_case(name, start_code, True)
         ref_trial = measure.crossings(time_axis, values["v(ref)"], env["vdd"] / 2, rising=True)
         fb_trial = measure.crossings(time_axis, values["v(fb)"], env["vdd"] / 2, rising=True)
         aligned = measure.phase_errors(ref_trial[ref_trial < enable][-1:], fb_trial)[0]
@@ -978,7 +983,10 @@ def two_run(env, ports):
         log(f"settling trial from code {preset / (1 << FRACTION_BITS):.4f}: {step:+.3f} LSB and "
             f"{aligned * 1e12:+.2f} ps at the enable")
         start_code -= step - SETTLE_CODE_STEP
-        shift = aligned
+        shift += aligned
+        if abs(step - SETTLE_CODE_STEP) < TRIAL_TOLERANCE:
+            break
+    preset, enable, values, time_axis = settling_case("settling", start_code, False)
     part("settling run")
 
     vdd = env["vdd"]
@@ -997,7 +1005,7 @@ def two_run(env, ports):
     inverter = float(np.median([edge - edge_times[edge_times < edge][-1]
                                 for edge in fb_edges if np.any(edge_times < edge)]))
     log(f"settling run: feedback inverter {inverter * 1e12:.1f} ps, so the feedback follows the ring's "
-        f"phase by {(delay + inverter) * 1e12:.1f} ps against the divider's {delay * 1e12:.1f} ps; "
+        f"phase by {(delay - FEEDBACK_INVERTER + inverter) * 1e12:.1f} ps against the divider's {delay * 1e12:.1f} ps; "
         f"{aligned * 1e12:+.2f} ps at the PFD while the pump settled, then "
         f"{(f_initial - F_TARGET) / 1e6:+.3f} MHz at the enable")
 
