@@ -834,7 +834,7 @@ def whole_loop(env, ports):
     ref_edges = measure.crossings(time_axis, values["v(ref)"], vdd / 2, rising=True)
     fb_edges = measure.crossings(time_axis, values["v(fb)"], vdd / 2, rising=True)
     out_edges = measure.crossings(time_axis, values["v(clk_out)"], vdd / 2, rising=True)
-    ref_edges = ref_edges[ref_edges > T_ENABLE]
+    ref_edges = ref_edges[(ref_edges > T_ENABLE) & (ref_edges < time_axis[-1] - PERIOD / 2)]
     errors = measure.phase_errors(ref_edges, fb_edges)
     window_start = ref_edges[-LOCK_CYCLES - 1]
     settling = measure.settling_time(ref_edges, errors, SETTLE_BAND, start=T_ENABLE)
@@ -993,7 +993,8 @@ def two_run(env, ports):
     ref_all = measure.crossings(time_axis, values["v(ref)"], vdd / 2, rising=True)
     fb_edges = measure.crossings(time_axis, values["v(fb)"], vdd / 2, rising=True)
     edge_times = measure.crossings(time_axis, values["v(fb_edge)"], vdd / 2, rising=False)
-    ref_edges = ref_all[ref_all > enable]
+    # a reference edge needs its feedback edge inside the run
+    ref_edges = ref_all[(ref_all > enable) & (ref_all < time_axis[-1] - PERIOD / 2)]
     before = ref_all[ref_all < enable]
     if before.size < 2 or ref_edges.size < LOCK_CYCLES + 2:
         raise BenchError("the settling run holds too few reference edges")
