@@ -135,3 +135,85 @@ def test_bracket_code():
         loop.bracket_code([40, 43], {40: 3.98e9, 43: 3.99e9}, 4.0e9)
     with pytest.raises(loop.BenchError):
         loop.bracket_code([40, 43], {40: 4.01e9, 43: 3.99e9}, 4.0e9)
+
+
+def test_settling_reference_steps_once():
+    offset = 0.3
+    corners, enable = loop.settling_reference(offset, 100e-9, 100e-12)
+    rises = np.array([time for time, level in corners[1:] if level == 0][0::2])
+    aligned = offset / loop.F_TARGET + loop.FEEDBACK_INVERTER - loop.REFERENCE_LAG - 10e-12
+    period = loop.PERIOD
+    before = rises[rises < enable]
+    after = rises[rises > enable]
+    assert np.allclose((before - aligned) / period, np.round((before - aligned) / period), atol=1e-6)
+    assert np.allclose((after + 100e-12 - aligned) / period, np.round((after + 100e-12 - aligned) / period), atol=1e-6)
+    assert after[0] - enable == pytest.approx(period / 2)
+    assert after[0] > loop.SETTLE_ENABLE - 100e-12
+    # a shift moves every edge later
+    shifted, _ = loop.settling_reference(offset, 100e-9, 100e-12, 5e-12)
+    assert shifted[1][0] - corners[1][0] == pytest.approx(5e-12)
+
+
+def test_pump_instance_read_from_the_top():
+    line = loop.pump_instance(loop.top_ports())
+    assert line.startswith("Xpump ") and line.endswith(" charge_pump")
+
+
+def pulses(time, edges, width, high=0.7):
+    index = np.searchsorted(edges, time, side="right") - 1
+    inside = (index >= 0) & (time - edges[np.clip(index, 0, None)] < width)
+    return np.where(inside, high, 0.0)
+
+
+def pair_waves(errors, charge_sign=1.0, count=16):
+    period = loop.PERIOD
+    time = np.arange(0, loop.T_ENABLE + 12.5 * period, 1e-12)
+    ref = loop.T_ENABLE + 1e-9 + period * np.arange(12)
+    fb = ref + np.resize(errors, ref.size)
+    fb = np.concatenate(([fb[0] - period], fb, [fb[-1] + period]))
+    ring = np.concatenate([np.linspace(start, stop, count, endpoint=False) for start, stop in zip(fb, fb[1:])]
+                          + [fb[-1:] + np.arange(4) * period / count])
+    current = np.zeros_like(time)
+    for edge, error in zip(ref, fb[1:-1] - ref):
+        current += np.where((time >= edge) & (time < edge + 100e-12), -charge_sign * 1e-4 * error / 1e-9, 0.0)
+    leads = (fb[1:-1] - ref) < 0
+    q = np.zeros_like(time)
+    for edge, lead in zip(ref, leads):
+        q = np.where((time >= edge + 50e-12) & (time < edge + period), 0.7 * lead, q)
+    values = {
+        "v(ref)": pulses(time, ref, period / 2),
+        "v(fb)": pulses(time, fb, period / 2),
+        "v(xpll.ring_clk)": pulses(time, ring, (fb[1] - fb[0]) / count / 2),
+        "v(q)": q,
+        "i(vdd)": np.full_like(time, -10e-3),
+        "i(vpump_meter)": current,
+    }
+    return values, time
+
+
+def test_judge_pair_run_known_answers():
+    late = 40e-12 * 0.9 ** np.arange(12)
+    values, time = pair_waves(late)
+    result = loop.judge_pair_run(values, time, 0.7)
+    assert result["errors"].size >= 10
+    assert result["errors"][:3] * 1e12 == pytest.approx([40, 36, 32.4], abs=0.5)
+    assert np.all(result["counts"] == 16)
+    assert not result["decisions"].any()
+    assert result["power"] == pytest.approx(7e-3, rel=1e-3)
+    assert np.all(result["charge"] < 0)
+    early, _ = pair_waves(-late)
+    other = loop.judge_pair_run(early, time, 0.7)
+    assert other["decisions"].all()
+    difference = result["errors"] - other["errors"]
+    assert not loop.measure.correction_wrong(difference, result["charge"] - other["charge"]).any()
+
+
+def test_judge_pair_run_catches_count_and_sign():
+    late = 40e-12 * 0.9 ** np.arange(12)
+    values, time = pair_waves(late, count=17)
+    assert np.all(loop.judge_pair_run(values, time, 0.7)["counts"] == 17)
+    wrong, _ = pair_waves(late, charge_sign=-1.0)
+    early, _ = pair_waves(-late, charge_sign=-1.0)
+    one = loop.judge_pair_run(wrong, time, 0.7)
+    two = loop.judge_pair_run(early, time, 0.7)
+    assert loop.measure.correction_wrong(one["errors"] - two["errors"], one["charge"] - two["charge"]).all()
