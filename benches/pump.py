@@ -345,7 +345,7 @@ def clock_points(start, cycles, stop_from=None, stop_cycles=0):
     return points
 
 
-def static_charge_deck(header, netlist, cycles):
+def static_charge_deck(header, netlist, cycles, drop):
     lines = [
         "pump static charge at zero phase error",
         f".include {header}",
@@ -354,7 +354,7 @@ def static_charge_deck(header, netlist, cycles):
         "xbias vdd 0 vbn vbp vref bias",
         "xpfd vdd 0 ref fb up dn pfd",
         "xcp vdd 0 up dn en guard n0 n1 n2 n3 n4 g0 g1 g2 vref vbp vc charge_pump",
-        f"vvc vdd vc dc {HOLD_V}",
+        f"vvc vdd vc dc {drop:.6f}",
         ".options itl1=1000 itl2=1000 method=trap",
         "Cwref ref 0 {cwire*cscale}",
         "Cwfb fb 0 {cwire*cscale}",
@@ -546,10 +546,10 @@ def guard(workdir, header, netlist, vdd):
     }
 
 
-def static_charge(workdir, header, netlist):
+def static_charge(workdir, header, netlist, drop):
     cycles = 6
     stop = 1e-9 + cycles * TREF
-    t, values = run_transient(workdir, "static", static_charge_deck(header, netlist, cycles), "static.txt", stop)
+    t, values = run_transient(workdir, "static", static_charge_deck(header, netlist, cycles, drop), "static.txt", stop)
     sink = net_charge(t, values[:, 0], stop - 2 * TREF - 0.5e-9, stop - 0.5e-9) / 2
     return {"static_sink_charge_fc": sink * 1e15, "static_charge_fc": abs(sink) * 1e15}
 
@@ -610,8 +610,7 @@ def main():
     figures = {}
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         parts = [pool.submit(currents, workdir, header, netlist, r_load),
-                 pool.submit(guard, workdir, header, netlist, vdd),
-                 pool.submit(static_charge, workdir, header, netlist)]
+                 pool.submit(guard, workdir, header, netlist, vdd)]
         for part in parts:
             figures.update(part.result())
 
@@ -622,6 +621,9 @@ def main():
     vc_lock = vc_ring + slope * (dac_code + 0.5 - code)
     ring_c, ring_g = ring_load(workdir, header, netlist, band, vc_lock)
     ring_dc = ring_conductance(float(np.mean(statics)), vc_lock, r_load)
+
+    # vc held at the lock point, so the loop can start from the closed-loop code
+    figures.update(static_charge(workdir, header, netlist, vdd - vc_lock))
     load = (ring_c, ring_g + ring_dc)
     log(f"pump: lock band {band}, code {code:.2f}, Kvco {kvco / 1e9:.3f} GHz/V, vc {vc_lock:.4f} V "
         f"({np.mean(statics):.4f} V without the ring), ring load {ring_c * 1e15:.2f} fF and {load[1] * 1e6:.3f} uS")
