@@ -235,9 +235,9 @@ def lock_code(low, high, target=F_LOCK, codes=WINDOW_CODES):
 
 # decks
 
-def stimulus(name, node, levels, vdd_expr="vdd"):
+def stimulus(name, node, levels):
     """Piecewise source, driven inverted through a kit inverter."""
-    points = " ".join(f"{t:.6g} {{{(1 - level)}*{vdd_expr}}}" for t, level in levels)
+    points = " ".join(f"{t:.6g} {{{(1 - level)}*vdd}}" for t, level in levels)
     return [f"V{name} {node}i 0 pwl({points})", f"X{name} 0 vdd {node}i {node} INVx1_ASAP7_75t_R"]
 
 
@@ -263,7 +263,7 @@ def current_deck(header, netlist):
         "xbias vdd 0 vbn vbp vref bias",
         "xcp vdd 0 up dn en guard n0 n1 n2 n3 n4 g0 g1 g2 vref vbp vc charge_pump",
         "* vc held at vdd - voff, the source current is the pump's",
-        "vvc vdd vc dc 0.25",
+        f"vvc vdd vc dc {HOLD_V}",
         ".options itl1=1000 itl2=1000",
         "vup upi 0 {vdd}",
         "vdn dni 0 {vdd}",
@@ -526,7 +526,7 @@ def currents(workdir, header, netlist, r_load):
                     figures[f"i_up_ua_n{n}_{where}"] = up
                     figures[f"i_dn_ua_n{n}_{where}"] = dn
                 figures[f"mismatch_pct_n{n}_{where}{suffix}"] = 100 * (dn - up) / up
-        figures[f"i_idle_na_{'top'}{suffix}"] = values[f"idle_k{gain}_top"] * 1e3
+        figures[f"i_idle_na_top{suffix}"] = values[f"idle_k{gain}_top"] * 1e3
     figures["i_off_na_top"] = abs(values["off_top"]) * 1e3
     figures["i_off_na_bottom"] = abs(values["off_bottom"]) * 1e3
     figures["gain_ratio_k0"] = 7 * values["up_k0_n16_mid"] / values["up_k4_n16_mid"]
