@@ -489,15 +489,38 @@ def run_deck(workdir, name, text):
     return output
 
 
+def smaller_step(text):
+    return re.sub(r"^(\.tran 1p \S+ 0) 5p$", r"\1 2p", text, flags=re.M)
+
+
+def shunted(text):
+    text = smaller_step(text).replace(" v(vbn)=0.35", "")
+    return text.replace("method=trap", "method=trap rshunt=1e10")
+
+
+# at the first reference edge some corners stop on vbn with "timestep too
+# small" at a 5 ps step (ff_cold at rscale 1.15), and some seeds find no
+# operating point with the vbn nodeset (ss at -40 C); each retry is logged
+RETRIES = (("as written", lambda text: text), ("2 ps step", smaller_step), ("10 GOhm shunt, no vbn nodeset", shunted))
+
+
 def run_transient(workdir, name, text, data, stop):
     path = workdir / data
-    if path.exists():
-        path.unlink()
-    run_deck(workdir, name, text)
-    t, values = read_wrdata(path, repeated_times=True)
-    if t[-1] < stop * (1 - 1e-6):
-        raise RuntimeError(f"{name}: stopped at {t[-1]:.4g} s before {stop:.4g} s")
-    return t, values
+    failures = []
+    for label, change in RETRIES:
+        if path.exists():
+            path.unlink()
+        try:
+            run_deck(workdir, name, change(text))
+            t, values = read_wrdata(path, repeated_times=True)
+            if t[-1] < stop * (1 - 1e-6):
+                raise RuntimeError(f"stopped at {t[-1]:.4g} s before {stop:.4g} s")
+        except (RuntimeError, ValueError) as error:
+            failures.append(f"{label}: {error}")
+            log(f"pump: {name} failed ({label}): {error}")
+            continue
+        return t, values
+    raise RuntimeError(f"{name}: every attempt failed ({'; '.join(failures)})")
 
 
 # parts of the bench

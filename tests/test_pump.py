@@ -249,3 +249,17 @@ def test_ring_conductance_from_its_drop():
     assert pump.ring_conductance(0.49, 0.50, 10e3) == pytest.approx(-1e-6 / 0.50)
     with pytest.raises(ValueError):
         pump.ring_conductance(0.50, 0.49, 0.0)
+
+
+# retries
+
+DECK = ".options itl1=1000 itl2=1000 method=trap\n.nodeset v(up)=0 v(vbn)=0.35\n.tran 1p 3.3e-08 0 5p\n"
+
+
+def test_retry_with_a_smaller_step_changes_only_the_step():
+    assert pump.smaller_step(DECK) == DECK.replace("0 5p\n", "0 2p\n")
+
+
+def test_retry_with_a_shunt_drops_only_the_vbn_nodeset():
+    text = pump.shunted(DECK)
+    assert "rshunt=1e10" in text and "v(vbn)" not in text and "v(up)=0" in text and " 0 2p" in text
