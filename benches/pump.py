@@ -631,59 +631,61 @@ def main():
     r_load = load_resistance(netlist_text, rscale)
 
     figures = {}
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        parts = [pool.submit(currents, workdir, header, netlist, r_load),
-                 pool.submit(guard, workdir, header, netlist, vdd)]
-        for part in parts:
-            figures.update(part.result())
+    # figures measured before a failure are still printed, and the bench still fails
+    try:
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            parts = [pool.submit(currents, workdir, header, netlist, r_load),
+                     pool.submit(guard, workdir, header, netlist, vdd)]
+            for part in parts:
+                figures.update(part.result())
 
-    band, code, kvco, vc_ring, slope = lock_band(workdir, header, netlist, vdd)
-    dac_code = int(math.floor(code))
-    statics = [parse_figures(run_deck(workdir, f"dac_{value}", dac_deck(header, netlist, value)), ["vc_static"])["vc_static"]
-               for value in (dac_code, dac_code + 1)]
-    vc_lock = vc_ring + slope * (dac_code + 0.5 - code)
-    ring_c, ring_g = ring_load(workdir, header, netlist, band, vc_lock)
-    ring_dc = ring_conductance(float(np.mean(statics)), vc_lock, r_load)
+        band, code, kvco, vc_ring, slope = lock_band(workdir, header, netlist, vdd)
+        dac_code = int(math.floor(code))
+        statics = [parse_figures(run_deck(workdir, f"dac_{value}", dac_deck(header, netlist, value)), ["vc_static"])["vc_static"]
+                   for value in (dac_code, dac_code + 1)]
+        vc_lock = vc_ring + slope * (dac_code + 0.5 - code)
+        ring_c, ring_g = ring_load(workdir, header, netlist, band, vc_lock)
+        ring_dc = ring_conductance(float(np.mean(statics)), vc_lock, r_load)
 
-    # vc held at the lock point, so the loop can start from the closed-loop code
-    figures.update(static_charge(workdir, header, netlist, vdd - vc_lock))
-    load = (ring_c, ring_g + ring_dc)
-    log(f"pump: lock band {band}, code {code:.2f}, Kvco {kvco / 1e9:.3f} GHz/V, vc {vc_lock:.4f} V "
-        f"({np.mean(statics):.4f} V without the ring), ring load {ring_c * 1e15:.2f} fF and {load[1] * 1e6:.3f} uS")
-    figures.update({"lock_band": band, "lock_code": code, "kvco_hz_per_v": kvco, "vc_lock_v": vc_lock,
-                    "ring_load_ff": ring_c * 1e15, "ring_load_us": load[1] * 1e6})
+        # vc held at the lock point, so the loop can start from the closed-loop code
+        figures.update(static_charge(workdir, header, netlist, vdd - vc_lock))
+        load = (ring_c, ring_g + ring_dc)
+        log(f"pump: lock band {band}, code {code:.2f}, Kvco {kvco / 1e9:.3f} GHz/V, vc {vc_lock:.4f} V "
+            f"({np.mean(statics):.4f} V without the ring), ring load {ring_c * 1e15:.2f} fF and {load[1] * 1e6:.3f} uS")
+        figures.update({"lock_band": band, "lock_code": code, "kvco_hz_per_v": kvco, "vc_lock_v": vc_lock,
+                        "ring_load_ff": ring_c * 1e15, "ring_load_us": load[1] * 1e6})
 
-    spur_start = 1e-9 + SETTLE_CYCLES * TREF
+        spur_start = 1e-9 + SETTLE_CYCLES * TREF
 
-    def seeded(seed):
-        path = workdir / f"seed{seed}.spice"
-        path.write_text(seeded_netlist(netlist_text, SEEDED_CELLS, seed, sigma))
-        t, vc = spur_run(workdir, header, str(path), f"spur_seed{seed}", dac_code, load, False)
-        return spur_dbc(kvco, tone_amplitude(t, vc, FREF, spur_start, SPUR_CYCLES))
+        def seeded(seed):
+            path = workdir / f"seed{seed}.spice"
+            path.write_text(seeded_netlist(netlist_text, SEEDED_CELLS, seed, sigma))
+            t, vc = spur_run(workdir, header, str(path), f"spur_seed{seed}", dac_code, load, False)
+            return spur_dbc(kvco, tone_amplitude(t, vc, FREF, spur_start, SPUR_CYCLES))
 
-    def stopped():
-        t, vc = spur_run(workdir, header, netlist, "stopped", dac_code, load, True)
-        stop_start = spur_start + SPUR_CYCLES * TREF
-        inside = (t >= spur_start) & (t <= stop_start)
-        locked = float(np.mean(vc[inside]))
-        excursion = largest_excursion(t, vc, locked, stop_start, stop_start + (STOP_CYCLES + AFTER_CYCLES) * TREF)
-        return excursion, spur_dbc(kvco, tone_amplitude(t, vc, FREF, spur_start, SPUR_CYCLES))
+        def stopped():
+            t, vc = spur_run(workdir, header, netlist, "stopped", dac_code, load, True)
+            stop_start = spur_start + SPUR_CYCLES * TREF
+            inside = (t >= spur_start) & (t <= stop_start)
+            locked = float(np.mean(vc[inside]))
+            excursion = largest_excursion(t, vc, locked, stop_start, stop_start + (STOP_CYCLES + AFTER_CYCLES) * TREF)
+            return excursion, spur_dbc(kvco, tone_amplitude(t, vc, FREF, spur_start, SPUR_CYCLES))
 
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        nominal = pool.submit(stopped)
-        spurs = list(pool.map(seeded, SEEDS))
-        excursion, spur_nominal = nominal.result()
-    for seed, value in zip(SEEDS, spurs):
-        figures[f"spur_dbc_seed{seed}"] = value
-    figures["spur_dbc_nominal"] = spur_nominal
-    figures["spur_dbc"] = worst(spurs)
-    figures["stopped_ref_excursion_mv"] = excursion * 1e3
-    figures["stopped_ref_error_pct"] = frequency_error_pct(kvco, excursion)
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            nominal = pool.submit(stopped)
+            spurs = list(pool.map(seeded, SEEDS))
+            excursion, spur_nominal = nominal.result()
+        for seed, value in zip(SEEDS, spurs):
+            figures[f"spur_dbc_seed{seed}"] = value
+        figures["spur_dbc_nominal"] = spur_nominal
+        figures["spur_dbc"] = worst(spurs)
+        figures["stopped_ref_excursion_mv"] = excursion * 1e3
+        figures["stopped_ref_error_pct"] = frequency_error_pct(kvco, excursion)
+    finally:
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
 
 
 if __name__ == "__main__":
