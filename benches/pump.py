@@ -615,7 +615,7 @@ def spur_run(workdir, header, netlist, name, code, load, stop_reference):
     return t, values[:, 0]
 
 
-def main():
+def main(match_only=False):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     workdir = Path(os.environ["SIGNOFF_DIR"])
@@ -631,6 +631,16 @@ def main():
     r_load = load_resistance(netlist_text, rscale)
 
     figures = {}
+    if match_only:
+        try:
+            figures.update(currents(workdir, header, netlist, r_load))
+        finally:
+            for name, value in figures.items():
+                print(f"{name} = {value:.6g}")
+            usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+            print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
+        return
+
     # figures measured before a failure are still printed, and the bench still fails
     try:
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
@@ -690,7 +700,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(match_only=sys.argv[1:] == ["match"])
     except (RuntimeError, ValueError, KeyError, OSError) as error:
         log(f"pump: {error}")
         sys.exit(1)
