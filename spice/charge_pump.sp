@@ -1,7 +1,7 @@
 .subckt charge_pump vdd vss up dn en guard n0 n1 n2 n3 n4 g0 g1 g2 vbn vbp vc
 
 * gain reference, 3 + k dac units in sevenths of the k = 4 current
-* the units are copies of the dac's own, so iu*r_l follows vdd only
+* the units are copies of the dac's own, so iu*r_l does not move with rscale
 Mgr0 gs0 vbn gr0 vss nmos_lvt l=40n nfin=3
 Mgr1 gs1 vbn gr1 vss nmos_lvt l=40n nfin=1
 Mgr2 gs2 vbn gr2 vss nmos_lvt l=40n nfin=2
