@@ -235,9 +235,9 @@ def lock_code(low, high, target=F_LOCK, codes=WINDOW_CODES):
 
 # decks
 
-def stimulus(name, node, levels, vdd_expr="vdd"):
+def stimulus(name, node, levels):
     """Piecewise source, driven inverted through a kit inverter."""
-    points = " ".join(f"{t:.6g} {{{(1 - level)}*{vdd_expr}}}" for t, level in levels)
+    points = " ".join(f"{t:.6g} {{{(1 - level)}*vdd}}" for t, level in levels)
     return [f"V{name} {node}i 0 pwl({points})", f"X{name} 0 vdd {node}i {node} INVx1_ASAP7_75t_R"]
 
 
@@ -263,7 +263,7 @@ def current_deck(header, netlist):
         "xbias vdd 0 vbn vbp vref bias",
         "xcp vdd 0 up dn en guard n0 n1 n2 n3 n4 g0 g1 g2 vref vbp vc charge_pump",
         "* vc held at vdd - voff, the source current is the pump's",
-        "vvc vdd vc dc 0.25",
+        f"vvc vdd vc dc {HOLD_V}",
         ".options itl1=1000 itl2=1000",
         "vup upi 0 {vdd}",
         "vdn dni 0 {vdd}",
@@ -345,7 +345,7 @@ def clock_points(start, cycles, stop_from=None, stop_cycles=0):
     return points
 
 
-def static_charge_deck(header, netlist, cycles):
+def static_charge_deck(header, netlist, cycles, drop):
     lines = [
         "pump static charge at zero phase error",
         f".include {header}",
@@ -354,7 +354,7 @@ def static_charge_deck(header, netlist, cycles):
         "xbias vdd 0 vbn vbp vref bias",
         "xpfd vdd 0 ref fb up dn pfd",
         "xcp vdd 0 up dn en guard n0 n1 n2 n3 n4 g0 g1 g2 vref vbp vc charge_pump",
-        f"vvc vdd vc dc {HOLD_V}",
+        f"vvc vdd vc dc {drop:.6f}",
         ".options itl1=1000 itl2=1000 method=trap",
         "Cwref ref 0 {cwire*cscale}",
         "Cwfb fb 0 {cwire*cscale}",
@@ -489,15 +489,38 @@ def run_deck(workdir, name, text):
     return output
 
 
+def smaller_step(text):
+    return re.sub(r"^(\.tran 1p \S+ 0) 5p$", r"\1 2p", text, flags=re.M)
+
+
+def shunted(text):
+    text = smaller_step(text).replace(" v(vbn)=0.35", "")
+    return text.replace("method=trap", "method=trap rshunt=1e10")
+
+
+# at the first reference edge some corners stop on vbn with "timestep too
+# small" at a 5 ps step (ff_cold at rscale 1.15), and some seeds find no
+# operating point with the vbn nodeset (ss at -40 C); each retry is logged
+RETRIES = (("as written", lambda text: text), ("2 ps step", smaller_step), ("10 GOhm shunt, no vbn nodeset", shunted))
+
+
 def run_transient(workdir, name, text, data, stop):
     path = workdir / data
-    if path.exists():
-        path.unlink()
-    run_deck(workdir, name, text)
-    t, values = read_wrdata(path, repeated_times=True)
-    if t[-1] < stop * (1 - 1e-6):
-        raise RuntimeError(f"{name}: stopped at {t[-1]:.4g} s before {stop:.4g} s")
-    return t, values
+    failures = []
+    for label, change in RETRIES:
+        if path.exists():
+            path.unlink()
+        try:
+            run_deck(workdir, name, change(text))
+            t, values = read_wrdata(path, repeated_times=True)
+            if t[-1] < stop * (1 - 1e-6):
+                raise RuntimeError(f"stopped at {t[-1]:.4g} s before {stop:.4g} s")
+        except (RuntimeError, ValueError) as error:
+            failures.append(f"{label}: {error}")
+            log(f"pump: {name} failed ({label}): {error}")
+            continue
+        return t, values
+    raise RuntimeError(f"{name}: every attempt failed ({'; '.join(failures)})")
 
 
 # parts of the bench
@@ -526,7 +549,7 @@ def currents(workdir, header, netlist, r_load):
                     figures[f"i_up_ua_n{n}_{where}"] = up
                     figures[f"i_dn_ua_n{n}_{where}"] = dn
                 figures[f"mismatch_pct_n{n}_{where}{suffix}"] = 100 * (dn - up) / up
-        figures[f"i_idle_na_{'top'}{suffix}"] = values[f"idle_k{gain}_top"] * 1e3
+        figures[f"i_idle_na_top{suffix}"] = values[f"idle_k{gain}_top"] * 1e3
     figures["i_off_na_top"] = abs(values["off_top"]) * 1e3
     figures["i_off_na_bottom"] = abs(values["off_bottom"]) * 1e3
     figures["gain_ratio_k0"] = 7 * values["up_k0_n16_mid"] / values["up_k4_n16_mid"]
@@ -546,10 +569,10 @@ def guard(workdir, header, netlist, vdd):
     }
 
 
-def static_charge(workdir, header, netlist):
+def static_charge(workdir, header, netlist, drop):
     cycles = 6
     stop = 1e-9 + cycles * TREF
-    t, values = run_transient(workdir, "static", static_charge_deck(header, netlist, cycles), "static.txt", stop)
+    t, values = run_transient(workdir, "static", static_charge_deck(header, netlist, cycles, drop), "static.txt", stop)
     sink = net_charge(t, values[:, 0], stop - 2 * TREF - 0.5e-9, stop - 0.5e-9) / 2
     return {"static_sink_charge_fc": sink * 1e15, "static_charge_fc": abs(sink) * 1e15}
 
@@ -592,7 +615,7 @@ def spur_run(workdir, header, netlist, name, code, load, stop_reference):
     return t, values[:, 0]
 
 
-def main():
+def main(match_only=False):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     workdir = Path(os.environ["SIGNOFF_DIR"])
@@ -608,62 +631,76 @@ def main():
     r_load = load_resistance(netlist_text, rscale)
 
     figures = {}
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        parts = [pool.submit(currents, workdir, header, netlist, r_load),
-                 pool.submit(guard, workdir, header, netlist, vdd),
-                 pool.submit(static_charge, workdir, header, netlist)]
-        for part in parts:
-            figures.update(part.result())
+    if match_only:
+        try:
+            figures.update(currents(workdir, header, netlist, r_load))
+        finally:
+            for name, value in figures.items():
+                print(f"{name} = {value:.6g}")
+            usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+            print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
+        return
 
-    band, code, kvco, vc_ring, slope = lock_band(workdir, header, netlist, vdd)
-    dac_code = int(math.floor(code))
-    statics = [parse_figures(run_deck(workdir, f"dac_{value}", dac_deck(header, netlist, value)), ["vc_static"])["vc_static"]
-               for value in (dac_code, dac_code + 1)]
-    vc_lock = vc_ring + slope * (dac_code + 0.5 - code)
-    ring_c, ring_g = ring_load(workdir, header, netlist, band, vc_lock)
-    ring_dc = ring_conductance(float(np.mean(statics)), vc_lock, r_load)
-    load = (ring_c, ring_g + ring_dc)
-    log(f"pump: lock band {band}, code {code:.2f}, Kvco {kvco / 1e9:.3f} GHz/V, vc {vc_lock:.4f} V "
-        f"({np.mean(statics):.4f} V without the ring), ring load {ring_c * 1e15:.2f} fF and {load[1] * 1e6:.3f} uS")
-    figures.update({"lock_band": band, "lock_code": code, "kvco_hz_per_v": kvco, "vc_lock_v": vc_lock,
-                    "ring_load_ff": ring_c * 1e15, "ring_load_us": load[1] * 1e6})
+    # figures measured before a failure are still printed, and the bench still fails
+    try:
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            parts = [pool.submit(currents, workdir, header, netlist, r_load),
+                     pool.submit(guard, workdir, header, netlist, vdd)]
+            for part in parts:
+                figures.update(part.result())
 
-    spur_start = 1e-9 + SETTLE_CYCLES * TREF
+        band, code, kvco, vc_ring, slope = lock_band(workdir, header, netlist, vdd)
+        dac_code = int(math.floor(code))
+        statics = [parse_figures(run_deck(workdir, f"dac_{value}", dac_deck(header, netlist, value)), ["vc_static"])["vc_static"]
+                   for value in (dac_code, dac_code + 1)]
+        vc_lock = vc_ring + slope * (dac_code + 0.5 - code)
+        ring_c, ring_g = ring_load(workdir, header, netlist, band, vc_lock)
+        ring_dc = ring_conductance(float(np.mean(statics)), vc_lock, r_load)
 
-    def seeded(seed):
-        path = workdir / f"seed{seed}.spice"
-        path.write_text(seeded_netlist(netlist_text, SEEDED_CELLS, seed, sigma))
-        t, vc = spur_run(workdir, header, str(path), f"spur_seed{seed}", dac_code, load, False)
-        return spur_dbc(kvco, tone_amplitude(t, vc, FREF, spur_start, SPUR_CYCLES))
+        # vc held at the lock point, so the loop can start from the closed-loop code
+        figures.update(static_charge(workdir, header, netlist, vdd - vc_lock))
+        load = (ring_c, ring_g + ring_dc)
+        log(f"pump: lock band {band}, code {code:.2f}, Kvco {kvco / 1e9:.3f} GHz/V, vc {vc_lock:.4f} V "
+            f"({np.mean(statics):.4f} V without the ring), ring load {ring_c * 1e15:.2f} fF and {load[1] * 1e6:.3f} uS")
+        figures.update({"lock_band": band, "lock_code": code, "kvco_hz_per_v": kvco, "vc_lock_v": vc_lock,
+                        "ring_load_ff": ring_c * 1e15, "ring_load_us": load[1] * 1e6})
 
-    def stopped():
-        t, vc = spur_run(workdir, header, netlist, "stopped", dac_code, load, True)
-        stop_start = spur_start + SPUR_CYCLES * TREF
-        inside = (t >= spur_start) & (t <= stop_start)
-        locked = float(np.mean(vc[inside]))
-        excursion = largest_excursion(t, vc, locked, stop_start, stop_start + (STOP_CYCLES + AFTER_CYCLES) * TREF)
-        return excursion, spur_dbc(kvco, tone_amplitude(t, vc, FREF, spur_start, SPUR_CYCLES))
+        spur_start = 1e-9 + SETTLE_CYCLES * TREF
 
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        nominal = pool.submit(stopped)
-        spurs = list(pool.map(seeded, SEEDS))
-        excursion, spur_nominal = nominal.result()
-    for seed, value in zip(SEEDS, spurs):
-        figures[f"spur_dbc_seed{seed}"] = value
-    figures["spur_dbc_nominal"] = spur_nominal
-    figures["spur_dbc"] = worst(spurs)
-    figures["stopped_ref_excursion_mv"] = excursion * 1e3
-    figures["stopped_ref_error_pct"] = frequency_error_pct(kvco, excursion)
+        def seeded(seed):
+            path = workdir / f"seed{seed}.spice"
+            path.write_text(seeded_netlist(netlist_text, SEEDED_CELLS, seed, sigma))
+            t, vc = spur_run(workdir, header, str(path), f"spur_seed{seed}", dac_code, load, False)
+            return spur_dbc(kvco, tone_amplitude(t, vc, FREF, spur_start, SPUR_CYCLES))
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
+        def stopped():
+            t, vc = spur_run(workdir, header, netlist, "stopped", dac_code, load, True)
+            stop_start = spur_start + SPUR_CYCLES * TREF
+            inside = (t >= spur_start) & (t <= stop_start)
+            locked = float(np.mean(vc[inside]))
+            excursion = largest_excursion(t, vc, locked, stop_start, stop_start + (STOP_CYCLES + AFTER_CYCLES) * TREF)
+            return excursion, spur_dbc(kvco, tone_amplitude(t, vc, FREF, spur_start, SPUR_CYCLES))
+
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            nominal = pool.submit(stopped)
+            spurs = list(pool.map(seeded, SEEDS))
+            excursion, spur_nominal = nominal.result()
+        for seed, value in zip(SEEDS, spurs):
+            figures[f"spur_dbc_seed{seed}"] = value
+        figures["spur_dbc_nominal"] = spur_nominal
+        figures["spur_dbc"] = worst(spurs)
+        figures["stopped_ref_excursion_mv"] = excursion * 1e3
+        figures["stopped_ref_error_pct"] = frequency_error_pct(kvco, excursion)
+    finally:
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(match_only=sys.argv[1:] == ["match"])
     except (RuntimeError, ValueError, KeyError, OSError) as error:
         log(f"pump: {error}")
         sys.exit(1)
