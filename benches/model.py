@@ -1,0 +1,874 @@
+"""Block measurements at the corner and the loop model fitted to them.
+
+Prints the linearised loop's bandwidth and phase margin over N = 8 to 16
+on the band and code that the band choice takes at each N, and at ss_hot
+the jitter by source. The jitter is an estimate from simulated impulse
+sensitivities and device noise: ngspice's devices are silent in a
+transient and it has no periodic noise analysis.
+"""
+
+import importlib.util
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from farin.measure import crossings, read_wrdata  # noqa: E402
+from model import edge_loop, linear, noise  # noqa: E402
+
+# this file shares the model package's name, so the ring bench comes in by path
+_spec = importlib.util.spec_from_file_location("ring_bench", ROOT / "benches" / "ring.py")
+ring = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(ring)
+
+FREF = 250e6
+DIVISIONS = range(8, 17)
+WINDOW = (32, 96)
+AVOID = (32, 64, 96)
+AVOID_MARGIN = 2.0
+SLOPE_SPAN = 3
+F_CENTRE = 2.9e6
+LATENCY = 3
+KI_TRACK = 12
+JITTER_N = 16
+JITTER_LOW = 10e3
+JITTER_HIGH = 100e6
+F_POINTS = np.geomspace(1e3, 125e6, 400)
+BOLTZMANN = 1.380649e-23
+WORKERS = 2
+
+KICK_CHARGE = 0.5e-15
+KICK_WIDTH = 2e-12
+KICKS_OUT = 20
+KICKS_TAIL = 10
+KICK_SPACING = 3.37
+ISF_WARM = 8e-9
+ISF_STEP = 2e-12
+NOISE_PHASES = 16
+VBN_STEP = 5e-3
+SD_CYCLES = 16384
+SEED = 7
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def log(message):
+    print(message, file=sys.stderr)
+
+
+def environment():
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER",
+             "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_RSCALE", "SIGNOFF_CSCALE", "SIGNOFF_CWIRE"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("missing environment: " + ", ".join(missing))
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
+    if not osdi.is_file():
+        raise BenchError(f"no BSIM-CMG model at {osdi}")
+    env = {
+        "dir": Path(os.environ["SIGNOFF_DIR"]),
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "corner": os.environ["SIGNOFF_CORNER"],
+        "osdi": osdi,
+    }
+    for key in ("vdd", "temp", "rscale", "cscale", "cwire"):
+        env[key] = float(os.environ[f"SIGNOFF_{key.upper()}"])
+    env["dir"].mkdir(parents=True, exist_ok=True)
+    (env["dir"] / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
+    env["text"] = Path(env["netlist"]).read_text()
+    env["ports"] = subckt_ports(env["text"])
+    # parents are included from the repository, after the leaf cells
+    for parent in ("divider", "vco"):
+        for name, ports in subckt_ports((ROOT / "spice" / f"{parent}.sp").read_text()).items():
+            env["ports"].setdefault(name, ports)
+    return env
+
+
+def subckt_ports(text):
+    """Port list of every subcircuit in a netlist, continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    ports = {}
+    for line in joined.splitlines():
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt":
+            ports[fields[1].lower()] = [f.lower() for f in fields[2:] if "=" not in f]
+    return ports
+
+
+def subckt_body(text, name):
+    joined = re.sub(r"\n\+", " ", text)
+    match = re.search(rf"^\.subckt\s+{name}\b[^\n]*\n(.*?)^\.ends", joined, re.M | re.S | re.I)
+    if not match:
+        raise BenchError(f"no subcircuit {name} in the netlist")
+    return [line for line in match.group(1).splitlines() if line.strip() and not line.startswith("*")]
+
+
+def instance(env, label, cell, nets):
+    """Instance line from the subcircuit's own port list.
+
+    nets maps ports to nets; a port not named keeps its own name as net,
+    and a port that is neither named nor expected is an error so a changed
+    block is never left floating.
+    """
+    ports = env["ports"].get(cell)
+    if ports is None:
+        raise BenchError(f"the netlist has no subcircuit {cell}")
+    unknown = [p for p in ports if p not in nets and p not in EXPECTED.get(cell, ())]
+    if unknown:
+        raise BenchError(f"{cell} has ports this bench does not drive: {' '.join(unknown)}")
+    return f"X{label} " + " ".join(nets.get(p, p) for p in ports) + f" {cell}"
+
+
+EXPECTED = {
+    "bias": ("vdd", "vss", "vbn", "vbp", "vref"),
+    "dac": ("vdd", "vss", "vc") + tuple(f"d{b}" for b in range(7)),
+    "charge_pump": ("vdd", "vss", "up", "dn", "en", "guard", "vbp", "vc")
+    + tuple(f"n{b}" for b in range(5)) + tuple(f"g{b}" for b in range(3)),
+    "pfd": ("vdd", "vss", "ref", "fb", "up", "dn"),
+    "bbpd": ("vdd", "vss", "ref", "fb", "q"),
+    "divider": ("vdd", "vss", "clk", "out") + tuple(f"n{b}" for b in range(5)),
+    "vco_buffer": ("vdd", "vss", "inp", "inn", "out"),
+}
+
+
+def tie(name, level):
+    return [f"Vtie_{name} {name}_source 0 {{{level}*vdd}}", f"Rtie_{name} {name}_source {name} {{1k*rscale}}"]
+
+
+def head(env, title):
+    return [title, f".include {env['header']}", f".include {env['netlist']}", "Vdd vdd 0 {vdd}", "Vss vss 0 0",
+            instance(env, "bias", "bias", {}), ".nodeset v(vbn)=0.35"]
+
+
+def pump_has_gain(env):
+    return "g0" in env["ports"].get("charge_pump", [])
+
+
+def run_spice(env, name, lines):
+    deck = env["dir"] / f"{name}.cir"
+    deck.write_text("\n".join(lines) + "\n")
+    log_path = deck.with_suffix(".log")
+    with open(log_path, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=env["dir"], stdout=handle,
+                                stderr=subprocess.STDOUT)
+    text = log_path.read_text(errors="replace")
+    if result.returncode != 0:
+        raise BenchError(f"ngspice failed on {deck.name}: exit {result.returncode}")
+    for marker in ("Error", "error:", "Timestep too small", "singular matrix", "simulation(s) aborted"):
+        if marker in text:
+            raise BenchError(f"ngspice reported '{marker}' in {log_path.name}")
+    return text
+
+
+def read_table(path, columns):
+    if not path.is_file():
+        raise BenchError(f"{path.name} was not written")
+    rows = []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            rows.append([float(f) for f in fields])
+        except ValueError as error:
+            raise BenchError(f"{path.name}: unparsed line '{line.strip()}'") from error
+    array = np.asarray(rows)
+    if array.ndim != 2 or array.shape[1] < columns:
+        raise BenchError(f"{path.name} holds {array.shape} values, not {columns} columns")
+    return array
+
+
+def read_prints(path):
+    """Values of ngspice 'print name >> file' lines, in order."""
+    if not path.is_file():
+        raise BenchError(f"{path.name} was not written")
+    values = []
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"\s*\S+\s*=\s*(\S+)\s*", line)
+        if not match:
+            raise BenchError(f"{path.name}: unparsed line '{line.strip()}'")
+        try:
+            values.append(float(match.group(1)))
+        except ValueError as error:
+            raise BenchError(f"{path.name}: '{match.group(1)}' is not a number") from error
+    return np.asarray(values)
+
+
+# ring
+
+def band_table(env):
+    jobs = [(band, code) for band in range(16) for code in WINDOW]
+    results = ring.measure(env["dir"], env["header"], env["netlist"], jobs, env["vdd"], WORKERS)
+    table = {}
+    for band in range(16):
+        low, high = results[band, WINDOW[0]], results[band, WINDOW[1]]
+        if not low["f_hz"] < high["f_hz"]:
+            raise BenchError(f"band {band} does not rise from code 32 to 96")
+        table[band] = {WINDOW[0]: low, WINDOW[1]: high}
+    return table
+
+
+def choose_band(table, target):
+    """Band whose 32..96 window holds the target, nearest first, off codes 32, 64 and 96."""
+    candidates = []
+    for band, points in table.items():
+        low, high = points[WINDOW[0]]["f_hz"], points[WINDOW[1]]["f_hz"]
+        if low <= target <= high:
+            code = WINDOW[0] + (target - low) / (high - low) * (WINDOW[1] - WINDOW[0])
+            near = min(abs(code - avoid) for avoid in AVOID)
+            candidates.append((near < AVOID_MARGIN, abs(target - 0.5 * (low + high)), band, code))
+    if not candidates:
+        raise BenchError(f"no band's window holds {target / 1e9:.3f} GHz")
+    candidates.sort()
+    return candidates[0][2], candidates[0][3]
+
+
+def local_slopes(env, table, choices):
+    """Kvco and LSB at each chosen lock code from codes SLOPE_SPAN either side."""
+    jobs = set()
+    for band, code in choices.values():
+        centre = int(round(code))
+        low = max(centre - SLOPE_SPAN, 0)
+        jobs.update({(band, low), (band, low + 2 * SLOPE_SPAN)})
+    results = ring.measure(env["dir"], env["header"], env["netlist"], sorted(jobs), env["vdd"], WORKERS)
+    for (band, code), figure in results.items():
+        table[band][code] = figure
+    slopes = {}
+    for n, (band, code) in choices.items():
+        centre = int(round(code))
+        low = max(centre - SLOPE_SPAN, 0)
+        a, b = results[band, low], results[band, low + 2 * SLOPE_SPAN]
+        if not b["f_hz"] > a["f_hz"] or not b["vc_v"] < a["vc_v"]:
+            raise BenchError(f"band {band} near code {centre}: frequency or vc moves the wrong way")
+        kvco = (b["f_hz"] - a["f_hz"]) / (a["vc_v"] - b["vc_v"])
+        slopes[n] = {"kvco": kvco, "lsb_hz": (b["f_hz"] - a["f_hz"]) / (2 * SLOPE_SPAN),
+                     "vc": 0.5 * (a["vc_v"] + b["vc_v"])}
+    return slopes
+
+
+# dac
+
+def dac_curve(env, code_probe):
+    """vc at every code with the bias, and the small-signal resistance and noise on vc."""
+    lines = head(env, "dac code to vc") + [instance(env, "dac", "dac", {"vbn": "vref"})]
+    for bit in range(7):
+        lines += [f"Vd{bit} dd{bit} 0 0", f"Rd{bit} dd{bit} d{bit} {{1k*rscale}}"]
+    lines += ["Iprobe 0 vc dc 0 ac 1", "Vac acin 0 dc 0 ac 1", "Racin acin 0 1k", ".control"]
+    # noise first, so its plots keep the names noise1 and noise3
+    for bit in range(7):
+        lines.append(f"alter Vd{bit} dc = {env['vdd'] * ((code_probe >> bit) & 1):.4f}")
+    lines += ["noise v(vc) Vac dec 10 1e3 1e9", "wrdata dac_noise.txt noise1.onoise_spectrum",
+              "noise v(vbn) Vac dec 10 1e3 1e9", "wrdata bias_noise.txt noise3.onoise_spectrum",
+              "ac dec 10 1e5 1e9", "wrdata dac_ac.txt v(vc)",
+              "op", "print v(vc) >> dac_rout.txt", "alter Iprobe dc = 1e-6", "op",
+              "print v(vc) >> dac_rout.txt", "alter Iprobe dc = 0"]
+    for code in range(128):
+        for bit in range(7):
+            lines.append(f"alter Vd{bit} dc = {env['vdd'] * ((code >> bit) & 1):.4f}")
+        lines += ["op", "print v(vc) >> dac_curve.txt"]
+    lines += ["quit", ".endc", ".end"]
+    for name in ("dac_curve.txt", "dac_rout.txt"):
+        (env["dir"] / name).unlink(missing_ok=True)
+    run_spice(env, "dac_curve", lines)
+    curve = read_prints(env["dir"] / "dac_curve.txt")
+    probe = read_prints(env["dir"] / "dac_rout.txt")
+    if probe.size != 2:
+        raise BenchError("dac_rout.txt does not hold two voltages")
+    rout = (probe[1] - probe[0]) / 1e-6
+    spectrum = read_table(env["dir"] / "dac_noise.txt", 2)
+    bias_spectrum = read_table(env["dir"] / "bias_noise.txt", 2)
+    # wrdata writes a complex vector as frequency, real, imaginary
+    ac = read_table(env["dir"] / "dac_ac.txt", 3)
+    admittance = 1 / (ac[:, 1] + 1j * ac[:, 2])
+    band = (ac[:, 0] >= 1e6) & (ac[:, 0] <= 1e8)
+    capacitance = float(np.median(admittance.imag[band] / (2 * np.pi * ac[band, 0])))
+    if curve.size != 128 or not np.all(np.isfinite(curve)):
+        raise BenchError("the DAC curve is not 128 finite voltages")
+    if not curve[0] > curve[127]:
+        raise BenchError("vc does not fall from code 0 to code 127")
+    if not 0 < rout < 1e6:
+        raise BenchError(f"resistance on vc {rout:.4g} Ohm is not plausible")
+    if not 1e-14 < capacitance < 1e-10:
+        raise BenchError(f"capacitance on vc {capacitance:.4g} F is not plausible")
+    return {"vc": curve, "rout": rout, "c_vc": capacitance, "noise": spectrum, "bias_noise": bias_spectrum}
+
+
+# pump
+
+def pump_currents(env, vc_by_n):
+    """UP and DN currents at each N and gain code, vc held at the lock voltage."""
+    gains = range(8) if pump_has_gain(env) else [None]
+    nets = {"vbn": "vref", "up": "up", "dn": "dn", "en": "en", "guard": "guard"}
+    lines = head(env, "pump currents") + [instance(env, "pump", "charge_pump", nets), "Vvc vc 0 0.4"]
+    controls = ["up", "dn", "en", "guard"] + [f"n{b}" for b in range(5)] + [f"g{b}" for b in range(3)]
+    for name in controls:
+        lines += [f"V{name} {name}d 0 0", f"R{name} {name}d {name} {{1k*rscale}}"]
+    lines += ["Vac acin 0 dc 0 ac 1", "Racin acin 0 1k", "Hsense sense 0 Vvc 1", "Rsense sense 0 1e9",
+              ".control", "alter Ven dc = {:.4f}".format(env["vdd"])]
+    # noise of the UP source while on, at N = 16 and gain code 0, first so its plot is noise1
+    lines += [f"alter Vvc dc = {vc_by_n[JITTER_N]:.5f}", "alter Vn4 dc = {:.4f}".format(env["vdd"]),
+              "alter Vup dc = {:.4f}".format(env["vdd"]),
+              "noise v(sense) Vac dec 10 1e3 1e9", "wrdata pump_noise.txt noise1.onoise_spectrum",
+              "alter Vup dc = 0", "alter Vn4 dc = 0"]
+    rows = [(n, k, up, dn) for n in vc_by_n for k in gains for up, dn in ((0, 0), (1, 0), (0, 1))]
+    (env["dir"] / "pump_currents.txt").unlink(missing_ok=True)
+    for n, vc in vc_by_n.items():
+        lines.append(f"alter Vvc dc = {vc:.5f}")
+        for bit in range(5):
+            lines.append(f"alter Vn{bit} dc = {env['vdd'] * ((n >> bit) & 1):.4f}")
+        for k in gains:
+            if k is not None:
+                for bit in range(3):
+                    lines.append(f"alter Vg{bit} dc = {env['vdd'] * ((k >> bit) & 1):.4f}")
+            for up, dn in ((0, 0), (1, 0), (0, 1)):
+                lines += [f"alter Vup dc = {env['vdd'] * up:.4f}", f"alter Vdn dc = {env['vdd'] * dn:.4f}", "op",
+                          "print i(Vvc) >> pump_currents.txt"]
+    lines += ["quit", ".endc", ".end"]
+    run_spice(env, "pump_currents", lines)
+    values = read_prints(env["dir"] / "pump_currents.txt")
+    if values.size != len(rows):
+        raise BenchError("the pump run returned the wrong number of currents")
+    # i(Vvc) is the current into the source's + node, so a sink on vc makes it fall
+    table = {}
+    for index in range(0, len(rows), 3):
+        n, k = rows[index][:2]
+        idle, up, dn = values[index:index + 3]
+        sink, source = idle - up, dn - idle
+        if not (sink > 0 and source > 0):
+            raise BenchError(f"pump at N = {n}, gain {k}: UP {sink:.3e} A, DN {source:.3e} A, wrong sign")
+        table[n, k] = {"up": sink, "dn": source,
+                       "mismatch_pct": 100 * (sink - source) / (0.5 * (sink + source))}
+    spectrum = read_table(env["dir"] / "pump_noise.txt", 2)
+    return table, spectrum
+
+
+def gain_code(iu_by_k, r_l, kvco):
+    """Gain code whose crossover is nearest F_CENTRE, and its Iu*g.
+
+    iu_by_k maps k to Iu*g measured at that code, or holds one entry under
+    None for a pump without gain bits, whose g = (3 + k)/7 is then a factor
+    on the measured Iu.
+    """
+    if None in iu_by_k:
+        options = {k: iu_by_k[None] * (3 + k) / 7 for k in range(8)}
+    else:
+        options = dict(iu_by_k)
+    best = min(options, key=lambda k: abs(linear.crossover_hz(options[k], 1.0, r_l, kvco) - F_CENTRE))
+    return best, options[best]
+
+
+# pfd
+
+def pfd_figures(env, vc):
+    """Reset pulse width at zero skew and the pump's charge a cycle at zero error."""
+    period = 1 / FREF
+    lines = head(env, "pfd reset and static charge") + [
+        f"Vref refs 0 pulse(0 {{vdd}} 1n 20p 20p {period / 2 - 20e-12:.4e} {period:.4e})",
+        f"Vfb fbs 0 pulse(0 {{vdd}} 1n 20p 20p {period / 2 - 20e-12:.4e} {period:.4e})",
+        "Xrefa vss vdd refs refb INVx1_ASAP7_75t_R", "Xrefb vss vdd refb ref INVx1_ASAP7_75t_R",
+        "Xfba vss vdd fbs fbb INVx1_ASAP7_75t_R", "Xfbb vss vdd fbb fb INVx1_ASAP7_75t_R",
+        "Cwref ref vss {cwire*cscale}", "Cwfb fb vss {cwire*cscale}",
+        "Cwrefb refb vss {cwire*cscale}", "Cwfbb fbb vss {cwire*cscale}",
+        instance(env, "pfd", "pfd", {}),
+        instance(env, "pump", "charge_pump", {"vbn": "vref"}),
+        f"Vvc vc 0 {vc:.5f}",
+    ] + tie("en", 1) + tie("guard", 0) + tie("n0", 0) + tie("n1", 0) + tie("n2", 0) + tie("n3", 0) + tie("n4", 1)
+    if pump_has_gain(env):
+        lines += tie("g0", 1) + tie("g1", 0) + tie("g2", 1)
+    stop = 1e-9 + 3 * period
+    lines += [".nodeset v(up)=0 v(dn)=0", ".option method=trap", ".control",
+              f"tran 1p {stop:.4e}", "wrdata pfd.txt v(up) v(dn) i(Vvc)", "quit", ".endc", ".end"]
+    run_spice(env, "pfd", lines)
+    t, values = read_wrdata(env["dir"] / "pfd.txt")
+    if t[-1] < stop * 0.999:
+        raise BenchError(f"the pfd run stopped at {t[-1]:.3e} s")
+    up, dn, current = values.T
+    half = env["vdd"] / 2
+    start = 1e-9 + 2 * period - 0.2e-9
+    widths = []
+    for signal in (up, dn):
+        rise = crossings(t, signal, half, rising=True)
+        fall = crossings(t, signal, half, rising=False)
+        rise = rise[rise > start]
+        if rise.size == 0:
+            raise BenchError("no pump pulse in the last cycle")
+        fall = fall[fall > rise[0]]
+        if fall.size == 0:
+            raise BenchError("a pump pulse does not end")
+        widths.append(fall[0] - rise[0])
+    inside = (t >= start) & (t <= start + period)
+    idle = np.median(current[inside])
+    # positive charge here is charge the pump removes from vc
+    charge = -float(np.trapezoid(current[inside] - idle, t[inside]))
+    return {"reset_s": 0.5 * (widths[0] + widths[1]), "up_s": widths[0], "dn_s": widths[1],
+            "static_c": charge}
+
+
+# flop
+
+def flop_figures(env):
+    """Offset by a 1 ps vernier, and clock to q on a second flop that toggles."""
+    period = 1e-9
+    lead = 12e-12
+    cycles = 25
+    stop = 0.5e-9 + (cycles + 0.6) * period
+    width = f"{period / 2 - 20e-12:.4e}"
+    lines = head(env, "flop offset and clock to q") + [
+        f"Vref refs 0 pulse({{vdd}} 0 0.5n 20p 20p {width} {period:.4e})",
+        "Xref vss vdd refs ref INVx1_ASAP7_75t_R", "Xref2 vss vdd refs ref2 INVx1_ASAP7_75t_R",
+        f"Vfb fbs 0 pulse({{vdd}} 0 {0.5e-9 - lead:.4e} 20p 20p {width} {period + 1e-12:.4e})",
+        "Xfb vss vdd fbs fb INVx1_ASAP7_75t_R",
+        f"Vfb2 fb2s 0 pulse({{vdd}} 0 0.2n 20p 20p {period - 20e-12:.4e} {2 * period:.4e})",
+        "Xfb2 vss vdd fb2s fb2 INVx1_ASAP7_75t_R",
+        "Cwref ref vss {cwire*cscale}", "Cwfb fb vss {cwire*cscale}",
+        "Cwref2 ref2 vss {cwire*cscale}", "Cwfb2 fb2 vss {cwire*cscale}",
+        instance(env, "flop", "bbpd", {}),
+        instance(env, "toggle", "bbpd", {"ref": "ref2", "fb": "fb2", "q": "q2"}),
+        "Xq vss vdd q qb INVx1_ASAP7_75t_R", "Cwq q vss {cwire*cscale}", "Cwqb qb vss {cwire*cscale}",
+        "Xq2 vss vdd q2 qb2 INVx1_ASAP7_75t_R", "Cwq2 q2 vss {cwire*cscale}", "Cwqb2 qb2 vss {cwire*cscale}",
+        ".option rshunt=1e12", ".option method=trap",
+        ".control", f"tran 1p {stop:.4e}", "wrdata flop.txt v(ref) v(fb) v(q) v(ref2) v(q2)",
+        "quit", ".endc", ".end",
+    ]
+    run_spice(env, "flop", lines)
+    t, values = read_wrdata(env["dir"] / "flop.txt")
+    if t[-1] < stop * 0.999:
+        raise BenchError(f"the flop run stopped at {t[-1]:.3e} s")
+    ref_v, fb_v, q, ref2, q2 = values.T
+    half = env["vdd"] / 2
+    ref_edges = crossings(t, ref_v, half, rising=True)
+    fb_edges = crossings(t, fb_v, half, rising=True)
+    skews, decisions = [], []
+    for edge in ref_edges[:cycles]:
+        skews.append(fb_edges[np.argmin(abs(fb_edges - edge))] - edge)
+        decisions.append(float(np.interp(edge + 0.4 * period, t, q)) > half)
+    skews = np.asarray(skews)
+    decisions = np.asarray(decisions)
+    flips = np.nonzero(decisions[1:] != decisions[:-1])[0]
+    if flips.size != 1:
+        raise BenchError(f"the flop's decision changed {flips.size} times over the sweep, not once")
+    offset = 0.5 * (skews[flips[0]] + skews[flips[0] + 1])
+
+    q_edges = np.sort(np.concatenate([crossings(t, q2, half, True), crossings(t, q2, half, False)]))
+    delays = []
+    for edge in crossings(t, ref2, half, rising=True)[2:]:
+        after = q_edges[(q_edges > edge) & (q_edges < edge + 0.5 * period)]
+        if after.size:
+            delays.append(after[0] - edge)
+    if len(delays) < 4:
+        raise BenchError("the toggling flop's q followed too few reference edges")
+    return {"offset_s": offset, "clk_q_s": float(np.median(delays)), "q_high_early": bool(decisions[0]),
+            "slew_v_per_s": edge_slew(t, ref_v, half)}
+
+
+def edge_slew(t, v, level):
+    slope = np.gradient(v, t)
+    edges = crossings(t, v, level, rising=True)
+    return float(np.median(np.interp(edges, t, slope)))
+
+
+# divider
+
+def divider_delay(env, n=16):
+    f_in = n * FREF
+    period = 1 / f_in
+    stop = 0.2e-9 + 3 * n * period
+    nets = {}
+    lines = head(env, "divider delay") + [
+        f"Vck cks 0 pulse(0 {{vdd}} 0.2n 20p 20p {0.5 * period - 20e-12:.4e} {period:.4e})",
+        "Rck cks clk {1k*rscale}", "Cwclk clk vss {cwire*cscale}",
+    ]
+    for bit in range(5):
+        lines.append(f"Vn{bit} n{bit} 0 {{{(n >> bit) & 1}*vdd}}")
+    lines += [f".include {ROOT / 'spice' / 'divider.sp'}", instance(env, "div", "divider", nets),
+              "Xl1 vss vdd out l1 INVx1_ASAP7_75t_R", "Xl2 vss vdd out l2 INVx1_ASAP7_75t_R",
+              "Xl3 vss vdd out l3 INVx1_ASAP7_75t_R", ".option method=trap",
+              ".control", f"tran 2p {stop:.4e}", "wrdata divider.txt v(clk) v(out)", "quit", ".endc", ".end"]
+    run_spice(env, "divider", lines)
+    t, values = read_wrdata(env["dir"] / "divider.txt")
+    if t[-1] < stop * 0.999:
+        raise BenchError(f"the divider run stopped at {t[-1]:.3e} s")
+    clk, out = values.T
+    half = env["vdd"] / 2
+    clk_edges = crossings(t, clk, half, rising=True)
+    out_edges = crossings(t, out, half, rising=True)
+    out_edges = out_edges[out_edges > 0.2e-9 + n * period]
+    if out_edges.size < 2:
+        raise BenchError("the divider gave fewer than two output edges")
+    ratio = np.diff(out_edges).mean() / period
+    if abs(ratio - n) > 0.1:
+        raise BenchError(f"the divider divides by {ratio:.2f}, not {n}")
+    delays = [edge - clk_edges[clk_edges < edge][-1] for edge in out_edges]
+    return float(np.mean(delays))
+
+
+# ring impulse sensitivity and device noise
+
+def flat_ring(env, stage_label="Xs2"):
+    """The ring's parent at the top level with one stage flattened.
+
+    Returns deck lines, the flattened stage's devices as
+    (name, drain, gate, source, bulk, model and sizes) and its output and
+    tail nets, so kicks and bias points reach the stage's own nodes.
+    """
+    vco_text = (ROOT / "spice" / "vco.sp").read_text()
+    parent = subckt_body(vco_text, "vco")
+    stage_ports = env["ports"].get("vco_stage")
+    if stage_ports is None:
+        raise BenchError("the netlist has no vco_stage")
+    lines, devices = [], []
+    mapping = None
+    for line in parent:
+        fields = line.split()
+        if fields[0].lower() == stage_label.lower():
+            mapping = dict(zip(stage_ports, [f.lower() for f in fields[1:1 + len(stage_ports)]]))
+        else:
+            lines.append(line.replace(" vbn ", " vbn_ring "))
+    if mapping is None:
+        raise BenchError(f"the ring has no stage {stage_label}")
+    mapping["vbn"] = "vbn_ring"
+
+    def net(node):
+        node = node.lower()
+        return mapping.get(node, f"s2_{node}")
+
+    for line in subckt_body(env["text"], "vco_stage"):
+        fields = line.split()
+        kind = fields[0][0].upper()
+        if kind == "N" and len(fields) >= 6:
+            nodes = [net(node) for node in fields[1:5]]
+            devices.append((fields[0] + "_s2", *nodes, " ".join(fields[5:])))
+            lines.append(" ".join([fields[0] + "_s2"] + nodes + fields[5:]))
+        elif kind in "CR":
+            lines.append(" ".join([fields[0] + "_s2", net(fields[1]), net(fields[2])] + fields[3:]))
+        else:
+            raise BenchError(f"vco_stage line '{line}' is not a device this bench can flatten")
+    pair = [d for d in devices if d[2] in (mapping["inp"], mapping["inn"])]
+    tails = {d[3] for d in pair}
+    if len(pair) != 2 or len(tails) != 1:
+        raise BenchError("cannot find the stage's input pair and its common source")
+    return lines, devices, mapping["outp"], mapping["outn"], tails.pop()
+
+
+def isf_run(env, band, code, f_ring):
+    ring_lines, devices, outp, outn, tail = flat_ring(env)
+    period = 1 / f_ring
+    # kicks alternate in sign on each node, so a slow drift of the period
+    # cancels in the mean step and is taken out before the sensitivity
+    kicks = []
+    counts = {outp: 0, tail: 0}
+    for index in range(KICKS_OUT + KICKS_TAIL):
+        node = tail if index % 3 == 2 else outp
+        kicks.append((ISF_WARM + (index + 1) * KICK_SPACING * period, node, 1 - 2 * (counts[node] % 2)))
+        counts[node] += 1
+    t_step = kicks[-1][0] + 4 * period
+    stop = t_step + 3e-9
+    lines = head(env, f"ring impulse sensitivity band {band} code {code}")
+    lines += [instance(env, "dac", "dac", {"vbn": "vref"}), f"Vstep vbn vbn_ring pwl(0 0 {t_step:.4e} 0 {t_step + 100e-12:.4e} {VBN_STEP})"]
+    lines += ring_lines
+    lines += [instance(env, "buf", "vco_buffer", {"inp": "outp", "inn": "outn", "out": "ringout"}),
+              "Cload ringout vss {1f*cscale}"]
+    fast = band // 8
+    bits = {"fast": fast, "slow": 1 - fast, "trim0": band & 1, "trim1": (band >> 1) & 1, "trim2": (band >> 2) & 1}
+    bits.update({f"d{b}": (code >> b) & 1 for b in range(7)})
+    for name, level in bits.items():
+        lines += tie(name, level)
+    for node in (outp, tail):
+        points = ["0 0"]
+        for when, where, sign in kicks:
+            if where == node:
+                peak = sign * KICK_CHARGE / (KICK_WIDTH / 2)
+                points += [f"{when:.5e} 0", f"{when + KICK_WIDTH / 2:.5e} {peak:.4e}", f"{when + KICK_WIDTH:.5e} 0"]
+        lines.append(f"Ik_{node} 0 {node} pwl({' '.join(points)})")
+    lines += ["Istart 0 outp pwl(0 0 50p 0 60p 20u 80p 20u 90p 0)", ".option rshunt=1e10", ".option method=trap"]
+    nodes = sorted({n for d in devices for n in d[1:5]} - {"vdd", "vss"})
+    saved = ["v(outp)", "v(outn)", f"v({outp})", f"v({outn})"] + [f"v({n})" for n in nodes]
+    lines += [".control", f"tran {ISF_STEP} {stop:.5e} 0 {ISF_STEP}", "wrdata isf.txt " + " ".join(saved),
+              "quit", ".endc", ".end"]
+    run_spice(env, "isf", lines)
+    t, values = read_wrdata(env["dir"] / "isf.txt")
+    if t[-1] < stop * 0.999:
+        raise BenchError(f"the sensitivity run stopped at {t[-1]:.3e} s")
+    trace = {name: values[:, i] for i, name in enumerate(saved)}
+    ring_diff = trace["v(outp)"] - trace["v(outn)"]
+    stage_diff = trace[f"v({outp})"] - trace[f"v({outn})"]
+    edges = crossings(t, ring_diff, 0.0, rising=True)
+    stage_edges = crossings(t, stage_diff, 0.0, rising=True)
+    warm = edges[(edges > ISF_WARM - 3e-9) & (edges < kicks[0][0])]
+    if warm.size < 4:
+        raise BenchError("too few ring edges before the first kick")
+    period = float(np.mean(np.diff(warm)))
+    inside = edges[(edges > ISF_WARM - 1.5e-9) & (edges < t_step)]
+    times = np.array([k[0] + KICK_WIDTH / 2 for k in kicks])
+    signs = np.array([k[2] for k in kicks])
+    steps = noise.phase_steps(inside, times, period)
+    steps = (steps - steps.mean()) * signs
+    phases = np.array([((when - stage_edges[stage_edges <= when][-1]) / period) % 1.0 for when in times])
+    on_tail = np.array([k[1] == tail for k in kicks])
+    f0 = 1 / period
+    grid, h_out = noise.sensitivity(phases[~on_tail], steps[~on_tail], KICK_CHARGE, f0, NOISE_PHASES)
+    _, h_tail = noise.sensitivity(phases[on_tail], steps[on_tail], KICK_CHARGE, f0, NOISE_PHASES)
+    # outn sees outp's sensitivity half a cycle on, by the stage's symmetry
+    h_outn = np.roll(h_out, -NOISE_PHASES // 2)
+    before = edges[(edges > t_step - 3.5 * period) & (edges < t_step)]
+    after = edges[edges > t_step + 1.5e-9]
+    if after.size < 4 or before.size < 3:
+        raise BenchError("too few ring edges around the vbn step")
+    f_before = 1 / float(np.mean(np.diff(before)))
+    f_after = 1 / float(np.mean(np.diff(after)))
+    # bias points of the stage at the grid's phases, one clean cycle before the kicks
+    cycle_start = stage_edges[stage_edges < kicks[0][0] - period][-1]
+    sample_times = cycle_start + grid * period
+    bias = {n: np.interp(sample_times, t, trace[f"v({n})"]) for n in nodes}
+    bias["vdd"] = np.full(NOISE_PHASES, env["vdd"])
+    bias["vss"] = np.zeros(NOISE_PHASES)
+    sensitivity = {outp: h_out, outn: h_outn, tail: h_tail}
+    return {"f0": f0, "grid": grid, "h": sensitivity, "devices": devices, "bias": bias,
+            "kvbn": (f_after - f_before) / VBN_STEP, "steps": steps, "phases": phases, "on_tail": on_tail}
+
+
+def device_noise(env, isf):
+    """White and flicker drain noise of every stage device at each bias point."""
+    lines = [f"device noise at {NOISE_PHASES} points of the cycle", f".include {env['header']}",
+             "Vac acin 0 dc 0 ac 1", "Racin acin 0 1k"]
+    order = []
+    for j in range(NOISE_PHASES):
+        for name, drain, gate, source, bulk, rest in isf["devices"]:
+            label = f"{j}_{len(order) % len(isf['devices'])}"
+            volts = [isf["bias"][n][j] for n in (drain, gate, source, bulk)]
+            lines += [f"Vd{label} d{label} 0 {volts[0]:.5f}", f"Vm{label} d{label} dd{label} 0",
+                      f"Vg{label} g{label} 0 {volts[1]:.5f}", f"Vs{label} s{label} 0 {volts[2]:.5f}",
+                      f"Vb{label} b{label} 0 {volts[3]:.5f}",
+                      f"N{label} dd{label} g{label} s{label} b{label} {rest}",
+                      f"H{label} o{label} 0 Vm{label} 1", f"Ro{label} o{label} 0 1e9"]
+            order.append(label)
+    lines += [".control", "set appendwrite"]
+    for index, label in enumerate(order):
+        lines += [f"noise v(o{label}) Vac dec 1 1e4 1e9",
+                  f"wrdata device_noise.txt noise{2 * index + 1}.onoise_spectrum"]
+    lines += ["quit", ".endc", ".end"]
+    target = env["dir"] / "device_noise.txt"
+    if target.exists():
+        target.unlink()
+    run_spice(env, "device_noise", lines)
+    table = read_table(target, 2)
+    if table.shape[0] != 6 * len(order):
+        raise BenchError(f"device noise holds {table.shape[0]} rows, not {6 * len(order)}")
+    count = len(isf["devices"])
+    white = np.zeros((count, NOISE_PHASES))
+    flicker = np.zeros((count, NOISE_PHASES))
+    for index in range(len(order)):
+        j, k = divmod(index, count)
+        rows = table[6 * index:6 * index + 6]
+        f1, s1 = rows[0, 0], rows[0, 1] ** 2
+        f2, s2 = rows[-1, 0], rows[-1, 1] ** 2
+        b = max(s1 - s2, 0.0) * f1 * f2 / (f2 - f1)
+        white[k, j] = max(s2 - b / f2, 0.0)
+        flicker[k, j] = b
+    return white, flicker
+
+
+def ring_spectrum(isf, white, flicker, stages, f):
+    """S_phi of the whole ring, thermal and flicker apart."""
+    thermal = np.zeros_like(f)
+    pink = np.zeros_like(f)
+    zero = np.zeros(NOISE_PHASES)
+    for k, (_, drain, _, source, _, _) in enumerate(isf["devices"]):
+        h = isf["h"].get(drain, zero) - isf["h"].get(source, zero)
+        thermal += noise.device_spectrum(f, h, white[k], np.zeros(NOISE_PHASES))
+        pink += noise.device_spectrum(f, h, np.zeros(NOISE_PHASES), flicker[k])
+    return stages * thermal, stages * pink
+
+
+def spectrum_at(table, f):
+    """Interpolated PSD (unit^2/Hz) from an ngspice noise spectrum (unit/sqrt(Hz))."""
+    return np.exp(np.interp(np.log(f), np.log(table[:, 0]), np.log(table[:, 1] ** 2)))
+
+
+# loop
+
+def build_loop(kp, k_bb, lsb_hz, n, tau, ki=KI_TRACK):
+    step = 2.0 ** -ki * n / 16
+    return linear.Loop(kp=kp, ki=linear.integral_gain(step, k_bb, lsb_hz, n), tau=tau,
+                       delay=(LATENCY + 0.5) / FREF)
+
+
+def jitter_budget(env, fig, isf, white, flicker):
+    """Output phase noise by source at N = JITTER_N and the rms phase error at the flop."""
+    f = F_POINTS
+    n = JITTER_N
+    lock = fig["lock"][n]
+    kvco = lock["kvco"]
+    f0 = n * FREF
+    tau = fig["tau"]
+    pole = 1 / np.abs(1 + 2j * np.pi * f * tau) ** 2
+    stages = 9
+    thermal, pink = ring_spectrum(isf, white, flicker, stages, f)
+    vc_noise = spectrum_at(fig["dac"]["noise"], f)
+    bias_noise = spectrum_at(fig["dac"]["bias_noise"], f) * isf["kvbn"] ** 2 / f ** 2
+    pump_current = spectrum_at(fig["pump_noise"], f) * 2 * fig["pfd"]["reset_s"] * FREF
+    pump_noise = pump_current * fig["dac"]["rout"] ** 2 * pole * kvco ** 2 / f ** 2
+    kelvin = env["temp"] + 273.15
+    c_node = env["cwire"] * env["cscale"]
+    edge_jitter = math.sqrt(BOLTZMANN * kelvin / c_node) / abs(fig["flop"]["slew_v_per_s"])
+    white_edges = lambda sigma: np.full_like(f, 2 * sigma ** 2 / FREF * (2 * np.pi * f0) ** 2)
+
+    sigma = 5e-12
+    limit = fig["limit_rms"]
+    rng = np.random.default_rng(SEED)
+    draws = rng.standard_normal(SD_CYCLES)
+    for _ in range(5):
+        loop = build_loop(lock["kp"], linear.bang_bang_gain(sigma), lock["lsb_hz"], n, tau)
+        high = noise.vco_shaping(loop, f)
+        low = noise.reference_shaping(loop, f)
+        params = edge_loop.from_measurements(
+            n=n, iu=lock["iu_g"], gain=1.0, r_l=fig["dac"]["rout"], c_p=fig["dac"]["c_vc"], kvco=kvco,
+            lsb_hz=lock["lsb_hz"], ki=KI_TRACK, latency=LATENCY, flop_offset=0.0, lock_code=lock["code"])
+        result = edge_loop.run(params, 0.0, 0.0, SD_CYCLES, flop_noise=draws * sigma)
+        quantisation = np.asarray(result.dac, dtype=float) - np.asarray(result.code, dtype=float)
+        sd_noise = noise.fold_sequence(quantisation[1024:], FREF, f) * lock["lsb_hz"] ** 2 * pole / f ** 2
+        sources = {
+            "ring": (thermal + pink) * high,
+            "sd": sd_noise * high,
+            "pump": pump_noise * high,
+            "bias": (vc_noise * kvco ** 2 / f ** 2 + bias_noise) * high,
+            "reference": white_edges(math.sqrt(2) * edge_jitter) * low,
+            "flop": white_edges(edge_jitter) * low,
+        }
+        # phase error at the flop, as time
+        error = sum(sources[k] for k in ("ring", "sd", "pump", "bias")) / (2 * np.pi * f0) ** 2
+        band = f <= FREF / 2
+        variance = noise.integrate(f[band], error[band], f[0], f[band][-1])
+        # two reference inverters and the flop's own input
+        sigma = math.sqrt(variance + 3 * edge_jitter ** 2 + limit ** 2)
+    shares = {name: noise.jitter_s(f, spectrum, f0, JITTER_LOW, JITTER_HIGH) for name, spectrum in sources.items()}
+    shares["ring_thermal"] = noise.jitter_s(f, thermal * high, f0, JITTER_LOW, JITTER_HIGH)
+    shares["ring_flicker"] = noise.jitter_s(f, pink * high, f0, JITTER_LOW, JITTER_HIGH)
+    total = noise.jitter_s(f, sum(sources.values()), f0, JITTER_LOW, JITTER_HIGH)
+    return {"total": total, "shares": shares, "sigma": sigma, "sources": sources, "f": f,
+            "free_ring": thermal + pink, "edge_jitter": edge_jitter, "loop": loop}
+
+
+def main():
+    started = time.time()
+    env = environment()
+    corner = env["corner"]
+
+    # ring band table and the band choice at every N
+    table = band_table(env)
+    choices = {n: choose_band(table, n * FREF) for n in DIVISIONS}
+    slopes = local_slopes(env, table, choices)
+    for band in range(16):
+        low, high = table[band][WINDOW[0]], table[band][WINDOW[1]]
+        log(f"band {band}: {low['f_hz'] / 1e9:.4f} GHz at code 32, {high['f_hz'] / 1e9:.4f} GHz at code 96")
+
+    # dac, pump, pfd, flop, divider
+    dac = dac_curve(env, int(round(choices[JITTER_N][1])))
+    vc_by_n = {n: float(np.interp(choices[n][1], np.arange(128), dac["vc"])) for n in DIVISIONS}
+    pumps, pump_noise = pump_currents(env, vc_by_n)
+    pfd = pfd_figures(env, vc_by_n[JITTER_N])
+    flop = flop_figures(env)
+    divider = divider_delay(env)
+    tau = dac["rout"] * dac["c_vc"]
+
+    # per-N loop parameters, gain code from the band's local Kvco
+    fig = {"dac": dac, "pfd": pfd, "flop": flop, "tau": tau, "pump_noise": pump_noise, "lock": {}}
+    gains = [k for (n, k) in pumps if n == JITTER_N]
+    for n in DIVISIONS:
+        band, code = choices[n]
+        kvco = slopes[n]["kvco"]
+        iu_by_k = {k: pumps[n, k]["up"] / n for k in gains}
+        k, iu_g = gain_code(iu_by_k, dac["rout"], kvco)
+        fig["lock"][n] = {"band": band, "code": code, "kvco": kvco, "lsb_hz": slopes[n]["lsb_hz"],
+                          "k": k, "iu_g": iu_g, "kp": iu_g * dac["rout"] * kvco,
+                          "mismatch_pct": pumps[n, gains[-1]]["mismatch_pct"]}
+
+    # noiseless limit cycle at N = 16 for the bang-bang gain
+    lock = fig["lock"][JITTER_N]
+    params = edge_loop.from_measurements(
+        n=JITTER_N, iu=lock["iu_g"], gain=1.0, r_l=dac["rout"], c_p=dac["c_vc"], kvco=lock["kvco"],
+        lsb_hz=lock["lsb_hz"], ki=KI_TRACK, latency=LATENCY, lock_code=lock["code"])
+    tail = edge_loop.run(params, 0.0, 0.0, 4000).phase[-1000:]
+    fig["limit_rms"] = float(np.sqrt(np.mean(np.square(tail))))
+
+    # jitter by source, and the flop's rms phase error for K_bb
+    band16, code16 = choices[JITTER_N]
+    isf = isf_run(env, band16, int(round(code16)), JITTER_N * FREF)
+    white, flicker = device_noise(env, isf)
+    budget = jitter_budget(env, fig, isf, white, flicker)
+    k_bb = linear.bang_bang_gain(budget["sigma"])
+
+    # bandwidth and phase margin over N
+    rows = []
+    for n in DIVISIONS:
+        lock = fig["lock"][n]
+        loop = build_loop(lock["kp"], k_bb, lock["lsb_hz"], n, tau)
+        summary = linear.summary(loop)
+        if not summary["stable"]:
+            raise BenchError(f"the linearised loop at N = {n} is unstable")
+        lock.update(summary)
+        lock["f_c"] = lock["kp"] / (2 * math.pi)
+        rows.append(lock)
+        log(f"N = {n:2d}: band {lock['band']:2d} code {lock['code']:6.2f} kvco {lock['kvco'] / 1e9:.3f} GHz/V "
+            f"lsb {lock['lsb_hz'] / 1e6:.2f} MHz k {lock['k']} iu*g {lock['iu_g'] * 1e6:.3f} uA "
+            f"f_c {lock['f_c'] / 1e6:.3f} MHz zero {summary['zero_hz'] / 1e6:.3f} MHz "
+            f"bw {summary['bw_hz'] / 1e6:.3f} MHz pm {summary['pm_deg']:.1f} deg")
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"f_c_min_mhz = {min(r['f_c'] for r in rows) / 1e6:.4f}")
+    print(f"f_c_max_mhz = {max(r['f_c'] for r in rows) / 1e6:.4f}")
+    print(f"bw_min_mhz = {min(r['bw_hz'] for r in rows) / 1e6:.4f}")
+    print(f"bw_max_mhz = {max(r['bw_hz'] for r in rows) / 1e6:.4f}")
+    print(f"pm_min_deg = {min(r['pm_deg'] for r in rows):.2f}")
+    print(f"zero_ratio_max = {max(r['zero_hz'] / r['f_c'] for r in rows):.4f}")
+    print(f"tau_ns = {tau * 1e9:.4f}")
+    print(f"r_vc_kohm = {dac['rout'] / 1e3:.4f}")
+    print(f"c_vc_pf = {dac['c_vc'] * 1e12:.4f}")
+    print(f"sigma_phi_ps = {budget['sigma'] * 1e12:.4f}")
+    print(f"k_bb_per_ps = {k_bb * 1e-12:.5f}")
+    print(f"limit_rms_ps = {fig['limit_rms'] * 1e12:.4f}")
+    print(f"pfd_reset_ps = {pfd['reset_s'] * 1e12:.2f}")
+    print(f"pump_static_fc = {pfd['static_c'] * 1e15:.4f}")
+    print(f"pump_mismatch_max_pct = {max(abs(r['mismatch_pct']) for r in rows):.3f}")
+    print(f"flop_offset_ps = {flop['offset_s'] * 1e12:.2f}")
+    print(f"flop_clk_q_ps = {flop['clk_q_s'] * 1e12:.2f}")
+    print(f"divider_delay_ps = {divider * 1e12:.2f}")
+    print(f"kvco_vbn_ghz_per_v = {isf['kvbn'] / 1e9:.4f}")
+    print(f"jitter_ps = {budget['total'] * 1e12:.4f}")
+    for name, share in budget["shares"].items():
+        print(f"jitter_{name}_ps = {share * 1e12:.4f}")
+    print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
+    print(f"wall_minutes = {(time.time() - started) / 60:.2f}")
+    log("jitter is an estimate from simulated impulse sensitivities and device noise at the cycle's "
+        "bias points, not a simulated noise transient")
+    save_spectra(env, budget)
+
+
+def save_spectra(env, budget):
+    path = env["dir"] / "phase_noise.csv"
+    names = list(budget["sources"])
+    lines = ["frequency_hz," + ",".join(names) + ",free_ring"]
+    for i, f in enumerate(budget["f"]):
+        values = [budget["sources"][name][i] for name in names] + [budget["free_ring"][i]]
+        lines.append(f"{f:.6e}," + ",".join(f"{v:.6e}" for v in values))
+    path.write_text("\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError, RuntimeError, KeyError, OSError) as error:
+        log(f"model bench failed: {error}")
+        sys.exit(1)

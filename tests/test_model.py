@@ -1,0 +1,244 @@
+import importlib.util
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import edge_loop, linear, noise  # noqa: E402
+
+_spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(bench)
+
+F_C = 2.9e6
+KP = 2 * math.pi * F_C
+
+
+# loop equations
+
+def test_first_order_loop():
+    loop = linear.Loop(kp=KP)
+    assert linear.unity_gain_hz(loop) == pytest.approx(F_C, rel=1e-4)
+    assert linear.bandwidth_hz(loop) == pytest.approx(F_C, rel=1e-4)
+    assert linear.phase_margin_deg(loop) == pytest.approx(90.0, abs=0.01)
+
+
+def test_crossover_from_pump_resistor_and_gain():
+    iu, r_l, kvco = 0.58e-6, 11.5e3, 2.7e9
+    expected = iu * r_l * kvco / (2 * math.pi)
+    assert linear.crossover_hz(iu, 1.0, r_l, kvco) == pytest.approx(expected)
+    assert linear.crossover_hz(iu, 5 / 7, r_l, -kvco) == pytest.approx(expected * 5 / 7)
+    loop = linear.Loop(kp=iu * r_l * kvco)
+    assert linear.unity_gain_hz(loop) == pytest.approx(expected, rel=1e-4)
+
+
+def test_bandwidth_at_zeta_one():
+    # zero at f_c/4: the -3 dB point is sqrt(3 + sqrt(10))/2 of f_c
+    loop = linear.Loop(kp=KP, ki=KP * KP / 4)
+    assert linear.zero_hz(loop) == pytest.approx(F_C / 4)
+    ratio = linear.bandwidth_hz(loop) / F_C
+    assert ratio == pytest.approx(math.sqrt(3 + math.sqrt(10)) / 2, rel=2e-3)
+    assert ratio == pytest.approx(1.24, abs=0.01)
+    assert linear.phase_margin_deg(loop) == pytest.approx(76.3, abs=0.5)
+
+
+def test_pole_and_latency_cost_phase():
+    plain = linear.Loop(kp=KP, ki=KP * KP / 4)
+    lagged = linear.Loop(kp=KP, ki=KP * KP / 4, tau=8.6e-9, delay=14e-9)
+    assert linear.phase_margin_deg(lagged) < linear.phase_margin_deg(plain) - 5
+    assert linear.stable(lagged)
+
+
+def test_crossover_ratio_with_kvco_proportional_to_frequency():
+    # fixed Iu, Kvco proportional to f: the N = 16 band crosses over at twice N = 8's
+    iu, r_l, per_hz = 0.6e-6, 10e3, 0.6
+    low = linear.crossover_hz(iu, 1.0, r_l, per_hz * 8 * 250e6)
+    high = linear.crossover_hz(iu, 1.0, r_l, per_hz * 16 * 250e6)
+    assert high / low == pytest.approx(2.0)
+    loops = [linear.Loop(kp=2 * math.pi * f) for f in (low, high)]
+    assert linear.unity_gain_hz(loops[1]) / linear.unity_gain_hz(loops[0]) == pytest.approx(2.0, rel=1e-3)
+
+
+def test_bang_bang_gain():
+    assert linear.bang_bang_gain(2e-12) == pytest.approx(math.sqrt(2 / math.pi) / 2e-12)
+    assert linear.bang_bang_gain(1e-12) == pytest.approx(2 * linear.bang_bang_gain(2e-12))
+
+
+@pytest.mark.parametrize("kwargs", [{"kp": -1.0}, {"kp": float("nan")}, {"kp": 1e7, "tau": -1e-9},
+                                    {"kp": "1e7"}])
+def test_garbled_loop_fails(kwargs):
+    with pytest.raises(ValueError):
+        linear.Loop(**kwargs)
+
+
+def test_garbled_crossover_fails():
+    with pytest.raises(ValueError):
+        linear.crossover_hz(float("nan"), 1.0, 10e3, 2e9)
+    with pytest.raises(ValueError):
+        linear.crossover_hz(0.6e-6, 1.0, 0.0, 2e9)
+    with pytest.raises(ValueError):
+        linear.bang_bang_gain(0.0)
+
+
+# phase noise
+
+def test_integration_of_one_over_f_squared():
+    f = np.geomspace(1e3, 1e9, 300)
+    level = 1e-2
+    s_phi = level / f ** 2
+    expected = level * (1 / 10e3 - 1 / 100e6)
+    assert noise.integrate(f, s_phi, 10e3, 100e6) == pytest.approx(expected, rel=1e-4)
+    f0 = 4e9
+    assert noise.jitter_s(f, s_phi, f0) == pytest.approx(math.sqrt(expected) / (2 * math.pi * f0), rel=1e-4)
+
+
+def test_integration_of_flat_and_one_over_f():
+    f = np.geomspace(1e3, 1e9, 50)
+    assert noise.integrate(f, np.full_like(f, 1e-12), 1e4, 1e8) == pytest.approx(1e-12 * (1e8 - 1e4), rel=1e-6)
+    assert noise.integrate(f, 1e-6 / f, 1e4, 1e8) == pytest.approx(1e-6 * math.log(1e4), rel=1e-6)
+
+
+@pytest.mark.parametrize("f, s_phi", [
+    ([1e3, 1e9], [1.0]),
+    ([1e3, 1e9], [1.0, -1.0]),
+    ([1e9, 1e3], [1.0, 1.0]),
+    ([1e3, float("nan")], [1.0, 1.0]),
+    ([1e5, 1e9], [1.0, 1.0]),
+])
+def test_garbled_spectrum_fails(f, s_phi):
+    with pytest.raises(ValueError):
+        noise.integrate(f, s_phi, 1e4, 1e8)
+
+
+def test_device_spectrum_white_and_flicker():
+    f = np.array([1e4, 1e6])
+    h = np.full(8, 1e14)
+    white = np.full(8, 1e-23)
+    flicker = np.full(8, 1e-18)
+    s_white = noise.device_spectrum(f, h, white, np.zeros(8))
+    s_pink = noise.device_spectrum(f, h, np.zeros(8), flicker)
+    assert s_white == pytest.approx(1e28 * 1e-23 / (2 * np.pi * f) ** 2)
+    assert s_pink == pytest.approx(1e28 * 1e-18 / f / (2 * np.pi * f) ** 2)
+    # a sensitivity that averages to zero upconverts no flicker noise
+    alternating = np.array([1e14, -1e14] * 4)
+    assert np.all(noise.device_spectrum(f, alternating, np.zeros(8), flicker) < 1e-12 * s_pink)
+
+
+def test_phase_steps_recover_known_shifts():
+    period = 250e-12
+    kicks = [10.3 * period, 14.1 * period, 17.9 * period]
+    shifts = [0.5e-12, -0.3e-12, 0.2e-12]
+    edges = []
+    for k in range(25):
+        t = k * period
+        t += sum(s for when, s in zip(kicks, shifts) if when < t)
+        edges.append(t)
+    steps = noise.phase_steps(edges, kicks, period)
+    assert steps == pytest.approx(shifts, abs=1e-16)
+
+
+def test_sensitivity_sign():
+    grid, h = noise.sensitivity([0.1, 0.6], [1e-12, -1e-12], 1e-16, 4e9, bins=4)
+    # a later edge is a phase loss
+    assert h[np.argmin(abs(grid - 0.125))] < 0
+    assert h[np.argmin(abs(grid - 0.625))] > 0
+
+
+# edge model
+
+def test_edge_model_pulls_a_late_edge_in():
+    params = edge_loop.LoopParams(kvco=2.6e9, iu_rl=6.9e-3, lsb_hz=5.5e6, ki=10, tau=7e-9)
+    late = edge_loop.run(params, 0.0, 100e-12, 60)
+    early = edge_loop.run(params, 0.0, -100e-12, 60)
+    assert late.freq_error[0] > 0 and early.freq_error[0] < 0
+    assert abs(late.phase[-1]) < 20e-12 and abs(early.phase[-1]) < 20e-12
+    assert late.phase[1] < late.phase[0]
+
+
+def test_edge_model_proportional_decay_matches_crossover():
+    # without the integral path a phase step decays by 2*pi*f_c/fref a cycle
+    params = edge_loop.LoopParams(kvco=2.6e9, iu_rl=6.9e-3, lsb_hz=5.5e6, ki=30, tau=1e-12,
+                                  scale_step=False)
+    result = edge_loop.run(params, 0.0, 100e-12, 12)
+    ratio = result.phase[10] / result.phase[9]
+    expected = 1 - 2.6e9 * 6.9e-3 / 250e6
+    assert ratio == pytest.approx(expected, abs=0.01)
+
+
+def test_from_measurements_and_garbled_figures():
+    params = edge_loop.from_measurements(n=12, iu=0.58e-6, gain=5 / 7, r_l=11.5e3, c_p=0.65e-12,
+                                         kvco=-2.4e9, lsb_hz=5.1e6, ki=12)
+    assert params.kvco == 2.4e9 and params.iu_rl == pytest.approx(0.58e-6 * 11.5e3)
+    assert params.tau == pytest.approx(11.5e3 * 0.65e-12)
+    assert edge_loop.step_lsb(params) == pytest.approx(2 ** -12 * 12 / 16)
+    with pytest.raises(ValueError):
+        edge_loop.from_measurements(n=12, iu=float("nan"), gain=1.0, r_l=1e4, c_p=1e-12, kvco=2e9,
+                                    lsb_hz=5e6, ki=12)
+    with pytest.raises(ValueError):
+        edge_loop.LoopParams(n=16, dac_vc=(0.5, 0.4))
+
+
+def test_choose_gear_meets_its_own_bounds():
+    params = edge_loop.LoopParams(kvco=2.56e9, iu_rl=6.85e-3, lsb_hz=7.53e6, tau=7.5e-9)
+    ki, table = edge_loop.choose_gear(params)
+    row = [r for r in table if r[0] == ki][0]
+    assert row[1] <= 150e-9 and row[2] < 10e-12
+    assert all(r[1] > 150e-9 or r[2] >= 10e-12 or r[1] >= row[1] for r in table)
+
+
+# bench helpers
+
+def test_choose_band_takes_nearest_window_in_either_order():
+    def entry(low, high):
+        return {32: {"f_hz": low}, 96: {"f_hz": high}}
+    table = {3: entry(3.6e9, 4.3e9), 4: entry(3.9e9, 4.6e9)}
+    assert bench.choose_band(table, 4.0e9)[0] == 3
+    table = {3: entry(3.9e9, 4.6e9), 4: entry(3.6e9, 4.3e9)}
+    assert bench.choose_band(table, 4.0e9)[0] == 4
+    # a lock code on 64 gives way to the other band
+    table = {5: entry(3.7e9, 4.3e9), 6: entry(3.75e9, 4.5e9)}
+    assert bench.choose_band(table, 4.0e9)[0] == 6
+    with pytest.raises(bench.BenchError):
+        bench.choose_band(table, 5.0e9)
+
+
+def test_gain_code_factor_and_measured():
+    r_l, kvco = 11.5e3, 2.7e9
+    k, iu_g = bench.gain_code({None: 0.58e-6}, r_l, kvco)
+    assert iu_g == pytest.approx(0.58e-6 * (3 + k) / 7)
+    assert all(abs(linear.crossover_hz(iu_g, 1, r_l, kvco) - 2.9e6)
+               <= abs(linear.crossover_hz(0.58e-6 * (3 + j) / 7, 1, r_l, kvco) - 2.9e6) for j in range(8))
+    measured = {0: 0.2e-6, 1: 0.6e-6, 2: 0.9e-6}
+    assert bench.gain_code(measured, r_l, kvco)[0] == 1
+    assert bench.gain_code({2: 0.9e-6, 1: 0.6e-6, 0: 0.2e-6}, r_l, kvco)[0] == 1
+
+
+def test_instance_follows_the_port_list():
+    old = ".subckt charge_pump vdd vss up dn en guard n0 n1 n2 n3 n4 vbn vbp vc\n.ends\n"
+    new = ".subckt charge_pump vdd vss up dn en guard n0 n1 n2 n3 n4\n+ g0 g1 g2 vbn vbp vc\n.ends\n"
+    for text, count in ((old, 14), (new, 17)):
+        env = {"ports": bench.subckt_ports(text)}
+        line = bench.instance(env, "pump", "charge_pump", {"vbn": "vref"})
+        fields = line.split()
+        assert len(fields) == count + 2 and fields[-1] == "charge_pump"
+        assert fields[1 + env["ports"]["charge_pump"].index("vbn")] == "vref"
+    env = {"ports": bench.subckt_ports(".subckt charge_pump vdd vss up dn mystery vc\n.ends\n")}
+    with pytest.raises(bench.BenchError):
+        bench.instance(env, "pump", "charge_pump", {})
+
+
+def test_read_prints(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text("v(vc) = 5.000000e-01\ni(vvc) = -1.00000e-06\n")
+    assert list(bench.read_prints(good)) == [0.5, -1e-6]
+    bad = tmp_path / "bad.txt"
+    bad.write_text("v(vc) = 5.0e-01\nv(vc) = nonsense\n")
+    with pytest.raises(bench.BenchError):
+        bench.read_prints(bad)
+    with pytest.raises(bench.BenchError):
+        bench.read_prints(tmp_path / "missing.txt")
