@@ -221,34 +221,45 @@ def band_table(env):
 
 
 def choose_band(table, target):
-    """Band whose 32..96 window holds the target, nearest first, off codes 32, 64 and 96."""
+    """Band whose 32..96 window holds the target, nearest first, off codes 32, 64 and 96.
+
+    Returns (band, code, held). Where no window holds the target, the band
+    whose window ends nearest is taken with its code extrapolated and held
+    false, so the bench can still fit the model there and then fail.
+    """
     candidates = []
+    outside = []
     for band, points in table.items():
         low, high = points[WINDOW[0]]["f_hz"], points[WINDOW[1]]["f_hz"]
+        code = WINDOW[0] + (target - low) / (high - low) * (WINDOW[1] - WINDOW[0])
         if low <= target <= high:
-            code = WINDOW[0] + (target - low) / (high - low) * (WINDOW[1] - WINDOW[0])
             near = min(abs(code - avoid) for avoid in AVOID)
             candidates.append((near < AVOID_MARGIN, abs(target - 0.5 * (low + high)), band, code))
-    if not candidates:
-        raise BenchError(f"no band's window holds {target / 1e9:.3f} GHz")
-    candidates.sort()
-    return candidates[0][2], candidates[0][3]
+        else:
+            outside.append((min(abs(target - low), abs(target - high)), band, min(max(code, 0.0), 127.0)))
+    if candidates:
+        candidates.sort()
+        return candidates[0][2], candidates[0][3], True
+    if not outside:
+        raise BenchError("the band table is empty")
+    outside.sort()
+    return outside[0][1], outside[0][2], False
 
 
 def local_slopes(env, table, choices):
     """Kvco and LSB at each chosen lock code from codes SLOPE_SPAN either side."""
     jobs = set()
-    for band, code in choices.values():
+    for band, code, _ in choices.values():
         centre = int(round(code))
-        low = max(centre - SLOPE_SPAN, 0)
+        low = min(max(centre - SLOPE_SPAN, 0), 127 - 2 * SLOPE_SPAN)
         jobs.update({(band, low), (band, low + 2 * SLOPE_SPAN)})
     results = ring.measure(env["dir"], env["header"], env["netlist"], sorted(jobs), env["vdd"], WORKERS)
     for (band, code), figure in results.items():
         table[band][code] = figure
     slopes = {}
-    for n, (band, code) in choices.items():
+    for n, (band, code, _) in choices.items():
         centre = int(round(code))
-        low = max(centre - SLOPE_SPAN, 0)
+        low = min(max(centre - SLOPE_SPAN, 0), 127 - 2 * SLOPE_SPAN)
         a, b = results[band, low], results[band, low + 2 * SLOPE_SPAN]
         if not b["f_hz"] > a["f_hz"] or not b["vc_v"] < a["vc_v"]:
             raise BenchError(f"band {band} near code {centre}: frequency or vc moves the wrong way")
@@ -787,11 +798,11 @@ def main():
     fig = {"dac": dac, "pfd": pfd, "flop": flop, "tau": tau, "pump_noise": pump_noise, "lock": {}}
     gains = [k for (n, k) in pumps if n == JITTER_N]
     for n in DIVISIONS:
-        band, code = choices[n]
+        band, code, held = choices[n]
         kvco = slopes[n]["kvco"]
         iu_by_k = {k: pumps[n, k]["up"] / n for k in gains}
         k, iu_g = gain_code(iu_by_k, dac["rout"], kvco)
-        fig["lock"][n] = {"band": band, "code": code, "kvco": kvco, "lsb_hz": slopes[n]["lsb_hz"],
+        fig["lock"][n] = {"band": band, "code": code, "held": held, "kvco": kvco, "lsb_hz": slopes[n]["lsb_hz"],
                           "k": k, "iu_g": iu_g, "kp": iu_g * dac["rout"] * kvco,
                           "mismatch_pct": pumps[n, gains[-1]]["mismatch_pct"]}
 
@@ -804,7 +815,7 @@ def main():
     fig["limit_rms"] = float(np.sqrt(np.mean(np.square(tail))))
 
     # jitter by source, and the flop's rms phase error for K_bb
-    band16, code16 = choices[JITTER_N]
+    band16, code16, _ = choices[JITTER_N]
     isf = isf_run(env, band16, int(round(code16)), JITTER_N * FREF)
     white, flicker = device_noise(env, isf)
     budget = jitter_budget(env, fig, isf, white, flicker)
@@ -821,7 +832,7 @@ def main():
         lock.update(summary)
         lock["f_c"] = lock["kp"] / (2 * math.pi)
         rows.append(lock)
-        log(f"N = {n:2d}: band {lock['band']:2d} code {lock['code']:6.2f} kvco {lock['kvco'] / 1e9:.3f} GHz/V "
+        log(f"N = {n:2d}: band {lock['band']:2d} code {lock['code']:6.2f}{'' if lock['held'] else ' (outside 32..96)'} kvco {lock['kvco'] / 1e9:.3f} GHz/V "
             f"lsb {lock['lsb_hz'] / 1e6:.2f} MHz k {lock['k']} iu*g {lock['iu_g'] * 1e6:.3f} uA "
             f"f_c {lock['f_c'] / 1e6:.3f} MHz zero {summary['zero_hz'] / 1e6:.3f} MHz "
             f"bw {summary['bw_hz'] / 1e6:.3f} MHz pm {summary['pm_deg']:.1f} deg")
@@ -846,6 +857,7 @@ def main():
     print(f"flop_clk_q_ps = {flop['clk_q_s'] * 1e12:.2f}")
     print(f"divider_delay_ps = {divider * 1e12:.2f}")
     print(f"kvco_vbn_ghz_per_v = {isf['kvbn'] / 1e9:.4f}")
+    print(f"window_misses = {sum(1 for r in rows if not r['held'])}")
     print(f"jitter_ps = {budget['total'] * 1e12:.4f}")
     for name, share in budget["shares"].items():
         print(f"jitter_{name}_ps = {share * 1e12:.4f}")
@@ -854,6 +866,10 @@ def main():
     log("jitter is an estimate from simulated impulse sensitivities and device noise at the cycle's "
         "bias points, not a simulated noise transient")
     save_spectra(env, budget)
+    misses = [n for n in DIVISIONS if not fig["lock"][n]["held"]]
+    if misses:
+        raise BenchError("no band's 32..96 window holds N = " + ", ".join(str(n) for n in misses)
+                         + "; the figures above take the nearest band with its code extrapolated")
 
 
 def save_spectra(env, budget):

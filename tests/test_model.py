@@ -203,8 +203,11 @@ def test_choose_band_takes_nearest_window_in_either_order():
     # a lock code on 64 gives way to the other band
     table = {5: entry(3.7e9, 4.3e9), 6: entry(3.75e9, 4.5e9)}
     assert bench.choose_band(table, 4.0e9)[0] == 6
-    with pytest.raises(bench.BenchError):
-        bench.choose_band(table, 5.0e9)
+    assert bench.choose_band(table, 4.0e9)[2]
+    band, code, held = bench.choose_band(table, 4.6e9)
+    assert (band, held) == (6, False) and code == pytest.approx(32 + 0.85 / 0.75 * 64)
+    band, code, held = bench.choose_band(table, 3.72e9)
+    assert (band, held) == (5, True)
 
 
 def test_gain_code_factor_and_measured():
