@@ -746,7 +746,8 @@ def jitter_budget(env, fig, isf, white, flicker):
         low = noise.reference_shaping(loop, f)
         params = edge_loop.from_measurements(
             n=n, iu=lock["iu_g"], gain=1.0, r_l=fig["dac"]["rout"], c_p=fig["dac"]["c_vc"], kvco=kvco,
-            lsb_hz=lock["lsb_hz"], ki=KI_TRACK, latency=LATENCY, flop_offset=0.0, lock_code=lock["code"])
+            lsb_hz=lock["lsb_hz"], ki=KI_TRACK, latency=LATENCY, flop_offset=0.0, lock_code=lock["code"],
+            curve=fig["curves"][n], dac_vc=fig["dac"]["vc"])
         result = edge_loop.run(params, 0.0, 0.0, SD_CYCLES, flop_noise=draws * sigma)
         quantisation = np.asarray(result.dac, dtype=float) - np.asarray(result.code, dtype=float)
         sd_noise = noise.fold_sequence(quantisation[1024:], FREF, f) * lock["lsb_hz"] ** 2 * pole / f ** 2
@@ -755,6 +756,8 @@ def jitter_budget(env, fig, isf, white, flicker):
             "sd": sd_noise * high,
             "pump": pump_noise * high,
             "bias": (vc_noise * kvco ** 2 / f ** 2 + bias_noise) * high,
+            "bias_vc": vc_noise * kvco ** 2 / f ** 2 * high,
+            "bias_vbn": bias_noise * high,
             "reference": white_edges(math.sqrt(2) * edge_jitter) * low,
             "flop": white_edges(edge_jitter) * low,
         }
@@ -764,7 +767,10 @@ def jitter_budget(env, fig, isf, white, flicker):
         variance = noise.integrate(f[band], error[band], f[0], f[band][-1])
         # two reference inverters and the flop's own input
         sigma = math.sqrt(variance + 3 * edge_jitter ** 2 + limit ** 2)
+    # the bias share's two parts are printed, not added again
+    parts = {name: sources.pop(name) for name in ("bias_vc", "bias_vbn")}
     shares = {name: noise.jitter_s(f, spectrum, f0, JITTER_LOW, JITTER_HIGH) for name, spectrum in sources.items()}
+    shares.update({name: noise.jitter_s(f, spectrum, f0, JITTER_LOW, JITTER_HIGH) for name, spectrum in parts.items()})
     shares["ring_thermal"] = noise.jitter_s(f, thermal * high, f0, JITTER_LOW, JITTER_HIGH)
     shares["ring_flicker"] = noise.jitter_s(f, pink * high, f0, JITTER_LOW, JITTER_HIGH)
     total = noise.jitter_s(f, sum(sources.values()), f0, JITTER_LOW, JITTER_HIGH)
@@ -796,6 +802,9 @@ def main():
 
     # per-N loop parameters, gain code from the band's local Kvco
     fig = {"dac": dac, "pfd": pfd, "flop": flop, "tau": tau, "pump_noise": pump_noise, "lock": {}}
+    # each lock band's measured f(vc) for the edge model
+    fig["curves"] = {n: sorted((point["vc_v"], point["f_hz"]) for point in table[choices[n][0]].values())
+                     for n in DIVISIONS}
     gains = [k for (n, k) in pumps if n == JITTER_N]
     for n in DIVISIONS:
         band, code, held = choices[n]
@@ -804,13 +813,14 @@ def main():
         k, iu_g = gain_code(iu_by_k, dac["rout"], kvco)
         fig["lock"][n] = {"band": band, "code": code, "held": held, "kvco": kvco, "lsb_hz": slopes[n]["lsb_hz"],
                           "k": k, "iu_g": iu_g, "kp": iu_g * dac["rout"] * kvco,
-                          "mismatch_pct": pumps[n, gains[-1]]["mismatch_pct"]}
+                          "mismatch_pct": pumps[n, k if k in gains else None]["mismatch_pct"]}
 
     # noiseless limit cycle at N = 16 for the bang-bang gain
     lock = fig["lock"][JITTER_N]
     params = edge_loop.from_measurements(
         n=JITTER_N, iu=lock["iu_g"], gain=1.0, r_l=dac["rout"], c_p=dac["c_vc"], kvco=lock["kvco"],
-        lsb_hz=lock["lsb_hz"], ki=KI_TRACK, latency=LATENCY, lock_code=lock["code"])
+        lsb_hz=lock["lsb_hz"], ki=KI_TRACK, latency=LATENCY, lock_code=lock["code"],
+        curve=fig["curves"][JITTER_N], dac_vc=dac["vc"])
     tail = edge_loop.run(params, 0.0, 0.0, 4000).phase[-1000:]
     fig["limit_rms"] = float(np.sqrt(np.mean(np.square(tail))))
 
