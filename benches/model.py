@@ -485,9 +485,13 @@ def flop_figures(env):
 
 
 def edge_slew(t, v, level):
-    slope = np.gradient(v, t)
-    edges = crossings(t, v, level, rising=True)
-    return float(np.median(np.interp(edges, t, slope)))
+    """Median 20 to 80 % slew of the rising edges, level being half the swing."""
+    low = crossings(t, v, 0.4 * level, rising=True)
+    high = crossings(t, v, 1.6 * level, rising=True)
+    spans = [h - low[low < h][-1] for h in high if np.any(low < h)]
+    if not spans:
+        raise BenchError("no complete rising edge for the slew")
+    return 1.2 * level / float(np.median(spans))
 
 
 # divider

@@ -245,3 +245,11 @@ def test_read_prints(tmp_path):
         bench.read_prints(bad)
     with pytest.raises(bench.BenchError):
         bench.read_prints(tmp_path / "missing.txt")
+
+
+def test_edge_slew_of_a_known_ramp():
+    t = np.linspace(0, 1e-9, 10001)
+    v = np.clip((t - 0.3e-9) / 20e-12, 0, 1) * 0.7
+    assert bench.edge_slew(t, v, 0.35) == pytest.approx(0.7 / 20e-12, rel=1e-3)
+    with pytest.raises((bench.BenchError, ValueError)):
+        bench.edge_slew(t, np.zeros_like(t), 0.35)
