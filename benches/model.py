@@ -510,7 +510,9 @@ def divider_delay(env, n=16):
     lines += [f".include {ROOT / 'spice' / 'divider.sp'}", instance(env, "div", "divider", nets),
               "Xl1 vss vdd out l1 INVx1_ASAP7_75t_R", "Xl2 vss vdd out l2 INVx1_ASAP7_75t_R",
               "Xl3 vss vdd out l3 INVx1_ASAP7_75t_R", ".option method=trap",
-              ".control", f"tran 2p {stop:.4e}", "wrdata divider.txt v(clk) v(out)", "quit", ".endc", ".end"]
+              # the dynamic cells have no operating point at tt, so the run starts from zero
+              ".control", f"tran 2p {stop:.4e} 0 2p uic", "wrdata divider.txt v(clk) v(out)",
+              "quit", ".endc", ".end"]
     run_spice(env, "divider", lines)
     t, values = read_wrdata(env["dir"] / "divider.txt")
     if t[-1] < stop * 0.999:
