@@ -1,5 +1,6 @@
 import math
 import os
+import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -13,25 +14,76 @@ sys.path.insert(0, str(ROOT))
 from farin.measure import crossings, mean_frequency, read_wrdata  # noqa: E402
 
 STAGES = 9
+BANDS = 16
 FUNDAMENTAL_DEG = 180.0 / STAGES
 MODE_TOLERANCE_DEG = 8.0
-WORKERS = 2
+WORKERS = 3
 
-# each code from its own operating point; counting over 10 to 16 ns moved
-# no band edge by more than 0.014 % at tt
-CODES = (0, 127)
-T_STOP = 10e-9
-WINDOW = 6e-9
+# each code from its own operating point; the frequency settles within 2 ns of the kick
+CODES = (0, 32, 64, 96, 127)
+WINDOW_CODES = (32, 96)
+SEED_CODE = 64
+T_STOP = 5e-9
+WINDOW = 3e-9
 MIN_CYCLES = 3
 T_STEP = 2e-12
 
+# a seeded run needs longer to leave the higher mode
+SEED_T_STOP = 10e-9
+SEED_STEP_DEG = 60.0
+SEED_SWING_V = 0.15
+
 COVER_LOW_HZ = 2.0e9
 COVER_HIGH_HZ = 4.0e9
+TARGET_HZ = 4.0e9
 
 
 def log(message):
     print(message, file=sys.stderr)
 
+
+# register bits
+
+def band_bits(band):
+    """fast, slow and trim bits of band index 8*fast + trim."""
+    if isinstance(band, bool) or not isinstance(band, (int, np.integer)) or not 0 <= band < BANDS:
+        raise ValueError(f"band {band!r} is not an index from 0 to {BANDS - 1}")
+    fast = int(band) // 8
+    trim = int(band) % 8
+    return {"fast": fast, "slow": 1 - fast, "trim0": trim & 1, "trim1": (trim >> 1) & 1, "trim2": (trim >> 2) & 1}
+
+
+def code_bits(code):
+    """DAC bits d0 (LSB) to d6 of a code."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code <= 127:
+        raise ValueError(f"code {code!r} is not a DAC code from 0 to 127")
+    return [(int(code) >> k) & 1 for k in range(7)]
+
+
+def group_lines(band):
+    """Static band bits, each through 1 kOhm like a register output."""
+    lines = []
+    for name, bit in band_bits(band).items():
+        lines += [f"V{name} {name}_d 0 {{{bit}*vdd}}", f"R{name} {name}_d {name} {{1k*rscale}}"]
+    return lines
+
+
+def seed_levels(vdd, step_deg=SEED_STEP_DEG, swing=SEED_SWING_V):
+    """Initial stage outputs of a ring pattern step_deg apart from stage to stage."""
+    if not (math.isfinite(vdd) and vdd > 2 * swing):
+        raise ValueError(f"supply {vdd} too low for a {swing} V seed")
+    middle = vdd - 1.5 * swing
+    levels = {}
+    for stage in range(1, STAGES + 1):
+        value = swing * math.cos(math.radians(step_deg * stage))
+        positive = "outp" if stage == STAGES else f"p{stage}"
+        negative = "outn" if stage == STAGES else f"n{stage}"
+        levels[positive] = middle + value
+        levels[negative] = middle - value
+    return levels
+
+
+# waveforms
 
 def stage_phase_deg(t, lead, lag, start, stop):
     """Mean delay of lag's rising zero crossings after lead's, in degrees of the period.
@@ -74,9 +126,26 @@ def window_frequency(t, v, level, start, stop, min_cycles=MIN_CYCLES):
     return mean_frequency(edges)
 
 
+def window_mean(t, v, start, stop):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 3 or not np.all(np.isfinite(v[inside])):
+        raise ValueError("window holds too few or garbled samples")
+    return float(np.mean(v[inside]))
+
+
+# band figures
+
 def band_order(bands):
     """Indices of bands sorted by centre frequency, each band a (f_lo, f_hi) pair."""
     return sorted(range(len(bands)), key=lambda i: (bands[i][0] + bands[i][1]) / 2)
+
+
+def _check_ranges(bands):
+    for f_lo, f_hi in bands:
+        if not (math.isfinite(f_lo) and math.isfinite(f_hi) and 0 < f_lo < f_hi):
+            raise ValueError(f"band ({f_lo}, {f_hi}) is not a rising range")
 
 
 def overlaps_pct(bands, low=None, high=None):
@@ -87,9 +156,7 @@ def overlaps_pct(bands, low=None, high=None):
     """
     if len(bands) < 2:
         raise ValueError("need two bands for an overlap")
-    for f_lo, f_hi in bands:
-        if not (math.isfinite(f_lo) and math.isfinite(f_hi) and 0 < f_lo < f_hi):
-            raise ValueError(f"band ({f_lo}, {f_hi}) is not a rising range")
+    _check_ranges(bands)
     order = band_order(bands)
     result = []
     for lower, upper in zip(order, order[1:]):
@@ -103,60 +170,142 @@ def overlaps_pct(bands, low=None, high=None):
     return result
 
 
-def deck(fast, trim, code, header, netlist, vco, kit_inverter):
-    bits = [(trim >> k) & 1 for k in range(3)]
+def order_errors(centres):
+    """Adjacent band indices whose centre frequency does not rise."""
+    values = [float(c) for c in centres]
+    if len(values) < 2 or not all(math.isfinite(c) and c > 0 for c in values):
+        raise ValueError("need two or more positive centre frequencies")
+    return sum(1 for a, b in zip(values, values[1:]) if not b > a)
+
+
+def kvco_per_code(codes, frequencies, controls):
+    """Oscillator gain in Hz/V at each code, positive when f rises as vc falls.
+
+    The end codes take the slope to their neighbour and the inner codes the
+    slope between their two neighbours.
+    """
+    codes = [int(c) for c in codes]
+    f = np.asarray(frequencies, dtype=float)
+    vc = np.asarray(controls, dtype=float)
+    if len(codes) < 2 or f.size != len(codes) or vc.size != len(codes):
+        raise ValueError("codes, frequencies and controls must match, two or more")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(vc))):
+        raise ValueError("garbled frequency or control")
+    if any(b <= a for a, b in zip(codes, codes[1:])):
+        raise ValueError("codes must rise")
+    if np.any(np.diff(vc) >= 0):
+        raise ValueError("vc does not fall as the code rises")
+    result = []
+    for index in range(len(codes)):
+        lower = max(index - 1, 0)
+        upper = min(index + 1, len(codes) - 1)
+        result.append((f[upper] - f[lower]) / (vc[lower] - vc[upper]))
+    return result
+
+
+def window_margins(windows, centres, low=COVER_LOW_HZ, high=COVER_HIGH_HZ):
+    """Margins of the lock windows covering [low, high], as shares of the local band step.
+
+    windows are (f at code 32, f at code 96) and centres f at code 64, both in
+    band index order, which must also be frequency order. Returns a list of
+    (name, share): the bottom end (low less the lowest window start), each
+    handover inside the range (one window's top less the next one's start) and
+    the top end (the highest window top less high). A negative share is a gap.
+    """
+    if len(windows) < 2 or len(windows) != len(centres):
+        raise ValueError("need two or more windows, each with a centre")
+    _check_ranges(windows)
+    centres = [float(c) for c in centres]
+    if order_errors(centres):
+        raise ValueError("band centres do not rise with the band index")
+    steps = [b - a for a, b in zip(centres, centres[1:])]
+    steps.append(steps[-1])
+
+    def step(index):
+        return steps[min(index, len(steps) - 1)]
+
+    bottom = min(range(len(windows)), key=lambda i: windows[i][0])
+    top = max(range(len(windows)), key=lambda i: windows[i][1])
+    margins = [("bottom", (low - windows[bottom][0]) / step(bottom))]
+    for index in range(len(windows) - 1):
+        upper_top = windows[index][1]
+        next_start = windows[index + 1][0]
+        if upper_top < low or next_start > high:
+            continue
+        margins.append((f"band{index}_to_{index + 1}", (upper_top - next_start) / step(index)))
+    margins.append(("top", (windows[top][1] - high) / step(max(top - 1, 0))))
+    return margins
+
+
+def interpolate_power(points, target=TARGET_HZ):
+    """Power at target from (f, power) points of the band nearest it, linearly."""
+    points = sorted((float(f), float(p)) for f, p in points)
+    if len(points) < 2 or not all(math.isfinite(f) and math.isfinite(p) and p > 0 for f, p in points):
+        raise ValueError("need two or more finite (f, power) points")
+    f = np.array([q[0] for q in points])
+    p = np.array([q[1] for q in points])
+    if not f[0] <= target <= f[-1]:
+        raise ValueError(f"{target} Hz lies outside {f[0]} to {f[-1]}")
+    return float(np.interp(target, f, p))
+
+
+# decks
+
+def deck(band, code, header, netlist, vco, kit_inverter, seeded=False):
+    stop = SEED_T_STOP if seeded else T_STOP
+    name = run_name(band, code, seeded)
     lines = [
-        f"ring band fast={fast} trim={trim} code={code}",
+        f"ring band {band} code {code}{' seeded' if seeded else ''}",
         f".include {header}",
         f".include {netlist}",
         f".include {vco}",
         "",
         "Vdd vdd 0 {vdd}",
+        "Vring vddr 0 {vdd}",
         "Vss vss 0 0",
         "",
         "Xbias vdd vss vbn vbp vref bias",
         "Xdac vdd vss d0 d1 d2 d3 d4 d5 d6 vref vc dac",
-        "Xvco vdd vss vc vbn fast slow trim0 trim1 trim2 outp outn vco",
+        "Xvco vddr vss vc vbn fast slow trim0 trim1 trim2 outp outn vco",
         "Xbuf vdd vss outp outn out vco_buffer",
         "",
-        "* band bits from the register, static",
-        f"Vfast fastd 0 {{{fast}*vdd}}",
-        "Rfast fastd fast {1k*rscale}",
-        f"Vslow slowd 0 {{{1 - fast}*vdd}}",
-        "Rslow slowd slow {1k*rscale}",
+        "* divider's first cell and the clock gate, as in the analog top",
+        "Xdiv vdd vss out vdd vss c1 m0 div23_cell",
+        "Xgate vdd vss out gate_en gated clock_gate",
+        "Vgate gate_end 0 {vdd}",
+        "Rgate gate_end gate_en {1k*rscale}",
+        "Cwc1 c1 vss {cwire*cscale}",
+        "Cwm0 m0 vss {cwire*cscale}",
+        "Cwgated gated vss {cwire*cscale}",
+        "",
+        "* band bits, static",
     ]
-    for k, bit in enumerate(bits):
-        lines += [f"Vtrim{k} trim{k}d 0 {{{bit}*vdd}}", f"Rtrim{k} trim{k}d trim{k} {{1k*rscale}}"]
+    lines += group_lines(band)
     lines += ["", f"* dac code {code}, static"]
-    for k in range(7):
-        bit = (code >> k) & 1
+    for k, bit in enumerate(code_bits(code)):
         if kit_inverter:
-            lines += [
-                f"Vd{k} dn{k} 0 {{{1 - bit}*vdd}}",
-                f"Xd{k} vss vdd dn{k} d{k} INVx1_ASAP7_75t_R",
-            ]
+            lines += [f"Vd{k} dn{k} 0 {{{1 - bit}*vdd}}", f"Xd{k} vss vdd dn{k} d{k} INVx1_ASAP7_75t_R"]
         else:
-            lines += [
-                f"Vd{k} dd{k} 0 {{{bit}*vdd}}",
-                f"Rd{k} dd{k} d{k} {{1k*rscale}}",
-            ]
+            lines += [f"Vd{k} dd{k} 0 {{{bit}*vdd}}", f"Rd{k} dd{k} d{k} {{1k*rscale}}"]
+    lines.append("")
+    if seeded:
+        vdd_value = float(os.environ.get("SIGNOFF_VDD", "0.7"))
+        levels = seed_levels(vdd_value)
+        lines.append("* higher-mode seed, 60 degrees a stage")
+        lines.append(".ic " + " ".join(f"v(xvco.{node})={value:.4f}" if node.startswith(("p", "n"))
+                                        else f"v({node})={value:.4f}" for node, value in levels.items()))
+    else:
+        lines += ["* start-up kick in place of noise", "Ikick 0 outp pwl(0 0 50p 0 60p 20u 80p 20u 90p 0)"]
     lines += [
-        "",
-        "* divider and gate inputs",
-        "Cload out vss {1f*cscale}",
-        "",
-        "* start-up kick in place of noise",
-        "Ikick 0 outp pwl(0 0 50p 0 60p 20u 80p 20u 90p 0)",
         "",
         "* the bias cell's operating point needs a hint at ff_cold",
         ".nodeset v(vbn)=0.35",
-        "* and at code 127 a 10 GOhm shunt a node, which moved band 0 at tt by 0.012 %",
         ".option rshunt=1e10",
-        f".tran {T_STEP} {T_STOP} 0 {T_STEP}",
+        f".tran {T_STEP} {stop} 0 {T_STEP}",
         ".options method=trap",
         ".control",
         "run",
-        f"wrdata band_f{fast}_t{trim}_c{code}.txt v(out) v(xvco.p1)-v(xvco.n1) v(xvco.p2)-v(xvco.n2) v(vc)",
+        f"wrdata {name}.txt v(out) v(xvco.p1)-v(xvco.n1) v(xvco.p2)-v(xvco.n2) v(vc) v(xvco.xs1.tail) i(Vring)",
         "quit",
         ".endc",
         ".end",
@@ -164,58 +313,65 @@ def deck(fast, trim, code, header, netlist, vco, kit_inverter):
     return "\n".join(lines) + "\n"
 
 
-def simulate(workdir, fast, trim, code, texts):
-    name = f"band_f{fast}_t{trim}_c{code}"
+def run_name(band, code, seeded=False):
+    return f"band{band}_code{code}{'_seeded' if seeded else ''}"
+
+
+def simulate(workdir, band, code, texts, seeded=False):
+    name = run_name(band, code, seeded)
+    stop = SEED_T_STOP if seeded else T_STOP
     path = workdir / f"{name}.sp"
-    path.write_text(deck(fast, trim, code, *texts))
+    path.write_text(deck(band, code, *texts, seeded=seeded))
     data = workdir / f"{name}.txt"
     if data.exists():
         data.unlink()
     with open(workdir / f"{name}.log", "w") as out:
-        code = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, stdout=out, stderr=subprocess.STDOUT).returncode
-    if code != 0:
-        raise RuntimeError(f"{name}: ngspice exit {code}")
+        status = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, stdout=out, stderr=subprocess.STDOUT).returncode
+    if status != 0:
+        raise RuntimeError(f"{name}: ngspice exit {status}")
     t, values = read_wrdata(data)
-    if t[-1] < T_STOP * (1 - 1e-6):
-        raise RuntimeError(f"{name}: stopped at {t[-1]:.4g} s before {T_STOP:.4g} s")
+    if t[-1] < stop * (1 - 1e-6):
+        raise RuntimeError(f"{name}: stopped at {t[-1]:.4g} s before {stop:.4g} s")
     return t, values
 
 
-def measure(workdir, header, netlist, jobs, vdd, workers=WORKERS):
-    """Frequency, mean vc and stage phase of each (band, code) in jobs.
+def figures_of(t, values, vdd, stop):
+    start = stop - WINDOW
+    out, first, second, vc, tail, current = values.T
+    return {
+        "f_hz": window_frequency(t, out, vdd / 2, start, stop),
+        "vc_v": window_mean(t, vc, start, stop),
+        "phase_deg": stage_phase_deg(t, first, second, start, stop),
+        "tail_v": window_mean(t, tail, start, stop),
+        "power_w": -window_mean(t, current, start, stop) * vdd,
+    }
+
+
+def measure(workdir, header, netlist, jobs, vdd, workers=WORKERS, seeded=False):
+    """Frequency, mean vc, stage phase, tail voltage and ring power of each (band, code).
 
     band is the register index 8*fast + trim. Other benches call this to
     measure the ring at their own corner, so its keys stay put.
     """
+    workdir = Path(workdir)
     kit_inverter = "INVx1_ASAP7_75t_R" in Path(netlist).read_text()
     texts = (header, netlist, str(ROOT / "spice" / "vco.sp"), kit_inverter)
-    start, stop = T_STOP - WINDOW, T_STOP
+    stop = SEED_T_STOP if seeded else T_STOP
 
     def one(job):
         band, code = job
-        t, values = simulate(workdir, band // 8, band % 8, code, texts)
-        out, first, second, vc = values.T
-        inside = (t >= start) & (t <= stop)
-        return {
-            "f_hz": window_frequency(t, out, vdd / 2, start, stop),
-            "vc_v": float(np.mean(vc[inside])),
-            "phase_deg": stage_phase_deg(t, first, second, start, stop),
-        }
+        t, values = simulate(workdir, band, code, texts, seeded)
+        try:
+            return figures_of(t, values, vdd, stop)
+        except ValueError as error:
+            raise ValueError(f"{run_name(band, code, seeded)}: {error}") from error
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         return dict(zip(jobs, pool.map(one, jobs)))
 
 
-def measure_band(low_run, high_run, vdd):
-    result = {}
-    start, stop = T_STOP - WINDOW, T_STOP
-    for key, (t, values) in (("lo", low_run), ("hi", high_run)):
-        out, first, second, vc = values.T
-        result[f"f_{key}"] = window_frequency(t, out, vdd / 2, start, stop)
-        result[f"phase_{key}"] = stage_phase_deg(t, first, second, start, stop)
-        inside = (t >= start) & (t <= stop)
-        result[f"vc_{key}"] = float(np.mean(vc[inside]))
-    return result
+def is_mode_error(phase_deg):
+    return abs(phase_deg - FUNDAMENTAL_DEG) > MODE_TOLERANCE_DEG
 
 
 def main():
@@ -226,58 +382,74 @@ def main():
     osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(f"osdi {osdi}\nset num_threads=1\n")
-
-    kit_inverter = "INVx1_ASAP7_75t_R" in Path(netlist).read_text()
-    if not kit_inverter:
+    if "INVx1_ASAP7_75t_R" not in Path(netlist).read_text():
         log("ring: no kit inverter in the netlist, dac bits driven by static sources through 1 kOhm")
-    texts = (header, netlist, str(ROOT / "spice" / "vco.sp"), kit_inverter)
 
-    bands = [(fast, trim) for fast in (0, 1) for trim in range(8)]
-    jobs = [(fast, trim, code) for fast, trim in bands for code in CODES]
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        runs = dict(zip(jobs, pool.map(lambda job: simulate(workdir, *job, texts), jobs)))
+    bands = range(BANDS)
+    runs = measure(workdir, header, netlist, [(b, c) for b in bands for c in CODES], vdd)
+    seeded = measure(workdir, header, netlist, [(b, SEED_CODE) for b in bands], vdd, seeded=True)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_minutes = (cpu.ru_utime + cpu.ru_stime) / 60
 
-    figures = []
-    for fast, trim in bands:
+    ranges, windows, centres, kvco_all, tails, points = [], [], [], [], [], []
+    for band in bands:
+        f = [runs[band, c]["f_hz"] for c in CODES]
+        vc = [runs[band, c]["vc_v"] for c in CODES]
         try:
-            figure = measure_band(runs[fast, trim, CODES[0]], runs[fast, trim, CODES[1]], vdd)
+            kvco = kvco_per_code(CODES, f, vc)
         except ValueError as error:
-            raise ValueError(f"band fast={fast} trim={trim}: {error}") from error
-        figure["code"] = 8 * fast + trim
-        figure["kvco"] = (figure["f_hi"] - figure["f_lo"]) / (figure["vc_lo"] - figure["vc_hi"])
-        log(f"band fast={fast} trim={trim}: {figure['f_lo'] / 1e9:.3f} to {figure['f_hi'] / 1e9:.3f} GHz, "
-            f"vc {figure['vc_lo']:.3f} to {figure['vc_hi']:.3f} V, phase {figure['phase_lo']:.1f}/{figure['phase_hi']:.1f} deg")
-        figures.append(figure)
+            raise ValueError(f"band {band}: {error}") from error
+        kvco_all.append(kvco)
+        ranges.append((f[0], f[-1]))
+        windows.append((runs[band, WINDOW_CODES[0]]["f_hz"], runs[band, WINDOW_CODES[1]]["f_hz"]))
+        centres.append(runs[band, SEED_CODE]["f_hz"])
+        tails.append(min(runs[band, c]["tail_v"] for c in CODES))
+        points.append([(runs[band, c]["f_hz"], runs[band, c]["power_w"]) for c in CODES])
 
-    ranges = [(f["f_lo"], f["f_hi"]) for f in figures]
-    for lo, hi in ranges:
-        if not lo < hi:
-            raise RuntimeError("a band's frequency does not rise from code 0 to code 127")
-    order = band_order(ranges)
-    kvco = [figures[i]["kvco"] for i in order]
-    mode_errors = sum(
-        1 for f in figures
-        if abs(f["phase_lo"] - FUNDAMENTAL_DEG) > MODE_TOLERANCE_DEG
-        or abs(f["phase_hi"] - FUNDAMENTAL_DEG) > MODE_TOLERANCE_DEG
-    )
+    mode_rest = sum(1 for job in runs if is_mode_error(runs[job]["phase_deg"]))
+    mode_seeded = sum(1 for job in seeded if is_mode_error(seeded[job]["phase_deg"]))
+    kvco_flat = [k for band in kvco_all for k in band]
+    margins = window_margins(windows, centres)
+    worst = min(margins, key=lambda m: m[1])
+    near = [b for b in bands if windows[b][0] <= TARGET_HZ <= windows[b][1]]
+    power_4ghz = interpolate_power(points[near[0]]) if near else float("nan")
+    if not near:
+        log("ring: no band window holds 4.0 GHz, no power figure there")
 
     print(f"f_low_ghz = {min(lo for lo, _ in ranges) / 1e9:.4f}")
     print(f"f_high_ghz = {max(hi for _, hi in ranges) / 1e9:.4f}")
     print(f"overlap_min_pct = {min(overlaps_pct(ranges, COVER_LOW_HZ, COVER_HIGH_HZ)):.3f}")
     print(f"overlap_all_min_pct = {min(overlaps_pct(ranges)):.3f}")
-    print(f"kvco_min_hz_per_v = {min(kvco):.4e}")
-    print(f"kvco_max_hz_per_v = {max(kvco):.4e}")
-    print(f"kvco_spread_pct = {100 * (max(kvco) - min(kvco)) / (max(kvco) + min(kvco)):.2f}")
-    print(f"mode_errors = {mode_errors}")
-    for index, band in enumerate(order):
-        figure = figures[band]
-        print(f"band{index}_code = {figure['code']}")
-        print(f"f_b{index}_lo_ghz = {figure['f_lo'] / 1e9:.4f}")
-        print(f"f_b{index}_hi_ghz = {figure['f_hi'] / 1e9:.4f}")
-        print(f"kvco_b{index}_hz_per_v = {figure['kvco']:.4e}")
-        print(f"phase_b{index}_deg = {min(figure['phase_lo'], figure['phase_hi'], key=lambda p: -abs(p - FUNDAMENTAL_DEG)):.2f}")
-        print(f"vc_b{index}_lo_v = {figure['vc_lo']:.4f}")
-        print(f"vc_b{index}_hi_v = {figure['vc_hi']:.4f}")
+    print(f"window_margin_pct = {100 * worst[1]:.2f}")
+    log(f"ring: worst lock window margin at {worst[0]}")
+    print(f"band_order_errors = {order_errors(centres)}")
+    print(f"tail_min_v = {min(tails):.4f}")
+    print(f"kvco_min_hz_per_v = {min(kvco_flat):.4e}")
+    print(f"kvco_max_hz_per_v = {max(kvco_flat):.4e}")
+    print(f"kvco_spread_pct = {100 * (max(kvco_flat) - min(kvco_flat)) / (max(kvco_flat) + min(kvco_flat)):.2f}")
+    for index, code in enumerate(CODES):
+        column = [band[index] for band in kvco_all]
+        print(f"kvco_c{code}_min_hz_per_v = {min(column):.4e}")
+        print(f"kvco_c{code}_max_hz_per_v = {max(column):.4e}")
+    print(f"mode_errors = {mode_rest + mode_seeded}")
+    print(f"mode_errors_rest = {mode_rest}")
+    print(f"mode_errors_seeded = {mode_seeded}")
+    if near:
+        print(f"ring_power_4ghz_mw = {1e3 * power_4ghz:.4f}")
+    for band in bands:
+        for code in CODES:
+            run = runs[band, code]
+            print(f"f_b{band}_c{code}_ghz = {run['f_hz'] / 1e9:.4f}")
+            print(f"vc_b{band}_c{code}_v = {run['vc_v']:.4f}")
+        for index, code in enumerate(CODES):
+            print(f"kvco_b{band}_c{code}_hz_per_v = {kvco_all[band][index]:.4e}")
+        print(f"tail_b{band}_v = {tails[band]:.4f}")
+        print(f"power_b{band}_mw = {1e3 * runs[band, SEED_CODE]['power_w']:.4f}")
+        print(f"phase_b{band}_deg = {max((runs[band, c]['phase_deg'] for c in CODES), key=lambda p: abs(p - FUNDAMENTAL_DEG)):.2f}")
+        print(f"phase_b{band}_seeded_deg = {seeded[band, SEED_CODE]['phase_deg']:.2f}")
+    for name, share in margins:
+        print(f"window_{name}_pct = {100 * share:.2f}")
+    print(f"cpu_minutes = {cpu_minutes:.2f}")
 
 
 if __name__ == "__main__":

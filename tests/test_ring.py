@@ -106,3 +106,207 @@ def test_a_falling_band_raises():
 def test_a_missing_band_edge_raises():
     with pytest.raises(ValueError):
         ring.overlaps_pct([(2.0e9, 2.5e9), (float("nan"), 2.8e9)])
+
+
+# register bits
+
+def test_band_bits_follow_the_register_index():
+    assert ring.band_bits(0) == {"fast": 0, "slow": 1, "trim0": 0, "trim1": 0, "trim2": 0}
+    assert ring.band_bits(5) == {"fast": 0, "slow": 1, "trim0": 1, "trim1": 0, "trim2": 1}
+    assert ring.band_bits(8) == {"fast": 1, "slow": 0, "trim0": 0, "trim1": 0, "trim2": 0}
+    assert ring.band_bits(14) == {"fast": 1, "slow": 0, "trim0": 0, "trim1": 1, "trim2": 1}
+
+
+@pytest.mark.parametrize("band", [-1, 16, 3.0, "7", None, True])
+def test_band_bits_of_a_garbled_index_raise(band):
+    with pytest.raises(ValueError):
+        ring.band_bits(band)
+
+
+def test_group_lines_drive_each_bit_through_a_resistor():
+    text = "\n".join(ring.group_lines(13))
+    assert "Vfast fast_d 0 {1*vdd}" in text
+    assert "Vslow slow_d 0 {0*vdd}" in text
+    assert "Vtrim0 trim0_d 0 {1*vdd}" in text
+    assert "Vtrim1 trim1_d 0 {0*vdd}" in text
+    assert "Vtrim2 trim2_d 0 {1*vdd}" in text
+    assert "Rtrim2 trim2_d trim2 {1k*rscale}" in text
+
+
+def test_code_bits_put_the_lsb_first():
+    assert ring.code_bits(1) == [1, 0, 0, 0, 0, 0, 0]
+    assert ring.code_bits(96) == [0, 0, 0, 0, 0, 1, 1]
+    assert ring.code_bits(127) == [1] * 7
+
+
+@pytest.mark.parametrize("code", [-1, 128, 64.0, None])
+def test_code_bits_of_a_garbled_code_raise(code):
+    with pytest.raises(ValueError):
+        ring.code_bits(code)
+
+
+def test_deck_sets_the_dac_bits_of_its_code():
+    text = ring.deck(9, 96, "h.sp", "n.sp", "vco.sp", False)
+    for k, bit in enumerate([0, 0, 0, 0, 0, 1, 1]):
+        assert f"Vd{k} dd{k} 0 {{{bit}*vdd}}" in text
+    assert "Vfast fast_d 0 {1*vdd}" in text and "Vtrim0 trim0_d 0 {1*vdd}" in text
+    assert "div23_cell" in text and "clock_gate" in text
+    assert ".ic" not in text
+
+
+def test_seeded_deck_sets_a_sixty_degree_pattern():
+    text = ring.deck(3, 64, "h.sp", "n.sp", "vco.sp", False, seeded=True)
+    assert ".ic " in text and "Ikick" not in text
+    levels = ring.seed_levels(0.7)
+    middle = 0.7 - 1.5 * ring.SEED_SWING_V
+    assert levels["p3"] - middle == pytest.approx(ring.SEED_SWING_V * math.cos(math.radians(180)))
+    assert levels["p1"] - middle == pytest.approx(ring.SEED_SWING_V * 0.5)
+    assert levels["n1"] - middle == pytest.approx(-ring.SEED_SWING_V * 0.5)
+    assert set(levels) >= {"outp", "outn"}
+
+
+def test_seed_on_a_garbled_supply_raises():
+    with pytest.raises(ValueError):
+        ring.seed_levels(float("nan"))
+
+
+# oscillator gain
+
+def test_kvco_of_a_straight_line():
+    codes = [0, 32, 64, 96, 127]
+    vc = [0.60, 0.52, 0.45, 0.37, 0.30]
+    f = [2.0e9 + 3e9 * (0.60 - v) for v in vc]
+    assert ring.kvco_per_code(codes, f, vc) == pytest.approx([3e9] * 5)
+
+
+def test_kvco_picks_the_local_slope_at_each_code():
+    codes = [0, 32, 64]
+    vc = [0.6, 0.5, 0.4]
+    f = [2.0e9, 2.1e9, 2.5e9]
+    assert ring.kvco_per_code(codes, f, vc) == pytest.approx([1e9, 2.5e9, 4e9])
+
+
+def test_kvco_with_vc_rising_raises():
+    with pytest.raises(ValueError):
+        ring.kvco_per_code([0, 127], [2e9, 3e9], [0.3, 0.6])
+
+
+def test_kvco_of_a_falling_frequency_is_negative():
+    assert ring.kvco_per_code([0, 127], [3e9, 2e9], [0.6, 0.3]) == pytest.approx([-10e9 / 3] * 2)
+
+
+def test_kvco_of_garbled_input_raises():
+    with pytest.raises(ValueError):
+        ring.kvco_per_code([0, 64], [2e9, float("nan")], [0.6, 0.4])
+    with pytest.raises(ValueError):
+        ring.kvco_per_code([0, 64, 127], [2e9, 3e9], [0.6, 0.4])
+
+
+# lock windows
+
+def test_window_margins_of_a_known_plan():
+    # centres 0.5 GHz apart, windows 0.6 GHz wide around them
+    centres = [2.2e9 + 0.5e9 * k for k in range(4)]
+    windows = [(c - 0.3e9, c + 0.3e9) for c in centres]
+    windows[-1] = (3.4e9, 4.1e9)
+    margins = dict(ring.window_margins(windows, centres))
+    assert margins["bottom"] == pytest.approx(0.1e9 / 0.5e9)
+    assert margins["band0_to_1"] == pytest.approx(0.1e9 / 0.5e9)
+    assert margins["top"] == pytest.approx(0.1e9 / 0.5e9)
+    assert len(margins) == 5
+
+
+def test_window_gap_is_negative_and_the_worst():
+    centres = [2.0e9, 2.5e9, 3.0e9, 3.5e9, 4.0e9]
+    windows = [(c - 0.3e9, c + 0.3e9) for c in centres]
+    windows[2] = (2.9e9, 3.1e9)
+    margins = ring.window_margins(windows, centres)
+    worst = min(margins, key=lambda m: m[1])
+    assert worst == ("band1_to_2", pytest.approx((2.8e9 - 2.9e9) / 0.5e9))
+    # the same gap one pair up is found there too
+    windows = [(c - 0.3e9, c + 0.3e9) for c in centres]
+    windows[3] = (3.4e9, 3.6e9)
+    worst = min(ring.window_margins(windows, centres), key=lambda m: m[1])
+    assert worst[0] == "band2_to_3" and worst[1] == pytest.approx(-0.1e9 / 0.5e9)
+
+
+def test_window_short_of_an_end_gives_a_negative_margin():
+    centres = [2.4e9, 2.9e9, 3.4e9]
+    windows = [(c - 0.3e9, c + 0.3e9) for c in centres]
+    margins = dict(ring.window_margins(windows, centres))
+    assert margins["bottom"] == pytest.approx(-0.1e9 / 0.5e9)
+    assert margins["top"] == pytest.approx(-0.3e9 / 0.5e9)
+
+
+def test_window_margins_out_of_band_order_raise():
+    centres = [2.0e9, 2.5e9, 2.4e9]
+    windows = [(c - 0.3e9, c + 0.3e9) for c in centres]
+    with pytest.raises(ValueError):
+        ring.window_margins(windows, centres)
+
+
+def test_window_margins_of_garbled_windows_raise():
+    with pytest.raises(ValueError):
+        ring.window_margins([(2e9, 2.5e9), (float("nan"), 3e9)], [2.2e9, 2.7e9])
+    with pytest.raises(ValueError):
+        ring.window_margins([(2e9, 2.5e9), (3.2e9, 3.0e9)], [2.2e9, 2.7e9])
+    with pytest.raises(ValueError):
+        ring.window_margins([(2e9, 2.5e9)], [2.2e9])
+
+
+def test_order_errors_count_falling_pairs():
+    assert ring.order_errors([1.0, 2.0, 3.0]) == 0
+    assert ring.order_errors([1.0, 3.0, 2.0, 4.0]) == 1
+    with pytest.raises(ValueError):
+        ring.order_errors([1.0, float("nan")])
+
+
+# tail, power and mode
+
+def test_window_mean_of_a_known_level():
+    t = times()
+    v = 0.2 + 0.05 * np.sin(2 * np.pi * 3e9 * t)
+    assert ring.window_mean(t, v, 2e-9, 9e-9) == pytest.approx(0.2, abs=2e-3)
+
+
+def test_window_mean_of_garbled_samples_raises():
+    t = times()
+    v = np.full(t.size, 0.2)
+    v[5000] = np.nan
+    with pytest.raises(ValueError):
+        ring.window_mean(t, v, 2e-9, 9e-9)
+
+
+def test_power_interpolates_between_codes():
+    points = [(3.6e9, 2.0e-3), (4.4e9, 2.4e-3), (3.2e9, 1.8e-3)]
+    assert ring.interpolate_power(points) == pytest.approx(2.2e-3)
+
+
+def test_power_outside_the_band_raises():
+    with pytest.raises(ValueError):
+        ring.interpolate_power([(2.0e9, 1e-3), (3.0e9, 1.2e-3)])
+    with pytest.raises(ValueError):
+        ring.interpolate_power([(3.0e9, 1e-3), (5.0e9, float("nan"))])
+
+
+@pytest.mark.parametrize("phase, error", [(20.0, False), (27.0, False), (13.0, False), (60.0, True), (340.0, True), (5.0, True)])
+def test_mode_error_flags_phases_off_the_fundamental(phase, error):
+    assert ring.is_mode_error(phase) is error
+
+
+def test_figures_of_a_known_run():
+    t = times(8e-9)
+    stage = 20.0
+    out = VDD / 2 * (1 + differential(t, 3e9))
+    first = differential(t, 3e9)
+    second = differential(t, 3e9, stage)
+    vc = np.full(t.size, 0.45)
+    tail = np.full(t.size, 0.18)
+    current = np.full(t.size, -2e-3)
+    values = np.column_stack([out, first, second, vc, tail, current])
+    figures = ring.figures_of(t, values, VDD, 8e-9)
+    assert figures["f_hz"] == pytest.approx(3e9, rel=1e-3)
+    assert figures["phase_deg"] == pytest.approx(stage, abs=0.3)
+    assert figures["tail_v"] == pytest.approx(0.18)
+    assert figures["power_w"] == pytest.approx(2e-3 * VDD)
+    assert figures["vc_v"] == pytest.approx(0.45)
