@@ -29,7 +29,7 @@ MIN_CYCLES = 3
 T_STEP = 2e-12
 
 # a seeded run needs longer to leave the higher mode
-SEED_T_STOP = 10e-9
+SEED_T_STOP = 6e-9
 SEED_STEP_DEG = 60.0
 SEED_SWING_V = 0.15
 
