@@ -14,10 +14,10 @@ Mdb2 outn outn vdd vdd pmos_lvt l=20n nfin=15
 * An nmos switch passes the slice only near the low level, where the diode carries
 * current, so no inverted bits are needed. Switches of half the slice keep the
 * capacitance the slices add small.
-Mdg1 dgp outp vdd vdd pmos_lvt l=20n nfin=21
-Mdg2 dgn outn vdd vdd pmos_lvt l=20n nfin=21
-Mxg1 dgp fast outp vss nmos_slvt l=20n nfin=11
-Mxg2 dgn fast outn vss nmos_slvt l=20n nfin=11
+Mdg1 dgp outp vdd vdd pmos_lvt l=20n nfin=20
+Mdg2 dgn outn vdd vdd pmos_lvt l=20n nfin=20
+Mxg1 dgp fast outp vss nmos_slvt l=20n nfin=10
+Mxg2 dgn fast outn vss nmos_slvt l=20n nfin=10
 Md01 d0p outp vdd vdd pmos_lvt l=20n nfin=3
 Md02 d0n outn vdd vdd pmos_lvt l=20n nfin=3
 Mx01 d0p trim0 outp vss nmos_slvt l=20n nfin=2
@@ -60,8 +60,8 @@ Msw4 sgn slow skn vss nmos_slvt l=20n nfin=2
 * tail at 10 ua a fin from vbn
 Mtb tail vbn vss vss nmos_lvt l=20n nfin=10
 * speed-up group slice
-Mtg tg vbn vss vss nmos_lvt l=20n nfin=14
-Msg tail fast tg vss nmos_lvt l=20n nfin=28
+Mtg tg vbn vss vss nmos_lvt l=20n nfin=13
+Msg tail fast tg vss nmos_lvt l=20n nfin=26
 * trim slices of 2, 4 and 8 fins, switches twice their slice
 Mt0 t0 vbn vss vss nmos_lvt l=20n nfin=2
 Mt1 t1 vbn vss vss nmos_lvt l=20n nfin=4
