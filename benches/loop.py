@@ -9,6 +9,7 @@ runs the whole transistor loop instead.
 """
 
 import concurrent.futures
+import importlib.util
 import math
 import os
 import pathlib
@@ -21,11 +22,14 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
 
 from farin import measure  # noqa: E402
 from model import edge_loop  # noqa: E402
-import ring  # noqa: E402
+
+# the ring bench by path, since benches/ also holds a module named model
+_spec = importlib.util.spec_from_file_location("ring_bench", ROOT / "benches" / "ring.py")
+ring = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(ring)
 
 FREF = 250e6
 PERIOD = 1 / FREF

@@ -1,14 +1,14 @@
+import importlib.util
 import re
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-
-import loop  # noqa: E402
+_spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
+loop = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(loop)
 
 
 def tied(lines):
