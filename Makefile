@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/farin.toml
 CORNER ?= tt
 
-.PHONY: test setup unit signoff lock loop loop-whole ring bench plots clean
+.PHONY: test setup unit signoff lock loop loop-whole ring model bench plots clean
 
 test: unit signoff
 
@@ -29,6 +29,10 @@ loop-whole: setup
 
 ring: setup
 	signoff sim $(CONFIG) ring --corner $(CORNER)
+
+# the model bench stands outside CI's configuration for its CPU time
+model: setup
+	signoff sim sweeps/model.toml model --corner $(CORNER)
 
 bench: setup
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

@@ -1,9 +1,14 @@
 Design notes
 ============
 
-Each entry records a failure met while building the first loop: what
-failed, its cause and its fix. Figures name the bench and corner that made
-them.
+Each entry records a failure met while building the loop: what failed,
+its cause and its fix. Figures name the bench, corner and date of the run
+that made them. The first sections cover the first loop (run A and run B of
+the README's earlier results); the sections after them cover the second
+ring, the pump's gain bits and guard, the DAC with its units apart, the
+block benches' rows, the loop model and the loop bench in its two-run
+form. The vco_quick and cosim benches named in the first sections were
+removed later: the ring bench and the loop bench cover them.
 
 Loop bench
 ----------
@@ -294,3 +299,1157 @@ Double clocking through the bridge
    With the adc_bridge's low and high thresholds apart, an edge passes
    through an unknown state and Verilog counts 0 to x and x to 1 as two
    rising edges. Both thresholds sit at VDD/2.
+
+Ring oscillator redesign
+------------------------
+
+Design
+~~~~~~
+
+Each of the nine stages is an NMOS pair (nfin 48) over a tail mirrored from
+vbn at about 10 uA a fin, with diode-connected PMOS loads. Every tail slice has
+a load slice of 1.5 fins a tail fin, so every band runs at the same current
+density and swing. A load slice is a diode whose drain reaches the output
+through an slvt NMOS switch on the same bit as its tail slice. The switch only
+has to pass the low half of the swing, where the diode carries current, so the
+stage needs no inverted bits.
+
+============  ==============  ===============
+slice         tail fins       load fins
+============  ==============  ===============
+base          10              15
+fast group    12              18
+trim0         2               3
+trim1         4               6
+trim2         8               12
+============  ==============  ===============
+
+A fixed 6 fF capacitor on each output ({cscale}) sets the band step. The
+vc-controlled latch is one size in every band (slvt PMOS nfin 4, l 40n). Its
+gates reach the far output through slvt NMOS control devices on vc, with a
+200 kOhm bleed to ground so the clamp follows vc. Over the DAC's range the
+clamp moves the latch from a weak latch (code 0) to a load (code 127), so the
+frequency rises as vc falls. The skewed inputs (PMOS nfin 4, l 40n) are driven
+from the stage two places earlier through slvt NMOS group switches, normal
+polarity when fast = 1, swapped when slow = 1.
+
+The buffer now has a differential pair front end for each polarity. The
+ring's common mode moves between about 0.45 and 0.65 V with band, code and
+corner, and the old inverter front end stopped toggling at band 0, code 127.
+
+Design failures
+~~~~~~~~~~~~~~~
+
+Triode PMOS loads do not track the tail (build/dev runs, 2026-12-22)
+   PMOS loads with their gates on vss, switched with the trim by inverted
+   bits, made the frequency follow the band (tt: 3.26 GHz at band 0 to
+   12.2 GHz at band 7 without a delay capacitor). Across corners the load
+   conductance moved 2.5 to 1 against a bias-set tail current. At band 15 the
+   ring ran 2.5 GHz at ss_hot with the tail at 0.11 V and 9.6 GHz at ff_cold
+   with the swing collapsing to zero. Diode loads set their own swing and
+   replaced them.
+
+Current-limited latch had no effect
+   A PMOS mirror fed from an NMOS control device on vc, setting the latch's
+   common source current, left the frequency unchanged over codes 0 to 127
+   (1.699, 1.702, 1.710 GHz at band 0, tt). The latch's high side sits at
+   VDD, so the latch draws current only during the transitions, from the
+   charge on its common source, and the limit never bites.
+
+Latch clamp floated at high vc
+   Without a bleed, the latch gates sat near vc at codes 0 and 32, pumped
+   through the gate-drain capacitance, and the frequency did not move from
+   code 0 to 32. A 200 kOhm bleed to ground made the clamp follow vc.
+
+Band 15 stopped at code 0 (tt and ff_cold)
+   With a 32-fin pair the gain at band 15 fell under one at code 0 and the
+   ring settled to a DC state (outputs at 0.41 V, tail at 0.09 V). A 48-fin
+   pair and slvt control devices, which let the latch act as a latch at
+   code 0, restarted it.
+
+Swing collapse at band 0, code 127, ff_cold
+   With a 6-fin vc latch, band 0 ran 1.54 to 5.49 GHz at ff_cold, the swing
+   fell to 0.11 V around a 0.68 V common mode and the buffer output stuck
+   high. The latch went to 4 fins (band 0, code 127: 3.63 GHz, 0.21 V
+   swing, 44 % duty at ff_cold) and the buffer got a pair front end.
+
+Kvco is not flat
+   The vc latch acts partly as a conductance in parallel with the diode
+   loads, whose own capacitance grows with the band, so the band span falls
+   from about 1.4 GHz at band 0 to 0.4 to 0.9 GHz at band 15 and the gain
+   bends over the codes. Not fixed. The per-band pump gain from the band
+   table carries the difference.
+
+Attempts (scratch decks under build/dev, 2026-12-22, tt unless named)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+========================================  ====================================================
+change                                    figure
+========================================  ====================================================
+diode loads 8 fins l 40n, pair 16         tail 0.03 to 0.09 V, loads too weak for the tail
+slvt diode loads 32 fins, no capacitor    10 to 13.7 GHz, vc moves 0.3 GHz
+triode loads switched, 8 fF               band 0 1.70 GHz, band 7 6.91 GHz, vc no effect
+NMOS clamp on latch gates, lvt            band 0 2.05 to 3.57 GHz over codes 0 to 127
+slvt latch, lvt clamp, bleed              band 0 2.43, 2.75, 3.01, 3.23, 3.39 GHz (5 codes)
+same at three corners, band 15            2.5 (ss_hot) to 9.6 GHz (ff_cold), rejected
+diode slices, pair 48, latch 8            band 0 1.43 to 3.92, band 15 4.51 to 5.90 GHz
+latch 6, group slice 16                   band 7 2.95 to 3.94, band 8 3.51 to 4.35 GHz
+latch 4, group slice 12                   band 15 code 127: 5.05 (tt), 4.32 GHz (ss_hot)
+switches half the slice, latch 4 (E1)     windows: band 7 0.21, band 15 0.12 GHz
+switches half, latch 6 (E2)               windows: band 7 0.53, band 15 0.45 GHz
+E2 with group slice 14 (E3), ff_cold      band 0 code 32 2.06 GHz, code 127 swing 0.11 V, buffer stuck
+latch 8 with 2 kOhm source resistors      ff_cold band 0 code 127 2.47 GHz, band 15 window 0.17 GHz
+latch 8 with 1 kOhm, 7 fF (E5)            tt band 15 window 0.32 GHz, ff_cold band 0 code 127 3.65 GHz
+latch 12 with 700 Ohm (E6), ff_cold       band 0 code 96 swing 0.13 V, buffer stuck
+========================================  ====================================================
+
+Ring bench runs
+~~~~~~~~~~~~~~~
+
+Run 1 (ring bench, tt, 2026-12-22, latch 4, switches as large as the slices,
+6 fF): f_low 1.448 GHz, f_high 5.054 GHz, overlap_min 5.52 %, window margin
+-10.5 % (band 9 to 10), tail 0.187 V (lowest over bands and codes), Kvco 0.75
+to 2.93 GHz/V, 0 mode errors from rest and from the seed, ring power at
+4.0 GHz 1.53 mW, 49.4 CPU minutes (8 ns from rest, 10 ns seeded). The fast
+group's spans were 0.35 to 0.45 GHz against steps of about 0.21 GHz, so its
+code 32 to 96 windows did not reach each other. Every seeded run was in the
+fundamental within 0.5 ns. This led to E1 to E5.
+
+Run 2 (ring bench, tt, 2026-12-22, commit c65ef46, E5 with group slice 14):
+f_low 1.323 GHz, f_high 5.185 GHz, overlap_min 10.52 %, window margin 16.4 %
+(band 7 to 8, every other handover 37 % or more, bottom 253 %, top 621 %),
+tail 0.195 V, Kvco 1.91 to 3.78 GHz/V over bands and codes (spread 32.9 %),
+0 mode errors, ring power at 4.0 GHz 1.65 mW (0.64 mW at band 0 to 2.14 mW at
+band 15, code 64), 51.5 CPU minutes (5 ns from rest, 6 ns seeded). The step
+from band 7 to band 8 was 0.28 GHz against about 0.21 GHz inside the groups.
+The group slice went to 13 tail fins and 20 load fins (commit a488b0a).
+
+Run 3 (ring bench, ss_hot, 2026-12-22, commit a488b0a): f_low 1.230 GHz,
+f_high 4.247 GHz, overlap_min 6.06 %, window margin 0.85 % (band 9 to 10;
+handovers from 0.85 to 30.7 %, bottom 347 %, top 114 %), tail 0.169 V, Kvco
+1.13 to 1.94 GHz/V (spread 26.3 %), 0 mode errors, ring power at 4.0 GHz
+1.68 mW, 58.3 CPU minutes. No window leaves a gap, but the vc span at ss_hot
+is about half of tt's (band 0: 0.44 against 0.91 GHz), because the clamp
+level vc less the slvt threshold moves the latch less at 125 C. Not fixed:
+the vc latch needs a corner-steady span, for example a larger latch with
+source resistors sized at ss_hot, or one more vc latch slice in the speed-up
+group.
+
+Not run: ff_cold with commit a488b0a (the scratch runs E3 to E5 at ff_cold
+put band 0's code 32 at 1.58 to 2.06 GHz and its code 127 at 2.47 to
+3.65 GHz), tt with a488b0a, and every crossing.
+
+CPU
+~~~
+
+A ring bench run has 80 runs from rest (16 bands, codes 0, 32, 64, 96, 127,
+5 ns each) and 16 seeded runs (code 64, 6 ns) on about 550 devices (ring
+about 370, divider cell 50, clock gate 58, DAC, bias and buffer). Run 1
+(8 ns and 10 ns) took 49.4 CPU minutes at tt and run 2 (5 ns and 6 ns)
+51.5, against about 35 aimed at, because the machine was shared and the
+stage has 41 devices against 22 in the first cut.
+
+Charge pump
+-----------
+
+Gain bits and the pump's current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pump's current is Icp = N*Iu*g with g = (3 + k)/7 from the gain code k
+on g0 (LSB), g1 and g2, so that k = 4 gives g = 1. The ports are
+``vdd vss up dn en guard n0 n1 n2 n3 n4 g0 g1 g2 vbn vbp vc``, and the
+analog top passes g0 to g2 after n4.
+
+The unit current comes from 3 + k copies of the DAC's unit cell (nfin 1,
+l = 40n, 625 kOhm, gate on vref, which the top ties to the pump's vbn
+port), switched in groups of 1, 2 and 4 by the gain bits. Their sum feeds a
+PMOS mirror (l = 320n) into a degenerated NMOS diode (vbg) that biases the
+UP unit sinks and the matching replica at 3/8 of its density, so DN follows
+the gain through the matching loop as before. Iu*R_L at k = 4 is set near
+6.1 mV, which puts f_c = Iu*g*R_L*Kvco/(2*pi) at 2.9 MHz for a ring of
+3.0 GHz/V (the first cut had 6.9 mV).
+
+Gain reference
+   Hand decks of the bias and pump alone at N = 1 gave, with the
+   l = 80n mirror first and then l = 320n (2026-12-22):
+
+   ======================  =======  =======  =======  ========
+   Iu*R_L (mV)             k = 0    k = 4    k = 7    g ratios
+   ======================  =======  =======  =======  ========
+   tt                      2.84     6.27     8.66     3.16, 9.66 sevenths
+   ss 0.665 V 125 C        2.98     6.29     8.51     3.32, 9.47
+   ss 0.665 V -40 C        2.55     5.68     7.85     3.14, 9.67
+   ff 0.735 V -40 C        2.92     6.50     9.03     3.15, 9.72
+   ======================  =======  =======  =======  ========
+
+   Iu*R_L does not move with rscale (tt at rscale 1.15: 6.30 mV), but it
+   moves about 10 % between ss at 125 C and ss at -40 C. The causes are the
+   drain voltages of the two PMOS copies: the bias cell's copy into vref
+   loses 2.5 % at ss -40 C, and the pump's mirror from pg to vbg is 1.5 %
+   high at ss 125 C and 2 % low at ss -40 C, because vbg and pg move in
+   opposite directions with temperature. A longer mirror (l = 320n against
+   80n) did not change it. The same drain difference makes g 3.16/7 at
+   k = 0 and 9.66/7 at k = 7 in place of 3/7 and 10/7. A cascode does not
+   fit at 0.665 V. Not fixed; the band table's Kvco count takes it out of
+   f_c, and the residue is listed in the report.
+
+Node name clash
+   The first netlist with the gain ports failed to turn UP on at k = 0
+   and 4, with allow at 0.24 V and guard low. The guard's stack node was
+   named g1, which became the gain port. It is gk now.
+
+Pulse guard
+~~~~~~~~~~~
+
+The guard's cut-off (from the 50 % edge of a long UP or DN pulse to the
+time the pump current last falls below half its on level, guard asserted,
+N = 16, k = 4) was 236 ps (UP) and 252 ps (DN) at tt and 334 and 358 ps at
+ss_hot. The 40 kOhm by 4 fF timer was half of it, the rvt gates of the
+detector, the timer's charging device and the gating the other half, so
+a smaller RC alone still left about 205 ps at ss_hot with no resistor
+(15 kOhm gave 170 ps at tt and 253 ps at ss_hot).
+
+The detector's pull-downs, the timer's charging PMOS (nfin 2), the allow
+pull-down and the devices on the cut-off path of the UP and DN gating are
+lvt now, and the timer is 20 kOhm by 4 fF. Tuning runs of the guard deck
+(2026-12-22):
+
+===========================  =========  =========  =========
+timer, gates                 tt (ps)    ss_hot     ff_cold
+===========================  =========  =========  =========
+40k 4f, rvt (first cut)      252        358        180
+40k 4f, lvt                  194        262        143
+25k 3f, lvt                  128        174        95
+20k 4f, lvt (kept)           133        183        99
+===========================  =========  =========  =========
+
+The shortest cut-off (UP, ff_cold) is 87 ps against a PFD reset pulse of
+about 46 ps at tt and 70 ps at ss_hot, where the UP cut-off is 164 ps.
+
+Pump bench
+~~~~~~~~~~
+
+The pump bench is a command bench (``benches/pump.py``). It measures the
+currents and mismatch at k = 4, 0 and 7 (N = 8 and 16, vc at VDD - 0.1,
+0.25 and 0.4 V), the guard cut-off, the lock band and its Kvco at 4.0 GHz
+from the ring bench's ``measure``, the static charge with vc held at the
+lock point, and then the spur over five mismatch seeds and the stopped
+reference.
+
+The spur deck holds the bias, PFD, pump and DAC on transistors, N = 16,
+k = 4, guard asserted, with the reference and feedback clocks identical and
+driven through kit inverters. The DAC toggles between the codes either
+side of the lock code 200 ps after every reference edge. The ring is a
+measured load on vc: its capacitance from an AC analysis at its operating
+point in the lock band, and its mean conductance from the drop of vc under
+the running ring against the DAC alone at the same code. delvtrand is drawn
+at sigma_vt for every device of the PFD, pump and DAC in a copy of the
+netlist (one-device check: delvtrand = 30 mV moves the model's vth by
+exactly 30 mV for nmos_lvt and pmos_lvt). V1 is the fref component of vc
+over four reference periods after a linear drift is removed.
+
+Time step on vbn
+   The first spur decks stopped at the first reference edge with
+   "timestep too small" on the bias cell's vbn, with and without the
+   mismatch seed, the DAC or the vbn nodeset, and under gear. A 5 ps
+   maximum step in place of 10 ps runs (43.7 CPU seconds for 49 ns at tt).
+
+Lock code from the window secant
+   The lock code first came from codes 32 and 96 (43.1 at tt), which put
+   the DAC 12 mV of vc away from the ring's lock point. The lock code is
+   now interpolated between the two codes 8 apart that Kvco is read from
+   (48.0 at tt), and the DAC alone sits within 0.2 mV of the running
+   ring's vc there.
+
+Stopped reference and operating points at the crossings
+   At ss_hot with temp = -40 (run of 2026-12-22, 15:44) the spur deck of
+   seed 1 found no operating point ("timestep too small" on vbn), and seeds
+   1 to 5 tried by hand each failed in at least one of three forms: with
+   the vbn nodeset, without it, and with a 10 GOhm shunt. Seed 4 failed in
+   all three and with a vc and vref nodeset (nan on every node). At ff_cold
+   with rscale = cscale = 1.15 (16:03) the static-charge deck stopped at the
+   first edge on vbn at a 5 ps step, and ran at 2 ps and under gear. The
+   bench now retries a failed transient at a 2 ps step, then with a
+   10 GOhm shunt and no vbn nodeset, and logs every failure.
+
+No lock band at ff_cold
+   At ff_cold (15:41) band 11 starts at 4.066 GHz at code 32 and band 10
+   ends at 3.890 GHz at code 96, so no window brackets 4.0 GHz and the
+   bench fails there, as the loop bench's band search does (the first-cut
+   ring's T5). The spur and stopped-reference rows have no figure at
+   ff_cold until the ring is redesigned. The bench prints the figures it
+   measured before the failure.
+
+Results
+~~~~~~~
+
+Pump bench (``signoff sim signoff/farin.toml pump``), 2026-12-22. Iu*R_L is
+Iu at N = 16 and vc = VDD - 0.25 V times the DAC's R_L. Mismatch is at
+k = 4, vc at VDD - 0.1 V. Static charge is the charge sunk from vc a
+reference cycle with vc held at the lock point (the tt run at 15:28 held
+vc at VDD - 0.25 V and gave 0.320 fC).
+
+=====================  ========  ========  ========  ========  =========
+figure                 tt        ss_hot    ss -40 C  ff hot,   ss, rc
+                                                     0.665 V   0.85
+=====================  ========  ========  ========  ========  =========
+run start              16:11     15:34     15:44     15:50     15:57
+Iu*R_L k = 0 (mV)      2.77      2.83      below     2.93      2.77
+Iu*R_L k = 4 (mV)      6.11      6.04                6.18      5.93
+Iu*R_L k = 7 (mV)      8.42      8.19                8.39      7.97
+mismatch N = 8 (%)     1.10      3.91                4.32      3.78
+mismatch N = 16 (%)    0.91      2.79                3.26      2.63
+worst at k = 0, 7 (%)  1.25      4.93                5.44      4.26
+guard cut-off (ps)     133.5     183.3               111.8     136.1
+static charge (fC)     0.371     0.198               0.309     0.242
+lock band, code        11, 48.0  14, 89.5  12, 78.1  10, 58.5  12, 88.1
+Kvco (GHz/V)           2.83      4.80      4.45      2.74      4.62
+spur seeds 1 to 5      -75.9     -82.6               -82.3     -76.4
+(dBc)                  -60.9     -60.4               -61.3     -60.6
+                       -55.2     -54.5               -55.1     -51.5
+                       -67.5     -68.8               -66.9     -62.7
+                       -84.8     -76.8               -87.9     -80.8
+spur, worst (dBc)      -55.2     -54.5               -55.1     -51.5
+stopped ref. (%)       0.037     0.098               0.042     0.087
+CPU minutes            6.82      7.08      (failed)  6.78      5.72
+=====================  ========  ========  ========  ========  =========
+
+The ss_hot and crossing runs held vc at VDD - 0.25 V for the static charge
+only at tt (15:28), the others at the lock point. At ss -40 C the bench
+stopped in the spur seeds. At ff_cold the hand tuning deck of the guard
+gave 99 ps (DN) and 87 ps (UP), and the currents deck of the ff_cold run
+(15:41) gave Iu*R_L of 2.85, 6.33 and 8.78 mV at k = 0, 4 and 7 and
+mismatch of 0.71 % (N = 8) and 0.60 % (N = 16) at the top.
+
+The worst mismatch at k = 0 exceeds 5 % at the ff crossing (hot, 0.665 V,
+5.44 % at N = 8, vc at the top) and is 4.93 % at ss_hot. Those checks are
+not rows. The rows at k = 4 hold at every corner run.
+
+The excursion behind the stopped-reference figure is mostly the DAC held
+at one code for 32 ns (half an LSB, about 0.5 mV at tt). The DN pulse cut
+by the guard moved vc by about 0.8 mV at tt.
+
+Matching rows in their own bench
+   With the matching rows read from the full pump bench, a corner with no
+   lock band (ff_cold) left them unmeasured, although the currents do not
+   depend on the ring. They are read from ``pump_match``
+   (``python3 benches/pump.py match``), the currents deck alone, which took
+   0.71 CPU minutes at ff_cold and gave 0.71 % (N = 8) and 0.60 % (N = 16)
+   there (16:20). The first cut's 40 ps pair charge is no longer printed;
+   the static charge and the seeded spur take its place.
+
+CPU time
+   The full pump bench runs one ngspice at a time and took 6.8 CPU minutes
+   at tt and 7.1 at ss_hot: about 2.5 for the five seeds, 1 for the
+   stopped-reference run, 0.7 for the currents and 2 to 3 for the ring
+   runs of the band search, which grows by 40 s for every band stepped
+   from band 11.
+
+Spur seeds without an operating point
+   At ff_cold with rscale = cscale = 1.15 (run of 16:18, with the retries)
+   the currents, guard (138.9 ps), static charge (0.226 fC at vc =
+   0.417 V, band 13, code 85.6, Kvco 2.49 GHz/V) and seeds 1 to 3 ran after
+   a retry, but seeds 4 and 5 found no operating point in any of the three
+   forms, so the bench failed there after 16.0 CPU minutes. The spur deck's
+   start (PFD without a DC solution, pump and DAC with mismatch) needs a
+   start state of its own, as the loop decks have (an operating point
+   without the PFD, then uic). Not fixed.
+
+   At ss_hot with temp = -40 (run of 16:34, with the retries) seed 1 found
+   no operating point in any form and the bench failed after 8.9 CPU
+   minutes. Its currents deck gave Iu*R_L of 2.49, 5.53 and 7.63 mV at
+   k = 0, 4 and 7 and mismatch of 0.41 % (N = 8) and 0.28 % (N = 16), its
+   guard 156 ps (UP) and 171 ps (DN), and its static charge 0.237 fC at
+   vc = 0.432 V (band 12, code 78.1, Kvco 4.45 GHz/V).
+
+DAC, PFD, sampling flop, divider and bias benches
+-------------------------------------------------
+
+All runs below were made on 2026-12-22 with ``signoff sim signoff/farin.toml
+BENCH --corner C`` two at a time on a machine shared
+with other benches (load average near 8), so wall time is close to CPU time.
+
+Loop filter pole
+~~~~~~~~~~~~~~~~
+
+R_L stays at 10 kOhm. C_p went from 1 pF to 0.65 pF, which puts the element
+product at 8.60 ns with both passives at +15 %. The dac bench fits the time
+constant of vc after the 63 to 64 step (a single-pole fit from 3 ns after the
+step, since the carry glitch lasts about 1 ns). With 0.65 pF it read 8.89 ns
+at ss_hot, because the DAC's 127 steering drains, the offset sink and the
+20 fF of ring gates add about 25 fF to vc. C_p is now 0.62 pF.
+
+================  =========  =========  =========
+dac bench         tt         ss_hot     ff_cold
+================  =========  =========  =========
+step_tau_ns       6.46       8.50       4.69
+pole_mhz          24.6       18.7       34.0
+ripple, mV p-p    0.743      0.586      1.017
+ripple, LSB p-p   0.31       0.26       0.41
+================  =========  =========  =========
+
+The ripple is vc's peak-to-peak with the code alternating 64 and 65 once a
+reference cycle, the first-order modulator's pattern at a fraction of one
+half. The first loop's 1 pF left about 0.2 LSB at tt. The 63 to 64 carry
+glitch lifts vc by about 1.2 mV (0.5 LSB) for about 1 ns at tt. The row
+vc_pole (dac.step_tau_ns at most 8.6 ns) holds the measured time constant.
+
+DAC unit cells apart
+~~~~~~~~~~~~~~~~~~~~
+
+spice/dac.sp is now generated by scripts/dac_netlist.py. Each of the 127 unit
+cells has its own one-fin steering pair, its nfin-1 l-40n sink and its 625 kOhm
+degeneration resistor, with a wire load on both of its local nets (t and s).
+The offset sink and the per-bit complement inverters are unchanged, so the
+cell has 397 transistors.
+
+delvtrand was checked on one nmos_lvt device (l = 40n, nfin = 1, 0.35 V on the
+gate, tt): 4.14 uA with none, 5.08 uA with +15 mV and 3.30 uA with -15 mV, so
+the OSDI model honours it (a positive value lowers the threshold).
+
+benches/dac.py replaces benches/dac.sp. It runs one operating point a code
+(kit inverters drive d0 to d6 from DC sources), then the step and ripple
+transient, then the same 128 operating points for seeds 1 to 5 with delvtrand
+on every DAC transistor in a copy of the netlist. Each fin draws sigma_vt, so
+a device of n fins takes sigma_vt/sqrt(n). A DC sweep of the code through
+behavioural bit sources was tried and took 79 s against about 55 s for the
+operating points at tt. For the model bench, ``seed_curves(workdir, header,
+netlist, vdd, sigma_vt)`` returns ``{seed: vc for codes 0 to 127}`` and
+``worst_seed`` picks the seed with the smallest step.
+
+Nominal figures:
+
+==================  =======  =======  =======
+figure              tt       ss_hot   ff_cold
+==================  =======  =======  =======
+drop_code0_mv       101.0    98.3     104.9
+drop_code127_mv     400.8    386.8    --
+lsb_mv              2.361    2.272    2.465
+smallest step, LSB  0.958    0.921    0.971
+largest step, LSB   1.018    1.030    1.025
+==================  =======  =======  =======
+
+Steps over the seeds in LSB of each seed's own end-point line (smallest and
+largest over the whole range, then the smallest and largest within two codes
+of each carry). The tt figures are below; ss_hot and ff_cold differ by 0.03
+LSB or less.
+
+====  =====  =====  ===========  ===========  ===========
+seed  min    max    31/32        63/64        95/96
+====  =====  =====  ===========  ===========  ===========
+1     0.30   1.64   0.97..1.44   0.96..1.64   0.95..1.41
+2     0.87   1.41   1.00..1.09   0.99..1.41   0.97..1.07
+3     0.77   2.61   0.85..2.61   0.84..1.79   0.83..2.55
+4     0.87   1.53   0.95..1.14   0.94..1.53   0.93..1.10
+5     0.66   2.30   0.98..2.12   0.97..2.30   0.95..2.06
+====  =====  =====  ===========  ===========  ===========
+
+Worst seed by the smallest step is seed 1 (0.30 LSB at 111/112 at tt, 0.32 at
+ss_hot, 0.30 at ff_cold). The largest carry step is seed 3's 2.61 LSB at
+31/32. Every DAC is monotonic, so dac_monotonic (step_min_lsb at least 0) is
+met at the three corners. The smallest steps sit near the top codes, because
+the sinks compress as vc falls to 0.3 V (the nominal steps fall from 1.02 to
+0.96 LSB, and bit 6 weighs 1.02 units a unit on every seed). The carry
+steps are all above 1 LSB with these five seeds, consistent with the
+expected 0.8 LSB spread at mid code.
+
+The row dac_carry_step has mid_step_max_lsb at most 3 LSB, where the first
+loop's review measured 36 to 43 degrees of phase margin for 3 to 4 LSB steps.
+It is met (2.61 LSB at tt, 2.59 at ss_hot, 2.60 at ff_cold). The phase margin
+with the worst seed's curve remains the model's row.
+
+Crossings (dac bench):
+
+==========================================  =========  =====  ========  =========  =====
+corner and crossing                         drop0, mV  tau    min step  carry max  CPU
+==========================================  =========  =====  ========  =========  =====
+ss_hot, temp = -40                          93.7       8.51   0.236     2.76       9.9
+ff_cold, vdd = 0.665, temp = 125            99.3       4.67   0.321     2.58       8.3
+ss_hot, rscale = cscale = 0.85              97.8       4.65   0.322     2.58       8.7
+ff_cold, rscale = cscale = 1.15             105.1      8.56   0.299     2.61       12.4
+==========================================  =========  =====  ========  =========  =====
+
+Failures met:
+
+- The first transfer deck set the bit levels from a control vector made in
+  the first operating point's plot. The next operating point made a new plot,
+  the vector was gone and the alters failed while ngspice exited 0, so the
+  top codes repeated. The levels are now written as numbers, and any line
+  starting with "Error" fails the sweep.
+- At ff_cold seed 4 the sweep was stopped on a "singular matrix" warning
+  that gmin stepping had recovered (the point was in line with its
+  neighbours). Such warnings no longer fail the sweep, while "no
+  convergence", "iteration limit", "aborted" and "timestep too small" do.
+- The first tau read the 63.2 % point of the step and gave 9.54 ns at tt,
+  because the carry glitch first moves vc the wrong way. A fit of a single
+  exponential with a free final level from 3 ns after the step gave 6.54 ns
+  for the same waveform.
+
+PFD reset pulse
+~~~~~~~~~~~~~~~
+
+The pfd bench now loads the PFD with the charge pump itself (bias, pump at
+N = 16, en high, guard low, vc held 0.25 V below VDD) and the acquisition
+flop (a kit DFFHQNx1 clocked by ref with DN on D), in place of 1 fF. It
+measures the pump's turn-on as the time from UP or DN rising (50 %) to the
+pump's output current reaching half its value 120 ps later.
+
+With the pump as load the reset pulse was 40.5 ps at tt (46 ps against 1 fF
+in the design notes), while the DN turn-on (nand3, two inverters and the PMOS
+switch) was 50.0 ps and UP's 23.1 ps, a margin of -9.5 ps. Two nfin-1 l-20n
+inverters in the reset path gave 52.8 ps (+2.8 ps). With l = 40n they give
+60.9 ps at tt.
+
+=====================  =======  =======  =======
+pfd bench              tt       ss_hot   ff_cold
+=====================  =======  =======  =======
+reset_pulse_ps (UP)    60.9     90.6     42.5
+pump_on_up_ps          23.2     31.7     17.0
+pump_on_dn_ps          49.5     66.8     39.6
+reset_margin_ps        11.4     23.8     2.9
+pump_gain_1ps_pct      101.1    102.0    100.6
+=====================  =======  =======  =======
+
+The margin at ff_cold is thin. The pump's charge gain at
++-1 ps is within 2 % of its gain at +-20 ps at every corner, so no dead zone
+shows in charge. The kit flop's hold is at most 19.4 ps in its slow-corner
+tables, against a reset pulse of 42.5 ps or more.
+
+Failures met:
+
+- A run started with UP high from the operating point at a skew of -150 ps
+  paired each fb edge with the previous reference edge, so UP stayed high
+  3.8 ns a cycle and the DN turn-on read 37.9 ps from the wrong edge. Holding
+  UP and DN low with .ic fixed tt and ss_hot but made the operating point
+  fail at ff_cold with any .ic. The turn-on runs now give the other input
+  one edge at 0.5 ns and then hold it, so the output under test stays high
+  from its last rise whatever the start state, and the operating point at
+  ff_cold converges with nodesets, itl1 = itl2 = 1000 and a 1 TOhm shunt.
+
+Sampling flop
+~~~~~~~~~~~~~
+
+The bbpd bench is unchanged (kit inverters on its inputs and its output).
+
+==============  =======  =======  =======
+bbpd bench      tt       ss_hot   ff_cold
+==============  =======  =======  =======
+offset_ps       -0.51    -0.51    -0.50
+flips           1        1        1
+clk_to_q_ps     75.6     114.9    52.0
+==============  =======  =======  =======
+
+Divider
+~~~~~~~
+
+The divider bench now counts N = 8 to 16 at 1.2 N fref (2.4 to 4.8 GHz),
+three output periods each, and keeps the 2 GHz run at N = 16. A period that
+is not N input periods within 0.25 of one, or a run that stops early, is a
+count error. The 5, 7 and 10 GHz runs were dropped. The output still drives
+three kit inverters in place of the PFD, flop and watchdog inputs.
+
+================  ======  ======  =======
+divider bench     tt      ss_hot  ff_cold
+================  ======  ======  =======
+count_errors      0       0       0
+duty N = 8, %     50.0    49.9    50.0
+duty N = 12, %    33.3    33.3    33.3
+duty N = 15, %    26.7    26.6    26.7
+duty N = 16, %    50.0    49.9    50.0
+power, uW         16.8    15.2    19.3
+================  ======  ======  =======
+
+The 2 GHz run at N = 16 counted right at every corner. At ss_hot with
+temp = -40 (838 s) and at ff_cold with vdd = 0.665 and temp = 125 the divider
+also counted every N (0 errors, duty 26.6 to 50.0 %). The divider was not run
+at the two passive crossings.
+
+The duty is 4/N below N = 16, because the retiming flop passes the last cell's
+output, which is high for four input periods. The rows divider_duty_low (at
+least 40 %) and divider_duty_high (at most 60 %) therefore fail below N = 10
+at every corner (R12, open).
+
+Bias
+~~~~
+
+===============  =======  =======  =======
+bias bench       tt       ss_hot   ff_cold
+===============  =======  =======  =======
+iu_rl_mv         6.850    6.671    7.122
+i_unit_ua        0.240    0.202    0.294
+power_uw         38.3     35.1     42.8
+===============  =======  =======  =======
+
+CPU minutes a corner
+~~~~~~~~~~~~~~~~~~~~
+
+===========  =====  ======  =======
+bench        tt     ss_hot  ff_cold
+===========  =====  ======  =======
+dac          7.2    6.9     11.5
+divider      10.5   11.5    14.5
+pfd          2.6    2.6     0.7
+bbpd         1.7    2.0     1.9
+bias         0.02   0.02    0.02
+===========  =====  ======  =======
+
+The dac figures are printed by the bench. The others are wall times of
+single-threaded runs on the loaded machine.
+
+Loop model
+~~~~~~~~~~
+
+The model bench (``python3 benches/model.py``, bench ``model``) measures
+the blocks at the corner through the signoff header and netlist and fits
+the loop model to them. Every block instance is built from the port list
+read from the netlist, so the pump with or without its gain bits
+(``g0 g1 g2``) and a changed DAC are driven without an edit.
+
+Measurements
+   * Ring: every band at codes 32 and 96 (the ring bench's ``measure``),
+     then the band that the band choice takes at each N from 8 to 16
+     (window 32 to 96 holding N*fref, nearest band centre first, a lock
+     code within 2 of 32, 64 or 96 given up for another band) at its lock
+     code plus and minus 3 codes. Kvco is the slope of frequency against
+     the measured vc across those six codes, the LSB a sixth of that step.
+   * DAC: vc at all 128 codes with the bias block (operating points), the
+     small-signal resistance on vc (a 1 uA probe) and the capacitance on
+     vc (AC admittance between 1 and 100 MHz), which give R_L*C_p as
+     simulated. The noise on vc (R_L, DAC units, vref) and on vbn comes
+     from ``.noise`` of the same deck.
+   * Pump: UP and DN currents at every N with vc held at that N's lock
+     voltage, at every gain code where the pump has gain bits, else at
+     the present pump with g = (3 + k)/7 as a factor on Iu. The gain code
+     of each N is the one whose crossover lies nearest 2.9 MHz with the
+     band's local Kvco. The UP source's noise comes from ``.noise``.
+   * PFD: reset pulse width at zero skew and the pump's static charge a
+     cycle, PFD driving the pump, both inputs through two kit inverters.
+   * Flop: offset by a 1 ps vernier and clock to q on a second, toggling
+     flop, each loaded by a kit inverter.
+   * Divider: delay from the input edge to the output edge at N = 16 (the
+     output edge's distance from the preceding input edge).
+
+Linearised loop
+   Phase error is time at the reference. With kp = Iu*g*R*|Kvco| and
+   ki = step*K_bb*LSB/N the open loop is
+   L(s) = (kp + ki*exp(-s*D)/s)/(s*(1 + s*tau)), with tau = R*C on vc and
+   D = 3.5 reference cycles (three from the flop's edge to the DAC bits
+   and half a cycle for the DAC's hold). The tracking step is
+   2^-12*N/16 LSB. K_bb = sqrt(2/pi)/sigma_phi, with sigma_phi the rms
+   phase error at the flop from the model's own noise budget, the flop's
+   and reference buffer's edge noise and the noiseless limit cycle of the
+   edge model at N = 16, iterated five times. Bandwidth is the highest
+   frequency at which L/(1+L) falls through -3 dB, phase margin is read
+   at the unity-gain frequency.
+
+Jitter
+   The jitter is an estimate from simulated impulse sensitivities and
+   device noise. ngspice's devices are silent in a transient and it has no
+   periodic noise analysis. One transient of the ring at the N = 16 lock
+   band and code, with one stage flattened to the top level, takes 30
+   charge kicks of 0.5 fC, 20 on the stage's positive output and 10 on its
+   tail node, alternating in sign, 3.37 cycles apart. The step of the
+   output edges across each kick gives the sensitivity (rad/C) at the
+   kick's place in the cycle. The negative output's sensitivity is the
+   positive one's half a cycle on. The same transient steps vbn by 5 mV
+   at its end for the ring's gain from the bias. The bias points of the
+   stage's 27 devices at 16 points of a cycle go into a ``.noise`` deck
+   of lone devices on ideal sources, giving each device's white and
+   flicker drain noise there. Each device's current acts through the
+   sensitivity of its drain less that of its source (nodes without kicks
+   count as zero), and the nine stages add. The other sources are the
+   noise on vc (R_L, the DAC, vref), the bias through vbn, the pump's UP
+   and DN sources during the reset pulses, the sigma-delta's quantisation
+   from a 16384-cycle run of the edge model with the flop seeing the noise
+   of the budget (seed 7), and kT/C edge noise on the reference buffer
+   and the flop input, taken on the wire load alone. Each is shaped by the
+   linearised loop at N = 16 and integrated from 10 kHz to 100 MHz at
+   4.0 GHz.
+
+Edge model
+   ``model/edge_loop.py`` steps one reference cycle at a time. At each
+   edge the pump moves Icp*e on C_p (Icp = N*Iu*g, UP sinks), vc relaxes
+   through R_L*C_p towards the DAC's voltage for the present code in eight
+   sub-steps, and the ring runs at f(vc) of the lock band's measured curve
+   (shifted so the lock code gives N*fref exactly). The feedback edge
+   comes after N ring cycles. The flop's sign decision moves the
+   accumulator (7-bit integer, 12-bit fraction) by 2^-KI*N/16 LSB three
+   cycles later, and a first-order sigma-delta turns the fraction into
+   the DAC's LSB. Without measured curves it uses straight lines of slope
+   Kvco and LSB/Kvco, the small-signal loop.
+
+Functions for the loop bench
+   ``from_measurements(n, iu, gain, r_l, c_p, kvco, lsb_hz, ki, latency=3,
+   fref=250e6, flop_offset=0.0, static_charge=0.0, lock_code=64.0,
+   curve=None, dac_vc=None)`` returns ``LoopParams``. ``run(params,
+   code_error_lsb, phase0, cycles, flop_noise=None)`` returns a
+   ``LoopRun`` with lists ``time``, ``phase`` (s, feedback minus
+   reference), ``freq_error`` (Hz of ring frequency against N*fref, mean
+   over each cycle), ``code`` and ``dac``. ``settle_time(run, band)`` and
+   ``overshoot_pct(run)`` read it as the loop bench defines settling and
+   overshoot. ``choose_gear(params, run_time=300e-9, settle_by=150e-9,
+   band=15e-12, limit=10e-12, starts=((0.0, 100e-12), (0.0, -100e-12)),
+   gears=range(4, 13))`` returns ``(ki, table)``.
+
+Design failures
+~~~~~~~~~~~~~~~
+
+Reference noise on vc through the DAC
+   What: at ss_hot (run 1, old DAC and pump) the bias share of the jitter
+   was 19.9 ps against a 1.0 ps budget for pump, bias, PFD and flop, and
+   it set sigma_phi at 20 ps. Cause: the DAC's unit currents are vref over
+   resistors, so vref's noise reaches vc as (VDD - vc)*dvref/vref with no
+   filter. ``.noise`` on the DAC deck gave 0.25 uV/sqrt(Hz) on vc at
+   100 kHz and 0.14 uV/sqrt(Hz) at 1 MHz with the bias block, against
+   24 nV/sqrt(Hz) with vref and vbn from ideal sources (R_L and the DAC's
+   own units). Fix (proposed to the bias and DAC owner, not made here): an
+   RC low-pass on vref at the DAC and the pump, well below 10 kHz, or a
+   quieter reference. The model keeps the measured noise.
+
+No lock window for N = 8 to 10 at ss_hot
+   What: no band's window of codes 32 to 96 holds 2.0, 2.25 or 2.5 GHz at
+   ss_hot on the first-cut ring (slow group 1.19 to 1.66 GHz, fast group
+   2.55 to 4.15 GHz). Cause: the gap between the groups (T2). Fix: the
+   ring redesign. The bench fits those N on the nearest band with the code
+   extrapolated, prints every figure and then exits non-zero, so the rows
+   stay unmeasured there.
+
+No fixed gear from 0.2 LSB off
+   What: with the first loop's tt figures, and with the ss_hot fit of N =
+   16, no KI from 4 to 12 settles within 150 ns from a 0.2 LSB code error
+   and 100 ps with a limit cycle under 10 ps. From the closed-loop code
+   (0 LSB) and +-100 ps, KI = 8 settles in 92 ns (tt figures) and 88 ns
+   (ss_hot fit) with a limit cycle of 8.9 and 8.2 ps. Cause: a fixed gear
+   fine enough for the limit cycle moves the code 1/256 LSB a cycle. Fix:
+   the settling run starts at the closed-loop code, and ``choose_gear``
+   takes the starts as an argument.
+
+Divider operating point at tt
+   What: the tt run of 16:06 stopped at the divider deck with "Transient
+   op failed, timestep too small" after 24 CPU minutes. Cause: the TSPC
+   cells' dynamic nodes have no DC solution at tt (ss_hot ran). Fix: the
+   divider deck starts with ``uic``. The first output edge is early and
+   is skipped, the later ones come every 16 input cycles.
+
+Ring runs slowed by the DAC with its units apart
+   What: after merging the DAC whose 127 units are drawn apart (397
+   devices), each ring run of the ring bench's ``measure`` took about 55 s
+   in place of 15 to 20 s, because its deck holds the DAC, so the model
+   bench's 48 ring runs would take about 45 CPU minutes a corner against
+   20. Cause: the ring deck carries the whole DAC to set vc. Fix: none in
+   this bench, which must use the ring bench's ``measure``. The runs
+   below were made with the DAC netlist of before that merge (1 pF C_p,
+   each bit's units as one sink), noted with each run.
+
+Bench faults met while building
+   * ``benches/model.py`` shares its name with the ``model`` package. With
+     ``model/`` as a namespace package the script imported itself. The
+     package has an ``__init__.py``, and the ring bench is loaded by path.
+   * ngspice names plots by one global count, so ``noise1`` is not the
+     first noise plot after 130 operating points, and a vector made by
+     ``let`` belongs to the plot that was current. The decks run
+     ``.noise`` first and write each operating point with
+     ``print ... >> file``.
+   * The flop's q moves once over the vernier sweep, so a clock-to-q read
+     there found no rising edge. A second, toggling flop gives clock to q.
+   * The divider needs the kit cells OR2x2, AO22x1, DFFHQNx1 and INVx2,
+     which are listed in the bench's cells.
+   * The first sensitivity transient (3 ns warm-up, 0.1 fC kicks of one
+     sign) gave steps of 0.1 ps with a common drift of the same size,
+     because the ring's period was still settling. The warm-up is 8 ns,
+     the kicks 0.5 fC alternating in sign, and the mean step is removed.
+
+Runs
+~~~~
+Every run is ``signoff sim signoff/farin.toml model --corner CORNER`` on
+2026-12-22 with the first-cut ring of commit 66251dc (no usable ring
+commit was named by the ring's status). The bench exits non-zero at
+ss_hot because no window holds N = 8, 9 and 10, after printing every
+figure. Figures for those N are fitted on the nearest band with the code
+extrapolated (band 7 at code 127, band 8 at codes 0 and 20.6).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot run 1 (15:12)
+     - ss_hot run 3 (16:13)
+   * - blocks
+     - pump without gain bits (g a factor), DAC 1 pF
+     - pump with gain bits, PFD of the blocks merge, DAC netlist of before its merge (1 pF)
+   * - f_c over the N with a window (11 to 16), MHz
+     - 2.64 to 3.14
+     - 2.74 to 3.13
+   * - f_c over all N, MHz
+     - 0.79 to 3.20
+     - 0.69 to 3.19
+   * - bw_min_mhz, bw_max_mhz
+     - 0.874, 4.202
+     - 0.758, 4.193
+   * - bandwidth over N = 11 to 16, MHz
+     - 3.34 to 4.08
+     - 3.48 to 4.08
+   * - pm_min_deg
+     - 74.5
+     - 74.4
+   * - R*C on vc, ns
+     - 13.03 (11.25 kOhm, 1.158 pF)
+     - 13.03
+   * - sigma_phi at the flop, ps
+     - 20.2
+     - 18.2
+   * - jitter_ps (estimate)
+     - 20.1
+     - 18.2
+   * - ring (thermal, flicker)
+     - 2.74 (2.71, 0.42)
+     - 2.56 (2.53, 0.37)
+   * - sigma-delta
+     - 1.02
+     - 1.03
+   * - pump
+     - 1.25
+     - 0.69
+   * - bias (vc through the DAC, vbn of the ring)
+     - 19.9
+     - 17.9 (17.3, 4.6)
+   * - reference, flop
+     - 0.021, 0.015
+     - 0.029, 0.021
+   * - PFD reset, ps
+     - 58.6
+     - 90.1
+   * - pump static charge, fC
+     - 0.196
+     - 0.208
+   * - flop offset, clock to q, ps
+     - -0.50, 114.1
+     - -0.50, 114.1
+   * - divider delay, ps
+     - 136.6
+     - 136.6
+   * - cpu_minutes
+     - 21.5
+     - 26.6 (machine load 6 to 8)
+
+The tt run of 15:45 stopped at the divider's operating point after about
+24 CPU minutes and printed no figure (see the design failures). No run
+was made at ff_cold, nor at any corner with the DAC whose units are
+drawn apart, for the CPU reason given above.
+
+Gear for the settling run (``choose_gear``, starts at the closed-loop
+code with +-100 ps): KI = 8 on the first loop's tt figures (92 ns, limit
+cycle 8.9 ps) and on the ss_hot run 1 fit at N = 16 (88 ns, 8.2 ps).
+
+``doc/phase_noise_ss_hot.png`` is made by ``python3
+model/plot_phase_noise.py`` from run 3's ``phase_noise.csv``.
+
+The ring redesign (commit a488b0a on branch ring) was merged into the
+model branch after run 3, with the pump's gain bits and the DAC with its
+units apart. No model run has been made on that state. The bench's
+flattening of a ring stage reads the new stage (39 devices, input pair
+and tail found), and the unit tests pass on it.
+
+Loop bench in the two-run form
+------------------------------
+
+The loop bench (``python3 benches/loop.py``, bench ``loop``) runs the
+specification's two-run form at every corner. ``LOOP_FORM=whole`` selects
+the whole transistor loop instead, and ``make loop-whole`` runs that form at
+tt. signoff passes the environment through to the bench's command.
+
+Design of the bench
+~~~~~~~~~~~~~~~~~~~
+
+Lock band and code
+   The ring bench's ``measure`` gives the band whose codes 32 and 96
+   bracket N*fref = 4.0 GHz, then four codes about the bracketing pair
+   (floor - 3, floor, floor + 1, floor + 4), repeated about the new
+   bracket when the curve bends. One 16 ns run of the whole analog top at
+   the nearest code (1 ps step, pump off) shifts the ring's curve to the
+   top, which gives the lock code on transistors.
+
+Settling run
+   The oscillator is a phase integrator: a B-source current of
+   f(vc) - N*fref into 1 nF gives the ring's phase less N*fref*time in
+   cycles, with f(vc) a quadratic fitted through the ring bench's points
+   within four codes of the lock code and shifted to the top's run. The
+   divider is a B-source edge every N cycles of that phase, late by the
+   divider's delay (measured in a 14 ns divider run loaded by the PFD and
+   flop) less the 10 ps of the kit inverter (INVx2) that drives the PFD and
+   the flop. The ring's gate load on vc is a capacitor equal to the
+   difference of vc's AC admittance at 10 MHz with and without the still
+   ring (1.3 fF at tt). Bias, PFD, pump (gain code 4), DAC and flop are on
+   transistors, the integral path RTL runs in d_cosim, the guard is
+   asserted, N = 16.
+
+   The ring is held at N*fref for the first 40 ns while the reference is
+   aligned with the feedback, so the pump's inner nodes and vc settle with
+   the pulses of zero phase error. At the enable the ring is released, the
+   integral path starts, and the reference steps 100 ps earlier. A trial
+   run up to the enable measures the frequency left by the settled pump
+   and the residual alignment, and the start code and the reference are
+   corrected once by them. The gear is the finest of KI = 4 to 10 that the
+   model settles within 150 ns with a limit cycle under 10 ps, or the
+   fastest one when none does. The model's run starts from the measured
+   state (the fit's frequency at the mean vc of the last held period, and
+   the first phase error).
+
+   The behavioural part leaves out the ring's own pull on vc (vc sits
+   about 3 mV lower with the ring running than at the static operating
+   point at tt), the ring's and buffer's supply current and coupling, the
+   divider's dependence on the ring's edge shape and its supply, and the
+   frequency dependence of the divider's delay. None of these is in the
+   model either, which is why the transistor pair is compared with the
+   model too.
+
+Transistor pair
+   Two runs of the whole top on transistors (ring, buffer, divider, PFD,
+   pump, DAC, flop, gate, driver, 20 fF) started at the lock code found on
+   transistors, one with the feedback 40 ps late and one 40 ps early, guard
+   asserted, integral path in d_cosim at KI = 12. A 17 ns start run finds
+   the reference delays. Each run judges the reference cycles after the
+   enable that have a following feedback edge (at least ten, or the bench
+   fails). The pump's current is read through a 0 V source between the
+   pump's output pin and vc in a copy of the top built from
+   ``farin_analog``.
+
+Figures and their runs
+~~~~~~~~~~~~~~~~~~~~~~
+
+Each figure's run is named in the bench's log.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Run
+   * - lock_band, lock_code, lsb_mhz
+     - ring curve and one 16 ns run of the whole top
+   * - start_code, start_phase_ps, start_step_lsb, lock_phase_ps,
+       lock_freq_ppm, settling_ns, overshoot_pct
+     - settling run
+   * - settling_error_pct, overshoot_error_pct
+     - settling run against the model's run from the same state
+   * - static_charge_fc
+     - pump runs at zero phase error
+   * - power_mw, cycles_run, count_errors, correction_errors,
+       pair_decay_pct
+     - transistor pair
+   * - pair_decay_error_pct
+     - transistor pair against the model's runs from the pair's start
+
+Results
+~~~~~~~
+
+All figures below are from ``signoff sim signoff/farin.toml loop --corner
+tt`` of 2026-12-22 on the loop branch after the merge of the gain-bit pump
+and of the DAC with 127 unit cells, C_p of 0.65 pF and the PFD with the
+longer reset (the ring is the first-cut ring). ss_hot and ff_cold were not
+run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - Run
+   * - lock band, lock code
+     - 11, 47.82 on the ring's curve, top 11.6 MHz faster at code 48
+     - ring curve and one 16 ns top run
+   * - LSB
+     - 7.22 MHz
+     - ring runs at codes 47 and 48
+   * - vc load
+     - 9.93 kOhm, 630 fF (ring gates 1.3 fF), R_L*C_p 6.26 ns
+     - AC admittance of vc at 10 MHz
+   * - divider delay
+     - 91.5 ps
+     - divider run at N = 16
+   * - static charge
+     - -1.419 fC a cycle (1.48 LSB)
+     - pump runs at zero phase error
+   * - pump charge at -40, 0, +40 ps
+     - -1.389, -1.419, -1.739 fC; Icp 4.4 uA over +-40 ps
+     - pump runs
+   * - pump charge at +100 ps
+     - -1.028 fC
+     - pump deck at +100 ps, run by hand from the bench's deck
+   * - settle_ki
+     - 8 (no gear settles within 150 ns on the model)
+     - model
+   * - start_step_lsb, start_phase_ps
+     - -0.254, +101.9
+     - settling run
+   * - lock_phase_ps
+     - 532 (limit 20)
+     - settling run
+   * - lock_freq_ppm
+     - 1442 (limit 1000)
+     - settling run
+   * - settling_ns
+     - none, the error grew from +101.9 to +532 ps
+     - settling run
+   * - overshoot_pct
+     - 0 (model 146)
+     - settling run and model
+   * - settling_error_pct, overshoot_error_pct
+     - no figure, 1459
+     - settling run against the model
+
+The bench run itself printed lock_phase_ps = 3468, lock_freq_ppm = 1429.5,
+model_overshoot_pct = 177.4 and overshoot_error_pct = 1773.7, because it
+judged a reference edge 10 ps before the run's end, paired with the
+previous feedback edge. The figures above were recomputed from the run's
+waveform with the edge rule that the bench now has (a reference edge needs
+its feedback edge inside the run). Both sets fail the same rows.
+
+The same bench run gave these figures from the transistor pair (lock code
+46.26 on transistors, KI = 12, guard asserted, gain code 4).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - Run
+   * - power_mw
+     - 0.502 (limit 12)
+     - transistor pair, mean of both runs over the judged cycles
+   * - cycles_run
+     - 12 (at least 10)
+     - transistor pair
+   * - count_errors
+     - 0
+     - transistor pair
+   * - correction_errors
+     - 0
+     - transistor pair
+   * - pair_decay_pct
+     - 30.9 (model 32.6)
+     - transistor pair and the model's runs from its start
+   * - pair_decay_error_pct
+     - 5.46 (project row, at most 20)
+     - transistor pair against the model
+
+The late run went from +38.2 ps to -15.2 ps and the early run from
+-41.8 ps to -70.5 ps in twelve cycles. The early run stops near -70 ps,
+where the pump's weak early side balances its static sink, so each run
+alone would show the drift that the pair's difference cancels. The
+difference fell from 80.0 ps to 54.0 ps, and the charge difference
+(-0.24 to -0.36 fC a cycle) opposed it in every cycle. Every flop decision
+beyond 5 ps was right and every cycle counted 16 ring edges.
+
+The model's figures for the pair use the ring's local Kvco at the top's
+vc (transistor ring), Iu*R_L from the pump runs' +-40 ps charge and the
+measured R*C of vc. The pair's decay agrees with the model within 5.5 %,
+which says the model's proportional path and the pump's mean gain are
+consistent for errors within +-80 ps.
+
+Design failures met
+~~~~~~~~~~~~~~~~~~~
+
+Linear lock code estimate between codes 32 and 96
+   At tt the ring's band 11 runs 3.899 GHz at code 32 and 4.479 GHz at
+   code 96, and the straight line through them put 4.0 GHz at code 43.1.
+   The curve bends, and the bracketing pair was 47 and 48 (lock code 47.9
+   on the ring bench's curve). The search now measures about the new
+   bracket until a measured adjacent pair holds it.
+
+Ring bench curve against the top
+   The whole top at code 48 ran 11.9 MHz (1.6 LSB) faster than the ring
+   bench's curve at the same code (the ring bench counts at a 2 ps step
+   with a 1 fF load, the top's run at 1 ps with the divider and gate). The
+   fit is shifted by the top's run, and the lock code comes from the
+   shifted curve.
+
+Pump inner nodes after the enable
+   From the operating point with the pump disabled, the pump's charge a
+   cycle at zero phase error ran -2.6, -3.3, -3.2, -2.6, -1.8, -1.5 fC and
+   settled at -1.43 fC only after six cycles of pulses (pump runs at tt,
+   first pump). The pump runs measure after seven cycles, and the settling
+   run holds the ring at N*fref for 40 ns with the pump running at zero
+   error before the step.
+
+Start code of the settling run
+   The first settling run started from the closed-loop code computed from
+   the pump runs' static charge (1.48 LSB) less 0.2 LSB, and began
+   +0.76 LSB fast instead of 0.2 LSB slow. vc sat 8 mV below the static
+   operating point while the pump settled, against 4.7 mV expected from the
+   static charge, the sigma-delta's fraction and an 11.8 ps alignment error.
+   The phase error went from +100 ps through zero to -135 ps at 300 ns.
+   The reference's alignment had taken the reference buffer as 25 ps where
+   it is 15 ps, and the feedback inverter as 8 ps where it is 10 ps. Both
+   are corrected, and a trial run up to the enable now sets the start code
+   (after the merge of the gain-bit pump, the trial from code 44.648 found
+   +0.406 LSB and -0.22 ps, and the code moved to 44.04).
+
+Pump gain at +-40 ps
+   The pump runs give the pump's charge a cycle at -40, 0 and +40 ps as
+   -1.389, -1.419 and -1.739 fC at tt (gain-bit pump, PFD with the longer
+   reset, guard asserted, gain code 4). The late side gives 8 uA, the
+   early side 0.75 uA, and the mean over +-40 ps is 4.4 uA against about
+   11 uA of N*Iu, so Iu*R_L for the model is 2.7 mV against 6.9 mV
+   designed. On the early side the UP current's fast start outweighs the
+   DN current, whose turn-on is slower. With that gain no gear from 4 to 10
+   settles within 150 ns on the model.
+
+Pulse guard against the settling run's start
+   In the settling run at tt the phase error grew from +101.9 ps to +532 ps
+   in 300 ns, with vc 1 mV higher after the step than before it. With the
+   guard asserted, the pump's charge a cycle was -1.419 fC at zero error,
+   -1.739 fC at +40 ps and -1.028 fC at +100 ps (feedback late, both
+   inputs through two kit inverters, gain code 4). An UP pulse of a 100 ps
+   error plus the PFD's reset outlasts the guard's timer, so the guard cuts
+   it and the pump then sinks less than at zero error. The proportional
+   path therefore pushes the wrong way for errors beyond a point between
+   40 and 100 ps at tt, and the integral path at KI = 8 (1/256 LSB a cycle) cannot
+   recover it. The guard's cut-off must lie above the largest
+   proportional pulse of a locked or settling loop (the start error plus
+   the reset pulse) at every corner and below 200 ps. This is not fixed
+   here. The settling run is kept with the guard asserted.
+
+CPU time
+~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part (tt, 2026-12-22)
+     - CPU minutes
+   * - ring curve (ring bench's measure, 8 runs of 10 ns)
+     - 8.35
+   * - lock code (one 16 ns run of the whole top at 1 ps, with its operating point)
+     - 6.11
+   * - fit (two AC admittances and the divider run)
+     - 1.36
+   * - pump runs (three of 10 cycles, and two operating points)
+     - 6.49
+   * - settling run (one trial of 40 ns and the 340 ns run)
+     - 10.76
+   * - transistor pair (17 ns start run and two runs of 62 ns at 2 ps)
+     - 38.70
+   * - whole bench
+     - 71.76 (56.6 wall minutes, two ngspice at a time)
+
+The bench is over the 45 CPU minutes a corner budgeted for it. The pair
+takes more than half of it, after the DAC with 127 unit cells roughly
+doubled the device count of the whole top. The whole transistor loop
+(``make loop-whole``) was not run on this design, and the ss_hot and
+ff_cold corners of the two-run form were not run.
+
+Open
+~~~~
+
+* The settling run does not settle at tt because the pulse guard cuts the
+  UP pulses of the 100 ps start (see above); lock_phase_ps,
+  lock_freq_ppm, settling_error_pct and overshoot_error_pct fail.
+* The pump's early side gives 0.75 uA over 0 to -40 ps against 8 uA on the
+  late side, and its static charge at zero error is -1.42 fC a cycle
+  against the project's 0.5 fC row, in the loop's own deck.
+* With the measured pump gain no gear settles within 150 ns on the model,
+  so the gear is the fastest one (KI = 8).
+* The ring branch has not been merged (no usable commit was named), and
+  the model's fit function and gear chooser are not used by the bench yet.
+* ss_hot and ff_cold, and the whole transistor loop at tt, were not run.
+* The bench takes 72 CPU minutes at tt against a budget of 45.

@@ -1,7 +1,9 @@
 """Plots for the datasheet, drawn from the last ring and loop runs at tt.
 
 Writes doc/tuning_tt.png from the ring bench's printed band figures and
-doc/lock_tt.png from the loop bench's phase trace and control voltage.
+doc/lock_tt.png from the loop bench's settling run, with the model's run
+from the same start. An optional argument names another run folder (the
+build/signoff of a clean clone).
 """
 
 import pathlib
@@ -15,11 +17,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-
-from farin import measure  # noqa: E402
-
-RUNS = ROOT / "build/signoff"
+RUNS = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff"
+CODES = (0, 32, 64, 96, 127)
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -45,17 +44,19 @@ def printed_figures(folder):
 
 def tuning_curves():
     figures = printed_figures(run_folder("ring"))
-    bands = sorted(int(name[3:-7]) for name in figures if re.fullmatch(r"f_b\d+_lo_ghz", name))
+    bands = sorted({int(match.group(1)) for name in figures
+                    for match in [re.fullmatch(r"f_b(\d+)_c0_ghz", name)] if match})
     if not bands:
         raise SystemExit("the ring run printed no band figures")
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     for band in bands:
-        low, high = figures[f"f_b{band}_lo_ghz"], figures[f"f_b{band}_hi_ghz"]
-        axes.plot([0, 127], [low, high], marker="o", markersize=3, label=f"{band}")
+        points = [figures[f"f_b{band}_c{code}_ghz"] for code in CODES]
+        axes.plot(CODES, points, marker="o", markersize=3, label=f"{band}")
     axes.axhspan(2.0, 4.0, color="0.9", zorder=0)
+    axes.axvspan(32, 96, color="0.95", zorder=0)
     axes.set_xlabel("DAC code")
     axes.set_ylabel("ring frequency (GHz)")
-    axes.set_title("Bands at tt, codes 0 and 127 (ring bench)")
+    axes.set_title("Bands at tt, five codes (ring bench, transistors)")
     axes.legend(ncol=4, fontsize=6, title="band", title_fontsize=7)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/tuning_tt.png")
@@ -63,16 +64,19 @@ def tuning_curves():
 
 def lock_transient():
     folder = run_folder("loop")
-    trace = np.loadtxt(folder / "loop_phase.csv", delimiter=",", ndmin=2)
-    time_axis, values = measure.read_wrdata(folder / "loop.dat", repeated_times=True)
-    figure, (phase, control) = plt.subplots(2, 1, figsize=(6, 4.5), dpi=100, sharex=True)
-    phase.plot(trace[:, 0] * 1e9, trace[:, 1] * 1e12, marker=".", markersize=3)
-    phase.axhspan(-20, 20, color="0.9", zorder=0)
-    phase.set_ylabel("fb - ref (ps)")
-    phase.set_title("Transistor loop at tt, N = 16 (loop bench)")
-    control.plot(time_axis * 1e9, values[:, 3] * 1e3, linewidth=0.5)
-    control.set_ylabel("vc (mV)")
-    control.set_xlabel("time (ns)")
+    trace = np.loadtxt(folder / "settling_phase.csv", delimiter=",", ndmin=2)
+    if trace.shape[1] != 3 or trace.shape[0] < 2:
+        raise SystemExit(f"{folder / 'settling_phase.csv'} is not a settling trace")
+    figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)
+    start = trace[0, 0]
+    axes.plot((trace[:, 0] - start) * 1e9, trace[:, 1] * 1e12, marker=".", markersize=3,
+              label="settling run (transistor pump, PFD, DAC, flop)")
+    axes.plot((trace[:, 0] - start) * 1e9, trace[:, 2] * 1e12, linewidth=1, label="model")
+    axes.axhspan(-15, 15, color="0.9", zorder=0)
+    axes.set_ylabel("fb - ref (ps)")
+    axes.set_xlabel("time after the step (ns)")
+    axes.set_title("Settling run at tt, N = 16 (loop bench)")
+    axes.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/lock_tt.png")
 
