@@ -24,9 +24,9 @@ Xpfd vdd vss ref fb up dn pfd
 .options itl1=1000 itl2=1000 rshunt=1e12
 .nodeset v(up)=0 v(dn)=0 v(xpfd.rst)=0 v(xpfd.rsb)={vdd} v(xpfd.rd1)=0 v(xpfd.rd2)={vdd} v(xpfd.upb)={vdd} v(xpfd.dnb)={vdd} v(xpfd.uparm)={vdd} v(xpfd.dnarm)={vdd}
 
-* the charge pump as load, enabled at n = 16 with the guard low and vc held at vdd - 0.25
+* the charge pump as load, enabled at n = 16 and gain code 4 with the guard low and vc held at vdd - 0.25
 Xbias vdd vss vbn vbp vref bias
-Xcp vdd vss up dn en guard n0 n1 n2 n3 n4 vref vbp vc charge_pump
+Xcp vdd vss up dn en guard n0 n1 n2 n3 n4 g0 g1 g2 vref vbp vc charge_pump
 Vvc vdd vc dc 0.25
 Ven ens 0 {vdd}
 Ren ens en {1k*rscale}
@@ -42,6 +42,12 @@ Vn3 n3s 0 0
 Rn3 n3s n3 {1k*rscale}
 Vn4 n4s 0 {vdd}
 Rn4 n4s n4 {1k*rscale}
+Vg0 g0s 0 0
+Rg0 g0s g0 {1k*rscale}
+Vg1 g1s 0 0
+Rg1 g1s g1 {1k*rscale}
+Vg2 g2s 0 {vdd}
+Rg2 g2s g2 {1k*rscale}
 
 * acquisition flop, samples dn on the reference edge
 Xacq vss vdd ref dn acqb DFFHQNx1_ASAP7_75t_R

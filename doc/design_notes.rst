@@ -1453,3 +1453,229 @@ Open
   the model's fit function and gear chooser are not used by the bench yet.
 * ss_hot and ff_cold, and the whole transistor loop at tt, were not run.
 * The bench takes 72 CPU minutes at tt against a budget of 45.
+
+Pump pulse guard on the phase error alone
+-----------------------------------------
+
+This change was made and measured after the sign-off run of this design
+had started, so it is not in spice/charge_pump.sp yet. The figures of the
+README and ``signoff/pending`` are those of the guard on NOR(up, dn). The
+runs below were made on a copy of the design with the change.
+
+The pulse guard's timer ran on NOR(up, dn), so it counted the PFD's reset
+overlap as part of every pulse. With the guard asserted, an error plus the
+reset pulse that outlasted the timer was cut, and at tt the pump's charge a
+reference cycle was -1.028 fC at +100 ps against -1.739 fC at +40 ps. The
+timer now charges only while exactly one of UP and DN is high. A static
+CMOS XNOR of up and dn (net ``same``, two one-fin inverters for the
+complements) drives the timer's charging PMOS and its reset NMOS, so the
+timer is cleared while both inputs agree. A cut pulse therefore keeps the
+correction it delivered before the cut, and the pump is enabled again for
+the balanced overlap once the late edge arrives. The guard input, the
+allow gate and the UP and DN gating are unchanged.
+
+Scratch runs are made with the cells of the loop bench's
+netlist and the charge pump swapped in, and the signoff header rewritten
+for each corner (model file, temperature, VDD, rscale and cscale).
+
+Guard cut-off
+~~~~~~~~~~~~~
+
+The guard deck is the pump bench's own (``guard_deck`` and
+``pulse_cutoff`` of the pump bench, lone 1 ns UP then DN pulses, guard
+asserted, N = 16, gain code 4, vc held at VDD - 0.25 V), 2026-12-22:
+
+========================================  ==========  ==========  ==========
+guard, timer                              tt (ps)     ss_hot      ff_cold
+========================================  ==========  ==========  ==========
+NOR(up, dn), 20k 4f (before)              119 / 133   not run     87 / 99
+XNOR(up, dn), 20k 4f                      125 / 139   172 / 191   91 / 102
+XNOR(up, dn), 21k 4f (kept)               128 / 142   176 / 195   93 / 105
+========================================  ==========  ==========  ==========
+
+Figures are UP / DN. DN is cut 14 to 19 ps later than UP because the DN
+gating has one inverter more than the UP gating.
+
+22k gave 181 / 199 ps at ss_hot, too close to the 200 ps limit, so the
+timer is 21 kOhm by 4 fF. The 2:1 spread of the RC and the gates between
+ss_hot and ff_cold leaves 93 ps for UP at ff_cold.
+
+Failure: the guard still cut +100 ps pulses at tt
+   With the 20 kOhm timer the +100 ps point of the pump charge run at tt
+   (2026-12-22, run charge_a1_tt) gave -1.085 fC against -1.791 fC at +40
+   ps. The waveforms show the UP pulse cut 120 ps after its edge, because
+   the timer sees the error plus the 20 ps that the late edge takes through
+   the DN inverter and the XNOR to clear it. The DN pulse is then gated off
+   for the whole reset overlap, since allow returns after the reset has
+   ended. The correction of a cut pulse is that of the cut-off, so the
+   charge saturates there and no longer falls. The remaining fall below
+   the zero-error charge came from the start state of the run (next item).
+
+Failure: the pump charge run starts with the matching loop kicked
+   In the loop bench's pump charge deck at tt the follower's output vx sat
+   52 mV below vc (0.428 against 0.480 V) after the seven settling cycles,
+   so every switch of UP and DN onto vc shared charge between vc and the
+   idle nodes hd and hu, with spikes of -44 and -31 uA on the meter. That
+   gave the -1.42 fC a cycle at zero error, and the early side's DN pulse
+   was lost in the spikes (-1.435 fC at -40 ps against -1.424 fC at 0).
+   The cause is the deck's start, not the pump: the run uses uic with .ic
+   on the top's nodes from the operating point, but with no .ic on vdd, so
+   vdd starts at 0 and the capacitor Cz (2.5 pF from vz to vdd) starts at
+   0.48 V. When vdd rises, vbl is thrown to 1.01 V and the matching loop,
+   whose dominant pole is on vbl, takes tens of nanoseconds to pull the DN
+   sources back on. A 12 ns run of the same deck with
+   ``.ic v(vdd)=0.7 v(vddl)=0.7`` added had vbl back at 0.48 V within 1 ns
+   and vx within 5 mV of vc after 2 ns. The pump bench's static charge
+   deck starts from a true operating point, which is why it gives 0.371 fC
+   with vc held. The loop bench's pair runs start the same way (uic from
+   the bias point with no .ic on vdd) and carry the same kick.
+
+Pump charge against phase error
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The deck is the loop bench's ``pump_charge`` (bias, PFD, pump, DAC and
+flop of the analog top on transistors, reference and feedback each through
+INVx1 and INVx2, guard asserted, gain code 4, N = 16, charge a cycle
+averaged over cycles 7 to 9), run from a scratch script with the skews
+-100, -40, 0, +40 and +100 ps, band 11 and DAC code 48 at every corner. The
+runs marked "vdd .ic" add ``.ic v(vdd) v(vddl)`` at the corner's VDD to
+the deck's start state, so that the matching loop is not kicked. Negative
+charge is sunk from vc (UP).
+
+==========================  =======  =======  =======  =======  =======  ========
+run (2026-12-22)            -100 ps  -40 ps   0        +40 ps   +100 ps  CPU min
+==========================  =======  =======  =======  =======  =======  ========
+tt, 20k, deck as built      -0.825   -1.435   -1.424   -1.791   -1.085   12.6
+tt, 21k, vdd .ic            +0.751   +0.082   -0.317   -0.683   -1.085   13.5
+==========================  =======  =======  =======  =======  =======  ========
+
+At tt with the vdd .ic the slope is 10.7 uA from -100 to -40 ps, 10.0 uA
+from -40 to 0 ps and 9.1 uA from 0 to +40 ps against N*Iu*g of about
+10 uA (the pump bench's 9.7 to 9.9 uA at N = 16). The +100 ps point adds
+7.7 uA over 100 ps, because the guard cuts that UP pulse near 110 ps
+(the cut-off less the 20 ps the late edge takes to clear the timer). That
+equal -1.0847 fC for both tt runs at +100 ps is a coincidence; the two
+meter waveforms differ in their switching spikes.
+
+At ss_hot (vdd .ic, 21k, run charge_a2ic_ss_hot, 12.3 CPU minutes) the
+charge is +0.564, +0.059, -0.285, -0.603 and -1.089 fC at -100, -40, 0,
++40 and +100 ps. The slope is 8.4, 8.6, 8.0 and 8.0 uA over the four
+steps, and the +100 ps pulse is not cut (its lone time is below the
+176 ps UP cut-off).
+
+Pump bench
+~~~~~~~~~~
+
+The pump bench at tt (``signoff sim signoff/farin.toml pump --corner tt``,
+2026-12-22 17:15 to 17:34, 19.2 CPU minutes) first stopped at the lock
+band: the ring's lock-band runs now instantiate div23_cell and
+clock_gate, which the pump bench's cell list lacked ("unknown subckt"
+for xdiv). Both cells are added to the pump bench's list in the signoff
+configuration. The second run gave:
+
+=============================  ===========  ==============
+figure                         tt           limit
+=============================  ===========  ==============
+guard_cutoff_ps (UP / DN)      128 / 142    200
+static_charge_fc (sink)        0.285        0.5
+lock band, code, Kvco          11, 64.19,   
+                               1.858 GHz/V
+spur, seeds 1, 2, 4 (dBc)      -59.9,
+                               -57.7,
+                               -61.6
+spur, nominal (dBc)            -65.8
+stopped reference (% of f)     0.047        0.7
+=============================  ===========  ==============
+
+Seed 3's spur deck found no operating point in any of the bench's three
+forms ("timestep too small" on vbn at the initial point), so the bench
+exited with 1 and printed none of the later figures. The stopped-reference
+run had finished before that, and the figures above from it and from seeds
+1, 2 and 4 are computed with the bench's own functions (``tone_amplitude``,
+``spur_dbc``, ``largest_excursion``) from the waveforms it left. The
+excursion of vc while the reference is stopped is 1.02 mV.
+
+Matching
+~~~~~~~~
+
+``signoff sim signoff/farin.toml pump_match`` at each corner
+(2026-12-22, 17:35 to 17:38), worst of top and bottom rows, limit 5 %:
+
+==========  ==========  ==========
+corner      N = 8 top   N = 16 top
+==========  ==========  ==========
+tt          1.10 %      0.91 %
+ss_hot      3.91 %      2.79 %
+ff_cold     0.71 %      0.60 %
+==========  ==========  ==========
+
+These are the same as before the change at tt (1.10 and 0.91 %), since
+the guard is off in the current sweeps.
+
+At ff_cold (vdd .ic, 21k, run charge_a2ic_ff_cold, 10.9 CPU minutes) the
+charge is +0.550, +0.112, -0.360, -0.799 and -0.949 fC at -100, -40, 0,
++40 and +100 ps. The slope is 11.8 uA from -40 to 0 ps and 11.0 uA from
+0 to +40 ps, but only 7.3 uA from -100 to -40 ps and 2.5 uA from +40 to
++100 ps, because the guard cuts a lone pulse after about 75 ps of error
+there (93 ps UP and 105 ps DN cut-off, less the 20 ps clear). The charge
+is still monotonic, and +100 ps gives more correction than +40 ps at every
+corner.
+
+Static charge with vc held (the pump bench's ``static_charge`` deck from
+the scratch script, vc held at the DAC's code-48 operating point,
+2026-12-22): 0.285 fC at tt (from the pump bench, vc at its lock point),
+0.299 fC at ss_hot (drop 0.210 V) and 0.396 fC at ff_cold (drop 0.225 V,
+which stopped at 5 ns as written and ran on the bench's retry).
+All sink, against a limit of 0.5 fC.
+
+Open
+~~~~
+
+* The guard's cut-off can be at most 200 ps at ss_hot, and the 2:1 spread
+  of the timer and the gates leaves 93 ps at ff_cold. Errors beyond about
+  75 ps at ff_cold and 105 ps at tt get the cut-off's correction only.
+* The loop bench's pump charge and pair decks start with uic and no .ic on
+  vdd, which kicks vbl to 1.01 V through Cz. Adding the .ic to the loop
+  bench's start state is left to the loop bench (the figures above with
+  "vdd .ic" are from the scratch copy).
+* The loop bench and tests/test_loop_decks.py fail to import in this
+  branch: benches/model.py shadows the model package once benches/ is
+  first on sys.path ("cannot import name 'edge_loop'").
+* The pump bench's spur seed 3 at tt finds no operating point in any of
+  its three forms, so the bench exits with 1 at tt. The pump bench was not
+  run at ss_hot or ff_cold in this change.
+
+Clean-clone run C
+-----------------
+
+Run C is ``make test`` in a clean clone on 2026-12-22 (commit 3a9523e), with
+the model bench outside CI. ``signoff run`` took 4867 s for the benches and
+89 minutes in all on 8 cores. CPU minutes a corner, as the benches printed
+them beside each other on the loaded machine:
+
+=========  ======  ======  =======
+bench      tt      ss_hot  ff_cold
+=========  ======  ======  =======
+ring       90.5    96.1    94.4
+loop       73.0    73.1    stopped
+dac        8.3     8.2     11.3
+=========  ======  ======  =======
+
+The loop bench at ff_cold stopped in its second settling trial with
+"timestep too small". The pump bench stopped at every corner in its lock
+band runs, whose ring deck now holds div23_cell and clock_gate, two cells
+missing from the pump bench's cell list. The pfd bench failed at every
+corner because its deck still used the pump's port list without the gain
+bits. Its deck now ties the gain code to 4. Rerun on that deck
+(``signoff sim ... pfd``, 2026-12-22) it gives a reset margin of 10.3 ps
+at tt and 22.5 ps at ss_hot, and at ff_cold its operating point fails
+with "timestep too small" (listed).
+
+Settling run in run C
+   The settling run started 100.8 ps late at tt and ran away to 240.5 ps
+   (125.6 ps at ss_hot), while the model from the same state settled. The
+   loop bench measured -1.28 fC a cycle at zero error and 4.5 uA of
+   proportional current against about 10 uA designed. Both come from the
+   two causes found in the pulse guard section below: the guard's timer
+   counts the reset overlap, and the loop decks start with vdd at zero.
+
