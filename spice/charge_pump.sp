@@ -126,19 +126,30 @@ Mnp4 nb4 n4 vdd vdd pmos_rvt l=20n nfin=1
 Mnn4 nb4 n4 vss vss nmos_rvt l=20n nfin=1
 
 * pulse guard
-* any pump pulse, low while the pfd is reset
-Mxp1 x1 up vdd vdd pmos_rvt l=20n nfin=2
-Mxp2 idle dn x1 vdd pmos_rvt l=20n nfin=2
-Mxn1 idle up vss vss nmos_lvt l=20n nfin=2
-Mxn2 idle dn vss vss nmos_lvt l=20n nfin=2
-* rc timer, slow charge while a pulse lasts, fast reset when the pfd resets
-* lvt gates and 20k keep the cut-off near 185 ps at ss_hot, where the gates
-* alone take about 120 ps
-Mtcp tp idle vdd vdd pmos_lvt l=20n nfin=2
+* same is high while up and dn agree, so the timer sees only the phase
+* error and never the pfd's reset overlap
+* one fin inverters, they only clear the timer and load up and dn lightly
+Mip upbar up vdd vdd pmos_rvt l=20n nfin=1
+Min upbar up vss vss nmos_rvt l=20n nfin=1
+Mjp dnbar dn vdd vdd pmos_rvt l=20n nfin=1
+Mjn dnbar dn vss vss nmos_rvt l=20n nfin=1
+* xnor pull-up, both high or both low, two fins to clear fast at the late edge
+Mxp1 x1 upbar vdd vdd pmos_lvt l=20n nfin=2
+Mxp2 same dnbar x1 vdd pmos_lvt l=20n nfin=2
+Mxp3 x2 up vdd vdd pmos_rvt l=20n nfin=2
+Mxp4 same dn x2 vdd pmos_rvt l=20n nfin=2
+* xnor pull-down, exactly one high, lvt since it starts the timer
+Mxn1 same up x3 vss nmos_lvt l=20n nfin=2
+Mxn2 x3 dnbar vss vss nmos_lvt l=20n nfin=2
+Mxn3 same dn x4 vss nmos_lvt l=20n nfin=2
+Mxn4 x4 upbar vss vss nmos_lvt l=20n nfin=2
+* rc timer, slow charge while exactly one of up and dn is high, fast reset
+* otherwise
+Mtcp tp same vdd vdd pmos_lvt l=20n nfin=2
 Rtc tp tm {20k*rscale}
-Mtcn tm idle vss vss nmos_rvt l=20n nfin=2
+Mtcn tm same vss vss nmos_rvt l=20n nfin=2
 Ctc tm vss {4f*cscale}
-* allow falls once a pulse outlasts the timer and returns when idle clears it
+* allow falls once a pulse outlasts the timer and returns when same clears it
 Mgp1 allow tm vdd vdd pmos_rvt l=20n nfin=2
 Mgp2 allow guard vdd vdd pmos_rvt l=20n nfin=2
 Mgn1 allow tm gk vss nmos_lvt l=20n nfin=2
@@ -203,7 +214,7 @@ Cw30 nb2 vss {cwire*cscale}
 Cw31 nb3 vss {cwire*cscale}
 Cw32 nb4 vss {cwire*cscale}
 Cw33 x1 vss {cwire*cscale}
-Cw34 idle vss {cwire*cscale}
+Cw34 same vss {cwire*cscale}
 Cw35 tp vss {cwire*cscale}
 Cw36 allow vss {cwire*cscale}
 Cw37 gk vss {cwire*cscale}
@@ -233,4 +244,11 @@ Cw60 gr3 vss {cwire*cscale}
 Cw61 pg vss {cwire*cscale}
 Cw62 vbg vss {cwire*cscale}
 Cw63 gd vss {cwire*cscale}
+Cw64 upbar vss {cwire*cscale}
+Cw65 dnbar vss {cwire*cscale}
+Cw66 x2 vss {cwire*cscale}
+Cw67 x3 vss {cwire*cscale}
+Cw68 x4 vss {cwire*cscale}
+Cw69 tm vss {cwire*cscale}
+Cw70 r vss {cwire*cscale}
 .ends
