@@ -146,7 +146,8 @@ Mxn4 x4 upbar vss vss nmos_lvt l=20n nfin=2
 * rc timer, slow charge while exactly one of up and dn is high, fast reset
 * otherwise
 Mtcp tp same vdd vdd pmos_lvt l=20n nfin=2
-Rtc tp tm {20k*rscale}
+* 21k puts the later (dn) cut-off at 195 ps at ss_hot, 22k gave 199 ps
+Rtc tp tm {21k*rscale}
 Mtcn tm same vss vss nmos_rvt l=20n nfin=2
 Ctc tm vss {4f*cscale}
 * allow falls once a pulse outlasts the timer and returns when same clears it
