@@ -27,7 +27,7 @@ GAIN_CODES = (4, 0, 7)
 NOMINAL_GAIN = 4
 SEEDS = (1, 2, 3, 4, 5)
 SEEDED_CELLS = ("pfd", "charge_pump", "dac")
-WORKERS = 1
+WORKERS = 2
 
 # codes 32 to 96 of the lock band must bracket F_LOCK
 WINDOW_CODES = (32, 96)
@@ -328,9 +328,61 @@ def guard_deck(header, netlist):
     return "\n".join(lines) + "\n"
 
 
-def pfd_nodesets():
-    return (".nodeset v(up)=0 v(dn)=0 v(xpfd.rst)=0 v(xpfd.rsb)={vdd} v(xpfd.upb)={vdd} "
-            "v(xpfd.dnb)={vdd} v(xpfd.uparm)={vdd} v(xpfd.dnarm)={vdd} v(vbn)=0.35")
+# the pfd's nodes with ref, fb, up and dn low and the reset released
+PFD_RESET_STATE = {
+    "upa": 1, "uparm": 1, "upb": 1, "upe": 0,
+    "dna": 1, "dnarm": 1, "dnb": 1, "dne": 0,
+    "rsb": 1, "rsn": 0, "rd1": 0, "rd2": 1, "rst": 0,
+}
+HELD_OUTPUTS = {"xup_low": "up", "xdn_low": "dn"}
+OP_TABLE = "OPTABLE"
+
+
+def operating_point_deck(lines):
+    """The deck's circuit with up and dn held low in place of the pfd, for its operating point.
+
+    The table's name is filled in when the deck is run.
+    """
+    lines = lines + ["* up and dn held low where the pfd will be"] + [
+        f"{name} 0 vdd vdd {node} INVx1_ASAP7_75t_R" for name, node in HELD_OUTPUTS.items()
+    ] + [".nodeset v(vbn)=0.35", ".control", "op", f"print all > {OP_TABLE}", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_operating_point(text):
+    """Node voltages from ngspice's 'print all' after op, the held outputs' own nodes left out."""
+    voltages = {}
+    for line in text.splitlines():
+        if not line.strip() or set(line.strip()) <= set("-"):
+            continue
+        fields = line.split("=")
+        if len(fields) != 2:
+            raise ValueError(f"unparsed operating point line: {line.strip()}")
+        node = fields[0].strip().lower()
+        value = float(fields[1])
+        if not math.isfinite(value):
+            raise ValueError(f"{node} is not finite at the operating point")
+        if "#" in node or node.startswith(tuple(f"{name}." for name in HELD_OUTPUTS)):
+            continue
+        voltages[node] = value
+    for node in ("vdd", "vc", "vbn", "vref", "up", "dn"):
+        if node not in voltages:
+            raise ValueError(f"the operating point lacks {node}")
+    return voltages
+
+
+def initial_conditions(voltages):
+    """.ic lines for every node of the operating point and the pfd's reset state.
+
+    The transient's own operating point then solves only the devices' inner
+    nodes, which .ic cannot reach. Under uic those started at zero and their
+    charge kicked vc by 6 mV at the first step.
+    """
+    vdd = voltages["vdd"]
+    values = dict(voltages)
+    for node, level in PFD_RESET_STATE.items():
+        values[f"xpfd.{node}"] = level * vdd
+    return [f".ic v({node})={value:.6e}" for node, value in sorted(values.items())]
 
 
 def clock_points(start, cycles, stop_from=None, stop_cycles=0):
@@ -345,14 +397,13 @@ def clock_points(start, cycles, stop_from=None, stop_cycles=0):
     return points
 
 
-def static_charge_deck(header, netlist, cycles, drop):
+def static_charge_deck(header, netlist, cycles, drop, start=None):
     lines = [
         "pump static charge at zero phase error",
         f".include {header}",
         f".include {netlist}",
         "vsup vdd 0 {vdd}",
         "xbias vdd 0 vbn vbp vref bias",
-        "xpfd vdd 0 ref fb up dn pfd",
         "xcp vdd 0 up dn en guard n0 n1 n2 n3 n4 g0 g1 g2 vref vbp vc charge_pump",
         f"vvc vdd vc dc {drop:.6f}",
         ".options itl1=1000 itl2=1000 method=trap",
@@ -363,7 +414,10 @@ def static_charge_deck(header, netlist, cycles, drop):
     lines += stimulus("ref", "ref", clock) + stimulus("fb", "fb", clock)
     lines += static_level("en", 1) + static_level("guard", 1)
     lines += static_bits("n", N_LOCK, 5) + static_bits("g", NOMINAL_GAIN, 3)
-    lines += [pfd_nodesets(), f".tran 1p {1e-9 + cycles * TREF:.6g} 0 5p",
+    if start is None:
+        return operating_point_deck(lines)
+    lines += ["xpfd vdd 0 ref fb up dn pfd"] + initial_conditions(start)
+    lines += [f".tran 1p {1e-9 + cycles * TREF:.6g} 0 5p",
               ".control", "run", "wrdata static.txt i(vvc) v(up) v(dn)", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -426,7 +480,7 @@ def ring_conductance(vc_static, vc_ring, r_load):
     return (vc_static - vc_ring) / (r_load * vc_ring)
 
 
-def spur_deck(header, netlist, code, ring_c, ring_g, stop_reference):
+def spur_deck(header, netlist, code, ring_c, ring_g, stop_reference, start=None, data="spur.txt"):
     cycles = SETTLE_CYCLES + SPUR_CYCLES + (STOP_CYCLES + AFTER_CYCLES if stop_reference else 0)
     stop_from = SETTLE_CYCLES + SPUR_CYCLES if stop_reference else None
     lines = [
@@ -435,7 +489,6 @@ def spur_deck(header, netlist, code, ring_c, ring_g, stop_reference):
         f".include {netlist}",
         "vsup vdd 0 {vdd}",
         "xbias vdd 0 vbn vbp vref bias",
-        "xpfd vdd 0 ref fb up dn pfd",
         "xcp vdd 0 up dn en guard n0 n1 n2 n3 n4 g0 g1 g2 vref vbp vc charge_pump",
         "xdac vdd 0 d0 d1 d2 d3 d4 d5 d6 vref vc dac",
         "* the ring's control gates, measured at this corner and band",
@@ -445,22 +498,20 @@ def spur_deck(header, netlist, code, ring_c, ring_g, stop_reference):
         "Cwref ref 0 {cwire*cscale}",
         "Cwfb fb 0 {cwire*cscale}",
     ]
-    start = 1e-9
-    lines += stimulus("ref", "ref", clock_points(start, cycles, stop_from, STOP_CYCLES))
-    lines += stimulus("fb", "fb", clock_points(start, cycles))
+    start_time = 1e-9
+    lines += stimulus("ref", "ref", clock_points(start_time, cycles, stop_from, STOP_CYCLES))
+    lines += stimulus("fb", "fb", clock_points(start_time, cycles))
     lines += static_level("en", 1) + static_level("guard", 1)
     lines += static_bits("n", N_LOCK, 5) + static_bits("g", NOMINAL_GAIN, 3)
 
     # the lsb pattern steps one clock-to-output after each reference edge and
     # holds while the reference is stopped
     codes = []
-    value = code
     for i in range(cycles):
         if stop_from is not None and stop_from <= i < stop_from + STOP_CYCLES:
             codes.append(None)
             continue
-        value = code + (i % 2)
-        codes.append(value)
+        codes.append(code + (i % 2))
     for k in range(7):
         points = [(0.0, (code >> k) & 1)]
         for i, value in enumerate(codes):
@@ -468,14 +519,17 @@ def spur_deck(header, netlist, code, ring_c, ring_g, stop_reference):
                 continue
             bit = (value >> k) & 1
             if bit != points[-1][1]:
-                edge = start + i * TREF + DAC_DELAY
+                edge = start_time + i * TREF + DAC_DELAY
                 points += [(edge, points[-1][1]), (edge + 20e-12, bit)]
-        points.append((start + cycles * TREF, points[-1][1]))
+        points.append((start_time + cycles * TREF, points[-1][1]))
         lines += stimulus(f"d{k}", f"d{k}", points)
-    stop = start + cycles * TREF
+    if start is None:
+        return operating_point_deck(lines)
+    stop = start_time + cycles * TREF
     # a 10 ps step limit stopped at the first edge on the bias node vbn
-    lines += [pfd_nodesets(), f".tran 1p {stop:.6g} 0 5p",
-              ".control", "run", "wrdata spur.txt v(vc) v(up) v(dn)", "quit", ".endc", ".end"]
+    lines += ["xpfd vdd 0 ref fb up dn pfd"] + initial_conditions(start)
+    lines += [f".tran 1p {stop:.6g} 0 5p",
+              ".control", "run", f"wrdata {data} v(vc) v(up) v(dn)", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -521,6 +575,24 @@ def run_transient(workdir, name, text, data, stop):
             continue
         return t, values
     raise RuntimeError(f"{name}: every attempt failed ({'; '.join(failures)})")
+
+
+def start_state(workdir, name, text):
+    """Operating point of an op deck, retried with a shunt and no vbn nodeset."""
+    path = workdir / f"{name}_op.txt"
+    failures = []
+    for label, change in (("as written", lambda text: text), ("10 GOhm shunt, no vbn nodeset", shunted)):
+        if path.exists():
+            path.unlink()
+        try:
+            run_deck(workdir, f"{name}_op", change(text).replace(OP_TABLE, path.name))
+            if not path.is_file():
+                raise RuntimeError("no operating point written")
+            return read_operating_point(path.read_text())
+        except (RuntimeError, ValueError) as error:
+            failures.append(f"{label}: {error}")
+            log(f"pump: {name}_op failed ({label}): {error}")
+    raise RuntimeError(f"{name}_op: every attempt failed ({'; '.join(failures)})")
 
 
 # parts of the bench
@@ -572,7 +644,9 @@ def guard(workdir, header, netlist, vdd):
 def static_charge(workdir, header, netlist, drop):
     cycles = 6
     stop = 1e-9 + cycles * TREF
-    t, values = run_transient(workdir, "static", static_charge_deck(header, netlist, cycles, drop), "static.txt", stop)
+    start = start_state(workdir, "static", static_charge_deck(header, netlist, cycles, drop))
+    text = static_charge_deck(header, netlist, cycles, drop, start)
+    t, values = run_transient(workdir, "static", text, "static.txt", stop)
     sink = net_charge(t, values[:, 0], stop - 2 * TREF - 0.5e-9, stop - 0.5e-9) / 2
     return {"static_sink_charge_fc": sink * 1e15, "static_charge_fc": abs(sink) * 1e15}
 
@@ -610,8 +684,9 @@ def ring_load(workdir, header, netlist, band, vc):
 def spur_run(workdir, header, netlist, name, code, load, stop_reference):
     cycles = SETTLE_CYCLES + SPUR_CYCLES + (STOP_CYCLES + AFTER_CYCLES if stop_reference else 0)
     stop = 1e-9 + cycles * TREF
-    text = spur_deck(header, netlist, code, *load, stop_reference)
-    t, values = run_transient(workdir, name, text.replace("spur.txt", f"{name}.txt"), f"{name}.txt", stop)
+    start = start_state(workdir, name, spur_deck(header, netlist, code, *load, stop_reference))
+    text = spur_deck(header, netlist, code, *load, stop_reference, start, f"{name}.txt")
+    t, values = run_transient(workdir, name, text, f"{name}.txt", stop)
     return t, values[:, 0]
 
 

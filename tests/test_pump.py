@@ -263,3 +263,60 @@ def test_retry_with_a_smaller_step_changes_only_the_step():
 def test_retry_with_a_shunt_drops_only_the_vbn_nodeset():
     text = pump.shunted(DECK)
     assert "rshunt=1e10" in text and "v(vbn)" not in text and "v(up)=0" in text and " 0 2p" in text
+
+
+# start state
+
+OPERATING_POINT = """d0 = 1.106658e-07
+vdd = 7.000000e-01
+vc = 4.992349e-01
+vbn = 3.468e-01
+vref = 3.47e-01
+up = 1.139665e-07
+dn = 1.139665e-07
+xcp.vbl = 2.2e-01
+n.xcp.mu0#di = 1.749319e-01
+vsup#branch = -1.2e-05
+xup_low.inner = 3.0e-01
+"""
+
+
+def test_operating_point_keeps_nodes_and_drops_inner_and_held_nodes():
+    voltages = pump.read_operating_point(OPERATING_POINT)
+    assert voltages["vc"] == pytest.approx(0.4992349)
+    assert voltages["xcp.vbl"] == pytest.approx(0.22)
+    assert not any("#" in node or node.startswith("xup_low.") for node in voltages)
+    assert len(voltages) == 8
+
+
+@pytest.mark.parametrize("text", [
+    OPERATING_POINT.replace("vc = 4.992349e-01\n", ""),
+    OPERATING_POINT.replace("vdd = 7.000000e-01\n", ""),
+    OPERATING_POINT + "xcp.vx = nan\n",
+    OPERATING_POINT + "xcp.vx 0.3\n",
+    OPERATING_POINT + "xcp.vx = garbled\n",
+    "",
+])
+def test_operating_point_missing_or_garbled_fails(text):
+    with pytest.raises(ValueError):
+        pump.read_operating_point(text)
+
+
+def test_initial_conditions_put_the_pfd_in_reset_at_the_supply():
+    voltages = pump.read_operating_point(OPERATING_POINT.replace("vdd = 7.000000e-01", "vdd = 6.650000e-01"))
+    lines = pump.initial_conditions(voltages)
+    values = {line.split("v(")[1].split(")")[0]: float(line.split("=")[1]) for line in lines}
+    assert values["xpfd.upb"] == pytest.approx(0.665) and values["xpfd.dnb"] == pytest.approx(0.665)
+    assert values["xpfd.rst"] == 0 and values["xpfd.rd1"] == 0 and values["xpfd.rd2"] == pytest.approx(0.665)
+    assert values["vc"] == pytest.approx(0.4992349) and values["vdd"] == pytest.approx(0.665)
+    assert all(line.startswith(".ic v(") for line in lines)
+
+
+def test_spur_decks_hold_the_pfd_out_of_the_operating_point_only():
+    held = pump.spur_deck("h.spice", "n.spice", 48, 20e-15, 1e-6, False)
+    assert "xpfd " not in held and "xup_low 0 vdd vdd up" in held and "xdn_low 0 vdd vdd dn" in held
+    assert "print all > " + pump.OP_TABLE in held and ".tran" not in held
+    run = pump.spur_deck("h.spice", "n.spice", 48, 20e-15, 1e-6, False, pump.read_operating_point(OPERATING_POINT), "s.txt")
+    assert "xpfd vdd 0 ref fb up dn pfd" in run and "xup_low" not in run
+    assert ".ic v(xpfd.upb)=7.000000e-01" in run and ".ic v(vc)=4.992349e-01" in run
+    assert " uic" not in run and "wrdata s.txt" in run
