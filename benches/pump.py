@@ -209,24 +209,43 @@ def seeded_netlist(text, cells, seed, sigma):
     return "\n".join(out) + "\n"
 
 
-def find_lock_band(measure_codes, first=FIRST_BAND, target=F_LOCK, steps=MAX_BAND_STEPS):
+def find_lock_band(measure, first=FIRST_BAND, target=F_LOCK, steps=MAX_BAND_STEPS):
     """Band whose window codes bracket target, stepping from first.
 
-    measure_codes(band) returns the frequencies at the two window codes.
+    measure(band, codes) returns the frequencies at those codes. The first
+    band is measured at both window codes. After a step the search knows on
+    which side target lies, so it measures the near end first and takes the
+    other only if that end passes target, which saves a ring run a band.
     """
+    bottom, top = WINDOW_CODES
     band = first
     tried = set()
+    direction = 0
     for _ in range(steps):
         if band in tried or not 0 <= band <= 15:
             break
         tried.add(band)
-        low, high = measure_codes(band)
+        if direction == 0:
+            low, high = measure(band, (bottom, top))
+        elif direction > 0:
+            (high,) = measure(band, (top,))
+            if high < target:
+                band += 1
+                continue
+            (low,) = measure(band, (bottom,))
+        else:
+            (low,) = measure(band, (bottom,))
+            if low > target:
+                band -= 1
+                continue
+            (high,) = measure(band, (top,))
         if not low < high:
-            raise ValueError(f"band {band} does not rise from code {WINDOW_CODES[0]} to {WINDOW_CODES[1]}")
+            raise ValueError(f"band {band} does not rise from code {bottom} to {top}")
         if low <= target <= high:
             return band, low, high
-        band += 1 if high < target else -1
-    raise ValueError(f"no band brackets {target / 1e9:.2f} GHz between codes {WINDOW_CODES[0]} and {WINDOW_CODES[1]}")
+        direction = 1 if high < target else -1
+        band += direction
+    raise ValueError(f"no band brackets {target / 1e9:.2f} GHz between codes {bottom} and {top}")
 
 
 def lock_code(low, high, target=F_LOCK, codes=WINDOW_CODES):
@@ -652,11 +671,11 @@ def static_charge(workdir, header, netlist, drop):
 
 
 def lock_band(workdir, header, netlist, vdd):
-    def measure_codes(band):
-        result = ring.measure(workdir, header, netlist, [(band, code) for code in WINDOW_CODES], vdd, WORKERS)
-        low, high = (result[band, code]["f_hz"] for code in WINDOW_CODES)
-        log(f"pump: band {band} {low / 1e9:.4f} to {high / 1e9:.4f} GHz at codes {WINDOW_CODES}")
-        return low, high
+    def measure_codes(band, codes):
+        result = ring.measure(workdir, header, netlist, [(band, code) for code in codes], vdd, WORKERS)
+        frequencies = tuple(result[band, code]["f_hz"] for code in codes)
+        log(f"pump: band {band} " + ", ".join(f"{f / 1e9:.4f}" for f in frequencies) + f" GHz at codes {codes}")
+        return frequencies
 
     band, low, high = find_lock_band(measure_codes)
     code = lock_code(low, high)

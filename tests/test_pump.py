@@ -226,21 +226,61 @@ def fake_ring(band, code):
     return 2.0e9 + 0.3e9 * band + 0.6e9 * code / 127
 
 
+class FakeRing:
+    def __init__(self, step=0.3e9):
+        self.step = step
+        self.runs = []
+
+    def __call__(self, band, codes):
+        self.runs += [(band, code) for code in codes]
+        return tuple(2.0e9 + self.step * band + 0.6e9 * code / 127 for code in codes)
+
+
 @pytest.mark.parametrize("first", [3, 11, 15])
 def test_lock_band_found_from_either_side(first):
-    def codes(band):
-        return tuple(fake_ring(band, code) for code in pump.WINDOW_CODES)
-    band, low, high = pump.find_lock_band(codes, first, 4.0e9)
+    band, low, high = pump.find_lock_band(FakeRing(), first, 4.0e9)
     assert low <= 4.0e9 <= high
     assert band == 6
     assert pump.lock_code(low, high, 4.0e9) == pytest.approx((4.0e9 - 2.0e9 - 0.3e9 * 6) / 0.6e9 * 127)
 
 
-def test_lock_band_out_of_range_fails():
-    def codes(band):
-        return tuple(fake_ring(band, code) for code in pump.WINDOW_CODES)
+def test_lock_band_search_measures_one_end_of_a_band_passed():
+    # band 6 holds 4.0 GHz; from 3 upward bands 4 and 5 need only code 96,
+    # from 11 downward bands 10 to 7 need only code 32
+    ring = FakeRing()
+    pump.find_lock_band(ring, 3, 4.0e9)
+    assert ring.runs == [(3, 32), (3, 96), (4, 96), (5, 96), (6, 96), (6, 32)]
+    ring = FakeRing()
+    pump.find_lock_band(ring, 11, 4.0e9)
+    assert ring.runs == [(11, 32), (11, 96)] + [(band, 32) for band in (10, 9, 8, 7, 6)] + [(6, 96)]
+
+
+def test_lock_band_found_at_the_first_band_in_one_pair():
+    ring = FakeRing()
+    assert pump.find_lock_band(ring, 6, 4.0e9)[0] == 6
+    assert ring.runs == [(6, 32), (6, 96)]
+
+
+def test_lock_band_gap_between_bands_fails():
+    # bands 0.8 GHz apart leave 3.9 to 3.95 GHz between band 2's top and band 3's bottom
     with pytest.raises(ValueError):
-        pump.find_lock_band(codes, 11, 9.0e9)
+        pump.find_lock_band(FakeRing(step=0.8e9), 0, 2.0e9 + 0.8e9 * 2 + 0.6e9 * 96 / 127 + 0.1e9)
+    with pytest.raises(ValueError):
+        pump.find_lock_band(FakeRing(step=0.8e9), 6, 2.0e9 + 0.8e9 * 2 + 0.6e9 * 96 / 127 + 0.1e9)
+
+
+def test_lock_band_out_of_range_fails():
+    with pytest.raises(ValueError):
+        pump.find_lock_band(FakeRing(), 11, 9.0e9)
+    with pytest.raises(ValueError):
+        pump.find_lock_band(FakeRing(), 3, 1.0e9)
+
+
+def test_lock_band_that_falls_with_code_fails():
+    def falling(band, codes):
+        return tuple(6.0e9 - 0.01e9 * code for code in codes)
+    with pytest.raises(ValueError):
+        pump.find_lock_band(falling, 11, 5.5e9)
 
 
 def test_ring_conductance_from_its_drop():
