@@ -226,21 +226,61 @@ def fake_ring(band, code):
     return 2.0e9 + 0.3e9 * band + 0.6e9 * code / 127
 
 
+class FakeRing:
+    def __init__(self, step=0.3e9):
+        self.step = step
+        self.runs = []
+
+    def __call__(self, band, codes):
+        self.runs += [(band, code) for code in codes]
+        return tuple(2.0e9 + self.step * band + 0.6e9 * code / 127 for code in codes)
+
+
 @pytest.mark.parametrize("first", [3, 11, 15])
 def test_lock_band_found_from_either_side(first):
-    def codes(band):
-        return tuple(fake_ring(band, code) for code in pump.WINDOW_CODES)
-    band, low, high = pump.find_lock_band(codes, first, 4.0e9)
+    band, low, high = pump.find_lock_band(FakeRing(), first, 4.0e9)
     assert low <= 4.0e9 <= high
     assert band == 6
     assert pump.lock_code(low, high, 4.0e9) == pytest.approx((4.0e9 - 2.0e9 - 0.3e9 * 6) / 0.6e9 * 127)
 
 
-def test_lock_band_out_of_range_fails():
-    def codes(band):
-        return tuple(fake_ring(band, code) for code in pump.WINDOW_CODES)
+def test_lock_band_search_measures_one_end_of_a_band_passed():
+    # band 6 holds 4.0 GHz; from 3 upward bands 4 and 5 need only code 96,
+    # from 11 downward bands 10 to 7 need only code 32
+    ring = FakeRing()
+    pump.find_lock_band(ring, 3, 4.0e9)
+    assert ring.runs == [(3, 32), (3, 96), (4, 96), (5, 96), (6, 96), (6, 32)]
+    ring = FakeRing()
+    pump.find_lock_band(ring, 11, 4.0e9)
+    assert ring.runs == [(11, 32), (11, 96)] + [(band, 32) for band in (10, 9, 8, 7, 6)] + [(6, 96)]
+
+
+def test_lock_band_found_at_the_first_band_in_one_pair():
+    ring = FakeRing()
+    assert pump.find_lock_band(ring, 6, 4.0e9)[0] == 6
+    assert ring.runs == [(6, 32), (6, 96)]
+
+
+def test_lock_band_gap_between_bands_fails():
+    # bands 0.8 GHz apart leave 3.9 to 3.95 GHz between band 2's top and band 3's bottom
     with pytest.raises(ValueError):
-        pump.find_lock_band(codes, 11, 9.0e9)
+        pump.find_lock_band(FakeRing(step=0.8e9), 0, 2.0e9 + 0.8e9 * 2 + 0.6e9 * 96 / 127 + 0.1e9)
+    with pytest.raises(ValueError):
+        pump.find_lock_band(FakeRing(step=0.8e9), 6, 2.0e9 + 0.8e9 * 2 + 0.6e9 * 96 / 127 + 0.1e9)
+
+
+def test_lock_band_out_of_range_fails():
+    with pytest.raises(ValueError):
+        pump.find_lock_band(FakeRing(), 11, 9.0e9)
+    with pytest.raises(ValueError):
+        pump.find_lock_band(FakeRing(), 3, 1.0e9)
+
+
+def test_lock_band_that_falls_with_code_fails():
+    def falling(band, codes):
+        return tuple(6.0e9 - 0.01e9 * code for code in codes)
+    with pytest.raises(ValueError):
+        pump.find_lock_band(falling, 11, 5.5e9)
 
 
 def test_ring_conductance_from_its_drop():
@@ -263,3 +303,60 @@ def test_retry_with_a_smaller_step_changes_only_the_step():
 def test_retry_with_a_shunt_drops_only_the_vbn_nodeset():
     text = pump.shunted(DECK)
     assert "rshunt=1e10" in text and "v(vbn)" not in text and "v(up)=0" in text and " 0 2p" in text
+
+
+# start state
+
+OPERATING_POINT = """d0 = 1.106658e-07
+vdd = 7.000000e-01
+vc = 4.992349e-01
+vbn = 3.468e-01
+vref = 3.47e-01
+up = 1.139665e-07
+dn = 1.139665e-07
+xcp.vbl = 2.2e-01
+n.xcp.mu0#di = 1.749319e-01
+vsup#branch = -1.2e-05
+xup_low.inner = 3.0e-01
+"""
+
+
+def test_operating_point_keeps_nodes_and_drops_inner_and_held_nodes():
+    voltages = pump.read_operating_point(OPERATING_POINT)
+    assert voltages["vc"] == pytest.approx(0.4992349)
+    assert voltages["xcp.vbl"] == pytest.approx(0.22)
+    assert not any("#" in node or node.startswith("xup_low.") for node in voltages)
+    assert len(voltages) == 8
+
+
+@pytest.mark.parametrize("text", [
+    OPERATING_POINT.replace("vc = 4.992349e-01\n", ""),
+    OPERATING_POINT.replace("vdd = 7.000000e-01\n", ""),
+    OPERATING_POINT + "xcp.vx = nan\n",
+    OPERATING_POINT + "xcp.vx 0.3\n",
+    OPERATING_POINT + "xcp.vx = garbled\n",
+    "",
+])
+def test_operating_point_missing_or_garbled_fails(text):
+    with pytest.raises(ValueError):
+        pump.read_operating_point(text)
+
+
+def test_initial_conditions_put_the_pfd_in_reset_at_the_supply():
+    voltages = pump.read_operating_point(OPERATING_POINT.replace("vdd = 7.000000e-01", "vdd = 6.650000e-01"))
+    lines = pump.initial_conditions(voltages)
+    values = {line.split("v(")[1].split(")")[0]: float(line.split("=")[1]) for line in lines}
+    assert values["xpfd.upb"] == pytest.approx(0.665) and values["xpfd.dnb"] == pytest.approx(0.665)
+    assert values["xpfd.rst"] == 0 and values["xpfd.rd1"] == 0 and values["xpfd.rd2"] == pytest.approx(0.665)
+    assert values["vc"] == pytest.approx(0.4992349) and values["vdd"] == pytest.approx(0.665)
+    assert all(line.startswith(".ic v(") for line in lines)
+
+
+def test_spur_decks_hold_the_pfd_out_of_the_operating_point_only():
+    held = pump.spur_deck("h.spice", "n.spice", 48, 20e-15, 1e-6, False)
+    assert "xpfd " not in held and "xup_low 0 vdd vdd up" in held and "xdn_low 0 vdd vdd dn" in held
+    assert "print all > " + pump.OP_TABLE in held and ".tran" not in held
+    run = pump.spur_deck("h.spice", "n.spice", 48, 20e-15, 1e-6, False, pump.read_operating_point(OPERATING_POINT), "s.txt")
+    assert "xpfd vdd 0 ref fb up dn pfd" in run and "xup_low" not in run
+    assert ".ic v(xpfd.upb)=7.000000e-01" in run and ".ic v(vc)=4.992349e-01" in run
+    assert " uic" not in run and "wrdata s.txt" in run
