@@ -38,7 +38,7 @@ F_TARGET = N_DIV * FREF
 FRACTION_BITS = 12
 PUMP_GAIN = 4
 LOCK_CYCLES = 32
-WORKERS = 2
+WORKERS = int(os.environ.get("LOOP_WORKERS", "2"))
 
 # whole transistor loop
 KI = 8
@@ -56,7 +56,10 @@ PAIR_TRIES = 4
 # settling run
 SETTLE_ENABLE = 40e-9
 SETTLE_STEP = 5e-12
-SETTLE_CODE_STEP = -0.2
+# frequency step at the enable, LSB; the gear settles only from within about
+# half an LSB of the closed-loop code, and the plan allows 0.2
+SETTLE_CODE_STEP = -0.15
+STEP_LIMIT = 0.2
 SETTLE_BAND = 15e-12
 SETTLE_WITHIN = 150e-9
 LIMIT_CYCLE = 10e-12
@@ -64,7 +67,7 @@ GEARS = range(4, 11)
 FIT_CODES = (-3, 0, 1, 4)
 EDGE_GAIN = 35.0
 REFERENCE_LAG = 15e-12
-TRIALS = ("settling_trial1", "settling_trial2")
+TRIALS = ("settling_trial1", "settling_trial2", "settling_trial3")
 TRIAL_TOLERANCE = 0.05
 FEEDBACK_INVERTER = 10e-12
 
@@ -224,7 +227,19 @@ def msb_first(prefix, width):
 def tie(name, level):
     # a register bit through 1 kOhm, as in the ring bench; a tie cell's inner
     # gate node holds by leakage and stopped the ff_cold runs
-    return f"Vtie_{name} {name}_source 0 {{{level}*vdd}}\nRtie_{name} {name}_source {name} {{1k*rscale}}"
+    return (f"Vtie_{name} {name}_source 0 {{{level}*vdd}}\n"
+            f"Rtie_{name} {name}_source {name} {{1k*rscale}}\n"
+            + start_at({f"{name}_source": level, name: level}))
+
+
+def start_at(levels):
+    """.ic line for nets whose driven level at time zero is known, as fractions of vdd.
+
+    Under uic a net without .ic starts at 0 V. A supply that starts there
+    ramps with the first step and kicks every capacitor hung on it (the
+    pump's Cz threw its matching loop off for tens of nanoseconds).
+    """
+    return ".ic " + " ".join(f"v({net})={{{level}*vdd}}" for net, level in levels.items())
 
 
 def common_lines(env):
@@ -236,6 +251,7 @@ def common_lines(env):
         f".include {ROOT / 'spice/farin_analog.sp'}",
         "Vdd vdd 0 {vdd}",
         "Vddl vddl 0 {vdd}",
+        start_at({"vdd": 1, "vddl": 1}),
     ]
 
 
@@ -531,6 +547,7 @@ def reference_lines(ref_delay):
         f"Vref ref_source 0 pulse(0 {{vdd}} {ref_delay:.6e} 20p 20p {0.5 / FREF - 20e-12:.6e} {1 / FREF:.6e})",
         "Xref1 0 vddl ref_source ref_bar INVx1_ASAP7_75t_R",
         "Xref2 0 vddl ref_bar ref INVx2_ASAP7_75t_R",
+        start_at({"ref_source": 0, "ref_bar": 1, "ref": 0}),
     ]
 
 
@@ -539,6 +556,7 @@ def integral_lines(vvp, t_enable, guard, run_net="pump_en"):
         "* loop enable",
         f"Vrun run_source 0 pulse({{vdd}} 0 {t_enable:.6e} 20p 20p 1 2)",
         f"Xrun1 0 vddl run_source {run_net} INVx1_ASAP7_75t_R",
+        start_at({"run_source": 1, run_net: 0, "reset_n": 0}),
         tie("guard", guard),
         "* integral path RTL",
         f"Aclock [ref q {run_net} reset_n] [dclk dq drun dreset_n] bridge_in",
@@ -552,7 +570,9 @@ def integral_lines(vvp, t_enable, guard, run_net="pump_en"):
         ".model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p",
     ] + [line for bit in range(7) for line in (
         f"Xbit{bit}a 0 vddl db{bit} dn{bit} INVx1_ASAP7_75t_R",
-        f"Xbit{bit}b 0 vddl dn{bit} d{bit} INVx2_ASAP7_75t_R")]
+        f"Xbit{bit}b 0 vddl dn{bit} d{bit} INVx2_ASAP7_75t_R",
+        # the bridge puts out zero until the reset's release
+        start_at({f"db{bit}": 0, f"dn{bit}": 1, f"d{bit}": 0}))]
 
 
 def loop_deck(env, band, vvp, ref_delay, t_stop, path, signals, voltages, ports,
@@ -657,6 +677,7 @@ def divider_delay(env):
         f"Vclk clk_source 0 pulse(0 {{vdd}} 0.1n 15p 15p {clock_period / 2 - 15e-12:.6e} {clock_period:.6e})",
         "Xclk1 0 vddl clk_source clk_bar INVx1_ASAP7_75t_R",
         "Xclk2 0 vddl clk_bar clk INVx2_ASAP7_75t_R",
+        start_at({"clk_source": 0, "clk_bar": 1, "clk": 0}),
         "Xdivider vdd 0 clk n0 n1 n2 n3 n4 fb divider",
         "* the top's feedback load, with the reference low",
         tie("ref", 0),
@@ -694,6 +715,7 @@ def pump_charge(env, band, code, ports, voltages):
             f"Vfb fb_source 0 pulse(0 {{vdd}} {1e-9 + skew:.6e} 20p 20p {0.5 / FREF - 20e-12:.6e} {PERIOD:.6e})",
             "Xfb1 0 vddl fb_source fb_bar INVx1_ASAP7_75t_R",
             "Xfb2 0 vddl fb_bar fb INVx2_ASAP7_75t_R",
+            start_at({"fb_source": 0, "fb_bar": 1, "fb": 0}),
         ]
         for bit, level in code_bits(code).items():
             lines.append(tie(bit, level))
@@ -724,6 +746,7 @@ def transistor_node(node):
 # settling run
 
 def settling_deck(env, band, vvp, reference, enable, t_stop, path, voltages, ports, fit, c_ring, offset_cycles):
+    edge_start = divider_start(offset_cycles)
     lines = [f"settling run band {band}"] + common_lines(env) + static_ties(band, N_DIV, ports)
     lines += probed_top("farin_settling", ports, drop=BEHAVIOURAL)
     lines += [
@@ -731,6 +754,7 @@ def settling_deck(env, band, vvp, reference, enable, t_stop, path, voltages, por
         "Vref ref_source 0 pwl(" + " ".join(f"{time:.6e} {level}" for time, level in reference) + ")",
         "Xref1 0 vddl ref_source ref_bar INVx1_ASAP7_75t_R",
         "Xref2 0 vddl ref_bar ref INVx2_ASAP7_75t_R",
+        start_at({"ref_source": 0, "ref_bar": 1, "ref": 0}),
     ]
     lines += integral_lines(vvp, enable, 1, run_net="integral_run")
     lines += [
@@ -751,10 +775,17 @@ def settling_deck(env, band, vvp, reference, enable, t_stop, path, voltages, por
         "Rdivider fb_edge fb_bar {1k*rscale}",
         "Xdivider_out 0 vdd fb_bar fb INVx2_ASAP7_75t_R",
         ".ic v(drift)=0",
+        start_at({"fb_edge": edge_start, "fb_bar": edge_start, "fb": 1 - edge_start}),
     ]
     lines += initial_lines(voltages, keep=transistor_node)
     lines += run_lines(["v(ref)", "v(fb)", "v(fb_edge)", "v(drift)", "v(vc)"], SETTLE_STEP, t_stop, path)
     path.write_text("\n".join(lines) + "\n")
+
+
+def divider_start(offset_cycles):
+    """Level of the behavioural divider's edge at time zero, 0 or 1."""
+    level = 0.5 - 0.5 * math.tanh(EDGE_GAIN * math.sin(2 * math.pi * -offset_cycles / N_DIV))
+    return int(round(level))
 
 
 def settling_reference(offset_cycles, t_stop, phase, shift=0.0):
@@ -1019,6 +1050,9 @@ def two_run(env, ports):
     lock_freq = abs((drift[window][-1] - drift[window][0]) / (ref_edges[-1] - ref_edges[-LOCK_CYCLES - 1])) \
         / F_TARGET * 1e6
     code_error = (f_initial - F_TARGET) / params.lsb_hz
+    if abs(code_error) > STEP_LIMIT:
+        log(f"settling run: the frequency step at the enable is {code_error:+.3f} LSB, "
+            f"beyond {STEP_LIMIT} LSB")
     initial = f_initial
     settle_t, over_t = step_response(ref_edges, errors, cycle_freq, initial, F_TARGET)
 
