@@ -239,6 +239,8 @@ def start_at(levels):
     ramps with the first step and kicks every capacitor hung on it (the
     pump's Cz threw its matching loop off for tens of nanoseconds).
     """
+    if not levels or any(level not in (0, 1) for level in levels.values()):
+        raise BenchError(f"start levels must be 0 or 1 of vdd: {levels}")
     return ".ic " + " ".join(f"v({net})={{{level}*vdd}}" for net, level in levels.items())
 
 

@@ -217,3 +217,82 @@ def test_judge_pair_run_catches_count_and_sign():
     one = loop.judge_pair_run(wrong, time, 0.7)
     two = loop.judge_pair_run(early, time, 0.7)
     assert loop.measure.correction_wrong(one["errors"] - two["errors"], one["charge"] - two["charge"]).all()
+
+
+def test_start_at_known_and_garbled():
+    assert loop.start_at({"vdd": 1, "ref": 0}) == ".ic v(vdd)={1*vdd} v(ref)={0*vdd}"
+    for levels in ({}, {"vdd": 0.5}, {"vdd": -1}, {"vdd": "1"}):
+        with pytest.raises(loop.BenchError):
+            loop.start_at(levels)
+
+
+def test_tie_starts_at_its_level():
+    assert loop.tie("slow", 0).splitlines()[2] == ".ic v(slow_source)={0*vdd} v(slow)={0*vdd}"
+    assert loop.tie("fast", 1).splitlines()[2] == ".ic v(fast_source)={1*vdd} v(fast)={1*vdd}"
+
+
+def test_divider_start_known():
+    # the edge expression at time zero: low half of the sine gives a high edge
+    assert loop.divider_start(0.3) == 1
+    assert loop.divider_start(8.3) == 0
+    assert loop.divider_start(16.3) == 1
+
+
+ENV = {"header": "/x/header.spice", "netlist": "/x/cells.spice", "vdd": 0.7}
+
+
+def start_levels(text):
+    """Fraction of vdd that each net starts at under the deck's .ic lines."""
+    levels = {}
+    for net, level in re.findall(r"v\(([\w.]+)\)=\{(\d)\*vdd\}", text):
+        assert net not in levels, f"{net} has two start levels"
+        levels[net] = int(level)
+    return levels
+
+
+def source_start(line):
+    """Level at time zero of a V source's value, as a fraction of vdd."""
+    value = line.split(None, 3)[3]
+    if value.startswith("{"):
+        return int(value[1])
+    first = re.match(r"(pulse|pwl)\(\{?(\w+)\}?", value)
+    return {"vdd": 1, "0": 0}[first.group(2)]
+
+
+def check_start_state(text):
+    levels = start_levels(text)
+    assert levels["vdd"] == 1 and levels["vddl"] == 1
+    for line in text.splitlines():
+        fields = line.split()
+        if line.startswith("V") and fields[2] == "0" and fields[1] not in ("vdd", "vddl"):
+            if "meter" in fields[0]:
+                continue
+            assert levels[fields[1]] == source_start(line), line
+        if line.startswith("R") and fields[0].startswith("Rtie_"):
+            assert levels[fields[1]] == levels[fields[2]], line
+        if line.startswith("X") and fields[-1].startswith("INVx"):
+            assert levels[fields[4]] == 1 - levels[fields[3]], line
+    return levels
+
+
+def test_loop_deck_starts_every_driven_net(tmp_path):
+    ports = loop.top_ports()
+    deck = tmp_path / "pair_late.cir"
+    loop.loop_deck(ENV, 11, tmp_path / "pair.vvp", 1e-9, 60e-9, deck, ["v(ref)"], {"vc": 0.5}, ports,
+                   guard=1, probed=True)
+    levels = check_start_state(deck.read_text())
+    assert (levels["ref"], levels["pump_en"], levels["guard"], levels["d6"]) == (0, 0, 1, 0)
+
+
+def test_settling_deck_starts_every_driven_net(tmp_path):
+    ports = loop.top_ports()
+    fit = {"centre": 0.5, "a0": 4e9, "a1": -2e9, "a2": 1e9}
+    deck = tmp_path / "settling.cir"
+    for offset, edge in ((0.3, 1), (8.3, 0)):
+        reference, enable = loop.settling_reference(offset, 100e-9, 100e-12)
+        loop.settling_deck(ENV, 11, tmp_path / "settling.vvp", reference, enable, 100e-9, deck,
+                           {"vc": 0.5}, ports, fit, 1e-15, offset)
+        text = deck.read_text()
+        levels = check_start_state(text)
+        assert (levels["fb_edge"], levels["fb"]) == (edge, 1 - edge)
+        assert (levels["pump_en"], levels["integral_run"], levels["gate_en"]) == (1, 0, 0)
