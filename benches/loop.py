@@ -55,7 +55,9 @@ PAIR_TRIES = 4
 
 # settling run
 SETTLE_ENABLE = 40e-9
-SETTLE_STEP = 5e-12
+# at ff_cold a 5 ps step stopped on the sampling flop's arbiter when the held
+# reference met the feedback edge within a picosecond; 2 ps is the loop runs' step
+SETTLE_STEP = 2e-12
 # frequency step at the enable, LSB; the gear settles only from within about
 # half an LSB of the closed-loop code, and the plan allows 0.2
 SETTLE_CODE_STEP = -0.15
