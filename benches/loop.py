@@ -71,6 +71,8 @@ EDGE_GAIN = 35.0
 REFERENCE_LAG = 15e-12
 TRIALS = ("settling_trial1", "settling_trial2", "settling_trial3")
 TRIAL_TOLERANCE = 0.05
+# one period's mean vc moved 0.13 LSB with the sigma-delta's pattern at one code
+HOLD_PERIODS = 4
 FEEDBACK_INVERTER = 10e-12
 
 # transistor pair
@@ -813,8 +815,8 @@ def settling_reference(offset_cycles, t_stop, phase, shift=0.0):
 
 
 def held_frequency(time_axis, vc, enable, fit):
-    """The fit's frequency at the mean vc of the last reference period before the enable."""
-    held = (time_axis > enable - PERIOD) & (time_axis < enable)
+    """The fit's frequency at the mean vc of the last HOLD_PERIODS reference periods before the enable."""
+    held = (time_axis > enable - HOLD_PERIODS * PERIOD) & (time_axis < enable)
     if np.count_nonzero(held) < 10:
         raise BenchError("too few samples before the enable")
     mean = np.trapezoid(vc[held], time_axis[held]) / (time_axis[held][-1] - time_axis[held][0])

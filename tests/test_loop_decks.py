@@ -296,3 +296,19 @@ def test_settling_deck_starts_every_driven_net(tmp_path):
         levels = check_start_state(text)
         assert (levels["fb_edge"], levels["fb"]) == (edge, 1 - edge)
         assert (levels["pump_en"], levels["integral_run"], levels["gate_en"]) == (1, 0, 0)
+
+
+def test_held_frequency_averages_the_hold():
+    fit = {"centre": 0.45, "a0": 4e9, "a1": -2e9, "a2": 0.0}
+    time = np.arange(0, 40e-9, 1e-12)
+    enable = 38e-9
+    vc = np.full_like(time, 0.45)
+    assert loop.held_frequency(time, vc, enable, fit) == pytest.approx(4e9)
+    # a 1 mV step one period before the enable counts a quarter
+    stepped = np.where(time > enable - loop.PERIOD, 0.451, 0.45)
+    assert loop.held_frequency(time, stepped, enable, fit) == pytest.approx(4e9 - 2e9 * 1e-3 / loop.HOLD_PERIODS, rel=1e-6)
+    # vc after the enable is not read
+    later = np.where(time > enable, 0.5, 0.45)
+    assert loop.held_frequency(time, later, enable, fit) == pytest.approx(4e9)
+    with pytest.raises(loop.BenchError):
+        loop.held_frequency(time[:5], vc[:5], enable, fit)
