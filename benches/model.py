@@ -15,6 +15,7 @@ import resource
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -44,14 +45,25 @@ JITTER_LOW = 10e3
 JITTER_HIGH = 100e6
 F_POINTS = np.geomspace(1e3, 125e6, 400)
 BOLTZMANN = 1.380649e-23
-WORKERS = 1
+WORKERS = 2
+
+# ring runs with vc stepped, as measured in the ring's first runs at ss_hot:
+# the period settles within three cycles of the start and two of a step
+RING_STEP = 4e-12
+RING_START = 0.6e-9
+RING_WINDOW_CYCLES = 3.1
+RING_SETTLE_CYCLES = 1.5
+GROUP_FLOOR = {0: 1.0e9, 8: 2.0e9}
+RING_SETTLED = 2e-3
+VC_RAMP = 50e-12
+VC_DRIVE_R = 100
 
 KICK_CHARGE = 0.5e-15
 KICK_WIDTH = 2e-12
 KICKS_OUT = 20
 KICKS_TAIL = 10
 KICK_SPACING = 3.37
-ISF_WARM = 8e-9
+ISF_WARM = 4e-9
 ISF_STEP = 2e-12
 NOISE_PHASES = 16
 VBN_STEP = 5e-3
@@ -65,6 +77,15 @@ class BenchError(RuntimeError):
 
 def log(message):
     print(message, file=sys.stderr)
+
+
+def cpu_minutes():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
+def log_cpu(step):
+    log(f"{step}: {cpu_minutes():.2f} CPU minutes so far")
 
 
 def environment():
@@ -89,10 +110,9 @@ def environment():
     (env["dir"] / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
     env["text"] = Path(env["netlist"]).read_text()
     env["ports"] = subckt_ports(env["text"])
-    # parents are included from the repository, after the leaf cells
-    for parent in ("divider", "vco"):
-        for name, ports in subckt_ports((ROOT / "spice" / f"{parent}.sp").read_text()).items():
-            env["ports"].setdefault(name, ports)
+    # the ring's parent is included from the repository, after the leaf cells
+    for name, ports in subckt_ports((ROOT / "spice" / "vco.sp").read_text()).items():
+        env["ports"].setdefault(name, ports)
     return env
 
 
@@ -138,7 +158,6 @@ EXPECTED = {
     + tuple(f"n{b}" for b in range(5)) + tuple(f"g{b}" for b in range(3)),
     "pfd": ("vdd", "vss", "ref", "fb", "up", "dn"),
     "bbpd": ("vdd", "vss", "ref", "fb", "q"),
-    "divider": ("vdd", "vss", "clk", "out") + tuple(f"n{b}" for b in range(5)),
     "vco_buffer": ("vdd", "vss", "inp", "inn", "out"),
 }
 
@@ -208,9 +227,128 @@ def read_prints(path):
 
 # ring
 
-def band_table(env):
-    jobs = [(band, code) for band in range(16) for code in WINDOW]
-    results = ring.measure(env["dir"], env["header"], env["netlist"], jobs, env["vdd"], WORKERS)
+def level_windows(count, f_guess):
+    """Measurement windows of a staircase of count vc levels, and the run's stop time.
+
+    Times are in cycles of f_guess, the lowest frequency the run may show.
+    """
+    if count < 1:
+        raise BenchError("a ring run needs at least one vc level")
+    if not f_guess > 0:
+        raise BenchError(f"frequency guess {f_guess!r} is not positive")
+    period = 1 / f_guess
+    window, settle = RING_WINDOW_CYCLES * period, RING_SETTLE_CYCLES * period
+    windows = []
+    begin = RING_START + period
+    for _ in range(count):
+        windows.append((begin, begin + window))
+        begin += window + settle
+    return windows, windows[-1][1]
+
+
+def staircase_figures(t, out, vc, lead, lag, vdd, windows):
+    """Frequency, mean vc and stage phase in each window of a staircase run.
+
+    The window's first and last periods must agree within RING_SETTLED,
+    else the ring had not settled on the level and the figure is refused.
+    """
+    figures = []
+    for begin, end in windows:
+        try:
+            whole = ring.window_frequency(t, out, vdd / 2, begin, end, min_cycles=2)
+            edges = crossings(t[(t >= begin) & (t <= end)], out[(t >= begin) & (t <= end)], vdd / 2)
+            periods = np.diff(edges)
+            phase = ring.stage_phase_deg(t, lead, lag, begin, end)
+            level = ring.window_mean(t, vc, begin, end)
+        except ValueError as error:
+            raise BenchError(f"window {begin * 1e9:.2f} to {end * 1e9:.2f} ns: {error}") from error
+        if abs(periods[-1] - periods[0]) > RING_SETTLED * whole ** -1:
+            raise BenchError(f"window {begin * 1e9:.2f} to {end * 1e9:.2f} ns: the period moves from "
+                             f"{periods[0] * 1e12:.2f} to {periods[-1] * 1e12:.2f} ps, not settled")
+        if ring.is_mode_error(phase):
+            raise BenchError(f"window {begin * 1e9:.2f} to {end * 1e9:.2f} ns: stage phase {phase:.1f} deg, "
+                             "off the fundamental mode")
+        figures.append({"f_hz": whole, "vc_v": level, "phase_deg": phase})
+    return figures
+
+
+def ring_deck(env, band, levels, c_vc, name, f_guess):
+    """The ring with its bias, buffer and buffer loads, vc stepped through levels.
+
+    vc comes from a source through VC_DRIVE_R onto the DAC's own measured
+    capacitance, so the ring's kicks on vc meet the DAC's impedance at its
+    frequency while each level settles within a few ring cycles.
+    """
+    windows, stop = level_windows(len(levels), f_guess)
+    points = [f"0 {levels[0]:.5f}"]
+    for (_, end), level in zip(windows[:-1], levels[1:]):
+        points.append(f"{end:.5e} {points[-1].split()[1]}")
+        points.append(f"{end + VC_RAMP:.5e} {level:.5f}")
+    lines = head(env, f"ring band {band} vc levels {' '.join(f'{v:.4f}' for v in levels)}")
+    lines += [f".include {ROOT / 'spice' / 'vco.sp'}",
+              f"Vvc vc_drive 0 pwl({' '.join(points)})", f"Rvc vc_drive vc {VC_DRIVE_R}",
+              f"Cvc vc vss {c_vc:.5e}",
+              "Xvco vdd vss vc vbn fast slow trim0 trim1 trim2 outp outn vco",
+              instance(env, "buf", "vco_buffer", {"inp": "outp", "inn": "outn", "out": "out"}),
+              "Xdiv vdd vss out vdd vss c1 m0 div23_cell", "Xgate vdd vss out gate_en gated clock_gate",
+              "Cwc1 c1 vss {cwire*cscale}", "Cwm0 m0 vss {cwire*cscale}", "Cwgated gated vss {cwire*cscale}"]
+    lines += tie("gate_en", 1)
+    for bit, level in ring.band_bits(band).items():
+        lines += tie(bit, level)
+    # started on the fundamental's pattern, so the amplitude need not grow from a kick
+    seed = ring.seed_levels(env["vdd"], step_deg=ring.FUNDAMENTAL_DEG)
+    lines.append(".ic " + " ".join(f"v({node})={value:.4f}" if node.startswith("out") else f"v(xvco.{node})={value:.4f}"
+                                   for node, value in seed.items()))
+    lines += [".option rshunt=1e10", ".option method=trap",
+              ".control", f"tran {RING_STEP} {stop:.5e} 0 {RING_STEP}",
+              f"wrdata {name}.txt v(out) v(vc) v(xvco.p1)-v(xvco.n1) v(xvco.p2)-v(xvco.n2)",
+              "quit", ".endc", ".end"]
+    return lines, windows, stop
+
+
+def ring_levels(env, jobs, dac, guesses):
+    """Ring frequency at each (band, code), one staircase run a band, vc from the DAC curve.
+
+    guesses maps each band to the lowest frequency its run may show, which
+    sets the run's windows.
+    """
+    by_band = {}
+    for band, code in jobs:
+        by_band.setdefault(band, []).append(code)
+
+    def one(band):
+        codes = sorted(set(by_band[band]))
+        levels = [float(dac["vc"][code]) for code in codes]
+        name = f"ring_band{band}_" + "_".join(str(code) for code in codes)
+        lines, windows, stop = ring_deck(env, band, levels, dac["c_vc"], name, guesses[band])
+        (env["dir"] / f"{name}.txt").unlink(missing_ok=True)
+        run_spice(env, name, lines)
+        t, values = read_wrdata(env["dir"] / f"{name}.txt")
+        if t[-1] < stop * 0.999:
+            raise BenchError(f"{name} stopped at {t[-1]:.3e} s")
+        try:
+            figures = staircase_figures(t, *values.T, env["vdd"], windows)
+        except BenchError as error:
+            raise BenchError(f"{name}: {error}") from error
+        return {(band, code): figure for code, figure in zip(codes, figures)}
+
+    results = {}
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        for part in pool.map(one, sorted(by_band)):
+            results.update(part)
+    return results
+
+
+def band_table(env, dac):
+    """Every band at codes 32 and 96.
+
+    Each group's lowest band runs first on a fixed floor, and the others
+    are timed on its code 32 frequency, since bands rise with the trim.
+    """
+    results = ring_levels(env, [(band, code) for band in GROUP_FLOOR for code in WINDOW], dac, GROUP_FLOOR)
+    guesses = {band: 0.9 * results[8 * (band // 8), WINDOW[0]]["f_hz"] for band in range(16)}
+    rest = [(band, code) for band in range(16) if band not in GROUP_FLOOR for code in WINDOW]
+    results.update(ring_levels(env, rest, dac, guesses))
     table = {}
     for band in range(16):
         low, high = results[band, WINDOW[0]], results[band, WINDOW[1]]
@@ -246,74 +384,105 @@ def choose_band(table, target):
     return outside[0][1], outside[0][2], False
 
 
-def local_slopes(env, table, choices):
+def slope_codes(code):
+    centre = int(round(code))
+    low = min(max(centre - SLOPE_SPAN, 0), 127 - 2 * SLOPE_SPAN)
+    return low, low + 2 * SLOPE_SPAN
+
+
+def local_slope(low, high, span=2 * SLOPE_SPAN):
+    """Kvco (Hz/V, positive as frequency rises while vc falls) and LSB from two codes span apart."""
+    if not high["f_hz"] > low["f_hz"] or not high["vc_v"] < low["vc_v"]:
+        raise BenchError("frequency or vc moves the wrong way between the slope codes")
+    return {"kvco": (high["f_hz"] - low["f_hz"]) / (low["vc_v"] - high["vc_v"]),
+            "lsb_hz": (high["f_hz"] - low["f_hz"]) / span, "vc": 0.5 * (low["vc_v"] + high["vc_v"])}
+
+
+def local_slopes(env, table, choices, dac):
     """Kvco and LSB at each chosen lock code from codes SLOPE_SPAN either side."""
     jobs = set()
     for band, code, _ in choices.values():
-        centre = int(round(code))
-        low = min(max(centre - SLOPE_SPAN, 0), 127 - 2 * SLOPE_SPAN)
-        jobs.update({(band, low), (band, low + 2 * SLOPE_SPAN)})
-    results = ring.measure(env["dir"], env["header"], env["netlist"], sorted(jobs), env["vdd"], WORKERS)
+        jobs.update((band, c) for c in slope_codes(code))
+    guesses = {band: 0.9 * table[band][WINDOW[0]]["f_hz"] for band in range(16)}
+    results = ring_levels(env, sorted(jobs), dac, guesses)
     for (band, code), figure in results.items():
         table[band][code] = figure
     slopes = {}
     for n, (band, code, _) in choices.items():
-        centre = int(round(code))
-        low = min(max(centre - SLOPE_SPAN, 0), 127 - 2 * SLOPE_SPAN)
-        a, b = results[band, low], results[band, low + 2 * SLOPE_SPAN]
-        if not b["f_hz"] > a["f_hz"] or not b["vc_v"] < a["vc_v"]:
-            raise BenchError(f"band {band} near code {centre}: frequency or vc moves the wrong way")
-        kvco = (b["f_hz"] - a["f_hz"]) / (a["vc_v"] - b["vc_v"])
-        slopes[n] = {"kvco": kvco, "lsb_hz": (b["f_hz"] - a["f_hz"]) / (2 * SLOPE_SPAN),
-                     "vc": 0.5 * (a["vc_v"] + b["vc_v"])}
+        low, high = slope_codes(code)
+        try:
+            slopes[n] = local_slope(results[band, low], results[band, high])
+        except BenchError as error:
+            raise BenchError(f"band {band} near code {int(round(code))}: {error}") from error
     return slopes
 
 
 # dac
 
-def dac_curve(env, code_probe):
-    """vc at every code with the bias, and the small-signal resistance and noise on vc."""
-    lines = head(env, "dac code to vc") + [instance(env, "dac", "dac", {"vbn": "vref"})]
+def dac_deck(env, title):
+    lines = head(env, title) + [instance(env, "dac", "dac", {"vbn": "vref"})]
     for bit in range(7):
         lines += [f"Vd{bit} dd{bit} 0 0", f"Rd{bit} dd{bit} d{bit} {{1k*rscale}}"]
-    lines += ["Iprobe 0 vc dc 0 ac 1", "Vac acin 0 dc 0 ac 1", "Racin acin 0 1k", ".control"]
-    # noise first, so its plots keep the names noise1 and noise3
-    for bit in range(7):
-        lines.append(f"alter Vd{bit} dc = {env['vdd'] * ((code_probe >> bit) & 1):.4f}")
-    lines += ["noise v(vc) Vac dec 10 1e3 1e9", "wrdata dac_noise.txt noise1.onoise_spectrum",
-              "noise v(vbn) Vac dec 10 1e3 1e9", "wrdata bias_noise.txt noise3.onoise_spectrum",
-              "ac dec 10 1e5 1e9", "wrdata dac_ac.txt v(vc)",
-              "op", "print v(vc) >> dac_rout.txt", "alter Iprobe dc = 1e-6", "op",
-              "print v(vc) >> dac_rout.txt", "alter Iprobe dc = 0"]
-    for code in range(128):
-        for bit in range(7):
-            lines.append(f"alter Vd{bit} dc = {env['vdd'] * ((code >> bit) & 1):.4f}")
-        lines += ["op", "print v(vc) >> dac_curve.txt"]
-    lines += ["quit", ".endc", ".end"]
-    for name in ("dac_curve.txt", "dac_rout.txt"):
-        (env["dir"] / name).unlink(missing_ok=True)
-    run_spice(env, "dac_curve", lines)
-    curve = read_prints(env["dir"] / "dac_curve.txt")
-    probe = read_prints(env["dir"] / "dac_rout.txt")
-    if probe.size != 2:
-        raise BenchError("dac_rout.txt does not hold two voltages")
-    rout = (probe[1] - probe[0]) / 1e-6
-    spectrum = read_table(env["dir"] / "dac_noise.txt", 2)
-    bias_spectrum = read_table(env["dir"] / "bias_noise.txt", 2)
+    return lines
+
+
+def set_code(env, code):
+    return [f"alter Vd{bit} dc = {env['vdd'] * ((code >> bit) & 1):.4f}" for bit in range(7)]
+
+
+def vc_admittance(path):
+    """Capacitance on vc from the AC voltage a 1 A probe makes, between 1 and 100 MHz."""
     # wrdata writes a complex vector as frequency, real, imaginary
-    ac = read_table(env["dir"] / "dac_ac.txt", 3)
+    ac = read_table(path, 3)
     admittance = 1 / (ac[:, 1] + 1j * ac[:, 2])
     band = (ac[:, 0] >= 1e6) & (ac[:, 0] <= 1e8)
+    if not np.any(band):
+        raise BenchError(f"{path.name} holds no point from 1 to 100 MHz")
     capacitance = float(np.median(admittance.imag[band] / (2 * np.pi * ac[band, 0])))
+    if not 1e-14 < capacitance < 1e-10:
+        raise BenchError(f"capacitance on vc {capacitance:.4g} F is not plausible")
+    return capacitance
+
+
+def dac_curve(env):
+    """vc at every code with the bias, and the capacitance on vc at code 64 for the ring runs."""
+    lines = dac_deck(env, "dac code to vc") + ["Iprobe 0 vc dc 0 ac 1", ".control"]
+    lines += set_code(env, 64) + ["ac dec 5 1e6 1e8", "wrdata dac_ac64.txt v(vc)"]
+    for code in range(128):
+        lines += set_code(env, code) + ["op", "print v(vc) >> dac_curve.txt"]
+    lines += ["quit", ".endc", ".end"]
+    (env["dir"] / "dac_curve.txt").unlink(missing_ok=True)
+    run_spice(env, "dac_curve", lines)
+    curve = read_prints(env["dir"] / "dac_curve.txt")
     if curve.size != 128 or not np.all(np.isfinite(curve)):
         raise BenchError("the DAC curve is not 128 finite voltages")
     if not curve[0] > curve[127]:
         raise BenchError("vc does not fall from code 0 to code 127")
+    return {"vc": curve, "c_vc": vc_admittance(env["dir"] / "dac_ac64.txt")}
+
+
+def dac_small_signal(env, code):
+    """Resistance, capacitance and noise on vc at one code, and the noise on vbn."""
+    lines = dac_deck(env, f"dac small signal at code {code}")
+    lines += ["Iprobe 0 vc dc 0 ac 1", "Vac acin 0 dc 0 ac 1", "Racin acin 0 1k", ".control"]
+    # noise first, so its plots keep the names noise1 and noise3
+    lines += set_code(env, code)
+    lines += ["noise v(vc) Vac dec 10 1e3 1e9", "wrdata dac_noise.txt noise1.onoise_spectrum",
+              "noise v(vbn) Vac dec 10 1e3 1e9", "wrdata bias_noise.txt noise3.onoise_spectrum",
+              "ac dec 10 1e5 1e9", "wrdata dac_ac.txt v(vc)",
+              "op", "print v(vc) >> dac_rout.txt", "alter Iprobe dc = 1e-6", "op",
+              "print v(vc) >> dac_rout.txt", "quit", ".endc", ".end"]
+    (env["dir"] / "dac_rout.txt").unlink(missing_ok=True)
+    run_spice(env, "dac_small_signal", lines)
+    probe = read_prints(env["dir"] / "dac_rout.txt")
+    if probe.size != 2:
+        raise BenchError("dac_rout.txt does not hold two voltages")
+    rout = (probe[1] - probe[0]) / 1e-6
     if not 0 < rout < 1e6:
         raise BenchError(f"resistance on vc {rout:.4g} Ohm is not plausible")
-    if not 1e-14 < capacitance < 1e-10:
-        raise BenchError(f"capacitance on vc {capacitance:.4g} F is not plausible")
-    return {"vc": curve, "rout": rout, "c_vc": capacitance, "noise": spectrum, "bias_noise": bias_spectrum}
+    return {"rout": rout, "c_vc": vc_admittance(env["dir"] / "dac_ac.txt"),
+            "noise": read_table(env["dir"] / "dac_noise.txt", 2),
+            "bias_noise": read_table(env["dir"] / "bias_noise.txt", 2)}
 
 
 # pump
@@ -494,43 +663,6 @@ def edge_slew(t, v, level):
     return 1.2 * level / float(np.median(spans))
 
 
-# divider
-
-def divider_delay(env, n=16):
-    f_in = n * FREF
-    period = 1 / f_in
-    stop = 0.2e-9 + 3 * n * period
-    nets = {}
-    lines = head(env, "divider delay") + [
-        f"Vck cks 0 pulse(0 {{vdd}} 0.2n 20p 20p {0.5 * period - 20e-12:.4e} {period:.4e})",
-        "Rck cks clk {1k*rscale}", "Cwclk clk vss {cwire*cscale}",
-    ]
-    for bit in range(5):
-        lines.append(f"Vn{bit} n{bit} 0 {{{(n >> bit) & 1}*vdd}}")
-    lines += [f".include {ROOT / 'spice' / 'divider.sp'}", instance(env, "div", "divider", nets),
-              "Xl1 vss vdd out l1 INVx1_ASAP7_75t_R", "Xl2 vss vdd out l2 INVx1_ASAP7_75t_R",
-              "Xl3 vss vdd out l3 INVx1_ASAP7_75t_R", ".option method=trap",
-              # the dynamic cells have no operating point at tt, so the run starts from zero
-              ".control", f"tran 2p {stop:.4e} 0 2p uic", "wrdata divider.txt v(clk) v(out)",
-              "quit", ".endc", ".end"]
-    run_spice(env, "divider", lines)
-    t, values = read_wrdata(env["dir"] / "divider.txt")
-    if t[-1] < stop * 0.999:
-        raise BenchError(f"the divider run stopped at {t[-1]:.3e} s")
-    clk, out = values.T
-    half = env["vdd"] / 2
-    clk_edges = crossings(t, clk, half, rising=True)
-    out_edges = crossings(t, out, half, rising=True)
-    out_edges = out_edges[out_edges > 0.2e-9 + n * period]
-    if out_edges.size < 2:
-        raise BenchError("the divider gave fewer than two output edges")
-    ratio = np.diff(out_edges).mean() / period
-    if abs(ratio - n) > 0.1:
-        raise BenchError(f"the divider divides by {ratio:.2f}, not {n}")
-    delays = [edge - clk_edges[clk_edges < edge][-1] for edge in out_edges]
-    return float(np.mean(delays))
-
-
 # ring impulse sensitivity and device noise
 
 def flat_ring(env, stage_label="Xs2"):
@@ -579,7 +711,7 @@ def flat_ring(env, stage_label="Xs2"):
     return lines, devices, mapping["outp"], mapping["outn"], tails.pop()
 
 
-def isf_run(env, band, code, f_ring):
+def isf_run(env, band, code, level, c_vc, f_ring):
     ring_lines, devices, outp, outn, tail = flat_ring(env)
     period = 1 / f_ring
     # kicks alternate in sign on each node, so a slow drift of the period
@@ -593,15 +725,14 @@ def isf_run(env, band, code, f_ring):
     t_step = kicks[-1][0] + 4 * period
     stop = t_step + 3e-9
     lines = head(env, f"ring impulse sensitivity band {band} code {code}")
-    lines += [instance(env, "dac", "dac", {"vbn": "vref"}), f"Vstep vbn vbn_ring pwl(0 0 {t_step:.4e} 0 {t_step + 100e-12:.4e} {VBN_STEP})"]
+    # vc held at the lock code's level as in the ring runs
+    lines += [f"Vvc vc_drive 0 {level:.5f}", f"Rvc vc_drive vc {VC_DRIVE_R}", f"Cvc vc vss {c_vc:.5e}",
+              f"Vstep vbn vbn_ring pwl(0 0 {t_step:.4e} 0 {t_step + 100e-12:.4e} {VBN_STEP})"]
     lines += ring_lines
     lines += [instance(env, "buf", "vco_buffer", {"inp": "outp", "inn": "outn", "out": "ringout"}),
               "Cload ringout vss {1f*cscale}"]
-    fast = band // 8
-    bits = {"fast": fast, "slow": 1 - fast, "trim0": band & 1, "trim1": (band >> 1) & 1, "trim2": (band >> 2) & 1}
-    bits.update({f"d{b}": (code >> b) & 1 for b in range(7)})
-    for name, level in bits.items():
-        lines += tie(name, level)
+    for name, bit in ring.band_bits(band).items():
+        lines += tie(name, bit)
     for node in (outp, tail):
         points = ["0 0"]
         for when, where, sign in kicks:
@@ -789,22 +920,28 @@ def main():
     env = environment()
     corner = env["corner"]
 
+    # dac curve first, since the ring runs take vc from it
+    dac = dac_curve(env)
+    log_cpu("dac curve")
+
     # ring band table and the band choice at every N
-    table = band_table(env)
+    table = band_table(env, dac)
     choices = {n: choose_band(table, n * FREF) for n in DIVISIONS}
-    slopes = local_slopes(env, table, choices)
+    log_cpu("band table")
+    slopes = local_slopes(env, table, choices, dac)
+    log_cpu("local slopes")
     for band in range(16):
         low, high = table[band][WINDOW[0]], table[band][WINDOW[1]]
         log(f"band {band}: {low['f_hz'] / 1e9:.4f} GHz at code 32, {high['f_hz'] / 1e9:.4f} GHz at code 96")
 
-    # dac, pump, pfd, flop, divider
-    dac = dac_curve(env, int(round(choices[JITTER_N][1])))
+    # dac small signal at the N = 16 lock code, pump, pfd and flop
+    dac.update(dac_small_signal(env, int(round(choices[JITTER_N][1]))))
     vc_by_n = {n: float(np.interp(choices[n][1], np.arange(128), dac["vc"])) for n in DIVISIONS}
     pumps, pump_noise = pump_currents(env, vc_by_n)
     pfd = pfd_figures(env, vc_by_n[JITTER_N])
     flop = flop_figures(env)
-    divider = divider_delay(env)
     tau = dac["rout"] * dac["c_vc"]
+    log_cpu("dac, pump, pfd and flop")
 
     # per-N loop parameters, gain code from the band's local Kvco
     fig = {"dac": dac, "pfd": pfd, "flop": flop, "tau": tau, "pump_noise": pump_noise, "lock": {}}
@@ -832,8 +969,10 @@ def main():
 
     # jitter by source, and the flop's rms phase error for K_bb
     band16, code16, _ = choices[JITTER_N]
-    isf = isf_run(env, band16, int(round(code16)), JITTER_N * FREF)
+    isf = isf_run(env, band16, int(round(code16)), vc_by_n[JITTER_N], dac["c_vc"], JITTER_N * FREF)
+    log_cpu("sensitivity run")
     white, flicker = device_noise(env, isf)
+    log_cpu("device noise")
     budget = jitter_budget(env, fig, isf, white, flicker)
     k_bb = linear.bang_bang_gain(budget["sigma"])
 
@@ -853,7 +992,6 @@ def main():
             f"f_c {lock['f_c'] / 1e6:.3f} MHz zero {summary['zero_hz'] / 1e6:.3f} MHz "
             f"bw {summary['bw_hz'] / 1e6:.3f} MHz pm {summary['pm_deg']:.1f} deg")
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"f_c_min_mhz = {min(r['f_c'] for r in rows) / 1e6:.4f}")
     print(f"f_c_max_mhz = {max(r['f_c'] for r in rows) / 1e6:.4f}")
     print(f"bw_min_mhz = {min(r['bw_hz'] for r in rows) / 1e6:.4f}")
@@ -871,13 +1009,12 @@ def main():
     print(f"pump_mismatch_max_pct = {max(abs(r['mismatch_pct']) for r in rows):.3f}")
     print(f"flop_offset_ps = {flop['offset_s'] * 1e12:.2f}")
     print(f"flop_clk_q_ps = {flop['clk_q_s'] * 1e12:.2f}")
-    print(f"divider_delay_ps = {divider * 1e12:.2f}")
     print(f"kvco_vbn_ghz_per_v = {isf['kvbn'] / 1e9:.4f}")
     print(f"window_misses = {sum(1 for r in rows if not r['held'])}")
     print(f"jitter_ps = {budget['total'] * 1e12:.4f}")
     for name, share in budget["shares"].items():
         print(f"jitter_{name}_ps = {share * 1e12:.4f}")
-    print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
     print(f"wall_minutes = {(time.time() - started) / 60:.2f}")
     log("jitter is an estimate from simulated impulse sensitivities and device noise at the cycle's "
         "bias points, not a simulated noise transient")

@@ -253,3 +253,104 @@ def test_edge_slew_of_a_known_ramp():
     assert bench.edge_slew(t, v, 0.35) == pytest.approx(0.7 / 20e-12, rel=1e-3)
     with pytest.raises((bench.BenchError, ValueError)):
         bench.edge_slew(t, np.zeros_like(t), 0.35)
+
+
+# staircase ring runs
+
+def staircase(frequencies, windows, vdd=0.7, step=1e-12, lag_deg=20.0, jump=None):
+    """Square-ish ring output holding each frequency from its window's start, phase continuous."""
+    stop = windows[-1][1] + 0.1e-9
+    t = np.arange(0, stop, step)
+    starts = [0.0] + [w[0] - 0.3e-9 for w in windows[1:]]
+    f = np.full_like(t, frequencies[0])
+    for begin, value in zip(starts[1:], frequencies[1:]):
+        f[t >= begin] = value
+    if jump is not None:
+        f[t >= jump[0]] *= jump[1]
+    phase = 2 * np.pi * np.cumsum(f) * step
+    out = vdd / 2 * (1 + np.tanh(4 * np.sin(phase)))
+    lead = np.sin(phase)
+    lag = np.sin(phase - np.radians(lag_deg))
+    vc = np.interp(t, [0, stop], [0.5, 0.4])
+    return t, out, vc, lead, lag
+
+
+def test_level_windows_in_cycles():
+    windows, stop = bench.level_windows(2, 2e9)
+    period = 0.5e-9
+    assert windows[0][0] == pytest.approx(bench.RING_START + period)
+    assert windows[0][1] - windows[0][0] == pytest.approx(bench.RING_WINDOW_CYCLES * period)
+    assert windows[1][0] - windows[0][1] == pytest.approx(bench.RING_SETTLE_CYCLES * period)
+    assert stop == windows[1][1]
+    # a window always holds three rising edges at the guessed frequency or above
+    assert bench.RING_WINDOW_CYCLES >= 3
+    with pytest.raises(bench.BenchError):
+        bench.level_windows(0, 2e9)
+    with pytest.raises(bench.BenchError):
+        bench.level_windows(2, 0.0)
+
+
+def test_staircase_figures_recover_each_level():
+    windows, _ = bench.level_windows(2, 2.5e9)
+    t, out, vc, lead, lag = staircase([3.0e9, 3.3e9], windows)
+    figures = bench.staircase_figures(t, out, vc, lead, lag, 0.7, windows)
+    assert [f["f_hz"] for f in figures] == [pytest.approx(3.0e9, rel=1e-4), pytest.approx(3.3e9, rel=1e-4)]
+    assert figures[0]["vc_v"] > figures[1]["vc_v"]
+    assert figures[0]["phase_deg"] == pytest.approx(20.0, abs=0.5)
+    # levels in the other order come back in the other order
+    t, out, vc, lead, lag = staircase([3.3e9, 3.0e9], windows)
+    figures = bench.staircase_figures(t, out, vc, lead, lag, 0.7, windows)
+    assert [f["f_hz"] for f in figures] == [pytest.approx(3.3e9, rel=1e-4), pytest.approx(3.0e9, rel=1e-4)]
+
+
+def test_staircase_figures_refuse_a_moving_ring_a_higher_mode_and_garbage():
+    windows, _ = bench.level_windows(1, 2.5e9)
+    middle = 0.5 * sum(windows[0])
+    t, out, vc, lead, lag = staircase([3.0e9], windows, jump=(middle, 1.01))
+    with pytest.raises(bench.BenchError, match="not settled"):
+        bench.staircase_figures(t, out, vc, lead, lag, 0.7, windows)
+    t, out, vc, lead, lag = staircase([3.0e9], windows, lag_deg=60.0)
+    with pytest.raises(bench.BenchError, match="mode"):
+        bench.staircase_figures(t, out, vc, lead, lag, 0.7, windows)
+    t, out, vc, lead, lag = staircase([3.0e9], windows)
+    with pytest.raises(bench.BenchError):
+        bench.staircase_figures(t, np.zeros_like(out), vc, lead, lag, 0.7, windows)
+    vc[len(vc) // 2] = np.nan
+    with pytest.raises(bench.BenchError):
+        bench.staircase_figures(t, out, vc, lead, lag, 0.7, windows)
+
+
+def test_local_slope_known_answer_and_wrong_direction():
+    low = {"f_hz": 3.00e9, "vc_v": 0.45}
+    high = {"f_hz": 3.03e9, "vc_v": 0.43}
+    slope = bench.local_slope(low, high)
+    assert slope["kvco"] == pytest.approx(1.5e9)
+    assert slope["lsb_hz"] == pytest.approx(5e6)
+    assert slope["vc"] == pytest.approx(0.44)
+    with pytest.raises(bench.BenchError):
+        bench.local_slope(high, low)
+    with pytest.raises(bench.BenchError):
+        bench.local_slope(low, {"f_hz": 3.03e9, "vc_v": 0.46})
+
+
+def test_slope_codes_stay_inside_the_dac():
+    assert bench.slope_codes(60.4) == (57, 63)
+    assert bench.slope_codes(1.2) == (0, 6)
+    assert bench.slope_codes(126.8) == (121, 127)
+
+
+def test_vc_admittance_of_a_known_capacitor(tmp_path):
+    f = np.geomspace(1e5, 1e9, 41)
+    r, c = 11e3, 0.73e-12
+    z = 1 / (1 / r + 2j * np.pi * f * c)
+    path = tmp_path / "ac.txt"
+    path.write_text("".join(f"{a:.6e} {b.real:.6e} {b.imag:.6e}\n" for a, b in zip(f, z)))
+    assert bench.vc_admittance(path) == pytest.approx(c, rel=1e-3)
+    path.write_text("".join(f"{a:.6e} {b.real:.6e} {b.imag:.6e}\n" for a, b in zip(f, z / 1e6)))
+    with pytest.raises(bench.BenchError):
+        bench.vc_admittance(path)
+    path.write_text("1e6 0.5 nonsense\n")
+    with pytest.raises(bench.BenchError):
+        bench.vc_admittance(path)
+    with pytest.raises(bench.BenchError):
+        bench.vc_admittance(tmp_path / "missing.txt")
