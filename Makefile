@@ -30,9 +30,8 @@ loop-whole: setup
 ring: setup
 	signoff sim $(CONFIG) ring --corner $(CORNER)
 
-# the model bench stands outside CI's configuration for its CPU time
 model: setup
-	signoff sim sweeps/model.toml model --corner $(CORNER)
+	signoff sim $(CONFIG) model --corner $(CORNER)
 
 bench: setup
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

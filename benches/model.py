@@ -53,7 +53,7 @@ RING_STEP = 4e-12
 RING_START = 0.6e-9
 RING_WINDOW_CYCLES = 3.1
 RING_SETTLE_CYCLES = 1.5
-GROUP_FLOOR = {0: 1.0e9, 8: 2.0e9}
+GROUP_FLOOR = {0: 1.5e9, 8: 2.0e9}
 RING_SETTLED = 2e-3
 VC_RAMP = 50e-12
 VC_DRIVE_R = 100
@@ -110,9 +110,10 @@ def environment():
     (env["dir"] / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
     env["text"] = Path(env["netlist"]).read_text()
     env["ports"] = subckt_ports(env["text"])
-    # the ring's parent is included from the repository, after the leaf cells
-    for name, ports in subckt_ports((ROOT / "spice" / "vco.sp").read_text()).items():
-        env["ports"].setdefault(name, ports)
+    # parents are included from the repository, after the leaf cells
+    for parent in ("divider", "vco"):
+        for name, ports in subckt_ports((ROOT / "spice" / f"{parent}.sp").read_text()).items():
+            env["ports"].setdefault(name, ports)
     return env
 
 
@@ -158,6 +159,7 @@ EXPECTED = {
     + tuple(f"n{b}" for b in range(5)) + tuple(f"g{b}" for b in range(3)),
     "pfd": ("vdd", "vss", "ref", "fb", "up", "dn"),
     "bbpd": ("vdd", "vss", "ref", "fb", "q"),
+    "divider": ("vdd", "vss", "clk", "out") + tuple(f"n{b}" for b in range(5)),
     "vco_buffer": ("vdd", "vss", "inp", "inn", "out"),
 }
 
@@ -340,21 +342,41 @@ def ring_levels(env, jobs, dac, guesses):
 
 
 def band_table(env, dac):
-    """Every band at codes 32 and 96.
+    """Codes 32 and 96 of every band that the band choice can take.
 
-    Each group's lowest band runs first on a fixed floor, and the others
-    are timed on its code 32 frequency, since bands rise with the trim.
+    Bands rise with the trim inside each group, so the slow group is walked
+    down from its top and the fast group up from its bottom, two bands a
+    step, until a band's window lies wholly outside N = 8 to 16. That band
+    stays in the table as the nearest outside, and the ones past it cannot
+    be chosen. Each step's windows are timed on the frequencies already
+    measured.
     """
-    results = ring_levels(env, [(band, code) for band in GROUP_FLOOR for code in WINDOW], dac, GROUP_FLOOR)
-    guesses = {band: 0.9 * results[8 * (band // 8), WINDOW[0]]["f_hz"] for band in range(16)}
-    rest = [(band, code) for band in range(16) if band not in GROUP_FLOOR for code in WINDOW]
-    results.update(ring_levels(env, rest, dac, guesses))
+    low_target, high_target = min(DIVISIONS) * FREF, max(DIVISIONS) * FREF
     table = {}
-    for band in range(16):
-        low, high = results[band, WINDOW[0]], results[band, WINDOW[1]]
-        if not low["f_hz"] < high["f_hz"]:
-            raise BenchError(f"band {band} does not rise from code 32 to 96")
-        table[band] = {WINDOW[0]: low, WINDOW[1]: high}
+    walks = {"slow": [7, 6, 5, 4, 3, 2, 1, 0], "fast": [8, 9, 10, 11, 12, 13, 14, 15]}
+    guesses = {"slow": GROUP_FLOOR[0], "fast": GROUP_FLOOR[8]}
+    while any(walks.values()):
+        step = {group: bands[:2] for group, bands in walks.items() if bands}
+        jobs = [(band, code) for bands in step.values() for band in bands for code in WINDOW]
+        timing = {band: guesses[group] for group, bands in step.items() for band in bands}
+        results = ring_levels(env, jobs, dac, timing)
+        for group, bands in step.items():
+            walks[group] = walks[group][2:]
+            for band in bands:
+                low, high = results[band, WINDOW[0]], results[band, WINDOW[1]]
+                if not low["f_hz"] < high["f_hz"]:
+                    raise BenchError(f"band {band} does not rise from code 32 to 96")
+                table[band] = {WINDOW[0]: low, WINDOW[1]: high}
+                if (group == "slow" and high["f_hz"] < low_target) or (group == "fast" and low["f_hz"] > high_target):
+                    walks[group] = []
+            lows = [table[band][WINDOW[0]]["f_hz"] for band in bands]
+            guesses[group] = 0.75 * min(lows) if group == "slow" else 0.9 * min(lows)
+    for group in ((0, 8), (8, 16)):
+        bands = [band for band in range(*group) if band in table]
+        centres = [table[band][WINDOW[0]]["f_hz"] + table[band][WINDOW[1]]["f_hz"] for band in bands]
+        if any(b <= a for a, b in zip(centres, centres[1:])):
+            raise BenchError(f"bands {bands[0]} to {bands[-1]} do not rise with the trim, "
+                             "so skipping the bands past the targets is not safe")
     return table
 
 
@@ -403,7 +425,7 @@ def local_slopes(env, table, choices, dac):
     jobs = set()
     for band, code, _ in choices.values():
         jobs.update((band, c) for c in slope_codes(code))
-    guesses = {band: 0.9 * table[band][WINDOW[0]]["f_hz"] for band in range(16)}
+    guesses = {band: 0.9 * table[band][WINDOW[0]]["f_hz"] for band in table}
     results = ring_levels(env, sorted(jobs), dac, guesses)
     for (band, code), figure in results.items():
         table[band][code] = figure
@@ -663,6 +685,43 @@ def edge_slew(t, v, level):
     return 1.2 * level / float(np.median(spans))
 
 
+# divider
+
+def divider_delay(env, n=16):
+    f_in = n * FREF
+    period = 1 / f_in
+    stop = 0.2e-9 + 3 * n * period
+    nets = {}
+    lines = head(env, "divider delay") + [
+        f"Vck cks 0 pulse(0 {{vdd}} 0.2n 20p 20p {0.5 * period - 20e-12:.4e} {period:.4e})",
+        "Rck cks clk {1k*rscale}", "Cwclk clk vss {cwire*cscale}",
+    ]
+    for bit in range(5):
+        lines.append(f"Vn{bit} n{bit} 0 {{{(n >> bit) & 1}*vdd}}")
+    lines += [f".include {ROOT / 'spice' / 'divider.sp'}", instance(env, "div", "divider", nets),
+              "Xl1 vss vdd out l1 INVx1_ASAP7_75t_R", "Xl2 vss vdd out l2 INVx1_ASAP7_75t_R",
+              "Xl3 vss vdd out l3 INVx1_ASAP7_75t_R", ".option method=trap",
+              # the dynamic cells have no operating point at tt, so the run starts from zero
+              ".control", f"tran 2p {stop:.4e} 0 2p uic", "wrdata divider.txt v(clk) v(out)",
+              "quit", ".endc", ".end"]
+    run_spice(env, "divider", lines)
+    t, values = read_wrdata(env["dir"] / "divider.txt")
+    if t[-1] < stop * 0.999:
+        raise BenchError(f"the divider run stopped at {t[-1]:.3e} s")
+    clk, out = values.T
+    half = env["vdd"] / 2
+    clk_edges = crossings(t, clk, half, rising=True)
+    out_edges = crossings(t, out, half, rising=True)
+    out_edges = out_edges[out_edges > 0.2e-9 + n * period]
+    if out_edges.size < 2:
+        raise BenchError("the divider gave fewer than two output edges")
+    ratio = np.diff(out_edges).mean() / period
+    if abs(ratio - n) > 0.1:
+        raise BenchError(f"the divider divides by {ratio:.2f}, not {n}")
+    delays = [edge - clk_edges[clk_edges < edge][-1] for edge in out_edges]
+    return float(np.mean(delays))
+
+
 # ring impulse sensitivity and device noise
 
 def flat_ring(env, stage_label="Xs2"):
@@ -788,43 +847,48 @@ def isf_run(env, band, code, level, c_vc, f_ring):
 
 
 def device_noise(env, isf):
-    """White and flicker drain noise of every stage device at each bias point."""
-    lines = [f"device noise at {NOISE_PHASES} points of the cycle", f".include {env['header']}",
-             "Vac acin 0 dc 0 ac 1", "Racin acin 0 1k"]
-    order = []
-    for j in range(NOISE_PHASES):
-        for name, drain, gate, source, bulk, rest in isf["devices"]:
-            label = f"{j}_{len(order) % len(isf['devices'])}"
-            volts = [isf["bias"][n][j] for n in (drain, gate, source, bulk)]
-            lines += [f"Vd{label} d{label} 0 {volts[0]:.5f}", f"Vm{label} d{label} dd{label} 0",
-                      f"Vg{label} g{label} 0 {volts[1]:.5f}", f"Vs{label} s{label} 0 {volts[2]:.5f}",
-                      f"Vb{label} b{label} 0 {volts[3]:.5f}",
-                      f"N{label} dd{label} g{label} s{label} b{label} {rest}",
-                      f"H{label} o{label} 0 Vm{label} 1", f"Ro{label} o{label} 0 1e9"]
-            order.append(label)
-    lines += [".control", "set appendwrite"]
-    for index, label in enumerate(order):
-        lines += [f"noise v(o{label}) Vac dec 1 1e4 1e9",
-                  f"wrdata device_noise.txt noise{2 * index + 1}.onoise_spectrum"]
-    lines += ["quit", ".endc", ".end"]
-    target = env["dir"] / "device_noise.txt"
-    if target.exists():
-        target.unlink()
-    run_spice(env, "device_noise", lines)
-    table = read_table(target, 2)
-    if table.shape[0] != 6 * len(order):
-        raise BenchError(f"device noise holds {table.shape[0]} rows, not {6 * len(order)}")
+    """White and flicker drain noise of every stage device at each bias point.
+
+    One deck a point of the cycle: each noise analysis solves the whole
+    deck again, so a deck of every point would take the square of the time.
+    """
     count = len(isf["devices"])
+
+    def one(j):
+        name = f"device_noise_{j}"
+        lines = [f"device noise at point {j} of {NOISE_PHASES} of the cycle", f".include {env['header']}",
+                 "Vac acin 0 dc 0 ac 1", "Racin acin 0 1k"]
+        for k, (_, drain, gate, source, bulk, rest) in enumerate(isf["devices"]):
+            volts = [isf["bias"][n][j] for n in (drain, gate, source, bulk)]
+            lines += [f"Vd{k} d{k} 0 {volts[0]:.5f}", f"Vm{k} d{k} dd{k} 0",
+                      f"Vg{k} g{k} 0 {volts[1]:.5f}", f"Vs{k} s{k} 0 {volts[2]:.5f}",
+                      f"Vb{k} b{k} 0 {volts[3]:.5f}",
+                      f"N{k} dd{k} g{k} s{k} b{k} {rest}",
+                      f"H{k} o{k} 0 Vm{k} 1", f"Ro{k} o{k} 0 1e9"]
+        lines += [".control", "set appendwrite"]
+        for k in range(count):
+            lines += [f"noise v(o{k}) Vac dec 1 1e4 1e9", f"wrdata {name}.txt noise{2 * k + 1}.onoise_spectrum"]
+        lines += ["quit", ".endc", ".end"]
+        target = env["dir"] / f"{name}.txt"
+        target.unlink(missing_ok=True)
+        run_spice(env, name, lines)
+        table = read_table(target, 2)
+        if table.shape[0] != 6 * count:
+            raise BenchError(f"{target.name} holds {table.shape[0]} rows, not {6 * count}")
+        return table
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        tables = list(pool.map(one, range(NOISE_PHASES)))
     white = np.zeros((count, NOISE_PHASES))
     flicker = np.zeros((count, NOISE_PHASES))
-    for index in range(len(order)):
-        j, k = divmod(index, count)
-        rows = table[6 * index:6 * index + 6]
-        f1, s1 = rows[0, 0], rows[0, 1] ** 2
-        f2, s2 = rows[-1, 0], rows[-1, 1] ** 2
-        b = max(s1 - s2, 0.0) * f1 * f2 / (f2 - f1)
-        white[k, j] = max(s2 - b / f2, 0.0)
-        flicker[k, j] = b
+    for j, table in enumerate(tables):
+        for k in range(count):
+            rows = table[6 * k:6 * k + 6]
+            f1, s1 = rows[0, 0], rows[0, 1] ** 2
+            f2, s2 = rows[-1, 0], rows[-1, 1] ** 2
+            b = max(s1 - s2, 0.0) * f1 * f2 / (f2 - f1)
+            white[k, j] = max(s2 - b / f2, 0.0)
+            flicker[k, j] = b
     return white, flicker
 
 
@@ -930,18 +994,19 @@ def main():
     log_cpu("band table")
     slopes = local_slopes(env, table, choices, dac)
     log_cpu("local slopes")
-    for band in range(16):
+    for band in sorted(table):
         low, high = table[band][WINDOW[0]], table[band][WINDOW[1]]
         log(f"band {band}: {low['f_hz'] / 1e9:.4f} GHz at code 32, {high['f_hz'] / 1e9:.4f} GHz at code 96")
 
-    # dac small signal at the N = 16 lock code, pump, pfd and flop
+    # dac small signal at the N = 16 lock code, pump, pfd, flop, divider
     dac.update(dac_small_signal(env, int(round(choices[JITTER_N][1]))))
     vc_by_n = {n: float(np.interp(choices[n][1], np.arange(128), dac["vc"])) for n in DIVISIONS}
     pumps, pump_noise = pump_currents(env, vc_by_n)
     pfd = pfd_figures(env, vc_by_n[JITTER_N])
     flop = flop_figures(env)
+    divider = divider_delay(env)
     tau = dac["rout"] * dac["c_vc"]
-    log_cpu("dac, pump, pfd and flop")
+    log_cpu("dac, pump, pfd, flop and divider")
 
     # per-N loop parameters, gain code from the band's local Kvco
     fig = {"dac": dac, "pfd": pfd, "flop": flop, "tau": tau, "pump_noise": pump_noise, "lock": {}}
@@ -1009,6 +1074,7 @@ def main():
     print(f"pump_mismatch_max_pct = {max(abs(r['mismatch_pct']) for r in rows):.3f}")
     print(f"flop_offset_ps = {flop['offset_s'] * 1e12:.2f}")
     print(f"flop_clk_q_ps = {flop['clk_q_s'] * 1e12:.2f}")
+    print(f"divider_delay_ps = {divider * 1e12:.2f}")
     print(f"kvco_vbn_ghz_per_v = {isf['kvbn'] / 1e9:.4f}")
     print(f"window_misses = {sum(1 for r in rows if not r['held'])}")
     print(f"jitter_ps = {budget['total'] * 1e12:.4f}")

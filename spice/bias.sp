@@ -37,11 +37,26 @@ Rr x vss {364.6k*rscale}
 Cx x vss {2p*cscale}
 
 * unit replica for the sinks, four units of 0.24 uA at 0.15 V degeneration
-Mr2 vref vbp vdd vdd pmos_lvt l=40n nfin=8
-Mu vref vref nu vss nmos_lvt l=40n nfin=4
+Mr2 vru vbp vdd vdd pmos_lvt l=40n nfin=8
+Mu vru vru nu vss nmos_lvt l=40n nfin=4
 Ru nu vss {156.25k*rscale}
+
+* vref low-pass
+* corner 1/(2 pi rf cref) about 40 khz at tt, far under the loop's 2 mhz, so the
+* replica's noise stays off vc; vref feeds gates only, so rf drops no dc
+Rf vru vref {2000k*rscale}
 * holds vref against drain kicks from the dac and pump cells
 Cref vref vss {2p*cscale}
+
+* power-on bypass
+* mor shorts rf for about 1.3 us after vdd rises, so vref starts with the
+* replica in place of the filter's time constant
+Rpor vdd por {1900k*rscale}
+Cpor por vss {1p*cscale}
+Mpp porb por vdd vdd pmos_lvt l=20n nfin=1
+Mpn porb por vss vss nmos_lvt l=20n nfin=1
+* slvt nfin 8 passes the replica's start-up surge onto cref
+Mor vru porb vref vss nmos_slvt l=20n nfin=8
 
 Cw1 vbn vss {cwire*cscale}
 Cw2 nx vss {cwire*cscale}
@@ -52,4 +67,7 @@ Cw6 tail vss {cwire*cscale}
 Cw7 od vss {cwire*cscale}
 Cw8 vbp vss {cwire*cscale}
 Cw9 nu vss {cwire*cscale}
+Cw10 vru vss {cwire*cscale}
+Cw11 porb vss {cwire*cscale}
+Cw12 por vss {cwire*cscale}
 .ends
