@@ -354,3 +354,41 @@ def test_vc_admittance_of_a_known_capacitor(tmp_path):
         bench.vc_admittance(path)
     with pytest.raises(bench.BenchError):
         bench.vc_admittance(tmp_path / "missing.txt")
+
+
+def test_band_table_skips_only_bands_past_the_targets(monkeypatch):
+    def fake_ring(starts):
+        runs = []
+
+        def ring_levels(env, jobs, dac, guesses):
+            runs.append(sorted({band for band, _ in jobs}))
+            return {(band, code): {"f_hz": starts[band] + (code - 32) * 3e6, "vc_v": 0.5 - code * 1e-3}
+                    for band, code in jobs}
+        return ring_levels, runs
+
+    # slow group 1.3 to 2.9 GHz, fast group 2.8 to 4.5 GHz, 0.2 GHz a band
+    starts = {band: 1.3e9 + 0.2e9 * band for band in range(8)}
+    starts.update({band: 2.8e9 + 0.22e9 * (band - 8) for band in range(8, 16)})
+    ring_levels, runs = fake_ring(starts)
+    monkeypatch.setattr(bench, "ring_levels", ring_levels)
+    table = bench.band_table({}, {})
+    # band 3's window ends at 2.092 GHz, band 2's at 1.892 GHz: the walk stops there
+    assert sorted(table) == [2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15]
+    assert runs[0] == [6, 7, 8, 9]
+    chosen = {n: bench.choose_band(table, n * 250e6) for n in range(8, 17)}
+    full = {band: {32: {"f_hz": f}, 96: {"f_hz": f + 192e6}} for band, f in starts.items()}
+    assert chosen == {n: bench.choose_band(full, n * 250e6) for n in range(8, 17)}
+
+    # a fast group above 4.0 GHz from band 13 on is not run past it
+    starts.update({band: 3.1e9 + 0.3e9 * (band - 8) for band in range(8, 16)})
+    ring_levels, runs = fake_ring(starts)
+    monkeypatch.setattr(bench, "ring_levels", ring_levels)
+    table = bench.band_table({}, {})
+    assert max(table) == 13 and 14 not in table
+
+    # a group that does not rise with the trim is refused
+    starts[5], starts[6] = starts[6], starts[5]
+    ring_levels, runs = fake_ring(starts)
+    monkeypatch.setattr(bench, "ring_levels", ring_levels)
+    with pytest.raises(bench.BenchError, match="rise"):
+        bench.band_table({}, {})
