@@ -187,10 +187,27 @@ def run_spice(env, name, lines):
     text = log_path.read_text(errors="replace")
     if result.returncode != 0:
         raise BenchError(f"ngspice failed on {deck.name}: exit {result.returncode}")
-    for marker in ("Error", "error:", "Timestep too small", "singular matrix", "simulation(s) aborted"):
+    for marker in ("Error", "error:", "Timestep too small", "simulation(s) aborted"):
         if marker in text:
             raise BenchError(f"ngspice reported '{marker}' in {log_path.name}")
+    if unresolved_singular(text):
+        raise BenchError(f"ngspice reported 'singular matrix' in {log_path.name}")
     return text
+
+
+def unresolved_singular(text):
+    """A singular matrix that no later gmin or source stepping got past.
+
+    The seeded ring runs start from .ic on the ring's nodes, where the
+    first Newton step can meet a singular matrix that gmin stepping then
+    solves; that operating point is sound.
+    """
+    position = text.find("singular matrix")
+    while position >= 0:
+        if "stepping completed" not in text[position:]:
+            return True
+        position = text.find("singular matrix", position + 1)
+    return False
 
 
 def read_table(path, columns):

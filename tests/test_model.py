@@ -392,3 +392,12 @@ def test_band_table_skips_only_bands_past_the_targets(monkeypatch):
     monkeypatch.setattr(bench, "ring_levels", ring_levels)
     with pytest.raises(bench.BenchError, match="rise"):
         bench.band_table({}, {})
+
+
+def test_singular_matrix_counts_unless_stepping_got_past_it():
+    solved = "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node x\n" \
+             "Note: Dynamic gmin stepping completed\n"
+    assert not bench.unresolved_singular(solved)
+    assert bench.unresolved_singular("Warning: singular matrix:  check node x\ntran stopped\n")
+    assert bench.unresolved_singular(solved + "Warning: singular matrix:  check node y\n")
+    assert not bench.unresolved_singular("no warning at all\n")
