@@ -2,27 +2,27 @@
 
 * beta multiplier
 * nfin 2 diode at 10 uA a fin is the tail reference the ring mirrors
-Mn1 vbn vbn vss vss nmos_lvt l=20n nfin=2
+Mn1 nb nb vss vss nmos_lvt l=20n nfin=2
 * nfin 8: 4x density step sets about 0.1 V across rb
-Mn2 nx vbn ns vss nmos_lvt l=20n nfin=8
+Mn2 nx nb ns vss nmos_lvt l=20n nfin=8
 Rb ns vss {4.6k*rscale}
 * nfin 4 keeps vsg near 0.38 V so mn2 stays saturated at ss_hot
 Mp1 nx nx vdd vdd pmos_lvt l=20n nfin=4
-Mp2 vbn nx vdd vdd pmos_lvt l=20n nfin=4
+Mp2 nb nx vdd vdd pmos_lvt l=20n nfin=4
 
 * start-up
-* long weak pull-up, overpowered by mns2 once vbn is up
+* long weak pull-up, overpowered by mns2 once nb is up
 Mps1 st vss vdd vdd pmos_rvt l=200n nfin=1
-Mns2 st vbn vss vss nmos_lvt l=20n nfin=1
-Mns3 nx st vbn vss nmos_lvt l=20n nfin=1
+Mns2 st nb vss vss nmos_lvt l=20n nfin=1
+Mns3 nx st nb vss nmos_lvt l=20n nfin=1
 
 * reference voltage, half the supply
 Rt vdd vx {500k*rscale}
 Rbt vx vss {500k*rscale}
 
 * error amplifier
-* l 60n sets about 5 uA from vbn
-Mt tail vbn vss vss nmos_lvt l=60n nfin=1
+* l 60n sets about 5 uA from nb
+Mt tail nb vss vss nmos_lvt l=60n nfin=1
 * slvt pair keeps the tail in saturation with inputs at vdd/2
 Mi1 od x tail vss nmos_slvt l=20n nfin=4
 Mi2 vbp vx tail vss nmos_slvt l=20n nfin=4
@@ -48,17 +48,25 @@ Rf vru vref {2000k*rscale}
 * holds vref against drain kicks from the dac and pump cells
 Cref vref vss {2p*cscale}
 
+* vbn low-pass, as vref's
+* the ring's frequency moves about 8 ghz/v with vbn at ss_hot, so the beta
+* multiplier's noise must stay off the ring above the loop bandwidth
+Rfn nb vbn {2000k*rscale}
+* also holds vbn against the ring tails' drain kicks
+Cbn vbn vss {2p*cscale}
+
 * power-on bypass
-* mor shorts rf for about 1.3 us after vdd rises, so vref starts with the
-* replica in place of the filter's time constant
+* mor and mob short rf and rfn for about 1.3 us after vdd rises, so vref and
+* vbn start with the bias in place of the filters' time constant
 Rpor vdd por {1900k*rscale}
 Cpor por vss {1p*cscale}
 Mpp porb por vdd vdd pmos_lvt l=20n nfin=1
 Mpn porb por vss vss nmos_lvt l=20n nfin=1
 * slvt nfin 8 passes the replica's start-up surge onto cref
 Mor vru porb vref vss nmos_slvt l=20n nfin=8
+Mob nb porb vbn vss nmos_slvt l=20n nfin=8
 
-Cw1 vbn vss {cwire*cscale}
+Cw1 nb vss {cwire*cscale}
 Cw2 nx vss {cwire*cscale}
 Cw3 ns vss {cwire*cscale}
 Cw4 st vss {cwire*cscale}
@@ -70,4 +78,5 @@ Cw9 nu vss {cwire*cscale}
 Cw10 vru vss {cwire*cscale}
 Cw11 porb vss {cwire*cscale}
 Cw12 por vss {cwire*cscale}
+Cw13 vbn vss {cwire*cscale}
 .ends
