@@ -50,6 +50,7 @@ WORKERS = 2
 # ring runs with vc stepped, as measured in the ring's first runs at ss_hot:
 # the period settles within three cycles of the start and two of a step
 RING_STEP = 4e-12
+RING_RETRY_STEP = 3e-12
 RING_START = 0.6e-9
 RING_WINDOW_CYCLES = 3.1
 RING_SETTLE_CYCLES = 1.5
@@ -291,7 +292,7 @@ def staircase_figures(t, out, vc, lead, lag, vdd, windows):
     return figures
 
 
-def ring_deck(env, band, levels, c_vc, name, f_guess):
+def ring_deck(env, band, levels, c_vc, name, f_guess, step=None):
     """The ring with its bias, buffer and buffer loads, vc stepped through levels.
 
     vc comes from a source through VC_DRIVE_R onto the DAC's own measured
@@ -319,7 +320,7 @@ def ring_deck(env, band, levels, c_vc, name, f_guess):
     lines.append(".ic " + " ".join(f"v({node})={value:.4f}" if node.startswith("out") else f"v(xvco.{node})={value:.4f}"
                                    for node, value in seed.items()))
     lines += [".option rshunt=1e10", ".option method=trap",
-              ".control", f"tran {RING_STEP} {stop:.5e} 0 {RING_STEP}",
+              ".control", f"tran {step or RING_STEP} {stop:.5e} 0 {step or RING_STEP}",
               f"wrdata {name}.txt v(out) v(vc) v(xvco.p1)-v(xvco.n1) v(xvco.p2)-v(xvco.n2)",
               "quit", ".endc", ".end"]
     return lines, windows, stop
@@ -341,7 +342,16 @@ def ring_levels(env, jobs, dac, guesses):
         name = f"ring_band{band}_" + "_".join(str(code) for code in codes)
         lines, windows, stop = ring_deck(env, band, levels, dac["c_vc"], name, guesses[band])
         (env["dir"] / f"{name}.txt").unlink(missing_ok=True)
-        run_spice(env, name, lines)
+        try:
+            run_spice(env, name, lines)
+        except BenchError as error:
+            # a step that stalls on one edge is retried once on a finer grid
+            if "Timestep too small" not in str(error):
+                raise
+            log(f"{name}: {error}, run again at {RING_RETRY_STEP * 1e12:.0f} ps")
+            name += "_retry"
+            lines, windows, stop = ring_deck(env, band, levels, dac["c_vc"], name, guesses[band], RING_RETRY_STEP)
+            run_spice(env, name, lines)
         t, values = read_wrdata(env["dir"] / f"{name}.txt")
         if t[-1] < stop * 0.999:
             raise BenchError(f"{name} stopped at {t[-1]:.3e} s")
