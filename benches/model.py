@@ -49,8 +49,8 @@ WORKERS = 2
 
 # ring runs with vc stepped, as measured in the ring's first runs at ss_hot:
 # the period settles within three cycles of the start and two of a step
-RING_STEP = 4e-12
-RING_RETRY_STEP = 3e-12
+RING_STEP = 3e-12
+RING_RETRY_STEP = 2e-12
 RING_START = 0.6e-9
 RING_WINDOW_CYCLES = 3.1
 RING_SETTLE_CYCLES = 1.5
@@ -345,7 +345,7 @@ def ring_levels(env, jobs, dac, guesses):
         try:
             run_spice(env, name, lines)
         except BenchError as error:
-            # a step that stalls on one edge is retried once on a finer grid
+            # a run that stalls is retried once on a finer grid
             if "Timestep too small" not in str(error):
                 raise
             log(f"{name}: {error}, run again at {RING_RETRY_STEP * 1e12:.0f} ps")
