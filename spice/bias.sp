@@ -49,11 +49,11 @@ Rf vru vref {2000k*rscale}
 Cref vref vss {2p*cscale}
 
 * vbn low-pass, as vref's
-* the ring's frequency moves about 8 ghz/v with vbn at ss_hot, so the beta
-* multiplier's noise must stay off the ring above the loop bandwidth
-Rfn nb vbn {2000k*rscale}
-* also holds vbn against the ring tails' drain kicks
-Cbn vbn vss {2p*cscale}
+* the ring moves 8 to 18 ghz/v with vbn, and below the loop's crossover the
+* filter's own kt/c reaches the ring as frequency noise, so cbn is 10p
+* (about 7 ps at ss_hot with 2p); 400k keeps the corner at 40 khz
+Rfn nb vbn {400k*rscale}
+Cbn vbn vss {10p*cscale}
 
 * power-on bypass
 * mor and mob short rf and rfn for about 1.3 us after vdd rises, so vref and
