@@ -668,7 +668,8 @@ def flop_figures(env):
         "Xq vss vdd q qb INVx1_ASAP7_75t_R", "Cwq q vss {cwire*cscale}", "Cwqb qb vss {cwire*cscale}",
         "Xq2 vss vdd q2 qb2 INVx1_ASAP7_75t_R", "Cwq2 q2 vss {cwire*cscale}", "Cwqb2 qb2 vss {cwire*cscale}",
         ".option rshunt=1e12", ".option method=trap",
-        ".control", f"tran 1p {stop:.4e}", "wrdata flop.txt v(ref) v(fb) v(q) v(ref2) v(q2)",
+        # the flops have no operating point at ff_cold, so the run starts from zero
+        ".control", f"tran 1p {stop:.4e} 0 1p uic", "wrdata flop.txt v(ref) v(fb) v(q) v(ref2) v(q2)",
         "quit", ".endc", ".end",
     ]
     run_spice(env, "flop", lines)
