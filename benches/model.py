@@ -15,6 +15,7 @@ import resource
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -44,14 +45,26 @@ JITTER_LOW = 10e3
 JITTER_HIGH = 100e6
 F_POINTS = np.geomspace(1e3, 125e6, 400)
 BOLTZMANN = 1.380649e-23
-WORKERS = 1
+WORKERS = 2
+
+# ring runs with vc stepped, as measured in the ring's first runs at ss_hot:
+# the period settles within three cycles of the start and two of a step
+RING_STEP = 3e-12
+RING_RETRY_STEP = 2e-12
+RING_START = 0.6e-9
+RING_WINDOW_CYCLES = 3.1
+RING_SETTLE_CYCLES = 1.5
+GROUP_FLOOR = {0: 1.5e9, 8: 2.0e9}
+RING_SETTLED = 2e-3
+VC_RAMP = 50e-12
+VC_DRIVE_R = 100
 
 KICK_CHARGE = 0.5e-15
 KICK_WIDTH = 2e-12
 KICKS_OUT = 20
 KICKS_TAIL = 10
 KICK_SPACING = 3.37
-ISF_WARM = 8e-9
+ISF_WARM = 4e-9
 ISF_STEP = 2e-12
 NOISE_PHASES = 16
 VBN_STEP = 5e-3
@@ -65,6 +78,15 @@ class BenchError(RuntimeError):
 
 def log(message):
     print(message, file=sys.stderr)
+
+
+def cpu_minutes():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
+def log_cpu(step):
+    log(f"{step}: {cpu_minutes():.2f} CPU minutes so far")
 
 
 def environment():
@@ -166,10 +188,27 @@ def run_spice(env, name, lines):
     text = log_path.read_text(errors="replace")
     if result.returncode != 0:
         raise BenchError(f"ngspice failed on {deck.name}: exit {result.returncode}")
-    for marker in ("Error", "error:", "Timestep too small", "singular matrix", "simulation(s) aborted"):
+    for marker in ("Error", "error:", "Timestep too small", "simulation(s) aborted"):
         if marker in text:
             raise BenchError(f"ngspice reported '{marker}' in {log_path.name}")
+    if unresolved_singular(text):
+        raise BenchError(f"ngspice reported 'singular matrix' in {log_path.name}")
     return text
+
+
+def unresolved_singular(text):
+    """A singular matrix that no later gmin or source stepping got past.
+
+    The seeded ring runs start from .ic on the ring's nodes, where the
+    first Newton step can meet a singular matrix that gmin stepping then
+    solves; that operating point is sound.
+    """
+    position = text.find("singular matrix")
+    while position >= 0:
+        if "stepping completed" not in text[position:]:
+            return True
+        position = text.find("singular matrix", position + 1)
+    return False
 
 
 def read_table(path, columns):
@@ -208,15 +247,163 @@ def read_prints(path):
 
 # ring
 
-def band_table(env):
-    jobs = [(band, code) for band in range(16) for code in WINDOW]
-    results = ring.measure(env["dir"], env["header"], env["netlist"], jobs, env["vdd"], WORKERS)
+def level_windows(count, f_guess):
+    """Measurement windows of a staircase of count vc levels, and the run's stop time.
+
+    Times are in cycles of f_guess, the lowest frequency the run may show.
+    """
+    if count < 1:
+        raise BenchError("a ring run needs at least one vc level")
+    if not f_guess > 0:
+        raise BenchError(f"frequency guess {f_guess!r} is not positive")
+    period = 1 / f_guess
+    window, settle = RING_WINDOW_CYCLES * period, RING_SETTLE_CYCLES * period
+    windows = []
+    begin = RING_START + period
+    for _ in range(count):
+        windows.append((begin, begin + window))
+        begin += window + settle
+    return windows, windows[-1][1]
+
+
+def staircase_figures(t, out, vc, lead, lag, vdd, windows):
+    """Frequency, mean vc and stage phase in each window of a staircase run.
+
+    The window's first and last periods must agree within RING_SETTLED,
+    else the ring had not settled on the level and the figure is refused.
+    """
+    figures = []
+    for begin, end in windows:
+        try:
+            whole = ring.window_frequency(t, out, vdd / 2, begin, end, min_cycles=2)
+            edges = crossings(t[(t >= begin) & (t <= end)], out[(t >= begin) & (t <= end)], vdd / 2)
+            periods = np.diff(edges)
+            phase = ring.stage_phase_deg(t, lead, lag, begin, end)
+            level = ring.window_mean(t, vc, begin, end)
+        except ValueError as error:
+            raise BenchError(f"window {begin * 1e9:.2f} to {end * 1e9:.2f} ns: {error}") from error
+        if abs(periods[-1] - periods[0]) > RING_SETTLED * whole ** -1:
+            raise BenchError(f"window {begin * 1e9:.2f} to {end * 1e9:.2f} ns: the period moves from "
+                             f"{periods[0] * 1e12:.2f} to {periods[-1] * 1e12:.2f} ps, not settled")
+        if ring.is_mode_error(phase):
+            raise BenchError(f"window {begin * 1e9:.2f} to {end * 1e9:.2f} ns: stage phase {phase:.1f} deg, "
+                             "off the fundamental mode")
+        figures.append({"f_hz": whole, "vc_v": level, "phase_deg": phase})
+    return figures
+
+
+def ring_deck(env, band, levels, c_vc, name, f_guess, step=None):
+    """The ring with its bias, buffer and buffer loads, vc stepped through levels.
+
+    vc comes from a source through VC_DRIVE_R onto the DAC's own measured
+    capacitance, so the ring's kicks on vc meet the DAC's impedance at its
+    frequency while each level settles within a few ring cycles.
+    """
+    windows, stop = level_windows(len(levels), f_guess)
+    points = [f"0 {levels[0]:.5f}"]
+    for (_, end), level in zip(windows[:-1], levels[1:]):
+        points.append(f"{end:.5e} {points[-1].split()[1]}")
+        points.append(f"{end + VC_RAMP:.5e} {level:.5f}")
+    lines = head(env, f"ring band {band} vc levels {' '.join(f'{v:.4f}' for v in levels)}")
+    lines += [f".include {ROOT / 'spice' / 'vco.sp'}",
+              f"Vvc vc_drive 0 pwl({' '.join(points)})", f"Rvc vc_drive vc {VC_DRIVE_R}",
+              f"Cvc vc vss {c_vc:.5e}",
+              "Xvco vdd vss vc vbn fast slow trim0 trim1 trim2 outp outn vco",
+              instance(env, "buf", "vco_buffer", {"inp": "outp", "inn": "outn", "out": "out"}),
+              "Xdiv vdd vss out vdd vss c1 m0 div23_cell", "Xgate vdd vss out gate_en gated clock_gate",
+              "Cwc1 c1 vss {cwire*cscale}", "Cwm0 m0 vss {cwire*cscale}", "Cwgated gated vss {cwire*cscale}"]
+    lines += tie("gate_en", 1)
+    for bit, level in ring.band_bits(band).items():
+        lines += tie(bit, level)
+    # started on the fundamental's pattern, so the amplitude need not grow from a kick
+    seed = ring.seed_levels(env["vdd"], step_deg=ring.FUNDAMENTAL_DEG)
+    lines.append(".ic " + " ".join(f"v({node})={value:.4f}" if node.startswith("out") else f"v(xvco.{node})={value:.4f}"
+                                   for node, value in seed.items()))
+    lines += [".option rshunt=1e10", ".option method=trap",
+              ".control", f"tran {step or RING_STEP} {stop:.5e} 0 {step or RING_STEP}",
+              f"wrdata {name}.txt v(out) v(vc) v(xvco.p1)-v(xvco.n1) v(xvco.p2)-v(xvco.n2)",
+              "quit", ".endc", ".end"]
+    return lines, windows, stop
+
+
+def ring_levels(env, jobs, dac, guesses):
+    """Ring frequency at each (band, code), one staircase run a band, vc from the DAC curve.
+
+    guesses maps each band to the lowest frequency its run may show, which
+    sets the run's windows.
+    """
+    by_band = {}
+    for band, code in jobs:
+        by_band.setdefault(band, []).append(code)
+
+    def one(band):
+        codes = sorted(set(by_band[band]))
+        levels = [float(dac["vc"][code]) for code in codes]
+        name = f"ring_band{band}_" + "_".join(str(code) for code in codes)
+        lines, windows, stop = ring_deck(env, band, levels, dac["c_vc"], name, guesses[band])
+        (env["dir"] / f"{name}.txt").unlink(missing_ok=True)
+        try:
+            run_spice(env, name, lines)
+        except BenchError as error:
+            # a run that stalls is retried once on a finer grid
+            if "Timestep too small" not in str(error):
+                raise
+            log(f"{name}: {error}, run again at {RING_RETRY_STEP * 1e12:.0f} ps")
+            name += "_retry"
+            lines, windows, stop = ring_deck(env, band, levels, dac["c_vc"], name, guesses[band], RING_RETRY_STEP)
+            run_spice(env, name, lines)
+        t, values = read_wrdata(env["dir"] / f"{name}.txt")
+        if t[-1] < stop * 0.999:
+            raise BenchError(f"{name} stopped at {t[-1]:.3e} s")
+        try:
+            figures = staircase_figures(t, *values.T, env["vdd"], windows)
+        except BenchError as error:
+            raise BenchError(f"{name}: {error}") from error
+        return {(band, code): figure for code, figure in zip(codes, figures)}
+
+    results = {}
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        for part in pool.map(one, sorted(by_band)):
+            results.update(part)
+    return results
+
+
+def band_table(env, dac):
+    """Codes 32 and 96 of every band that the band choice can take.
+
+    Bands rise with the trim inside each group, so the slow group is walked
+    down from its top and the fast group up from its bottom, two bands a
+    step, until a band's window lies wholly outside N = 8 to 16. That band
+    stays in the table as the nearest outside, and the ones past it cannot
+    be chosen. Each step's windows are timed on the frequencies already
+    measured.
+    """
+    low_target, high_target = min(DIVISIONS) * FREF, max(DIVISIONS) * FREF
     table = {}
-    for band in range(16):
-        low, high = results[band, WINDOW[0]], results[band, WINDOW[1]]
-        if not low["f_hz"] < high["f_hz"]:
-            raise BenchError(f"band {band} does not rise from code 32 to 96")
-        table[band] = {WINDOW[0]: low, WINDOW[1]: high}
+    walks = {"slow": [7, 6, 5, 4, 3, 2, 1, 0], "fast": [8, 9, 10, 11, 12, 13, 14, 15]}
+    guesses = {"slow": GROUP_FLOOR[0], "fast": GROUP_FLOOR[8]}
+    while any(walks.values()):
+        step = {group: bands[:2] for group, bands in walks.items() if bands}
+        jobs = [(band, code) for bands in step.values() for band in bands for code in WINDOW]
+        timing = {band: guesses[group] for group, bands in step.items() for band in bands}
+        results = ring_levels(env, jobs, dac, timing)
+        for group, bands in step.items():
+            walks[group] = walks[group][2:]
+            for band in bands:
+                low, high = results[band, WINDOW[0]], results[band, WINDOW[1]]
+                if not low["f_hz"] < high["f_hz"]:
+                    raise BenchError(f"band {band} does not rise from code 32 to 96")
+                table[band] = {WINDOW[0]: low, WINDOW[1]: high}
+                if (group == "slow" and high["f_hz"] < low_target) or (group == "fast" and low["f_hz"] > high_target):
+                    walks[group] = []
+            lows = [table[band][WINDOW[0]]["f_hz"] for band in bands]
+            guesses[group] = 0.75 * min(lows) if group == "slow" else 0.9 * min(lows)
+    for group in ((0, 8), (8, 16)):
+        bands = [band for band in range(*group) if band in table]
+        centres = [table[band][WINDOW[0]]["f_hz"] + table[band][WINDOW[1]]["f_hz"] for band in bands]
+        if any(b <= a for a, b in zip(centres, centres[1:])):
+            raise BenchError(f"bands {bands[0]} to {bands[-1]} do not rise with the trim, "
+                             "so skipping the bands past the targets is not safe")
     return table
 
 
@@ -246,74 +433,105 @@ def choose_band(table, target):
     return outside[0][1], outside[0][2], False
 
 
-def local_slopes(env, table, choices):
+def slope_codes(code):
+    centre = int(round(code))
+    low = min(max(centre - SLOPE_SPAN, 0), 127 - 2 * SLOPE_SPAN)
+    return low, low + 2 * SLOPE_SPAN
+
+
+def local_slope(low, high, span=2 * SLOPE_SPAN):
+    """Kvco (Hz/V, positive as frequency rises while vc falls) and LSB from two codes span apart."""
+    if not high["f_hz"] > low["f_hz"] or not high["vc_v"] < low["vc_v"]:
+        raise BenchError("frequency or vc moves the wrong way between the slope codes")
+    return {"kvco": (high["f_hz"] - low["f_hz"]) / (low["vc_v"] - high["vc_v"]),
+            "lsb_hz": (high["f_hz"] - low["f_hz"]) / span, "vc": 0.5 * (low["vc_v"] + high["vc_v"])}
+
+
+def local_slopes(env, table, choices, dac):
     """Kvco and LSB at each chosen lock code from codes SLOPE_SPAN either side."""
     jobs = set()
     for band, code, _ in choices.values():
-        centre = int(round(code))
-        low = min(max(centre - SLOPE_SPAN, 0), 127 - 2 * SLOPE_SPAN)
-        jobs.update({(band, low), (band, low + 2 * SLOPE_SPAN)})
-    results = ring.measure(env["dir"], env["header"], env["netlist"], sorted(jobs), env["vdd"], WORKERS)
+        jobs.update((band, c) for c in slope_codes(code))
+    guesses = {band: 0.9 * table[band][WINDOW[0]]["f_hz"] for band in table}
+    results = ring_levels(env, sorted(jobs), dac, guesses)
     for (band, code), figure in results.items():
         table[band][code] = figure
     slopes = {}
     for n, (band, code, _) in choices.items():
-        centre = int(round(code))
-        low = min(max(centre - SLOPE_SPAN, 0), 127 - 2 * SLOPE_SPAN)
-        a, b = results[band, low], results[band, low + 2 * SLOPE_SPAN]
-        if not b["f_hz"] > a["f_hz"] or not b["vc_v"] < a["vc_v"]:
-            raise BenchError(f"band {band} near code {centre}: frequency or vc moves the wrong way")
-        kvco = (b["f_hz"] - a["f_hz"]) / (a["vc_v"] - b["vc_v"])
-        slopes[n] = {"kvco": kvco, "lsb_hz": (b["f_hz"] - a["f_hz"]) / (2 * SLOPE_SPAN),
-                     "vc": 0.5 * (a["vc_v"] + b["vc_v"])}
+        low, high = slope_codes(code)
+        try:
+            slopes[n] = local_slope(results[band, low], results[band, high])
+        except BenchError as error:
+            raise BenchError(f"band {band} near code {int(round(code))}: {error}") from error
     return slopes
 
 
 # dac
 
-def dac_curve(env, code_probe):
-    """vc at every code with the bias, and the small-signal resistance and noise on vc."""
-    lines = head(env, "dac code to vc") + [instance(env, "dac", "dac", {"vbn": "vref"})]
+def dac_deck(env, title):
+    lines = head(env, title) + [instance(env, "dac", "dac", {"vbn": "vref"})]
     for bit in range(7):
         lines += [f"Vd{bit} dd{bit} 0 0", f"Rd{bit} dd{bit} d{bit} {{1k*rscale}}"]
-    lines += ["Iprobe 0 vc dc 0 ac 1", "Vac acin 0 dc 0 ac 1", "Racin acin 0 1k", ".control"]
-    # noise first, so its plots keep the names noise1 and noise3
-    for bit in range(7):
-        lines.append(f"alter Vd{bit} dc = {env['vdd'] * ((code_probe >> bit) & 1):.4f}")
-    lines += ["noise v(vc) Vac dec 10 1e3 1e9", "wrdata dac_noise.txt noise1.onoise_spectrum",
-              "noise v(vbn) Vac dec 10 1e3 1e9", "wrdata bias_noise.txt noise3.onoise_spectrum",
-              "ac dec 10 1e5 1e9", "wrdata dac_ac.txt v(vc)",
-              "op", "print v(vc) >> dac_rout.txt", "alter Iprobe dc = 1e-6", "op",
-              "print v(vc) >> dac_rout.txt", "alter Iprobe dc = 0"]
-    for code in range(128):
-        for bit in range(7):
-            lines.append(f"alter Vd{bit} dc = {env['vdd'] * ((code >> bit) & 1):.4f}")
-        lines += ["op", "print v(vc) >> dac_curve.txt"]
-    lines += ["quit", ".endc", ".end"]
-    for name in ("dac_curve.txt", "dac_rout.txt"):
-        (env["dir"] / name).unlink(missing_ok=True)
-    run_spice(env, "dac_curve", lines)
-    curve = read_prints(env["dir"] / "dac_curve.txt")
-    probe = read_prints(env["dir"] / "dac_rout.txt")
-    if probe.size != 2:
-        raise BenchError("dac_rout.txt does not hold two voltages")
-    rout = (probe[1] - probe[0]) / 1e-6
-    spectrum = read_table(env["dir"] / "dac_noise.txt", 2)
-    bias_spectrum = read_table(env["dir"] / "bias_noise.txt", 2)
+    return lines
+
+
+def set_code(env, code):
+    return [f"alter Vd{bit} dc = {env['vdd'] * ((code >> bit) & 1):.4f}" for bit in range(7)]
+
+
+def vc_admittance(path):
+    """Capacitance on vc from the AC voltage a 1 A probe makes, between 1 and 100 MHz."""
     # wrdata writes a complex vector as frequency, real, imaginary
-    ac = read_table(env["dir"] / "dac_ac.txt", 3)
+    ac = read_table(path, 3)
     admittance = 1 / (ac[:, 1] + 1j * ac[:, 2])
     band = (ac[:, 0] >= 1e6) & (ac[:, 0] <= 1e8)
+    if not np.any(band):
+        raise BenchError(f"{path.name} holds no point from 1 to 100 MHz")
     capacitance = float(np.median(admittance.imag[band] / (2 * np.pi * ac[band, 0])))
+    if not 1e-14 < capacitance < 1e-10:
+        raise BenchError(f"capacitance on vc {capacitance:.4g} F is not plausible")
+    return capacitance
+
+
+def dac_curve(env):
+    """vc at every code with the bias, and the capacitance on vc at code 64 for the ring runs."""
+    lines = dac_deck(env, "dac code to vc") + ["Iprobe 0 vc dc 0 ac 1", ".control"]
+    lines += set_code(env, 64) + ["ac dec 5 1e6 1e8", "wrdata dac_ac64.txt v(vc)"]
+    for code in range(128):
+        lines += set_code(env, code) + ["op", "print v(vc) >> dac_curve.txt"]
+    lines += ["quit", ".endc", ".end"]
+    (env["dir"] / "dac_curve.txt").unlink(missing_ok=True)
+    run_spice(env, "dac_curve", lines)
+    curve = read_prints(env["dir"] / "dac_curve.txt")
     if curve.size != 128 or not np.all(np.isfinite(curve)):
         raise BenchError("the DAC curve is not 128 finite voltages")
     if not curve[0] > curve[127]:
         raise BenchError("vc does not fall from code 0 to code 127")
+    return {"vc": curve, "c_vc": vc_admittance(env["dir"] / "dac_ac64.txt")}
+
+
+def dac_small_signal(env, code):
+    """Resistance, capacitance and noise on vc at one code, and the noise on vbn."""
+    lines = dac_deck(env, f"dac small signal at code {code}")
+    lines += ["Iprobe 0 vc dc 0 ac 1", "Vac acin 0 dc 0 ac 1", "Racin acin 0 1k", ".control"]
+    # noise first, so its plots keep the names noise1 and noise3
+    lines += set_code(env, code)
+    lines += ["noise v(vc) Vac dec 10 1e3 1e9", "wrdata dac_noise.txt noise1.onoise_spectrum",
+              "noise v(vbn) Vac dec 10 1e3 1e9", "wrdata bias_noise.txt noise3.onoise_spectrum",
+              "ac dec 10 1e5 1e9", "wrdata dac_ac.txt v(vc)",
+              "op", "print v(vc) >> dac_rout.txt", "alter Iprobe dc = 1e-6", "op",
+              "print v(vc) >> dac_rout.txt", "quit", ".endc", ".end"]
+    (env["dir"] / "dac_rout.txt").unlink(missing_ok=True)
+    run_spice(env, "dac_small_signal", lines)
+    probe = read_prints(env["dir"] / "dac_rout.txt")
+    if probe.size != 2:
+        raise BenchError("dac_rout.txt does not hold two voltages")
+    rout = (probe[1] - probe[0]) / 1e-6
     if not 0 < rout < 1e6:
         raise BenchError(f"resistance on vc {rout:.4g} Ohm is not plausible")
-    if not 1e-14 < capacitance < 1e-10:
-        raise BenchError(f"capacitance on vc {capacitance:.4g} F is not plausible")
-    return {"vc": curve, "rout": rout, "c_vc": capacitance, "noise": spectrum, "bias_noise": bias_spectrum}
+    return {"rout": rout, "c_vc": vc_admittance(env["dir"] / "dac_ac.txt"),
+            "noise": read_table(env["dir"] / "dac_noise.txt", 2),
+            "bias_noise": read_table(env["dir"] / "bias_noise.txt", 2)}
 
 
 # pump
@@ -450,7 +668,8 @@ def flop_figures(env):
         "Xq vss vdd q qb INVx1_ASAP7_75t_R", "Cwq q vss {cwire*cscale}", "Cwqb qb vss {cwire*cscale}",
         "Xq2 vss vdd q2 qb2 INVx1_ASAP7_75t_R", "Cwq2 q2 vss {cwire*cscale}", "Cwqb2 qb2 vss {cwire*cscale}",
         ".option rshunt=1e12", ".option method=trap",
-        ".control", f"tran 1p {stop:.4e}", "wrdata flop.txt v(ref) v(fb) v(q) v(ref2) v(q2)",
+        # the flops have no operating point at ff_cold, so the run starts from zero
+        ".control", f"tran 1p {stop:.4e} 0 1p uic", "wrdata flop.txt v(ref) v(fb) v(q) v(ref2) v(q2)",
         "quit", ".endc", ".end",
     ]
     run_spice(env, "flop", lines)
@@ -579,7 +798,7 @@ def flat_ring(env, stage_label="Xs2"):
     return lines, devices, mapping["outp"], mapping["outn"], tails.pop()
 
 
-def isf_run(env, band, code, f_ring):
+def isf_run(env, band, code, level, c_vc, f_ring):
     ring_lines, devices, outp, outn, tail = flat_ring(env)
     period = 1 / f_ring
     # kicks alternate in sign on each node, so a slow drift of the period
@@ -593,15 +812,14 @@ def isf_run(env, band, code, f_ring):
     t_step = kicks[-1][0] + 4 * period
     stop = t_step + 3e-9
     lines = head(env, f"ring impulse sensitivity band {band} code {code}")
-    lines += [instance(env, "dac", "dac", {"vbn": "vref"}), f"Vstep vbn vbn_ring pwl(0 0 {t_step:.4e} 0 {t_step + 100e-12:.4e} {VBN_STEP})"]
+    # vc held at the lock code's level as in the ring runs
+    lines += [f"Vvc vc_drive 0 {level:.5f}", f"Rvc vc_drive vc {VC_DRIVE_R}", f"Cvc vc vss {c_vc:.5e}",
+              f"Vstep vbn vbn_ring pwl(0 0 {t_step:.4e} 0 {t_step + 100e-12:.4e} {VBN_STEP})"]
     lines += ring_lines
     lines += [instance(env, "buf", "vco_buffer", {"inp": "outp", "inn": "outn", "out": "ringout"}),
               "Cload ringout vss {1f*cscale}"]
-    fast = band // 8
-    bits = {"fast": fast, "slow": 1 - fast, "trim0": band & 1, "trim1": (band >> 1) & 1, "trim2": (band >> 2) & 1}
-    bits.update({f"d{b}": (code >> b) & 1 for b in range(7)})
-    for name, level in bits.items():
-        lines += tie(name, level)
+    for name, bit in ring.band_bits(band).items():
+        lines += tie(name, bit)
     for node in (outp, tail):
         points = ["0 0"]
         for when, where, sign in kicks:
@@ -657,43 +875,48 @@ def isf_run(env, band, code, f_ring):
 
 
 def device_noise(env, isf):
-    """White and flicker drain noise of every stage device at each bias point."""
-    lines = [f"device noise at {NOISE_PHASES} points of the cycle", f".include {env['header']}",
-             "Vac acin 0 dc 0 ac 1", "Racin acin 0 1k"]
-    order = []
-    for j in range(NOISE_PHASES):
-        for name, drain, gate, source, bulk, rest in isf["devices"]:
-            label = f"{j}_{len(order) % len(isf['devices'])}"
-            volts = [isf["bias"][n][j] for n in (drain, gate, source, bulk)]
-            lines += [f"Vd{label} d{label} 0 {volts[0]:.5f}", f"Vm{label} d{label} dd{label} 0",
-                      f"Vg{label} g{label} 0 {volts[1]:.5f}", f"Vs{label} s{label} 0 {volts[2]:.5f}",
-                      f"Vb{label} b{label} 0 {volts[3]:.5f}",
-                      f"N{label} dd{label} g{label} s{label} b{label} {rest}",
-                      f"H{label} o{label} 0 Vm{label} 1", f"Ro{label} o{label} 0 1e9"]
-            order.append(label)
-    lines += [".control", "set appendwrite"]
-    for index, label in enumerate(order):
-        lines += [f"noise v(o{label}) Vac dec 1 1e4 1e9",
-                  f"wrdata device_noise.txt noise{2 * index + 1}.onoise_spectrum"]
-    lines += ["quit", ".endc", ".end"]
-    target = env["dir"] / "device_noise.txt"
-    if target.exists():
-        target.unlink()
-    run_spice(env, "device_noise", lines)
-    table = read_table(target, 2)
-    if table.shape[0] != 6 * len(order):
-        raise BenchError(f"device noise holds {table.shape[0]} rows, not {6 * len(order)}")
+    """White and flicker drain noise of every stage device at each bias point.
+
+    One deck a point of the cycle: each noise analysis solves the whole
+    deck again, so a deck of every point would take the square of the time.
+    """
     count = len(isf["devices"])
+
+    def one(j):
+        name = f"device_noise_{j}"
+        lines = [f"device noise at point {j} of {NOISE_PHASES} of the cycle", f".include {env['header']}",
+                 "Vac acin 0 dc 0 ac 1", "Racin acin 0 1k"]
+        for k, (_, drain, gate, source, bulk, rest) in enumerate(isf["devices"]):
+            volts = [isf["bias"][n][j] for n in (drain, gate, source, bulk)]
+            lines += [f"Vd{k} d{k} 0 {volts[0]:.5f}", f"Vm{k} d{k} dd{k} 0",
+                      f"Vg{k} g{k} 0 {volts[1]:.5f}", f"Vs{k} s{k} 0 {volts[2]:.5f}",
+                      f"Vb{k} b{k} 0 {volts[3]:.5f}",
+                      f"N{k} dd{k} g{k} s{k} b{k} {rest}",
+                      f"H{k} o{k} 0 Vm{k} 1", f"Ro{k} o{k} 0 1e9"]
+        lines += [".control", "set appendwrite"]
+        for k in range(count):
+            lines += [f"noise v(o{k}) Vac dec 1 1e4 1e9", f"wrdata {name}.txt noise{2 * k + 1}.onoise_spectrum"]
+        lines += ["quit", ".endc", ".end"]
+        target = env["dir"] / f"{name}.txt"
+        target.unlink(missing_ok=True)
+        run_spice(env, name, lines)
+        table = read_table(target, 2)
+        if table.shape[0] != 6 * count:
+            raise BenchError(f"{target.name} holds {table.shape[0]} rows, not {6 * count}")
+        return table
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        tables = list(pool.map(one, range(NOISE_PHASES)))
     white = np.zeros((count, NOISE_PHASES))
     flicker = np.zeros((count, NOISE_PHASES))
-    for index in range(len(order)):
-        j, k = divmod(index, count)
-        rows = table[6 * index:6 * index + 6]
-        f1, s1 = rows[0, 0], rows[0, 1] ** 2
-        f2, s2 = rows[-1, 0], rows[-1, 1] ** 2
-        b = max(s1 - s2, 0.0) * f1 * f2 / (f2 - f1)
-        white[k, j] = max(s2 - b / f2, 0.0)
-        flicker[k, j] = b
+    for j, table in enumerate(tables):
+        for k in range(count):
+            rows = table[6 * k:6 * k + 6]
+            f1, s1 = rows[0, 0], rows[0, 1] ** 2
+            f2, s2 = rows[-1, 0], rows[-1, 1] ** 2
+            b = max(s1 - s2, 0.0) * f1 * f2 / (f2 - f1)
+            white[k, j] = max(s2 - b / f2, 0.0)
+            flicker[k, j] = b
     return white, flicker
 
 
@@ -789,22 +1012,29 @@ def main():
     env = environment()
     corner = env["corner"]
 
+    # dac curve first, since the ring runs take vc from it
+    dac = dac_curve(env)
+    log_cpu("dac curve")
+
     # ring band table and the band choice at every N
-    table = band_table(env)
+    table = band_table(env, dac)
     choices = {n: choose_band(table, n * FREF) for n in DIVISIONS}
-    slopes = local_slopes(env, table, choices)
-    for band in range(16):
+    log_cpu("band table")
+    slopes = local_slopes(env, table, choices, dac)
+    log_cpu("local slopes")
+    for band in sorted(table):
         low, high = table[band][WINDOW[0]], table[band][WINDOW[1]]
         log(f"band {band}: {low['f_hz'] / 1e9:.4f} GHz at code 32, {high['f_hz'] / 1e9:.4f} GHz at code 96")
 
-    # dac, pump, pfd, flop, divider
-    dac = dac_curve(env, int(round(choices[JITTER_N][1])))
+    # dac small signal at the N = 16 lock code, pump, pfd, flop, divider
+    dac.update(dac_small_signal(env, int(round(choices[JITTER_N][1]))))
     vc_by_n = {n: float(np.interp(choices[n][1], np.arange(128), dac["vc"])) for n in DIVISIONS}
     pumps, pump_noise = pump_currents(env, vc_by_n)
     pfd = pfd_figures(env, vc_by_n[JITTER_N])
     flop = flop_figures(env)
     divider = divider_delay(env)
     tau = dac["rout"] * dac["c_vc"]
+    log_cpu("dac, pump, pfd, flop and divider")
 
     # per-N loop parameters, gain code from the band's local Kvco
     fig = {"dac": dac, "pfd": pfd, "flop": flop, "tau": tau, "pump_noise": pump_noise, "lock": {}}
@@ -832,8 +1062,10 @@ def main():
 
     # jitter by source, and the flop's rms phase error for K_bb
     band16, code16, _ = choices[JITTER_N]
-    isf = isf_run(env, band16, int(round(code16)), JITTER_N * FREF)
+    isf = isf_run(env, band16, int(round(code16)), vc_by_n[JITTER_N], dac["c_vc"], JITTER_N * FREF)
+    log_cpu("sensitivity run")
     white, flicker = device_noise(env, isf)
+    log_cpu("device noise")
     budget = jitter_budget(env, fig, isf, white, flicker)
     k_bb = linear.bang_bang_gain(budget["sigma"])
 
@@ -853,7 +1085,6 @@ def main():
             f"f_c {lock['f_c'] / 1e6:.3f} MHz zero {summary['zero_hz'] / 1e6:.3f} MHz "
             f"bw {summary['bw_hz'] / 1e6:.3f} MHz pm {summary['pm_deg']:.1f} deg")
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"f_c_min_mhz = {min(r['f_c'] for r in rows) / 1e6:.4f}")
     print(f"f_c_max_mhz = {max(r['f_c'] for r in rows) / 1e6:.4f}")
     print(f"bw_min_mhz = {min(r['bw_hz'] for r in rows) / 1e6:.4f}")
@@ -877,7 +1108,7 @@ def main():
     print(f"jitter_ps = {budget['total'] * 1e12:.4f}")
     for name, share in budget["shares"].items():
         print(f"jitter_{name}_ps = {share * 1e12:.4f}")
-    print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
     print(f"wall_minutes = {(time.time() - started) / 60:.2f}")
     log("jitter is an estimate from simulated impulse sensitivities and device noise at the cycle's "
         "bias points, not a simulated noise transient")
