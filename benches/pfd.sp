@@ -19,10 +19,14 @@ Cwfb fb vss {cwire*cscale}
 
 Xpfd vdd vss ref fb up dn pfd
 
-* the start state, raised iteration limits and a 1 Tohm shunt on every node,
-* without them the operating point with the pump fails at ff_cold
-.options itl1=1000 itl2=1000 rshunt=1e12
+* start state, raised iteration limits and a 10 Gohm shunt on every node
+* At ff_cold a 1 Tohm shunt left the operating point with the pump and the
+* acquisition flop without a solution (nan in every node), and with the nodesets
+* alone it came out with up high. Up and dn are held low for the operating point,
+* and the flop starts holding a low dn.
+.options itl1=1000 itl2=1000 rshunt=1e10
 .nodeset v(up)=0 v(dn)=0 v(xpfd.rst)=0 v(xpfd.rsb)={vdd} v(xpfd.rd1)=0 v(xpfd.rd2)={vdd} v(xpfd.upb)={vdd} v(xpfd.dnb)={vdd} v(xpfd.uparm)={vdd} v(xpfd.dnarm)={vdd}
+.ic v(up)=0 v(dn)=0
 
 * the charge pump as load, enabled at n = 16 and gain code 4 with the guard low and vc held at vdd - 0.25
 Xbias vdd vss vbn vbp vref bias
@@ -52,7 +56,7 @@ Rg2 g2s g2 {1k*rscale}
 * acquisition flop, samples dn on the reference edge
 Xacq vss vdd ref dn acqb DFFHQNx1_ASAP7_75t_R
 Cwacq acqb vss {cwire*cscale}
-.nodeset v(vbn)=0.35
+.nodeset v(vbn)=0.35 v(acqb)={vdd}
 
 .control
 set noaskquit
