@@ -13,10 +13,27 @@ Xext vss vdd n4b m4 m3 OR2x2_ASAP7_75t_R
 Xsel vss vdd c4 n4 n4b c3 last AO22x1_ASAP7_75t_R
 
 * retiming
-* The last clkout is 50 % at N = 8 and 16. It is resampled on c1, whose edges start
-* every transition of the chain, so the ripple through cells two to four drops out.
+* The last clkout is high for four input periods below N = 16 and for eight at N = 16.
+* It is resampled on c1, whose edges start every transition of the chain, so the ripple
+* through cells two to four drops out. The rising edge of out is this flop's.
 Xret vss vdd c1 last outb DFFHQNx1_ASAP7_75t_R
-Xout vss vdd outb out INVx2_ASAP7_75t_R
+
+* duty stretch
+* Below N = 16 the high phase is held on by copies of the retimed pulse delayed by
+* half, one and one and a half c1 periods, chosen by n1 and n2, so it lasts 4 to 8
+* input periods (44 to 54 % at N = 8 to 15). The copies are low while outb falls,
+* so the rising edge of out is still the retiming flop's.
+Xc1inv vss vdd c1 c1b INVx1_ASAP7_75t_R
+Xn1inv vss vdd n1 n1b INVx1_ASAP7_75t_R
+Xn2inv vss vdd n2 n2b INVx1_ASAP7_75t_R
+Xhalf_d vss vdd outb n1b half_d NOR2xp33_ASAP7_75t_R
+Xhalf vss vdd c1b half_d halfb DFFHQNx1_ASAP7_75t_R
+Xone_d vss vdd outb n2b one_d NOR2xp33_ASAP7_75t_R
+Xone vss vdd c1 one_d oneb DFFHQNx1_ASAP7_75t_R
+Xthree_d vss vdd oneb n1b three_d NOR2xp33_ASAP7_75t_R
+Xthree vss vdd c1b three_d threeb DFFHQNx1_ASAP7_75t_R
+Xkeep vss vdd halfb oneb threeb keep AND3x1_ASAP7_75t_R
+Xout vss vdd keep outb out NAND2x2_ASAP7_75t_R
 
 * wiring
 Cw1 c1 vss {cwire*cscale}
@@ -32,4 +49,14 @@ Cw10 n4b vss {cwire*cscale}
 Cw11 last vss {cwire*cscale}
 Cw12 outb vss {cwire*cscale}
 Cw13 out vss {cwire*cscale}
+Cw14 c1b vss {cwire*cscale}
+Cw15 n1b vss {cwire*cscale}
+Cw16 n2b vss {cwire*cscale}
+Cw17 half_d vss {cwire*cscale}
+Cw18 halfb vss {cwire*cscale}
+Cw19 one_d vss {cwire*cscale}
+Cw20 oneb vss {cwire*cscale}
+Cw21 three_d vss {cwire*cscale}
+Cw22 threeb vss {cwire*cscale}
+Cw23 keep vss {cwire*cscale}
 .ends divider
