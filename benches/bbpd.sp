@@ -8,16 +8,21 @@ bbpd offset by a 1 ps vernier sweep, and clock to q
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
+* sources through 1 kohm into kit inverters
 * ref, one kit inverter per flop so the two flops do not load each other
-Vref refs 0 pulse({vdd} 0 1n 20p 20p {tper/2-20p} {tper})
+Vref refv 0 pulse({vdd} 0 1n 20p 20p {tper/2-20p} {tper})
+Rref refv refs {1k*rscale}
 Xrefa vss vdd refs refa INVx1_ASAP7_75t_R
 Xrefb vss vdd refs refb INVx1_ASAP7_75t_R
+Cwrs refs vss {cwire*cscale}
 Cwra refa vss {cwire*cscale}
 Cwrb refb vss {cwire*cscale}
 
 * sweep, fb period 1 ps longer so the skew steps by 1 ps a cycle from -lead0
-Vfba fbas 0 pulse({vdd} 0 {1n-lead0} 20p 20p {tper/2-20p} {tper+1p})
+Vfba fbav 0 pulse({vdd} 0 {1n-lead0} 20p 20p {tper/2-20p} {tper+1p})
+Rfba fbav fbas {1k*rscale}
 Xfba vss vdd fbas fba INVx1_ASAP7_75t_R
+Cwfs fbas vss {cwire*cscale}
 Cwfa fba vss {cwire*cscale}
 Xsweep vdd vss refa fba qa bbpd
 Xqa vss vdd qa qab INVx1_ASAP7_75t_R
@@ -25,16 +30,19 @@ Cwqa qa vss {cwire*cscale}
 Cwqab qab vss {cwire*cscale}
 
 * clock to q, fb at half the ref rate and 1 ns early so q toggles every cycle
-Vfbb fbbs 0 pulse({vdd} 0 0 20p 20p {tper-20p} {2*tper})
+Vfbb fbbv 0 pulse({vdd} 0 0 20p 20p {tper-20p} {2*tper})
+Rfbb fbbv fbbs {1k*rscale}
 Xfbb vss vdd fbbs fbb INVx1_ASAP7_75t_R
+Cwfbs fbbs vss {cwire*cscale}
 Cwfb fbb vss {cwire*cscale}
 Xtoggle vdd vss refb fbb qb bbpd
 Xqb vss vdd qb qbb INVx1_ASAP7_75t_R
 Cwqb qb vss {cwire*cscale}
 Cwqbb qbb vss {cwire*cscale}
 
-* start state and a 1 Tohm shunt on every node, the operating point fails at ff_cold without them
-.option rshunt=1e12
+* start state and a 10 Gohm shunt on every node
+* The operating point fails at ff_cold without them, and with 1 Tohm at ss and -40 C.
+.option rshunt=1e10
 .nodeset v(xsweep.ra)={vdd} v(xsweep.fa)={vdd} v(xsweep.m)=0 v(xsweep.mk)={vdd} v(xsweep.s)={vdd} v(xsweep.sk)=0 v(qa)=0
 .nodeset v(xtoggle.ra)={vdd} v(xtoggle.fa)={vdd} v(xtoggle.m)=0 v(xtoggle.mk)={vdd} v(xtoggle.s)={vdd} v(xtoggle.sk)=0 v(qb)=0
 
