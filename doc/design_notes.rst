@@ -1679,3 +1679,968 @@ Settling run in run C
    two causes found in the pulse guard section below: the guard's timer
    counts the reset overlap, and the loop decks start with vdd at zero.
 
+
+Charge pump bench with the pulse guard on UP XOR DN
+-----------------------------------------------------
+
+The pump's guard timer (21 kOhm by 4 fF) now runs only while exactly one of
+UP and DN is high, so the PFD's reset overlap never charges it. The pump
+bench lists the divider cell and the clock gate that the ring's lock band
+runs need. This note covers the runs of the pump bench on that design and
+the start state of its PFD decks. Every run below is ``signoff sim
+signoff/farin.toml BENCH --corner C`` on 2026-12-22, with two ngspice runs at
+a time on a machine shared with a full sign-off run (load average 12 to 17).
+
+Start state of the PFD decks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+No operating point for spur seed 3 at tt
+   With the ring's cells in the cell list, the pump bench reached its spur
+   decks, and the deck of mismatch seed 3 at tt found no operating point.
+   While ref and fb are low the PFD's TSPC nodes are held only by keepers,
+   so its DC solution is not unique, and the whole deck's operating point
+   rested on nodesets.
+
+   The spur, stopped-reference and static-charge decks now start in two
+   steps. An operating point is first solved for the deck's own circuit,
+   with two kit inverters holding UP and DN low in place of the PFD. The
+   transient then carries ``.ic`` on every node of that solution and puts
+   the PFD's nodes in their reset state (upb, dnb, the arm nodes and rd2 at
+   VDD, rst, rd1 and the evaluate nodes at zero). If the first operating
+   point fails, it is retried with a 10 GOhm shunt on every node and no vbn
+   nodeset, and each failure is logged. The first form converged for every
+   seed, the stopped reference and the static charge at every corner below,
+   with no retry.
+
+Kick from the devices' inner nodes under uic
+   The first form ran the transient with ``uic``. The transistors' inner
+   drain and thermal nodes cannot take an ``.ic`` (ngspice ignores them as
+   non-existent nodes), so under ``uic`` they started at zero, and their
+   charge pulled vc 6 mV down within 20 ps of the start (seed 3 at tt, code
+   48, by hand under build/dev). Without ``uic`` the transient's own
+   operating point holds every named node at its ``.ic`` value and solves
+   only the inner nodes, and vc starts within 0.01 mV of the first
+   solution and stays there until the first reference edge. Seed 3 gave
+   -53.4 dBc with the kick and -53.6 dBc without it in that hand deck.
+   Since no node is left to start at zero, v(vdd) and every source node
+   start at their own values as well.
+
+Results
+~~~~~~~
+
+Pump bench (``signoff sim signoff/farin.toml pump``), commit 07eda14, two
+workers. The reruns on commit 8aeb055 (tt 21:58, ss_hot 21:46, ff_cold
+21:30) gave the same figures to the last printed digit. Spur figures are
+for N = 16, k = 4, the guard asserted and the DAC toggling between the
+codes either side of the lock code.
+
+=============================  ==========  ==========  ==========
+figure                         tt          ss_hot      ff_cold
+=============================  ==========  ==========  ==========
+run start                      20:35       20:47       20:58
+guard cut-off UP, DN (ps)      128.0       176.5       93.2
+                               141.6       195.1       104.8
+static charge (fC)             0.285       0.175       0.347
+lock band, code                11, 64.19   14, 86.61   9, 57.69
+Kvco (GHz/V)                   1.858       1.079       3.021
+vc at lock (V)                 0.4445      0.3668      0.4866
+ring load on vc (fF)           0.62        0.56        0.71
+spur seeds 1 to 5 (dBc)        -59.9       -68.8       -52.6
+                               -57.7       -67.6       -50.2
+                               -57.8       -65.5       -51.5
+                               -61.6       -70.6       -54.7
+                               -60.8       -66.9       -56.5
+spur, no mismatch (dBc)        -65.9       -76.2       -58.9
+ref_spur, worst seed (dBc)     -57.7       -65.5       -50.2
+stopped ref. excursion (mV)    1.03        1.24        0.84
+stopped ref. error (%)         0.048       0.033       0.064
+Iu*R_L k = 0, 4, 7 (mV)        2.77        2.83        2.85
+                               6.11        6.04        6.33
+                               8.42        8.19        8.78
+gain ratios k = 0, 7 (/7)      3.17, 9.65  3.28, 9.49  3.16, 9.71
+mismatch N = 8, 16, top (%)    1.10, 0.91  3.91, 2.79  0.71, 0.60
+CPU minutes                    13.38       19.39       26.03
+wall minutes                   7.9         10.8        14.7
+=============================  ==========  ==========  ==========
+
+Every row of the bench is met at every corner: ref_spur (at most -35 dBc),
+pump_guard_cutoff (at most 200 ps), pump_static_charge (at most 0.5 fC) and
+pump_stopped_reference (at most 0.7 %). The guard's cut-offs agree with
+those measured on a copy of the design before the merge (128/142, 176/195
+and 93/105 ps UP/DN), and the currents with those before the guard moved.
+The smallest margin is the DN cut-off at ss_hot, 4.9 ps under the limit.
+
+The ring's capacitance on vc, from the AC analysis at its operating point,
+is under 1 fF at every corner, far below the 20 fF of ring gates in the
+budget of the vc pole (design notes, Loop filter pole). A larger load would only lower the spur, so
+the figure errs on the safe side.
+
+Time step at ff_cold
+   At ff_cold every transient with the PFD (static charge, the five seeds
+   and the stopped reference) stopped at its first reference edge
+   (1.0325 ns) with "timestep too small" on the bias cell's vbn at the
+   5 ps maximum step, and ran on the bench's first retry at 2 ps. This is
+   the failure already met at the crossings with the first start state, so
+   the start state does not cause it. A hand deck of seed 1 with 20 fF on
+   vbn failed at the same time, so the node's own capacitance is not the
+   cause, and so did the same deck with a 10 GOhm shunt and under gear at
+   5 ps (22:09). Not fixed. Each failed attempt stops after 1 ns (5 ns for seed
+   4), so the retry itself costs little, but every run at ff_cold takes
+   the 2 ps step.
+
+No lock band at ss with -40 C
+   At ss_hot with temp = -40 (21:21) the guard cut off at 168.2 ps (UP)
+   and 182.5 ps (DN), and the lock band search failed: band 15 reaches only
+   3.07 GHz at code 96 (2.32 to 2.63 GHz in band 11), so no spur, static
+   charge or stopped-reference figure exists at that crossing. The cause is
+   the ring's range at that crossing, not the pump. The bench stopped after
+   11.2 CPU minutes.
+
+CPU time
+~~~~~~~~
+
+The bench runs two simulations at a time. In the first runs (commit
+07eda14) it took 13.38 CPU minutes at tt, 19.39 at ss_hot and 26.03 at
+ff_cold. The lock band search then measured codes 32 and 96 of every band
+it tried, from band 11: ten ring runs at ss_hot (bands 11 to 14 and the
+two Kvco codes), eight at ff_cold (bands 11 to 9) and four at tt. At
+ff_cold the ring runs took about 9 of the 26 CPU minutes, the currents and
+guard decks about 2, the static charge 1 and the five seeds and the
+stopped reference about 15, at the 2 ps step.
+
+Once the search has stepped, it knows on which side of 4.0 GHz the target
+lies, so it now measures the near window code of a band first and runs the
+far code only when the near one passes the target (commit 8aeb055). The
+band, code and every figure came out the same at each corner, with two
+ring runs fewer at ss_hot and one fewer at ff_cold:
+
+==============  =========  ==========  ===========  ============
+corner          ring runs  CPU min.    wall min.    run start
+==============  =========  ==========  ===========  ============
+tt              4          11.70       6.8          21:58
+ss_hot          8          17.35       12.2         21:46
+ff_cold         7          21.60       13.6         21:30
+==============  =========  ==========  ===========  ============
+
+The load on the machine changed between the runs, so only part of the
+4.4 minutes saved at ff_cold is the ring run. Wall time rises by about a
+minute, since a lone ring run leaves one worker idle. What remains above
+20 minutes at ff_cold is the 2 ps step of its PFD decks. No case was
+dropped.
+
+Matching rows
+~~~~~~~~~~~~~
+
+``pump_match`` (the currents deck alone) after the merge of the guard:
+
+==========================  ========  ========  ========
+pump_match                  tt        ss_hot    ff_cold
+==========================  ========  ========  ========
+run start                   21:18     21:19     21:20
+mismatch N = 8, top (%)     1.104     3.914     0.715
+mismatch N = 16, top (%)    0.908     2.785     0.602
+CPU minutes                 0.73      0.56      0.80
+==========================  ========  ========  ========
+
+The figures equal those of the pump bench's own currents deck and those
+measured before the guard moved onto UP XOR DN. The guard's gates load UP
+and DN and VDD but sit on no current path, and with guard low the allow
+node stays high whatever the timer holds.
+
+Loop bench: start state and settling run
+----------------------------------------
+
+Start state of the loop decks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every loop deck that starts with ``uic`` (the lock band code runs, the
+divider delay run, the pump charge runs, the settling run and its trials,
+the start run, the transistor pair and the whole loop) now starts its
+driven nets at the level they are driven to at time zero. ``.ic`` lines
+put vdd and vddl at VDD, each register tie and its source at its level,
+and the inverter chains of the reference, the skewed feedback of the pump
+runs, the divider run's clock, the loop enable and the seven DAC bits at
+their complementary levels. The behavioural divider's edge in the settling
+run starts at the level its expression gives at time zero. The analog
+blocks' own nodes keep the start state from the operating point of the
+bias, DAC, idle pump and still ring, as before.
+
+Without these lines vdd started at 0 V and ramped on the first step. The
+pump's Cz (2.5 pF from vz to vdd) then threw vbl to about 1.0 V and the
+matching loop took tens of nanoseconds to come back, which gave the
+-1.28 to -1.42 fC a cycle at zero phase error of the earlier loop runs.
+
+The start levels are checked by ``tests/test_loop_decks.py``, which builds
+the pair and settling decks and requires a start level on every source-driven
+net, equal levels across every tie resistor and complementary levels across
+every inverter.
+
+Settling run start
+~~~~~~~~~~~~~~~~~~
+
+The settling run's trials now aim at a frequency step of -0.15 LSB at the
+enable, within 0.05 LSB, with up to three trials, so that the step stays
+within the 0.2 LSB that a fixed gear can take up. The bench logs the
+step when it lies beyond 0.2 LSB. ``LOOP_WORKERS`` sets the number of
+parallel ngspice runs of the bench (two by default).
+
+Design failures and attempts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Static charge at zero error with the supplies started
+   The loop bench's pump runs at tt (``signoff sim signoff/farin.toml loop
+   --corner tt``, 2026-12-22 20:30, commit 5736a43) gave
+   -0.253 fC a cycle at zero error (cycles 7 to 9; the first cycle already
+   -0.334 fC), +0.157 fC at -40 ps and -0.624 fC at +40 ps, so Icp is
+   9.77 uA against 4.4 uA before. At ff_cold (same date, first run) the
+   pump runs gave -0.313 fC at zero error and Icp 11.62 uA. Before the start
+   state the same deck gave -1.419 fC a cycle at tt.
+
+Time step too small at ff_cold in the settling trial
+   The first ff_cold run (2026-12-22 20:30) stopped in its second settling
+   trial at 8.066 ns with "timestep too small". A copy of the deck saving
+   every node showed the sampling flop's arbiter (cross-coupled NAND nodes
+   ``ar1`` and ``d1`` of the bbpd) stepping 0.2 V in one step while the
+   reference edge met the feedback edge within about a picosecond, which is
+   where the trial puts them after correcting the residual alignment (the
+   first trial, 1.75 ps apart, ran). Copies of the deck (build/dev, ff_cold,
+   to 11 ns or to the trial's 38.9 ns):
+
+   ==================================  ======================================
+   change                              result
+   ==================================  ======================================
+   as built, 5 ps maximum step         stopped at 8.066 ns
+   ``.option method=gear``             stopped at 2.064 ns
+   ``.option rshunt=1e10``             stopped at 4.066 ns
+   ``.option reltol=1e-4``             stopped at 4.128 ns
+   3 ps maximum step                   ran to 38.9 ns (80 CPU s)
+   2 ps maximum step                   ran to 38.9 ns (126 CPU s)
+   ==================================  ======================================
+
+   The settling run and its trials now take the 2 ps maximum step of the
+   other loop runs.
+
+Settling run at tt still short of lock
+   Run tt1 (``signoff sim signoff/farin.toml loop --corner tt``,
+   2026-12-22 20:30, commit 5736a43, settling run at a 5 ps maximum step):
+   lock band 11, ring lock code 64.205, top 12.8 MHz faster than the ring's
+   curve at code 64, vc load 9.876 kOhm and 635.4 fF, divider delay
+   91.5 ps. The model chose KI = 7 (156 ns, no gear within 150 ns). The
+   trials moved the start code from 60.876 (+0.542 LSB at the enable) to
+   60.184 (-0.180 LSB, -0.00 ps). The phase error then fell without
+   overshoot from +101 ps to 13.9 ps at 300 ns (lock_phase 33.6 ps over
+   the last 32 cycles, limit 20 ps).
+
+   A copy of the deck saving the DAC pins, q and the run net (build/dev,
+   same date) shows that the integral path works as designed: the flop
+   calls late in every cycle and the mean code rises from 60.25 to 60.75
+   over 72 cycles (1/128 LSB a cycle). The frequency error read from the
+   phase is about 0.4 LSB below what the code and the pump's +-40 ps gain
+   give, from the first cycles after the enable on (0.44, 0.22 and
+   0.14 LSB against 0.84, 0.55 and 0.56 LSB over cycles 0 to 8, 32 to 40
+   and 64 to 72), so the transistor run follows the model without its
+   integral path.
+
+   Cause: the start state still kicks the bias block. BSIM-CMG's internal
+   nodes (1784 of the 2474 nodes of the tt bias point, for example
+   ``n.xpll.xbias.nmi2#t``) cannot take an ``.ic`` (ngspice: "IC on
+   non-existent node", they are made after the deck is read), so under
+   ``uic`` they start at 0 V. In a copy of the settling deck saving every
+   node, vbp is 0.810 V at the first step against 0.489 V at the operating
+   point, vbn 0.473 against 0.397 V, and vbp falls to 0.350 V at 0.1 ns
+   before it returns. That charges vref (2 pF) from 0.3803 V to 0.3859 V
+   within 1 ns, and vref is still 1.05 mV high at 35 ns (0.38135 V), where
+   the bias's x node is back at its start value. The DAC's units carry
+   vref over resistors, so vc sits low and rises through the hold and the
+   whole run as vref returns, which opposes the integral path. vc's cycle
+   mean in the hold phase rose from 451.1 to 452.9 mV over 32 ns against
+   about 454.1 mV expected from the operating point (455.16 mV at code
+   60), the static charge and the sigma-delta's fraction.
+
+   Tried and not kept: ``.ic`` on the internal nodes (ignored, see above),
+   and the settling deck without ``uic`` (operating point with every
+   start node held): the operating point ran, but the DAC pins went to
+   code 127 at 10 ns and vc fell from 455 to 300 mV in 20 ns, so the
+   co-simulated integral path does not start correctly from an operating
+   point without more work.
+
+   Not done: a start that settles the bias block's slow nodes (vref with
+   2 pF, x with 2 pF and 364.6 kOhm) before the hold, for example a bias
+   point taken from a settled transient of the bias block, or a hold long
+   enough for vref, about a microsecond.
+
+vref's tail over the settling run
+   A copy of run tt1's settling deck saving the bias outputs (build/dev,
+   5 ps, 344 ns) gives the cycle mean of vref as 385.05 mV in the first
+   period, 381.38 mV at 24 ns, 381.18 mV at 96 ns, 380.89 mV at 240 ns and
+   380.76 mV at 336 ns, against 380.30 mV at the operating point, so it
+   returns with a time constant of about 0.37 us. vbp, vbn and the bias's x
+   node are back at their operating point by 24 ns. The 0.6 mV that vref
+   falls over the run lowers the DAC's sink and moves vc up by about
+   0.4 mV, 0.17 LSB towards a slower ring, against the integral path.
+   Read over four periods, run tt1's settling run started at -0.183 LSB
+   (the bench's one-period read gave -0.305 LSB), so the start was within
+   0.2 LSB. The rest of the shortfall against the model is the pump's
+   smaller gain beyond 40 ps (about 0.8 of the +-40 ps slope at 100 ps, as
+   in the pump charge runs), which the model does not hold.
+
+Settling run at 2 ps at tt
+   Run tt1's settling deck at a 2 ps maximum step (build/dev, 2026-12-22
+   21:47 to 22:10, the step of commit 5819cd9) gave lock_phase 34.45 ps,
+   lock_freq 161.1 ppm and 300 ns to stay within 15 ps, against 33.64 ps,
+   162.4 ppm and 288 ns at 5 ps, so the step does not set the tt figures.
+
+Settling run at ff_cold held up by the pulse guard
+   Run ff2 (``signoff sim signoff/farin.toml loop --corner ff_cold``,
+   2026-12-22 21:28, commit 5819cd9, settling run at 2 ps) ran its three
+   trials and the 344 ns settling run without a time step stop (trials
+   from 54.418, 53.788 and 53.492 read +0.480, +0.146 and -0.145 LSB).
+   Lock band 9, ring lock code 57.666, top 21.8 MHz faster at code 58,
+   vc load 8.429 kOhm and 538.9 fF, divider delay 65.4 ps, static charge
+   -0.313 fC a cycle (+0.267 LSB), Icp 11.62 uA over +-40 ps, gear KI = 8
+   (model 120 ns, limit cycle 9.16 ps). From the run's waveform with the
+   bench's rules: the phase error went from +101.8 ps to 78 ps in 30
+   cycles and then back to 94 ps at 300 ns, so lock_phase is 95.9 ps,
+   lock_freq 119 ppm and the error never stays within 15 ps (no
+   settling_error figure). The frequency error read from the phase was
+   only +0.05 to +0.18 LSB while the error was near 100 ps. At ff_cold the
+   guard cuts a lone UP pulse after about 75 ps of error (93 ps UP cut-off
+   less the 20 ps clear, see the pulse guard section of the design notes),
+   and the pump charge runs there gave only 2.5 uA of slope from +40 to
+   +100 ps, so a 100 ps start gets about the charge of a 50 ps error. The
+   start step read over four periods was -0.241 LSB (one period: -0.145).
+   The vref tail of the tt runs acts here too.
+
+Pair started at the lock code drifts late
+   In run tt1 the transistor pair started from the lock code 61.269
+   (ring curve 64.205 at code 64, less the top's 12.8 MHz) and both runs
+   drifted late by about 6 ps a cycle: the late run went from +39.0 to
+   +106.2 ps and the early run from -41.0 to +55.9 ps in twelve cycles,
+   about 1.4 LSB slow. Their difference fell from 80.0 to 48.4 ps and the
+   pair's rows hold, but the lock code is not accurate to the half LSB
+   that the gear needs. The same start kick is the likely cause: the
+   16 ns lock code run counts over 10 to 16 ns, while vref is still high
+   and vc low, so the top reads fast and the code comes out low. The
+   2 ps step of the pair against the 1 ps of the code run (0.46 LSB slower
+   in the first loop) adds to it.
+
+Held frequency over four periods
+   In run tt1 the second trial read -0.180 LSB at the enable from code
+   60.184 and the settling run, from 60.214, read -0.305 LSB. The mean vc
+   of the last period before the enable differed by 0.30 mV between the
+   two because the sigma-delta's pattern at the two fractions put a code
+   61 cycle in one and not in the other. Over four periods the two differ
+   by 0.08 mV, as the 0.03 code difference gives. The held frequency is
+   now read over the last four periods (commit b943c96, not run in the
+   bench yet).
+
+Runs
+~~~~
+
+All on 2026-12-22, ``signoff sim signoff/farin.toml loop --corner CORNER``
+with ``LOOP_WORKERS=1``, while a full sign-off run on the same machine kept
+about twenty ngspice runs on 8 cores.
+
+=========================  =============  =========================================
+row (figure)               tt1            limit
+=========================  =============  =========================================
+lock_typical_phase         33.639 ps      20 ps, missed
+lock_phase                 33.639 ps      20 ps, missed
+lock_frequency             162.38 ppm     1000 ppm, met
+lock_typical_frequency     162.38 ppm     1000 ppm, met
+model_settling             27.78 %        20 %, missed (288 ns against model 208 ns)
+model_overshoot            0.73 %         20 %, met (267.34 % against model 265.39 %)
+power                      1.91 mW        12 mW, met
+lock_cycles                12             at least 10, met
+lock_count                 0              0, met
+lock_correction            0              0, met
+loop_pair_decay            6.63 %         20 %, met (37.10 % against model 39.56 %)
+=========================  =============  =========================================
+
+Run ff2 at ff_cold (commit 5819cd9), figures from its settling run's
+waveform by the bench's rules, since the bench could not finish its pair
+by 22:55: lock_phase 95.92 ps (missed), lock_frequency 119.2 ppm (met),
+model_settling no figure (missed). Its pair rows were not reached. The
+run was stopped at 22:33 in its first pair run (13.6 ns of 62 ns), after
+63.9 CPU minutes (ring curve to settling run, the start run and part of
+the first pair run, one ngspice at a time).
+
+Run tt1: commit 5736a43 (start state, 5 ps settling step), 20:30 to 21:48,
+start code 60.214, start phase 100.88 ps, start step -0.305 LSB, static
+charge -0.2531 fC, gear KI = 7.
+
+CPU minutes of run tt1: ring curve 10.45, lock code 7.89, fit 1.16, pump
+7.18, settling run (two trials and the 344 ns run) 12.68, transistor pair
+37.85, whole bench 77.2 (77.9 wall minutes, one ngspice at a time).
+
+
+Run ff1 at ff_cold (commit 5736a43, 20:30 to 21:12) stopped in its second
+settling trial with "timestep too small" (see above) and printed no figure.
+
+Scratch runs (build/dev, copies of the bench's decks): eight ff_cold trial
+copies of 11 to 39 ns (about 6 CPU minutes together), and at tt the
+settling deck to 90 ns, twice to 344 ns at 5 ps, once to 344 ns at 2 ps
+(about 23 wall minutes), once to 36 ns saving every node, once without
+``uic``, and one operating point with the pump enabled (vc 0.455160 V
+against 0.455159 V idle, so the enable does not move the start state).
+
+Open
+~~~~
+
+* The settling run does not lock at tt (33.6 ps) or ff_cold (95.9 ps):
+  the start kick through the BSIM-CMG internal nodes (vref's 0.37 us
+  tail) at both, the pulse guard's cut-off near 75 ps of error at
+  ff_cold, and a fixed gear of 1/128 or 1/256 LSB a cycle.
+* The lock code for the pair is about 1.4 LSB off at tt for the same
+  start kick.
+* ss_hot was not run on this state. The ff_cold pair, its CPU minutes and
+  the whole transistor loop at tt (``make loop-whole``, to be started once
+  the settling run locks at tt) were not run.
+* The held frequency over four periods (commit b943c96) has not been run
+  in the bench.
+
+Model bench in CI and the reference filter
+------------------------------------------
+
+Ring characterisation with vc driven
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench no longer measures the ring through the ring bench's
+``measure``, whose deck holds the whole DAC (about 400 devices beside the
+ring's 370) to set vc. The DAC's vc against code is measured first, by
+operating points of the bias and DAC at all 128 codes, with the
+capacitance on vc from an AC probe at code 64. Each ring run then drives
+vc from a source through 100 Ohm onto a capacitor equal to that measured
+capacitance. At the ring's frequency the capacitor sets the node's
+impedance as it does in the DAC, and a step of vc settles within a few
+ring cycles instead of R_L*C_p (about 8 ns).
+
+Each band runs once, with vc stepped through the codes it needs (32 and 96
+for the band table, the lock code less and plus 3 for the local Kvco). The
+ring starts on the fundamental's pattern (20 degrees a stage) in place of a
+kick. Times are in cycles of a guessed lowest frequency: the first window
+opens 0.6 ns plus one cycle after the start, each window lasts 3.1 cycles
+(so it holds three rising edges at the guess or above) and each step
+leaves 1.5 cycles to settle. A window is refused when its first and last
+periods differ by more than 0.2 %, or when the stage phase is off the
+fundamental by more than 8 degrees.
+
+The ring runs use a 4 ps step. On band 12 at ss_hot (scratch run of
+2026-12-22, vc 0.45 V then 0.40 V) the frequency was 3.5777 and 3.6404 GHz
+at 2 ps (50.8 CPU s for 9 ns), 3.5709 and 3.6330 GHz at 4 ps (33.3 s) and
+3.5659 and 3.6275 GHz at 5 ps (26.8 s). 4 ps reads 0.19 % low and its
+slope is 0.6 % under the 2 ps one. The seeded ring settles within two
+cycles of its start and within one cycle of a vc step (periods within
+0.05 %).
+
+Band table
+   Bands rise with the trim in each group, so the slow group is walked
+   down from band 7 and the fast group up from band 8, two bands a step,
+   until a band's 32 to 96 window lies wholly below 2.0 GHz (slow group)
+   or above 4.0 GHz (fast group). That band stays in the table as the
+   nearest one outside, and the bands past it cannot be chosen. The bench
+   fails when the measured bands of a group do not rise with the trim.
+
+Noise of the stage devices
+   The .noise deck of lone devices at the 16 bias points of the cycle held
+   all 624 devices, and each of its 624 noise analyses solved the whole
+   deck again, so it took over 4.5 CPU minutes at ss_hot. It is now one
+   deck a point of the cycle.
+
+Failures met
+   * The first staircase windows were 1.2 ns long with a check on their
+     halves. Band 0 at ss_hot runs at 1.34 GHz, so a half held one edge.
+     Windows in cycles of a guessed frequency replaced them.
+   * Windows of 2.2 cycles hold two or three rising edges depending on the
+     phase, and band 9 at ss_hot gave two. Windows are 3.1 cycles.
+
+Reference filter on vref
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+What failed: the model's jitter at ss_hot on the first-cut ring was
+18.2 ps against 5 ps, 17.3 ps of it the bias replica's noise reaching vc
+through the DAC's unit currents. Fix: vref is the replica's diode node
+(now ``vru``) through ``Rf`` = 2 MOhm onto ``Cref`` = 2 pF, both scaled by
+rscale and cscale. The corner is 40 kHz at tt (30 kHz at ss_hot, 55 kHz at
+ff_cold), 50 times or more under the 2 MHz lowest loop bandwidth. vref
+feeds gates only, so Rf drops no DC. The replica's own 2 pF became the
+filter's capacitor, because the replica node needs none behind the filter.
+
+Start-up: with the filter alone the bias bench's start from zero (uic,
+read from 1.5 to 2 us) gave vref 0.273 V against 0.380 V at tt, since the
+replica's 1 uA charges Cref through Rf. A power-on bypass shorts Rf after
+vdd rises: ``Rpor`` 1.9 MOhm charges ``Cpor`` 1 pF, an inverter drives
+``Mor`` (nmos_slvt, nfin 8) on until por crosses half the supply, about
+1.3 us at tt, 1.8 us at ss_hot and 0.9 us at ff_cold. With nfin 2 the
+bypass could not pass the replica's start-up surge and vref read 0.365 V
+at tt, and ff_cold's start stopped on "timestep too small". In steady
+state por sits at vdd and the bypass is off. The inverter's crossing
+current while por rises shows in the bias bench's power (39.7 against
+38.3 uW at tt), none in steady state.
+
+Noise on vref at ss_hot (.noise, bias with one DAC unit, scratch deck,
+2026-12-22), V/sqrt(Hz):
+
+========  ========  ========  ========  ========  ========
+filter    10 kHz    100 kHz   1 MHz     10 MHz    100 MHz
+========  ========  ========  ========  ========  ========
+none      224n      172n      96n       71n       12.7n
+40 kHz    299n      76n       10.6n     6.2n      1.1n
+========  ========  ========  ========  ========  ========
+
+Below the corner Rf's own thermal noise (0.22 uV/sqrt(Hz) at 125 C) adds,
+where the loop suppresses the oscillator's noise. The DC offset from the
+load gates' leakage through Rf was 1 uV at every corner.
+
+Block benches with the filter (2026-12-22):
+
+=========  ================  ================  ================
+corner     bias_iu_rl, mV    bias_power, uW    vref, V
+=========  ================  ================  ================
+tt         6.795 (6.850)     39.69 (38.34)     0.3787
+ss_hot     6.643             37.62             0.3405
+ff_cold    7.051             42.99             0.4043
+=========  ================  ================  ================
+
+Figures in parentheses are the bias bench before the filter. vref at tt
+in the bias bench's window is 1.7 mV under its operating point, because
+the bypass opens while the replica still creeps. The DAC bench at tt met
+every row with the filter: drop at code 0 100.96 mV, step_tau 6.46 ns,
+smallest step 0.302 LSB, carry step 2.612 LSB, ripple 0.743 mV p-p (as
+before the filter).
+
+Runs
+~~~~
+
+Every run is ``signoff sim signoff/farin.toml model --corner CORNER`` from
+the model branch's worktree on 2026-12-22, with the present ring (commit
+a488b0a's stage) and the DAC with its units apart.
+
+ss_hot run 1 (21:35, commit 1c26dd1, vref filtered, vbn not): 11.24 CPU
+minutes, 8.29 wall minutes (machine load 7 to 8).
+
+========================  =========================================
+figure                    value
+========================  =========================================
+bw_min_mhz                1.541 (N = 14), missed against 2.0
+bw_max_mhz                2.351 (N = 16)
+pm_min_deg                83.04
+f_c over N                1.403 to 2.078 MHz
+gain code                 k = 7 (the highest) at every N
+Kvco over N               1.094 to 1.604 GHz/V
+R*C on vc                 8.23 ns (11.41 kOhm, 0.722 pF)
+jitter_ps                 17.24
+ring (thermal, flicker)   4.44 (4.36, 0.83)
+sigma-delta               0.33
+pump                      0.32
+bias on vc                1.83 (17.3 on the first-cut ring, unfiltered)
+bias on vbn               16.56
+reference, flop           0.024, 0.017
+Kvco from vbn             -7.73 GHz/V
+sigma_phi at the flop     17.3 ps
+CPU by step (min)         DAC curve 1.18, band table 4.22, slopes 2.12,
+                          DAC small signal, pump, PFD, flop and
+                          divider 1.87, sensitivity run 1.83, device
+                          noise 0.02
+========================  =========================================
+
+The band walk measured bands 2 to 15 (band 2's window ends at 1.937 GHz,
+so bands 0 and 1 were not run). With vref filtered, the noise on vc
+through the DAC fell from the largest share to 1.83 ps, and the
+beta multiplier's noise on vbn, which the ring turns into frequency at
+7.7 GHz/V, became 16.6 ps. vbn is now filtered the same way (2 MOhm,
+2 pF, the same bypass).
+
+Bandwidth at ss_hot
+   What: bw_min_mhz 1.54 MHz at N = 14 against 2.0 MHz. Cause: the gain
+   choice already takes the pump's highest gain code (k = 7, Iu*g
+   0.71 uA) at every N, and the ring's local Kvco at ss_hot is 1.09 to
+   1.60 GHz/V, so f_c = Iu*g*R*Kvco/(2 pi) is 1.40 to 2.08 MHz against
+   2.9 MHz aimed at. Kvco falls with the code inside each band (1.60 GHz/V
+   at code 42 on band 15, 1.09 GHz/V at code 93.7 on band 11). N = 14
+   (3.5 GHz) has a single band whose window holds it (band 11, code 93.7,
+   band 12 starts at 3.505 GHz), so no band or gain choice of the plan's
+   reaches 2.0 MHz there. Meeting it needs Kvco of about 1.42 GHz/V at
+   that code or a pump gain about 30 % higher at ss_hot. Both are circuit
+   changes (the ring's vc latch span at 125 C, the pump's top gain code),
+   not made here.
+
+Ring runs stalling at tt
+   What: at tt, 11 of the 4 ps ring runs stopped with "Timestep too
+   small", the trouble node one of the bias block's (vdd, nb, ns, vx,
+   vbn), at times that were no vc step (0.75 ns on band 7 at code 32).
+   Cause: not found. The same deck stalled at the same time with the
+   bypass devices taken out, and with gear integration it stalled later
+   (4.62 ns). It stalled once at tt before vbn was filtered as well. A
+   0.5 pF capacitor on the multiplier's node did not help and is not in
+   the design. At 3 ps the deck ran to its end (32.7 CPU s for 6.4 ns).
+   Fix: ring runs use a 3 ps step, and a run that stalls is run once
+   more at 2 ps, with a line in the bench's log.
+
+tt run 1 (21:57, commit 6ec5d65's bench at 4 ps with the 3 ps retry, vref
+and vbn filtered with 2 MOhm and 2 pF): 16.76 CPU minutes, 12.02 wall
+minutes, 11 ring runs retried at 3 ps (see above), so this CPU figure is
+the 4 ps bench's with its retries, not the 3 ps bench's.
+
+========================  =========================================
+figure                    value
+========================  =========================================
+bw_min_mhz                2.651 (N = 15), met
+bw_max_mhz                3.379 (N = 10 and 12), met
+pm_min_deg                82.62, met
+f_c over N                2.375 to 2.965 MHz
+gain code                 k = 4 at N = 8, 6 at N = 13, 7 elsewhere
+Kvco over N               1.79 to 2.89 GHz/V
+R*C on vc                 6.27 ns (9.89 kOhm, 0.634 pF)
+jitter_ps (not a row)     13.11
+ring (thermal, flicker)   3.64 (3.57, 0.69)
+sigma-delta               0.75
+pump                      0.26
+bias on vc, on vbn        2.05, 12.40
+Kvco from vbn             -18.05 GHz/V
+CPU by step (min)         DAC curve 1.61, band table and slopes 10.18,
+                          DAC small signal, pump, PFD, flop and
+                          divider 2.60, sensitivity run 2.34, device
+                          noise 0.03
+========================  =========================================
+
+The filter's own kT/C on vbn
+   What: with vbn filtered by 2 MOhm and 2 pF the vbn share at tt was
+   still 12.4 ps, and the noise on vbn fell by 10 to 20 times only above
+   100 kHz (85 nV/sqrt(Hz) at 100 kHz, 7.5 nV at 1 MHz, 464 nV at
+   10 kHz). Cause: below the loop's crossover the loop suppresses the
+   ring's frequency noise only to S_f/f_c^2, flat in frequency, so the
+   variance is Kvbn^2/f_c^2 times the integral of the noise on vbn. For
+   the filter's resistor that integral is kT/C whatever R is: 1.8e-9 V^2
+   for 2.3 pF, times (18 GHz/V / 2.5 MHz)^2, is 0.093 rad^2, 12 ps at
+   4 GHz, as the bench gave. Fix: Cbn 10 pF with Rfn 400 kOhm (corner
+   40 kHz at tt), which cuts that part by about 2.2 times in rms. A
+   further cut needs a quieter vbn path into the ring (less Kvbn, a
+   larger crossover, or a stronger integral path below 100 kHz), not a
+   filter capacitor that fits.
+
+ss_hot run 2 (22:14, commit of "Give vbn's filter 10 pF", 3 ps ring runs,
+vref 2 MOhm and 2 pF, vbn 400 kOhm and 10 pF): 14.48 CPU minutes, 10.15
+wall minutes, no ring run retried. ``doc/phase_noise_ss_hot.png`` is made
+by ``python3 model/plot_phase_noise.py`` from this run's
+``phase_noise.csv``.
+
+========================  =========================================
+figure                    value
+========================  =========================================
+bw_min_mhz                1.642 (N = 14), missed against 2.0
+bw_max_mhz                2.556 (N = 16), met
+pm_min_deg                81.00, met
+gain code                 k = 7 at every N
+Kvco over N               1.12 to 1.70 GHz/V
+jitter_ps                 5.49, missed against 5.0
+ring (thermal, flicker)   4.56 (4.48, 0.82)
+sigma-delta               0.45 (under the 1.5 ps budget)
+pump                      0.31
+bias on vc, on vbn        1.59, 2.56
+reference, flop           0.025, 0.017
+sigma_phi at the flop     5.54 ps
+Kvco from vbn             -7.67 GHz/V
+CPU by step (min)         DAC curve 1.20, band table and slopes 9.15,
+                          DAC small signal, pump, PFD, flop and
+                          divider 2.14, sensitivity run 1.96, device
+                          noise 0.03
+========================  =========================================
+
+The ring's own device noise (4.56 ps) is over the 3.0 ps the budget gives
+it and alone leaves 1.6 ps of the 5 ps limit to the rest. bw_min rose
+from 1.54 to 1.64 MHz because sigma_phi fell (17.3 to 5.5 ps), which
+raises the bang-bang gain and so the integral path (zero at 0.1 MHz), but
+the proportional crossover is still the pump's top gain on a low Kvco.
+
+ff_cold run 1 (22:27, 3 ps ring runs): stopped after the band table and
+slopes (12.29 CPU minutes so far, 18 ring runs retried at 2 ps) at the
+flop deck, "Transient op failed, timestep too small", the same failure as
+the pfd bench's at ff_cold. The band table reached band 11 (fast group
+walked to 4.29 GHz at code 32). The flop deck started from zero (uic)
+gave one clean flip at ff_cold, so the deck now starts from zero at every
+corner; tt and ss_hot were not run again after that change.
+
+At ff_cold the ring runs stalled at 3 ps as they did at 4 ps at tt, and
+every stalled run finished at 2 ps. The retries cost CPU: the stalls are
+open (cause not found, see "Ring runs stalling at tt").
+
+ff_cold run 2 (22:42, flop deck from zero): 17.78 CPU minutes, 12.62 wall
+minutes, ring runs retried at 2 ps. The bench printed every figure: bw
+2.887 (N = 8) to 3.573 MHz (N = 12), pm_min 82.34 deg, gain codes 0 to 4,
+Kvco 3.03 to 6.67 GHz/V, no window miss, jitter 11.13 ps (not a row at
+ff_cold). Signoff did not take these rows at tt or ff_cold: it reads the
+bench's log line of each retried run, which quotes ngspice's "Timestep
+too small", as a failed simulation. The rows are measured only at ss_hot
+(runs without a retry). The stalls themselves must go before tt and
+ff_cold count; the log line is left as it is.
+
+CPU a corner: ss_hot 14.48 (3 ps, no retry), tt 16.76 (4 ps with 11
+retries at 3 ps), ff_cold 17.78 (3 ps with retries at 2 ps), against 45
+before and an aim of 15.
+
+Small blocks: divider, PFD, sampling flop and gate
+---------------------------------------------------
+
+Divider output duty
+~~~~~~~~~~~~~~~~~~~
+
+The last cell's clkout is high for four input periods below N = 16 and for
+eight at N = 16, so the retimed output's duty was 4/N below N = 16 (26.7 % at
+N = 15, divider bench at tt, 2026-12-22, before the change). The rows
+divider_duty_low (at least 40 %) and divider_duty_high (at most 60 %) need a
+high phase of about N/2.
+
+The retiming flop on c1 is kept and still gives the rising edge of out. Below
+N = 16 the high phase is now held on by copies of the retimed pulse delayed by
+half a c1 period (a flop on the inverted c1), one c1 period (a flop on c1) and
+one and a half c1 periods (a flop on the inverted c1 behind the second copy).
+Each copy's data input is gated by n1 or n2, so the copies stay low where they
+are not wanted, and out is the NAND of outb and the AND of the inverted copies.
+In the undisturbed part of the cycle a c1 period is two input periods, and the
+first cell's swallow falls in the c1 period that starts four input periods after
+the rising edge. The high phase is then:
+
+=====  ======  =================  ============  ============
+n2     n1      copies used        high, Tin     duty
+=====  ======  =================  ============  ============
+0      0       none               4             N = 8, 9: 50.0, 44.4 %
+0      1       half               5             N = 10, 11: 50.0, 45.5 %
+1      0       one                6 + n0        N = 12, 13: 50.0, 53.8 %
+1      1       half, one, three   7 + n0        N = 14, 15: 50.0, 53.3 %
+=====  ======  =================  ============  ============
+
+At N = 16, n1 and n2 are low and the fourth cell's output is high for eight
+input periods, as before.
+
+The copies add three kit flops, three NOR2, an AND3 and a NAND2 in place of the
+INVx2 that drove out. They are kit cells because the divider is a parent that
+the loop decks include as it stands, so it holds no transistors of its own.
+
+Figures (divider bench, 2026-12-22, ``signoff sim``, duty in %):
+
+====================  ========  ========  ========
+divider bench         tt        ss_hot    ff_cold
+====================  ========  ========  ========
+count_errors          0         0         0
+duty N = 8            49.87     49.77     49.92
+duty N = 9            44.32     44.21     44.36
+duty N = 10           50.68     50.85     50.53
+duty N = 11           46.13     46.30     45.98
+duty N = 12           50.49     50.63     50.38
+duty N = 13           54.35     54.48     54.22
+duty N = 14           50.70     50.87     50.54
+duty N = 15           54.04     54.22     53.88
+duty N = 16           49.87     49.76     49.92
+duty N = 16, 2 GHz    49.95     49.91     49.97
+power, uW             28.7      25.6      33.0
+CPU minutes           23.7      19.4      23.6
+====================  ========  ========  ========
+
+Every N counted right at every corner (0 count errors, runs_short = 0), so
+divider_duty_low and divider_duty_high are met at tt, ss_hot and ff_cold.
+
+The power at N = 16 and 4.8 GHz rose from 16.8 uW to 28.7 uW at tt, because
+the three copy flops and the c1 inverter are clocked at every N. It is under
+0.3 % of the 12 mW limit and has no row of its own.
+
+The rising edge now passes a kit NAND2x2 in place of the INVx2. In a scratch
+deck at tt (N = 16, 4 GHz, the divider bench's clock source and load) the edge
+came 117.0 ps after the input clock edge against 98.0 ps before. A duplicate
+retiming flop for the copies gave 115.4 ps and a NAND2x1p5 114.6 ps, so the
+NAND2x2 was kept. The loop bench measures the divider's delay at its corner
+itself, and the PFD and the sampling flop still see the retimed edge.
+
+The divider now uses the kit cells INVx1, OR2x2, AO22x1, DFFHQNx1, NOR2xp33,
+AND3x1 and NAND2x2, and no longer INVx2.
+
+PFD bench at ff_cold
+~~~~~~~~~~~~~~~~~~~~
+
+With the pump's gain ports in the load, the pfd bench found no operating point
+at ff_cold. Dynamic gmin, true gmin and source stepping failed and the
+transient operating point stopped with "timestep too small" on the drain of
+the reference's input inverter, with every node at nan (pfd bench, ff_cold,
+2026-12-22). The same deck reduced to an operating point (scratch decks, ff_cold):
+
+======================================================  ==========================
+deck                                                    operating point
+======================================================  ==========================
+as the bench (1 TOhm shunt, nodesets)                   fails, nan everywhere
+pump and bias, up and dn from sources, 1 TOhm           fails
+the same without the acquisition flop                   converges
+the same with a nodeset on the flop's output            converges
+pump and bias, up and dn from sources, no shunt         converges
+whole bench, no shunt                                   fails
+whole bench, 10 GOhm shunt                              converges with up high
+whole bench, 1 TOhm, up and dn held low by .ic          fails
+whole bench, 10 GOhm, up and dn held low, flop nodeset  converges, up and dn low
+======================================================  ==========================
+
+The cause is the 1 TOhm shunt, which at -40 C is too weak for the acquisition
+flop's slave latch (bistable while its clock is low) together with the pump's
+high-impedance nodes, so Newton has no path to a solution. Without a shunt the
+PFD's dynamic nodes have none. A 10 GOhm shunt gives a solution, but with the
+nodesets alone gmin stepping lands on the PFD state with up high, which would
+start every run with the pump's UP current on. The bench now holds up and dn
+low by .ic for the operating point, starts the flop with its output high (dn
+low sampled) and uses a 10 GOhm shunt. 10 GOhm draws about 70 pA from a node at
+0.7 V, under 1 mV in 4 ns on the smallest PFD node. Nothing in the PFD, the
+pump or the rows was changed.
+
+Figures with the new start state (pfd bench, 2026-12-22, ``signoff sim``):
+
+====================  =======  =======  =======
+pfd bench             tt       ss_hot   ff_cold
+====================  =======  =======  =======
+reset_margin_ps       10.43    22.37    2.47
+reset_pulse_ps        61.21    91.15    42.64
+pump_gain_1ps_pct     99.16    101.76   92.15
+CPU minutes           4.0      3.3      3.9
+====================  =======  =======  =======
+
+Before the change the bench gave 10.3 ps, 61.0 ps and 101 % at tt and 22.5 ps,
+90.7 ps and 102.5 % at ss_hot. The margin at ff_cold stays thin (the pump's DN
+turn-on is 40.2 ps against a 42.6 ps reset pulse).
+
+Sampling flop bench at the crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss with 0.665 V and -40 C the bbpd bench found no operating point
+(gmin and source stepping failed, "timestep too small" on the drain of the
+reference's input inverter, every node nan; bbpd bench, 2026-12-22, 0.05 CPU
+minutes). It is the failure of the pfd bench at ff_cold: with the capture
+clock low the flop's slave latch is bistable and its stack nodes (sn, mfp) sit
+between two off devices, and at -40 C a 1 TOhm shunt gave Newton no path. With
+a 10 GOhm shunt the operating point converged at once (scratch deck), while
+nodesets on sn and mfp with 1 TOhm still failed. The bench now uses 10 GOhm.
+
+The passive crossings stopped before any simulation, because the deck used no
+{rscale} ("the deck of bench bbpd never uses {rscale}"). The three pulse
+sources now reach their kit inverters through 1 kOhm scaled by rscale, with a
+wire capacitor on each new net. The skew is still measured at the flop inputs,
+so the extra load on the shared ref net does not move the offset.
+
+Sampling flop figures after the change (bbpd bench, 2026-12-22):
+
+==============  =======  =======  =======
+bbpd bench      tt       ss_hot   ff_cold
+==============  =======  =======  =======
+offset_ps       -0.06    -0.08    -0.03
+flips           1        1        1
+clk_to_q_ps     75.7     115.1    52.0
+CPU minutes     1.6      1.9      1.8
+==============  =======  =======  =======
+
+The offset moved from -0.51 ps to -0.06 ps at tt. The sweep steps by 1 ps and
+the offset is the middle of the two skews around the flip, so a shift of the
+measured skews by a fraction of a picosecond (the ref net now has its source
+resistor) moves it by up to half a step.
+
+Crossings
+~~~~~~~~~
+
+Each bench ran once at the crossings the specification's ranges allow, with
+``signoff sim signoff/farin.toml BENCH --corner C --at ...`` (2026-12-22).
+
+PFD bench:
+
+=====================================  ======  ======  =======  =====  =====
+crossing                               margin  pulse   gain 1p  on DN  CPU
+=====================================  ======  ======  =======  =====  =====
+ss_hot, temp = -40                     21.58   76.86   101.95   55.3   3.4
+ff_cold, vdd = 0.665, temp = 125       7.43    58.41   100.45   51.0   3.4
+ss_hot, rscale = cscale = 0.85         18.96   82.15   101.98   63.2   3.6
+ff_cold, rscale = cscale = 1.15        3.28    46.51   99.90    43.2   3.8
+=====================================  ======  ======  =======  =====  =====
+
+Margin, pulse and the pump's DN turn-on are in ps, the gain at 1 ps in % of the
+gain at 20 ps, CPU in minutes. Every row is met at every crossing. The margin is
+thinnest at ff_cold (2.47 ps) and at ff_cold with slow passives (3.28 ps).
+
+bbpd bench (after the change above):
+
+=====================================  ======  =====  =========  =====
+crossing                               offset  flips  clk to q   CPU
+=====================================  ======  =====  =========  =====
+ss_hot, temp = -40                     -0.11   1      96.9       1.8
+ff_cold, vdd = 0.665, temp = 125       -0.02   1      70.8       1.7
+ss_hot, rscale = cscale = 0.85         0.07    1      101.5      1.7
+ff_cold, rscale = cscale = 1.15        -0.20   1      57.8       1.7
+=====================================  ======  =====  =========  =====
+
+Before the change the bbpd bench gave -0.51 ps, one flip and 70.7 ps at
+ff_cold with 0.665 V and 125 C (1.6 CPU minutes), had no operating point at
+ss with -40 C, and could not run at the passive crossings.
+
+Gate bench CPU
+~~~~~~~~~~~~~~
+
+The gate bench at tt took 0.23 CPU minutes (13.7 s user, ``signoff sim``,
+2026-12-22) and gave min_pulse_ps = 124.9 (gate_pulse met).
+
+Divider bench:
+
+=====================================  =======  ========  ========  =====  =====
+crossing                               errors   duty min  duty max  power  CPU
+=====================================  =======  ========  ========  =====  =====
+ss_hot, rscale = cscale = 0.85         0        44.21     54.47     24.2   23.2
+ff_cold, rscale = cscale = 1.15        0        44.36     54.23     34.5   20.8
+=====================================  =======  ========  ========  =====  =====
+
+Before the change the divider had
+counted every N at ss with -40 C and at ff with 0.665 V and 125 C (design notes).
+
+CPU minutes
+~~~~~~~~~~~
+
+CPU minutes are the user and system time of ``signoff sim`` and its ngspice run
+(``/usr/bin/time``), with the machine shared by other benches. The .sp benches
+print no CPU figure of their own.
+
+==============================  =====
+run                             CPU
+==============================  =====
+divider, tt                     23.8
+divider, ss_hot                 19.5
+divider, ff_cold                23.6
+divider, ff_cold, 1.15          20.8
+divider, ss_hot, 0.85           23.2
+pfd, tt                         4.0
+pfd, ss_hot                     3.3
+pfd, ff_cold                    4.0
+pfd, four crossings             3.4 to 3.8 each
+bbpd, tt, ss_hot, ff_cold       1.6, 1.9, 1.8
+bbpd, four crossings            1.7 to 1.8 each
+gate, tt                        0.23
+==============================  =====
+
+Planted circuit faults
+----------------------
+
+Bias reference resistor
+   The patch ``tests/faults/bias_reference_resistor.patch`` enters the v/r
+   reference resistor at half its value. The bias bench on a patched copy
+   (2026-12-22) gave Iu*R_L of 12.74 mV at tt, 12.17 mV at ss_hot and
+   13.26 mV at ff_cold against 6.2 to 7.5 mV, so bias_iu_rl catches it.
+
+Loop filter capacitor, tried for a model row
+   A copy with C_p entered as 6.2p for 0.62p (in the DAC generator and in
+   ``spice/dac.sp``) was run through the model bench at ss_hot
+   (2026-12-22). The bench stopped in a ring run (band 6, codes 32 to 96,
+   "the period moves from 377.55 to 373.63 ps, not settled"), because its
+   ring decks put the measured vc capacitance behind the vc source and ten
+   times that capacitance does not settle in the window. A stop is no
+   catch, so this fault is not entered. A fault on a model row still has
+   to be found among slips that leave the bench running, for example the
+   pump's unit current, which the gain choice partly absorbs.
+
+Ring at ss and -40 C
+--------------------
+
+The pump bench at ss, 0.665 V and -40 C (2026-12-22) found the fastest
+band, band 15, at 3.07 GHz at code 96, so no lock window holds 4.0 GHz at
+that crossing. At this supply the ring is slower cold than hot, which
+makes ss at -40 C the ring's slow corner rather than ss_hot. The ring bench
+has not been run there. The fix belongs to the ring's band plan and is
+listed with the ring crossings.
