@@ -66,7 +66,7 @@ def core_lines(title, header, netlist):
         f"Cring vc vss {{{RING_GATES_F * 1e15:g}f*cscale}}",
         "",
         "* the bias cell's operating point needs a hint at ff_cold",
-        ".nodeset v(vbn)=0.35",
+        ".nodeset v(vbn)=0.35 v(xbias.nb)=0.35",
     ]
 
 

@@ -171,7 +171,7 @@ def tie(name, level):
 
 def head(env, title):
     return [title, f".include {env['header']}", f".include {env['netlist']}", "Vdd vdd 0 {vdd}", "Vss vss 0 0",
-            instance(env, "bias", "bias", {}), ".nodeset v(vbn)=0.35"]
+            instance(env, "bias", "bias", {}), ".nodeset v(vbn)=0.35 v(xbias.nb)=0.35"]
 
 
 def pump_has_gain(env):

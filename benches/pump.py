@@ -364,7 +364,7 @@ def operating_point_deck(lines):
     """
     lines = lines + ["* up and dn held low where the pfd will be"] + [
         f"{name} 0 vdd vdd {node} INVx1_ASAP7_75t_R" for name, node in HELD_OUTPUTS.items()
-    ] + [".nodeset v(vbn)=0.35", ".control", "op", f"print all > {OP_TABLE}", "quit", ".endc", ".end"]
+    ] + [".nodeset v(vbn)=0.35 v(xbias.nb)=0.35", ".control", "op", f"print all > {OP_TABLE}", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -461,7 +461,7 @@ def ring_load_deck(header, netlist, band, vc):
         lines += [f"Vtrim{k} trim{k}d 0 {{{(trim >> k) & 1}*vdd}}", f"Rtrim{k} trim{k}d trim{k} {{1k*rscale}}"]
     lines += [
         "Cload out vss {1f*cscale}",
-        ".nodeset v(vbn)=0.35",
+        ".nodeset v(vbn)=0.35 v(xbias.nb)=0.35",
         ".option rshunt=1e10",
         ".control",
         f"ac lin 1 {FREF} {FREF}",
@@ -484,7 +484,7 @@ def dac_deck(header, netlist, code):
         "xbias vdd 0 vbn vbp vref bias",
         "xdac vdd 0 d0 d1 d2 d3 d4 d5 d6 vref vc dac",
     ] + static_bits("d", code, 7) + [
-        ".nodeset v(vbn)=0.35",
+        ".nodeset v(vbn)=0.35 v(xbias.nb)=0.35",
         ".control", "op", "let v = v(vc)", "echo \"vc_static = $&v\"", "quit", ".endc", ".end",
     ]
     return "\n".join(lines) + "\n"

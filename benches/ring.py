@@ -299,7 +299,7 @@ def deck(band, code, header, netlist, vco, kit_inverter, seeded=False):
     lines += [
         "",
         "* the bias cell's operating point needs a hint at ff_cold",
-        ".nodeset v(vbn)=0.35",
+        ".nodeset v(vbn)=0.35 v(xbias.nb)=0.35",
         ".option rshunt=1e10",
         f".tran {T_STEP} {stop} 0 {T_STEP}",
         ".options method=trap",
