@@ -65,8 +65,10 @@ def core_lines(title, header, netlist):
         "* ring control gates on vc",
         f"Cring vc vss {{{RING_GATES_F * 1e15:g}f*cscale}}",
         "",
-        "* the bias cell's operating point needs a hint at ff_cold",
+        "* the bias cell's operating point needs a hint at ff_cold, and the off",
+        "* bypass switch of its vbn filter leaves a singular node there at -40 C",
         ".nodeset v(vbn)=0.35 v(xbias.nb)=0.35",
+        ".option rshunt=1e10",
     ]
 
 
