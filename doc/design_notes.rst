@@ -2644,3 +2644,39 @@ that crossing. At this supply the ring is slower cold than hot, which
 makes ss at -40 C the ring's slow corner rather than ss_hot. The ring bench
 has not been run there. The fix belongs to the ring's band plan and is
 listed with the ring crossings.
+
+Run D and the bias hint at ff_cold
+----------------------------------
+
+Run D is ``.ci/run`` in a clean clone of commit 9315210 (2026-12-22, HOME
+empty, CI=true), the first run with the vref and vbn filters in the bias
+cell. At ff_cold the ring bench (band 14, code 127), the DAC bench's
+transfer deck, the pump bench's lock band runs and the loop bench's ring
+runs found no operating point ("trouble with node xbias.nb"). Cause: the
+benches' hint ``.nodeset v(vbn)=0.35`` had guided the beta multiplier, whose
+node is now ``nb`` behind the 400 kOhm filter, so the hint no longer reached
+it. In the DAC bench's operating points the off bypass switch of the vbn
+filter also left a singular node at -40 C. Fix: the hint names
+``v(xbias.nb)`` as well, and the DAC bench's decks carry a 10 GOhm shunt, as
+the ring decks already did. Each bench was then run alone at ff_cold on
+the mended commit (``signoff sim``, 2026-12-22):
+
+=============  ==========================================================  ============
+bench          figures at ff_cold                                          CPU minutes
+=============  ==========================================================  ============
+ring           f_low 1.426 GHz, f_high 6.137 GHz, overlap 18.5 %,          86.6
+               window margin 121 %, tail 0.241 V, 0 mode errors,
+               Kvco spread 57.9 %
+dac            drop at code 0 104.9 mV, tau 4.68 ns, smallest step          about 12
+               0.302 LSB, carry step 2.60 LSB
+pump           spur -50.2 dBc, guard 104.8 ps, static charge 0.347 fC,      about 23
+               stopped reference 0.064 %
+=============  ==========================================================  ============
+
+The model bench at ff_cold still reran its ring decks at 2 ps after
+"timestep too small" at 3 ps with the hint in place, so its ff_cold figures
+stay refused.
+
+CPU minutes in run D, with up to six other ngspice runs beside it: ring
+99.9 (tt) and 105.8 (ss_hot), model 16.4, 16.2 and 21.9, pump 14.2 and
+17.9, dac 11.6 and 9.5, pump_match 0.6 to 1.3.

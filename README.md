@@ -35,45 +35,48 @@ The logic around this core (sequencer, band table and search, gears, lock detect
 
 ## Results
 
-Every figure below comes from transistors (hand-written schematics with estimated wire loads, no layout) unless marked as a model figure or an estimate. Run C is `make test` in a clean clone on 2026-12-22 (commit 3a9523e, HOME empty, CI=true); its `signoff run signoff/farin.toml` took 89 minutes on 8 cores (4867 s for the benches) and ended SIGNOFF FAIL, because its pending list had been written before the run and the pfd bench still used the pump's old port list. The commits after it change `signoff/pending` (every row that failed in run C is now listed), `benches/pfd.sp` (the pump's gain ports), the plots and the documents. The pfd bench was rerun on the mended deck at each corner (2026-12-22), giving the pfd figures below. Rows not met stand in `signoff/pending` with their reason.
+Every figure below comes from transistors (hand-written schematics with estimated wire loads, no layout) unless marked as a model figure or an estimate. Run D is `.ci/run` (`make test`) in a clean clone of commit 9315210 on 2026-12-22, with HOME empty and CI=true. In run D the ring, DAC, pump and loop benches found no operating point at ff_cold, because the bias cell's multiplier node now sits behind the vbn filter and the benches' hint stayed on vbn. The two commits after it add the hint on that node and a 10 GOhm shunt in the DAC bench's decks. The ff_cold figures marked "check" come from `signoff sim` of that bench alone on the mended commit, on the same day. Rows not met stand in `signoff/pending` with their reason.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run | Status |
 |---|---|---|---|---|---|---|
-| lowest frequency, slowest band at code 0 | ≤ 2.0 GHz | 1.328 GHz | 1.230 GHz | 1.427 GHz | C, ring | met |
-| highest frequency, fastest band at code 127 | ≥ 4.0 GHz | 5.123 GHz | 4.248 GHz | 6.137 GHz | C, ring | met |
-| smallest adjacent band overlap | ≥ 5 % | 10.5 % | 6.06 % | 18.6 % | C, ring | met |
-| lock window margin over 2.0 to 4.0 GHz (project row) | ≥ 20 % of a step | 33.5 % | 0.84 % | 122 % | C, ring | unmet at ss_hot |
-| ring tail node, lowest band and code (project row) | ≥ 0.12 V | 0.197 V | 0.169 V | 0.242 V | C, ring | met |
-| ring mode errors, from rest and seeded (project row) | 0 | 0 | 0 | 0 | C, ring | met |
-| shortest output phase while gating | ≥ 90 ps | 124.9 ps | 123.8 ps | 124.6 ps | C, gate | met |
-| power of the locked loop at 4.0 GHz, driver and 20 fF included | ≤ 12 mW | 1.91 mW | | | C, loop (transistor pair) | met |
-| lock phase error, last 32 cycles | ≤ 20 ps | 240.5 ps | 125.6 ps | no figure | C, loop (settling run) | unmet |
-| lock frequency error, last 32 cycles | ≤ 1000 ppm | 369 ppm | 132 ppm | no figure | C, loop (settling run) | met at tt, no figure at ff_cold |
-| cycles judged in each transistor run | ≥ 10 | 12 | 12 | no figure | C, loop (transistor pair) | no figure at ff_cold |
-| count errors / correction errors | 0 / 0 | 0 / 0 | 0 / 0 | no figure | C, loop (transistor pair) | no figure at ff_cold |
-| pair decay against the model (project row) | ≤ 20 % | 17.0 % | 4.2 % | no figure | C, loop (pair and model) | no figure at ff_cold |
-| vc below VDD at DAC code 0 (project row) | ≥ 80 mV | 101.0 mV | 98.3 mV | 104.9 mV | C, dac | met |
-| R_L·C_p, measured (project row) | ≤ 8.6 ns | 6.46 ns | 8.50 ns | 4.69 ns | C, dac | met |
-| smallest DAC step, worst of five seeds (project row) | ≥ 0 LSB | 0.30 | 0.32 | 0.30 | C, dac | met |
-| largest step near a carry, five seeds (project row) | ≤ 3 LSB | 2.61 | 2.59 | 2.60 | C, dac | met |
-| UP to DN mismatch, N = 8 / 16 (project rows) | ≤ 5 % | 1.10 / 0.91 % | 3.91 / 2.79 % | 0.71 / 0.60 % | C, pump_match | met |
-| flop offset (project row) | ±3 ps | −0.51 ps | −0.51 ps | −0.50 ps | C, bbpd | met |
-| Iu·R_L of the bias (project row) | 6.2 to 7.5 mV | 6.85 mV | 6.67 mV | 7.12 mV | C, bias | met |
-| divider count errors, N = 8 to 16 at 1.2·N·fref (project row) | 0 | 0 | 0 | 0 | C, divider | met |
-| divider duty, lowest (project row) | ≥ 40 % | 26.7 % | 26.6 % | 26.7 % | C, divider | unmet |
-| PFD reset margin over the pump's turn-on (project row) | ≥ 0 ps | 10.3 ps | 22.5 ps | no operating point | pfd rerun | unmet at ff_cold |
+| lowest frequency, slowest band at code 0 | ≤ 2.0 GHz | 1.327 GHz | 1.229 GHz | 1.426 GHz | D, ring; check at ff_cold | met |
+| highest frequency, fastest band at code 127 | ≥ 4.0 GHz | 5.122 GHz | 4.247 GHz | 6.137 GHz | D, ring; check at ff_cold | met |
+| smallest adjacent band overlap | ≥ 5 % | 10.5 % | 6.05 % | 18.5 % | D, ring; check at ff_cold | met |
+| lock window margin over 2.0 to 4.0 GHz (project row) | ≥ 20 % of a step | 33.3 % | 0.76 % | 121 % | D, ring; check at ff_cold | unmet at ss_hot |
+| ring tail node, lowest band and code (project row) | ≥ 0.12 V | 0.197 V | 0.169 V | 0.241 V | D, ring; check at ff_cold | met |
+| ring mode errors, from rest and seeded (project row) | 0 | 0 | 0 | 0 | D, ring; check at ff_cold | met |
+| shortest output phase while gating | ≥ 90 ps | 124.9 ps | 123.8 ps | 124.6 ps | D, gate | met |
+| closed-loop bandwidth, lowest over N (model) | ≥ 2.0 MHz | 2.64 MHz | 1.64 MHz | refused | D, model | unmet at ss_hot |
+| closed-loop bandwidth, highest over N (model) | ≤ 8.0 MHz | 3.47 MHz | 2.56 MHz | refused | D, model | refused at ff_cold |
+| phase margin, lowest over N (model) | ≥ 50° | 82.2° | 81.0° | refused | D, model | refused at ff_cold |
+| random jitter 10 kHz to 100 MHz at 4.0 GHz (estimate) | ≤ 5.0 ps | | 5.49 ps | | D, model | unmet |
+| reference spur, worst of five seeds | ≤ −35 dBc | −57.7 dBc | −65.5 dBc | −50.2 dBc | D, pump; check at ff_cold | met |
+| pulse guard cut-off (project row) | ≤ 200 ps | 141.6 ps | 195.1 ps | 104.8 ps | D, pump | met |
+| static pump charge at zero error (project row) | ≤ 0.5 fC | 0.285 fC | 0.176 fC | 0.347 fC | D, pump; check at ff_cold | met |
+| frequency error with the reference stopped (project row) | ≤ 0.7 % | 0.048 % | 0.033 % | 0.064 % | D, pump; check at ff_cold | met |
+LOOP_ROWS
+| vc below VDD at DAC code 0 (project row) | ≥ 80 mV | 101.0 mV | 98.3 mV | 104.9 mV | D, dac; check at ff_cold | met |
+| R_L·C_p, measured (project row) | ≤ 8.6 ns | 6.46 ns | 8.50 ns | 4.68 ns | D, dac; check at ff_cold | met |
+| smallest DAC step, worst of five seeds (project row) | ≥ 0 LSB | 0.30 | 0.32 | 0.30 | D, dac; check at ff_cold | met |
+| largest step near a carry, five seeds (project row) | ≤ 3 LSB | 2.61 | 2.59 | 2.60 | D, dac; check at ff_cold | met |
+| UP to DN mismatch, N = 8 / 16 (project rows) | ≤ 5 % | 1.10 / 0.91 % | 3.91 / 2.79 % | 0.71 / 0.60 % | D, pump_match | met |
+| PFD reset margin over the pump's turn-on (project row) | ≥ 0 ps | 10.4 ps | 22.4 ps | 2.47 ps | D, pfd | met |
+| flop offset (project row) | ±3 ps | −0.06 ps | −0.08 ps | −0.03 ps | D, bbpd | met |
+| Iu·R_L of the bias (project row) | 6.2 to 7.5 mV | 6.81 mV | 6.67 mV | 7.07 mV | D, bias | met |
+| divider count errors, N = 8 to 16 at 1.2·N·fref (project row) | 0 | 0 | 0 | 0 | D, divider | met |
+| divider duty, lowest / highest (project rows) | ≥ 40 / ≤ 60 % | 44.3 / 54.3 % | 44.2 / 54.5 % | 44.4 / 54.2 % | D, divider | met |
 
-The pump bench (guard cut-off, static charge, stopped reference and the reference spur) gave no figure in run C, because its lock band runs lack two cells in its cell list. Its figures outside CI, the model's bandwidth, phase margin and jitter estimate (run by `make model`, on the first-cut ring) and the measured fix of the pulse guard are in `doc/design_notes.rst`. No random jitter figure of the present ring exists yet. ngspice's devices are silent in transient, so the loop runs say nothing about random jitter.
+"Refused" marks a model figure that was printed but not accepted by `signoff`, because the model bench ran some of its ring decks again at a finer step after ngspice reported "timestep too small", and a run whose log holds that message counts as a failed simulation. The jitter is an estimate from simulated impulse sensitivities and device noise at the cycle's bias points, and ngspice's devices are silent in transient, so no loop run says anything about random jitter. At ss_hot the ring's own device noise gives 4.56 ps of the 5.49 ps, and the bias on vbn 2.56 ps. At tt the same estimate is 9.44 ps, 8.45 ps of it the bias on vbn, which the ring converts with a larger Kvco there (not a row, since the specification gives jitter at the slow corner).
 
-The settling run does not lock. The pulse guard times the PFD's reset overlap together with the error and cuts the UP pulse of the 100 ps start, and the loop bench's start state leaves vdd at zero under uic, which kicks the pump's matching loop. Both are described, with their fixes, in the design notes.
+The settling run does not lock within its 300 ns. The transistor models' internal nodes take no `.ic` and start at 0 V under `uic`, which kicks vref at the first step, and vref then relaxes over the whole run against the integral path. This is described in the design notes.
 
 ![Settling run at tt against the model, run C](doc/lock_tt.png)
 
 ![Tuning curves at tt, run C](doc/tuning_tt.png)
 
-![Phase noise by source at ss_hot, an estimate from the first-cut ring](doc/phase_noise_ss_hot.png)
+![Phase noise by source at ss_hot, an estimate from the model bench](doc/phase_noise_ss_hot.png)
 
-The first two plots are made by `make plots` (scripts/plots.py) from the ring and loop runs at tt, here run C. The phase noise plot is made by `python3 model/plot_phase_noise.py` from a model bench run at ss_hot on the first-cut ring.
+The first two plots are made by `make plots` (scripts/plots.py) from the ring and loop runs at tt, here run C. The phase noise plot is made by `python3 model/plot_phase_noise.py` from a model bench run at ss_hot on the present ring with the filtered bias (2026-12-22).
 
 ## Sign-off
 
@@ -86,9 +89,9 @@ Two commands do all set-up and work. Both install the Python packages of `requir
 | Command | What it does | Time on 8 cores |
 |---|---|---|
 | `make loop` | the main job: the loop bench at tt in its two-run form (`signoff sim signoff/farin.toml loop --corner tt`) | about 60 to 80 minutes (73 CPU minutes in run C) |
-| `make test` | the tests: pytest on the measurement code, the model and the RTL, then `signoff run signoff/farin.toml` whole, then prints `signoff/pending` | about 90 minutes (run C) |
+| `make test` | the tests: pytest on the measurement code, the model and the RTL, then `signoff run signoff/farin.toml` whole, then prints `signoff/pending` | about 100 minutes (run D: CI_MIN minutes with extra runs beside it) |
 
-`.ci/run` installs what the tests use (apt and pip packages) and calls `make test`. Other targets are `make ring` (about 30 CPU minutes unloaded, 90 to 96 in run C beside the other benches), `make model CORNER=ss_hot` (the model bench, outside CI, about 45 CPU minutes), `make loop-whole` (the whole transistor loop at tt, over an hour), `make bench BENCH=name CORNER=tt`, `make plots` and `make lock` (copies the locked limits from the shared lock).
+`.ci/run` installs what the tests use (apt and pip packages) and calls `make test`. Other targets are `make ring` (about 30 CPU minutes unloaded, 90 to 96 in run C beside the other benches), `make model CORNER=ss_hot` (the model bench, 16 to 22 CPU minutes a corner in run D), `make loop-whole` (the whole transistor loop at tt, over an hour), `make bench BENCH=name CORNER=tt`, `make plots` and `make lock` (copies the locked limits from the shared lock).
 
 The tools are ngspice 45 with the d_cosim code model and Icarus Verilog's ivlng library, Icarus Verilog 13, Python 3.11 with the packages of `requirements.txt`, the ASAP7 kit under `$PDK_ROOT`, and `signoff`.
 
@@ -98,7 +101,7 @@ The tools are ngspice 45 with the d_cosim code model and Icarus Verilog's ivlng 
 |---|---|
 | `spice/` | one subcircuit a file; `vco.sp`, `divider.sp` and `farin_analog.sp` are parents; `dac.sp` is made by `scripts/dac_netlist.py` |
 | `rtl/` | synthesisable SystemVerilog |
-| `benches/` | ngspice decks and command benches named in `signoff/farin.toml`, and the model bench of `sweeps/model.toml` |
+| `benches/` | ngspice decks and command benches named in `signoff/farin.toml` |
 | `farin/` | measurement code used by the benches |
 | `model/` | the edge-by-edge loop model, the linearised loop and the noise estimate |
 | `tests/` | pytest and Icarus tests |
