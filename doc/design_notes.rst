@@ -2680,3 +2680,9 @@ stay refused.
 CPU minutes in run D, with up to six other ngspice runs beside it: ring
 99.9 (tt) and 105.8 (ss_hot), model 16.4, 16.2 and 21.9, pump 14.2 and
 17.9, dac 11.6 and 9.5, pump_match 0.6 to 1.3.
+
+With the hint in place the loop bench alone at ff_cold (2026-12-22) ran its
+ring runs, lock code, settling trials and settling run (lock phase 6.2 ps,
+read from its settling_phase.csv), then stopped in the transistor pair: the
+late run ended with "timestep too small". No loop row has a figure at
+ff_cold until the pair runs there. Not yet mended.

@@ -55,13 +55,13 @@ Every figure below comes from transistors (hand-written schematics with estimate
 | static pump charge at zero error (project row) | ≤ 0.5 fC | 0.285 fC | 0.176 fC | 0.347 fC | D, pump; check at ff_cold | met |
 | frequency error with the reference stopped (project row) | ≤ 0.7 % | 0.048 % | 0.033 % | 0.064 % | D, pump; check at ff_cold | met |
 | power of the locked loop at 4.0 GHz, driver and 20 fF included | ≤ 12 mW | 1.92 mW | | | D, loop (transistor pair) | met |
-| lock phase error, last 32 cycles | ≤ 20 ps | 15.3 ps | 23.9 ps | 6.2 ps | D, loop (settling run); check at ff_cold | unmet at ss_hot |
-| lock frequency error, last 32 cycles | ≤ 1000 ppm | 123 ppm | 292 ppm | about 50 ppm | D, loop (settling run); check at ff_cold | met |
-| settling time against the model | ≤ 20 % | 47.9 % | 11.8 % | about 6 % | D, loop (settling run and model) | unmet at tt |
-| overshoot against the model | ≤ 20 % | 13.0 % | 0.17 % | about 22 % | D, loop (settling run and model) | unmet at ff_cold |
-| cycles judged in each transistor run | ≥ 10 | 12 | 12 | not yet read | D, loop (transistor pair) | met at tt and ss_hot |
-| count errors / correction errors | 0 / 0 | 0 / 0 | 0 / 0 | not yet read | D, loop (transistor pair) | met at tt and ss_hot |
-| pair decay against the model (project row) | ≤ 20 % | 6.45 % | 5.95 % | not yet read | D, loop (pair and model) | met at tt and ss_hot |
+| lock phase error, last 32 cycles | ≤ 20 ps | 15.3 ps | 23.9 ps | 6.2 ps, bench stopped | D, loop (settling run); check at ff_cold | unmet at ss_hot, no figure at ff_cold |
+| lock frequency error, last 32 cycles | ≤ 1000 ppm | 123 ppm | 292 ppm | about 50 ppm, bench stopped | D, loop (settling run); check at ff_cold | no figure at ff_cold |
+| settling time against the model | ≤ 20 % | 47.9 % | 11.8 % | about 6 %, bench stopped | D, loop (settling run and model) | unmet at tt, no figure at ff_cold |
+| overshoot against the model | ≤ 20 % | 13.0 % | 0.17 % | about 22 %, bench stopped | D, loop (settling run and model) | unmet at ff_cold |
+| cycles judged in each transistor run | ≥ 10 | 12 | 12 | bench stopped | D, loop (transistor pair) | met at tt and ss_hot |
+| count errors / correction errors | 0 / 0 | 0 / 0 | 0 / 0 | bench stopped | D, loop (transistor pair) | met at tt and ss_hot |
+| pair decay against the model (project row) | ≤ 20 % | 6.45 % | 5.95 % | bench stopped | D, loop (pair and model) | met at tt and ss_hot |
 | vc below VDD at DAC code 0 (project row) | ≥ 80 mV | 101.0 mV | 98.3 mV | 104.9 mV | D, dac; check at ff_cold | met |
 | R_L·C_p, measured (project row) | ≤ 8.6 ns | 6.46 ns | 8.50 ns | 4.68 ns | D, dac; check at ff_cold | met |
 | smallest DAC step, worst of five seeds (project row) | ≥ 0 LSB | 0.30 | 0.32 | 0.30 | D, dac; check at ff_cold | met |
@@ -75,7 +75,7 @@ Every figure below comes from transistors (hand-written schematics with estimate
 
 "Refused" marks a model figure that was printed but not accepted by `signoff`, because the model bench ran some of its ring decks again at a finer step after ngspice reported "timestep too small", and a run whose log holds that message counts as a failed simulation. The jitter is an estimate from simulated impulse sensitivities and device noise at the cycle's bias points, and ngspice's devices are silent in transient, so no loop run says anything about random jitter. At ss_hot the ring's own device noise gives 4.56 ps of the 5.49 ps, and the bias on vbn 2.56 ps. At tt the same estimate is 9.44 ps, 8.45 ps of it the bias on vbn, which the ring converts with a larger Kvco there (not a row, since the specification gives jitter at the slow corner).
 
-The settling run holds its phase within 20 ps over the last 32 cycles at tt and ff_cold but not at ss_hot (23.9 ps), and at tt it settles more slowly than the model (292 against 152 ns). The transistor models' internal nodes take no `.ic` and start at 0 V under `uic`, which kicks the bias replica at the first step; this start is described in the design notes. The ff_cold figures of the transistor pair were not yet read when this table was written.
+The settling run holds its phase within 20 ps over the last 32 cycles at tt and ff_cold but not at ss_hot (23.9 ps), and at tt it settles more slowly than the model (292 against 152 ns). The transistor models' internal nodes take no `.ic` and start at 0 V under `uic`, which kicks the bias replica at the first step; this start is described in the design notes. At ff_cold the loop bench stops in its transistor pair, whose late run ends with "timestep too small", so no loop row has a figure there; the ff_cold settling figures marked "about" were read from that run's settling_phase.csv with the bench's own measures.
 
 ![Settling run at tt against the model, run C](doc/lock_tt.png)
 
