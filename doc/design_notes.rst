@@ -2686,3 +2686,15 @@ ring runs, lock code, settling trials and settling run (lock phase 6.2 ps,
 read from its settling_phase.csv), then stopped in the transistor pair: the
 late run ended with "timestep too small". No loop row has a figure at
 ff_cold until the pair runs there. Not yet mended.
+
+Bias cell at the crossings
+--------------------------
+
+The bias bench was run once at the crossings on the filtered bias
+(``signoff sim``, 2026-12-22). Iu*R_L was 6.253 mV at ss with -40 C, 6.744 mV
+at ff with 0.665 V and 125 C, 6.625 mV at ss_hot with rscale 0.85 and
+7.081 mV at ff_cold with rscale 1.15, all within 6.2 to 7.5 mV. Bias power
+was 26.2, 50.4, 46.3 and 29.9 uW. The ss at -40 C figure is only 0.05 mV
+above the row's floor. signoff refuses cscale on this deck, since the deck
+text never names it, so the capacitors were not moved at the passive
+crossings here.
