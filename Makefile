@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/farin.toml
 CORNER ?= tt
 
-.PHONY: test setup unit signoff lock loop loop-whole ring model bench plots clean
+.PHONY: test setup unit signoff lock loop loop-whole ring model bench plots datasheet rtl-lint flow clean
 
 test: unit signoff
 
@@ -36,8 +36,26 @@ model: setup
 bench: setup
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# logic lint in icarus and verilator, and a synthesis with no latch
+rtl-lint:
+	mkdir -p build/rtl-lint
+	iverilog -g2012 -Wall -s farin_logic -o build/rtl-lint/farin_logic.vvp rtl/*.sv
+	verilator --lint-only -Wall --top-module farin_logic rtl/*.sv
+	yosys -q -p "read_slang rtl/*.sv --top farin_logic; synth -top farin_logic; check -assert; select -assert-none t:\$$*latch* t:\$$_DLATCH*"
+
 plots: setup
 	$(PYTHON) scripts/plots.py
+
+# doc/datasheet.rst from a run's report, for example
+# make datasheet REPORT=../clone/build/signoff/farin/report.json RUN="run E" COMMIT=1830881 DATE=2026-12-23
+datasheet:
+	@test -n "$(REPORT)" -a -n "$(RUN)" -a -n "$(COMMIT)" -a -n "$(DATE)" || \
+		{ echo "datasheet: give REPORT, RUN, COMMIT and DATE" >&2; exit 1; }
+	$(PYTHON) scripts/datasheet.py "$(REPORT)" --run "$(RUN)" --commit "$(COMMIT)" --date "$(DATE)"
+
+# the logic through the asap7 flow, in build/flow
+flow:
+	flow/run.sh
 
 clean:
 	rm -rf build spec

@@ -11,6 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from farin import slots  # noqa: E402
 from farin.measure import read_wrdata  # noqa: E402
 
 BITS = 7
@@ -296,7 +297,7 @@ def peak_to_peak(t, v, start, stop):
 def run_deck(workdir, name, text):
     path = workdir / f"{name}.sp"
     path.write_text(text)
-    with open(workdir / f"{name}.log", "w") as out:
+    with open(workdir / f"{name}.log", "w") as out, slots.slot():
         status = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, stdout=out, stderr=subprocess.STDOUT).returncode
     output = (workdir / f"{name}.log").read_text()
     if status != 0:

@@ -23,7 +23,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from farin import measure  # noqa: E402
+from farin import measure, slots  # noqa: E402
 from model import edge_loop  # noqa: E402
 
 # the ring bench by path, since benches/ also holds a module named model
@@ -38,7 +38,9 @@ F_TARGET = N_DIV * FREF
 FRACTION_BITS = 12
 PUMP_GAIN = 4
 LOCK_CYCLES = 32
-WORKERS = int(os.environ.get("LOOP_WORKERS", "2"))
+# three workers, so both pair runs go beside the settling runs; the machine's
+# simulator slots (farin/slots.py) bound the runs of all benches together
+WORKERS = int(os.environ.get("LOOP_WORKERS", "3"))
 
 # whole transistor loop
 KI = 8
@@ -69,8 +71,10 @@ GEARS = range(4, 11)
 FIT_CODES = (-3, 0, 1, 4)
 EDGE_GAIN = 35.0
 REFERENCE_LAG = 15e-12
-TRIALS = ("settling_trial1", "settling_trial2", "settling_trial3")
-TRIAL_TOLERANCE = 0.05
+# the trials run side by side about the start code, then once more about
+# the code that their line gives if that lies outside them
+TRIAL_OFFSETS = (-0.5, 0.0, 0.5)
+TRIAL_ROUNDS = 2
 # one period's mean vc moved 0.13 LSB with the sigma-delta's pattern at one code
 HOLD_PERIODS = 4
 FEEDBACK_INVERTER = 10e-12
@@ -80,6 +84,14 @@ PAIR_SKEW = 40e-12
 PAIR_CYCLES = 11
 MIN_CYCLES = 10
 TRACKING_KI = 12
+# a band table count is the ring's frequency in 10 MHz, and the slope that
+# gives the pump gain above at the logic's default gain target of 35
+TABLE_UNIT_HZ = 10e6
+GAIN_TARGET = 35
+# the logic's pump_en passes d_cosim, a bridge and two inverters, about 40 ps
+# more than the enable's one inverter, so its run edge is that much earlier
+LOGIC_LEAD = 40e-12
+START_KICK = 1e-9
 FLOP_THRESHOLD = 5e-12
 PUMP_SKEWS = (0.0, PAIR_SKEW, -PAIR_SKEW)
 PUMP_CYCLES = 10
@@ -282,8 +294,9 @@ def ring_kick():
 def run_spice(deck, data=True):
     log_path = deck.with_suffix(".log")
     with open(log_path, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent,
-                                stdout=handle, stderr=subprocess.STDOUT)
+        with slots.slot():
+            result = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent,
+                                    stdout=handle, stderr=subprocess.STDOUT)
     text = log_path.read_text(errors="replace")
     if result.returncode != 0:
         raise BenchError(f"ngspice failed on {deck.name}: exit {result.returncode}")
@@ -473,7 +486,7 @@ def ring_points(env, jobs):
     folder.mkdir(exist_ok=True)
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {env['osdi']}\n")
     try:
-        return ring.measure(folder, env["header"], env["netlist"], list(jobs), env["vdd"], WORKERS)
+        return ring.measure(folder, env["header"], env["netlist"], list(jobs), env["vdd"], max(WORKERS, len(jobs)))
     except (RuntimeError, ValueError) as error:
         raise BenchError(f"ring runs: {error}") from error
 
@@ -547,6 +560,34 @@ def compile_integral(env, preset, ki, name):
     return vvp
 
 
+def table_counts(f_low):
+    """Band table counts at codes 32 and 96 for the pair's preset.
+
+    The count at code 32 is the ring's; the one at 96 is set so that the
+    logic's gain rule picks PUMP_GAIN, the gain every pump run here uses.
+    """
+    if not f_low > 0:
+        raise BenchError(f"no ring frequency at code 32 ({f_low})")
+    low = int(round(f_low / TABLE_UNIT_HZ))
+    slope = int(round(GAIN_TARGET * 7 / (3 + PUMP_GAIN)))
+    if not 0 < low < low + slope < 2048:
+        raise BenchError(f"table counts {low} and {low + slope} do not fit 11 bits")
+    return low, low + slope
+
+
+def compile_logic(env, preset, band, counts, name):
+    vvp = env["dir"] / f"{name}.vvp"
+    parameters = {"PRESET": preset, "BAND": band, "KI": TRACKING_KI, "N": N_DIV, "GAIN": PUMP_GAIN,
+                  "LOW_COUNT": counts[0], "HIGH_COUNT": counts[1]}
+    command = ["iverilog", "-g2012", "-s", "loop_logic", "-o", str(vvp)] \
+        + [f"-Ploop_logic.{key}={value}" for key, value in parameters.items()] \
+        + [str(ROOT / "benches/loop_logic.sv")] + sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError("iverilog failed: " + result.stderr.strip())
+    return vvp
+
+
 def reference_lines(ref_delay):
     return [
         "* reference through two kit inverters",
@@ -581,6 +622,61 @@ def integral_lines(vvp, t_enable, guard, run_net="pump_en"):
         start_at({f"db{bit}": 0, f"dn{bit}": 1, f"d{bit}": 0}))]
 
 
+# logic's inputs from the top's nets, in loop_logic's port order; pfd_dn is
+# the PFD's DN and gate_closed the gate latch's inverted enable
+LOGIC_INPUTS = ("ref", "fb", "xpll.dn", "q", "xpll.xgate.c", "reset_n", "logic_run")
+
+
+def logic_pins():
+    """Top pins that loop_logic drives, in its output order, vectors from the top bit."""
+    return ([f"d{bit}" for bit in reversed(range(7))] + ["fast", "slow"]
+            + [f"trim{bit}" for bit in reversed(range(3))] + [f"n{bit}" for bit in reversed(range(5))]
+            + [f"g{bit}" for bit in reversed(range(3))] + ["pump_en", "guard", "gate_en"])
+
+
+def logic_lines(vvp, t_enable, ports):
+    pins = logic_pins()
+    missing = [pin for pin in pins if pin not in ports]
+    if missing:
+        raise BenchError("the top lacks pins the logic drives: " + ", ".join(missing))
+    lines = [
+        "* loop enable",
+        f"Vrun run_source 0 pulse({{vdd}} 0 {t_enable:.6e} 20p 20p 1 2)",
+        "Xrun1 0 vddl run_source logic_run INVx1_ASAP7_75t_R",
+        start_at({"run_source": 1, "logic_run": 0, "reset_n": 0}),
+        "* power-on reset, whose release also makes d_cosim publish the preset",
+        "Vreset reset_n 0 pulse(0 {vdd} 20p 1p 1p 1 2)",
+        "* logic's top in its tracking state",
+        "Ainputs [" + " ".join(LOGIC_INPUTS) + "] [" + " ".join(f"l_{index}" for index in range(len(LOGIC_INPUTS)))
+        + "] bridge_in",
+        ".model bridge_in adc_bridge in_low={vdd*0.5} in_high={vdd*0.5} rise_delay=1e-12 fall_delay=1e-12",
+        "Alogic [" + " ".join(f"l_{index}" for index in range(len(LOGIC_INPUTS))) + "] ["
+        + " ".join(f"l_{pin}" for pin in pins) + "] logic_rtl",
+        f".model logic_rtl d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay=10p",
+        "Aoutputs [" + " ".join(f"l_{pin}" for pin in pins) + "] [" + " ".join(f"b_{pin}" for pin in pins)
+        + "] bridge_out",
+        ".model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p",
+    ]
+    for pin in pins:
+        lines += [
+            f"Xbuf_{pin}a 0 vddl b_{pin} m_{pin} INVx1_ASAP7_75t_R",
+            f"Xbuf_{pin}b 0 vddl m_{pin} {pin} INVx2_ASAP7_75t_R",
+            # every bridge puts out zero until the reset's release
+            start_at({f"b_{pin}": 0, f"m_{pin}": 1, pin: 0}),
+        ]
+    return lines
+
+
+def logic_deck(env, band, vvp, ref_delay, t_stop, path, signals, voltages, ports, probed=False):
+    """The top with the logic's top in d_cosim driving every register pin."""
+    lines = [f"closed loop band {band} with the logic"] + common_lines(env)
+    if probed:
+        lines += probed_top("farin_probed", ports)
+    lines += reference_lines(ref_delay) + logic_lines(vvp, T_ENABLE - LOGIC_LEAD, ports)
+    lines += top_and_run(voltages, signals, MAX_STEP, t_stop, path, ports, probed)
+    path.write_text("\n".join(lines) + "\n")
+
+
 def loop_deck(env, band, vvp, ref_delay, t_stop, path, signals, voltages, ports,
               guard=0, probed=False):
     lines = [f"closed loop band {band}"] + common_lines(env) + static_ties(band, N_DIV, ports)
@@ -592,22 +688,30 @@ def loop_deck(env, band, vvp, ref_delay, t_stop, path, signals, voltages, ports,
     path.write_text("\n".join(lines) + "\n")
 
 
-def first_reference_delay(env, band, vvp, voltages, ports, guard, phase):
+def first_reference_delay(env, band, vvp, voltages, ports, guard, phase, with_logic=False):
     """Source delay that puts the first reference edge after the enable
     phase ahead of its feedback edge.
 
     Before the enable the pump is off, so the feedback edges depend on the
     reference phase only through the timing of the sigma-delta's dither,
-    a few picoseconds, and one run with any delay serves.
+    a few picoseconds, and one run with any delay serves. With the logic's
+    top the run also checks that the logic turns the pump on at the enable.
     """
     trial = 1e-9
     # one feedback edge after the enable is all this run needs
     t_stop = T_ENABLE + 1.25 / FREF
     deck = env["dir"] / "loop_start.cir"
     signals = ["v(ref)", "v(fb)"]
-    loop_deck(env, band, vvp, trial, t_stop, deck, signals, voltages, ports, guard)
+    if with_logic:
+        signals.append("v(pump_en)")
+        logic_deck(env, band, vvp, trial, t_stop, deck, signals, voltages, ports)
+    else:
+        loop_deck(env, band, vvp, trial, t_stop, deck, signals, voltages, ports, guard)
     values, time_axis = read_signals(run_spice(deck), signals, t_stop)
     level = env["vdd"] / 2
+    if with_logic:
+        log(f"pump_en from the logic rises {pump_enable_delay(time_axis, values['v(pump_en)'], level) * 1e12:.1f} ps "
+            "after the loop enable")
     ref_edges = measure.crossings(time_axis, values["v(ref)"], level, rising=True)
     fb_edges = measure.crossings(time_axis, values["v(fb)"], level, rising=True)
     # uic starts the buffer from zero, so skip its power-up edge
@@ -616,6 +720,22 @@ def first_reference_delay(env, band, vvp, voltages, ports, guard, phase):
         raise BenchError(f"reference buffer delay {ref_lag:.3e} s is not plausible")
     return [(target - ref_lag - 10e-12) % PERIOD for target in
             (after_enable(fb_edges, max(phase)) - value for value in phase)]
+
+
+def pump_enable_delay(time_axis, pump_en, level):
+    """Time from the loop enable to pump_en's rise, which must come once and within 60 ps.
+
+    The first nanosecond is left out: under uic the pin rose to about 0.42 V
+    for 15 ps at tt, as the supplies kicked the top's internal nodes.
+    """
+    after_start = time_axis >= START_KICK
+    rises = measure.crossings(time_axis[after_start], pump_en[after_start], level, rising=True)
+    if rises.size != 1 or np.any(pump_en[after_start & (time_axis < T_ENABLE)] > level):
+        raise BenchError(f"pump_en rose {rises.size} times or was high before the enable")
+    delay = rises[0] - T_ENABLE
+    if not 0 < delay < 60e-12:
+        raise BenchError(f"pump_en rose {delay * 1e12:.1f} ps after the enable")
+    return delay
 
 
 def after_enable(fb_edges, lead):
@@ -703,6 +823,14 @@ def divider_delay(env):
         raise BenchError(f"the divider counted {counts.tolist()} clock edges, not {N_DIV}")
     delays = [edge - clock[clock < edge][-1] for edge in fb]
     return float(np.mean(delays))
+
+
+def pump_side(env, band, code, ports):
+    """Bias point at code, the pump's charge from it, and vc two codes up."""
+    base = bias_point(env, band, code, "bias_lock", ports)
+    charge = pump_charge(env, band, code, ports, base)
+    vc_up = bias_point(env, band, code + 2, "bias_lock_plus2", ports)["vc"]
+    return base, charge, vc_up
 
 
 def pump_charge(env, band, code, ports, voltages):
@@ -937,9 +1065,20 @@ def two_run(env, ports):
     lsb_hz = frequencies[below + 1] - frequencies[below]
     part("ring curve")
 
-    # one short run of the whole top shifts the ring's curve to the top
+    # the top's run, vc's load, the divider and the pump side by side, since
+    # none needs another's result
     top_code = int(round(ring_code))
-    f_top, vc_top = ring_frequency(env, band, top_code, ports)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
+        top_run = pool.submit(ring_frequency, env, band, top_code, ports)
+        loads = [pool.submit(admittance, env, band, top_code, ports, with_ring) for with_ring in (True, False)]
+        delay_run = pool.submit(divider_delay, env)
+        pump_run = pool.submit(pump_side, env, band, top_code, ports)
+        f_top, vc_top = top_run.result()
+        (g_ring, c_ring_total), (g_bare, c_bare) = (load.result() for load in loads)
+        delay = delay_run.result()
+        base, charge, vc_b = pump_run.result()
+
+    # one short run of the whole top shifts the ring's curve to the top
     shift_hz = f_top - (frequencies[below] + (top_code - below) * lsb_hz)
     lock_code = below + (F_TARGET - shift_hz - frequencies[below]) / lsb_hz
     run = "from the ring's curve and one 16 ns run of the whole top on transistors"
@@ -948,7 +1087,7 @@ def two_run(env, ports):
     figures["lsb_mhz"] = (f"{lsb_hz / 1e6:.4f}", "from the ring runs at the two codes about the lock code")
     log(f"ring lock code {ring_code:.3f}, top at code {top_code}: {f_top / 1e9:.5f} GHz, "
         f"vc {vc_top:.4f} V, {shift_hz / 1e6:+.3f} MHz from the ring's curve")
-    part("lock code")
+    part("top, vc load, divider and pump runs")
 
     # fit: f(vc) of the lock band, the top's shift, vc's load and the divider's delay
     fit_codes = [code for code in codes if abs(code - floor_code) <= 4]
@@ -957,31 +1096,23 @@ def two_run(env, ports):
     fit["a0"] += shift_hz
     log(f"f(vc) fit through codes {fit_codes}: residual {fit['residual_hz'] / 1e3:.1f} kHz, "
         f"shifted {shift_hz / 1e6:+.3f} MHz to the top")
-    g_ring, c_ring_total = admittance(env, band, top_code, ports, True)
-    g_bare, c_bare = admittance(env, band, top_code, ports, False)
     c_ring = c_ring_total - c_bare
     r_eff = 1 / g_ring
     if not (0 < c_ring < 1e-12 and r_eff > 0):
         raise BenchError(f"vc load out of range: ring {c_ring:.3e} F, {r_eff:.3e} Ohm")
-    delay = divider_delay(env)
     log(f"vc: {r_eff / 1e3:.3f} kOhm, {c_ring_total * 1e15:.1f} fF of which the ring's gates "
         f"{c_ring * 1e15:.1f} fF; divider delay {delay * 1e12:.1f} ps")
-    part("fit")
 
     # the pump at zero phase error and at +-40 ps, guard asserted
-    base = bias_point(env, band, top_code, "bias_lock", ports)
-    charge = pump_charge(env, band, top_code, ports, base)
     icp = -(charge[PAIR_SKEW] - charge[-PAIR_SKEW]) / (2 * PAIR_SKEW)
     if icp <= 0:
         raise BenchError(f"the pump's charge does not fall with the feedback's lag ({charge})")
     vc_a = base["vc"]
-    vc_b = bias_point(env, band, top_code + 2, "bias_lock_plus2", ports)["vc"]
     static_slope = (vc_b - vc_a) / 2
     # pump charge drawn off vc at zero error acts as a higher code
     static_codes = -charge[0.0] * FREF * r_eff / abs(static_slope)
     log(f"pump: {charge[0.0] * 1e15:+.3f} fC a cycle at zero error ({static_codes:+.3f} LSB), "
         f"Icp {icp * 1e6:.2f} uA from the charge at +-40 ps; DAC {static_slope * 1e3:.3f} mV a code")
-    part("pump")
 
     # closed-loop code of the behavioural oscillator on the DAC's static vc
     behavioural_lock = top_code + (bisect_vc(fit, vc_a, static_slope) - vc_a) / static_slope
@@ -996,6 +1127,25 @@ def two_run(env, ports):
     params.ki = ki
     log(f"model: Kvco {params.kvco / 1e9:.3f} GHz/V, Iu*R_L {params.iu_rl * 1e3:.3f} mV, "
         f"LSB {params.lsb_hz / 1e6:.3f} MHz, R_L*C_p {params.tau * 1e9:.2f} ns, latency {params.latency}")
+
+    # transistor pair, started beside the settling runs when workers allow
+    preset_pair = int(round(lock_code * (1 << FRACTION_BITS)))
+    vvp_pair = compile_logic(env, preset_pair, band, table_counts(frequencies[32]), "pair_logic")
+    pair_state = bias_point(env, band, preset_pair >> FRACTION_BITS, "bias_pair", ports)
+    delays = first_reference_delay(env, band, vvp_pair, pair_state, ports, 1, [PAIR_SKEW, -PAIR_SKEW],
+                                   with_logic=True)
+    t_pair = T_ENABLE + (PAIR_CYCLES + 1.5) * PERIOD
+    pair_signals = ["v(ref)", "v(fb)", "v(xpll.ring_clk)", "v(q)", "i(vdd)", "i(vpump_meter)"]
+
+    def pair_run(item):
+        name, ref_delay = item
+        deck = env["dir"] / f"pair_{name}.cir"
+        logic_deck(env, band, vvp_pair, ref_delay, t_pair, deck, pair_signals, pair_state, ports, probed=True)
+        return read_signals(run_spice(deck), pair_signals, t_pair)
+
+    pair_items = [("late", delays[0]), ("early", delays[1])]
+    pair_pool = concurrent.futures.ThreadPoolExecutor(max_workers=max(1, WORKERS - 1))
+    pair_runs = [pair_pool.submit(pair_run, item) for item in pair_items] if WORKERS > 1 else []
 
     # runs of the settling deck up to the enable measure the frequency that
     # the pump's settled charge leaves, and move the start code by it
@@ -1015,20 +1165,41 @@ def two_run(env, ports):
         values, time_axis = read_signals(run_spice(deck), signals, stop)
         return preset, enable, values, time_axis
 
-    for name in TRIALS:
-        preset, enable, values, time_axis = settling_case(name, start_code, True)
+    def pair_stopped():
+        # a pair run that failed ends the bench now, not after the settling run
+        for future in pair_runs:
+            if future.done() and future.exception() is not None:
+                raise BenchError(f"transistor pair: {future.exception()}")
+
+    def settling_trial(item):
+        name, code = item
+        preset, enable, values, time_axis = settling_case(name, code, True)
         ref_trial = measure.crossings(time_axis, values["v(ref)"], env["vdd"] / 2, rising=True)
         fb_trial = measure.crossings(time_axis, values["v(fb)"], env["vdd"] / 2, rising=True)
         aligned = measure.phase_errors(ref_trial[ref_trial < enable][-1:], fb_trial)[0]
         step = (held_frequency(time_axis, values["v(vc)"], enable, fit) - F_TARGET) / lsb_static
         log(f"settling trial from code {preset / (1 << FRACTION_BITS):.4f}: {step:+.3f} LSB and "
             f"{aligned * 1e12:+.2f} ps at the enable")
-        start_code -= step - SETTLE_CODE_STEP
-        shift += aligned
-        if abs(step - SETTLE_CODE_STEP) < TRIAL_TOLERANCE:
-            break
+        return preset / (1 << FRACTION_BITS), step, aligned
+
+    trials = []
+    centre = start_code
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(TRIAL_OFFSETS)) as pool:
+        for round_index in range(TRIAL_ROUNDS):
+            pair_stopped()
+            items = [(f"settling_trial{round_index * len(TRIAL_OFFSETS) + k + 1}", centre + offset)
+                     for k, offset in enumerate(TRIAL_OFFSETS)]
+            trials += pool.map(settling_trial, items)
+            start_code, slope = trial_code([t[0] for t in trials], [t[1] for t in trials], SETTLE_CODE_STEP)
+            log(f"settling trials: {slope:.3f} LSB a code, start code {start_code:.4f}")
+            tried = [t[0] for t in trials]
+            if min(tried) <= start_code <= max(tried):
+                break
+            centre = start_code
+    shift = min(trials, key=lambda t: abs(t[0] - start_code))[2]
+    pair_stopped()
     preset, enable, values, time_axis = settling_case("settling", start_code, False)
-    part("settling run")
+    part("settling run" if not pair_runs else "settling run, with the transistor pair beside it")
 
     vdd = env["vdd"]
     ref_all = measure.crossings(time_axis, values["v(ref)"], vdd / 2, rising=True)
@@ -1093,22 +1264,10 @@ def two_run(env, ports):
                                       "from the settling run against the model's run")
 
     # transistor pair
-    preset_pair = int(round(lock_code * (1 << FRACTION_BITS)))
-    vvp_pair = compile_integral(env, preset_pair, TRACKING_KI, "pair_integral")
-    pair_state = bias_point(env, band, preset_pair >> FRACTION_BITS, "bias_pair", ports)
-    delays = first_reference_delay(env, band, vvp_pair, pair_state, ports, 1, [PAIR_SKEW, -PAIR_SKEW])
-    t_pair = T_ENABLE + (PAIR_CYCLES + 1.5) * PERIOD
-    signals = ["v(ref)", "v(fb)", "v(xpll.ring_clk)", "v(q)", "i(vdd)", "i(vpump_meter)"]
-
-    def pair_run(item):
-        name, ref_delay = item
-        deck = env["dir"] / f"pair_{name}.cir"
-        loop_deck(env, band, vvp_pair, ref_delay, t_pair, deck, signals, pair_state, ports,
-                  guard=1, probed=True)
-        return read_signals(run_spice(deck), signals, t_pair)
-
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        late, early = pool.map(pair_run, [("late", delays[0]), ("early", delays[1])])
+    if not pair_runs:
+        pair_runs = [pair_pool.submit(pair_run, item) for item in pair_items]
+    late, early = (run.result() for run in pair_runs)
+    pair_pool.shutdown()
     part("transistor pair")
 
     judged = [judge_pair_run(values, time_axis, vdd) for values, time_axis in (late, early)]
@@ -1154,6 +1313,19 @@ def two_run(env, ports):
     return figures
 
 
+def trial_code(codes, steps, target):
+    """Start code whose frequency step at the enable is target, on the trials' line."""
+    codes, steps = np.asarray(codes, dtype=float), np.asarray(steps, dtype=float)
+    if codes.size < 2 or codes.size != steps.size or not np.all(np.isfinite(codes)) or not np.all(np.isfinite(steps)):
+        raise BenchError(f"settling trials: codes {codes.tolist()} and steps {steps.tolist()} give no line")
+    if np.ptp(codes) == 0:
+        raise BenchError("settling trials: every trial started from the same code")
+    slope, offset = np.polyfit(codes, steps, 1)
+    if not slope > 0:
+        raise BenchError(f"settling trials: the step falls with the code ({slope:.3f} LSB a code)")
+    return float((target - offset) / slope), float(slope)
+
+
 def bisect_vc(fit, vc_start, slope):
     """vc on the static DAC line where the fit gives N*fref, by Newton steps along the fit."""
     vc = vc_start
@@ -1191,6 +1363,8 @@ def judge_pair_run(values, time_axis, vdd):
 
 def main():
     started = time.time()
+    # the longest chain of runs in CI takes a free simulator slot first
+    slots.set_priority(slots.HIGH)
     form = os.environ.get("LOOP_FORM", "two_run")
     if form not in ("two_run", "whole"):
         raise BenchError(f"LOOP_FORM is {form}, not two_run or whole")

@@ -7,7 +7,9 @@ sensitivities and device noise: ngspice's devices are silent in a
 transient and it has no periodic noise analysis.
 """
 
+import datetime
 import importlib.util
+import json
 import math
 import os
 import re
@@ -23,6 +25,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from farin import slots  # noqa: E402
 from farin.measure import crossings, read_wrdata  # noqa: E402
 from model import edge_loop, linear, noise  # noqa: E402
 
@@ -30,6 +33,9 @@ from model import edge_loop, linear, noise  # noqa: E402
 _spec = importlib.util.spec_from_file_location("ring_bench", ROOT / "benches" / "ring.py")
 ring = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(ring)
+_spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
+logic = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(logic)
 
 FREF = 250e6
 DIVISIONS = range(8, 17)
@@ -45,12 +51,14 @@ JITTER_LOW = 10e3
 JITTER_HIGH = 100e6
 F_POINTS = np.geomspace(1e3, 125e6, 400)
 BOLTZMANN = 1.380649e-23
-WORKERS = 2
+WORKERS = int(os.environ.get("MODEL_WORKERS", "2"))
 
 # ring runs with vc stepped, as measured in the ring's first runs at ss_hot:
 # the period settles within three cycles of the start and two of a step
-RING_STEP = 3e-12
-RING_RETRY_STEP = 2e-12
+# at ff_cold every run at 3 ps and most at 2.5 ps stopped on "timestep too
+# small" at a buffer edge (about 5 ps, 20 to 80 %), whatever the tolerances;
+# 2 ps and below ran, so one step under that serves every corner
+RING_STEP = 1.5e-12
 RING_START = 0.6e-9
 RING_WINDOW_CYCLES = 3.1
 RING_SETTLE_CYCLES = 1.5
@@ -183,8 +191,9 @@ def run_spice(env, name, lines):
     deck.write_text("\n".join(lines) + "\n")
     log_path = deck.with_suffix(".log")
     with open(log_path, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=env["dir"], stdout=handle,
-                                stderr=subprocess.STDOUT)
+        with slots.slot():
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=env["dir"], stdout=handle,
+                                    stderr=subprocess.STDOUT)
     text = log_path.read_text(errors="replace")
     if result.returncode != 0:
         raise BenchError(f"ngspice failed on {deck.name}: exit {result.returncode}")
@@ -285,14 +294,26 @@ def staircase_figures(t, out, vc, lead, lag, vdd, windows):
         if abs(periods[-1] - periods[0]) > RING_SETTLED * whole ** -1:
             raise BenchError(f"window {begin * 1e9:.2f} to {end * 1e9:.2f} ns: the period moves from "
                              f"{periods[0] * 1e12:.2f} to {periods[-1] * 1e12:.2f} ps, not settled")
+        duty = duty_fraction(t, out, vdd / 2, begin, end)
         if ring.is_mode_error(phase):
             raise BenchError(f"window {begin * 1e9:.2f} to {end * 1e9:.2f} ns: stage phase {phase:.1f} deg, "
                              "off the fundamental mode")
-        figures.append({"f_hz": whole, "vc_v": level, "phase_deg": phase})
+        figures.append({"f_hz": whole, "vc_v": level, "phase_deg": phase, "duty": duty})
     return figures
 
 
-def ring_deck(env, band, levels, c_vc, name, f_guess, step=None):
+def duty_fraction(t, v, level, begin, end):
+    """Mean share of each whole period in the window that v spends above level."""
+    inside = (t >= begin) & (t <= end)
+    rises = crossings(t[inside], v[inside], level, rising=True)
+    falls = crossings(t[inside], v[inside], level, rising=False)
+    highs = [falls[falls > rise][0] - rise for rise in rises[:-1] if np.any(falls > rise)]
+    if len(rises) < 2 or not highs:
+        raise BenchError(f"window {begin * 1e9:.2f} to {end * 1e9:.2f} ns: too few edges for the duty")
+    return float(np.mean(highs) / np.mean(np.diff(rises)))
+
+
+def ring_deck(env, band, levels, c_vc, name, f_guess):
     """The ring with its bias, buffer and buffer loads, vc stepped through levels.
 
     vc comes from a source through VC_DRIVE_R onto the DAC's own measured
@@ -320,7 +341,7 @@ def ring_deck(env, band, levels, c_vc, name, f_guess, step=None):
     lines.append(".ic " + " ".join(f"v({node})={value:.4f}" if node.startswith("out") else f"v(xvco.{node})={value:.4f}"
                                    for node, value in seed.items()))
     lines += [".option rshunt=1e10", ".option method=trap",
-              ".control", f"tran {step or RING_STEP} {stop:.5e} 0 {step or RING_STEP}",
+              ".control", f"tran {RING_STEP} {stop:.5e} 0 {RING_STEP}",
               f"wrdata {name}.txt v(out) v(vc) v(xvco.p1)-v(xvco.n1) v(xvco.p2)-v(xvco.n2)",
               "quit", ".endc", ".end"]
     return lines, windows, stop
@@ -342,16 +363,7 @@ def ring_levels(env, jobs, dac, guesses):
         name = f"ring_band{band}_" + "_".join(str(code) for code in codes)
         lines, windows, stop = ring_deck(env, band, levels, dac["c_vc"], name, guesses[band])
         (env["dir"] / f"{name}.txt").unlink(missing_ok=True)
-        try:
-            run_spice(env, name, lines)
-        except BenchError as error:
-            # a run that stalls is retried once on a finer grid
-            if "Timestep too small" not in str(error):
-                raise
-            log(f"{name}: {error}, run again at {RING_RETRY_STEP * 1e12:.0f} ps")
-            name += "_retry"
-            lines, windows, stop = ring_deck(env, band, levels, dac["c_vc"], name, guesses[band], RING_RETRY_STEP)
-            run_spice(env, name, lines)
+        run_spice(env, name, lines)
         t, values = read_wrdata(env["dir"] / f"{name}.txt")
         if t[-1] < stop * 0.999:
             raise BenchError(f"{name} stopped at {t[-1]:.3e} s")
@@ -541,6 +553,9 @@ def pump_currents(env, vc_by_n):
     gains = range(8) if pump_has_gain(env) else [None]
     nets = {"vbn": "vref", "up": "up", "dn": "dn", "en": "en", "guard": "guard"}
     lines = head(env, "pump currents") + [instance(env, "pump", "charge_pump", nets), "Vvc vc 0 0.4"]
+    # one of the operating points at ff_cold failed on the bias cell's nb
+    # without a shunt; 100 pS a node moved the pump currents by under 0.1 %
+    lines.append(".option rshunt=1e10")
     controls = ["up", "dn", "en", "guard"] + [f"n{b}" for b in range(5)] + [f"g{b}" for b in range(3)]
     for name in controls:
         lines += [f"V{name} {name}d 0 0", f"R{name} {name}d {name} {{1k*rscale}}"]
@@ -937,6 +952,46 @@ def spectrum_at(table, f):
     return np.exp(np.interp(np.log(f), np.log(table[:, 0]), np.log(table[:, 1] ** 2)))
 
 
+# fit for the plant of the logic bench
+
+def fit_record(env, dac, table, fig, pumps, divider):
+    """Every fitted figure that the loop's plant steps on, as plain JSON values.
+
+    Bands past the first one outside N = 8 to 16 in each group are not
+    measured (see band_table), so the plant extrapolates them.
+    """
+    bands = {}
+    for band, points in sorted(table.items()):
+        bands[str(band)] = [[code, round(p["vc_v"], 6), round(p["f_hz"], 1), round(p["duty"], 5)]
+                            for code, p in sorted(points.items())]
+    pump = {}
+    for (n, k), row in sorted(pumps.items(), key=lambda item: (item[0][0], -1 if item[0][1] is None else item[0][1])):
+        pump.setdefault(str(n), {})["-" if k is None else str(k)] = [row["up"], row["dn"]]
+    lock = {str(n): {"band": row["band"], "code": round(row["code"], 4), "held": row["held"],
+                     "kvco_hz_per_v": row["kvco"], "lsb_hz": row["lsb_hz"], "gain": row["k"],
+                     "iu_rl_v": row["iu_g"] * dac["rout"]}
+            for n, row in fig["lock"].items()}
+    duties = [point[3] for rows in bands.values() for point in rows]
+    return {
+        "run": {"bench": "model", "corner": env["corner"], "vdd": env["vdd"], "temp": env["temp"],
+                "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")},
+        "fref_hz": FREF,
+        "dac_vc": [round(float(v), 6) for v in dac["vc"]],
+        "bands": bands,
+        "lock": lock,
+        "pump_up_dn_a": pump,
+        "r_l_ohm": dac["rout"],
+        "c_p_f": dac["c_vc"],
+        "static_charge_c": fig["pfd"]["static_c"],
+        "pfd_reset_s": fig["pfd"]["reset_s"],
+        "flop_offset_s": fig["flop"]["offset_s"],
+        "flop_clk_q_s": fig["flop"]["clk_q_s"],
+        "divider_delay_s": divider,
+        "duty_min": min(duties),
+        "duty_max": max(duties),
+    }
+
+
 # loop
 
 def build_loop(kp, k_bb, lsb_hz, n, tau, ki=KI_TRACK):
@@ -1051,6 +1106,9 @@ def main():
                           "k": k, "iu_g": iu_g, "kp": iu_g * dac["rout"] * kvco,
                           "mismatch_pct": pumps[n, k if k in gains else None]["mismatch_pct"]}
 
+    fit = fit_record(env, dac, table, fig, pumps, divider)
+    log("fit = " + json.dumps(fit, separators=(",", ":")))
+
     # noiseless limit cycle at N = 16 for the bang-bang gain
     lock = fig["lock"][JITTER_N]
     params = edge_loop.from_measurements(
@@ -1108,15 +1166,52 @@ def main():
     print(f"jitter_ps = {budget['total'] * 1e12:.4f}")
     for name, share in budget["shares"].items():
         print(f"jitter_{name}_ps = {share * 1e12:.4f}")
+    # a logic run that fails still leaves the figures above printed
+    try:
+        sequence_figures(env, fit)
+        sequence_error = None
+    except (BenchError, OSError) as error:
+        sequence_error = BenchError(f"the logic in the loop: {error}")
     print(f"cpu_minutes = {cpu_minutes():.2f}")
     print(f"wall_minutes = {(time.time() - started) / 60:.2f}")
     log("jitter is an estimate from simulated impulse sensitivities and device noise at the cycle's "
         "bias points, not a simulated noise transient")
     save_spectra(env, budget)
+    if sequence_error is not None:
+        raise sequence_error
     misses = [n for n in DIVISIONS if not fig["lock"][n]["held"]]
     if misses:
         raise BenchError("no band's 32..96 window holds N = " + ", ".join(str(n) for n in misses)
                          + "; the figures above take the nearest band with its code extrapolated")
+
+
+def sequence_figures(env, fit):
+    """Relock, the sequences' shortest output phase and loss of reference, with the RTL in the loop.
+
+    The logic runs under cocotb around the plant fitted from this run's own
+    figures, written to this run's folder.
+    """
+    path = env["dir"] / "model_fit.json"
+    path.write_text(json.dumps(fit))
+    try:
+        records = logic.run_cases(["relock_sweep@" + env["corner"], "reference_loss@" + env["corner"]],
+                                  {env["corner"]: path}, env["dir"] / "logic")
+    except (logic.BenchError, logic.plant.FitError) as error:
+        raise BenchError(str(error)) from error
+    logic.tally(records)
+    sweep, loss = records
+    figures = {**loss["figures"], **sweep["figures"]}
+    shortest = min(record["min_phase_s"] for record in records)
+    if math.isfinite(shortest):
+        print(f"seq_min_pulse_ps = {shortest * 1e12:.2f}")
+    else:
+        log("no seq_min_pulse_ps: the gate never opened")
+    # a sequence that ran but never got there prints no figure, so its row fails as not measured
+    for name, unit in (("relock_us", "{:.4f}"), ("lor_flag_periods", "{:.2f}"), ("lor_hold_pct", "{:.4f}")):
+        if name in figures:
+            print(f"{name} = " + unit.format(figures[name]))
+        else:
+            log(f"no {name}: " + figures.get("relock_failed", "see the cases' failed checks above"))
 
 
 def save_spectra(env, budget):

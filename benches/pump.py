@@ -13,6 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from farin import slots  # noqa: E402
 from farin.measure import crossings, read_wrdata  # noqa: E402
 
 _spec = importlib.util.spec_from_file_location("ring_bench", ROOT / "benches" / "ring.py")
@@ -32,7 +33,8 @@ WORKERS = 2
 # codes 32 to 96 of the lock band must bracket F_LOCK
 WINDOW_CODES = (32, 96)
 KVCO_STEP = 8
-FIRST_BAND = 11
+# the band that held 4.0 GHz at each corner in earlier runs, so the search starts there
+FIRST_BAND = {"tt": 11, "ss_hot": 14, "ff_cold": 11}
 MAX_BAND_STEPS = 16
 
 # spur and stopped-reference run, in reference periods
@@ -209,7 +211,7 @@ def seeded_netlist(text, cells, seed, sigma):
     return "\n".join(out) + "\n"
 
 
-def find_lock_band(measure, first=FIRST_BAND, target=F_LOCK, steps=MAX_BAND_STEPS):
+def find_lock_band(measure, first=11, target=F_LOCK, steps=MAX_BAND_STEPS):
     """Band whose window codes bracket target, stepping from first.
 
     measure(band, codes) returns the frequencies at those codes. The first
@@ -554,7 +556,7 @@ def spur_deck(header, netlist, code, ring_c, ring_g, stop_reference, start=None,
 
 def run_deck(workdir, name, text):
     (workdir / f"{name}.sp").write_text(text)
-    with open(workdir / f"{name}.log", "w") as out:
+    with open(workdir / f"{name}.log", "w") as out, slots.slot():
         code = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, stdout=out, stderr=subprocess.STDOUT).returncode
     output = (workdir / f"{name}.log").read_text()
     if code != 0:
@@ -677,7 +679,7 @@ def lock_band(workdir, header, netlist, vdd):
         log(f"pump: band {band} " + ", ".join(f"{f / 1e9:.4f}" for f in frequencies) + f" GHz at codes {codes}")
         return frequencies
 
-    band, low, high = find_lock_band(measure_codes)
+    band, low, high = find_lock_band(measure_codes, FIRST_BAND.get(os.environ.get("SIGNOFF_CORNER", ""), 11))
     code = lock_code(low, high)
     below = max(0, int(math.floor(code)) - KVCO_STEP // 2)
     above = min(127, below + KVCO_STEP)

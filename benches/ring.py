@@ -11,13 +11,15 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from farin import slots  # noqa: E402
 from farin.measure import crossings, mean_frequency, read_wrdata  # noqa: E402
 
 STAGES = 9
 BANDS = 16
 FUNDAMENTAL_DEG = 180.0 / STAGES
 MODE_TOLERANCE_DEG = 8.0
-WORKERS = 3
+# threads that wait for a simulator slot (farin/slots.py) when the machine is busy
+WORKERS = 4
 
 # each code from its own operating point; the frequency settles within 2 ns of the kick
 CODES = (0, 32, 64, 96, 127)
@@ -27,6 +29,11 @@ T_STOP = 5e-9
 WINDOW = 3e-9
 MIN_CYCLES = 3
 T_STEP = 2e-12
+# the operating point by source stepping takes about 340 Newton iterations
+# against 2600 by gmin stepping at ss_hot, for the same frequency to 1e-6,
+# but fails on the bias node at ff_cold, where every later run of the
+# process keeps gmin stepping
+source_stepping = True
 
 # a seeded run needs longer to leave the higher mode
 SEED_T_STOP = 6e-9
@@ -251,7 +258,7 @@ def interpolate_power(points, target=TARGET_HZ):
 
 # decks
 
-def deck(band, code, header, netlist, vco, kit_inverter, seeded=False):
+def deck(band, code, header, netlist, vco, kit_inverter, seeded=False, sources=False):
     stop = SEED_T_STOP if seeded else T_STOP
     name = run_name(band, code, seeded)
     lines = [
@@ -302,7 +309,7 @@ def deck(band, code, header, netlist, vco, kit_inverter, seeded=False):
         ".nodeset v(vbn)=0.35 v(xbias.nb)=0.35",
         ".option rshunt=1e10",
         f".tran {T_STEP} {stop} 0 {T_STEP}",
-        ".options method=trap",
+        ".options method=trap" + (" gminsteps=0" if sources else ""),
         ".control",
         "run",
         f"wrdata {name}.txt v(out) v(xvco.p1)-v(xvco.n1) v(xvco.p2)-v(xvco.n2) v(vc) v(xvco.xs1.tail) i(Vring)",
@@ -318,21 +325,33 @@ def run_name(band, code, seeded=False):
 
 
 def simulate(workdir, band, code, texts, seeded=False):
+    global source_stepping
     name = run_name(band, code, seeded)
     stop = SEED_T_STOP if seeded else T_STOP
     path = workdir / f"{name}.sp"
-    path.write_text(deck(band, code, *texts, seeded=seeded))
     data = workdir / f"{name}.txt"
-    if data.exists():
-        data.unlink()
-    with open(workdir / f"{name}.log", "w") as out:
-        status = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, stdout=out, stderr=subprocess.STDOUT).returncode
-    if status != 0:
-        raise RuntimeError(f"{name}: ngspice exit {status}")
-    t, values = read_wrdata(data)
-    if t[-1] < stop * (1 - 1e-6):
-        raise RuntimeError(f"{name}: stopped at {t[-1]:.4g} s before {stop:.4g} s")
-    return t, values
+    sources = source_stepping
+    while True:
+        path.write_text(deck(band, code, *texts, seeded=seeded, sources=sources))
+        if data.exists():
+            data.unlink()
+        with open(workdir / f"{name}.log", "w") as out, slots.slot():
+            status = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, stdout=out, stderr=subprocess.STDOUT).returncode
+        failure = None
+        if status != 0:
+            failure = f"ngspice exit {status}"
+        elif not data.exists():
+            failure = "no data"
+        else:
+            t, values = read_wrdata(data)
+            if t[-1] < stop * (1 - 1e-6):
+                failure = f"stopped at {t[-1]:.4g} s before {stop:.4g} s"
+        if failure is None:
+            return t, values
+        if not sources:
+            raise RuntimeError(f"{name}: {failure}")
+        source_stepping = sources = False
+        log(f"ring: {name} by source stepping: {failure}; this and later runs take gmin stepping")
 
 
 def figures_of(t, values, vdd, stop):

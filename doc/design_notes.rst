@@ -2698,3 +2698,1471 @@ was 26.2, 50.4, 46.3 and 29.9 uW. The ss at -40 C figure is only 0.05 mV
 above the row's floor. signoff refuses cscale on this deck, since the deck
 text never names it, so the capacitors were not moved at the passive
 crossings here.
+
+Logic flow on ASAP7
+-------------------
+
+The logic (farin_logic and its modules in rtl/) is placed and routed by the
+OpenROAD flow scripts of this machine ($FLOW_HOME, platform asap7) as the kit
+ships them. flow/run.sh runs the flow with the design configuration
+flow/config.mk and the constraints flow/constraint.sdc, then times the final
+layout once for each corner with flow/timing.tcl. Everything it writes lands
+in build/flow (or in FLOW_WORK, which the bench points at its own run folder).
+``make flow`` runs the script. The bench benches/flow.py runs it too, reads the
+detailed-route log and the two timing logs, and prints the figures of the rows
+flow_routing, flow_setup and flow_hold.
+
+Settings
+~~~~~~~~
+
+=============================  ===========================================================================
+Setting                        Reason
+=============================  ===========================================================================
+SYNTH_HDL_FRONTEND = slang     the RTL is SystemVerilog, which Yosys's own reader does not take in full
+CORNER = WC                    synthesis maps at the slow libraries, since the flow's default is the fast one
+CORNERS = slow fast            placement, tree and repair see both corners (WC and BC NLDM lists)
+CORE_UTILIZATION = 30          a small die (68 um square) with room to route; 40 % routed a minute slower
+PLACE_DENSITY = 0.40           spread cells leave room for hold buffers and shorten detailed routing
+SETUP_SLACK_MARGIN = 20 ps     repair stops clear of zero, so the single-corner timing still passes
+HOLD_SLACK_MARGIN = 20 ps      each corner timed alone came within 2.5 ps of the flow's own hold slack
+SKIP_LAST_GASP = 1             no extra repair iterations, to keep the run short
+SKIP_CTS_REPAIR_TIMING = 1     the tree moves the port budgets, so repair waits for the SDC to be read again
+POST_CTS_TCL                   sets clock_tree_built, sources the SDC again, repairs timing, legalises
+NUM_CORES = 3                  the machine's share for this flow
+ref_clk 4000 ps, div_clk 2000  250 MHz reference, 4 GHz / 8 at most from the divider
+clock groups asynchronous      div_clk has no phase relation to ref_clk; every crossing is Gray code or an
+                               enable through two-flop synchronisers
+derate 0.95 / 1.05             cell and net delays, early and late
+port delays 20 % of 4000 ps    input and output, max; min 0; counted from the mean clock arrival at the
+                               registers (signoff's at_mean_arrival), so the tree's latency is not
+                               charged to the ports
+driving cell BUFx2, load 2 fF  a small on-chip driver and receiver beside the block
+uncertainty 20 ps              both clocks
+=============================  ===========================================================================
+
+Timing at sign-off is taken by flow/timing.tcl on 6_final.odb and the flow's
+own 6_final.spef, in one OpenROAD session for each corner, with the
+constraints sourced again after the tree so that the port budgets follow that
+corner's clock arrival. The worst setup and hold slack of the two sessions are
+the figures. The area is the sum of the logic's cells (tie cells included;
+fill, decap and tap cells left out). The power is the larger of the two
+corners at the tool's default activity.
+
+Design failures
+~~~~~~~~~~~~~~~
+
+Hold repair ran out of buffers (stand-in top, first run).
+  Input delays with -min 0 against the ideal clock edge met a propagated tree
+  of about 50 ps, so every input path held short by the tree's latency. The
+  repair at CTS stopped with RSZ-0060 (max buffer count) at -15 ps. The port
+  delays were moved to the mean clock arrival at the registers and repair was
+  deferred to after the tree (SKIP_CTS_REPAIR_TIMING with a POST_CTS_TCL that
+  sources the SDC again). The hold repair then ended at +31 ps with 93 buffers.
+
+Combinational register read through the gain calculation (an early state of the
+logic top, not committed on its branch).
+  The read-back of a band's pump gain went through the gain selection's
+  products and compares on the way from reg_addr and read_band to reg_rdata,
+  about 3.9 ns at the slow corner against 3.2 ns of budget (setup -0.76 ns at
+  CTS). The committed logic no longer reads the gain back through that path.
+
+Runs
+~~~~
+
+Each row is one run of the whole flow. CPU minutes count the flow's child
+processes.
+
+
+==========  ==============  =====  ==========  ==========  =========  ========  ====  =====
+Date (UTC)  Top             Route  Setup (ns)  Hold (ns)   Area um2   Power mW  CPU   Wall
+                                                                                min   min
+==========  ==============  =====  ==========  ==========  =========  ========  ====  =====
+2026-12-23  integral_path   0      1.5369      0.0310      77.041     0.0849    3.59  2.68
+2026-12-23  farin_logic     0      0.2399      0.0275      1416.010   3.7597    46    18.6
+2026-12-23  farin_logic     0      0.2316      0.0195      1383.4     3.795     40.5  17.2
+2026-12-23  farin_logic     0      0.4441      0.0161      1391.9     2.623     37.5  15.7
+==========  ==============  =====  ==========  ==========  =========  ========  ====  =====
+
+The first farin_logic run (merge fbcff86, PLACE_DENSITY 0.60, HOLD_SLACK_MARGIN
+30 ps) was made by ``make flow``; its CPU minutes are the shell's user and
+system time. It had 10,607 cells after synthesis and inserted 724 hold buffers
+after the tree. Detailed routing took 10.5 of its 18.6 minutes (2738
+violations after the first pass, 0 after the fourth) and 4.1 GB at its peak.
+The worst setup path runs from the sequencer's state to its mismatch register
+at the slow corner. The worst hold path is the edge counter's synchronised
+Gray count into its decoded count register at the fast corner, where the 20 ps
+uncertainty and the derate set most of the required time.
+
+The second farin_logic run (b4dfa75, PLACE_DENSITY 0.45, HOLD_SLACK_MARGIN
+20 ps) was made by ``signoff sim signoff/farin.toml flow``. It inserted 221
+hold buffers in place of 724, and detailed routing took 9.6 minutes (2422
+violations after the first pass, 0 after the fifth).
+
+The third farin_logic run (f74a605, the logic of 5b62133, CORE_UTILIZATION 30,
+PLACE_DENSITY 0.40) is the present state. It was made by ``signoff sim
+signoff/farin.toml flow``. Synthesis gave 10,811 cells on a 4354 um2 core,
+12,577 with the tree and repair buffers; 217 hold buffers went in after the
+tree. Detailed routing took 8.8 minutes (2397 violations after the first pass,
+0 after the fifth). The worst setup path runs from the sequencer's state to its
+correction register at the slow corner (0.444 ns), and the worst hold path is a
+synchroniser's first stage into its second at the fast corner (0.016 ns). The
+flow's own final report gave 0.444 ns and 0.0155 ns.
+
+The run time is set by the logic's size. Yosys's generic synthesis of the top
+with its hierarchy kept gave 11,355 cells, of which the sequencer holds 4,712
+and the band table 4,480 (two 16 by 11-bit count tables with three read ports
+and the gain products), the code solver 615, the register block 569 and the
+integral path 484.
+
+The integral_path run stood in for the logic top before it existed
+(``signoff sim signoff/farin.toml flow`` with DESIGN_NAME=integral_path and the
+reference clock on its port clk, a switch that was taken out of the SDC once
+the top arrived).
+
+Open items
+~~~~~~~~~~
+
+The flow takes about 16 minutes of wall time and 38 CPU minutes, against the
+few minutes aimed at for CI. Detailed routing is more than half of it and
+grows with the cell count, so the sequencer and the band table are where time
+can be won.
+
+The crossings are cut by asynchronous clock groups, so the flow bounds neither
+the skew between the bits of a Gray count nor the paths from div_clk registers
+to the lor and pump_en outputs. A sign-off of the layout would need
+set_max_delay -ignore_clock_latency with set_false_path -hold on each crossing
+in place of the groups.
+
+The kit's fast SIMPLE library (250407) and its slow one (211120) differ in a few
+XOR and XNOR arcs, which OpenSTA reports as STA-1111 when both are read. The
+flow uses them as shipped.
+
+The power is taken at the tool's default activity, with no activity file from
+the logic's bench.
+
+ff_cold stops of the loop and model benches
+-------------------------------------------
+
+Both benches stopped at ff_cold (ff, 0.735 V, -40 C, rscale = cscale =
+0.85) on ngspice's "Timestep too small". In each case the failed time
+point could not be passed at any smaller step, nor with looser or tighter
+tolerances. ngspice retries a failed time point from the last Newton
+iterate, and the OSDI devices are evaluated at that iterate, so one bad
+iterate (``set ngdebug`` showed nan iterates in a ring deck's operating
+point) can make every later cut fail too. The node that ngspice names is
+the first node of the matrix that failed its test (``xbias.nb``, ``vc``
+or none), not necessarily the place of the fault: the bias cell was
+ruled out below.
+
+Model bench: ring runs at a buffer edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+What failed
+   In the model bench's ff_cold run of commit 9315210 (same circuits and
+   bench as 91944ff apart from the bias cell's nodeset), all 18 ring runs
+   at 3 ps stopped between 0.06 and 2.3 ns and were rerun at 2 ps, which
+   leaves "Timestep too small" in the deck logs and in the bench's log.
+
+Cause
+   A copy of ``ring_band11_32_96`` (3.3 ns, 3 ps) stopped at 291.84 ps,
+   at the first output edge of ``vco_buffer`` (its cross-coupled pair
+   ``bp``/``bn`` flipping, ``out`` rising). With the buffer taken out the
+   copy ran to its end. Taking out the bias cell's start-up device, either
+   bypass switch, the divider cell or the clock gate, or driving vbn from a
+   source in place of the bias cell, left the stop at the same 291.84 ps
+   (only the named node changed). So the bias cell is not the cause. The
+   buffer's edges at ff_cold are 8 to 10 ps (10 to 90 %, read at 0.5 ps).
+   The stop depends on the step and on little else:
+
+   =====================================  ===============================
+   copy of ``ring_band11_32_96``          result
+   =====================================  ===============================
+   trap 3 ps (as built)                   stopped at 291.84 ps
+   reltol 1e-4 or 1e-2, vntol 1e-5 or     stopped at 291.84 ps
+   1e-3, abstol 1e-13, itl4 100, trtol
+   1 or 1000, gmin 1e-15, Sparse or KLU
+   xmu 0.4                                stopped at 522.8 ps
+   rshunt 1e9 / 1e12 / none               stopped at 1.23 ns / at the
+                                          first time point / operating
+                                          point failed
+   gear 3 ps                              stopped at 60.8 ps
+   trap 2.8 ps, 2.5 ps                    stopped at 59.6 ps, 1.458 ns
+   trap 2.2, 2.0, 1.8, 1.5, 1.0 ps        ran to the end
+   gear 2.0, 1.5 ps                       ran to the end
+   =====================================  ===============================
+
+   At 2.5 ps, 13 of the 15 ring runs of that folder that were tried
+   stopped (both band 0 runs ran); at 2 ps all 18 had run in the bench's
+   retry. The margin at 2 ps is thin.
+
+Fix
+   ``RING_STEP`` is 1.5 ps at every corner and the retry at a finer step
+   is gone, so a stop fails the bench at once. On band 11 the 1 ps copy
+   took 33 CPU s and the 2 ps copy 21 CPU s for 3.3 ns. The 1.5 ps ring
+   runs also ran without a stop at tt (the fault run below); ss_hot was
+   not run with them.
+
+Second stop, pump currents
+   The first ff_cold run with 1.5 ps ring runs (2026-12-23 03:30, 13.7
+   CPU minutes) stopped in ``pump_currents``: one of its operating points
+   ended in "Transient op failed, timestep too small" on ``xbias.nb``.
+   The lock voltages had moved by about 0.5 mV with the finer ring step.
+   The deck had no shunt. With ``.option rshunt=1e10`` (as the ring, ISF
+   and bias-point decks have) a copy ran all 217 analyses; the UP and DN
+   currents moved by under 0.1 % and the idle current from -0.04 to
+   -0.20 nA. The shunt is now in the deck.
+
+Loop bench: transistor pair at the divider's modulus cell (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+What failed
+   In the transistor pair at ff_cold the late run stopped with "Timestep
+   too small" (the bench reports the first run's error). The early run
+   stops at the same point.
+
+Reproduction
+   ``signoff sim signoff/farin.toml loop --corner ff_cold`` (2026-12-23
+   03:01, commit 91944ff, LOOP_WORKERS = 2) was run up to its pump runs
+   (lock band 9, ring lock code 57.691, top 4.01563 GHz at code 58, +13.232
+   MHz from the ring's curve, vc load 8.429 kOhm and 538.8 fF, divider
+   delay 79.9 ps) and then stopped, to save CPU. A script calling the
+   bench's own functions on that folder's ring and code runs built the
+   pair decks the bench builds (lock code 55.9872, reference delays 624.0
+   and 704.0 ps) and ran them with ngspice directly. The decks run 62 ns;
+   "stop time" below is the transient's end time.
+
+   ================================================  =====================
+   pair deck                                         result
+   ================================================  =====================
+   late, trap 2 ps, 62 ns (as built)                 stopped at 12.191 ns,
+                                                     "cause unrecorded",
+                                                     4.3 CPU min
+   early, trap 2 ps, 62 ns                           stopped at 12.191 ns
+   late, trap 1.686 ps, 62 ns                        stopped at 12.188 ns
+   late, gear 2 ps, 62 ns                            stopped at 16.243 ns
+   late, trap 2 ps, xmu 0.45, 14 ns                  stopped at 4.161 ns
+   late, trap 2 ps, rshunt 1e10 or 1e12, 17 ns       ran to 17 ns
+   late and early in the bench, rshunt 1e12, 62 ns   stopped at 12.191 ns
+   late, trap 2 ps, no shunt, 17 ns                  ran to 17 ns
+   early, trap 2 ps, rshunt 1e10, 62 ns              stopped at 20.203 ns
+   late, trap 2 ps, rshunt 1e10, 62 ns               stopped at 36.191 ns
+   ================================================  =====================
+
+What is known
+   The stop is set neither by the step (2 and 1.686 ps stop within 3 ps
+   of each other) nor by the shunt: the 17 ns copies ran on with or
+   without one, and the bench's own 62 ns runs with 1 pS a node stopped
+   at 12.191 ns. The outcome changes with the stop time, which moves
+   ngspice's time points, so it turns on the exact points taken near one
+   event. Every stop falls at the same point of the divider's 4 ns cycle
+   (4.161, 12.188 to 12.191, 16.243, 20.203 and 36.191 ns), so each pass of that
+   transition is a gamble on the time points, and a setting that passes
+   one cycle stops at a later one. The last accepted points (all nodes
+   saved from 12.17 ns) show the divider's
+   modulus path switching: ``c4`` of the fourth div23 cell and the AO22
+   select rising from 0 to 0.44 V, the cell's ``ab`` falling from 0.76 V.
+   Before that the kit flip-flops of the divider ring at about 0.1 mV from
+   point to point (trapezoidal ringing on their parasitic networks). The
+   failing iterate itself could not be inspected ("cause unrecorded"
+   names no node), so the device was not named. Gear was also rejected on its own account: it ran the ring
+   0.29 % slow before the enable (3.9765 against 3.9882 GHz with trap at
+   2 ps), about 1.5 LSB, so the pair would not start at the lock code.
+
+State
+   Not fixed. A 1 pS shunt in every run of the whole top was committed
+   and then taken out again, since the bench's run showed it did nothing.
+   A 100 pS shunt (the bias point's) stopped the late run at 36.191 ns
+   and the early run at 20.203 ns, so it is no fix either. A fix
+   needs the failing device: a build of ngspice with its step trace, or a
+   copy of the deck cut to the divider and its clock at the same state,
+   would name it.
+
+Wall time
+~~~~~~~~~
+
+The pair runs need only the lock code, the fit and the pump runs, so the
+bench now starts them beside the settling trials and run, on LOOP_WORKERS
+- 1 workers (both at once with 3 workers; one, then the other, with 2;
+after the settling run with 1). No figure changes. LOOP_WORKERS now
+defaults to 3 when at least three cores are free by the load average, and
+to 2 otherwise. At ff_cold (run of 04:00 below) the ring curve, lock code,
+fit and pump runs took 26 wall minutes and the pair started beside the
+first settling trial. The gain at tt was not measured: with 3 workers the
+settling run and the pair (about 28 and 23 CPU minutes at tt in the last
+CI) share one stretch in place of two.
+
+Shunt at tt (the shunt has since been taken out)
+   The CI run folder's tt pair deck (late run, same bench and circuits)
+   was rerun to 20 ns with the 1 pS shunt (2026-12-23 04:05, 6.8 CPU
+   minutes) and read against the same window without it: ring 3.992784
+   against 3.992782 GHz before the enable, the same reference and
+   feedback edges to 1 ps (12.413/12.452 ns, 16.413/16.456 ns), power
+   1.91657 mW in both, pump charge -0.668/-0.709 against -0.668/-0.710 fC
+   in the first two cycles.
+
+Runs
+~~~~
+
+Model bench, ff_cold, commit of "Shunt the whole-top loop decks ..."
+(2026-12-23 03:47 to 04:09, MODEL_WORKERS = 1, 1.5 ps ring runs, pump
+deck shunted): ran to its end, no deck log holds "Timestep too small",
+18.19 CPU minutes (the bench's own print; 18.3 by /usr/bin/time).
+
+==================  ==========  ==========
+figure              value       row
+==================  ==========  ==========
+bw_min_mhz          2.8891      bandwidth_low met (at least 2)
+bw_max_mhz          3.5716      bandwidth_high met (at most 8)
+pm_min_deg          82.22       phase_margin met (at least 50)
+f_c_min/max_mhz     2.5654 / 3.1889
+jitter_ps           10.617      jitter missed (at most 5), as before
+tau_ns              4.5282
+divider_delay_ps    84.58
+==================  ==========  ==========
+
+Loop bench, ff_cold, commit 85d352a (1 pS shunt in the whole-top decks,
+pair beside the settling runs), 2026-12-23 04:00, LOOP_WORKERS = 3: lock
+band 9, ring lock code 57.691, top 4.01564 GHz at code 58 (+13.236 MHz),
+vc load 8.429 kOhm and 538.8 fF, divider delay 79.9 ps, pump -0.317 fC a
+cycle at zero error (+0.270 LSB), Icp 11.56 uA, DAC -2.475 mV a code,
+closed-loop code 55.700, model Kvco 3.110 GHz/V, Iu*R_L 6.091 mV, LSB
+7.697 MHz, R_L*C_p 4.54 ns; settling trials from 55.5500 (+0.591 LSB) and
+54.8093 (-0.125 LSB). Both pair runs stopped at 12.191 ns; the bench was
+stopped by hand at 04:36 in its third settling trial, after 50.0 CPU
+minutes and 36.3 wall minutes. No figure.
+
+Fault run: model bench at tt on a copy of commit 85d352a with
+``tests/faults/pump_unit_resistor.patch`` applied (2026-12-23 04:02 to
+04:35, MODEL_WORKERS = 1, paused while the loop bench ran three decks):
+18.45 CPU minutes, ran to its end. bw_min_mhz 1.4672 at N = 16 (Iu*g
+0.456 uA against 0.842 uA at N = 8 to 15 with the same gain code 7),
+bandwidth_low missed (at least 2); the other N gave 2.726 MHz (N = 15)
+and above. bw_max_mhz 3.4319 (met), pm_min_deg 82.68 (met),
+pump_mismatch_max_pct 59.7. The patch is kept in ``tests/faults`` but is
+not entered as a fault in the signoff configuration yet: signoff runs its
+faults after the whole specification, and this one's three model bench runs
+(about 18 CPU minutes each) would lengthen CI by about 20 wall minutes. It
+stands in ``signoff/pending`` as fault_circuit_model.
+
+CPU minutes
+~~~~~~~~~~~
+
+* ring deck copies (model, ff_cold): about 12
+* pair deck copies and the start run (loop, ff_cold): about 70
+* loop bench at ff_cold, commit 91944ff, stopped at its pump runs: not
+  recorded, 26 wall minutes with one or two runs at once
+* loop bench at ff_cold, commit 85d352a, stopped: 50.0
+* model bench at ff_cold, first 1.5 ps run, stopped in pump currents: 13.7
+* model bench at ff_cold, complete: 18.3
+* model bench at tt with the fault: 18.45
+* tt pair copy with the shunt, to 20 ns: 6.8
+
+Logic bench and the sequences in the model
+------------------------------------------
+
+Plant
+~~~~~
+
+The logic is verified in closed loop with a plant of the loop's analog side
+(``model/plant.py``), stepped one reference period at a time. vc relaxes
+through R_L*C_p towards the DAC's voltage for the present code, shifted by
+the pump current times R_L while UP or DN is on, and the ring runs at the
+band's frequency at that vc, read from the band's measured points of the
+model bench (codes 32 and 96 for every measured band, and the lock code
+less and plus 3 where the band choice takes it). Bands that the model bench
+does not measure (past the first band outside N = 8 to 16 in each group)
+take their nearest measured neighbour's curve scaled by the group's mean
+ratio a band. The divider gives a rising edge every N ring cycles and a
+falling edge half way, a divider delay after the ring's edge, and a new N
+takes effect at the divider's next cycle. The tri-state PFD sets UP on the
+reference edge and DN on the feedback edge; UP sinks from vc and DN sources
+into it at the pump's measured currents for N and the gain code, and the
+pump's static charge is taken off vc at every reference edge. With guard
+high, a pulse longer than 200 ps turns the pump off until the PFD resets.
+The sampling flop reads div_clk at the reference edge plus its measured
+offset, so its decision flips past half a feedback period while the PFD's
+DN state does not (R3). The output passes a latch clock gate modelled as
+in the clock_gate cell: two flops on the ring's rising edge and a latch
+open while the ring is low, so the gated output holds whole ring phases;
+gate_closed is the latch's output low. The shortest output phase is the
+shorter of the ring's high and low phase (its measured buffer duty) while
+the latch is open.
+
+The model bench logs every figure the plant needs as one line
+``fit = {json}``: the DAC's vc at all 128 codes, each measured band's
+points (code, vc, frequency, buffer duty), the lock band, code, Kvco, LSB
+and gain code at each N, the pump's UP and DN currents at every N and gain
+code, R_L (the resistance on vc), C_p, the static charge, the PFD reset,
+the flop's offset and clock to q, and the divider's delay.
+``scripts/fit_from_log.py`` writes it to
+``tests/cases/model_fit_<corner>.json`` with the run that made it (bench,
+corner, date) and any ring deck that the run repeated at a finer step.
+
+Harness
+~~~~~~~
+
+``benches/logic.py`` builds the RTL with Icarus under cocotb 2.1.0
+(``benches/logic_cosim.py``) and runs each case in a simulator of its own,
+because the band register keeps its value through rst_n until the gate
+reports closed (R13), so in one long simulation each case started from the
+band that the case before it left. Each
+reference period the harness raises ref_clk, reads the logic's outputs
+1 ps later, steps the plant to the next reference edge, drives div_clk at
+the plant's edge times, and sets pfd_dn, bb_q and gate_closed 2 ps before
+the next edge. While the reference is stopped, ref_clk stays low and the
+plant runs on; the lor flag is read after every divider edge. Every check
+of every case is logged with pass or fail. The bench prints
+``failures`` (failed checks), ``cases`` and ``reset_unknowns`` from
+``benches/logic_reset_tb.sv`` in Icarus, and exits non-zero only when a
+simulation cannot run (build, simulator, time-out, a case without a
+record, a missing or garbled case file, or a reset bench that prints no
+single ``reset_unknowns`` line).
+
+Three checks run in every case that reaches them: no output unknown from
+the fourth cycle of reset, fast and slow complementary, and dvfs_ack only
+while locked with the gate open, dvfs_req held and the locked N equal to
+dvfs_n (R14).
+
+Cases
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - What it checks
+     - Finding
+   * - startup_n8, startup_n12, startup_n16 at tt, ss_hot and ff_cold
+     - reset values (band 0, pump off, guard off, gate shut); lock from reset with
+       the request held; gate shut while unlocked and open only after 64
+       cycles of lock; divider at N, dvfs_ack, mean frequency within 0.1 %,
+       phase error within 20 ps over 32 cycles, pump and guard on; no output
+       phase under 90 ps; no error, lor or reject
+     - R2, R13
+   * - n_range (16, 8, 16, 12, 8) at every corner
+     - each step: gate closed before N moves, relock within 20000 cycles,
+       the lock checks above, no short phase; worst relock to 1 % within 2 us
+     - R8
+   * - n_group (both ways across the slow and fast groups, from the fit's
+       lock bands) at every corner
+     - as n_range
+     - R8
+   * - n_low (16, 9, 10, 9) at every corner
+     - as n_range; the step back to 9 failed in the model bench's relock
+       sweep at ff_cold
+     - R7, S3
+   * - failed_search (every band at 0.6 of its frequency, N = 16)
+     - error raised, gate never open, dvfs_nack while the request is held
+       and dropped with it, no dvfs_ack
+     - S4
+   * - reference_loss
+     - flag within 8 reference periods of the last edge, pump off with the
+       flag, frequency within 1 % for 10 us, code frozen, output running,
+       flag sticky; reference back at another phase: flag cleared only after
+       the gate closed, relock
+     - R15, R5
+   * - reject
+     - N = 0, 7, 17, 31 through the DVFS port and the N register while locked:
+       reject set, dvfs_nack, no ack, N, band, gate and lock unchanged, nack
+       dropped with the request; N = 31 during a search rejected and the
+       search still locks
+     - R9, S4
+   * - second_request
+     - a request for 12 in lock, then 9 during its search: no ack during the
+       search, lock and ack at 9
+     - R14
+   * - railed (the ring 2 % beyond the chosen band's code 127 as acquisition starts)
+     - the faster neighbour band is tried, relock there
+     - R7
+   * - lock_loss (a 9 % frequency step in lock)
+     - never locked with the gate open while 1 % off after 2000 cycles;
+       relock at N = 16
+     - R3 (tracking side)
+   * - residual (the ring 5 % fast as acquisition starts)
+     - lock, code moving down first, lock checks
+     - R3
+   * - drift (the ring slowed at three quarters of the tracking slew until
+       the lock code must pass 111)
+     - the trim steps by one in its group, gate closed before the step,
+       guard released, relock, no short phase
+     - S1, R8
+   * - stale_table (the ring 4 % slow after the table, then N = 11)
+     - relock at 11 through the confirming count's correction
+     - S3
+   * - reset_states (rst_n asserted during the table, acquisition, lock
+       before the gate opens, and with the gate open)
+     - band and code hold until the gate reports closed, no short phase,
+       no unknown output
+     - R13
+
+The model bench runs two of these cases around its own fresh fit at its
+corner (written into its run folder, no case file): relock_sweep (start-up
+at N = 8, then an Euler circuit of every N step from 8 to 16, 72 steps)
+gives ``relock_us``, the worst time from the request to the end of the
+last reference period more than 1 % off N*fref, and, with
+reference_loss, ``seq_min_pulse_ps``; reference_loss gives
+``lor_flag_periods`` and ``lor_hold_pct``.
+
+Runs and figures
+~~~~~~~~~~~~~~~~
+
+Case files (``tests/cases/model_fit_<corner>.json``, written by
+``scripts/fit_from_log.py``). Each corner's model bench ran twice, and the
+two fits agree in every figure, since every run has fixed seeds; the files
+name the second run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Run that made it
+     - Note
+   * - tt
+     - model bench, tt, 2026-12-23 03:45 to 03:57 UTC (fit line 03:53)
+     - none
+   * - ss_hot
+     - model bench, ss_hot, 2026-12-23 03:57 to 04:08 UTC (fit line 04:05)
+     - none
+   * - ff_cold
+     - model bench, ff_cold, 2026-12-23 04:08 UTC run
+     - ring decks were repeated at 2 ps after "timestep too small" at 3 ps,
+       and the fit takes those decks' figures from the 2 ps runs; signoff
+       refuses a run whose log holds that message, so the run gives no
+       model row at ff_cold
+
+The first runs (03:01, 03:12 and 03:28 UTC) made the first case files. The
+ss_hot and ff_cold ones stopped after their fit lines, in their logic step,
+on a run folder that the bench did not make (mended in commit 5850059).
+
+Logic bench (``signoff sim signoff/farin.toml logic``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - failures
+     - cases
+     - reset_unknowns
+     - CPU minutes
+   * - 2026-12-23 03:41 UTC, commit d93ea87
+     - 9
+     - 21
+     - 0
+     - 3.23
+   * - 2026-12-23 04:00 UTC, commit b2c544d
+     - 0
+     - 21
+     - 0
+     - 3.49
+   * - 2026-12-23 04:22 UTC, commit 730371b (N steps at every corner)
+     - 2
+     - 28
+     - 0
+     - 3.88
+   * - 2026-12-23 04:33 UTC, commit 1bce275 (each case in its own simulator)
+     - 2
+     - 28
+     - 0
+     - 4.37
+
+The nine failures of the first run were one check in each start-up case
+(see the design failures below). The two of the last run are listed
+misses at ff_cold: n_range's step to 8 was declared locked with 79 ps of
+phase error over the last 32 cycles, and n_low's step from 10 back to 9
+ended in error (both under design failures below). The 04:22 run still
+had every case in one simulation; its two failures were n_range at tt
+(42 ps) and n_range at ff_cold (69 ps). The drift case takes about 85 of the
+bench's 210 CPU seconds, since the tracking gear moves the code at most
+1/4096 LSB a cycle and the code must travel about 40 LSB.
+
+Model bench with the RTL in the loop (``signoff sim signoff/farin.toml model
+--corner C``), figures of the model bench's own fit at its corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - relock_us
+     - seq_min_pulse_ps
+     - lor_flag_periods
+     - lor_hold_pct
+     - CPU minutes
+   * - tt, 2026-12-23 03:45 to 03:57 UTC, bench of commit e29e683, logic step on
+       the cases of a50d5d3 and the RTL merged at fd9c7c3
+     - 0.532
+     - 124.88
+     - 7.01
+     - 0.058
+     - 15.40
+   * - ss_hot, 2026-12-23 03:57 to 04:08 UTC, bench of commit a50d5d3, logic step
+       on the RTL merged at b2c544d
+     - 0.568
+     - 124.96
+     - 6.00
+     - 0.023
+     - 15.30
+   * - ff_cold, 2026-12-23 04:08 to 04:23 UTC, bench of commit 3635e45, RTL merged
+       at b2c544d; signoff refuses the run (ring decks repeated at 2 ps)
+     - none: no relock from 10 to 9 (worst 1.524 us over the steps before)
+     - 124.74
+     - 6.01
+     - 0.116
+     - 20.91
+
+Planted fault
+~~~~~~~~~~~~~
+
+``tests/faults/logic_port_range.patch`` lets the scaling port take N = 17.
+On a copy of commit b2c544d with the patch applied, the logic bench gave
+failures = 7 (cases 21, reset_unknowns 0, 3.62 CPU minutes, 2026-12-23
+04:04 UTC), all in the reject case: N = 17 through the port was neither
+rejected nor nacked, and it moved N to 17, so the later checks that N,
+band and gate stay put failed too. The same bench on the unpatched commit
+gave 0. On a patched copy of commit 1bce275 it gave failures = 9 (cases 28,
+4.25 CPU minutes, 04:38 UTC): the same seven checks and the two ff_cold
+misses that the unpatched commit also shows. The fault entry reads
+``spec:logic_bench``; while the two ff_cold misses stand, that row fails
+without the fault too, so the fault's catch shows only in the reject
+case's checks.
+
+Design failures met
+~~~~~~~~~~~~~~~~~~~
+
+False loss of reference during the band table
+   With the first logic top (commit acf0ce3) no start-up finished at tt.
+   The watchdog sampled a toggle of ref_clk on div_clk, which aliases when
+   div_clk runs near fref/2 (the ring near 2.0 GHz with the table's N = 16,
+   bands 1 and 2 at tt). The flag rose at cycle 26, and every flag restarted
+   the table at band 0, so the sequencer never left band 0. The watchdog
+   now samples a Gray count of reference edges (commit a30486b). With that
+   change made in a scratch copy of the first top, the start-up cases
+   locked; what still failed is described below.
+
+Lock held 9 % off frequency
+   On the first top, a 9 % frequency step in lock left locked and gate_en
+   high with the ring 8.8 % off for the whole 20000-cycle window, the code
+   wandering about its old value. At a frequency error d the flop's
+   decision alternates in runs of about 1/(2d) cycles, so the slip check
+   (eight cycles of disagreement between the PFD and the flop) never
+   fired. The logic now watches the frequency for a lost lock (commits
+   a30486b and 2a5466f), and the lock_loss case has passed since.
+
+Gate opened 63 cycles after the locked output
+   At commit fd9c7c3 every start-up case failed one check, nine failures
+   in all: the sequencer opened the gate 64 cycles after entering its
+   locked state, while the locked output follows the state one cycle late.
+   The gate now counts from the locked output (commit ca2a4fb), and the
+   bench gave 0 failures at commit b2c544d.
+
+Lock declared before the phase settled
+   In the model bench's relock sweep at tt (commit e29e683), the last step,
+   16 to 8, was declared locked with the gate open while the phase error
+   sat at -37 to -42 ps over the last 32 cycles; 600 cycles later it was
+   within 3 ps. At ff_cold the steps 13 to 8 and 14 to 8 of the sweep gave
+   73 and 57 ps, and the logic bench's n_range at ff_cold 79 ps after its
+   step to 8. relock_us is a frequency figure and is not affected. It is
+   open.
+
+No relock from 10 to 9 at ff_cold
+   In the model bench's relock sweep at ff_cold (2026-12-23 04:08 UTC run,
+   RTL merged at b2c544d) the step from N = 10 back to 9 ended in error.
+   The first step to 9 had locked in band 2 at code 38 (2.25 GHz). On the
+   way back the confirming count of band 2 at code 48 read 2.35 GHz, the
+   table correction then led the search to band 0 (2.09 GHz at code 59),
+   band 1 (2.45 GHz at code 67) and band 0 again, and the search gave up
+   with error raised, although band 2 reaches 2.25 GHz. A start-up at 16
+   followed by 9, 10 and 9 repeats it in the logic bench's plant with the
+   ff_cold case file; the n_low case holds that sequence at every corner
+   and fails at ff_cold (logic bench, 04:33 UTC, commit 1bce275). It is
+   open.
+
+Bench failures met
+   * The ss_hot and ff_cold model runs of 03:12 and 03:28 UTC stopped in
+     their logic step, because the logic run's folder was not made; the
+     fit lines had been logged before, so the case files stand. The folder
+     is made now, and a sequence that runs but never reaches its figure
+     prints none (its row then fails as not measured) instead of stopping
+     the bench.
+   * With every case in one simulation, n_range at tt passed when it ran
+     after the ff_cold start-ups and failed (42 ps after the step to 8)
+     when it ran after startup_n16 at tt, since the band held through reset
+     set the plant's state at the start. Each case now runs in its own
+     simulator (commit 1bce275), and the results no longer hang on the
+     order.
+   * The railed case first stepped the ring beyond code 127 while locked,
+     which the tracking gear cannot follow (1/4096 LSB a cycle), so the
+     code never railed. It now moves the ring as acquisition starts, where
+     the code does rail and the neighbour band is taken. The step in lock
+     stays as the lock_loss case, which the first top failed.
+
+CPU minutes
+~~~~~~~~~~~
+
+The logic bench took 3.0 to 3.6 CPU minutes with 21 cases, and 4.4 CPU
+minutes (4.4 wall minutes on one core) with 28 cases, each in its own
+simulator; the drift case takes about 85 s of it. The model bench took 13.9 (tt),
+20.2 (ss_hot) and 17.7 (ff_cold) CPU minutes for its first runs, and 15.4 at
+tt with the logic in the loop, of which the relock sweep and the reference
+loss took about 43 CPU seconds; 15.3 at ss_hot and 20.9 at ff_cold.
+
+Logic design notes
+------------------
+
+The logic was written as ten modules in rtl/ around the existing
+integral path, whose ports are unchanged. It was checked with ``make
+rtl-lint`` (Icarus 13.0 with ``-Wall``, Verilator 5.046 with ``--lint-only
+-Wall``, Yosys 0.69 with ``read_slang`` and ``synth -top farin_logic; check
+-assert`` and a latch selection that must be empty), with the reset testbench
+benches/logic_reset_tb.sv, with tests/test_integral.py,
+tests/test_logic_reset.py and tests/test_logic_units.py, and with a
+behavioural loop written for these
+checks alone and kept outside the repository. Every run below was made on
+2026-12-23.
+
+Behavioural loop used for the checks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop is an Icarus testbench around farin_logic. Its ring runs band b at
+1.25 GHz + 0.28 GHz times b at code 0 and spans 0.75 GHz + 10 MHz times b up
+to code 127, scaled by a factor that the scenario moves to imitate drift or a
+broken ring. The divider divides by div_n with 50 % duty. The proportional
+path is a phase correction of 0.07 times the last PFD phase error a
+reference cycle (a crossover near 2.8 MHz), the PFD is tri-state with a
+200 ps reset, and the sampling flop samples div_clk 50 ps after the reference
+edge. There is no noise. The gate reports closed 3 ns after gate_en falls.
+It is a check of the sequences, not of the loop's dynamics, which belong to
+the model.
+
+Results with the default registers:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Result
+   * - Start-up table
+     - every count within one of the ring's frequency in 10 MHz units,
+       table complete 53.4 us after reset, first lock at band 8 code 78
+       (N = 16)
+   * - N = 16, 8, 12 through the port
+     - each acknowledged, search 80 cycles
+   * - N = 8 to 16 in turn, ring scaled by 0.975, 1 and 1.02
+     - preload codes 44 to 86, every N locked, the ring's frequency at the
+       running code within 1 % of N*fref for good 170 to 680 ns after the
+       request (search included)
+   * - N = 17 through the port, 7 and 31 through the register
+     - nothing changed, reject set, dvfs_nack until dvfs_req fell
+   * - Second request during the search (8, then 12 with dvfs_req high)
+     - dvfs_ack only once N = 12 was locked with the gate open
+   * - Reference stopped for 100 ns in lock
+     - lor set, pump_en low, relock after the flag was cleared with the
+       gate closed
+   * - Ring 5 % faster before a request
+     - confirm count disagreed, table moved by 16 counts, locked
+   * - Ring 15 % faster in lock
+     - frequency monitor lost lock, table moved by 62 counts, locked in
+       band 6
+   * - Ring at half speed, N = 16
+     - two corrections, no corrected band reached N, error and dvfs_nack
+   * - Ring slowed 0.05 % a microsecond, last gear KI = 6
+     - trim steps from band 8 to 9 at code 112, preload 69, relocked
+   * - Ring sped up 0.05 % a microsecond, last gear KI = 6
+     - group crossing at band 8 code 16, table moved by 41 counts, locked
+       in band 7 at code 59, the preloaded code
+   * - Reset while locked
+     - band and code held until the gate reported closed, table rebuilt,
+       locked at N = 16
+
+A unit bench (tests/logic_units_tb.sv, run by tests/test_logic_units.py)
+checks the blocks with known answers in 78 checks: the gain choice on and off
+its ties, the code solver's rounding and clamps, both limits of the table
+correction, edge counts at four div_clk rates, the watchdog with div_clk from
+a third to three times fref and with the reference stopped, every N through
+both request paths, dvfs_ack and dvfs_nack, and every register's reset
+value. It fails on the logic fault patch (N = 17 taken at the port).
+
+The logic synthesises to 11,600 generic Yosys cells with 928 flops, of which
+the band table takes 4,500 cells and the sequencer 4,700. Every run of the reset testbench and of
+the behavioural loop took under 10 CPU seconds.
+
+Failures met
+~~~~~~~~~~~~
+
+The div_clk flops stayed unknown in a testbench that started div_clk after
+rst_n had risen and set rst_n low by its declaration. With no falling edge
+on rst_n, Icarus resets an asynchronous flop only on its clock edge while
+reset is low, so the edge counter held x and no band reached N. No change
+was made to the logic, since hardware resets without a clock. The reset
+testbench runs div_clk during reset, and the behavioural loop lowers rst_n
+after time zero. A testbench must do one or the other.
+
+The watchdog raised loss of reference while the table counted band 0 at code
+96. It saw reference edges as a toggle sampled on div_clk, and with div_clk
+near fref/2 (1.82 GHz at N = 16) the toggle aliased to a constant. Reference
+edges now cross as a 4-bit Gray count. The watchdog then raised a false flag
+right after reset with div_clk above twice fref, because the first reference
+edge can take a reference period and two synchroniser cycles to appear. It
+now counts quiet cycles only after it has seen an edge. A sweep of div_clk
+from 0.33 to 4 times fref with the reference running raised no flag, and
+with the reference stopped the flag rose 6.1 to 7.0 reference periods after
+the last edge at div_clk = fref.
+
+The phase-slip check declared lost lock whenever the decision alternated,
+because it compared the PFD decision of one edge with the flop decision of
+the edge before (bb_q comes from its own flop). Aligned, it still declared
+lost lock in a noiseless loop that settled with its phase between the PFD's
+and the flop's thresholds, where the two decisions disagree at every edge.
+Lost lock is now judged by counting div_clk edges over every 256 reference
+cycles, and the slip check stays in the LOCK register, off by default.
+
+The gate opened 63 cycles after the locked output rose, because the delay
+was counted from the lock state and locked is registered one cycle behind
+it. The count now ends one cycle later.
+
+A request or a returning reference during a table correction left part of
+the table moved and part not. The correction now runs its sixteen cycles to
+the end, and a request that came during it starts a new search.
+
+Gear 2 was skipped within one cycle. The first sign change counted after a
+gear step compared a decision taken in the old gear, from the other source.
+A gear now counts from its third cycle.
+
+With the ring drifting faster than the KI = 10 gear could follow, the loop
+sat in acquisition with no sign change, no rail and no error. An acquisition
+that has not locked after 16,384 cycles now searches again.
+
+A lost lock reacquired in the same band, and a second railed code then gave
+an error at once, because the neighbour band was marked tried for the whole
+search. A frequency-monitor loss now searches again, so the confirm count
+corrects the table, and the neighbour is offered again after every lock.
+
+A group crossing could choose the same band again. A table off by less than
+the confirm count's resolution (1.5 counts of 32, 4.7 %) can still put the
+lock code 13 codes from its prediction, past the drift threshold. The locked
+code gives the table's error at N*fref exactly, so the table is moved by it
+before the search that follows a crossing.
+
+The first synthesis gave 15,100 cells, 9,000 of them in the band table: 32
+saturating adders applied the correction at once, and two gain selections
+each formed eight products and a minimum. The correction now walks the bands
+through the search port (16 cycles), the gain counts the midpoints
+slope*(3+g+1/2) under 7*target, and the table readback no longer forms a
+gain of its own. That gave 10,700 cells, and the frequency monitor, the band
+preference and the later fixes brought it to 11,600.
+
+Lock was declared with 79 ps of phase error over the last 32 cycles in the
+logic bench's n_range case at the ff_cold plant (step to N = 8), against the
+bench's 20 ps, and the model bench's relock sweep showed 42 ps at tt and 57
+to 73 ps at ff_cold. Lock came after a single sign change of the flop
+decision in the KI = 12 gear, which the phase makes as it first crosses zero
+and long before it settles (within 3 ps some 600 cycles later). The lock
+count (register 0xC, lock_changes) now resets to 16. With 8 and with 32 the
+n_range case at ff_cold passed with 8 to 10 ps in every step and the worst
+relock to 1 % at 1.19 us (1.18 us before), so 16 sits between them. The
+relock row counts frequency within 1 %, and the gate still opens 64 cycles
+after lock, so neither moves. The unit bench's reset value of register 0xC
+changed from 0x0106 to 0x1006 with it.
+
+The search for N = 9 ended in error at the ff_cold plant on the way back
+from N = 10 (n_low, 16 to 9 to 10 to 9), although band 2 reaches 2.25 GHz.
+The table's straight line through codes 32 and 96 overstates band 0's
+frequency mid-range by about 7 % (curvature), while band 2's line was within
+1 %. The first search for 9 confirmed band 0 at code 59 with a count of 30,
+moved every band by -13 counts and then locked in band 2, whose entry was
+now 13 counts low. Back from 10, band 2 at code 48 counted 34 against 32.0
+predicted (the count at N = 9 resolves 3.1 %, so 33 or 34 decided it), the
+table moved by +14, band 0 was preferred again and counted 29, the table
+moved by -21, band 1 counted 35, and the fourth count disagreed. Each
+correction was right for the band that was measured and wrong for the band
+chosen next. After a confirm correction the measured band is now taken
+again while its corrected line reaches N, since its line then passes through
+the measured point and only the curvature between the two codes is left.
+The whole table is still moved, as drift moves every band alike. The same
+steps now confirm band 0 at code 66 (count 32) and, back from 10, band 2 at
+code 37 (count 32) after one correction each, and lock there.
+
+With both changes the logic bench (``signoff sim signoff/farin.toml logic``,
+run at tt on 2026-12-23 with the plants of all three corners) gave 0
+failures in 28 cases, reset_unknowns 0, in 4.42 CPU minutes. The worst phase
+error at lock was 11 ps (n_low at ff_cold, step to 9) and the worst relock to
+1 % was 1.66 us (n_low at ff_cold, with one confirm correction), 1.18 us in
+n_range at ff_cold and 0.53 us or less at tt and ss_hot.
+
+Lint
+~~~~
+
+Verilator reports nothing with ``-Wall``. One waiver is in the source: the
+fraction bits of the integral path's code output are unused in farin_logic
+(UNUSEDSIGNAL), since only the integer part is watched for rails and drift.
+Icarus reports nothing with ``-Wall``. Yosys ``check -assert`` passes and the
+design holds no latch.
+
+Open items
+~~~~~~~~~~
+
+- The gear defaults were chosen on the behavioural loop without noise, and
+  the lock count of 16 on the logic bench's plants, which have no noise
+  either. A noisy flop changes sign far more often, so the lock count should
+  be checked against the model with noise.
+- Acquisition from gear 0 to the lock flag took 1.2 to 4.5 us on the
+  behavioural loop over 30 searches (N from 8 to 16, ring scaled by 0.975
+  to 1.02), most of it in the KI = 10 and 12 gears, where a noiseless loop
+  changes sign slowly. The relock row counts frequency within 1 % and not
+  the lock flag, so it has to be judged on the model.
+- The band choice's preference for codes away from 32, 64 and 96 acts only
+  where a neighbour band has its code between 24 and 104. With bands about
+  43 codes apart, a code at 64 usually stays.
+- The table is counted once, at start-up. Drift is followed by the trim
+  steps and by the corrections that a confirm count or a crossing makes.
+
+Run E and the benches' time limits
+----------------------------------
+
+Run E was ``.ci/run`` in a clean clone of commit 1830881 (2026-12-23, HOME
+empty, CI=true). It took 141 minutes: 8166 s for the specification and
+264 s for the two faults, both caught. It ended SIGNOFF FAIL because the
+flow bench was stopped by its 30-minute limit in its third detailed-route
+iteration, with the ring, loop and model benches of three corners beside
+it. Alone, the flow took 18.5 wall and 44.5 CPU minutes on the same logic
+(``signoff sim signoff/farin.toml flow``, 2026-12-23): 0 route violations,
+setup slack 0.414 ns, hold slack 0.019 ns, 1410.6 um2 of cells and 4.33 mW
+at the tool's default activity. Its limit is now 90 minutes. The loop bench
+took 106 wall minutes at tt and at ss_hot (121 and 122 CPU minutes) against
+its limit of 115, which is now 150. Every other row that failed in run E
+was already listed.
+
+===========  ======  ======  =======
+CPU minutes  tt      ss_hot  ff_cold
+===========  ======  ======  =======
+ring         97.9    105.2   104.9
+model        21.0    20.0    21.5
+loop         120.7   122.2   stopped
+logic        5.0
+===========  ======  ======  =======
+
+In run E the model bench took N = 16 at ss_hot in band 14 at code 88
+(Kvco 1.08 GHz/V), and its jitter estimate there rose to 8.21 ps (ring
+5.39 ps, bias on vbn 5.82 ps) from run D's 5.49 ps. Between the two runs
+the model's ring runs moved from 3 ps to 1.5 ps steps. The cause of the
+rise has not been isolated.
+
+Simulator slots
+---------------
+
+Run E did not fit CI's two hours. Its benches used about 960 CPU minutes in
+136 wall minutes, so the machine was busy throughout, and the time went up
+with the crowding itself. One ring deck of the ring bench (band 5, code 64,
+tt) took 40.6 s of CPU alone, 44 s each with eight copies at once and 56.5 s
+each with sixteen at once (ngspice 45, ``/usr/bin/time``, 2026-12-23). In run
+E the same decks averaged 61 s, because signoff runs eight bench jobs at once
+and each job ran two to four ngspice processes of its own.
+
+Every command bench now takes a slot of a machine-wide pool for each
+ngspice run (``farin/slots.py``). There is one slot a core. A slot is a file
+held by flock, so a slot of a process that dies is free at once. Waiters are
+served in the order they came. The loop bench's runs ask at a high
+priority, because the loop bench is the longest chain of runs and starts
+only after five other jobs have ended. The high priority never takes the
+last two slots, and while it waits the other benches take only those two,
+so the ring, pump, DAC and model benches keep going. The signoff decks
+(pfd, bbpd, bias, divider and gate) and the flow are outside the pool.
+
+Two cheaper decks were tried and dropped. Writing each bit's DAC units as
+one device with ``m`` made a ring deck 47 % cheaper with the same frequency
+(2.7819 against 2.7823 GHz) but merges the units that the first review's
+T10 asks to keep apart for their wire loads and mismatch seeds. A Thevenin
+source in place of the DAC in the ring bench would feed the ring from an
+ideal source, as T10 forbids for the bias. KLU took 35 s against 40.6 s on
+the ring deck but reported singular matrices that the default solver does
+not.
+
+The loop bench also stops as soon as a pair run fails, since its figures
+are judged only when both pair runs end. At ff_cold both pair runs stop at
+12.191 ns (see "Loop bench: transistor pair at the divider's modulus cell"),
+and the settling runs that followed took most of that corner's 120 CPU
+minutes in run E.
+
+Crossings of the logic's clocks in the flow
+-------------------------------------------
+
+The flow had timed ref_clk and div_clk as asynchronous groups, so no path
+between them was checked. The constraints now set a maximum delay of one
+divider period (2 ns, clock latency ignored) on every path from one clock
+to the other, with no hold check between them. This bounds the skew
+between the bits of each Gray count at their synchronisers, and it times
+the div_clk paths to the lor and pump_en outputs. ``signoff sim
+signoff/farin.toml flow`` on the logic of commit 0ff0a18 with these
+constraints (2026-12-23, run P) gave 0 route violations, setup slack
+0.4235 ns and hold slack 0.0177 ns, 1410.4 um2 of cells and 4.32 mW, in
+29.2 wall and 39.5 CPU minutes beside other runs.
+
+Ring bench at the crossings
+---------------------------
+
+``signoff sim signoff/farin.toml ring`` was run once at each crossing on
+2026-12-23 (commit a7cb35e, run Q), with ``--at`` on the base corner.
+
+===============================  =========  ==========  ========  ======  ==========
+Crossing                         f_low      f_high      overlap   tail    window
+===============================  =========  ==========  ========  ======  ==========
+ss, 0.665 V, -40 C               stopped    stopped     stopped   stopped stopped
+ff, 0.665 V, 125 C               1.956 GHz  7.199 GHz   12.54 %   0.183 V -50.9 %
+ss_hot, rscale = cscale = 0.85   1.631 GHz  5.353 GHz   8.03 %    0.154 V 19.77 %
+ff_cold, rscale = cscale = 1.15  stopped    stopped     stopped   stopped stopped
+===============================  =========  ==========  ========  ======  ==========
+
+No mode error was found where the bench ran. At ff with 0.665 V and 125 C
+the lowest window starts above 2.0 GHz (bottom margin -50.9 % of a step),
+so N = 8 has no lock window there. At ss_hot with the passives 15 % low
+the worst handover is band 3 to 4 at 19.77 %, just under the 20 % of the
+project's row. At ss with -40 C and at ff_cold with the passives 15 %
+high, band 0 at code 0 runs at 0.82 and 0.90 GHz, so the bench's 3 ns
+window holds two rising edges and the bench stops before judging any row.
+These crossings need a longer window for the slowest runs, and the ring
+needs more range at the low end hot and at the top cold.
+
+Loop bench: the logic's top in the transistor pair
+--------------------------------------------------
+
+The pair runs of the loop bench (two ten-reference-cycle runs of the whole
+analog top on transistors, started in lock 40 ps late and 40 ps early) now
+take the logic's top, ``rtl/farin_logic.sv`` with every module of ``rtl/``,
+in d_cosim. Before, they took ``rtl/integral_path.sv`` alone through
+``benches/loop_integral.sv``, with band, gain, division ratio, gate_en and
+guard tied. The product RTL is unchanged.
+
+Wrapper
+~~~~~~~
+
+``benches/loop_logic.sv`` is bench code. It holds farin_logic in reset from
+time zero and, at the release of its ``rst_n`` input, loads the tracking
+state by hierarchical assignments:
+
+==========================  ================================================
+Block                       Preset
+==========================  ================================================
+sequencer                   LOCKED, locked, gate_en, guard and pump_run high,
+                            open timer at 64, band = lock band, div_n and
+                            n_target 16, table_done, integral reset released
+gear_control                gear = last_gear (6 by default, KI 12 on bb_q),
+                            lock count reached, two fresh cycles done
+integral_path               accumulator at the lock code (12 fraction bits),
+                            modulator residue 0, DAC at the code's integer
+band_table                  lock band's counts at codes 32 and 96 (below)
+farin_logic                 pump_gain 4, div_clk reset synchroniser released,
+                            gate report synchroniser open
+reference_watchdog          reset, arms at its first reference edge
+register_block              reset values (gear schedule, lock count, gain
+                            target 35, slip check off)
+==========================  ================================================
+
+The wrapper stops with ``$fatal`` when the last gear's KI is not the bench's
+``TRACKING_KI`` (12) or not on bb_q, or when the band's counts do not give
+the bench's ``PUMP_GAIN`` (4). The table count at code 32 is the ring's
+frequency in 10 MHz, and the count at code 96 is the count at 32 plus 35,
+the slope at which the gain rule gives g = 4 at the default target of 35.
+
+The logic runs on the reference from the reset release, so its modulator
+dithers the lock code before the enable, as the integral path did in its
+load. Before the enable it integrates at most three flop decisions, 3/4096
+LSB. Its pump_en passes to the top only with the loop enable (``run``), the
+one signal the wrapper gates. The outputs are held low while ``rst_n`` is
+low, since d_cosim passes changes only, so every register pin rises to its
+preset level about 60 ps after time zero, as the DAC bits did before.
+
+Deck
+~~~~
+
+``logic_lines`` and ``logic_deck`` in ``benches/loop.py`` build the pair and
+start decks. The logic's inputs come through one adc_bridge at vdd/2:
+
+==============  ============================================================
+Logic input     Net
+==============  ============================================================
+ref_clk         ref (after the reference's two kit inverters)
+div_clk         fb
+pfd_dn          xpll.dn, the PFD's DN inside the top
+bb_q            q
+gate_closed     xpll.xgate.c, the clock gate's latched enable, inverted
+rst_n           reset_n, released at 20 ps
+run             logic_run, the loop enable through one kit inverter
+==============  ============================================================
+
+Every output (dac, fast, slow, trim, div_n, pump_gain, pump_en, guard,
+gate_en) drives its top pin through one dac_bridge (20 ps edges) and an
+INVx1 and INVx2 on vddl, as the DAC bits did before. No pin of the top is
+tied any more in the pair and start decks. The pump_en path is about 40 ps
+longer than the old enable's one inverter, so the run edge leads the loop
+enable by ``LOGIC_LEAD`` = 40 ps. The start run checks that pump_en rises
+once, within 60 ps after the enable, and logs the delay.
+
+The settling run keeps ``loop_integral.sv``. Its oscillator and divider are
+behavioural, the top's gate and bias pins are not all there, and its enable
+and preset follow the settling trials, so the change is not the same there.
+
+Checks
+~~~~~~
+
+``tests/test_loop_logic.py`` runs ``tests/loop_logic_tb.sv`` under Icarus:
+outputs low in reset, every preset output at the release (dac 61 for code
+251155, band 11, N 16, gain 4, guard and gate_en high, pump_en low),
+pump_en low until run, the dither between 61 and 62, state LOCKED and lor
+low after ten cycles, and the code lowered by one step a cycle with bb_q
+high. Copies with KI 10 and with a table slope of 25 must stop.
+``tests/test_loop_decks.py`` checks the bridges' bit order (d6 to d0, trim2
+to trim0, n4 to n0, g2 to g0), the inverter pairs and their start levels,
+that no register pin is tied, the run edge's lead, the table counts and the
+pump_en delay check.
+
+A tiny ngspice deck (kit inverters, a stand-in top with the two inner nets,
+20 ns, 35 s of CPU) showed the pins at 60 ps as d6..d0 = 0111101 (61), band
+11, N 16, gain 4, guard and gate_en high, pump_en low; the DAC first
+changing at the fourth reference edge (61 to 62, as the modulator's
+residue first carries at 0.317); and pump_en rising 54.8 ps after the run
+edge, 14.8 ps after the enable with the 40 ps lead. A second deck showed
+that an element connected to ``x1.n`` and ``x1.xg.c`` reaches the inner
+nets of the subcircuit instances.
+
+Observations
+~~~~~~~~~~~~
+
+* At tt the ring gives band 11 counts of 385 and 416 at codes 32 and 96
+  (3.8491 and 4.1555 GHz), a slope of 31, for which the logic's gain rule
+  picks g = 5, not the g = 4 of every pump run and of the model here. The
+  preset slope of 35 keeps the bench's gain.
+
+Runs
+~~~~
+
+Design failures and attempts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+pump_en check caught the start's kick
+   The first loop bench run at tt with the logic in the pair
+   (``signoff sim signoff/farin.toml loop --corner tt``, 2026-12-23 09:54
+   to 10:28, commit 62335c6) stopped after its start run with "pump_en rose
+   2 times or was high before the enable". Its ``loop_start.dat`` shows the
+   pump_en pin at 0.28 V at time zero despite its ``.ic`` at 0, rising to
+   0.42 V at 2 ps and back under 0.02 V by 9 ps, as the supplies kick the
+   top's internal nodes under ``uic`` (the same start as the open item on
+   internal nodes). The logic's own rise came 13.0 ps after the enable.
+   The check now leaves out the first nanosecond (commit e145b77), and on
+   the same data gives 13.0 ps. The settling and pair runs of that run were
+   not reached; its ring curve, fit and pump runs took about 34 wall
+   minutes beside other benches (load average 12).
+
+Loop bench at tt, 2026-12-23 11:05 to 11:46, commit e145b77 (41 wall
+minutes, 82.5 CPU minutes, three ngspice runs at once on a quiet machine):
+
+=======================  ==================  ======================
+Figure                   logic's top         integral path (run E)
+=======================  ==================  ======================
+power_mw                 1.9217              1.92
+cycles_run               12                  12
+count_errors             0                   0
+correction_errors        0                   0
+pair_decay_pct           36.77
+model_pair_decay_pct     39.13
+pair_decay_error_pct     6.43                6.46
+=======================  ==================  ======================
+
+Every other row of the run is as in run E (model_settling still missed,
+44.93 %). The logic's pump_en rose 13.0 ps after the enable. ss_hot was not
+run.
+
+Temperature ramp in the logic bench
+-----------------------------------
+
+Case
+~~~~
+
+The first review's R8 asks for a temperature ramp from -40 to 125 C while
+locked. The logic bench runs it around the tt plant by moving the plant's
+frequency scale (``loop.plant.scale``), the factor on every band's
+frequency that the drift case also uses. The kit ring drifts by -0.077 %/C
+against 25 C, so the scale is 1 - 7.7e-4 (T - 25): 1.05005 at -40 C and
+0.92300 at 125 C, a fall of 12.1 % over the range at a fixed band and code.
+
+The table is built at the start temperature, and lock is taken at N = 16 as
+from reset. After 200 cycles in lock the scale moves by 2.2e-7 a reference
+cycle (71.4 C/us, a compressed ramp of 577,500 cycles or 2.31 ms) to the
+end value, is held there until lock with the gate open, and 100 cycles
+later the lock checks of the other cases are made. At N = 16 and 4.33 GHz
+(bands 12 and 13 at 125 C, Kvco about 4.8 MHz a code) the code must climb
+2.0e-4 LSB a cycle, 0.81 of the tracking gear's 1/4096. At N = 8 the need
+is 0.65 of that gear's 1/8192.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Checks
+     - Review
+   * - heating_n16 (N = 16, -40 to 125 C; in the bench's list)
+     - no error flag; lock lost only when the dac shows a code past 111
+       (112 and above) or, cooling, past 16 (16 and below, the modulator's
+       ceiling of a code of 15 and a fraction); every relock (lock lost to
+       lock with the gate open) within 20000 cycles; every band change by
+       one band in the ramp's sense, one in each relock window and none in
+       lock; the gate reported closed in the cycle before every band
+       change; at least one trim step where the start band cannot hold
+       N*fref with its code from 16 to 111 at both ends of the ramp; locked
+       at N*fref at the end (lock, gate, ack, mean frequency within 0.1 %,
+       phase within 20 ps, pump and guard); no output phase under 90 ps
+     - R8, S1
+   * - cooling_n16, heating_n8, cooling_n8 (run from the command line)
+     - the same
+     - R8, S1
+
+The case's record carries start_band, trim_steps, relock_us (the longest
+relock), end_band, ramp_cycles and min_phase_ps, and the bench logs them
+under the case's line. ``python3 benches/logic.py cooling_n16@tt`` runs
+named cases in place of the bench's list.
+
+Results
+~~~~~~~
+
+All four ramps pass. heating_n16 is from ``signoff sim signoff/farin.toml
+logic`` on commit 2f0c28d (2026-12-23, 10:33 to 10:40 UTC, failures 0 in 29
+cases, reset_unknowns 0, 7.5 CPU minutes). The other three are from
+``python3 benches/logic.py cooling_n16@tt heating_n8@tt cooling_n8@tt`` on
+the same commit (2026-12-23, 10:40 UTC, failures 0, 9.5 CPU minutes), all
+around ``tests/cases/model_fit_tt.json``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Bands
+     - Trim steps
+     - Longest relock
+     - Shortest output phase
+     - Cycles
+     - CPU s
+   * - heating_n16
+     - 10 to 12
+     - 2
+     - 8.26 us (2066 cycles)
+     - 124.8 ps
+     - 592,620
+     - 194
+   * - cooling_n16
+     - 13 to 11
+     - 2
+     - 10.78 us
+     - 124.8 ps
+     - 592,823
+     - 190
+   * - heating_n8
+     - 0 to 1
+     - 1
+     - 6.69 us
+     - 247.2 ps
+     - 592,584
+     - 187
+   * - cooling_n8
+     - 2 to 2
+     - 0 (band 2 holds 2.0 GHz with its code from 16 to 111 at both ends)
+     - none
+     - 248.4 ps
+     - 592,507
+     - 190
+
+No fault of the RTL was found, so nothing in rtl/ changed. A drift step
+relocks in 6.7 to 10.8 us, the gears running from gear 0 and the gate
+opening 64 cycles after lock.
+
+Faults met
+~~~~~~~~~~
+
+Cooling at N = 16 first failed its check that lock is lost only for a code
+past 16: lock fell at cycle 182,690 with the dac at 16 in every cycle
+before it. The sequencer compares the integral code's whole part with 16,
+and the dac shows the first-order modulator's output, the floor or floor
+plus one, so a code of 15 and a fraction shows mostly as 16. The bench's
+classifier now takes a dac of 16 and below (112 and above, heating) as a
+drift step. A loss of lock on frequency at that code would still fail the
+check of one trim step in each relock window, since a search after it
+leaves the band or moves it by more than one.
+
+Cooling at N = 8 first failed its check that the trim steps at all: band 2
+reaches 2.0 GHz with its code inside 16 to 111 at both ends of the ramp
+(1.852 GHz at code 16 and 2.425 GHz at code 111, against 1.905 and 2.167
+GHz needed before the scale), so no step is due. The check now applies only
+where the start band cannot hold N*fref over the ramp (``band_holds``).
+
+Loss-of-reference figures
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+lor_flag_periods and lor_hold_pct are now computed by ``flag_periods`` and
+``hold_error_pct`` in ``benches/logic_cosim.py``, with tests in
+``tests/test_logic_measure.py``. reference_loss@tt gave 7.0055 periods and
+0.058085 % both before (commit 1ff70d5) and after, to every printed digit,
+and the model bench's printed names are unchanged.
+
+CPU minutes
+~~~~~~~~~~~
+
+Each ramp takes 3.1 to 3.4 CPU minutes (about 3000 reference cycles a CPU
+second). Only heating_n16 is in the bench's list, and the logic bench took
+7.5 CPU minutes with it (4.4 before, run G).
+
+Datasheet and area estimate
+---------------------------
+
+What was built
+~~~~~~~~~~~~~~
+
+``scripts/area.py`` estimates the area of every analog block from its devices in
+``spice/``, counting instances through the hierarchy (nine ``vco_stage`` in
+``vco``, four ``div23_cell`` and fifteen kit cells in ``divider``, 127 unit
+cells in ``dac``). The rule, printed by the script and given once in the
+datasheet: a transistor takes nfin x 27 nm by 54 nm for every 20 nm of gate
+length plus one gate pitch of diffusion; a resistor 0.02 um2 a kOhm (1 kOhm a
+square, 0.1 um wide on a 0.2 um pitch); a capacitor 0.5 um2 a fF (2 fF/um2);
+cwire loads nothing; kit cells by the transistors of the kit's CDL under the
+same rule. Devices alone, no wiring, wells or spacing.
+
+Result on the present netlists (estimate): 11,614 um2 in all, of which bias
+7,617 (its 10 pF vbn, 2 pF vref and 2 pF x filters), charge pump 1,949 (2.5 pF
+Cz), DAC 1,900 (127 x 625 kOhm and 0.62 pF), vco 146, every other block under
+2 um2. 1,374 devices, 5,663 fins, 186 resistors, 28 drawn capacitors.
+
+``scripts/datasheet.py`` writes ``doc/datasheet.rst`` from a report path, a
+run label, a commit and a date (``make datasheet REPORT= RUN= COMMIT= DATE=``).
+It reads report.json (figures and checks.spec.items, both required), the
+per-corner values in ``spec/values.csv`` beside it (required), the rows of
+``signoff/farin.toml`` and its included limits, ``signoff/pending``, the
+README's design, ports and register sections, ``scripts/area.py`` and
+``doc/*.png`` (each plot needs a caption naming its run in the generator).
+
+Sources beyond report.json
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+report.json holds one worst figure a row. The per-corner values come from
+``spec/values.csv`` in the same run folder. The band table (codes 0, 64 and
+127, and ring power at code 64), power by block and jitter by source are the
+figures the ring, loop and model benches printed in their ``command.log`` in
+the same run folder (``spec/<bench>/<corner>/command.log``), which is what
+``scripts/plots.py`` already reads for the tuning plot. Where a log is missing
+the datasheet says the report holds no such figures.
+
+What run E's report could not supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- No value at any corner for lock_phase, lock_frequency, lock_cycles,
+  lock_count, lock_correction, model_settling, model_overshoot and
+  loop_pair_decay: the loop bench exited with 1 at ff_cold, and signoff then
+  kept no value of these rows at tt or ss_hot either. The loop bench's logs do
+  print them at tt and ss_hot; the datasheet gives them only through the
+  pending reasons.
+- No value for flow_routing, flow_setup and flow_hold (the flow bench's
+  30-minute limit in run E).
+- Power: the locked loop at tt and ss_hot (none at ff_cold), the ring alone at
+  4.0 GHz and the bias cell. No power of the buffer, divider, PFD, pump, DAC,
+  flop, gate or driver alone.
+- The plots in doc/ are from run C (lock_tt, tuning_tt) and from a model run
+  at ss_hot on 2026-12-22 (phase noise), not from run E.
+
+CPU minutes
+~~~~~~~~~~~
+
+No simulation was run. The generator takes under a second, the tests of
+area and datasheet 0.4 s.
+
+CI time: the bench order and the loop bench's chain
+---------------------------------------------------
+
+The CI run of commit a23c322 did not finish within its 7200 s, although run
+N of the same benches had taken about 103 minutes here. signoff runs up to
+eight bench runs at once, one core each, and starts them in the order of
+the rows that read them, the specification's rows first. The loop bench's
+runs therefore start only after the ring, pump, gate and model runs of all
+three corners have begun and some have ended, and the divider, whose rows
+were the last of the project's, started last of all with about 22 CPU
+minutes a corner in one ngspice process.
+
+Three changes shorten the tail and the CPU time.
+
+- The divider's rows are now the first of the project's rows, so its three
+  runs start before the DAC, PFD, flop, bias and pump-matching runs.
+- The loop bench runs the top's lock-code run, the two vc admittance runs,
+  the divider delay run and the pump runs side by side, since none needs
+  another's result, and it runs its settling trials side by side at the
+  start code and 0.5 LSB either side. A line through their frequency steps
+  gives the start code for -0.15 LSB. A second round of three runs about
+  that code follows only when the code lies outside the trials. The trials
+  of the last design ran one after another, each from the previous one's
+  correction.
+- The ring decks find their operating point by source stepping
+  (``gminsteps=0``). On one ss_hot deck (band 8, code 64, 2 ps) this took
+  341 Newton iterations against 2611 by the default gmin stepping, 8797
+  iterations in all against 11081, with the frequency equal to 4 parts in
+  10^7, vc to 2 uV and the ring current to 1 part in 10^7. At ff_cold the
+  source stepping fails on ``xbias.nb`` (band 0, code 0), so a ring deck
+  that fails that way reruns with gmin stepping, and every later ring deck
+  of that bench process keeps gmin stepping.
+
+The loop bench at tt with the first two changes (``signoff sim
+signoff/farin.toml loop --corner tt``, 2026-12-23 18:37 to 19:26, with the
+ring bench at four workers beside it) took 49.5 wall and 121.8 CPU minutes,
+against 61.6 and 130.0 for the last design at 17:11 under a similar load.
+Its chain was the ring curve (4 minutes), the side-by-side runs up to the
+pump (15 minutes from the start), the loop's start run (7 minutes), then
+the transistor pair (8 minutes) beside the trials (3 minutes) and the
+settling run. The trials converged in one round (1.008 LSB a code, start
+code 61.7365 against 61.747 from the three trials in a row). Its settling
+run held 12.74 ps and 152.3 ppm, and settled in 148 ns against the model's
+152 ns (model_settling 2.7 %). The last design's run at 17:11, from code
+61.747, settled in 276 ns against 152 ns (44.93 %), so the row at tt turns
+on about 0.01 LSB of start code: the phase error there hovers at the 15 ps
+band for about 120 ns. The pair's figures were unchanged (6.43 %).
+
+The ring bench at tt with source stepping (``signoff sim`` with ``--out``,
+2026-12-23 19:07 to 19:30, beside the loop bench) printed the same figures
+as the run at 17:12 with gmin stepping, except one Kvco in its fifth
+digit. Its CPU time, 87.3 against 82.2 minutes, was measured beside five
+or six of the loop bench's runs in place of three, so it does not show the
+saving of a single deck.
+
+Two cheaper ring decks were tried and dropped. A 4 ps maximum step with
+reltol 2e-3 took 61 % of the CPU time on one tt deck and moved the
+frequency 0.05 %, but at ff_cold band 0 code 0 stopped on ``xbias.nb`` at
+0.40 ns (also at 3 and 2.5 ps), and at tt 50 of the 96 decks stopped the
+same way. Rerunning those at 2 ps mixed the two steps within a band, which
+moved the window margin at tt from 33.32 to 28.67 % and one Kvco by 6 %.
+A 6 ps step stopped at tt. ``bypass=1`` changed nothing, since the OSDI
+devices are evaluated at every iteration.
+
+More bench jobs than cores
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A .ci/run of the three changes above at signoff's default of one bench job
+a core (commit d758b97, 2026-12-23 19:34, stopped at 19:57) had not started
+the loop bench after 22 minutes, since the ring, pump and model runs of the
+three corners held every job and none had ended. Commit 5d477da then gave
+signoff four more jobs than cores (``-j 12``), and run R is .ci/run in a
+clean clone of that commit (2026-12-23 from 19:59, HOME empty, CI=true).
+The loop bench started with the first runs and ended after 65.8 wall
+minutes at tt (117.7 CPU minutes) and 61.5 at ss_hot (112.7), but its high
+priority left the other command benches two slots, and signoff stopped the
+model and pump benches of all three corners at their 60-minute limit
+(their last files at 20:55 to 20:59), so run R could not end in a
+sign-off. The ring benches of all three corners were then stopped at their
+100-minute limit (at about 21:39, in their seeded runs), with the divider
+decks still running beside them. Run R's specification check took 6061 s and ended in error,
+26 of its 52 items passed, every error a bench time-out. The job count is back at signoff's
+default, the order in which run N ended within every bench's limit. The
+run is bound by CPU time whatever the order, and the loop bench's high
+priority takes the slots from the benches that started before it.
+
+In run R the loop bench at ff_cold took band 9 at code 58 and stopped in
+its start run of the whole top with the logic's top ("timestep too small"
+at 4.245 ns), before the transistor pair. Its ring runs there fell back to
+gmin stepping after the first two. At ss_hot the three trials gave
+-0.477, +0.085 and +0.521 LSB from codes 84.13, 84.63 and 85.13, whose
+line put the start code at 84.439; the settling run then started with
+-0.052 LSB against the -0.15 aimed at, because the step bends over the
+trials, and still within 0.2 LSB. It held 21.65 ps over the last 32 cycles
+(23.3 ps in run E), with settling and overshoot 4.08 and 17.09 % from the
+model.

@@ -312,3 +312,104 @@ def test_held_frequency_averages_the_hold():
     assert loop.held_frequency(time, later, enable, fit) == pytest.approx(4e9)
     with pytest.raises(loop.BenchError):
         loop.held_frequency(time[:5], vc[:5], enable, fit)
+
+
+def test_logic_pins_most_significant_first():
+    assert loop.logic_pins() == [
+        "d6", "d5", "d4", "d3", "d2", "d1", "d0", "fast", "slow", "trim2", "trim1", "trim0",
+        "n4", "n3", "n2", "n1", "n0", "g2", "g1", "g0", "pump_en", "guard", "gate_en"]
+
+
+def test_logic_lines_bridge_every_bus_in_order():
+    lines = loop.logic_lines(Path("/x/logic.vvp"), 11.96e-9, loop.top_ports())
+    inputs = next(line for line in lines if line.startswith("Ainputs"))
+    assert inputs == ("Ainputs [ref fb xpll.dn q xpll.xgate.c reset_n logic_run] "
+                      "[l_0 l_1 l_2 l_3 l_4 l_5 l_6] bridge_in")
+    cosim = next(line for line in lines if line.startswith("Alogic"))
+    assert cosim == ("Alogic [l_0 l_1 l_2 l_3 l_4 l_5 l_6] [l_d6 l_d5 l_d4 l_d3 l_d2 l_d1 l_d0 "
+                     "l_fast l_slow l_trim2 l_trim1 l_trim0 l_n4 l_n3 l_n2 l_n1 l_n0 l_g2 l_g1 l_g0 "
+                     "l_pump_en l_guard l_gate_en] logic_rtl")
+    bridge = next(line for line in lines if line.startswith("Aoutputs")).split("] [")
+    assert bridge[0].split()[1:4] == ["[l_d6", "l_d5", "l_d4"]
+    assert bridge[1].split()[:3] == ["b_d6", "b_d5", "b_d4"]
+    assert bridge[1].endswith("b_gate_en] bridge_out")
+    # each pin through two inverters, starting low with its bridge
+    for pin in ("d0", "trim2", "n4", "g2", "pump_en", "guard", "gate_en"):
+        assert f"Xbuf_{pin}a 0 vddl b_{pin} m_{pin} INVx1_ASAP7_75t_R" in lines
+        assert f"Xbuf_{pin}b 0 vddl m_{pin} {pin} INVx2_ASAP7_75t_R" in lines
+    levels = start_levels("\n".join(lines))
+    assert (levels["b_g2"], levels["m_g2"], levels["g2"]) == (0, 1, 0)
+    assert "Vrun run_source 0 pulse({vdd} 0 1.196000e-08 20p 20p 1 2)" in lines
+    assert tied(lines) == {}
+
+
+def test_logic_lines_need_every_pin():
+    ports = [port for port in loop.top_ports() if port != "g1"]
+    with pytest.raises(loop.BenchError):
+        loop.logic_lines(Path("/x/logic.vvp"), 12e-9, ports)
+
+
+def test_logic_deck_ties_nothing_the_logic_drives(tmp_path):
+    ports = loop.top_ports()
+    deck = tmp_path / "pair_late.cir"
+    loop.logic_deck(ENV, 11, tmp_path / "pair.vvp", 1e-9, 60e-9, deck, ["v(ref)"], {"vc": 0.5}, ports,
+                    probed=True)
+    text = deck.read_text()
+    levels = check_start_state(text)
+    assert tied(text.splitlines()) == {}
+    assert (levels["ref"], levels["pump_en"], levels["guard"], levels["d6"], levels["fast"]) == (0, 0, 0, 0, 0)
+    # the run edge leads the enable by the logic's extra delay
+    run = next(line for line in text.splitlines() if line.startswith("Vrun"))
+    assert f"{loop.T_ENABLE - loop.LOGIC_LEAD:.6e}" in run
+
+
+def test_table_counts_give_the_pump_gain():
+    assert loop.table_counts(3.8e9) == (380, 415)
+    assert loop.table_counts(2.344e9) == (234, 269)
+    for garbled in (0.0, -1e9, float("nan"), 3e10):
+        with pytest.raises(loop.BenchError):
+            loop.table_counts(garbled)
+
+
+def test_pump_enable_delay_known_and_wrong():
+    time = np.linspace(0, 2 * loop.T_ENABLE, 200001)
+
+    def step(at):
+        return np.where(time > at, 0.7, 0.0)
+
+    assert loop.pump_enable_delay(time, step(loop.T_ENABLE + 15e-12), 0.35) == pytest.approx(15e-12, abs=0.3e-12)
+    # the start's kick is left out
+    kicked = step(loop.T_ENABLE + 15e-12) + step(2e-12) - step(20e-12)
+    assert loop.pump_enable_delay(time, kicked, 0.35) == pytest.approx(15e-12, abs=0.3e-12)
+    for wrong in (step(loop.T_ENABLE - 10e-12), step(loop.T_ENABLE + 15e-12) + step(2e-9) - step(2.1e-9), step(loop.T_ENABLE + 80e-12), np.zeros_like(time),
+                  step(loop.T_ENABLE + 5e-12) - step(loop.T_ENABLE + 1e-9) + step(loop.T_ENABLE + 2e-9)):
+        with pytest.raises((loop.BenchError, ValueError)):
+            loop.pump_enable_delay(time, wrong, 0.35)
+
+
+# settling trials
+
+def test_trial_code_on_a_known_line():
+    codes = [61.5, 62.0, 62.5]
+    steps = [1.2 * (code - 61.9) - 0.15 for code in codes]
+    code, slope = loop.trial_code(codes, steps, -0.15)
+    assert code == pytest.approx(61.9) and slope == pytest.approx(1.2)
+
+
+def test_trial_code_takes_the_trials_in_any_order():
+    codes = [62.5, 61.5, 62.0]
+    steps = [0.8 * (code - 62.2) for code in codes]
+    assert loop.trial_code(codes, steps, 0.0)[0] == pytest.approx(62.2)
+    assert loop.trial_code(codes[::-1], steps[::-1], 0.4)[0] == pytest.approx(62.7)
+
+
+@pytest.mark.parametrize("codes, steps", [
+    ([62.0], [0.1]),
+    ([62.0, 62.5], [0.1]),
+    ([62.0, 62.0], [0.1, 0.2]),
+    ([62.0, 62.5], [0.3, -0.2]),
+    ([62.0, float("nan")], [0.1, 0.2]),
+])
+def test_trial_code_refuses_a_garbled_or_falling_set(codes, steps):
+    with pytest.raises(loop.BenchError):
+        loop.trial_code(codes, steps, -0.15)

@@ -1,5 +1,7 @@
+import contextlib
 import importlib.util
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -310,3 +312,60 @@ def test_figures_of_a_known_run():
     assert figures["tail_v"] == pytest.approx(0.18)
     assert figures["power_w"] == pytest.approx(2e-3 * VDD)
     assert figures["vc_v"] == pytest.approx(0.45)
+
+
+# operating point
+
+def test_deck_by_source_stepping_sets_no_gmin_steps():
+    assert "gminsteps=0" in ring.deck(9, 96, "h.sp", "n.sp", "vco.sp", False, sources=True)
+    assert "gminsteps" not in ring.deck(9, 96, "h.sp", "n.sp", "vco.sp", False)
+
+
+def fake_ngspice(monkeypatch, fails):
+    """ngspice that writes a full run unless the deck's text is in fails."""
+    decks = []
+
+    class Done:
+        def __init__(self, code):
+            self.returncode = code
+
+    def run(argv, cwd, stdout, stderr):
+        text = (Path(cwd) / argv[-1]).read_text()
+        decks.append(text)
+        if any(marker in text for marker in fails):
+            return Done(1)
+        t = np.arange(0.0, ring.T_STOP + 1e-13, 1e-12)
+        columns = [t, 0.35 + 0.35 * np.sin(2 * np.pi * 3e9 * t)]
+        for values in (differential(t, 3e9), differential(t, 3e9, 20.0), 0.5 + 0 * t, 0.2 + 0 * t, -1e-3 + 0 * t):
+            columns += [t, values]
+        name = re.search(r"wrdata (\S+)", text)[1]
+        np.savetxt(Path(cwd) / name, np.column_stack(columns))
+        return Done(0)
+
+    monkeypatch.setattr(ring.subprocess, "run", run)
+    monkeypatch.setattr(ring, "source_stepping", True)
+    # the machine-wide simulator slots are left out of these fake runs
+    monkeypatch.setattr(ring.slots, "slot", contextlib.nullcontext)
+    return decks
+
+
+def test_failed_source_stepping_reruns_and_sticks(monkeypatch, tmp_path):
+    decks = fake_ngspice(monkeypatch, ["gminsteps=0"])
+    texts = ("h.sp", "n.sp", "vco.sp", False)
+    ring.simulate(tmp_path, 4, 64, texts)
+    ring.simulate(tmp_path, 4, 96, texts)
+    assert ["gminsteps=0" in text for text in decks] == [True, False, False]
+    assert ring.source_stepping is False
+
+
+def test_source_stepping_stays_while_it_works(monkeypatch, tmp_path):
+    decks = fake_ngspice(monkeypatch, [])
+    t, values = ring.simulate(tmp_path, 4, 64, ("h.sp", "n.sp", "vco.sp", False))
+    assert len(decks) == 1 and "gminsteps=0" in decks[0] and ring.source_stepping is True
+    assert values.shape[1] == 6
+
+
+def test_gmin_stepping_that_fails_raises(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, [".tran"])
+    with pytest.raises(RuntimeError):
+        ring.simulate(tmp_path, 4, 64, ("h.sp", "n.sp", "vco.sp", False))

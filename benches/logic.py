@@ -1,0 +1,213 @@
+"""Logic bench: the RTL in closed loop with the plant, and its reset test.
+
+The plant is fitted from tests/cases/model_fit_<corner>.json, the files that
+scripts/fit_from_log.py wrote from the model bench's runs. Every check of
+every case is logged; a failed check counts in logic.failures and the bench
+still exits 0, while a simulation that cannot run makes it exit non-zero.
+Cases named on the command line (name@corner) run in place of the list.
+"""
+
+import json
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import plant  # noqa: E402
+
+CORNERS = ("tt", "ss_hot", "ff_cold")
+CASES = (
+    [f"{name}@{corner}" for corner in CORNERS
+     for name in ("startup_n8", "startup_n12", "startup_n16", "n_range", "n_group", "n_low")]
+    + [f"{name}@tt" for name in ("failed_search", "reference_loss", "reject",
+                                 "second_request", "railed", "lock_loss", "residual", "drift", "stale_table",
+                                 "reset_states", "heating_n16")]
+)
+TOP = "farin_logic"
+RESET_BENCH = ROOT / "benches" / "logic_reset_tb.sv"
+RESET_LINE = re.compile(r"^\s*(?:logic\.)?reset_unknowns\s*=\s*(\d+)\s*$", re.M)
+SIM_TIMEOUT = 1800
+RESET_TIMEOUT = 120
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def cpu_minutes():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return (usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime) / 60
+
+
+def sources():
+    files = sorted((ROOT / "rtl").glob("*.sv"))
+    if not any(f.stem == TOP for f in files):
+        raise BenchError(f"no rtl/{TOP}.sv")
+    return files
+
+
+def work_dir():
+    base = os.environ.get("SIGNOFF_DIR")
+    path = Path(base) / "logic" if base else ROOT / "build" / "logic"
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def run_cases(cases, fits, workdir, timeout=SIM_TIMEOUT):
+    """Build the RTL and run cases (name@corner) under cocotb; their records, in order.
+
+    fits maps each corner named in cases to a fit file. A build or simulator
+    failure, a time-out or a case missing from the records raises BenchError.
+    """
+    for corner in {case.split("@")[1] for case in cases}:
+        if corner not in fits:
+            raise BenchError(f"no fit for corner {corner}")
+        plant.load_fit(fits[corner])
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise BenchError(f"{tool} is not installed")
+    workdir.mkdir(parents=True, exist_ok=True)
+    results = workdir / "cases.json"
+    results.unlink(missing_ok=True)
+    script = workdir / "run_cocotb.py"
+    script.write_text(RUNNER.format(root=str(ROOT), top=TOP, build=str(workdir / "sim_build"),
+                                    sources=[str(Path(f).resolve()) for f in sources()]))
+    env = dict(os.environ, LOGIC_CASES=",".join(cases), LOGIC_RESULTS=str(results),
+               LOGIC_FITS=json.dumps({corner: str(Path(path).resolve()) for corner, path in fits.items()}),
+               PYTHONPATH=os.pathsep.join([str(ROOT / "benches"), os.environ.get("PYTHONPATH", "")]))
+    log_path = workdir / "cocotb.log"
+    try:
+        with open(log_path, "w") as handle:
+            status = subprocess.run([sys.executable, str(script)], cwd=workdir, env=env, stdout=handle,
+                                    stderr=subprocess.STDOUT, timeout=timeout).returncode
+    except subprocess.TimeoutExpired as error:
+        raise BenchError(f"the cocotb run took over {timeout} s") from error
+    if status != 0:
+        tail = log_path.read_text(errors="replace").splitlines()[-15:]
+        raise BenchError(f"the cocotb run exited {status}: " + " | ".join(tail))
+    if not results.is_file():
+        raise BenchError("the cocotb run wrote no case records")
+    records = json.loads(results.read_text())
+    done = [f"{r['case']}@{r['corner']}" for r in records]
+    if done != list(cases):
+        missing = [case for case in cases if case not in done]
+        raise BenchError("cases without a record: " + ", ".join(missing))
+    return records
+
+
+# each case runs in a simulator of its own, since the band register keeps its
+# value through rst_n until the gate reports closed, so a case would otherwise
+# start from the band that the one before it left
+RUNNER = """import json
+import os
+import sys
+import xml.etree.ElementTree as tree
+from cocotb_tools.runner import get_runner
+
+runner = get_runner("icarus")
+runner.build(sources={sources!r}, hdl_toplevel="{top}", build_dir="{build}", always=True,
+             timescale=("1ps", "1ps"), build_args=["-g2012"])
+records = []
+failed = False
+results = os.environ["LOGIC_RESULTS"]
+for index, case in enumerate(os.environ["LOGIC_CASES"].split(",")):
+    part = results + f".{{index}}"
+    os.environ.update(LOGIC_CASES=case, LOGIC_RESULTS=part)
+    result = runner.test(hdl_toplevel="{top}", test_module="logic_cosim", build_dir="{build}",
+                         test_dir="{build}", results_xml=f"results_{{index}}.xml")
+    failed = failed or any(True for _ in tree.parse(result).getroot().iter("failure"))
+    if os.path.isfile(part):
+        records += json.load(open(part))
+with open(results, "w") as handle:
+    json.dump(records, handle, indent=1)
+sys.exit(1 if failed else 0)
+"""
+
+
+def reset_test(workdir, timeout=RESET_TIMEOUT):
+    """Compile and run the reset bench in Icarus; its reset_unknowns figure."""
+    if not RESET_BENCH.is_file():
+        raise BenchError(f"no {RESET_BENCH.relative_to(ROOT)}")
+    binary = workdir / "logic_reset.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), "-s", "logic_reset_tb",
+                               str(RESET_BENCH)] + [str(f) for f in sources()],
+                              capture_output=True, text=True, timeout=timeout)
+    if compiled.returncode != 0:
+        raise BenchError("the reset bench does not compile: " + compiled.stderr.strip()[-500:])
+    try:
+        ran = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=timeout, cwd=workdir)
+    except subprocess.TimeoutExpired as error:
+        raise BenchError(f"the reset bench ran over {timeout} s") from error
+    (workdir / "logic_reset.log").write_text(ran.stdout + ran.stderr)
+    if ran.returncode != 0:
+        raise BenchError(f"the reset bench exited {ran.returncode}")
+    found = RESET_LINE.findall(ran.stdout)
+    if len(found) != 1:
+        raise BenchError(f"the reset bench printed {len(found)} reset_unknowns lines, not one")
+    return int(found[0])
+
+
+def tally(records):
+    """Failed checks and cases run, with a log line for each case and each failed check."""
+    failures = 0
+    for record in records:
+        failed = [c for c in record["checks"] if not c["pass"]]
+        if not record["checks"]:
+            failed = [{"check": "case made no check", "detail": ""}]
+        failures += len(failed)
+        log(f"case {record['case']}@{record['corner']}: {'fail' if failed else 'pass'} "
+            f"({len(record['checks'])} checks, {record['cycles']} reference cycles, {record['cpu_s']:.1f} CPU s)")
+        if record.get("figures"):
+            log("  figures: " + ", ".join(f"{name} {value:.4g}" if isinstance(value, float) else f"{name} {value}"
+                                          for name, value in record["figures"].items()))
+        for item in failed:
+            log(f"  failed: {item['check']}" + (f" ({item['detail']})" if item["detail"] else ""))
+    return failures
+
+
+def chosen_cases(argv):
+    """The cases named on the command line (name@corner), or the bench's own list."""
+    for case in argv:
+        name, _, corner = case.partition("@")
+        if not re.fullmatch(r"\w+", name) or corner not in CORNERS:
+            raise BenchError(f"{case!r} is not a case as name@corner, with a corner of " + ", ".join(CORNERS))
+    return list(argv) or list(CASES)
+
+
+def main(argv):
+    started = time.time()
+    cases = chosen_cases(argv)
+    workdir = work_dir()
+    fits = {corner: ROOT / "tests" / "cases" / f"model_fit_{corner}.json" for corner in CORNERS}
+    for corner, path in fits.items():
+        fit = plant.load_fit(path)
+        log(f"fit {corner}: {path.relative_to(ROOT)}, from the {fit.run['bench']} bench at "
+            f"{fit.run['corner']} on {fit.run['date']}" + (f" ({fit.run['note']})" if fit.run.get("note") else ""))
+    records = run_cases(cases, fits, workdir)
+    failures = tally(records)
+    unknowns = reset_test(workdir)
+    print(f"failures = {failures}")
+    print(f"cases = {len(records)}")
+    print(f"reset_unknowns = {unknowns}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
+    log(f"wall minutes {(time.time() - started) / 60:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (BenchError, plant.FitError, OSError, json.JSONDecodeError) as error:
+        log(f"logic bench failed: {error}")
+        sys.exit(1)

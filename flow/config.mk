@@ -1,0 +1,29 @@
+FARIN_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
+
+export PLATFORM     = asap7
+export DESIGN_NAME = farin_logic
+export DESIGN_NICKNAME = farin
+
+export VERILOG_FILES = $(sort $(wildcard $(FARIN_ROOT)/rtl/*.sv))
+export SDC_FILE      = $(FARIN_ROOT)/flow/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# synthesis at the slow corner, repair at both
+export CORNER    = WC
+export CORNERS   = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+
+export CORE_UTILIZATION = 30
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN = 1
+export PLACE_DENSITY = 0.40
+
+export SETUP_SLACK_MARGIN = 20
+export HOLD_SLACK_MARGIN = 20
+export SKIP_LAST_GASP = 1
+
+# the tree moves the port budgets, so timing is repaired after the SDC is read again
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(FARIN_ROOT)/flow/post_cts.tcl
+export FARIN_SDC = $(SDC_FILE)

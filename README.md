@@ -13,7 +13,7 @@ FARIN is a per-tile clock generator for a many-tile processor. It is a hybrid PL
                                 └─► synchroniser ─► latch clock gate ─► driver ─► clk_out (20 fF)
 ```
 
-The logic around this core (sequencer, band table and search, gears, lock detection, DVFS handler, registers and watchdog) is not built yet. The integral path RTL (`rtl/integral_path.sv`) is the only logic so far, and the benches drive the band, gain and division ratio bits directly.
+The logic (`rtl/`) runs on ref_clk and holds the sequencer, the band table and search, the integral path with its gears, lock detection, the DVFS handler, the registers and the loss-of-reference watchdog, described under Logic below. It is verified in closed loop around a plant fitted to each corner's block benches. The analog benches drive the band, gain and division ratio bits directly, and the loop bench's transistor pair takes the logic's top in d_cosim, preset in its tracking state.
 
 ## Ports of the analog top
 
@@ -33,9 +33,178 @@ The logic around this core (sequencer, band table and search, gears, lock detect
 | clk_out | out | gated tile clock, 20 fF load |
 | vc | inout | latch-control node, for test |
 
+## Logic
+
+The logic (rtl/farin_logic.sv and the modules it instantiates, one a file in rtl/) runs on ref_clk, except the edge counter and the loss-of-reference watchdog, which run on div_clk. It builds the band table at start-up, chooses and confirms a band for each N, runs the integral path's gears, declares lock, opens the clock gate and answers scaling requests.
+
+| Module | Function |
+|---|---|
+| farin_logic | top: gate report synchroniser, div_clk reset synchroniser, pump_en and band outputs |
+| sequencer | start-up, band table, band search and confirm, acquisition, lock, drift steps, loss of lock and reference |
+| band_table | counts of every band at codes 32 and 96, table correction, pump gain of the present band |
+| code_solver | DAC code for a frequency in a band, one quotient bit a cycle |
+| gear_control | gear schedule, decision source, sign-change counts, lock count, phase-slip check |
+| edge_counter | div_clk edge count in Gray code, read on ref_clk |
+| reference_watchdog | loss-of-reference flag on div_clk |
+| dvfs_handler | scaling port: request detection, range check, dvfs_ack and dvfs_nack |
+| register_block | register port, sticky bits, gear and gain settings |
+| synchroniser | two-flop synchroniser |
+| integral_path | accumulator and first-order sigma-delta modulator |
+
+### Ports
+
+| Port | Dir | Width | Clock | Meaning |
+|---|---|---|---|---|
+| ref_clk | in | 1 | | 250 MHz reference |
+| rst_n | in | 1 | async | reset, active low |
+| div_clk | in | 1 | | divider output, 50 % duty |
+| pfd_dn | in | 1 | ref_clk | PFD DN output, sampled at the rising edge, 1 when the feedback leads |
+| bb_q | in | 1 | ref_clk | sampling flop output, 1 when the feedback leads |
+| gate_closed | in | 1 | async | the clock gate holds its output low |
+| dvfs_req | in | 1 | async | scaling request, level |
+| dvfs_n | in | 5 | async | requested N, stable while dvfs_req is high |
+| dvfs_ack | out | 1 | | locked, gate open, div_n equal to dvfs_n and dvfs_req high |
+| dvfs_nack | out | 1 | | request rejected or its search failed, until dvfs_req falls |
+| reg_addr | in | 4 | ref_clk | register address |
+| reg_wdata | in | 16 | ref_clk | write data |
+| reg_we | in | 1 | ref_clk | write on the rising edge |
+| reg_rdata | out | 16 | | combinational read of reg_addr |
+| locked | out | 1 | ref_clk | lock declared |
+| error | out | 1 | ref_clk | no band reaches N, or the neighbour band also railed |
+| lor | out | 1 | div_clk | loss of reference, sticky until the sequencer clears it |
+| reject | out | 1 | ref_clk | an N outside 8 to 16 was requested, sticky |
+| gate_en | out | 1 | ref_clk | clock gate enable |
+| fast, slow, trim | out | 1, 1, 3 | ref_clk | band b: fast = (b >= 8), slow = !fast, trim = b % 8 |
+| div_n | out | 5 | ref_clk | N to the divider and pump |
+| pump_gain | out | 3 | ref_clk | pump gain code g of the present band |
+| dac | out | 7 | ref_clk | DAC code |
+| pump_en | out | 1 | | pump enable, also forced low by lor without ref_clk |
+| guard | out | 1 | ref_clk | pulse guard enable, high in the flop gears and in lock |
+
+dvfs_req and dvfs_n pass two-flop synchronisers, so a request is seen three ref_clk cycles after it is raised. A new dvfs_n while dvfs_req stays high is a new request once it has been stable for two cycles. dvfs_ack and dvfs_nack are gated by dvfs_req itself and fall with it.
+
+After rst_n has been low for four ref_clk cycles with gate_closed high and div_clk running, every output is known: band 0, dac 0, pump_gain 4, div_n 16, and every status output, gate_en, guard and pump_en low. Band and DAC code take their reset values only once the gate reports closed, so a reset under an open gate leaves the ring alone until the gate has closed. A simulation must run div_clk while rst_n is low (or lower rst_n after time zero), since the div_clk flops are otherwise never reset.
+
+### Sequence
+
+From reset the gate is held closed. Once the gate reports closed, the band is set to 0 and the integral path is reset to code 0. Here and wherever the band changes, the report is trusted only after gate_en has been low for four cycles, so that a report from before a short opening is not taken. The pump stays off while the band table is built. Every band is set in turn, the DAC is loaded with code 32 and then 96, and after 16 cycles of settling the div_clk edges in 400 reference cycles are counted. The table is counted at N = 16 whatever N was requested, so a count C is the ring frequency in units of 10 MHz (C = 400·f/(16·fref)), and div_clk stays under twice fref for rings up to 8 GHz. Building the table takes 13,344 cycles (53.4 µs).
+
+For an N the band is chosen from the table. The target is 25·N counts. A band reaches N when its line through the two counts reaches the target at a code from 0 to 127. Of the bands that reach N, one whose code lies between 24 and 104 and at least three codes from 32, 64 and 96 is preferred, and among equals the band whose code-64 frequency is nearest the target is taken. The code for the target is computed from the band's line, loaded, and confirmed by a count of div_clk edges over 32 reference cycles at the requested N, which is 32 when the band runs at N·fref. A count that differs from the table's prediction at the loaded code by more than 1.5 counts (4.7 %) moves every entry of the table by the measured error. The measured band is then taken again while its corrected line reaches N, and otherwise the band is chosen again from the corrected table. Keeping the band matters because a band's line through codes 32 and 96 can miss its curve by several percent mid-range, so the measured error belongs to that band, and another band moved by it can be off by as much in the other direction. The error flag is raised when no corrected band reaches N, or when the fourth confirm count in a search still disagrees. A search takes about 80 cycles (320 ns) with one confirm count.
+
+Acquisition then starts with the pump on, in gear 0, and steps through the gears on counts of decision sign changes. Lock is declared only in the last gear, after its count of sign changes (16 by default), and the gate opens 64 cycles later. A single sign change comes while the phase is still settling, so it is not taken as lock. A code that sits at 0 or 127 for 16 cycles during acquisition loads the neighbouring band (one band faster at 127, one slower at 0) at the table's code for N and restarts the gears. A second railed code before lock, or a railed code with no band beyond it, raises the error flag. An acquisition that has not locked after 16,384 cycles searches again.
+
+In lock the running code is watched. A code above 111 or below 16 closes the gate and releases the guard, steps the trim by one within its group, loads the new band at the table's code for the frequency of the old band at the running code, and runs the gears from gear 0. At the edge of a group (trim 7 going up, trim 0 going down) the table is first moved by the error that the locked code shows (the table's frequency at that code against N·fref), and the search runs again. Either way the gate reopens 64 cycles after lock.
+
+Loss of lock is judged on frequency. In lock the div_clk edges in every 256 reference cycles are counted, and a count more than 2 from 256 (0.8 %, or three slipped cycles) closes the gate and searches again. A phase-slip check (the PFD and flop decisions disagreeing for a set number of cycles) can be enabled in the LOCK register, and then reacquires in the same band. It is off by default, because a noiseless loop can settle with its phase between the two decisions' thresholds and hold them apart indefinitely.
+
+A scaling request or a write of N starts a search when N is from 8 to 16 and differs from the N being sought or held, or when the error flag is set. The gate closes first, and div_n changes only after the gate has reported closed. A request during a search replaces the N being searched for, and dvfs_ack stays low until the new N is locked with the gate open (R14). A request during the start-up table is kept and searched for once the table is complete, and one during a table correction once the correction has reached every band. An N outside 8 to 16, through either path, leaves N, band, loop and gate as they are and sets the sticky reject bit. Through the port it also raises dvfs_nack until dvfs_req falls. A search that fails for a port request raises dvfs_nack in the same way. When both paths request N in the same cycle, the port's request is taken.
+
+The watchdog counts div_clk cycles in which no new reference edge has been seen. Reference edges reach div_clk as a 4-bit Gray count through a two-flop synchroniser, and the flag is set on the fourth quiet cycle, at most six div_clk cycles after the first missing reference edge when div_clk runs at fref (6.1 to 7.0 reference periods after the last edge, over the phase of div_clk). Counting starts at the first reference edge seen after reset or a clear. No false flag was seen with div_clk from a third to four times fref, and the table's N = 16 keeps div_clk under twice fref. The flag forces pump_en low and holds the integral code without ref_clk, and the DAC keeps its last code. When the reference returns, the sequencer closes the gate, waits for the gate to report closed, clears the flag and searches again (or rebuilds the table, if the loss came before it was complete, or returns to the error state it was in).
+
+### Pump gain
+
+The pump's gain code g gives Icp = N·Iu·(3+g)/7, so g = 4 is Icp = N·Iu. For each band the slope S = C96 − C32 of the table is the Kvco in counts per 64 codes, and one count per 64 codes is 156.25 kHz of ring frequency per DAC code. The gain of the present band is the g from 0 to 7 that brings S·(3+g)/7 nearest the gain target (register 0x7), the lower g on a tie. The default target, 35 counts per 64 codes, is 5.47 MHz per code, the DAC LSB of the loop budget, at g = 4.
+
+| S (counts per 64 codes) | Kvco per code | g |
+|---|---|---|
+| 25 | 3.9 MHz | 7 |
+| 35 | 5.5 MHz | 4 |
+| 49 | 7.7 MHz | 2 |
+| 82 | 12.8 MHz | 0 |
+
+### Gears and lock
+
+A gear is one byte: KI in bits 3 to 0, the decision source in bit 4 (0: pfd_dn, 1: bb_q) and in bits 7 to 5 an exponent a, the gear advancing after 2^a sign changes of its decision. The integral step is 2^−KI·N/16 LSB a cycle. A sign change is counted when a decision taken in the gear differs from the one before it, from the gear's third cycle on. In the last gear the count is the lock count instead.
+
+| Gear | KI | Decision | Step at N = 16 (LSB a cycle) | Sign changes to advance |
+|---|---|---|---|---|
+| 0 | 0 | pfd_dn | 1 | 1 |
+| 1 | 2 | pfd_dn | 1/4 | 1 |
+| 2 | 4 | bb_q | 1/16 | 2 |
+| 3 | 6 | bb_q | 1/64 | 2 |
+| 4 | 8 | bb_q | 1/256 | 2 |
+| 5 | 10 | bb_q | 1/1024 | 2 |
+| 6 | 12 | bb_q | 1/4096 | last gear, lock after 16 |
+| 7 | 12 | bb_q | 1/4096 | not used by default |
+
+guard is high in the gears whose decision is bb_q and in lock, and low from the moment a drift step or loss of lock closes the gate.
+
+### Register map
+
+Reads are combinational, and writes take effect on the rising edge of ref_clk with reg_we high. Bits not listed read as 0 and ignore writes.
+
+| Address | Bits | Name | Access | Reset | Meaning |
+|---|---|---|---|---|---|
+| 0x0 | 4:0 | div_n | R | 16 | N in use by the divider and pump |
+| 0x0 | 12:8 | n_target | R | 16 | N being searched for or held |
+| 0x0 | 15:0 | n_request | W | | a write requests N = reg_wdata, from 8 to 16 only, and otherwise sets reject and changes nothing |
+| 0x1 | 0 | locked | R | 0 | lock declared |
+| 0x1 | 1 | error | R | 0 | search failed, cleared when a new request starts a search |
+| 0x1 | 2 | lor | R | 0 | loss-of-reference flag, cleared by the sequencer during the relock |
+| 0x1 | 3 | reject | R/W1C | 0 | an N outside 8 to 16 was requested, sticky until a 1 is written |
+| 0x1 | 4 | lor_seen | R/W1C | 0 | the lor flag has been raised, sticky until a 1 is written |
+| 0x1 | 5 | gate_en | R | 0 | clock gate enable |
+| 0x1 | 6 | guard | R | 0 | pulse guard enable |
+| 0x1 | 7 | pump_en | R | 0 | pump enable |
+| 0x1 | 8 | table_done | R | 0 | the start-up table is complete |
+| 0x1 | 9 | dvfs_nack | R | 0 | dvfs_nack output |
+| 0x1 | 12:10 | gear | R | 0 | present gear |
+| 0x2 | 3:0 | band | R | 0 | present band |
+| 0x2 | 10:4 | dac | R | 0 | DAC code |
+| 0x2 | 13:11 | pump_gain | R | 4 | pump gain code of the present band |
+| 0x3 | 3:0 | table_index | R/W | 0 | band read through 0x4 to 0x6 |
+| 0x4 | 10:0 | table_low | R | 0 | count C32 of the indexed band (10 MHz units) |
+| 0x5 | 10:0 | table_high | R | 0 | count C96 of the indexed band |
+| 0x6 | 15:0 | table_slope | R | 0 | C96 − C32, signed (counts per 64 codes) |
+| 0x7 | 7:0 | gain_target | R/W | 35 | target of S·(3+g)/7 in counts per 64 codes |
+| 0x8 | 7:0, 15:8 | gear0, gear1 | R/W | 0x00, 0x02 | gear bytes |
+| 0x9 | 7:0, 15:8 | gear2, gear3 | R/W | 0x34, 0x36 | gear bytes |
+| 0xA | 7:0, 15:8 | gear4, gear5 | R/W | 0x38, 0x3A | gear bytes |
+| 0xB | 7:0, 15:8 | gear6, gear7 | R/W | 0x1C, 0x1C | gear bytes |
+| 0xC | 2:0 | last_gear | R/W | 6 | gear in which lock is declared |
+| 0xC | 7:4 | slip_cycles | R/W | 0 | cycles of PFD and flop disagreement that reacquire in lock, 0 for off |
+| 0xC | 15:8 | lock_changes | R/W | 16 | sign changes in the last gear before lock |
+| 0xD | 6:0 | confirm_count | R | 0 | last confirm count, held at 127 above |
+| 0xD | 8:7 | corrections | R | 0 | table corrections in the present search |
+| 0xD | 13:9 | state | R | 0 | sequencer state (table below) |
+| 0xE | 15:0 | correction | R | 0 | last table correction in counts, signed |
+| 0xF | | | R | 0 | reserved |
+
+Gear settings take effect at once, including in lock. The table is written only by the sequencer.
+
+| State | Code | State | Code | State | Code |
+|---|---|---|---|---|---|
+| WAIT_CLOSED | 0 | SOLVE_WAIT | 8 | ACQUIRE | 16 |
+| TABLE_SET | 1 | APPLY | 9 | LOCKED | 17 |
+| TABLE_SETTLE | 2 | CONFIRM_SETTLE | 10 | DRIFT | 18 |
+| TABLE_COUNT | 3 | CONFIRM_COUNT | 11 | CLOSE | 19 |
+| SEARCH | 4 | CHECK | 12 | LOR | 20 |
+| SELECT | 5 | JUDGE | 13 | ERROR | 21 |
+| SELECTED | 6 | CORRECT | 14 | | |
+| SOLVE | 7 | ACQUIRE_START | 15 | | |
+
+### Clock domains
+
+| Signal | From | To | Crossing |
+|---|---|---|---|
+| count enable | ref_clk | div_clk | two-flop synchroniser |
+| edge count | div_clk | ref_clk | 11-bit Gray code, two-flop synchroniser |
+| reference edges | ref_clk | div_clk | 4-bit Gray code, two-flop synchroniser |
+| lor flag | div_clk | ref_clk | two-flop synchroniser for the sequencer |
+| lor flag | div_clk | pump_en, integral hold | direct, since the flag changes only while the reference is missing or on the sequencer's clear |
+| lor clear | ref_clk | div_clk | two-flop synchroniser, held until the flag reads clear |
+| gate_closed, dvfs_req, dvfs_n | outside | ref_clk | two-flop synchronisers |
+| rst_n release | outside | div_clk | two-flop reset synchroniser |
+
+pfd_dn and bb_q are sampled by ref_clk flops directly, as decisions, without a synchroniser.
+
+### Checks
+
+`make unit` runs tests/test_logic_units.py (a unit bench of the logic's blocks with known answers) and tests/test_logic_reset.py beside the other tests. `make rtl-lint` compiles the top with `iverilog -g2012 -Wall`, lints it with `verilator --lint-only -Wall` and synthesises it with `yosys -p "read_slang rtl/*.sv --top farin_logic; synth -top farin_logic; check -assert"`, failing on any latch. The reset testbench benches/logic_reset_tb.sv holds rst_n low for four ref_clk cycles with gate_closed high and div_clk running, checks every output bit for x or z at the end of reset (over all 16 register addresses) and for 200 cycles after it, and prints `reset_unknowns = K`.
+
 ## Results
 
-Every figure below comes from transistors (hand-written schematics with estimated wire loads, no layout) unless marked as a model figure or an estimate. Run D is `.ci/run` (`make test`) in a clean clone of commit 9315210 on 2026-12-22, with HOME empty and CI=true. In run D the ring, DAC, pump and loop benches found no operating point at ff_cold, because the bias cell's multiplier node now sits behind the vbn filter and the benches' hint stayed on vbn. The two commits after it add the hint on that node and a 10 GOhm shunt in the DAC bench's decks. The ff_cold figures marked "check" come from `signoff sim` of that bench alone on the mended commit, on the same day. Rows not met stand in `signoff/pending` with their reason.
+Every figure below comes from transistors (hand-written schematics with estimated wire loads, no layout) unless marked as a model figure or an estimate. Run D is `.ci/run` (`make test`) in a clean clone of commit 9315210 on 2026-12-22, with HOME empty and CI=true. In run D the ring, DAC, pump and loop benches found no operating point at ff_cold, because the bias cell's multiplier node now sits behind the vbn filter and the benches' hint stayed on vbn. The two commits after it add the hint on that node and a 10 GOhm shunt in the DAC bench's decks. The ff_cold figures marked "check" come from `signoff sim` of that bench alone on the mended commit, on the same day. Run E is `.ci/run` (`make test`) in a clean clone of commit 1830881 on 2026-12-23, with HOME empty and CI=true. It took 141 minutes and ended SIGNOFF FAIL for one reason: the flow bench was stopped by its 30-minute limit while it routed beside the analog benches, so its rows gave no value. Every other row that failed in run E is listed in `signoff/pending`. The flow bench's limit is now 90 minutes, and the loop bench's 150, since both took longer beside the other benches (the loop 106 wall minutes at tt and ss_hot against its former 115). H is `signoff sim signoff/farin.toml flow` alone on the same logic (2026-12-23, 18.5 wall minutes). Earlier runs on 2026-12-23 are named by letter too. M is the model bench alone at ff_cold on commit 85d352a, with its ring runs at 1.5 ps. L is the model bench with the logic in its loop, alone at each corner (the logic of commit fd9c7c3 at tt, of b2c544d at ss_hot and ff_cold). Its ff_cold run still repeated ring decks at a finer step, so `signoff` refused it, and its relock sweep's step from 10 to 9 ended in a search error there. G is `signoff sim signoff/farin.toml logic` on commit 4ca0dee, whose sequencer keeps the measured band after a confirming count's correction and declares lock after 16 sign changes in the last gear in place of one. Those two changes mend the step from 10 to 9 at ff_cold, where run L found no relock; the logic bench's own N steps at the ff_cold plant relock within 1.66 µs. F is `signoff sim signoff/farin.toml flow` on commit f74a605. Run R is `.ci/run` in a clean clone of commit 5d477da on 2026-12-23, with HOME empty and CI=true, with four more bench jobs than cores. signoff stopped its model and pump benches at their 60-minute limit and its ring benches at their 100-minute limit, so run R ended without a sign-off, and its figures here are the ones the loop bench printed in it. The job count is back at signoff's default. Rows not met stand in `signoff/pending` with their reason.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run | Status |
 |---|---|---|---|---|---|---|
@@ -46,22 +215,26 @@ Every figure below comes from transistors (hand-written schematics with estimate
 | ring tail node, lowest band and code (project row) | ≥ 0.12 V | 0.197 V | 0.169 V | 0.241 V | D, ring; check at ff_cold | met |
 | ring mode errors, from rest and seeded (project row) | 0 | 0 | 0 | 0 | D, ring; check at ff_cold | met |
 | shortest output phase while gating | ≥ 90 ps | 124.9 ps | 123.8 ps | 124.6 ps | D, gate | met |
-| closed-loop bandwidth, lowest over N (model) | ≥ 2.0 MHz | 2.64 MHz | 1.64 MHz | refused | D, model | unmet at ss_hot |
-| closed-loop bandwidth, highest over N (model) | ≤ 8.0 MHz | 3.47 MHz | 2.56 MHz | refused | D, model | refused at ff_cold |
-| phase margin, lowest over N (model) | ≥ 50° | 82.2° | 81.0° | refused | D, model | refused at ff_cold |
-| random jitter 10 kHz to 100 MHz at 4.0 GHz (estimate) | ≤ 5.0 ps | | 5.49 ps | | D, model | unmet |
+| closed-loop bandwidth, lowest over N (model) | ≥ 2.0 MHz | 2.74 MHz | 1.52 MHz | 2.89 MHz | E, model | unmet at ss_hot |
+| closed-loop bandwidth, highest over N (model) | ≤ 8.0 MHz | 3.45 MHz | 2.36 MHz | 3.57 MHz | E, model | met |
+| phase margin, lowest over N (model) | ≥ 50° | 82.3° | 82.1° | 82.2° | E, model | met |
+| relock to 1 % after any N step, search included (model with the RTL) | ≤ 2.0 µs | 0.528 µs | 0.564 µs | 1.688 µs | E, model | met (the 1 µs stretch goal is missed at ff_cold) |
+| shortest output phase in start-up, band switch and gating (model with the RTL) | ≥ 90 ps | 124.8 ps | 124.9 ps | 124.8 ps | E, model | met |
+| reference periods from the last reference edge to the lor flag (model with the RTL) | ≤ 8 | 7.00 | 7.00 | 7.01 | E, model | met |
+| frequency error in 10 µs after the lor flag (model with the RTL) | ≤ 1 % | 0.0013 % | 0.0045 % | 0.068 % | E, model | met |
+| random jitter 10 kHz to 100 MHz at 4.0 GHz (estimate) | ≤ 5.0 ps | | 8.21 ps | | E, model | unmet |
 | reference spur, worst of five seeds | ≤ −35 dBc | −57.7 dBc | −65.5 dBc | −50.2 dBc | D, pump; check at ff_cold | met |
 | pulse guard cut-off (project row) | ≤ 200 ps | 141.6 ps | 195.1 ps | 104.8 ps | D, pump | met |
 | static pump charge at zero error (project row) | ≤ 0.5 fC | 0.285 fC | 0.176 fC | 0.347 fC | D, pump; check at ff_cold | met |
 | frequency error with the reference stopped (project row) | ≤ 0.7 % | 0.048 % | 0.033 % | 0.064 % | D, pump; check at ff_cold | met |
-| power of the locked loop at 4.0 GHz, driver and 20 fF included | ≤ 12 mW | 1.92 mW | | | D, loop (transistor pair) | met |
-| lock phase error, last 32 cycles | ≤ 20 ps | 15.3 ps | 23.9 ps | 6.2 ps, bench stopped | D, loop (settling run); check at ff_cold | unmet at ss_hot, no figure at ff_cold |
-| lock frequency error, last 32 cycles | ≤ 1000 ppm | 123 ppm | 292 ppm | about 50 ppm, bench stopped | D, loop (settling run); check at ff_cold | no figure at ff_cold |
-| settling time against the model | ≤ 20 % | 47.9 % | 11.8 % | about 6 %, bench stopped | D, loop (settling run and model) | unmet at tt, no figure at ff_cold |
-| overshoot against the model | ≤ 20 % | 13.0 % | 0.17 % | about 22 %, bench stopped | D, loop (settling run and model) | unmet at ff_cold |
-| cycles judged in each transistor run | ≥ 10 | 12 | 12 | bench stopped | D, loop (transistor pair) | met at tt and ss_hot |
-| count errors / correction errors | 0 / 0 | 0 / 0 | 0 / 0 | bench stopped | D, loop (transistor pair) | met at tt and ss_hot |
-| pair decay against the model (project row) | ≤ 20 % | 6.45 % | 5.95 % | bench stopped | D, loop (pair and model) | met at tt and ss_hot |
+| power of the locked loop at 4.0 GHz, driver and 20 fF included | ≤ 12 mW | 1.92 mW | | | R, loop (transistor pair) | met |
+| lock phase error, last 32 cycles | ≤ 20 ps | 12.7 ps | 21.7 ps | bench stopped | R, loop (settling run) | unmet at ss_hot, no figure at ff_cold |
+| lock frequency error, last 32 cycles | ≤ 1000 ppm | 152 ppm | 291 ppm | bench stopped | R, loop (settling run) | no figure at ff_cold |
+| settling time against the model | ≤ 20 % | 2.70 % | 4.08 % | bench stopped | R, loop (settling run and model) | no figure at ff_cold |
+| overshoot against the model | ≤ 20 % | 12.98 % | 17.09 % | bench stopped | R, loop (settling run and model) | no figure at ff_cold |
+| cycles judged in each transistor run | ≥ 10 | 12 | 12 | bench stopped | R, loop (transistor pair) | met at tt and ss_hot |
+| count errors / correction errors | 0 / 0 | 0 / 0 | 0 / 0 | bench stopped | R, loop (transistor pair) | met at tt and ss_hot |
+| pair decay against the model (project row) | ≤ 20 % | 6.42 % | 5.92 % | bench stopped | R, loop (pair and model) | met at tt and ss_hot |
 | vc below VDD at DAC code 0 (project row) | ≥ 80 mV | 101.0 mV | 98.3 mV | 104.9 mV | D, dac; check at ff_cold | met |
 | R_L·C_p, measured (project row) | ≤ 8.6 ns | 6.46 ns | 8.50 ns | 4.68 ns | D, dac; check at ff_cold | met |
 | smallest DAC step, worst of five seeds (project row) | ≥ 0 LSB | 0.30 | 0.32 | 0.30 | D, dac; check at ff_cold | met |
@@ -72,10 +245,14 @@ Every figure below comes from transistors (hand-written schematics with estimate
 | Iu·R_L of the bias (project row) | 6.2 to 7.5 mV | 6.81 mV | 6.67 mV | 7.07 mV | D, bias | met |
 | divider count errors, N = 8 to 16 at 1.2·N·fref (project row) | 0 | 0 | 0 | 0 | D, divider | met |
 | divider duty, lowest / highest (project rows) | ≥ 40 / ≤ 60 % | 44.3 / 54.3 % | 44.2 / 54.5 % | 44.4 / 54.2 % | D, divider | met |
+| failed checks of the logic bench around the model, 28 cases | 0 | 0 | | | E, logic | met |
+| logic outputs unknown after reset, Icarus | 0 | 0 | | | E, logic | met |
+| violations after detailed routing, logic in the stock flow | 0 | 0 | | | H, flow | met |
+| worst setup / hold slack of the logic, slow and fast libraries, 5 % derate | ≥ 0 ns | 0.414 / 0.019 ns | | | H, flow | met |
 
-"Refused" marks a model figure that was printed but not accepted by `signoff`, because the model bench ran some of its ring decks again at a finer step after ngspice reported "timestep too small", and a run whose log holds that message counts as a failed simulation. The jitter is an estimate from simulated impulse sensitivities and device noise at the cycle's bias points, and ngspice's devices are silent in transient, so no loop run says anything about random jitter. At ss_hot the ring's own device noise gives 4.56 ps of the 5.49 ps, and the bias on vbn 2.56 ps. At tt the same estimate is 9.44 ps, 8.45 ps of it the bias on vbn, which the ring converts with a larger Kvco there (not a row, since the specification gives jitter at the slow corner).
+The jitter is an estimate from simulated impulse sensitivities and device noise at the cycle's bias points, and ngspice's devices are silent in transient, so no loop run says anything about random jitter. In run E, at ss_hot, the ring's own device noise gives 5.39 ps of the 8.21 ps and the bias on vbn 5.82 ps. N = 16 there is taken in band 14 at code 88 (Kvco 1.08 GHz/V). Run D gave 5.49 ps, with 4.56 ps from the ring and 2.56 ps from the bias. The model's ring runs moved from 3 ps to 1.5 ps steps between the two runs, and the cause of the rise has not been isolated. At tt the same estimate is 9.80 ps, 8.46 ps of it the bias on vbn, which the ring converts with a larger Kvco there (not a row, since the specification gives jitter at the slow corner).
 
-The settling run holds its phase within 20 ps over the last 32 cycles at tt and ff_cold but not at ss_hot (23.9 ps), and at tt it settles more slowly than the model (292 against 152 ns). The transistor models' internal nodes take no `.ic` and start at 0 V under `uic`, which kicks the bias replica at the first step; this start is described in the design notes. At ff_cold the loop bench stops in its transistor pair, whose late run ends with "timestep too small", so no loop row has a figure there; the ff_cold settling figures marked "about" were read from that run's settling_phase.csv with the bench's own measures.
+In run R the settling run holds its phase within 20 ps over the last 32 cycles at tt (12.7 ps) but not at ss_hot (21.7 ps), and it settles within 4.1 % of the model at both. At tt that agreement turns on about 0.01 LSB of start code: the run at 17:11 on the same day, started 0.01 LSB higher by the last design's trials, settled in 276 against 152 ns (design notes, "CI time: the bench order and the loop bench's chain"). The transistor models' internal nodes take no `.ic` and start at 0 V under `uic`, which kicks the bias replica at the first step; this start is described in the design notes. At ff_cold the loop bench stops before any loop figure: in run R its start run of the whole top with the logic ended with "timestep too small" at 4.245 ns, and in earlier runs alone its pair runs ended so at 12.191 ns.
 
 ![Settling run at tt against the model, run C](doc/lock_tt.png)
 
@@ -89,16 +266,27 @@ The first two plots are made by `make plots` (scripts/plots.py) from the ring an
 
 The project needs the `signoff` command, which is installed on the design machine (under /opt/signoff) and tested there. It judges every row of the specification from the benches in `signoff/farin.toml`, which includes the locked limits in `signoff/farin.limits.toml`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason and best figure. The ASAP7 kit is found under `$PDK_ROOT` (/opt/pdk when unset).
 
+Planted faults are patches in `tests/faults/`, each applied by `signoff` to a copy of the repository, whose row must then fail.
+
+| Fault | What it plants | Caught by |
+|---|---|---|
+| bias_reference_resistor | the bias cell's reference resistor entered at half its value (182.3 kOhm) | bias_iu_rl, every corner |
+| logic_port_range | the scaling port's range check accepting N = 17 | logic_bench (the reject case) |
+| pump_unit_resistor | the pump's sixteen-unit degeneration resistor given the eight-unit value | bandwidth_low at tt in one model bench run (2026-12-23); not yet entered as a fault, since its three model runs would follow the whole specification in CI |
+
+The specification asks for a fourth fault in the layout, where there is one. Nothing analog is drawn on ASAP7 in this project and the logic's layout is the stock flow's, so there is no layout fault. The faults are two in circuits, one in the logic and none in a layout.
+
 ## Use
 
-Two commands do all set-up and work. Both install the Python packages of `requirements.txt` first.
+`make loop` and `make test` do all set-up and work, and both install the Python packages of `requirements.txt` first.
 
 | Command | What it does | Time on 8 cores |
 |---|---|---|
-| `make loop` | the main job: the loop bench at tt in its two-run form (`signoff sim signoff/farin.toml loop --corner tt`) | about 60 to 100 minutes (104 CPU minutes in run D) |
-| `make test` | the tests: pytest on the measurement code, the model and the RTL, then `signoff run signoff/farin.toml` whole, then prints `signoff/pending` | about 100 minutes (run D: 122 minutes with extra runs beside it) |
+| `make loop` | the main job: the loop bench at tt in its two-run form (`signoff sim signoff/farin.toml loop --corner tt`) | about 50 minutes with the ring bench beside it (49.5 wall and 121.8 CPU minutes on 2026-12-23, with the loop bench of commit d758b97); 106 wall minutes in CI beside every other bench in run E |
+| `make test` | the tests: pytest on the measurement code, the model and the RTL, then `signoff run signoff/farin.toml` whole, then prints `signoff/pending` | about 105 minutes (run N, .ci/run in a clean clone of 9707f8e on 2026-12-23: 103 minutes) |
+| `make datasheet REPORT=path RUN=label COMMIT=hash DATE=day` | writes doc/datasheet.rst from a run's sign-off report, with the area estimate (scripts/datasheet.py, scripts/area.py) | seconds |
 
-`.ci/run` installs what the tests use (apt and pip packages) and calls `make test`. Other targets are `make ring` (87 to 106 CPU minutes a corner in run D and its checks), `make model CORNER=ss_hot` (the model bench, 16 to 22 CPU minutes a corner in run D), `make loop-whole` (the whole transistor loop at tt, over an hour), `make bench BENCH=name CORNER=tt`, `make plots` and `make lock` (copies the locked limits from the shared lock).
+`.ci/run` installs what the tests use (apt and pip packages) and calls `make test`. `make rtl-lint` lints and synthesises the logic, and `make flow` runs it through the stock OpenROAD flow for asap7 (16 to 19 wall and 38 to 45 CPU minutes alone, runs F and H). The logic bench takes about 7.5 CPU minutes with its temperature ramp (2026-12-23, commit 2f0c28d). Other targets are `make ring` (87 to 106 CPU minutes a corner in run D and its checks), `make model CORNER=ss_hot` (the model bench, 16 to 22 CPU minutes a corner in run D), `make loop-whole` (the whole transistor loop at tt, over an hour), `make bench BENCH=name CORNER=tt`, `make plots` and `make lock` (copies the locked limits from the shared lock).
 
 The tools are ngspice 45 with the d_cosim code model and Icarus Verilog's ivlng library, Icarus Verilog 13, Python 3.11 with the packages of `requirements.txt`, the ASAP7 kit under `$PDK_ROOT`, and `signoff`.
 
@@ -107,7 +295,8 @@ The tools are ngspice 45 with the d_cosim code model and Icarus Verilog's ivlng 
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit a file; `vco.sp`, `divider.sp` and `farin_analog.sp` are parents; `dac.sp` is made by `scripts/dac_netlist.py` |
-| `rtl/` | synthesisable SystemVerilog |
+| `rtl/` | synthesisable SystemVerilog, one module a file |
+| `flow/` | the logic's configuration and constraints for the stock OpenROAD flow |
 | `benches/` | ngspice decks and command benches named in `signoff/farin.toml` |
 | `farin/` | measurement code used by the benches |
 | `model/` | the edge-by-edge loop model, the linearised loop and the noise estimate |
