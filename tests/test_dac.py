@@ -8,10 +8,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "scripts"))
 
 import dac  # noqa: E402
-import dac_netlist  # noqa: E402
 
 
 def line_curve(lsb=2e-3, top=0.6):
@@ -215,22 +213,23 @@ def test_peak_to_peak_inside_the_window_only():
         dac.peak_to_peak(t, v, 11e-9, 12e-9)
 
 
-# generated netlist
+# weighted netlist
 
-def test_every_unit_cell_is_drawn_apart():
-    text = dac_netlist.netlist()
+def test_each_bit_is_one_cell_of_its_weight():
+    text = (ROOT / "spice" / "dac.sp").read_text()
     for bit in range(7):
-        sinks = re.findall(rf"^Mu{bit}_(\d+) t{bit}_\1 vbn s{bit}_\1 vss nmos_lvt l=40n nfin=1$", text, re.M)
-        assert len(sinks) == 2 ** bit
-        resistors = re.findall(rf"^Ru{bit}_(\d+) s{bit}_\1 vss {{625k\*rscale}}$", text, re.M)
-        assert len(resistors) == 2 ** bit
-        on = re.findall(rf"^Mson{bit}_\d+ vc d{bit} t{bit}_\d+ vss nmos_lvt l=20n nfin=1$", text, re.M)
-        off = re.findall(rf"^Msoff{bit}_\d+ vdd db{bit} t{bit}_\d+ vss nmos_lvt l=20n nfin=1$", text, re.M)
-        assert len(on) == len(off) == 2 ** bit
-    assert len(re.findall(r"^Cw[ts]\d+_\d+ ", text, re.M)) == 2 * 127
+        weight = 2 ** bit
+        ohms = 625e3 / weight
+        sink = re.search(rf"^Mu{bit} t{bit} vbn s{bit} vss nmos_lvt l=40n nfin=(\d+)$", text, re.M)
+        assert sink and int(sink.group(1)) == weight
+        on = re.search(rf"^Mson{bit} vc d{bit} t{bit} vss nmos_lvt l=20n nfin=(\d+)$", text, re.M)
+        off = re.search(rf"^Msoff{bit} vdd db{bit} t{bit} vss nmos_lvt l=20n nfin=(\d+)$", text, re.M)
+        assert on and off and int(on.group(1)) == int(off.group(1)) == weight
+        resistor = re.search(rf"^Ru{bit} s{bit} vss {{([\d.]+)k\*rscale}}$", text, re.M)
+        assert resistor and float(resistor.group(1)) * 1e3 == pytest.approx(ohms, rel=1e-9)
+        for net in ("t", "s", "d"):
+            wire = re.search(rf"^Cw{net}{bit} \w+ vss {{(?:(\d+)\*)?cwire\*cscale}}$", text, re.M)
+            assert wire and int(wire.group(1) or 1) == weight
+    assert len(re.findall(r"^M\w+ ", text, re.M)) == 2 + 7 * 5
     assert "Cp vc vss {0.62p*cscale}" in text
     assert not re.search(r"\bm=", text)
-
-
-def test_the_committed_dac_matches_its_generator():
-    assert (ROOT / "spice" / "dac.sp").read_text() == dac_netlist.netlist()
