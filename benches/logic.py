@@ -7,6 +7,7 @@ still exits 0, while a simulation that cannot run makes it exit non-zero.
 Cases named on the command line (name@corner) run in place of the list.
 """
 
+import concurrent.futures
 import json
 import os
 import re
@@ -20,6 +21,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from farin import slots  # noqa: E402
 from model import plant  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
@@ -34,6 +36,8 @@ TOP = "farin_logic"
 RESET_BENCH = ROOT / "benches" / "logic_reset_tb.sv"
 RESET_LINE = re.compile(r"^\s*(?:logic\.)?reset_unknowns\s*=\s*(\d+)\s*$", re.M)
 SIM_TIMEOUT = 1800
+# simulator processes side by side
+GROUPS = 4
 RESET_TIMEOUT = 120
 
 
@@ -81,24 +85,33 @@ def run_cases(cases, fits, workdir, timeout=SIM_TIMEOUT):
     workdir.mkdir(parents=True, exist_ok=True)
     results = workdir / "cases.json"
     results.unlink(missing_ok=True)
-    script = workdir / "run_cocotb.py"
-    script.write_text(RUNNER.format(root=str(ROOT), top=TOP, build=str(workdir / "sim_build"),
-                                    sources=[str(Path(f).resolve()) for f in sources()]))
-    env = dict(os.environ, LOGIC_CASES=",".join(cases), LOGIC_RESULTS=str(results),
-               LOGIC_FITS=json.dumps({corner: str(Path(path).resolve()) for corner, path in fits.items()}),
+    build = workdir / "sim_build"
+    env = dict(os.environ, LOGIC_FITS=json.dumps({corner: str(Path(path).resolve()) for corner, path in fits.items()}),
                PYTHONPATH=os.pathsep.join([str(ROOT / "benches"), os.environ.get("PYTHONPATH", "")]))
-    log_path = workdir / "cocotb.log"
-    try:
-        with open(log_path, "w") as handle:
-            status = subprocess.run([sys.executable, str(script)], cwd=workdir, env=env, stdout=handle,
-                                    stderr=subprocess.STDOUT, timeout=timeout).returncode
-    except subprocess.TimeoutExpired as error:
-        raise BenchError(f"the cocotb run took over {timeout} s") from error
-    if status != 0:
-        tail = log_path.read_text(errors="replace").splitlines()[-15:]
-        raise BenchError(f"the cocotb run exited {status}: " + " | ".join(tail))
-    if not results.is_file():
-        raise BenchError("the cocotb run wrote no case records")
+
+    # one build, then the cases in groups side by side
+    script = workdir / "build_cocotb.py"
+    script.write_text(BUILD.format(top=TOP, build=str(build), sources=[str(Path(f).resolve()) for f in sources()]))
+    run_script(script, workdir, env, workdir / "build.log", timeout)
+    script = workdir / "run_cocotb.py"
+    script.write_text(RUNNER.format(top=TOP, build=str(build), sources=[str(Path(f).resolve()) for f in sources()]))
+    groups = [cases[index::GROUPS] for index in range(min(GROUPS, len(cases)))]
+
+    def run_group(index):
+        group_results = workdir / f"cases_{index}.json"
+        group_results.unlink(missing_ok=True)
+        group_env = dict(env, LOGIC_CASES=",".join(groups[index]), LOGIC_RESULTS=str(group_results),
+                         LOGIC_TEST_DIR=str(build / f"group{index}"))
+        with slots.slot():
+            run_script(script, workdir, group_env, workdir / f"cocotb_{index}.log", timeout)
+        if not group_results.is_file():
+            raise BenchError(f"case group {index} wrote no case records")
+        return json.loads(group_results.read_text())
+
+    with concurrent.futures.ThreadPoolExecutor(len(groups)) as pool:
+        by_group = list(pool.map(run_group, range(len(groups))))
+    by_case = {f"{r['case']}@{r['corner']}": r for records in by_group for r in records}
+    results.write_text(json.dumps([by_case[case] for case in cases if case in by_case], indent=1))
     records = json.loads(results.read_text())
     done = [f"{r['case']}@{r['corner']}" for r in records]
     if done != list(cases):
@@ -107,26 +120,47 @@ def run_cases(cases, fits, workdir, timeout=SIM_TIMEOUT):
     return records
 
 
+def run_script(script, workdir, env, log_path, timeout):
+    try:
+        with open(log_path, "w") as handle:
+            status = subprocess.run([sys.executable, str(script)], cwd=workdir, env=env, stdout=handle,
+                                    stderr=subprocess.STDOUT, timeout=timeout).returncode
+    except subprocess.TimeoutExpired as error:
+        raise BenchError(f"{script.name} took over {timeout} s") from error
+    if status != 0:
+        tail = log_path.read_text(errors="replace").splitlines()[-15:]
+        raise BenchError(f"{script.name} exited {status}: " + " | ".join(tail))
+
+
+BUILD = """from cocotb_tools.runner import get_runner
+
+get_runner("icarus").build(sources={sources!r}, hdl_toplevel="{top}", build_dir="{build}", always=True,
+                           timescale=("1ps", "1ps"), build_args=["-g2012"])
+"""
+
 # each case runs in a simulator of its own, since the band register keeps its
 # value through rst_n until the gate reports closed, so a case would otherwise
 # start from the band that the one before it left
-RUNNER = """import json
+RUNNER = """import concurrent.futures
+import json
 import os
 import sys
 import xml.etree.ElementTree as tree
 from cocotb_tools.runner import get_runner
 
+# the build is the one made before the groups started, so this finds it up to date
 runner = get_runner("icarus")
-runner.build(sources={sources!r}, hdl_toplevel="{top}", build_dir="{build}", always=True,
+runner.build(sources={sources!r}, hdl_toplevel="{top}", build_dir="{build}", always=False,
              timescale=("1ps", "1ps"), build_args=["-g2012"])
 records = []
 failed = False
 results = os.environ["LOGIC_RESULTS"]
+test_dir = os.environ["LOGIC_TEST_DIR"]
 for index, case in enumerate(os.environ["LOGIC_CASES"].split(",")):
     part = results + f".{{index}}"
     os.environ.update(LOGIC_CASES=case, LOGIC_RESULTS=part)
     result = runner.test(hdl_toplevel="{top}", test_module="logic_cosim", build_dir="{build}",
-                         test_dir="{build}", results_xml=f"results_{{index}}.xml")
+                         test_dir=test_dir, results_xml=f"results_{{index}}.xml")
     failed = failed or any(True for _ in tree.parse(result).getroot().iter("failure"))
     if os.path.isfile(part):
         records += json.load(open(part))
