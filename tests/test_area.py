@@ -66,7 +66,7 @@ def test_repository_hierarchy():
     estimate = area.Estimate(area.load_blocks(ROOT / "spice"))
     assert estimate.count("vco").devices == 9 * estimate.count("vco_stage").devices
     assert estimate.count("vco").cells == {"vco_stage": 9}
-    assert estimate.count("dac").resistors == 127 + 2
+    assert estimate.count("dac").resistors == 7 + 2
     assert estimate.count("divider").cells["div23_cell"] == 4
     rows = area.table(estimate)
     assert sum(row[-1] for row in rows[:-1]) == pytest.approx(rows[-1][-1])

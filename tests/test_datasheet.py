@@ -10,7 +10,7 @@ _spec = importlib.util.spec_from_file_location("datasheet", ROOT / "scripts" / "
 datasheet = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(datasheet)
 
-CORNERS = ("tt", "ss_hot", "ff_cold")
+CORNERS = ("tt", "ss_hot", "ff_cold", "ss_cold", "ff_hot")
 
 
 def test_margin_of_a_max_row():
