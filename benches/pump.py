@@ -30,19 +30,25 @@ SEEDS = (1, 2, 3, 4, 5)
 SEEDED_CELLS = ("pfd", "charge_pump", "dac")
 WORKERS = 2
 
-# codes 32 to 96 of the lock band must bracket F_LOCK
+# codes 32 to 96 of the lock band must bracket the lock frequency
 WINDOW_CODES = (32, 96)
 KVCO_STEP = 8
-# the band that held 4.0 GHz at each corner in earlier runs, so the search starts there
-FIRST_BAND = {"tt": 11, "ss_hot": 14, "ff_cold": 11}
+# the band plan puts 4.0 GHz in band 11 at tt, and every corner starts there
+FIRST_BAND = 11
 MAX_BAND_STEPS = 16
+N_RANGE = (8, 16)
 
-# spur and stopped-reference run, in reference periods
-SETTLE_CYCLES = 4
+# spur and stopped-reference run, in reference periods; the tone moves by
+# under 0.2 dB between two and four cycles of settling
+SETTLE_CYCLES = 2
 SPUR_CYCLES = 4
 STOP_CYCLES = 8
 AFTER_CYCLES = 1
 DAC_DELAY = 200e-12
+# the pfd decks need a 2 ps limit: at 20 ps and more the pfd stops at its first
+# reference edge at tt, and at 5 ps it did at ff_cold, always with "timestep too
+# small" whatever the integration method or tolerances
+MAX_STEP = 2e-12
 
 HOLD_V = 0.25
 
@@ -138,7 +144,7 @@ def worst(values):
     return max(values)
 
 
-def frequency_error_pct(kvco, excursion, frequency=F_LOCK):
+def frequency_error_pct(kvco, excursion, frequency):
     if not (math.isfinite(kvco) and math.isfinite(excursion)):
         raise ValueError("frequency error needs finite inputs")
     return 100 * abs(kvco) * abs(excursion) / frequency
@@ -183,8 +189,12 @@ def load_resistance(netlist_text, rscale):
     return float(match.group(1)) * scale * rscale
 
 
-def seeded_netlist(text, cells, seed, sigma):
-    """Copy of a netlist with delvtrand drawn at sigma on every device of cells."""
+def seeded_netlist(text, cells, seed, sigma, per_fin=("dac",)):
+    """Copy of a netlist with delvtrand drawn at sigma on every device of cells.
+
+    In the cells of per_fin each fin draws sigma, so a device of n fins takes
+    sigma/sqrt(n), as the dac's weighted bits stand for 2^k units apart.
+    """
     rng = np.random.default_rng(seed)
     joined = re.sub(r"\n\+", " ", text)
     out = []
@@ -200,7 +210,13 @@ def seeded_netlist(text, cells, seed, sigma):
         elif head.startswith(".ends"):
             current = None
         elif current in cells and head[:1] in ("n", "m") and "delvtrand" not in line.lower():
-            line = f"{line} delvtrand={rng.normal(0.0, sigma):.6f}"
+            spread = sigma
+            if current in per_fin:
+                fins = re.findall(r"\bnfin\s*=\s*([\d.]+)", line, re.I)
+                if len(fins) != 1:
+                    raise ValueError(f"{line.split()[0]} has no single nfin")
+                spread = sigma / math.sqrt(float(fins[0]))
+            line = f"{line} delvtrand={rng.normal(0.0, spread):.6f}"
             count += 1
         out.append(line)
     missing = set(cells) - seen
@@ -211,47 +227,77 @@ def seeded_netlist(text, cells, seed, sigma):
     return "\n".join(out) + "\n"
 
 
-def find_lock_band(measure, first=11, target=F_LOCK, steps=MAX_BAND_STEPS):
-    """Band whose window codes bracket target, stepping from first.
+class SlowRing(ValueError):
+    """No band reaches the target: the search ran past the fastest band."""
+
+
+def find_lock_band(measure, first=FIRST_BAND, target=F_LOCK, steps=MAX_BAND_STEPS):
+    """Band whose window codes bracket target, searched from first.
 
     measure(band, codes) returns the frequencies at those codes. The first
-    band is measured at both window codes. After a step the search knows on
-    which side target lies, so it measures the near end first and takes the
-    other only if that end passes target, which saves a ring run a band.
+    band is measured at both window codes. The search then strides away from
+    it by 1, 2 and 4 bands and halves the gap once target lies between a
+    band too slow and a band too fast. Since it knows on which side target
+    lies, it measures the near end of a band first and takes the other only
+    if that end passes target, which saves a ring run a band.
     """
     bottom, top = WINDOW_CODES
+    slow, fast = -1, 16
     band = first
-    tried = set()
     direction = 0
+    stride = 1
     for _ in range(steps):
-        if band in tried or not 0 <= band <= 15:
-            break
-        tried.add(band)
         if direction == 0:
             low, high = measure(band, (bottom, top))
+            passed = None
         elif direction > 0:
             (high,) = measure(band, (top,))
-            if high < target:
-                band += 1
-                continue
-            (low,) = measure(band, (bottom,))
+            passed = high < target
+            if not passed:
+                (low,) = measure(band, (bottom,))
         else:
             (low,) = measure(band, (bottom,))
-            if low > target:
-                band -= 1
-                continue
-            (high,) = measure(band, (top,))
-        if not low < high:
-            raise ValueError(f"band {band} does not rise from code {bottom} to {top}")
-        if low <= target <= high:
-            return band, low, high
-        direction = 1 if high < target else -1
-        band += direction
+            passed = low > target
+            if not passed:
+                (high,) = measure(band, (top,))
+        if passed:
+            too_slow = direction > 0
+        else:
+            if not low < high:
+                raise ValueError(f"band {band} does not rise from code {bottom} to {top}")
+            if low <= target <= high:
+                return band, low, high
+            too_slow = high < target
+        if too_slow:
+            slow, direction = band, 1
+        else:
+            fast, direction = band, -1
+        if slow == 15:
+            raise SlowRing(f"no band reaches {target / 1e9:.2f} GHz at code {top}")
+        if fast == 0:
+            raise ValueError(f"every band runs above {target / 1e9:.2f} GHz at code {bottom}")
+        if fast - slow <= 1:
+            break
+        if slow >= 0 and fast <= 15:
+            band = (slow + fast) // 2
+        else:
+            band = min(15, max(0, band + direction * stride))
+            stride *= 2
     raise ValueError(f"no band brackets {target / 1e9:.2f} GHz between codes {bottom} and {top}")
 
 
 def lock_code(low, high, target=F_LOCK, codes=WINDOW_CODES):
     return codes[0] + (codes[1] - codes[0]) * (target - low) / (high - low)
+
+
+def reachable_n(top, fref=FREF, n_range=N_RANGE):
+    """Largest divider ratio whose N*fref the ring reaches at top."""
+    if not (math.isfinite(top) and top > 0):
+        raise ValueError(f"no top frequency ({top})")
+    n = min(n_range[1], int(math.floor(top / fref * (1 + 1e-9))))
+    if n < n_range[0]:
+        raise ValueError(f"the fastest band reaches {top / 1e9:.3f} GHz, below N = {n_range[0]}")
+    return n
 
 
 # decks
@@ -418,7 +464,7 @@ def clock_points(start, cycles, stop_from=None, stop_cycles=0):
     return points
 
 
-def static_charge_deck(header, netlist, cycles, drop, start=None):
+def static_charge_deck(header, netlist, cycles, drop, n, start=None):
     lines = [
         "pump static charge at zero phase error",
         f".include {header}",
@@ -434,11 +480,11 @@ def static_charge_deck(header, netlist, cycles, drop, start=None):
     clock = clock_points(1e-9, cycles)
     lines += stimulus("ref", "ref", clock) + stimulus("fb", "fb", clock)
     lines += static_level("en", 1) + static_level("guard", 1)
-    lines += static_bits("n", N_LOCK, 5) + static_bits("g", NOMINAL_GAIN, 3)
+    lines += static_bits("n", n, 5) + static_bits("g", NOMINAL_GAIN, 3)
     if start is None:
         return operating_point_deck(lines)
     lines += ["xpfd vdd 0 ref fb up dn pfd"] + initial_conditions(start)
-    lines += [f".tran 1p {1e-9 + cycles * TREF:.6g} 0 5p",
+    lines += [f".tran 1p {1e-9 + cycles * TREF:.6g} 0 {MAX_STEP:.6g}",
               ".control", "run", "wrdata static.txt i(vvc) v(up) v(dn)", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -501,7 +547,7 @@ def ring_conductance(vc_static, vc_ring, r_load):
     return (vc_static - vc_ring) / (r_load * vc_ring)
 
 
-def spur_deck(header, netlist, code, ring_c, ring_g, stop_reference, start=None, data="spur.txt"):
+def spur_deck(header, netlist, code, n, ring_c, ring_g, stop_reference, start=None, data="spur.txt"):
     cycles = SETTLE_CYCLES + SPUR_CYCLES + (STOP_CYCLES + AFTER_CYCLES if stop_reference else 0)
     stop_from = SETTLE_CYCLES + SPUR_CYCLES if stop_reference else None
     lines = [
@@ -523,7 +569,7 @@ def spur_deck(header, netlist, code, ring_c, ring_g, stop_reference, start=None,
     lines += stimulus("ref", "ref", clock_points(start_time, cycles, stop_from, STOP_CYCLES))
     lines += stimulus("fb", "fb", clock_points(start_time, cycles))
     lines += static_level("en", 1) + static_level("guard", 1)
-    lines += static_bits("n", N_LOCK, 5) + static_bits("g", NOMINAL_GAIN, 3)
+    lines += static_bits("n", n, 5) + static_bits("g", NOMINAL_GAIN, 3)
 
     # the lsb pattern steps one clock-to-output after each reference edge and
     # holds while the reference is stopped
@@ -547,9 +593,8 @@ def spur_deck(header, netlist, code, ring_c, ring_g, stop_reference, start=None,
     if start is None:
         return operating_point_deck(lines)
     stop = start_time + cycles * TREF
-    # a 10 ps step limit stopped at the first edge on the bias node vbn
     lines += ["xpfd vdd 0 ref fb up dn pfd"] + initial_conditions(start)
-    lines += [f".tran 1p {stop:.6g} 0 5p",
+    lines += [f".tran 1p {stop:.6g} 0 {MAX_STEP:.6g}",
               ".control", "run", f"wrdata {data} v(vc) v(up) v(dn)", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -557,63 +602,44 @@ def spur_deck(header, netlist, code, ring_c, ring_g, stop_reference, start=None,
 def run_deck(workdir, name, text):
     (workdir / f"{name}.sp").write_text(text)
     with open(workdir / f"{name}.log", "w") as out, slots.slot():
-        code = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, stdout=out, stderr=subprocess.STDOUT).returncode
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=workdir, stdout=out, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = code = os.waitstatus_to_exitcode(status)
+    log(f"pump: {name} took {(usage.ru_utime + usage.ru_stime):.1f} CPU s")
     output = (workdir / f"{name}.log").read_text()
     if code != 0:
         raise RuntimeError(f"{name}: ngspice exit {code}")
     return output
 
 
-def smaller_step(text):
-    return re.sub(r"^(\.tran 1p \S+ 0) 5p$", r"\1 2p", text, flags=re.M)
-
-
-def shunted(text):
-    text = smaller_step(text).replace(" v(vbn)=0.35", "")
-    return text.replace("method=trap", "method=trap rshunt=1e10")
-
-
-# at the first reference edge some corners stop on vbn with "timestep too
-# small" at a 5 ps step (ff_cold at rscale 1.15), and some seeds find no
-# operating point with the vbn nodeset (ss at -40 C); each retry is logged
-RETRIES = (("as written", lambda text: text), ("2 ps step", smaller_step), ("10 GOhm shunt, no vbn nodeset", shunted))
+def failed_solution(output):
+    """The first line of a log that says the solution failed, or None."""
+    match = re.search(r"^.*(timestep too small|no convergence|iteration limit|aborted).*$",
+                      output, re.IGNORECASE | re.MULTILINE)
+    return match.group(0).strip() if match else None
 
 
 def run_transient(workdir, name, text, data, stop):
     path = workdir / data
-    failures = []
-    for label, change in RETRIES:
-        if path.exists():
-            path.unlink()
-        try:
-            run_deck(workdir, name, change(text))
-            t, values = read_wrdata(path, repeated_times=True)
-            if t[-1] < stop * (1 - 1e-6):
-                raise RuntimeError(f"stopped at {t[-1]:.4g} s before {stop:.4g} s")
-        except (RuntimeError, ValueError) as error:
-            failures.append(f"{label}: {error}")
-            log(f"pump: {name} failed ({label}): {error}")
-            continue
-        return t, values
-    raise RuntimeError(f"{name}: every attempt failed ({'; '.join(failures)})")
+    if path.exists():
+        path.unlink()
+    failure = failed_solution(run_deck(workdir, name, text))
+    if failure:
+        raise RuntimeError(f"{name}: {failure}")
+    t, values = read_wrdata(path, repeated_times=True)
+    if t[-1] < stop * (1 - 1e-6):
+        raise RuntimeError(f"{name}: stopped at {t[-1]:.4g} s before {stop:.4g} s")
+    return t, values
 
 
 def start_state(workdir, name, text):
-    """Operating point of an op deck, retried with a shunt and no vbn nodeset."""
     path = workdir / f"{name}_op.txt"
-    failures = []
-    for label, change in (("as written", lambda text: text), ("10 GOhm shunt, no vbn nodeset", shunted)):
-        if path.exists():
-            path.unlink()
-        try:
-            run_deck(workdir, f"{name}_op", change(text).replace(OP_TABLE, path.name))
-            if not path.is_file():
-                raise RuntimeError("no operating point written")
-            return read_operating_point(path.read_text())
-        except (RuntimeError, ValueError) as error:
-            failures.append(f"{label}: {error}")
-            log(f"pump: {name}_op failed ({label}): {error}")
-    raise RuntimeError(f"{name}_op: every attempt failed ({'; '.join(failures)})")
+    if path.exists():
+        path.unlink()
+    run_deck(workdir, f"{name}_op", text.replace(OP_TABLE, path.name))
+    if not path.is_file():
+        raise RuntimeError(f"{name}_op: no operating point written")
+    return read_operating_point(path.read_text())
 
 
 # parts of the bench
@@ -662,37 +688,76 @@ def guard(workdir, header, netlist, vdd):
     }
 
 
-def static_charge(workdir, header, netlist, drop):
-    cycles = 6
+def static_charge(workdir, header, netlist, drop, n):
+    cycles = SETTLE_CYCLES + 2
     stop = 1e-9 + cycles * TREF
-    start = start_state(workdir, "static", static_charge_deck(header, netlist, cycles, drop))
-    text = static_charge_deck(header, netlist, cycles, drop, start)
+    start = start_state(workdir, "static", static_charge_deck(header, netlist, cycles, drop, n))
+    text = static_charge_deck(header, netlist, cycles, drop, n, start)
     t, values = run_transient(workdir, "static", text, "static.txt", stop)
     sink = net_charge(t, values[:, 0], stop - 2 * TREF - 0.5e-9, stop - 0.5e-9) / 2
     return {"static_sink_charge_fc": sink * 1e15, "static_charge_fc": abs(sink) * 1e15}
 
 
+def ring_frequencies(workdir, header, netlist, vdd, jobs):
+    """The ring bench's deck and figures for each (band, code), each run once."""
+    kit_inverter = "INVx1_ASAP7_75t_R" in Path(netlist).read_text()
+    texts = (header, netlist, str(ROOT / "spice" / "vco.sp"), kit_inverter)
+
+    def one(job):
+        band, code = job
+        name = ring.run_name(band, code)
+        text = ring.deck(band, code, *texts)
+        t, values = run_transient(workdir, name, text, f"{name}.txt", ring.T_STOP)
+        try:
+            return ring.figures_of(t, values, vdd, ring.T_STOP)
+        except ValueError as error:
+            raise ValueError(f"{name}: {error}") from error
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        return dict(zip(jobs, pool.map(one, jobs)))
+
+
 def lock_band(workdir, header, netlist, vdd):
+    """Band, code, Kvco, vc and vc's slope a code at the lock point, and N.
+
+    The lock point is N_LOCK*fref. When no band reaches it, it is the largest
+    N*fref that the fastest band reaches, and the log says so.
+    """
+    measured = {}
+
     def measure_codes(band, codes):
-        result = ring.measure(workdir, header, netlist, [(band, code) for code in codes], vdd, WORKERS)
-        frequencies = tuple(result[band, code]["f_hz"] for code in codes)
+        jobs = [(band, code) for code in codes if (band, code) not in measured]
+        if jobs:
+            measured.update(ring_frequencies(workdir, header, netlist, vdd, jobs))
+        frequencies = tuple(measured[band, code]["f_hz"] for code in codes)
         log(f"pump: band {band} " + ", ".join(f"{f / 1e9:.4f}" for f in frequencies) + f" GHz at codes {codes}")
         return frequencies
 
-    band, low, high = find_lock_band(measure_codes, FIRST_BAND.get(os.environ.get("SIGNOFF_CORNER", ""), 11))
-    code = lock_code(low, high)
+    n = N_LOCK
+    try:
+        band, low, high = find_lock_band(measure_codes)
+    except SlowRing:
+        (top,) = measure_codes(15, (WINDOW_CODES[1],))
+        n = reachable_n(top)
+        log(f"pump: no band reaches {F_LOCK / 1e9:.2f} GHz (band 15 runs {top / 1e9:.3f} GHz at code "
+            f"{WINDOW_CODES[1]}), so the static charge, spur and stopped-reference figures below are "
+            f"at N = {n}, {n * FREF / 1e9:.2f} GHz, and not at {F_LOCK / 1e9:.2f} GHz")
+        band, low, high = find_lock_band(measure_codes, 15, n * FREF)
+    target = n * FREF
+    code = lock_code(low, high, target)
     below = max(0, int(math.floor(code)) - KVCO_STEP // 2)
     above = min(127, below + KVCO_STEP)
-    result = ring.measure(workdir, header, netlist, [(band, below), (band, above)], vdd, WORKERS)
-    f_below, f_above = result[band, below]["f_hz"], result[band, above]["f_hz"]
-    vc_below, vc_above = result[band, below]["vc_v"], result[band, above]["vc_v"]
+    measure_codes(band, (below, above))
+    f_below, f_above = measured[band, below]["f_hz"], measured[band, above]["f_hz"]
+    vc_below, vc_above = measured[band, below]["vc_v"], measured[band, above]["vc_v"]
     if not (f_above > f_below and vc_above < vc_below):
         raise ValueError(f"band {band}: codes {below} and {above} do not step frequency up and vc down")
     kvco = (f_above - f_below) / (vc_below - vc_above)
-    share = (F_LOCK - f_below) / (f_above - f_below)
+    share = (target - f_below) / (f_above - f_below)
     code = below + (above - below) * share
     vc_lock = vc_below + (vc_above - vc_below) * share
-    return band, code, kvco, vc_lock, (vc_above - vc_below) / (above - below)
+    log(f"pump: {len(measured)} ring runs")
+    return band, code, kvco, vc_lock, (vc_above - vc_below) / (above - below), n
 
 
 def ring_load(workdir, header, netlist, band, vc):
@@ -702,11 +767,11 @@ def ring_load(workdir, header, netlist, band, vc):
     return values["ring_c"], values["ring_g"]
 
 
-def spur_run(workdir, header, netlist, name, code, load, stop_reference):
+def spur_run(workdir, header, netlist, name, code, n, load, stop_reference):
     cycles = SETTLE_CYCLES + SPUR_CYCLES + (STOP_CYCLES + AFTER_CYCLES if stop_reference else 0)
     stop = 1e-9 + cycles * TREF
-    start = start_state(workdir, name, spur_deck(header, netlist, code, *load, stop_reference))
-    text = spur_deck(header, netlist, code, *load, stop_reference, start, f"{name}.txt")
+    start = start_state(workdir, name, spur_deck(header, netlist, code, n, *load, stop_reference))
+    text = spur_deck(header, netlist, code, n, *load, stop_reference, start, f"{name}.txt")
     t, values = run_transient(workdir, name, text, f"{name}.txt", stop)
     return t, values[:, 0]
 
@@ -739,13 +804,8 @@ def main(match_only=False):
 
     # figures measured before a failure are still printed, and the bench still fails
     try:
-        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            parts = [pool.submit(currents, workdir, header, netlist, r_load),
-                     pool.submit(guard, workdir, header, netlist, vdd)]
-            for part in parts:
-                figures.update(part.result())
-
-        band, code, kvco, vc_ring, slope = lock_band(workdir, header, netlist, vdd)
+        figures.update(guard(workdir, header, netlist, vdd))
+        band, code, kvco, vc_ring, slope, n = lock_band(workdir, header, netlist, vdd)
         dac_code = int(math.floor(code))
         statics = [parse_figures(run_deck(workdir, f"dac_{value}", dac_deck(header, netlist, value)), ["vc_static"])["vc_static"]
                    for value in (dac_code, dac_code + 1)]
@@ -754,11 +814,11 @@ def main(match_only=False):
         ring_dc = ring_conductance(float(np.mean(statics)), vc_lock, r_load)
 
         # vc held at the lock point, so the loop can start from the closed-loop code
-        figures.update(static_charge(workdir, header, netlist, vdd - vc_lock))
+        figures.update(static_charge(workdir, header, netlist, vdd - vc_lock, n))
         load = (ring_c, ring_g + ring_dc)
         log(f"pump: lock band {band}, code {code:.2f}, Kvco {kvco / 1e9:.3f} GHz/V, vc {vc_lock:.4f} V "
             f"({np.mean(statics):.4f} V without the ring), ring load {ring_c * 1e15:.2f} fF and {load[1] * 1e6:.3f} uS")
-        figures.update({"lock_band": band, "lock_code": code, "kvco_hz_per_v": kvco, "vc_lock_v": vc_lock,
+        figures.update({"lock_n": n, "lock_band": band, "lock_code": code, "kvco_hz_per_v": kvco, "vc_lock_v": vc_lock,
                         "ring_load_ff": ring_c * 1e15, "ring_load_us": load[1] * 1e6})
 
         spur_start = 1e-9 + SETTLE_CYCLES * TREF
@@ -766,11 +826,11 @@ def main(match_only=False):
         def seeded(seed):
             path = workdir / f"seed{seed}.spice"
             path.write_text(seeded_netlist(netlist_text, SEEDED_CELLS, seed, sigma))
-            t, vc = spur_run(workdir, header, str(path), f"spur_seed{seed}", dac_code, load, False)
+            t, vc = spur_run(workdir, header, str(path), f"spur_seed{seed}", dac_code, n, load, False)
             return spur_dbc(kvco, tone_amplitude(t, vc, FREF, spur_start, SPUR_CYCLES))
 
         def stopped():
-            t, vc = spur_run(workdir, header, netlist, "stopped", dac_code, load, True)
+            t, vc = spur_run(workdir, header, netlist, "stopped", dac_code, n, load, True)
             stop_start = spur_start + SPUR_CYCLES * TREF
             inside = (t >= spur_start) & (t <= stop_start)
             locked = float(np.mean(vc[inside]))
@@ -786,7 +846,7 @@ def main(match_only=False):
         figures["spur_dbc_nominal"] = spur_nominal
         figures["spur_dbc"] = worst(spurs)
         figures["stopped_ref_excursion_mv"] = excursion * 1e3
-        figures["stopped_ref_error_pct"] = frequency_error_pct(kvco, excursion)
+        figures["stopped_ref_error_pct"] = frequency_error_pct(kvco, excursion, n * FREF)
     finally:
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")

@@ -215,6 +215,20 @@ def test_seeded_netlist_spread_is_sigma():
     assert np.std(values) == pytest.approx(0.015, rel=0.05)
 
 
+def test_seeded_netlist_spread_falls_with_fins_in_the_dac_only():
+    # a 16-fin dac device draws a quarter of sigma, a 16-fin pfd device all of it
+    for cell, spread in (("dac", 0.015 / 4), ("pfd", 0.015)):
+        body = "".join(f"NM{k} a b c d nmos_lvt l=20n nfin=16\n" for k in range(4000))
+        text = pump.seeded_netlist(f".subckt {cell} a b\n{body}.ends\n", (cell,), 1, 0.015)
+        values = [float(line.split("delvtrand=")[1]) for line in text.splitlines() if "delvtrand=" in line]
+        assert np.std(values) == pytest.approx(spread, rel=0.05)
+
+
+def test_seeded_netlist_dac_device_without_fins_fails():
+    with pytest.raises(ValueError):
+        pump.seeded_netlist(NETLIST.replace("l=20n nfin=1", "l=20n"), ("dac",), 1, 0.015)
+
+
 def test_seeded_netlist_missing_cell_fails():
     with pytest.raises(ValueError):
         pump.seeded_netlist(NETLIST, ("pfd", "charge_pump"), 1, 0.015)
@@ -245,14 +259,24 @@ def test_lock_band_found_from_either_side(first):
 
 
 def test_lock_band_search_measures_one_end_of_a_band_passed():
-    # band 6 holds 4.0 GHz; from 3 upward bands 4 and 5 need only code 96,
-    # from 11 downward bands 10 to 7 need only code 32
+    # band 6 holds 4.0 GHz; from 3 upward the search strides to 4 and 6, from
+    # 11 downward to 10, 8 and 4, then halves the gap to 6
     ring = FakeRing()
     pump.find_lock_band(ring, 3, 4.0e9)
-    assert ring.runs == [(3, 32), (3, 96), (4, 96), (5, 96), (6, 96), (6, 32)]
+    assert ring.runs == [(3, 32), (3, 96), (4, 96), (6, 96), (6, 32)]
     ring = FakeRing()
     pump.find_lock_band(ring, 11, 4.0e9)
-    assert ring.runs == [(11, 32), (11, 96)] + [(band, 32) for band in (10, 9, 8, 7, 6)] + [(6, 96)]
+    assert ring.runs == [(11, 32), (11, 96), (10, 32), (8, 32), (4, 32), (4, 96), (6, 96), (6, 32)]
+
+
+def test_lock_band_search_halves_the_gap_after_passing_it():
+    # band 13 holds 5.65 GHz; from 0 the strides reach 1, 3, 7 and 15, then
+    # the search halves 7 to 15 down to 11, 13
+    ring = FakeRing()
+    target = 2.0e9 + 0.3e9 * 13 + 0.6e9 * 64 / 127
+    assert pump.find_lock_band(ring, 0, target)[0] == 13
+    assert ring.runs[:2] == [(0, 32), (0, 96)]
+    assert [band for band, _ in ring.runs][2:] == [1, 3, 7, 15, 15, 11, 11, 13, 13]
 
 
 def test_lock_band_found_at_the_first_band_in_one_pair():
@@ -270,10 +294,30 @@ def test_lock_band_gap_between_bands_fails():
 
 
 def test_lock_band_out_of_range_fails():
-    with pytest.raises(ValueError):
+    with pytest.raises(pump.SlowRing):
         pump.find_lock_band(FakeRing(), 11, 9.0e9)
     with pytest.raises(ValueError):
         pump.find_lock_band(FakeRing(), 3, 1.0e9)
+    try:
+        pump.find_lock_band(FakeRing(), 3, 1.0e9)
+    except pump.SlowRing:
+        pytest.fail("a ring too fast is not a slow ring")
+    except ValueError:
+        pass
+
+
+def test_reachable_n_of_a_slow_ring():
+    # 3.07 GHz reaches N = 12 at 250 MHz, exactly 3.0 GHz reaches 12 too
+    assert pump.reachable_n(3.07e9) == 12
+    assert pump.reachable_n(3.0e9) == 12
+    assert pump.reachable_n(2.99e9) == 11
+    assert pump.reachable_n(5.0e9) == 16
+
+
+@pytest.mark.parametrize("top", [1.9e9, 0.0, float("nan")])
+def test_reachable_n_below_the_range_fails(top):
+    with pytest.raises(ValueError):
+        pump.reachable_n(top)
 
 
 def test_lock_band_that_falls_with_code_fails():
@@ -291,18 +335,19 @@ def test_ring_conductance_from_its_drop():
         pump.ring_conductance(0.50, 0.49, 0.0)
 
 
-# retries
+# solution failures
 
-DECK = ".options itl1=1000 itl2=1000 method=trap\n.nodeset v(up)=0 v(vbn)=0.35\n.tran 1p 3.3e-08 0 5p\n"
+@pytest.mark.parametrize("line", [
+    "doAnalyses: TRAN:  Timestep too small; time = 1.825e-10, timestep = 6.25e-24: trouble with node \"xbias.nb\"",
+    "run simulation(s) aborted",
+    "Warning: no convergence in transient",
+])
+def test_failed_solution_is_found(line):
+    assert pump.failed_solution(f"Note: Starting dynamic gmin stepping\n{line}\nngspice-45 done\n") == line
 
 
-def test_retry_with_a_smaller_step_changes_only_the_step():
-    assert pump.smaller_step(DECK) == DECK.replace("0 5p\n", "0 2p\n")
-
-
-def test_retry_with_a_shunt_drops_only_the_vbn_nodeset():
-    text = pump.shunted(DECK)
-    assert "rshunt=1e10" in text and "v(vbn)" not in text and "v(up)=0" in text and " 0 2p" in text
+def test_clean_log_has_no_failed_solution():
+    assert pump.failed_solution("Note: Dynamic gmin stepping completed\nNo. of Data Rows : 1719\n") is None
 
 
 # start state
@@ -353,10 +398,13 @@ def test_initial_conditions_put_the_pfd_in_reset_at_the_supply():
 
 
 def test_spur_decks_hold_the_pfd_out_of_the_operating_point_only():
-    held = pump.spur_deck("h.spice", "n.spice", 48, 20e-15, 1e-6, False)
+    held = pump.spur_deck("h.spice", "n.spice", 48, 16, 20e-15, 1e-6, False)
     assert "xpfd " not in held and "xup_low 0 vdd vdd up" in held and "xdn_low 0 vdd vdd dn" in held
     assert "print all > " + pump.OP_TABLE in held and ".tran" not in held
-    run = pump.spur_deck("h.spice", "n.spice", 48, 20e-15, 1e-6, False, pump.read_operating_point(OPERATING_POINT), "s.txt")
+    run = pump.spur_deck("h.spice", "n.spice", 48, 12, 20e-15, 1e-6, False, pump.read_operating_point(OPERATING_POINT), "s.txt")
     assert "xpfd vdd 0 ref fb up dn pfd" in run and "xup_low" not in run
     assert ".ic v(xpfd.upb)=7.000000e-01" in run and ".ic v(vc)=4.992349e-01" in run
     assert " uic" not in run and "wrdata s.txt" in run
+    # n = 12 drives bits 2 and 3 high, so their inverters' inputs sit at zero
+    assert "Vn2 n2i 0 {0*vdd}" in run and "Vn3 n3i 0 {0*vdd}" in run and "Vn4 n4i 0 {1*vdd}" in run
+    assert f".tran 1p {1e-9 + 6 * 4e-9:.6g} 0 2e-12" in run
