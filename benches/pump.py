@@ -33,6 +33,9 @@ WORKERS = 2
 # codes 32 to 96 of the lock band must bracket the lock frequency
 WINDOW_CODES = (32, 96)
 KVCO_STEP = 8
+# a ring run settles within three periods of its kick, then counts eight
+RING_SETTLE_PERIODS = 4
+RING_WINDOW_PERIODS = 8
 # the band plan puts 4.0 GHz in band 11 at tt, and every corner starts there
 FIRST_BAND = 11
 MAX_BAND_STEPS = 16
@@ -698,18 +701,35 @@ def static_charge(workdir, header, netlist, drop, n):
     return {"static_sink_charge_fc": sink * 1e15, "static_charge_fc": abs(sink) * 1e15}
 
 
-def ring_frequencies(workdir, header, netlist, vdd, jobs):
-    """The ring bench's deck and figures for each (band, code), each run once."""
+def ring_window(target):
+    """Start and stop of a ring run's counting window, in periods of target."""
+    period = 1 / target
+    return RING_SETTLE_PERIODS * period, (RING_SETTLE_PERIODS + RING_WINDOW_PERIODS) * period
+
+
+def with_stop(text, stop):
+    """The deck with its transient's stop time replaced."""
+    changed, count = re.subn(r"^(\.tran \S+) \S+( 0 \S+)$", rf"\g<1> {stop:.6g}\g<2>", text, flags=re.M)
+    if count != 1:
+        raise ValueError(f"{count} .tran lines in the deck, need one")
+    return changed
+
+
+def ring_frequencies(workdir, header, netlist, vdd, jobs, target):
+    """Frequency and mean vc of the ring bench's deck at each (band, code), each run once."""
     kit_inverter = "INVx1_ASAP7_75t_R" in Path(netlist).read_text()
     texts = (header, netlist, str(ROOT / "spice" / "vco.sp"), kit_inverter)
+    start, stop = ring_window(target)
 
     def one(job):
         band, code = job
         name = ring.run_name(band, code)
-        text = ring.deck(band, code, *texts)
-        t, values = run_transient(workdir, name, text, f"{name}.txt", ring.T_STOP)
+        text = with_stop(ring.deck(band, code, *texts), stop)
+        t, values = run_transient(workdir, name, text, f"{name}.txt", stop)
+        # the deck writes out, two stage phases, vc, the tail and the ring's current
         try:
-            return ring.figures_of(t, values, vdd, ring.T_STOP)
+            return {"f_hz": ring.window_frequency(t, values[:, 0], vdd / 2, start, stop),
+                    "vc_v": ring.window_mean(t, values[:, 3], start, stop)}
         except ValueError as error:
             raise ValueError(f"{name}: {error}") from error
 
@@ -724,16 +744,16 @@ def lock_band(workdir, header, netlist, vdd):
     N*fref that the fastest band reaches, and the log says so.
     """
     measured = {}
+    n = N_LOCK
 
     def measure_codes(band, codes):
         jobs = [(band, code) for code in codes if (band, code) not in measured]
         if jobs:
-            measured.update(ring_frequencies(workdir, header, netlist, vdd, jobs))
+            measured.update(ring_frequencies(workdir, header, netlist, vdd, jobs, n * FREF))
         frequencies = tuple(measured[band, code]["f_hz"] for code in codes)
         log(f"pump: band {band} " + ", ".join(f"{f / 1e9:.4f}" for f in frequencies) + f" GHz at codes {codes}")
         return frequencies
 
-    n = N_LOCK
     try:
         band, low, high = find_lock_band(measure_codes)
     except SlowRing:

@@ -327,6 +327,22 @@ def test_lock_band_that_falls_with_code_fails():
         pump.find_lock_band(falling, 11, 5.5e9)
 
 
+def test_ring_window_follows_the_target_period():
+    assert pump.ring_window(4.0e9) == pytest.approx((1e-9, 3e-9))
+    assert pump.ring_window(2.0e9) == pytest.approx((2e-9, 6e-9))
+
+
+def test_with_stop_changes_only_the_stop_time():
+    text = "ring\n.tran 2e-12 5e-09 0 2e-12\n.end\n"
+    assert pump.with_stop(text, 3e-9) == "ring\n.tran 2e-12 3e-09 0 2e-12\n.end\n"
+
+
+@pytest.mark.parametrize("text", ["ring\n.end\n", ".tran 2e-12 5e-09 0 2e-12\n.tran 2e-12 5e-09 0 2e-12\n"])
+def test_with_stop_needs_one_transient(text):
+    with pytest.raises(ValueError):
+        pump.with_stop(text, 3e-9)
+
+
 def test_ring_conductance_from_its_drop():
     # 10 mV below 0.5 V through 10 kOhm is 1 uA at 0.49 V
     assert pump.ring_conductance(0.50, 0.49, 10e3) == pytest.approx(1e-6 / 0.49)
