@@ -606,8 +606,9 @@ def run_deck(workdir, name, text):
     (workdir / f"{name}.sp").write_text(text)
     with open(workdir / f"{name}.log", "w") as out, slots.slot():
         process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=workdir, stdout=out, stderr=subprocess.STDOUT)
+        # wait4 gives this run's own CPU time, since other runs share the process
         _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = code = os.waitstatus_to_exitcode(status)
+        code = process.returncode = os.waitstatus_to_exitcode(status)
     log(f"pump: {name} took {(usage.ru_utime + usage.ru_stime):.1f} CPU s")
     output = (workdir / f"{name}.log").read_text()
     if code != 0:
