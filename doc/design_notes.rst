@@ -4166,3 +4166,214 @@ line put the start code at 84.439; the settling run then started with
 trials, and still within 0.2 LSB. It held 21.65 ps over the last 32 cycles
 (23.3 ps in run E), with settling and overshoot 4.08 and 17.09 % from the
 model.
+
+Charge pump and DAC benches at five corners
+-------------------------------------------
+
+The DAC now holds bit k as one cell of 2^k fins (commit 4e70440). The dac
+bench draws each transistor's threshold offset at sigma_vt/sqrt(nfin), so
+bit k keeps the statistics of 2^k unit cells apart, and the pump bench's
+spur seeds now draw the DAC's offsets the same way (the PFD's and the
+pump's devices still take sigma_vt each). The pump bench finds its own
+lock point at every corner, runs each deck once, and leaves the pump's
+currents to the pump_match bench.
+
+DAC cells: units apart against weighted bits
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Both DACs went through the same dac bench at tt with the same five seeds:
+the weighted cells at commit 4e70440 (2026-12-24 01:46), and the 127 unit
+cells on a copy of that commit with ``spice/dac.sp`` of commit 91944ff
+(2026-12-24 01:49). The unit-cell figures equal those under "DAC unit cells
+apart" to the printed digit, although the bias cell has gained its filters
+since. A seed draws different offsets for different devices in the two
+DACs, so seed k of one DAC says nothing of seed k of the other.
+
+=======================  ==========  ========
+dac bench, tt            unit cells  weighted
+=======================  ==========  ========
+drop_code0_mv            100.94      100.87
+step_tau_ns              6.458       6.460
+lsb_mv                   2.3599      2.3588
+nominal smallest step    0.957       0.959
+CPU minutes              10.57       1.88
+=======================  ==========  ========
+
+Steps in LSB of each seed's own end-point line. Near a carry means within
+two codes of 32, 64 or 96.
+
+====  ==========  ==========  ==========  ==========  ==========
+seed  units: min  units: max  weighted:   weighted:   weighted:
+                  near carry  min         min near    max near
+                                          carry       carry
+====  ==========  ==========  ==========  ==========  ==========
+1     0.302       1.643       0.572       0.572       1.288
+2     0.869       1.405       0.073       0.073       0.999
+3     0.766       2.613       -1.632      -1.632      1.153
+4     0.871       1.536       0.529       0.934       1.875
+5     0.662       2.301       0.523       0.892       1.659
+====  ==========  ==========  ==========  ==========  ==========
+
+The weighted DAC meets dn_headroom, vc_pole and dac_carry_step (1.875 LSB)
+and misses dac_monotonic at tt: seed 3 falls 1.632 LSB from code 63 to 64,
+and seed 2 rises only 0.073 LSB there. Seed 3 draws -5.3 mV on the 64-fin
+sink of bit 6, 2.8 times its sigma of 1.9 mV, so bit 6 sinks less than bits
+0 to 5 together. A unit sink moves about 10 % for one sigma of threshold
+(15 mV against the 0.15 V across its degeneration), which gives the step at
+63/64 a spread of about 1 LSB in either DAC, so a step below zero is
+expected in about one seed of five. The unit-cell DAC's seeds happened to
+give every step near a carry above 0.83 LSB. Meeting the row with margin
+needs a smaller spread of the sinks (more fins a unit or more voltage
+across the degeneration), which is not done here.
+
+Pump bench
+~~~~~~~~~~
+
+Lock point
+   The search starts at band 11 at every corner, measures both window
+   codes (32 and 96) there, then strides by 1, 2 and 4 bands toward
+   4.0 GHz and halves the gap once it lies between a band too slow and one
+   too fast. On a new band it measures the window end nearer the target
+   first. A pair of codes 8 apart about the interpolated code then gives
+   the lock code and the local Kvco. Each ring run is the ring bench's
+   deck with gmin stepping, run once, for four settling and eight counted
+   periods of the lock frequency (3 ns at 4.0 GHz, in place of 5 ns). Over
+   the eight ss_cold runs the frequency counted from 1 to 3 ns differed
+   from that from 2 to 5 ns by at most 31 ppm, and mean vc by 0.01 mV,
+   because the ring settles within three periods of its kick.
+
+No band at 4.0 GHz
+   When the search passes band 15 below the target, the lock point
+   becomes the largest N*fref that band 15 reaches at code 96, and the
+   static-charge, spur and stopped-reference decks run at that N. The
+   log says so in one line, and the bench prints ``lock_n``. At ss_cold
+   band 15 runs 3.072 GHz at code 96, so these figures are at N = 12 and
+   3.0 GHz, not at 4.0 GHz.
+
+Decks run once
+   The retries at a 2 ps step and with a 10 GOhm shunt are gone, and a
+   deck that stops fails the bench. The PFD decks keep a 2 ps maximum
+   step. At 20 ps and at 80 ps the static-charge deck at tt stopped at
+   the first reference edge (1.0312 ns) with "timestep too small", under
+   trap or gear and whatever reltol, vntol, trtol, gmin, itl4 or rshunt,
+   and so did a deck of the PFD alone with its two kit-inverter drivers,
+   and one of the PFD's UP half alone (evaluate stage and output
+   inverter). ngspice names the first node of its matrix (``xbias.nb``
+   with the bias in the deck, ``ref`` without it), while the bias nodes
+   stay put to 1 uV. At 10 ps the tt deck runs. In the pump_match deck
+   at ff_cold, source stepping ends with every node at NaN. Both point to
+   the device model's evaluation at some bias, not to the bias cell. Not
+   mended, so the PFD decks take 2 ps at every corner.
+
+Settling
+   The spur and stopped-reference decks settle for two reference cycles
+   in place of four, and the static-charge deck runs four cycles in place
+   of six. In the tt runs of four settling cycles the tone measured from
+   the second cycle on was within 0.2 dB of that from the fourth on for
+   every seed (0.02 dB for the worst seed).
+
+Currents
+   The pump bench no longer runs the currents deck, since the pump_match
+   bench runs the same deck and prints the same figures (Iu*R_L, the gain
+   ratios and every mismatch).
+
+Runs
+~~~~
+
+Every run is ``signoff sim signoff/farin.toml BENCH --corner C`` on
+2026-12-24, one bench at a time, with other benches on the machine beside
+it (load average 8 to 12), so the CPU minutes read up to a quarter above
+those of a quiet machine. The pump runs at ss_hot and ff_hot are from
+commit b468c51, those at tt, ff_cold and ss_cold from commit 9d77ade, whose
+bench differs only in a comment. The pump_match and dac benches are the
+same in both. The dac run at tt is the one of commit 4e70440 above, since
+the dac bench is unchanged. Every deck ran once and cleanly at every
+corner.
+
+=============================  =========  =========  =========  =========  =========
+pump bench                     tt         ss_hot     ff_cold    ss_cold    ff_hot
+=============================  =========  =========  =========  =========  =========
+guard cut-off UP (ps)          128.0      176.5      93.2       168.2      99.8
+guard cut-off DN (ps)          141.6      195.1      104.8      182.5      113.5
+static charge, sink (fC)       0.282      0.173      0.231      0.166      0.391
+lock N                         16         16         16         12         16
+lock band, code                11, 64.4   14, 87.0   8, 85.2    15, 82.9   4, 39.6
+Kvco (GHz/V)                   1.862      1.080      3.947      2.504      2.860
+vc at lock (V)                 0.4449     0.3673     0.4181     0.3883     0.5217
+ring runs                      4          7          7          8          8
+spur seed 1 (dBc)              -51.7      -58.6      -43.0      -70.2      -47.2
+spur seed 2 (dBc)              -62.8      -70.7      -59.6      -67.0      -55.4
+spur seed 3 (dBc)              -51.9      -59.6      -44.4      -64.1      -46.1
+spur seed 4 (dBc)              -73.4      -88.4      -75.2      -62.1      -64.1
+spur seed 5 (dBc)              -57.5      -65.7      -51.3      -88.5      -49.9
+spur, no mismatch (dBc)        -66.1      -76.6      -61.1      -69.2      -60.6
+ref_spur, worst seed (dBc)     -51.7      -58.6      -43.0      -62.1      -46.1
+stopped reference error (%)    0.042      0.030      0.090      0.076      0.076
+=============================  =========  =========  =========  =========  =========
+
+Every pump row is met at every corner (ref_spur at most -35 dBc,
+pump_guard_cutoff at most 200 ps, pump_static_charge at most 0.5 fC,
+pump_stopped_reference at most 0.7 %). The ss_cold column of the last
+three rows is at N = 12 and 3.0 GHz, as the log says. The DN cut-off at
+ss_hot keeps 4.9 ps. At ff_cold the search now stops at band 8 (code 85.2,
+3.95 GHz/V) where it used to take band 9 (code 57.7, 3.02 GHz/V), so its
+worst spur is 7 dB higher than before and keeps 8 dB to the limit.
+
+==========================  =======  =======  =======  =======  =======
+pump_match bench            tt       ss_hot   ff_cold  ss_cold  ff_hot
+==========================  =======  =======  =======  =======  =======
+Iu*R_L, k = 4 (mV)          6.108    6.044    6.328    5.531    6.950
+mismatch N = 8, top (%)     1.10     3.91     0.71     0.41     4.70
+mismatch N = 16, top (%)    0.91     2.79     0.60     0.28     3.71
+gain ratios k = 0, 7 (/7)   3.17     3.28     3.16     3.15     3.30
+                            9.65     9.49     9.71     9.66     9.55
+==========================  =======  =======  =======  =======  =======
+
+pump_match_top_n8 keeps 0.30 % at ff_hot.
+
+==========================  =======  =======  =======  =======  =======
+dac bench                   tt       ss_hot   ff_cold  ss_cold  ff_hot
+==========================  =======  =======  =======  =======  =======
+drop_code0_mv               100.87   98.20    104.83   93.54    110.23
+step_tau_ns                 6.460    8.502    4.684    8.506    4.677
+lsb_mv                      2.359    2.269    2.462    2.201    2.547
+smallest step (LSB)         -1.632   -1.566   -1.628   -1.900   -1.341
+largest near a carry (LSB)  1.875    1.859    1.874    1.971    1.784
+==========================  =======  =======  =======  =======  =======
+
+dn_headroom, vc_pole and dac_carry_step are met at every corner, vc_pole
+by 0.09 ns at ss_cold and 0.10 ns at ss_hot. dac_monotonic is missed at
+every corner, always by seed 3 at the 63 to 64 carry.
+
+CPU minutes a corner
+~~~~~~~~~~~~~~~~~~~~
+
+==========  =====  ======  =======  =======  ======
+bench       tt     ss_hot  ff_cold  ss_cold  ff_hot
+==========  =====  ======  =======  =======  ======
+pump        5.81   7.60    7.57     7.78     7.27
+pump_match  1.40   0.59    1.04     1.05     0.96
+dac         1.88   1.16    2.77     2.66     2.67
+together    9.09   9.35    11.38    11.49    10.90
+==========  =====  ======  =======  =======  ======
+
+The pump bench alone took 11.7 to 21.6 CPU minutes a corner with the
+unit-cell DAC, and 5.59 at tt with the weighted DAC before these changes.
+Of the pump bench's time at a corner, the ring runs take 1.3 to 3.1 CPU
+minutes (4 to 8 runs of about 20 to 33 CPU seconds), the five seeds 2.7
+to 3.3, and the guard, static-charge and stopped-reference decks with the
+operating points the rest. The pump_match deck spends most of its time in
+gmin stepping at the start of each of its 16 sweeps. Source stepping took
+it from 77.5 to 16.1 CPU seconds at tt, but at ff_cold it ended with every
+node at NaN, so the deck keeps gmin stepping.
+
+Open
+~~~~
+
+* dac_monotonic is missed at every corner with the weighted DAC (seed 3,
+  -1.34 to -1.90 LSB at 63/64).
+* No band reaches 4.0 GHz at ss_cold, so the pump's figures there are at
+  N = 12 and 3.0 GHz.
+* The PFD decks stop at a maximum step of 5 ps or more (see "Decks run
+  once"), which keeps them at 2 ps and costs about half of the pump
+  bench's time.
