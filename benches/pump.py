@@ -738,12 +738,30 @@ def ring_frequencies(workdir, header, netlist, vdd, jobs, target):
         return dict(zip(jobs, pool.map(one, jobs)))
 
 
-def lock_band(workdir, header, netlist, vdd):
-    """Band, code, Kvco, vc and vc's slope a code at the lock point, and N.
+def search_lock_point(measure, lock_at=lambda n: None):
+    """Lock band, its window frequencies and N.
 
     The lock point is N_LOCK*fref. When no band reaches it, it is the largest
-    N*fref that the fastest band reaches, and the log says so.
+    N*fref that band 15 reaches at its top window code, and the log says so.
+    lock_at(n) is called before the search at each N.
     """
+    n = N_LOCK
+    lock_at(n)
+    try:
+        band, low, high = find_lock_band(measure, target=n * FREF)
+    except SlowRing:
+        (top,) = measure(15, (WINDOW_CODES[1],))
+        n = reachable_n(top)
+        log(f"pump: no band reaches {F_LOCK / 1e9:.2f} GHz (band 15 runs {top / 1e9:.3f} GHz at code "
+            f"{WINDOW_CODES[1]}), so the static charge, spur and stopped-reference figures below are "
+            f"at N = {n}, {n * FREF / 1e9:.2f} GHz, and not at {F_LOCK / 1e9:.2f} GHz")
+        lock_at(n)
+        band, low, high = find_lock_band(measure, 15, n * FREF)
+    return band, low, high, n
+
+
+def lock_band(workdir, header, netlist, vdd):
+    """Band, code, Kvco, vc and vc's slope a code at the lock point, and N."""
     measured = {}
     n = N_LOCK
 
@@ -755,15 +773,11 @@ def lock_band(workdir, header, netlist, vdd):
         log(f"pump: band {band} " + ", ".join(f"{f / 1e9:.4f}" for f in frequencies) + f" GHz at codes {codes}")
         return frequencies
 
-    try:
-        band, low, high = find_lock_band(measure_codes)
-    except SlowRing:
-        (top,) = measure_codes(15, (WINDOW_CODES[1],))
-        n = reachable_n(top)
-        log(f"pump: no band reaches {F_LOCK / 1e9:.2f} GHz (band 15 runs {top / 1e9:.3f} GHz at code "
-            f"{WINDOW_CODES[1]}), so the static charge, spur and stopped-reference figures below are "
-            f"at N = {n}, {n * FREF / 1e9:.2f} GHz, and not at {F_LOCK / 1e9:.2f} GHz")
-        band, low, high = find_lock_band(measure_codes, 15, n * FREF)
+    def lock_at(ratio):
+        nonlocal n
+        n = ratio
+
+    band, low, high, n = search_lock_point(measure_codes, lock_at)
     target = n * FREF
     code = lock_code(low, high, target)
     below = max(0, int(math.floor(code)) - KVCO_STEP // 2)

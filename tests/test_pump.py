@@ -306,6 +306,36 @@ def test_lock_band_out_of_range_fails():
         pass
 
 
+def test_lock_point_of_a_ring_that_reaches_4_ghz():
+    ring = FakeRing()
+    targets = []
+    band, low, high, n = pump.search_lock_point(ring, targets.append)
+    assert (band, n, targets) == (6, 16, [16])
+    assert low <= 4.0e9 <= high
+
+
+def test_lock_point_of_a_slow_ring_moves_to_the_largest_n_reached():
+    # band 15 tops at 3.07 GHz, so N = 12 and 3.0 GHz, found in band 15 again
+    class Slow(FakeRing):
+        def __call__(self, band, codes):
+            return tuple(f * 3.07e9 / (2.0e9 + 0.3e9 * 15 + 0.6e9 * 96 / 127) for f in super().__call__(band, codes))
+    ring = Slow()
+    targets = []
+    band, low, high, n = pump.search_lock_point(ring, targets.append)
+    assert (n, targets) == (12, [16, 12])
+    assert low <= 3.0e9 <= high
+    # the bench caches its ring runs, so the repeats of code 96 cost nothing
+    assert ring.runs[-3:] == [(15, 96), (15, 32), (15, 96)]
+
+
+def test_lock_point_of_a_ring_below_n_8_fails():
+    class Slower(FakeRing):
+        def __call__(self, band, codes):
+            return tuple(f / 4 for f in super().__call__(band, codes))
+    with pytest.raises(ValueError):
+        pump.search_lock_point(Slower())
+
+
 def test_reachable_n_of_a_slow_ring():
     # 3.07 GHz reaches N = 12 at 250 MHz, exactly 3.0 GHz reaches 12 too
     assert pump.reachable_n(3.07e9) == 12
