@@ -4255,22 +4255,24 @@ Decks run once
    deck that stops fails the bench. The PFD decks keep a 2 ps maximum
    step. At 20 ps and at 80 ps the static-charge deck at tt stopped at
    the first reference edge (1.0312 ns) with "timestep too small", under
-   trap or gear and whatever reltol, vntol, trtol, gmin, itl4 or rshunt,
-   and so did a deck of the PFD alone with its two kit-inverter drivers,
-   and one of the PFD's UP half alone (evaluate stage and output
-   inverter). ngspice names the first node of its matrix (``xbias.nb``
-   with the bias in the deck, ``ref`` without it), while the bias nodes
-   stay put to 1 uV. At 10 ps the tt deck runs. In the pump_match deck
-   at ff_cold, source stepping ends with every node at NaN. Both point to
-   the device model's evaluation at some bias, not to the bias cell. Not
-   mended, so the PFD decks take 2 ps at every corner.
+   trap or gear and whatever reltol, vntol, trtol, gmin, itl4 or rshunt.
+   So did a deck of the PFD alone with its two kit-inverter drivers, also
+   with its DN half, its keepers, its arming stages or its reset path
+   taken out. It ran only without the evaluate stages or without the
+   output inverters. ngspice names the first node of its matrix
+   (``xbias.nb`` with the bias in the deck, ``ref`` without it), while
+   the bias nodes stay put to 1 uV. At 10 ps the tt deck runs. In the
+   pump_match deck at ff_cold, source stepping ends with every node at
+   NaN. Both suggest that the device model's evaluation fails at some
+   bias, and that the bias cell is not the cause. Not mended, so the PFD
+   decks take 2 ps at every corner.
 
 Settling
    The spur and stopped-reference decks settle for two reference cycles
    in place of four, and the static-charge deck runs four cycles in place
-   of six. In the tt runs of four settling cycles the tone measured from
-   the second cycle on was within 0.2 dB of that from the fourth on for
-   every seed (0.02 dB for the worst seed).
+   of six. In the tt run of four settling cycles the tone measured from
+   the second cycle on was within 0.15 dB of that from the fourth on for
+   seeds 1, 3 and 4 and the nominal run (0.02 dB for seed 3, the worst).
 
 Currents
    The pump bench no longer runs the currents deck, since the pump_match
@@ -4284,9 +4286,11 @@ Every run is ``signoff sim signoff/farin.toml BENCH --corner C`` on
 2026-12-24, one bench at a time, with other benches on the machine beside
 it (load average 8 to 12), so the CPU minutes read up to a quarter above
 those of a quiet machine. The pump runs at ss_hot and ff_hot are from
-commit b468c51, those at tt, ff_cold and ss_cold from commit 9d77ade, whose
-bench differs only in a comment. The pump_match and dac benches are the
-same in both. The dac run at tt is the one of commit 4e70440 above, since
+commit b468c51 and those at tt and ff_cold from commit 9d77ade, whose bench
+differs only in a comment. The run at ss_cold is from commit 97b5511, which
+moved the lock-point search into a function of its own, and printed the
+same figures as the run of 9d77ade there (7.78 CPU minutes). The pump_match
+and dac benches are the same in all three. The dac run at tt is the one of commit 4e70440 above, since
 the dac bench is unchanged. Every deck ran once and cleanly at every
 corner.
 
@@ -4351,10 +4355,10 @@ CPU minutes a corner
 ==========  =====  ======  =======  =======  ======
 bench       tt     ss_hot  ff_cold  ss_cold  ff_hot
 ==========  =====  ======  =======  =======  ======
-pump        5.81   7.60    7.57     7.78     7.27
+pump        5.81   7.60    7.57     7.31     7.27
 pump_match  1.40   0.59    1.04     1.05     0.96
 dac         1.88   1.16    2.77     2.66     2.67
-together    9.09   9.35    11.38    11.49    10.90
+together    9.09   9.35    11.38    11.02    10.90
 ==========  =====  ======  =======  =======  ======
 
 The pump bench alone took 11.7 to 21.6 CPU minutes a corner with the
