@@ -49,7 +49,7 @@ Cwqbb qbb vss {cwire*cscale}
 .control
 set noaskquit
 let ncyc = 25
-tran 1p 102n
+tran 4p 102n
 let tend_ns = time[length(time)-1]*1e9
 let vh = vsup/2
 let skew = vector(ncyc)
@@ -106,5 +106,9 @@ meas tran qlow_max max v(qb) from=13.5n to=16.9n
 let q_swing_pct = 100*(qhigh_min - qlow_max)/vsup
 
 print offset_ps flips q_first q_last clk_to_q_ps clk_to_q_min_ps q_swing_pct tend_ns
+
+* cpu time of this ngspice process from the kernel
+* ngspice's own analysis timers read wall time in this build.
+shell python3 -c "import os; stat = lambda p: open('/proc/%d/stat' % p).read().rsplit(')', 1); up = lambda p: p if stat(p)[0].endswith('(ngspice') else up(int(stat(p)[1].split()[1])); f = stat(up(os.getppid()))[1].split(); print(chr(10) + 'cpu_minutes', '=', round((int(f[11]) + int(f[12])) / os.sysconf('SC_CLK_TCK') / 60, 3))"
 .endc
 .end

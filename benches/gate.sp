@@ -49,7 +49,8 @@ let vh = vsup/2
 let vlo = 0.1*vsup
 let vhi = 0.9*vsup
 let tstop = 76*t0
-tran 1p $&tstop 0 1p uic
+let tstep = t0/50
+tran $&tstep $&tstop 0 $&tstep uic
 let tend = time[length(time)-1]
 if tend < 0.999*tstop
   echo "error: run stopped at $&tend"
@@ -176,5 +177,9 @@ print duty_pct
 meas tran tc1 when v(clk)=$&vh rise=1 td=$&wa
 let delay_ps = (tu1 - tc1)*1e12
 print delay_ps
+
+* cpu time of this ngspice process from the kernel
+* ngspice's own analysis timers read wall time in this build.
+shell python3 -c "import os; stat = lambda p: open('/proc/%d/stat' % p).read().rsplit(')', 1); up = lambda p: p if stat(p)[0].endswith('(ngspice') else up(int(stat(p)[1].split()[1])); f = stat(up(os.getppid()))[1].split(); print(chr(10) + 'cpu_minutes', '=', round((int(f[11]) + int(f[12])) / os.sysconf('SC_CLK_TCK') / 60, 3))"
 .endc
 .end

@@ -184,5 +184,9 @@ print up_p20_ps dn_p20_ps up_m20_ps dn_m20_ps
 print run_end_min_ns
 print reset_pulse_ps pump_on_up_ps pump_on_dn_ps reset_margin_ps
 print pump_gain_1ps_pct pump_q_p20_fc pump_q_m20_fc
+
+* cpu time of this ngspice process from the kernel
+* ngspice's own analysis timers read wall time in this build.
+shell python3 -c "import os; stat = lambda p: open('/proc/%d/stat' % p).read().rsplit(')', 1); up = lambda p: p if stat(p)[0].endswith('(ngspice') else up(int(stat(p)[1].split()[1])); f = stat(up(os.getppid()))[1].split(); print(chr(10) + 'cpu_minutes', '=', round((int(f[11]) + int(f[12])) / os.sysconf('SC_CLK_TCK') / 60, 3))"
 .endc
 .end
