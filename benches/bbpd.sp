@@ -49,7 +49,7 @@ Cwqbb qbb vss {cwire*cscale}
 .control
 set noaskquit
 let ncyc = 25
-tran 4p 102n
+tran 2p 102n
 let tend_ns = time[length(time)-1]*1e9
 let vh = vsup/2
 let skew = vector(ncyc)

@@ -4,7 +4,7 @@ pfd pulse widths and linearity around zero phase error
 .param refdel=1n refwid={tper/2-20p} refper={tper}
 .param fbdel={1n+skew} fbwid={tper/2-20p} fbper={tper}
 .csparam vsup={vdd}
-.option method=trap
+.option method=trap klu
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -81,8 +81,8 @@ while k < 7
   let sk = skews[k]
   alterparam skew = $&sk
   reset
-  tran 1p 10n
-  let tend[k] = time[length(time)-1]
+  tran 1p 8.5n
+  let tend[k] = 8.5n - time[length(time)-1]
   let ur = -1
   let uf = -1
   let dr = -1
@@ -113,8 +113,8 @@ alterparam fbdel = 0.5n
 alterparam fbwid = 100n
 alterparam fbper = 200n
 reset
-tran 1p 10n
-let tend[7] = time[length(time)-1]
+tran 1p 5.6n
+let tend[7] = 5.6n - time[length(time)-1]
 meas tran tup when v(up)=$&vh rise=last
 let tbase = tup - 20p
 let tplat = tup + 120p
@@ -131,8 +131,8 @@ alterparam refdel = 0.5n
 alterparam refwid = 100n
 alterparam refper = 200n
 reset
-tran 1p 10n
-let tend[8] = time[length(time)-1]
+tran 1p 5.6n
+let tend[8] = 5.6n - time[length(time)-1]
 meas tran tdn when v(dn)=$&vh rise=last
 let tbase = tdn - 20p
 let tplat = tdn + 120p
@@ -158,7 +158,7 @@ let up_p20_ps = wup[1]*1e12
 let dn_p20_ps = wdn[1]*1e12
 let up_m20_ps = wup[2]*1e12
 let dn_m20_ps = wdn[2]*1e12
-let run_end_min_ns = vecmin(tend)*1e9
+let runs_short = mean(tend gt 1p)*length(tend)
 
 * reset pulse against the pump's turn-on and the acquisition flop's hold
 let reset_pulse_ps = wup[0]*1e12
@@ -181,7 +181,7 @@ print up_ps dn_ps updn_mismatch_ps net_zero_ps
 print gain_p20 gain_m20 lin_err_p20_ps lin_err_m20_ps
 print gain_p5 gain_m5 gain_p1 gain_m1
 print up_p20_ps dn_p20_ps up_m20_ps dn_m20_ps
-print run_end_min_ns
+print runs_short
 print reset_pulse_ps pump_on_up_ps pump_on_dn_ps reset_margin_ps
 print pump_gain_1ps_pct pump_q_p20_fc pump_q_m20_fc
 
