@@ -3,7 +3,9 @@ bbpd offset by a 1 ps vernier sweep, and clock to q
 .param lead0=12p
 .csparam vsup={vdd}
 .csparam tper={tper}
-.option method=trap
+* The default chgtol of 10 fC hides the fF-scale node charges from the step
+* control, and the run then stopped at one corner or another.
+.option method=trap chgtol=1e-16
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -49,7 +51,7 @@ Cwqbb qbb vss {cwire*cscale}
 .control
 set noaskquit
 let ncyc = 25
-tran 2p 102n
+tran 4p 102n
 let tend_ns = time[length(time)-1]*1e9
 let vh = vsup/2
 let skew = vector(ncyc)

@@ -1,7 +1,9 @@
 divider ratio, duty and power, every N in one transient
 .include spice/divider.sp
 .csparam vsup={vdd}
-.option method=trap klu
+* The default chgtol of 10 fC hides the fF-scale node charges from the step
+* control, and the run then stopped at one corner or another.
+.option method=trap klu chgtol=1e-16
 
 * segments of the input clock
 * N = 8 to 16 at 1.2 N fref, then N = 16 at 2 GHz. A segment holds four and a
