@@ -1,9 +1,7 @@
 divider ratio, duty and power, every N in one transient
 .include spice/divider.sp
 .csparam vsup={vdd}
-* The default chgtol of 10 fC hides the fF-scale node charges from the step
-* control, and the run then stopped at one corner or another.
-.option method=trap klu chgtol=1e-16
+.option method=trap klu
 
 * segments of the input clock
 * N = 8 to 16 at 1.2 N fref, then N = 16 at 2 GHz. A segment holds four and a
@@ -59,9 +57,10 @@ Xload3 vss vdd out ld3 INVx1_ASAP7_75t_R
 set noaskquit
 let vh = vsup/2
 
-* 50 steps a cycle of the fastest clock
+* 100 steps a cycle of the fastest clock
+* At 50 a cycle the run stopped at ff_cold with a time step too small on clk.
 * The dynamic chain has no dc operating point, so the run starts from rest.
-let tstep = 1/(50*f8)
+let tstep = 1/(100*f8)
 tran $&tstep $&tend uic
 let runs_short = (tend - time[length(time)-1]) gt 1p
 

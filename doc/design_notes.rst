@@ -4166,3 +4166,124 @@ line put the start code at 84.439; the settling run then started with
 trials, and still within 0.2 LSB. It held 21.65 ps over the last 32 cycles
 (23.3 ps in run E), with settling and overshoot 4.08 and 17.09 % from the
 model.
+
+Small-block decks at five corners
+---------------------------------
+
+The divider, pfd, bbpd, gate and bias decks were cut to fit 13 CPU minutes
+a corner together and run once at each of the five corners. Every run below
+is ``signoff sim signoff/farin.toml BENCH --corner C`` on 2026-12-24, on the
+commit named in its table, with the machine shared by other benches.
+
+Divider deck
+~~~~~~~~~~~~
+
+The divider deck runs every ratio in one transient from rest. The input
+clock is ten pulse sources in series, one a segment, each with its own
+period and a pulse count, so the clock changes frequency without a gap at
+each segment start. The ratio bits are piecewise-linear sources that step
+with 20 ps edges at the same instants.
+
+=======  =======  ============================  ===================================
+segment  N        input clock                   length
+=======  =======  ============================  ===================================
+0 to 8   8 to 16  1.2 N fref (2.4 to 4.8 GHz)   4.5 output periods (5.5 for N = 8)
+9        16       2 GHz                         4.5 output periods (36 ns)
+=======  =======  ============================  ===================================
+
+Each segment is judged on three output periods from the first rising edge
+found half an output period after its start. The output period in progress at
+a bit change may count with the old bits or the old clock, and the retiming
+flop passes an edge some input periods after the chain, so half an output
+period (at least four input periods) is left before the first edge used.
+Since the first edge falls within one period of that point, four and a half
+periods always hold the four edges, whatever the output's phase. An output
+period that is not N input periods within 0.25, or an edge past the
+segment's end, is a count error. Power is the divider supply's mean over the
+three judged periods at N = 16 and 4.8 GHz.
+
+The transistor models give the truncation control nothing to act on, so the
+step stays at its maximum through every edge (no rejected time point in a
+25 ns run at tt). At 50 steps a cycle of the 4.8 GHz clock (4.17 ps) the
+deck ran at tt, ss_hot and ss_cold and gave the same figures as the old
+separate runs, at 6.8 CPU minutes, but at ff_cold it stopped with a time step
+too small on clk at 3.593 ns. The deck now steps at 100 a cycle (2.08 ps),
+close to the 2 ps of the old runs, which had run at every corner they met.
+
+Attempts at ff_cold with 4.17 ps steps (scratch decks to 6 ns unless named):
+
+======================================================  ==============================
+change                                                  result
+======================================================  ==============================
+none                                                    stops at 3.593 ns, clk
+itl4 = 100, reltol = 1e-4, trtol = 100                  stops at 3.593 ns, clk
+abstol = 1e-10 with vntol = 1e-5, or gmin = 1e-10       stops at 3.593 ns, clk
+clock source resistor at 1 mOhm                         stops at 4.030 ns, clk
+5 fF on clk, or no wire capacitor on clk                stops at 1.093 or 2.380 ns, clk
+Sparse in place of KLU                                  stops at 3.593 ns, clk
+gear (whole deck, all corners)                          stops at tt (6.560 ns), ss_cold
+                                                        (3.668 ns) and ff_cold (36.44 ns)
+chgtol = 1e-16 C (whole deck)                           stops at ff_cold at 78.93 ns
+======================================================  ==============================
+
+The step always collapses to about 5e-24 s, and neither the iteration limit
+nor the tolerances move the stop, so Newton finds no solution from the last
+accepted point at any step. The cause is not isolated. The stops move with
+every change of the step sequence, so a deck that runs at one step can stop
+at another.
+
+PFD deck
+~~~~~~~~
+
+The pfd deck keeps its nine runs and its 1 ps step. The skew runs now end at
+8.5 ns, where their charge window closes, and the turn-on runs at 5.6 ns,
+past the pump's half-current point, and the deck uses KLU, which gave the
+same figures to every printed digit at tt. ``runs_short`` replaces the
+earliest end time.
+
+The dead-zone figure compares charges 2 ps apart and moves with the step
+(pfd deck, tt):
+
+=============================  =========================
+step                           pump_gain_1ps_pct, %
+=============================  =========================
+0.5 ps                         100.73
+1 ps                           99.16
+2 ps                           86.74
+4 ps                           135.56
+4 ps, chgtol = 1e-16 C         83.70
+2 ps, chgtol = 1e-16 C         stops at 7.0 ns (vvc#branch)
+=============================  =========================
+
+The reset pulse and margin moved by under 0.5 ps between 1 and 4 ps. A deck
+that judged the skews in one transient, side by side on one time grid, would
+compare the charges without the step's noise.
+
+Sampling flop and gate decks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bbpd deck steps at 4 ps. At 4 ps it stopped at ff_cold on refs (7.026
+ns), and at 2 ps at ss_cold on vss#branch (20.99 ns). Gear at 4 ps stopped
+at ff_cold, and xmu down to 0.4 or 2 and 10 fF on the source nodes did not
+help there. With chgtol at 1e-16 C the deck ran at all five corners at 4 ps
+and gave the offset of the 1 ps runs within 0.05 ps.
+
+The gate deck steps at a fiftieth of its clock period (5 ps). At tt the
+shortest phase came out 124.56 ps against 124.86 ps at 1 ps.
+
+Bias deck
+~~~~~~~~~
+
+The bias deck measures in a control section, since its ``.meas ... param``
+lines fail there ("insertnumber: fails").
+
+CPU minutes
+~~~~~~~~~~~
+
+ngspice 45 as built here times its analyses in wall time. In a run sharing
+one core with a busy loop it reported 7.10 s of transient analysis against
+3.53 s of user and system time, and its ``rusage`` keywords print text that
+no control-language variable or vector can read. Each deck therefore ends
+with a shell line that reads its ngspice process's user and system time from
+``/proc`` and prints ``cpu_minutes``. The line is tested in
+``tests/test_deck_cpu.py``.
