@@ -4208,7 +4208,8 @@ step stays at its maximum through every edge (no rejected time point in a
 deck ran at tt, ss_hot and ss_cold and gave the same figures as the old
 separate runs, at 6.8 CPU minutes, but at ff_cold it stopped with a time step
 too small on clk at 3.593 ns. The deck now steps at 100 a cycle (2.08 ps),
-close to the 2 ps of the old runs, which had run at every corner they met.
+close to the 2 ps of the old runs, which had run at every corner they met,
+and runs at all five corners at 11.3 to 12.1 CPU minutes.
 
 Attempts at ff_cold with 4.17 ps steps (scratch decks to 6 ns unless named):
 
@@ -4287,3 +4288,56 @@ no control-language variable or vector can read. Each deck therefore ends
 with a shell line that reads its ngspice process's user and system time from
 ``/proc`` and prints ``cpu_minutes``. The line is tested in
 ``tests/test_deck_cpu.py``.
+
+Results
+~~~~~~~
+
+Divider deck at 2.08 ps steps (commit 0433282), bbpd deck at 4 ps with
+chgtol at 1e-16 C (commit 89ec3a9), and the pfd, gate and bias decks (commit
+b6a2191, whose pfd, gate and bias decks are unchanged since):
+
+==========================  =======  =======  =======  =======  =======
+figure                      tt       ss_hot   ff_cold  ss_cold  ff_hot
+==========================  =======  =======  =======  =======  =======
+divider count_errors        0        0        0        0        0
+divider duty_min_pct        44.32    44.21    44.36    44.32    44.32
+divider duty_max_pct        54.35    54.48    54.22    54.53    54.23
+divider power_4g8_uw        28.33    25.37    32.50    24.52    33.77
+divider errors_n16_2g       0        0        0        0        0
+divider duty_n16_2g_pct     49.95    49.91    49.97    49.95    49.95
+pfd reset_margin_ps         10.43    22.36    2.47     21.57    2.23
+pfd reset_pulse_ps          61.21    91.15    42.64    76.86    51.13
+pfd pump_on_dn_ps           50.78    68.79    40.17    55.29    48.90
+pfd pump_gain_1ps_pct       99.16    101.75   92.16    101.95   100.60
+bbpd offset_ps              -0.050   -0.085   -0.055   -0.105   -0.055
+bbpd flips                  1        1        1        1        1
+bbpd clk_to_q_ps            76.65    115.5    52.48    97.76    63.12
+gate min_pulse_ps           124.56   123.63   123.84   124.36   124.25
+gate min_pulse_90_ps        104.05   89.72    110.8    97.52    108.8
+bias iu_rl_mv               6.815    6.667    7.068    6.253    7.507
+bias power_uw               39.69    37.62    42.99    26.20    65.12
+==========================  =======  =======  =======  =======  =======
+
+Every divider ratio counted right at every corner, with the same duty as the
+separate runs before (44.32 to 54.35 % at tt). Every row is met except
+bias_iu_rl at ff_hot, 7.507 mV against its 7.5 mV ceiling. The PFD's reset
+margin is thinnest at ff_hot (2.23 ps) and ff_cold (2.47 ps). At ss_hot the
+gate's shortest phase at 90 % of the supply is 89.72 ps, which no row reads.
+
+CPU minutes a corner, as each deck printed them:
+
+=========  =====  ======  =======  =======  ======
+deck       tt     ss_hot  ff_cold  ss_cold  ff_hot
+=========  =====  ======  =======  =======  ======
+divider    11.92  11.72   11.32    12.09    11.79
+pfd        2.76   2.57    2.92     2.39     2.89
+bbpd       0.45   0.50    0.46     0.44     0.49
+gate       0.07   0.07    0.07     0.07     0.07
+bias       0.01   0.01    0.01     0.01     0.01
+total      15.21  14.87   14.78    14.99    15.24
+=========  =====  ======  =======  =======  ======
+
+The five decks took 30.3 CPU minutes at tt before (divider 23.7, pfd 4.0,
+bbpd 1.6, gate 0.23), and take about 15 now, against the 13 allowed. At 50
+steps a cycle the divider took 6.8 CPU minutes a corner, which would bring
+the total to about 10, but it stopped at ff_cold (above).
