@@ -4189,7 +4189,7 @@ apart" to the printed digit, although the bias cell has gained its filters
 since. A seed draws different offsets for different devices in the two
 DACs, so seed k of one DAC says nothing of seed k of the other.
 
-=======================  ==========  ========
+=======================  ==========  =
 dac bench, tt            unit cells  weighted
 =======================  ==========  ========
 drop_code0_mv            100.94      100.87
@@ -4381,3 +4381,178 @@ Open
 * The PFD decks stop at a maximum step of 5 ps or more (see "Decks run
   once"), which keeps them at 2 ps and costs about half of the pump
   bench's time.
+=======
+Small-block decks at five corners
+---------------------------------
+
+The divider, pfd, bbpd, gate and bias decks were cut to fit 13 CPU minutes
+a corner together and run once at each of the five corners. Every run below
+is ``signoff sim signoff/farin.toml BENCH --corner C`` on 2026-12-24, on the
+commit named in its table, with the machine shared by other benches.
+
+Divider deck
+~~~~~~~~~~~~
+
+The divider deck runs every ratio in one transient from rest. The input
+clock is ten pulse sources in series, one a segment, each with its own
+period and a pulse count, so the clock changes frequency without a gap at
+each segment start. The ratio bits are piecewise-linear sources that step
+with 20 ps edges at the same instants.
+
+=======  =======  ============================  ===================================
+segment  N        input clock                   length
+=======  =======  ============================  ===================================
+0 to 8   8 to 16  1.2 N fref (2.4 to 4.8 GHz)   4.5 output periods (5.5 for N = 8)
+9        16       2 GHz                         4.5 output periods (36 ns)
+=======  =======  ============================  ===================================
+
+Each segment is judged on three output periods from the first rising edge
+found half an output period after its start. The output period in progress at
+a bit change may count with the old bits or the old clock, and the retiming
+flop passes an edge some input periods after the chain, so half an output
+period (at least four input periods) is left before the first edge used.
+Since the first edge falls within one period of that point, four and a half
+periods always hold the four edges, whatever the output's phase. An output
+period that is not N input periods within 0.25, or an edge past the
+segment's end, is a count error. Power is the divider supply's mean over the
+three judged periods at N = 16 and 4.8 GHz.
+
+The transistor models give the truncation control nothing to act on, so the
+step stays at its maximum through every edge (no rejected time point in a
+25 ns run at tt). At 50 steps a cycle of the 4.8 GHz clock (4.17 ps) the
+deck ran at tt, ss_hot and ss_cold and gave the same figures as the old
+separate runs, at 6.8 CPU minutes, but at ff_cold it stopped with a time step
+too small on clk at 3.593 ns. The deck now steps at 100 a cycle (2.08 ps),
+close to the 2 ps of the old runs, which had run at every corner they met,
+and runs at all five corners at 11.3 to 12.1 CPU minutes.
+
+Attempts at ff_cold with 4.17 ps steps (scratch decks to 6 ns unless named):
+
+======================================================  ==============================
+change                                                  result
+======================================================  ==============================
+none                                                    stops at 3.593 ns, clk
+itl4 = 100, reltol = 1e-4, trtol = 100                  stops at 3.593 ns, clk
+abstol = 1e-10 with vntol = 1e-5, or gmin = 1e-10       stops at 3.593 ns, clk
+clock source resistor at 1 mOhm                         stops at 4.030 ns, clk
+5 fF on clk, or no wire capacitor on clk                stops at 1.093 or 2.380 ns, clk
+Sparse in place of KLU                                  stops at 3.593 ns, clk
+gear (whole deck, all corners)                          stops at tt (6.560 ns), ss_cold
+                                                        (3.668 ns) and ff_cold (36.44 ns)
+chgtol = 1e-16 C (whole deck)                           stops at ff_cold at 78.93 ns
+======================================================  ==============================
+
+The step always collapses to about 5e-24 s, and neither the iteration limit
+nor the tolerances move the stop, so Newton finds no solution from the last
+accepted point at any step. The cause is not isolated. The stops move with
+every change of the step sequence, so a deck that runs at one step can stop
+at another.
+
+PFD deck
+~~~~~~~~
+
+The pfd deck keeps its nine runs and its 1 ps step. The skew runs now end at
+8.5 ns, where their charge window closes, and the turn-on runs at 5.6 ns,
+past the pump's half-current point, and the deck uses KLU, which gave the
+same figures to every printed digit at tt. ``runs_short`` replaces the
+earliest end time.
+
+The dead-zone figure compares charges 2 ps apart and moves with the step
+(pfd deck, tt):
+
+=============================  =========================
+step                           pump_gain_1ps_pct, %
+=============================  =========================
+0.5 ps                         100.73
+1 ps                           99.16
+2 ps                           86.74
+4 ps                           135.56
+4 ps, chgtol = 1e-16 C         83.70
+2 ps, chgtol = 1e-16 C         stops at 7.0 ns (vvc#branch)
+=============================  =========================
+
+The reset pulse and margin moved by under 0.5 ps between 1 and 4 ps. A deck
+that judged the skews in one transient, side by side on one time grid, would
+compare the charges without the step's noise.
+
+Sampling flop and gate decks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bbpd deck steps at 4 ps. At 4 ps it stopped at ff_cold on refs (7.026
+ns), and at 2 ps at ss_cold on vss#branch (20.99 ns). Gear at 4 ps stopped
+at ff_cold, and xmu down to 0.4 or 2 and 10 fF on the source nodes did not
+help there. With chgtol at 1e-16 C the deck ran at all five corners at 4 ps
+and gave the offset of the 1 ps runs within 0.05 ps.
+
+The gate deck steps at a fiftieth of its clock period (5 ps). At tt the
+shortest phase came out 124.56 ps against 124.86 ps at 1 ps.
+
+Bias deck
+~~~~~~~~~
+
+The bias deck measures in a control section, since its ``.meas ... param``
+lines fail there ("insertnumber: fails").
+
+CPU minutes
+~~~~~~~~~~~
+
+ngspice 45 as built here times its analyses in wall time. In a run sharing
+one core with a busy loop it reported 7.10 s of transient analysis against
+3.53 s of user and system time, and its ``rusage`` keywords print text that
+no control-language variable or vector can read. Each deck therefore ends
+with a shell line that reads its ngspice process's user and system time from
+``/proc`` and prints ``cpu_minutes``. The line is tested in
+``tests/test_deck_cpu.py``.
+
+Results
+~~~~~~~
+
+Divider deck at 2.08 ps steps (commit 0433282), bbpd deck at 4 ps with
+chgtol at 1e-16 C (commit 89ec3a9), and the pfd, gate and bias decks (commit
+b6a2191, whose pfd, gate and bias decks are unchanged since):
+
+==========================  =======  =======  =======  =======  =======
+figure                      tt       ss_hot   ff_cold  ss_cold  ff_hot
+==========================  =======  =======  =======  =======  =======
+divider count_errors        0        0        0        0        0
+divider duty_min_pct        44.32    44.21    44.36    44.32    44.32
+divider duty_max_pct        54.35    54.48    54.22    54.53    54.23
+divider power_4g8_uw        28.33    25.37    32.50    24.52    33.77
+divider errors_n16_2g       0        0        0        0        0
+divider duty_n16_2g_pct     49.95    49.91    49.97    49.95    49.95
+pfd reset_margin_ps         10.43    22.36    2.47     21.57    2.23
+pfd reset_pulse_ps          61.21    91.15    42.64    76.86    51.13
+pfd pump_on_dn_ps           50.78    68.79    40.17    55.29    48.90
+pfd pump_gain_1ps_pct       99.16    101.75   92.16    101.95   100.60
+bbpd offset_ps              -0.050   -0.085   -0.055   -0.105   -0.055
+bbpd flips                  1        1        1        1        1
+bbpd clk_to_q_ps            76.65    115.5    52.48    97.76    63.12
+gate min_pulse_ps           124.56   123.63   123.84   124.36   124.25
+gate min_pulse_90_ps        104.05   89.72    110.8    97.52    108.8
+bias iu_rl_mv               6.815    6.667    7.068    6.253    7.507
+bias power_uw               39.69    37.62    42.99    26.20    65.12
+==========================  =======  =======  =======  =======  =======
+
+Every divider ratio counted right at every corner, with the same duty as the
+separate runs before (44.32 to 54.35 % at tt). Every row is met except
+bias_iu_rl at ff_hot, 7.507 mV against its 7.5 mV ceiling. The PFD's reset
+margin is thinnest at ff_hot (2.23 ps) and ff_cold (2.47 ps). At ss_hot the
+gate's shortest phase at 90 % of the supply is 89.72 ps, which no row reads.
+
+CPU minutes a corner, as each deck printed them:
+
+=========  =====  ======  =======  =======  ======
+deck       tt     ss_hot  ff_cold  ss_cold  ff_hot
+=========  =====  ======  =======  =======  ======
+divider    11.92  11.72   11.32    12.09    11.79
+pfd        2.76   2.57    2.92     2.39     2.89
+bbpd       0.45   0.50    0.46     0.44     0.49
+gate       0.07   0.07    0.07     0.07     0.07
+bias       0.01   0.01    0.01     0.01     0.01
+total      15.21  14.87   14.78    14.99    15.24
+=========  =====  ======  =======  =======  ======
+
+The five decks took 30.3 CPU minutes at tt before (divider 23.7, pfd 4.0,
+bbpd 1.6, gate 0.23), and take about 15 now, against the 13 allowed. At 50
+steps a cycle the divider took 6.8 CPU minutes a corner, which would bring
+the total to about 10, but it stopped at ff_cold (above).
