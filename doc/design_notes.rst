@@ -4189,7 +4189,7 @@ apart" to the printed digit, although the bias cell has gained its filters
 since. A seed draws different offsets for different devices in the two
 DACs, so seed k of one DAC says nothing of seed k of the other.
 
-=======================  ==========  =
+=======================  ==========  ========
 dac bench, tt            unit cells  weighted
 =======================  ==========  ========
 drop_code0_mv            100.94      100.87
@@ -4225,6 +4225,24 @@ expected in about one seed of five. The unit-cell DAC's seeds happened to
 give every step near a carry above 0.83 LSB. Meeting the row with margin
 needs a smaller spread of the sinks (more fins a unit or more voltage
 across the degeneration), which is not done here.
+
+The sinks then went to 16 fins and 640 nm a unit (bit k at 16·2^k fins),
+which quarters each sink's threshold spread for about the same current,
+since the longer channel offsets the wider one. The longer sinks raise the
+DAC's output resistance on vc, so vc's time constant rose to 8.59 ns at
+ss_hot against the 8.6 ns row, and C_p went from 0.62 to 0.58 pF. Runs of
+the dac bench on commit ad03fb4 (2026-12-24, ``signoff sim``; the 0.62 pF
+figure on its parent):
+
+=======================  ==========  ==========  ==========
+dac bench                tt, 0.62p   ss_hot,     ss_hot,
+                                     0.62p       0.58p
+=======================  ==========  ==========  ==========
+smallest step, LSB       0.354       0.376       0.376
+largest near carry, LSB  1.216       1.214       1.214
+lsb_mv                   2.423       2.358       2.358
+step_tau_ns              6.526       8.588       8.068
+=======================  ==========  ==========  ==========
 
 Pump bench
 ~~~~~~~~~~
