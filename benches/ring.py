@@ -1,9 +1,10 @@
 import math
 import os
+import re
 import resource
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
@@ -21,22 +22,35 @@ MODE_TOLERANCE_DEG = 8.0
 # threads that wait for a simulator slot (farin/slots.py) when the machine is busy
 WORKERS = 4
 
-# each code from its own operating point; the frequency settles within 2 ns of the kick
 CODES = (0, 32, 64, 96, 127)
 WINDOW_CODES = (32, 96)
 SEED_CODE = 64
-T_STOP = 5e-9
-WINDOW = 3e-9
 MIN_CYCLES = 3
-T_STEP = 2e-12
+
+# time step
+# 50 steps a cycle, from the period of the band below at the same code. The
+# buffer's dummy output carries only its wire load, and at 2.5 ps and above
+# ngspice's Newton iterate goes to nan at the buffer's output edge (ff_cold,
+# tt at 3.3 ps), so the step is held to 2 ps until that node is loaded.
+STEPS_PER_CYCLE = 50
+MAX_STEP = 2e-12
+
+# measurement window, in rising edges of the buffer output
+# From rest the first edge comes from the kick and the second period is still
+# up to 3.5 % fast. A seeded run is in the fundamental after three cycles.
+FIRST_EDGE = 4
+SEED_FIRST_EDGE = 6
+WINDOW_CYCLES = MIN_CYCLES
+# each run ends at its last window edge (autostop); a ring slower than this
+# runs to its ceiling and fails on too few edges
+FLOOR_HZ = 0.4e9
+KICK_END = 90e-12
 # the operating point by source stepping takes about 340 Newton iterations
 # against 2600 by gmin stepping at ss_hot, for the same frequency to 1e-6,
 # but fails on the bias node at ff_cold, where every later run of the
 # process keeps gmin stepping
 source_stepping = True
 
-# a seeded run needs longer to leave the higher mode
-SEED_T_STOP = 6e-9
 SEED_STEP_DEG = 60.0
 SEED_SWING_V = 0.15
 
@@ -134,12 +148,51 @@ def window_frequency(t, v, level, start, stop, min_cycles=MIN_CYCLES):
 
 
 def window_mean(t, v, start, stop):
+    """Time-weighted mean of v over [start, stop], the ends interpolated."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     inside = (t >= start) & (t <= stop)
     if np.count_nonzero(inside) < 3 or not np.all(np.isfinite(v[inside])):
         raise ValueError("window holds too few or garbled samples")
-    return float(np.mean(v[inside]))
+    if not t[0] <= start < stop <= t[-1]:
+        raise ValueError(f"window {start}..{stop} is not inside the run")
+    inner = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inner], [stop]))
+    values = np.interp(times, t, v)
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2 / (stop - start))
+
+
+def time_step(period=None):
+    """Maximum step for a ring of the expected period, or the ceiling without one."""
+    if period is None:
+        return MAX_STEP
+    period = float(period)
+    if not (math.isfinite(period) and period > 0):
+        raise ValueError(f"expected period {period} is not a positive time")
+    return min(period / STEPS_PER_CYCLE, MAX_STEP)
+
+
+def window_edges(seeded=False):
+    """First and last rising edge of the window, counted from 1."""
+    first = SEED_FIRST_EDGE if seeded else FIRST_EDGE
+    return first, first + WINDOW_CYCLES
+
+
+def ceiling(seeded=False):
+    """Stop time of a run whose last window edge never comes."""
+    return KICK_END + window_edges(seeded)[1] / FLOOR_HZ
+
+
+def run_end(log_text):
+    """Time of the last window edge from an ngspice log, or None when it never came."""
+    found = re.findall(r"^\s*last_edge\s*=\s*(\S+)", log_text, re.MULTILINE)
+    if not found:
+        return None
+    try:
+        value = float(found[-1])
+    except ValueError:
+        return None
+    return value if math.isfinite(value) and value > 0 else None
 
 
 # band figures
@@ -258,8 +311,7 @@ def interpolate_power(points, target=TARGET_HZ):
 
 # decks
 
-def deck(band, code, header, netlist, vco, kit_inverter, seeded=False, sources=False):
-    stop = SEED_T_STOP if seeded else T_STOP
+def deck(band, code, header, netlist, vco, kit_inverter, seeded=False, sources=False, step=MAX_STEP, vdd=0.7):
     name = run_name(band, code, seeded)
     lines = [
         f"ring band {band} code {code}{' seeded' if seeded else ''}",
@@ -296,8 +348,7 @@ def deck(band, code, header, netlist, vco, kit_inverter, seeded=False, sources=F
             lines += [f"Vd{k} dd{k} 0 {{{bit}*vdd}}", f"Rd{k} dd{k} d{k} {{1k*rscale}}"]
     lines.append("")
     if seeded:
-        vdd_value = float(os.environ.get("SIGNOFF_VDD", "0.7"))
-        levels = seed_levels(vdd_value)
+        levels = seed_levels(vdd)
         lines.append("* higher-mode seed, 60 degrees a stage")
         lines.append(".ic " + " ".join(f"v(xvco.{node})={value:.4f}" if node.startswith(("p", "n"))
                                         else f"v({node})={value:.4f}" for node, value in levels.items()))
@@ -308,8 +359,10 @@ def deck(band, code, header, netlist, vco, kit_inverter, seeded=False, sources=F
         "* the bias cell's operating point needs a hint at ff_cold",
         ".nodeset v(vbn)=0.35 v(xbias.nb)=0.35",
         ".option rshunt=1e10",
-        f".tran {T_STEP} {stop} 0 {T_STEP}",
-        ".options method=trap" + (" gminsteps=0" if sources else ""),
+        f".tran {step:.4g} {ceiling(seeded):.4g} 0 {step:.4g}",
+        ".options method=trap autostop" + (" gminsteps=0" if sources else ""),
+        "* the run ends at the window's last edge",
+        f".meas tran last_edge when v(out)={vdd / 2:.4f} rise={window_edges(seeded)[1]}",
         ".control",
         "run",
         f"wrdata {name}.txt v(out) v(xvco.p1)-v(xvco.n1) v(xvco.p2)-v(xvco.n2) v(vc) v(xvco.xs1.tail) i(Vring)",
@@ -324,41 +377,45 @@ def run_name(band, code, seeded=False):
     return f"band{band}_code{code}{'_seeded' if seeded else ''}"
 
 
-def simulate(workdir, band, code, texts, seeded=False):
+def simulate(workdir, band, code, texts, seeded=False, step=MAX_STEP, vdd=0.7):
+    """One run; falls back to gmin stepping only when source stepping finds no operating point."""
     global source_stepping
     name = run_name(band, code, seeded)
-    stop = SEED_T_STOP if seeded else T_STOP
+    stop = ceiling(seeded)
     path = workdir / f"{name}.sp"
     data = workdir / f"{name}.txt"
+    log_path = workdir / f"{name}.log"
     sources = source_stepping
     while True:
-        path.write_text(deck(band, code, *texts, seeded=seeded, sources=sources))
+        path.write_text(deck(band, code, *texts, seeded=seeded, sources=sources, step=step, vdd=vdd))
         if data.exists():
             data.unlink()
-        with open(workdir / f"{name}.log", "w") as out, slots.slot():
+        with open(log_path, "w") as out, slots.slot():
             status = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, stdout=out, stderr=subprocess.STDOUT).returncode
-        failure = None
-        if status != 0:
-            failure = f"ngspice exit {status}"
-        elif not data.exists():
-            failure = "no data"
-        else:
+        rows = data.exists() and data.stat().st_size > 0
+        if status == 0 and rows:
             t, values = read_wrdata(data)
-            if t[-1] < stop * (1 - 1e-6):
-                failure = f"stopped at {t[-1]:.4g} s before {stop:.4g} s"
-        if failure is None:
-            return t, values
-        if not sources:
+            end = run_end(log_path.read_text(errors="replace"))
+            if t[-1] >= stop * (1 - 1e-6) or (end is not None and t[-1] >= end):
+                return t, values
+            raise RuntimeError(f"{name}: stopped at {t[-1]:.4g} s before its last window edge")
+        failure = f"ngspice exit {status}" if status != 0 else "no data"
+        # a transient that started and then stopped is a failure, not an operating point to retry
+        if rows or not sources:
             raise RuntimeError(f"{name}: {failure}")
         source_stepping = sources = False
         log(f"ring: {name} by source stepping: {failure}; this and later runs take gmin stepping")
 
 
-def figures_of(t, values, vdd, stop):
-    start = stop - WINDOW
+def figures_of(t, values, vdd, seeded=False):
     out, first, second, vc, tail, current = values.T
+    edges = crossings(t, out, vdd / 2)
+    begin, end = window_edges(seeded)
+    if edges.size < end:
+        raise ValueError(f"only {edges.size} rising edges, the window needs {end}")
+    start, stop = edges[begin - 1], edges[end - 1]
     return {
-        "f_hz": window_frequency(t, out, vdd / 2, start, stop),
+        "f_hz": (end - begin) / (stop - start),
         "vc_v": window_mean(t, vc, start, stop),
         "phase_deg": stage_phase_deg(t, first, second, start, stop),
         "tail_v": window_mean(t, tail, start, stop),
@@ -366,27 +423,53 @@ def figures_of(t, values, vdd, stop):
     }
 
 
-def measure(workdir, header, netlist, jobs, vdd, workers=WORKERS, seeded=False):
+def guide_of(job, jobs):
+    """The job one band below at the same code, whose period sets this one's step."""
+    band, code = job
+    below = (band - 1, code)
+    return below if below in jobs else None
+
+
+def measure(workdir, header, netlist, jobs, vdd, workers=WORKERS, seeded=False, periods=None):
     """Frequency, mean vc, stage phase, tail voltage and ring power of each (band, code).
 
     band is the register index 8*fast + trim. Other benches call this to
-    measure the ring at their own corner, so its keys stay put.
+    measure the ring at their own corner, so its keys stay put. periods maps
+    a job to its expected period; a job without one takes the period of the
+    band below at the same code once that is measured, or the step ceiling.
     """
     workdir = Path(workdir)
     kit_inverter = "INVx1_ASAP7_75t_R" in Path(netlist).read_text()
     texts = (header, netlist, str(ROOT / "spice" / "vco.sp"), kit_inverter)
-    stop = SEED_T_STOP if seeded else T_STOP
+    jobs = list(dict.fromkeys(jobs))
+    expected = dict(periods or {})
 
-    def one(job):
+    def one(job, period):
         band, code = job
-        t, values = simulate(workdir, band, code, texts, seeded)
+        t, values = simulate(workdir, band, code, texts, seeded, time_step(period), vdd)
         try:
-            return figures_of(t, values, vdd, stop)
+            return figures_of(t, values, vdd, seeded)
         except ValueError as error:
             raise ValueError(f"{run_name(band, code, seeded)}: {error}") from error
 
+    results = {}
+    waiting = sorted(jobs)
+    running = {}
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        return dict(zip(jobs, pool.map(one, jobs)))
+        while waiting or running:
+            for job in list(waiting):
+                guide = None if job in expected else guide_of(job, jobs)
+                if guide is not None and guide not in results:
+                    continue
+                period = expected.get(job) if guide is None else 1 / results[guide]["f_hz"]
+                running[pool.submit(one, job, period)] = job
+                waiting.remove(job)
+            if not running:
+                raise RuntimeError(f"ring: no job can start among {waiting}")
+            finished, _ = wait(running, return_when=FIRST_COMPLETED)
+            for future in finished:
+                results[running.pop(future)] = future.result()
+    return {job: results[job] for job in jobs}
 
 
 def is_mode_error(phase_deg):
@@ -406,7 +489,8 @@ def main():
 
     bands = range(BANDS)
     runs = measure(workdir, header, netlist, [(b, c) for b in bands for c in CODES], vdd)
-    seeded = measure(workdir, header, netlist, [(b, SEED_CODE) for b in bands], vdd, seeded=True)
+    seeded = measure(workdir, header, netlist, [(b, SEED_CODE) for b in bands], vdd, seeded=True,
+                     periods={(b, SEED_CODE): 1 / runs[b, SEED_CODE]["f_hz"] for b in bands})
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu_minutes = (cpu.ru_utime + cpu.ru_stime) / 60
 

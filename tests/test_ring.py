@@ -296,22 +296,94 @@ def test_mode_error_flags_phases_off_the_fundamental(phase, error):
     assert ring.is_mode_error(phase) is error
 
 
-def test_figures_of_a_known_run():
-    t = times(8e-9)
-    stage = 20.0
-    out = VDD / 2 * (1 + differential(t, 3e9))
-    first = differential(t, 3e9)
-    second = differential(t, 3e9, stage)
+def run_values(t, out, stage=20.0, frequency=3e9):
+    first = differential(t, frequency)
+    second = differential(t, frequency, stage)
     vc = np.full(t.size, 0.45)
     tail = np.full(t.size, 0.18)
     current = np.full(t.size, -2e-3)
-    values = np.column_stack([out, first, second, vc, tail, current])
-    figures = ring.figures_of(t, values, VDD, 8e-9)
+    return np.column_stack([out, first, second, vc, tail, current])
+
+
+def test_figures_of_a_known_run():
+    t = times(8e-9)
+    out = VDD / 2 * (1 + differential(t, 3e9))
+    figures = ring.figures_of(t, run_values(t, out), VDD)
     assert figures["f_hz"] == pytest.approx(3e9, rel=1e-3)
-    assert figures["phase_deg"] == pytest.approx(stage, abs=0.3)
+    assert figures["phase_deg"] == pytest.approx(20.0, abs=0.3)
     assert figures["tail_v"] == pytest.approx(0.18)
     assert figures["power_w"] == pytest.approx(2e-3 * VDD)
     assert figures["vc_v"] == pytest.approx(0.45)
+
+
+def test_figures_skip_the_kick_edges():
+    # two fast cycles after the kick, then 2 GHz
+    t = times(6e-9)
+    phase = np.where(t < 0.5e-9, 4e9 * t, 2 + 2e9 * (t - 0.5e-9))
+    out = VDD / 2 * (1 - np.cos(2 * np.pi * phase))
+    figures = ring.figures_of(t, run_values(t, out), VDD)
+    assert figures["f_hz"] == pytest.approx(2e9, rel=1e-3)
+
+
+def test_figures_of_a_run_short_of_its_window_raise():
+    t = times(1.1e-9)
+    out = VDD / 2 * (1 + differential(t, 3e9))
+    with pytest.raises(ValueError):
+        ring.figures_of(t, run_values(t, out), VDD)
+
+
+def test_seeded_window_starts_later_than_the_rest_window():
+    rest_first, rest_last = ring.window_edges()
+    seed_first, seed_last = ring.window_edges(seeded=True)
+    assert seed_first > rest_first
+    assert rest_last - rest_first == seed_last - seed_first == ring.MIN_CYCLES
+
+
+def test_window_mean_weights_time_not_samples():
+    # dense samples at 1 V for 1 ns, sparse at 0 V for the next
+    t = np.concatenate([np.linspace(0.0, 1e-9, 1001), np.linspace(1.1e-9, 2e-9, 10)])
+    v = np.where(t <= 1e-9, 1.0, 0.0)
+    assert ring.window_mean(t, v, 0.0, 2e-9) == pytest.approx(0.525, abs=0.01)
+
+
+# time step and run length
+
+def test_step_follows_the_period_under_its_ceiling(monkeypatch):
+    monkeypatch.setattr(ring, "MAX_STEP", 1e-11)
+    assert ring.time_step(250e-12) == pytest.approx(5e-12)
+    assert ring.time_step(1e-9) == pytest.approx(1e-11)
+    assert ring.time_step(None) == pytest.approx(1e-11)
+
+
+def test_step_is_held_at_its_ceiling():
+    assert ring.time_step(1.25e-9) == ring.MAX_STEP
+    assert ring.time_step(100e-12) <= 100e-12 / ring.STEPS_PER_CYCLE
+
+
+@pytest.mark.parametrize("period", [0.0, -1e-10, float("nan"), float("inf")])
+def test_step_of_a_garbled_period_raises(period):
+    with pytest.raises(ValueError):
+        ring.time_step(period)
+
+
+def test_ceiling_holds_the_window_at_the_floor_frequency():
+    for seeded in (False, True):
+        last = ring.window_edges(seeded)[1]
+        assert ring.ceiling(seeded) >= last / ring.FLOOR_HZ
+    assert ring.FLOOR_HZ < 0.8e9
+
+
+def test_run_end_reads_the_measured_edge():
+    assert ring.run_end("x\nlast_edge           =   4.21586e-09\n") == pytest.approx(4.21586e-9)
+    assert ring.run_end("last_edge = failed\n") is None
+    assert ring.run_end("no measure here") is None
+
+
+def test_deck_sets_its_step_and_stops_at_the_last_edge():
+    text = ring.deck(9, 96, "h.sp", "n.sp", "vco.sp", False, step=1.5e-12, vdd=0.7)
+    assert f".tran 1.5e-12 {ring.ceiling():.4g} 0 1.5e-12" in text
+    assert f"when v(out)=0.3500 rise={ring.window_edges()[1]}" in text
+    assert "autostop" in text
 
 
 # operating point
@@ -321,8 +393,12 @@ def test_deck_by_source_stepping_sets_no_gmin_steps():
     assert "gminsteps" not in ring.deck(9, 96, "h.sp", "n.sp", "vco.sp", False)
 
 
-def fake_ngspice(monkeypatch, fails):
-    """ngspice that writes a full run unless the deck's text is in fails."""
+def fake_ngspice(monkeypatch, fails, stop_at=None, edge=True):
+    """ngspice that writes a run unless the deck's text is in fails.
+
+    A run ends at stop_at when given, else at the deck's ceiling; with edge
+    the log gives the last window edge at the run's end.
+    """
     decks = []
 
     class Done:
@@ -334,12 +410,15 @@ def fake_ngspice(monkeypatch, fails):
         decks.append(text)
         if any(marker in text for marker in fails):
             return Done(1)
-        t = np.arange(0.0, ring.T_STOP + 1e-13, 1e-12)
+        end = stop_at or ring.ceiling(".ic" in text)
+        t = np.arange(0.0, end + 1e-13, 1e-12)
         columns = [t, 0.35 + 0.35 * np.sin(2 * np.pi * 3e9 * t)]
         for values in (differential(t, 3e9), differential(t, 3e9, 20.0), 0.5 + 0 * t, 0.2 + 0 * t, -1e-3 + 0 * t):
             columns += [t, values]
         name = re.search(r"wrdata (\S+)", text)[1]
         np.savetxt(Path(cwd) / name, np.column_stack(columns))
+        if edge:
+            stdout.write(f"last_edge           =   {t[-1] - 1e-13:.6e}\n")
         return Done(0)
 
     monkeypatch.setattr(ring.subprocess, "run", run)
@@ -369,3 +448,64 @@ def test_gmin_stepping_that_fails_raises(monkeypatch, tmp_path):
     fake_ngspice(monkeypatch, [".tran"])
     with pytest.raises(RuntimeError):
         ring.simulate(tmp_path, 4, 64, ("h.sp", "n.sp", "vco.sp", False))
+
+
+def test_a_run_ended_at_its_last_edge_is_taken(monkeypatch, tmp_path):
+    decks = fake_ngspice(monkeypatch, [], stop_at=3e-9)
+    t, _ = ring.simulate(tmp_path, 4, 64, ("h.sp", "n.sp", "vco.sp", False))
+    assert t[-1] == pytest.approx(3e-9) and len(decks) == 1
+
+
+def test_a_transient_that_stops_early_is_not_rerun(monkeypatch, tmp_path):
+    decks = fake_ngspice(monkeypatch, [], stop_at=0.18e-9, edge=False)
+    with pytest.raises(RuntimeError, match="stopped"):
+        ring.simulate(tmp_path, 4, 64, ("h.sp", "n.sp", "vco.sp", False))
+    assert len(decks) == 1 and ring.source_stepping is True
+
+
+# scheduling
+
+def test_guide_is_the_band_below_at_the_same_code():
+    jobs = [(0, 32), (1, 32), (1, 96), (3, 32)]
+    assert ring.guide_of((1, 32), jobs) == (0, 32)
+    assert ring.guide_of((1, 96), jobs) is None
+    assert ring.guide_of((3, 32), jobs) is None
+
+
+def test_measure_takes_each_step_from_the_band_below(monkeypatch, tmp_path):
+    monkeypatch.setattr(ring, "MAX_STEP", 1e-10)
+    steps = {}
+    frequencies = {0: 1e9, 1: 2e9, 2: 4e9}
+
+    def simulate(workdir, band, code, texts, seeded=False, step=None, vdd=0.7):
+        steps[band, code] = step
+        t = times(12e-9, 2e-12)
+        out = VDD / 2 * (1 + differential(t, frequencies[band]))
+        return t, run_values(t, out, frequency=frequencies[band])
+
+    monkeypatch.setattr(ring, "simulate", simulate)
+    netlist = tmp_path / "n.sp"
+    netlist.write_text("* cells\n")
+    jobs = [(2, 64), (0, 64), (1, 64)]
+    result = ring.measure(tmp_path, "h.sp", netlist, jobs, VDD, workers=2)
+    assert list(result) == jobs
+    assert steps[0, 64] == pytest.approx(1e-10)
+    assert steps[1, 64] == pytest.approx(1e-9 / ring.STEPS_PER_CYCLE)
+    assert steps[2, 64] == pytest.approx(0.5e-9 / ring.STEPS_PER_CYCLE)
+    assert result[2, 64]["f_hz"] == pytest.approx(4e9, rel=1e-3)
+
+
+def test_measure_takes_a_given_period_first(monkeypatch, tmp_path):
+    monkeypatch.setattr(ring, "MAX_STEP", 1e-10)
+    steps = {}
+
+    def simulate(workdir, band, code, texts, seeded=False, step=None, vdd=0.7):
+        steps[band, code] = step
+        t = times(12e-9, 2e-12)
+        return t, run_values(t, VDD / 2 * (1 + differential(t, 3e9)))
+
+    monkeypatch.setattr(ring, "simulate", simulate)
+    netlist = tmp_path / "n.sp"
+    netlist.write_text("* cells\n")
+    ring.measure(tmp_path, "h.sp", netlist, [(0, 64), (1, 64)], VDD, seeded=True, periods={(1, 64): 0.25e-9})
+    assert steps[1, 64] == pytest.approx(0.25e-9 / ring.STEPS_PER_CYCLE)
