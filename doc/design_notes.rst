@@ -4166,3 +4166,165 @@ line put the start code at 84.439; the settling run then started with
 trials, and still within 0.2 LSB. It held 21.65 ps over the last 32 cycles
 (23.3 ps in run E), with settling and overshoot 4.08 and 17.09 % from the
 model.
+
+Ring bench run length and time step
+-----------------------------------
+
+Every ring run ends at the last edge of its measurement window, so its length
+follows the ring's period at every corner. The window is counted in rising
+edges of the buffer output (``out`` at VDD/2). From rest it runs from the
+fourth to the seventh edge, because the first edge comes from the kick and the
+second period can still be about 3.5 % fast (ff_hot, band 8, code 0). A seeded run
+takes the sixth to the ninth edge, since every seeded run tried (tt, ss_cold,
+ff_cold and ff_hot) was in the fundamental mode within three cycles. The
+frequency is three cycles over the time between the window's end edges, and
+vc, the tail voltage and the ring power are time-weighted means over exactly
+those cycles. A ``.meas`` of the last window edge with ngspice's ``autostop``
+option ends the run. A ring slower than 0.4 GHz runs to its ceiling (the last
+window edge at 0.4 GHz) and fails the bench on too few edges, so ss_cold's
+band 0 at code 0 (0.817 GHz), which held two edges in the old fixed 3 ns
+window, is now measured like any other band.
+
+The maximum step is one fiftieth of the expected period, taken from the band
+below at the same code once that run has ended (a seeded run takes its own
+band's code 64 run), and never more than 2 ps. The 2 ps ceiling binds for
+every band at every corner, so the bench still runs at 2 ps throughout. The
+reason is the buffer, below.
+
+Each deck finds its operating point by source stepping (``gminsteps=0``).
+Where that fails, ngspice goes on to its transient operating point within the
+same run (ff_hot, band 1 code 0 and band 14 code 96, for example). Where that
+fails too and the run writes no transient point, the bench runs the deck again
+with gmin stepping and keeps gmin stepping for every later deck of that bench
+process (ff_hot from band 2 code 0 on, ff_cold from band 0 on). A transient
+that started and then stopped fails the bench and is never run again.
+
+No operating point at ff_cold
+   At ff_cold band 2 code 127 found no operating point by any method (gmin
+   and source stepping and the transient operating point, the deck of the
+   base commit as well), every node nan and ``xbias.nb`` named. The bias cell
+   replaced by sources, or the DAC by a source on vc, changed nothing. Taking
+   out the divider cell, or clocking it from a source at VDD, let source
+   stepping converge, while a clock source at 0 V failed like the deck. The
+   buffer output sits low at the operating point, and with its clock low the
+   divider cell's ``a``, ``b`` and ``fmz`` are held by leakage alone, which
+   at -40 C leaves the operating point without a defined solution. The ring
+   decks now give those nodes the state they hold after a clock-high phase
+   with modin high and p low (``a`` and ``faz`` high, ``b`` and ``fmz`` low,
+   ``fbz`` high), and the three stack nodes between two off devices in that
+   state (``fanz``, ``fbnz``, ``fmnq``) a low level. With the first five alone
+   band 2 code 127 ran but band 2 code 0 still failed. With all eight band 2
+   code 0 found its operating point by gmin stepping, and tt band 11 code 64
+   gave the same frequency to six digits as without them.
+
+Stop at 5 ps in the buffer, not the bias cell
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+What failed
+   At a 5 ps maximum step the ring deck at tt, band 11, code 64 (weighted
+   DAC) stopped at 182.5 ps with "Timestep too small" on ``xbias.nb``. At
+   2 ps it runs (23.5 CPU seconds for 5 ns alone).
+
+Cause
+   The stop is at the buffer's first rising output edge, and the bias cell
+   plays no part in it. Until the stop the bias nodes moved by less than
+   1 uV (``nb``) and 32 uV (``vbn``), and the power-on bypass stayed off.
+   With ``set ngdebug`` every node was nan at the failed point, and the node
+   that ngspice names is only the first of the matrix. Copies of the deck
+   (``build/dev``, 2026-12-24) gave:
+
+   ==============================================  ===========================
+   copy of the deck, tt, band 11, code 64          result
+   ==============================================  ===========================
+   5 ps as built                                   stopped at 182.5 ps
+   bias cell after the buffer in the deck          stopped at 182.5 ps (vc)
+   bias cell replaced by sources at its points     stopped at 182.5 ps (vc)
+   buffer, divider cell and gate taken out         ran to 5 ns
+   buffer kept with 1 fF on out, no divider, gate  stopped at 182.5 ps
+   1 fF on the buffer's bp and bn                  stopped at 2.45 ns
+   buffer's dummy output inverter taken out        ran to 5 ns
+   0.3 fF or 1 fF on the dummy output ``dum``      ran to 5 ns
+   3.3 ps, 4 ps as built                           stopped at 184 ps, 3.44 ns
+   3 ps as built                                   ran to 5 ns
+   ==============================================  ===========================
+
+   The buffer's dummy output inverter (nfin 4) drives only its 0.15 fF wire
+   load, where ``out`` drives the divider cell and the clock gate. It is the
+   fastest node of the deck, and at a step well above its own time constant
+   a Newton iterate at the buffer's edge runs away to nan. Every later cut of
+   the step then fails as well, which suggests that the retries start from
+   that iterate (ngspice's OSDI load takes the previous iterate and has no
+   predictor). At ff_cold the present buffer stops at 3 ps (bands 11 and 15,
+   at 0.31 and 0.38 ns) and at 2.5 ps (1.12 and 2.15 ns), and runs at 2 ps.
+   With 1 fF on ``dum`` both ran at 3 ps. ff_hot band 15 code 127 (8.2 GHz)
+   ran at 3.3 ps with and without it and stopped at 5 ps without it.
+
+Fix
+   None in the bias cell, which is unchanged. The buffer needs a load on its
+   dummy output like the one on ``out`` (about 1 fF, scaled with cscale),
+   which also gives both sides the same load as its comment intends. The ring
+   bench holds its step at 2 ps until then. A copy of the project with 1 fF on
+   ``dum`` and a 5 ps ceiling (the steps otherwise at 50 a cycle) ran all 96
+   tt decks and took 10.38 CPU minutes against 16.69 (table below). The
+   loaded buffer does not carry the rule into the slow bands: with it,
+   ss_cold band 0 code 0 at 24 ps stopped at 0.10 ns (named node ``d3``)
+   and band 8 code 64 at 10 ps at 0.58 ns, so a ceiling of about 5 ps would
+   stay.
+
+Results
+~~~~~~~
+
+``signoff sim signoff/farin.toml ring --corner X``, 2026-12-24, one corner at
+a time beside the other work on the machine, commit f546575 and at ff_cold
+commit 696425e (the divider hint). The last column is the copy with the
+loaded dummy output described above. The window margin at ss_cold and ff_hot
+is set by the ends of the range (ss_cold's top and ff_hot's bottom), which the
+present bands do not reach.
+
+=====================  ========  ========  ========  ========  ========  ==========
+figure                 tt        ss_cold   ff_hot    ss_hot    ff_cold   tt, dum
+                                                                         1 fF, 5 ps
+=====================  ========  ========  ========  ========  ========  ==========
+f_low (GHz)            1.327     0.8167    2.2092    1.2292    1.4262    1.3257
+f_high (GHz)           5.1209    3.2462    8.2408    4.2466    6.1364    5.0952
+overlap_min (%)        10.485    18.06     12.595    6.043     18.522    10.366
+window margin (%)      33.26     -1066.1   -122.33   0.73      120.95    32.82
+tail_min (V)           0.1971    0.1761    0.2178    0.1692    0.2413    0.1974
+mode errors            0         0         0         0         0         0
+Kvco spread (%)        33.57     51.52     39.31     26.28     57.90     33.92
+CPU minutes            16.69     30.86     22.34     20.08     21.12     10.38
+=====================  ========  ========  ========  ========  ========  ==========
+
+range_high misses at ss_cold and range_low at ff_hot, and the window margin
+misses at both, which belongs to the band plan at the new corners. At ss_hot
+the window margin misses at the band 9 to 10 handover (0.73 %, 0.76 % in
+run D), as listed in ``signoff/pending``.
+
+At tt the figures are those of run D within 0.1 % (f_low 1.328 GHz, f_high
+5.12 GHz, overlap 10.5 %, window margin 33.32 %, tail 0.197 V), so the
+weighted DAC and the three-cycle window moved none of them measurably. In the
+copy with the loaded dummy output and steps of 50 a cycle under 5 ps, f_high
+fell 0.50 % (band 15 at code 127 ran at 4.06 ps, 48 steps a cycle), the
+overlap 0.12 points (1.1 % of its value), the window margin 0.44 points and
+f_low 0.10 %. Steps of 50 a cycle therefore hold the frequencies within
+0.5 % and the overlap and window margins within about 1 % of their value.
+
+At ff_cold the figures are those of the ring bench alone on the mended commit
+of run D (f_low 1.426 GHz, f_high 6.137 GHz, overlap 18.5 %, window margin
+121 %, tail 0.241 V, Kvco spread 57.9 %) to their last digit, at 21.12 CPU
+minutes against 86.6.
+
+The bench took 30.86 CPU minutes at ss_cold, 22.34 at ff_hot, 21.12 at
+ff_cold and 20.08 at ss_hot, over its 20-minute budget, because at 2 ps a
+nanosecond of ring time costs about five CPU seconds whatever the band, and
+the slow corners need more nanoseconds for the same cycles. The loaded dummy
+output with a 5 ps ceiling took 38 % off at tt, which would bring ss_cold to
+about 19 minutes (not run). The divider hints came after the runs at tt,
+ss_cold, ff_hot and ss_hot, which have not been repeated with them.
+
+The bias cell is unchanged. The bias bench gave Iu*R_L of 6.815, 6.667,
+7.068, 6.253 and 7.507 mV and bias power of 39.7, 37.6, 43.0, 26.2 and
+65.1 uW at tt, ss_hot, ff_cold, ss_cold and ff_hot (2026-12-24), so
+bias_iu_rl misses its 7.5 mV ceiling at ff_hot by 0.007 mV. The reference is
+half the supply over Rr, so the supply alone moves the row by 5 % each way,
+and the two new corners span 6.25 to 7.51 mV against 6.2 to 7.5.
