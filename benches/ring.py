@@ -358,17 +358,14 @@ def deck(band, code, header, netlist, vco, kit_inverter, seeded=False, sources=F
         "",
         "* the bias cell's operating point needs a hint at ff_cold",
         ".nodeset v(vbn)=0.35 v(xbias.nb)=0.35",
+        "* The divider cell's clock sits low at the operating point, which leaves a, b, fmz and",
+        "* three stack nodes held by leakage alone, and at ff_cold no operating point is found",
+        "* without their state.",
+        f".nodeset v(xdiv.a)={vdd:.4f} v(xdiv.b)=0 v(xdiv.fmz)=0 v(xdiv.faz)={vdd:.4f} v(xdiv.fbz)={vdd:.4f}"
+        " v(xdiv.fanz)=0 v(xdiv.fbnz)=0 v(xdiv.fmnq)=0",
         ".option rshunt=1e10",
         f".tran {step:.4g} {ceiling(seeded):.4g} 0 {step:.4g}",
         ".options method=trap autostop" + (" gminsteps=0" if sources else ""),
-    ]
-    if not sources:
-        # The divider cell's clock sits low at the operating point, which leaves a, b, fmz
-        # and three stack nodes held by leakage alone. At ff_cold gmin stepping needs their
-        # state, while at ss_cold source stepping fails with it, so only the fallback has it.
-        lines.append(f".nodeset v(xdiv.a)={vdd:.4f} v(xdiv.b)=0 v(xdiv.fmz)=0 v(xdiv.faz)={vdd:.4f}"
-                     f" v(xdiv.fbz)={vdd:.4f} v(xdiv.fanz)=0 v(xdiv.fbnz)=0 v(xdiv.fmnq)=0")
-    lines += [
         "* the run ends at the window's last edge",
         f".meas tran last_edge when v(out)={vdd / 2:.4f} rise={window_edges(seeded)[1]}",
         ".control",

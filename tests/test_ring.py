@@ -393,12 +393,6 @@ def test_deck_by_source_stepping_sets_no_gmin_steps():
     assert "gminsteps" not in ring.deck(9, 96, "h.sp", "n.sp", "vco.sp", False)
 
 
-def test_only_the_gmin_fallback_holds_the_divider_state():
-    assert "xdiv.a" not in ring.deck(9, 96, "h.sp", "n.sp", "vco.sp", False, sources=True)
-    text = ring.deck(9, 96, "h.sp", "n.sp", "vco.sp", False, vdd=0.735)
-    assert "v(xdiv.a)=0.7350 v(xdiv.b)=0" in text and "v(xdiv.fmnq)=0" in text
-
-
 def fake_ngspice(monkeypatch, fails, stop_at=None, edge=True):
     """ngspice that writes a run unless the deck's text is in fails.
 
