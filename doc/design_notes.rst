@@ -4199,23 +4199,25 @@ with gmin stepping and keeps gmin stepping for every later deck of that bench
 process (ff_hot from band 2 code 0 on, ff_cold from band 0 on). A transient
 that started and then stopped fails the bench and is never run again.
 
-No operating point at ff_cold
-   At ff_cold band 2 code 127 found no operating point by any method (gmin
+No operating point at ff_cold (open)
+   At ff_cold band 2 code 127 finds no operating point by any method (gmin
    and source stepping and the transient operating point, the deck of the
-   base commit as well), every node nan and ``xbias.nb`` named. The bias cell
-   replaced by sources, or the DAC by a source on vc, changed nothing. Taking
-   out the divider cell, or clocking it from a source at VDD, let source
-   stepping converge, while a clock source at 0 V failed like the deck. The
-   buffer output sits low at the operating point, and with its clock low the
-   divider cell's ``a``, ``b`` and ``fmz`` are held by leakage alone, which
-   at -40 C leaves the operating point without a defined solution. The ring
-   decks now give those nodes the state they hold after a clock-high phase
-   with modin high and p low (``a`` and ``faz`` high, ``b`` and ``fmz`` low,
-   ``fbz`` high), and the three stack nodes between two off devices in that
-   state (``fanz``, ``fbnz``, ``fmnq``) a low level. With the first five alone
-   band 2 code 127 ran but band 2 code 0 still failed. With all eight band 2
-   code 0 found its operating point by gmin stepping, and tt band 11 code 64
-   gave the same frequency to six digits as without them.
+   base commit as well), every node nan and ``xbias.nb`` named, so the
+   bench stops there. The bias cell replaced by sources, or the DAC by a
+   source on vc, changed nothing. Taking out the divider cell, or clocking
+   it from a source at VDD, let source stepping converge, while a clock
+   source at 0 V failed like the deck. The buffer output sits low at the
+   operating point, and with its clock low the divider cell's ``a``, ``b``
+   and ``fmz`` and three stack nodes (``fanz``, ``fbnz``, ``fmnq``) are held
+   by leakage alone, which at -40 C leaves the operating point without a
+   defined solution. A ``.nodeset`` of the state these nodes hold after a
+   clock-high phase (``a``, ``faz`` and ``fbz`` high, the others low) let
+   every ff_cold deck run (commit 696425e), but made source stepping fail at
+   ss_cold (band 0, every code, and band 0 code 32 by every method), and in
+   the gmin stepping decks alone (commit 64049ee) it made ff_hot band 15
+   code 32 fail by every method. The hint was taken out again. The held
+   nodes need a static path in the divider cell (a weak keeper, for
+   example), which belongs to that cell.
 
 Stop at 5 ps in the buffer, not the bias cell
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -4275,11 +4277,12 @@ Results
 ~~~~~~~
 
 ``signoff sim signoff/farin.toml ring --corner X``, 2026-12-24, one corner at
-a time beside the other work on the machine, commit f546575 and at ff_cold
-commit 696425e (the divider hint). The last column is the copy with the
-loaded dummy output described above. The window margin at ss_cold and ff_hot
-is set by the ends of the range (ss_cold's top and ff_hot's bottom), which the
-present bands do not reach.
+a time beside the other work on the machine, commit f546575, whose ring decks
+are those of the branch's last commit. The ff_cold column comes from commit
+696425e with the divider hint above, since the present decks stop at ff_cold.
+The last column is the copy with the loaded dummy output described above. The
+window margin at ss_cold and ff_hot is set by the ends of the range (ss_cold's
+top and ff_hot's bottom), which the present bands do not reach.
 
 =====================  ========  ========  ========  ========  ========  ==========
 figure                 tt        ss_cold   ff_hot    ss_hot    ff_cold   tt, dum
@@ -4309,18 +4312,17 @@ overlap 0.12 points (1.1 % of its value), the window margin 0.44 points and
 f_low 0.10 %. Steps of 50 a cycle therefore hold the frequencies within
 0.5 % and the overlap and window margins within about 1 % of their value.
 
-At ff_cold the figures are those of the ring bench alone on the mended commit
-of run D (f_low 1.426 GHz, f_high 6.137 GHz, overlap 18.5 %, window margin
-121 %, tail 0.241 V, Kvco spread 57.9 %) to their last digit, at 21.12 CPU
-minutes against 86.6.
+With the hint, the ff_cold figures are those of the ring bench alone on the
+mended commit of run D (f_low 1.426 GHz, f_high 6.137 GHz, overlap 18.5 %,
+window margin 121 %, tail 0.241 V, Kvco spread 57.9 %) to their last digit, at
+21.12 CPU minutes against 86.6.
 
 The bench took 30.86 CPU minutes at ss_cold, 22.34 at ff_hot, 21.12 at
 ff_cold and 20.08 at ss_hot, over its 20-minute budget, because at 2 ps a
 nanosecond of ring time costs about five CPU seconds whatever the band, and
 the slow corners need more nanoseconds for the same cycles. The loaded dummy
 output with a 5 ps ceiling took 38 % off at tt, which would bring ss_cold to
-about 19 minutes (not run). The divider hints came after the runs at tt,
-ss_cold, ff_hot and ss_hot, which have not been repeated with them.
+about 19 minutes (not run).
 
 The bias cell is unchanged. The bias bench gave Iu*R_L of 6.815, 6.667,
 7.068, 6.253 and 7.507 mV and bias power of 39.7, 37.6, 43.0, 26.2 and
