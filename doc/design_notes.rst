@@ -4174,8 +4174,8 @@ Every ring run ends at the last edge of its measurement window, so its length
 follows the ring's period at every corner. The window is counted in rising
 edges of the buffer output (``out`` at VDD/2). From rest it runs from the
 fourth to the seventh edge, because the first edge comes from the kick and the
-second period can still be about 3.5 % fast (ff_hot, band 8, code 0). A seeded run
-takes the sixth to the ninth edge, since every seeded run tried (tt, ss_cold,
+second period can still be about 3.5 % fast (ff_hot, band 8, code 0). A
+seeded run takes the sixth to the ninth edge, since every seeded run tried (tt, ss_cold,
 ff_cold and ff_hot) was in the fundamental mode within three cycles. The
 frequency is three cycles over the time between the window's end edges, and
 vc, the tail voltage and the ring power are time-weighted means over exactly
@@ -4259,7 +4259,8 @@ Cause
    predictor). At ff_cold the present buffer stops at 3 ps (bands 11 and 15,
    at 0.31 and 0.38 ns) and at 2.5 ps (1.12 and 2.15 ns), and runs at 2 ps.
    With 1 fF on ``dum`` both ran at 3 ps. ff_hot band 15 code 127 (8.2 GHz)
-   ran at 3.3 ps with and without it and stopped at 5 ps without it.
+   ran at 3.3 ps with and without it, and at 5 ps stopped with it (1.68 ns)
+   and with the dummy inverter taken out (4.14 ns).
 
 Fix
    None in the bias cell, which is unchanged. The buffer needs a load on its
