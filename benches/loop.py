@@ -48,8 +48,9 @@ PHASE_START = 100e-12
 CODE_OFFSET = -0.5
 T_ENABLE = 12e-9
 T_RUN = 300e-9
-MAX_STEP = 2e-12
-CODE_STEP = 1e-12
+# one maximum step for every run of the top, since the step alone moved the
+# ring by 0.46 LSB between the lock code run and the pair
+STEP = 2e-12
 T_CODE = 16e-9
 BAND_START = {"tt": 11, "ss_hot": 14, "ff_cold": 11}
 BAND_TRIES = 6
@@ -57,9 +58,6 @@ PAIR_TRIES = 4
 
 # settling run
 SETTLE_ENABLE = 40e-9
-# at ff_cold a 5 ps step stopped on the sampling flop's arbiter when the held
-# reference met the feedback edge within a picosecond; 2 ps is the loop runs' step
-SETTLE_STEP = 2e-12
 # frequency step at the enable, LSB; the gear settles only from within about
 # half an LSB of the closed-loop code, and the plan allows 0.2
 SETTLE_CODE_STEP = -0.15
@@ -81,8 +79,9 @@ FEEDBACK_INVERTER = 10e-12
 
 # transistor pair
 PAIR_SKEW = 40e-12
-PAIR_CYCLES = 11
 MIN_CYCLES = 10
+# room for the drift of the held code and the skew after the last judged edge
+PAIR_MARGIN = 0.5e-9
 TRACKING_KI = 12
 # a band table count is the ring's frequency in 10 MHz, and the slope that
 # gives the pump gain above at the logic's default gain target of 35
@@ -92,6 +91,8 @@ GAIN_TARGET = 35
 # more than the enable's one inverter, so its run edge is that much earlier
 LOGIC_LEAD = 40e-12
 START_KICK = 1e-9
+# the bridges carry the preset from about 50 ps, 20 ps after the reset's release
+BRIDGE_MASK = 100e-12
 FLOP_THRESHOLD = 5e-12
 PUMP_SKEWS = (0.0, PAIR_SKEW, -PAIR_SKEW)
 PUMP_CYCLES = 10
@@ -376,18 +377,22 @@ def pump_instance(ports):
 
 
 def initial_lines(voltages, keep=None):
-    lines = ["* start from the bias block's and the DAC's own operating point"]
+    lines = ["* start from the top's operating point at rest"]
     for node, value in sorted(voltages.items()):
         if keep is None or keep(node):
             lines.append(f".ic v({node})={value:.6e}")
     return lines
 
 
-def run_lines(signals, step, t_stop, path):
+def run_lines(signals, step, t_stop, path, uic=False):
     return [
         ".control",
+        # ngspice cuts trtol from 7 to 1 in every deck with an XSPICE device,
+        # which put the decks with the logic on another time step control
+        # than the lock code run and ran them at 3 to 7 times the steps
+        "set xtrtol=7",
         "save " + " ".join(signals),
-        f"tran {step:.3e} {t_stop:.6e} 0 {step:.3e} uic",
+        f"tran {step:.3e} {t_stop:.6e} 0 {step:.3e}" + (" uic" if uic else ""),
         f"wrdata {path.with_suffix('.dat')} " + " ".join(signals),
         "quit",
         ".endc",
@@ -403,7 +408,7 @@ def top_and_run(voltages, signals, step, t_stop, path, ports, probed=False):
     else:
         top = [instance_line("Xpll", ports, "farin_analog")]
     return top + ["Cload clk_out 0 20f"] + ring_kick() + initial_lines(voltages) \
-        + run_lines(signals, step, t_stop, path)
+        + run_lines(signals, step, t_stop, path, uic=True)
 
 
 def read_signals(path, signals, t_stop):
@@ -424,9 +429,7 @@ def code_deck(env, band, code, path, voltages, ports):
         lines.append(tie(bit, level))
     for name, level in {"pump_en": 0, "guard": 0, "gate_en": 1, "ref": 0}.items():
         lines.append(tie(name, level))
-    # 1 ps puts the ring 0.12 % faster than the loop run's 2 ps, but a lock
-    # code taken at 2 ps left the loop unsettled (see the design notes)
-    lines += top_and_run(voltages, ["v(xpll.ring_clk)", "v(vc)"], CODE_STEP, T_CODE, path, ports)
+    lines += top_and_run(voltages, ["v(xpll.ring_clk)", "v(vc)"], STEP, T_CODE, path, ports)
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -598,7 +601,18 @@ def reference_lines(ref_delay):
     ]
 
 
-def integral_lines(vvp, t_enable, guard, run_net="pump_en"):
+def masked_bridge(net, level):
+    """Bridge output net, held at its preset level until the bridge carries it.
+
+    d_cosim gives its outputs only from the reset's release on, so the net
+    takes the preset level from the bench until then, which lets the
+    transient's operating point see the preset code and band.
+    """
+    return (f"Bmask_{net} {net} 0 v={{{level}*vdd}}*(1-u(time-{BRIDGE_MASK:.3e}))"
+            f"+v(r_{net})*u(time-{BRIDGE_MASK:.3e})")
+
+
+def integral_lines(vvp, t_enable, guard, run_net="pump_en", code=0):
     return [
         "* loop enable",
         f"Vrun run_source 0 pulse({{vdd}} 0 {t_enable:.6e} 20p 20p 1 2)",
@@ -613,13 +627,13 @@ def integral_lines(vvp, t_enable, guard, run_net="pump_en"):
         f"Adut [dclk dq drun dreset_n] [{msb_first('dd', 7)}] integral_rtl",
         f".model integral_rtl d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay=10p",
         "Abits [" + " ".join(f"dd{bit}" for bit in range(7)) + "] ["
-        + " ".join(f"db{bit}" for bit in range(7)) + "] bridge_out",
+        + " ".join(f"r_db{bit}" for bit in range(7)) + "] bridge_out",
         ".model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p",
-    ] + [line for bit in range(7) for line in (
+    ] + [line for bit, level in enumerate(code_bits(code).values()) for line in (
+        masked_bridge(f"db{bit}", level),
         f"Xbit{bit}a 0 vddl db{bit} dn{bit} INVx1_ASAP7_75t_R",
         f"Xbit{bit}b 0 vddl dn{bit} d{bit} INVx2_ASAP7_75t_R",
-        # the bridge puts out zero until the reset's release
-        start_at({f"db{bit}": 0, f"dn{bit}": 1, f"d{bit}": 0}))]
+        start_at({f"db{bit}": level, f"dn{bit}": 1 - level, f"d{bit}": level}))]
 
 
 # logic's inputs from the top's nets, in loop_logic's port order; pfd_dn is
@@ -634,8 +648,16 @@ def logic_pins():
             + [f"g{bit}" for bit in reversed(range(3))] + ["pump_en", "guard", "gate_en"])
 
 
-def logic_lines(vvp, t_enable, ports):
+def preset_levels(band, code):
+    """Levels of the logic's pins in its tracking state, from the reset's release."""
+    return {**code_bits(code), **band_bits(band), **divider_bits(N_DIV), **gain_bits(PUMP_GAIN),
+            "pump_en": 0, "guard": 1, "gate_en": 1}
+
+
+def logic_lines(vvp, t_enable, ports, levels):
     pins = logic_pins()
+    if set(levels) != set(pins):
+        raise BenchError("the preset levels do not name exactly the logic's pins")
     missing = [pin for pin in pins if pin not in ports]
     if missing:
         raise BenchError("the top lacks pins the logic drives: " + ", ".join(missing))
@@ -653,44 +675,45 @@ def logic_lines(vvp, t_enable, ports):
         "Alogic [" + " ".join(f"l_{index}" for index in range(len(LOGIC_INPUTS))) + "] ["
         + " ".join(f"l_{pin}" for pin in pins) + "] logic_rtl",
         f".model logic_rtl d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay=10p",
-        "Aoutputs [" + " ".join(f"l_{pin}" for pin in pins) + "] [" + " ".join(f"b_{pin}" for pin in pins)
+        "Aoutputs [" + " ".join(f"l_{pin}" for pin in pins) + "] [" + " ".join(f"r_b_{pin}" for pin in pins)
         + "] bridge_out",
         ".model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p",
     ]
     for pin in pins:
+        level = levels[pin]
         lines += [
+            masked_bridge(f"b_{pin}", level),
             f"Xbuf_{pin}a 0 vddl b_{pin} m_{pin} INVx1_ASAP7_75t_R",
             f"Xbuf_{pin}b 0 vddl m_{pin} {pin} INVx2_ASAP7_75t_R",
-            # every bridge puts out zero until the reset's release
-            start_at({f"b_{pin}": 0, f"m_{pin}": 1, pin: 0}),
+            start_at({f"b_{pin}": level, f"m_{pin}": 1 - level, pin: level}),
         ]
     return lines
 
 
-def logic_deck(env, band, vvp, ref_delay, t_stop, path, signals, voltages, ports, probed=False):
+def logic_deck(env, band, code, vvp, ref_delay, t_stop, path, signals, voltages, ports, probed=False):
     """The top with the logic's top in d_cosim driving every register pin."""
     lines = [f"closed loop band {band} with the logic"] + common_lines(env)
     if probed:
         lines += probed_top("farin_probed", ports)
-    lines += reference_lines(ref_delay) + logic_lines(vvp, T_ENABLE - LOGIC_LEAD, ports)
-    lines += top_and_run(voltages, signals, MAX_STEP, t_stop, path, ports, probed)
+    lines += reference_lines(ref_delay) + logic_lines(vvp, T_ENABLE - LOGIC_LEAD, ports, preset_levels(band, code))
+    lines += top_and_run(voltages, signals, STEP, t_stop, path, ports, probed)
     path.write_text("\n".join(lines) + "\n")
 
 
-def loop_deck(env, band, vvp, ref_delay, t_stop, path, signals, voltages, ports,
+def loop_deck(env, band, code, vvp, ref_delay, t_stop, path, signals, voltages, ports,
               guard=0, probed=False):
     lines = [f"closed loop band {band}"] + common_lines(env) + static_ties(band, N_DIV, ports)
     if probed:
         lines += probed_top("farin_probed", ports)
-    lines += reference_lines(ref_delay) + integral_lines(vvp, T_ENABLE, guard)
+    lines += reference_lines(ref_delay) + integral_lines(vvp, T_ENABLE, guard, code=code)
     lines.append(tie("gate_en", 1))
-    lines += top_and_run(voltages, signals, MAX_STEP, t_stop, path, ports, probed)
+    lines += top_and_run(voltages, signals, STEP, t_stop, path, ports, probed)
     path.write_text("\n".join(lines) + "\n")
 
 
-def first_reference_delay(env, band, vvp, voltages, ports, guard, phase, with_logic=False):
-    """Source delay that puts the first reference edge after the enable
-    phase ahead of its feedback edge.
+def first_reference_delay(env, band, code, vvp, voltages, ports, guard, phase, with_logic=False):
+    """Source delays that put the first reference edge after the enable
+    phase ahead of its feedback edge, and the time of that feedback edge.
 
     Before the enable the pump is off, so the feedback edges depend on the
     reference phase only through the timing of the sigma-delta's dither,
@@ -704,9 +727,9 @@ def first_reference_delay(env, band, vvp, voltages, ports, guard, phase, with_lo
     signals = ["v(ref)", "v(fb)"]
     if with_logic:
         signals.append("v(pump_en)")
-        logic_deck(env, band, vvp, trial, t_stop, deck, signals, voltages, ports)
+        logic_deck(env, band, code, vvp, trial, t_stop, deck, signals, voltages, ports)
     else:
-        loop_deck(env, band, vvp, trial, t_stop, deck, signals, voltages, ports, guard)
+        loop_deck(env, band, code, vvp, trial, t_stop, deck, signals, voltages, ports, guard)
     values, time_axis = read_signals(run_spice(deck), signals, t_stop)
     level = env["vdd"] / 2
     if with_logic:
@@ -718,8 +741,18 @@ def first_reference_delay(env, band, vvp, voltages, ports, guard, phase, with_lo
     ref_lag = ref_edges[ref_edges > trial / 2][0] - (trial + 10e-12)
     if not 0 < ref_lag < 100e-12:
         raise BenchError(f"reference buffer delay {ref_lag:.3e} s is not plausible")
-    return [(target - ref_lag - 10e-12) % PERIOD for target in
-            (after_enable(fb_edges, max(phase)) - value for value in phase)]
+    edge = after_enable(fb_edges, max(phase))
+    return [(edge - value - ref_lag - 10e-12) % PERIOD for value in phase], edge
+
+
+def pair_stop(first_edge):
+    """End of a pair run that judges exactly MIN_CYCLES reference cycles.
+
+    A cycle is judged when the feedback edge after its own lies inside the
+    run, so the run ends PAIR_MARGIN after the feedback edge that closes the
+    last cycle, and before the next reference edge is half a period old.
+    """
+    return first_edge + MIN_CYCLES * PERIOD + PAIR_MARGIN
 
 
 def pump_enable_delay(time_axis, pump_en, level):
@@ -809,7 +842,7 @@ def divider_delay(env):
         tie("ref", 0),
         "Xpfd vdd 0 ref fb up dn pfd",
         "Xbbpd vdd 0 ref fb q bbpd",
-    ] + run_lines(["v(clk)", "v(fb)"], 1e-12, t_stop, deck)
+    ] + run_lines(["v(clk)", "v(fb)"], STEP, t_stop, deck, uic=True)
     deck.write_text("\n".join(lines) + "\n")
     values, time_axis = read_signals(run_spice(deck), ["v(clk)", "v(fb)"], t_stop)
     level = env["vdd"] / 2
@@ -857,7 +890,7 @@ def pump_charge(env, band, code, ports, voltages):
             lines.append(tie(net, level))
         lines += [instance_line("Xpll", ports, "farin_pump", ["pump_out"]),
                   "Vpump_meter pump_out vc 0", "Rclk_out clk_out 0 1meg"]
-        lines += initial_lines(voltages, keep=transistor_node) + run_lines(signals, MAX_STEP, t_stop, deck)
+        lines += initial_lines(voltages, keep=transistor_node) + run_lines(signals, STEP, t_stop, deck, uic=True)
         deck.write_text("\n".join(lines) + "\n")
         values, time_axis = read_signals(run_spice(deck), signals, t_stop)
         ref = measure.crossings(time_axis, values["v(ref)"], env["vdd"] / 2, rising=True)
@@ -874,12 +907,17 @@ def pump_charge(env, band, code, ports, voltages):
 
 def transistor_node(node):
     removed = ("xpll.xvco.", "xpll.xbuffer.", "xpll.xdivider.", "xpll.xgate.", "xpll.xdriver.")
-    return not node.startswith(removed) and node not in ("xpll.outp", "xpll.outn", "xpll.ring_clk")
+    return not node.startswith(removed) and node not in (
+        "xpll.outp", "xpll.outn", "xpll.ring_clk", "xpll.gated", "fb", "clk_out")
 
 
 # settling run
 
-def settling_deck(env, band, vvp, reference, enable, t_stop, path, voltages, ports, fit, c_ring, offset_cycles):
+SETTLING_SIGNALS = ["v(ref)", "v(fb)", "v(fb_edge)", "v(drift)", "v(vc)", "v(xpll.vref)", "v(xpll.vbp)"]
+
+
+def settling_deck(env, band, code, vvp, reference, enable, t_stop, path, voltages, ports, fit, c_ring,
+                  offset_cycles):
     edge_start = divider_start(offset_cycles)
     lines = [f"settling run band {band}"] + common_lines(env) + static_ties(band, N_DIV, ports)
     lines += probed_top("farin_settling", ports, drop=BEHAVIOURAL)
@@ -890,7 +928,7 @@ def settling_deck(env, band, vvp, reference, enable, t_stop, path, voltages, por
         "Xref2 0 vddl ref_bar ref INVx2_ASAP7_75t_R",
         start_at({"ref_source": 0, "ref_bar": 1, "ref": 0}),
     ]
-    lines += integral_lines(vvp, enable, 1, run_net="integral_run")
+    lines += integral_lines(vvp, enable, 1, run_net="integral_run", code=code)
     lines += [
         tie("pump_en", 1),
         tie("gate_en", 0),
@@ -912,7 +950,7 @@ def settling_deck(env, band, vvp, reference, enable, t_stop, path, voltages, por
         start_at({"fb_edge": edge_start, "fb_bar": edge_start, "fb": 1 - edge_start}),
     ]
     lines += initial_lines(voltages, keep=transistor_node)
-    lines += run_lines(["v(ref)", "v(fb)", "v(fb_edge)", "v(drift)", "v(vc)"], SETTLE_STEP, t_stop, path)
+    lines += run_lines(SETTLING_SIGNALS, STEP, t_stop, path)
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -940,6 +978,13 @@ def settling_reference(offset_cycles, t_stop, phase, shift=0.0):
     for edge in edges:
         corners += [(edge, 0), (edge + 20e-12, "{vdd}"), (edge + PERIOD / 2, "{vdd}"), (edge + PERIOD / 2 + 20e-12, 0)]
     return corners, enable
+
+
+def period_mean(time_axis, values, start, stop):
+    inside = (time_axis >= start) & (time_axis <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise BenchError(f"too few samples between {start:.3e} and {stop:.3e} s")
+    return float(np.trapezoid(values[inside], time_axis[inside]) / (time_axis[inside][-1] - time_axis[inside][0]))
 
 
 def held_frequency(time_axis, vc, enable, fit):
@@ -977,9 +1022,14 @@ def choose_gear(params, code_error, phase):
     return best[0], table
 
 
-def step_response(times, phases, frequencies, initial, f_target):
+def step_response(times, phases):
+    """Settling time and overshoot after the reference's phase step.
+
+    The step is the phase error at the first edge after the enable, so the
+    overshoot is the error's largest swing past zero as a share of it.
+    """
     settling = measure.settling_time(times, phases, SETTLE_BAND, start=times[0])
-    overshoot = measure.overshoot(frequencies, f_target, initial)
+    overshoot = measure.overshoot(phases, 0.0, phases[0])
     return settling, overshoot
 
 
@@ -992,11 +1042,11 @@ def whole_loop(env, ports):
     vvp = compile_integral(env, preset, KI, "loop_integral")
 
     voltages = bias_point(env, band, preset >> FRACTION_BITS, "bias_start", ports)
-    ref_delay = first_reference_delay(env, band, vvp, voltages, ports, 1, [PHASE_START])[0]
+    ref_delay = first_reference_delay(env, band, preset >> FRACTION_BITS, vvp, voltages, ports, 1, [PHASE_START])[0][0]
     t_stop = T_ENABLE + T_RUN
     deck = env["dir"] / "loop.cir"
     signals = ["v(ref)", "v(fb)", "v(clk_out)", "v(vc)", "i(vdd)"]
-    loop_deck(env, band, vvp, ref_delay, t_stop, deck, signals, voltages, ports, guard=1)
+    loop_deck(env, band, preset >> FRACTION_BITS, vvp, ref_delay, t_stop, deck, signals, voltages, ports, guard=1)
     values, time_axis = read_signals(run_spice(deck), signals, t_stop)
 
     vdd = env["vdd"]
@@ -1132,15 +1182,16 @@ def two_run(env, ports):
     preset_pair = int(round(lock_code * (1 << FRACTION_BITS)))
     vvp_pair = compile_logic(env, preset_pair, band, table_counts(frequencies[32]), "pair_logic")
     pair_state = bias_point(env, band, preset_pair >> FRACTION_BITS, "bias_pair", ports)
-    delays = first_reference_delay(env, band, vvp_pair, pair_state, ports, 1, [PAIR_SKEW, -PAIR_SKEW],
-                                   with_logic=True)
-    t_pair = T_ENABLE + (PAIR_CYCLES + 1.5) * PERIOD
+    delays, first_edge = first_reference_delay(env, band, preset_pair >> FRACTION_BITS, vvp_pair, pair_state, ports, 1,
+                                               [PAIR_SKEW, -PAIR_SKEW], with_logic=True)
+    t_pair = pair_stop(first_edge)
     pair_signals = ["v(ref)", "v(fb)", "v(xpll.ring_clk)", "v(q)", "i(vdd)", "i(vpump_meter)"]
 
     def pair_run(item):
         name, ref_delay = item
         deck = env["dir"] / f"pair_{name}.cir"
-        logic_deck(env, band, vvp_pair, ref_delay, t_pair, deck, pair_signals, pair_state, ports, probed=True)
+        logic_deck(env, band, preset_pair >> FRACTION_BITS, vvp_pair, ref_delay, t_pair, deck, pair_signals,
+                   pair_state, ports, probed=True)
         return read_signals(run_spice(deck), pair_signals, t_pair)
 
     pair_items = [("late", delays[0]), ("early", delays[1])]
@@ -1152,7 +1203,7 @@ def two_run(env, ports):
     offset_cycles = F_TARGET * (delay - FEEDBACK_INVERTER)
     t_stop = SETTLE_ENABLE + PERIOD + T_RUN
     shift = 0.0
-    signals = ["v(ref)", "v(fb)", "v(fb_edge)", "v(drift)", "v(vc)"]
+    signals = SETTLING_SIGNALS
 
     def settling_case(name, code, stop_at_enable):
         preset = int(round(code * (1 << FRACTION_BITS)))
@@ -1161,7 +1212,8 @@ def two_run(env, ports):
         reference, enable = settling_reference(offset_cycles, t_stop, PHASE_START, shift)
         stop = enable + PERIOD / 4 if stop_at_enable else t_stop
         deck = env["dir"] / f"{name}.cir"
-        settling_deck(env, band, vvp, reference, enable, stop, deck, start_state, ports, fit, c_ring, offset_cycles)
+        settling_deck(env, band, preset >> FRACTION_BITS, vvp, reference, enable, stop, deck, start_state, ports, fit,
+                      c_ring, offset_cycles)
         values, time_axis = read_signals(run_spice(deck), signals, stop)
         return preset, enable, values, time_axis
 
@@ -1213,8 +1265,14 @@ def two_run(env, ports):
     errors = measure.phase_errors(ref_edges, fb_edges)
     aligned = measure.phase_errors(before[-1:], fb_edges)[0]
     drift = np.interp(ref_edges, time_axis, values["v(drift)"])
-    cycle_freq = F_TARGET + np.diff(drift) / PERIOD
     f_initial = held_frequency(time_axis, values["v(vc)"], enable, fit)
+    for net in ("vref", "vbp"):
+        level = values[f"v(xpll.{net})"]
+        means = [period_mean(time_axis, level, stop - PERIOD, stop)
+                 for stop in (PERIOD, enable - PERIOD, enable, time_axis[-1])]
+        log(f"settling run: {net} {means[0] * 1e3:.3f} mV over the first period, moved "
+            f"{(means[2] - means[1]) * 1e3:+.4f} mV over the last held period and "
+            f"{(means[3] - means[2]) * 1e3:+.4f} mV from the enable to the end")
     inverter = float(np.median([edge - edge_times[edge_times < edge][-1]
                                 for edge in fb_edges if np.any(edge_times < edge)]))
     log(f"settling run: feedback inverter {inverter * 1e12:.1f} ps, so the feedback follows the ring's "
@@ -1230,14 +1288,12 @@ def two_run(env, ports):
     if abs(code_error) > STEP_LIMIT:
         log(f"settling run: the frequency step at the enable is {code_error:+.3f} LSB, "
             f"beyond {STEP_LIMIT} LSB")
-    initial = f_initial
-    settle_t, over_t = step_response(ref_edges, errors, cycle_freq, initial, F_TARGET)
+    settle_t, over_t = step_response(ref_edges, errors)
 
     model = edge_loop.run(params, code_error, errors[0], ref_edges.size - 1)
     model_times = np.concatenate(([0.0], model.time)) + ref_edges[0]
     model_phase = np.concatenate(([errors[0]], model.phase))
-    settle_m, over_m = step_response(model_times, model_phase, F_TARGET + np.asarray(model.freq_error),
-                                     initial, F_TARGET)
+    settle_m, over_m = step_response(model_times, model_phase)
     (env["dir"] / "settling_phase.csv").write_text("".join(
         f"{edge:.6e},{error:.6e},{modelled:.6e}\n" for edge, error, modelled in zip(ref_edges, errors, model_phase)))
 

@@ -194,21 +194,23 @@ def settling_time(times, errors, band, start=None):
     return float(times[outside[-1] + 1] - start)
 
 
-def overshoot(frequencies, f_target, initial=None):
-    """Largest excursion past f_target on the far side, as a share of the initial error.
+def overshoot(values, final, initial=None):
+    """Largest excursion of values past final, away from the start, as a share of the step.
 
-    The initial frequency is frequencies[0] unless given.
+    The step is initial - final, with initial values[0] unless given. For a
+    phase step pass the phase errors and 0; for a frequency step the
+    frequencies and the final frequency.
     """
-    frequencies = _vector(frequencies, "frequencies")
-    f_target = float(f_target)
-    initial = frequencies[0] if initial is None else float(initial)
-    if not (math.isfinite(f_target) and math.isfinite(initial)):
-        raise ValueError("target and initial frequency must be finite")
-    start_error = initial - f_target
-    if start_error == 0:
-        raise ValueError("initial frequency equals the target")
-    far_side = -np.sign(start_error) * (frequencies - f_target)
-    return float(max(np.max(far_side), 0.0) / abs(start_error))
+    values = _vector(values, "values")
+    final = float(final)
+    initial = values[0] if initial is None else float(initial)
+    if not (math.isfinite(final) and math.isfinite(initial)):
+        raise ValueError("final and initial values must be finite")
+    step = initial - final
+    if step == 0:
+        raise ValueError("the initial value equals the final one, so there is no step")
+    far_side = -np.sign(step) * (values - final)
+    return float(max(np.max(far_side), 0.0) / abs(step))
 
 
 # power

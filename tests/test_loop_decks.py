@@ -60,14 +60,16 @@ def test_tie_goes_through_a_resistor():
 
 def test_cosim_bits_most_significant_first():
     assert loop.msb_first("dd", 7) == "dd6 dd5 dd4 dd3 dd2 dd1 dd0"
-    lines = loop.integral_lines(Path("/x/integral.vvp"), 12e-9, 1)
+    lines = loop.integral_lines(Path("/x/integral.vvp"), 12e-9, 1, code=61)
     adut = next(line for line in lines if line.startswith("Adut"))
     assert adut.endswith("[dd6 dd5 dd4 dd3 dd2 dd1 dd0] integral_rtl")
     bridge = next(line for line in lines if line.startswith("Abits"))
-    assert bridge == "Abits [dd0 dd1 dd2 dd3 dd4 dd5 dd6] [db0 db1 db2 db3 db4 db5 db6] bridge_out"
-    # each DAC bit through two inverters onto its own pin
+    assert bridge == "Abits [dd0 dd1 dd2 dd3 dd4 dd5 dd6] [r_db0 r_db1 r_db2 r_db3 r_db4 r_db5 r_db6] bridge_out"
+    # each DAC bit through two inverters onto its own pin, at the preset from the start
     for bit in range(7):
         assert f"Xbit{bit}b 0 vddl dn{bit} d{bit} INVx2_ASAP7_75t_R" in lines
+    levels = check_masks(lines)
+    assert [levels[f"d{bit}"] for bit in reversed(range(7))] == [0, 1, 1, 1, 1, 0, 1]
     assert tied(lines) == {"guard": 1}
 
 
@@ -219,6 +221,20 @@ def test_judge_pair_run_catches_count_and_sign():
     assert loop.measure.correction_wrong(one["errors"] - two["errors"], one["charge"] - two["charge"]).all()
 
 
+def test_pair_stop_judges_exactly_the_least_cycles():
+    # late and early starts, one drifting a further 150 ps late over the run
+    for errors in (40e-12 + 15e-12 * np.arange(12), -40e-12 * 0.9 ** np.arange(12)):
+        values, time = pair_waves(errors)
+        first_edge = loop.T_ENABLE + 1e-9 + errors[0]
+        keep = time <= loop.pair_stop(first_edge)
+        result = loop.judge_pair_run({name: wave[keep] for name, wave in values.items()}, time[keep], 0.7)
+        assert result["errors"].size == loop.MIN_CYCLES
+    values, time = pair_waves(40e-12 * np.ones(12))
+    keep = time <= loop.pair_stop(loop.T_ENABLE + 1e-9) - loop.PERIOD
+    assert loop.judge_pair_run({name: wave[keep] for name, wave in values.items()}, time[keep], 0.7)["errors"].size \
+        == loop.MIN_CYCLES - 1
+
+
 def test_start_at_known_and_garbled():
     assert loop.start_at({"vdd": 1, "ref": 0}) == ".ic v(vdd)={1*vdd} v(ref)={0*vdd}"
     for levels in ({}, {"vdd": 0.5}, {"vdd": -1}, {"vdd": "1"}):
@@ -272,16 +288,31 @@ def check_start_state(text):
             assert levels[fields[1]] == levels[fields[2]], line
         if line.startswith("X") and fields[-1].startswith("INVx"):
             assert levels[fields[4]] == 1 - levels[fields[3]], line
+    check_masks(text.splitlines())
+    return levels
+
+
+def check_masks(lines):
+    """Each masked bridge net starts at the level its mask holds, and hands over after the bridge settles."""
+    levels = start_levels("\n".join(lines))
+    masks = [line for line in lines if line.startswith("Bmask_")]
+    assert masks
+    for line in masks:
+        net = line.split()[1]
+        level = re.search(r"v=\{(\d)\*vdd\}\*\(1-u\(time-([\d.e+-]+)\)\)\+v\(r_" + re.escape(net) + r"\)", line)
+        assert level, line
+        assert levels[net] == int(level.group(1)), line
+        assert float(level.group(2)) == loop.BRIDGE_MASK
     return levels
 
 
 def test_loop_deck_starts_every_driven_net(tmp_path):
     ports = loop.top_ports()
     deck = tmp_path / "pair_late.cir"
-    loop.loop_deck(ENV, 11, tmp_path / "pair.vvp", 1e-9, 60e-9, deck, ["v(ref)"], {"vc": 0.5}, ports,
+    loop.loop_deck(ENV, 11, 61, tmp_path / "pair.vvp", 1e-9, 60e-9, deck, ["v(ref)"], {"vc": 0.5}, ports,
                    guard=1, probed=True)
     levels = check_start_state(deck.read_text())
-    assert (levels["ref"], levels["pump_en"], levels["guard"], levels["d6"]) == (0, 0, 1, 0)
+    assert (levels["ref"], levels["pump_en"], levels["guard"], levels["d6"], levels["d0"]) == (0, 0, 1, 0, 1)
 
 
 def test_settling_deck_starts_every_driven_net(tmp_path):
@@ -290,7 +321,7 @@ def test_settling_deck_starts_every_driven_net(tmp_path):
     deck = tmp_path / "settling.cir"
     for offset, edge in ((0.3, 1), (8.3, 0)):
         reference, enable = loop.settling_reference(offset, 100e-9, 100e-12)
-        loop.settling_deck(ENV, 11, tmp_path / "settling.vvp", reference, enable, 100e-9, deck,
+        loop.settling_deck(ENV, 11, 61, tmp_path / "settling.vvp", reference, enable, 100e-9, deck,
                            {"vc": 0.5}, ports, fit, 1e-15, offset)
         text = deck.read_text()
         levels = check_start_state(text)
@@ -321,7 +352,7 @@ def test_logic_pins_most_significant_first():
 
 
 def test_logic_lines_bridge_every_bus_in_order():
-    lines = loop.logic_lines(Path("/x/logic.vvp"), 11.96e-9, loop.top_ports())
+    lines = loop.logic_lines(Path("/x/logic.vvp"), 11.96e-9, loop.top_ports(), loop.preset_levels(11, 61))
     inputs = next(line for line in lines if line.startswith("Ainputs"))
     assert inputs == ("Ainputs [ref fb xpll.dn q xpll.xgate.c reset_n logic_run] "
                       "[l_0 l_1 l_2 l_3 l_4 l_5 l_6] bridge_in")
@@ -331,14 +362,15 @@ def test_logic_lines_bridge_every_bus_in_order():
                      "l_pump_en l_guard l_gate_en] logic_rtl")
     bridge = next(line for line in lines if line.startswith("Aoutputs")).split("] [")
     assert bridge[0].split()[1:4] == ["[l_d6", "l_d5", "l_d4"]
-    assert bridge[1].split()[:3] == ["b_d6", "b_d5", "b_d4"]
-    assert bridge[1].endswith("b_gate_en] bridge_out")
-    # each pin through two inverters, starting low with its bridge
+    assert bridge[1].split()[:3] == ["r_b_d6", "r_b_d5", "r_b_d4"]
+    assert bridge[1].endswith("r_b_gate_en] bridge_out")
+    # each pin through two inverters, starting at its preset level
     for pin in ("d0", "trim2", "n4", "g2", "pump_en", "guard", "gate_en"):
         assert f"Xbuf_{pin}a 0 vddl b_{pin} m_{pin} INVx1_ASAP7_75t_R" in lines
         assert f"Xbuf_{pin}b 0 vddl m_{pin} {pin} INVx2_ASAP7_75t_R" in lines
-    levels = start_levels("\n".join(lines))
-    assert (levels["b_g2"], levels["m_g2"], levels["g2"]) == (0, 1, 0)
+    levels = check_masks(lines)
+    assert (levels["b_g2"], levels["m_g2"], levels["g2"]) == (1, 0, 1)
+    assert (levels["fast"], levels["trim1"], levels["n4"], levels["pump_en"], levels["guard"]) == (1, 1, 1, 0, 1)
     assert "Vrun run_source 0 pulse({vdd} 0 1.196000e-08 20p 20p 1 2)" in lines
     assert tied(lines) == {}
 
@@ -346,21 +378,38 @@ def test_logic_lines_bridge_every_bus_in_order():
 def test_logic_lines_need_every_pin():
     ports = [port for port in loop.top_ports() if port != "g1"]
     with pytest.raises(loop.BenchError):
-        loop.logic_lines(Path("/x/logic.vvp"), 12e-9, ports)
+        loop.logic_lines(Path("/x/logic.vvp"), 12e-9, ports, loop.preset_levels(11, 61))
+    levels = loop.preset_levels(11, 61)
+    del levels["gate_en"]
+    with pytest.raises(loop.BenchError):
+        loop.logic_lines(Path("/x/logic.vvp"), 12e-9, loop.top_ports(), levels)
 
 
 def test_logic_deck_ties_nothing_the_logic_drives(tmp_path):
     ports = loop.top_ports()
     deck = tmp_path / "pair_late.cir"
-    loop.logic_deck(ENV, 11, tmp_path / "pair.vvp", 1e-9, 60e-9, deck, ["v(ref)"], {"vc": 0.5}, ports,
+    loop.logic_deck(ENV, 11, 61, tmp_path / "pair.vvp", 1e-9, 60e-9, deck, ["v(ref)"], {"vc": 0.5}, ports,
                     probed=True)
     text = deck.read_text()
     levels = check_start_state(text)
     assert tied(text.splitlines()) == {}
-    assert (levels["ref"], levels["pump_en"], levels["guard"], levels["d6"], levels["fast"]) == (0, 0, 0, 0, 0)
+    assert (levels["ref"], levels["pump_en"], levels["guard"], levels["d6"], levels["fast"]) == (0, 0, 1, 0, 1)
     # the run edge leads the enable by the logic's extra delay
     run = next(line for line in text.splitlines() if line.startswith("Vrun"))
     assert f"{loop.T_ENABLE - loop.LOGIC_LEAD:.6e}" in run
+
+
+def test_preset_levels_known():
+    levels = loop.preset_levels(11, 61)
+    assert set(levels) == set(loop.logic_pins())
+    assert [levels[f"d{bit}"] for bit in reversed(range(7))] == [0, 1, 1, 1, 1, 0, 1]
+    assert (levels["fast"], levels["slow"], levels["trim2"], levels["trim1"], levels["trim0"]) == (1, 0, 0, 1, 1)
+    assert [levels[f"n{bit}"] for bit in reversed(range(5))] == [1, 0, 0, 0, 0]
+    assert [levels[f"g{bit}"] for bit in reversed(range(3))] == [1, 0, 0]
+    assert (levels["pump_en"], levels["guard"], levels["gate_en"]) == (0, 1, 1)
+    assert loop.preset_levels(4, 0)["slow"] == 1
+    with pytest.raises(loop.BenchError):
+        loop.preset_levels(11, 128)
 
 
 def test_table_counts_give_the_pump_gain():

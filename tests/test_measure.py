@@ -255,6 +255,23 @@ def test_overshoot_ignores_the_near_side():
     assert measure.overshoot(target * np.array([1.0007, 1.0002, 1.0]), target) == 0
 
 
+def test_overshoot_of_a_phase_step():
+    # 100 ps step, swinging to -23 ps before it decays: 23 %
+    errors = np.array([100, 61, 12, -18, -23, -9, 2, 1]) * 1e-12
+    assert measure.overshoot(errors, 0.0) == pytest.approx(0.23)
+    assert measure.overshoot(-errors, 0.0) == pytest.approx(0.23)
+    assert measure.overshoot(errors, 0.0, initial=50e-12) == pytest.approx(0.46)
+    # the near side is no overshoot, however large
+    assert measure.overshoot(np.array([100, 140, 60, 5, 0.5]) * 1e-12, 0.0) == 0
+
+
+def test_overshoot_of_a_frequency_step_past_its_final_value():
+    final = 4.0e9 + 2e6
+    frequencies = np.array([3.99e9, 3.998e9, 4.005e9, 4.0035e9, 4.002e9])
+    assert measure.overshoot(frequencies, final) == pytest.approx(3e6 / 12e6)
+    assert measure.overshoot(2 * final - frequencies, final) == pytest.approx(3e6 / 12e6)
+
+
 def test_overshoot_rejects_bad_input():
     with pytest.raises(ValueError):
         measure.overshoot([4e9, 4e9], 4e9)
@@ -262,6 +279,12 @@ def test_overshoot_rejects_bad_input():
         measure.overshoot([], 4e9)
     with pytest.raises(ValueError):
         measure.overshoot([4.1e9, math.nan], 4e9)
+    with pytest.raises(ValueError):
+        measure.overshoot(["100p", "-20p"], 0.0)
+    with pytest.raises(ValueError):
+        measure.overshoot([[100e-12, -20e-12]], 0.0)
+    with pytest.raises(ValueError):
+        measure.overshoot([100e-12, -20e-12], 0.0, initial=math.inf)
 
 
 # power
