@@ -950,6 +950,11 @@ def settling_deck(env, band, code, vvp, reference, enable, t_stop, path, voltage
         start_at({"fb_edge": edge_start, "fb_bar": edge_start, "fb": 1 - edge_start}),
     ]
     lines += initial_lines(voltages, keep=transistor_node)
+    lines += [
+        # the run starts from its operating point, where the PFD's dynamic
+        # nodes have no path but leakage and left the matrix singular
+        ".option rshunt=1e10",
+    ]
     lines += run_lines(SETTLING_SIGNALS, STEP, t_stop, path)
     path.write_text("\n".join(lines) + "\n")
 
