@@ -52,7 +52,7 @@ T_RUN = 300e-9
 # ring by 0.46 LSB between the lock code run and the pair
 STEP = 2e-12
 T_CODE = 16e-9
-BAND_START = {"tt": 11, "ss_hot": 14, "ff_cold": 11}
+SEARCH_CODE = 64
 BAND_TRIES = 6
 PAIR_TRIES = 4
 
@@ -108,6 +108,10 @@ BEHAVIOURAL = ("vco", "vco_buffer", "divider", "clock_gate", "driver")
 
 class BenchError(RuntimeError):
     pass
+
+
+# simulator runs still going, stopped when the bench fails so that it ends at once
+RUNNING = set()
 
 
 def log(message):
@@ -296,11 +300,16 @@ def run_spice(deck, data=True):
     log_path = deck.with_suffix(".log")
     with open(log_path, "w") as handle:
         with slots.slot():
-            result = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent,
-                                    stdout=handle, stderr=subprocess.STDOUT)
+            process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=deck.parent,
+                                       stdout=handle, stderr=subprocess.STDOUT)
+            RUNNING.add(process)
+            try:
+                returncode = process.wait()
+            finally:
+                RUNNING.discard(process)
     text = log_path.read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed on {deck.name}: exit {result.returncode}")
+    if returncode != 0:
+        raise BenchError(f"ngspice failed on {deck.name}: exit {returncode}")
     for marker in ("Error", "error:", "Timestep too small", "singular matrix"):
         if marker in text:
             raise BenchError(f"ngspice reported '{marker}' in {log_path.name}")
@@ -456,7 +465,7 @@ def measure_codes(env, band, codes, ports):
 
 def whole_lock_code(env, ports):
     """Lock band and code from lock band runs of the whole top (the whole form)."""
-    band = BAND_START.get(env["corner"], 8)
+    band = start_band(env)
     for _ in range(BAND_TRIES):
         low, high = measure_codes(env, band, (32, 96), ports).values()
         if low > F_TARGET and band > 0:
@@ -494,9 +503,23 @@ def ring_points(env, jobs):
         raise BenchError(f"ring runs: {error}") from error
 
 
+def start_band(env):
+    """The lowest band whose code 64 runs at N*fref or faster on the ring's curve, by bisection."""
+    low, high = 0, 15
+    while low < high:
+        middle = (low + high) // 2
+        frequency = ring_points(env, [(middle, SEARCH_CODE)])[middle, SEARCH_CODE]["f_hz"]
+        log(f"ring band {middle}: {frequency / 1e9:.4f} GHz at code {SEARCH_CODE}")
+        if frequency >= F_TARGET:
+            high = middle
+        else:
+            low = middle + 1
+    return low
+
+
 def ring_band(env):
     """The band whose codes 32 and 96 bracket N*fref on the ring's curve."""
-    band = BAND_START.get(env["corner"], 8)
+    band = start_band(env)
     seen = set()
     for _ in range(BAND_TRIES):
         seen.add(band)
@@ -509,7 +532,13 @@ def ring_band(env):
         if not 0 <= band + step <= 15 or band + step in seen:
             break
         band += step
-    raise BenchError("no band's codes 32 to 96 bracket the target frequency")
+    # the end of the range the search ran into, for the log
+    end_band, end_code = (15, 127) if step > 0 else (0, 0)
+    end = ring_points(env, [(end_band, end_code)])[end_band, end_code]["f_hz"]
+    log(f"no lock window: band {end_band} runs {end / 1e9:.4f} GHz at code {end_code} against "
+        f"N*fref = {F_TARGET / 1e9:.4f} GHz")
+    raise BenchError(f"no band's codes 32 to 96 bracket N*fref; band {end_band} at code {end_code} "
+                     f"runs {end / 1e9:.4f} GHz")
 
 
 def bracket_code(codes, frequencies, target):
@@ -1447,4 +1476,6 @@ if __name__ == "__main__":
         main()
     except (BenchError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
+        for process in list(RUNNING):
+            process.kill()
         sys.exit(1)

@@ -462,3 +462,33 @@ def test_trial_code_takes_the_trials_in_any_order():
 def test_trial_code_refuses_a_garbled_or_falling_set(codes, steps):
     with pytest.raises(loop.BenchError):
         loop.trial_code(codes, steps, -0.15)
+
+
+def fake_ring(scale):
+    calls = []
+
+    def points(env, jobs):
+        calls.extend(jobs)
+        return {(band, code): {"f_hz": scale * 2.3e9 * 1.05 ** band * (1 + 0.0016 * (code - 64))}
+                for band, code in jobs}
+    return points, calls
+
+
+def test_ring_band_from_a_bisection_of_the_curve(monkeypatch):
+    # the lowest band at or above N*fref at code 64 brackets it at 12, 15 and 0
+    for scale, band in ((1.0, 12), (0.8, 15), (1.8, 0)):
+        points, calls = fake_ring(scale)
+        monkeypatch.setattr(loop, "ring_points", points)
+        found, low, high = loop.ring_band({})
+        assert low <= loop.F_TARGET <= high
+        assert found == band
+        assert len(calls) == 6
+
+
+def test_ring_band_fails_plainly_out_of_range(monkeypatch, capsys):
+    for scale, end in ((0.7, "band 15 at code 127"), (2.5, "band 0 at code 0")):
+        points, calls = fake_ring(scale)
+        monkeypatch.setattr(loop, "ring_points", points)
+        with pytest.raises(loop.BenchError, match=end):
+            loop.ring_band({})
+        assert "no lock window" in capsys.readouterr().err
