@@ -310,10 +310,28 @@ def run_spice(deck, data=True):
     text = log_path.read_text(errors="replace")
     if returncode != 0:
         raise BenchError(f"ngspice failed on {deck.name}: exit {returncode}")
-    for marker in ("Error", "error:", "Timestep too small", "singular matrix"):
+    for marker in ("Error", "error:", "Timestep too small"):
         if marker in text:
             raise BenchError(f"ngspice reported '{marker}' in {log_path.name}")
+    if "singular matrix" in homotopy_cleared(text):
+        raise BenchError(f"ngspice reported 'singular matrix' in {log_path.name}")
     return deck.with_suffix(".dat") if data else None
+
+
+def homotopy_cleared(text):
+    """The log without the operating point's gmin or source stepping that ended in a solution.
+
+    A step of gmin stepping can meet a singular matrix at a device's inner
+    node (a PFD device's, in the settling run) and still end in a solution,
+    which ngspice reports as completed.
+    """
+    lowered = text.lower()
+    for method in ("dynamic gmin stepping", "true gmin stepping", "source stepping"):
+        start = lowered.find(f"starting {method}")
+        end = lowered.find(f"{method} completed", start)
+        if 0 <= start < end:
+            text, lowered = text[:start] + text[end:], lowered[:start] + lowered[end:]
+    return text
 
 
 def bias_point(env, band, code, name, ports):

@@ -492,3 +492,12 @@ def test_ring_band_fails_plainly_out_of_range(monkeypatch, capsys):
         with pytest.raises(loop.BenchError, match=end):
             loop.ring_band({})
         assert "no lock window" in capsys.readouterr().err
+
+
+def test_homotopy_cleared_keeps_a_singular_matrix_that_was_not_solved():
+    solved = ("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node n.x#t\n"
+              "Note: Dynamic gmin stepping completed\nInitial Transient Solution\n")
+    assert "singular matrix" not in loop.homotopy_cleared(solved)
+    failed = "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node n.x#t\nWarning: Dynamic gmin stepping failed\n"
+    assert "singular matrix" in loop.homotopy_cleared(failed)
+    assert "singular matrix" in loop.homotopy_cleared(solved + "Warning: singular matrix: check node vc\n")
