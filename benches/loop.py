@@ -1358,16 +1358,21 @@ def two_run(env, ports):
         "lock_phase_ps": (f"{lock_phase:.3f}", run),
         "lock_freq_ppm": (f"{lock_freq:.2f}", run),
         "overshoot_pct": (f"{over_t * 100:.2f}", run),
-        "model_settling_ns": (f"{settle_m * 1e9:.2f}", "from the model's run from the settling run's start"),
         "model_overshoot_pct": (f"{over_m * 100:.2f}", "from the model's run from the settling run's start"),
         "static_charge_fc": (f"{charge[0.0] * 1e15:.4f}", "from the pump runs at zero phase error"),
     })
     if math.isfinite(settle_t):
         figures["settling_ns"] = (f"{settle_t * 1e9:.2f}", run)
+    if math.isfinite(settle_m):
+        figures["model_settling_ns"] = (f"{settle_m * 1e9:.2f}", "from the model's run from the settling run's start")
+    if math.isfinite(settle_t) and math.isfinite(settle_m):
         figures["settling_error_pct"] = (f"{measure.comparison_pct(settle_m, settle_t, 20e-9):.2f}",
                                          "from the settling run against the model's run")
     else:
-        log("settling run: phase error still outside 15 ps at the end, so settling_error_pct has no figure")
+        unsettled = " and ".join(name for name, value in (("the transistors'", settle_t), ("the model's", settle_m))
+                                 if not math.isfinite(value))
+        log(f"settling run: {unsettled} phase error still outside {SETTLE_BAND * 1e12:.0f} ps at the end, "
+            "so settling_error_pct has no figure")
     figures["overshoot_error_pct"] = (f"{measure.comparison_pct(over_m, over_t, 0.10):.2f}",
                                       "from the settling run against the model's run")
 

@@ -4166,3 +4166,138 @@ line put the start code at 84.439; the settling run then started with
 trials, and still within 0.2 LSB. It held 21.65 ps over the last 32 cycles
 (23.3 ps in run E), with settling and overshoot 4.08 and 17.09 % from the
 model.
+
+Loop bench: one step, a shorter pair and the settling run's start
+------------------------------------------------------------------
+
+Every run of the whole top in the loop bench (lock code run, start run,
+transistor pair, pump runs, divider delay run, settling trials and settling
+run) now takes one maximum step, ``STEP`` = 2 ps. The lock code run had run
+at 1 ps and the pair at 2 ps, and the step alone had moved the lock code by
+0.46 LSB.
+
+Time step
+~~~~~~~~~
+
+The step was chosen on copies of the tt lock code deck (band 11, code 64,
+16 ns, ``uic``, 2026-12-24, shared machine at a load of 10 to 17):
+
+=========  ==========================================  ===============
+step       result                                      CPU seconds
+=========  ==========================================  ===============
+2 ps       ran to 16 ns, 500 time points a ns          230 (16 ns)
+3 ps       stopped at 3.937 ns                         49 (3.9 ns)
+4 ps       stopped at 4.065 ns                         43 (4.1 ns)
+5 ps       stopped at 0.131 ns                         11 (0.13 ns)
+=========  ==========================================  ===============
+
+Each stop was "Timestep too small" on node ``fast``. With ``set ngdebug``
+the 5 ps copy showed every node nan ("non-convergence, node fast is nan"):
+one Newton iterate of the BSIM-CMG devices went to nan, ngspice retries the
+time point from that iterate, and no smaller step recovers it, so the node
+it names is only the first in the matrix. The cost of a nanosecond falls by
+only 15 to 25 % from 2 to 4 ps, because the larger step takes more Newton
+iterations a point, so 2 ps stays. The 50 steps a cycle of the budget
+(5 ps at 4 GHz) do not run on the whole top.
+
+ngspice cuts trtol from 7 to 1 in every deck that holds an XSPICE device
+("Reducing trtol to 1 for xspice 'A' devices"), so the pair, start and
+settling decks ran on another truncation control than the lock code run.
+Every loop deck now sets ``xtrtol`` to 7, the value of the decks without
+the logic.
+
+Transistor pair
+~~~~~~~~~~~~~~~
+
+A pair run now ends 0.5 ns after the feedback edge that closes its tenth
+judged cycle (``pair_stop``), so each run judges exactly the ten cycles of
+the row, in about 53 ns against 62 ns before.
+
+Settling run start
+~~~~~~~~~~~~~~~~~~
+
+The settling trials and the settling run start from the transient's own
+operating point, with the bias point's voltages held by ``.ic`` while it is
+found. The device models' inner nodes then start solved, where under
+``uic`` they started at 0 V and the first steps charged vref by about
+5 mV, which relaxed over the whole run (open item loop_start_internal).
+Three changes make that operating point the preset state:
+
+* The DAC bits reach the top through a B source that holds each bridge's
+  net at the preset level for the first 100 ps, by which time the bridge
+  carries the same level, since d_cosim gives no output before the
+  reset's release.
+* The integral path's wrapper (``benches/loop_integral.sv``) holds the path
+  in reset until the first reference edge after the release and lets it
+  run only once ``run`` is seen high. A copy of the first tt trial showed
+  every DAC bridge at vdd/2 (unknown) from the second reference edge and
+  vc falling from 451 to 300 mV in 20 ns, because after an operating point
+  d_cosim delivers no falling edge on rst_n and no level on an input that
+  has not changed. With the change the same copy held the code.
+* A 100 pS shunt on every node (``rshunt``) gives the PFD's dynamic nodes a
+  path in the operating point. Its gmin stepping still meets a singular
+  matrix at an inner node of a PFD device on the way and ends in a
+  solution, which the bench no longer takes as a failure.
+
+The bench logs vref and vbp over the first period, their move over the last
+held period and their move from the enable to the end.
+
+Overshoot
+~~~~~~~~~
+
+``measure.overshoot(values, final, initial)`` gives the largest excursion
+of values past the final value, on the side away from the start, as a
+share of the step (initial less final). The settling run steps the
+reference's phase by 100 ps, so ``overshoot_pct`` is now the phase error's
+largest swing past zero as a share of the phase error at the first
+reference edge after the enable, for the transistors and for the model
+alike. Before, it was the frequency's swing past N*fref as a share of a
+frequency step of about 0.15 LSB, which read 618 to 678 %. The test has a
+phase step with a known 23 % swing in both signs, a frequency step about a
+final value off N*fref, and garbled input.
+
+Lock band search
+~~~~~~~~~~~~~~~~
+
+The start band no longer comes from the corner's name. A bisection over the
+sixteen bands at code 64 on the ring's curve (four ring runs) gives the
+lowest band at or above N*fref, and the search for the band whose codes 32
+and 96 bracket N*fref starts there. Where the search runs off either end
+of the bands, the bench measures the end it ran into (band 15 at code 127,
+or band 0 at code 0), logs that frequency against N*fref and fails.
+
+ff_cold pair at the divider's fourth cell (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Copies of the pair's late run at ff_cold were built with the bench's own
+functions (band 9, lock code 55.99, build/dev, 2026-12-24), with the preset
+pins and ``xtrtol``. The start run of the same state ran its 17 ns (359 CPU
+seconds with its bias point). The late run stopped at 4.150 ns, "Timestep
+too small ... cause unrecorded", and so did a copy with ngspice's trtol of 1,
+at the same time point, since neither truncation control had shortened a
+step there. A copy saving every node from 4.12 ns shows the last accepted
+point in the middle of the fourth div23 cell's ``clkout`` edge (``c4``
+from 0.14 to 0.42 V in one 2 ps step) into the AO22 select and the parasitic
+network of its input, while ``n4`` (driven by the logic through a kit
+INVx2) and ``c3`` swing by 1 to 4 mV from point to point, the trapezoidal
+ringing of the kit cells' parasitic networks. The lock code run of the same
+band and code at ff_cold (pins tied through 1 kOhm, no logic) passed that
+edge and its later ones. Further copies of the late run to 8 ns:
+
+===============================================  ==========================
+copy                                             result
+===============================================  ==========================
+``n4`` tied through 1 kOhm, not from the logic   stopped at 4.150 ns
+no XSPICE device (every pin held at its preset   stopped at 4.150 ns, on
+level through its kit inverters)                 ``xref1.n_m0_d``
+as the last, reference held low                  ran to 8 ns
+as the last, every pin through 1 kOhm            ran to 8 ns
+===============================================  ==========================
+
+So the stop needs neither the logic nor d_cosim, and small changes far from
+the divider move it or let that edge pass. Every stop seen so far (4.150, 4.161, 4.245,
+12.19, 16.24, 20.20 and 36.19 ns) lies 0.15 to 0.25 ns into a divider cycle,
+at this edge. The failing iterate itself is not reported by ngspice, so
+the device was not named. Not fixed: a netlist change at the divider's
+last cell and its select (for example the select's ``n4`` and ``c4`` inputs
+and the cell's drive into that light load) is outside the loop bench.
