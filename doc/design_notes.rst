@@ -4301,3 +4301,89 @@ at this edge. The failing iterate itself is not reported by ngspice, so
 the device was not named. Not fixed: a netlist change at the divider's
 last cell and its select (for example the select's ``n4`` and ``c4`` inputs
 and the cell's drive into that light load) is outside the loop bench.
+
+Runs
+~~~~
+
+Run tt3 is ``signoff sim signoff/farin.toml loop --corner tt`` of commit
+df5bf4b (2026-12-24 02:49 to 03:19, beside other benches at a load of 4 to
+12). Band 11 (bisection at code 64 through bands 7, 11, 13 and 12), ring lock
+code 64.417, top 4.00309 GHz at code 64 (+4.936 MHz from the ring's curve),
+vc load 9.879 kOhm and 635.4 fF, divider delay 111.9 ps, pump -0.258 fC a
+cycle at zero error and 9.72 uA, LSB 4.413 MHz, gear KI = 7 (no gear
+settles within 150 ns on the model). The trials from 62.37, 62.87 and
+63.37 read -0.667, -0.129 and -0.087 LSB, so their line put the start code
+at 63.12 and the settling run started +0.004 LSB from the closed-loop code
+in place of -0.15. The bench then stopped on the model's settling time,
+which was infinite (fixed since, commit 745e7e1), and took its pair runs
+down with it. Its settling figures below were computed from the run's
+``settling.dat`` and ``settling_phase.csv`` with the bench's functions. The
+two pair decks that the bench had written were then run to their end with
+ngspice alone (03:21 to 03:39) and judged by ``judge_pair_run`` and the
+bench's rules. The pair's model figures take the logged model parameters
+(Kvco 1.864 GHz/V at the settling run's lock point, Iu*R_L 6.001 mV, KI 12,
+R_L*C_p 6.28 ns), not the slope at the top's vc that the bench takes.
+
+=========================  ============  ==========================
+figure                     tt            row
+=========================  ============  ==========================
+lock_phase_ps              24.92         20, missed
+lock_freq_ppm              185.9         1000, met
+settling_ns                248           (model: stays outside 15 ps)
+overshoot_pct              0.00          (model 18.66)
+settling_error_pct         no figure     model_settling, missed
+overshoot_error_pct        186.6         model_overshoot, missed
+power_mw                   1.923         12, met
+cycles_run                 10            at least 10, met
+count_errors               0             met
+correction_errors          0             met
+pair_decay_pct             30.33         (model 31.16)
+pair_decay_error_pct       2.72          20, met
+=========================  ============  ==========================
+
+The phase error of the settling run fell from 100.1 ps without crossing
+zero to 4.9 ps at the end, while the model's crossed zero at about 160 ns,
+reached -17.9 ps and ended at -16.3 ps. vref moved by -0.0007 mV and vbp by
+under 0.0001 mV from the enable to the end, and neither moved over the last
+held period, so the operating point start removes the vref tail. The late
+pair run held from +39.0 to +41.7 ps and the early one went from -41.0 to
+-14.1 ps in its ten cycles.
+
+ff_cold was not run as a whole bench: its start run and late pair run were
+run as copies (above), and the late run stops at 4.150 ns. ss_hot, ss_cold
+and ff_hot were not run.
+
+CPU time
+~~~~~~~~
+
+================================================  =============
+part (tt, run tt3 and the pair decks alone)       CPU minutes
+================================================  =============
+everything before the pair (ring curve and        about 32
+bisection, lock code, fit, pump, start run,
+three trials, settling run)
+transistor pair, two runs of 52.9 ns at 2 ps      34.8 (17.4 each)
+whole bench, estimated                            about 67
+================================================  =============
+
+Run tt3 used 52.1 CPU minutes (``/usr/bin/time``), of which about 20 went
+to the pair runs it had started, 31 of their 53 ns each. The bench is still
+more than twice its budget of 30 CPU minutes a corner. The whole top costs
+about 20 CPU seconds a nanosecond at 2 ps, so ten judged cycles in each pair
+run (80 ns together) cost about 27 minutes alone. The step cannot grow on
+the present netlists (see the table above), so a further cut needs less
+simulated time of the whole top, for example a pair started from a
+snapshot of the start run, which would drop its two 12 ns starts.
+
+Open
+~~~~
+
+* The loop bench takes about 67 CPU minutes at tt against its 30.
+* At ff_cold the late pair run stops at 4.150 ns at the divider's fourth
+  cell (above); the bench there was not run whole.
+* At tt lock_phase (24.9 ps), model_settling (no figure) and
+  model_overshoot (186.6 %) miss: the model overshoots a 100 ps phase step
+  by 18.7 % with KI = 7 and the transistors do not overshoot.
+* The trials' frequency steps are not linear in the code (0.54 LSB a half
+  code, then 0.04), so the start step came out +0.004 LSB against -0.15.
+* The lock code run, start run and pair still start under ``uic``.
