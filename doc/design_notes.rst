@@ -4306,7 +4306,7 @@ Runs
 ~~~~
 
 Run tt3 is ``signoff sim signoff/farin.toml loop --corner tt`` of commit
-df5bf4b (2026-12-24 02:49 to 03:19, beside other benches at a load of 4 to
+b73a3de (2026-12-24 02:49 to 03:19, beside other benches at a load of 4 to
 12). Band 11 (bisection at code 64 through bands 7, 11, 13 and 12), ring lock
 code 64.417, top 4.00309 GHz at code 64 (+4.936 MHz from the ring's curve),
 vc load 9.879 kOhm and 635.4 fF, divider delay 111.9 ps, pump -0.258 fC a
@@ -4350,7 +4350,9 @@ pair run held from +39.0 to +41.7 ps and the early one went from -41.0 to
 -14.1 ps in its ten cycles.
 
 ff_cold was not run as a whole bench: its start run and late pair run were
-run as copies (above), and the late run stops at 4.150 ns. ss_hot, ss_cold
+run as copies (above), and the late run stops at 4.150 ns. The lock code
+run there (band 9, code 56, 2 ps, 16 ns) ran to its end at 3.99693 GHz in
+263 CPU seconds with its bias point. ss_hot, ss_cold
 and ff_hot were not run.
 
 CPU time
