@@ -4191,7 +4191,7 @@ DACs, so seed k of one DAC says nothing of seed k of the other.
 
 =======================  ==========  =
 dac bench, tt            unit cells  weighted
-=======================  ==========  ========
+=======================  ==========  =
 drop_code0_mv            100.94      100.87
 step_tau_ns              6.458       6.460
 lsb_mv                   2.3599      2.3588
@@ -4296,6 +4296,141 @@ Currents
    The pump bench no longer runs the currents deck, since the pump_match
    bench runs the same deck and prints the same figures (Iu*R_L, the gain
    ratios and every mismatch).
+=======
+Loop bench: one step, a shorter pair and the settling run's start
+------------------------------------------------------------------
+
+Every run of the whole top in the loop bench (lock code run, start run,
+transistor pair, pump runs, divider delay run, settling trials and settling
+run) now takes one maximum step, ``STEP`` = 2 ps. The lock code run had run
+at 1 ps and the pair at 2 ps, and the step alone had moved the lock code by
+0.46 LSB.
+
+Time step
+~~~~~~~~~
+
+The step was chosen on copies of the tt lock code deck (band 11, code 64,
+16 ns, ``uic``, 2026-12-24, shared machine at a load of 10 to 17):
+
+=========  ==========================================  ===============
+step       result                                      CPU seconds
+=========  ==========================================  ===============
+2 ps       ran to 16 ns, 500 time points a ns          230 (16 ns)
+3 ps       stopped at 3.937 ns                         49 (3.9 ns)
+4 ps       stopped at 4.065 ns                         43 (4.1 ns)
+5 ps       stopped at 0.131 ns                         11 (0.13 ns)
+=========  ==========================================  ===============
+
+Each stop was "Timestep too small" on node ``fast``. With ``set ngdebug``
+the 5 ps copy showed every node nan ("non-convergence, node fast is nan"):
+one Newton iterate of the BSIM-CMG devices went to nan, ngspice retries the
+time point from that iterate, and no smaller step recovers it, so the node
+it names is only the first in the matrix. The cost of a nanosecond falls by
+only 15 to 25 % from 2 to 4 ps, because the larger step takes more Newton
+iterations a point, so 2 ps stays. The 50 steps a cycle of the budget
+(5 ps at 4 GHz) do not run on the whole top.
+
+ngspice cuts trtol from 7 to 1 in every deck that holds an XSPICE device
+("Reducing trtol to 1 for xspice 'A' devices"), so the pair, start and
+settling decks ran on another truncation control than the lock code run.
+Every loop deck now sets ``xtrtol`` to 7, the value of the decks without
+the logic.
+
+Transistor pair
+~~~~~~~~~~~~~~~
+
+A pair run now ends 0.5 ns after the feedback edge that closes its tenth
+judged cycle (``pair_stop``), so each run judges exactly the ten cycles of
+the row, in about 53 ns against 62 ns before.
+
+Settling run start
+~~~~~~~~~~~~~~~~~~
+
+The settling trials and the settling run start from the transient's own
+operating point, with the bias point's voltages held by ``.ic`` while it is
+found. The device models' inner nodes then start solved, where under
+``uic`` they started at 0 V and the first steps charged vref by about
+5 mV, which relaxed over the whole run (open item loop_start_internal).
+Three changes make that operating point the preset state:
+
+* The DAC bits reach the top through a B source that holds each bridge's
+  net at the preset level for the first 100 ps, by which time the bridge
+  carries the same level, since d_cosim gives no output before the
+  reset's release.
+* The integral path's wrapper (``benches/loop_integral.sv``) holds the path
+  in reset until the first reference edge after the release and lets it
+  run only once ``run`` is seen high. A copy of the first tt trial showed
+  every DAC bridge at vdd/2 (unknown) from the second reference edge and
+  vc falling from 451 to 300 mV in 20 ns, because after an operating point
+  d_cosim delivers no falling edge on rst_n and no level on an input that
+  has not changed. With the change the same copy held the code.
+* A 100 pS shunt on every node (``rshunt``) gives the PFD's dynamic nodes a
+  path in the operating point. Its gmin stepping still meets a singular
+  matrix at an inner node of a PFD device on the way and ends in a
+  solution, which the bench no longer takes as a failure.
+
+The bench logs vref and vbp over the first period, their move over the last
+held period and their move from the enable to the end.
+
+Overshoot
+~~~~~~~~~
+
+``measure.overshoot(values, final, initial)`` gives the largest excursion
+of values past the final value, on the side away from the start, as a
+share of the step (initial less final). The settling run steps the
+reference's phase by 100 ps, so ``overshoot_pct`` is now the phase error's
+largest swing past zero as a share of the phase error at the first
+reference edge after the enable, for the transistors and for the model
+alike. Before, it was the frequency's swing past N*fref as a share of a
+frequency step of about 0.15 LSB, which read 618 to 678 %. The test has a
+phase step with a known 23 % swing in both signs, a frequency step about a
+final value off N*fref, and garbled input.
+
+Lock band search
+~~~~~~~~~~~~~~~~
+
+The start band no longer comes from the corner's name. A bisection over the
+sixteen bands at code 64 on the ring's curve (four ring runs) gives the
+lowest band at or above N*fref, and the search for the band whose codes 32
+and 96 bracket N*fref starts there. Where the search runs off either end
+of the bands, the bench measures the end it ran into (band 15 at code 127,
+or band 0 at code 0), logs that frequency against N*fref and fails.
+
+ff_cold pair at the divider's fourth cell (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Copies of the pair's late run at ff_cold were built with the bench's own
+functions (band 9, lock code 55.99, build/dev, 2026-12-24), with the preset
+pins and ``xtrtol``. The start run of the same state ran its 17 ns (359 CPU
+seconds with its bias point). The late run stopped at 4.150 ns, "Timestep
+too small ... cause unrecorded", and so did a copy with ngspice's trtol of 1,
+at the same time point, since neither truncation control had shortened a
+step there. A copy saving every node from 4.12 ns shows the last accepted
+point in the middle of the fourth div23 cell's ``clkout`` edge (``c4``
+from 0.14 to 0.42 V in one 2 ps step) into the AO22 select and the parasitic
+network of its input, while ``n4`` (driven by the logic through a kit
+INVx2) and ``c3`` swing by 1 to 4 mV from point to point, the trapezoidal
+ringing of the kit cells' parasitic networks. The lock code run of the same
+band and code at ff_cold (pins tied through 1 kOhm, no logic) passed that
+edge and its later ones. Further copies of the late run to 8 ns:
+
+===============================================  ==========================
+copy                                             result
+===============================================  ==========================
+``n4`` tied through 1 kOhm, not from the logic   stopped at 4.150 ns
+no XSPICE device (every pin held at its preset   stopped at 4.150 ns, on
+level through its kit inverters)                 ``xref1.n_m0_d``
+as the last, reference held low                  ran to 8 ns
+as the last, every pin through 1 kOhm            ran to 8 ns
+===============================================  ==========================
+
+So the stop needs neither the logic nor d_cosim, and small changes far from
+the divider move it or let that edge pass. Every stop seen so far (4.150, 4.161, 4.245,
+12.19, 16.24, 20.20 and 36.19 ns) lies 0.15 to 0.25 ns into a divider cycle,
+at this edge. The failing iterate itself is not reported by ngspice, so
+the device was not named. Not fixed: a netlist change at the divider's
+last cell and its select (for example the select's ``n4`` and ``c4`` inputs
+and the cell's drive into that light load) is outside the loop bench.
 
 Runs
 ~~~~
@@ -4312,7 +4447,7 @@ and dac benches are the same in all three. The dac run at tt is the one of commi
 the dac bench is unchanged. Every deck ran once and cleanly at every
 corner.
 
-=============================  =========  =========  =========  =========  =========
+=============================  =========  =========  =========  =========  ==
 pump bench                     tt         ss_hot     ff_cold    ss_cold    ff_hot
 =============================  =========  =========  =========  =========  =========
 guard cut-off UP (ps)          128.0      176.5      93.2       168.2      99.8
@@ -4388,6 +4523,78 @@ operating points the rest. The pump_match deck spends most of its time in
 gmin stepping at the start of each of its 16 sweeps. Source stepping took
 it from 77.5 to 16.1 CPU seconds at tt, but at ff_cold it ended with every
 node at NaN, so the deck keeps gmin stepping.
+=======
+Run tt3 is ``signoff sim signoff/farin.toml loop --corner tt`` of commit
+b73a3de (2026-12-24 02:49 to 03:19, beside other benches at a load of 4 to
+12). Band 11 (bisection at code 64 through bands 7, 11, 13 and 12), ring lock
+code 64.417, top 4.00309 GHz at code 64 (+4.936 MHz from the ring's curve),
+vc load 9.879 kOhm and 635.4 fF, divider delay 111.9 ps, pump -0.258 fC a
+cycle at zero error and 9.72 uA, LSB 4.413 MHz, gear KI = 7 (no gear
+settles within 150 ns on the model). The trials from 62.37, 62.87 and
+63.37 read -0.667, -0.129 and -0.087 LSB, so their line put the start code
+at 63.12 and the settling run started +0.004 LSB from the closed-loop code
+in place of -0.15. The bench then stopped on the model's settling time,
+which was infinite (fixed since, commit 745e7e1), and took its pair runs
+down with it. Its settling figures below were computed from the run's
+``settling.dat`` and ``settling_phase.csv`` with the bench's functions. The
+two pair decks that the bench had written were then run to their end with
+ngspice alone (03:21 to 03:39) and judged by ``judge_pair_run`` and the
+bench's rules. The pair's model figures take the logged model parameters
+(Kvco 1.864 GHz/V at the settling run's lock point, Iu*R_L 6.001 mV, KI 12,
+R_L*C_p 6.28 ns), not the slope at the top's vc that the bench takes.
+
+=========================  ============  ==========================
+figure                     tt            row
+=========================  ============  ==========================
+lock_phase_ps              24.92         20, missed
+lock_freq_ppm              185.9         1000, met
+settling_ns                248           (model: stays outside 15 ps)
+overshoot_pct              0.00          (model 18.66)
+settling_error_pct         no figure     model_settling, missed
+overshoot_error_pct        186.6         model_overshoot, missed
+power_mw                   1.923         12, met
+cycles_run                 10            at least 10, met
+count_errors               0             met
+correction_errors          0             met
+pair_decay_pct             30.33         (model 31.16)
+pair_decay_error_pct       2.72          20, met
+=========================  ============  ==========================
+
+The phase error of the settling run fell from 100.1 ps without crossing
+zero to 4.9 ps at the end, while the model's crossed zero at about 160 ns,
+reached -17.9 ps and ended at -16.3 ps. vref moved by -0.0007 mV and vbp by
+under 0.0001 mV from the enable to the end, and neither moved over the last
+held period, so the operating point start removes the vref tail. The late
+pair run held from +39.0 to +41.7 ps and the early one went from -41.0 to
+-14.1 ps in its ten cycles.
+
+ff_cold was not run as a whole bench: its start run and late pair run were
+run as copies (above), and the late run stops at 4.150 ns. The lock code
+run there (band 9, code 56, 2 ps, 16 ns) ran to its end at 3.99693 GHz in
+263 CPU seconds with its bias point. ss_hot, ss_cold
+and ff_hot were not run.
+
+CPU time
+~~~~~~~~
+
+================================================  =============
+part (tt, run tt3 and the pair decks alone)       CPU minutes
+================================================  =============
+everything before the pair (ring curve and        about 32
+bisection, lock code, fit, pump, start run,
+three trials, settling run)
+transistor pair, two runs of 52.9 ns at 2 ps      34.8 (17.4 each)
+whole bench, estimated                            about 67
+================================================  =============
+
+Run tt3 used 52.1 CPU minutes (``/usr/bin/time``), of which about 20 went
+to the pair runs it had started, 31 of their 53 ns each. The bench is still
+more than twice its budget of 30 CPU minutes a corner. The whole top costs
+about 20 CPU seconds a nanosecond at 2 ps, so ten judged cycles in each pair
+run (80 ns together) cost about 27 minutes alone. The step cannot grow on
+the present netlists (see the table above), so a further cut needs less
+simulated time of the whole top, for example a pair started from a
+snapshot of the start run, which would drop its two 12 ns starts.
 
 Open
 ~~~~
@@ -4399,7 +4606,7 @@ Open
 * The PFD decks stop at a maximum step of 5 ps or more (see "Decks run
   once"), which keeps them at 2 ps and costs about half of the pump
   bench's time.
-=======
+
 Small-block decks at five corners
 ---------------------------------
 
@@ -4736,3 +4943,13 @@ The bias cell is unchanged. The bias bench gave Iu*R_L of 6.815, 6.667,
 bias_iu_rl misses its 7.5 mV ceiling at ff_hot by 0.007 mV. The reference is
 half the supply over Rr, so the supply alone moves the row by 5 % each way,
 and the two new corners span 6.25 to 7.51 mV against 6.2 to 7.5.
+=======
+* The loop bench takes about 67 CPU minutes at tt against its 30.
+* At ff_cold the late pair run stops at 4.150 ns at the divider's fourth
+  cell (above); the bench there was not run whole.
+* At tt lock_phase (24.9 ps), model_settling (no figure) and
+  model_overshoot (186.6 %) miss: the model overshoots a 100 ps phase step
+  by 18.7 % with KI = 7 and the transistors do not overshoot.
+* The trials' frequency steps are not linear in the code (0.54 LSB a half
+  code, then 0.04), so the start step came out +0.004 LSB against -0.15.
+* The lock code run, start run and pair still start under ``uic``.
