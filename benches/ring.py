@@ -28,10 +28,12 @@ SEED_CODE = 64
 MIN_CYCLES = 3
 
 # time step
-# 50 steps a cycle, from the period of the band below at the same code, and
-# at most 5 ps: at ss_cold 10 ps stopped on a nan iterate
+# 50 steps a cycle, from the period of the band below at the same code. The
+# buffer's dummy output carries only its wire load, and at 2.5 ps and above
+# ngspice's Newton iterate goes to nan at the buffer's output edge (ff_cold,
+# tt at 3.3 ps), so the step is held to 2 ps until that node is loaded.
 STEPS_PER_CYCLE = 50
-MAX_STEP = 5e-12
+MAX_STEP = 2e-12
 
 # measurement window, in rising edges of the buffer output
 # From rest the first edge comes from the kick and the second period is still

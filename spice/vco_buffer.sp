@@ -46,7 +46,4 @@ Cw7 bp vss {cwire*cscale}
 Cw8 bn vss {cwire*cscale}
 Cw9 out vss {cwire*cscale}
 Cw10 dum vss {cwire*cscale}
-* the dummy output's own load, about the divider and gate inputs on out; with
-* its wire alone its first edge stopped ngspice at steps of 3 ps and more
-Cdum dum vss {1f*cscale}
 .ends vco_buffer
