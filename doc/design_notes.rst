@@ -4761,6 +4761,15 @@ with gmin stepping and keeps gmin stepping for every later deck of that bench
 process (ff_hot from band 2 code 0 on, ff_cold from band 0 on). A transient
 that started and then stopped fails the bench and is never run again.
 
+Dummy output loaded, ring decks at 5 ps (dropped)
+   With 1 fF scaled by cscale on the buffer's dummy output and the step cap
+   raised from 2 to 5 ps (commit 73b22c9, reverted in f5ab4ad), the ring
+   bench at tt stopped in its first band: band 0 code 96 ended at 1.1325 ns
+   with "Timestep too small" on ``xbias.nb`` (``signoff sim``, 2026-12-24
+   03:35). The scratch copy that had run at 5 ps at tt differed from the
+   bench in more than the load, and the difference was not found, so the
+   step stays at 2 ps and the dummy output at its wire load.
+
 No operating point at ff_cold (open)
    At ff_cold band 2 code 127 finds no operating point by any method (gmin
    and source stepping and the transient operating point, the deck of the
