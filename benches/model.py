@@ -55,10 +55,10 @@ WORKERS = int(os.environ.get("MODEL_WORKERS", "2"))
 
 # ring runs with vc stepped, as measured in the ring's first runs at ss_hot:
 # the period settles within three cycles of the start and two of a step
-# at ff_cold every run at 3 ps and most at 2.5 ps stopped on "timestep too
-# small" at a buffer edge (about 5 ps, 20 to 80 %), whatever the tolerances;
-# 2 ps and below ran, so one step under that serves every corner
-RING_STEP = 1.5e-12
+# The runs hold the buffer, divider and gate, whose edges of 5 to 10 ps stop
+# ngspice above about 2 ps whatever the band (design notes, "Ring step"), so
+# every ring run takes its step from the top lock frequency's period.
+RING_STEPS_PER_CYCLE = 160
 RING_START = 0.6e-9
 RING_WINDOW_CYCLES = 3.1
 RING_SETTLE_CYCLES = 1.5
@@ -73,7 +73,7 @@ KICKS_OUT = 20
 KICKS_TAIL = 10
 KICK_SPACING = 3.37
 ISF_WARM = 4e-9
-ISF_STEP = 2e-12
+ISF_STEPS_PER_CYCLE = 200
 NOISE_PHASES = 16
 VBN_STEP = 5e-3
 SD_CYCLES = 16384
@@ -89,8 +89,22 @@ def log(message):
 
 
 def cpu_minutes():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (usage.ru_utime + usage.ru_stime) / 60
+    """CPU of the simulators and of the bench's own model runs."""
+    total = 0.0
+    for who in (resource.RUSAGE_CHILDREN, resource.RUSAGE_SELF):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total / 60
+
+
+def cycle_step(frequency, steps):
+    """Time step that puts steps points in one cycle at frequency."""
+    if not (frequency > 0 and steps >= 1) or not math.isfinite(frequency):
+        raise BenchError(f"no time step for {steps!r} steps a cycle at {frequency!r} Hz")
+    return 1 / (frequency * steps)
+
+
+RING_STEP = cycle_step(max(DIVISIONS) * FREF, RING_STEPS_PER_CYCLE)
 
 
 def log_cpu(step):
@@ -445,6 +459,20 @@ def choose_band(table, target):
     return outside[0][1], outside[0][2], False
 
 
+def band_reaches(points, target):
+    """Whether a band's measured frequencies, over every code run on it, span the target."""
+    frequencies = [point["f_hz"] for point in points.values()]
+    if not frequencies:
+        raise BenchError("a band in the table has no measured code")
+    return min(frequencies) <= target <= max(frequencies)
+
+
+def band_reach_text(points, band):
+    low, high = min(points), max(points)
+    return (f"the nearest band, {band}, runs from {points[low]['f_hz'] / 1e9:.4f} GHz at code {low} "
+            f"to {points[high]['f_hz'] / 1e9:.4f} GHz at code {high}, the ends of the codes run on it")
+
+
 def slope_codes(code):
     centre = int(round(code))
     low = min(max(centre - SLOPE_SPAN, 0), 127 - 2 * SLOPE_SPAN)
@@ -548,8 +576,11 @@ def dac_small_signal(env, code):
 
 # pump
 
-def pump_currents(env, vc_by_n):
-    """UP and DN currents at each N and gain code, vc held at the lock voltage."""
+def pump_currents(env, vc_by_n, noise_n):
+    """UP and DN currents at each N and gain code, vc held at the lock voltage.
+
+    The UP source's noise is taken at noise_n, the N of the jitter estimate.
+    """
     gains = range(8) if pump_has_gain(env) else [None]
     nets = {"vbn": "vref", "up": "up", "dn": "dn", "en": "en", "guard": "guard"}
     lines = head(env, "pump currents") + [instance(env, "pump", "charge_pump", nets), "Vvc vc 0 0.4"]
@@ -561,11 +592,12 @@ def pump_currents(env, vc_by_n):
         lines += [f"V{name} {name}d 0 0", f"R{name} {name}d {name} {{1k*rscale}}"]
     lines += ["Vac acin 0 dc 0 ac 1", "Racin acin 0 1k", "Hsense sense 0 Vvc 1", "Rsense sense 0 1e9",
               ".control", "alter Ven dc = {:.4f}".format(env["vdd"])]
-    # noise of the UP source while on, at N = 16 and gain code 0, first so its plot is noise1
-    lines += [f"alter Vvc dc = {vc_by_n[JITTER_N]:.5f}", "alter Vn4 dc = {:.4f}".format(env["vdd"]),
-              "alter Vup dc = {:.4f}".format(env["vdd"]),
+    # noise of the UP source while on, at gain code 0, first so its plot is noise1
+    lines.append(f"alter Vvc dc = {vc_by_n[noise_n]:.5f}")
+    lines += [f"alter Vn{bit} dc = {env['vdd'] * ((noise_n >> bit) & 1):.4f}" for bit in range(5)]
+    lines += ["alter Vup dc = {:.4f}".format(env["vdd"]),
               "noise v(sense) Vac dec 10 1e3 1e9", "wrdata pump_noise.txt noise1.onoise_spectrum",
-              "alter Vup dc = 0", "alter Vn4 dc = 0"]
+              "alter Vup dc = 0"]
     rows = [(n, k, up, dn) for n in vc_by_n for k in gains for up, dn in ((0, 0), (1, 0), (0, 1))]
     (env["dir"] / "pump_currents.txt").unlink(missing_ok=True)
     for n, vc in vc_by_n.items():
@@ -845,7 +877,8 @@ def isf_run(env, band, code, level, c_vc, f_ring):
     lines += ["Istart 0 outp pwl(0 0 50p 0 60p 20u 80p 20u 90p 0)", ".option rshunt=1e10", ".option method=trap"]
     nodes = sorted({n for d in devices for n in d[1:5]} - {"vdd", "vss"})
     saved = ["v(outp)", "v(outn)", f"v({outp})", f"v({outn})"] + [f"v({n})" for n in nodes]
-    lines += [".control", f"tran {ISF_STEP} {stop:.5e} 0 {ISF_STEP}", "wrdata isf.txt " + " ".join(saved),
+    step = cycle_step(f_ring, ISF_STEPS_PER_CYCLE)
+    lines += [".control", f"tran {step:.4e} {stop:.5e} 0 {step:.4e}", "wrdata isf.txt " + " ".join(saved),
               "quit", ".endc", ".end"]
     run_spice(env, "isf", lines)
     t, values = read_wrdata(env["dir"] / "isf.txt")
@@ -1000,10 +1033,9 @@ def build_loop(kp, k_bb, lsb_hz, n, tau, ki=KI_TRACK):
                        delay=(LATENCY + 0.5) / FREF)
 
 
-def jitter_budget(env, fig, isf, white, flicker):
-    """Output phase noise by source at N = JITTER_N and the rms phase error at the flop."""
+def jitter_budget(env, fig, isf, white, flicker, n):
+    """Output phase noise by source at N = n and the rms phase error at the flop."""
     f = F_POINTS
-    n = JITTER_N
     lock = fig["lock"][n]
     kvco = lock["kvco"]
     f0 = n * FREF
@@ -1081,11 +1113,27 @@ def main():
         low, high = table[band][WINDOW[0]], table[band][WINDOW[1]]
         log(f"band {band}: {low['f_hz'] / 1e9:.4f} GHz at code 32, {high['f_hz'] / 1e9:.4f} GHz at code 96")
 
-    # dac small signal at the N = 16 lock code, pump, pfd, flop, divider
-    dac.update(dac_small_signal(env, int(round(choices[JITTER_N][1]))))
+    # N that no band reaches at any measured code are left out of every figure
+    reached = []
+    for n in DIVISIONS:
+        band, code, held = choices[n]
+        if not band_reaches(table[band], n * FREF):
+            log(f"N = {n} ({n * FREF / 1e9:.3f} GHz) has no band: " + band_reach_text(table[band], band)
+                + "; no figure below covers it")
+        elif not held:
+            log(f"N = {n}: band {band} at code {code:.2f}, outside the lock window 32 to 96")
+            reached.append(n)
+        else:
+            reached.append(n)
+    if not reached:
+        raise BenchError("no band reaches any N from 8 to 16")
+    jitter_n = JITTER_N if JITTER_N in reached else max(reached)
+
+    # dac small signal at the jitter estimate's lock code, pump, pfd, flop, divider
+    dac.update(dac_small_signal(env, int(round(choices[jitter_n][1]))))
     vc_by_n = {n: float(np.interp(choices[n][1], np.arange(128), dac["vc"])) for n in DIVISIONS}
-    pumps, pump_noise = pump_currents(env, vc_by_n)
-    pfd = pfd_figures(env, vc_by_n[JITTER_N])
+    pumps, pump_noise = pump_currents(env, vc_by_n, jitter_n)
+    pfd = pfd_figures(env, vc_by_n[jitter_n])
     flop = flop_figures(env)
     divider = divider_delay(env)
     tau = dac["rout"] * dac["c_vc"]
@@ -1095,9 +1143,9 @@ def main():
     fig = {"dac": dac, "pfd": pfd, "flop": flop, "tau": tau, "pump_noise": pump_noise, "lock": {}}
     # each lock band's measured f(vc) for the edge model
     fig["curves"] = {n: sorted((point["vc_v"], point["f_hz"]) for point in table[choices[n][0]].values())
-                     for n in DIVISIONS}
-    gains = [k for (n, k) in pumps if n == JITTER_N]
-    for n in DIVISIONS:
+                     for n in reached}
+    gains = [k for (n, k) in pumps if n == jitter_n]
+    for n in reached:
         band, code, held = choices[n]
         kvco = slopes[n]["kvco"]
         iu_by_k = {k: pumps[n, k]["up"] / n for k in gains}
@@ -1109,27 +1157,27 @@ def main():
     fit = fit_record(env, dac, table, fig, pumps, divider)
     log("fit = " + json.dumps(fit, separators=(",", ":")))
 
-    # noiseless limit cycle at N = 16 for the bang-bang gain
-    lock = fig["lock"][JITTER_N]
+    # noiseless limit cycle for the bang-bang gain
+    lock = fig["lock"][jitter_n]
     params = edge_loop.from_measurements(
-        n=JITTER_N, iu=lock["iu_g"], gain=1.0, r_l=dac["rout"], c_p=dac["c_vc"], kvco=lock["kvco"],
+        n=jitter_n, iu=lock["iu_g"], gain=1.0, r_l=dac["rout"], c_p=dac["c_vc"], kvco=lock["kvco"],
         lsb_hz=lock["lsb_hz"], ki=KI_TRACK, latency=LATENCY, lock_code=lock["code"],
-        curve=fig["curves"][JITTER_N], dac_vc=dac["vc"])
+        curve=fig["curves"][jitter_n], dac_vc=dac["vc"])
     tail = edge_loop.run(params, 0.0, 0.0, 4000).phase[-1000:]
     fig["limit_rms"] = float(np.sqrt(np.mean(np.square(tail))))
 
     # jitter by source, and the flop's rms phase error for K_bb
-    band16, code16, _ = choices[JITTER_N]
-    isf = isf_run(env, band16, int(round(code16)), vc_by_n[JITTER_N], dac["c_vc"], JITTER_N * FREF)
+    band_j, code_j, _ = choices[jitter_n]
+    isf = isf_run(env, band_j, int(round(code_j)), vc_by_n[jitter_n], dac["c_vc"], jitter_n * FREF)
     log_cpu("sensitivity run")
     white, flicker = device_noise(env, isf)
     log_cpu("device noise")
-    budget = jitter_budget(env, fig, isf, white, flicker)
+    budget = jitter_budget(env, fig, isf, white, flicker, jitter_n)
     k_bb = linear.bang_bang_gain(budget["sigma"])
 
     # bandwidth and phase margin over N
     rows = []
-    for n in DIVISIONS:
+    for n in reached:
         lock = fig["lock"][n]
         loop = build_loop(lock["kp"], k_bb, lock["lsb_hz"], n, tau)
         summary = linear.summary(loop)
@@ -1162,10 +1210,17 @@ def main():
     print(f"flop_clk_q_ps = {flop['clk_q_s'] * 1e12:.2f}")
     print(f"divider_delay_ps = {divider * 1e12:.2f}")
     print(f"kvco_vbn_ghz_per_v = {isf['kvbn'] / 1e9:.4f}")
-    print(f"window_misses = {sum(1 for r in rows if not r['held'])}")
-    print(f"jitter_ps = {budget['total'] * 1e12:.4f}")
-    for name, share in budget["shares"].items():
-        print(f"jitter_{name}_ps = {share * 1e12:.4f}")
+    print(f"window_misses = {sum(1 for n in DIVISIONS if not choices[n][2])}")
+    print(f"n_without_band = {len(DIVISIONS) - len(reached)}")
+    shares = ", ".join(f"{name} {share * 1e12:.4f}" for name, share in budget["shares"].items())
+    if jitter_n == JITTER_N:
+        print(f"jitter_ps = {budget['total'] * 1e12:.4f}")
+        for name, share in budget["shares"].items():
+            print(f"jitter_{name}_ps = {share * 1e12:.4f}")
+    else:
+        # jitter_ps is the figure at 4.0 GHz alone; sigma_phi above comes from this N
+        log(f"no jitter_ps: no band reaches N = {JITTER_N}; the same estimate at N = {jitter_n} "
+            f"({jitter_n * FREF / 1e9:.3f} GHz) gives {budget['total'] * 1e12:.4f} ps ({shares} ps)")
     # a logic run that fails still leaves the figures above printed
     try:
         sequence_figures(env, fit)
@@ -1179,10 +1234,6 @@ def main():
     save_spectra(env, budget)
     if sequence_error is not None:
         raise sequence_error
-    misses = [n for n in DIVISIONS if not fig["lock"][n]["held"]]
-    if misses:
-        raise BenchError("no band's 32..96 window holds N = " + ", ".join(str(n) for n in misses)
-                         + "; the figures above take the nearest band with its code extrapolated")
 
 
 def sequence_figures(env, fit):

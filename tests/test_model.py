@@ -401,3 +401,33 @@ def test_singular_matrix_counts_unless_stepping_got_past_it():
     assert bench.unresolved_singular("Warning: singular matrix:  check node x\ntran stopped\n")
     assert bench.unresolved_singular(solved + "Warning: singular matrix:  check node y\n")
     assert not bench.unresolved_singular("no warning at all\n")
+
+
+def test_cycle_step_from_the_period():
+    assert bench.cycle_step(4e9, 160) == pytest.approx(1.5625e-12)
+    assert bench.cycle_step(2e9, 200) == pytest.approx(2.5e-12)
+    assert bench.RING_STEP == pytest.approx(1 / (16 * 250e6 * bench.RING_STEPS_PER_CYCLE))
+    for frequency, steps in ((0.0, 50), (-4e9, 50), (float("nan"), 50), (4e9, 0)):
+        with pytest.raises(bench.BenchError):
+            bench.cycle_step(frequency, steps)
+
+
+def test_band_reaches_only_inside_its_measured_codes():
+    points = {32: {"f_hz": 3.60e9}, 96: {"f_hz": 3.85e9}, 121: {"f_hz": 3.93e9}, 127: {"f_hz": 3.95e9}}
+    assert bench.band_reaches(points, 3.94e9)
+    assert bench.band_reaches(points, 3.60e9)
+    assert not bench.band_reaches(points, 4.0e9)
+    assert not bench.band_reaches(points, 3.5e9)
+    # the order of the codes does not matter
+    assert bench.band_reaches(dict(reversed(list(points.items()))), 3.94e9)
+    assert "3.9500 GHz at code 127" in bench.band_reach_text(points, 15)
+    with pytest.raises(bench.BenchError):
+        bench.band_reaches({}, 4.0e9)
+
+
+def test_cpu_minutes_count_the_bench_itself():
+    before = bench.cpu_minutes()
+    deadline = 0.0
+    for index in range(3_000_000):
+        deadline += index * 1e-9
+    assert bench.cpu_minutes() > before
