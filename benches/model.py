@@ -509,7 +509,9 @@ def local_slopes(env, table, choices, dac):
 # dac
 
 def dac_deck(env, title):
-    lines = head(env, title) + [instance(env, "dac", "dac", {"vbn": "vref"})]
+    # at ss and -40 C the vbn filter's off bypass switch leaves a singular node
+    # without a shunt, as in the DAC bench
+    lines = head(env, title) + [instance(env, "dac", "dac", {"vbn": "vref"}), ".option rshunt=1e10"]
     for bit in range(7):
         lines += [f"Vd{bit} dd{bit} 0 0", f"Rd{bit} dd{bit} d{bit} {{1k*rscale}}"]
     return lines
@@ -664,7 +666,7 @@ def pfd_figures(env, vc):
     if pump_has_gain(env):
         lines += tie("g0", 1) + tie("g1", 0) + tie("g2", 1)
     stop = 1e-9 + 3 * period
-    lines += [".nodeset v(up)=0 v(dn)=0", ".option method=trap", ".control",
+    lines += [".nodeset v(up)=0 v(dn)=0", ".option rshunt=1e10", ".option method=trap", ".control",
               f"tran 1p {stop:.4e}", "wrdata pfd.txt v(up) v(dn) i(Vvc)", "quit", ".endc", ".end"]
     run_spice(env, "pfd", lines)
     t, values = read_wrdata(env["dir"] / "pfd.txt")

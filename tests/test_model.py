@@ -431,3 +431,11 @@ def test_cpu_minutes_count_the_bench_itself():
     for index in range(3_000_000):
         deadline += index * 1e-9
     assert bench.cpu_minutes() > before
+
+
+def test_dac_decks_carry_a_shunt():
+    env = {"header": "header.spice", "netlist": "cells.spice",
+           "ports": {"bias": list(bench.EXPECTED["bias"]), "dac": list(bench.EXPECTED["dac"])}}
+    lines = bench.dac_deck(env, "dac")
+    assert ".option rshunt=1e10" in lines
+    assert any(line.startswith("Xdac ") and line.endswith(" dac") for line in lines)
