@@ -354,7 +354,10 @@ def ring_deck(env, band, levels, c_vc, name, f_guess):
     seed = ring.seed_levels(env["vdd"], step_deg=ring.FUNDAMENTAL_DEG)
     lines.append(".ic " + " ".join(f"v({node})={value:.4f}" if node.startswith("out") else f"v(xvco.{node})={value:.4f}"
                                    for node, value in seed.items()))
-    lines += [".option rshunt=1e10", ".option method=trap",
+    # The plain Newton from the seeded start left a nan iterate that every later
+    # homotopy began from (band 5 at ss_cold), so the operating point goes
+    # straight to gmin stepping.
+    lines += [".option rshunt=1e10", ".option method=trap noopiter",
               ".control", f"tran {RING_STEP} {stop:.5e} 0 {RING_STEP}",
               f"wrdata {name}.txt v(out) v(vc) v(xvco.p1)-v(xvco.n1) v(xvco.p2)-v(xvco.n2)",
               "quit", ".endc", ".end"]
@@ -876,7 +879,8 @@ def isf_run(env, band, code, level, c_vc, f_ring):
                 peak = sign * KICK_CHARGE / (KICK_WIDTH / 2)
                 points += [f"{when:.5e} 0", f"{when + KICK_WIDTH / 2:.5e} {peak:.4e}", f"{when + KICK_WIDTH:.5e} 0"]
         lines.append(f"Ik_{node} 0 {node} pwl({' '.join(points)})")
-    lines += ["Istart 0 outp pwl(0 0 50p 0 60p 20u 80p 20u 90p 0)", ".option rshunt=1e10", ".option method=trap"]
+    lines += ["Istart 0 outp pwl(0 0 50p 0 60p 20u 80p 20u 90p 0)", ".option rshunt=1e10",
+              ".option method=trap noopiter"]
     nodes = sorted({n for d in devices for n in d[1:5]} - {"vdd", "vss"})
     saved = ["v(outp)", "v(outn)", f"v({outp})", f"v({outn})"] + [f"v({n})" for n in nodes]
     step = cycle_step(f_ring, ISF_STEPS_PER_CYCLE)

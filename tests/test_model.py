@@ -439,3 +439,13 @@ def test_dac_decks_carry_a_shunt():
     lines = bench.dac_deck(env, "dac")
     assert ".option rshunt=1e10" in lines
     assert any(line.startswith("Xdac ") and line.endswith(" dac") for line in lines)
+
+
+def test_ring_deck_steps_from_the_period_and_skips_the_plain_newton():
+    env = {"header": "header.spice", "netlist": "cells.spice", "vdd": 0.7,
+           "ports": {"bias": list(bench.EXPECTED["bias"]),
+                     "vco_buffer": list(bench.EXPECTED["vco_buffer"])}}
+    lines, windows, stop = bench.ring_deck(env, 8, [0.52, 0.37], 0.6e-12, "ring", 2.0e9)
+    assert f"tran {bench.RING_STEP} {stop:.5e} 0 {bench.RING_STEP}" in lines
+    assert ".option method=trap noopiter" in lines
+    assert any(line.startswith(".ic ") for line in lines)
