@@ -669,7 +669,8 @@ def pfd_figures(env, vc):
     if pump_has_gain(env):
         lines += tie("g0", 1) + tie("g1", 0) + tie("g2", 1)
     stop = 1e-9 + 3 * period
-    lines += [".nodeset v(up)=0 v(dn)=0", ".option rshunt=1e10", ".option method=trap", ".control",
+    # no plain Newton, as in the ring decks: at ss_cold it left a nan iterate
+    lines += [".nodeset v(up)=0 v(dn)=0", ".option rshunt=1e10", ".option method=trap noopiter", ".control",
               f"tran 1p {stop:.4e}", "wrdata pfd.txt v(up) v(dn) i(Vvc)", "quit", ".endc", ".end"]
     run_spice(env, "pfd", lines)
     t, values = read_wrdata(env["dir"] / "pfd.txt")
