@@ -1265,11 +1265,14 @@ def sequence_figures(env, fit):
     else:
         log("no seq_min_pulse_ps: the gate never opened")
     # a sequence that ran but never got there prints no figure, so its row fails as not measured
-    for name, unit in (("relock_us", "{:.4f}"), ("lor_flag_periods", "{:.2f}"), ("lor_hold_pct", "{:.4f}")):
+    for name, unit, record in (("relock_us", "{:.4f}", sweep), ("lor_flag_periods", "{:.2f}", loss),
+                               ("lor_hold_pct", "{:.4f}", loss)):
         if name in figures:
             print(f"{name} = " + unit.format(figures[name]))
         else:
-            log(f"no {name}: " + figures.get("relock_failed", "see the cases' failed checks above"))
+            failed = [check["check"] for check in record["checks"] if not check["pass"]]
+            reason = record["figures"].get("relock_failed") or ", ".join(failed) or "no failed check recorded"
+            log(f"no {name}: {record['case']} failed ({reason})")
 
 
 def save_spectra(env, budget):

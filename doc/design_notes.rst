@@ -4166,3 +4166,87 @@ line put the start code at 84.439; the settling run then started with
 trials, and still within 0.2 LSB. It held 21.65 ps over the last 32 cycles
 (23.3 ps in run E), with settling and overshoot 4.08 and 17.09 % from the
 model.
+
+Model bench at five corners
+---------------------------
+
+The model bench now takes every time step from a period, runs each deck
+once and leaves out of its figures any N that no band reaches. Its runs
+below are ``signoff sim signoff/farin.toml model --corner CORNER`` from the
+model branch's worktree on 2026-12-24, with MODEL_WORKERS = 2 on a machine
+shared with four other benches (load 11 to 18 on 8 cores).
+
+Ring step
+~~~~~~~~~
+
+What failed
+   The ring runs once stopped on "Timestep too small" at 3 and 4 ps and
+   were run again at 2 ps; commit 4bfbc81 then set 1.5 ps for every ring
+   run. At 50 steps a cycle (5 ps at 4 GHz, 8 ps at 2.5 GHz) the decks stop
+   again. A copy of ``ring_band8_32_96`` at tt stopped at 1.32 ns with a
+   5 ps step and at 0.234 ns with 8 ps, and ran at 3, 2.5 and 2 ps.
+
+Cause
+   The node that ngspice names is not the fault. With ``set ngdebug`` the
+   stopped deck prints "non-convergence, node xbias.nb is nan", so the whole
+   solution is nan and the first node of the matrix is named. With vbn
+   driven from a source in place of the bias cell the same deck stopped at
+   the same time point and named ``vc``. The 8 ps stop comes as the buffer's
+   ``bp`` and ``bn`` flip (0.4 V in 3 ps). The BSIM-CMG Verilog-A has no
+   ``$limit``, so Newton is not limited, and when a step crosses a whole
+   edge an iterate goes to nan. ngspice's OSDI load evaluates the devices
+   at the last iterate when the step is cut, so every smaller step fails
+   too, down to 1e-23 s. A chain of two kit inverters (nfin 2 into nfin 4,
+   0.15 fF a node, a 3.2 GHz sine at its input, no bias and no ring)
+   stopped at 6, 7, 8, 9, 10 and 12 ps and ran at 3 and 5 ps, and it ran at
+   8 ps with 2 fF on its output. itl4 from 3 to 300, trtol 1, chgtol down
+   to 1e-18, gmin 1e-10 and cshunt moved the stop or left it, and gear
+   stopped as well.
+
+   The lightest fast nodes set the step. With 2 fF on the buffer's dummy
+   output ``dum`` (wire load only) the band 8 copy ran at 5 ps and stopped
+   at 0.71 ns at 8 ps. With 1 fF on the divider cell's ``c1`` and ``m0``
+   and the gate's output as well it ran at 6 ps and stopped at 1.19 ns at
+   8 ps. Bleed resistors on the ring's load-slice and skew nodes, and a
+   kick in place of the seeded start, only moved the stop.
+
+Fix
+   Every ring run takes 160 steps in a cycle of the top lock frequency
+   (4.0 GHz), 1.5625 ps, at every band and corner. The step follows the
+   logic's edges, which do not scale with a band's period, so a step of
+   50 a band cycle cannot be used with these decks. No deck is run again.
+   Copies of six ring decks at ff_cold (bands 0, 4, 8, 10, 11 and 13) ran
+   at 1.5625 ps and also at 2 ps. Band frequencies at tt moved by under
+   1e-4 from the 1.5 ps run (band 8 at code 32, 3.2424 against 3.2425 GHz).
+   The sensitivity run takes 200 steps a cycle of its own frequency, 1.25 ps
+   at N = 16, against 2 ps before.
+
+Operating points at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+What failed
+   At ss_cold the DAC curve deck found no operating point (singular matrix
+   on ``xbias.mob``, the vbn filter's off bypass switch). With the shunt,
+   the ring deck of band 5 and then the PFD deck failed every homotopy
+   ("Transient op failed"), with every node, vdd included, nan.
+
+Cause and fix
+   The DAC decks had no shunt. They now carry ``rshunt=1e10``, as the DAC
+   bench does, and so does the PFD deck. The plain Newton from the start
+   guess left a nan iterate that every later homotopy began from. The ring,
+   sensitivity and PFD decks now set ``noopiter``, so the operating point
+   goes straight to gmin stepping. A copy of band 5 at ss_cold then ran, and
+   band 4's frequency there was the same to 1e-9 with and without the option.
+
+N without a band
+~~~~~~~~~~~~~~~~
+
+An N whose target lies outside every band's measured frequencies, over all
+codes run on the band (32, 96 and the slope codes, which reach code 0 or
+127 when the lock code is past the window), is logged with the band's
+range and left out of every figure. The jitter estimate then runs at the
+highest N reached for the flop's rms phase error, and ``jitter_ps``, the
+figure at 4.0 GHz, is not printed. The estimate at that N goes to the log.
+An N reached outside the lock window 32 to 96 is logged and counted in
+``window_misses`` but no longer fails the bench. ``n_without_band`` counts
+the N left out. ``cpu_minutes`` now includes the bench's own Python time.
