@@ -4250,3 +4250,47 @@ figure at 4.0 GHz, is not printed. The estimate at that N goes to the log.
 An N reached outside the lock window 32 to 96 is logged and counted in
 ``window_misses`` but no longer fails the bench. ``n_without_band`` counts
 the N left out. ``cpu_minutes`` now includes the bench's own Python time.
+
+Runs
+~~~~
+
+The tt run is commit c25ceb7 (02:03 to 02:21), before the DAC and PFD
+shunts and ``noopiter``. ss_cold is commit 0f24ffa (02:48 to 03:08) and
+ff_hot commit 2093192 (03:09 to 03:23). A dash is a figure the bench did
+not print.
+
+=====================  ==========  ==========  ==========
+figure                 tt          ss_cold     ff_hot
+=====================  ==========  ==========  ==========
+N without a band       none        13 to 16    8
+bw_min_mhz             2.7251      2.7136      3.0496
+bw_max_mhz             3.4442      3.5936      3.3222
+pm_min_deg             82.21       79.91       82.66
+jitter_ps              9.5231      \-          5.8208
+relock_us              0.5320      \-          \-
+seq_min_pulse_ps       124.83      166.26      124.44
+lor_flag_periods       7.01        \-          6.01
+lor_hold_pct           0.0910      \-          0.0686
+window_misses          0           4           2
+cpu_minutes            17.34       17.05       14.85
+wall_minutes           17.77       14.54       11.45
+=====================  ==========  ==========  ==========
+
+At tt the jitter splits into ring 4.28 ps (thermal 4.22, flicker 0.74),
+bias 8.49 ps (vbn 8.28, vc 1.90), sigma-delta 0.44 ps and pump 0.25 ps.
+The same bench at commit 4e70440 (1.5 ps ring step, 2 ps sensitivity
+step, 01:47 to 02:01) gave 9.80 ps (ring 4.53), bw_min 2.7453 MHz, bw_max
+3.4487 MHz, pm_min 82.26 deg and 15.98 CPU minutes, the simulators alone.
+
+At ss_cold band 15 reaches 3.0724 GHz at code 96 and 3.2467 GHz at code
+127, so N = 13 (3.25 GHz) and above have no band. The figures cover N = 8
+to 12. The flop's rms phase error came from N = 12, where the jitter
+estimate is 7.67 ps (ring 3.54, bias 6.55 with vbn 5.94, sigma-delta
+1.78). The relock sweep found no relock from N = 8 to 13 and the
+loss-of-reference case failed its start-up lock, so neither printed its
+figures. These are the ring's reach at ss_cold, not faults of the logic.
+
+At ff_hot band 0 runs at 2.2094 GHz at code 0, so N = 8 has no band, and
+N = 9 locks on band 0 at code 6.21. The relock sweep failed its start-up
+lock at N = 8 and printed no relock figure. The jitter there splits into
+ring 4.01 ps, bias 4.14 ps (vbn 3.43, vc 2.32) and sigma-delta 0.74 ps.
