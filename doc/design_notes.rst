@@ -4255,26 +4255,27 @@ Runs
 ~~~~
 
 The tt run is commit c25ceb7 (02:03 to 02:21), before the DAC and PFD
-shunts and ``noopiter``. ss_cold is commit 0f24ffa (02:48 to 03:08) and
-ff_hot commit 2093192 (03:09 to 03:23). A dash is a figure the bench did
+shunts and ``noopiter``. ss_cold is commit 0f24ffa (02:48 to 03:08),
+ff_hot, ss_hot and ff_cold commit 2093192 (03:09 to 03:23, 03:23 to 03:36
+and 03:37 to 03:51). A dash is a figure the bench did
 not print.
 
-=====================  ==========  ==========  ==========
-figure                 tt          ss_cold     ff_hot
-=====================  ==========  ==========  ==========
-N without a band       none        13 to 16    8
-bw_min_mhz             2.7251      2.7136      3.0496
-bw_max_mhz             3.4442      3.5936      3.3222
-pm_min_deg             82.21       79.91       82.66
-jitter_ps              9.5231      \-          5.8208
-relock_us              0.5320      \-          \-
-seq_min_pulse_ps       124.83      166.26      124.44
-lor_flag_periods       7.01        \-          6.01
-lor_hold_pct           0.0910      \-          0.0686
-window_misses          0           4           2
-cpu_minutes            17.34       17.05       14.85
-wall_minutes           17.77       14.54       11.45
-=====================  ==========  ==========  ==========
+=====================  ==========  ==========  ==========  ==========  ==========
+figure                 tt          ss_cold     ff_hot      ss_hot      ff_cold
+=====================  ==========  ==========  ==========  ==========  ==========
+N without a band       none        13 to 16    8           none        none
+bw_min_mhz             2.7251      2.7136      3.0496      1.5232      2.8726
+bw_max_mhz             3.4442      3.5936      3.3222      2.3569      3.5781
+pm_min_deg             82.21       79.91       82.66       82.17       82.48
+jitter_ps              9.5231      \-          5.8208      8.5212      11.7928
+relock_us              0.5320      \-          \-          0.5720      1.6440
+seq_min_pulse_ps       124.83      166.26      124.44      124.95      124.68
+lor_flag_periods       7.01        \-          6.01        6.00        6.01
+lor_hold_pct           0.0910      \-          0.0686      0.0335      0.0892
+window_misses          0           4           2           0           0
+cpu_minutes            17.34       17.05       14.85       17.91       17.75
+wall_minutes           17.77       14.54       11.45       12.96       12.83
+=====================  ==========  ==========  ==========  ==========  ==========
 
 At tt the jitter splits into ring 4.28 ps (thermal 4.22, flicker 0.74),
 bias 8.49 ps (vbn 8.28, vc 1.90), sigma-delta 0.44 ps and pump 0.25 ps.
@@ -4294,3 +4295,14 @@ At ff_hot band 0 runs at 2.2094 GHz at code 0, so N = 8 has no band, and
 N = 9 locks on band 0 at code 6.21. The relock sweep failed its start-up
 lock at N = 8 and printed no relock figure. The jitter there splits into
 ring 4.01 ps, bias 4.14 ps (vbn 3.43, vc 2.32) and sigma-delta 0.74 ps.
+
+At ss_hot the jitter splits into ring 5.77 ps (thermal 5.67, flicker 1.04),
+bias 6.26 ps (vbn 5.92, vc 2.04) and sigma-delta 0.24 ps, and bandwidth_low
+is missed at N = 16 (band 14, code 88.19, Kvco 1.081 GHz/V, f_c 1.362 MHz)
+with the pump's top gain code at every N, as in run E. At ff_cold the
+jitter is 11.79 ps (ring 6.50, bias 9.78 with vbn 9.49, sigma-delta 1.01)
+and the worst relock 1.644 us, over the 1 us stretch row. No deck log of
+the five runs holds "Timestep too small".
+
+CPU minutes of the work itself (not in the table): copies of ring decks and
+small decks for the step and operating point, about 25.
