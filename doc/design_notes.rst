@@ -4197,7 +4197,7 @@ step_tau_ns              6.458       6.460
 lsb_mv                   2.3599      2.3588
 nominal smallest step    0.957       0.959
 CPU minutes              10.57       1.88
-=======================  ==========  ========
+=======================  ==========  =
 
 Steps in LSB of each seed's own end-point line. Near a carry means within
 two codes of 32, 64 or 96.
@@ -4431,6 +4431,90 @@ at this edge. The failing iterate itself is not reported by ngspice, so
 the device was not named. Not fixed: a netlist change at the divider's
 last cell and its select (for example the select's ``n4`` and ``c4`` inputs
 and the cell's drive into that light load) is outside the loop bench.
+=======
+Model bench at five corners
+---------------------------
+
+The model bench now takes every time step from a period, runs each deck
+once and leaves out of its figures any N that no band reaches. Its runs
+below are ``signoff sim signoff/farin.toml model --corner CORNER`` from the
+model branch's worktree on 2026-12-24, with MODEL_WORKERS = 2 on a machine
+shared with four other benches (load 11 to 18 on 8 cores).
+
+Ring step
+~~~~~~~~~
+
+What failed
+   The ring runs once stopped on "Timestep too small" at 3 and 4 ps and
+   were run again at 2 ps; commit 4bfbc81 then set 1.5 ps for every ring
+   run. At 50 steps a cycle (5 ps at 4 GHz, 8 ps at 2.5 GHz) the decks stop
+   again. A copy of ``ring_band8_32_96`` at tt stopped at 1.32 ns with a
+   5 ps step and at 0.234 ns with 8 ps, and ran at 3, 2.5 and 2 ps.
+
+Cause
+   The node that ngspice names is not the fault. With ``set ngdebug`` the
+   stopped deck prints "non-convergence, node xbias.nb is nan", so the whole
+   solution is nan and the first node of the matrix is named. With vbn
+   driven from a source in place of the bias cell the same deck stopped at
+   the same time point and named ``vc``. The 8 ps stop comes as the buffer's
+   ``bp`` and ``bn`` flip (0.4 V in 3 ps). The BSIM-CMG Verilog-A has no
+   ``$limit``, so Newton is not limited, and when a step crosses a whole
+   edge an iterate goes to nan. ngspice's OSDI load evaluates the devices
+   at the last iterate when the step is cut, so every smaller step fails
+   too, down to 1e-23 s. A chain of two kit inverters (nfin 2 into nfin 4,
+   0.15 fF a node, a 3.2 GHz sine at its input, no bias and no ring)
+   stopped at 6, 7, 8, 9, 10 and 12 ps and ran at 3 and 5 ps, and it ran at
+   8 ps with 2 fF on its output. itl4 from 3 to 300, trtol 1, chgtol down
+   to 1e-18, gmin 1e-10 and cshunt moved the stop or left it, and gear
+   stopped as well.
+
+   The lightest fast nodes set the step. With 2 fF on the buffer's dummy
+   output ``dum`` (wire load only) the band 8 copy ran at 5 ps and stopped
+   at 0.71 ns at 8 ps. With 1 fF on the divider cell's ``c1`` and ``m0``
+   and the gate's output as well it ran at 6 ps and stopped at 1.19 ns at
+   8 ps. Bleed resistors on the ring's load-slice and skew nodes, and a
+   kick in place of the seeded start, only moved the stop.
+
+Fix
+   Every ring run takes 160 steps in a cycle of the top lock frequency
+   (4.0 GHz), 1.5625 ps, at every band and corner. The step follows the
+   logic's edges, which do not scale with a band's period, so a step of
+   50 a band cycle cannot be used with these decks. No deck is run again.
+   Copies of six ring decks at ff_cold (bands 0, 4, 8, 10, 11 and 13) ran
+   at 1.5625 ps and also at 2 ps. Band frequencies at tt moved by under
+   1e-4 from the 1.5 ps run (band 8 at code 32, 3.2424 against 3.2425 GHz).
+   The sensitivity run takes 200 steps a cycle of its own frequency, 1.25 ps
+   at N = 16, against 2 ps before.
+
+Operating points at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+What failed
+   At ss_cold the DAC curve deck found no operating point (singular matrix
+   on ``xbias.mob``, the vbn filter's off bypass switch). With the shunt,
+   the ring deck of band 5 and then the PFD deck failed every homotopy
+   ("Transient op failed"), with every node, vdd included, nan.
+
+Cause and fix
+   The DAC decks had no shunt. They now carry ``rshunt=1e10``, as the DAC
+   bench does, and so does the PFD deck. The plain Newton from the start
+   guess left a nan iterate that every later homotopy began from. The ring,
+   sensitivity and PFD decks now set ``noopiter``, so the operating point
+   goes straight to gmin stepping. A copy of band 5 at ss_cold then ran, and
+   band 4's frequency there was the same to 1e-9 with and without the option.
+
+N without a band
+~~~~~~~~~~~~~~~~
+
+An N whose target lies outside every band's measured frequencies, over all
+codes run on the band (32, 96 and the slope codes, which reach code 0 or
+127 when the lock code is past the window), is logged with the band's
+range and left out of every figure. The jitter estimate then runs at the
+highest N reached for the flop's rms phase error, and ``jitter_ps``, the
+figure at 4.0 GHz, is not printed. The estimate at that N goes to the log.
+An N reached outside the lock window 32 to 96 is logged and counted in
+``window_misses`` but no longer fails the bench. ``n_without_band`` counts
+the N left out. ``cpu_minutes`` now includes the bench's own Python time.
 
 Runs
 ~~~~
@@ -4449,7 +4533,7 @@ corner.
 
 =============================  =========  =========  =========  =========  ==
 pump bench                     tt         ss_hot     ff_cold    ss_cold    ff_hot
-=============================  =========  =========  =========  =========  =========
+=============================  =========  =========  =========  =========  ==
 guard cut-off UP (ps)          128.0      176.5      93.2       168.2      99.8
 guard cut-off DN (ps)          141.6      195.1      104.8      182.5      113.5
 static charge, sink (fC)       0.282      0.173      0.231      0.166      0.391
@@ -4962,3 +5046,56 @@ and the two new corners span 6.25 to 7.51 mV against 6.2 to 7.5.
 * The trials' frequency steps are not linear in the code (0.54 LSB a half
   code, then 0.04), so the start step came out +0.004 LSB against -0.15.
 * The lock code run, start run and pair still start under ``uic``.
+=======
+The tt run is commit c25ceb7 (02:03 to 02:21), before the DAC and PFD
+shunts and ``noopiter``. ss_cold is commit 0f24ffa (02:48 to 03:08),
+ff_hot, ss_hot and ff_cold commit 2093192 (03:09 to 03:23, 03:23 to 03:36
+and 03:37 to 03:51). A dash is a figure the bench did
+not print.
+
+=====================  ==========  ==========  ==========  ==========  ==========
+figure                 tt          ss_cold     ff_hot      ss_hot      ff_cold
+=====================  ==========  ==========  ==========  ==========  ==========
+N without a band       none        13 to 16    8           none        none
+bw_min_mhz             2.7251      2.7136      3.0496      1.5232      2.8726
+bw_max_mhz             3.4442      3.5936      3.3222      2.3569      3.5781
+pm_min_deg             82.21       79.91       82.66       82.17       82.48
+jitter_ps              9.5231      \-          5.8208      8.5212      11.7928
+relock_us              0.5320      \-          \-          0.5720      1.6440
+seq_min_pulse_ps       124.83      166.26      124.44      124.95      124.68
+lor_flag_periods       7.01        \-          6.01        6.00        6.01
+lor_hold_pct           0.0910      \-          0.0686      0.0335      0.0892
+window_misses          0           4           2           0           0
+cpu_minutes            17.34       17.05       14.85       17.91       17.75
+wall_minutes           17.77       14.54       11.45       12.96       12.83
+=====================  ==========  ==========  ==========  ==========  ==========
+
+At tt the jitter splits into ring 4.28 ps (thermal 4.22, flicker 0.74),
+bias 8.49 ps (vbn 8.28, vc 1.90), sigma-delta 0.44 ps and pump 0.25 ps.
+The same bench at commit 4e70440 (1.5 ps ring step, 2 ps sensitivity
+step, 01:47 to 02:01) gave 9.80 ps (ring 4.53), bw_min 2.7453 MHz, bw_max
+3.4487 MHz, pm_min 82.26 deg and 15.98 CPU minutes, the simulators alone.
+
+At ss_cold band 15 reaches 3.0724 GHz at code 96 and 3.2467 GHz at code
+127, so N = 13 (3.25 GHz) and above have no band. The figures cover N = 8
+to 12. The flop's rms phase error came from N = 12, where the jitter
+estimate is 7.67 ps (ring 3.54, bias 6.55 with vbn 5.94, sigma-delta
+1.78). The relock sweep found no relock from N = 8 to 13 and the
+loss-of-reference case failed its start-up lock, so neither printed its
+figures. These are the ring's reach at ss_cold, not faults of the logic.
+
+At ff_hot band 0 runs at 2.2094 GHz at code 0, so N = 8 has no band, and
+N = 9 locks on band 0 at code 6.21. The relock sweep failed its start-up
+lock at N = 8 and printed no relock figure. The jitter there splits into
+ring 4.01 ps, bias 4.14 ps (vbn 3.43, vc 2.32) and sigma-delta 0.74 ps.
+
+At ss_hot the jitter splits into ring 5.77 ps (thermal 5.67, flicker 1.04),
+bias 6.26 ps (vbn 5.92, vc 2.04) and sigma-delta 0.24 ps, and bandwidth_low
+is missed at N = 16 (band 14, code 88.19, Kvco 1.081 GHz/V, f_c 1.362 MHz)
+with the pump's top gain code at every N, as in run E. At ff_cold the
+jitter is 11.79 ps (ring 6.50, bias 9.78 with vbn 9.49, sigma-delta 1.01)
+and the worst relock 1.644 us, over the 1 us stretch row. No deck log of
+the five runs holds "Timestep too small".
+
+CPU minutes of the work itself (not in the table): copies of ring decks and
+small decks for the step and operating point, about 25.
