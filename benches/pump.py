@@ -709,10 +709,17 @@ def ring_window(target):
 
 
 def with_stop(text, stop):
-    """The deck with its transient's stop time replaced."""
+    """The deck with its transient's stop time replaced, run to that time.
+
+    The ring bench's deck ends at its own window's last edge, so its autostop
+    and that measure are taken out.
+    """
     changed, count = re.subn(r"^(\.tran \S+) \S+( 0 \S+)$", rf"\g<1> {stop:.6g}\g<2>", text, flags=re.M)
     if count != 1:
         raise ValueError(f"{count} .tran lines in the deck, need one")
+    changed = re.sub(r"^(\.options? .*?) autostop\b", r"\1", changed, flags=re.M)
+    changed = re.sub(r"^\* the run ends at the window's last edge\n", "", changed, flags=re.M)
+    changed = re.sub(r"^\.meas tran last_edge .*\n", "", changed, flags=re.M)
     return changed
 
 

@@ -454,3 +454,14 @@ def test_spur_decks_hold_the_pfd_out_of_the_operating_point_only():
     # n = 12 drives bits 2 and 3 high, so their inverters' inputs sit at zero
     assert "Vn2 n2i 0 {0*vdd}" in run and "Vn3 n3i 0 {0*vdd}" in run and "Vn4 n4i 0 {1*vdd}" in run
     assert f".tran 1p {1e-9 + 6 * 4e-9:.6g} 0 2e-12" in run
+
+
+def test_with_stop_runs_the_ring_deck_to_its_stop():
+    ring_spec = importlib.util.spec_from_file_location("ring_for_pump", Path(__file__).resolve().parent.parent / "benches" / "ring.py")
+    ring = importlib.util.module_from_spec(ring_spec)
+    ring_spec.loader.exec_module(ring)
+    text = pump.with_stop(ring.deck(11, 32, "h.spice", "n.spice", "vco.sp", False), 3e-9)
+    assert "autostop" not in text
+    assert ".meas" not in text
+    assert "\n.tran 2e-12 3e-09 0 2e-12\n" in text
+    assert "\n.options method=trap\n" in text
