@@ -154,8 +154,12 @@ def window_mean(t, v, start, stop):
     inside = (t >= start) & (t <= stop)
     if np.count_nonzero(inside) < 3 or not np.all(np.isfinite(v[inside])):
         raise ValueError("window holds too few or garbled samples")
-    if not t[0] <= start < stop <= t[-1]:
+    # a window may end on the run's last point, which the simulator writes
+    # a rounding away from the stop time it was given
+    slack = 1e-6 * (t[-1] - t[0])
+    if not (t[0] - slack <= start < stop <= t[-1] + slack):
         raise ValueError(f"window {start}..{stop} is not inside the run")
+    start, stop = max(start, t[0]), min(stop, t[-1])
     inner = (t > start) & (t < stop)
     times = np.concatenate(([start], t[inner], [stop]))
     values = np.interp(times, t, v)

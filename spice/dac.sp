@@ -1,10 +1,10 @@
 .subckt dac vdd vss d0 d1 d2 d3 d4 d5 d6 vbn vc
 
 * load and ripple filter
-* 0.58p keeps the time constant under 8.6 ns with both passives at +15 %,
-* since the long sinks raise the dac's output resistance (0.62p gave 8.59 ns at ss_hot)
+* 0.62p so that with the device load on vc the time constant stays at or
+* under 8.6 ns with both passives at +15 %, 0.65p gave 8.89 ns at ss_hot
 Rl vdd vc {10k*rscale}
-Cp vc vss {0.58p*cscale}
+Cp vc vss {0.62p*cscale}
 
 * offset sink, 42 units for code 0 at vdd - 0.1
 * the always-on cascode copies the on switch of the units
@@ -14,11 +14,9 @@ Ro os vss {14.881k*rscale}
 Cwo1 oc vss {cwire*cscale}
 Cwo2 os vss {cwire*cscale}
 
-* bit k is one cell of 2^k unit widths: steering pair at 2^k fins, the
-* unit's 625k divided by 2^k, and 2^k wire loads on each of its nets
-* sink at 16 fins and l 640n a unit: a quarter of the threshold spread of one
-* fin for the same current, since one fin left a step of -1.6 lsb at the
-* 63 to 64 carry; the idle current goes to vdd
+* bit k is one cell of 2^k unit widths: steering pair and sink at 2^k fins,
+* the unit's 625k divided by 2^k, and 2^k wire loads on each of its nets
+* l 40n sink for drain rejection, the idle current goes to vdd
 
 * bit 0
 Mip0 db0 d0 vdd vdd pmos_rvt l=20n nfin=2
@@ -26,7 +24,7 @@ Min0 db0 d0 vss vss nmos_rvt l=20n nfin=2
 Cwd0 db0 vss {cwire*cscale}
 Mson0 vc d0 t0 vss nmos_lvt l=20n nfin=1
 Msoff0 vdd db0 t0 vss nmos_lvt l=20n nfin=1
-Mu0 t0 vbn s0 vss nmos_lvt l=640n nfin=16
+Mu0 t0 vbn s0 vss nmos_lvt l=40n nfin=1
 Ru0 s0 vss {625k*rscale}
 Cwt0 t0 vss {cwire*cscale}
 Cws0 s0 vss {cwire*cscale}
@@ -37,7 +35,7 @@ Min1 db1 d1 vss vss nmos_rvt l=20n nfin=2
 Cwd1 db1 vss {2*cwire*cscale}
 Mson1 vc d1 t1 vss nmos_lvt l=20n nfin=2
 Msoff1 vdd db1 t1 vss nmos_lvt l=20n nfin=2
-Mu1 t1 vbn s1 vss nmos_lvt l=640n nfin=32
+Mu1 t1 vbn s1 vss nmos_lvt l=40n nfin=2
 Ru1 s1 vss {312.5k*rscale}
 Cwt1 t1 vss {2*cwire*cscale}
 Cws1 s1 vss {2*cwire*cscale}
@@ -48,7 +46,7 @@ Min2 db2 d2 vss vss nmos_rvt l=20n nfin=2
 Cwd2 db2 vss {4*cwire*cscale}
 Mson2 vc d2 t2 vss nmos_lvt l=20n nfin=4
 Msoff2 vdd db2 t2 vss nmos_lvt l=20n nfin=4
-Mu2 t2 vbn s2 vss nmos_lvt l=640n nfin=64
+Mu2 t2 vbn s2 vss nmos_lvt l=40n nfin=4
 Ru2 s2 vss {156.25k*rscale}
 Cwt2 t2 vss {4*cwire*cscale}
 Cws2 s2 vss {4*cwire*cscale}
@@ -59,7 +57,7 @@ Min3 db3 d3 vss vss nmos_rvt l=20n nfin=2
 Cwd3 db3 vss {8*cwire*cscale}
 Mson3 vc d3 t3 vss nmos_lvt l=20n nfin=8
 Msoff3 vdd db3 t3 vss nmos_lvt l=20n nfin=8
-Mu3 t3 vbn s3 vss nmos_lvt l=640n nfin=128
+Mu3 t3 vbn s3 vss nmos_lvt l=40n nfin=8
 Ru3 s3 vss {78.125k*rscale}
 Cwt3 t3 vss {8*cwire*cscale}
 Cws3 s3 vss {8*cwire*cscale}
@@ -70,7 +68,7 @@ Min4 db4 d4 vss vss nmos_rvt l=20n nfin=2
 Cwd4 db4 vss {16*cwire*cscale}
 Mson4 vc d4 t4 vss nmos_lvt l=20n nfin=16
 Msoff4 vdd db4 t4 vss nmos_lvt l=20n nfin=16
-Mu4 t4 vbn s4 vss nmos_lvt l=640n nfin=256
+Mu4 t4 vbn s4 vss nmos_lvt l=40n nfin=16
 Ru4 s4 vss {39.0625k*rscale}
 Cwt4 t4 vss {16*cwire*cscale}
 Cws4 s4 vss {16*cwire*cscale}
@@ -81,7 +79,7 @@ Min5 db5 d5 vss vss nmos_rvt l=20n nfin=4
 Cwd5 db5 vss {32*cwire*cscale}
 Mson5 vc d5 t5 vss nmos_lvt l=20n nfin=32
 Msoff5 vdd db5 t5 vss nmos_lvt l=20n nfin=32
-Mu5 t5 vbn s5 vss nmos_lvt l=640n nfin=512
+Mu5 t5 vbn s5 vss nmos_lvt l=40n nfin=32
 Ru5 s5 vss {19.53125k*rscale}
 Cwt5 t5 vss {32*cwire*cscale}
 Cws5 s5 vss {32*cwire*cscale}
@@ -92,7 +90,7 @@ Min6 db6 d6 vss vss nmos_rvt l=20n nfin=4
 Cwd6 db6 vss {64*cwire*cscale}
 Mson6 vc d6 t6 vss nmos_lvt l=20n nfin=64
 Msoff6 vdd db6 t6 vss nmos_lvt l=20n nfin=64
-Mu6 t6 vbn s6 vss nmos_lvt l=640n nfin=1024
+Mu6 t6 vbn s6 vss nmos_lvt l=40n nfin=64
 Ru6 s6 vss {9.765625k*rscale}
 Cwt6 t6 vss {64*cwire*cscale}
 Cws6 s6 vss {64*cwire*cscale}

@@ -220,8 +220,8 @@ def test_each_bit_is_one_cell_of_its_weight():
     for bit in range(7):
         weight = 2 ** bit
         ohms = 625e3 / weight
-        sink = re.search(rf"^Mu{bit} t{bit} vbn s{bit} vss nmos_lvt l=640n nfin=(\d+)$", text, re.M)
-        assert sink and int(sink.group(1)) == 16 * weight
+        sink = re.search(rf"^Mu{bit} t{bit} vbn s{bit} vss nmos_lvt l=40n nfin=(\d+)$", text, re.M)
+        assert sink and int(sink.group(1)) == weight
         on = re.search(rf"^Mson{bit} vc d{bit} t{bit} vss nmos_lvt l=20n nfin=(\d+)$", text, re.M)
         off = re.search(rf"^Msoff{bit} vdd db{bit} t{bit} vss nmos_lvt l=20n nfin=(\d+)$", text, re.M)
         assert on and off and int(on.group(1)) == int(off.group(1)) == weight
@@ -231,5 +231,5 @@ def test_each_bit_is_one_cell_of_its_weight():
             wire = re.search(rf"^Cw{net}{bit} \w+ vss {{(?:(\d+)\*)?cwire\*cscale}}$", text, re.M)
             assert wire and int(wire.group(1) or 1) == weight
     assert len(re.findall(r"^M\w+ ", text, re.M)) == 2 + 7 * 5
-    assert "Cp vc vss {0.58p*cscale}" in text
+    assert "Cp vc vss {0.62p*cscale}" in text
     assert not re.search(r"\bm=", text)

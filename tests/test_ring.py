@@ -509,3 +509,11 @@ def test_measure_takes_a_given_period_first(monkeypatch, tmp_path):
     netlist.write_text("* cells\n")
     ring.measure(tmp_path, "h.sp", netlist, [(0, 64), (1, 64)], VDD, seeded=True, periods={(1, 64): 0.25e-9})
     assert steps[1, 64] == pytest.approx(0.25e-9 / ring.STEPS_PER_CYCLE)
+
+
+def test_window_mean_takes_a_window_ending_a_rounding_past_the_run():
+    t = np.linspace(0.0, 4.95e-9, 991)
+    v = np.full_like(t, 0.4)
+    assert ring.window_mean(t, v, 3.4e-9, 4.9500000000000005e-09) == pytest.approx(0.4)
+    with pytest.raises(ValueError):
+        ring.window_mean(t, v, 3.4e-9, 5.0e-9)
