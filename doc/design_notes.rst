@@ -526,19 +526,6 @@ timer, gates                 tt (ps)    ss_hot     ff_cold
 The shortest cut-off (UP, ff_cold) is 87 ps against a PFD reset pulse of
 about 46 ps at tt and 70 ps at ss_hot, where the UP cut-off is 164 ps.
 
-The long sinks did not survive the loop bench. Its lock code run of the
-whole top starts under ``uic`` with the bias cell's nodes set from an
-operating point, but the DAC's source and tail nodes start at 0 V, and with
-sixteen times the fins and channel length they charge through the unit
-resistors far more slowly. In the clean-clone run of commit e3d1e57
-(2026-12-24 03:52, stopped at 04:18) vc at tt fell from 0.445 to 0.296 V,
-the code-127 level, through the 16 ns run at code 63, and the bench stopped
-on "the fit gives no vc for the target frequency". The sinks went back to
-one fin a unit and C_p to 0.62 pF (commit 438d546), so dac_monotonic is
-missed again by seed 3 and stands in ``signoff/pending``. Setting the DAC's
-internal nodes in the loop decks' start state would let the long sinks
-return.
-
 Pump bench
 ~~~~~~~~~~
 
@@ -4256,6 +4243,19 @@ largest near carry, LSB  1.216       1.214       1.214
 lsb_mv                   2.423       2.358       2.358
 step_tau_ns              6.526       8.588       8.068
 =======================  ==========  ==========  ==========
+
+The long sinks did not survive the loop bench. Its lock code run of the
+whole top starts under ``uic`` with the bias cell's nodes set from an
+operating point, but the DAC's source and tail nodes start at 0 V, and with
+sixteen times the fins and channel length they charge through the unit
+resistors far more slowly. In the clean-clone run of commit e3d1e57
+(2026-12-24 03:52, stopped at 04:18) vc at tt fell from 0.445 to 0.296 V,
+the code-127 level, through the 16 ns run at code 63, and the bench stopped
+on "the fit gives no vc for the target frequency". The sinks went back to
+one fin a unit and C_p to 0.62 pF (commit 438d546), so dac_monotonic is
+missed again by seed 3 and stands in ``signoff/pending``. Setting the DAC's
+internal nodes in the loop decks' start state would let the long sinks
+return.
 
 Pump bench
 ~~~~~~~~~~
