@@ -204,63 +204,79 @@ pfd_dn and bb_q are sampled by ref_clk flops directly, as decisions, without a s
 
 ## Results
 
-Every figure below comes from transistors (hand-written schematics with estimated wire loads, no layout) unless marked as a model figure or an estimate. Run D is `.ci/run` (`make test`) in a clean clone of commit 9315210 on 2026-12-22, with HOME empty and CI=true. In run D the ring, DAC, pump and loop benches found no operating point at ff_cold, because the bias cell's multiplier node now sits behind the vbn filter and the benches' hint stayed on vbn. The two commits after it add the hint on that node and a 10 GOhm shunt in the DAC bench's decks. The ff_cold figures marked "check" come from `signoff sim` of that bench alone on the mended commit, on the same day. Run E is `.ci/run` (`make test`) in a clean clone of commit 1830881 on 2026-12-23, with HOME empty and CI=true. It took 141 minutes and ended SIGNOFF FAIL for one reason: the flow bench was stopped by its 30-minute limit while it routed beside the analog benches, so its rows gave no value. Every other row that failed in run E is listed in `signoff/pending`. The flow bench's limit is now 90 minutes, and the loop bench's 150, since both took longer beside the other benches (the loop 106 wall minutes at tt and ss_hot against its former 115). H is `signoff sim signoff/farin.toml flow` alone on the same logic (2026-12-23, 18.5 wall minutes). Earlier runs on 2026-12-23 are named by letter too. M is the model bench alone at ff_cold on commit 85d352a, with its ring runs at 1.5 ps. L is the model bench with the logic in its loop, alone at each corner (the logic of commit fd9c7c3 at tt, of b2c544d at ss_hot and ff_cold). Its ff_cold run still repeated ring decks at a finer step, so `signoff` refused it, and its relock sweep's step from 10 to 9 ended in a search error there. G is `signoff sim signoff/farin.toml logic` on commit 4ca0dee, whose sequencer keeps the measured band after a confirming count's correction and declares lock after 16 sign changes in the last gear in place of one. Those two changes mend the step from 10 to 9 at ff_cold, where run L found no relock; the logic bench's own N steps at the ff_cold plant relock within 1.66 µs. F is `signoff sim signoff/farin.toml flow` on commit f74a605. Run R is `.ci/run` in a clean clone of commit 5d477da on 2026-12-23, with HOME empty and CI=true, with four more bench jobs than cores. signoff stopped its model and pump benches at their 60-minute limit and its ring benches at their 100-minute limit, so run R ended without a sign-off, and its figures here are the ones the loop bench printed in it. The job count is back at signoff's default. Rows not met stand in `signoff/pending` with their reason.
+Every figure below comes from run T, `.ci/run` (`make test`) in a clean clone of commit 438d546 on 2026-12-24 with HOME empty and CI=true, unless named otherwise. Transistor figures come from hand-written schematics with estimated wire loads and no layout; model figures come from the edge-by-edge model and the linearised loop fitted at the corner; jitter is an estimate. "No figure" means the bench stopped or could not reach the row's condition at that corner, and the reason stands in `signoff/pending`. Run T took 95.6 wall minutes on 8 cores and 698 CPU minutes, and ended SIGNOFF FAIL only because the pending list had been written before it; every item that failed in it is now listed.
 
-| Row | Limit | tt | ss_hot | ff_cold | Run | Status |
-|---|---|---|---|---|---|---|
-| lowest frequency, slowest band at code 0 | ≤ 2.0 GHz | 1.327 GHz | 1.229 GHz | 1.426 GHz | D, ring; check at ff_cold | met |
-| highest frequency, fastest band at code 127 | ≥ 4.0 GHz | 5.122 GHz | 4.247 GHz | 6.137 GHz | D, ring; check at ff_cold | met |
-| smallest adjacent band overlap | ≥ 5 % | 10.5 % | 6.05 % | 18.5 % | D, ring; check at ff_cold | met |
-| lock window margin over 2.0 to 4.0 GHz (project row) | ≥ 20 % of a step | 33.3 % | 0.76 % | 121 % | D, ring; check at ff_cold | unmet at ss_hot |
-| ring tail node, lowest band and code (project row) | ≥ 0.12 V | 0.197 V | 0.169 V | 0.241 V | D, ring; check at ff_cold | met |
-| ring mode errors, from rest and seeded (project row) | 0 | 0 | 0 | 0 | D, ring; check at ff_cold | met |
-| shortest output phase while gating | ≥ 90 ps | 124.9 ps | 123.8 ps | 124.6 ps | D, gate | met |
-| closed-loop bandwidth, lowest over N (model) | ≥ 2.0 MHz | 2.74 MHz | 1.52 MHz | 2.89 MHz | E, model | unmet at ss_hot |
-| closed-loop bandwidth, highest over N (model) | ≤ 8.0 MHz | 3.45 MHz | 2.36 MHz | 3.57 MHz | E, model | met |
-| phase margin, lowest over N (model) | ≥ 50° | 82.3° | 82.1° | 82.2° | E, model | met |
-| relock to 1 % after any N step, search included (model with the RTL) | ≤ 2.0 µs | 0.528 µs | 0.564 µs | 1.688 µs | E, model | met (the 1 µs stretch goal is missed at ff_cold) |
-| shortest output phase in start-up, band switch and gating (model with the RTL) | ≥ 90 ps | 124.8 ps | 124.9 ps | 124.8 ps | E, model | met |
-| reference periods from the last reference edge to the lor flag (model with the RTL) | ≤ 8 | 7.00 | 7.00 | 7.01 | E, model | met |
-| frequency error in 10 µs after the lor flag (model with the RTL) | ≤ 1 % | 0.0013 % | 0.0045 % | 0.068 % | E, model | met |
-| random jitter 10 kHz to 100 MHz at 4.0 GHz (estimate) | ≤ 5.0 ps | | 8.21 ps | | E, model | unmet |
-| reference spur, worst of five seeds | ≤ −35 dBc | −57.7 dBc | −65.5 dBc | −50.2 dBc | D, pump; check at ff_cold | met |
-| pulse guard cut-off (project row) | ≤ 200 ps | 141.6 ps | 195.1 ps | 104.8 ps | D, pump | met |
-| static pump charge at zero error (project row) | ≤ 0.5 fC | 0.285 fC | 0.176 fC | 0.347 fC | D, pump; check at ff_cold | met |
-| frequency error with the reference stopped (project row) | ≤ 0.7 % | 0.048 % | 0.033 % | 0.064 % | D, pump; check at ff_cold | met |
-| power of the locked loop at 4.0 GHz, driver and 20 fF included | ≤ 12 mW | 1.92 mW | | | R, loop (transistor pair) | met |
-| lock phase error, last 32 cycles | ≤ 20 ps | 12.7 ps | 21.7 ps | bench stopped | R, loop (settling run) | unmet at ss_hot, no figure at ff_cold |
-| lock frequency error, last 32 cycles | ≤ 1000 ppm | 152 ppm | 291 ppm | bench stopped | R, loop (settling run) | no figure at ff_cold |
-| settling time against the model | ≤ 20 % | 2.70 % | 4.08 % | bench stopped | R, loop (settling run and model) | no figure at ff_cold |
-| overshoot against the model | ≤ 20 % | 12.98 % | 17.09 % | bench stopped | R, loop (settling run and model) | no figure at ff_cold |
-| cycles judged in each transistor run | ≥ 10 | 12 | 12 | bench stopped | R, loop (transistor pair) | met at tt and ss_hot |
-| count errors / correction errors | 0 / 0 | 0 / 0 | 0 / 0 | bench stopped | R, loop (transistor pair) | met at tt and ss_hot |
-| pair decay against the model (project row) | ≤ 20 % | 6.42 % | 5.92 % | bench stopped | R, loop (pair and model) | met at tt and ss_hot |
-| vc below VDD at DAC code 0 (project row) | ≥ 80 mV | 101.0 mV | 98.3 mV | 104.9 mV | D, dac; check at ff_cold | met |
-| R_L·C_p, measured (project row) | ≤ 8.6 ns | 6.46 ns | 8.50 ns | 4.68 ns | D, dac; check at ff_cold | met |
-| smallest DAC step, worst of five seeds (project row) | ≥ 0 LSB | 0.30 | 0.32 | 0.30 | D, dac; check at ff_cold | met |
-| largest step near a carry, five seeds (project row) | ≤ 3 LSB | 2.61 | 2.59 | 2.60 | D, dac; check at ff_cold | met |
-| UP to DN mismatch, N = 8 / 16 (project rows) | ≤ 5 % | 1.10 / 0.91 % | 3.91 / 2.79 % | 0.71 / 0.60 % | D, pump_match | met |
-| PFD reset margin over the pump's turn-on (project row) | ≥ 0 ps | 10.4 ps | 22.4 ps | 2.47 ps | D, pfd | met |
-| flop offset (project row) | ±3 ps | −0.06 ps | −0.08 ps | −0.03 ps | D, bbpd | met |
-| Iu·R_L of the bias (project row) | 6.2 to 7.5 mV | 6.81 mV | 6.67 mV | 7.07 mV | D, bias | met |
-| divider count errors, N = 8 to 16 at 1.2·N·fref (project row) | 0 | 0 | 0 | 0 | D, divider | met |
-| divider duty, lowest / highest (project rows) | ≥ 40 / ≤ 60 % | 44.3 / 54.3 % | 44.2 / 54.5 % | 44.4 / 54.2 % | D, divider | met |
-| failed checks of the logic bench around the model, 28 cases | 0 | 0 | | | E, logic | met |
-| logic outputs unknown after reset, Icarus | 0 | 0 | | | E, logic | met |
-| violations after detailed routing, logic in the stock flow | 0 | 0 | | | H, flow | met |
-| worst setup / hold slack of the logic, slow and fast libraries, 5 % derate | ≥ 0 ns | 0.414 / 0.019 ns | | | H, flow | met |
+| Row | Limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| range_low | ≤ 2 GHz | 1.327 | 1.229 | no figure | 0.8167 | 2.209 | ring (transistors) | unmet at ff_hot; no figure at ff_cold |
+| range_high | ≥ 4 GHz | 5.121 | 4.247 | no figure | 3.246 | 8.241 | ring (transistors) | unmet at ss_cold; no figure at ff_cold |
+| band_overlap | ≥ 5 % | 10.48 | 6.043 | no figure | 18.06 | 12.6 | ring (transistors) | no figure at ff_cold |
+| ref_spur | ≤ -35 dBc | -51.7 | -58.55 | -42.99 | -62.06 | -46.07 | pump (transistors) | met |
+| gate_pulse | ≥ 90 ps | 124.6 | 123.6 | 123.8 | 124.4 | 124.2 | gate (transistors) | met |
+| jitter | ≤ 5 ps rms |  | 8.521 |  | no figure |  | model bench (model) | unmet at ss_hot; no figure at ss_cold |
+| jitter_stretch | ≤ 3.5 ps rms |  | 8.521 |  | no figure |  | model bench (model) | stretch: unmet at ss_hot; no figure at ss_cold |
+| jitter_every_corner | ≤ 5 ps rms | 9.548 | 8.521 | no figure | no figure | 5.821 | model bench (model) | stretch: unmet at tt, ss_hot, ff_hot; no figure at ff_cold, ss_cold |
+| bandwidth_low | ≥ 2 MHz | 2.713 | 1.523 | no figure | 2.714 | 3.05 | model bench (model) | unmet at ss_hot; no figure at ff_cold |
+| bandwidth_high | ≤ 8 MHz | 3.441 | 2.357 | no figure | 3.594 | 3.322 | model bench (model) | no figure at ff_cold |
+| phase_margin | ≥ 50 deg | 82.22 | 82.17 | no figure | 79.91 | 82.66 | model bench (model) | no figure at ff_cold |
+| relock | ≤ 2 us | 0.532 | 0.572 | no figure | no figure | no figure | model bench (model) | no figure at ff_cold, ss_cold, ff_hot |
+| relock_stretch | ≤ 1 us | 0.532 | 0.572 | no figure | no figure | no figure | model bench (model) | stretch: no figure at ff_cold, ss_cold, ff_hot |
+| sequence_pulse | ≥ 90 ps | 124.8 | 125 | no figure | 166.3 | 124.4 | model bench (model) | no figure at ff_cold |
+| lor_flag | ≤ 8 periods | 7 | 6 | no figure | no figure | 6.01 | model bench (model) | no figure at ff_cold, ss_cold |
+| lor_hold | ≤ 1 % | 0.0211 | 0.0335 | no figure | no figure | 0.0686 | model bench (model) | no figure at ff_cold, ss_cold |
+| lock_typical_phase | ≤ 20 ps | 26.89 |  |  |  |  | loop (transistors) | unmet at tt |
+| lock_typical_frequency | ≤ 1000 ppm | 334.9 |  |  |  |  | loop (transistors) | met |
+| lock_phase | ≤ 20 ps | 26.89 | no figure | no figure | no figure | 4.934 | loop (transistors) | unmet at tt; no figure at ss_hot, ff_cold, ss_cold |
+| lock_frequency | ≤ 1000 ppm | 334.9 | no figure | no figure | no figure | 13.58 | loop (transistors) | no figure at ss_hot, ff_cold, ss_cold |
+| power | ≤ 12 mW | 1.923 |  |  |  |  | loop (transistors) | met |
+| lock_cycles | ≥ 10 cycles | 10 | no figure | no figure | no figure | 10 | loop (transistors) | no figure at ss_hot, ff_cold, ss_cold |
+| lock_count | ≤ 0 | 0 | no figure | no figure | no figure | 0 | loop (transistors) | no figure at ss_hot, ff_cold, ss_cold |
+| lock_correction | ≤ 0 | 0 | no figure | no figure | no figure | 0 | loop (transistors) | no figure at ss_hot, ff_cold, ss_cold |
+| model_settling | ≤ 20 % | no figure | no figure | no figure | no figure | 24.14 | loop (transistors) | unmet at ff_hot; no figure at tt, ss_hot, ff_cold, ss_cold |
+| model_overshoot | ≤ 20 % | 1.88 | no figure | no figure | no figure | 7.75 | loop (transistors) | no figure at ss_hot, ff_cold, ss_cold |
+| logic_bench | ≤ 0 | 0 |  |  |  |  | logic bench (Icarus) | met |
+| logic_cases | ≥ 5 | 29 |  |  |  |  | logic bench (Icarus) | met |
+| logic_reset | ≤ 0 | 0 |  |  |  |  | logic bench (Icarus) | met |
+| flow_routing | ≤ 0 | 0 |  |  |  |  | stock flow | met |
+| flow_setup | ≥ 0 ns | 0.4235 |  |  |  |  | stock flow | met |
+| flow_hold | ≥ 0 ns | 0.0177 |  |  |  |  | stock flow | met |
+| divider_count | ≤ 0 | 0 | 0 | 0 | 0 | 0 | divider (transistors) | met |
+| divider_duty_low | ≥ 40 % | 44.32 | 44.21 | 44.36 | 44.32 | 44.32 | divider (transistors) | met |
+| divider_duty_high | ≤ 60 % | 54.35 | 54.48 | 54.22 | 54.53 | 54.23 | divider (transistors) | met |
+| dn_headroom | ≥ 80 mV | 100.9 | 98.2 | 104.8 | 93.54 | 110.2 | dac (transistors) | met |
+| pump_match_top_n8 | ≤ 5 % | 1.103 | 3.914 | 0.7144 | 0.4072 | 4.699 | pump_match (transistors) | met |
+| pump_match_top_n16 | ≤ 5 % | 0.9084 | 2.785 | 0.6018 | 0.2838 | 3.705 | pump_match (transistors) | met |
+| pump_guard_cutoff | ≤ 200 ps | 141.6 | 195.1 | 104.8 | 182.5 | 113.5 | pump (transistors) | met |
+| pump_static_charge | ≤ 0.5 fC | 0.2817 | 0.1728 | 0.2307 | 0.1658 | 0.3912 | pump (transistors) | met |
+| pump_stopped_reference | ≤ 0.7 % | 0.04157 | 0.03 | 0.08964 | 0.07581 | 0.07602 | pump (transistors) | met |
+| loop_pair_decay | ≤ 20 % | 2.12 | no figure | no figure | no figure | 1.52 | loop (transistors) | no figure at ss_hot, ff_cold, ss_cold |
+| vc_pole | ≤ 8.6 ns | 6.46 | 8.502 | 4.684 | 8.506 | 4.677 | dac (transistors) | met |
+| dac_monotonic | ≥ 0 LSB | -1.631 | -1.566 | -1.627 | -1.9 | -1.341 | dac (transistors) | unmet at tt, ss_hot, ff_cold, ss_cold, ff_hot |
+| dac_carry_step | ≤ 3 LSB | 1.875 | 1.859 | 1.873 | 1.971 | 1.784 | dac (transistors) | met |
+| pfd_reset_pulse | ≥ 0 ps | 10.43 | 22.36 | 2.468 | 21.57 | 2.232 | pfd (transistors) | met |
+| pfd_reset_hold | ≥ 20 ps | 61.21 | 91.15 | 42.64 | 76.86 | 51.13 | pfd (transistors) | met |
+| pfd_dead_zone | ≥ 80 % | 99.16 | 101.8 | 92.16 | 102 | 100.6 | pfd (transistors) | met |
+| bbpd_offset | ≥ -3 and ≤ 3 ps | -0.05 | -0.085 | -0.055 | -0.105 | -0.055 | bbpd (transistors) | met |
+| bbpd_single_flip | ≥ 1 and ≤ 1 | 1 | 1 | 1 | 1 | 1 | bbpd (transistors) | met |
+| bias_iu_rl | ≥ 6.2 and ≤ 7.5 mV | 6.815 | 6.667 | 7.068 | 6.253 | 7.507 | bias (transistors) | unmet at ff_hot |
+| bias_power | ≤ 100 uW | 39.69 | 37.62 | 42.99 | 26.2 | 65.12 | bias (transistors) | met |
+| ring_tail_headroom | ≥ 0.12 V | 0.1971 | 0.1692 | no figure | 0.1761 | 0.2178 | ring (transistors) | no figure at ff_cold |
+| ring_window_cover | ≥ 20 % | 33.26 | 0.73 | no figure | -1066 | -122.3 | ring (transistors) | unmet at ss_hot, ss_cold, ff_hot; no figure at ff_cold |
+| ring_mode | ≤ 0 | 0 | 0 | no figure | 0 | 0 | ring (transistors) | no figure at ff_cold |
 
-The jitter is an estimate from simulated impulse sensitivities and device noise at the cycle's bias points, and ngspice's devices are silent in transient, so no loop run says anything about random jitter. In run E, at ss_hot, the ring's own device noise gives 5.39 ps of the 8.21 ps and the bias on vbn 5.82 ps. N = 16 there is taken in band 14 at code 88 (Kvco 1.08 GHz/V). Run D gave 5.49 ps, with 4.56 ps from the ring and 2.56 ps from the bias. The model's ring runs moved from 3 ps to 1.5 ps steps between the two runs, and the cause of the rise has not been isolated. At tt the same estimate is 9.80 ps, 8.46 ps of it the bias on vbn, which the ring converts with a larger Kvco there (not a row, since the specification gives jitter at the slow corner).
+The ring runs slower cold than hot, so at ss_cold no band reaches 4.0 GHz (band 15 reaches 3.25 GHz at code 127) and at ff_hot no band reaches 2.0 GHz (band 0 runs 2.21 GHz at code 0). The calibrated ring that holds both ends is not built yet. The pump bench judges its rows at ss_cold at N = 12, the fastest N·fref a band reaches there, and says so in its log. At ff_cold the ring bench finds no operating point at band 2, code 127: with the buffer's output low, several of the divider cell's dynamic nodes are held by leakage alone at −40 °C.
 
-In run R the settling run holds its phase within 20 ps over the last 32 cycles at tt (12.7 ps) but not at ss_hot (21.7 ps), and it settles within 4.1 % of the model at both. At tt that agreement turns on about 0.01 LSB of start code: the run at 17:11 on the same day, started 0.01 LSB higher by the last design's trials, settled in 276 against 152 ns (design notes, "CI time: the bench order and the loop bench's chain"). The transistor models' internal nodes take no `.ic` and start at 0 V under `uic`, which kicks the bias replica at the first step; this start is described in the design notes. At ff_cold the loop bench stops before any loop figure: in run R its start run of the whole top with the logic ended with "timestep too small" at 4.245 ns, and in earlier runs alone its pair runs ended so at 12.191 ns.
+The jitter is an estimate from simulated impulse sensitivities and device noise at the cycle's bias points, and ngspice's devices are silent in transient, so no loop run says anything about random jitter. At tt the bias on vbn gives 8.51 ps of the 9.55 ps, and the ring's own device noise 4.31 ps.
 
-![Settling run at tt against the model, run C](doc/lock_tt.png)
+The settling run now starts from an operating point with the DAC bits at their preset, so the bias and pump are settled before the phase step, and the overshoot is taken as the phase error's largest swing past zero as a share of the 100 ps step. At tt the transistors' phase error is still outside 15 ps at the end of the run (26.9 ps over the last 32 cycles), so no settling time is compared with the model, while the overshoots agree within 1.9 %. The loop bench's transistor pair at ff_cold and its start run at ss_hot stop with "timestep too small" at a divider edge, and at ss_cold no band brackets 4.0 GHz, so the loop rows have no figure there.
 
-![Tuning curves at tt, run C](doc/tuning_tt.png)
+![Settling run at tt against the model, run T](doc/lock_tt.png)
+
+![Tuning curves at tt, run T](doc/tuning_tt.png)
 
 ![Phase noise by source at ss_hot, an estimate from the model bench](doc/phase_noise_ss_hot.png)
 
-The first two plots are made by `make plots` (scripts/plots.py) from the ring and loop runs at tt, here run C. The phase noise plot is made by `python3 model/plot_phase_noise.py` from a model bench run at ss_hot on the present ring with the filtered bias (2026-12-22).
+The first two plots are made by `make plots` (scripts/plots.py) from the ring and loop runs at tt, here run T. The phase noise plot is made by `python3 model/plot_phase_noise.py` from a model bench run at ss_hot on the ring with the filtered bias (2026-12-22).
 
 ## Sign-off
 
@@ -282,11 +298,11 @@ The specification asks for a fourth fault in the layout, where there is one. Not
 
 | Command | What it does | Time on 8 cores |
 |---|---|---|
-| `make loop` | the main job: the loop bench at tt in its two-run form (`signoff sim signoff/farin.toml loop --corner tt`) | about 50 minutes with the ring bench beside it (49.5 wall and 121.8 CPU minutes on 2026-12-23, with the loop bench of commit d758b97); 106 wall minutes in CI beside every other bench in run E |
-| `make test` | the tests: pytest on the measurement code, the model and the RTL, then `signoff run signoff/farin.toml` whole, then prints `signoff/pending` | about 105 minutes (run N, .ci/run in a clean clone of 9707f8e on 2026-12-23: 103 minutes) |
+| `make loop` | the main job: the loop bench at tt in its two-run form (`signoff sim signoff/farin.toml loop --corner tt`) | 41.6 wall and 75.4 CPU minutes in run T beside every other bench |
+| `make test` | the tests: pytest on the measurement code, the model and the RTL, then `signoff run signoff/farin.toml` whole at five corners, then prints `signoff/pending` | 95.6 wall minutes in run T (the specification 5382 s, the faults 324 s, 698 CPU minutes) |
 | `make datasheet REPORT=path RUN=label COMMIT=hash DATE=day` | writes doc/datasheet.rst from a run's sign-off report, with the area estimate (scripts/datasheet.py, scripts/area.py) | seconds |
 
-`.ci/run` installs what the tests use (apt and pip packages) and calls `make test`. `make rtl-lint` lints and synthesises the logic, and `make flow` runs it through the stock OpenROAD flow for asap7 (16 to 19 wall and 38 to 45 CPU minutes alone, runs F and H). The logic bench takes about 7.5 CPU minutes with its temperature ramp (2026-12-23, commit 2f0c28d). Other targets are `make ring` (87 to 106 CPU minutes a corner in run D and its checks), `make model CORNER=ss_hot` (the model bench, 16 to 22 CPU minutes a corner in run D), `make loop-whole` (the whole transistor loop at tt, over an hour), `make bench BENCH=name CORNER=tt`, `make plots` and `make lock` (copies the locked limits from the shared lock).
+`.ci/run` installs what the tests use (apt and pip packages) and calls `make test`. `make rtl-lint` lints and synthesises the logic, and `make flow` runs it through the stock OpenROAD flow for asap7 (16 to 19 wall and 38 to 45 CPU minutes alone, runs F and H). The logic bench takes 9.4 CPU and 5.5 wall minutes with its temperature ramp, its cases in four simulator processes (run T). Other targets are `make ring` (22 to 39 CPU minutes a corner in run T), `make model CORNER=ss_hot` (the model bench, 19 to 22 CPU minutes a corner in run T), `make loop-whole` (the whole transistor loop at tt, over an hour), `make bench BENCH=name CORNER=tt`, `make plots` and `make lock` (copies the locked limits from the shared lock).
 
 The tools are ngspice 45 with the d_cosim code model and Icarus Verilog's ivlng library, Icarus Verilog 13, Python 3.11 with the packages of `requirements.txt`, the ASAP7 kit under `$PDK_ROOT`, and `signoff`.
 
@@ -294,7 +310,7 @@ The tools are ngspice 45 with the d_cosim code model and Icarus Verilog's ivlng 
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one subcircuit a file; `vco.sp`, `divider.sp` and `farin_analog.sp` are parents; `dac.sp` is made by `scripts/dac_netlist.py` |
+| `spice/` | one subcircuit a file; `vco.sp`, `divider.sp` and `farin_analog.sp` are parents |
 | `rtl/` | synthesisable SystemVerilog, one module a file |
 | `flow/` | the logic's configuration and constraints for the stock OpenROAD flow |
 | `benches/` | ngspice decks and command benches named in `signoff/farin.toml` |
