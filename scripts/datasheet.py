@@ -124,6 +124,30 @@ def load_values(path):
     return values
 
 
+def printed_values(run_folder, rows, corners, values):
+    """values, with each row and corner that values.csv leaves out taken from its bench's log.
+
+    signoff writes no per-corner values for a row whose bench stopped at some
+    corner, so the other corners' figures are read where the bench printed them.
+    """
+    filled = dict(values)
+    for row in rows:
+        bench, _, key = row["figure"].partition(".")
+        pattern = re.compile(rf"^\s*{re.escape(key)}\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+        for corner in row.get("corners", corners):
+            if (row["name"], corner) in filled:
+                continue
+            for log in ("command.log", "run.log"):
+                path = Path(run_folder) / "spec" / bench / corner / log
+                found = pattern.findall(path.read_text(errors="replace")) if path.is_file() else []
+                if found:
+                    value = float(found[-1])
+                    if math.isfinite(value):
+                        filled[row["name"], corner] = value
+                    break
+    return filled
+
+
 def load_rows(config):
     """Corners and rows of the configuration, the included limits first."""
     config = Path(config)
@@ -621,6 +645,7 @@ def datasheet(report_path, run, commit, date, root=ROOT):
     report = load_report(report_path)
     values = load_values(run_folder / "spec" / "values.csv")
     corners, rows = load_rows(root / "signoff" / f"{NAME}.toml")
+    values = printed_values(run_folder, rows, [c["name"] for c in corners], values)
     pending = load_pending(root / "signoff" / "pending", rows)
     judged = judge_rows(rows, corners, report, values, pending)
     area = load_area()

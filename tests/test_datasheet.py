@@ -150,3 +150,20 @@ def test_status_disagreeing_with_the_report_is_said():
     assert datasheet.status_text(entry) == "met; the report's status is fail"
     entry.update(missed=["ff_cold"], status="fail", pending="unmet at ff_cold")
     assert datasheet.status_text(entry) == "unmet at ff_cold; pending"
+
+
+def test_a_row_left_out_of_values_is_read_from_its_bench_log(tmp_path):
+    report, rows = make_run(tmp_path)
+    path = tmp_path / "spec" / "values.csv"
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("range_low,")]
+    path.write_text("\n".join(lines) + "\n")
+    log = tmp_path / "spec" / "ring" / "ss_hot" / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("f_low_ghz = 1.2292\nf_low_ghz_band = 3\n")
+    values = datasheet.printed_values(tmp_path, rows, list(CORNERS), datasheet.load_values(path))
+    assert values[("range_low", "ss_hot")] == pytest.approx(1.2292)
+    assert ("range_low", "tt") not in values
+    garbled = tmp_path / "spec" / "ring" / "tt" / "command.log"
+    garbled.parent.mkdir(parents=True)
+    garbled.write_text("f_low_ghz = nan\n")
+    assert ("range_low", "tt") not in datasheet.printed_values(tmp_path, rows, list(CORNERS), datasheet.load_values(path))

@@ -1,6 +1,6 @@
 # FARIN
 
-FARIN is a per-tile clock generator for a many-tile processor. It is a hybrid PLL that multiplies a 250 MHz reference by an integer N from 8 to 16, giving 2.0 to 4.0 GHz, and retunes the tile clock on voltage and frequency scaling requests. The proportional path is analog: a tri-state PFD drives a charge pump (Icp = N·Iu·g, with a 3-bit gain code set from each band's Kvco) into the resistor R_L on the ring's latch-control node vc. The integral path is digital: a bang-bang sampling flop feeds an accumulator whose step scales with N and whose first-order sigma-delta output drives a 7-bit sinking current DAC of 127 degenerated unit cells on the same node. The oscillator is a nine-stage switched multiple-pass differential ring with sixteen bands: diode-loaded NMOS pairs whose tail and load slices switch together, a vc-clamped PMOS latch, and skewed PMOS inputs from two stages back in normal or swapped polarity. The design is pre-layout on the ASAP7 predictive FinFET models at 0.7 V ±5% and −40 to 125 °C.
+FARIN is a per-tile clock generator for a many-tile processor. It is a hybrid PLL that multiplies a 250 MHz reference by an integer N from 8 to 16, giving 2.0 to 4.0 GHz, and retunes the tile clock on voltage and frequency scaling requests. The proportional path is analog: a tri-state PFD drives a charge pump (Icp = N·Iu·g, with a 3-bit gain code set from each band's Kvco) into the resistor R_L on the ring's latch-control node vc. The integral path is digital: a bang-bang sampling flop feeds an accumulator whose step scales with N and whose first-order sigma-delta output drives a 7-bit sinking current DAC of seven binary-weighted degenerated cells on the same node. The oscillator is a nine-stage switched multiple-pass differential ring with sixteen bands: diode-loaded NMOS pairs whose tail and load slices switch together, a vc-clamped PMOS latch, and skewed PMOS inputs from two stages back in normal or swapped polarity. The design is pre-layout on the ASAP7 predictive FinFET models at 0.7 V ±5% and −40 to 125 °C.
 
 ```
  ref_clk ─┬─► PFD ─► pulse guard ─► charge pump (Icp = N·Iu·g) ─┐
