@@ -5112,3 +5112,73 @@ the five runs holds "Timestep too small".
 
 CPU minutes of the work itself (not in the table): copies of ring decks and
 small decks for the step and operating point, about 25.
+
+Five corners in CI: runs S and T
+--------------------------------
+
+Run S was .ci/run in a clean clone of commit e3d1e57 (2026-12-24 from 03:52,
+HOME empty, CI=true), the first with the blocks of the five-corner work
+merged. It was stopped at 04:18, since three benches had failed on the
+merge itself rather than on the design:
+
+- The ring bench's deck now ends at its window's last edge (autostop), and
+  the pump bench, which runs that deck to its own stop time, stopped every
+  lock band run at the seventh edge. The pump bench now takes the autostop
+  and its measure out of the deck (``with_stop``, with a test on the ring
+  bench's own deck).
+- The ring bench's ``window_mean`` now refuses a window outside the run,
+  and the model bench's last staircase window ends a rounding past its run.
+  A window may now end within a millionth of the run's length past it. At
+  ff_cold the model bench's deck stop is written to six digits, which puts
+  the window 32 fs past the run, more than that slack, so the model bench
+  still stops there in run T. The slack should follow the digits of the
+  deck's stop time.
+- The DAC's long sinks held vc near its code-127 level in the loop bench's
+  lock code run (see "DAC cells: units apart against weighted bits").
+
+Run T is .ci/run in a clean clone of commit 438d546 (2026-12-24 from 04:19,
+HOME empty, CI=true). It took 95.6 wall minutes (the specification 5382 s,
+the faults 324 s) and 698 CPU minutes (``/usr/bin/time``), and 27 of the
+specification's 52 items passed. Its figures are in the README's results
+table and in doc/datasheet.rst.
+
+CPU minutes each bench printed in run T, beside every other bench on
+8 cores ("stopped" where the bench failed before printing):
+
+==========  ======  ======  =======  =======  ======
+bench       tt      ss_hot  ff_cold  ss_cold  ff_hot
+==========  ======  ======  =======  =======  ======
+ring        22.4    23.6    stopped  38.6     25.9
+model       21.5    22.1    stopped  20.5     18.8
+loop        75.4    stopped stopped  stopped  76.0
+pump        7.4     8.1     9.0      10.0     10.1
+pump_match  1.7     0.7     1.2      1.4      1.0
+dac         2.9     1.8     3.2      3.2      3.1
+divider     16.6    16.8    16.2     18.0     16.3
+pfd         3.3     3.4     3.2      2.9      3.0
+bbpd        0.6     0.6     0.6      0.6      0.5
+gate        0.1     0.1     0.1      0.1      0.1
+bias        0.0     0.0     0.0      0.0      0.0
+==========  ======  ======  =======  =======  ======
+
+The flow took 51.8 and the logic bench 9.4 CPU minutes. Every bench is over
+its budget except the gate, flop and bias decks. The ring bench is held at
+a 2 ps step, since larger steps stop on nan iterates at fast, lightly loaded
+nodes (the buffer's dummy output and the divider cell's outputs), and the
+loop bench's transistor pair runs at the same 2 ps. signoff starts runs in
+the order of the rows that read them, so the loop bench, whose rows follow
+the ring, pump, gate and model rows, started 26 minutes into the run and
+ended the specification check at ff_hot.
+
+What run T found beyond the listed misses:
+
+- The loop bench's start run at ss_hot stopped with "timestep too small" at
+  7.0 ns, and its early pair run at ff_cold stopped the same way. Neither
+  corner had been run by the bench before this change.
+- At ff_hot the loop locks in band 4: lock phase 4.93 ps, 13.6 ppm, and the
+  transistors settle in 116 against the model's 144 ns (24.1 %).
+- At tt the settling run, now started from an operating point, ends 26.9 ps
+  from zero after 300 ns with the fixed gear KI = 7, and the model settles
+  in 288 ns. Run R's 12.7 ps came from the start that kicked the bias.
+- bias_iu_rl misses at ff_hot (7.507 mV), which also leaves the bias fault
+  with nothing to catch.
