@@ -5167,14 +5167,15 @@ a 2 ps step, since larger steps stop on nan iterates at fast, lightly loaded
 nodes (the buffer's dummy output and the divider cell's outputs), and the
 loop bench's transistor pair runs at the same 2 ps. signoff starts runs in
 the order of the rows that read them, so the loop bench, whose rows follow
-the ring, pump, gate and model rows, started 26 minutes into the run and
-ended the specification check at ff_hot.
+the ring, pump, gate and model rows, started between 18 and 28 minutes into
+the run and ended the specification check at ff_hot.
 
 What run T found beyond the listed misses:
 
 - The loop bench's start run at ss_hot stopped with "timestep too small" at
-  7.0 ns, and its early pair run at ff_cold stopped the same way. Neither
-  corner had been run by the bench before this change.
+  7.0 ns, and its early pair run at ff_cold stopped the same way. The
+  present bench had not been run at ss_hot before, and at ff_cold its pair
+  had stopped before as well.
 - At ff_hot the loop locks in band 4: lock phase 4.93 ps, 13.6 ppm, and the
   transistors settle in 116 against the model's 144 ns (24.1 %).
 - At tt the settling run, now started from an operating point, ends 26.9 ps
