@@ -286,7 +286,7 @@ Planted faults are patches in `tests/faults/`, each applied by `signoff` to a co
 
 | Fault | What it plants | Caught by |
 |---|---|---|
-| bias_reference_resistor | the bias cell's reference resistor entered at half its value (182.3 kOhm) | bias_iu_rl, every corner |
+| bias_reference_resistor | the bias cell's reference resistor entered at half its value (182.3 kOhm) | bias_iu_rl (at tt, ss_hot and ff_cold in run D); pending since run T, where the row already misses at ff_hot without the fault |
 | logic_port_range | the scaling port's range check accepting N = 17 | logic_bench (the reject case) |
 | pump_unit_resistor | the pump's sixteen-unit degeneration resistor given the eight-unit value | bandwidth_low at tt in one model bench run (2026-12-23); not yet entered as a fault, since its three model runs would follow the whole specification in CI |
 
