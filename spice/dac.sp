@@ -19,9 +19,11 @@ Cwo2 os vss {cwire*cscale}
 * l 40n sink for drain rejection, the idle current goes to vdd
 
 * bit 0
+* nfin 2 complement: drives the 1-fin dump switch in time with d0
 Mip0 db0 d0 vdd vdd pmos_rvt l=20n nfin=2
 Min0 db0 d0 vss vss nmos_rvt l=20n nfin=2
 Cwd0 db0 vss {cwire*cscale}
+* 1 fin on, off and sink: the unit cell
 Mson0 vc d0 t0 vss nmos_lvt l=20n nfin=1
 Msoff0 vdd db0 t0 vss nmos_lvt l=20n nfin=1
 Mu0 t0 vbn s0 vss nmos_lvt l=40n nfin=1
@@ -30,9 +32,11 @@ Cwt0 t0 vss {cwire*cscale}
 Cws0 s0 vss {cwire*cscale}
 
 * bit 1
+* nfin 2 complement: drives the 2-fin dump switch in time with d1
 Mip1 db1 d1 vdd vdd pmos_rvt l=20n nfin=2
 Min1 db1 d1 vss vss nmos_rvt l=20n nfin=2
 Cwd1 db1 vss {2*cwire*cscale}
+* 2 fins on, off and sink: 2 units' current at one unit's density
 Mson1 vc d1 t1 vss nmos_lvt l=20n nfin=2
 Msoff1 vdd db1 t1 vss nmos_lvt l=20n nfin=2
 Mu1 t1 vbn s1 vss nmos_lvt l=40n nfin=2
@@ -41,9 +45,11 @@ Cwt1 t1 vss {2*cwire*cscale}
 Cws1 s1 vss {2*cwire*cscale}
 
 * bit 2
+* nfin 2 complement: drives the 4-fin dump switch in time with d2
 Mip2 db2 d2 vdd vdd pmos_rvt l=20n nfin=2
 Min2 db2 d2 vss vss nmos_rvt l=20n nfin=2
 Cwd2 db2 vss {4*cwire*cscale}
+* 4 fins on, off and sink: 4 units' current at one unit's density
 Mson2 vc d2 t2 vss nmos_lvt l=20n nfin=4
 Msoff2 vdd db2 t2 vss nmos_lvt l=20n nfin=4
 Mu2 t2 vbn s2 vss nmos_lvt l=40n nfin=4
@@ -52,9 +58,11 @@ Cwt2 t2 vss {4*cwire*cscale}
 Cws2 s2 vss {4*cwire*cscale}
 
 * bit 3
+* nfin 2 complement: drives the 8-fin dump switch in time with d3
 Mip3 db3 d3 vdd vdd pmos_rvt l=20n nfin=2
 Min3 db3 d3 vss vss nmos_rvt l=20n nfin=2
 Cwd3 db3 vss {8*cwire*cscale}
+* 8 fins on, off and sink: 8 units' current at one unit's density
 Mson3 vc d3 t3 vss nmos_lvt l=20n nfin=8
 Msoff3 vdd db3 t3 vss nmos_lvt l=20n nfin=8
 Mu3 t3 vbn s3 vss nmos_lvt l=40n nfin=8
@@ -63,9 +71,11 @@ Cwt3 t3 vss {8*cwire*cscale}
 Cws3 s3 vss {8*cwire*cscale}
 
 * bit 4
+* nfin 2 complement: drives the 16-fin dump switch in time with d4
 Mip4 db4 d4 vdd vdd pmos_rvt l=20n nfin=2
 Min4 db4 d4 vss vss nmos_rvt l=20n nfin=2
 Cwd4 db4 vss {16*cwire*cscale}
+* 16 fins on, off and sink: 16 units' current at one unit's density
 Mson4 vc d4 t4 vss nmos_lvt l=20n nfin=16
 Msoff4 vdd db4 t4 vss nmos_lvt l=20n nfin=16
 Mu4 t4 vbn s4 vss nmos_lvt l=40n nfin=16
@@ -74,9 +84,11 @@ Cwt4 t4 vss {16*cwire*cscale}
 Cws4 s4 vss {16*cwire*cscale}
 
 * bit 5
+* nfin 4 complement: drives the 32-fin dump switch in time with d5
 Mip5 db5 d5 vdd vdd pmos_rvt l=20n nfin=4
 Min5 db5 d5 vss vss nmos_rvt l=20n nfin=4
 Cwd5 db5 vss {32*cwire*cscale}
+* 32 fins on, off and sink: 32 units' current at one unit's density
 Mson5 vc d5 t5 vss nmos_lvt l=20n nfin=32
 Msoff5 vdd db5 t5 vss nmos_lvt l=20n nfin=32
 Mu5 t5 vbn s5 vss nmos_lvt l=40n nfin=32
@@ -85,9 +97,11 @@ Cwt5 t5 vss {32*cwire*cscale}
 Cws5 s5 vss {32*cwire*cscale}
 
 * bit 6
+* nfin 4 complement: drives the 64-fin dump switch in time with d6
 Mip6 db6 d6 vdd vdd pmos_rvt l=20n nfin=4
 Min6 db6 d6 vss vss nmos_rvt l=20n nfin=4
 Cwd6 db6 vss {64*cwire*cscale}
+* 64 fins on, off and sink: 64 units' current at one unit's density
 Mson6 vc d6 t6 vss nmos_lvt l=20n nfin=64
 Msoff6 vdd db6 t6 vss nmos_lvt l=20n nfin=64
 Mu6 t6 vbn s6 vss nmos_lvt l=40n nfin=64
