@@ -5183,3 +5183,15 @@ What run T found beyond the listed misses:
   in 288 ns. Run R's 12.7 ps came from the start that kicked the bias.
 - bias_iu_rl misses at ff_hot (7.507 mV), which also leaves the bias fault
   with nothing to catch.
+
+The weighted DAC at the crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The dac bench ran once at ff with 0.665 V and 125 C (``signoff sim
+signoff/farin.toml dac --corner ff_hot --at vdd=0.665``, commit 06ff888,
+2026-12-24 06:00, 2.54 CPU minutes): dn_headroom 99.2 mV, vc_pole 4.67 ns
+and dac_carry_step 1.86 LSB are met, and dac_monotonic misses at -1.55 LSB
+as at every corner. The runs with the passives against the transistors were
+started as ``--at rscale=0.85,cscale=0.85``, which signoff takes as a list
+of values for rscale alone, so they were stopped and give no figure. The
+passive crossings of the DAC are not run.
