@@ -74,7 +74,9 @@ module register_block (
             reject       <= 1'b0;
             lor_last     <= 1'b0;
             lor_seen     <= 1'b0;
-            gain_target  <= 8'd35;
+            // slope*g in counts for a 4 MHz crossover: 2*pi*4 MHz*64*(I_lsb/Iu)/10 MHz,
+            // with I_lsb/Iu = 2.40 mV/6.04 mV at g = 1
+            gain_target  <= 8'd64;
             schedule     <= SCHEDULE_RESET;
             last_gear    <= 3'd6;
             lock_changes <= 8'd16;
