@@ -271,8 +271,7 @@ Divider
 -------
 
 The divider is a chain of four 2/3 cells (div23_cell) with kit cells for the
-retiming and the duty. It is a parent that the loop decks include as it
-stands, so every cell added to it is a kit cell.
+retiming and the duty.
 
 No DC operating point (first cut, model bench at tt 2026-12-22 16:06)
    The TSPC cells' dynamic nodes have no DC solution at any corner, and the
@@ -295,12 +294,13 @@ Duty 4/N below N = 16 (divider bench at tt, 2026-12-22)
    4, 5, 6 + n0 and 7 + n0 input periods for n2 n1 of 00, 01, 10 and 11,
    which gives 44.4 % at N = 9 and 53.8 % at N = 13 at worst.
 
-   The copies add three kit flops, three NOR2, an AND3 and a NAND2. The
-   rising edge now passes a NAND2x2, which came 117.0 ps after the input
-   edge against 98.0 ps before in a scratch deck at tt (a duplicate retiming
-   flop gave 115.4 ps and a NAND2x1p5 114.6 ps). Power at N = 16 and 4.8 GHz
-   rose from 16.8 to 28.7 uW at tt, since the copy flops are clocked at
-   every N. Run T meets both duty rows at five corners.
+   The copies add three kit flops, three NOR2, an AND3 and a NAND2, kit
+   cells because the loop decks include the divider as it stands. The rising
+   edge now passes a NAND2x2, which came 117.0 ps after the input edge
+   against 98.0 ps before in a scratch deck at tt (a duplicate retiming flop
+   gave 115.4 ps and a NAND2x1p5 114.6 ps). Power at N = 16 and 4.8 GHz rose
+   from 16.8 to 28.7 uW at tt, since the copy flops are clocked at every N.
+   Run T meets both duty rows at five corners.
 
 One transient for every ratio (2026-12-24, commit 0433282)
    The deck runs every ratio in one transient, its clock ten pulse sources
@@ -396,8 +396,7 @@ PFD, sampling flop and clock gate
 ---------------------------------
 
 The PFD is tri-state with TSPC stages and keepers, and its reset pulse must
-outlast the pump's DN turn-on. The sampling flop has an nfin-2 master with a
-matched dummy, and its capture clock passes an even count of inverters.
+outlast the pump's DN turn-on.
 
 Sampling flop on the wrong edge (first cut)
    The capture clock had five inverters, so the flop sampled on the inverted
@@ -991,15 +990,16 @@ Stage noise deck (2026-12-22)
    is one deck a point of the cycle.
 
 Bench faults met while building (2026-12-22)
-   ``benches/model.py`` shared its name with the ``model`` package and
-   imported itself, so the package has an ``__init__.py`` and the ring bench
-   is loaded by path. ngspice names plots by one global count, so the decks
-   run ``.noise`` first and print each operating point to a file. The flop's
-   q moves once over the vernier, so clock to q comes from a second,
-   toggling flop. The divider needs OR2x2, AO22x1, DFFHQNx1 and INVx2 in the
-   bench's cells. The first sensitivity run (3 ns warm-up, 0.1 fC kicks of
-   one sign) drifted as much as the steps, so it warms up 8 ns with 0.5 fC
-   kicks alternating in sign.
+   ``benches/model.py`` shared its name with the ``model`` package, imported
+   itself and kept the loop bench and ``tests/test_loop_decks.py`` from
+   importing it, so the package has an ``__init__.py`` and benches are
+   loaded by path. ngspice names plots by one global count, so the decks run
+   ``.noise`` first and print each operating point to a file. The flop's q
+   moves once over the vernier, so clock to q comes from a second, toggling
+   flop. The divider needs OR2x2, AO22x1, DFFHQNx1 and INVx2 in the bench's
+   cells. The first sensitivity run (3 ns warm-up, 0.1 fC kicks of one sign)
+   drifted as much as the steps, so it warms up 8 ns with 0.5 fC kicks
+   alternating in sign.
 
 Ring step
    The ring runs first took 4 ps, which read 0.19 % low against 2 ps on band
@@ -1248,24 +1248,12 @@ d_cosim and its bridges (first loop)
    VDD/2. At a 100 ps maximum step the cosim bench stopped next to a d_cosim
    output edge, so the step is 10 ps or less.
 
-Bench imports shadowed (2026-12-22)
-   With ``benches/`` first on sys.path, ``benches/model.py`` shadowed the
-   model package, and the loop bench and ``tests/test_loop_decks.py`` failed
-   to import ("cannot import name 'edge_loop'"). The package has an
-   ``__init__.py`` and benches are loaded by path.
-
 CPU minutes in wall time (2026-12-24)
    ngspice 45 as built here times its analyses in wall time (7.10 s of
    transient against 3.53 s of user and system time on a shared core), and
    its ``rusage`` keywords print text no vector can read. Each deck ends
    with a shell line that reads its process's CPU time from ``/proc`` and
    prints ``cpu_minutes``, tested in ``tests/test_deck_cpu.py``.
-
-Deck checks of signoff
-   signoff refuses a deck that never names a corner variable it is asked to
-   move (the bbpd deck and rscale, the bias deck and cscale), reads a bench
-   log that quotes "Timestep too small" as a failed run, and takes ``--at
-   rscale=0.85,cscale=0.85`` as a list of values for rscale alone.
 
 Benches at their time limits (first CI runs and run E)
    The first CI run failed after 4552 s, close to the loop bench's limit of
