@@ -27,7 +27,7 @@ sys.path.insert(0, str(ROOT))
 
 from farin import slots  # noqa: E402
 from farin.measure import crossings, read_wrdata  # noqa: E402
-from model import edge_loop, linear, noise  # noqa: E402
+from model import edge_loop, gain, linear, noise  # noqa: E402
 
 # this file shares the model package's name, so the ring bench comes in by path
 _spec = importlib.util.spec_from_file_location("ring_bench", ROOT / "benches" / "ring.py")
@@ -43,7 +43,6 @@ WINDOW = (32, 96)
 AVOID = (32, 64, 96)
 AVOID_MARGIN = 2.0
 SLOPE_SPAN = 3
-F_CENTRE = 2.9e6
 LATENCY = 3
 KI_TRACK = 12
 JITTER_N = 16
@@ -62,6 +61,7 @@ RING_STEPS_PER_CYCLE = 160
 RING_START = 0.6e-9
 RING_WINDOW_CYCLES = 3.1
 RING_SETTLE_CYCLES = 1.5
+RING_TAIL_CYCLES = 0.2
 GROUP_FLOOR = {0: 1.5e9, 8: 2.0e9}
 RING_SETTLED = 2e-3
 VC_RAMP = 50e-12
@@ -191,9 +191,20 @@ def tie(name, level):
     return [f"Vtie_{name} {name}_source 0 {{{level}*vdd}}", f"Rtie_{name} {name}_source {name} {{1k*rscale}}"]
 
 
+# The default chgtol of 10 fC hides the charge of the 0.1 to 1 fF nodes from
+# the step control, so every deck sets it near their charge.
+CHARGE_TOLERANCE = ".option chgtol=1e-16"
+
+
 def head(env, title):
-    return [title, f".include {env['header']}", f".include {env['netlist']}", "Vdd vdd 0 {vdd}", "Vss vss 0 0",
+    return [title, f".include {env['header']}", f".include {env['netlist']}", CHARGE_TOLERANCE,
+            "Vdd vdd 0 {vdd}", "Vss vss 0 0",
             instance(env, "bias", "bias", {}), ".nodeset v(vbn)=0.35 v(xbias.nb)=0.35"]
+
+
+def seconds(value):
+    """A time written to every digit of the float, so a deck stops exactly where the bench put it."""
+    return repr(float(value))
 
 
 def pump_has_gain(env):
@@ -274,6 +285,8 @@ def level_windows(count, f_guess):
     """Measurement windows of a staircase of count vc levels, and the run's stop time.
 
     Times are in cycles of f_guess, the lowest frequency the run may show.
+    The run goes on a fifth of a cycle past its last window, so a window
+    never ends at the run's last point.
     """
     if count < 1:
         raise BenchError("a ring run needs at least one vc level")
@@ -286,7 +299,7 @@ def level_windows(count, f_guess):
     for _ in range(count):
         windows.append((begin, begin + window))
         begin += window + settle
-    return windows, windows[-1][1]
+    return windows, windows[-1][1] + RING_TAIL_CYCLES * period
 
 
 def staircase_figures(t, out, vc, lead, lag, vdd, windows):
@@ -337,8 +350,8 @@ def ring_deck(env, band, levels, c_vc, name, f_guess):
     windows, stop = level_windows(len(levels), f_guess)
     points = [f"0 {levels[0]:.5f}"]
     for (_, end), level in zip(windows[:-1], levels[1:]):
-        points.append(f"{end:.5e} {points[-1].split()[1]}")
-        points.append(f"{end + VC_RAMP:.5e} {level:.5f}")
+        points.append(f"{seconds(end)} {points[-1].split()[1]}")
+        points.append(f"{seconds(end + VC_RAMP)} {level:.5f}")
     lines = head(env, f"ring band {band} vc levels {' '.join(f'{v:.4f}' for v in levels)}")
     lines += [f".include {ROOT / 'spice' / 'vco.sp'}",
               f"Vvc vc_drive 0 pwl({' '.join(points)})", f"Rvc vc_drive vc {VC_DRIVE_R}",
@@ -358,7 +371,7 @@ def ring_deck(env, band, levels, c_vc, name, f_guess):
     # homotopy began from (band 5 at ss_cold), so the operating point goes
     # straight to gmin stepping.
     lines += [".option rshunt=1e10", ".option method=trap noopiter",
-              ".control", f"tran {RING_STEP} {stop:.5e} 0 {RING_STEP}",
+              ".control", f"tran {seconds(RING_STEP)} {seconds(stop)} 0 {seconds(RING_STEP)}",
               f"wrdata {name}.txt v(out) v(vc) v(xvco.p1)-v(xvco.n1) v(xvco.p2)-v(xvco.n2)",
               "quit", ".endc", ".end"]
     return lines, windows, stop
@@ -382,8 +395,8 @@ def ring_levels(env, jobs, dac, guesses):
         (env["dir"] / f"{name}.txt").unlink(missing_ok=True)
         run_spice(env, name, lines)
         t, values = read_wrdata(env["dir"] / f"{name}.txt")
-        if t[-1] < stop * 0.999:
-            raise BenchError(f"{name} stopped at {t[-1]:.3e} s")
+        if t[-1] < windows[-1][1]:
+            raise BenchError(f"{name} stopped at {t[-1]!r} s, before its last window ends at {windows[-1][1]!r} s")
         try:
             figures = staircase_figures(t, *values.T, env["vdd"], windows)
         except BenchError as error:
@@ -635,19 +648,29 @@ def pump_currents(env, vc_by_n, noise_n):
     return table, spectrum
 
 
-def gain_code(iu_by_k, r_l, kvco):
-    """Gain code whose crossover is nearest F_CENTRE, and its Iu*g.
+def band_gains(table):
+    """The logic's gain code for every measured band, from the ring's own counts at codes 32 and 96."""
+    gains = {}
+    for band, points in sorted(table.items()):
+        try:
+            gains[band] = gain.ring_gain(points[WINDOW[0]]["f_hz"], points[WINDOW[1]]["f_hz"], FREF)
+        except (gain.GainError, KeyError) as error:
+            raise BenchError(f"band {band}: no gain code from the table counts: {error}") from error
+    return gains
+
+
+def pump_at_gain(iu_by_k, k):
+    """Iu*g at gain code k.
 
     iu_by_k maps k to Iu*g measured at that code, or holds one entry under
     None for a pump without gain bits, whose g = (3 + k)/7 is then a factor
     on the measured Iu.
     """
     if None in iu_by_k:
-        options = {k: iu_by_k[None] * (3 + k) / 7 for k in range(8)}
-    else:
-        options = dict(iu_by_k)
-    best = min(options, key=lambda k: abs(linear.crossover_hz(options[k], 1.0, r_l, kvco) - F_CENTRE))
-    return best, options[best]
+        return iu_by_k[None] * (3 + k) / 7
+    if k not in iu_by_k:
+        raise BenchError(f"the pump was not measured at gain code {k}")
+    return iu_by_k[k]
 
 
 # pfd
@@ -671,7 +694,7 @@ def pfd_figures(env, vc):
     stop = 1e-9 + 3 * period
     # no plain Newton, as in the ring decks: at ss_cold it left a nan iterate
     lines += [".nodeset v(up)=0 v(dn)=0", ".option rshunt=1e10", ".option method=trap noopiter", ".control",
-              f"tran 1p {stop:.4e}", "wrdata pfd.txt v(up) v(dn) i(Vvc)", "quit", ".endc", ".end"]
+              f"tran 1p {seconds(stop)}", "wrdata pfd.txt v(up) v(dn) i(Vvc)", "quit", ".endc", ".end"]
     run_spice(env, "pfd", lines)
     t, values = read_wrdata(env["dir"] / "pfd.txt")
     if t[-1] < stop * 0.999:
@@ -722,7 +745,7 @@ def flop_figures(env):
         "Xq2 vss vdd q2 qb2 INVx1_ASAP7_75t_R", "Cwq2 q2 vss {cwire*cscale}", "Cwqb2 qb2 vss {cwire*cscale}",
         ".option rshunt=1e12", ".option method=trap",
         # the flops have no operating point at ff_cold, so the run starts from zero
-        ".control", f"tran 1p {stop:.4e} 0 1p uic", "wrdata flop.txt v(ref) v(fb) v(q) v(ref2) v(q2)",
+        ".control", f"tran 1p {seconds(stop)} 0 1p uic", "wrdata flop.txt v(ref) v(fb) v(q) v(ref2) v(q2)",
         "quit", ".endc", ".end",
     ]
     run_spice(env, "flop", lines)
@@ -783,7 +806,7 @@ def divider_delay(env, n=16):
               "Xl1 vss vdd out l1 INVx1_ASAP7_75t_R", "Xl2 vss vdd out l2 INVx1_ASAP7_75t_R",
               "Xl3 vss vdd out l3 INVx1_ASAP7_75t_R", ".option method=trap",
               # the dynamic cells have no operating point at tt, so the run starts from zero
-              ".control", f"tran 2p {stop:.4e} 0 2p uic", "wrdata divider.txt v(clk) v(out)",
+              ".control", f"tran 2p {seconds(stop)} 0 2p uic", "wrdata divider.txt v(clk) v(out)",
               "quit", ".endc", ".end"]
     run_spice(env, "divider", lines)
     t, values = read_wrdata(env["dir"] / "divider.txt")
@@ -885,7 +908,7 @@ def isf_run(env, band, code, level, c_vc, f_ring):
     nodes = sorted({n for d in devices for n in d[1:5]} - {"vdd", "vss"})
     saved = ["v(outp)", "v(outn)", f"v({outp})", f"v({outn})"] + [f"v({n})" for n in nodes]
     step = cycle_step(f_ring, ISF_STEPS_PER_CYCLE)
-    lines += [".control", f"tran {step:.4e} {stop:.5e} 0 {step:.4e}", "wrdata isf.txt " + " ".join(saved),
+    lines += [".control", f"tran {seconds(step)} {seconds(stop)} 0 {seconds(step)}", "wrdata isf.txt " + " ".join(saved),
               "quit", ".endc", ".end"]
     run_spice(env, "isf", lines)
     t, values = read_wrdata(env["dir"] / "isf.txt")
@@ -940,7 +963,7 @@ def device_noise(env, isf):
     def one(j):
         name = f"device_noise_{j}"
         lines = [f"device noise at point {j} of {NOISE_PHASES} of the cycle", f".include {env['header']}",
-                 "Vac acin 0 dc 0 ac 1", "Racin acin 0 1k"]
+                 CHARGE_TOLERANCE, "Vac acin 0 dc 0 ac 1", "Racin acin 0 1k"]
         for k, (_, drain, gate, source, bulk, rest) in enumerate(isf["devices"]):
             volts = [isf["bias"][n][j] for n in (drain, gate, source, bulk)]
             lines += [f"Vd{k} d{k} 0 {volts[0]:.5f}", f"Vm{k} d{k} dd{k} 0",
@@ -1146,7 +1169,11 @@ def main():
     tau = dac["rout"] * dac["c_vc"]
     log_cpu("dac, pump, pfd, flop and divider")
 
-    # per-N loop parameters, gain code from the band's local Kvco
+    # per-N loop parameters, the gain code by the logic's rule on the lock band's table counts
+    band_gain = band_gains(table)
+    for band, row in band_gain.items():
+        log(f"band {band}: table counts {row['counts'][0]} and {row['counts'][1]}, slope {row['slope']}, "
+            f"gain code {row['gain']}")
     fig = {"dac": dac, "pfd": pfd, "flop": flop, "tau": tau, "pump_noise": pump_noise, "lock": {}}
     # each lock band's measured f(vc) for the edge model
     fig["curves"] = {n: sorted((point["vc_v"], point["f_hz"]) for point in table[choices[n][0]].values())
@@ -1156,7 +1183,8 @@ def main():
         band, code, held = choices[n]
         kvco = slopes[n]["kvco"]
         iu_by_k = {k: pumps[n, k]["up"] / n for k in gains}
-        k, iu_g = gain_code(iu_by_k, dac["rout"], kvco)
+        k = band_gain[band]["gain"]
+        iu_g = pump_at_gain(iu_by_k, k)
         fig["lock"][n] = {"band": band, "code": code, "held": held, "kvco": kvco, "lsb_hz": slopes[n]["lsb_hz"],
                           "k": k, "iu_g": iu_g, "kp": iu_g * dac["rout"] * kvco,
                           "mismatch_pct": pumps[n, k if k in gains else None]["mismatch_pct"]}

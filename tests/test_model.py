@@ -210,15 +210,36 @@ def test_choose_band_takes_nearest_window_in_either_order():
     assert (band, held) == (5, True)
 
 
-def test_gain_code_factor_and_measured():
-    r_l, kvco = 11.5e3, 2.7e9
-    k, iu_g = bench.gain_code({None: 0.58e-6}, r_l, kvco)
-    assert iu_g == pytest.approx(0.58e-6 * (3 + k) / 7)
-    assert all(abs(linear.crossover_hz(iu_g, 1, r_l, kvco) - 2.9e6)
-               <= abs(linear.crossover_hz(0.58e-6 * (3 + j) / 7, 1, r_l, kvco) - 2.9e6) for j in range(8))
+def test_band_gains_from_the_table_counts():
+    table = {11: {32: {"f_hz": 3.8491e9}, 64: {"f_hz": 4.0e9}, 96: {"f_hz": 4.1555e9}},
+             3: {32: {"f_hz": 3.0e9}, 96: {"f_hz": 4.5e9}},
+             4: {32: {"f_hz": 3.0e9}, 96: {"f_hz": 3.2e9}}}
+    gains = bench.band_gains(table)
+    assert gains[11] == {"counts": (385, 416), "slope": 31, "gain": 7}
+    assert gains[3]["gain"] == 0
+    assert gains[4]["slope"] == 20 and gains[4]["gain"] == 7
+    # codes 32 and 96 swapped: a falling band keeps the middle code
+    swapped = bench.band_gains({11: {32: {"f_hz": 4.1555e9}, 96: {"f_hz": 3.8491e9}}})
+    assert swapped[11]["gain"] == 4
+
+
+def test_band_gains_refuse_a_missing_or_garbled_count():
+    with pytest.raises(bench.BenchError):
+        bench.band_gains({11: {32: {"f_hz": 3.8491e9}}})
+    with pytest.raises(bench.BenchError):
+        bench.band_gains({11: {32: {"f_hz": float("nan")}, 96: {"f_hz": 4.1555e9}}})
+    with pytest.raises(bench.BenchError):
+        bench.band_gains({11: {32: {"f_hz": 3.8e9}, 96: {"f_hz": 25e9}}})
+
+
+def test_pump_at_gain_factor_and_measured():
+    assert bench.pump_at_gain({None: 0.7e-6}, 7) == pytest.approx(1.0e-6)
+    assert bench.pump_at_gain({None: 0.7e-6}, 0) == pytest.approx(0.3e-6)
     measured = {0: 0.2e-6, 1: 0.6e-6, 2: 0.9e-6}
-    assert bench.gain_code(measured, r_l, kvco)[0] == 1
-    assert bench.gain_code({2: 0.9e-6, 1: 0.6e-6, 0: 0.2e-6}, r_l, kvco)[0] == 1
+    assert bench.pump_at_gain(measured, 1) == 0.6e-6
+    assert bench.pump_at_gain(measured, 2) == 0.9e-6
+    with pytest.raises(bench.BenchError):
+        bench.pump_at_gain(measured, 5)
 
 
 def test_instance_follows_the_port_list():
@@ -281,7 +302,8 @@ def test_level_windows_in_cycles():
     assert windows[0][0] == pytest.approx(bench.RING_START + period)
     assert windows[0][1] - windows[0][0] == pytest.approx(bench.RING_WINDOW_CYCLES * period)
     assert windows[1][0] - windows[0][1] == pytest.approx(bench.RING_SETTLE_CYCLES * period)
-    assert stop == windows[1][1]
+    assert stop == pytest.approx(windows[1][1] + bench.RING_TAIL_CYCLES * period)
+    assert stop > windows[1][1]
     # a window always holds three rising edges at the guessed frequency or above
     assert bench.RING_WINDOW_CYCLES >= 3
     with pytest.raises(bench.BenchError):
@@ -446,6 +468,24 @@ def test_ring_deck_steps_from_the_period_and_skips_the_plain_newton():
            "ports": {"bias": list(bench.EXPECTED["bias"]),
                      "vco_buffer": list(bench.EXPECTED["vco_buffer"])}}
     lines, windows, stop = bench.ring_deck(env, 8, [0.52, 0.37], 0.6e-12, "ring", 2.0e9)
-    assert f"tran {bench.RING_STEP} {stop:.5e} 0 {bench.RING_STEP}" in lines
+    assert f"tran {bench.RING_STEP!r} {stop!r} 0 {bench.RING_STEP!r}" in lines
+    assert float(bench.seconds(stop)) == stop and stop > windows[-1][1]
+    assert bench.CHARGE_TOLERANCE in lines
     assert ".option method=trap noopiter" in lines
     assert any(line.startswith(".ic ") for line in lines)
+
+
+def test_stop_written_to_every_digit():
+    # six digits put the ff_cold run's last window 32 fs past its stop
+    stop = 6.1234567890123e-9
+    assert float(bench.seconds(stop)) == stop
+    assert float(f"{stop:.5e}") != stop
+    assert bench.seconds(2) == "2.0"
+
+
+def test_every_deck_head_sets_the_charge_tolerance():
+    env = {"header": "header.spice", "netlist": "cells.spice",
+           "ports": {"bias": list(bench.EXPECTED["bias"]), "dac": list(bench.EXPECTED["dac"])}}
+    assert bench.CHARGE_TOLERANCE == ".option chgtol=1e-16"
+    assert bench.CHARGE_TOLERANCE in bench.head(env, "title")
+    assert bench.CHARGE_TOLERANCE in bench.dac_deck(env, "dac")
