@@ -1,4 +1,6 @@
 bias block at one corner
+* chgtol near the charge of a lightly loaded node, not the 10 fC default
+.option chgtol=1e-16
 .param rd=625k
 vsup vdd 0 {vdd}
 xbias vdd 0 vbn vbp vref bias

@@ -4,7 +4,8 @@ gate shortest output phase while the clock gate opens and closes
 .param skew=0
 .csparam tper={tper}
 .csparam vsup={vdd}
-.option method=trap
+* chgtol near the charge of a lightly loaded node, not the 10 fC default
+.option method=trap chgtol=1e-16
 
 * separate supplies so gate and driver power read apart
 Vsrc vdds 0 {vdd}

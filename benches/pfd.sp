@@ -4,7 +4,8 @@ pfd pulse widths and linearity around zero phase error
 .param refdel=1n refwid={tper/2-20p} refper={tper}
 .param fbdel={1n+skew} fbwid={tper/2-20p} fbper={tper}
 .csparam vsup={vdd}
-.option method=trap klu
+* chgtol near the charge of a lightly loaded node, not the 10 fC default
+.option method=trap klu chgtol=1e-16
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
