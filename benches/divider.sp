@@ -1,7 +1,8 @@
 divider ratio, duty and power, every N in one transient
 .include spice/divider.sp
 .csparam vsup={vdd}
-.option method=trap klu
+* chgtol near the charge of a lightly loaded node, not the 10 fC default
+.option method=trap klu chgtol=1e-16
 
 * segments of the input clock
 * N = 8 to 16 at 1.2 N fref, then N = 16 at 2 GHz. A segment holds four and a
