@@ -1,79 +1,159 @@
 `timescale 1ps / 1ps
 
 module reference_watchdog (
-    input  logic ref_clk,
-    input  logic rst_n,
-    input  logic div_clk,
-    input  logic div_rst_n,
-    input  logic clear,
-    output logic lor,
-    output logic lor_ref
+    input  logic       ref_clk,
+    input  logic       rst_n,
+    input  logic       tap_clk,
+    input  logic       clear,
+    input  logic [7:0] forecast,
+    input  logic       forecast_toggle,
+    output logic       lor,
+    output logic       lor_ref
 );
 
-    localparam logic [2:0] QUIET_LIMIT = 3'd3;
+    localparam logic [7:0] SPAN_FULL     = 8'd255;
+    localparam logic [5:0] LIMIT_FLOOR   = 6'd2;
+    localparam logic [5:0] LIMIT_START   = 6'd45;
+    localparam logic [7:0] WINDOW_SMALL  = 8'd14;
 
-    logic [3:0] ref_count;
-    logic [3:0] ref_gray;
-    logic [3:0] gray_div;
-    logic [3:0] gray_last;
-    logic       clear_div;
-    logic       edge_seen;
-    logic [2:0] quiet;
-    logic       armed;
+    logic        tap_rst_n;
+    logic [4:0]  ref_count;
+    logic [4:0]  ref_gray;
+    logic [4:0]  gray_tap;
+    logic [4:0]  gray_last;
+    logic        clear_tap;
+    logic        toggle_tap;
+    logic        toggle_last;
+    logic        edge_seen;
+    logic        window_end;
+    logic        forecast_seen;
+    logic        overdue;
+    logic [7:0]  span;
+    logic [7:0]  window;
+    logic        stale;
+    logic [11:0] scaled;
+    logic [6:0]  slow_bound;
+    logic [5:0]  fast_bound;
+    logic [5:0]  limit;
+    logic [5:0]  quiet;
+    logic        armed;
 
-    // reference edges in gray code, since a single toggle aliases when
-    // div_clk runs at an even fraction of fref, as it can at N = 16
+    synchroniser tap_reset_sync (
+        .clk   (tap_clk),
+        .rst_n (rst_n),
+        .d     (1'b1),
+        .q     (tap_rst_n)
+    );
+
+    // reference edges in gray code; the top bit turns every sixteen edges
+    // and marks the measuring window
     always_ff @(posedge ref_clk or negedge rst_n)
         if (!rst_n) begin
             ref_count <= '0;
             ref_gray  <= '0;
         end else begin
-            ref_count <= ref_count + 4'd1;
-            ref_gray  <= (ref_count + 4'd1) ^ ((ref_count + 4'd1) >> 1);
+            ref_count <= ref_count + 5'd1;
+            ref_gray  <= (ref_count + 5'd1) ^ ((ref_count + 5'd1) >> 1);
         end
 
-    synchroniser #(.WIDTH(4)) gray_sync (
-        .clk   (div_clk),
-        .rst_n (div_rst_n),
+    synchroniser #(.WIDTH(5)) gray_sync (
+        .clk   (tap_clk),
+        .rst_n (tap_rst_n),
         .d     (ref_gray),
-        .q     (gray_div)
+        .q     (gray_tap)
     );
 
     synchroniser clear_sync (
-        .clk   (div_clk),
-        .rst_n (div_rst_n),
+        .clk   (tap_clk),
+        .rst_n (tap_rst_n),
         .d     (clear),
-        .q     (clear_div)
+        .q     (clear_tap)
     );
 
-    assign edge_seen = gray_div != gray_last;
+    // forecast is held from its toggle until the next band load, so it is
+    // taken without a synchroniser once the toggle has crossed
+    synchroniser toggle_sync (
+        .clk   (tap_clk),
+        .rst_n (tap_rst_n),
+        .d     (forecast_toggle),
+        .q     (toggle_tap)
+    );
+
+    assign edge_seen     = gray_tap != gray_last;
+    assign window_end    = gray_tap[4] != gray_last[4];
+    assign forecast_seen = toggle_tap != toggle_last;
+    assign overdue       = armed && !edge_seen && quiet >= limit;
+
+    // tap cycles in sixteen reference periods. A forecast for a new band
+    // replaces it, and the window that spans the load or an outage is dropped.
+    always_ff @(posedge tap_clk or negedge tap_rst_n)
+        if (!tap_rst_n) begin
+            gray_last   <= '0;
+            toggle_last <= 1'b0;
+            span        <= '0;
+            window      <= SPAN_FULL;
+            stale       <= 1'b0;
+        end else begin
+            gray_last   <= gray_tap;
+            toggle_last <= toggle_tap;
+            if (forecast_seen) begin
+                window <= forecast;
+                span   <= '0;
+                stale  <= 1'b1;
+            end else if (window_end) begin
+                if (!stale)
+                    window <= span + 8'd1;
+                span  <= '0;
+                stale <= 1'b0;
+            end else begin
+                if (span != SPAN_FULL - 8'd1)
+                    span <= span + 8'd1;
+                if (overdue)
+                    stale <= 1'b1;
+            end
+        end
+
+    // quiet limit in tap cycles: about 2.75 reference periods at the window's
+    // rate, cut to (window - 10)/2 so that the flag stays within eight periods
+    // when the window reads two cycles high, and never under two
+    assign slow_bound = 7'((window - 8'd10) >> 1);
+    assign fast_bound = 6'((scaled + 12'd63) >> 6);
+
+    always_ff @(posedge tap_clk or negedge tap_rst_n)
+        if (!tap_rst_n) begin
+            scaled <= 12'(11 * 257);
+            limit  <= LIMIT_START;
+        end else begin
+            scaled <= (12'(window) + 12'd2) * 12'd11;
+            if (window < WINDOW_SMALL)
+                limit <= LIMIT_FLOOR;
+            else if (slow_bound < 7'(fast_bound))
+                limit <= slow_bound[5:0];
+            else
+                limit <= fast_bound;
+        end
 
     // the synchroniser hides the last two reference edges, so the flag rises
-    // on the fourth quiet count, six div_clk cycles after the first missing
-    // edge at fref. Counting starts at the first edge seen after reset or a
-    // clear. A div_clk above about three times fref would raise it falsely.
-    always_ff @(posedge div_clk or negedge div_rst_n)
-        if (!div_rst_n) begin
-            gray_last <= '0;
-            quiet     <= '0;
-            armed     <= 1'b0;
-            lor       <= 1'b0;
-        end else begin
-            gray_last <= gray_div;
-            if (clear_div) begin
-                quiet <= '0;
-                armed <= 1'b0;
-                lor   <= 1'b0;
-            end else if (edge_seen) begin
-                quiet <= '0;
-                armed <= 1'b1;
-            end else if (!armed)
-                quiet <= '0;
-            else if (quiet == QUIET_LIMIT)
-                lor <= 1'b1;
-            else
-                quiet <= quiet + 3'd1;
-        end
+    // limit + 3 to limit + 4 tap cycles after the last edge. Counting starts
+    // at the first edge seen after reset or a clear.
+    always_ff @(posedge tap_clk or negedge tap_rst_n)
+        if (!tap_rst_n) begin
+            quiet <= '0;
+            armed <= 1'b0;
+            lor   <= 1'b0;
+        end else if (clear_tap) begin
+            quiet <= '0;
+            armed <= 1'b0;
+            lor   <= 1'b0;
+        end else if (edge_seen) begin
+            quiet <= '0;
+            armed <= 1'b1;
+        end else if (!armed)
+            quiet <= '0;
+        else if (overdue)
+            lor <= 1'b1;
+        else
+            quiet <= quiet + 6'd1;
 
     synchroniser lor_sync (
         .clk   (ref_clk),

@@ -42,6 +42,8 @@ module sequencer (
     output logic               error,
     output logic               table_done,
     output logic               lor_clear,
+    output logic [7:0]         forecast,
+    output logic               forecast_toggle,
     output logic               search_failed,
     output logic [6:0]         confirm_count,
     output logic [1:0]         corrections,
@@ -150,6 +152,11 @@ module sequencer (
     logic signed [22:0] measured;
     logic [22:0]        mismatch_size;
     logic [22:0]        mismatch_limit;
+    logic [6:0]         forecast_code;
+    logic signed [19:0] forecast_frequency;
+    logic signed [25:0] forecast_scaled;
+    logic [7:0]         forecast_window;
+    logic               forecast_valid;
     logic               drift_up;
     logic               drift_down;
     logic               railed;
@@ -215,11 +222,23 @@ module sequencer (
 
     always_comb
         case (state)
-            SELECT:  search_band = scan;
-            CORRECT: search_band = correct_band;
-            LOCKED:  search_band = band;
-            default: search_band = solve_band;
+            SELECT:    search_band = scan;
+            CORRECT:   search_band = correct_band;
+            LOCKED:    search_band = band;
+            TABLE_SET: search_band = table_high ? table_band : table_band - 4'd1;
+            default:   search_band = solve_band;
         endcase
+
+    // the watchdog's window for the band and code being loaded: 16 reference
+    // periods of a tap at the ring over 4 hold 0.16 of a table count. The
+    // table at code 32 gives a lower bound, the band's own count for code 96
+    // and the band below's for code 32, since no count of the band exists yet.
+    assign forecast_code      = (state == TABLE_SET) ? 7'd32 : solver_code;
+    assign forecast_frequency = scan_base + 20'(search_slope) * 20'($signed({1'b0, forecast_code}) - 9'sd32);
+    assign forecast_scaled    = 26'(forecast_frequency) * 26'sd41;
+    assign forecast_window    = (forecast_scaled < 0) ? 8'd0
+                              : (forecast_scaled >= 26'sd4194304) ? 8'd255 : 8'(forecast_scaled >>> 14);
+    assign forecast_valid     = (forecast_window != 8'd0) && !(state == TABLE_SET && !table_high && table_band == 4'd0);
 
     assign solver_goal   = solve_goal;
     assign table_correct = state == CORRECT;
@@ -306,6 +325,8 @@ module sequencer (
             integral_code   <= '0;
             gate_en         <= 1'b0;
             lor_clear       <= 1'b0;
+            forecast        <= '0;
+            forecast_toggle <= 1'b0;
             search_failed   <= 1'b0;
             confirm_count   <= '0;
             corrections     <= '0;
@@ -316,6 +337,13 @@ module sequencer (
             search_failed <= 1'b0;
             if (lor_clear && !lor)
                 lor_clear <= 1'b0;
+
+            // the forecast goes with the band load, so a reference lost on
+            // that edge is judged at the new band's rate
+            if (band_load && forecast_valid) begin
+                forecast        <= forecast_window;
+                forecast_toggle <= !forecast_toggle;
+            end
 
             case (state)
                 WAIT_CLOSED:
