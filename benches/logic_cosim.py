@@ -193,14 +193,8 @@ class Loop:
             self.lor_time = (int(self.dut.lor_time.value) - self.origin_ps) * 1e-12
 
     def _taps(self, taps, start_ps):
-        """The period's tap edges to the top's schedule, in ps after start_ps."""
-        if len(taps) > TAP_EDGES:
-            raise RuntimeError(f"{len(taps)} tap edges in one reference period, over {TAP_EDGES}")
-        word = 0
-        for index, (time_s, level) in enumerate(taps):
-            offset = min(max(int(round(time_s * 1e12)) - start_ps, 0), PERIOD_PS - 2)
-            word |= (offset | (int(level) << 15)) << (16 * index)
-        self.dut.tap_edges.value = word
+        """The period's tap edges to the top's schedule."""
+        self.dut.tap_edges.value = tap_word(taps, start_ps)
         self.dut.tap_count.value = len(taps)
         self.tap_start ^= 1
         self.dut.tap_start.value = self.tap_start
@@ -278,6 +272,28 @@ def flag_periods(last_edge, flagged, fref=FREF):
     if flagged <= last_edge:
         raise ValueError(f"the flag at {flagged} s is not after the last reference edge at {last_edge} s")
     return (flagged - last_edge) * fref
+
+
+def tap_word(taps, start_ps):
+    """Tap edges (time in s, level) packed for the top: 16 bits an edge, ps after start_ps and the level on top.
+
+    An edge before start_ps goes at start_ps, and one past the period at its
+    end, so that the top's schedule ends before the next period starts.
+    """
+    if len(taps) > TAP_EDGES:
+        raise ValueError(f"{len(taps)} tap edges in one reference period, over {TAP_EDGES}")
+    word = 0
+    last = 0
+    for index, (time_s, level) in enumerate(taps):
+        time_s = _number(time_s, "tap edge time")
+        if level not in (0, 1, False, True):
+            raise ValueError(f"tap level {level!r} is not 0 or 1")
+        offset = min(max(int(round(time_s * 1e12)) - start_ps, 0), PERIOD_PS - 2)
+        if offset < last:
+            raise ValueError(f"tap edge at {time_s} s is out of order")
+        last = offset
+        word |= (offset | (int(level) << 15)) << (16 * index)
+    return word
 
 
 def hold_error_pct(frequencies, target):
