@@ -31,6 +31,8 @@ module reference_watchdog (
     logic [7:0]  span;
     logic [7:0]  window;
     logic        stale;
+    logic        first;
+    logic        primed;
     logic [11:0] scaled;
     logic [6:0]  slow_bound;
     logic [5:0]  fast_bound;
@@ -80,12 +82,15 @@ module reference_watchdog (
     );
 
     assign edge_seen     = gray_tap != gray_last;
-    assign window_end    = gray_tap[4] != gray_last[4];
+    assign window_end    = first ? gray_tap[1] != gray_last[1] : gray_tap[4] != gray_last[4];
     assign forecast_seen = toggle_tap != toggle_last;
     assign overdue       = armed && !edge_seen && quiet >= limit;
 
     // tap cycles in sixteen reference periods. A forecast for a new band
     // replaces it, and the window that spans the load or an outage is dropped.
+    // After reset a first window of four edges, from one turn of gray bit 1 to
+    // the next, is scaled by four, so that the limit of the fastest tap is not
+    // kept for the first sixteen periods.
     always_ff @(posedge tap_clk or negedge tap_rst_n)
         if (!tap_rst_n) begin
             gray_last   <= '0;
@@ -93,6 +98,8 @@ module reference_watchdog (
             span        <= '0;
             window      <= SPAN_FULL;
             stale       <= 1'b0;
+            first       <= 1'b1;
+            primed      <= 1'b0;
         end else begin
             gray_last   <= gray_tap;
             toggle_last <= toggle_tap;
@@ -100,11 +107,16 @@ module reference_watchdog (
                 window <= forecast;
                 span   <= '0;
                 stale  <= 1'b1;
+                first  <= 1'b0;
             end else if (window_end) begin
-                if (!stale)
+                if (first && primed)
+                    window <= (span > 8'd62) ? SPAN_FULL : {span[5:0] + 6'd1, 2'b00};
+                else if (!first && !stale)
                     window <= span + 8'd1;
-                span  <= '0;
-                stale <= 1'b0;
+                span   <= '0;
+                stale  <= first && primed;
+                first  <= first && !primed;
+                primed <= 1'b1;
             end else begin
                 if (span != SPAN_FULL - 8'd1)
                     span <= span + 8'd1;

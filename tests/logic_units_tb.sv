@@ -475,6 +475,18 @@ module logic_units_tb;
             tap_half = 200.0;
             cycles(60);
             check(!lor && !lor_seen_early, "no flag after the tap steps up");
+
+            // a loss soon after reset, judged on the first four-period window
+            tap_half = 2500.0;
+            rst_n = 1'b0;
+            forecast_toggle = 1'b0;
+            cycles(4);
+            rst_n = 1'b1;
+            cycles(13);
+            stop_reference(0.8, 1'b0, periods);
+            check(periods <= 8.0, $sformatf("flag %0.2f periods after a loss 14 periods after reset", periods));
+            ref_running = 1'b1;
+            cycles(4);
         end
 
         $display("%0d passed, %0d failed", checks - failures, failures);
