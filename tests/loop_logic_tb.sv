@@ -25,7 +25,7 @@ module loop_logic_tb;
         .PRESET     (PRESET),
         .BAND       (11),
         .KI         (12),
-        .LOW_COUNT  (380),
+        .LOW_COUNT  (351),
         .HIGH_COUNT (415)
     ) wrapper (
         .ref_clk     (ref_clk),
