@@ -12,8 +12,11 @@ create_clock -name tap_clk -period $tap_period [get_ports tap_clk]
 # check applies between the clocks; every crossing must arrive within one
 # period of the faster clock, so the bits of a gray count reach their
 # synchronisers in the same capturing cycle
+# the lor flag reaches ref_clk only through its synchroniser and the outputs
+# it holds, and changes only while the reference is missing, so it gets a
+# divider period like the other slow crossings
 foreach {from to limit} [list ref_clk div_clk $div_period div_clk ref_clk $div_period \
-                             ref_clk tap_clk $tap_period tap_clk ref_clk $tap_period] {
+                             ref_clk tap_clk $tap_period tap_clk ref_clk $div_period] {
     set_max_delay $limit -ignore_clock_latency -from [get_clocks $from] -to [get_clocks $to]
     set_false_path -hold -from [get_clocks $from] -to [get_clocks $to]
 }

@@ -37,7 +37,8 @@ module farin_logic (
     logic               lor_ref;
     logic               lor_clear;
     logic [7:0]         forecast;
-    logic               forecast_toggle;
+    logic               forecast_load;
+    logic               forecast_soon;
     logic               count_enable;
     logic [10:0]        count;
     logic [3:0]         band;
@@ -129,7 +130,8 @@ module farin_logic (
         .tap_clk         (tap_clk),
         .clear           (lor_clear),
         .forecast        (forecast),
-        .forecast_toggle (forecast_toggle),
+        .forecast_load   (forecast_load),
+        .forecast_soon   (forecast_soon),
         .lor             (lor),
         .lor_ref         (lor_ref)
     );
@@ -229,7 +231,8 @@ module farin_logic (
         .table_done     (table_done),
         .lor_clear      (lor_clear),
         .forecast       (forecast),
-        .forecast_toggle (forecast_toggle),
+        .forecast_load  (forecast_load),
+        .forecast_soon  (forecast_soon),
         .search_failed  (search_failed),
         .confirm_count  (confirm_count),
         .corrections    (corrections),

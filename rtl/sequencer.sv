@@ -43,7 +43,8 @@ module sequencer (
     output logic               table_done,
     output logic               lor_clear,
     output logic [7:0]         forecast,
-    output logic               forecast_toggle,
+    output logic               forecast_load,
+    output logic               forecast_soon,
     output logic               search_failed,
     output logic [6:0]         confirm_count,
     output logic [1:0]         corrections,
@@ -152,11 +153,11 @@ module sequencer (
     logic signed [22:0] measured;
     logic [22:0]        mismatch_size;
     logic [22:0]        mismatch_limit;
-    logic [6:0]         forecast_code;
     logic signed [19:0] forecast_frequency;
     logic signed [25:0] forecast_scaled;
-    logic [7:0]         forecast_window;
-    logic               forecast_valid;
+    logic [7:0]         forecast_solved;
+    logic [17:0]        forecast_counted;
+    logic [7:0]         forecast_table;
     logic               drift_up;
     logic               drift_down;
     logic               railed;
@@ -230,15 +231,32 @@ module sequencer (
         endcase
 
     // the watchdog's window for the band and code being loaded: 16 reference
-    // periods of a tap at the ring over 4 hold 0.16 of a table count. The
-    // table at code 32 gives a lower bound, the band's own count for code 96
-    // and the band below's for code 32, since no count of the band exists yet.
-    assign forecast_code      = (state == TABLE_SET) ? 7'd32 : solver_code;
-    assign forecast_frequency = scan_base + 20'(search_slope) * 20'($signed({1'b0, forecast_code}) - 9'sd32);
+    // periods of a tap at the ring over 4 hold 0.16 of a table count. For a
+    // table step it is a count at code 32, which bounds the new ring from
+    // below: the band's own for code 96, and the band below's for code 32,
+    // since no count of the band exists yet. The solved band's window is
+    // registered a cycle ahead of its load, since the product is long.
+    assign forecast_frequency = scan_base + 20'(search_slope) * 20'($signed({1'b0, solver_code}) - 9'sd32);
     assign forecast_scaled    = 26'(forecast_frequency) * 26'sd41;
-    assign forecast_window    = (forecast_scaled < 0) ? 8'd0
-                              : (forecast_scaled >= 26'sd4194304) ? 8'd255 : 8'(forecast_scaled >>> 14);
-    assign forecast_valid     = (forecast_window != 8'd0) && !(state == TABLE_SET && !table_high && table_band == 4'd0);
+    assign forecast_counted   = 18'(search_low) * 18'd41;
+    assign forecast_table     = (forecast_counted >= 18'd65536) ? 8'd255 : forecast_counted[15:8];
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            forecast_solved <= '0;
+        else
+            forecast_solved <= (forecast_scaled < 0) ? 8'd0
+                             : (forecast_scaled >= 26'sd4194304) ? 8'd255 : 8'(forecast_scaled >>> 14);
+
+    assign forecast      = (state == TABLE_SET) ? forecast_table : forecast_solved;
+    assign forecast_load = band_load && (forecast != 8'd0)
+                        && !(state == TABLE_SET && !table_high && table_band == 4'd0);
+
+    // a band load may follow within ten cycles, so the watchdog holds its own
+    // window back and the load's forecast never meets it on the crossing
+    assign forecast_soon = (state == TABLE_SET) || (state == SOLVE) || (state == SOLVE_WAIT) || (state == APPLY)
+                        || (state == WAIT_CLOSED) || (state == LOR)
+                        || (state == TABLE_COUNT && timer >= TABLE_CYCLES - 9'd12);
 
     assign solver_goal   = solve_goal;
     assign table_correct = state == CORRECT;
@@ -325,8 +343,6 @@ module sequencer (
             integral_code   <= '0;
             gate_en         <= 1'b0;
             lor_clear       <= 1'b0;
-            forecast        <= '0;
-            forecast_toggle <= 1'b0;
             search_failed   <= 1'b0;
             confirm_count   <= '0;
             corrections     <= '0;
@@ -338,12 +354,6 @@ module sequencer (
             if (lor_clear && !lor)
                 lor_clear <= 1'b0;
 
-            // the forecast goes with the band load, so a reference lost on
-            // that edge is judged at the new band's rate
-            if (band_load && forecast_valid) begin
-                forecast        <= forecast_window;
-                forecast_toggle <= !forecast_toggle;
-            end
 
             case (state)
                 WAIT_CLOSED:

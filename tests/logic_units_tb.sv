@@ -136,7 +136,8 @@ module logic_units_tb;
     real        tap_half = 2000.0;
     logic       clear = 1'b0;
     logic [7:0] forecast = '0;
-    logic       forecast_toggle = 1'b0;
+    logic       forecast_load = 1'b0;
+    logic       forecast_soon = 1'b0;
     logic       lor;
     logic       lor_ref;
     logic       lor_seen_early = 1'b0;
@@ -147,20 +148,20 @@ module logic_units_tb;
     end
 
     reference_watchdog watchdog_dut (
-        .ref_clk, .rst_n, .tap_clk, .clear, .forecast, .forecast_toggle, .lor, .lor_ref
+        .ref_clk, .rst_n, .tap_clk, .clear, .forecast, .forecast_load, .forecast_soon, .lor, .lor_ref
     );
 
     // reference periods from the last reference edge to the flag, with the
     // tap at taps cycles a period from that edge on
     task automatic stop_reference(input real taps, input bit load, output real periods);
         realtime last_edge;
+        @(negedge ref_clk);
+        forecast      = 8'($rtoi(16.0 * taps));
+        forecast_load = load;
         @(posedge ref_clk);
         last_edge = $realtime;
         tap_half = REF_PERIOD / taps / 2.0;
-        if (load) begin
-            forecast        = 8'($rtoi(16.0 * taps));
-            forecast_toggle = !forecast_toggle;
-        end
+        #1 forecast_load = 1'b0;
         #(REF_PERIOD / 4) ref_running = 1'b0;
         @(posedge lor);
         periods = ($realtime - last_edge) / REF_PERIOD;
@@ -168,10 +169,12 @@ module logic_units_tb;
 
     // a band load: the tap's new rate and its forecast on one reference edge
     task automatic retune(input real taps);
+        @(negedge ref_clk);
+        forecast      = 8'($rtoi(16.0 * taps));
+        forecast_load = 1'b1;
         @(posedge ref_clk);
-        tap_half        = REF_PERIOD / taps / 2.0;
-        forecast        = 8'($rtoi(16.0 * taps));
-        forecast_toggle = !forecast_toggle;
+        tap_half = REF_PERIOD / taps / 2.0;
+        #1 forecast_load = 1'b0;
     endtask
 
     task automatic restart_reference();
@@ -479,7 +482,6 @@ module logic_units_tb;
             // a loss soon after reset, judged on the first four-period window
             tap_half = 2500.0;
             rst_n = 1'b0;
-            forecast_toggle = 1'b0;
             cycles(4);
             rst_n = 1'b1;
             cycles(13);
