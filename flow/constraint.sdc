@@ -20,6 +20,9 @@ foreach {from to limit} [list ref_clk div_clk $div_period div_clk ref_clk $div_p
     set_max_delay $limit -ignore_clock_latency -from [get_clocks $from] -to [get_clocks $to]
     set_false_path -hold -from [get_clocks $from] -to [get_clocks $to]
 }
+# rst_n reaches the tap side only at its reset synchroniser, whose release is
+# timed by the synchroniser itself
+set_false_path -from [get_ports rst_n] -to [get_clocks tap_clk]
 set_clock_uncertainty 20 [all_clocks]
 
 set_timing_derate -early 0.95 -cell_delay

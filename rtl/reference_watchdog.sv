@@ -27,6 +27,8 @@ module reference_watchdog (
     logic                 edge_seen;
     logic [LIMIT_MAX-1:0] seen_history;
     logic [LIMIT_MAX-1:0] quiet_mask;
+    logic [LIMIT_MAX-1:0] group_mask;
+    logic [4:0]           seen_groups;
     logic                 armed;
     logic [3:0]           tap_count;
     logic [3:0]           tap_gray;
@@ -121,6 +123,18 @@ module reference_watchdog (
     // the synchroniser hides the last two reference edges, so the flag rises
     // limit + 3 to limit + 4 tap cycles after the last edge. Counting starts
     // at the first edge seen after reset or a clear.
+    // the masked history is reduced in groups of nine a cycle ahead, so the
+    // groups cover the edges two to limit cycles back and the last cycle's
+    // edge is taken directly
+    assign group_mask = quiet_mask >> 1;
+
+    always_ff @(posedge tap_clk or negedge tap_rst_n)
+        if (!tap_rst_n)
+            seen_groups <= '0;
+        else
+            for (int group = 0; group < 5; group++)
+                seen_groups[group] <= |(seen_history[9 * group +: 9] & group_mask[9 * group +: 9]);
+
     always_ff @(posedge tap_clk or negedge tap_rst_n)
         if (!tap_rst_n) begin
             armed <= 1'b0;
@@ -130,7 +144,7 @@ module reference_watchdog (
             lor   <= 1'b0;
         end else if (edge_seen)
             armed <= 1'b1;
-        else if (armed && (seen_history & quiet_mask) == '0)
+        else if (armed && !seen_history[0] && seen_groups == '0)
             lor <= 1'b1;
 
     // reference side: tap cycles in sixteen reference periods, from a gray
