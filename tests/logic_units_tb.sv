@@ -229,7 +229,7 @@ module logic_units_tb;
         case (address)
             0:       return 16'h1010;
             2:       return 16'h2000;
-            7:       return 16'h0023;
+            7:       return 16'h0040;
             8:       return 16'h0200;
             9:       return 16'h3634;
             10:      return 16'h3a38;
