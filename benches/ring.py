@@ -28,12 +28,13 @@ SEED_CODE = 64
 MIN_CYCLES = 3
 
 # time step
-# 50 steps a cycle, from the period of the band below at the same code. The
-# buffer's dummy output carries only its wire load, and at 2.5 ps and above
-# ngspice's Newton iterate goes to nan at the buffer's output edge (ff_cold,
-# tt at 3.3 ps), so the step is held to 2 ps until that node is loaded.
+# 50 steps a cycle, from the period of the band below at the same code, and
+# a run with no period to go by takes the ceiling. Every deck sets chgtol,
+# since at the default of 10 fC the step control does not see the 0.1 fC of a
+# lightly loaded node and Newton crosses a whole buffer edge in one step.
 STEPS_PER_CYCLE = 50
-MAX_STEP = 2e-12
+MAX_STEP = 5e-12
+CHARGE_TOLERANCE = 1e-16
 
 # measurement window, in rising edges of the buffer output
 # From rest the first edge comes from the kick and the second period is still
@@ -45,11 +46,6 @@ WINDOW_CYCLES = MIN_CYCLES
 # runs to its ceiling and fails on too few edges
 FLOOR_HZ = 0.4e9
 KICK_END = 90e-12
-# the operating point by source stepping takes about 340 Newton iterations
-# against 2600 by gmin stepping at ss_hot, for the same frequency to 1e-6,
-# but fails on the bias node at ff_cold, where every later run of the
-# process keeps gmin stepping
-source_stepping = True
 
 SEED_STEP_DEG = 60.0
 SEED_SWING_V = 0.15
@@ -315,7 +311,7 @@ def interpolate_power(points, target=TARGET_HZ):
 
 # decks
 
-def deck(band, code, header, netlist, vco, kit_inverter, seeded=False, sources=False, step=MAX_STEP, vdd=0.7):
+def deck(band, code, header, netlist, vco, kit_inverter, seeded=False, sources=False, step=2e-12, vdd=0.7):
     name = run_name(band, code, seeded)
     lines = [
         f"ring band {band} code {code}{' seeded' if seeded else ''}",
@@ -363,6 +359,7 @@ def deck(band, code, header, netlist, vco, kit_inverter, seeded=False, sources=F
         "* the bias cell's operating point needs a hint at ff_cold",
         ".nodeset v(vbn)=0.35 v(xbias.nb)=0.35",
         ".option rshunt=1e10",
+        f".option chgtol={CHARGE_TOLERANCE:g}",
         f".tran {step:.4g} {ceiling(seeded):.4g} 0 {step:.4g}",
         ".options method=trap autostop" + (" gminsteps=0" if sources else ""),
         "* the run ends at the window's last edge",
@@ -382,33 +379,24 @@ def run_name(band, code, seeded=False):
 
 
 def simulate(workdir, band, code, texts, seeded=False, step=MAX_STEP, vdd=0.7):
-    """One run; falls back to gmin stepping only when source stepping finds no operating point."""
-    global source_stepping
+    """One run, its operating point by source stepping alone; a run that fails is not run again."""
     name = run_name(band, code, seeded)
     stop = ceiling(seeded)
     path = workdir / f"{name}.sp"
     data = workdir / f"{name}.txt"
     log_path = workdir / f"{name}.log"
-    sources = source_stepping
-    while True:
-        path.write_text(deck(band, code, *texts, seeded=seeded, sources=sources, step=step, vdd=vdd))
-        if data.exists():
-            data.unlink()
-        with open(log_path, "w") as out, slots.slot():
-            status = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, stdout=out, stderr=subprocess.STDOUT).returncode
-        rows = data.exists() and data.stat().st_size > 0
-        if status == 0 and rows:
-            t, values = read_wrdata(data)
-            end = run_end(log_path.read_text(errors="replace"))
-            if t[-1] >= stop * (1 - 1e-6) or (end is not None and t[-1] >= end):
-                return t, values
-            raise RuntimeError(f"{name}: stopped at {t[-1]:.4g} s before its last window edge")
-        failure = f"ngspice exit {status}" if status != 0 else "no data"
-        # a transient that started and then stopped is a failure, not an operating point to retry
-        if rows or not sources:
-            raise RuntimeError(f"{name}: {failure}")
-        source_stepping = sources = False
-        log(f"ring: {name} by source stepping: {failure}; this and later runs take gmin stepping")
+    path.write_text(deck(band, code, *texts, seeded=seeded, sources=True, step=step, vdd=vdd))
+    if data.exists():
+        data.unlink()
+    with open(log_path, "w") as out, slots.slot():
+        status = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, stdout=out, stderr=subprocess.STDOUT).returncode
+    if status != 0 or not (data.exists() and data.stat().st_size > 0):
+        raise RuntimeError(f"{name}: " + (f"ngspice exit {status}" if status != 0 else "no data"))
+    t, values = read_wrdata(data)
+    end = run_end(log_path.read_text(errors="replace"))
+    if t[-1] >= stop * (1 - 1e-6) or (end is not None and t[-1] >= end):
+        return t, values
+    raise RuntimeError(f"{name}: stopped at {t[-1]:.4g} s before its last window edge")
 
 
 def figures_of(t, values, vdd, seeded=False):

@@ -35,6 +35,9 @@ Mn5 out bn vss vss nmos_lvt l=20n nfin=4
 * nfin 4: dummy output so both sides see the same load
 Mp6 dum bp vdd vdd pmos_lvt l=20n nfin=4
 Mn6 dum bp vss vss nmos_lvt l=20n nfin=4
+* 1 ff, about the divider cell and gate on out: with its wire load alone dum
+* is the fastest node of a ring deck and sets the simulator's step
+Cdum dum vss {1f*cscale}
 
 Cw1 ta vss {cwire*cscale}
 Cw2 xa vss {cwire*cscale}

@@ -386,11 +386,25 @@ def test_deck_sets_its_step_and_stops_at_the_last_edge():
     assert "autostop" in text
 
 
-# operating point
+# operating point and tolerances
 
 def test_deck_by_source_stepping_sets_no_gmin_steps():
     assert "gminsteps=0" in ring.deck(9, 96, "h.sp", "n.sp", "vco.sp", False, sources=True)
     assert "gminsteps" not in ring.deck(9, 96, "h.sp", "n.sp", "vco.sp", False)
+
+
+@pytest.mark.parametrize("seeded", [False, True])
+def test_every_deck_sets_a_charge_tolerance_of_a_light_node(seeded):
+    text = ring.deck(9, 96, "h.sp", "n.sp", "vco.sp", False, seeded=seeded)
+    (value,) = re.findall(r"^\.options? .*\bchgtol=(\S+)", text, re.M)
+    # a 0.15 ff node at 0.7 v holds about 0.1 fc
+    assert 1e-17 <= float(value) <= 1e-16
+
+
+def test_buffer_dummy_output_carries_a_load_beyond_its_wire():
+    text = (Path(__file__).resolve().parent.parent / "spice" / "vco_buffer.sp").read_text()
+    loads = re.findall(r"^C\S+ dum vss \{(\d+(?:\.\d+)?)f\*cscale\}", text, re.M)
+    assert loads and sum(float(x) for x in loads) >= 0.5
 
 
 def fake_ngspice(monkeypatch, fails, stop_at=None, edge=True):
@@ -422,32 +436,25 @@ def fake_ngspice(monkeypatch, fails, stop_at=None, edge=True):
         return Done(0)
 
     monkeypatch.setattr(ring.subprocess, "run", run)
-    monkeypatch.setattr(ring, "source_stepping", True)
     # the machine-wide simulator slots are left out of these fake runs
     monkeypatch.setattr(ring.slots, "slot", contextlib.nullcontext)
     return decks
 
 
-def test_failed_source_stepping_reruns_and_sticks(monkeypatch, tmp_path):
+def test_failed_operating_point_raises_without_a_second_run(monkeypatch, tmp_path):
     decks = fake_ngspice(monkeypatch, ["gminsteps=0"])
+    with pytest.raises(RuntimeError, match="exit 1"):
+        ring.simulate(tmp_path, 4, 64, ("h.sp", "n.sp", "vco.sp", False))
+    assert len(decks) == 1
+
+
+def test_every_run_takes_source_stepping(monkeypatch, tmp_path):
+    decks = fake_ngspice(monkeypatch, [])
     texts = ("h.sp", "n.sp", "vco.sp", False)
     ring.simulate(tmp_path, 4, 64, texts)
-    ring.simulate(tmp_path, 4, 96, texts)
-    assert ["gminsteps=0" in text for text in decks] == [True, False, False]
-    assert ring.source_stepping is False
-
-
-def test_source_stepping_stays_while_it_works(monkeypatch, tmp_path):
-    decks = fake_ngspice(monkeypatch, [])
-    t, values = ring.simulate(tmp_path, 4, 64, ("h.sp", "n.sp", "vco.sp", False))
-    assert len(decks) == 1 and "gminsteps=0" in decks[0] and ring.source_stepping is True
+    t, values = ring.simulate(tmp_path, 4, 96, texts, seeded=True)
+    assert len(decks) == 2 and all("gminsteps=0" in text for text in decks)
     assert values.shape[1] == 6
-
-
-def test_gmin_stepping_that_fails_raises(monkeypatch, tmp_path):
-    fake_ngspice(monkeypatch, [".tran"])
-    with pytest.raises(RuntimeError):
-        ring.simulate(tmp_path, 4, 64, ("h.sp", "n.sp", "vco.sp", False))
 
 
 def test_a_run_ended_at_its_last_edge_is_taken(monkeypatch, tmp_path):
@@ -460,7 +467,7 @@ def test_a_transient_that_stops_early_is_not_rerun(monkeypatch, tmp_path):
     decks = fake_ngspice(monkeypatch, [], stop_at=0.18e-9, edge=False)
     with pytest.raises(RuntimeError, match="stopped"):
         ring.simulate(tmp_path, 4, 64, ("h.sp", "n.sp", "vco.sp", False))
-    assert len(decks) == 1 and ring.source_stepping is True
+    assert len(decks) == 1
 
 
 # scheduling
