@@ -46,6 +46,11 @@ WINDOW_CYCLES = MIN_CYCLES
 # runs to its ceiling and fails on too few edges
 FLOOR_HZ = 0.4e9
 KICK_END = 90e-12
+# the operating point by source stepping takes about 340 Newton iterations
+# against 2600 by gmin stepping at ss_hot, but fails at ss_cold, ff_hot and
+# ff_cold while the divider cell's dynamic nodes have no static path, and
+# every later run of the process then keeps gmin stepping
+source_stepping = True
 
 SEED_STEP_DEG = 60.0
 SEED_SWING_V = 0.15
@@ -379,24 +384,33 @@ def run_name(band, code, seeded=False):
 
 
 def simulate(workdir, band, code, texts, seeded=False, step=MAX_STEP, vdd=0.7):
-    """One run, its operating point by source stepping alone; a run that fails is not run again."""
+    """One run; falls back to gmin stepping only when source stepping finds no operating point."""
+    global source_stepping
     name = run_name(band, code, seeded)
     stop = ceiling(seeded)
     path = workdir / f"{name}.sp"
     data = workdir / f"{name}.txt"
     log_path = workdir / f"{name}.log"
-    path.write_text(deck(band, code, *texts, seeded=seeded, sources=True, step=step, vdd=vdd))
-    if data.exists():
-        data.unlink()
-    with open(log_path, "w") as out, slots.slot():
-        status = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, stdout=out, stderr=subprocess.STDOUT).returncode
-    if status != 0 or not (data.exists() and data.stat().st_size > 0):
-        raise RuntimeError(f"{name}: " + (f"ngspice exit {status}" if status != 0 else "no data"))
-    t, values = read_wrdata(data)
-    end = run_end(log_path.read_text(errors="replace"))
-    if t[-1] >= stop * (1 - 1e-6) or (end is not None and t[-1] >= end):
-        return t, values
-    raise RuntimeError(f"{name}: stopped at {t[-1]:.4g} s before its last window edge")
+    sources = source_stepping
+    while True:
+        path.write_text(deck(band, code, *texts, seeded=seeded, sources=sources, step=step, vdd=vdd))
+        if data.exists():
+            data.unlink()
+        with open(log_path, "w") as out, slots.slot():
+            status = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, stdout=out, stderr=subprocess.STDOUT).returncode
+        rows = data.exists() and data.stat().st_size > 0
+        if status == 0 and rows:
+            t, values = read_wrdata(data)
+            end = run_end(log_path.read_text(errors="replace"))
+            if t[-1] >= stop * (1 - 1e-6) or (end is not None and t[-1] >= end):
+                return t, values
+            raise RuntimeError(f"{name}: stopped at {t[-1]:.4g} s before its last window edge")
+        failure = f"ngspice exit {status}" if status != 0 else "no data"
+        # a transient that started and then stopped is a failure, not an operating point to retry
+        if rows or not sources:
+            raise RuntimeError(f"{name}: {failure}")
+        source_stepping = sources = False
+        log(f"ring: {name} by source stepping: {failure}; this and later runs take gmin stepping")
 
 
 def figures_of(t, values, vdd, seeded=False):
