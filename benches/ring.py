@@ -32,8 +32,10 @@ MIN_CYCLES = 3
 # a run with no period to go by takes the ceiling. Every deck sets chgtol,
 # since at the default of 10 fC the step control does not see the 0.1 fC of a
 # lightly loaded node and Newton crosses a whole buffer edge in one step.
+# Even so a Newton iterate still goes to nan at the buffer's edge at 5 ps
+# (ff_hot, band 3 code 127) and 10 ps (tt), so the ceiling is 3 ps.
 STEPS_PER_CYCLE = 50
-MAX_STEP = 5e-12
+MAX_STEP = 3e-12
 CHARGE_TOLERANCE = 1e-16
 
 # measurement window, in rising edges of the buffer output
