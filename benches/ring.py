@@ -28,12 +28,15 @@ SEED_CODE = 64
 MIN_CYCLES = 3
 
 # time step
-# 50 steps a cycle, from the period of the band below at the same code. The
-# buffer's dummy output carries only its wire load, and at 2.5 ps and above
-# ngspice's Newton iterate goes to nan at the buffer's output edge (ff_cold,
-# tt at 3.3 ps), so the step is held to 2 ps until that node is loaded.
+# 50 steps a cycle, from the period of the band below at the same code, and
+# a run with no period to go by takes the ceiling. Every deck sets chgtol,
+# since at the default of 10 fC the step control does not see the 0.1 fC of a
+# lightly loaded node and Newton crosses a whole buffer edge in one step.
+# Even so a Newton iterate still goes to nan at the buffer's edge at 5 ps
+# (ff_hot, band 3 code 127) and 10 ps (tt), so the ceiling is 3 ps.
 STEPS_PER_CYCLE = 50
-MAX_STEP = 2e-12
+MAX_STEP = 3e-12
+CHARGE_TOLERANCE = 1e-16
 
 # measurement window, in rising edges of the buffer output
 # From rest the first edge comes from the kick and the second period is still
@@ -46,9 +49,9 @@ WINDOW_CYCLES = MIN_CYCLES
 FLOOR_HZ = 0.4e9
 KICK_END = 90e-12
 # the operating point by source stepping takes about 340 Newton iterations
-# against 2600 by gmin stepping at ss_hot, for the same frequency to 1e-6,
-# but fails on the bias node at ff_cold, where every later run of the
-# process keeps gmin stepping
+# against 2600 by gmin stepping at ss_hot, but fails at ss_cold, ff_hot and
+# ff_cold while the divider cell's dynamic nodes have no static path, and
+# every later run of the process then keeps gmin stepping
 source_stepping = True
 
 SEED_STEP_DEG = 60.0
@@ -315,7 +318,7 @@ def interpolate_power(points, target=TARGET_HZ):
 
 # decks
 
-def deck(band, code, header, netlist, vco, kit_inverter, seeded=False, sources=False, step=MAX_STEP, vdd=0.7):
+def deck(band, code, header, netlist, vco, kit_inverter, seeded=False, sources=False, step=2e-12, vdd=0.7):
     name = run_name(band, code, seeded)
     lines = [
         f"ring band {band} code {code}{' seeded' if seeded else ''}",
@@ -363,6 +366,7 @@ def deck(band, code, header, netlist, vco, kit_inverter, seeded=False, sources=F
         "* the bias cell's operating point needs a hint at ff_cold",
         ".nodeset v(vbn)=0.35 v(xbias.nb)=0.35",
         ".option rshunt=1e10",
+        f".option chgtol={CHARGE_TOLERANCE:g}",
         f".tran {step:.4g} {ceiling(seeded):.4g} 0 {step:.4g}",
         ".options method=trap autostop" + (" gminsteps=0" if sources else ""),
         "* the run ends at the window's last edge",

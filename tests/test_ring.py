@@ -386,11 +386,25 @@ def test_deck_sets_its_step_and_stops_at_the_last_edge():
     assert "autostop" in text
 
 
-# operating point
+# operating point and tolerances
 
 def test_deck_by_source_stepping_sets_no_gmin_steps():
     assert "gminsteps=0" in ring.deck(9, 96, "h.sp", "n.sp", "vco.sp", False, sources=True)
     assert "gminsteps" not in ring.deck(9, 96, "h.sp", "n.sp", "vco.sp", False)
+
+
+@pytest.mark.parametrize("seeded", [False, True])
+def test_every_deck_sets_a_charge_tolerance_of_a_light_node(seeded):
+    text = ring.deck(9, 96, "h.sp", "n.sp", "vco.sp", False, seeded=seeded)
+    (value,) = re.findall(r"^\.options? .*\bchgtol=(\S+)", text, re.M)
+    # a 0.15 ff node at 0.7 v holds about 0.1 fc
+    assert 1e-17 <= float(value) <= 1e-16
+
+
+def test_buffer_dummy_output_carries_a_load_beyond_its_wire():
+    text = (Path(__file__).resolve().parent.parent / "spice" / "vco_buffer.sp").read_text()
+    loads = re.findall(r"^C\S+ dum vss \{(\d+(?:\.\d+)?)f\*cscale\}", text, re.M)
+    assert loads and sum(float(x) for x in loads) >= 0.5
 
 
 def fake_ngspice(monkeypatch, fails, stop_at=None, edge=True):
