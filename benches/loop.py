@@ -84,9 +84,9 @@ MIN_CYCLES = 10
 PAIR_MARGIN = 0.5e-9
 TRACKING_KI = 12
 # a band table count is the ring's frequency in 10 MHz, and the slope that
-# gives the pump gain above at the logic's default gain target of 35
+# gives the pump gain above at the logic's default gain target of 64
 TABLE_UNIT_HZ = 10e6
-GAIN_TARGET = 35
+GAIN_TARGET = 64
 # the logic's pump_en passes d_cosim, a bridge and two inverters, about 40 ps
 # more than the enable's one inverter, so its run edge is that much earlier
 LOGIC_LEAD = 40e-12

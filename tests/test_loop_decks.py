@@ -5,6 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from model import gain
+
 ROOT = Path(__file__).resolve().parents[1]
 _spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
 loop = importlib.util.module_from_spec(_spec)
@@ -413,8 +415,10 @@ def test_preset_levels_known():
 
 
 def test_table_counts_give_the_pump_gain():
-    assert loop.table_counts(3.8e9) == (380, 415)
-    assert loop.table_counts(2.344e9) == (234, 269)
+    assert loop.table_counts(3.8e9) == (380, 444)
+    assert loop.table_counts(2.344e9) == (234, 298)
+    low, high = loop.table_counts(3.8e9)
+    assert gain.gain_for(high - low, gain.GAIN_TARGET) == loop.PUMP_GAIN
     for garbled in (0.0, -1e9, float("nan"), 3e10):
         with pytest.raises(loop.BenchError):
             loop.table_counts(garbled)
