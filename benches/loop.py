@@ -278,10 +278,10 @@ def common_lines(env):
     ]
 
 
-def static_ties(band, n, ports=None):
+def static_ties(band, n, ports=None, gain=PUMP_GAIN):
     bits = {**band_bits(band), **divider_bits(n)}
     if ports is None or "g0" in ports:
-        bits.update(gain_bits(PUMP_GAIN))
+        bits.update(gain_bits(gain))
     lines = ["* band, division ratio and pump gain, static"]
     for name, level in bits.items():
         lines.append(tie(name, level))
@@ -334,7 +334,7 @@ def homotopy_cleared(text):
     return text
 
 
-def bias_point(env, band, code, name, ports):
+def bias_point(env, band, code, name, ports, gain=PUMP_GAIN):
     """Node voltages of the bias, DAC, idle pump and still ring at a static code.
 
     The dynamic logic of the whole top has no DC solution, so the loop
@@ -357,7 +357,7 @@ def bias_point(env, band, code, name, ports):
         ".ends bias_point",
         "Vdd vdd 0 {vdd}",
         "Vddl vddl 0 {vdd}",
-    ] + static_ties(band, N_DIV, ports)
+    ] + static_ties(band, N_DIV, ports, gain)
     for bit, level in code_bits(code).items():
         lines.append(tie(bit, level))
     for net in ("ref", "pump_en", "guard"):
@@ -905,15 +905,15 @@ def divider_delay(env):
     return float(np.mean(delays))
 
 
-def pump_side(env, band, code, ports):
-    """Bias point at code, the pump's charge from it, and vc two codes up."""
-    base = bias_point(env, band, code, "bias_lock", ports)
-    charge = pump_charge(env, band, code, ports, base)
-    vc_up = bias_point(env, band, code + 2, "bias_lock_plus2", ports)["vc"]
+def pump_side(env, band, code, ports, gain=PUMP_GAIN):
+    """Bias point at code, the pump's charge from it, and vc two codes up, at pump gain code gain."""
+    base = bias_point(env, band, code, "bias_lock", ports, gain)
+    charge = pump_charge(env, band, code, ports, base, gain)
+    vc_up = bias_point(env, band, code + 2, "bias_lock_plus2", ports, gain)["vc"]
     return base, charge, vc_up
 
 
-def pump_charge(env, band, code, ports, voltages):
+def pump_charge(env, band, code, ports, voltages, gain=PUMP_GAIN):
     """Pump charge a cycle into vc at the skews of PUMP_SKEWS, guard asserted."""
     signals = ["v(ref)", "v(fb)", "i(vpump_meter)"]
     t_stop = (PUMP_CYCLES + 0.5) * PERIOD
@@ -921,7 +921,7 @@ def pump_charge(env, band, code, ports, voltages):
     def one(skew):
         name = f"pump_skew{int(round(skew * 1e12)):+d}".replace("+", "p").replace("-", "m")
         deck = env["dir"] / f"{name}.cir"
-        lines = [f"pump charge at skew {skew:.3e}"] + common_lines(env) + static_ties(band, N_DIV, ports)
+        lines = [f"pump charge at skew {skew:.3e}"] + common_lines(env) + static_ties(band, N_DIV, ports, gain)
         lines += probed_top("farin_pump", ports, drop=BEHAVIOURAL)
         lines += reference_lines(1e-9)
         lines += [

@@ -501,3 +501,12 @@ def test_homotopy_cleared_keeps_a_singular_matrix_that_was_not_solved():
     failed = "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node n.x#t\nWarning: Dynamic gmin stepping failed\n"
     assert "singular matrix" in loop.homotopy_cleared(failed)
     assert "singular matrix" in loop.homotopy_cleared(solved + "Warning: singular matrix: check node vc\n")
+
+
+def test_static_ties_take_the_gain_code():
+    ports = loop.top_ports()
+    assert {"g0", "g1", "g2"} <= set(ports)
+    levels = tied(loop.static_ties(11, 16, ports, 6))
+    assert (levels["g2"], levels["g1"], levels["g0"]) == (1, 1, 0)
+    levels = tied(loop.static_ties(11, 16, ports, 1))
+    assert (levels["g2"], levels["g1"], levels["g0"]) == (0, 0, 1)
