@@ -31,6 +31,14 @@ T_STOP = T_TOGGLE + TOGGLES * T_PERIOD
 T_EDGE = 20e-12
 RIPPLE_FROM = T_STOP - 4 * T_PERIOD
 
+# current steps out of the source nodes of bits 6 and 0 at code 64, in
+# proportion to their weights so both cells see the same relative kick
+SOURCE_CODE = 64
+T_KICK = 1e-9
+T_SOURCE_STOP = 3e-9
+KICK_UNIT_A = 0.3125e-9
+KICK_BITS = (6, 0)
+
 POINT = re.compile(r"^dac_point\s+(\S+)\s+(\S+)\s*$")
 
 
@@ -70,6 +78,9 @@ def core_lines(title, header, netlist):
         "* bypass switch of its vbn filter leaves a singular node there at -40 C",
         ".nodeset v(vbn)=0.35 v(xbias.nb)=0.35",
         ".option rshunt=1e10",
+        "",
+        "* the step control must see the charge of the lightly loaded nodes",
+        ".options chgtol=1e-16",
     ]
 
 
@@ -118,6 +129,33 @@ def ripple_deck(header, netlist):
         "set noaskquit",
         "run",
         "wrdata ripple.txt v(vc)",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def source_deck(header, netlist, vdd):
+    """Code SOURCE_CODE held, with a small current step out of the sink's source node of each bit in KICK_BITS."""
+    sources = [f"Vb{bit} b{bit} 0 {0 if (SOURCE_CODE >> bit) & 1 else f'{vdd:g}'}" for bit in range(BITS)]
+    lines = core_lines("dac sink source nodes after a current step", header, netlist)
+    lines += ["", f"* code {SOURCE_CODE}, inverted"] + driver_lines(sources)
+    lines += ["", "* current steps into the dac's source nodes"]
+    for bit in KICK_BITS:
+        kick = KICK_UNIT_A * 2 ** bit
+        lines.append(
+            f"Ikick{bit} xdac.s{bit} 0 pwl(0 0 {T_KICK * 1e9:g}n 0 {T_KICK * 1e9 + 0.001:g}n {kick:.6g})"
+        )
+    saves = " ".join(f"v(xdac.s{bit})" for bit in KICK_BITS)
+    lines += [
+        "",
+        ".options method=trap",
+        f".tran 1p {T_SOURCE_STOP * 1e9:g}n 0 2p",
+        ".control",
+        "set noaskquit",
+        "run",
+        f"wrdata source.txt {saves}",
         "quit",
         ".endc",
         ".end",
@@ -250,11 +288,11 @@ def worst_seed(figures_by_seed):
     return min(sorted(figures_by_seed), key=lambda seed: figures_by_seed[seed]["step_min_lsb"])
 
 
-def step_tau(t, v, start, stop):
+def step_tau(t, v, start, stop, shortest=0.1e-9, longest=100e-9):
     """Time constant of a single-pole settling inside [start, stop].
 
     The final level is fitted too, so the window need not reach it. Raises
-    ValueError when no time constant between 0.1 and 100 ns fits.
+    ValueError when no time constant between shortest and longest fits.
     """
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
@@ -273,11 +311,13 @@ def step_tau(t, v, start, stop):
         fit, *_ = np.linalg.lstsq(basis, vw, rcond=None)
         return float(np.sum((basis @ fit - vw) ** 2))
 
-    taus = np.geomspace(0.1e-9, 100e-9, 400)
+    if not 0 < shortest < longest:
+        raise ValueError("the time constant's bounds are not in order")
+    taus = np.geomspace(shortest, longest, 400)
     errors = [residual(tau) for tau in taus]
     best = int(np.argmin(errors))
     if best in (0, len(taus) - 1):
-        raise ValueError("no time constant fits inside 0.1 to 100 ns")
+        raise ValueError(f"no time constant fits inside {shortest:g} to {longest:g} s")
     # refine between the neighbours
     fine = np.geomspace(taus[best - 1], taus[best + 1], 200)
     return float(fine[int(np.argmin([residual(tau) for tau in fine]))])
@@ -380,6 +420,19 @@ def main():
     print(f"pole_mhz = {1e-6 / (2 * math.pi * tau):.2f}")
     print(f"ripple_toggle_mv = {1e3 * ripple:.4f}")
     print(f"ripple_toggle_lsb = {ripple / lsb_v:.4f}")
+
+    # sink source nodes
+    run_deck(workdir, "source", source_deck(header, netlist, vdd))
+    t, values = read_wrdata(workdir / "source.txt")
+    if t[-1] < T_SOURCE_STOP * (1 - 1e-6):
+        raise RuntimeError(f"source run stopped at {t[-1]:.4g} s")
+    for column, bit in enumerate(KICK_BITS):
+        node = values[:, column]
+        before = node[t < T_KICK]
+        if before.size == 0 or not node[-1] < before[-1]:
+            raise RuntimeError(f"source node of bit {bit} did not fall under its current step")
+        source_tau = step_tau(t, node, T_KICK, T_SOURCE_STOP, shortest=5e-12, longest=2e-9)
+        print(f"source{bit}_tau_ns = {source_tau * 1e9:.4f}")
 
     # mismatch seeds
     curves = seed_curves(workdir, header, netlist, vdd, sigma_vt)

@@ -136,6 +136,26 @@ def test_the_ripple_drive_starts_at_63_and_steps_to_64():
         assert after_step == ("{vdd}" if bit < 6 else "0")
 
 
+def test_the_source_deck_holds_code_64_and_kicks_both_cells_alike():
+    text = dac.source_deck("h.sp", "n.sp", 0.7)
+    levels = dict(re.findall(r"^Vb(\d) b\d 0 (\S+)$", text, re.M))
+    assert levels == {"0": "0.7", "1": "0.7", "2": "0.7", "3": "0.7", "4": "0.7", "5": "0.7", "6": "0"}
+    kicks = dict(re.findall(r"^Ikick(\d) xdac\.s\d 0 pwl\(0 0 1n 0 1\.001n (\S+)\)$", text, re.M))
+    assert set(kicks) == {"6", "0"}
+    assert float(kicks["6"]) == pytest.approx(64 * float(kicks["0"]))
+    assert "wrdata source.txt v(xdac.s6) v(xdac.s0)" in text
+
+
+def test_every_deck_sets_chgtol():
+    decks = [
+        dac.transfer_deck("h.sp", "n.sp", 0.7),
+        dac.ripple_deck("h.sp", "n.sp"),
+        dac.source_deck("h.sp", "n.sp", 0.7),
+    ]
+    for text in decks:
+        assert re.search(r"^\.options chgtol=1e-16$", text, re.M)
+
+
 # mismatch
 
 NETLIST = """* cells
@@ -194,6 +214,19 @@ def test_the_time_constant_of_a_known_settling():
         assert dac.step_tau(t, falling, 3e-9, 40e-9) == pytest.approx(tau, rel=0.01)
 
 
+def test_a_source_node_time_constant_inside_its_own_bounds():
+    t = np.linspace(0, 3e-9, 1501)
+    for tau in (0.03e-9, 0.17e-9):
+        v = 0.153 + 30e-6 * np.exp(-np.clip(t - 1e-9, 0, None) / tau)
+        assert dac.step_tau(t, v, 1e-9, 3e-9, shortest=5e-12, longest=2e-9) == pytest.approx(tau, rel=0.02)
+    # 0.03 ns lies under the default bounds
+    v = 0.153 + 30e-6 * np.exp(-np.clip(t - 1e-9, 0, None) / 0.03e-9)
+    with pytest.raises(ValueError):
+        dac.step_tau(t, v, 1e-9, 3e-9)
+    with pytest.raises(ValueError):
+        dac.step_tau(t, v, 1e-9, 3e-9, shortest=2e-9, longest=5e-12)
+
+
 def test_a_flat_or_short_wave_has_no_time_constant():
     t = np.linspace(0, 40e-9, 4001)
     with pytest.raises(ValueError):
@@ -220,8 +253,8 @@ def test_each_bit_is_one_cell_of_its_weight():
     for bit in range(7):
         weight = 2 ** bit
         ohms = 625e3 / weight
-        sink = re.search(rf"^Mu{bit} t{bit} vbn s{bit} vss nmos_lvt l=40n nfin=(\d+)$", text, re.M)
-        assert sink and int(sink.group(1)) == weight
+        sink = re.search(rf"^Mu{bit} t{bit} vbn s{bit} vss nmos_lvt l=640n nfin=(\d+)$", text, re.M)
+        assert sink and int(sink.group(1)) == 16 * weight
         on = re.search(rf"^Mson{bit} vc d{bit} t{bit} vss nmos_lvt l=20n nfin=(\d+)$", text, re.M)
         off = re.search(rf"^Msoff{bit} vdd db{bit} t{bit} vss nmos_lvt l=20n nfin=(\d+)$", text, re.M)
         assert on and off and int(on.group(1)) == int(off.group(1)) == weight
