@@ -13,6 +13,7 @@ import importlib.util
 import math
 import os
 import pathlib
+import re
 import resource
 import subprocess
 import sys
@@ -46,11 +47,19 @@ WORKERS = int(os.environ.get("LOOP_WORKERS", "3"))
 KI = 8
 PHASE_START = 100e-12
 CODE_OFFSET = -0.5
-T_ENABLE = 12e-9
+# from the operating point the kicked ring held its frequency within 0.1 per
+# mille after 2 ns (no divider, ss_hot), and one divider cycle of 4 ns and a
+# margin follow before the enable
+T_ENABLE = 8e-9
 T_RUN = 300e-9
 # one maximum step for every run of the top, since the step alone moved the
-# ring by 0.46 LSB between the lock code run and the pair
-STEP = 2e-12
+# ring by 0.46 LSB between the lock code run and the pair; 62 steps a cycle
+# at N*fref, since at 5 ps trap went to nan at the clock gate's first edge
+# after the ring's kick (ff_cold)
+STEP = 4e-12
+# the default chgtol of 10 fC hides the charge of a 0.15 fF node from the
+# step control
+CHARGE_TOLERANCE = ".option chgtol=1e-16"
 T_CODE = 16e-9
 SEARCH_CODE = 64
 BAND_TRIES = 6
@@ -112,6 +121,8 @@ class BenchError(RuntimeError):
 
 # simulator runs still going, stopped when the bench fails so that it ends at once
 RUNNING = set()
+# CPU minutes of each simulator run, by deck name
+DECK_MINUTES = {}
 
 
 def log(message):
@@ -256,13 +267,23 @@ def tie(name, level):
 def start_at(levels):
     """.ic line for nets whose driven level at time zero is known, as fractions of vdd.
 
-    Under uic a net without .ic starts at 0 V. A supply that starts there
-    ramps with the first step and kicks every capacitor hung on it (the
-    pump's Cz threw its matching loop off for tens of nanoseconds).
+    The operating point holds these nets at their drivers' own levels, so
+    the lines only guide it.
     """
     if not levels or any(level not in (0, 1) for level in levels.values()):
         raise BenchError(f"start levels must be 0 or 1 of vdd: {levels}")
     return ".ic " + " ".join(f"v({net})={{{level}*vdd}}" for net, level in levels.items())
+
+
+def operating_point_deck(lines):
+    """Deck text with the .ic lines left out, so that the transient starts from its operating point.
+
+    The drivers set the start levels anyway. Held by .ic, the transient's
+    operating point of the pump deck failed at ff_cold, where the op
+    analysis of the same deck solved at once.
+    """
+    text = "\n".join(lines).splitlines()
+    return "\n".join(line for line in text if not line.lower().startswith(".ic ")) + "\n"
 
 
 def common_lines(env):
@@ -272,6 +293,7 @@ def common_lines(env):
         f".include {ROOT / 'spice/vco.sp'}",
         f".include {ROOT / 'spice/divider.sp'}",
         f".include {ROOT / 'spice/farin_analog.sp'}",
+        CHARGE_TOLERANCE,
         "Vdd vdd 0 {vdd}",
         "Vddl vddl 0 {vdd}",
         start_at({"vdd": 1, "vddl": 1}),
@@ -288,12 +310,10 @@ def static_ties(band, n, ports=None, gain=PUMP_GAIN):
     return lines
 
 
-KICKED = {"xpll.xvco.p1": "{vdd}", "xpll.xvco.n1": "0", "xpll.xvco.p3": "0", "xpll.xvco.n3": "{vdd}"}
-
-
 def ring_kick():
-    # asymmetric start so the ring leaves its metastable state
-    return [".ic " + " ".join(f"v({node})={value}" for node, value in KICKED.items())]
+    # the operating point holds the ring still, so a pulse into one output
+    # starts it, as in the ring bench
+    return ["Ikick 0 xpll.outp pwl(0 0 50p 0 60p 20u 80p 20u 90p 0)"]
 
 
 def run_spice(deck, data=True):
@@ -304,9 +324,14 @@ def run_spice(deck, data=True):
                                        stdout=handle, stderr=subprocess.STDOUT)
             RUNNING.add(process)
             try:
-                returncode = process.wait()
+                # waited by pid for the run's own CPU time
+                _, status, usage = os.wait4(process.pid, 0)
+                returncode = process.returncode = os.waitstatus_to_exitcode(status)
             finally:
                 RUNNING.discard(process)
+    minutes = (usage.ru_utime + usage.ru_stime) / 60
+    DECK_MINUTES[deck.stem] = minutes
+    log(f"{deck.name}: {minutes:.2f} CPU minutes")
     text = log_path.read_text(errors="replace")
     if returncode != 0:
         raise BenchError(f"ngspice failed on {deck.name}: exit {returncode}")
@@ -316,6 +341,18 @@ def run_spice(deck, data=True):
     if "singular matrix" in homotopy_cleared(text):
         raise BenchError(f"ngspice reported 'singular matrix' in {log_path.name}")
     return deck.with_suffix(".dat") if data else None
+
+
+def minutes_by_run(deck_minutes):
+    """CPU minutes summed over decks of one kind, named by their stem less its index or code."""
+    totals = {}
+    for stem, minutes in deck_minutes.items():
+        if not (isinstance(minutes, float) and math.isfinite(minutes) and minutes >= 0):
+            raise BenchError(f"{stem}: CPU minutes {minutes!r}")
+        kind = re.sub(r"(_b\d+_c\d+|_plus2|_late|_early|\d+)$", "", stem)
+        kind = re.sub(r"skew[pm]$", "skew", kind)
+        totals[kind] = totals.get(kind, 0.0) + minutes
+    return totals
 
 
 def homotopy_cleared(text):
@@ -337,14 +374,13 @@ def homotopy_cleared(text):
 def bias_point(env, band, code, name, ports, gain=PUMP_GAIN):
     """Node voltages of the bias, DAC, idle pump and still ring at a static code.
 
-    The dynamic logic of the whole top has no DC solution, so the loop
-    decks start with uic from these voltages instead of an operating point.
     The subcircuit keeps the parent's instance and net names.
     """
     deck = env["dir"] / f"{name}.cir"
     table = deck.with_suffix(".txt")
     gain_pins = " g0 g1 g2" if "g0" in ports else ""
     lines = [f"bias point at code {code}"] + common_lines(env)[:3] + [
+        CHARGE_TOLERANCE,
         ".subckt bias_point vdd vss ref fast slow trim0 trim1 trim2 n0 n1 n2 n3 n4" + gain_pins,
         "+ d0 d1 d2 d3 d4 d5 d6 pump_en guard vc",
         "Xbias vdd vss vbn vbp vref bias",
@@ -386,7 +422,7 @@ def bias_point(env, band, code, name, ports, gain=PUMP_GAIN):
         if len(fields) != 2:
             continue
         node = fields[0].strip()
-        if (node == "vc" or node.startswith("xpll.")) and node not in KICKED \
+        if (node == "vc" or node.startswith("xpll.")) \
                 and not node.startswith(("xpll.xup_low.", "xpll.xdn_low.")):
             voltages[node] = float(fields[1])
     if not {"vc", "xpll.vref", "xpll.vbp", "xpll.vbn", "xpll.xpump.vx"} <= set(voltages):
@@ -411,7 +447,7 @@ def initial_lines(voltages, keep=None):
     return lines
 
 
-def run_lines(signals, step, t_stop, path, uic=False):
+def run_lines(signals, step, t_stop, path):
     return [
         ".control",
         # ngspice cuts trtol from 7 to 1 in every deck with an XSPICE device,
@@ -419,7 +455,7 @@ def run_lines(signals, step, t_stop, path, uic=False):
         # than the lock code run and ran them at 3 to 7 times the steps
         "set xtrtol=7",
         "save " + " ".join(signals),
-        f"tran {step:.3e} {t_stop:.6e} 0 {step:.3e}" + (" uic" if uic else ""),
+        f"tran {step:.3e} {t_stop:.6e} 0 {step:.3e}",
         f"wrdata {path.with_suffix('.dat')} " + " ".join(signals),
         "quit",
         ".endc",
@@ -427,15 +463,17 @@ def run_lines(signals, step, t_stop, path, uic=False):
     ]
 
 
-def top_and_run(voltages, signals, step, t_stop, path, ports, probed=False):
-    """The analog top with its tile load, its start state and the transient."""
+def top_and_run(signals, step, t_stop, path, ports, probed=False):
+    """The analog top with its tile load, the ring's kick and the transient from the operating point."""
     if probed:
         top = [instance_line("Xpll", ports, "farin_probed", ["pump_out"]),
                "Vpump_meter pump_out vc 0"]
     else:
         top = [instance_line("Xpll", ports, "farin_analog")]
-    return top + ["Cload clk_out 0 20f"] + ring_kick() + initial_lines(voltages) \
-        + run_lines(signals, step, t_stop, path, uic=True)
+    # the dynamic nodes of the divider and PFD hold by leakage alone with
+    # the ring still, and 100 pS a node gives the operating point a path
+    return top + ["Cload clk_out 0 20f"] + ring_kick() + [".option rshunt=1e10"] \
+        + run_lines(signals, step, t_stop, path)
 
 
 def read_signals(path, signals, t_stop):
@@ -449,22 +487,21 @@ def read_signals(path, signals, t_stop):
 
 # lock band and code
 
-def code_deck(env, band, code, path, voltages, ports):
+def code_deck(env, band, code, path, ports):
     lines = [f"lock band code {code} band {band}"] + common_lines(env) + static_ties(band, N_DIV, ports)
     lines.append("* static code and idle proportional path")
     for bit, level in code_bits(code).items():
         lines.append(tie(bit, level))
     for name, level in {"pump_en": 0, "guard": 0, "gate_en": 1, "ref": 0}.items():
         lines.append(tie(name, level))
-    lines += top_and_run(voltages, ["v(xpll.ring_clk)", "v(vc)"], STEP, T_CODE, path, ports)
-    path.write_text("\n".join(lines) + "\n")
+    lines += top_and_run(["v(xpll.ring_clk)", "v(vc)"], STEP, T_CODE, path, ports)
+    path.write_text(operating_point_deck(lines))
 
 
 def ring_frequency(env, band, code, ports):
     """Frequency and mean vc of the whole top's ring at a static code, pump off."""
     deck = env["dir"] / f"code_b{band}_c{code}.cir"
-    voltages = bias_point(env, band, code, f"bias_b{band}_c{code}", ports)
-    code_deck(env, band, code, deck, voltages, ports)
+    code_deck(env, band, code, deck, ports)
     time_axis, values = measure.read_wrdata(run_spice(deck))
     if time_axis[-1] < T_CODE * 0.999:
         raise BenchError(f"{deck.name} stopped at {time_axis[-1]:.3e} s")
@@ -737,28 +774,28 @@ def logic_lines(vvp, t_enable, ports, levels):
     return lines
 
 
-def logic_deck(env, band, code, vvp, ref_delay, t_stop, path, signals, voltages, ports, probed=False):
+def logic_deck(env, band, code, vvp, ref_delay, t_stop, path, signals, ports, probed=False):
     """The top with the logic's top in d_cosim driving every register pin."""
     lines = [f"closed loop band {band} with the logic"] + common_lines(env)
     if probed:
         lines += probed_top("farin_probed", ports)
     lines += reference_lines(ref_delay) + logic_lines(vvp, T_ENABLE - LOGIC_LEAD, ports, preset_levels(band, code))
-    lines += top_and_run(voltages, signals, STEP, t_stop, path, ports, probed)
-    path.write_text("\n".join(lines) + "\n")
+    lines += top_and_run(signals, STEP, t_stop, path, ports, probed)
+    path.write_text(operating_point_deck(lines))
 
 
-def loop_deck(env, band, code, vvp, ref_delay, t_stop, path, signals, voltages, ports,
+def loop_deck(env, band, code, vvp, ref_delay, t_stop, path, signals, ports,
               guard=0, probed=False):
     lines = [f"closed loop band {band}"] + common_lines(env) + static_ties(band, N_DIV, ports)
     if probed:
         lines += probed_top("farin_probed", ports)
     lines += reference_lines(ref_delay) + integral_lines(vvp, T_ENABLE, guard, code=code)
     lines.append(tie("gate_en", 1))
-    lines += top_and_run(voltages, signals, STEP, t_stop, path, ports, probed)
-    path.write_text("\n".join(lines) + "\n")
+    lines += top_and_run(signals, STEP, t_stop, path, ports, probed)
+    path.write_text(operating_point_deck(lines))
 
 
-def first_reference_delay(env, band, code, vvp, voltages, ports, guard, phase, with_logic=False):
+def first_reference_delay(env, band, code, vvp, ports, guard, phase, with_logic=False):
     """Source delays that put the first reference edge after the enable
     phase ahead of its feedback edge, and the time of that feedback edge.
 
@@ -774,9 +811,9 @@ def first_reference_delay(env, band, code, vvp, voltages, ports, guard, phase, w
     signals = ["v(ref)", "v(fb)"]
     if with_logic:
         signals.append("v(pump_en)")
-        logic_deck(env, band, code, vvp, trial, t_stop, deck, signals, voltages, ports)
+        logic_deck(env, band, code, vvp, trial, t_stop, deck, signals, ports)
     else:
-        loop_deck(env, band, code, vvp, trial, t_stop, deck, signals, voltages, ports, guard)
+        loop_deck(env, band, code, vvp, trial, t_stop, deck, signals, ports, guard)
     values, time_axis = read_signals(run_spice(deck), signals, t_stop)
     level = env["vdd"] / 2
     if with_logic:
@@ -784,7 +821,6 @@ def first_reference_delay(env, band, code, vvp, voltages, ports, guard, phase, w
             "after the loop enable")
     ref_edges = measure.crossings(time_axis, values["v(ref)"], level, rising=True)
     fb_edges = measure.crossings(time_axis, values["v(fb)"], level, rising=True)
-    # uic starts the buffer from zero, so skip its power-up edge
     ref_lag = ref_edges[ref_edges > trial / 2][0] - (trial + 10e-12)
     if not 0 < ref_lag < 100e-12:
         raise BenchError(f"reference buffer delay {ref_lag:.3e} s is not plausible")
@@ -805,8 +841,8 @@ def pair_stop(first_edge):
 def pump_enable_delay(time_axis, pump_en, level):
     """Time from the loop enable to pump_en's rise, which must come once and within 60 ps.
 
-    The first nanosecond is left out: under uic the pin rose to about 0.42 V
-    for 15 ps at tt, as the supplies kicked the top's internal nodes.
+    The first nanosecond, where the ring is kicked and the bridges take the
+    pins over from their masks, is left out.
     """
     after_start = time_axis >= START_KICK
     rises = measure.crossings(time_axis[after_start], pump_en[after_start], level, rising=True)
@@ -839,7 +875,7 @@ def admittance(env, band, code, ports, with_ring):
                   "Xbuffer vdd vss outp outn ring_clk vco_buffer"]
     inner += [pump_instance(ports), "Xdac vdd vss d0 d1 d2 d3 d4 d5 d6 vref vc dac",
               "Xup_low vss vdd vdd up INVx1_ASAP7_75t_R", "Xdn_low vss vdd vdd dn INVx1_ASAP7_75t_R"]
-    lines = [f"vc admittance at code {code}"] + common_lines(env)[:3] + [
+    lines = [f"vc admittance at code {code}"] + common_lines(env)[:3] + [CHARGE_TOLERANCE,
         f".subckt vc_load vdd vss fast slow trim0 trim1 trim2 n0 n1 n2 n3 n4{gain} d0 d1 d2 d3 d4 d5 d6 pump_en guard vc",
     ] + inner + [".ends vc_load", "Vdd vdd 0 {vdd}", "Vddl vddl 0 {vdd}"] + static_ties(band, N_DIV, ports)
     for bit, level in code_bits(code).items():
@@ -889,8 +925,9 @@ def divider_delay(env):
         tie("ref", 0),
         "Xpfd vdd 0 ref fb up dn pfd",
         "Xbbpd vdd 0 ref fb q bbpd",
-    ] + run_lines(["v(clk)", "v(fb)"], STEP, t_stop, deck, uic=True)
-    deck.write_text("\n".join(lines) + "\n")
+        ".option rshunt=1e10",
+    ] + run_lines(["v(clk)", "v(fb)"], STEP, t_stop, deck)
+    deck.write_text(operating_point_deck(lines))
     values, time_axis = read_signals(run_spice(deck), ["v(clk)", "v(fb)"], t_stop)
     level = env["vdd"] / 2
     clock = measure.crossings(time_axis, values["v(clk)"], level, rising=True)
@@ -906,14 +943,14 @@ def divider_delay(env):
 
 
 def pump_side(env, band, code, ports, gain=PUMP_GAIN):
-    """Bias point at code, the pump's charge from it, and vc two codes up, at pump gain code gain."""
+    """Bias point at code, the pump's charge at code, and vc two codes up, at pump gain code gain."""
     base = bias_point(env, band, code, "bias_lock", ports, gain)
-    charge = pump_charge(env, band, code, ports, base, gain)
+    charge = pump_charge(env, band, code, ports, gain)
     vc_up = bias_point(env, band, code + 2, "bias_lock_plus2", ports, gain)["vc"]
     return base, charge, vc_up
 
 
-def pump_charge(env, band, code, ports, voltages, gain=PUMP_GAIN):
+def pump_charge(env, band, code, ports, gain=PUMP_GAIN):
     """Pump charge a cycle into vc at the skews of PUMP_SKEWS, guard asserted."""
     signals = ["v(ref)", "v(fb)", "i(vpump_meter)"]
     t_stop = (PUMP_CYCLES + 0.5) * PERIOD
@@ -937,8 +974,9 @@ def pump_charge(env, band, code, ports, voltages, gain=PUMP_GAIN):
             lines.append(tie(net, level))
         lines += [instance_line("Xpll", ports, "farin_pump", ["pump_out"]),
                   "Vpump_meter pump_out vc 0", "Rclk_out clk_out 0 1meg"]
-        lines += initial_lines(voltages, keep=transistor_node) + run_lines(signals, STEP, t_stop, deck, uic=True)
-        deck.write_text("\n".join(lines) + "\n")
+        # the PFD's dynamic nodes hold by leakage alone before the first edges
+        lines += [".option rshunt=1e10"] + run_lines(signals, STEP, t_stop, deck)
+        deck.write_text(operating_point_deck(lines))
         values, time_axis = read_signals(run_spice(deck), signals, t_stop)
         ref = measure.crossings(time_axis, values["v(ref)"], env["vdd"] / 2, rising=True)
         # the pump's inner nodes take about six cycles of pulses to settle
@@ -1093,12 +1131,11 @@ def whole_loop(env, ports):
     preset = int(round(start_code * (1 << FRACTION_BITS)))
     vvp = compile_integral(env, preset, KI, "loop_integral")
 
-    voltages = bias_point(env, band, preset >> FRACTION_BITS, "bias_start", ports)
-    ref_delay = first_reference_delay(env, band, preset >> FRACTION_BITS, vvp, voltages, ports, 1, [PHASE_START])[0][0]
+    ref_delay = first_reference_delay(env, band, preset >> FRACTION_BITS, vvp, ports, 1, [PHASE_START])[0][0]
     t_stop = T_ENABLE + T_RUN
     deck = env["dir"] / "loop.cir"
     signals = ["v(ref)", "v(fb)", "v(clk_out)", "v(vc)", "i(vdd)"]
-    loop_deck(env, band, preset >> FRACTION_BITS, vvp, ref_delay, t_stop, deck, signals, voltages, ports, guard=1)
+    loop_deck(env, band, preset >> FRACTION_BITS, vvp, ref_delay, t_stop, deck, signals, ports, guard=1)
     values, time_axis = read_signals(run_spice(deck), signals, t_stop)
 
     vdd = env["vdd"]
@@ -1233,8 +1270,7 @@ def two_run(env, ports):
     # transistor pair, started beside the settling runs when workers allow
     preset_pair = int(round(lock_code * (1 << FRACTION_BITS)))
     vvp_pair = compile_logic(env, preset_pair, band, table_counts(frequencies[32]), "pair_logic")
-    pair_state = bias_point(env, band, preset_pair >> FRACTION_BITS, "bias_pair", ports)
-    delays, first_edge = first_reference_delay(env, band, preset_pair >> FRACTION_BITS, vvp_pair, pair_state, ports, 1,
+    delays, first_edge = first_reference_delay(env, band, preset_pair >> FRACTION_BITS, vvp_pair, ports, 1,
                                                [PAIR_SKEW, -PAIR_SKEW], with_logic=True)
     t_pair = pair_stop(first_edge)
     pair_signals = ["v(ref)", "v(fb)", "v(xpll.ring_clk)", "v(q)", "i(vdd)", "i(vpump_meter)"]
@@ -1243,7 +1279,7 @@ def two_run(env, ports):
         name, ref_delay = item
         deck = env["dir"] / f"pair_{name}.cir"
         logic_deck(env, band, preset_pair >> FRACTION_BITS, vvp_pair, ref_delay, t_pair, deck, pair_signals,
-                   pair_state, ports, probed=True)
+                   ports, probed=True)
         return read_signals(run_spice(deck), pair_signals, t_pair)
 
     pair_items = [("late", delays[0]), ("early", delays[1])]
@@ -1490,6 +1526,8 @@ def main():
     for name, (value, run) in figures.items():
         print(f"{name} = {value}")
         log(f"{name} {run}")
+    for kind, minutes in sorted(minutes_by_run(DECK_MINUTES).items()):
+        log(f"cpu minutes of the {kind} runs: {minutes:.2f}")
     print(f"cpu_minutes = {cpu_minutes():.2f}")
     print(f"wall_minutes = {(time.time() - started) / 60:.2f}")
 

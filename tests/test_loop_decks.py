@@ -1,4 +1,6 @@
+import contextlib
 import importlib.util
+import os
 import re
 from pathlib import Path
 
@@ -169,7 +171,8 @@ def pulses(time, edges, width, high=0.7):
 
 def pair_waves(errors, charge_sign=1.0, count=16):
     period = loop.PERIOD
-    time = np.arange(0, loop.T_ENABLE + 12.5 * period, 1e-12)
+    # samples half a picosecond off the edges, so that no edge falls on a sample by rounding
+    time = np.arange(0, loop.T_ENABLE + 12.5 * period, 1e-12) + 0.5e-12
     ref = loop.T_ENABLE + 1e-9 + period * np.arange(12)
     fb = ref + np.resize(errors, ref.size)
     fb = np.concatenate(([fb[0] - period], fb, [fb[-1] + period]))
@@ -306,13 +309,22 @@ def check_masks(lines):
     return levels
 
 
-def test_loop_deck_starts_every_driven_net(tmp_path):
+def mask_levels(text):
+    """Level that each masked bridge net holds until its bridge takes over."""
+    return {net: int(level) for net, level in re.findall(r"^Bmask_(\w+) \w+ 0 v=\{(\d)\*vdd\}", text, re.MULTILINE)}
+
+
+def test_loop_deck_drives_every_start_level(tmp_path):
     ports = loop.top_ports()
     deck = tmp_path / "pair_late.cir"
-    loop.loop_deck(ENV, 11, 61, tmp_path / "pair.vvp", 1e-9, 60e-9, deck, ["v(ref)"], {"vc": 0.5}, ports,
+    loop.loop_deck(ENV, 11, 61, tmp_path / "pair.vvp", 1e-9, 60e-9, deck, ["v(ref)"], ports,
                    guard=1, probed=True)
-    levels = check_start_state(deck.read_text())
-    assert (levels["ref"], levels["pump_en"], levels["guard"], levels["d6"], levels["d0"]) == (0, 0, 1, 0, 1)
+    text = deck.read_text()
+    check_operating_point_start(text)
+    assert tied(text.splitlines())["guard"] == 1
+    levels = mask_levels(text)
+    assert (levels["db6"], levels["db0"]) == (0, 1)
+    assert "Vref ref_source 0 pulse(0 {vdd} " in text
 
 
 def test_settling_deck_starts_every_driven_net(tmp_path):
@@ -388,12 +400,13 @@ def test_logic_lines_need_every_pin():
 def test_logic_deck_ties_nothing_the_logic_drives(tmp_path):
     ports = loop.top_ports()
     deck = tmp_path / "pair_late.cir"
-    loop.logic_deck(ENV, 11, 61, tmp_path / "pair.vvp", 1e-9, 60e-9, deck, ["v(ref)"], {"vc": 0.5}, ports,
+    loop.logic_deck(ENV, 11, 61, tmp_path / "pair.vvp", 1e-9, 60e-9, deck, ["v(ref)"], ports,
                     probed=True)
     text = deck.read_text()
-    levels = check_start_state(text)
+    check_operating_point_start(text)
     assert tied(text.splitlines()) == {}
-    assert (levels["ref"], levels["pump_en"], levels["guard"], levels["d6"], levels["fast"]) == (0, 0, 1, 0, 1)
+    levels = mask_levels(text)
+    assert (levels["b_pump_en"], levels["b_guard"], levels["b_d6"], levels["b_fast"]) == (0, 1, 0, 1)
     # the run edge leads the enable by the logic's extra delay
     run = next(line for line in text.splitlines() if line.startswith("Vrun"))
     assert f"{loop.T_ENABLE - loop.LOGIC_LEAD:.6e}" in run
@@ -510,3 +523,86 @@ def test_static_ties_take_the_gain_code():
     assert (levels["g2"], levels["g1"], levels["g0"]) == (1, 1, 0)
     levels = tied(loop.static_ties(11, 16, ports, 1))
     assert (levels["g2"], levels["g1"], levels["g0"]) == (0, 0, 1)
+
+
+def check_operating_point_start(text):
+    """The deck runs from its operating point with chgtol set and the ring kicked once."""
+    assert ".option chgtol=1e-16" in text.splitlines()
+    assert not [line for line in text.splitlines() if line.lower().startswith(".ic")]
+    tran = [line for line in text.splitlines() if line.startswith("tran ")]
+    assert len(tran) == 1 and "uic" not in tran[0]
+    assert "xvco" not in text
+    kicks = [line for line in text.splitlines() if line.startswith("Ikick")]
+    assert kicks == ["Ikick 0 xpll.outp pwl(0 0 50p 0 60p 20u 80p 20u 90p 0)"]
+
+
+def test_top_decks_start_from_an_operating_point(tmp_path):
+    ports = loop.top_ports()
+    code = tmp_path / "code.cir"
+    loop.code_deck(ENV, 11, 61, code, ports)
+    check_operating_point_start(code.read_text())
+    for builder in (loop.loop_deck, loop.logic_deck):
+        deck = tmp_path / "pair.cir"
+        builder(ENV, 11, 61, tmp_path / "pair.vvp", 1e-9, 60e-9, deck, ["v(ref)"], ports, probed=True)
+        check_operating_point_start(deck.read_text())
+    # the same check must catch a deck under uic or without chgtol
+    text = code.read_text()
+    step = f" 0 {loop.STEP:.3e}\n"
+    for garbled in (text.replace(step, step[:-1] + " uic\n"), text.replace(".option chgtol=1e-16\n", ""),
+                    text.replace("Cload", ".ic v(xpll.vbn)=0.3\nCload")):
+        assert garbled != text
+        with pytest.raises(AssertionError):
+            check_operating_point_start(garbled)
+
+
+def fake_ngspice(tmp_path, monkeypatch, text, status):
+    """An ngspice on PATH that prints text and exits with status."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    (folder / "out.txt").write_text(text)
+    script.write_text(f"#!/bin/sh\ncat {folder / 'out.txt'}\nexit {status}\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    monkeypatch.setattr(loop.slots, "slot", contextlib.nullcontext)
+
+
+def test_run_spice_reads_the_exit_and_the_log(tmp_path, monkeypatch, capsys):
+    deck = tmp_path / "code.cir"
+    deck.write_text("deck\n")
+    fake_ngspice(tmp_path, monkeypatch, "No. of Data Rows : 10\n", 0)
+    assert loop.run_spice(deck) == tmp_path / "code.dat"
+    assert "code.cir: 0.00 CPU minutes" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text, status", [
+    ("No. of Data Rows : 10\n", 1),
+    ("doAnalyses: TRAN:  Timestep too small; trouble with node \"vddl#branch\"\n", 0),
+    ("Error: no such vector v(fb)\n", 0),
+    ("Warning: singular matrix:  check node xpll.xpfd.a\n", 0),
+])
+def test_run_spice_fails_on_a_stop(tmp_path, monkeypatch, text, status):
+    deck = tmp_path / "code.cir"
+    deck.write_text("deck\n")
+    fake_ngspice(tmp_path, monkeypatch, text, status)
+    with pytest.raises(loop.BenchError):
+        loop.run_spice(deck)
+
+
+def test_minutes_by_run_sums_each_kind():
+    totals = loop.minutes_by_run({
+        "code_b15_c36": 1.0, "code_b15_c37": 2.0, "pump_skewp40": 0.5, "pump_skewm40": 0.25, "pump_skew0": 0.125,
+        "pair_late": 3.0, "pair_early": 4.0, "loop_start": 1.5, "settling_trial1": 1.0, "settling_trial12": 2.0,
+        "settling": 5.0, "bias_lock": 0.1, "bias_lock_plus2": 0.2})
+    assert totals == pytest.approx({"code": 3.0, "pump_skew": 0.875, "pair": 7.0, "loop_start": 1.5,
+                                    "settling_trial": 3.0, "settling": 5.0, "bias_lock": 0.3})
+    for garbled in (float("nan"), -1.0, None):
+        with pytest.raises(loop.BenchError):
+            loop.minutes_by_run({"pair_late": garbled})
+
+
+def test_operating_point_deck_drops_every_start_level():
+    lines = ["title", loop.tie("fast", 1), ".IC v(x)=0", "Cload clk_out 0 20f", "tran 4p 1n 0 4p"]
+    text = loop.operating_point_deck(lines)
+    assert text == "title\nVtie_fast fast_source 0 {1*vdd}\nRtie_fast fast_source fast {1k*rscale}\n" \
+        "Cload clk_out 0 20f\ntran 4p 1n 0 4p\n"
