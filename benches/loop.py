@@ -13,6 +13,7 @@ import importlib.util
 import math
 import os
 import pathlib
+import re
 import resource
 import subprocess
 import sys
@@ -24,7 +25,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from farin import measure, slots  # noqa: E402
-from model import edge_loop  # noqa: E402
+from model import edge_loop, gain  # noqa: E402
 
 # the ring bench by path, since benches/ also holds a module named model
 _spec = importlib.util.spec_from_file_location("ring_bench", ROOT / "benches" / "ring.py")
@@ -36,6 +37,7 @@ PERIOD = 1 / FREF
 N_DIV = 16
 F_TARGET = N_DIV * FREF
 FRACTION_BITS = 12
+# gain code of the pump charge runs; the settling run and the pair take the logic's
 PUMP_GAIN = 4
 LOCK_CYCLES = 32
 # three workers, so both pair runs go beside the settling runs; the machine's
@@ -63,9 +65,13 @@ SETTLE_ENABLE = 40e-9
 SETTLE_CODE_STEP = -0.15
 STEP_LIMIT = 0.2
 SETTLE_BAND = 15e-12
-SETTLE_WITHIN = 150e-9
-LIMIT_CYCLE = 10e-12
-GEARS = range(4, 11)
+# the settling run lasts the model's settling time from the worst start the
+# trials may leave, a quarter more for the model's 20 % agreement, and the
+# judged cycles; the model runs MODEL_CYCLES and must hold the band at its end
+STEP_STARTS = (-0.2, -0.15, -0.1, -0.05, 0.0, 0.05, 0.1, 0.15, 0.2)
+SETTLE_MARGIN = 0.25
+MODEL_CYCLES = 3000
+MAX_SETTLE_CYCLES = 1000
 FIT_CODES = (-3, 0, 1, 4)
 EDGE_GAIN = 35.0
 REFERENCE_LAG = 15e-12
@@ -82,11 +88,6 @@ PAIR_SKEW = 40e-12
 MIN_CYCLES = 10
 # room for the drift of the held code and the skew after the last judged edge
 PAIR_MARGIN = 0.5e-9
-TRACKING_KI = 12
-# a band table count is the ring's frequency in 10 MHz, and the slope that
-# gives the pump gain above at the logic's default gain target of 35
-TABLE_UNIT_HZ = 10e6
-GAIN_TARGET = 35
 # the logic's pump_en passes d_cosim, a bridge and two inverters, about 40 ps
 # more than the enable's one inverter, so its run edge is that much earlier
 LOGIC_LEAD = 40e-12
@@ -610,25 +611,42 @@ def compile_integral(env, preset, ki, name):
     return vvp
 
 
-def table_counts(f_low):
-    """Band table counts at codes 32 and 96 for the pair's preset.
-
-    The count at code 32 is the ring's; the one at 96 is set so that the
-    logic's gain rule picks PUMP_GAIN, the gain every pump run here uses.
-    """
-    if not f_low > 0:
-        raise BenchError(f"no ring frequency at code 32 ({f_low})")
-    low = int(round(f_low / TABLE_UNIT_HZ))
-    slope = int(round(GAIN_TARGET * 7 / (3 + PUMP_GAIN)))
-    if not 0 < low < low + slope < 2048:
-        raise BenchError(f"table counts {low} and {low + slope} do not fit 11 bits")
-    return low, low + slope
+def table_counts(f_low, f_high):
+    """Band table counts of the ring at codes 32 and 96, and the pump gain the logic takes from them."""
+    try:
+        table = gain.ring_gain(f_low, f_high, FREF)
+    except gain.GainError as error:
+        raise BenchError(f"band table: {error}") from error
+    return table["counts"], table["gain"]
 
 
-def compile_logic(env, preset, band, counts, name):
+def logic_settings():
+    """The register block's reset gear schedule (gear 0 first), last gear and lock count."""
+    path = ROOT / "rtl/register_block.sv"
+    text = path.read_text()
+    schedule = re.search(r"SCHEDULE_RESET\s*=\s*\{([^}]*)\}", text)
+    last = re.search(r"last_gear\s*<=\s*3'd(\d+)\s*;", text)
+    changes = re.search(r"lock_changes\s*<=\s*8'd(\d+)\s*;", text)
+    if not (schedule and last and changes):
+        raise BenchError(f"{path.name} lacks the gear schedule, last gear or lock count's reset")
+    gears = re.findall(r"8'h([0-9a-fA-F]{2})", schedule.group(1))
+    if len(gears) != 8 or len(schedule.group(1).split(",")) != 8:
+        raise BenchError(f"{path.name}: the schedule's reset holds {len(gears)} gear bytes, not 8")
+    settings = {"schedule": tuple(int(byte, 16) for byte in reversed(gears)),
+                "last_gear": int(last.group(1)), "lock_changes": int(changes.group(1))}
+    if not 0 <= settings["last_gear"] <= 7:
+        raise BenchError(f"{path.name}: last gear {settings['last_gear']} is not a gear")
+    return settings
+
+
+def tracking_ki(settings):
+    return settings["schedule"][settings["last_gear"]] & 15
+
+
+def compile_logic(env, preset, band, counts, gain_code, name, hold=False):
     vvp = env["dir"] / f"{name}.vvp"
-    parameters = {"PRESET": preset, "BAND": band, "KI": TRACKING_KI, "N": N_DIV, "GAIN": PUMP_GAIN,
-                  "LOW_COUNT": counts[0], "HIGH_COUNT": counts[1]}
+    parameters = {"PRESET": preset, "BAND": band, "KI": tracking_ki(logic_settings()), "N": N_DIV,
+                  "GAIN": gain_code, "LOW_COUNT": counts[0], "HIGH_COUNT": counts[1], "HOLD": int(hold)}
     command = ["iverilog", "-g2012", "-s", "loop_logic", "-o", str(vvp)] \
         + [f"-Ploop_logic.{key}={value}" for key, value in parameters.items()] \
         + [str(ROOT / "benches/loop_logic.sv")] + sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
@@ -695,17 +713,24 @@ def logic_pins():
             + [f"g{bit}" for bit in reversed(range(3))] + ["pump_en", "guard", "gate_en"])
 
 
-def preset_levels(band, code):
+def preset_levels(band, code, gain_code):
     """Levels of the logic's pins in its tracking state, from the reset's release."""
-    return {**code_bits(code), **band_bits(band), **divider_bits(N_DIV), **gain_bits(PUMP_GAIN),
+    return {**code_bits(code), **band_bits(band), **divider_bits(N_DIV), **gain_bits(gain_code),
             "pump_en": 0, "guard": 1, "gate_en": 1}
 
 
-def logic_lines(vvp, t_enable, ports, levels):
+def hold_levels(code, gain_code):
+    """Levels of the pins the logic drives in the settling run, held at acquisition's start."""
+    return {**code_bits(code), **gain_bits(gain_code), "pump_en": 1, "guard": 0}
+
+
+def logic_lines(vvp, t_enable, ports, levels, driven=None, inputs=LOGIC_INPUTS):
+    """The logic's top in d_cosim, driving the pins in driven (every pin by default) from their levels."""
     pins = logic_pins()
-    if set(levels) != set(pins):
-        raise BenchError("the preset levels do not name exactly the logic's pins")
-    missing = [pin for pin in pins if pin not in ports]
+    driven = pins if driven is None else [pin for pin in pins if pin in driven]
+    if set(levels) != set(driven) or not driven:
+        raise BenchError("the preset levels do not name exactly the pins the logic drives")
+    missing = [pin for pin in driven if pin not in ports]
     if missing:
         raise BenchError("the top lacks pins the logic drives: " + ", ".join(missing))
     lines = [
@@ -716,17 +741,17 @@ def logic_lines(vvp, t_enable, ports, levels):
         "* power-on reset, whose release also makes d_cosim publish the preset",
         "Vreset reset_n 0 pulse(0 {vdd} 20p 1p 1p 1 2)",
         "* logic's top in its tracking state",
-        "Ainputs [" + " ".join(LOGIC_INPUTS) + "] [" + " ".join(f"l_{index}" for index in range(len(LOGIC_INPUTS)))
+        "Ainputs [" + " ".join(inputs) + "] [" + " ".join(f"l_{index}" for index in range(len(inputs)))
         + "] bridge_in",
         ".model bridge_in adc_bridge in_low={vdd*0.5} in_high={vdd*0.5} rise_delay=1e-12 fall_delay=1e-12",
-        "Alogic [" + " ".join(f"l_{index}" for index in range(len(LOGIC_INPUTS))) + "] ["
+        "Alogic [" + " ".join(f"l_{index}" for index in range(len(inputs))) + "] ["
         + " ".join(f"l_{pin}" for pin in pins) + "] logic_rtl",
         f".model logic_rtl d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay=10p",
-        "Aoutputs [" + " ".join(f"l_{pin}" for pin in pins) + "] [" + " ".join(f"r_b_{pin}" for pin in pins)
+        "Aoutputs [" + " ".join(f"l_{pin}" for pin in driven) + "] [" + " ".join(f"r_b_{pin}" for pin in driven)
         + "] bridge_out",
         ".model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p",
     ]
-    for pin in pins:
+    for pin in driven:
         level = levels[pin]
         lines += [
             masked_bridge(f"b_{pin}", level),
@@ -737,12 +762,12 @@ def logic_lines(vvp, t_enable, ports, levels):
     return lines
 
 
-def logic_deck(env, band, code, vvp, ref_delay, t_stop, path, signals, voltages, ports, probed=False):
+def logic_deck(env, band, code, vvp, ref_delay, t_stop, path, signals, voltages, ports, probed=False, *, gain_code):
     """The top with the logic's top in d_cosim driving every register pin."""
     lines = [f"closed loop band {band} with the logic"] + common_lines(env)
     if probed:
         lines += probed_top("farin_probed", ports)
-    lines += reference_lines(ref_delay) + logic_lines(vvp, T_ENABLE - LOGIC_LEAD, ports, preset_levels(band, code))
+    lines += reference_lines(ref_delay) + logic_lines(vvp, T_ENABLE - LOGIC_LEAD, ports, preset_levels(band, code, gain_code))
     lines += top_and_run(voltages, signals, STEP, t_stop, path, ports, probed)
     path.write_text("\n".join(lines) + "\n")
 
@@ -758,7 +783,7 @@ def loop_deck(env, band, code, vvp, ref_delay, t_stop, path, signals, voltages, 
     path.write_text("\n".join(lines) + "\n")
 
 
-def first_reference_delay(env, band, code, vvp, voltages, ports, guard, phase, with_logic=False):
+def first_reference_delay(env, band, code, vvp, voltages, ports, guard, phase, with_logic=False, gain_code=None):
     """Source delays that put the first reference edge after the enable
     phase ahead of its feedback edge, and the time of that feedback edge.
 
@@ -774,7 +799,7 @@ def first_reference_delay(env, band, code, vvp, voltages, ports, guard, phase, w
     signals = ["v(ref)", "v(fb)"]
     if with_logic:
         signals.append("v(pump_en)")
-        logic_deck(env, band, code, vvp, trial, t_stop, deck, signals, voltages, ports)
+        logic_deck(env, band, code, vvp, trial, t_stop, deck, signals, voltages, ports, gain_code=gain_code)
     else:
         loop_deck(env, band, code, vvp, trial, t_stop, deck, signals, voltages, ports, guard)
     values, time_axis = read_signals(run_spice(deck), signals, t_stop)
@@ -961,12 +986,15 @@ def transistor_node(node):
 # settling run
 
 SETTLING_SIGNALS = ["v(ref)", "v(fb)", "v(fb_edge)", "v(drift)", "v(vc)", "v(xpll.vref)", "v(xpll.vbp)"]
+# the logic's inputs in the settling run, whose clock gate is left out and reported closed
+SETTLING_INPUTS = ("ref", "fb", "xpll.dn", "q", "gate_closed", "reset_n", "logic_run")
 
 
-def settling_deck(env, band, code, vvp, reference, enable, t_stop, path, voltages, ports, fit, c_ring,
+def settling_deck(env, band, code, gain_code, vvp, reference, enable, t_stop, path, voltages, ports, fit, c_ring,
                   offset_cycles):
     edge_start = divider_start(offset_cycles)
-    lines = [f"settling run band {band}"] + common_lines(env) + static_ties(band, N_DIV, ports)
+    # band and N tied, the gain bits left to the logic
+    lines = [f"settling run band {band}"] + common_lines(env) + static_ties(band, N_DIV, ports=[])
     lines += probed_top("farin_settling", ports, drop=BEHAVIOURAL)
     lines += [
         "* reference with its phase step, through two kit inverters",
@@ -975,9 +1003,10 @@ def settling_deck(env, band, code, vvp, reference, enable, t_stop, path, voltage
         "Xref2 0 vddl ref_bar ref INVx2_ASAP7_75t_R",
         start_at({"ref_source": 0, "ref_bar": 1, "ref": 0}),
     ]
-    lines += integral_lines(vvp, enable, 1, run_net="integral_run", code=code)
+    levels = hold_levels(code, gain_code)
+    lines.append(tie("gate_closed", 1))
+    lines += logic_lines(vvp, enable, ports, levels, driven=levels, inputs=SETTLING_INPUTS)
     lines += [
-        tie("pump_en", 1),
         tie("gate_en", 0),
         instance_line("Xpll", ports, "farin_settling", ["pump_out"]),
         "Vpump_meter pump_out vc 0",
@@ -1048,30 +1077,56 @@ def held_frequency(time_axis, vc, enable, fit):
     return curve_value(fit, float(mean))
 
 
-def model_params(fit, vc_lock, lsb_hz, icp, r_eff, c_total, ki):
+def model_params(fit, vc_lock, lsb_hz, icp, r_eff, c_total, gain_code, settings):
+    """The model of the settling run: the logic's gear schedule, and the pump at the logic's gain.
+
+    icp is the pump's current at PUMP_GAIN, the gain of the charge runs.
+    """
     return edge_loop.LoopParams(
         fref=FREF, n=N_DIV, kvco=abs(curve_slope(fit, vc_lock)), iu_rl=icp * r_eff / N_DIV,
-        lsb_hz=lsb_hz, ki=ki, tau=r_eff * c_total)
+        gain=(3 + gain_code) / (3 + PUMP_GAIN), lsb_hz=lsb_hz, ki=tracking_ki(settings), tau=r_eff * c_total,
+        schedule=settings["schedule"], last_gear=settings["last_gear"], lock_changes=settings["lock_changes"])
 
 
-def choose_gear(params, code_error, phase):
-    """The finest gear the model settles within SETTLE_WITHIN with a limit cycle under LIMIT_CYCLE."""
-    table = []
-    for ki in GEARS:
-        params.ki = ki
-        short = edge_loop.run(params, code_error, phase, int(T_RUN / PERIOD))
-        long = edge_loop.run(params, code_error, phase, 3000)
-        settle = edge_loop.settle_time(short, SETTLE_BAND)
-        limit = max(abs(value) for value in long.phase[-500:])
-        table.append((ki, settle, limit))
-        log(f"model gear KI = {ki}: settles in {settle * 1e9:.1f} ns, limit cycle {limit * 1e12:.2f} ps")
-    good = [row for row in table if row[1] <= SETTLE_WITHIN and row[2] < LIMIT_CYCLE]
-    if good:
-        return good[0][0], table
-    best = min(table, key=lambda row: row[1])
-    log(f"no gear settles within {SETTLE_WITHIN * 1e9:.0f} ns under {LIMIT_CYCLE * 1e12:.0f} ps; "
-        f"taking KI = {best[0]}, the fastest")
-    return best[0], table
+def gear_starts(gears):
+    """(gear, first cycle) for each gear a run enters, in order."""
+    starts = []
+    for cycle, gear in enumerate(gears):
+        if not starts or gear != starts[-1][0]:
+            starts.append((gear, cycle))
+    return starts
+
+
+def settling_length(params, phase):
+    """Reference cycles of the settling run, from the model's worst start within STEP_LIMIT.
+
+    A start that the model does not hold within SETTLE_BAND over the last
+    LOCK_CYCLES of its MODEL_CYCLES, or a length over MAX_SETTLE_CYCLES,
+    stops the bench.
+    """
+    worst = 0.0
+    for code_error in STEP_STARTS:
+        result = edge_loop.run(params, code_error, phase, MODEL_CYCLES)
+        settle = edge_loop.settle_time(result, SETTLE_BAND)
+        log(f"model from {code_error:+.2f} LSB and {phase * 1e12:.0f} ps: settles in {settle * 1e9:.1f} ns, "
+            "gears from cycles " + ", ".join(f"{gear}: {cycle}" for gear, cycle in gear_starts(result.gear)))
+        if settle > (MODEL_CYCLES - LOCK_CYCLES) * PERIOD:
+            raise BenchError(f"the model from {code_error:+.2f} LSB does not settle within {SETTLE_BAND * 1e12:.0f} ps "
+                             f"in {MODEL_CYCLES} cycles")
+        worst = max(worst, settle)
+    settle_cycles = math.ceil(worst / PERIOD)
+    cycles = settle_cycles + math.ceil(SETTLE_MARGIN * settle_cycles) + LOCK_CYCLES
+    if cycles > MAX_SETTLE_CYCLES:
+        raise BenchError(f"the settling run would last {cycles} reference cycles, over {MAX_SETTLE_CYCLES}")
+    return cycles, worst
+
+
+def logic_gears(log_path):
+    """(gear, ki, edge) of every gear change the logic printed in a settling run's log."""
+    if not log_path.is_file():
+        raise BenchError(f"no log {log_path.name}")
+    found = re.findall(r"^loop_logic gear (\d) ki (\d+) from edge (\d+)$", log_path.read_text(errors="replace"), re.M)
+    return [(int(gear), int(ki), int(edge)) for gear, ki, edge in found]
 
 
 def step_response(times, phases):
@@ -1148,6 +1203,11 @@ def two_run(env, ports):
     # lock band and code on the ring's curve
     band, low, high = ring_band(env)
     frequencies = {32: low, 96: high}
+    counts, gain_code = table_counts(low, high)
+    settings = logic_settings()
+    log(f"band {band} table counts {counts[0]} and {counts[1]} at codes 32 and 96: the logic takes pump gain "
+        f"{gain_code}; gears " + " ".join(f"{byte:02x}" for byte in settings["schedule"])
+        + f" from gear 0, last gear {settings['last_gear']}, lock after {settings['lock_changes']} sign changes")
     points = {}
     estimate = 32 + (F_TARGET - low) / (high - low) * 64
     for _ in range(PAIR_TRIES):
@@ -1224,18 +1284,20 @@ def two_run(env, ports):
 
     vc_lock = bisect_vc(fit, vc_a, static_slope)
     lsb_static = abs(curve_slope(fit, vc_lock) * static_slope)
-    params = model_params(fit, vc_lock, lsb_static, icp, r_eff, c_ring_total, KI)
-    ki, _ = choose_gear(params, SETTLE_CODE_STEP, PHASE_START)
-    params.ki = ki
-    log(f"model: Kvco {params.kvco / 1e9:.3f} GHz/V, Iu*R_L {params.iu_rl * 1e3:.3f} mV, "
-        f"LSB {params.lsb_hz / 1e6:.3f} MHz, R_L*C_p {params.tau * 1e9:.2f} ns, latency {params.latency}")
+    params = model_params(fit, vc_lock, lsb_static, icp, r_eff, c_ring_total, gain_code, settings)
+    log(f"model: Kvco {params.kvco / 1e9:.3f} GHz/V, Iu*R_L {params.iu_rl * 1e3:.3f} mV at gain {PUMP_GAIN}, "
+        f"gain code {gain_code} ({params.gain:.3f} of it), LSB {params.lsb_hz / 1e6:.3f} MHz, "
+        f"R_L*C_p {params.tau * 1e9:.2f} ns")
+    run_cycles, model_settle = settling_length(params, PHASE_START)
+    log(f"settling run: {run_cycles} reference cycles after the step, the model's worst settling "
+        f"{model_settle * 1e9:.1f} ns")
 
     # transistor pair, started beside the settling runs when workers allow
     preset_pair = int(round(lock_code * (1 << FRACTION_BITS)))
-    vvp_pair = compile_logic(env, preset_pair, band, table_counts(frequencies[32]), "pair_logic")
+    vvp_pair = compile_logic(env, preset_pair, band, counts, gain_code, "pair_logic")
     pair_state = bias_point(env, band, preset_pair >> FRACTION_BITS, "bias_pair", ports)
     delays, first_edge = first_reference_delay(env, band, preset_pair >> FRACTION_BITS, vvp_pair, pair_state, ports, 1,
-                                               [PAIR_SKEW, -PAIR_SKEW], with_logic=True)
+                                               [PAIR_SKEW, -PAIR_SKEW], with_logic=True, gain_code=gain_code)
     t_pair = pair_stop(first_edge)
     pair_signals = ["v(ref)", "v(fb)", "v(xpll.ring_clk)", "v(q)", "i(vdd)", "i(vpump_meter)"]
 
@@ -1243,7 +1305,7 @@ def two_run(env, ports):
         name, ref_delay = item
         deck = env["dir"] / f"pair_{name}.cir"
         logic_deck(env, band, preset_pair >> FRACTION_BITS, vvp_pair, ref_delay, t_pair, deck, pair_signals,
-                   pair_state, ports, probed=True)
+                   pair_state, ports, probed=True, gain_code=gain_code)
         return read_signals(run_spice(deck), pair_signals, t_pair)
 
     pair_items = [("late", delays[0]), ("early", delays[1])]
@@ -1253,19 +1315,19 @@ def two_run(env, ports):
     # runs of the settling deck up to the enable measure the frequency that
     # the pump's settled charge leaves, and move the start code by it
     offset_cycles = F_TARGET * (delay - FEEDBACK_INVERTER)
-    t_stop = SETTLE_ENABLE + PERIOD + T_RUN
+    t_stop = SETTLE_ENABLE + PERIOD + run_cycles * PERIOD
     shift = 0.0
     signals = SETTLING_SIGNALS
 
     def settling_case(name, code, stop_at_enable):
         preset = int(round(code * (1 << FRACTION_BITS)))
         start_state = bias_point(env, band, preset >> FRACTION_BITS, f"bias_{name}", ports)
-        vvp = compile_integral(env, preset, ki, f"{name}_integral")
+        vvp = compile_logic(env, preset, band, counts, gain_code, f"{name}_logic", hold=True)
         reference, enable = settling_reference(offset_cycles, t_stop, PHASE_START, shift)
         stop = enable + PERIOD / 4 if stop_at_enable else t_stop
         deck = env["dir"] / f"{name}.cir"
-        settling_deck(env, band, preset >> FRACTION_BITS, vvp, reference, enable, stop, deck, start_state, ports, fit,
-                      c_ring, offset_cycles)
+        settling_deck(env, band, preset >> FRACTION_BITS, gain_code, vvp, reference, enable, stop, deck, start_state,
+                      ports, fit, c_ring, offset_cycles)
         values, time_axis = read_signals(run_spice(deck), signals, stop)
         return preset, enable, values, time_axis
 
@@ -1346,12 +1408,21 @@ def two_run(env, ports):
     model_times = np.concatenate(([0.0], model.time)) + ref_edges[0]
     model_phase = np.concatenate(([errors[0]], model.phase))
     settle_m, over_m = step_response(model_times, model_phase)
+    changes = logic_gears(env["dir"] / "settling.log")
+    if not changes:
+        raise BenchError("the logic printed no gear change in the settling run")
+    log("settling run: the logic's gears from edges " + ", ".join(
+        f"{gear} (KI {ki}): {edge}" for gear, ki, edge in changes) + "; the model's from "
+        + ", ".join(f"{gear}: {cycle}" for gear, cycle in gear_starts(model.gear)))
     (env["dir"] / "settling_phase.csv").write_text("".join(
         f"{edge:.6e},{error:.6e},{modelled:.6e}\n" for edge, error, modelled in zip(ref_edges, errors, model_phase)))
 
     run = "from the settling run (behavioural oscillator and divider, transistor bias, pump, PFD, DAC, flop)"
     figures.update({
-        "settle_ki": (f"{ki}", "chosen on the model for the settling run"),
+        "pump_gain_code": (f"{gain_code}", "the logic's rule on the ring's band table counts"),
+        "settle_cycles": (f"{run_cycles}", "reference cycles of the settling run from the step, from the model"),
+        "settle_last_gear": (f"{changes[-1][0]}", run),
+        "settle_last_ki": (f"{changes[-1][1]}", run),
         "start_code": (f"{preset / (1 << FRACTION_BITS):.4f}", run),
         "start_phase_ps": (f"{errors[0] * 1e12:.2f}", run),
         "start_step_lsb": (f"{code_error:.4f}", run),
@@ -1397,7 +1468,9 @@ def two_run(env, ports):
         wrong |= measure.flop_wrong(result["errors"], result["decisions"], FLOP_THRESHOLD)
     count_errors = sum(int(np.sum(result["counts"] != N_DIV)) for result in (late_j, early_j))
 
-    params.ki = TRACKING_KI
+    # the pair starts in the tracking gear
+    params.schedule = ()
+    params.ki = tracking_ki(settings)
     params.kvco = abs(curve_slope(fit, vc_top))
     model_late = edge_loop.run(params, 0.0, late_j["errors"][0], cycles - 1)
     model_early = edge_loop.run(params, 0.0, early_j["errors"][0], cycles - 1)

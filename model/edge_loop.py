@@ -42,6 +42,9 @@ class LoopParams:
     curve_vc: tuple = ()         # band's measured f(vc), ascending vc
     curve_f: tuple = ()
     dac_vc: tuple = ()           # measured vc at each code 0..127
+    schedule: tuple = ()         # the logic's gear bytes from gear 0, or () for one fixed ki
+    last_gear: int = 0
+    lock_changes: int = 16
 
     def __post_init__(self):
         for name in ("fref", "kvco", "iu_rl", "lsb_hz", "tau", "gain", "r_l"):
@@ -58,6 +61,13 @@ class LoopParams:
             raise ValueError("curve_vc must rise and hold two points or more")
         if self.dac_vc and len(self.dac_vc) != 128:
             raise ValueError("dac_vc must hold a voltage for every code 0..127")
+        if self.schedule:
+            if len(self.schedule) != 8 or any(not isinstance(b, int) or not 0 <= b <= 255 for b in self.schedule):
+                raise ValueError(f"schedule = {self.schedule!r} must hold eight gear bytes")
+            if not isinstance(self.last_gear, int) or not 0 <= self.last_gear <= 7:
+                raise ValueError(f"last_gear = {self.last_gear!r} is not a gear")
+            if not isinstance(self.lock_changes, int) or not 0 <= self.lock_changes <= 255:
+                raise ValueError(f"lock_changes = {self.lock_changes!r} is not a count")
 
 
 @dataclass
@@ -67,6 +77,8 @@ class LoopRun:
     freq_error: list = field(default_factory=list)
     code: list = field(default_factory=list)
     dac: list = field(default_factory=list)
+    gear: list = field(default_factory=list)
+    lock_cycle: int = -1
 
 
 def step_lsb(params):
@@ -107,12 +119,91 @@ class Ring:
         return float(self.dac_table[int(min(max(code, 0), 127))])
 
 
+class LogicGears:
+    """The logic's integral path and gear control, register by register.
+
+    The accumulator holds 7 integer, 12 fraction and 4 lower bits, and its
+    step is n << (12 - ki) of the lowest. A gear byte holds ki in bits 3 to
+    0, the decision source in bit 4 (1: the flop) and in bits 7 to 5 the
+    exponent of the sign changes that advance it. The PFD's decision is
+    sampled at the edge it belongs to and the flop's one edge later, so
+    their codes reach the DAC two and three edges after the phase error.
+    """
+
+    LOW_BITS = 4
+    TOTAL_MAX = (1 << 23) - 1
+
+    def __init__(self, params, code):
+        self.params = params
+        self.total = min(max(int(round(code * (1 << 16))), 0), self.TOTAL_MAX)
+        self.residue = 0
+        self.decision_q = 0
+        self.pfd_sample = self.pfd_last = self.bb_sample = self.bb_last = 0
+        self.gear = 0
+        self.fresh = 0
+        self.changes = 0
+        self.lock_reached = False
+        # the step's edge still sees the acquisition's start and restarts the gears
+        self.restarting = True
+
+    def code(self):
+        return (self.total >> self.LOW_BITS) / (1 << 12)
+
+    def edge(self, pfd_lead, flop_lead):
+        """Every register at one reference edge; returns the DAC code from it on."""
+        params = self.params
+        setting = params.schedule[self.gear]
+        ki = setting & 15
+        tracking = (setting >> 4) & 1
+        advance = 1 << (setting >> 5)
+
+        # accumulator on the decision retimed at the edge before
+        step = params.n << (0 if ki > 12 else 12 - ki)
+        total = self.total - step if self.decision_q else self.total + step
+        total = min(max(total, 0), self.TOTAL_MAX)
+
+        # first-order sigma-delta on the code before this edge
+        code = self.total >> self.LOW_BITS
+        summed = self.residue + (code & 0xfff)
+        dac = min((code >> 12) + (summed >> 12), 127)
+
+        # gears count sign changes of their own decisions from their third cycle
+        if tracking:
+            sign_change = self.fresh == 2 and self.bb_sample != self.bb_last
+        else:
+            sign_change = self.fresh == 2 and self.pfd_sample != self.pfd_last
+        if self.restarting:
+            self.restarting = False
+        elif self.fresh != 2:
+            self.fresh += 1
+        elif self.gear >= params.last_gear:
+            if self.changes >= params.lock_changes:
+                self.lock_reached = True
+            elif sign_change:
+                self.changes += 1
+        elif sign_change:
+            if self.changes + 1 >= advance:
+                self.gear += 1
+                self.changes = 0
+                self.fresh = 0
+            else:
+                self.changes += 1
+
+        self.decision_q = flop_lead if tracking else pfd_lead
+        self.total = total
+        self.residue = summed & 0xfff
+        self.pfd_last, self.pfd_sample = self.pfd_sample, pfd_lead
+        self.bb_last, self.bb_sample = self.bb_sample, flop_lead
+        return dac
+
+
 def run(params, code_error_lsb, phase0, cycles, flop_noise=None):
     """Start code_error_lsb from the lock code with phase error phase0.
 
     flop_noise, if given, is a sequence of added timing errors (s) seen by
     the flop, one a cycle, so the sign decision dithers as it does with
-    device noise.
+    device noise. With a gear schedule the run starts in gear 0 at the
+    step's edge, after a hold with the phase aligned.
     """
     ring = Ring(params)
     period = 1.0 / params.fref
@@ -132,6 +223,11 @@ def run(params, code_error_lsb, phase0, cycles, flop_noise=None):
     decisions = [0] * params.latency
     error = phase0
     result = LoopRun()
+    gears = LogicGears(params, params.lock_code + code_error_lsb) if params.schedule else None
+    flop_lead = 0
+    if gears:
+        dac_code = gears.edge(1 if error < 0 else 0, flop_lead)
+        flop_lead = 1 if error + params.flop_offset < 0 else 0
     for cycle in range(cycles):
         # pump charge at the edge, UP sinks from vc
         vc -= (icp * error - params.static_charge) / c_p
@@ -151,10 +247,18 @@ def run(params, code_error_lsb, phase0, cycles, flop_noise=None):
         result.time.append((cycle + 1) * period)
         result.phase.append(error)
         result.freq_error.append(freq_error)
-        result.code.append(accumulator / one)
+        result.code.append(gears.code() if gears else accumulator / one)
         result.dac.append(dac_code)
-
         noise = 0.0 if flop_noise is None else flop_noise[cycle]
+
+        if gears:
+            result.gear.append(gears.gear)
+            dac_code = gears.edge(1 if error < 0 else 0, flop_lead)
+            flop_lead = 1 if error + noise + params.flop_offset < 0 else 0
+            if gears.lock_reached and result.lock_cycle < 0:
+                result.lock_cycle = cycle + 1
+            continue
+
         decisions.append(1 if error + noise + params.flop_offset < 0 else 0)
         feedback_leads = decisions.pop(0)
         accumulator += -step if feedback_leads else step
