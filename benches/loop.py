@@ -37,7 +37,6 @@ PERIOD = 1 / FREF
 N_DIV = 16
 F_TARGET = N_DIV * FREF
 FRACTION_BITS = 12
-# gain code of the pump charge runs; the settling run and the pair take the logic's
 PUMP_GAIN = 4
 LOCK_CYCLES = 32
 # three workers, so both pair runs go beside the settling runs; the machine's
@@ -1077,14 +1076,11 @@ def held_frequency(time_axis, vc, enable, fit):
     return curve_value(fit, float(mean))
 
 
-def model_params(fit, vc_lock, lsb_hz, icp, r_eff, c_total, gain_code, settings):
-    """The model of the settling run: the logic's gear schedule, and the pump at the logic's gain.
-
-    icp is the pump's current at PUMP_GAIN, the gain of the charge runs.
-    """
+def model_params(fit, vc_lock, lsb_hz, icp, r_eff, c_total, settings):
+    """The model of the settling run on the logic's gear schedule, icp taken at the logic's pump gain."""
     return edge_loop.LoopParams(
         fref=FREF, n=N_DIV, kvco=abs(curve_slope(fit, vc_lock)), iu_rl=icp * r_eff / N_DIV,
-        gain=(3 + gain_code) / (3 + PUMP_GAIN), lsb_hz=lsb_hz, ki=tracking_ki(settings), tau=r_eff * c_total,
+        lsb_hz=lsb_hz, ki=tracking_ki(settings), tau=r_eff * c_total,
         schedule=settings["schedule"], last_gear=settings["last_gear"], lock_changes=settings["lock_changes"])
 
 
@@ -1234,7 +1230,7 @@ def two_run(env, ports):
         top_run = pool.submit(ring_frequency, env, band, top_code, ports)
         loads = [pool.submit(admittance, env, band, top_code, ports, with_ring) for with_ring in (True, False)]
         delay_run = pool.submit(divider_delay, env)
-        pump_run = pool.submit(pump_side, env, band, top_code, ports)
+        pump_run = pool.submit(pump_side, env, band, top_code, ports, gain_code)
         f_top, vc_top = top_run.result()
         (g_ring, c_ring_total), (g_bare, c_bare) = (load.result() for load in loads)
         delay = delay_run.result()
@@ -1256,6 +1252,8 @@ def two_run(env, ports):
     fit = fit_curve([points[band, code]["vc_v"] for code in fit_codes],
                     [points[band, code]["f_hz"] for code in fit_codes])
     fit["a0"] += shift_hz
+    log("ring points: " + ", ".join(f"code {code} {points[band, code]['f_hz'] / 1e9:.5f} GHz at vc "
+                                    f"{points[band, code]['vc_v']:.5f} V" for code in fit_codes))
     log(f"f(vc) fit through codes {fit_codes}: residual {fit['residual_hz'] / 1e3:.1f} kHz, "
         f"shifted {shift_hz / 1e6:+.3f} MHz to the top")
     c_ring = c_ring_total - c_bare
@@ -1284,10 +1282,9 @@ def two_run(env, ports):
 
     vc_lock = bisect_vc(fit, vc_a, static_slope)
     lsb_static = abs(curve_slope(fit, vc_lock) * static_slope)
-    params = model_params(fit, vc_lock, lsb_static, icp, r_eff, c_ring_total, gain_code, settings)
-    log(f"model: Kvco {params.kvco / 1e9:.3f} GHz/V, Iu*R_L {params.iu_rl * 1e3:.3f} mV at gain {PUMP_GAIN}, "
-        f"gain code {gain_code} ({params.gain:.3f} of it), LSB {params.lsb_hz / 1e6:.3f} MHz, "
-        f"R_L*C_p {params.tau * 1e9:.2f} ns")
+    params = model_params(fit, vc_lock, lsb_static, icp, r_eff, c_ring_total, settings)
+    log(f"model: Kvco {params.kvco / 1e9:.3f} GHz/V, Icp*R_L/N {params.iu_rl * 1e3:.3f} mV at gain code {gain_code}, "
+        f"LSB {params.lsb_hz / 1e6:.3f} MHz (the ring's {lsb_hz / 1e6:.3f} MHz), R_L*C_p {params.tau * 1e9:.2f} ns")
     run_cycles, model_settle = settling_length(params, PHASE_START)
     log(f"settling run: {run_cycles} reference cycles after the step, the model's worst settling "
         f"{model_settle * 1e9:.1f} ns")
@@ -1295,7 +1292,7 @@ def two_run(env, ports):
     # transistor pair, started beside the settling runs when workers allow
     preset_pair = int(round(lock_code * (1 << FRACTION_BITS)))
     vvp_pair = compile_logic(env, preset_pair, band, counts, gain_code, "pair_logic")
-    pair_state = bias_point(env, band, preset_pair >> FRACTION_BITS, "bias_pair", ports)
+    pair_state = bias_point(env, band, preset_pair >> FRACTION_BITS, "bias_pair", ports, gain_code)
     delays, first_edge = first_reference_delay(env, band, preset_pair >> FRACTION_BITS, vvp_pair, pair_state, ports, 1,
                                                [PAIR_SKEW, -PAIR_SKEW], with_logic=True, gain_code=gain_code)
     t_pair = pair_stop(first_edge)
@@ -1321,7 +1318,7 @@ def two_run(env, ports):
 
     def settling_case(name, code, stop_at_enable):
         preset = int(round(code * (1 << FRACTION_BITS)))
-        start_state = bias_point(env, band, preset >> FRACTION_BITS, f"bias_{name}", ports)
+        start_state = bias_point(env, band, preset >> FRACTION_BITS, f"bias_{name}", ports, gain_code)
         vvp = compile_logic(env, preset, band, counts, gain_code, f"{name}_logic", hold=True)
         reference, enable = settling_reference(offset_cycles, t_stop, PHASE_START, shift)
         stop = enable + PERIOD / 4 if stop_at_enable else t_stop
