@@ -616,12 +616,15 @@ def table_counts(f_low, f_high):
         table = gain.ring_gain(f_low, f_high, FREF)
     except gain.GainError as error:
         raise BenchError(f"band table: {error}") from error
+    if table["slope"] <= 0:
+        raise BenchError(f"band table counts {table['counts']} do not rise from code 32 to 96")
     return table["counts"], table["gain"]
 
 
-def logic_settings():
+def logic_settings(path=ROOT / "rtl/register_block.sv"):
     """The register block's reset gear schedule (gear 0 first), last gear and lock count."""
-    path = ROOT / "rtl/register_block.sv"
+    if not path.is_file():
+        raise BenchError(f"no register block at {path}")
     text = path.read_text()
     schedule = re.search(r"SCHEDULE_RESET\s*=\s*\{([^}]*)\}", text)
     last = re.search(r"last_gear\s*<=\s*3'd(\d+)\s*;", text)

@@ -321,12 +321,13 @@ def test_settling_deck_starts_every_driven_net(tmp_path):
     deck = tmp_path / "settling.cir"
     for offset, edge in ((0.3, 1), (8.3, 0)):
         reference, enable = loop.settling_reference(offset, 100e-9, 100e-12)
-        loop.settling_deck(ENV, 11, 61, tmp_path / "settling.vvp", reference, enable, 100e-9, deck,
+        loop.settling_deck(ENV, 11, 61, 7, tmp_path / "settling.vvp", reference, enable, 100e-9, deck,
                            {"vc": 0.5}, ports, fit, 1e-15, offset)
         text = deck.read_text()
         levels = check_start_state(text)
         assert (levels["fb_edge"], levels["fb"]) == (edge, 1 - edge)
-        assert (levels["pump_en"], levels["integral_run"], levels["gate_en"]) == (1, 0, 0)
+        assert (levels["pump_en"], levels["logic_run"], levels["gate_en"], levels["guard"]) == (1, 0, 0, 0)
+        assert (levels["g2"], levels["g1"], levels["g0"], levels["gate_closed"]) == (1, 1, 1, 1)
 
 
 def test_held_frequency_averages_the_hold():
@@ -352,7 +353,7 @@ def test_logic_pins_most_significant_first():
 
 
 def test_logic_lines_bridge_every_bus_in_order():
-    lines = loop.logic_lines(Path("/x/logic.vvp"), 11.96e-9, loop.top_ports(), loop.preset_levels(11, 61))
+    lines = loop.logic_lines(Path("/x/logic.vvp"), 11.96e-9, loop.top_ports(), loop.preset_levels(11, 61, 4))
     inputs = next(line for line in lines if line.startswith("Ainputs"))
     assert inputs == ("Ainputs [ref fb xpll.dn q xpll.xgate.c reset_n logic_run] "
                       "[l_0 l_1 l_2 l_3 l_4 l_5 l_6] bridge_in")
@@ -378,8 +379,8 @@ def test_logic_lines_bridge_every_bus_in_order():
 def test_logic_lines_need_every_pin():
     ports = [port for port in loop.top_ports() if port != "g1"]
     with pytest.raises(loop.BenchError):
-        loop.logic_lines(Path("/x/logic.vvp"), 12e-9, ports, loop.preset_levels(11, 61))
-    levels = loop.preset_levels(11, 61)
+        loop.logic_lines(Path("/x/logic.vvp"), 12e-9, ports, loop.preset_levels(11, 61, 4))
+    levels = loop.preset_levels(11, 61, 4)
     del levels["gate_en"]
     with pytest.raises(loop.BenchError):
         loop.logic_lines(Path("/x/logic.vvp"), 12e-9, loop.top_ports(), levels)
@@ -389,7 +390,7 @@ def test_logic_deck_ties_nothing_the_logic_drives(tmp_path):
     ports = loop.top_ports()
     deck = tmp_path / "pair_late.cir"
     loop.logic_deck(ENV, 11, 61, tmp_path / "pair.vvp", 1e-9, 60e-9, deck, ["v(ref)"], {"vc": 0.5}, ports,
-                    probed=True)
+                    probed=True, gain_code=4)
     text = deck.read_text()
     levels = check_start_state(text)
     assert tied(text.splitlines()) == {}
@@ -400,24 +401,27 @@ def test_logic_deck_ties_nothing_the_logic_drives(tmp_path):
 
 
 def test_preset_levels_known():
-    levels = loop.preset_levels(11, 61)
+    levels = loop.preset_levels(11, 61, 4)
     assert set(levels) == set(loop.logic_pins())
     assert [levels[f"d{bit}"] for bit in reversed(range(7))] == [0, 1, 1, 1, 1, 0, 1]
     assert (levels["fast"], levels["slow"], levels["trim2"], levels["trim1"], levels["trim0"]) == (1, 0, 0, 1, 1)
     assert [levels[f"n{bit}"] for bit in reversed(range(5))] == [1, 0, 0, 0, 0]
     assert [levels[f"g{bit}"] for bit in reversed(range(3))] == [1, 0, 0]
     assert (levels["pump_en"], levels["guard"], levels["gate_en"]) == (0, 1, 1)
-    assert loop.preset_levels(4, 0)["slow"] == 1
+    assert loop.preset_levels(4, 0, 4)["slow"] == 1
+    assert [loop.preset_levels(11, 61, 6)[f"g{bit}"] for bit in reversed(range(3))] == [1, 1, 0]
     with pytest.raises(loop.BenchError):
-        loop.preset_levels(11, 128)
+        loop.preset_levels(11, 128, 4)
 
 
 def test_table_counts_give_the_pump_gain():
-    assert loop.table_counts(3.8e9) == (380, 415)
-    assert loop.table_counts(2.344e9) == (234, 269)
-    for garbled in (0.0, -1e9, float("nan"), 3e10):
+    # the ring's band 11 at tt: a slope of 31 counts brings 64 nearest at the top code
+    assert loop.table_counts(3.8491e9, 4.1555e9) == ((385, 416), 7)
+    assert loop.table_counts(3.8e9, 4.44e9) == ((380, 444), 4)
+    assert loop.table_counts(3.8e9, 4.712e9) == ((380, 471), 2)
+    for low, high in ((0.0, 4e9), (-1e9, 4e9), (float("nan"), 4e9), (3.8e9, 3e10), (4.1555e9, 3.8491e9)):
         with pytest.raises(loop.BenchError):
-            loop.table_counts(garbled)
+            loop.table_counts(low, high)
 
 
 def test_pump_enable_delay_known_and_wrong():
