@@ -343,9 +343,9 @@ def bias_point(env, band, code, name, ports, gain=PUMP_GAIN):
     """
     deck = env["dir"] / f"{name}.cir"
     table = deck.with_suffix(".txt")
-    gain = " g0 g1 g2" if "g0" in ports else ""
+    gain_pins = " g0 g1 g2" if "g0" in ports else ""
     lines = [f"bias point at code {code}"] + common_lines(env)[:3] + [
-        ".subckt bias_point vdd vss ref fast slow trim0 trim1 trim2 n0 n1 n2 n3 n4" + gain,
+        ".subckt bias_point vdd vss ref fast slow trim0 trim1 trim2 n0 n1 n2 n3 n4" + gain_pins,
         "+ d0 d1 d2 d3 d4 d5 d6 pump_en guard vc",
         "Xbias vdd vss vbn vbp vref bias",
         "Xvco vdd vss vc vbn fast slow trim0 trim1 trim2 outp outn vco",
@@ -363,7 +363,7 @@ def bias_point(env, band, code, name, ports, gain=PUMP_GAIN):
     for net in ("ref", "pump_en", "guard"):
         lines.append(tie(net, 0))
     lines += [
-        "Xpll vdd 0 ref fast slow trim0 trim1 trim2 n0 n1 n2 n3 n4" + gain,
+        "Xpll vdd 0 ref fast slow trim0 trim1 trim2 n0 n1 n2 n3 n4" + gain_pins,
         "+ d0 d1 d2 d3 d4 d5 d6 pump_en guard vc bias_point",
         # at ff_cold the operating point at code 96 ended in nan without a
         # shunt, and with 1 TOhm in band 11; 100 pS a node is far below any
