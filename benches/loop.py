@@ -987,7 +987,8 @@ def transistor_node(node):
 
 # settling run
 
-SETTLING_SIGNALS = ["v(ref)", "v(fb)", "v(fb_edge)", "v(drift)", "v(vc)", "v(xpll.vref)", "v(xpll.vbp)"]
+SETTLING_SIGNALS = ["v(ref)", "v(fb)", "v(fb_edge)", "v(drift)", "v(vc)", "v(xpll.vref)", "v(xpll.vbp)",
+                    "i(vpump_meter)", "v(guard)"] + [f"v(d{bit})" for bit in range(7)]
 # the logic's inputs in the settling run, whose clock gate is left out and reported closed
 SETTLING_INPUTS = ("ref", "fb", "xpll.dn", "q", "gate_closed", "reset_n", "logic_run")
 
@@ -1118,6 +1119,35 @@ def settling_length(params, phase):
     if cycles > MAX_SETTLE_CYCLES:
         raise BenchError(f"the settling run would last {cycles} reference cycles, over {MAX_SETTLE_CYCLES}")
     return cycles, worst
+
+
+def settling_cycles(values, time_axis, ref_edges, vdd):
+    """DAC code, pump charge and guard level of each reference cycle of a settling run.
+
+    The code and guard are read mid-cycle, after the bridges and buffers
+    have carried the edge's change, and the charge over the cycle about
+    its reference edge.
+    """
+    middle = ref_edges + PERIOD / 2
+    codes = sum(measure.levels_at(time_axis, values[f"v(d{bit})"], middle, vdd / 2).astype(int) << bit
+                for bit in range(7))
+    charges = measure.cycle_charge(time_axis, values["i(vpump_meter)"], ref_edges, PERIOD)
+    guarded = measure.levels_at(time_axis, values["v(guard)"], middle, vdd / 2)
+    return codes, charges, guarded
+
+
+def pump_fit(errors, charges, guarded, params):
+    """Log the pump's charge a picosecond of phase error in the settling run against the model's."""
+    model_icp = params.n * params.gain * params.iu_rl / params.r_l
+    for name, chosen in (("guard low", ~guarded), ("guard high", guarded)):
+        for low, high in ((0.0, 40e-12), (40e-12, 120e-12), (120e-12, 400e-12)):
+            inside = chosen & (np.abs(errors) >= low) & (np.abs(errors) < high)
+            if np.count_nonzero(inside) < 4 or np.ptp(errors[inside]) == 0:
+                continue
+            slope, offset = np.polyfit(errors[inside], charges[inside], 1)
+            log(f"settling run, {name}, |error| {low * 1e12:.0f} to {high * 1e12:.0f} ps "
+                f"({np.count_nonzero(inside)} cycles): {-slope * 1e6:.2f} uA of pump current "
+                f"({-slope / model_icp:.3f} of the model's), {offset * 1e15:+.3f} fC at zero")
 
 
 def logic_gears(log_path):
@@ -1414,8 +1444,17 @@ def two_run(env, ports):
     log("settling run: the logic's gears from edges " + ", ".join(
         f"{gear} (KI {ki}): {edge}" for gear, ki, edge in changes) + "; the model's from "
         + ", ".join(f"{gear}: {cycle}" for gear, cycle in gear_starts(model.gear)))
+    codes, charges, guarded = settling_cycles(values, time_axis, ref_edges, vdd)
+    # the model's code of each cycle after the step's edge, one fewer than the run's
+    model_codes = np.append(model.dac, -1)
+    differing = np.flatnonzero(codes[:-1] != model_codes[:-1])
+    log(f"settling run: the logic's DAC code differs from the model's in {differing.size} of {codes.size - 1} cycles"
+        + (f", first at cycle {differing[0]}" if differing.size else ""))
+    pump_fit(errors, charges, guarded, params)
     (env["dir"] / "settling_phase.csv").write_text("".join(
-        f"{edge:.6e},{error:.6e},{modelled:.6e}\n" for edge, error, modelled in zip(ref_edges, errors, model_phase)))
+        f"{edge:.6e},{error:.6e},{modelled:.6e},{code},{modelled_code},{charge:.6e},{int(guard)}\n"
+        for edge, error, modelled, code, modelled_code, charge, guard in
+        zip(ref_edges, errors, model_phase, codes, model_codes, charges, guarded)))
 
     run = "from the settling run (behavioural oscillator and divider, transistor bias, pump, PFD, DAC, flop)"
     figures.update({

@@ -265,3 +265,38 @@ def test_hold_levels_known():
     assert [levels[f"g{bit}"] for bit in reversed(range(3))] == [1, 1, 0]
     assert (levels["pump_en"], levels["guard"]) == (1, 0)
     assert set(levels) == {f"d{bit}" for bit in range(7)} | {"g0", "g1", "g2", "pump_en", "guard"}
+
+
+def test_settling_cycles_read_code_charge_and_guard():
+    time = np.arange(0.0, 3 * loop.PERIOD + 1e-12, 1e-12)
+    edges = np.array([0.5, 1.5]) * loop.PERIOD
+    values = {f"v(d{bit})": np.zeros_like(time) for bit in range(7)}
+    # code 5 in the first cycle, 96 in the second
+    change = 1.5 * loop.PERIOD + 50e-12
+    values["v(d0)"] = np.where(time < change, 0.7, 0.0)
+    values["v(d2)"] = np.where(time < change, 0.7, 0.0)
+    values["v(d5)"] = np.where(time > change, 0.7, 0.0)
+    values["v(d6)"] = np.where(time > change, 0.7, 0.0)
+    values["v(guard)"] = np.where(time > change, 0.7, 0.0)
+    # 1 uA for 100 ps in the first cycle, -2 uA for 100 ps in the second
+    values["i(vpump_meter)"] = (np.where((time > 0.6 * loop.PERIOD) & (time < 0.6 * loop.PERIOD + 100e-12), 1e-6, 0)
+                                - np.where((time > 1.6 * loop.PERIOD) & (time < 1.6 * loop.PERIOD + 100e-12), 2e-6, 0))
+    codes, charges, guarded = loop.settling_cycles(values, time, edges, 0.7)
+    assert codes.tolist() == [5, 96]
+    assert charges == pytest.approx([1e-16, -2e-16], rel=0.02)
+    assert guarded.tolist() == [False, True]
+    del values["v(d3)"]
+    with pytest.raises(KeyError):
+        loop.settling_cycles(values, time, edges, 0.7)
+
+
+def test_pump_fit_logs_the_ratio(capsys):
+    params = tt_params()
+    icp = params.n * params.gain * params.iu_rl / params.r_l
+    errors = np.linspace(-35e-12, 35e-12, 8)
+    # the loop's pump at half the model's current, with the guard high
+    loop.pump_fit(errors, -0.5 * icp * errors, np.ones(8, dtype=bool), params)
+    text = capsys.readouterr().err
+    assert "guard high, |error| 0 to 40 ps (8 cycles)" in text
+    assert "(0.500 of the model's)" in text
+    assert "guard low" not in text
