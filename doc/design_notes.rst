@@ -1514,4 +1514,242 @@ PLACE_DENSITY 0.40, 217 buffers).
 Review repairs
 --------------
 
-The notes of this change follow.
+These notes cover the repairs of design review X2 to X8. Bench runs were
+made one bench at one corner with ``signoff sim`` on 2026-12-24 while other
+benches shared the machine, so their CPU minutes read high.
+
+Gain target for a 4 MHz crossover
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The register block's gain target resets to 64 counts (was 35). The logic
+picks the pump gain g whose slope times (3 + g)/7 is nearest the target, and
+a 4 MHz crossover needs 2 pi x 4 MHz x 64 x (I_lsb/Iu)/10 MHz, with
+I_lsb/Iu = 2.40 mV/6.04 mV at g = 1 from the tt fit. The model bench applies
+the RTL's rule (``model/gain.py``, tested against the RTL's reset value and
+table length) to each band's own counts at codes 32 and 96. At tt the slopes
+are 29 to 47 counts, so every N takes the top code 7, and at ff_cold the
+codes run 1 to 5. The loop bench still ties code 4 and makes up the code-96
+count for it, now at target 64 (open, loop_gain_rule).
+
+Model bench on the RTL's rule (model@7086bb0)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ring decks stopped at ff_cold on a window that ended 32 fs past the run,
+because the stop was written to six digits. Every stop, step and PWL time is
+now written at full precision, the ring decks stop a fifth of a cycle past
+their last window, and a run that ends before its last window fails. Every
+deck sets chgtol.
+
+=====================  ===============  ============  ===========
+Figure                 ff_cold          tt            ss_hot
+=====================  ===============  ============  ===========
+bw_min / bw_max, MHz   3.79 / 5.19      2.71 / 4.53   1.52 / 2.36
+pm_min_deg             81.84            80.71         82.17
+jitter_ps              10.76            9.55          8.52
+relock_us              1.112            0.508         0.572
+seq_min_pulse_ps       124.68           124.81        124.95
+lor_flag_periods       7.01             7.00          6.00
+lor_hold_pct           0.0936           0.0215        0.0335
+cpu_minutes            18.00            18.90         22.29
+=====================  ===============  ============  ===========
+
+bandwidth_low at ss_hot stays at the top gain code (band 14, k = 7), which
+is the gain range's limit (loop_gain_range).
+
+Model bench ring runs at 50 steps a cycle (failed)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A scratch copy of tt's ``ring_band8_32_96`` with chgtol 1e-16 at 5 ps
+stopped with "Timestep too small" at 81.4 ps on ``xbias.nb`` (6.2 CPU s).
+chgtol alone does not cure the nan iterates at the buffer's edges, so the
+model bench's ring runs stay at 1.5625 ps (160 steps a cycle of 4 GHz).
+
+Ring decks with chgtol and the dummy output loaded (ring@f748d95)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every ring deck sets chgtol 1e-16, and the buffer's dummy output carries
+1 fF x cscale. At 50 steps a cycle with no cap the decks still stopped: tt
+band 0 code 0 at a 15 ps step (0.82 ns, the buffer's output edge), band 8
+code 64 at 10 ps, and ff_hot band 3 code 127 at 5 ps (0.808 ns, after the
+falling edge of out). The step is therefore 50 a cycle capped at 3 ps.
+
+=========  ======  ======  =======  ========  ======  ======
+Run        f_low   f_high  overlap  window    tail V  CPU
+=========  ======  ======  =======  ========  ======  ======
+tt, 3 ps   1.3267  5.1113  10.437   33.10     0.1972  13.45
+ff_hot     2.2082  8.2284  12.570   -122.28   0.2179  19.94
+ss_hot*    1.2284  4.2299  5.966    0.38      0.1693  10.73
+ss_cold*   0.8164  3.2361  17.992   -1085.71  0.1761  27.78
+=========  ======  ======  =======  ========  ======  ======
+
+Rows marked * ran at a 5 ps cap before the 3 ps cap. At tt the 3 ps step
+moves f_high by -9.7 MHz against run T's 2 ps (about 1.6 codes of band 15),
+and 5 ps moved it by about 4 codes, so a coarser step moves the top band by
+several LSB rather than a fraction of one.
+
+Ring operating point by one method (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the gmin rerun removed, source stepping found no operating point at
+ss_cold band 0 (every code) and in 38 of 80 rest decks at ff_hot. With
+div23_cell taken out every such deck converges. At the failed point the
+clock is low and the cell's a loop sits mid-rail (a 0.35 V, ab 0.35 V at
+tt). Scratch copies with 100 MOhm to vss on a, b and fmz converged at
+ff_hot, ss_cold needed one on every internal node of the cell, and ff_cold
+band 2 code 127 failed with both. The gmin rerun stays until the cell has
+static paths (ring_op_rerun).
+
+Divider cell keepers (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A single div23_cell has no operating point at tt, ss_cold or ff_cold for
+either clock level and any modin and p, and a 1 TOhm shunt on every node
+cures it, so every node held by leakage alone fails it: the storage nodes
+and every stack node between two off devices (fapu, fapv, fanz, fanq, fas0,
+fbs0, fbs1, fms0 and their twins), not only a, b and fmz.
+
+A full set of about 44 keepers (1 fin, l = 40n) gave one cell and the chain
+an operating point with every node at a rail at ff_cold, ss_cold, tt and
+ff_hot, clock low and high. Each keeper carries about 15 uA, as much as the
+1-fin b and modout stacks, so fbz never fell and N = 15 counted 8 at 6 GHz
+at ff_hot. Weaker keepers (shared limiters of 1 fin at l = 600n, or keepers
+longer than 60 nm) broke the cold operating point again, sram devices at
+l = 60n still carried about 10 uA and left half-rail solutions at ff_cold,
+and a plain cross-coupled pair of kit inverters converged to its midpoint
+(0.35 V at tt). The next attempt is clocked keepers from a local inverted
+clock with their own stack nodes held, or stronger b and modout stacks. The
+kit's DFFHQNx1 alone, clock and D low, also has no operating point at tt,
+ss_cold and ff_cold (it solves at ss_hot and ff_hot), so the whole divider
+needs the flop's state held as well (divider_keepers).
+
+Divider deck at 50 steps a cycle (failed)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A hand deck at 50 steps a cycle, started under uic with chgtol 1e-16,
+stopped with "timestep too small" on clk at tt and ss_cold, with the old
+cell and the keeper cell alike, so the uic start looks like the cause. The
+divider deck stays at 100 steps a cycle. chgtol raised its CPU at ff_cold
+from 10.19 to 11.68 minutes with the same figures (divider@896f58d).
+
+chgtol in the small decks (divider@8b82c3a)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pfd, gate and bias decks set chgtol 1e-16. At tt they gave run T's
+figures (bias_iu_rl 6.815 mV, pfd reset pulse 10.43 ps, hold 61.21 ps, dead
+zone 99.16 %), apart from gate_pulse at 124.8 ps against 124.6.
+
+PFD arm nodes without a static path (fixed, pfd@add6c6c)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+An operating point of the whole top at ss_hot, with the divider's nodes
+shunted in a scratch copy, still failed, and it solved with the PFD taken
+out. It landed with fb high, where dnarm has no static path (Mdnar off with
+fb high, Mdncl off with rst low), and uparm likewise with ref high. Each
+arm node now has a weak keeper: a 1-fin sense inverter and an l = 80n
+feedback pair that loses to the arm stack and the clear device.
+
+=========  ============  ===========  ==========
+Corner     reset pulse   reset hold   dead zone
+=========  ============  ===========  ==========
+ss_hot     26.79 ps      95.617 ps    101.64 %
+ff_cold    5.716 ps      45.794 ps    89.672 %
+=========  ============  ===========  ==========
+
+Run T gave 22.36, 91.15 and 101.8 at ss_hot and 2.468, 42.64 and 92.16 at
+ff_cold.
+
+DAC sinks of 16 fins at 640 nm (second attempt, not landed, dac@5f2e490)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each unit sink has 16 fins at l = 640n, at the unit's old width-to-length
+ratio, current and degeneration, with the switches at one fin a unit and
+C_p at 0.62 pF. Over the same five seeds:
+
+=========  ===========  =======  =============  ============  =====
+Corner     drop, mV     pole ns  monotonic LSB  carry, LSB    CPU
+=========  ===========  =======  =============  ============  =====
+tt         100.846      6.526    +0.354         1.216         2.23
+ss_cold    93.513       8.540    +0.288         1.244         2.65
+ss_hot     98.176       8.588    +0.376         1.214         1.24
+ff_cold    104.823      4.738    +0.353         1.216         2.80
+ff_hot     110.273      4.747    +0.430         1.194         2.69
+=========  ===========  =======  =============  ============  =====
+
+The row is met at five corners, with vc_pole 0.012 ns inside its limit at
+ss_hot. The cell is not landed, because the loop bench's decks start under
+uic: the large sinks' channel charge then lifts vref by about 80 mV (0.377
+to 0.461 V at tt), which recovers through the 2 MOhm filter with a 4.5 us
+time constant, and a whole-top run at code 67 ran at 4.362 GHz with vc at
+0.284 V, 360 MHz off the ring's curve. With one-fin sinks vc is within about
+1 LSB by 100 ns. The sinks' source nodes themselves settle in about 0.17 ns.
+8 fins would bring ss_cold's -1.9 LSB only to about 0, so 16 were chosen.
+
+Loop decks from an operating point (failed, loopdecks@d3a4db9)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every loop deck was moved to an operating-point start with the ring kicked
+by a current pulse into its output, as the ring bench does, and chgtol in
+every deck. The whole top then has no operating point at tt, ss_hot or
+ff_cold, because of the divider cell, the kit flop and the PFD's arm nodes.
+With the divider taken out and the PFD keepers in it solves by source
+stepping at tt and ss_hot, not at ff_cold. At ff_cold the pump deck's
+operating point also failed in every stepping method while .ic lines held
+their nets, and solved at once without them. A 5 ps step went to nan at the
+clock gate's first latch edge at ff_cold (0.286 ns); 4 ps ran 16 ns cleanly
+at tt and ff_cold. The work waits on the divider's keepers
+(loop_start_internal).
+
+Settling run through the logic's gears (attempt, not landed)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The settling run was built with the logic's own gain from the ring's counts
+(band 11 counted 383 and 413, so the logic took code 7) and its own gear
+schedule, held in gear 0 until the enable, for the model's worst settling
+time over starts from -0.2 to +0.2 LSB plus 25 % and the 32 judged cycles
+(311 reference cycles). The model's gears matched the RTL's edge by edge.
+The loop bench at tt on loopsettle@56a1fc2 gave:
+
+=======================  ==============================
+lock_phase_ps            21.03
+lock_freq_ppm            38.07
+overshoot_error_pct      23.24 (375.8 % against 288.5)
+settling_error_pct       no figure, model 844 ns
+pair_decay_error_pct     2.46
+power_mw                 1.93
+cpu_minutes              116.84
+=======================  ==============================
+
+Gears 0 and 1 (1 and 1/4 LSB a cycle on the PFD) take the 100 ps step out
+to about -370 ps on transistors and -284 ps on the model, and the run ends
+in gear 4 (KI = 8), short of the tracking gear. The transistors swing about
+30 % further in gear 1. The DAC steps 2.358 to 2.371 mV a code near 64, and
+the ring curve's slope moved the model's settling only 5 %, so the pump
+charge fit is the likely cause: it comes from +/-40 ps runs with the guard
+high, while gears 0 and 1 run the guard low at errors up to 370 ps. The
+attempt was not landed because it would break model_overshoot at tt (1.88 %
+in run T) and costs 117 CPU minutes a corner. It is kept in the history.
+
+Watchdog on the divider's second cell (attempt, not landed)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The watchdog was clocked from c2 (the ring over 4 at N = 16, 4 to 7 ring
+cycles below) with a quiet limit of about 2.75 reference periods at the
+tap's rate measured on ref_clk, and a forecast of the new rate at each band
+load. The logic bench's new case (reference lost half way through band 0's
+count at code 32) flagged after 5.79 periods at tt, 5.83 at ss_hot and 5.41
+at ff_cold (logic@d96bb87, 12.21 CPU minutes for the whole bench). The flow
+missed setup at the slow corner each time:
+
+==========  ===========  ==================================================
+Commit      Setup, ns    Path
+==========  ===========  ==================================================
+42e6c23     -0.768       the window's product on the tap clock
+924a550     -0.591       a 45-bit reduction into lor
+4755db4     -0.0047      the gray synchroniser's output to lor
+==========  ===========  ==================================================
+
+The watchdog was taken back out. Registering edge_seen, or one synchroniser
+stage less into the flag with one more count, is the next step. A loss in
+the first 10 to 20 periods after reset would be flagged late in that design
+until the first rate is measured. The plant's tap model stays
+(``model/plant.py``).

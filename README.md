@@ -103,14 +103,14 @@ The watchdog counts div_clk cycles in which no new reference edge has been seen.
 
 ### Pump gain
 
-The pump's gain code g gives Icp = N·Iu·(3+g)/7, so g = 4 is Icp = N·Iu. For each band the slope S = C96 − C32 of the table is the Kvco in counts per 64 codes, and one count per 64 codes is 156.25 kHz of ring frequency per DAC code. The gain of the present band is the g from 0 to 7 that brings S·(3+g)/7 nearest the gain target (register 0x7), the lower g on a tie. The default target, 35 counts per 64 codes, is 5.47 MHz per code, the DAC LSB of the loop budget, at g = 4.
+The pump's gain code g gives Icp = N·Iu·(3+g)/7, so g = 4 is Icp = N·Iu. For each band the slope S = C96 − C32 of the table is the Kvco in counts per 64 codes, and one count per 64 codes is 156.25 kHz of ring frequency per DAC code. The gain of the present band is the g from 0 to 7 that brings S·(3+g)/7 nearest the gain target (register 0x7), the lower g on a tie. The default target, 64 counts per 64 codes, gives a crossover near 4 MHz, since f_c = (Iu/I_lsb)·S·(3+g)/7·10 MHz/(128π) and I_lsb/Iu is 2.40 mV/6.04 mV (the tt fit). At tt the bands' slopes are 29 to 47 counts, so every N takes g = 7 there and the crossover stays below 4 MHz until the gain range is widened. The model bench applies the same rule (model/gain.py) to each band's own counts. The loop bench still ties g = 4 and gives the logic a code-96 count that makes it pick 4.
 
 | S (counts per 64 codes) | Kvco per code | g |
 |---|---|---|
-| 25 | 3.9 MHz | 7 |
-| 35 | 5.5 MHz | 4 |
-| 49 | 7.7 MHz | 2 |
-| 82 | 12.8 MHz | 0 |
+| 46 | 7.2 MHz | 7 |
+| 64 | 10.0 MHz | 4 |
+| 90 | 14.1 MHz | 2 |
+| 149 | 23.3 MHz | 0 |
 
 ### Gears and lock
 
@@ -156,7 +156,7 @@ Reads are combinational, and writes take effect on the rising edge of ref_clk wi
 | 0x4 | 10:0 | table_low | R | 0 | count C32 of the indexed band (10 MHz units) |
 | 0x5 | 10:0 | table_high | R | 0 | count C96 of the indexed band |
 | 0x6 | 15:0 | table_slope | R | 0 | C96 − C32, signed (counts per 64 codes) |
-| 0x7 | 7:0 | gain_target | R/W | 35 | target of S·(3+g)/7 in counts per 64 codes |
+| 0x7 | 7:0 | gain_target | R/W | 64 | target of S·(3+g)/7 in counts per 64 codes, set for a 4 MHz crossover |
 | 0x8 | 7:0, 15:8 | gear0, gear1 | R/W | 0x00, 0x02 | gear bytes |
 | 0x9 | 7:0, 15:8 | gear2, gear3 | R/W | 0x34, 0x36 | gear bytes |
 | 0xA | 7:0, 15:8 | gear4, gear5 | R/W | 0x38, 0x3A | gear bytes |
