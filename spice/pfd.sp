@@ -7,16 +7,6 @@ Mupar uparm ref upa vdd pmos_rvt l=20n nfin=2
 * nfin 2: clears the arm node quickly, it sets most of the reset pulse
 Mupcl uparm rst vss vss nmos_rvt l=20n nfin=2
 
-* keeper on uparm, which floats while ref is high and rst low
-* nfin 1: sense inverter, light load on uparm
-Mupsp upk uparm vdd vdd pmos_rvt l=20n nfin=1
-* nfin 1: as the pmos
-Mupsn upk uparm vss vss nmos_rvt l=20n nfin=1
-* nfin 1 l 80n: weak, loses to the arm stack and to the clear device
-Mupfp uparm upk vdd vdd pmos_rvt l=80n nfin=1
-* nfin 1 l 80n: as the pmos
-Mupfn uparm upk vss vss nmos_rvt l=80n nfin=1
-
 * up side evaluate node, pulled low by the ref edge while armed
 * nfin 2: restores upb within the reset pulse
 Mupre upb uparm vdd vdd pmos_rvt l=20n nfin=2
@@ -44,14 +34,6 @@ Mdnra dna rst vdd vdd pmos_rvt l=20n nfin=2
 Mdnar dnarm fb dna vdd pmos_rvt l=20n nfin=2
 * nfin 2: as the up side
 Mdncl dnarm rst vss vss nmos_rvt l=20n nfin=2
-* nfin 1: as the up side
-Mdnsp dnk dnarm vdd vdd pmos_rvt l=20n nfin=1
-* nfin 1: as the up side
-Mdnsn dnk dnarm vss vss nmos_rvt l=20n nfin=1
-* nfin 1 l 80n: as the up side
-Mdnfp dnarm dnk vdd vdd pmos_rvt l=80n nfin=1
-* nfin 1 l 80n: as the up side
-Mdnfn dnarm dnk vss vss nmos_rvt l=80n nfin=1
 * nfin 2: as the up side
 Mdnre dnb dnarm vdd vdd pmos_rvt l=20n nfin=2
 * nfin 2: as the up side
@@ -108,6 +90,4 @@ Cw12 rsn vss {cwire*cscale}
 Cw13 rst vss {cwire*cscale}
 Cw14 rd1 vss {cwire*cscale}
 Cw15 rd2 vss {cwire*cscale}
-Cw16 upk vss {cwire*cscale}
-Cw17 dnk vss {cwire*cscale}
 .ends pfd
