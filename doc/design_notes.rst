@@ -1638,8 +1638,8 @@ The pfd, gate and bias decks set chgtol 1e-16. At tt they gave run T's
 figures (bias_iu_rl 6.815 mV, pfd reset pulse 10.43 ps, hold 61.21 ps, dead
 zone 99.16 %), apart from gate_pulse at 124.8 ps against 124.6.
 
-PFD arm nodes without a static path (fixed, pfd@add6c6c)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+PFD arm nodes without a static path (open, pfd@add6c6c taken out)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 An operating point of the whole top at ss_hot, with the divider's nodes
 shunted in a scratch copy, still failed, and it solved with the PFD taken
@@ -1656,7 +1656,15 @@ ff_cold    5.716 ps      45.794 ps    89.672 %
 =========  ============  ===========  ==========
 
 Run T gave 22.36, 91.15 and 101.8 at ss_hot and 2.468, 42.64 and 92.16 at
-ff_cold.
+ff_cold. In run U the model bench's own pfd deck at ss_cold then found no
+operating point (dynamic gmin, true gmin and source stepping failed, "trouble
+with node xbias.nb"), and the same deck ran with the keepers taken out, so
+the keeper's latch gives the operating point a second solution it cannot
+settle between. The keepers were taken out again (commit e559d10). A
+100 MOhm leaker from each arm node to vss (about 7 nA, a 100 ns time
+constant on the node) ran that deck cleanly by hand, since it gives the
+node one level with its clock high and loses to every device. It has not
+been run in any bench yet.
 
 DAC sinks of 16 fins at 640 nm (second attempt, not landed, dac@5f2e490)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
