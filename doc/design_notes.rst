@@ -1761,3 +1761,18 @@ stage less into the flag with one more count, is the next step. A loss in
 the first 10 to 20 periods after reset would be flagged late in that design
 until the first rate is measured. The plant's tap model stays
 (``model/plant.py``).
+
+Run U
+~~~~~
+
+Run U was ``.ci/run`` in a clean clone of 5de541d on 2026-12-24 with HOME
+empty and CI=true. It took 85.3 wall minutes (5119 s) on 8 cores and about
+600 CPU minutes by the machine's own count, which also held one model bench
+run beside it. It ended SIGNOFF FAIL on ref_spur at ff_cold (-33.95 dBc) and
+on pending rows written before it. The PFD's arm-node keepers in it moved
+lock_typical_phase at tt to 15.92 ps, model_overshoot at tt to 206 % and
+ref_spur at ff_cold, and stopped the model bench's pfd deck at ss_cold, so
+they were taken out after it (commit e559d10). The ring bench took 19.2 CPU
+minutes at tt, 19.7 at ss_hot, 34.9 at ss_cold and 25.9 at ff_hot, the model
+bench 20.2 to 23.2, the pump bench 7.9 to 11.2 and the loop bench 71.4 at
+tt. The final commit has had no whole CI run of its own.
