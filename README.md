@@ -204,7 +204,7 @@ pfd_dn and bb_q are sampled by ref_clk flops directly, as decisions, without a s
 
 ## Results
 
-Every figure below comes from run T, `.ci/run` (`make test`) in a clean clone of commit 438d546 on 2026-12-24 with HOME empty and CI=true, unless named otherwise. Transistor figures come from hand-written schematics with estimated wire loads and no layout; model figures come from the edge-by-edge model and the linearised loop fitted at the corner; jitter is an estimate. "No figure" means the bench stopped or could not reach the row's condition at that corner, and the reason stands in `signoff/pending`. Run T took 95.6 wall minutes on 8 cores and 698 CPU minutes, and ended SIGNOFF FAIL only because the pending list had been written before it; every item that failed in it is now listed.
+Every figure below comes from run T, `.ci/run` (`make test`) in a clean clone of commit 438d546 on 2026-12-24 with HOME empty and CI=true, unless named otherwise. Transistor figures come from hand-written schematics with estimated wire loads and no layout; model figures come from the edge-by-edge model and the linearised loop fitted at the corner; jitter is an estimate. "No figure" means the bench stopped or could not reach the row's condition at that corner, and the reason stands in `signoff/pending`. Run T took 95.6 wall minutes on 8 cores and 698 CPU minutes, and ended SIGNOFF FAIL only because the pending list had been written before it; every item that failed in it is now listed. Run U (`.ci/run` in a clean clone of 5de541d, 2026-12-24) took 85.3 wall minutes and about 600 CPU minutes; it carried keepers on the PFD's arm nodes that were taken out after it (design notes, review repairs), so its figures are not quoted here.
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|---|---|
