@@ -103,7 +103,7 @@ The watchdog counts div_clk cycles in which no new reference edge has been seen.
 
 ### Pump gain
 
-The pump's gain code g gives Icp = N·Iu·(3+g)/7, so g = 4 is Icp = N·Iu. For each band the slope S = C96 − C32 of the table is the Kvco in counts per 64 codes, and one count per 64 codes is 156.25 kHz of ring frequency per DAC code. The gain of the present band is the g from 0 to 7 that brings S·(3+g)/7 nearest the gain target (register 0x7), the lower g on a tie. The default target, 64 counts per 64 codes, gives a crossover near 4 MHz, since f_c = (Iu/I_lsb)·S·(3+g)/7·10 MHz/(128π) and I_lsb/Iu is 2.40 mV/6.04 mV (the tt fit). At tt the bands' slopes are 29 to 47 counts, so every N takes g = 7 there and the crossover stays below 4 MHz until the gain range is widened. The model bench applies the same rule (model/gain.py) to each band's own counts. The loop bench still ties g = 4 and gives the logic a code-96 count that makes it pick 4.
+The pump's gain code g gives Icp = N·Iu·(3+g)/7, so g = 4 is Icp = N·Iu. For each band the slope S = C96 − C32 of the table is the Kvco in counts per 64 codes, and one count per 64 codes is 156.25 kHz of ring frequency per DAC code. The gain of the present band is the g from 0 to 7 that brings S·(3+g)/7 nearest the gain target (register 0x7), the lower g on a tie. The default target, 64 counts per 64 codes, gives a crossover near 4 MHz, since f_c = (Iu/I_lsb)·S·(3+g)/7·10 MHz/(128π) and I_lsb/Iu is 2.40 mV/6.04 mV (the tt fit). At tt the bands' slopes are 29 to 47 counts (model bench at tt on commit 7086bb0, 2026-12-24), so every N takes g = 7 there and the crossover stays below 4 MHz until the gain range is widened. The model bench applies the same rule (model/gain.py) to each band's own counts. The loop bench still ties g = 4 and gives the logic a code-96 count that makes it pick 4.
 
 | S (counts per 64 codes) | Kvco per code | g |
 |---|---|---|
