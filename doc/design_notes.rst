@@ -2,13 +2,12 @@ Design notes
 ============
 
 Each note records one failure met while building a block or its bench, with
-its cause, its fix and the run or commit that showed it. A note that is
-still open says so, and its row stands in the pending list. Runs named by a
-letter are clean-clone runs of ``.ci/run``, and their records close the file
-with the bench runs whose figures the README cites. Times are UTC. Most runs
-shared the machine with other benches, so their CPU minutes read high, and a
-run on 2026-12-22 or 2026-12-23 is named by its date and start time where it
-has no letter.
+its cause and its fix. A note that is still open says so, and its row stands
+in the pending list. Runs named by a letter are clean-clone runs of
+``.ci/run``, recorded under Run records with the bench runs that the README
+cites. Times are UTC. Most runs shared the machine with other benches, so
+their CPU minutes read high, and a run without a letter is named by its date
+and start time.
 
 Ring oscillator
 ---------------
@@ -23,140 +22,110 @@ First ring
 ~~~~~~~~~~
 
 Ring far too fast (vco_quick at tt, first cut)
-   With minimum-length devices the first stage ran 7.7 to 19.6 GHz with
-   about 40 GHz/V, because it acted as a rail-to-rail latch and the vc clamp
-   moved the PMOS gate one for one. The pair and loads went to l = 40n, the
-   latch was split into a vc-controlled half and a fixed half, and the
-   control devices were made small.
+   With minimum-length devices the stage acted as a rail-to-rail latch whose
+   vc clamp moved the PMOS gate one for one (7.7 to 19.6 GHz, about
+   40 GHz/V). The pair and loads went to l = 40n and the latch was split into
+   a small vc-controlled half and a fixed half.
 
 Slow group stopped at high vc (first cut)
    The swapped skewed pull-ups fought the pair while the latch was at full
-   strength, and the tail could not flip the stage. A 24-fin tail slice was
+   strength, so the tail could not flip the stage. A 24-fin tail slice is
    switched in by slow.
 
-Gap between fast trim 0 and 1 (first ring, runs A and B)
-   The first trim gave a -6.2 % overlap, since frequency is concave in tail
-   current when the PMOS pull-up sets the rise time. A 3-fin trim unit gave
-   +3.05 % at tt (3.50 % in run B). The second ring, whose tail stays in
-   saturation (design review T1), replaced it.
+Gap between fast trim 0 and 1 (runs A and B)
+   Frequency is concave in tail current when the PMOS pull-up sets the rise
+   time, so the first trim overlapped by -6.2 %. A 3-fin trim unit gave
+   +3.05 % at tt (3.50 % in run B) until the second ring (design review T1).
 
-Slow start of the fast trim 0 band at ff_cold (first ring, run B)
+Slow start of the fast trim 0 band at ff_cold (run B)
    Started from rest at code 127, the band's stage phase wandered from 10.7
-   to 27 degrees (20 in the fundamental) and its frequency crept from 3.32
-   to 3.60 GHz, so the ring bench counted one mode error. The second ring
-   starts every band from rest at five codes and once from a 60-degree seed,
-   and run T counts 0 mode errors where the ring bench ran.
+   to 27 degrees and its frequency crept from 3.32 to 3.60 GHz, one mode
+   error. The second ring starts every band from rest and from a 60-degree
+   seed (0 mode errors in run T where the ring bench ran).
 
 Second ring
 ~~~~~~~~~~~
 
 Triode PMOS loads did not track the tail (build/dev, 2026-12-22)
-   PMOS loads with their gates on vss, switched by inverted bits, ran
-   3.26 GHz at band 0 to 12.2 GHz at band 7 at tt. Across corners their
-   conductance moved 2.5 to 1 against a bias-set tail, so band 15 ran
-   2.5 GHz at ss_hot with the tail at 0.11 V and 9.6 GHz at ff_cold with the
-   swing collapsed. Diode loads, which set their own swing, replaced them.
+   PMOS loads with their gates on vss moved 2.5 to 1 in conductance across
+   corners against a bias-set tail (band 15 at 2.5 GHz at ss_hot, 9.6 GHz at
+   ff_cold with the swing collapsed). Diode loads, which set their own swing,
+   replaced them.
 
-Current-limited latch had no effect
-   A PMOS mirror fed from an NMOS control device on vc, setting the latch's
-   common source current, left band 0 at 1.699, 1.702 and 1.710 GHz over the
-   codes at tt. The latch's high side sits at VDD and draws current only in
-   transitions, so the limit never bites. The latch is clamped on its gates
-   instead.
-
-Latch clamp floated at high vc
-   Without a bleed the latch gates sat near vc at codes 0 and 32, pumped
-   through the gate-drain capacitance, and the frequency did not move from
-   code 0 to 32. A 200 kOhm bleed to ground made the clamp follow vc.
+Latch control without effect
+   A mirror limiting the latch's source current left band 0 at 1.699 to
+   1.710 GHz over the codes at tt, since the latch's high side draws current
+   only in transitions, so the latch is clamped on its gates. Without a
+   bleed those gates were pumped near vc through the gate-drain capacitance
+   (no change from code 0 to 32), so a 200 kOhm bleed to ground makes the
+   clamp follow vc.
 
 Band 15 stopped at code 0 (tt and ff_cold)
-   With a 32-fin pair the loop gain at band 15 fell under one at code 0 and
-   the ring settled to a DC state (outputs at 0.41 V, tail at 0.09 V). A
-   48-fin pair and slvt control devices restarted it.
+   With a 32-fin pair the loop gain fell under one and the ring settled to a
+   DC state (outputs at 0.41 V, tail at 0.09 V). A 48-fin pair and slvt
+   control devices restarted it.
 
 Swing collapse at band 0, code 127, ff_cold
-   With a 6-fin vc latch band 0 ran 1.54 to 5.49 GHz, the swing fell to
-   0.11 V about a 0.68 V common mode, and the inverter front end of the
-   buffer stuck high. The latch went to 4 fins (3.63 GHz, 0.21 V swing, 44 %
-   duty there) and the buffer got a pair front end, since the ring's common
-   mode moves between about 0.45 and 0.65 V.
+   With a 6-fin vc latch the swing fell to 0.11 V about a 0.68 V common mode
+   and the buffer's inverter front end stuck high. The latch went to 4 fins
+   (0.21 V swing) and the buffer got a pair front end, since the ring's
+   common mode moves between about 0.45 and 0.65 V.
 
 Windows of the fast group (ring bench runs 1 and 2, tt, 2026-12-22)
-   Run 1 (latch 4, switches as large as the slices) gave a window margin of
-   -10.5 % at the band 9 to 10 handover, since the fast group's spans of
-   0.35 to 0.45 GHz did not reach across steps of about 0.21 GHz. Scratch
-   decks (build/dev) tried switches of half the slice with 4-fin and 6-fin
-   latches (E1, E2), a group slice of 14 (E3, whose buffer stuck at ff_cold)
-   and latches with source resistors (E5 with 1 kOhm and 7 fF, E6 with
-   700 Ohm, stuck at ff_cold). Run 2 (commit c65ef46, E5 with a group slice
-   of 14) gave a margin of 16.4 %, with the step from band 7 to 8 at
-   0.28 GHz against about 0.21 GHz inside the groups, and the group slice
-   went to 13 tail fins and 20 load fins (commit a488b0a).
+   The fast group's spans of 0.35 to 0.45 GHz did not reach across steps of
+   about 0.21 GHz, so run 1 gave a window margin of -10.5 % at the band 9 to
+   10 handover. After scratch decks E1 to E6 (build/dev), run 2 (commit
+   c65ef46, latches with 1 kOhm and 7 fF source resistors and a group slice
+   of 14) gave 16.4 %, and the group slice went to 13 tail fins and 20 load
+   fins (commit a488b0a).
 
 vc span halves at ss_hot (open, ring bench run 3 and run T)
-   Run 3 (ss_hot, commit a488b0a) left a window margin of 0.85 % at the band
-   9 to 10 handover, because the vc span at ss_hot is about half of tt's
-   (band 0: 0.44 against 0.91 GHz). The clamp level, vc less the slvt
-   threshold, moves the latch less at 125 C. Run T reads 0.73 %. A
-   corner-steady span (a larger latch with source resistors sized at ss_hot,
-   or one more vc latch slice in the speed-up group) is not built.
+   The clamp level, vc less the slvt threshold, moves the latch less at
+   125 C, so the vc span at ss_hot is about half of tt's (band 0: 0.44
+   against 0.91 GHz), and the band 9 to 10 handover kept a margin of 0.85 %
+   in run 3 (commit a488b0a) and 0.73 % in run T. A corner-steady span is
+   not built.
 
-Kvco is not flat (open)
+Kvco is not flat (open, ring_kvco_flat)
    The vc latch acts partly as a conductance beside the diode loads, whose
-   capacitance grows with the band, so the band span falls from about
-   1.4 GHz at band 0 to 0.4 to 0.9 GHz at band 15 and the gain bends over
-   the codes. The spread over bands and codes is 33.57 % at tt, 26.28 % at
-   ss_hot and 57.90 % at ff_cold (ring bench at five corners) against the
-   plan's 20 %. The per-band pump gain carries the difference.
+   capacitance grows with the band, so the span falls from about 1.4 GHz at
+   band 0 to 0.4 to 0.9 GHz at band 15, and the spread is 33.57 % at tt,
+   26.28 % at ss_hot and 57.90 % at ff_cold against the plan's 20 %. The
+   per-band pump gain carries the difference.
 
-Ring slower cold than hot (open)
+Ring slower cold than hot (open, ring_calibration)
    The tails mirror a beta multiplier whose current rises with temperature,
-   so at ss with 0.665 V and -40 C band 15 reaches only 3.07 GHz at code 96
-   (pump bench, 2026-12-22), and ss at -40 C is the ring's slow corner
-   rather than ss_hot. Run T gives band 15 at 3.246 GHz at code 127 at
+   so ss at -40 C is the ring's slow corner (band 15 at 3.07 GHz at code 96,
+   pump bench, 2026-12-22). Run T gives band 15 at 3.246 GHz at code 127 at
    ss_cold and band 0 at 2.209 GHz at code 0 at ff_hot. The calibrated ring
    of design review V1 and W2 is not built.
 
-Bias start at ff_cold (first ring, 2026-12-22)
-   The ring decks stopped with "timestep too small" on vbn at ff_cold, and
-   once each code started from its own operating point, the one at code 127
-   (slow group, trim 0) failed with every node nan. The ring bench sets a
-   nodeset on vbn, and the ring decks carry a 10 GOhm shunt on every node,
-   which moved band 0's top at tt by 0.012 %.
-
-Ring bench cost (first CI runs, 2026-12-22)
-   The ring bench first ran one 70 ns transient a band. Each code now runs
-   from its own operating point for 10 ns on two workers, 11 CPU minutes at
-   tt with band figures within 0.014 % of a 16 ns count. The bench is still
-   over its 20-minute budget in run T (22.4 to 38.6 CPU minutes a corner),
-   since it is held at 2 ps.
-
 Windows counted in output edges (run Q)
-   The fixed windows held too few edges in slow bands. A 6 ns window with at
-   least three cycles replaced the first count, and in run Q the 3 ns window
-   held two rising edges at 0.82 and 0.90 GHz (band 0 code 0 at ss with
-   -40 C and at ff_cold with the passives 15 % high), so the bench stopped
-   before judging a row (design review V7). Every ring run now ends at the
-   last edge of its window (``autostop``), counted in buffer output edges,
-   the fourth to the seventh from rest and the sixth to the ninth from the
-   seed. ss_cold's band 0 at code 0 (0.817 GHz) is measured like any other
-   band, and a ring slower than 0.4 GHz fails on too few edges.
+   In run Q the 3 ns window held two rising edges at 0.82 and 0.90 GHz (band
+   0 code 0 at ss with -40 C and at ff_cold with the passives 15 % high), so
+   the bench stopped before judging a row (design review V7). Every ring run
+   now ends at the last edge of its window (``autostop``), the fourth to the
+   seventh buffer output edge from rest and the sixth to the ninth from the
+   seed, and a ring slower than 0.4 GHz fails on too few edges.
 
-Ring deck stop at 5 ps in the buffer (2026-12-24)
-   At a 5 ps maximum step the deck of band 11, code 64 at tt stopped at
-   182.5 ps with "Timestep too small" on ``xbias.nb``. The stop is at the
-   buffer's first rising edge, the bias nodes moved by less than 1 uV
-   (``nb``) and 32 uV (``vbn``), and every node was nan at the failed point.
+Ring bench cost (open, cpu_budget)
+   One 70 ns transient a band gave way to 10 ns runs of each code from its
+   own operating point (11 CPU minutes at tt, within 0.014 % of a 16 ns
+   count), but the step cap below keeps the bench over its 20-minute budget
+   (22.4 to 38.6 CPU minutes a corner in run T).
+
+Steps past the buffer's edges (open, cpu_budget)
    The buffer's dummy output inverter (nfin 4) drives only its 0.15 fF wire
-   load, so it is the fastest node of the deck, and at a step well above its
-   time constant a Newton iterate there runs away.
+   load, the fastest node of the deck, and at a step well above its time
+   constant a Newton iterate there goes nan and the deck stops with
+   "Timestep too small" on the first node of the matrix (see CI and tools).
+   Copies of tt's band 11, code 64 deck (2026-12-24):
 
    ==============================================  ===========================
    copy of the deck, tt, band 11, code 64          result
    ==============================================  ===========================
    5 ps as built                                   stopped at 182.5 ps
-   bias cell after the buffer in the deck          stopped at 182.5 ps (vc)
-   bias cell replaced by sources at its points     stopped at 182.5 ps (vc)
+   bias cell after the buffer, or as sources       stopped at 182.5 ps (vc)
    buffer, divider cell and gate taken out         ran to 5 ns
    buffer kept with 1 fF on out, no divider, gate  stopped at 182.5 ps
    1 fF on the buffer's bp and bn                  stopped at 2.45 ns
@@ -166,38 +135,50 @@ Ring deck stop at 5 ps in the buffer (2026-12-24)
    3 ps as built                                   ran to 5 ns
    ==============================================  ===========================
 
-   At ff_cold the buffer stops at 3 ps (bands 11 and 15, at 0.31 and
-   0.38 ns) and runs at 2 ps, and with 1 fF on ``dum`` both ran at 3 ps.
-   ff_hot band 15 code 127 (8.2 GHz) stopped at 5 ps with it (1.68 ns). A
-   copy with 1 fF on ``dum`` and a 5 ps ceiling ran all 96 tt decks in
-   10.38 CPU minutes against 16.69, but with it ss_cold band 0 code 0 at
-   24 ps stopped at 0.10 ns (named node ``d3``) and band 8 code 64 at 10 ps
-   at 0.58 ns. The bench itself with 1 fF on ``dum`` and a 5 ps cap (commit
-   73b22c9, reverted in f5ab4ad) stopped at band 0 code 96 at 1.1325 ns on
-   ``xbias.nb`` (2026-12-24 03:35), and the scratch copy differed from it in
-   more than the load. The step is one fiftieth of the expected period,
-   capped at 2 ps, and the cap binds at every band and corner. The load on
-   ``dum`` is not built.
+   A copy with 1 fF on ``dum`` and a 5 ps ceiling ran all 96 tt decks in
+   10.38 CPU minutes against 16.69, but stopped at ss_cold and ff_hot, and
+   the bench so built (commit 73b22c9, reverted in f5ab4ad) stopped at band 0
+   code 96 on ``xbias.nb`` (2026-12-24 03:35). On 2026-12-23 a 4 ps step
+   with reltol 2e-3 stopped 50 of the 96 tt decks, and a 6 ps step,
+   ``bypass=1`` and KLU did not help.
 
-Cheaper ring decks, dropped (2026-12-23)
-   A 4 ps step with reltol 2e-3 took 61 % of the CPU time on one tt deck,
-   but at ff_cold band 0 code 0 stopped on ``xbias.nb`` at 0.40 ns and at tt
-   50 of the 96 decks stopped, and rerunning those at 2 ps moved the window
-   margin at tt from 33.32 to 28.67 %. A 6 ps step stopped at tt, and
-   ``bypass=1`` changed nothing. The DAC's units as one device with ``m``
-   (47 % cheaper) and a Thevenin source for the DAC break the loading rules
-   of design review T10, and KLU (35 s against 40.6 s) reported singular
-   matrices that the default solver does not.
+   With chgtol 1e-16 and 1 fF x cscale on ``dum`` (ring@f748d95) the decks
+   still stopped at 50 steps a cycle with no cap (tt band 0 code 0 at 15 ps,
+   band 8 code 64 at 10 ps, ff_hot band 3 code 127 at 5 ps, each at a buffer
+   edge), so the ring bench's step, 50 a cycle capped at 2 ps in run T, is
+   now capped at 3 ps:
 
-Operating point by source stepping (open, ring_op_rerun)
+   =========  ======  ======  =======  ========  ======  ======
+   Run        f_low   f_high  overlap  window    tail V  CPU
+   =========  ======  ======  =======  ========  ======  ======
+   tt, 3 ps   1.3267  5.1113  10.437   33.10     0.1972  13.45
+   ff_hot     2.2082  8.2284  12.570   -122.28   0.2179  19.94
+   ss_hot*    1.2284  4.2299  5.966    0.38      0.1693  10.73
+   ss_cold*   0.8164  3.2361  17.992   -1085.71  0.1761  27.78
+   =========  ======  ======  =======  ========  ======  ======
+
+   Rows marked * ran at a 5 ps cap. At tt the 3 ps step moves f_high by
+   -9.7 MHz against run T's 2 ps (about 1.6 codes of band 15).
+
+   The model bench's ring runs met the same edges (2026-12-22): at 3 ps with
+   one retry at 2 ps, 11 stopped at tt and 18 at ff_cold, which signoff reads
+   as failed runs. A copy of ``ring_band11_32_96`` at ff_cold stopped at the
+   buffer's first edge at 3 ps whatever the tolerances, solver, xmu or shunt,
+   and at 2.5 to 2.8 ps and under gear at 3 ps, and ran at 2.2 ps or less
+   and under gear at 2.0 ps or less. ``ring_band8_32_96`` at tt stopped at 5
+   and 8 ps, even with chgtol 1e-16, and ran at 3 ps or less, or at 5 ps with
+   2 fF on ``dum``. The model bench's ring runs take 160 steps in a cycle of
+   4.0 GHz (1.5625 ps), and the sensitivity run 200 steps a cycle of its own
+   frequency.
+
+Operating point by one method (open, ring_op_rerun)
    Source stepping (``gminsteps=0``) took 341 Newton iterations against 2611
-   by gmin stepping on one ss_hot deck (band 8, code 64) with the same
-   figures, but it fails at ff_cold on ``xbias.nb`` (band 0, code 0) and at
-   ff_hot (band 1 code 0, band 14 code 96). Where the transient operating
-   point then fails too and no point is written, the bench runs the deck
-   again with gmin stepping and keeps gmin stepping for the rest of that
-   bench process (ss_cold, ff_hot and ff_cold in run T). The decks still
-   need an operating point that one method finds at every corner.
+   by gmin stepping on one ss_hot deck, but found no operating point at
+   ff_cold (band 0, code 0), at ss_cold band 0 (every code) and in 38 of 80
+   rest decks at ff_hot, each of which converges with div23_cell taken out
+   (see Divider). The bench then runs the deck again with gmin stepping and
+   keeps it for the rest of that process (ss_cold, ff_hot and ff_cold in run
+   T) until the cell has static paths.
 
 Bias
 ----
@@ -207,54 +188,46 @@ The bias cell is a beta multiplier whose vref passes ``Rf`` = 2 MOhm onto
 10 pF. A power-on bypass shorts the filter resistors until por crosses half
 the supply, about 1.3 us at tt.
 
-Reference noise on vc through the DAC (model bench, ss_hot, 2026-12-22 15:12)
-   The bias share of the jitter was 19.9 ps, since the DAC's unit currents
-   are vref over resistors and vref's noise reached vc unfiltered
-   (0.25 uV/sqrt(Hz) on vc at 100 kHz against 24 nV/sqrt(Hz) with ideal vref
-   and vbn). vref became the replica node through Rf onto Cref, a corner of
-   40 kHz at tt (30 kHz at ss_hot, 55 kHz at ff_cold), which cut the noise
-   on vref at ss_hot from 172n to 76n V/sqrt(Hz) at 100 kHz and from 96n to
-   10.6n at 1 MHz. vref feeds gates only, so Rf drops no DC (1 uV).
+Bias noise on vc and vbn (model bench at ss_hot, 2026-12-22)
+   The DAC's unit currents are vref over resistors, so vref's noise reached
+   vc unfiltered and the bias share of the jitter was 19.9 ps (15:12). vref
+   became the replica node through Rf onto Cref (a 40 kHz corner at tt, no
+   DC drop), and the share on vc fell to 1.83 ps (21:35, commit 1c26dd1).
+   vbn's noise, turned into frequency at -7.73 GHz/V, then gave 16.56 ps,
+   and 12.4 ps at tt behind 2 MOhm and 2 pF (21:57), since below the
+   crossover the filter's share is kT/C whatever R is. Cbn went to 10 pF
+   with Rfn 400 kOhm, which gave 2.56 ps on vbn at ss_hot (22:14).
 
 Filtered vref started low (bias bench, 2026-12-22)
-   With the filter alone the start from zero gave vref 0.273 V against
-   0.380 V at tt, since the replica's 1 uA charges Cref through Rf. A
-   power-on bypass was added (``Rpor`` 1.9 MOhm charging ``Cpor`` 1 pF, an
-   inverter driving ``Mor``, nmos_slvt), which shorts Rf until por crosses
-   half the supply. With nfin 2 it could not pass the replica's start-up
-   surge (vref 0.365 V at tt, and ff_cold stopped on "timestep too small"),
-   so it is nfin 8. Its inverter's crossing current shows in the bias
-   bench's power (39.7 against 38.3 uW at tt) and none in steady state.
-
-vbn noise after vref was filtered (model bench, 2026-12-22)
-   With vref filtered the noise on vc fell to 1.83 ps at ss_hot (21:35,
-   commit 1c26dd1), and vbn's noise, which the ring turns into frequency at
-   -7.73 GHz/V, became 16.56 ps. Filtered by 2 MOhm and 2 pF, vbn still gave
-   12.4 ps at tt (21:57), because below the crossover the filter's share is
-   kT/C whatever R is. Cbn went to 10 pF with Rfn 400 kOhm, which gave
-   2.56 ps on vbn at ss_hot (22:14).
+   The replica's 1 uA charges Cref through Rf, so the start from zero gave
+   vref 0.273 V against 0.380 V at tt. A power-on bypass (``Rpor`` 1.9 MOhm
+   charging ``Cpor`` 1 pF, an inverter driving ``Mor``) shorts Rf until por
+   crosses half the supply, at nfin 8 since nfin 2 could not pass the
+   replica's start-up surge (vref 0.365 V at tt). Its crossing current shows
+   in the bias bench's power (39.7 against 38.3 uW at tt).
 
 Bias sets the jitter (open, run T)
    At tt the bias on vbn gives 8.51 ps of the 9.55 ps estimate and the
-   ring's own device noise 4.31 ps (model bench at tt, run T). The causes
-   and the planned fix are in design review X1, which is not built.
+   ring's own device noise 4.31 ps (run T). The fix of design review X1 is
+   not built.
 
-Bias hint at ff_cold (run D)
-   At ff_cold the ring bench, the DAC bench's transfer deck, the pump
-   bench's lock band runs and the loop bench's ring runs found no operating
-   point ("trouble with node xbias.nb"). The benches' ``.nodeset
-   v(vbn)=0.35`` had guided the multiplier, whose node is now ``nb`` behind
-   the 400 kOhm filter, and in the DAC's operating points the off bypass of
-   the vbn filter left a singular node at -40 C. The hint names
-   ``v(xbias.nb)`` as well, and the DAC decks carry a 10 GOhm shunt.
+Bias hint at ff_cold (first ring and run D)
+   The first ring's decks stopped with "timestep too small" on vbn at
+   ff_cold (at code 127 with every node nan), so the benches set ``.nodeset
+   v(vbn)=0.35`` and the ring decks carry a 10 GOhm shunt on every node
+   (band 0's top at tt moved by 0.012 %). Behind the 400 kOhm filter the
+   multiplier's node is ``nb``, and in run D the ring, DAC, pump and loop
+   benches found no operating point at ff_cold ("trouble with node
+   xbias.nb"), while in the DAC's operating points the off bypass of the vbn
+   filter left a singular node at -40 C. The hint names ``v(xbias.nb)`` as
+   well, and the DAC decks carry a 10 GOhm shunt.
 
 bias_iu_rl at ff_hot (open, run T)
    Iu*R_L is 7.507 mV at ff_hot against the 7.5 mV ceiling and 6.253 mV at
-   ss_cold, 0.05 mV above the floor. The reference is half the supply over
-   Rr, so the supply alone moves the row by 5 % each way, and the passives
-   sit at 0.85 at ff_hot. The same miss leaves the planted bias fault with
-   nothing to catch. The tail reference trim with its shaped temperature
-   coefficient is not built.
+   ss_cold, 0.05 mV above the floor, since the reference is half the supply
+   over Rr (5 % each way from the supply alone) and the passives sit at 0.85
+   at ff_hot. The miss leaves the planted bias fault nothing to catch. The
+   tail reference trim with its shaped temperature coefficient is not built.
 
 Bias cell at the crossings (2026-12-22)
    Iu*R_L was 6.253 mV at ss with -40 C, 6.744 mV at ff with 0.665 V and
@@ -273,11 +246,22 @@ Divider
 The divider is a chain of four 2/3 cells (div23_cell) with kit cells for the
 retiming and the duty.
 
-No DC operating point (first cut, model bench at tt 2026-12-22 16:06)
-   The TSPC cells' dynamic nodes have no DC solution at any corner, and the
-   model bench's divider deck stopped with "Transient op failed, timestep
-   too small" after 24 CPU minutes. The divider decks start with ``uic`` or
-   a nodeset, and the first output edge, which is early, is skipped.
+Dynamic nodes without a static path (open, divider_keepers)
+   The TSPC cells' dynamic nodes have no DC solution, so the model bench's
+   first divider deck stopped with "Transient op failed, timestep too small"
+   (tt, 2026-12-22 16:06), and the divider decks start with ``uic`` or a
+   nodeset and skip the first output edge. In the ring decks the buffer
+   output sits low, and with the clock low the cell's ``a``, ``b``, ``fmz``,
+   ``fanz``, ``fbnz`` and ``fmnq`` are held by leakage alone at -40 C, so at
+   ff_cold the deck of band 2, code 127 finds no operating point by any
+   method (2026-12-24), and taking out the cell or clocking it from VDD lets
+   source stepping converge. A ``.nodeset`` of the clock-high state let every
+   ff_cold deck run (commit 696425e) but broke ss_cold (band 0) and, in the
+   gmin stepping decks alone (commit 64049ee), ff_hot band 15 code 32, so it
+   was taken out. At the failed point the a loop sits mid-rail (0.35 V at
+   tt). 100 MOhm to vss on a, b and fmz converged at ff_hot in scratch
+   copies, ss_cold needed one on every internal node, and ff_cold band 2
+   code 127 failed with both. The keepers tried are under Review repairs.
 
 Clock edge at ff_cold (first cut)
    The divider bench stopped with "timestep too small" in the kit inverter
@@ -285,30 +269,23 @@ Clock edge at ff_cold (first cut)
    20 ps edges.
 
 Duty 4/N below N = 16 (divider bench at tt, 2026-12-22)
-   The last cell's output is high for four input periods below N = 16, so
-   the retimed output's duty was 4/N (26.7 % at N = 15) and the rows
-   divider_duty_low and divider_duty_high failed below N = 10 (design review
-   R12). Below N = 16 the high phase is now held by copies of the retimed
-   pulse delayed by half, one and one and a half c1 periods, each gated by
-   n1 or n2, and out is the NAND of outb and the copies. The high phase is
-   4, 5, 6 + n0 and 7 + n0 input periods for n2 n1 of 00, 01, 10 and 11,
-   which gives 44.4 % at N = 9 and 53.8 % at N = 13 at worst.
-
-   The copies add three kit flops, three NOR2, an AND3 and a NAND2, kit
-   cells because the loop decks include the divider as it stands. The rising
-   edge now passes a NAND2x2, which came 117.0 ps after the input edge
-   against 98.0 ps before in a scratch deck at tt (a duplicate retiming flop
-   gave 115.4 ps and a NAND2x1p5 114.6 ps). Power at N = 16 and 4.8 GHz rose
-   from 16.8 to 28.7 uW at tt, since the copy flops are clocked at every N.
-   Run T meets both duty rows at five corners.
+   The last cell's output is high for four input periods, so the duty was
+   4/N (26.7 % at N = 15) and the duty rows failed below N = 10 (design
+   review R12). Below N = 16 kit-cell copies of the retimed pulse, delayed
+   by half, one and one and a half c1 periods and gated by n1 or n2, hold
+   the high phase for 4, 5, 6 + n0 and 7 + n0 input periods (44.4 % at
+   N = 9 and 53.8 % at N = 13 at worst). The output edge came 117.0 ps after
+   the input against 98.0 ps (tt, scratch deck) and power at N = 16 rose
+   from 16.8 to 28.7 uW. Run T meets both duty rows at five corners.
 
 One transient for every ratio (2026-12-24, commit 0433282)
-   The deck runs every ratio in one transient, its clock ten pulse sources
-   in series. At 50 steps a cycle of the 4.8 GHz clock (4.17 ps) it ran at
-   tt, ss_hot and ss_cold in 6.8 CPU minutes but stopped at ff_cold on clk
-   at 3.593 ns, the step collapsing to about 5e-24 s, and the cause is not
-   isolated. The deck steps at 100 a cycle (2.08 ps) and runs at all five
-   corners in 11.3 to 12.1 CPU minutes.
+   The deck runs every ratio in one transient. At 50 steps a cycle (4.17 ps)
+   it stopped at ff_cold on clk at 3.593 ns, the step collapsing to about
+   5e-24 s, so it steps at 100 a cycle (2.08 ps, 11.3 to 12.1 CPU minutes a
+   corner). A hand deck at 50 a cycle with chgtol 1e-16 stopped on clk at tt
+   and ss_cold with the old and the keeper cell alike, so the uic start looks
+   like the cause. chgtol raised the CPU at ff_cold from 10.19 to 11.68
+   minutes with the same figures (divider@896f58d).
 
    ======================================================  ==============================
    change at ff_cold, 4.17 ps (to 6 ns unless named)       result
@@ -324,33 +301,16 @@ One transient for every ratio (2026-12-24, commit 0433282)
    chgtol = 1e-16 C (whole deck)                           stops at ff_cold at 78.93 ns
    ======================================================  ==============================
 
-Floating nodes of the 2/3 cell at ff_cold (open, ring bench, 2026-12-24)
-   At ff_cold the ring bench's deck of band 2, code 127 finds no operating
-   point by any method, every node nan and ``xbias.nb`` named. The bias cell
-   replaced by sources, or the DAC by a source on vc, changed nothing, while
-   taking out the divider cell, or clocking it from a source at VDD, let
-   source stepping converge. The buffer output sits low at the operating
-   point, and with its clock low the cell's ``a``, ``b`` and ``fmz`` and
-   three stack nodes (``fanz``, ``fbnz``, ``fmnq``) are held by leakage
-   alone at -40 C. A ``.nodeset`` of their clock-high state (``a``, ``faz``
-   and ``fbz`` high, the others low) let every ff_cold deck run (commit
-   696425e) but made source stepping fail at ss_cold (band 0, every code,
-   and band 0 code 32 by every method), and in the gmin stepping decks alone
-   (commit 64049ee) it made ff_hot band 15 code 32 fail by every method. The
-   hint was taken out. The cell needs a static path on these nodes (a weak
-   keeper), which is not built.
-
-Fourth cell's edge stops the loop's transistor pair at ff_cold (open)
-   The pair's late run at ff_cold stopped with "Timestep too small" at
-   12.191 ns (run of 2026-12-23 03:01, commit 91944ff, lock code 55.9872),
-   and the early run at the same point. Every stop lies 0.15 to 0.25 ns into
-   a divider cycle, where ``c4`` of the fourth div23 cell and the AO22
-   select rise from 0 to 0.44 V, and the kit flip-flops ring by about 0.1 mV
-   from point to point. ngspice reports no failing iterate ("cause
-   unrecorded"), so the device was not named.
+Fourth cell's edge stops the loop's whole top (open, runs R and T)
+   In run R the loop bench's start run at ff_cold stopped with "timestep too
+   small" at 4.245 ns, and in run T the start run at ss_hot at 7.0 ns
+   (``vddl#branch`` named) and the early pair run at ff_cold, so the loop
+   rows have no figure there. Every stop lies 0.15 to 0.25 ns into a divider
+   cycle, where ``c4`` of the fourth div23 cell and the AO22 select rise from
+   0 to 0.44 V, and ngspice reports no failing iterate:
 
    ================================================  =====================
-   pair deck (2026-12-23)                            result
+   pair deck (2026-12-23, commit 91944ff)            result
    ================================================  =====================
    late, trap 2 ps, 62 ns (as built)                 stopped at 12.191 ns,
                                                      "cause unrecorded",
@@ -366,15 +326,11 @@ Fourth cell's edge stops the loop's transistor pair at ff_cold (open)
    late, trap 2 ps, rshunt 1e10, 62 ns               stopped at 36.191 ns
    ================================================  =====================
 
-   Gear also ran the ring 0.29 % slow before the enable (3.9765 against
-   3.9882 GHz), about 1.5 LSB, so it was rejected on its own account. A 1 pS
-   shunt in every run of the whole top (commit 85d352a) was taken out again,
-   since the bench's run still stopped at 12.191 ns, and at tt it moved
-   nothing (ring 3.992784 against 3.992782 GHz, power 1.91657 mW in both).
-   With the logic's top in the pair the late run stops at 4.150 ns
-   (2026-12-24, band 9, lock code 55.99), also with trtol 1, while the lock
-   code run of the same band and code (pins tied through 1 kOhm) passes the
-   edge.
+   Gear also ran the ring 0.29 % slow (about 1.5 LSB), and a 1 pS shunt in
+   every run of the whole top (commit 85d352a) was taken out again, since
+   the bench still stopped at 12.191 ns. With the logic's top in the pair
+   the late run stops at 4.150 ns (2026-12-24, band 9, lock code 55.99),
+   while the lock code run with pins tied through 1 kOhm passes the edge.
 
    ===============================================  ==========================
    copy of the late run to 8 ns (2026-12-24)        result
@@ -386,11 +342,9 @@ Fourth cell's edge stops the loop's transistor pair at ff_cold (open)
    as the last, every pin through 1 kOhm            ran to 8 ns
    ===============================================  ==========================
 
-   The stop needs neither the logic nor d_cosim, and the stops seen (4.150,
-   4.161, 4.245, 12.19, 16.24, 20.20 and 36.19 ns) all lie at this edge. The
-   fourth cell has p tied low, so ``fbs0`` and ``fbs1`` float for good
-   (design review X4). A keeper or a plain divide-by-two cell in the fourth
-   place is not built.
+   The stop needs neither the logic nor d_cosim. The fourth cell has p tied
+   low, so ``fbs0`` and ``fbs1`` float for good (design review X4). A keeper
+   or a plain divide-by-two cell in the fourth place is not built.
 
 PFD, sampling flop and clock gate
 ---------------------------------
@@ -398,76 +352,60 @@ PFD, sampling flop and clock gate
 The PFD is tri-state with TSPC stages and keepers, and its reset pulse must
 outlast the pump's DN turn-on.
 
-Sampling flop on the wrong edge (first cut)
-   The capture clock had five inverters, so the flop sampled on the inverted
-   reference. It has an even count now.
-
-Sampling flop offset (bbpd bench at tt, first cut)
-   The capture came about 47 ps after the reference edge, before the nfin-1
-   master had settled, giving -4.5 ps of offset. Two l = 40n delay stages
-   and an nfin-2 master with a matched dummy brought it to -0.5 ps.
+Sampling flop edge and offset (bbpd bench at tt, first cut)
+   Five inverters on the capture clock made the flop sample on the inverted
+   reference, so the count is even. The capture then came about 47 ps after
+   the reference edge, before the nfin-1 master had settled (-4.5 ps of
+   offset), and two l = 40n delay stages and an nfin-2 master with a matched
+   dummy brought it to -0.5 ps.
 
 PFD reset pulse against the pump's turn-on (pfd bench, 2026-12-22)
-   Two extra reset delay inverters first made the pulse 58 ps, and without
-   them it was 46 ps at tt against 1 fF. With the pump and the acquisition
-   flop as its load the pulse was 40.5 ps while the DN turn-on was 50.0 ps,
-   a margin of -9.5 ps. Two nfin-1 inverters in the reset path gave a
-   52.8 ps pulse (+2.8 ps) at l = 20n and 60.9 ps at tt with l = 40n. In run
-   T the margin is thinnest at ff_hot (2.232 ps) and ff_cold (2.468 ps).
+   With the pump and the acquisition flop as its load the pulse was 40.5 ps
+   against a DN turn-on of 50.0 ps (-9.5 ps). Two nfin-1 inverters in the
+   reset path gave 52.8 ps (+2.8 ps) at l = 20n and 60.9 ps at tt with
+   l = 40n. In run T the margin is thinnest at ff_hot (2.232 ps) and ff_cold
+   (2.468 ps).
 
 Turn-on runs paired the wrong edges (pfd bench, 2026-12-22)
    A run started with UP high at a skew of -150 ps paired each fb edge with
-   the previous reference edge, and the DN turn-on read 37.9 ps. The turn-on
-   runs give the other input one edge at 0.5 ns and then hold it, so the
-   output under test stays high from its last rise.
-
-No operating point for the PFD and flop (first cut)
-   The PFD and the sampling flop have no DC solution at ff_cold. Their
-   benches start with ``uic``, a nodeset, or both.
+   the previous reference edge (DN turn-on 37.9 ps). The other input now
+   gets one edge at 0.5 ns and is then held.
 
 pfd deck on the pump's old ports (run C)
    The pfd bench failed at every corner, since its deck still used the
    pump's port list without the gain bits. The deck ties the gain code to 4,
    and then gave a margin of 10.3 ps at tt and 22.5 ps at ss_hot.
 
-No operating point at ff_cold with a 1 TOhm shunt (pfd bench, 2026-12-22)
-   With the pump's gain ports in its load the pfd bench found no operating
-   point at ff_cold, every node nan. At -40 C the 1 TOhm shunt is too weak
-   for the acquisition flop's slave latch, bistable while its clock is low,
-   beside the pump's high-impedance nodes. A 10 GOhm shunt converged, but
-   gmin stepping then landed on the PFD state with up high. In scratch decks
-   the pump and bias alone converged without the flop or without a shunt,
-   and the whole bench only with 10 GOhm. The bench holds up and dn low by
-   ``.ic`` for the operating point, starts the flop with its output high and
-   uses 10 GOhm (about 70 pA from a node at 0.7 V).
+Operating points of the PFD, flop and gate at -40 C (2026-12-22)
+   The flop's slave latch is bistable while its clock is low, and the gate's
+   stack nodes float between off devices with clk high and en low, so the
+   PFD, flop and gate have no DC solution at ff_cold and their benches start
+   from ``uic``, a nodeset or initial conditions. With the pump's gain ports
+   in its load the pfd bench found no operating point at ff_cold under a
+   1 TOhm shunt, and under 10 GOhm gmin stepping landed with up high, so the
+   bench holds up and dn low by ``.ic``, starts the flop with its output high
+   and uses 10 GOhm (about 70 pA at 0.7 V). The bbpd bench at ss with -40 C
+   also uses 10 GOhm, and the model bench's flop deck (ff_cold, 2026-12-22
+   22:27) starts from zero at every corner.
 
-bbpd deck at ss with -40 C and at the passive crossings (2026-12-22)
-   The bbpd bench found no operating point at ss with -40 C, the same
-   bistable slave latch with 1 TOhm, and now uses 10 GOhm. The passive
-   crossings stopped before any simulation ("the deck of bench bbpd never
-   uses {rscale}"), so the three pulse sources reach their kit inverters
-   through 1 kOhm scaled by rscale. The offset moved from -0.51 to -0.06 ps
-   at tt, within half of the sweep's 1 ps step.
+bbpd deck at the passive crossings (2026-12-22)
+   The passive crossings stopped before any simulation ("the deck of bench
+   bbpd never uses {rscale}"), so the three pulse sources reach their kit
+   inverters through 1 kOhm scaled by rscale. The offset moved from -0.51 to
+   -0.06 ps at tt, within half of the sweep's 1 ps step.
 
 Dead-zone figure moves with the step (pfd deck at tt, 2026-12-24)
    pump_gain_1ps_pct compares charges 2 ps apart, so the step's noise shows
    in it: 100.73 % at 0.5 ps, 99.16 % at 1 ps, 86.74 % at 2 ps and 135.56 %
-   at 4 ps (83.70 % at 4 ps with chgtol at 1e-16 C, while 2 ps with that
-   chgtol stopped at 7.0 ns on vvc#branch). The deck keeps its 1 ps step and
-   uses KLU (same figures at tt). A deck that judged the skews side by side
-   on one time grid would remove the step's noise, and is not built.
+   at 4 ps (83.70 % at 4 ps with chgtol at 1e-16 C, while 2 ps with it
+   stopped at 7.0 ns). The deck keeps its 1 ps step and uses KLU (same
+   figures at tt).
 
 bbpd deck step (2026-12-24, commit 89ec3a9)
    At 4 ps the bbpd deck stopped at ff_cold on refs (7.026 ns), and at 2 ps
-   at ss_cold on vss#branch (20.99 ns). Gear at 4 ps, xmu down to 0.4 or 2
-   and 10 fF on the source nodes did not help. With chgtol at 1e-16 C the
-   deck ran at all five corners at 4 ps, with the offset of the 1 ps runs
-   within 0.05 ps.
-
-Clock gate operating point at ff_cold (first cut)
-   The clock gate has no DC solution at ff_cold, because with clk high and
-   en low its stack nodes float between off devices. The gate bench starts
-   from initial conditions with the gate closed.
+   at ss_cold (20.99 ns), also with gear, another xmu or 10 fF on the source
+   nodes. With chgtol at 1e-16 C it ran at all five corners at 4 ps, within
+   0.05 ps of the 1 ps runs' offset.
 
 bbpd_offset judged without mismatch (open)
    The offset reads -0.05 to -0.105 ps over the corners in run T, the cell's
@@ -491,50 +429,42 @@ DN current moved with vc (first cut)
 
 Matching amplifier offset (first cut)
    The first amplifier, with resistor loads and a source follower, held the
-   replica 15 to 30 mV off vc, giving 5 to 13 % mismatch. A symmetric
-   amplifier with mirror loads and a series RC on the DN gate line replaced
-   it.
+   replica 15 to 30 mV off vc (5 to 13 % mismatch). A symmetric amplifier
+   with mirror loads and a series RC on the DN gate line replaced it.
 
 DN leakage at ss_hot (first cut)
    Unselected DN cells leaked through lvt select switches at 125 C, adding
    about 9 % at N = 8. The select switches are rvt.
 
 Idle currents sank charge at zero error (loop bench at tt, first loop)
-   The phase error went from +100 ps through zero to -330 ps. A skew sweep
-   showed 0.9 fC a cycle of net sink charge at zero error, since the DN idle
-   current was dumped into a diode near 0.41 V and the large steering node
-   hd charged from there to vc on each pulse. Both idle currents go to vx,
-   which gave 0.34 fC a cycle and moved the 40 ps pair charge from 0.62 to
-   0.28 fC. Steering them into the replica's node was tried first, and with
-   DN held on the replica loop raised DN to 177 uA.
+   The phase error went from +100 ps through zero to -330 ps, since the DN
+   idle current was dumped into a diode near 0.41 V and the large steering
+   node hd charged from there to vc on each pulse (0.9 fC a cycle at zero
+   error). Both idle currents go to vx, which gave 0.34 fC a cycle (into the
+   replica's node they raised DN to 177 uA).
 
 Weak vx follower (pump bench, first loop)
    A one-unit tail (about 0.9 uA) could not absorb the idle current of the
-   side held off, so vx ran away from vc and the mismatch at N = 8 with vc
-   at the top reached 5.44 % at ss_hot. A 16-fin tail with a wider pair and
-   loads gave 3.90 % at ss_hot and 1.15 % at tt.
+   side held off, so vx ran away from vc (5.44 % mismatch at N = 8 at
+   ss_hot). A 16-fin tail with a wider pair gave 3.90 % there.
 
 Pump gating nodes at ff_cold (loop start state, first loop)
-   The start-state operating point failed at ff_cold with the pump in it,
-   every node nan. With the pump disabled and the guard low, the nodes
-   between the en (or guard) device and the one below sit between two off
-   rvt devices, about 16 pS at -40 C (880 pS at tt). The devices on en and
-   guard are lvt, and the guard cut-off came 0.5 to 2 ps earlier.
+   With the pump disabled the nodes below the en and guard devices sit
+   between two off rvt devices (about 16 pS at -40 C), so the start-state
+   operating point failed at ff_cold. The devices on en and guard are lvt
+   (guard cut-off 0.5 to 2 ps earlier).
 
 Node name clash (2026-12-22)
-   The first netlist with gain ports did not turn UP on at k = 0 and 4,
-   because the guard's stack node was named g1, which became a gain port. It
-   is gk now.
+   The guard's stack node g1 clashed with a new gain port, so UP stayed off
+   at k = 0 and 4. It is gk now.
 
 Gain reference moves with temperature (open, pump_gain_drift)
-   Iu*R_L moves about 10 % between ss at 125 C and ss at -40 C, and the gain
-   ratios come out near 3.16 and 9.66 sevenths against 3 and 10. The drain
-   voltages of the two PMOS copies cause both. The bias copy into vref loses
-   2.5 % at ss -40 C, and the mirror from pg to vbg is 1.5 % high at ss
-   125 C and 2 % low at ss -40 C, since vbg and pg move apart with
-   temperature. A longer mirror (l = 320n against 80n) did not change it,
-   and a cascode does not fit at 0.665 V. The band table's Kvco count takes
-   it out of f_c. Hand decks of the bias and pump at N = 1 (2026-12-22):
+   Iu*R_L moves about 10 % between ss at 125 C and -40 C, and the gain
+   ratios come out near 3.16 and 9.66 sevenths against 3 and 10, because
+   the drain voltages of the two PMOS copies move apart with temperature.
+   A longer mirror (l = 320n against 80n) did not help and a cascode does
+   not fit at 0.665 V, and the band table's Kvco count takes the drift out
+   of f_c. Hand decks of the bias and pump at N = 1 (2026-12-22):
 
    ======================  =======  =======  =======  ========
    Iu*R_L (mV)             k = 0    k = 4    k = 7    g ratios
@@ -545,28 +475,21 @@ Gain reference moves with temperature (open, pump_gain_drift)
    ff 0.735 V -40 C        2.92     6.50     9.03     3.15, 9.72
    ======================  =======  =======  =======  ========
 
-   The pump bench of 2026-12-22 gave Iu*R_L at k = 4 of 6.11 mV at tt, 6.04
-   at ss_hot, 6.33 at ff_cold and 5.53 at ss with -40 C. pump_match gave
+   The pump bench gave Iu*R_L at k = 4 of 6.11 mV at tt, 6.04 at ss_hot,
+   6.33 at ff_cold and 5.53 at ss with -40 C (2026-12-22), and pump_match
    gain ratios of 3.17 and 9.65 sevenths at tt, 3.28 and 9.49 at ss_hot,
    3.16 and 9.71 at ff_cold, 3.15 and 9.66 at ss_cold and 3.30 and 9.55 at
    ff_hot (2026-12-24).
 
-Guard cut-off over 200 ps (pump bench, 2026-12-22)
-   The cut-off was 236 ps (UP) and 252 ps (DN) at tt and 334 and 358 ps at
-   ss_hot. The 40 kOhm by 4 fF timer was half of it and the rvt gates of the
-   detector and gating the other half, so a smaller RC alone still left
-   about 205 ps at ss_hot with no resistor (15 kOhm gave 170 ps at tt and
-   253 ps at ss_hot). Those gates are lvt and the timer is 20 kOhm by 4 fF,
-   which gave 133 ps (DN) at tt, 183 ps at ss_hot and 99 ps at ff_cold.
-
-Guard timer counted the reset overlap (loop bench at tt and run C, 2026-12-22)
-   The timer ran on NOR(up, dn), so an error plus the PFD's reset pulse was
-   cut, the charge at +100 ps was -1.028 fC against -1.739 fC at +40 ps, and
-   the settling run's error grew from +101.9 ps to +532 ps in 300 ns. The
-   timer charges only while exactly one of UP and DN is high (a static XNOR
-   drives it), so a cut pulse keeps its correction, and it is 21 kOhm since
-   22k gave 181 / 199 ps at ss_hot. A lone pulse is cut about 20 ps early,
-   the time the late edge takes to clear the timer, so beyond about 75 ps of
+Guard cut-off and timer (pump bench, loop bench at tt and run C, 2026-12-22)
+   The cut-off was 236 / 252 ps (UP / DN) at tt and 334 / 358 ps at ss_hot,
+   half of it the 40 kOhm by 4 fF timer and half the rvt gates of the
+   detector and gating, which are now lvt. On NOR(up, dn) the timer also cut
+   an error plus the PFD's reset pulse (-1.028 fC at +100 ps against
+   -1.739 fC at +40 ps, and the settling run's error grew from +101.9 ps to
+   +532 ps in 300 ns). It charges only while exactly one of UP and DN is
+   high (a static XNOR) and is 21 kOhm by 4 fF (22k gave 181 / 199 ps at
+   ss_hot). A lone pulse is cut about 20 ps early, so beyond about 75 ps of
    error at ff_cold and 105 ps at tt the charge is the cut-off's.
 
    ========================================  ==========  ==========  ==========
@@ -577,55 +500,38 @@ Guard timer counted the reset overlap (loop bench at tt and run C, 2026-12-22)
    XNOR(up, dn), 21k 4f (kept)               128 / 142   176 / 195   93 / 105
    ========================================  ==========  ==========  ==========
 
-Lock code from the window secant (pump bench, 2026-12-22)
-   The lock code from codes 32 and 96 (43.1 at tt) put the DAC 12 mV of vc
-   from the ring's lock point. It is interpolated between two codes 8 apart
-   (48.0 at tt), where the DAC alone sits within 0.2 mV of the running
-   ring's vc.
-
 Lock band runs lacked cells (run C)
-   The ring's lock band runs gained div23_cell and clock_gate, which the
-   pump bench's cell list lacked ("unknown subckt" for xdiv), so the bench
-   stopped at every corner. Both cells are in its list.
+   The pump bench's cell list lacked div23_cell and clock_gate, which the
+   ring's lock band runs had gained ("unknown subckt"). Both are listed.
 
 Spur decks without an operating point (pump bench, 2026-12-22)
-   Seed 3 at tt, seeds 4 and 5 at ff_cold with the passives at 1.15 and seed
-   1 at ss with -40 C found no operating point in any form, since with ref
-   and fb low the PFD's TSPC nodes are held by keepers alone. The decks
-   first solve the circuit with kit inverters holding UP and DN low in place
-   of the PFD, then start the transient with ``.ic`` on every node and the
-   PFD in its reset state, without ``uic``, since under ``uic`` the inner
-   nodes pulled vc 6 mV down (seed 3 at tt, -53.4 against -53.6 dBc).
+   With ref and fb low the PFD's TSPC nodes are held by keepers alone, so
+   some seeds found no operating point (seed 3 at tt, seeds 4 and 5 at
+   ff_cold with the passives at 1.15, seed 1 at ss with -40 C). The decks
+   solve the circuit with kit inverters holding UP and DN low in place of
+   the PFD and start the transient from ``.ic`` on every node, not ``uic``,
+   under which the inner nodes pulled vc 6 mV down.
 
 PFD decks stop at 5 ps or more (pump bench, 2026-12-22 and 2026-12-24)
-   Every PFD transient at ff_cold stopped at its first reference edge
-   (1.0325 ns) at 5 ps, also with 20 fF on vbn, a 10 GOhm shunt or gear, and
-   at tt the PFD alone with its drivers stopped the same way unless its
-   evaluate stages or output inverters were taken out. The bias nodes stay
-   put to 1 uV, so the bias cell named by ngspice is not the cause. The PFD
-   decks run once at 2 ps at every corner, about half of the bench's time.
+   At 5 ps every PFD transient at ff_cold stopped at its first reference
+   edge (1.0325 ns), also with 20 fF on vbn, a 10 GOhm shunt or gear, and at
+   tt the PFD alone stopped the same way unless its evaluate stages or output
+   inverters were taken out, while the bias nodes stayed put to 1 uV. The
+   PFD decks run once at 2 ps, about half of the bench's time.
 
 No lock band at 4.0 GHz (pump bench, ss with -40 C and ss_cold)
-   The first ring had no window holding 4.0 GHz at ff_cold (band 11 from
-   4.066 GHz at code 32, band 10 to 3.890 GHz at code 96). At ss with -40 C
-   band 15 reaches only 3.07 GHz at code 96, and the bench stopped after
-   11.2 CPU minutes. When the search passes band 15 below the target, the
-   lock point is now the largest N*fref that band 15 reaches at code 96, the
-   log says so and the bench prints ``lock_n`` (N = 12 at ss_cold).
-
-Matching rows moved to their own bench (2026-12-22)
-   A corner with no lock band left the matching rows of the full pump bench
-   unmeasured, although the currents do not depend on the ring. They come
-   from ``pump_match``, the currents deck alone.
+   At ss with -40 C band 15 reaches only 3.07 GHz at code 96 (see Ring
+   slower cold than hot), and the bench stopped. The lock point is then the
+   largest N*fref that band 15 reaches at code 96, logged, with ``lock_n``
+   printed (N = 12 at ss_cold), and the matching rows come from
+   ``pump_match``, the currents deck alone.
 
 Pump bench time (2026-12-22 to 2026-12-24)
    The bench took 11.7 to 21.6 CPU minutes a corner with the unit-cell DAC
-   and 5.81 to 7.60 on 2026-12-24, after the lock search took the near
-   window code first (commit 8aeb055) and strides of 1, 2 and 4 bands
-   (commit b468c51), ring runs of 3 ns (within 31 ppm of 5 ns) and spur
-   decks of two settling cycles (tones within 0.15 dB). Source stepping cut
-   the pump_match deck from 77.5 to 16.1 CPU seconds at tt but ended at NaN
-   at ff_cold, so the deck keeps gmin stepping.
+   and 5.81 to 7.60 on 2026-12-24, with a lock search in strides (commits
+   8aeb055 and b468c51), 3 ns ring runs (within 31 ppm of 5 ns) and spur
+   decks of two settling cycles (within 0.15 dB). Source stepping ended at
+   NaN in the pump_match deck at ff_cold, so it keeps gmin stepping.
 
 DAC
 ---
@@ -648,18 +554,17 @@ Merged units broke the loading rules (design review T10)
    The first DAC simulated each bit's 2^k units as one sink, which made a
    lock band run 17 % faster. The units were drawn apart with their own wire
    loads, and delvtrand was checked on one nmos_lvt device (4.14 uA with
-   none, 5.08 uA with +15 mV, 3.30 uA with -15 mV at tt).
+   none, 5.08 uA with +15 mV, 3.30 uA with -15 mV at tt). Each model bench
+   ring run then took about 55 s against 15 to 20 s, so the model bench
+   measures the DAC's vc against code once and drives vc from a source.
 
-Transfer deck repeated the top codes (dac bench, 2026-12-22)
-   The bit levels came from a control vector made in the first operating
-   point's plot, which was gone at the next point, so the alters failed
-   while ngspice exited 0. The levels are written as numbers, and any line
-   starting with "Error" fails the sweep.
-
-Recovered warning failed the sweep (dac bench, ff_cold seed 4)
-   The sweep stopped on a "singular matrix" warning that gmin stepping had
-   recovered. Such warnings no longer fail it, while "no convergence",
-   "iteration limit", "aborted" and "timestep too small" do.
+Transfer sweep errors (dac bench, 2026-12-22)
+   The bit levels came from a control vector of the first operating point's
+   plot, gone at the next point, so the alters failed while ngspice exited 0
+   and the top codes repeated. The levels are written as numbers, and a line
+   starting with "Error" fails the sweep, as do "no convergence", "iteration
+   limit", "aborted" and "timestep too small", but not a "singular matrix"
+   warning that gmin stepping recovered (ff_cold seed 4).
 
 Time constant misread (dac bench at tt, 2026-12-22)
    The 63.2 % point of the step gave 9.54 ns, because the carry glitch first
@@ -669,13 +574,12 @@ Time constant misread (dac bench at tt, 2026-12-22)
 DAC cells
 ~~~~~~~~~
 
-The 127 unit cells doubled every deck that holds them, and CI took
-122 minutes at three corners (design review V2), so the DAC became seven
-weighted cells (commit 4e70440). The dac bench draws each transistor's
-offset at sigma_vt/sqrt(nfin), so bit k keeps the statistics of 2^k units.
-Both DACs ran the same bench at tt with the same five seeds (weighted
-2026-12-24 01:46, units on a copy with ``spice/dac.sp`` of commit 91944ff at
-01:49). A seed draws different offsets in the two DACs.
+The 127 unit cells doubled every deck that holds them (CI took 122 minutes
+at three corners, design review V2), so the DAC became seven weighted cells
+(commit 4e70440), each transistor's offset drawn at sigma_vt/sqrt(nfin).
+Both DACs ran the dac bench at tt with the same five seeds, which draw
+different offsets in the two (weighted 2026-12-24 01:46, units on a copy
+with ``spice/dac.sp`` of commit 91944ff at 01:49).
 
 =======================  ==========  ==========
 dac bench, tt            unit cells  weighted
@@ -709,10 +613,14 @@ Weighted DAC not monotonic (open, dac_monotonic)
    spread of about 1 LSB in either DAC. Run T gives -1.631 LSB at tt and
    -1.341 to -1.9 over the corners. Design review X3 sizes the cause.
 
-Long sinks held vc low in the loop bench (run S)
-   The sinks went to 16 fins and 640 nm a unit, which quarters each sink's
-   threshold spread. The DAC's output resistance rose, vc's time constant
-   reached 8.59 ns at ss_hot, and C_p went to 0.58 pF (commit ad03fb4).
+Long sinks held vc low in the loop bench (open, run S and dac@5f2e490)
+   Sinks of 16 fins and 640 nm a unit quarter each sink's threshold spread,
+   but raised vc's time constant to 8.59 ns at ss_hot, so C_p went to
+   0.58 pF (commit ad03fb4). In run S the lock code run, started under
+   ``uic``, saw vc at tt fall from 0.445 to 0.296 V, the code-127 level,
+   through its 16 ns at code 63, and the bench stopped ("the fit gives no vc
+   for the target frequency"). The sinks went back to one fin a unit and C_p
+   to 0.62 pF (commit 438d546).
 
    =======================  ==========  ==========  ==========
    dac bench (2026-12-24)   tt, 0.62p   ss_hot,     ss_hot,
@@ -724,14 +632,28 @@ Long sinks held vc low in the loop bench (run S)
    step_tau_ns              6.526       8.588       8.068
    =======================  ==========  ==========  ==========
 
-   The loop bench's lock code run starts under ``uic`` with the DAC's source
-   and tail nodes at 0 V, and with sixteen times the fins and length they
-   charge through the unit resistors far more slowly. In run S vc at tt fell
-   from 0.445 to 0.296 V, the code-127 level, through the 16 ns run at code
-   63, and the bench stopped on "the fit gives no vc for the target
-   frequency". The sinks went back to one fin a unit and C_p to 0.62 pF
-   (commit 438d546). They can return once every loop deck starts from an
-   operating point.
+   The second attempt (dac@5f2e490) kept the unit's old width-to-length
+   ratio, current and degeneration, with the switches at one fin a unit and
+   C_p at 0.62 pF (8 fins would bring ss_cold's -1.9 LSB only to about 0).
+   Over the same five seeds it meets dac_monotonic at five corners, with
+   vc_pole 0.012 ns inside its limit at ss_hot:
+
+   =========  ===========  =======  =============  ============  =====
+   Corner     drop, mV     pole ns  monotonic LSB  carry, LSB    CPU
+   =========  ===========  =======  =============  ============  =====
+   tt         100.846      6.526    +0.354         1.216         2.23
+   ss_cold    93.513       8.540    +0.288         1.244         2.65
+   ss_hot     98.176       8.588    +0.376         1.214         1.24
+   ff_cold    104.823      4.738    +0.353         1.216         2.80
+   ff_hot     110.273      4.747    +0.430         1.194         2.69
+   =========  ===========  =======  =============  ============  =====
+
+   It is not landed, since under the loop decks' uic start the large sinks'
+   channel charge lifts vref by about 80 mV (0.377 to 0.461 V at tt) for a
+   4.5 us recovery through the 2 MOhm filter, and a whole-top run at code 67
+   ran 360 MHz off the ring's curve (4.362 GHz, vc 0.284 V), while the sinks'
+   source nodes settle in about 0.17 ns. The long sinks wait on loop decks
+   that start from an operating point (see Review repairs).
 
 DAC crossings (dac bench)
    The unit-cell DAC ran at the four crossings (2026-12-22), its smallest
@@ -753,45 +675,63 @@ result with the edge model. The transistor pair runs the whole analog top
 with the logic's top in d_cosim, started in lock 40 ps late and 40 ps early,
 and is judged on ten reference cycles.
 
-No operating point for the whole top (first loop)
-   The DC operating point of the assembled top failed at tt with gmin and
-   source stepping, since the divider, the PFD and the clock gate hold
-   dynamic nodes. The loop decks start with ``uic`` from the operating point
-   of a small deck (bias, DAC, idle pump, ring and buffer, the ring's kick
-   nodes left out). The first start state took only nodes inside the bias
-   and DAC instances, so vref, vbp and vbn started at zero and vc ran 70 mV
-   towards code 0, and without the pump its matching loop took tens of
-   nanoseconds to settle. With every node of the small deck the next run
-   decayed from 100 ps to 15 ps in 15 cycles.
+Start state of the whole top (first loop, open, loop_start_internal)
+   The divider, the PFD and the clock gate hold dynamic nodes, so the
+   assembled top has no DC operating point, and the loop decks start with
+   ``uic`` from every node of a small deck's operating point (bias, DAC,
+   idle pump, ring and buffer). At ff_cold the lock band runs stopped on the
+   inner node of the TIEHI cell driving ``fast``, so the static bits come
+   from sources through 1 kOhm and the start-state deck carries a 10 GOhm
+   shunt. The lock code run, the start run and the pair still start under
+   ``uic``, with the device models' internal nodes and the DAC's source
+   nodes at 0 V.
 
-Tie cells at ff_cold (first loop)
-   The start-state operating point ended in nan at code 96, and the lock
-   band runs stopped on the inner node of the TIEHI cell driving ``fast``.
-   The static bits come from sources through 1 kOhm, and the start-state
-   deck carries a 10 GOhm shunt (0.02 mV on vc against 100 GOhm).
+Supplies started at 0 V (loop bench and run C, 2026-12-22)
+   Under ``uic`` vdd started at 0 V, so the pump's Cz (2.5 pF from vz to vdd)
+   threw vbl to about 1.0 V, vx sat 52 mV below vc, and the pump runs gave
+   -1.28 to -1.42 fC a cycle at zero error and a mean Icp of 4.4 uA against
+   about 11 uA. ``.ic`` lines start vdd, vddl, every tie and every inverter
+   chain at its driven level (checked by ``tests/test_loop_decks.py``), which
+   gave -0.253 fC and 9.77 uA at tt (2026-12-22 20:30, commit 5736a43). With
+   the pump enabled from rest the charge at zero error settled at -1.43 fC
+   only after six cycles, so the pump runs measure after seven cycles and
+   the settling run runs the pump for 40 ns before the step.
+
+Settling run kicked by the device models' inner nodes (run tt1, 2026-12-22)
+   BSIM-CMG's internal nodes (1784 of the 2474 nodes of the tt bias point)
+   cannot take an ``.ic`` and start at 0 V under ``uic``, so in run tt1
+   (commit 5736a43, 33.6 ps over the last 32 cycles) vbp was 0.810 V at the
+   first step against 0.489 V and vref relaxed over the run (about 0.37 us)
+   against the integral path. The settling run and its trials start from
+   the transient's own operating point with the bias point held by ``.ic``,
+   the DAC bits at their preset for 100 ps, the wrapper in reset until the
+   first reference edge and a 100 pS shunt on every node (commit 1edf30c),
+   and in run tt3 vref moved by -0.0007 mV. tt1's pair runs drifted late by
+   about 6 ps a cycle, since the lock code run counted while vref was still
+   high and at a 1 ps step, so every run of the top takes the same 2 ps
+   step.
 
 vc moves when the ring runs (loop bench at tt, first loop)
    With the ring running vc settles 3 to 4 mV (1.5 LSB) below its static
-   point within about 8 ns, and a count over 4 to 10 ns put the lock code up
-   to half an LSB off. The lock band runs last 16 ns and count over the last
-   6 ns.
+   point within about 8 ns, so the lock band runs last 16 ns and count over
+   the last 6 ns.
 
-Gear of the first loop run
-   The first edge model had one cycle of decision latency and no pole on vc,
-   and chose KI = 6, where the transistor loop swung to -37 ps and gave
-   36.6 ps. The model now holds the three cycles from the flop's edge to the
-   DAC bits and the R_L*C_p lag, follows that run within 8.8 ps rms and
-   chose KI = 8.
+Lock code from the ring's curve (pump and loop bench at tt, 2026-12-22)
+   The line through codes 32 and 96 put 4.0 GHz at code 43.1 in band 11,
+   12 mV of vc from the ring's lock point between 47 and 48. The pump bench
+   interpolates between two codes 8 apart (48.0 at tt, within 0.2 mV), and
+   the loop bench measures about each new bracket until an adjacent pair
+   holds the target, its fit shifted by one run of the top (11.9 MHz,
+   1.6 LSB, faster than the ring bench's curve at code 48).
 
 Lock code and the step (first loop, 2026-12-22, and 2026-12-24)
    With the lock band runs at 2 ps in place of 1 ps the lock code at tt came
    out 0.46 LSB higher (46.81), and the loop started half an LSB below it
-   ran on to -155 ps at 300 ns (77 CPU minutes). The lock band runs went
-   back to 1 ps. Every run of the whole top now takes one maximum step,
-   ``STEP`` = 2 ps, chosen on copies of the tt lock code deck (band 11, code
-   64, 16 ns). Each stop was "Timestep too small" on ``fast`` with every
-   node nan, and the cost of a nanosecond falls by only 15 to 25 % from 2 to
-   4 ps.
+   ran on to -155 ps at 300 ns (77 CPU minutes). The first closed loop had
+   stopped at 4 ps between 2.9 and 6.4 ns on ``fast``, whatever the tie
+   cell, band line load, method, gmin or tolerances. Every run of the whole
+   top takes ``STEP`` = 2 ps, chosen on copies of the tt lock code deck
+   (band 11, code 64, 16 ns):
 
    =========  ==========================================  ===============
    step       result                                      CPU seconds
@@ -802,76 +742,34 @@ Lock code and the step (first loop, 2026-12-22, and 2026-12-24)
    5 ps       stopped at 0.131 ns                         11 (0.13 ns)
    =========  ==========================================  ===============
 
-   The first closed loop had stopped at 4 ps between 2.9 and 6.4 ns, always
-   on ``fast``, with the tie cell replaced, 20 fF on the band lines, gear, a
-   larger gmin and looser tolerances.
-
-Lock code from the ring's curve (loop bench at tt, 2026-12-22)
-   The line through codes 32 and 96 put 4.0 GHz at code 43.1 in band 11,
-   where the bracketing pair was 47 and 48. The search measures about each
-   new bracket until an adjacent pair holds the target. The top at code 48
-   then ran 11.9 MHz (1.6 LSB) faster than the ring bench's curve, so the
-   fit is shifted by one run of the top.
-
 Start band from the corner's name (commit df5bf4b)
-   The start band of the lock search came from the corner's name. A
-   bisection over the sixteen bands at code 64 on the ring's curve gives the
-   lowest band at or above N*fref, and a search that runs off either end
-   measures that end, logs it against N*fref and fails.
+   A bisection over the sixteen bands at code 64 on the ring's curve now
+   gives the lowest band at or above N*fref, and a search that runs off
+   either end measures that end, logs it and fails.
 
-Pump inner nodes after the enable (loop bench at tt, 2026-12-22)
-   From the operating point with the pump disabled, the charge a cycle at
-   zero error ran -2.6, -3.3, -3.2, -2.6, -1.8, -1.5 fC and settled at
-   -1.43 fC only after six cycles. The pump runs measure after seven cycles,
-   and the settling run holds the ring at N*fref for 40 ns with the pump
-   running before the step.
-
-Supplies started at 0 V (loop bench and run C, 2026-12-22)
-   The loop decks gave -1.28 to -1.42 fC a cycle at zero error and a mean
-   Icp of 4.4 uA over +-40 ps against about 11 uA. Under ``uic`` vdd started
-   at 0 V, so the pump's Cz (2.5 pF from vz to vdd) threw vbl to about 1.0 V
-   and the matching loop took tens of nanoseconds to return, with vx 52 mV
-   below vc. ``.ic`` lines now start vdd, vddl, every tie and every inverter
-   chain at its driven level, and ``tests/test_loop_decks.py`` checks them.
-   The pump runs then gave -0.253 fC at zero error and Icp 9.77 uA at tt
-   (2026-12-22 20:30, commit 5736a43).
-
-Start code of the settling run (loop bench at tt, 2026-12-22)
+Start code of the settling run (loop bench at tt, 2026-12-22 and 2026-12-23)
    The first settling run began +0.76 LSB fast instead of 0.2 LSB slow,
-   because the alignment took the reference buffer as 25 ps (15 ps) and the
-   feedback inverter as 8 ps (10 ps). Trial runs up to the enable set the
-   start code, aiming at -0.15 LSB, with the held frequency read over four
-   periods (commit b943c96). They now run side by side at the start code and
-   0.5 LSB either side, and a line through their steps gives the start, but
-   the steps are not linear in the code (0.54 LSB a half code, then 0.04),
-   so run tt3 started +0.004 LSB against -0.15.
+   since the alignment took the reference buffer as 25 ps (15 ps) and the
+   feedback inverter as 8 ps (10 ps). Trial runs up to the enable, at the
+   start code and 0.5 LSB either side (commit b943c96), now set the start
+   code by a line through their steps, aiming at -0.15 LSB, but the steps
+   are not linear (0.54 LSB a half code, then 0.04), so run tt3 started
+   +0.004 LSB. The row turns on the start code, since the phase error
+   hovers at the 15 ps band for about 120 ns: on 2026-12-23 the run at 17:11
+   settled in 276 ns against the model's 152 ns (44.93 %), and the run at
+   18:37 from a start 0.01 LSB away in 148 ns (2.7 %).
 
 Judged edge without its feedback edge (loop bench, 2026-12-22)
-   The bench judged a reference edge 10 ps before the run's end, paired with
-   the previous feedback edge, and printed lock_phase_ps = 3468. A reference
-   edge needs its feedback edge inside the run.
+   A reference edge 10 ps before the run's end was paired with the previous
+   feedback edge (lock_phase_ps = 3468), so a judged edge needs its feedback
+   edge inside the run.
 
 Settling trial stopped at ff_cold (run ff1, 2026-12-22 20:30)
    The second trial stopped at 8.066 ns, where the flop's arbiter nodes
-   ``ar1`` and ``d1`` stepped 0.2 V in one step with the reference and
-   feedback edges within about a picosecond. Copies stopped at 2.064 ns
-   under gear, 4.066 ns with a 10 GOhm shunt and 4.128 ns with reltol 1e-4,
-   and ran to 38.9 ns at 3 ps (80 CPU s) and 2 ps (126 CPU s). The settling
-   run and trials take the 2 ps step of the other runs.
-
-Settling run kicked by the device models' inner nodes (run tt1, 2026-12-22)
-   Run tt1 (commit 5736a43) fell from +101 ps to 13.9 ps at 300 ns, 33.6 ps
-   over the last 32 cycles, also at 2 ps (34.45 ps). BSIM-CMG's internal
-   nodes (1784 of the 2474 nodes of the tt bias point) cannot take an
-   ``.ic``, so under ``uic`` they start at 0 V, vbp was 0.810 V at the first
-   step against 0.489 V, and vref, charged from 0.3803 V to 0.3859 V,
-   relaxed over the run with a time constant of about 0.37 us against the
-   integral path. The settling run and its trials now start from the
-   transient's own operating point with the bias point held by ``.ic``, the
-   DAC bits held at their preset for the first 100 ps, the wrapper held in
-   reset until the first reference edge (d_cosim gives no falling edge on
-   rst_n after an operating point) and a 100 pS shunt on every node (commit
-   1edf30c). In run tt3 vref moved by -0.0007 mV from the enable to the end.
+   ``ar1`` and ``d1`` stepped 0.2 V in one step with the two edges within
+   about a picosecond. Copies stopped under gear, a 10 GOhm shunt or reltol
+   1e-4 and ran to 38.9 ns at 3 ps (80 CPU s) and 2 ps (126 CPU s), so the
+   settling run and trials take the 2 ps step of the other runs.
 
 Pulse guard held the settling run at ff_cold (run ff2, 2026-12-22 21:28)
    The phase error went from +101.8 ps to 78 ps in 30 cycles and back to
@@ -879,71 +777,46 @@ Pulse guard held the settling run at ff_cold (run ff2, 2026-12-22 21:28)
    pulse after about 75 ps of error there and a 100 ps start gets about the
    charge of a 50 ps error.
 
-Pair started at the lock code drifted late (run tt1)
-   Both pair runs drifted late by about 6 ps a cycle, about 1.4 LSB slow,
-   while their difference fell from 80.0 to 48.4 ps. The 16 ns lock code run
-   counted while vref was still high from the start kick, and its 1 ps step
-   added to it. Every run of the top now takes the same 2 ps step. The lock
-   code run, the start run and the pair still start under ``uic`` (open,
-   loop_start_internal).
-
-Settling row turns on the start code (loop bench at tt, 2026-12-23)
-   The run at 17:11 settled in 276 ns against the model's 152 ns (44.93 %),
-   and the run at 18:37 from a start code 0.01 LSB away settled in 148 ns
-   (2.7 %), since the phase error hovers at the 15 ps band for about 120 ns.
-
 Settling run out of reach of a fixed gear (open, run T)
    At tt the settling run ends 26.9 ps from zero after 300 ns with the fixed
-   gear KI = 7, chosen on the model, and the model settles in 288 ns, so
-   lock_typical_phase is unmet. Run R's 12.7 ps came from the start that
-   kicked the bias. The fixed run length, the silent fallback to the fastest
-   gear and the gain that the chip would not choose are design review X2 and
-   X5.
+   gear KI = 7, chosen on the model, which settles in 288 ns, so
+   lock_typical_phase is unmet (run R's 12.7 ps came from the start that
+   kicked the bias). The fixed run length, the silent fallback to the
+   fastest gear and the gain the chip would not choose are design review X2
+   and X5. The attempts on this row are listed under Settling runs.
 
 Model settling time infinite (run tt3, 2026-12-24)
    The model's run never entered the 15 ps band, and the bench stopped on an
-   infinite settling time, taking its pair runs with it. With commit 745e7e1
-   no settling comparison is made when the model does not settle, and the
-   bench says so.
+   infinite settling time with its pair runs. Since commit 745e7e1 no
+   settling comparison is made when the model does not settle.
 
 Overshoot on a frequency step (design review V9)
-   The overshoot was the frequency's swing past N*fref over a step of about
-   0.15 LSB, which read 618 to 678 %. It is now the phase error's largest
-   swing past zero as a share of the 100 ps step, for the transistors and
-   the model alike, with a test of known answer.
+   The overshoot as the frequency's swing past N*fref over a step of about
+   0.15 LSB read 618 to 678 %. It is the phase error's largest swing past
+   zero as a share of the 100 ps step, for transistors and model alike.
 
 XSPICE cuts trtol (2026-12-24)
    ngspice cuts trtol from 7 to 1 in every deck that holds an XSPICE device,
-   so the pair, start and settling decks ran on another truncation control
-   than the lock code run. Every loop deck sets ``xtrtol`` to 7.
+   so every loop deck sets ``xtrtol`` to 7 to match the lock code run.
 
 pump_en check caught the start's kick (commit 62335c6, 2026-12-23)
-   The first run with the logic in the pair stopped with "pump_en rose 2
-   times or was high before the enable", since the supplies kick the pin to
-   0.42 V at 2 ps under ``uic``. The check leaves out the first nanosecond
+   The supplies kick the pin to 0.42 V at 2 ps under ``uic``, so the first
+   run with the logic in the pair stopped with "pump_en rose 2 times or was
+   high before the enable". The check leaves out the first nanosecond
    (commit e145b77), and the logic's own rise came 13.0 ps after the enable.
 
 Gain preset against the logic's rule (2026-12-23)
-   At tt band 11 counts 385 and 416 at codes 32 and 96, a slope of 31, for
-   which the logic's gain rule picks g = 5, while every pump run ties g = 4.
-   The wrapper presets a slope of 35 to keep the bench's gain. Design review
-   X5 asks for one gain rule.
-
-Start run and pair stopped at ss_hot and ff_cold (open, runs R and T)
-   In run R the start run at ff_cold stopped with "timestep too small" at
-   4.245 ns. In run T the start run at ss_hot stopped at 7.0 ns
-   (``vddl#branch`` named) and the early pair run at ff_cold the same way,
-   at the divider's fourth cell (see Divider). The loop rows have no figure
-   there.
+   At tt band 11's slope of 31 (385 and 416 counts) makes the logic pick
+   g = 5, while every pump run ties g = 4, so the wrapper presets a slope of
+   35 (open, loop_gain_rule, design review X5).
 
 Loop bench time (open, cpu_budget)
    The loop bench took 79.6 CPU minutes at tt in run B, 120.7 in run E and
-   75.4 in run T against 30. The whole top costs about 20 CPU seconds a
-   nanosecond at 2 ps. The pair was cut to its ten judged cycles
-   (``pair_stop``, about 53 ns against 62 ns) and starts beside the settling
-   trials, the independent runs run side by side, and the bench stops as
-   soon as a pair run fails. A pair started from a snapshot of the start run
-   is not built.
+   75.4 in run T against 30, about 20 CPU seconds a nanosecond of the whole
+   top at 2 ps. The pair stops after its ten judged cycles (``pair_stop``,
+   about 53 ns against 62 ns), independent runs run side by side, and the
+   bench stops as soon as a pair run fails. A pair started from a snapshot
+   of the start run is not built.
 
 Model bench
 -----------
@@ -953,16 +826,9 @@ the linearised loop to them, and runs the logic's relock sweep and
 reference-loss case around that fit. Each ring run drives vc from a source
 through 100 Ohm onto the capacitance the DAC puts on vc.
 
-Ring runs slowed by the DAC's units (2026-12-22)
-   After the DAC's 127 units were drawn apart, each ring run of the ring
-   bench's ``measure`` took about 55 s against 15 to 20 s, so the model
-   bench's 48 ring runs would take about 45 CPU minutes a corner. The bench
-   measures the DAC's vc against code once and drives vc from a source in
-   the ring runs.
-
 No lock window for N = 8 to 10 at ss_hot (first ring, 2026-12-22)
    On the first ring no window of codes 32 to 96 held 2.0, 2.25 or 2.5 GHz
-   at ss_hot, the gap between the groups (design review T2). The bench then
+   at ss_hot, the gap between the groups (design review T2), and the bench
    fitted those N with the code extrapolated and exited non-zero. An N that
    no band reaches at any measured code is now logged and left out, the
    jitter runs at the highest N reached, and an N reached outside the window
@@ -970,19 +836,34 @@ No lock window for N = 8 to 10 at ss_hot (first ring, 2026-12-22)
    2026-12-24).
 
 No fixed gear from 0.2 LSB off (first loop figures and ss_hot, 2026-12-22)
-   No KI from 4 to 12 settled within 150 ns from a 0.2 LSB code error and
-   100 ps with a limit cycle under 10 ps, since a gear fine enough for the
-   limit cycle moves the code 1/256 LSB a cycle. From the closed-loop code
-   KI = 8 settled in 92 ns (tt figures) and 88 ns (ss_hot). The settling run
-   starts at the closed-loop code, and ``choose_gear`` takes the starts as
-   an argument.
+   A gear fine enough for a limit cycle under 10 ps moves the code 1/256 LSB
+   a cycle, so no KI from 4 to 12 settled within 150 ns from a 0.2 LSB code
+   error and 100 ps. From the closed-loop code KI = 8 settled in 92 ns (tt
+   figures) and 88 ns (ss_hot). The settling run starts at the closed-loop
+   code, and ``choose_gear`` takes the starts as an argument.
+
+Gear of the first loop run
+   The first edge model had one cycle of decision latency and no pole on vc,
+   and chose KI = 6, where the transistor loop swung to -37 ps and gave
+   36.6 ps. The model now holds the three cycles from the flop's edge to the
+   DAC bits and the R_L*C_p lag, follows that run within 8.8 ps rms and
+   chose KI = 8.
 
 Staircase windows (2026-12-22)
-   The first windows were 1.2 ns long with a check on their halves, and band
-   0 at ss_hot (1.34 GHz) put one edge in a half. Windows of 2.2 cycles held
-   two or three edges by phase (band 9 at ss_hot gave two). Windows are
-   3.1 cycles of a guessed frequency, and a window whose first and last
-   periods differ by more than 0.2 % is refused.
+   Windows 1.2 ns long with a check on their halves put one edge in a half
+   on band 0 at ss_hot (1.34 GHz), and windows of 2.2 cycles held two or
+   three edges by phase (band 9 at ss_hot gave two). Windows are 3.1 cycles
+   of a guessed frequency, and a window whose first and last periods differ
+   by more than 0.2 % is refused.
+
+Last window past the deck's stop (run T, fixed in model@7086bb0)
+   The ring bench's ``window_mean`` refuses a window outside the run and
+   allows a millionth of the run past it, but at ff_cold the deck's stop was
+   written to six digits, which put the last staircase window 32 fs past the
+   run, so the bench stopped at ff_cold in run T. Every stop, step and PWL
+   time is now written at full precision, the ring decks stop a fifth of a
+   cycle past their last window, and a run that ends before its last window
+   fails (figures under Review repairs).
 
 Stage noise deck (2026-12-22)
    The ``.noise`` deck held all 624 lone devices of the 16 bias points, and
@@ -990,97 +871,36 @@ Stage noise deck (2026-12-22)
    is one deck a point of the cycle.
 
 Bench faults met while building (2026-12-22)
-   ``benches/model.py`` shared its name with the ``model`` package, imported
-   itself and kept the loop bench and ``tests/test_loop_decks.py`` from
-   importing it, so the package has an ``__init__.py`` and benches are
-   loaded by path. ngspice names plots by one global count, so the decks run
-   ``.noise`` first and print each operating point to a file. The flop's q
-   moves once over the vernier, so clock to q comes from a second, toggling
-   flop. The divider needs OR2x2, AO22x1, DFFHQNx1 and INVx2 in the bench's
-   cells. The first sensitivity run (3 ns warm-up, 0.1 fC kicks of one sign)
-   drifted as much as the steps, so it warms up 8 ns with 0.5 fC kicks
+   ``benches/model.py`` shadowed the ``model`` package, so the package has an
+   ``__init__.py`` and benches are loaded by path. ngspice names plots by
+   one global count, so the decks run ``.noise`` first and print each
+   operating point to a file. Clock to q comes from a second, toggling flop,
+   since the flop's q moves once over the vernier. The first sensitivity run
+   drifted as much as its steps, so it warms up 8 ns with 0.5 fC kicks
    alternating in sign.
 
-Ring step
-   The ring runs first took 4 ps, which read 0.19 % low against 2 ps on band
-   12 at ss_hot (5 ps read 3.5659 against 3.5777 GHz). At tt 11 of them
-   stopped with "Timestep too small" on a bias node (model bench, 2026-12-22
-   21:57), so runs took 3 ps with one retry at 2 ps. At ff_cold they stalled
-   at 3 ps as well (18 retried), and signoff reads the quoted message in the
-   log as a failed run, so the tt and ff_cold rows were refused. A copy of
-   ``ring_band11_32_96`` at ff_cold stopped at the buffer's first edge
-   whatever the tolerances:
-
-   =====================================  ===============================
-   copy of ``ring_band11_32_96``          result
-   =====================================  ===============================
-   trap 3 ps (as built)                   stopped at 291.84 ps
-   reltol 1e-4 or 1e-2, vntol 1e-5 or     stopped at 291.84 ps
-   1e-3, abstol 1e-13, itl4 100, trtol
-   1 or 1000, gmin 1e-15, Sparse or KLU
-   xmu 0.4                                stopped at 522.8 ps
-   rshunt 1e9 / 1e12 / none               stopped at 1.23 ns / at the
-                                          first time point / operating
-                                          point failed
-   gear 3 ps                              stopped at 60.8 ps
-   trap 2.8 ps, 2.5 ps                    stopped at 59.6 ps, 1.458 ns
-   trap 2.2, 2.0, 1.8, 1.5, 1.0 ps        ran to the end
-   gear 2.0, 1.5 ps                       ran to the end
-   =====================================  ===============================
-
-   ``RING_STEP`` became 1.5 ps with no retry (commit 4bfbc81). At 50 steps a
-   cycle the decks stopped again, ``ring_band8_32_96`` at tt stopped at
-   1.32 ns with 5 ps and at 0.234 ns with 8 ps, and ran at 3, 2.5 and 2 ps.
-   With 2 fF on the buffer's ``dum`` it ran at 5 ps, and with 1 fF on the
-   divider cell's ``c1`` and ``m0`` and the gate's output as well at 6 ps. A
-   chain of two kit inverters (0.15 fF a node, no bias and no ring) stopped
-   at 6 to 12 ps and ran at 3 and 5 ps. Every ring run now takes 160 steps
-   in a cycle of 4.0 GHz (1.5625 ps) at every band and corner, since the
-   lightest logic edges set the step, and the sensitivity run takes 200
-   steps a cycle of its own frequency.
-
-Pump currents deck without a shunt (model bench at ff_cold, 2026-12-23 03:30)
-   One operating point of ``pump_currents`` ended in "Transient op failed,
-   timestep too small" on ``xbias.nb`` after the lock voltages moved about
-   0.5 mV with the finer ring step. The deck carries ``rshunt=1e10`` like
-   the other decks, which moved the currents by under 0.1 %.
-
-Flop deck at ff_cold (model bench, 2026-12-22 22:27)
-   The flop deck stopped with "Transient op failed, timestep too small", the
-   failure of the pfd bench at ff_cold. Started from zero it gave one clean
-   flip, so it starts from zero at every corner.
-
-Operating points at ss_cold (2026-12-24)
-   The DAC curve deck found no operating point (singular matrix on
-   ``xbias.mob``, the vbn filter's off bypass), and with a shunt the ring
-   deck of band 5 and then the PFD deck failed every homotopy with every
-   node nan. The DAC and PFD decks carry ``rshunt=1e10``, and the ring,
-   sensitivity and PFD decks set ``noopiter``, since a nan iterate of the
-   plain Newton start seeded every later homotopy (band 4 the same to 1e-9
-   with and without it).
+Operating points without a shunt (ff_cold 2026-12-23 03:30, ss_cold 2026-12-24)
+   ``pump_currents`` at ff_cold ended in "Transient op failed" on
+   ``xbias.nb``, and at ss_cold the DAC curve deck met a singular matrix on
+   ``xbias.mob`` (the vbn filter's off bypass), so the pump currents, DAC
+   and PFD decks carry ``rshunt=1e10`` (the currents moved by under 0.1 %).
+   At ss_cold a nan iterate of the plain Newton start then seeded every later
+   homotopy of the ring and PFD decks, so the ring, sensitivity and PFD decks
+   set ``noopiter`` (band 4 the same to 1e-9 with and without it).
 
 Bandwidth at ss_hot (open, bandwidth_low)
-   bw_min was 1.54 MHz at N = 14 against 2.0 MHz (2026-12-22 21:35), since
-   the gain choice takes the pump's top code at every N and the ring's local
-   Kvco at ss_hot is 1.09 to 1.60 GHz/V. N = 14 has a single band whose
-   window holds it, so no band or gain choice reaches 2.0 MHz there. Run T
-   gives 1.523 MHz at ss_hot (band 14, code 88.19, Kvco 1.081 GHz/V on
-   2026-12-24). The gain range sized on the measured Kvco is design review
-   V4 and not built.
+   The ring's local Kvco at ss_hot is 1.09 to 1.60 GHz/V, and N = 14 has a
+   single band whose window holds it, so even the pump's top code gave
+   bw_min 1.54 MHz at N = 14 against 2.0 MHz (2026-12-22 21:35). Run T gives
+   1.523 MHz (band 14, code 88.19, Kvco 1.081 GHz/V), and the RTL's gain rule
+   also takes the top code (band 14, k = 7). The gain range sized on the
+   measured Kvco is design review V4 and not built (loop_gain_range).
 
 Jitter rose between runs D and E (open)
    The jitter estimate at ss_hot rose from run D's 5.49 ps to 8.21 ps in run
    E (ring 5.39 ps, bias on vbn 5.82 ps), with N = 16 in band 14 at code 88.
-   The model's ring runs had moved from 3 ps to 1.5 ps steps in between. The
+   The ring runs had moved from 3 ps to 1.5 ps steps in between, and the
    cause has not been isolated.
-
-Last window past the deck's stop (open, run T)
-   The model bench's last staircase window ended a rounding past its run,
-   and the ring bench's ``window_mean`` refuses a window outside the run. A
-   window may end within a millionth of the run past it, but at ff_cold the
-   deck's stop is written to six digits, which puts the window 32 fs past
-   the run, so the bench stopped at ff_cold in run T. The stop must be
-   written at full precision, or the slack must follow its digits.
 
 Logic step without its folder (2026-12-23 03:12 and 03:28)
    The ss_hot and ff_cold runs stopped in their logic step, since the logic
@@ -1098,94 +918,85 @@ Verilator's one waiver is the unused fraction of the integral path's code.
 
 False loss of reference during the band table (commit acf0ce3)
    The watchdog sampled a toggle of ref_clk on div_clk, which aliases near
-   fref/2, so the flag rose at cycle 26, every flag restarted the table and
-   no start-up finished. Reference edges cross as a 4-bit Gray count (commit
-   a30486b), and the watchdog counts quiet cycles only after it has seen an
-   edge, since the first edge can take a period and two synchroniser cycles.
-   With the reference stopped the flag rises 6.1 to 7.0 periods after the
-   last edge at div_clk = fref.
+   fref/2, so the flag rose at cycle 26 and restarted the table for good.
+   Reference edges cross as a 4-bit Gray count (commit a30486b), and the
+   watchdog counts quiet cycles only after it has seen an edge. With the
+   reference stopped the flag rises 6.1 to 7.0 periods after the last edge
+   at div_clk = fref.
 
 Lock held 9 % off frequency (first logic top)
-   After a 9 % step in lock the logic stayed locked with the gate open, the
-   ring 8.8 % off for the whole 20000-cycle window. The flop's decision
-   alternates in runs of about 1/(2d) cycles at an error d, so the slip
-   check never fired. Lost lock is judged by counting div_clk edges over
-   every 256 reference cycles (commits a30486b and 2a5466f).
-
-Phase-slip check in a settled loop
-   Comparing the PFD decision of one edge with the flop decision of the edge
-   before declared lost lock whenever the decision alternated, and aligned
-   it still fired in a noiseless loop settled between the two decisions'
-   thresholds. The check stays in the LOCK register, off by default.
+   The flop's decision alternates in runs of about 1/(2d) cycles at an error
+   d, so after a 9 % step the slip check never fired and the ring stayed
+   8.8 % off with the gate open. A check of the PFD decision against the
+   flop's previous one fired even in a noiseless settled loop and stays in
+   the LOCK register, off by default. Lost lock is judged by counting
+   div_clk edges over every 256 reference cycles (commits a30486b and
+   2a5466f).
 
 Gate opened 63 cycles after lock (commit fd9c7c3)
-   The sequencer counted 64 cycles from its locked state, while the locked
-   output follows one cycle later, so every start-up case failed one check
-   (nine failures). The gate counts from the locked output (commit ca2a4fb),
-   and the bench gave 0 failures at commit b2c544d.
+   The sequencer counted 64 cycles from its locked state, one cycle ahead of
+   the locked output, so every start-up case failed one check. The gate
+   counts from the locked output (commit ca2a4fb), and the bench gave 0
+   failures at commit b2c544d.
 
 Lock declared before the phase settled (2026-12-23)
    Lock came after a single sign change of the flop decision in the KI = 12
-   gear, as the phase first crosses zero. The relock sweep gave -37 to
-   -42 ps at tt (commit e29e683) and 57 to 73 ps at ff_cold, and n_range at
-   ff_cold 79 ps after its step to 8. The lock count (register 0xC,
-   lock_changes) resets to 16, and with 8 and with 32 n_range at ff_cold
-   gave 8 to 10 ps in every step. The register's reset value changed from
-   0x0106 to 0x1006.
+   gear, and the relock sweep gave -37 to -42 ps at tt (commit e29e683) and
+   57 to 73 ps at ff_cold (n_range 79 ps after its step to 8). The lock
+   count (register 0xC, lock_changes) resets to 16, the register's reset
+   going from 0x0106 to 0x1006, and with 8 and 32 n_range at ff_cold gave 8
+   to 10 ps in every step.
 
 No relock from 10 to 9 at ff_cold (n_low, commit 1bce275)
    The table's line through codes 32 and 96 overstated band 0 mid-range by
    about 7 %, so each confirm correction was right for the band measured and
-   wrong for the band chosen next, and the fourth count still disagreed.
-   After a correction the measured band is taken again while its corrected
-   line reaches N, and the whole table is still moved. With both this and
-   the lock count the logic bench gave 0 failures in 28 cases (4.42 CPU
-   minutes), the worst relock 1.66 us (n_low at ff_cold).
+   wrong for the band chosen next. After a correction the measured band is
+   taken again while its corrected line reaches N. The logic bench then gave
+   0 failures in 28 cases (4.42 CPU minutes), the worst relock 1.66 us.
 
 Sequencer faults found on the behavioural loop (2026-12-23)
    A request during a table correction left part of the table moved, so the
-   correction runs its sixteen cycles to the end. Gear 2 was skipped, since
-   the first sign change compared a decision of the old gear, so a gear
-   counts from its third cycle. A ring drifting faster than the KI = 10 gear
-   left the loop in acquisition for good, so acquisition searches again
-   after 16,384 cycles. A second rail after a lost lock raised an error, so
-   the neighbour band is offered again after every lock. A group crossing
-   could choose the same band again, so the table is first moved by the
-   error that the locked code shows.
+   correction runs its sixteen cycles to the end. Gear 2 was skipped, so a
+   gear counts from its third cycle. A ring drifting faster than the KI = 10
+   gear left the loop in acquisition, so acquisition searches again after
+   16,384 cycles. The neighbour band is offered again after every lock, and
+   at a group crossing the table is first moved by the locked code's error.
 
 div_clk flops unknown after reset
-   A testbench that started div_clk after rst_n had risen left the edge
-   counter at x, since Icarus resets an asynchronous flop only on its clock
-   edge while reset is low. The logic is unchanged, and a testbench must run
-   div_clk during reset or lower rst_n after time zero.
+   Icarus resets an asynchronous flop only on its clock edge while reset is
+   low, so a testbench that started div_clk after rst_n rose left the edge
+   counter at x. A testbench must run div_clk during reset.
 
 Logic too large (first synthesis)
-   The first synthesis gave 15,100 cells, 9,000 of them in the band table
-   (32 saturating adders for the correction and two gain selections of eight
-   products each). The correction walks the bands through the search port
-   and the gain counts midpoints, which gave 10,700 cells, and the later
-   fixes brought it to 11,600.
+   The first synthesis gave 15,100 cells, 9,000 of them in the band table's
+   32 saturating adders and two gain selections. The correction walks the
+   bands through the search port and the gain counts midpoints (10,700
+   cells, 11,600 after the later fixes).
 
 Logic bench cases (2026-12-23)
-   With every case in one simulation, n_range at tt passed or failed (42 ps)
+   With every case in one simulation n_range at tt passed or failed (42 ps)
    by the order of the cases, so each case runs in its own simulator (commit
-   1bce275). The railed case first stepped the ring in lock, which the
-   tracking gear cannot follow, so it moves the ring as acquisition starts.
-   In the temperature ramp the classifier takes a dac of 16 and below (112
-   and above, heating) as a drift step, since the modulator shows a code of
-   15 and a fraction as 16, and the trim-step check applies only where the
-   start band cannot hold N*fref (``band_holds``), since band 2 holds
-   2.0 GHz over the whole ramp.
+   1bce275). The railed case moves the ring as acquisition starts, since the
+   tracking gear cannot follow a step in lock. In the temperature ramp a dac
+   of 16 and below (112 and above, heating) counts as a drift step, and the
+   trim-step check applies only where the start band cannot hold N*fref
+   (``band_holds``).
 
 Planted fault seen only in the reject case (2026-12-23)
    ``tests/faults/logic_port_range.patch`` gave failures = 7 on commit
    b2c544d, all in the reject case, and 9 on commit 1bce275, where the two
    ff_cold misses then standing failed the row without the fault too.
 
-Loss-of-reference flag late during the table (open)
+Loss-of-reference flag late during the table (open, lor_table_state)
    The table is counted at N = 16, so the watchdog's six div_clk cycles
    exceed eight reference periods once the ring is below about 3.4 GHz
-   (design review X6). No logic bench case covers it yet.
+   (design review X6). No logic bench case covers it yet. A watchdog on the
+   divider's second cell is under Review repairs.
+
+Open points of the logic
+   The gear defaults and the lock count of 16 were chosen on plants without
+   noise, and acquisition took 1.2 to 4.5 us on the behavioural loop, most
+   of it in the KI = 10 and 12 gears. Both need checking with a noisy flop.
 
 Logic flow
 ~~~~~~~~~~
@@ -1193,34 +1004,27 @@ Logic flow
 Hold repair ran out of buffers (stand-in top, first flow run)
    Input delays with ``-min 0`` against the ideal clock edge met a tree of
    about 50 ps, and the repair at CTS stopped with RSZ-0060 at -15 ps. The
-   port delays count from the mean clock arrival at the registers and the
-   repair runs after the tree (SKIP_CTS_REPAIR_TIMING with a POST_CTS_TCL
-   that sources the SDC again), which ended at +31 ps with 93 buffers.
+   port delays count from the mean clock arrival and the repair runs after
+   the tree (SKIP_CTS_REPAIR_TIMING with a POST_CTS_TCL that sources the SDC
+   again), which ended at +31 ps with 93 buffers.
 
 Register read through the gain products (early logic top)
-   The read-back of a band's pump gain went through the gain selection's
-   products, about 3.9 ns at the slow corner against 3.2 ns (setup -0.76 ns
-   at CTS). The committed logic does not read the gain back through that
-   path.
+   Reading a band's pump gain back through the gain selection's products
+   took about 3.9 ns at the slow corner against 3.2 ns (setup -0.76 ns at
+   CTS). The committed logic does not read the gain back through that path.
 
 Crossings unchecked between the clocks (run P)
-   ref_clk and div_clk were asynchronous groups, so the skew between Gray
-   bits and the div_clk paths to lor and pump_en were not timed. Every path
-   between the clocks has a maximum delay of one divider period (2 ns,
-   latency ignored) and no hold check, and run P met it.
+   With ref_clk and div_clk as asynchronous groups the Gray bits and the
+   div_clk paths to lor and pump_en were not timed. Every path between the
+   clocks has a maximum delay of one divider period (2 ns, latency ignored)
+   and no hold check, and run P met it.
 
 Flow over its time limit (run E)
    The flow bench was stopped by its 30-minute limit in its third
-   detailed-route iteration, with the ring, loop and model benches beside
-   it. Alone it took 18.5 wall and 44.5 CPU minutes, and its limit is
-   90 minutes. The kit's fast and slow SIMPLE libraries differ in a few XOR
-   and XNOR arcs (STA-1111) and are used as shipped, and the power is taken
-   at the tool's default activity.
-
-Open points of the logic
-   The gear defaults and the lock count of 16 were chosen on plants without
-   noise, and acquisition took 1.2 to 4.5 us on the behavioural loop, most
-   of it in the KI = 10 and 12 gears. Both need checking with a noisy flop.
+   detailed-route iteration beside the ring, loop and model benches. Alone
+   it took 18.5 wall and 44.5 CPU minutes, and its limit is 90 minutes. The
+   kit's SIMPLE libraries differ in a few XOR and XNOR arcs (STA-1111) and
+   are used as shipped, and power is taken at the default activity.
 
 CI and tools
 ------------
@@ -1230,64 +1034,45 @@ CI and tools
    OSDI load evaluates the BSIM-CMG devices, which have no ``$limit``, at
    that iterate. One nan iterate at a fast edge therefore fails every later
    cut of the step, down to 1e-23 s, and the node named is the first of the
-   matrix (``xbias.nb``, ``vc``, ``fast``) rather than the fault. ``set
-   ngdebug`` shows the whole solution nan. A deck runs once, and a stop is
-   traced to its edge, not rerun at another step.
+   matrix (``xbias.nb``, ``vc``, ``fast``) rather than the fault. A deck
+   runs once, and a stop is traced to its edge, not rerun at another step.
 
 Repeated time rows (first loop)
-   ngspice writes two rows with one time at XSPICE breakpoints, which the
-   waveform reader rejected. The reader takes ``repeated_times`` to keep the
-   later row and still rejects time that goes backwards.
+   ngspice writes two rows with one time at XSPICE breakpoints. The waveform
+   reader takes ``repeated_times`` to keep the later row and still rejects
+   time that goes backwards.
 
 d_cosim and its bridges (first loop)
-   d_cosim's outputs followed their inputs by its default 1 ns, so the model
-   line sets ``delay=10p``. It reports only changes, so the wrapper holds
-   its outputs at zero in reset and puts the preset out at the release, and
-   its reset starts high and falls at 5 ps so the flops see an edge. With
-   the adc_bridge's thresholds apart an edge counted twice, so both sit at
-   VDD/2. At a 100 ps maximum step the cosim bench stopped next to a d_cosim
-   output edge, so the step is 10 ps or less.
+   d_cosim's default 1 ns delay is set to ``delay=10p``, and since it reports
+   only changes the wrapper holds its outputs at zero in reset, puts the
+   preset out at the release and drops its reset at 5 ps. Both adc_bridge
+   thresholds sit at VDD/2 (apart they counted an edge twice), and the step
+   is 10 ps or less (at 100 ps the cosim bench stopped at an output edge).
 
 CPU minutes in wall time (2026-12-24)
    ngspice 45 as built here times its analyses in wall time (7.10 s of
-   transient against 3.53 s of user and system time on a shared core), and
-   its ``rusage`` keywords print text no vector can read. Each deck ends
-   with a shell line that reads its process's CPU time from ``/proc`` and
-   prints ``cpu_minutes``, tested in ``tests/test_deck_cpu.py``.
+   transient against 3.53 s of user and system time on a shared core). Each
+   deck ends with a shell line that reads its process's CPU time from
+   ``/proc`` and prints ``cpu_minutes``, tested in
+   ``tests/test_deck_cpu.py``.
 
-Benches at their time limits (first CI runs and run E)
-   The first CI run failed after 4552 s, close to the loop bench's limit of
-   75 minutes, with about twenty ngspice runs on 8 cores. The loop bench's
-   limit went to 110 minutes, and from 115 to 150 after run E, where it took
-   106 wall minutes at tt and ss_hot.
-
-Simulator slots
-   One ring deck took 40.6 s of CPU alone, 44 s each with eight copies at
-   once and 56.5 s each with sixteen (2026-12-23), and in run E the same
-   decks averaged 61 s. Every command bench takes a slot of a machine-wide
-   pool (``farin/slots.py``, one slot a core) for each ngspice run, and the
-   loop bench's high priority never takes the last two slots.
-
-Bench order (CI run of commit a23c322)
-   The run did not finish within 7200 s, since signoff starts bench runs in
-   the order of the rows that read them, so the loop bench started late and
-   the divider last. The divider's rows come first among the project's and
-   the loop bench runs its independent runs side by side. The loop bench's
-   late start still sets run T's tail (open, ci_time).
-
-More bench jobs than cores (run R)
-   With ``-j 12`` (commit 5d477da) the loop bench's high priority left the
-   other benches two slots, signoff stopped the model, pump and ring benches
-   at their limits and run R ended in error. The job count is back at
-   signoff's default.
+Benches at their limits and out of order (open, ci_time)
+   The loop bench's limit went from 75 minutes (the first CI run failed
+   after 4552 s) to 110 and then 150 after run E (106 wall minutes at tt and
+   ss_hot). One ring deck took 40.6 CPU s alone and 56.5 s each with sixteen
+   copies (2026-12-23), so every ngspice run takes a slot of a machine-wide
+   pool (``farin/slots.py``, one a core), the loop bench never the last two.
+   signoff starts benches in the order of the rows that read them, so the CI
+   run of commit a23c322 passed 7200 s, and the divider's rows now come
+   first, but the loop bench's late start still sets run T's tail. ``-j 12``
+   (commit 5d477da) ended run R in time-outs and was taken back.
 
 Merge faults of the five-corner work (run S)
-   The ring deck now ends at its window's last edge, and the pump bench,
-   which runs that deck to its own stop, stopped every lock band run at the
-   seventh edge, so it takes the autostop out (``with_stop``, tested on the
-   ring bench's deck). The ring bench's ``window_mean`` refused the model
-   bench's last window (see Model bench), and the DAC's long sinks stopped
-   the loop bench (see DAC cells).
+   The pump bench runs the ring deck to its own stop, so the ring deck's new
+   autostop cut every lock band run at the seventh edge, and the pump bench
+   takes it out (``with_stop``, tested on the ring bench's deck). The ring
+   bench's ``window_mean`` refused the model bench's last window (see Model
+   bench), and the DAC's long sinks stopped the loop bench (see DAC cells).
 
 Planted faults
    ``tests/faults/bias_reference_resistor.patch`` gave Iu*R_L of 12.74 mV at
@@ -1296,14 +1081,13 @@ Planted faults
    bench in a ring run, and a stop is no catch, so it is not entered.
    ``tests/faults/pump_unit_resistor.patch`` made bandwidth_low miss at tt,
    1.4672 MHz at N = 16 (2026-12-23, 18.45 CPU minutes), but its three model
-   runs would add about 20 wall minutes to CI, so it is not a fault entry
-   yet (fault_circuit_model).
+   runs would add about 20 wall minutes to CI (fault_circuit_model).
 
 Datasheet sources missing from run E
-   The loop bench exited with 1 at ff_cold, and signoff then kept no value
-   of the loop rows at tt or ss_hot either, and the flow bench's time limit
-   left no flow values. The datasheet reads such figures from the benches'
-   logs in the same run folder, or says that the report holds none.
+   The loop bench exited with 1 at ff_cold, so signoff kept no value of the
+   loop rows at tt or ss_hot either, and the flow bench's time limit left no
+   flow values. The datasheet reads such figures from the benches' logs in
+   the same run folder, or says that the report holds none.
 
 Run records
 -----------
@@ -1345,6 +1129,21 @@ loop bench's start run at ss_hot and its early pair run at ff_cold stop with
 13.6 ppm, 116 ns against the model's 144 ns, 24.1 %), that the settling run
 at tt ends 26.9 ps from zero with KI = 7 while the model settles in 288 ns,
 and that bias_iu_rl misses at ff_hot (7.507 mV).
+
+Run U
+~~~~~
+
+Run U was ``.ci/run`` in a clean clone of 5de541d on 2026-12-24 with HOME
+empty and CI=true. It took 85.3 wall minutes (5119 s) on 8 cores and about
+600 CPU minutes by the machine's own count, which also held one model bench
+run beside it. It ended SIGNOFF FAIL on ref_spur at ff_cold (-33.95 dBc) and
+on pending rows written before it. The PFD's arm-node keepers in it moved
+lock_typical_phase at tt to 15.92 ps, model_overshoot at tt to 206 % and
+ref_spur at ff_cold, and stopped the model bench's pfd deck at ss_cold, so
+they were taken out after it (commit e559d10). The ring bench took 19.2 CPU
+minutes at tt, 19.7 at ss_hot, 34.9 at ss_cold and 25.9 at ff_hot, the model
+bench 20.2 to 23.2, the pump bench 7.9 to 11.2 and the loop bench 71.4 at
+tt. The final commit has had no whole CI run of its own.
 
 Earlier clean-clone runs
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1490,7 +1289,12 @@ ff2, 5819cd9, 2026-12-22 21:28      ff_cold  95.92 ps    held by the guard, no s
 2026-12-23 18:37                    tt       12.74 ps    start 61.7365, 148 against 152 ns (2.7 %)
 tt3, b73a3de, 2026-12-24 02:49      tt       24.92 ps    operating point start, +0.004 LSB
 run T                               tt       26.89 ps    operating point start, KI = 7, model 288 ns
+run U, 5de541d, 2026-12-24          tt       15.92 ps    PFD arm keepers, taken out after run U
+loopsettle@56a1fc2, 2026-12-24      tt       21.03 ps    logic's gain and gears, not landed
 ==================================  =======  ==========  ==========================================
+
+The three attempts on lock_typical_phase at tt are run T, run U and the run
+through the logic's gears (see Review repairs).
 
 Logic flow runs
 ~~~~~~~~~~~~~~~
@@ -1510,13 +1314,11 @@ farin_logic     0      0.4441      0.0161      1391.9     2.623     37.5  15.7
 The farin_logic runs are merge fbcff86 (PLACE_DENSITY 0.60, 724 hold
 buffers), b4dfa75 (0.45, 221 buffers) and f74a605 (CORE_UTILIZATION 30,
 PLACE_DENSITY 0.40, 217 buffers).
-
 Review repairs
 --------------
 
-These notes cover the repairs of design review X2 to X8. Bench runs were
-made one bench at one corner with ``signoff sim`` on 2026-12-24 while other
-benches shared the machine, so their CPU minutes read high.
+These notes cover the repairs of design review X2 to X8, each bench run at
+one corner with ``signoff sim`` on 2026-12-24 beside other benches.
 
 Gain target for a 4 MHz crossover
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1534,11 +1336,8 @@ count for it, now at target 64 (open, loop_gain_rule).
 Model bench on the RTL's rule (model@7086bb0)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The ring decks stopped at ff_cold on a window that ended 32 fs past the run,
-because the stop was written to six digits. Every stop, step and PWL time is
-now written at full precision, the ring decks stop a fifth of a cycle past
-their last window, and a run that ends before its last window fails. Every
-deck sets chgtol.
+With every stop written at full precision (see Last window past the deck's
+stop) and chgtol in every deck, the model bench gave:
 
 =====================  ===============  ============  ===========
 Figure                 ff_cold          tt            ss_hot
@@ -1553,60 +1352,14 @@ lor_hold_pct           0.0936           0.0215        0.0335
 cpu_minutes            18.00            18.90         22.29
 =====================  ===============  ============  ===========
 
-bandwidth_low at ss_hot stays at the top gain code (band 14, k = 7), which
-is the gain range's limit (loop_gain_range).
-
-Model bench ring runs at 50 steps a cycle (failed)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-A scratch copy of tt's ``ring_band8_32_96`` with chgtol 1e-16 at 5 ps
-stopped with "Timestep too small" at 81.4 ps on ``xbias.nb`` (6.2 CPU s).
-chgtol alone does not cure the nan iterates at the buffer's edges, so the
-model bench's ring runs stay at 1.5625 ps (160 steps a cycle of 4 GHz).
-
-Ring decks with chgtol and the dummy output loaded (ring@f748d95)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-Every ring deck sets chgtol 1e-16, and the buffer's dummy output carries
-1 fF x cscale. At 50 steps a cycle with no cap the decks still stopped: tt
-band 0 code 0 at a 15 ps step (0.82 ns, the buffer's output edge), band 8
-code 64 at 10 ps, and ff_hot band 3 code 127 at 5 ps (0.808 ns, after the
-falling edge of out). The step is therefore 50 a cycle capped at 3 ps.
-
-=========  ======  ======  =======  ========  ======  ======
-Run        f_low   f_high  overlap  window    tail V  CPU
-=========  ======  ======  =======  ========  ======  ======
-tt, 3 ps   1.3267  5.1113  10.437   33.10     0.1972  13.45
-ff_hot     2.2082  8.2284  12.570   -122.28   0.2179  19.94
-ss_hot*    1.2284  4.2299  5.966    0.38      0.1693  10.73
-ss_cold*   0.8164  3.2361  17.992   -1085.71  0.1761  27.78
-=========  ======  ======  =======  ========  ======  ======
-
-Rows marked * ran at a 5 ps cap before the 3 ps cap. At tt the 3 ps step
-moves f_high by -9.7 MHz against run T's 2 ps (about 1.6 codes of band 15),
-and 5 ps moved it by about 4 codes, so a coarser step moves the top band by
-several LSB rather than a fraction of one.
-
-Ring operating point by one method (open)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-With the gmin rerun removed, source stepping found no operating point at
-ss_cold band 0 (every code) and in 38 of 80 rest decks at ff_hot. With
-div23_cell taken out every such deck converges. At the failed point the
-clock is low and the cell's a loop sits mid-rail (a 0.35 V, ab 0.35 V at
-tt). Scratch copies with 100 MOhm to vss on a, b and fmz converged at
-ff_hot, ss_cold needed one on every internal node of the cell, and ff_cold
-band 2 code 127 failed with both. The gmin rerun stays until the cell has
-static paths (ring_op_rerun).
-
 Divider cell keepers (open)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A single div23_cell has no operating point at tt, ss_cold or ff_cold for
-either clock level and any modin and p, and a 1 TOhm shunt on every node
-cures it, so every node held by leakage alone fails it: the storage nodes
-and every stack node between two off devices (fapu, fapv, fanz, fanq, fas0,
-fbs0, fbs1, fms0 and their twins), not only a, b and fmz.
+either clock level, and a 1 TOhm shunt on every node cures it, so every
+node held by leakage alone needs a static path: the storage nodes and every
+stack node between two off devices (fapu, fapv, fanz, fanq, fas0, fbs0,
+fbs1, fms0 and their twins).
 
 A full set of about 44 keepers (1 fin, l = 40n) gave one cell and the chain
 an operating point with every node at a rail at ff_cold, ss_cold, tt and
@@ -1622,15 +1375,6 @@ kit's DFFHQNx1 alone, clock and D low, also has no operating point at tt,
 ss_cold and ff_cold (it solves at ss_hot and ff_hot), so the whole divider
 needs the flop's state held as well (divider_keepers).
 
-Divider deck at 50 steps a cycle (failed)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-A hand deck at 50 steps a cycle, started under uic with chgtol 1e-16,
-stopped with "timestep too small" on clk at tt and ss_cold, with the old
-cell and the keeper cell alike, so the uic start looks like the cause. The
-divider deck stays at 100 steps a cycle. chgtol raised its CPU at ff_cold
-from 10.19 to 11.68 minutes with the same figures (divider@896f58d).
-
 chgtol in the small decks (divider@8b82c3a)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1641,12 +1385,11 @@ zone 99.16 %), apart from gate_pulse at 124.8 ps against 124.6.
 PFD arm nodes without a static path (open, pfd@add6c6c taken out)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-An operating point of the whole top at ss_hot, with the divider's nodes
-shunted in a scratch copy, still failed, and it solved with the PFD taken
-out. It landed with fb high, where dnarm has no static path (Mdnar off with
-fb high, Mdncl off with rst low), and uparm likewise with ref high. Each
-arm node now has a weak keeper: a 1-fin sense inverter and an l = 80n
-feedback pair that loses to the arm stack and the clear device.
+The whole top's operating point at ss_hot, with the divider's nodes
+shunted in a scratch copy, solved only with the PFD taken out, since with
+fb high dnarm has no static path (Mdnar off with fb high, Mdncl off with
+rst low), and uparm likewise with ref high. Each arm node got a weak
+keeper, a 1-fin sense inverter and an l = 80n feedback pair:
 
 =========  ============  ===========  ==========
 Corner     reset pulse   reset hold   dead zone
@@ -1656,55 +1399,24 @@ ff_cold    5.716 ps      45.794 ps    89.672 %
 =========  ============  ===========  ==========
 
 Run T gave 22.36, 91.15 and 101.8 at ss_hot and 2.468, 42.64 and 92.16 at
-ff_cold. In run U the model bench's own pfd deck at ss_cold then found no
-operating point (dynamic gmin, true gmin and source stepping failed, "trouble
-with node xbias.nb"), and the same deck ran with the keepers taken out, so
-the keeper's latch gives the operating point a second solution it cannot
-settle between. The keepers were taken out again (commit e559d10). A
-100 MOhm leaker from each arm node to vss (about 7 nA, a 100 ns time
-constant on the node) ran that deck cleanly by hand, since it gives the
-node one level with its clock high and loses to every device. It has not
-been run in any bench yet.
-
-DAC sinks of 16 fins at 640 nm (second attempt, not landed, dac@5f2e490)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-Each unit sink has 16 fins at l = 640n, at the unit's old width-to-length
-ratio, current and degeneration, with the switches at one fin a unit and
-C_p at 0.62 pF. Over the same five seeds:
-
-=========  ===========  =======  =============  ============  =====
-Corner     drop, mV     pole ns  monotonic LSB  carry, LSB    CPU
-=========  ===========  =======  =============  ============  =====
-tt         100.846      6.526    +0.354         1.216         2.23
-ss_cold    93.513       8.540    +0.288         1.244         2.65
-ss_hot     98.176       8.588    +0.376         1.214         1.24
-ff_cold    104.823      4.738    +0.353         1.216         2.80
-ff_hot     110.273      4.747    +0.430         1.194         2.69
-=========  ===========  =======  =============  ============  =====
-
-The row is met at five corners, with vc_pole 0.012 ns inside its limit at
-ss_hot. The cell is not landed, because the loop bench's decks start under
-uic: the large sinks' channel charge then lifts vref by about 80 mV (0.377
-to 0.461 V at tt), which recovers through the 2 MOhm filter with a 4.5 us
-time constant, and a whole-top run at code 67 ran at 4.362 GHz with vc at
-0.284 V, 360 MHz off the ring's curve. With one-fin sinks vc is within about
-1 LSB by 100 ns. The sinks' source nodes themselves settle in about 0.17 ns.
-8 fins would bring ss_cold's -1.9 LSB only to about 0, so 16 were chosen.
+ff_cold. In run U the model bench's pfd deck at ss_cold found no operating
+point by any stepping method and ran with the keepers taken out, since the
+keeper's latch gives the operating point a second solution. The keepers
+were taken out again (commit e559d10, their other effects under Run U). A
+100 MOhm leaker from each arm node to vss (about 7 nA) ran that deck by
+hand, and has not been run in any bench yet.
 
 Loop decks from an operating point (failed, loopdecks@d3a4db9)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every loop deck was moved to an operating-point start with the ring kicked
-by a current pulse into its output, as the ring bench does, and chgtol in
-every deck. The whole top then has no operating point at tt, ss_hot or
-ff_cold, because of the divider cell, the kit flop and the PFD's arm nodes.
-With the divider taken out and the PFD keepers in it solves by source
-stepping at tt and ss_hot, not at ff_cold. At ff_cold the pump deck's
-operating point also failed in every stepping method while .ic lines held
-their nets, and solved at once without them. A 5 ps step went to nan at the
-clock gate's first latch edge at ff_cold (0.286 ns); 4 ps ran 16 ns cleanly
-at tt and ff_cold. The work waits on the divider's keepers
+Every loop deck was moved to an operating-point start, the ring kicked by
+a current pulse into its output, with chgtol in every deck. The whole top
+then has no operating point at tt, ss_hot or ff_cold, because of the
+divider cell, the kit flop and the PFD's arm nodes, and with the divider
+out and the PFD keepers in it solves at tt and ss_hot only. The pump deck
+at ff_cold solved only with its .ic lines left out. A 5 ps step went to
+nan at the clock gate's first latch edge at ff_cold, and 4 ps ran 16 ns at
+tt and ff_cold. The work waits on the divider's keepers
 (loop_start_internal).
 
 Settling run through the logic's gears (attempt, not landed)
@@ -1729,13 +1441,12 @@ cpu_minutes              116.84
 
 Gears 0 and 1 (1 and 1/4 LSB a cycle on the PFD) take the 100 ps step out
 to about -370 ps on transistors and -284 ps on the model, and the run ends
-in gear 4 (KI = 8), short of the tracking gear. The transistors swing about
-30 % further in gear 1. The DAC steps 2.358 to 2.371 mV a code near 64, and
-the ring curve's slope moved the model's settling only 5 %, so the pump
-charge fit is the likely cause: it comes from +/-40 ps runs with the guard
-high, while gears 0 and 1 run the guard low at errors up to 370 ps. The
-attempt was not landed because it would break model_overshoot at tt (1.88 %
-in run T) and costs 117 CPU minutes a corner. It is kept in the history.
+in gear 4 (KI = 8), short of the tracking gear. The DAC steps (2.358 to
+2.371 mV a code near 64) and the ring curve's slope (5 % on the model's
+settling) do not explain the gap, so the pump charge fit, made from
++/-40 ps runs with the guard high, is the likely cause. The attempt would
+break model_overshoot at tt (1.88 % in run T) and costs 117 CPU minutes a
+corner, so it was not landed.
 
 Watchdog on the divider's second cell (attempt, not landed)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1756,24 +1467,8 @@ Commit      Setup, ns    Path
 4755db4     -0.0047      the gray synchroniser's output to lor
 ==========  ===========  ==================================================
 
-The watchdog was taken back out. Registering edge_seen, or one synchroniser
-stage less into the flag with one more count, is the next step. A loss in
-the first 10 to 20 periods after reset would be flagged late in that design
-until the first rate is measured. The plant's tap model went out with it,
-since nothing else reads the tap, and both stand in the history (logic
-branch, 4755db4).
-
-Run U
-~~~~~
-
-Run U was ``.ci/run`` in a clean clone of 5de541d on 2026-12-24 with HOME
-empty and CI=true. It took 85.3 wall minutes (5119 s) on 8 cores and about
-600 CPU minutes by the machine's own count, which also held one model bench
-run beside it. It ended SIGNOFF FAIL on ref_spur at ff_cold (-33.95 dBc) and
-on pending rows written before it. The PFD's arm-node keepers in it moved
-lock_typical_phase at tt to 15.92 ps, model_overshoot at tt to 206 % and
-ref_spur at ff_cold, and stopped the model bench's pfd deck at ss_cold, so
-they were taken out after it (commit e559d10). The ring bench took 19.2 CPU
-minutes at tt, 19.7 at ss_hot, 34.9 at ss_cold and 25.9 at ff_hot, the model
-bench 20.2 to 23.2, the pump bench 7.9 to 11.2 and the loop bench 71.4 at
-tt. The final commit has had no whole CI run of its own.
+The watchdog and the plant's tap model were taken back out (both stand in
+the history at 4755db4). Registering edge_seen, or one synchroniser stage
+less into the flag with one more count, is the next step. In that design a
+loss in the first 10 to 20 periods after reset is flagged late until the
+first rate is measured.
