@@ -108,18 +108,15 @@ Windows counted in output edges (run Q)
    seventh buffer output edge from rest and the sixth to the ninth from the
    seed, and a ring slower than 0.4 GHz fails on too few edges.
 
-Ring bench cost (open, cpu_budget)
-   One 70 ns transient a band gave way to 10 ns runs of each code from its
-   own operating point (11 CPU minutes at tt, within 0.014 % of a 16 ns
-   count), but the step cap below keeps the bench over its 20-minute budget
-   (22.4 to 38.6 CPU minutes a corner in run T).
-
 Steps past the buffer's edges (open, cpu_budget)
    The buffer's dummy output inverter (nfin 4) drives only its 0.15 fF wire
    load, the fastest node of the deck, and at a step well above its time
    constant a Newton iterate there goes nan and the deck stops with
    "Timestep too small" on the first node of the matrix (see CI and tools).
-   Copies of tt's band 11, code 64 deck (2026-12-24):
+   The step cap this forces keeps the ring bench over its 20-minute budget
+   (22.4 to 38.6 CPU minutes a corner in run T), although each code runs
+   only 10 ns from its own operating point. Copies of tt's band 11, code 64
+   deck (2026-12-24):
 
    ==============================================  ===========================
    copy of the deck, tt, band 11, code 64          result
@@ -424,13 +421,11 @@ timer.
 
 DN current moved with vc (first cut)
    A plain PMOS source lost 22 % between 0.4 V and 0.1 V of drain-source
-   voltage even at l = 160n. A replica UP and DN branch is held at vc by a
-   matching amplifier that moves the DN gates.
-
-Matching amplifier offset (first cut)
-   The first amplifier, with resistor loads and a source follower, held the
-   replica 15 to 30 mV off vc (5 to 13 % mismatch). A symmetric amplifier
-   with mirror loads and a series RC on the DN gate line replaced it.
+   voltage even at l = 160n, so a replica branch is held at vc by a matching
+   amplifier on the DN gates. The first amplifier (resistor loads, a source
+   follower) held it 15 to 30 mV off vc (5 to 13 % mismatch), and a
+   symmetric one with mirror loads and a series RC on the DN gates replaced
+   it.
 
 DN leakage at ss_hot (first cut)
    Unselected DN cells leaked through lvt select switches at 125 C, adding
@@ -827,27 +822,21 @@ reference-loss case around that fit. Each ring run drives vc from a source
 through 100 Ohm onto the capacitance the DAC puts on vc.
 
 No lock window for N = 8 to 10 at ss_hot (first ring, 2026-12-22)
-   On the first ring no window of codes 32 to 96 held 2.0, 2.25 or 2.5 GHz
-   at ss_hot, the gap between the groups (design review T2), and the bench
-   fitted those N with the code extrapolated and exited non-zero. An N that
-   no band reaches at any measured code is now logged and left out, the
-   jitter runs at the highest N reached, and an N reached outside the window
-   is counted in ``window_misses`` (4 at ss_cold and 2 at ff_hot on
-   2026-12-24).
+   On the first ring no window of codes 32 to 96 held 2.0 to 2.5 GHz at
+   ss_hot (design review T2), and the bench extrapolated the code. An N that
+   no band reaches is now logged and left out, the jitter runs at the
+   highest N reached, and an N reached outside the window is counted in
+   ``window_misses`` (4 at ss_cold and 2 at ff_hot on 2026-12-24).
 
-No fixed gear from 0.2 LSB off (first loop figures and ss_hot, 2026-12-22)
-   A gear fine enough for a limit cycle under 10 ps moves the code 1/256 LSB
-   a cycle, so no KI from 4 to 12 settled within 150 ns from a 0.2 LSB code
-   error and 100 ps. From the closed-loop code KI = 8 settled in 92 ns (tt
-   figures) and 88 ns (ss_hot). The settling run starts at the closed-loop
-   code, and ``choose_gear`` takes the starts as an argument.
-
-Gear of the first loop run
+Gear choice on the model (first loop and ss_hot, 2026-12-22)
    The first edge model had one cycle of decision latency and no pole on vc,
-   and chose KI = 6, where the transistor loop swung to -37 ps and gave
-   36.6 ps. The model now holds the three cycles from the flop's edge to the
-   DAC bits and the R_L*C_p lag, follows that run within 8.8 ps rms and
-   chose KI = 8.
+   and chose KI = 6, where the transistor loop swung to -37 ps (36.6 ps). The model
+   now holds the three cycles from the flop's edge to the DAC bits and the
+   R_L*C_p lag, follows that run within 8.8 ps rms and chose KI = 8. No KI
+   from 4 to 12 settled within 150 ns from a 0.2 LSB code error, since a
+   gear fine enough for the limit cycle moves the code 1/256 LSB a cycle, so
+   the settling run starts at the closed-loop code (KI = 8 settled in 92 ns
+   on tt figures, 88 ns at ss_hot).
 
 Staircase windows (2026-12-22)
    Windows 1.2 ns long with a check on their halves put one edge in a half
@@ -919,10 +908,9 @@ Verilator's one waiver is the unused fraction of the integral path's code.
 False loss of reference during the band table (commit acf0ce3)
    The watchdog sampled a toggle of ref_clk on div_clk, which aliases near
    fref/2, so the flag rose at cycle 26 and restarted the table for good.
-   Reference edges cross as a 4-bit Gray count (commit a30486b), and the
-   watchdog counts quiet cycles only after it has seen an edge. With the
-   reference stopped the flag rises 6.1 to 7.0 periods after the last edge
-   at div_clk = fref.
+   Reference edges cross as a 4-bit Gray count (commit a30486b), counted
+   only after a first edge is seen (flag 6.1 to 7.0 periods after the last
+   edge at div_clk = fref).
 
 Lock held 9 % off frequency (first logic top)
    The flop's decision alternates in runs of about 1/(2d) cycles at an error
@@ -936,8 +924,7 @@ Lock held 9 % off frequency (first logic top)
 Gate opened 63 cycles after lock (commit fd9c7c3)
    The sequencer counted 64 cycles from its locked state, one cycle ahead of
    the locked output, so every start-up case failed one check. The gate
-   counts from the locked output (commit ca2a4fb), and the bench gave 0
-   failures at commit b2c544d.
+   counts from the locked output (commit ca2a4fb).
 
 Lock declared before the phase settled (2026-12-23)
    Lock came after a single sign change of the flop decision in the KI = 12
@@ -1022,9 +1009,7 @@ Crossings unchecked between the clocks (run P)
 Flow over its time limit (run E)
    The flow bench was stopped by its 30-minute limit in its third
    detailed-route iteration beside the ring, loop and model benches. Alone
-   it took 18.5 wall and 44.5 CPU minutes, and its limit is 90 minutes. The
-   kit's SIMPLE libraries differ in a few XOR and XNOR arcs (STA-1111) and
-   are used as shipped, and power is taken at the default activity.
+   it took 18.5 wall and 44.5 CPU minutes, and its limit is 90 minutes.
 
 CI and tools
 ------------
@@ -1050,11 +1035,9 @@ d_cosim and its bridges (first loop)
    is 10 ps or less (at 100 ps the cosim bench stopped at an output edge).
 
 CPU minutes in wall time (2026-12-24)
-   ngspice 45 as built here times its analyses in wall time (7.10 s of
-   transient against 3.53 s of user and system time on a shared core). Each
-   deck ends with a shell line that reads its process's CPU time from
-   ``/proc`` and prints ``cpu_minutes``, tested in
-   ``tests/test_deck_cpu.py``.
+   ngspice 45 as built here times its analyses in wall time (7.10 s against
+   3.53 s of CPU on a shared core), so each deck ends with a shell line that
+   prints ``cpu_minutes`` from ``/proc`` (``tests/test_deck_cpu.py``).
 
 Benches at their limits and out of order (open, ci_time)
    The loop bench's limit went from 75 minutes (the first CI run failed
@@ -1084,10 +1067,10 @@ Planted faults
    runs would add about 20 wall minutes to CI (fault_circuit_model).
 
 Datasheet sources missing from run E
-   The loop bench exited with 1 at ff_cold, so signoff kept no value of the
-   loop rows at tt or ss_hot either, and the flow bench's time limit left no
-   flow values. The datasheet reads such figures from the benches' logs in
-   the same run folder, or says that the report holds none.
+   The loop bench's exit at ff_cold left signoff no value of the loop rows
+   at tt or ss_hot either, and the flow's time-out none of the flow's. The
+   datasheet reads such figures from the benches' logs, or says that the
+   report holds none.
 
 Run records
 -----------
@@ -1323,15 +1306,13 @@ one corner with ``signoff sim`` on 2026-12-24 beside other benches.
 Gain target for a 4 MHz crossover
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The register block's gain target resets to 64 counts (was 35). The logic
-picks the pump gain g whose slope times (3 + g)/7 is nearest the target, and
-a 4 MHz crossover needs 2 pi x 4 MHz x 64 x (I_lsb/Iu)/10 MHz, with
-I_lsb/Iu = 2.40 mV/6.04 mV at g = 1 from the tt fit. The model bench applies
-the RTL's rule (``model/gain.py``, tested against the RTL's reset value and
-table length) to each band's own counts at codes 32 and 96. At tt the slopes
-are 29 to 47 counts, so every N takes the top code 7, and at ff_cold the
-codes run 1 to 5. The loop bench still ties code 4 and makes up the code-96
-count for it, now at target 64 (open, loop_gain_rule).
+The register block's gain target resets to 64 counts (was 35) for a 4 MHz
+crossover, with I_lsb/Iu = 2.40 mV/6.04 mV from the tt fit. The model bench
+applies the RTL's rule (``model/gain.py``, tested against the RTL's reset
+value and table length) to each band's own counts at codes 32 and 96. At tt
+the slopes are 29 to 47 counts, so every N takes the top code 7, and at
+ff_cold the codes run 1 to 5. The loop bench still ties code 4 and makes up
+the code-96 count for it (open, loop_gain_rule).
 
 Model bench on the RTL's rule (model@7086bb0)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1422,12 +1403,11 @@ tt and ff_cold. The work waits on the divider's keepers
 Settling run through the logic's gears (attempt, not landed)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The settling run was built with the logic's own gain from the ring's counts
-(band 11 counted 383 and 413, so the logic took code 7) and its own gear
-schedule, held in gear 0 until the enable, for the model's worst settling
-time over starts from -0.2 to +0.2 LSB plus 25 % and the 32 judged cycles
-(311 reference cycles). The model's gears matched the RTL's edge by edge.
-The loop bench at tt on loopsettle@56a1fc2 gave:
+The settling run was built with the logic's own gain (band 11 counted 383
+and 413, so code 7) and gear schedule, for the model's worst settling time
+plus 25 % and the 32 judged cycles (311 reference cycles), the model's
+gears matching the RTL's edge by edge. The loop bench at tt on
+loopsettle@56a1fc2 gave:
 
 =======================  ==============================
 lock_phase_ps            21.03
@@ -1451,13 +1431,12 @@ corner, so it was not landed.
 Watchdog on the divider's second cell (attempt, not landed)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The watchdog was clocked from c2 (the ring over 4 at N = 16, 4 to 7 ring
-cycles below) with a quiet limit of about 2.75 reference periods at the
-tap's rate measured on ref_clk, and a forecast of the new rate at each band
-load. The logic bench's new case (reference lost half way through band 0's
-count at code 32) flagged after 5.79 periods at tt, 5.83 at ss_hot and 5.41
-at ff_cold (logic@d96bb87, 12.21 CPU minutes for the whole bench). The flow
-missed setup at the slow corner each time:
+The watchdog was clocked from c2 (the ring over 4 at N = 16) with a quiet
+limit of about 2.75 reference periods at the tap's measured rate. The logic
+bench's new case (reference lost half way through band 0's count at code
+32) flagged after 5.79 periods at tt, 5.83 at ss_hot and 5.41 at ff_cold
+(logic@d96bb87, 12.21 CPU minutes), but the flow missed setup at the slow
+corner each time:
 
 ==========  ===========  ==================================================
 Commit      Setup, ns    Path
