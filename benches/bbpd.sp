@@ -67,22 +67,11 @@ while k < ncyc
   let ts = tr + 3n
   meas tran qs find v(qa) at=$&ts
   let qv[k] = qs gt vh
+  let skewk = skew[k]
+  let qk = qv[k]
+  echo "bbpd_point $&k $&skewk $&qk"
   let k = k + 1
 end
-
-* offset from the one place the decision flips, with the flips counted
-let flips = 0
-let offset_ps = 99
-let k = 1
-while k < ncyc
-  if qv[k] <> qv[k-1]
-    let flips = flips + 1
-    let offset_ps = (skew[k] + skew[k-1])/2
-  end
-  let k = k + 1
-end
-let q_first = qv[0]
-let q_last = qv[ncyc-1]
 
 * clock to q on the toggling flop, cycles 3 to 6
 let tq = vector(4)
@@ -107,7 +96,7 @@ meas tran qhigh_min min v(qb) from=9.5n to=12.9n
 meas tran qlow_max max v(qb) from=13.5n to=16.9n
 let q_swing_pct = 100*(qhigh_min - qlow_max)/vsup
 
-print offset_ps flips q_first q_last clk_to_q_ps clk_to_q_min_ps q_swing_pct tend_ns
+print clk_to_q_ps clk_to_q_min_ps q_swing_pct tend_ns
 
 * cpu time of this ngspice process from the kernel
 * ngspice's own analysis timers read wall time in this build.
