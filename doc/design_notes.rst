@@ -469,10 +469,31 @@ Clock gate operating point at ff_cold (first cut)
    en low its stack nodes float between off devices. The gate bench starts
    from initial conditions with the gate closed.
 
-bbpd_offset judged without mismatch (open)
-   The offset reads -0.05 to -0.105 ps over the corners in run T, the cell's
-   symmetry alone. The mismatch run over fixed seeds is not built (design
-   review X7).
+Flop offset over mismatch seeds (bbpd bench, 2026-12-24, commit fdbc119)
+   The offset read -0.05 to -0.105 ps in run T, the cell's symmetry alone
+   (design review X7). ``benches/bbpd.py`` now runs the flop's deck once
+   without mismatch and once for each of the DAC's five seeds, with every
+   transistor of the cell drawing delvtrand at sigma_vt/sqrt(nfin), and
+   reports the seed offset farthest from zero and the flip count farthest
+   from one. The offset and flips are computed in Python from the sweep's
+   printed skews and decisions. The corners ran one after another.
+
+   =======  =======  ======  ======  ======  ======  ======  ======  ===
+   corner   nominal  seed 1  seed 2  seed 3  seed 4  seed 5  worst   CPU
+   =======  =======  ======  ======  ======  ======  ======  ======  ===
+   tt       -0.050   -0.030  0.950   -0.040  -0.070  -0.040  0.950   2.8
+   ss_hot   -0.085   0.935   0.940   -0.065  -0.095  -0.075  0.940   3.1
+   ff_cold  -0.055   -0.030  -0.030  -0.050  -0.090  -0.050  -0.090  3.5
+   ss_cold  -0.105   -0.085  0.910   -0.115  -0.125  -0.080  0.910   3.5
+   ff_hot   -0.055   -0.020  -0.005  -0.030  -0.075  -0.045  -0.075  3.0
+   =======  =======  ======  ======  ======  ======  ======  ======  ===
+
+   Offsets are in ps and CPU in minutes. Every run flipped exactly once.
+   The sweep resolves the offset to its 1 ps step. Every seed's decision
+   lies between about -0.6 and +1.5 ps, in the nominal cell's interval or
+   the next one up. The skews are measured past
+   the source inverters and run from -12.65 to +11.35 ps at the ends, since
+   the reference source drives two inverters and each fb source one.
 
 Charge pump
 -----------
