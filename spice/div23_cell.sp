@@ -113,6 +113,25 @@ Mcop clkout ab vdd vdd pmos_rvt l=20n nfin=3
 * nfin 2: nmos is stronger, matched edges
 Mcon clkout ab vss vss nmos_rvt l=20n nfin=2
 
+* leakers, so no node floats with the clock stopped
+* Each storage node leaks to the level it holds in one state of the cell, the
+* outputs low with the clock low and high with it high, so the operating point
+* is that one state. Keepers made each node bistable, and the solver settled
+* on their midpoint. At 100 Mohm a held node moves under 2 mV in a slow cell's
+* half period.
+Rlax fax vss {100meg*rscale}
+Rlay fay vdd {100meg*rscale}
+Rlaz faz vdd {100meg*rscale}
+Rlaq a vss {100meg*rscale}
+Rlbx fbx vss {100meg*rscale}
+Rlby fby vdd {100meg*rscale}
+Rlbz fbz vdd {100meg*rscale}
+Rlbq b vss {100meg*rscale}
+Rlmx fmx vss {100meg*rscale}
+Rlmy fmy vdd {100meg*rscale}
+Rlmz fmz vdd {100meg*rscale}
+Rlmq modout vss {100meg*rscale}
+
 * wiring
 Cw1 fas0 vss {cwire*cscale}
 Cw2 fapu vss {cwire*cscale}
