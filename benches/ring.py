@@ -48,11 +48,8 @@ WINDOW_CYCLES = MIN_CYCLES
 # runs to its ceiling and fails on too few edges
 FLOOR_HZ = 0.4e9
 KICK_END = 90e-12
-# the operating point by source stepping takes about 340 Newton iterations
-# against 2600 by gmin stepping at ss_hot, but fails at ss_cold, ff_hot and
-# ff_cold while the divider cell's dynamic nodes have no static path, and
-# every later run of the process then keeps gmin stepping
-source_stepping = True
+# the operating point by source stepping alone takes about 340 Newton
+# iterations against 2600 by gmin stepping at ss_hot
 
 SEED_STEP_DEG = 60.0
 SEED_SWING_V = 0.15
@@ -90,6 +87,11 @@ def group_lines(band):
     for name, bit in band_bits(band).items():
         lines += [f"V{name} {name}_d 0 {{{bit}*vdd}}", f"R{name} {name}_d {name} {{1k*rscale}}"]
     return lines
+
+
+def seed_mode_ratio(step_deg=SEED_STEP_DEG):
+    """Frequency of the seeded mode over the fundamental's, whose stages are 180/STAGES degrees apart."""
+    return step_deg / (180.0 / STAGES)
 
 
 def seed_levels(vdd, step_deg=SEED_STEP_DEG, swing=SEED_SWING_V):
@@ -318,7 +320,7 @@ def interpolate_power(points, target=TARGET_HZ):
 
 # decks
 
-def deck(band, code, header, netlist, vco, kit_inverter, seeded=False, sources=False, step=2e-12, vdd=0.7):
+def deck(band, code, header, netlist, vco, kit_inverter, seeded=False, step=2e-12, vdd=0.7):
     name = run_name(band, code, seeded)
     lines = [
         f"ring band {band} code {code}{' seeded' if seeded else ''}",
@@ -368,7 +370,7 @@ def deck(band, code, header, netlist, vco, kit_inverter, seeded=False, sources=F
         ".option rshunt=1e10",
         f".option chgtol={CHARGE_TOLERANCE:g}",
         f".tran {step:.4g} {ceiling(seeded):.4g} 0 {step:.4g}",
-        ".options method=trap autostop" + (" gminsteps=0" if sources else ""),
+        ".options method=trap autostop gminsteps=0",
         "* the run ends at the window's last edge",
         f".meas tran last_edge when v(out)={vdd / 2:.4f} rise={window_edges(seeded)[1]}",
         ".control",
@@ -386,33 +388,24 @@ def run_name(band, code, seeded=False):
 
 
 def simulate(workdir, band, code, texts, seeded=False, step=MAX_STEP, vdd=0.7):
-    """One run; falls back to gmin stepping only when source stepping finds no operating point."""
-    global source_stepping
+    """One run, from the operating point by source stepping; any stop is a failure."""
     name = run_name(band, code, seeded)
     stop = ceiling(seeded)
     path = workdir / f"{name}.sp"
     data = workdir / f"{name}.txt"
     log_path = workdir / f"{name}.log"
-    sources = source_stepping
-    while True:
-        path.write_text(deck(band, code, *texts, seeded=seeded, sources=sources, step=step, vdd=vdd))
-        if data.exists():
-            data.unlink()
-        with open(log_path, "w") as out, slots.slot():
-            status = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, stdout=out, stderr=subprocess.STDOUT).returncode
-        rows = data.exists() and data.stat().st_size > 0
-        if status == 0 and rows:
-            t, values = read_wrdata(data)
-            end = run_end(log_path.read_text(errors="replace"))
-            if t[-1] >= stop * (1 - 1e-6) or (end is not None and t[-1] >= end):
-                return t, values
-            raise RuntimeError(f"{name}: stopped at {t[-1]:.4g} s before its last window edge")
-        failure = f"ngspice exit {status}" if status != 0 else "no data"
-        # a transient that started and then stopped is a failure, not an operating point to retry
-        if rows or not sources:
-            raise RuntimeError(f"{name}: {failure}")
-        source_stepping = sources = False
-        log(f"ring: {name} by source stepping: {failure}; this and later runs take gmin stepping")
+    path.write_text(deck(band, code, *texts, seeded=seeded, step=step, vdd=vdd))
+    if data.exists():
+        data.unlink()
+    with open(log_path, "w") as out, slots.slot():
+        status = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, stdout=out, stderr=subprocess.STDOUT).returncode
+    if status != 0 or not data.exists() or data.stat().st_size == 0:
+        raise RuntimeError(f"{name}: " + (f"ngspice exit {status}" if status != 0 else "no data"))
+    t, values = read_wrdata(data)
+    end = run_end(log_path.read_text(errors="replace"))
+    if t[-1] >= stop * (1 - 1e-6) or (end is not None and t[-1] >= end):
+        return t, values
+    raise RuntimeError(f"{name}: stopped at {t[-1]:.4g} s before its last window edge")
 
 
 def figures_of(t, values, vdd, seeded=False):
@@ -454,6 +447,8 @@ def measure(workdir, header, netlist, jobs, vdd, workers=WORKERS, seeded=False, 
 
     def one(job, period):
         band, code = job
+        if seeded and period is not None:
+            period = period / seed_mode_ratio()
         t, values = simulate(workdir, band, code, texts, seeded, time_step(period), vdd)
         try:
             return figures_of(t, values, vdd, seeded)

@@ -389,8 +389,8 @@ def test_deck_sets_its_step_and_stops_at_the_last_edge():
 # operating point and tolerances
 
 def test_deck_by_source_stepping_sets_no_gmin_steps():
-    assert "gminsteps=0" in ring.deck(9, 96, "h.sp", "n.sp", "vco.sp", False, sources=True)
-    assert "gminsteps" not in ring.deck(9, 96, "h.sp", "n.sp", "vco.sp", False)
+    assert "gminsteps=0" in ring.deck(9, 96, "h.sp", "n.sp", "vco.sp", False)
+    assert "gminsteps=0" in ring.deck(9, 96, "h.sp", "n.sp", "vco.sp", False, seeded=True)
 
 
 @pytest.mark.parametrize("seeded", [False, True])
@@ -436,25 +436,22 @@ def fake_ngspice(monkeypatch, fails, stop_at=None, edge=True):
         return Done(0)
 
     monkeypatch.setattr(ring.subprocess, "run", run)
-    monkeypatch.setattr(ring, "source_stepping", True)
     # the machine-wide simulator slots are left out of these fake runs
     monkeypatch.setattr(ring.slots, "slot", contextlib.nullcontext)
     return decks
 
 
-def test_failed_source_stepping_reruns_and_sticks(monkeypatch, tmp_path):
+def test_failed_operating_point_raises_without_a_rerun(monkeypatch, tmp_path):
     decks = fake_ngspice(monkeypatch, ["gminsteps=0"])
-    texts = ("h.sp", "n.sp", "vco.sp", False)
-    ring.simulate(tmp_path, 4, 64, texts)
-    ring.simulate(tmp_path, 4, 96, texts)
-    assert ["gminsteps=0" in text for text in decks] == [True, False, False]
-    assert ring.source_stepping is False
+    with pytest.raises(RuntimeError, match="band4_code64"):
+        ring.simulate(tmp_path, 4, 64, ("h.sp", "n.sp", "vco.sp", False))
+    assert len(decks) == 1
 
 
 def test_source_stepping_stays_while_it_works(monkeypatch, tmp_path):
     decks = fake_ngspice(monkeypatch, [])
     t, values = ring.simulate(tmp_path, 4, 64, ("h.sp", "n.sp", "vco.sp", False))
-    assert len(decks) == 1 and "gminsteps=0" in decks[0] and ring.source_stepping is True
+    assert len(decks) == 1 and "gminsteps=0" in decks[0]
     assert values.shape[1] == 6
 
 
@@ -474,7 +471,7 @@ def test_a_transient_that_stops_early_is_not_rerun(monkeypatch, tmp_path):
     decks = fake_ngspice(monkeypatch, [], stop_at=0.18e-9, edge=False)
     with pytest.raises(RuntimeError, match="stopped"):
         ring.simulate(tmp_path, 4, 64, ("h.sp", "n.sp", "vco.sp", False))
-    assert len(decks) == 1 and ring.source_stepping is True
+    assert len(decks) == 1
 
 
 # scheduling
@@ -521,8 +518,10 @@ def test_measure_takes_a_given_period_first(monkeypatch, tmp_path):
     monkeypatch.setattr(ring, "simulate", simulate)
     netlist = tmp_path / "n.sp"
     netlist.write_text("* cells\n")
-    ring.measure(tmp_path, "h.sp", netlist, [(0, 64), (1, 64)], VDD, seeded=True, periods={(1, 64): 0.25e-9})
+    ring.measure(tmp_path, "h.sp", netlist, [(0, 64), (1, 64)], VDD, periods={(1, 64): 0.25e-9})
     assert steps[1, 64] == pytest.approx(0.25e-9 / ring.STEPS_PER_CYCLE)
+    ring.measure(tmp_path, "h.sp", netlist, [(0, 64), (1, 64)], VDD, seeded=True, periods={(1, 64): 0.25e-9})
+    assert steps[1, 64] == pytest.approx(0.25e-9 / 3 / ring.STEPS_PER_CYCLE)
 
 
 def test_window_mean_takes_a_window_ending_a_rounding_past_the_run():
@@ -531,3 +530,8 @@ def test_window_mean_takes_a_window_ending_a_rounding_past_the_run():
     assert ring.window_mean(t, v, 3.4e-9, 4.9500000000000005e-09) == pytest.approx(0.4)
     with pytest.raises(ValueError):
         ring.window_mean(t, v, 3.4e-9, 5.0e-9)
+
+
+def test_seeded_mode_runs_three_times_the_fundamental():
+    assert ring.seed_mode_ratio() == pytest.approx(3.0)
+    assert ring.seed_mode_ratio(40.0) == pytest.approx(2.0)
