@@ -60,8 +60,9 @@ Xload3 vss vdd out ld3 INVx1_ASAP7_75t_R
 set noaskquit
 let vh = vsup/2
 
-* 50 steps a cycle of the fastest clock, from the operating point
-let tstep = 1/(50*f8)
+* 100 steps a cycle of the fastest clock, from the operating point
+* At 50 a cycle the run stopped at ff_cold with a time step too small on clk.
+let tstep = 1/(100*f8)
 tran $&tstep $&tend
 let runs_short = (tend - time[length(time)-1]) gt 1p
 
