@@ -1354,28 +1354,49 @@ lor_hold_pct           0.0936           0.0215        0.0335
 cpu_minutes            18.00            18.90         22.29
 =====================  ===============  ============  ===========
 
-Divider cell keepers (open)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Divider cell static paths (divider@8905d14)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A single div23_cell has no operating point at tt, ss_cold or ff_cold for
-either clock level, and a 1 TOhm shunt on every node cures it, so every
-node held by leakage alone needs a static path: the storage nodes and every
-stack node between two off devices (fapu, fapv, fanz, fanq, fas0, fbs0,
-fbs1, fms0 and their twins).
+either clock level, since its TSPC storage nodes and the stack nodes
+between two off devices are held by leakage alone. Three attempts failed:
 
-A full set of about 44 keepers (1 fin, l = 40n) gave one cell and the chain
-an operating point with every node at a rail at ff_cold, ss_cold, tt and
-ff_hot, clock low and high. Each keeper carries about 15 uA, as much as the
-1-fin b and modout stacks, so fbz never fell and N = 15 counted 8 at 6 GHz
-at ff_hot. Weaker keepers (shared limiters of 1 fin at l = 600n, or keepers
-longer than 60 nm) broke the cold operating point again, sram devices at
-l = 60n still carried about 10 uA and left half-rail solutions at ff_cold,
-and a plain cross-coupled pair of kit inverters converged to its midpoint
-(0.35 V at tt). The next attempt is clocked keepers from a local inverted
-clock with their own stack nodes held, or stronger b and modout stacks. The
-kit's DFFHQNx1 alone, clock and D low, also has no operating point at tt,
-ss_cold and ff_cold (it solves at ss_hot and ff_hot), so the whole divider
-needs the flop's state held as well (divider_keepers).
+=================================================  ==========================================
+Static path                                        Result
+=================================================  ==========================================
+about 44 keepers, 1 fin, l = 40n                   operating point at four corners, but each
+                                                   keeper carries about 15 uA against the
+                                                   1-fin b and modout stacks, so N = 15
+                                                   counted 8 at 6 GHz at ff_hot
+weaker keepers (l over 60n, shared limiters)       half-rail solutions at ff_cold, since a
+                                                   weak latch's midpoint is also a solution
+100 MOhm from every node to vss                    a and ab at 0.36 V at ff_hot, clkout
+                                                   0.47 V, failures at tt and ss_cold
+=================================================  ==========================================
+
+The shunts to vss fail because they make every stage of the toggle loop
+static with the clock stopped, and the a loop (a, ab, fax, fay, faz) then
+inverts five times, so its one solution is mid-rail. The cell now has
+100 MOhm leakers on its twelve storage nodes, each to the level it holds in
+one state: x to vss and y and z to vdd in each flop, and a, b and modout to
+vss. With the clock low the z nodes are then high and the outputs low, and
+with it high the x nodes are low and the outputs high, whatever the inputs,
+so either clock level gives one operating point with every node at a rail.
+A held node moves under 2 mV in a slow cell's half period. With the decks'
+10 GOhm shunt on the stack nodes, the four-cell chain in a scratch deck
+solves at ss_cold and ff_cold with the clock low, but not yet with it held
+high, and the kit flop (DFFHQNx1) solves at tt with that shunt, where it
+had none without it.
+
+The ring bench at ff_cold on divider@4dfb538 (2026-12-24 16:38) then ran
+every deck from its operating point by source stepping, with no second run:
+range_low 1.426 GHz, range_high 6.121 GHz, band_overlap 18.48 %,
+ring_tail_headroom 0.2415 V, ring_window_cover 121.36 %, ring_mode 0, in
+16.96 CPU minutes. The first try of that run stopped one seeded deck (band
+5, code 64) at 0.17 ns on ``xbias.nb``: the seed starts the third mode, at
+three times the fundamental, while the step was 50 a cycle of the
+fundamental. Seeded decks now step at 50 a cycle of the seeded mode; that
+deck ran at 2.5 ps and stopped at 3 ps.
 
 chgtol in the small decks (divider@8b82c3a)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
