@@ -132,6 +132,25 @@ Rlmy fmy vdd {100meg*rscale}
 Rlmz fmz vdd {100meg*rscale}
 Rlmq modout vss {100meg*rscale}
 
+* stack nodes to their rail, since at ss_cold two off devices leave them
+* to leakage alone
+Rlapu fapu vdd {100meg*rscale}
+Rlapv fapv vdd {100meg*rscale}
+Rlas0 fas0 vss {100meg*rscale}
+Rlanz fanz vss {100meg*rscale}
+Rlanq fanq vss {100meg*rscale}
+Rlbpu fbpu vdd {100meg*rscale}
+Rlbpv fbpv vdd {100meg*rscale}
+Rlbs0 fbs0 vss {100meg*rscale}
+Rlbnz fbnz vss {100meg*rscale}
+Rlbnq fbnq vss {100meg*rscale}
+Rlbs1 fbs1 vss {100meg*rscale}
+Rlmpu fmpu vdd {100meg*rscale}
+Rlmpv fmpv vdd {100meg*rscale}
+Rlms0 fms0 vss {100meg*rscale}
+Rlmnz fmnz vss {100meg*rscale}
+Rlmnq fmnq vss {100meg*rscale}
+
 * wiring
 Cw1 fas0 vss {cwire*cscale}
 Cw2 fapu vss {cwire*cscale}
