@@ -134,22 +134,25 @@ Rlmq modout vss {100meg*rscale}
 
 * stack nodes to their rail, since at ss_cold two off devices leave them
 * to leakage alone
-Rlapu fapu vdd {100meg*rscale}
-Rlapv fapv vdd {100meg*rscale}
-Rlas0 fas0 vss {100meg*rscale}
-Rlanz fanz vss {100meg*rscale}
-Rlanq fanq vss {100meg*rscale}
-Rlbpu fbpu vdd {100meg*rscale}
-Rlbpv fbpv vdd {100meg*rscale}
-Rlbs0 fbs0 vss {100meg*rscale}
-Rlbnz fbnz vss {100meg*rscale}
-Rlbnq fbnq vss {100meg*rscale}
-Rlbs1 fbs1 vss {100meg*rscale}
-Rlmpu fmpu vdd {100meg*rscale}
-Rlmpv fmpv vdd {100meg*rscale}
-Rlms0 fms0 vss {100meg*rscale}
-Rlmnz fmnz vss {100meg*rscale}
-Rlmnq fmnq vss {100meg*rscale}
+* 10 Mohm: 100 Mohm still left source stepping without a solution at ss_cold.
+* A stack node holds no state, and whenever it joins a floating storage node
+* it leaks toward the level that node's own leaker holds.
+Rlapu fapu vdd {10meg*rscale}
+Rlapv fapv vdd {10meg*rscale}
+Rlas0 fas0 vss {10meg*rscale}
+Rlanz fanz vss {10meg*rscale}
+Rlanq fanq vss {10meg*rscale}
+Rlbpu fbpu vdd {10meg*rscale}
+Rlbpv fbpv vdd {10meg*rscale}
+Rlbs0 fbs0 vss {10meg*rscale}
+Rlbnz fbnz vss {10meg*rscale}
+Rlbnq fbnq vss {10meg*rscale}
+Rlbs1 fbs1 vss {10meg*rscale}
+Rlmpu fmpu vdd {10meg*rscale}
+Rlmpv fmpv vdd {10meg*rscale}
+Rlms0 fms0 vss {10meg*rscale}
+Rlmnz fmnz vss {10meg*rscale}
+Rlmnq fmnq vss {10meg*rscale}
 
 * wiring
 Cw1 fas0 vss {cwire*cscale}
