@@ -365,8 +365,6 @@ def deck(band, code, header, netlist, vco, kit_inverter, seeded=False, step=2e-1
         lines += ["* start-up kick in place of noise", "Ikick 0 outp pwl(0 0 50p 0 60p 20u 80p 20u 90p 0)"]
     lines += [
         "",
-        "* the bias cell's operating point needs a hint at ff_cold",
-        ".nodeset v(vbn)=0.35 v(xbias.nb)=0.35",
         ".option rshunt=1e10",
         f".option chgtol={CHARGE_TOLERANCE:g}",
         f".tran {step:.4g} {ceiling(seeded):.4g} 0 {step:.4g}",
