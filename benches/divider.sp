@@ -3,8 +3,6 @@ divider ratio, duty and power, every N in one transient
 .csparam vsup={vdd}
 * chgtol near the charge of a lightly loaded node, not the 10 fC default
 .option method=trap klu chgtol=1e-16
-* the kit flops need a path to ground on every node for their operating point
-.option rshunt=1e10
 
 * segments of the input clock
 * N = 8 to 16 at 1.2 N fref, then N = 16 at 2 GHz. A segment holds four and a
@@ -60,10 +58,11 @@ Xload3 vss vdd out ld3 INVx1_ASAP7_75t_R
 set noaskquit
 let vh = vsup/2
 
-* 100 steps a cycle of the fastest clock, from the operating point
+* 100 steps a cycle of the fastest clock
 * At 50 a cycle the run stopped at ff_cold with a time step too small on clk.
+* The dynamic chain has no dc operating point, so the run starts from rest.
 let tstep = 1/(100*f8)
-tran $&tstep $&tend
+tran $&tstep $&tend uic
 let runs_short = (tend - time[length(time)-1]) gt 1p
 
 * three output periods a segment from the first rise half an output period in

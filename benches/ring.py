@@ -48,8 +48,9 @@ WINDOW_CYCLES = MIN_CYCLES
 # runs to its ceiling and fails on too few edges
 FLOOR_HZ = 0.4e9
 KICK_END = 90e-12
-# the operating point by source stepping alone takes about 340 Newton
-# iterations against 2600 by gmin stepping at ss_hot
+# the operating point by ngspice's own sequence, gmin stepping and then source
+# stepping in the same analysis; source stepping alone failed at ss_cold on
+# xbias.nb after over two CPU minutes, where gmin stepping solves in 12 s
 
 SEED_STEP_DEG = 60.0
 SEED_SWING_V = 0.15
@@ -368,7 +369,7 @@ def deck(band, code, header, netlist, vco, kit_inverter, seeded=False, step=2e-1
         ".option rshunt=1e10",
         f".option chgtol={CHARGE_TOLERANCE:g}",
         f".tran {step:.4g} {ceiling(seeded):.4g} 0 {step:.4g}",
-        ".options method=trap autostop gminsteps=0",
+        ".options method=trap autostop",
         "* the run ends at the window's last edge",
         f".meas tran last_edge when v(out)={vdd / 2:.4f} rise={window_edges(seeded)[1]}",
         ".control",
@@ -386,7 +387,7 @@ def run_name(band, code, seeded=False):
 
 
 def simulate(workdir, band, code, texts, seeded=False, step=MAX_STEP, vdd=0.7):
-    """One run, from the operating point by source stepping; any stop is a failure."""
+    """One run from the operating point; any stop is a failure."""
     name = run_name(band, code, seeded)
     stop = ceiling(seeded)
     path = workdir / f"{name}.sp"

@@ -388,9 +388,9 @@ def test_deck_sets_its_step_and_stops_at_the_last_edge():
 
 # operating point and tolerances
 
-def test_deck_by_source_stepping_sets_no_gmin_steps():
-    assert "gminsteps=0" in ring.deck(9, 96, "h.sp", "n.sp", "vco.sp", False)
-    assert "gminsteps=0" in ring.deck(9, 96, "h.sp", "n.sp", "vco.sp", False, seeded=True)
+def test_deck_keeps_gmin_stepping():
+    assert "gminsteps" not in ring.deck(9, 96, "h.sp", "n.sp", "vco.sp", False)
+    assert "gminsteps" not in ring.deck(9, 96, "h.sp", "n.sp", "vco.sp", False, seeded=True)
 
 
 @pytest.mark.parametrize("seeded", [False, True])
@@ -442,23 +442,17 @@ def fake_ngspice(monkeypatch, fails, stop_at=None, edge=True):
 
 
 def test_failed_operating_point_raises_without_a_rerun(monkeypatch, tmp_path):
-    decks = fake_ngspice(monkeypatch, ["gminsteps=0"])
+    decks = fake_ngspice(monkeypatch, [".tran"])
     with pytest.raises(RuntimeError, match="band4_code64"):
         ring.simulate(tmp_path, 4, 64, ("h.sp", "n.sp", "vco.sp", False))
     assert len(decks) == 1
 
 
-def test_source_stepping_stays_while_it_works(monkeypatch, tmp_path):
+def test_a_run_that_works_runs_once(monkeypatch, tmp_path):
     decks = fake_ngspice(monkeypatch, [])
     t, values = ring.simulate(tmp_path, 4, 64, ("h.sp", "n.sp", "vco.sp", False))
-    assert len(decks) == 1 and "gminsteps=0" in decks[0]
+    assert len(decks) == 1
     assert values.shape[1] == 6
-
-
-def test_gmin_stepping_that_fails_raises(monkeypatch, tmp_path):
-    fake_ngspice(monkeypatch, [".tran"])
-    with pytest.raises(RuntimeError):
-        ring.simulate(tmp_path, 4, 64, ("h.sp", "n.sp", "vco.sp", False))
 
 
 def test_a_run_ended_at_its_last_edge_is_taken(monkeypatch, tmp_path):
