@@ -1427,7 +1427,7 @@ point by any stepping method and ran with the keepers taken out, since the
 keeper's latch gives the operating point a second solution. The keepers
 were taken out again (commit e559d10, their other effects under Run U). A
 100 MOhm leaker from each arm node to vss (about 7 nA) ran that deck by
-hand, and has not been run in any bench yet.
+hand, and its bench runs are in the next notes.
 
 Loop decks from an operating point (failed, loopdecks@d3a4db9)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1439,8 +1439,60 @@ divider cell, the kit flop and the PFD's arm nodes, and with the divider
 out and the PFD keepers in it solves at tt and ss_hot only. The pump deck
 at ff_cold solved only with its .ic lines left out. A 5 ps step went to
 nan at the clock gate's first latch edge at ff_cold, and 4 ps ran 16 ns at
-tt and ff_cold. The work waits on the divider's keepers
-(loop_start_internal).
+tt and ff_cold. The next attempt, with static paths in the divider and the
+PFD, follows.
+
+Whole top's operating point with the leakers (failed, loopop@4416d29)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the divider cell's leakers, the PFD's arm leakers and the DAC sinks of
+16 fins, the loop bench at tt stopped in its first run of the whole top
+(band 11, code 64, 16 ns). Dynamic gmin, true gmin and source stepping
+failed, and every node ended at nan, so the log names only the first tie
+(``fast``). The bias, pump, vc load and divider delay decks solved. Each
+operating point below was run once at tt with rshunt 1e10 and the deck's
+ties:
+
+=====================================================  ==========================
+Deck                                                   Operating point
+=====================================================  ==========================
+whole top, rshunt 1e8, ring not kicked                 failed
+divider alone, clock low or high                       failed
+divider without its four kit flops, clock low          solved
+four div23_cell in a chain, clock low                  solved
+three div23_cell in a chain, clock high                failed (two cells solved)
+one div23_cell, either clock level                     solved
+kit DFFHQNx1 alone, clock and D at either level        solved
+divider, 100 MOhm on each flop's two latch nodes       solved clock low only
+the same divider in the whole top                      failed
+whole top with the cells and select logic only         solved
+the same with the retiming kit flop added              failed
+whole top without the divider, fb tied low             solved in 3 s, vc 0.442 V
+ring, buffer and bias alone, supply 0.15 to 0.7 V      ring_clk below 2 mV
+PFD alone, ref and fb low                              up = dn = 0.367 V
+=====================================================  ==========================
+
+Because a 100 MOhm shunt on every node did not help, no node simply floats.
+In the whole top, with fb taken off the PFD and the flop, the four cells
+and the select logic solved by source stepping. The retiming flop added
+alone (a kit DFFHQNx1) made it fail, also with its clock and D tied to vss
+and with 100 MOhm on its four latch and six stack nodes, although the same
+flop solves alone at every input level. The loop through the pump is
+therefore not the cause. The flop leakers reach the kit cell's nodes by
+hierarchical name and were not landed.
+
+The PFD with both inputs low settles on the midpoint of its up and dn
+latches, since the arm leakers act only while ref or fb is high. 100 MOhm
+from upb and dnb to vdd moved the PFD alone to up = dn = 0, but not in the
+whole top, and the top without the divider solves with the midpoint.
+
+The loop bench cannot start from operating points while the divider holds
+kit flops. A hand-written flop with a static path on each node is the next
+attempt (loop_start_internal). The PFD's arm leakers met the pfd rows at tt
+(10.42 ps, 61.20 ps, 99.16 %) and ff_cold (2.464 ps, 42.63 ps, 92.22 %) and
+ref_spur at ff_cold (-42.75 dBc), but are not landed, since nothing on the
+landed loop bench needs them. The 16-fin DAC stays on its branch for the same
+start (dac_monotonic +0.354 LSB at tt on loopop@4416d29).
 
 Settling run through the logic's gears (attempt, not landed)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
