@@ -27,12 +27,14 @@ from model import plant  # noqa: E402
 CORNERS = ("tt", "ss_hot", "ff_cold")
 CASES = (
     [f"{name}@{corner}" for corner in CORNERS
-     for name in ("startup_n8", "startup_n12", "startup_n16", "n_range", "n_group", "n_low")]
+     for name in ("startup_n8", "startup_n12", "startup_n16", "n_range", "n_group", "n_low", "table_loss")]
     + [f"{name}@tt" for name in ("failed_search", "reference_loss", "reject",
                                  "second_request", "railed", "lock_loss", "residual", "drift", "stale_table",
                                  "reset_states", "heating_n16")]
 )
-TOP = "farin_logic"
+TOP = "logic_cosim_top"
+LOGIC_TOP = "farin_logic"
+COSIM_TOP = ROOT / "benches" / "logic_cosim_top.sv"
 RESET_BENCH = ROOT / "benches" / "logic_reset_tb.sv"
 RESET_LINE = re.compile(r"^\s*(?:logic\.)?reset_unknowns\s*=\s*(\d+)\s*$", re.M)
 SIM_TIMEOUT = 1800
@@ -57,9 +59,15 @@ def cpu_minutes():
 
 def sources():
     files = sorted((ROOT / "rtl").glob("*.sv"))
-    if not any(f.stem == TOP for f in files):
-        raise BenchError(f"no rtl/{TOP}.sv")
+    if not any(f.stem == LOGIC_TOP for f in files):
+        raise BenchError(f"no rtl/{LOGIC_TOP}.sv")
     return files
+
+
+def cosim_sources():
+    if not COSIM_TOP.is_file():
+        raise BenchError(f"no {COSIM_TOP.relative_to(ROOT)}")
+    return [str(Path(f).resolve()) for f in sources() + [COSIM_TOP]]
 
 
 def work_dir():
@@ -91,10 +99,10 @@ def run_cases(cases, fits, workdir, timeout=SIM_TIMEOUT):
 
     # one build, then the cases in groups side by side
     script = workdir / "build_cocotb.py"
-    script.write_text(BUILD.format(top=TOP, build=str(build), sources=[str(Path(f).resolve()) for f in sources()]))
+    script.write_text(BUILD.format(top=TOP, build=str(build), sources=cosim_sources()))
     run_script(script, workdir, env, workdir / "build.log", timeout)
     script = workdir / "run_cocotb.py"
-    script.write_text(RUNNER.format(top=TOP, build=str(build), sources=[str(Path(f).resolve()) for f in sources()]))
+    script.write_text(RUNNER.format(top=TOP, build=str(build), sources=cosim_sources()))
     groups = [cases[index::GROUPS] for index in range(min(GROUPS, len(cases)))]
 
     def run_group(index):

@@ -19,12 +19,15 @@ sys.path.insert(0, str(ROOT))
 
 import cocotb  # noqa: E402
 from cocotb.triggers import Timer  # noqa: E402
+from cocotb.utils import get_sim_time  # noqa: E402
 
 from model import plant  # noqa: E402
 
 PERIOD_PS = 4000
 FREF = 1e12 / PERIOD_PS
 DECISION_LEAD_PS = 2
+# tap edges the top takes in one reference period
+TAP_EDGES = 32
 OUTPUTS = ("dvfs_ack", "dvfs_nack", "locked", "error", "lor", "reject", "gate_en", "fast", "slow", "trim",
            "div_n", "pump_gain", "dac", "pump_en", "guard")
 RESET_CYCLES = 8
@@ -36,6 +39,8 @@ LOCK_PHASE = 20e-12
 FREQUENCY_TOLERANCE = 0.01
 HOLD_TIME = 10e-6
 LOR_FLAG_PERIODS = 8
+# half way through band 0's count at code 32, which runs from about cycle 27 to 427
+TABLE_LOSS_CYCLE = 220
 BAD_N = (0, 7, 17, 31)
 DRIFT_RATE = 2.5e-7
 LOSS_WINDOW = 4000
@@ -80,8 +85,13 @@ class Loop:
         # rows older than this many are dropped, for long runs
         self.keep = None
         self.shortest = math.inf
-        # time of the first divider edge that shows the lor flag, while the reference is stopped
+        # rise time of the lor flag, while the reference is stopped
         self.lor_time = None
+        self.tap_start = 0
+        self.origin_ps = 0
+        # first cycle with the flag up while the reference has never stopped
+        self.stopped = False
+        self.false_flag = None
         # unknowns count once rst_n has been low for four reference cycles
         self.watch_unknowns = False
         # sees every row as it is made, for runs too long to keep
@@ -91,10 +101,13 @@ class Loop:
         dut = self.dut
         for name, value in (("ref_clk", 0), ("div_clk", 0), ("rst_n", 0), ("pfd_dn", 0), ("bb_q", 0),
                             ("gate_closed", 1), ("dvfs_req", 0), ("dvfs_n", 16), ("reg_addr", 0),
-                            ("reg_wdata", 0), ("reg_we", 0)):
+                            ("reg_wdata", 0), ("reg_we", 0), ("tap_edges", 0), ("tap_count", 0),
+                            ("tap_start", 0)):
             getattr(dut, name).value = value
         await Timer(PERIOD_PS, unit="ps")
         self.now_ps = 0
+        # the top's times count from the simulator's start
+        self.origin_ps = int(get_sim_time(unit="ps"))
 
     def read(self):
         out = {}
@@ -125,25 +138,27 @@ class Loop:
         if self.reference:
             dut.ref_clk.value = 1
             self.last_reference_s = edge_ps * 1e-12
+        else:
+            self.stopped = True
         await self._wait_until(edge_ps + 1)
         out = self.read()
         self.out = out
+        if out["lor"] and not self.stopped and self.false_flag is None:
+            self.false_flag = self.cycle
         inputs = self.inputs(out)
         if self.reference:
             self.plant.reference_edge(inputs)
         interval = self.plant.advance((edge_ps + PERIOD_PS) * 1e-12, inputs)
         events = [(int(round(t * 1e12)), level) for t, level in interval.edges]
         dn, q = self.plant.decisions()
+        self._taps(interval.taps, edge_ps + 1)
 
         # falling reference edge half way, divider edges where the plant put them
         fall_ps = edge_ps + PERIOD_PS // 2
         schedule = sorted([(t, "div", level) for t, level in events] + [(fall_ps, "ref", 0)])
         rising = []
-        last_ps = edge_ps
         for at_ps, kind, level in schedule:
             await self._wait_until(at_ps)
-            self._see_lor(last_ps)
-            last_ps = at_ps
             if kind == "ref":
                 dut.ref_clk.value = 0
             else:
@@ -151,7 +166,7 @@ class Loop:
                 if level:
                     rising.append(at_ps * 1e-12)
         await self._wait_until(edge_ps + PERIOD_PS - DECISION_LEAD_PS)
-        self._see_lor(last_ps)
+        self._see_lor()
         dut.pfd_dn.value = int(dn)
         dut.bb_q.value = int(q)
         dut.gate_closed.value = int(interval.gate_closed)
@@ -170,12 +185,19 @@ class Loop:
         if self.keep is not None and len(self.rows) > 2 * self.keep:
             del self.rows[:-self.keep]
 
-    def _see_lor(self, last_ps):
-        """The flag as it stands after the edge at last_ps, the watchdog acting on divider edges."""
+    def _see_lor(self):
+        """The flag's rise time, taken by the top, once it shows with the reference stopped."""
         if self.reference or self.lor_time is not None:
             return
         if str(self.dut.lor.value) == "1":
-            self.lor_time = last_ps * 1e-12
+            self.lor_time = (int(self.dut.lor_time.value) - self.origin_ps) * 1e-12
+
+    def _taps(self, taps, start_ps):
+        """The period's tap edges to the top's schedule."""
+        self.dut.tap_edges.value = tap_word(taps, start_ps)
+        self.dut.tap_count.value = len(taps)
+        self.tap_start ^= 1
+        self.dut.tap_start.value = self.tap_start
 
     async def run(self, cycles):
         for _ in range(cycles):
@@ -250,6 +272,28 @@ def flag_periods(last_edge, flagged, fref=FREF):
     if flagged <= last_edge:
         raise ValueError(f"the flag at {flagged} s is not after the last reference edge at {last_edge} s")
     return (flagged - last_edge) * fref
+
+
+def tap_word(taps, start_ps):
+    """Tap edges (time in s, level) packed for the top: 16 bits an edge, ps after start_ps and the level on top.
+
+    An edge before start_ps goes at start_ps, and one past the period at its
+    end, so that the top's schedule ends before the next period starts.
+    """
+    if len(taps) > TAP_EDGES:
+        raise ValueError(f"{len(taps)} tap edges in one reference period, over {TAP_EDGES}")
+    word = 0
+    last = 0
+    for index, (time_s, level) in enumerate(taps):
+        time_s = _number(time_s, "tap edge time")
+        if level not in (0, 1, False, True):
+            raise ValueError(f"tap level {level!r} is not 0 or 1")
+        offset = min(max(int(round(time_s * 1e12)) - start_ps, 0), PERIOD_PS - 2)
+        if offset < last:
+            raise ValueError(f"tap edge at {time_s} s is out of order")
+        last = offset
+        word |= (offset | (int(level) << 15)) << (16 * index)
+    return word
 
 
 def hold_error_pct(frequencies, target):
@@ -362,6 +406,11 @@ class TrimWatch:
 
 def no_unknowns(loop, check):
     check("no output unknown after reset", not loop.unknown, ", ".join(sorted(loop.unknown)))
+
+
+def no_false_flag(loop, check):
+    check("no lor flag while the reference runs", loop.false_flag is None,
+          f"first at cycle {loop.false_flag}" if loop.false_flag is not None else "")
 
 
 def band_bits(loop, check, start=4):
@@ -545,6 +594,38 @@ async def case_reference_loss(loop, check, figures):
     check("flag cleared only after the gate closed", cleared is not None and closed is not None and closed <= cleared,
           f"gate closed at {closed}, flag cleared at {cleared}")
     check("relocks after the reference returns", row is not None)
+    if row is not None:
+        await settle(loop, 100)
+        locked_at(loop, check, 16, "after return")
+    pulse(loop, check, stopped)
+
+
+async def case_table_loss(loop, check, figures):
+    """The reference stops while band 0 is counted at code 32, the table's slowest state (X6)."""
+    await loop.start()
+    await loop.request(16)
+    await loop.reset()
+    row = await loop.until(lambda r: r["cycle"] >= TABLE_LOSS_CYCLE, TABLE_LOSS_CYCLE + 1)
+    band = 8 * row["fast"] + row["trim"]
+    check("band 0 counted at code 32 with the pump off", (band, row["dac"], row["pump_en"]) == (0, 32, 0),
+          f"band {band} code {row['dac']} pump_en {row['pump_en']}")
+    loop.reference = False
+    stopped = len(loop.rows)
+    last_edge = loop.last_reference_s
+    flag = await loop.until(lambda r: r["lor"], 40)
+    if not check("lor flag raised", flag is not None):
+        return
+    periods = flag_periods(last_edge, loop.lor_time if loop.lor_time is not None else flag["time"])
+    figures["lor_flag_periods"] = periods
+    check("flag within 8 reference periods", periods <= LOR_FLAG_PERIODS, f"{periods:.2f} periods")
+    await loop.run(100)
+    held = loop.rows[stopped:]
+    check("flag sticky", all(r["lor"] for r in loop.rows[-100:]))
+    check("pump off and gate shut", not any(r["pump_en"] or r["gate_en"] for r in held))
+
+    loop.reference = True
+    row = await loop.until(lambda r: r["gate_en"] and r["locked"] and not r["lor"], LOCK_LIMIT)
+    check("table built again and locked after the reference returns", row is not None)
     if row is not None:
         await settle(loop, 100)
         locked_at(loop, check, 16, "after return")
@@ -848,6 +929,7 @@ CASES = {
     "n_low": lambda loop, check, figures: case_n_steps(loop, check, [16, 9, 10, 9]),
     "failed_search": lambda loop, check, figures: case_failed_search(loop, check),
     "reference_loss": case_reference_loss,
+    "table_loss": case_table_loss,
     "reject": lambda loop, check, figures: case_reject(loop, check),
     "second_request": lambda loop, check, figures: case_second_request(loop, check),
     "railed": lambda loop, check, figures: case_railed(loop, check),
@@ -881,6 +963,7 @@ async def cases(dut):
             check("case ran to its end", False, f"{type(error).__name__}: {error}; "
                   + traceback.format_exc(limit=3).replace("\n", " | "))
         ack_rule(loop, check)
+        no_false_flag(loop, check)
         loop.dut.rst_n.value = 0
         loop.dut.dvfs_req.value = 0
         results.append({"case": name, "corner": corner, "checks": check.items, "figures": figures,

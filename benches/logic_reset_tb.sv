@@ -4,12 +4,14 @@ module logic_reset_tb;
 
     localparam int REF_HALF    = 2000;
     localparam int DIV_HALF    = 1900;
+    localparam int TAP_HALF    = 475;
     localparam int RESET_CYCLES = 4;
     localparam int AFTER_CYCLES = 200;
     localparam int WIDTH        = 45;
 
     logic        ref_clk = 1'b0;
     logic        div_clk = 1'b0;
+    logic        tap_clk = 1'b0;
     logic        rst_n = 1'b0;
     logic        pfd_dn = 1'b0;
     logic        bb_q = 1'b0;
@@ -45,6 +47,7 @@ module logic_reset_tb;
 
     always #(REF_HALF) ref_clk = !ref_clk;
     always #(DIV_HALF) div_clk = !div_clk;
+    always #(TAP_HALF) tap_clk = !tap_clk;
 
     assign outputs = {dvfs_ack, dvfs_nack, reg_rdata, locked, error, lor, reject, gate_en,
                       fast, slow, trim, div_n, pump_gain, dac, pump_en, guard};

@@ -1759,9 +1759,8 @@ Commit      Setup, ns    Path
 The watchdog was taken back out. Registering edge_seen, or one synchroniser
 stage less into the flag with one more count, is the next step. A loss in
 the first 10 to 20 periods after reset would be flagged late in that design
-until the first rate is measured. The plant's tap model went out with it,
-since nothing else reads the tap, and both stand in the history (logic
-branch, 4755db4).
+until the first rate is measured. The plant's tap model stays
+(``model/plant.py``).
 
 Run U
 ~~~~~

@@ -1,18 +1,28 @@
 set ref_period 4000
 set div_period 2000
+# the divider tap at the ring's top frequency with margin, 9.8 GHz over 4
+set tap_period 400
 
 create_clock -name ref_clk -period $ref_period [get_ports ref_clk]
 create_clock -name div_clk -period $div_period [get_ports div_clk]
+create_clock -name tap_clk -period $tap_period [get_ports tap_clk]
 
 # crossings
-# the divider's output has no phase relation to the reference, so no hold
+# the divider's outputs have no phase relation to the reference, so no hold
 # check applies between the clocks; every crossing must arrive within one
-# divider period, so the bits of a gray count reach their synchronisers in
-# the same capturing cycle
-foreach {from to} {ref_clk div_clk div_clk ref_clk} {
-    set_max_delay $div_period -ignore_clock_latency -from [get_clocks $from] -to [get_clocks $to]
+# period of the faster clock, so the bits of a gray count reach their
+# synchronisers in the same capturing cycle
+# the lor flag reaches ref_clk only through its synchroniser and the outputs
+# it holds, and changes only while the reference is missing, so it gets a
+# divider period like the other slow crossings
+foreach {from to limit} [list ref_clk div_clk $div_period div_clk ref_clk $div_period \
+                             ref_clk tap_clk $tap_period tap_clk ref_clk $div_period] {
+    set_max_delay $limit -ignore_clock_latency -from [get_clocks $from] -to [get_clocks $to]
     set_false_path -hold -from [get_clocks $from] -to [get_clocks $to]
 }
+# rst_n reaches the tap side only at its reset synchroniser, whose release is
+# timed by the synchroniser itself
+set_false_path -from [get_ports rst_n] -to [get_clocks tap_clk]
 set_clock_uncertainty 20 [all_clocks]
 
 set_timing_derate -early 0.95 -cell_delay

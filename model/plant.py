@@ -14,6 +14,11 @@ high, a pulse longer than the guard's cut-off turns the pump off until the
 PFD resets. The sampling flop reads div_clk at the reference edge, so its
 decision flips once the error passes half a feedback period.
 
+The watchdog's tap is the divider's second cell, whose rising edges come
+every 4 ring cycles at N = 16 and, below it, 1 + p2 periods of 4 cycles and
+one of 4 + 2*p1 + p0 in each divider period (N = 8 + 4*p2 + 2*p1 + p0). It
+takes the divider's delay, the one delay the fit holds.
+
 The output clock passes a latch clock gate: two flops on the ring's rising
 edge carry gate_en, and a latch open while the ring is low passes it to the
 AND with the ring. The output's phases are whole ring phases, so their
@@ -31,6 +36,7 @@ BANDS = 16
 GROUP = 8
 GUARD_CUTOFF = 200e-12
 SEGMENTS = 16
+TAP_HIGH = 2
 FIT_KEYS = ("run", "fref_hz", "dac_vc", "bands", "pump_up_dn_a", "r_l_ohm", "c_p_f", "static_charge_c",
             "pfd_reset_s", "flop_offset_s", "divider_delay_s", "duty_min", "duty_max")
 
@@ -203,6 +209,14 @@ def _extrapolate(bands, duty):
             duty[band] = duty[nearest]
 
 
+def tap_offsets(n):
+    """Ring cycles from the divider's rising edge to each tap rise in its period."""
+    n = min(max(int(n), 8), 16)
+    if n == 16:
+        return [0, 4, 8, 12]
+    return [0, 4, 8] if (n - 8) >> 2 else [0, 4]
+
+
 @dataclass
 class Inputs:
     """What the logic drives into the analog side."""
@@ -225,6 +239,7 @@ class Interval:
     span: float            # s
     min_phase: float       # shortest output phase with the gate open, s (inf if shut)
     gate_closed: bool
+    taps: list = field(default_factory=list)    # (time, level) of the divider tap
 
     @property
     def frequency(self):
@@ -246,6 +261,8 @@ class Plant:
             self.next_fall += div_n
         self.pending = []          # (time, level) of divider edges after the ring's
         self.history = [(-1.0, self.div_level)]
+        self.tap_rises = []        # ring phases of tap rises not yet run
+        self.tap_pending = []      # (time, level) of tap edges after the ring's
         self.up = False
         self.dn = False
         self.pulse_start = None
@@ -342,8 +359,11 @@ class Plant:
                 if guard_at is not None and self.time >= guard_at - 1e-18:
                     self.guard_off = True
         self.div_n = inputs.div_n
+        self.tap_pending.sort()
+        taps = [edge for edge in self.tap_pending if edge[0] < until]
+        del self.tap_pending[:len(taps)]
         return Interval(edges=edges, cycles=self.ring_phase - cycles_start, span=until - start,
-                        min_phase=min_phase, gate_closed=not self.latch)
+                        min_phase=min_phase, gate_closed=not self.latch, taps=taps)
 
     def _ring_edges(self, phase_start, phase_end, frequency, inputs):
         """Divider counts and the clock gate's flops on the ring's edges in one stretch."""
@@ -358,7 +378,12 @@ class Plant:
                 # a new N takes effect at the divider's next cycle
                 self.next_rise = rise + inputs.div_n
                 self.next_fall = rise + inputs.div_n / 2
+                self.tap_rises += [rise + offset for offset in tap_offsets(inputs.div_n)]
         self.pending.sort()
+        while self.tap_rises and self.tap_rises[0] <= phase_end:
+            rise = self.tap_rises.pop(0)
+            self.tap_pending += [(time_of(rise) + self.fit.divider_delay, True),
+                                 (time_of(rise + TAP_HIGH) + self.fit.divider_delay, False)]
 
         # gate: flops on each ring rise, latch open while the ring is low
         if self.sync == [inputs.gate_en, inputs.gate_en] and self.latch == inputs.gate_en:

@@ -4,6 +4,7 @@ module farin_logic (
     input  logic        ref_clk,
     input  logic        rst_n,
     input  logic        div_clk,
+    input  logic        tap_clk,
     input  logic        pfd_dn,
     input  logic        bb_q,
     input  logic        gate_closed,
@@ -35,6 +36,9 @@ module farin_logic (
     logic               gate_closed_ref;
     logic               lor_ref;
     logic               lor_clear;
+    logic [7:0]         forecast;
+    logic               forecast_load;
+    logic               forecast_soon;
     logic               count_enable;
     logic [10:0]        count;
     logic [3:0]         band;
@@ -121,13 +125,15 @@ module farin_logic (
     );
 
     reference_watchdog watchdog (
-        .ref_clk   (ref_clk),
-        .rst_n     (rst_n),
-        .div_clk   (div_clk),
-        .div_rst_n (div_rst_n),
-        .clear     (lor_clear),
-        .lor       (lor),
-        .lor_ref   (lor_ref)
+        .ref_clk         (ref_clk),
+        .rst_n           (rst_n),
+        .tap_clk         (tap_clk),
+        .clear           (lor_clear),
+        .forecast        (forecast),
+        .forecast_load   (forecast_load),
+        .forecast_soon   (forecast_soon),
+        .lor             (lor),
+        .lor_ref         (lor_ref)
     );
 
     band_table band_counts (
@@ -224,6 +230,9 @@ module farin_logic (
         .error          (error),
         .table_done     (table_done),
         .lor_clear      (lor_clear),
+        .forecast       (forecast),
+        .forecast_load  (forecast_load),
+        .forecast_soon  (forecast_soon),
         .search_failed  (search_failed),
         .confirm_count  (confirm_count),
         .corrections    (corrections),

@@ -42,6 +42,9 @@ module sequencer (
     output logic               error,
     output logic               table_done,
     output logic               lor_clear,
+    output logic [7:0]         forecast,
+    output logic               forecast_load,
+    output logic               forecast_soon,
     output logic               search_failed,
     output logic [6:0]         confirm_count,
     output logic [1:0]         corrections,
@@ -150,6 +153,11 @@ module sequencer (
     logic signed [22:0] measured;
     logic [22:0]        mismatch_size;
     logic [22:0]        mismatch_limit;
+    logic signed [19:0] forecast_frequency;
+    logic signed [25:0] forecast_scaled;
+    logic [7:0]         forecast_solved;
+    logic [17:0]        forecast_counted;
+    logic [7:0]         forecast_table;
     logic               drift_up;
     logic               drift_down;
     logic               railed;
@@ -215,11 +223,40 @@ module sequencer (
 
     always_comb
         case (state)
-            SELECT:  search_band = scan;
-            CORRECT: search_band = correct_band;
-            LOCKED:  search_band = band;
-            default: search_band = solve_band;
+            SELECT:    search_band = scan;
+            CORRECT:   search_band = correct_band;
+            LOCKED:    search_band = band;
+            TABLE_SET: search_band = table_high ? table_band : table_band - 4'd1;
+            default:   search_band = solve_band;
         endcase
+
+    // the watchdog's window for the band and code being loaded: 16 reference
+    // periods of a tap at the ring over 4 hold 0.16 of a table count. For a
+    // table step it is a count at code 32, which bounds the new ring from
+    // below: the band's own for code 96, and the band below's for code 32,
+    // since no count of the band exists yet. The solved band's window is
+    // registered a cycle ahead of its load, since the product is long.
+    assign forecast_frequency = scan_base + 20'(search_slope) * 20'($signed({1'b0, solver_code}) - 9'sd32);
+    assign forecast_scaled    = 26'(forecast_frequency) * 26'sd41;
+    assign forecast_counted   = 18'(search_low) * 18'd41;
+    assign forecast_table     = (forecast_counted >= 18'd65536) ? 8'd255 : forecast_counted[15:8];
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            forecast_solved <= '0;
+        else
+            forecast_solved <= (forecast_scaled < 0) ? 8'd0
+                             : (forecast_scaled >= 26'sd4194304) ? 8'd255 : 8'(forecast_scaled >>> 14);
+
+    assign forecast      = (state == TABLE_SET) ? forecast_table : forecast_solved;
+    assign forecast_load = band_load && (forecast != 8'd0)
+                        && !(state == TABLE_SET && !table_high && table_band == 4'd0);
+
+    // a band load may follow within ten cycles, so the watchdog holds its own
+    // window back and the load's forecast never meets it on the crossing
+    assign forecast_soon = (state == TABLE_SET) || (state == SOLVE) || (state == SOLVE_WAIT) || (state == APPLY)
+                        || (state == WAIT_CLOSED) || (state == LOR)
+                        || (state == TABLE_COUNT && timer >= TABLE_CYCLES - 9'd12);
 
     assign solver_goal   = solve_goal;
     assign table_correct = state == CORRECT;
@@ -316,6 +353,7 @@ module sequencer (
             search_failed <= 1'b0;
             if (lor_clear && !lor)
                 lor_clear <= 1'b0;
+
 
             case (state)
                 WAIT_CLOSED:

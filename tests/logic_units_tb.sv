@@ -132,14 +132,59 @@ module logic_units_tb;
 
     // watchdog
 
-    logic clear = 1'b0;
-    logic lor;
-    logic lor_ref;
-    logic lor_seen_early = 1'b0;
+    logic       tap_clk = 1'b0;
+    real        tap_half = 2000.0;
+    logic       clear = 1'b0;
+    logic [7:0] forecast = '0;
+    logic       forecast_load = 1'b0;
+    logic       forecast_soon = 1'b0;
+    logic       lor;
+    logic       lor_ref;
+    logic       lor_seen_early = 1'b0;
+
+    initial begin
+        #300;
+        forever #(tap_half) tap_clk = !tap_clk;
+    end
 
     reference_watchdog watchdog_dut (
-        .ref_clk, .rst_n, .div_clk, .div_rst_n, .clear, .lor, .lor_ref
+        .ref_clk, .rst_n, .tap_clk, .clear, .forecast, .forecast_load, .forecast_soon, .lor, .lor_ref
     );
+
+    // reference periods from the last reference edge to the flag, with the
+    // tap at taps cycles a period from that edge on
+    task automatic stop_reference(input real taps, input bit load, output real periods);
+        realtime last_edge;
+        @(negedge ref_clk);
+        forecast      = 8'($rtoi(16.0 * taps));
+        forecast_load = load;
+        @(posedge ref_clk);
+        last_edge = $realtime;
+        tap_half = REF_PERIOD / taps / 2.0;
+        #1 forecast_load = 1'b0;
+        #(REF_PERIOD / 4) ref_running = 1'b0;
+        @(posedge lor);
+        periods = ($realtime - last_edge) / REF_PERIOD;
+    endtask
+
+    // a band load: the tap's new rate and its forecast on one reference edge
+    task automatic retune(input real taps);
+        @(negedge ref_clk);
+        forecast      = 8'($rtoi(16.0 * taps));
+        forecast_load = 1'b1;
+        @(posedge ref_clk);
+        tap_half = REF_PERIOD / taps / 2.0;
+        #1 forecast_load = 1'b0;
+    endtask
+
+    task automatic restart_reference();
+        ref_running = 1'b1;
+        cycles(4);
+        clear = 1'b1;
+        wait (!lor_ref);
+        cycles(1);
+        clear = 1'b0;
+    endtask
 
     // scaling port
 
@@ -385,37 +430,66 @@ module logic_units_tb;
         #1 check(!dvfs_nack, "dvfs_nack falls with dvfs_req");
         cycles(4);
 
-        // watchdog: no flag with div_clk from a third to three times fref
-        div_half = 6000;
-        cycles(200);
-        div_half = 667;
-        cycles(200);
-        div_half = 2000;
-        cycles(200);
-        check(!lor && !lor_seen_early, "no flag with the reference running");
-
-        // a stopped reference raises the flag within six div_clk cycles
-        // of the first missing edge
+        // watchdog: no flag with the tap from 0.8 to 10 cycles a reference
+        // period, nor after a step up of 2.7 or 2.5 times without a forecast
         begin
-            realtime last_edge;
-            @(posedge ref_clk);
-            last_edge = $realtime;
-            #(REF_PERIOD / 4) ref_running = 1'b0;
-            @(posedge lor);
-            check($realtime - last_edge <= 7.0 * REF_PERIOD + 1 && $realtime - last_edge >= 5.0 * REF_PERIOD,
-                  $sformatf("flag %0.2f periods after the last edge", ($realtime - last_edge) / REF_PERIOD));
+            real periods;
+            tap_half = 2500.0;
+            cycles(200);
+            tap_half = 1333.3;
+            cycles(200);
+            tap_half = 500.0;
+            cycles(200);
+            tap_half = 200.0;
+            cycles(200);
+            check(!lor && !lor_seen_early, "no flag with the reference running");
+
+            // at 0.8 tap cycles a period the limit is two, so the flag comes
+            // after five to six tap cycles; at 10 it is 28, 31 to 32 cycles
+            stop_reference(10.0, 1'b0, periods);
+            check(periods >= 3.0 && periods <= 3.3, $sformatf("flag %0.2f periods after the last edge at 10 taps a period", periods));
+            #(20 * REF_PERIOD);
+            check(lor, "flag holds while the reference is away");
+            ref_running = 1'b1;
+            cycles(20);
+            check(lor && lor_ref, "flag holds after the reference returns");
+            restart_reference();
+            cycles(50);
+            check(!lor, "flag cleared and stays clear");
+
+            tap_half = 2500.0;
+            cycles(60);
+            stop_reference(0.8, 1'b0, periods);
+            check(periods >= 6.0 && periods <= 7.6, $sformatf("flag %0.2f periods after the last edge at 0.8 taps a period", periods));
+            restart_reference();
+
+            // a forecast with the band load that slows the tap from 10 to 0.8
+            retune(10.0);
+            cycles(60);
+            check(!lor, "no flag after a forecast from 0.8 to 10 taps a period");
+            stop_reference(0.8, 1'b1, periods);
+            check(periods <= 8.0, $sformatf("flag %0.2f periods after a forecast for 0.8 taps a period", periods));
+            restart_reference();
+
+            retune(1.5);
+            cycles(60);
+            tap_half = 500.0;
+            cycles(60);
+            tap_half = 200.0;
+            cycles(60);
+            check(!lor && !lor_seen_early, "no flag after the tap steps up");
+
+            // a loss soon after reset, judged on the first four-period window
+            tap_half = 2500.0;
+            rst_n = 1'b0;
+            cycles(4);
+            rst_n = 1'b1;
+            cycles(13);
+            stop_reference(0.8, 1'b0, periods);
+            check(periods <= 8.0, $sformatf("flag %0.2f periods after a loss 14 periods after reset", periods));
+            ref_running = 1'b1;
+            cycles(4);
         end
-        #(20 * REF_PERIOD);
-        check(lor, "flag holds while the reference is away");
-        ref_running = 1'b1;
-        cycles(20);
-        check(lor && lor_ref, "flag holds after the reference returns");
-        clear = 1'b1;
-        wait (!lor_ref);
-        cycles(1);
-        clear = 1'b0;
-        cycles(50);
-        check(!lor, "flag cleared and stays clear");
 
         $display("%0d passed, %0d failed", checks - failures, failures);
         if (failures != 0)

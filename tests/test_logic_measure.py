@@ -126,6 +126,27 @@ def test_run_cases_refuses_a_missing_fit(tmp_path):
         bench.run_cases(["startup_n16@ss_hot"], {"tt": tmp_path / "absent.json"}, tmp_path)
 
 
+def test_tap_word_packs_offsets_and_levels():
+    start = 1000
+    word = cosim.tap_word([(1.1e-9, 1), (1.6e-9, 0), (3.0e-9, 1)], start)
+    fields = [(word >> (16 * index)) & 0xFFFF for index in range(3)]
+    assert fields == [100 | 0x8000, 600, 2000 | 0x8000]
+    assert word >> 48 == 0
+
+
+def test_tap_word_keeps_edges_inside_the_period():
+    word = cosim.tap_word([(0.5e-9, 1), (6.0e-9, 0)], 1000)
+    assert word & 0xFFFF == 0x8000
+    assert (word >> 16) & 0x7FFF == cosim.PERIOD_PS - 2
+
+
+@pytest.mark.parametrize("taps", [[(float("nan"), 1)], [(1e-9, 2)], [("x", 1)], [(2e-9, 1), (1.5e-9, 0)],
+                                  [(1e-9 + index * 1e-11, index % 2) for index in range(cosim.TAP_EDGES + 1)]])
+def test_tap_word_refuses_garbled_or_too_many_edges(taps):
+    with pytest.raises(ValueError):
+        cosim.tap_word(taps, 0)
+
+
 @pytest.mark.parametrize("last, flagged, fref, periods", [
     (1.0e-6, 1.026e-6, cosim.FREF, 6.5),
     (0.0, 8e-9, 1e9, 8.0),

@@ -4,7 +4,7 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-CHECKS = 78
+CHECKS = 83
 
 
 def tool(name):

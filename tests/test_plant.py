@@ -120,6 +120,43 @@ def test_divider_edges_come_every_n_ring_cycles():
     assert after == pytest.approx([6 / f_ring] * len(after), rel=1e-6)
 
 
+@pytest.mark.parametrize("n, periods", [(16, [4, 4, 4, 4]), (8, [4, 4]), (11, [4, 7]), (12, [4, 4, 4]),
+                                        (15, [4, 4, 7]), (9, [4, 5])])
+def test_tap_periods_follow_the_divider_cells(n, periods):
+    fit = plant.parse_fit(line_fit())
+    inputs = plant.Inputs(band=5, code=70, div_n=n)
+    model = plant.Plant(fit, vc=fit.dac_vc[70])
+    intervals = run_periods(model, inputs, 40)
+    f_ring = fit.code_frequency(5, 70)
+    rises = [t for interval in intervals for t, level in interval.edges if level]
+    taps = [t for interval in intervals for t, level in interval.taps if level]
+    # one divider period from a divider rise, whose own tap rise comes with it
+    start = rises[5]
+    cycles = np.diff([t for t in taps if start - 1e-13 <= t <= start + n / f_ring + 1e-13]) * f_ring
+    assert cycles == pytest.approx(periods, abs=1e-6)
+    assert len(taps) == pytest.approx(len(rises) * len(periods), abs=len(periods))
+
+
+def test_tap_edges_stay_in_their_period_and_alternate():
+    fit = plant.parse_fit(line_fit())
+    model = plant.Plant(fit, vc=fit.dac_vc[70])
+    for _ in range(30):
+        stop = model.time + 1 / FREF
+        interval = model.advance(stop, plant.Inputs(band=9, code=40, div_n=13))
+        model.reference_edge(plant.Inputs())
+        assert all(stop - 1 / FREF <= t < stop for t, _ in interval.taps)
+        levels = [level for _, level in sorted(interval.taps)]
+        assert all(a != b for a, b in zip(levels, levels[1:]))
+
+
+def test_tap_offsets_refuse_a_garbled_n():
+    assert plant.tap_offsets(20) == plant.tap_offsets(16)
+    with pytest.raises((TypeError, ValueError)):
+        plant.tap_offsets("x")
+    with pytest.raises((TypeError, ValueError)):
+        plant.tap_offsets(None)
+
+
 def test_new_n_takes_effect_at_the_next_divider_cycle():
     fit = plant.parse_fit(line_fit())
     model = plant.Plant(fit, vc=fit.dac_vc[70])
