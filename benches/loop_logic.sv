@@ -45,6 +45,7 @@ module loop_logic #(
         .ref_clk     (ref_clk),
         .rst_n       (logic_rst_n),
         .div_clk     (div_clk),
+        .tap_clk     (1'b0),
         .pfd_dn      (pfd_dn),
         .bb_q        (bb_q),
         .gate_closed (gate_closed),
@@ -76,7 +77,8 @@ module loop_logic #(
 
     // tracking state at the reset release: locked in the last gear, gate
     // open, guard asserted, the lock band and code loaded and the watchdog
-    // reset and not yet armed
+    // reset and not yet armed; the tap is held low, so the watchdog stays in
+    // reset, since the loop bench runs no loss of reference
     always @(posedge rst_n) begin
         dut.div_reset_sync.first      = 1'b1;
         dut.div_reset_sync.q          = 1'b1;

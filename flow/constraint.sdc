@@ -12,17 +12,17 @@ create_clock -name tap_clk -period $tap_period [get_ports tap_clk]
 # check applies between the clocks; every crossing must arrive within one
 # period of the faster clock, so the bits of a gray count reach their
 # synchronisers in the same capturing cycle
-# the lor flag reaches ref_clk only through its synchroniser and the outputs
-# it holds, and changes only while the reference is missing, so it gets a
-# divider period like the other slow crossings
 foreach {from to limit} [list ref_clk div_clk $div_period div_clk ref_clk $div_period \
-                             ref_clk tap_clk $tap_period tap_clk ref_clk $div_period] {
+                             ref_clk tap_clk $tap_period tap_clk ref_clk $tap_period] {
     set_max_delay $limit -ignore_clock_latency -from [get_clocks $from] -to [get_clocks $to]
     set_false_path -hold -from [get_clocks $from] -to [get_clocks $to]
 }
-# rst_n reaches the tap side only at its reset synchroniser, whose release is
-# timed by the synchroniser itself
-set_false_path -from [get_ports rst_n] -to [get_clocks tap_clk]
+# the lor flag leaves on the lor and pump_en ports, which no ref_clk flop
+# outside captures, and rst_n reaches the tap side only at its reset
+# synchroniser; both are single bits, so they get a divider period like the
+# div_clk crossings
+set_max_delay $div_period -ignore_clock_latency -from [get_clocks tap_clk] -to [all_outputs]
+set_max_delay $div_period -from [get_ports rst_n] -to [get_clocks tap_clk]
 set_clock_uncertainty 20 [all_clocks]
 
 set_timing_derate -early 0.95 -cell_delay

@@ -25,6 +25,7 @@ module reference_watchdog (
     logic                 send_tap;
     logic                 send_last;
     logic                 edge_seen;
+    logic                 edge_tap;
     logic [LIMIT_MAX-1:0] seen_history;
     logic [LIMIT_MAX-1:0] quiet_mask;
     logic [LIMIT_MAX-1:0] group_mask;
@@ -98,6 +99,15 @@ module reference_watchdog (
 
     assign edge_seen = gray_tap != gray_last;
 
+    // the compare is registered before the history and the flag, since
+    // the synchroniser's output through the compare into lor missed setup at
+    // the tap's top rate; the flag is a tap cycle later for it
+    always_ff @(posedge tap_clk or negedge tap_rst_n)
+        if (!tap_rst_n)
+            edge_tap <= 1'b0;
+        else
+            edge_tap <= edge_seen;
+
     // tap side: a shift register of seen edges against a mask of limit ones,
     // with no carry chain, since the tap runs up to 2.5 GHz. The mask is held
     // for eight reference cycles or more after its toggle, so it is taken
@@ -113,17 +123,17 @@ module reference_watchdog (
         end else begin
             gray_last    <= gray_tap;
             send_last    <= send_tap;
-            seen_history <= {seen_history[LIMIT_MAX-2:0], edge_seen};
+            seen_history <= {seen_history[LIMIT_MAX-2:0], edge_tap};
             if (send_tap != send_last)
                 quiet_mask <= mask_ref;
             tap_count    <= tap_count + 4'd1;
             tap_gray     <= (tap_count + 4'd1) ^ ((tap_count + 4'd1) >> 1);
         end
 
-    // the synchroniser hides the last two reference edges, so the flag rises
-    // limit + 3 to limit + 4 tap cycles after the last edge. Counting starts
-    // at the first edge seen after reset or a clear.
-    // the masked history is reduced in groups of nine a cycle ahead, so the
+    // the synchroniser and the registered compare hide the last two reference
+    // edges, so the flag rises limit + 4 to limit + 5 tap cycles after the
+    // last edge. Counting starts at the first edge seen after reset or a
+    // clear. The masked history is reduced in groups of nine a cycle ahead, so the
     // groups cover the edges two to limit cycles back and the last cycle's
     // edge is taken directly
     assign group_mask = quiet_mask >> 1;
@@ -142,7 +152,7 @@ module reference_watchdog (
         end else if (clear_tap) begin
             armed <= 1'b0;
             lor   <= 1'b0;
-        end else if (edge_seen)
+        end else if (edge_tap)
             armed <= 1'b1;
         else if (armed && !seen_history[0] && seen_groups == '0)
             lor <= 1'b1;
@@ -201,13 +211,15 @@ module reference_watchdog (
         end
 
     // quiet limit in tap cycles: about 2.75 reference periods at the window's
-    // rate, cut to (window - 10)/2 so that the flag stays within eight periods
-    // when the window reads two cycles high, and never under two
+    // rate, cut to (window - 12)/2 so that the flag stays within eight periods
+    // when the window reads two cycles high, and never under one. A limit of
+    // one still asks for two quiet tap cycles, over two reference periods
+    // below 14 taps a window.
     assign window     = forecast_load ? forecast : measured;
     assign scaled     = (12'(window) + 12'd2) * 12'd11;
-    assign slow_bound = 7'((window - 8'd10) >> 1);
+    assign slow_bound = 7'((window - 8'd12) >> 1);
     assign fast_bound = 6'((scaled + 12'd63) >> 6);
-    assign limit      = (window < WINDOW_SMALL) ? 6'd2
+    assign limit      = (window < WINDOW_SMALL) ? 6'd1
                       : (slow_bound < 7'(fast_bound)) ? slow_bound[5:0] : fast_bound;
 
     // a window waits while a forecast may follow, so two sends are at least

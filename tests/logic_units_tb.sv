@@ -444,8 +444,8 @@ module logic_units_tb;
             cycles(200);
             check(!lor && !lor_seen_early, "no flag with the reference running");
 
-            // at 0.8 tap cycles a period the limit is two, so the flag comes
-            // after five to six tap cycles; at 10 it is 28, 31 to 32 cycles
+            // at 0.8 tap cycles a period the limit is one, so the flag comes
+            // after five to six tap cycles; at 10 it is 28, 32 to 33 cycles
             stop_reference(10.0, 1'b0, periods);
             check(periods >= 3.0 && periods <= 3.3, $sformatf("flag %0.2f periods after the last edge at 10 taps a period", periods));
             #(20 * REF_PERIOD);

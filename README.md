@@ -35,7 +35,7 @@ The logic (`rtl/`) runs on ref_clk and holds the sequencer, the band table and s
 
 ## Logic
 
-The logic (rtl/farin_logic.sv and the modules it instantiates, one a file in rtl/) runs on ref_clk, except the edge counter and the loss-of-reference watchdog, which run on div_clk. It builds the band table at start-up, chooses and confirms a band for each N, runs the integral path's gears, declares lock, opens the clock gate and answers scaling requests.
+The logic (rtl/farin_logic.sv and the modules it instantiates, one a file in rtl/) runs on ref_clk, except the edge counter, which runs on div_clk, and the loss-of-reference watchdog's flag, which runs on the divider's tap (tap_clk). It builds the band table at start-up, chooses and confirms a band for each N, runs the integral path's gears, declares lock, opens the clock gate and answers scaling requests.
 
 | Module | Function |
 |---|---|
@@ -45,7 +45,7 @@ The logic (rtl/farin_logic.sv and the modules it instantiates, one a file in rtl
 | code_solver | DAC code for a frequency in a band, one quotient bit a cycle |
 | gear_control | gear schedule, decision source, sign-change counts, lock count, phase-slip check |
 | edge_counter | div_clk edge count in Gray code, read on ref_clk |
-| reference_watchdog | loss-of-reference flag on div_clk |
+| reference_watchdog | loss-of-reference flag on tap_clk, its quiet limit set on ref_clk |
 | dvfs_handler | scaling port: request detection, range check, dvfs_ack and dvfs_nack |
 | register_block | register port, sticky bits, gear and gain settings |
 | synchroniser | two-flop synchroniser |
@@ -58,6 +58,7 @@ The logic (rtl/farin_logic.sv and the modules it instantiates, one a file in rtl
 | ref_clk | in | 1 | | 250 MHz reference |
 | rst_n | in | 1 | async | reset, active low |
 | div_clk | in | 1 | | divider output, 50 % duty |
+| tap_clk | in | 1 | | the divider's second cell, a rise every 4 ring cycles at N = 16 |
 | pfd_dn | in | 1 | ref_clk | PFD DN output, sampled at the rising edge, 1 when the feedback leads |
 | bb_q | in | 1 | ref_clk | sampling flop output, 1 when the feedback leads |
 | gate_closed | in | 1 | async | the clock gate holds its output low |
@@ -71,7 +72,7 @@ The logic (rtl/farin_logic.sv and the modules it instantiates, one a file in rtl
 | reg_rdata | out | 16 | | combinational read of reg_addr |
 | locked | out | 1 | ref_clk | lock declared |
 | error | out | 1 | ref_clk | no band reaches N, or the neighbour band also railed |
-| lor | out | 1 | div_clk | loss of reference, sticky until the sequencer clears it |
+| lor | out | 1 | tap_clk | loss of reference, sticky until the sequencer clears it |
 | reject | out | 1 | ref_clk | an N outside 8 to 16 was requested, sticky |
 | gate_en | out | 1 | ref_clk | clock gate enable |
 | fast, slow, trim | out | 1, 1, 3 | ref_clk | band b: fast = (b >= 8), slow = !fast, trim = b % 8 |
@@ -99,7 +100,9 @@ Loss of lock is judged on frequency. In lock the div_clk edges in every 256 refe
 
 A scaling request or a write of N starts a search when N is from 8 to 16 and differs from the N being sought or held, or when the error flag is set. The gate closes first, and div_n changes only after the gate has reported closed. A request during a search replaces the N being searched for, and dvfs_ack stays low until the new N is locked with the gate open (R14). A request during the start-up table is kept and searched for once the table is complete, and one during a table correction once the correction has reached every band. An N outside 8 to 16, through either path, leaves N, band, loop and gate as they are and sets the sticky reject bit. Through the port it also raises dvfs_nack until dvfs_req falls. A search that fails for a port request raises dvfs_nack in the same way. When both paths request N in the same cycle, the port's request is taken.
 
-The watchdog counts div_clk cycles in which no new reference edge has been seen. Reference edges reach div_clk as a 4-bit Gray count through a two-flop synchroniser, and the flag is set on the fourth quiet cycle, at most six div_clk cycles after the first missing reference edge when div_clk runs at fref (6.1 to 7.0 reference periods after the last edge, over the phase of div_clk). Counting starts at the first reference edge seen after reset or a clear. No false flag was seen with div_clk from a third to four times fref, and the table's N = 16 keeps div_clk under twice fref. The flag forces pump_en low and holds the integral code without ref_clk, and the DAC keeps its last code. When the reference returns, the sequencer closes the gate, waits for the gate to report closed, clears the flag and searches again (or rebuilds the table, if the loss came before it was complete, or returns to the error state it was in).
+The watchdog runs on the divider's second cell (tap_clk), a ring over 4 at N = 16, so it stays above fref in band 0 while the table is counted. Reference edges reach tap_clk as a 5-bit Gray count through a two-flop synchroniser. A change from the last sample is registered and shifted into a 45-bit history, and the flag is set once no edge shows in the last limit + 1 samples, limit + 4 to limit + 5 tap cycles after the last reference edge. Counting starts at the first reference edge seen after reset or a clear.
+
+The limit is set on ref_clk from the tap's rate W, the tap cycles in 16 reference periods. W is counted from a 4-bit Gray count of the tap, over four periods after reset (scaled by four) and over 16 periods afterwards, and a window that spans a band load or an outage is dropped. At each band load the sequencer's forecast of the new band's W replaces it at once: during the table the band's own code-96 count or the band below's code-32 count, either of which bounds the new ring from below, and in a search the band's line at the solved code (W = 0.16 C for a table count C). The limit is the smaller of about 2.75 reference periods of taps and (W − 12)/2, and 1 below W = 14, so the flag comes within 8 periods even when W reads two cycles high. It reaches the tap side as a mask of ones, loaded on a toggle through a two-flop synchroniser, and two loads are at least eight reference cycles apart. Until the first window after reset is measured the mask is full (45 taps), so a loss in the first periods after reset is flagged later. The flag forces pump_en low and holds the integral code without ref_clk, and the DAC keeps its last code. When the reference returns, the sequencer closes the gate, waits for the gate to report closed, clears the flag and searches again (or rebuilds the table, if the loss came before it was complete, or returns to the error state it was in).
 
 ### Pump gain
 
@@ -189,12 +192,14 @@ Gear settings take effect at once, including in lock. The table is written only 
 |---|---|---|---|
 | count enable | ref_clk | div_clk | two-flop synchroniser |
 | edge count | div_clk | ref_clk | 11-bit Gray code, two-flop synchroniser |
-| reference edges | ref_clk | div_clk | 4-bit Gray code, two-flop synchroniser |
-| lor flag | div_clk | ref_clk | two-flop synchroniser for the sequencer |
-| lor flag | div_clk | pump_en, integral hold | direct, since the flag changes only while the reference is missing or on the sequencer's clear |
-| lor clear | ref_clk | div_clk | two-flop synchroniser, held until the flag reads clear |
+| reference edges | ref_clk | tap_clk | 5-bit Gray code, two-flop synchroniser |
+| tap cycles | tap_clk | ref_clk | 4-bit Gray code, two-flop synchroniser |
+| quiet limit | ref_clk | tap_clk | 45-bit mask, taken on a toggle through a two-flop synchroniser and held eight reference cycles |
+| lor flag | tap_clk | ref_clk | two-flop synchroniser for the sequencer |
+| lor flag | tap_clk | pump_en, integral hold | direct, since the flag changes only while the reference is missing or on the sequencer's clear |
+| lor clear | ref_clk | tap_clk | two-flop synchroniser, held until the flag reads clear |
 | gate_closed, dvfs_req, dvfs_n | outside | ref_clk | two-flop synchronisers |
-| rst_n release | outside | div_clk | two-flop reset synchroniser |
+| rst_n release | outside | div_clk, tap_clk | two-flop reset synchronisers |
 
 pfd_dn and bb_q are sampled by ref_clk flops directly, as decisions, without a synchroniser.
 
