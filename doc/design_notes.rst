@@ -1182,10 +1182,11 @@ Planted fault seen only in the reject case (2026-12-23)
    b2c544d, all in the reject case, and 9 on commit 1bce275, where the two
    ff_cold misses then standing failed the row without the fault too.
 
-Loss-of-reference flag late during the table (open)
+Loss-of-reference flag late during the table (logic@35cb7f1)
    The table is counted at N = 16, so the watchdog's six div_clk cycles
-   exceed eight reference periods once the ring is below about 3.4 GHz
-   (design review X6). No logic bench case covers it yet.
+   exceeded eight reference periods once the ring was below about 3.4 GHz
+   (design review X6). The watchdog now runs on the divider's second cell,
+   under review repairs below.
 
 Logic flow
 ~~~~~~~~~~
@@ -1737,16 +1738,13 @@ high, while gears 0 and 1 run the guard low at errors up to 370 ps. The
 attempt was not landed because it would break model_overshoot at tt (1.88 %
 in run T) and costs 117 CPU minutes a corner. It is kept in the history.
 
-Watchdog on the divider's second cell (attempt, not landed)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Watchdog on the divider's second cell (logic@35cb7f1)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The watchdog was clocked from c2 (the ring over 4 at N = 16, 4 to 7 ring
+The watchdog is clocked from c2 (the ring over 4 at N = 16, 4 to 7 ring
 cycles below) with a quiet limit of about 2.75 reference periods at the
 tap's rate measured on ref_clk, and a forecast of the new rate at each band
-load. The logic bench's new case (reference lost half way through band 0's
-count at code 32) flagged after 5.79 periods at tt, 5.83 at ss_hot and 5.41
-at ff_cold (logic@d96bb87, 12.21 CPU minutes for the whole bench). The flow
-missed setup at the slow corner each time:
+load. The first attempts missed setup at the slow corner of the flow:
 
 ==========  ===========  ==================================================
 Commit      Setup, ns    Path
@@ -1754,13 +1752,31 @@ Commit      Setup, ns    Path
 42e6c23     -0.768       the window's product on the tap clock
 924a550     -0.591       a 45-bit reduction into lor
 4755db4     -0.0047      the gray synchroniser's output to lor
+35cb7f1     +0.0284      the mask load's enable into quiet_mask
 ==========  ===========  ==================================================
 
-The watchdog was taken back out. Registering edge_seen, or one synchroniser
-stage less into the flag with one more count, is the next step. A loss in
-the first 10 to 20 periods after reset would be flagged late in that design
-until the first rate is measured. The plant's tap model stays
-(``model/plant.py``).
+In 35cb7f1 the synchronised count's compare is registered before the
+history and the flag, which makes the flag a tap cycle later, so the slow
+bound of the limit went from (W - 10)/2 to (W - 12)/2 and its floor below
+W = 14 from 2 to 1. The tap count's crossing to ref_clk is timed at the tap
+period again, since it is a Gray count, and the flag's output ports and
+rst_n into the tap's reset synchroniser take a divider period, in place of
+4755db4's divider period for every tap to ref_clk path and its false path
+on rst_n. The flow at both corners on the tree of 35cb7f1 (2026-12-24)
+gave 0 route violations, setup +0.0284 ns (slow) and +0.1904 ns (fast),
+hold +0.0624 and +0.0154 ns, 1645 um2, and 11.7 mW slow and 22.4 mW fast,
+against 2.6 to 3.8 mW for the div_clk watchdog, since 45 history and mask
+flops run at the tap (48.67 CPU minutes, 20.55 wall).
+
+The logic bench's table_loss case (reference lost half way through band
+0's count at code 32, the table's slowest state, where the fitted plant's
+tap runs 1.47 to 1.71 times fref) flagged after 6.46 periods
+at tt, 6.51 at ss_hot and 5.41 at ff_cold, against 5.79, 5.83 and 5.41 in
+d96bb87, and reference_loss after 4.25 at tt, with the bench's 32 cases
+passing and no false flag in any (13.25 CPU minutes). Until the first
+window or forecast after reset reaches the tap side the mask is full (45
+taps), so a loss in the first periods after reset is flagged later. The
+unit bench's loss 14 periods after reset is flagged within 8.
 
 Run U
 ~~~~~
