@@ -1776,7 +1776,9 @@ d96bb87, and reference_loss after 4.25 at tt, with the bench's 32 cases
 passing and no false flag in any (13.25 CPU minutes). Until the first
 window or forecast after reset reaches the tap side the mask is full (45
 taps), so a loss in the first periods after reset is flagged later. The
-unit bench's loss 14 periods after reset is flagged within 8.
+unit bench's loss 14 periods after reset is flagged within 8. The model
+bench at tt on 35cb7f1, with the tap port, gave lor_flag 4.25 periods and
+lor_hold 0.0317 % (19.78 CPU minutes).
 
 Run U
 ~~~~~
