@@ -9,11 +9,9 @@ create_clock -name tap_clk -period $tap_period [get_ports tap_clk]
 
 # crossings
 # the divider's outputs have no phase relation to the reference, so no hold
-# check applies between the clocks. Every crossing must arrive within one
+# check applies between the clocks; every crossing must arrive within one
 # period of the faster clock, so the bits of a gray count reach their
-# synchronisers in the same capturing cycle. The watchdog's quiet limit is read
-# on tap_clk without a synchroniser and needs the same bound, since its flag
-# takes two reads in a row and only the first may see the limit changing.
+# synchronisers in the same capturing cycle
 foreach {from to limit} [list ref_clk div_clk $div_period div_clk ref_clk $div_period \
                              ref_clk tap_clk $tap_period tap_clk ref_clk $tap_period] {
     set_max_delay $limit -ignore_clock_latency -from [get_clocks $from] -to [get_clocks $to]

@@ -12,47 +12,51 @@ module reference_watchdog (
     output logic       lor_ref
 );
 
-    localparam logic [5:0] LIMIT_MAX    = 6'd45;
+    localparam int         LIMIT_MAX    = 45;
     localparam logic [7:0] WINDOW_FULL  = 8'd255;
     localparam logic [7:0] WINDOW_SMALL = 8'd14;
-    localparam logic [3:0] LOAD_GAP     = 4'd8;
+    localparam logic [3:0] SEND_GAP     = 4'd8;
 
     // tap side
-    logic        tap_rst_n;
-    logic        toggle_tap;
-    logic        toggle_last;
-    logic        clear_tap;
-    logic        edge_tap;
-    logic [5:0]  quiet;
-    logic        quiet_long;
-    logic        quiet_near;
-    logic        reached;
-    logic        armed;
-    logic [3:0]  tap_gray;
-    logic [3:0]  tap_gray_binary;
-    logic [3:0]  tap_next;
+    logic                 tap_rst_n;
+    logic [4:0]           gray_tap;
+    logic [4:0]           gray_last;
+    logic                 clear_tap;
+    logic                 send_tap;
+    logic                 send_last;
+    logic                 edge_seen;
+    logic                 edge_tap;
+    logic [LIMIT_MAX-1:0] seen_history;
+    logic [LIMIT_MAX-1:0] quiet_mask;
+    logic [LIMIT_MAX-1:0] group_mask;
+    logic [4:0]           seen_groups;
+    logic                 armed;
+    logic [3:0]           tap_count;
+    logic [3:0]           tap_gray;
 
     // reference side
-    logic        toggle;
-    logic [3:0]  tap_gray_ref;
-    logic [3:0]  tap_binary;
-    logic [3:0]  tap_last;
-    logic [3:0]  tap_step;
-    logic [7:0]  taps;
-    logic [3:0]  cycle;
-    logic        first;
-    logic        started;
-    logic [9:0]  window_sum;
-    logic [7:0]  window;
-    logic [7:0]  measured;
-    logic        measured_ready;
-    logic [11:0] scaled;
-    logic [6:0]  slow_bound;
-    logic [5:0]  fast_bound;
-    logic [5:0]  limit;
-    logic [5:0]  limit_ref;
-    logic        pending;
-    logic [3:0]  since_load;
+    logic [4:0]           ref_count;
+    logic [4:0]           ref_gray;
+    logic [3:0]           tap_gray_ref;
+    logic [3:0]           tap_binary;
+    logic [3:0]           tap_last;
+    logic [3:0]           tap_step;
+    logic [7:0]           taps;
+    logic [3:0]           cycle;
+    logic                 first;
+    logic                 started;
+    logic [9:0]           window_sum;
+    logic [7:0]           window;
+    logic [7:0]           measured;
+    logic                 measured_ready;
+    logic [11:0]          scaled;
+    logic [6:0]           slow_bound;
+    logic [5:0]           fast_bound;
+    logic [5:0]           limit;
+    logic [LIMIT_MAX-1:0] mask_ref;
+    logic                 send;
+    logic                 pending;
+    logic [3:0]           since_send;
 
     synchroniser tap_reset_sync (
         .clk   (tap_clk),
@@ -61,19 +65,22 @@ module reference_watchdog (
         .q     (tap_rst_n)
     );
 
-    // reference edges as a toggle
+    // reference edges in gray code
 
     always_ff @(posedge ref_clk or negedge rst_n)
-        if (!rst_n)
-            toggle <= 1'b0;
-        else
-            toggle <= !toggle;
+        if (!rst_n) begin
+            ref_count <= '0;
+            ref_gray  <= '0;
+        end else begin
+            ref_count <= ref_count + 5'd1;
+            ref_gray  <= (ref_count + 5'd1) ^ ((ref_count + 5'd1) >> 1);
+        end
 
-    synchroniser toggle_sync (
+    synchroniser #(.WIDTH(5)) gray_sync (
         .clk   (tap_clk),
         .rst_n (tap_rst_n),
-        .d     (toggle),
-        .q     (toggle_tap)
+        .d     (ref_gray),
+        .q     (gray_tap)
     );
 
     synchroniser clear_sync (
@@ -83,62 +90,72 @@ module reference_watchdog (
         .q     (clear_tap)
     );
 
-    // tap side: a saturating count of tap cycles since the last edge, against
-    // a limit held on ref_clk. Only this handful of flops runs on the tap,
-    // which reaches 2.5 GHz.
+    synchroniser send_sync (
+        .clk   (tap_clk),
+        .rst_n (tap_rst_n),
+        .d     (send),
+        .q     (send_tap)
+    );
+
+    assign edge_seen = gray_tap != gray_last;
+
+    // the compare is registered before the history and the flag, since
+    // the synchroniser's output through the compare into lor missed setup at
+    // the tap's top rate; the flag is a tap cycle later for it
+    always_ff @(posedge tap_clk or negedge tap_rst_n)
+        if (!tap_rst_n)
+            edge_tap <= 1'b0;
+        else
+            edge_tap <= edge_seen;
+
+    // tap side: a shift register of seen edges against a mask of limit ones,
+    // with no carry chain, since the tap runs up to 2.5 GHz. The mask is held
+    // for eight reference cycles or more after its toggle, so it is taken
+    // without a synchroniser once the toggle has crossed.
     always_ff @(posedge tap_clk or negedge tap_rst_n)
         if (!tap_rst_n) begin
-            toggle_last <= 1'b0;
-            edge_tap    <= 1'b0;
-            quiet       <= '0;
+            gray_last    <= '0;
+            send_last    <= 1'b0;
+            seen_history <= '0;
+            quiet_mask   <= '1;
+            tap_count    <= '0;
+            tap_gray     <= '0;
         end else begin
-            toggle_last <= toggle_tap;
-            edge_tap    <= toggle_tap != toggle_last;
-            if (edge_tap)
-                quiet <= '0;
-            else if (quiet != '1)
-                quiet <= quiet + 6'd1;
+            gray_last    <= gray_tap;
+            send_last    <= send_tap;
+            seen_history <= {seen_history[LIMIT_MAX-2:0], edge_tap};
+            if (send_tap != send_last)
+                quiet_mask <= mask_ref;
+            tap_count    <= tap_count + 4'd1;
+            tap_gray     <= (tap_count + 4'd1) ^ ((tap_count + 4'd1) >> 1);
         end
 
-    // limit_ref is read without a synchroniser. It changes at most once in
-    // eight reference cycles and settles within a tap period, so one tap
-    // cycle may read a mix of old and new bits. The flag therefore also needs
-    // the cycle before to have read the count one short of the limit with no
-    // edge, so one of the two reads is settled and either one alone implies
-    // the count reached its limit. The synchroniser and the registered edge
-    // hide the last edge, so the flag rises limit + 4 to limit + 5 tap cycles
-    // after it. Counting starts at the first edge seen after reset or a clear.
-    assign quiet_long = quiet >= limit_ref;
-    assign quiet_near = !edge_tap && 7'(quiet) + 7'd1 >= 7'(limit_ref);
-
-    always_ff @(posedge tap_clk or negedge tap_rst_n)
-        if (!tap_rst_n) begin
-            reached <= 1'b0;
-            armed   <= 1'b0;
-            lor     <= 1'b0;
-        end else begin
-            reached <= quiet_near;
-            if (clear_tap) begin
-                armed <= 1'b0;
-                lor   <= 1'b0;
-            end else if (edge_tap)
-                armed <= 1'b1;
-            else if (armed && reached && quiet_long)
-                lor <= 1'b1;
-        end
-
-    // tap count for the reference side, in gray code on four flops
-    for (genvar bit_index = 0; bit_index < 4; bit_index++) begin : tap_decode
-        assign tap_gray_binary[bit_index] = ^tap_gray[3:bit_index];
-    end
-
-    assign tap_next = tap_gray_binary + 4'd1;
+    // the synchroniser and the registered compare hide the last two reference
+    // edges, so the flag rises limit + 4 to limit + 5 tap cycles after the
+    // last edge. Counting starts at the first edge seen after reset or a
+    // clear. The masked history is reduced in groups of nine a cycle ahead, so the
+    // groups cover the edges two to limit cycles back and the last cycle's
+    // edge is taken directly
+    assign group_mask = quiet_mask >> 1;
 
     always_ff @(posedge tap_clk or negedge tap_rst_n)
         if (!tap_rst_n)
-            tap_gray <= '0;
+            seen_groups <= '0;
         else
-            tap_gray <= tap_next ^ (tap_next >> 1);
+            for (int group = 0; group < 5; group++)
+                seen_groups[group] <= |(seen_history[9 * group +: 9] & group_mask[9 * group +: 9]);
+
+    always_ff @(posedge tap_clk or negedge tap_rst_n)
+        if (!tap_rst_n) begin
+            armed <= 1'b0;
+            lor   <= 1'b0;
+        end else if (clear_tap) begin
+            armed <= 1'b0;
+            lor   <= 1'b0;
+        end else if (edge_tap)
+            armed <= 1'b1;
+        else if (armed && !seen_history[0] && seen_groups == '0)
+            lor <= 1'b1;
 
     // reference side: tap cycles in sixteen reference periods, from a gray
     // count of the tap. The first window, once the tap runs after reset, is
@@ -205,23 +222,25 @@ module reference_watchdog (
     assign limit      = (window < WINDOW_SMALL) ? 6'd1
                       : (slow_bound < 7'(fast_bound)) ? slow_bound[5:0] : fast_bound;
 
-    // a window waits while a forecast may follow, so two loads are at least
+    // a window waits while a forecast may follow, so two sends are at least
     // eight reference cycles apart
     always_ff @(posedge ref_clk or negedge rst_n)
         if (!rst_n) begin
-            limit_ref  <= LIMIT_MAX;
+            mask_ref   <= '1;
+            send       <= 1'b0;
             pending    <= 1'b0;
-            since_load <= LOAD_GAP;
+            since_send <= SEND_GAP;
         end else begin
-            if (forecast_load || (pending && !forecast_soon && since_load == LOAD_GAP)) begin
-                limit_ref  <= limit;
-                since_load <= '0;
-            end else if (since_load != LOAD_GAP)
-                since_load <= since_load + 4'd1;
+            if (forecast_load || (pending && !forecast_soon && since_send == SEND_GAP)) begin
+                mask_ref   <= LIMIT_MAX'((64'd1 << limit) - 64'd1);
+                send       <= !send;
+                since_send <= '0;
+            end else if (since_send != SEND_GAP)
+                since_send <= since_send + 4'd1;
 
             if (measured_ready)
                 pending <= 1'b1;
-            else if (forecast_load || (!forecast_soon && since_load == LOAD_GAP))
+            else if (forecast_load || (!forecast_soon && since_send == SEND_GAP))
                 pending <= 1'b0;
         end
 

@@ -100,9 +100,9 @@ Loss of lock is judged on frequency. In lock the div_clk edges in every 256 refe
 
 A scaling request or a write of N starts a search when N is from 8 to 16 and differs from the N being sought or held, or when the error flag is set. The gate closes first, and div_n changes only after the gate has reported closed. A request during a search replaces the N being searched for, and dvfs_ack stays low until the new N is locked with the gate open (R14). A request during the start-up table is kept and searched for once the table is complete, and one during a table correction once the correction has reached every band. An N outside 8 to 16, through either path, leaves N, band, loop and gate as they are and sets the sticky reject bit. Through the port it also raises dvfs_nack until dvfs_req falls. A search that fails for a port request raises dvfs_nack in the same way. When both paths request N in the same cycle, the port's request is taken.
 
-The watchdog runs on the divider's second cell (tap_clk), a ring over 4 at N = 16, so it stays above fref in band 0 while the table is counted. A flop on ref_clk toggles at every reference edge, and the toggle reaches tap_clk through a two-flop synchroniser. A change from the last sample is registered and clears a 6-bit saturating count of tap cycles, and the flag is set once the count reaches the limit, limit + 4 to limit + 5 tap cycles after the last reference edge. Counting starts at the first reference edge seen after reset or a clear. Only 21 flops run on tap_clk, which reaches 2.5 GHz.
+The watchdog runs on the divider's second cell (tap_clk), a ring over 4 at N = 16, so it stays above fref in band 0 while the table is counted. Reference edges reach tap_clk as a 5-bit Gray count through a two-flop synchroniser. A change from the last sample is registered and shifted into a 45-bit history, and the flag is set once no edge shows in the last limit + 1 samples, limit + 4 to limit + 5 tap cycles after the last reference edge. Counting starts at the first reference edge seen after reset or a clear.
 
-The limit is set on ref_clk from the tap's rate W, the tap cycles in 16 reference periods. W is counted from a 4-bit Gray count of the tap, over four periods after reset (scaled by four) and over 16 periods afterwards, and a window that spans a band load or an outage is dropped. At each band load the sequencer's forecast of the new band's W replaces it at once: during the table the band's own code-96 count or the band below's code-32 count, either of which bounds the new ring from below, and in a search the band's line at the solved code (W = 0.16 C for a table count C). The limit is the smaller of about 2.75 reference periods of taps and (W − 12)/2, and 1 below W = 14, so the flag comes within 8 periods even when W reads two cycles high. The limit is held in a 6-bit ref_clk register that the tap side reads without a synchroniser, and two loads are at least eight reference cycles apart. A read can catch a load and see a mix of old and new bits, so the flag needs two reads in a row to agree (the count at the limit, and one short of it with no edge a cycle earlier), and the limit must settle within one tap period. Until the first window after reset is measured the limit is 45 taps, so a loss in the first periods after reset is flagged later. The flag forces pump_en low and holds the integral code without ref_clk, and the DAC keeps its last code. When the reference returns, the sequencer closes the gate, waits for the gate to report closed, clears the flag and searches again (or rebuilds the table, if the loss came before it was complete, or returns to the error state it was in).
+The limit is set on ref_clk from the tap's rate W, the tap cycles in 16 reference periods. W is counted from a 4-bit Gray count of the tap, over four periods after reset (scaled by four) and over 16 periods afterwards, and a window that spans a band load or an outage is dropped. At each band load the sequencer's forecast of the new band's W replaces it at once: during the table the band's own code-96 count or the band below's code-32 count, either of which bounds the new ring from below, and in a search the band's line at the solved code (W = 0.16 C for a table count C). The limit is the smaller of about 2.75 reference periods of taps and (W − 12)/2, and 1 below W = 14, so the flag comes within 8 periods even when W reads two cycles high. It reaches the tap side as a mask of ones, loaded on a toggle through a two-flop synchroniser, and two loads are at least eight reference cycles apart. Until the first window after reset is measured the mask is full (45 taps), so a loss in the first periods after reset is flagged later. The flag forces pump_en low and holds the integral code without ref_clk, and the DAC keeps its last code. When the reference returns, the sequencer closes the gate, waits for the gate to report closed, clears the flag and searches again (or rebuilds the table, if the loss came before it was complete, or returns to the error state it was in).
 
 ### Pump gain
 
@@ -192,9 +192,9 @@ Gear settings take effect at once, including in lock. The table is written only 
 |---|---|---|---|
 | count enable | ref_clk | div_clk | two-flop synchroniser |
 | edge count | div_clk | ref_clk | 11-bit Gray code, two-flop synchroniser |
-| reference edges | ref_clk | tap_clk | toggle, two-flop synchroniser |
+| reference edges | ref_clk | tap_clk | 5-bit Gray code, two-flop synchroniser |
 | tap cycles | tap_clk | ref_clk | 4-bit Gray code, two-flop synchroniser |
-| quiet limit | ref_clk | tap_clk | 6-bit register read directly, held eight reference cycles, settled within a tap period, the flag taken on two reads in a row |
+| quiet limit | ref_clk | tap_clk | 45-bit mask, taken on a toggle through a two-flop synchroniser and held eight reference cycles |
 | lor flag | tap_clk | ref_clk | two-flop synchroniser for the sequencer |
 | lor flag | tap_clk | pump_en, integral hold | direct, since the flag changes only while the reference is missing or on the sequencer's clear |
 | lor clear | ref_clk | tap_clk | two-flop synchroniser, held until the flag reads clear |
