@@ -1780,6 +1780,24 @@ unit bench's loss 14 periods after reset is flagged within 8. The model
 bench at tt on 35cb7f1, with the tap port, gave lor_flag 4.25 periods and
 lor_hold 0.0317 % (19.78 CPU minutes).
 
+Quiet count on the tap (logic@7fb8e14, reverted)
+   A 6-bit saturating count of tap cycles since the last reference edge
+   replaced the history and mask, with the edges crossing as a toggle and
+   the limit read from a ref_clk register on two tap cycles in a row, which
+   left 21 flops on tap_clk. It gave the same flags as 35cb7f1 (table_loss
+   6.46 periods at tt, 6.51 at ss_hot and 5.41 at ff_cold, reference_loss
+   4.25 at tt, 32 cases passing, no false flag, 13.72 CPU minutes). The
+   flow's run ended at detail routing on an outside SIGTERM. Its global
+   route reports still read 12.4 mW slow and 21.1 mW fast, 95 % of it
+   combinational, with 0.27 mW sequential and 0.34 mW clock at slow, so the
+   history and mask flops were not the cause of the rise from 2.6 to
+   3.8 mW. The likely cause is the default switching activity of the power
+   report, which scales with the clocks and rose with the 400 ps tap clock.
+   That run also missed setup by 157 ps at slow in the count's compare into
+   lor (tap to tap) and by 122 ps from the limit register into lor (the
+   400 ps crossing), so the change was reverted. Registering both compares
+   ahead of the flag would cut those paths.
+
 Run U
 ~~~~~
 
