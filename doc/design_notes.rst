@@ -995,11 +995,11 @@ Planted fault seen only in the reject case (2026-12-23)
    b2c544d, all in the reject case, and 9 on commit 1bce275, where the two
    ff_cold misses then standing failed the row without the fault too.
 
-Loss-of-reference flag late during the table (open, lor_table_state)
+Loss-of-reference flag late during the table (logic@35cb7f1)
    The table is counted at N = 16, so the watchdog's six div_clk cycles
-   exceed eight reference periods once the ring is below about 3.4 GHz
-   (design review X6). No logic bench case covers it yet. A watchdog on the
-   divider's second cell is under Review repairs.
+   exceeded eight reference periods once the ring was below about 3.4 GHz
+   (design review X6). The watchdog now runs on the divider's second cell,
+   under review repairs below.
 
 Open points of the logic
    The gear defaults and the lock count of 16 were chosen on plants without
@@ -1522,15 +1522,13 @@ settling) do not explain the gap, so the pump charge fit, made from
 break model_overshoot at tt (1.88 % in run T) and costs 117 CPU minutes a
 corner, so it was not landed.
 
-Watchdog on the divider's second cell (attempt, not landed)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Watchdog on the divider's second cell (logic@35cb7f1)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The watchdog was clocked from c2 (the ring over 4 at N = 16) with a quiet
-limit of about 2.75 reference periods at the tap's measured rate. The logic
-bench's new case (reference lost half way through band 0's count at code
-32) flagged after 5.79 periods at tt, 5.83 at ss_hot and 5.41 at ff_cold
-(logic@d96bb87, 12.21 CPU minutes), but the flow missed setup at the slow
-corner each time:
+The watchdog is clocked from c2 (the ring over 4 at N = 16, 4 to 7 ring
+cycles below) with a quiet limit of about 2.75 reference periods at the
+tap's rate measured on ref_clk, and a forecast of the new rate at each band
+load. The first attempts missed setup at the slow corner of the flow:
 
 ==========  ===========  ==================================================
 Commit      Setup, ns    Path
@@ -1538,10 +1536,48 @@ Commit      Setup, ns    Path
 42e6c23     -0.768       the window's product on the tap clock
 924a550     -0.591       a 45-bit reduction into lor
 4755db4     -0.0047      the gray synchroniser's output to lor
+35cb7f1     +0.0284      the mask load's enable into quiet_mask
 ==========  ===========  ==================================================
 
-The watchdog and the plant's tap model were taken back out (both stand in
-the history at 4755db4). Registering edge_seen, or one synchroniser stage
-less into the flag with one more count, is the next step. In that design a
-loss in the first 10 to 20 periods after reset is flagged late until the
-first rate is measured.
+In 35cb7f1 the synchronised count's compare is registered before the
+history and the flag, which makes the flag a tap cycle later, so the slow
+bound of the limit went from (W - 10)/2 to (W - 12)/2 and its floor below
+W = 14 from 2 to 1. The tap count's crossing to ref_clk is timed at the tap
+period again, since it is a Gray count, and the flag's output ports and
+rst_n into the tap's reset synchroniser take a divider period, in place of
+4755db4's divider period for every tap to ref_clk path and its false path
+on rst_n. The flow at both corners on the tree of 35cb7f1 (2026-12-24)
+gave 0 route violations, setup +0.0284 ns (slow) and +0.1904 ns (fast),
+hold +0.0624 and +0.0154 ns, 1645 um2, and 11.7 mW slow and 22.4 mW fast,
+against 2.6 to 3.8 mW for the div_clk watchdog, since 45 history and mask
+flops run at the tap (48.67 CPU minutes, 20.55 wall).
+
+The logic bench's table_loss case (reference lost half way through band
+0's count at code 32, the table's slowest state, where the fitted plant's
+tap runs 1.47 to 1.71 times fref) flagged after 6.46 periods
+at tt, 6.51 at ss_hot and 5.41 at ff_cold, against 5.79, 5.83 and 5.41 in
+d96bb87, and reference_loss after 4.25 at tt, with the bench's 32 cases
+passing and no false flag in any (13.25 CPU minutes). Until the first
+window or forecast after reset reaches the tap side the mask is full (45
+taps), so a loss in the first periods after reset is flagged later. The
+unit bench's loss 14 periods after reset is flagged within 8. The model
+bench at tt on 35cb7f1, with the tap port, gave lor_flag 4.25 periods and
+lor_hold 0.0317 % (19.78 CPU minutes).
+
+Quiet count on the tap (logic@7fb8e14, reverted)
+   A 6-bit saturating count of tap cycles since the last reference edge
+   replaced the history and mask, with the edges crossing as a toggle and
+   the limit read from a ref_clk register on two tap cycles in a row, which
+   left 21 flops on tap_clk. It gave the same flags as 35cb7f1 (table_loss
+   6.46 periods at tt, 6.51 at ss_hot and 5.41 at ff_cold, reference_loss
+   4.25 at tt, 32 cases passing, no false flag, 13.72 CPU minutes). The
+   flow's run was stopped at detail routing by a kill of every sign-off run. Its global
+   route reports still read 12.4 mW slow and 21.1 mW fast, 95 % of it
+   combinational, with 0.27 mW sequential and 0.34 mW clock at slow, so the
+   history and mask flops were not the cause of the rise from 2.6 to
+   3.8 mW. The likely cause is the default switching activity of the power
+   report, which scales with the clocks and rose with the 400 ps tap clock.
+   That run also missed setup by 157 ps at slow in the count's compare into
+   lor (tap to tap) and by 122 ps from the limit register into lor (the
+   400 ps crossing), so the change was reverted. Registering both compares
+   ahead of the flag would cut those paths.
