@@ -48,9 +48,9 @@ WINDOW_CYCLES = MIN_CYCLES
 # runs to its ceiling and fails on too few edges
 FLOOR_HZ = 0.4e9
 KICK_END = 90e-12
-# the operating point by ngspice's own sequence, gmin stepping and then source
-# stepping in the same analysis; source stepping alone failed at ss_cold on
-# xbias.nb after over two CPU minutes, where gmin stepping solves in 12 s
+# the operating point by source stepping with a 1 Gohm shunt on every node;
+# with 10 Gohm, ss_cold decks took up to 81 s or failed on xbias.nb, and
+# gmin stepping took 9 to 13 s a deck there
 
 SEED_STEP_DEG = 60.0
 SEED_SWING_V = 0.15
@@ -366,10 +366,10 @@ def deck(band, code, header, netlist, vco, kit_inverter, seeded=False, step=2e-1
         lines += ["* start-up kick in place of noise", "Ikick 0 outp pwl(0 0 50p 0 60p 20u 80p 20u 90p 0)"]
     lines += [
         "",
-        ".option rshunt=1e10",
+        ".option rshunt=1e9",
         f".option chgtol={CHARGE_TOLERANCE:g}",
         f".tran {step:.4g} {ceiling(seeded):.4g} 0 {step:.4g}",
-        ".options method=trap autostop",
+        ".options method=trap autostop gminsteps=0",
         "* the run ends at the window's last edge",
         f".meas tran last_edge when v(out)={vdd / 2:.4f} rise={window_edges(seeded)[1]}",
         ".control",

@@ -388,9 +388,10 @@ def test_deck_sets_its_step_and_stops_at_the_last_edge():
 
 # operating point and tolerances
 
-def test_deck_keeps_gmin_stepping():
-    assert "gminsteps" not in ring.deck(9, 96, "h.sp", "n.sp", "vco.sp", False)
-    assert "gminsteps" not in ring.deck(9, 96, "h.sp", "n.sp", "vco.sp", False, seeded=True)
+def test_deck_by_source_stepping_on_a_shunt():
+    for seeded in (False, True):
+        text = ring.deck(9, 96, "h.sp", "n.sp", "vco.sp", False, seeded=seeded)
+        assert "gminsteps=0" in text and ".option rshunt=1e9\n" in text
 
 
 @pytest.mark.parametrize("seeded", [False, True])
