@@ -1,31 +1,30 @@
 Design notes
 ============
 
-Each note records one failure met while building a block or its bench, with
-its cause and its fix. A note that is still open says so, and its row stands
-in the pending list. Runs named by a letter are clean-clone runs of
-``.ci/run``, recorded under Run records with the bench runs that the README
-cites. Times are UTC. Most runs shared the machine with other benches, so
-their CPU minutes read high, and a run without a letter is named by its date
-and start time.
+Each note records one failure met while building a block or its bench, with its
+cause and its fix. An open note says so, and its row stands in the pending
+list. Runs named by a letter are clean-clone runs of ``.ci/run``, recorded
+under Run records with the bench runs that the README cites. Other runs are
+named by date and start time (UTC), and most shared the machine, so their CPU
+minutes read high.
 
 Ring oscillator
 ---------------
 
 Each of the nine stages is an NMOS pair (nfin 48) over a tail mirrored from
 vbn, with diode-connected PMOS loads switched with the tail slices and a
-vc-controlled latch (slvt PMOS, nfin 4, l 40n) whose clamp follows vc, so
-the frequency rises as vc falls. The skewed inputs come from two stages
-back, in normal polarity when fast = 1 and swapped when slow = 1.
+vc-controlled latch (slvt PMOS, nfin 4, l 40n) whose clamp follows vc, so the
+frequency rises as vc falls. The skewed inputs come from two stages back, in
+normal polarity when fast = 1 and swapped when slow = 1.
 
 First ring
 ~~~~~~~~~~
 
 Ring far too fast (vco_quick at tt, first cut)
-   With minimum-length devices the stage acted as a rail-to-rail latch whose
-   vc clamp moved the PMOS gate one for one (7.7 to 19.6 GHz, about
-   40 GHz/V). The pair and loads went to l = 40n and the latch was split into
-   a small vc-controlled half and a fixed half.
+   With minimum-length devices the stage acted as a rail-to-rail latch whose vc
+   clamp moved the PMOS gate one for one (7.7 to 19.6 GHz, about 40 GHz/V). The
+   pair and loads went to l = 40n and the latch was split into a small
+   vc-controlled half and a fixed half.
 
 Slow group stopped at high vc (first cut)
    The swapped skewed pull-ups fought the pair while the latch was at full
@@ -34,14 +33,14 @@ Slow group stopped at high vc (first cut)
 
 Gap between fast trim 0 and 1 (runs A and B)
    Frequency is concave in tail current when the PMOS pull-up sets the rise
-   time, so the first trim overlapped by -6.2 %. A 3-fin trim unit gave
-   +3.05 % at tt (3.50 % in run B) until the second ring (design review T1).
+   time, so the first trim overlapped by -6.2 %. A 3-fin trim unit gave +3.05 %
+   at tt (3.50 % in run B) until the second ring (design review T1).
 
 Slow start of the fast trim 0 band at ff_cold (run B)
-   Started from rest at code 127, the band's stage phase wandered from 10.7
-   to 27 degrees and its frequency crept from 3.32 to 3.60 GHz, one mode
-   error. The second ring starts every band from rest and from a 60-degree
-   seed (0 mode errors in run T where the ring bench ran).
+   Started from rest at code 127, the band's stage phase wandered from 10.7 to
+   27 degrees and its frequency crept from 3.32 to 3.60 GHz, one mode error.
+   The second ring starts every band from rest and from a 60-degree seed (0
+   mode errors in run T where the ring bench ran).
 
 Second ring
 ~~~~~~~~~~~
@@ -53,97 +52,84 @@ Triode PMOS loads did not track the tail (build/dev, 2026-12-22)
    replaced them.
 
 Latch control without effect
-   A mirror limiting the latch's source current left band 0 at 1.699 to
-   1.710 GHz over the codes at tt, since the latch's high side draws current
-   only in transitions, so the latch is clamped on its gates. Without a
-   bleed those gates were pumped near vc through the gate-drain capacitance
-   (no change from code 0 to 32), so a 200 kOhm bleed to ground makes the
-   clamp follow vc.
+   A mirror limiting the latch's source current left band 0 at 1.699 to 1.710
+   GHz over the codes at tt, since the latch's high side draws current only in
+   transitions, so the latch is clamped on its gates. Without a bleed those
+   gates were pumped near vc through the gate-drain capacitance (no change from
+   code 0 to 32), so a 200 kOhm bleed to ground makes the clamp follow vc.
 
 Band 15 stopped at code 0 (tt and ff_cold)
-   With a 32-fin pair the loop gain fell under one and the ring settled to a
-   DC state (outputs at 0.41 V, tail at 0.09 V). A 48-fin pair and slvt
-   control devices restarted it.
+   With a 32-fin pair the loop gain fell under one and the ring settled to a DC
+   state (outputs at 0.41 V, tail at 0.09 V). A 48-fin pair and slvt control
+   devices restarted it.
 
 Swing collapse at band 0, code 127, ff_cold
    With a 6-fin vc latch the swing fell to 0.11 V about a 0.68 V common mode
    and the buffer's inverter front end stuck high. The latch went to 4 fins
-   (0.21 V swing) and the buffer got a pair front end, since the ring's
-   common mode moves between about 0.45 and 0.65 V.
+   (0.21 V swing) and the buffer got a pair front end, since the ring's common
+   mode moves between about 0.45 and 0.65 V.
 
 Windows of the fast group (ring bench runs 1 and 2, tt, 2026-12-22)
    The fast group's spans of 0.35 to 0.45 GHz did not reach across steps of
-   about 0.21 GHz, so run 1 gave a window margin of -10.5 % at the band 9 to
-   10 handover. After scratch decks E1 to E6 (build/dev), run 2 (commit
-   c65ef46, latches with 1 kOhm and 7 fF source resistors and a group slice
-   of 14) gave 16.4 %, and the group slice went to 13 tail fins and 20 load
-   fins (commit a488b0a).
+   about 0.21 GHz, so run 1 gave a window margin of -10.5 % at the band 9 to 10
+   handover. After scratch decks E1 to E6 (build/dev), run 2 (commit c65ef46,
+   latches with 1 kOhm and 7 fF source resistors and a group slice of 14) gave
+   16.4 %, and the group slice went to 13 tail fins and 20 load fins (commit
+   a488b0a).
 
 vc span halves at ss_hot (open, ring bench run 3 and run T)
-   The clamp level, vc less the slvt threshold, moves the latch less at
-   125 C, so the vc span at ss_hot is about half of tt's (band 0: 0.44
-   against 0.91 GHz), and the band 9 to 10 handover kept a margin of 0.85 %
-   in run 3 (commit a488b0a) and 0.73 % in run T. A corner-steady span is
-   not built.
+   The clamp level, vc less the slvt threshold, moves the latch less at 125 C,
+   so the vc span at ss_hot is about half of tt's (band 0: 0.44 against 0.91
+   GHz), and the band 9 to 10 handover kept a margin of 0.85 % in run 3 (commit
+   a488b0a) and 0.73 % in run T. A corner-steady span is not built.
 
 Kvco is not flat (open, ring_kvco_flat)
    The vc latch acts partly as a conductance beside the diode loads, whose
    capacitance grows with the band, so the span falls from about 1.4 GHz at
-   band 0 to 0.4 to 0.9 GHz at band 15, and the spread is 33.57 % at tt,
-   26.28 % at ss_hot and 57.90 % at ff_cold against the plan's 20 %. The
-   per-band pump gain carries the difference.
+   band 0 to 0.4 to 0.9 GHz at band 15, and the spread is 33.57 % at tt, 26.28
+   % at ss_hot and 57.90 % at ff_cold against the plan's 20 %. The per-band
+   pump gain carries the difference.
 
 Ring slower cold than hot (open, ring_calibration)
-   The tails mirror a beta multiplier whose current rises with temperature,
-   so ss at -40 C is the ring's slow corner (band 15 at 3.07 GHz at code 96,
-   pump bench, 2026-12-22). Run T gives band 15 at 3.246 GHz at code 127 at
-   ss_cold and band 0 at 2.209 GHz at code 0 at ff_hot. The calibrated ring
-   of design review V1 and W2 is not built.
+   The tails mirror a beta multiplier whose current rises with temperature, so
+   ss at -40 C is the ring's slow corner (band 15 at 3.07 GHz at code 96, pump
+   bench, 2026-12-22). Run T gives band 15 at 3.246 GHz at code 127 at ss_cold
+   and band 0 at 2.209 GHz at code 0 at ff_hot. The calibrated ring of design
+   review V1 and W2 is not built.
 
 Windows counted in output edges (run Q)
-   In run Q the 3 ns window held two rising edges at 0.82 and 0.90 GHz (band
-   0 code 0 at ss with -40 C and at ff_cold with the passives 15 % high), so
-   the bench stopped before judging a row (design review V7). Every ring run
-   now ends at the last edge of its window (``autostop``), the fourth to the
+   In run Q the 3 ns window held two rising edges at 0.82 and 0.90 GHz (band 0
+   code 0 at ss with -40 C and at ff_cold with the passives 15 % high), so the
+   bench stopped before judging a row (design review V7). Every ring run now
+   ends at the last edge of its window (``autostop``), the fourth to the
    seventh buffer output edge from rest and the sixth to the ninth from the
    seed, and a ring slower than 0.4 GHz fails on too few edges.
 
 Steps past the buffer's edges (open, cpu_budget)
    The buffer's dummy output inverter (nfin 4) drives only its 0.15 fF wire
-   load, the fastest node of the deck, and at a step well above its time
-   constant a Newton iterate there goes nan and the deck stops with
-   "Timestep too small" on the first node of the matrix (see CI and tools).
-   The step cap this forces keeps the ring bench over its 20-minute budget
-   (22.4 to 38.6 CPU minutes a corner in run T), although each code runs
-   only 10 ns from its own operating point. Copies of tt's band 11, code 64
-   deck (2026-12-24):
+   load, the deck's fastest node, and at a step well above its time constant a
+   Newton iterate there goes nan and the deck stops with "Timestep too small"
+   on the matrix's first node (see CI and tools). The step cap this forces
+   keeps the ring bench over its 20-minute budget (22.4 to 38.6 CPU minutes a
+   corner in run T), although each code runs 10 ns from its own operating
+   point. Copies of tt's band 11, code 64 deck (2026-12-24).
 
-   ==============================================  ===========================
-   copy of the deck, tt, band 11, code 64          result
-   ==============================================  ===========================
-   5 ps as built                                   stopped at 182.5 ps
-   bias cell after the buffer, or as sources       stopped at 182.5 ps (vc)
-   buffer, divider cell and gate taken out         ran to 5 ns
-   buffer kept with 1 fF on out, no divider, gate  stopped at 182.5 ps
-   1 fF on the buffer's bp and bn                  stopped at 2.45 ns
-   buffer's dummy output inverter taken out        ran to 5 ns
-   0.3 fF or 1 fF on the dummy output ``dum``      ran to 5 ns
-   3.3 ps, 4 ps as built                           stopped at 184 ps, 3.44 ns
-   3 ps as built                                   ran to 5 ns
-   ==============================================  ===========================
-
-   A copy with 1 fF on ``dum`` and a 5 ps ceiling ran all 96 tt decks in
-   10.38 CPU minutes against 16.69, but stopped at ss_cold and ff_hot, and
-   the bench so built (commit 73b22c9, reverted in f5ab4ad) stopped at band 0
-   code 96 on ``xbias.nb`` (2026-12-24 03:35). On 2026-12-23 a 4 ps step
-   with reltol 2e-3 stopped 50 of the 96 tt decks, and a 6 ps step,
-   ``bypass=1`` and KLU did not help.
-
-   With chgtol 1e-16 and 1 fF x cscale on ``dum`` (ring@f748d95) the decks
-   still stopped at 50 steps a cycle with no cap (tt band 0 code 0 at 15 ps,
-   band 8 code 64 at 10 ps, ff_hot band 3 code 127 at 5 ps, each at a buffer
-   edge), so the ring bench's step, 50 a cycle capped at 2 ps in run T, is
-   now capped at 3 ps:
+   At 5 ps as built it stopped at 182.5 ps, also with the bias cell after the
+   buffer or as sources (on vc) and with the buffer kept with 1 fF on out and
+   no divider or gate, and at 2.45 ns with 1 fF on the buffer's bp and bn. It
+   ran to 5 ns with the buffer, divider cell and gate taken out, with the
+   buffer's dummy output inverter taken out, and with 0.3 fF or 1 fF on the
+   dummy output ``dum``. As built it stopped at 184 ps at 3.3 ps and at 3.44 ns
+   at 4 ps, and ran to 5 ns at 3 ps. With 1 fF on ``dum`` and a 5 ps ceiling
+   all 96 tt decks ran in 10.38 CPU minutes against 16.69, but ss_cold and
+   ff_hot stopped, and the bench so built (commit 73b22c9, reverted in f5ab4ad)
+   stopped at band 0 code 96 on ``xbias.nb`` (2026-12-24 03:35). On 2026-12-23
+   a 4 ps step with reltol 2e-3 stopped 50 of the 96 tt decks, and a 6 ps step,
+   ``bypass=1`` and KLU did not help. With chgtol 1e-16 and 1 fF x cscale on
+   ``dum`` (ring@f748d95) decks at 50 steps a cycle with no cap still stopped
+   at a buffer edge (tt band 0 code 0 at 15 ps, band 8 code 64 at 10 ps, ff_hot
+   band 3 code 127 at 5 ps), so the ring bench's cap of 2 ps in run T is now 3
+   ps:
 
    =========  ======  ======  =======  ========  ======  ======
    Run        f_low   f_high  overlap  window    tail V  CPU
@@ -154,88 +140,81 @@ Steps past the buffer's edges (open, cpu_budget)
    ss_cold*   0.8164  3.2361  17.992   -1085.71  0.1761  27.78
    =========  ======  ======  =======  ========  ======  ======
 
-   Rows marked * ran at a 5 ps cap. At tt the 3 ps step moves f_high by
-   -9.7 MHz against run T's 2 ps (about 1.6 codes of band 15).
-
-   The model bench's ring runs met the same edges (2026-12-22): at 3 ps with
-   one retry at 2 ps, 11 stopped at tt and 18 at ff_cold, which signoff reads
-   as failed runs. A copy of ``ring_band11_32_96`` at ff_cold stopped at the
-   buffer's first edge at 3 ps whatever the tolerances, solver, xmu or shunt,
-   and at 2.5 to 2.8 ps and under gear at 3 ps, and ran at 2.2 ps or less
-   and under gear at 2.0 ps or less. ``ring_band8_32_96`` at tt stopped at 5
-   and 8 ps, even with chgtol 1e-16, and ran at 3 ps or less, or at 5 ps with
-   2 fF on ``dum``. The model bench's ring runs take 160 steps in a cycle of
-   4.0 GHz (1.5625 ps), and the sensitivity run 200 steps a cycle of its own
-   frequency.
-
-Operating point by one method (open, ring_op_rerun)
-   Source stepping (``gminsteps=0``) took 341 Newton iterations against 2611
-   by gmin stepping on one ss_hot deck, but found no operating point at
-   ff_cold (band 0, code 0), at ss_cold band 0 (every code) and in 38 of 80
-   rest decks at ff_hot, each of which converges with div23_cell taken out
-   (see Divider). The bench then runs the deck again with gmin stepping and
-   keeps it for the rest of that process (ss_cold, ff_hot and ff_cold in run
-   T) until the cell has static paths.
+   Rows marked * ran at a 5 ps cap. At tt the 3 ps step moves f_high by -9.7
+   MHz against run T's 2 ps (about 1.6 codes of band 15). The model bench's
+   ring runs met the same edges (2026-12-22). At 3 ps with one retry at 2 ps,
+   11 stopped at tt and 18 at ff_cold, which signoff reads as failed runs. A
+   copy of ``ring_band11_32_96`` at ff_cold stopped at the buffer's first edge
+   at 3 ps whatever the tolerances, solver, xmu or shunt, and at 2.5 to 2.8 ps
+   and under gear at 3 ps, and ran at 2.2 ps or less (gear 2.0 ps).
+   ``ring_band8_32_96`` at tt stopped at 5 and 8 ps, even with chgtol 1e-16,
+   and ran at 3 ps or less, or at 5 ps with 2 fF on ``dum``. The model bench's
+   ring runs take 160 steps a 4.0 GHz cycle (1.5625 ps), and the sensitivity
+   run 200 a cycle of its own frequency.
 
 Bias
 ----
 
 The bias cell is a beta multiplier whose vref passes ``Rf`` = 2 MOhm onto
-``Cref`` = 2 pF and whose vbn passes ``Rfn`` = 400 kOhm onto ``Cbn`` =
-10 pF. A power-on bypass shorts the filter resistors until por crosses half
-the supply, about 1.3 us at tt.
+``Cref`` = 2 pF and whose vbn passes ``Rfn`` = 400 kOhm onto ``Cbn`` = 10 pF. A
+power-on bypass shorts the filter resistors until por crosses half the supply,
+about 1.3 us at tt.
 
 Bias noise on vc and vbn (model bench at ss_hot, 2026-12-22)
-   The DAC's unit currents are vref over resistors, so vref's noise reached
-   vc unfiltered and the bias share of the jitter was 19.9 ps (15:12). vref
-   became the replica node through Rf onto Cref (a 40 kHz corner at tt, no
-   DC drop), and the share on vc fell to 1.83 ps (21:35, commit 1c26dd1).
-   vbn's noise, turned into frequency at -7.73 GHz/V, then gave 16.56 ps,
-   and 12.4 ps at tt behind 2 MOhm and 2 pF (21:57), since below the
-   crossover the filter's share is kT/C whatever R is. Cbn went to 10 pF
-   with Rfn 400 kOhm, which gave 2.56 ps on vbn at ss_hot (22:14).
+   The DAC's unit currents are vref over resistors, so vref's noise reached vc
+   unfiltered and the bias share of the jitter was 19.9 ps (15:12). vref became
+   the replica node through Rf onto Cref (a 40 kHz corner at tt, no DC drop),
+   and the share on vc fell to 1.83 ps (21:35, commit 1c26dd1). vbn's noise,
+   turned into frequency at -7.73 GHz/V, then gave 16.56 ps, and 12.4 ps at tt
+   behind 2 MOhm and 2 pF (21:57), since below the crossover the filter's share
+   is kT/C whatever R is. Cbn went to 10 pF with Rfn 400 kOhm, which gave 2.56
+   ps on vbn at ss_hot (22:14).
 
 Filtered vref started low (bias bench, 2026-12-22)
-   The replica's 1 uA charges Cref through Rf, so the start from zero gave
-   vref 0.273 V against 0.380 V at tt. A power-on bypass (``Rpor`` 1.9 MOhm
-   charging ``Cpor`` 1 pF, an inverter driving ``Mor``) shorts Rf until por
-   crosses half the supply, at nfin 8 since nfin 2 could not pass the
-   replica's start-up surge (vref 0.365 V at tt). Its crossing current shows
-   in the bias bench's power (39.7 against 38.3 uW at tt).
+   The replica's 1 uA charges Cref through Rf, so the start from zero gave vref
+   0.273 V against 0.380 V at tt. A power-on bypass (``Rpor`` 1.9 MOhm charging
+   ``Cpor`` 1 pF, an inverter driving ``Mor``) shorts Rf until por crosses half
+   the supply, at nfin 8 since nfin 2 could not pass the replica's start-up
+   surge (vref 0.365 V at tt). Its crossing current shows in the bias bench's
+   power (39.7 against 38.3 uW at tt).
 
 Bias sets the jitter (open, run T)
-   At tt the bias on vbn gives 8.51 ps of the 9.55 ps estimate and the
-   ring's own device noise 4.31 ps (run T). The fix of design review X1 is
-   not built.
+   At tt the bias on vbn gives 8.51 ps of the 9.55 ps estimate and the ring's
+   own device noise 4.31 ps (run T). The fix of design review X1 is not built.
 
 Bias hint at ff_cold (first ring and run D)
-   The first ring's decks stopped with "timestep too small" on vbn at
-   ff_cold (at code 127 with every node nan), so the benches set ``.nodeset
-   v(vbn)=0.35`` and the ring decks carry a 10 GOhm shunt on every node
-   (band 0's top at tt moved by 0.012 %). Behind the 400 kOhm filter the
-   multiplier's node is ``nb``, and in run D the ring, DAC, pump and loop
-   benches found no operating point at ff_cold ("trouble with node
-   xbias.nb"), while in the DAC's operating points the off bypass of the vbn
-   filter left a singular node at -40 C. The hint names ``v(xbias.nb)`` as
-   well, and the DAC decks carry a 10 GOhm shunt.
+   The first ring's decks stopped with "timestep too small" on vbn at ff_cold
+   (code 127, every node nan), so the benches set ``.nodeset v(vbn)=0.35`` and
+   the ring decks carry a 10 GOhm shunt on every node (band 0's top at tt moved
+   by 0.012 %). Behind the 400 kOhm filter the multiplier's node is ``nb``, and
+   in run D the ring, DAC, pump and loop benches found no operating point at
+   ff_cold ("trouble with node xbias.nb"), while the vbn filter's off bypass
+   left a singular node at -40 C in the DAC's operating points. The hint names
+   ``v(xbias.nb)`` as well, and the DAC decks carry a 10 GOhm shunt. In the
+   model bench ``pump_currents`` at ff_cold (2026-12-23 03:30) ended in
+   "Transient op failed" on ``xbias.nb`` and the DAC curve deck at ss_cold
+   (2026-12-24) met a singular matrix on ``xbias.mob``, so its pump currents,
+   DAC and PFD decks carry ``rshunt=1e10`` (currents moved under 0.1 %). At
+   ss_cold a nan iterate of the plain Newton start then seeded every later
+   homotopy, so the ring, sensitivity and PFD decks set ``noopiter`` (band 4
+   the same to 1e-9 either way).
 
 bias_iu_rl at ff_hot (open, run T)
    Iu*R_L is 7.507 mV at ff_hot against the 7.5 mV ceiling and 6.253 mV at
    ss_cold, 0.05 mV above the floor, since the reference is half the supply
-   over Rr (5 % each way from the supply alone) and the passives sit at 0.85
-   at ff_hot. The miss leaves the planted bias fault nothing to catch. The
-   tail reference trim with its shaped temperature coefficient is not built.
+   over Rr (5 % each way from the supply alone) and the passives sit at 0.85 at
+   ff_hot. The miss leaves the planted bias fault nothing to catch. The tail
+   reference trim with its shaped temperature coefficient is not built.
 
 Bias cell at the crossings (2026-12-22)
-   Iu*R_L was 6.253 mV at ss with -40 C, 6.744 mV at ff with 0.665 V and
-   125 C, 6.625 mV at ss_hot with rscale 0.85 and 7.081 mV at ff_cold with
-   rscale 1.15. signoff refuses cscale on the bias deck, which never names
-   it, so the filter capacitors were not moved at the passive crossings.
+   Iu*R_L was 6.253 mV at ss with -40 C, 6.744 mV at ff with 0.665 V and 125 C,
+   6.625 mV at ss_hot with rscale 0.85 and 7.081 mV at ff_cold with rscale
+   1.15. signoff refuses cscale on the bias deck, which never names it, so the
+   filter capacitors were not moved at the passive crossings.
 
 Bias deck measures in a control section
    The deck's ``.meas ... param`` lines fail in a control section
-   ("insertnumber: fails"), so the deck measures with control-section
-   commands.
+   ("insertnumber: fails"), so the deck measures with control-section commands.
 
 Divider
 -------
@@ -247,101 +226,82 @@ Dynamic nodes without a static path (open, divider_keepers)
    The TSPC cells' dynamic nodes have no DC solution, so the model bench's
    first divider deck stopped with "Transient op failed, timestep too small"
    (tt, 2026-12-22 16:06), and the divider decks start with ``uic`` or a
-   nodeset and skip the first output edge. In the ring decks the buffer
-   output sits low, and with the clock low the cell's ``a``, ``b``, ``fmz``,
-   ``fanz``, ``fbnz`` and ``fmnq`` are held by leakage alone at -40 C, so at
-   ff_cold the deck of band 2, code 127 finds no operating point by any
-   method (2026-12-24), and taking out the cell or clocking it from VDD lets
-   source stepping converge. A ``.nodeset`` of the clock-high state let every
-   ff_cold deck run (commit 696425e) but broke ss_cold (band 0) and, in the
-   gmin stepping decks alone (commit 64049ee), ff_hot band 15 code 32, so it
-   was taken out. At the failed point the a loop sits mid-rail (0.35 V at
-   tt). 100 MOhm to vss on a, b and fmz converged at ff_hot in scratch
-   copies, ss_cold needed one on every internal node, and ff_cold band 2
-   code 127 failed with both. The keepers tried are under Review repairs.
+   nodeset and skip the first output edge. In the ring decks the buffer output
+   sits low, and with the clock low ``a``, ``b``, ``fmz``, ``fanz``, ``fbnz``
+   and ``fmnq`` are held by leakage alone at -40 C, so the ff_cold deck of band
+   2, code 127 finds no operating point by any method (2026-12-24) unless the
+   cell is taken out or clocked from VDD. A ``.nodeset`` of the clock-high
+   state ran every ff_cold deck (commit 696425e) but broke ss_cold (band 0)
+   and, in the gmin stepping decks alone (commit 64049ee), ff_hot band 15 code
+   32, so it was taken out. In scratch copies 100 MOhm to vss on a, b and fmz
+   converged at ff_hot, ss_cold needed one on every internal node, and ff_cold
+   band 2 code 127 failed with both (the a loop sits at 0.35 V at tt). Source
+   stepping (``gminsteps=0``, 341 Newton iterations against 2611 by gmin
+   stepping on one ss_hot deck) found no operating point at ff_cold (band 0,
+   code 0), at ss_cold band 0 (every code) and in 38 of 80 rest decks at
+   ff_hot, each of which converges without the cell, so the ring bench reruns
+   such a deck with gmin stepping and keeps it for the rest of the process
+   (ss_cold, ff_hot and ff_cold in run T; open, ring_op_rerun). The keepers
+   tried are under Review repairs.
 
 Clock edge at ff_cold (first cut)
    The divider bench stopped with "timestep too small" in the kit inverter
-   driving its clock at ff_cold. The clock is driven through 1 kOhm with
-   20 ps edges.
+   driving its clock at ff_cold. The clock is driven through 1 kOhm with 20 ps
+   edges.
 
 Duty 4/N below N = 16 (divider bench at tt, 2026-12-22)
-   The last cell's output is high for four input periods, so the duty was
-   4/N (26.7 % at N = 15) and the duty rows failed below N = 10 (design
-   review R12). Below N = 16 kit-cell copies of the retimed pulse, delayed
-   by half, one and one and a half c1 periods and gated by n1 or n2, hold
-   the high phase for 4, 5, 6 + n0 and 7 + n0 input periods (44.4 % at
-   N = 9 and 53.8 % at N = 13 at worst). The output edge came 117.0 ps after
-   the input against 98.0 ps (tt, scratch deck) and power at N = 16 rose
-   from 16.8 to 28.7 uW. Run T meets both duty rows at five corners.
+   The last cell's output is high for four input periods, so the duty was 4/N
+   (26.7 % at N = 15) and the duty rows failed below N = 10 (design review
+   R12). Below N = 16 kit-cell copies of the retimed pulse, delayed by half,
+   one and one and a half c1 periods and gated by n1 or n2, hold the high phase
+   for 4, 5, 6 + n0 and 7 + n0 input periods (44.4 % at N = 9 and 53.8 % at N =
+   13 at worst). The output edge came 117.0 ps after the input against 98.0 ps
+   (tt, scratch deck) and power at N = 16 rose from 16.8 to 28.7 uW. Run T
+   meets both duty rows at five corners.
 
 One transient for every ratio (2026-12-24, commit 0433282)
-   The deck runs every ratio in one transient. At 50 steps a cycle (4.17 ps)
-   it stopped at ff_cold on clk at 3.593 ns, the step collapsing to about
-   5e-24 s, so it steps at 100 a cycle (2.08 ps, 11.3 to 12.1 CPU minutes a
-   corner). A hand deck at 50 a cycle with chgtol 1e-16 stopped on clk at tt
-   and ss_cold with the old and the keeper cell alike, so the uic start looks
-   like the cause. chgtol raised the CPU at ff_cold from 10.19 to 11.68
-   minutes with the same figures (divider@896f58d).
+   The deck runs every ratio in one transient. At 50 steps a cycle (4.17 ps) it
+   stopped at ff_cold on clk at 3.593 ns, the step collapsing to about 5e-24 s,
+   so it steps at 100 a cycle (2.08 ps, 11.3 to 12.1 CPU minutes a corner). A
+   hand deck at 50 a cycle with chgtol 1e-16 stopped on clk at tt and ss_cold
+   with the old and the keeper cell alike, so the uic start looks like the
+   cause. chgtol raised the CPU at ff_cold from 10.19 to 11.68 minutes with the
+   same figures (divider@896f58d).
 
-   ======================================================  ==============================
-   change at ff_cold, 4.17 ps (to 6 ns unless named)       result
-   ======================================================  ==============================
-   none                                                    stops at 3.593 ns, clk
-   itl4 = 100, reltol = 1e-4, trtol = 100                  stops at 3.593 ns, clk
-   abstol = 1e-10 with vntol = 1e-5, or gmin = 1e-10       stops at 3.593 ns, clk
-   clock source resistor at 1 mOhm                         stops at 4.030 ns, clk
-   5 fF on clk, or no wire capacitor on clk                stops at 1.093 or 2.380 ns, clk
-   Sparse in place of KLU                                  stops at 3.593 ns, clk
-   gear (whole deck, all corners)                          stops at tt (6.560 ns), ss_cold
-                                                           (3.668 ns) and ff_cold (36.44 ns)
-   chgtol = 1e-16 C (whole deck)                           stops at ff_cold at 78.93 ns
-   ======================================================  ==============================
+   At ff_cold and 4.17 ps (to 6 ns) it stopped on clk at 3.593 ns as built,
+   with itl4 = 100, reltol = 1e-4 and trtol = 100, with abstol = 1e-10 and
+   vntol = 1e-5 or gmin = 1e-10, and with Sparse in place of KLU, at 4.030 ns
+   with the clock source resistor at 1 mOhm, and at 1.093 or 2.380 ns with 5 fF
+   or no wire capacitor on clk. Gear on the whole deck stopped at tt (6.560
+   ns), ss_cold (3.668 ns) and ff_cold (36.44 ns), and chgtol = 1e-16 C on the
+   whole deck at ff_cold at 78.93 ns.
 
 Fourth cell's edge stops the loop's whole top (open, runs R and T)
-   In run R the loop bench's start run at ff_cold stopped with "timestep too
-   small" at 4.245 ns, and in run T the start run at ss_hot at 7.0 ns
-   (``vddl#branch`` named) and the early pair run at ff_cold, so the loop
-   rows have no figure there. Every stop lies 0.15 to 0.25 ns into a divider
-   cycle, where ``c4`` of the fourth div23 cell and the AO22 select rise from
-   0 to 0.44 V, and ngspice reports no failing iterate:
+   The loop bench's start run stopped with "timestep too small" at ff_cold in
+   run R (4.245 ns) and at ss_hot in run T (7.0 ns, ``vddl#branch`` named), as
+   did run T's early pair run at ff_cold, so the loop rows have no figure
+   there. Every stop lies 0.15 to 0.25 ns into a divider cycle, where ``c4`` of
+   the fourth div23 cell and the AO22 select rise from 0 to 0.44 V, and ngspice
+   reports no failing iterate.
 
-   ================================================  =====================
-   pair deck (2026-12-23, commit 91944ff)            result
-   ================================================  =====================
-   late, trap 2 ps, 62 ns (as built)                 stopped at 12.191 ns,
-                                                     "cause unrecorded",
-                                                     4.3 CPU min
-   early, trap 2 ps, 62 ns                           stopped at 12.191 ns
-   late, trap 1.686 ps, 62 ns                        stopped at 12.188 ns
-   late, gear 2 ps, 62 ns                            stopped at 16.243 ns
-   late, trap 2 ps, xmu 0.45, 14 ns                  stopped at 4.161 ns
-   late, trap 2 ps, rshunt 1e10 or 1e12, 17 ns       ran to 17 ns
-   late and early in the bench, rshunt 1e12, 62 ns   stopped at 12.191 ns
-   late, trap 2 ps, no shunt, 17 ns                  ran to 17 ns
-   early, trap 2 ps, rshunt 1e10, 62 ns              stopped at 20.203 ns
-   late, trap 2 ps, rshunt 1e10, 62 ns               stopped at 36.191 ns
-   ================================================  =====================
-
-   Gear also ran the ring 0.29 % slow (about 1.5 LSB), and a 1 pS shunt in
-   every run of the whole top (commit 85d352a) was taken out again, since
-   the bench still stopped at 12.191 ns. With the logic's top in the pair
-   the late run stops at 4.150 ns (2026-12-24, band 9, lock code 55.99),
-   while the lock code run with pins tied through 1 kOhm passes the edge.
-
-   ===============================================  ==========================
-   copy of the late run to 8 ns (2026-12-24)        result
-   ===============================================  ==========================
-   ``n4`` tied through 1 kOhm, not from the logic   stopped at 4.150 ns
-   no XSPICE device (every pin held at its preset   stopped at 4.150 ns, on
-   level through its kit inverters)                 ``xref1.n_m0_d``
-   as the last, reference held low                  ran to 8 ns
-   as the last, every pin through 1 kOhm            ran to 8 ns
-   ===============================================  ==========================
-
-   The stop needs neither the logic nor d_cosim. The fourth cell has p tied
-   low, so ``fbs0`` and ``fbs1`` float for good (design review X4). A keeper
-   or a plain divide-by-two cell in the fourth place is not built.
+   Pair decks to 62 ns (2026-12-23, commit 91944ff) stopped at 12.191 ns late
+   at trap 2 ps as built ("cause unrecorded", 4.3 CPU min), early at trap 2 ps,
+   and late and early in the bench with rshunt 1e12, at 12.188 ns late at trap
+   1.686 ps, at 16.243 ns late under gear at 2 ps, and at 20.203 ns early and
+   36.191 ns late at trap 2 ps with rshunt 1e10. Late at trap 2 ps, a 14 ns run
+   with xmu 0.45 stopped at 4.161 ns, and 17 ns runs with rshunt 1e10, 1e12 or
+   no shunt ran to 17 ns. Gear also ran the ring 0.29 % slow (about 1.5 LSB),
+   and a 1 pS shunt in every run of the whole top (commit 85d352a) still
+   stopped at 12.191 ns and was taken out. With the logic's top in the pair the
+   late run stops at 4.150 ns (2026-12-24, band 9, lock code 55.99), while the
+   lock code run with pins tied through 1 kOhm passes the edge. Copies of the
+   late run to 8 ns (2026-12-24) stopped at 4.150 ns with ``n4`` tied through 1
+   kOhm rather than from the logic, and also with no XSPICE device (every pin
+   held at its preset level through its kit inverters, on ``xref1.n_m0_d``).
+   With the reference also held low, or every pin through 1 kOhm, they ran to 8
+   ns. The stop needs neither the logic nor d_cosim. The fourth cell has p tied
+   low, so ``fbs0`` and ``fbs1`` float for good (design review X4). A keeper or
+   a plain divide-by-two cell there is not built.
 
 PFD, sampling flop and clock gate
 ---------------------------------
@@ -351,67 +311,72 @@ outlast the pump's DN turn-on.
 
 Sampling flop edge and offset (bbpd bench at tt, first cut)
    Five inverters on the capture clock made the flop sample on the inverted
-   reference, so the count is even. The capture then came about 47 ps after
-   the reference edge, before the nfin-1 master had settled (-4.5 ps of
-   offset), and two l = 40n delay stages and an nfin-2 master with a matched
-   dummy brought it to -0.5 ps.
+   reference, so the count is even. The capture then came about 47 ps after the
+   reference edge, before the nfin-1 master had settled (-4.5 ps of offset),
+   and two l = 40n delay stages and an nfin-2 master with a matched dummy
+   brought it to -0.5 ps.
 
 PFD reset pulse against the pump's turn-on (pfd bench, 2026-12-22)
    With the pump and the acquisition flop as its load the pulse was 40.5 ps
-   against a DN turn-on of 50.0 ps (-9.5 ps). Two nfin-1 inverters in the
-   reset path gave 52.8 ps (+2.8 ps) at l = 20n and 60.9 ps at tt with
-   l = 40n. In run T the margin is thinnest at ff_hot (2.232 ps) and ff_cold
-   (2.468 ps).
+   against a DN turn-on of 50.0 ps (-9.5 ps). Two nfin-1 inverters in the reset
+   path gave 52.8 ps (+2.8 ps) at l = 20n and 60.9 ps at tt with l = 40n. In
+   run T the margin is thinnest at ff_hot (2.232 ps) and ff_cold (2.468 ps).
 
 Turn-on runs paired the wrong edges (pfd bench, 2026-12-22)
-   A run started with UP high at a skew of -150 ps paired each fb edge with
-   the previous reference edge (DN turn-on 37.9 ps). The other input now
-   gets one edge at 0.5 ns and is then held.
+   A run started with UP high at a skew of -150 ps paired each fb edge with the
+   previous reference edge (DN turn-on 37.9 ps). The other input now gets one
+   edge at 0.5 ns and is then held.
 
 pfd deck on the pump's old ports (run C)
-   The pfd bench failed at every corner, since its deck still used the
-   pump's port list without the gain bits. The deck ties the gain code to 4,
-   and then gave a margin of 10.3 ps at tt and 22.5 ps at ss_hot.
+   The pfd bench failed at every corner, since its deck still used the pump's
+   port list without the gain bits. The deck ties the gain code to 4, and then
+   gave a margin of 10.3 ps at tt and 22.5 ps at ss_hot. The pump bench's cell
+   list likewise lacked div23_cell and clock_gate, which the ring's lock band
+   runs had gained ("unknown subckt"), and both are listed.
 
 Operating points of the PFD, flop and gate at -40 C (2026-12-22)
    The flop's slave latch is bistable while its clock is low, and the gate's
-   stack nodes float between off devices with clk high and en low, so the
-   PFD, flop and gate have no DC solution at ff_cold and their benches start
-   from ``uic``, a nodeset or initial conditions. With the pump's gain ports
-   in its load the pfd bench found no operating point at ff_cold under a
-   1 TOhm shunt, and under 10 GOhm gmin stepping landed with up high, so the
-   bench holds up and dn low by ``.ic``, starts the flop with its output high
-   and uses 10 GOhm (about 70 pA at 0.7 V). The bbpd bench at ss with -40 C
-   also uses 10 GOhm, and the model bench's flop deck (ff_cold, 2026-12-22
-   22:27) starts from zero at every corner.
+   stack nodes float between off devices with clk high and en low, so the PFD,
+   flop and gate have no DC solution at ff_cold and their benches start from
+   ``uic``, a nodeset or initial conditions. With the pump's gain ports in its
+   load the pfd bench found no operating point at ff_cold under a 1 TOhm shunt,
+   and under 10 GOhm gmin stepping landed with up high, so the bench holds up
+   and dn low by ``.ic``, starts the flop with its output high and uses 10 GOhm
+   (about 70 pA at 0.7 V). The bbpd bench at ss with -40 C also uses 10 GOhm,
+   and the model bench's flop deck (ff_cold, 2026-12-22 22:27) starts from zero
+   at every corner. The pump bench's spur decks (2026-12-22), with ref and fb
+   low and the PFD's TSPC nodes held by keepers alone, found no operating point
+   at some seeds (seed 3 at tt, seeds 4 and 5 at ff_cold with the passives at
+   1.15, seed 1 at ss with -40 C). They solve with kit inverters holding UP and
+   DN low in place of the PFD and start from ``.ic`` on every node, since under
+   ``uic`` the inner nodes pulled vc 6 mV down.
 
 bbpd deck at the passive crossings (2026-12-22)
-   The passive crossings stopped before any simulation ("the deck of bench
-   bbpd never uses {rscale}"), so the three pulse sources reach their kit
-   inverters through 1 kOhm scaled by rscale. The offset moved from -0.51 to
-   -0.06 ps at tt, within half of the sweep's 1 ps step.
+   The passive crossings stopped before any simulation ("the deck of bench bbpd
+   never uses {rscale}"), so the three pulse sources reach their kit inverters
+   through 1 kOhm scaled by rscale. The offset moved from -0.51 to -0.06 ps at
+   tt, within half of the sweep's 1 ps step.
 
 Dead-zone figure moves with the step (pfd deck at tt, 2026-12-24)
-   pump_gain_1ps_pct compares charges 2 ps apart, so the step's noise shows
-   in it: 100.73 % at 0.5 ps, 99.16 % at 1 ps, 86.74 % at 2 ps and 135.56 %
-   at 4 ps (83.70 % at 4 ps with chgtol at 1e-16 C, while 2 ps with it
-   stopped at 7.0 ns). The deck keeps its 1 ps step and uses KLU (same
-   figures at tt).
+   pump_gain_1ps_pct compares charges 2 ps apart, so the step's noise shows in
+   it: 100.73 % at 0.5 ps, 99.16 % at 1 ps, 86.74 % at 2 ps and 135.56 % at 4
+   ps (83.70 % at 4 ps with chgtol at 1e-16 C, while 2 ps with it stopped at
+   7.0 ns). The deck keeps its 1 ps step and uses KLU (same figures at tt).
 
 bbpd deck step (2026-12-24, commit 89ec3a9)
-   At 4 ps the bbpd deck stopped at ff_cold on refs (7.026 ns), and at 2 ps
-   at ss_cold (20.99 ns), also with gear, another xmu or 10 fF on the source
+   At 4 ps the bbpd deck stopped at ff_cold on refs (7.026 ns), and at 2 ps at
+   ss_cold (20.99 ns), also with gear, another xmu or 10 fF on the source
    nodes. With chgtol at 1e-16 C it ran at all five corners at 4 ps, within
    0.05 ps of the 1 ps runs' offset.
 
 Flop offset over mismatch seeds (bbpd bench, 2026-12-24, commit fdbc119)
    The offset read -0.05 to -0.105 ps in run T, the cell's symmetry alone
-   (design review X7). ``benches/bbpd.py`` now runs the flop's deck once
-   without mismatch and once for each of the DAC's five seeds, with every
-   transistor of the cell drawing delvtrand at sigma_vt/sqrt(nfin), and
-   reports the seed offset farthest from zero and the flip count farthest
-   from one. The offset and flips are computed in Python from the sweep's
-   printed skews and decisions. The corners ran one after another.
+   (design review X7). ``benches/bbpd.py`` now runs the flop's deck without
+   mismatch and for each of the DAC's five seeds, every transistor of the cell
+   drawing delvtrand at sigma_vt/sqrt(nfin), computes offset and flips in
+   Python from the sweep's printed skews and decisions, and reports the seed
+   offset farthest from zero and the flip count farthest from one. The corners
+   ran one after another:
 
    =======  =======  ======  ======  ======  ======  ======  ======  ===
    corner   nominal  seed 1  seed 2  seed 3  seed 4  seed 5  worst   CPU
@@ -423,64 +388,62 @@ Flop offset over mismatch seeds (bbpd bench, 2026-12-24, commit fdbc119)
    ff_hot   -0.055   -0.020  -0.005  -0.030  -0.075  -0.045  -0.075  3.0
    =======  =======  ======  ======  ======  ======  ======  ======  ===
 
-   Offsets are in ps and CPU in minutes. Every run flipped exactly once.
-   The sweep resolves the offset to its 1 ps step. Every seed's decision
-   lies between about -0.6 and +1.5 ps, in the nominal cell's interval or
-   the next one up. The skews are measured past
-   the source inverters and run from -12.65 to +11.35 ps at the ends, since
-   the reference source drives two inverters and each fb source one.
+   Offsets are in ps and CPU in minutes. Every run flipped exactly once, and
+   the sweep resolves the offset to its 1 ps step. Every seed's decision lies
+   between about -0.6 and +1.5 ps, in the nominal cell's interval or the next
+   one up. The skews, measured past the source inverters, run from -12.65 to
+   +11.35 ps at the ends, since the reference source drives two inverters and
+   each fb source one.
 
 Charge pump
 -----------
 
-The pump's current is Icp = N*Iu*g with g = (3 + k)/7 from the gain code k.
-Iu comes from 3 + k copies of the DAC's unit cell switched by the gain bits
-into a PMOS mirror (l = 320n) and a degenerated NMOS diode (vbg). A matching
-amplifier holds a replica branch at vc and moves the DN gates, and the pulse
-guard turns the pump off once exactly one of UP and DN has been high for its
-timer.
+The pump's current is Icp = N*Iu*g with g = (3 + k)/7 from the gain code k. Iu
+comes from 3 + k copies of the DAC's unit cell switched by the gain bits into a
+PMOS mirror (l = 320n) and a degenerated NMOS diode (vbg). A matching amplifier
+holds a replica branch at vc and moves the DN gates, and the pulse guard turns
+the pump off once exactly one of UP and DN has been high for its timer.
 
 DN current moved with vc (first cut)
    A plain PMOS source lost 22 % between 0.4 V and 0.1 V of drain-source
    voltage even at l = 160n, so a replica branch is held at vc by a matching
    amplifier on the DN gates. The first amplifier (resistor loads, a source
-   follower) held it 15 to 30 mV off vc (5 to 13 % mismatch), and a
-   symmetric one with mirror loads and a series RC on the DN gates replaced
-   it.
+   follower) held it 15 to 30 mV off vc (5 to 13 % mismatch), and a symmetric
+   one with mirror loads and a series RC on the DN gates replaced it.
 
 DN leakage at ss_hot (first cut)
    Unselected DN cells leaked through lvt select switches at 125 C, adding
    about 9 % at N = 8. The select switches are rvt.
 
 Idle currents sank charge at zero error (loop bench at tt, first loop)
-   The phase error went from +100 ps through zero to -330 ps, since the DN
-   idle current was dumped into a diode near 0.41 V and the large steering
-   node hd charged from there to vc on each pulse (0.9 fC a cycle at zero
-   error). Both idle currents go to vx, which gave 0.34 fC a cycle (into the
-   replica's node they raised DN to 177 uA).
+   The phase error went from +100 ps through zero to -330 ps, since the DN idle
+   current was dumped into a diode near 0.41 V and the large steering node hd
+   charged from there to vc on each pulse (0.9 fC a cycle at zero error). Both
+   idle currents go to vx, which gave 0.34 fC a cycle (into the replica's node
+   they raised DN to 177 uA).
 
 Weak vx follower (pump bench, first loop)
-   A one-unit tail (about 0.9 uA) could not absorb the idle current of the
-   side held off, so vx ran away from vc (5.44 % mismatch at N = 8 at
-   ss_hot). A 16-fin tail with a wider pair gave 3.90 % there.
+   A one-unit tail (about 0.9 uA) could not absorb the idle current of the side
+   held off, so vx ran away from vc (5.44 % mismatch at N = 8 at ss_hot). A
+   16-fin tail with a wider pair gave 3.90 % there.
 
 Pump gating nodes at ff_cold (loop start state, first loop)
-   With the pump disabled the nodes below the en and guard devices sit
-   between two off rvt devices (about 16 pS at -40 C), so the start-state
-   operating point failed at ff_cold. The devices on en and guard are lvt
-   (guard cut-off 0.5 to 2 ps earlier).
+   With the pump disabled the nodes below the en and guard devices sit between
+   two off rvt devices (about 16 pS at -40 C), so the start-state operating
+   point failed at ff_cold. The devices on en and guard are lvt (guard cut-off
+   0.5 to 2 ps earlier).
 
 Node name clash (2026-12-22)
-   The guard's stack node g1 clashed with a new gain port, so UP stayed off
-   at k = 0 and 4. It is gk now.
+   The guard's stack node g1 clashed with a new gain port, so UP stayed off at
+   k = 0 and 4. It is gk now.
 
 Gain reference moves with temperature (open, pump_gain_drift)
-   Iu*R_L moves about 10 % between ss at 125 C and -40 C, and the gain
-   ratios come out near 3.16 and 9.66 sevenths against 3 and 10, because
-   the drain voltages of the two PMOS copies move apart with temperature.
-   A longer mirror (l = 320n against 80n) did not help and a cascode does
-   not fit at 0.665 V, and the band table's Kvco count takes the drift out
-   of f_c. Hand decks of the bias and pump at N = 1 (2026-12-22):
+   Iu*R_L moves about 10 % between ss at 125 C and -40 C, and the gain ratios
+   come out near 3.16 and 9.66 sevenths against 3 and 10, because the drain
+   voltages of the two PMOS copies move apart with temperature. A longer mirror
+   (l = 320n against 80n) did not help and a cascode does not fit at 0.665 V,
+   and the band table's Kvco count takes the drift out of f_c. Hand decks of
+   the bias and pump at N = 1 (2026-12-22):
 
    ======================  =======  =======  =======  ========
    Iu*R_L (mV)             k = 0    k = 4    k = 7    g ratios
@@ -491,22 +454,22 @@ Gain reference moves with temperature (open, pump_gain_drift)
    ff 0.735 V -40 C        2.92     6.50     9.03     3.15, 9.72
    ======================  =======  =======  =======  ========
 
-   The pump bench gave Iu*R_L at k = 4 of 6.11 mV at tt, 6.04 at ss_hot,
-   6.33 at ff_cold and 5.53 at ss with -40 C (2026-12-22), and pump_match
-   gain ratios of 3.17 and 9.65 sevenths at tt, 3.28 and 9.49 at ss_hot,
-   3.16 and 9.71 at ff_cold, 3.15 and 9.66 at ss_cold and 3.30 and 9.55 at
-   ff_hot (2026-12-24).
+   The pump bench gave Iu*R_L at k = 4 of 6.11 mV at tt, 6.04 at ss_hot, 6.33
+   at ff_cold and 5.53 at ss with -40 C (2026-12-22), and pump_match gain
+   ratios of 3.17 and 9.65 sevenths at tt, 3.28 and 9.49 at ss_hot, 3.16 and
+   9.71 at ff_cold, 3.15 and 9.66 at ss_cold and 3.30 and 9.55 at ff_hot
+   (2026-12-24).
 
 Guard cut-off and timer (pump bench, loop bench at tt and run C, 2026-12-22)
    The cut-off was 236 / 252 ps (UP / DN) at tt and 334 / 358 ps at ss_hot,
-   half of it the 40 kOhm by 4 fF timer and half the rvt gates of the
-   detector and gating, which are now lvt. On NOR(up, dn) the timer also cut
-   an error plus the PFD's reset pulse (-1.028 fC at +100 ps against
-   -1.739 fC at +40 ps, and the settling run's error grew from +101.9 ps to
-   +532 ps in 300 ns). It charges only while exactly one of UP and DN is
-   high (a static XNOR) and is 21 kOhm by 4 fF (22k gave 181 / 199 ps at
-   ss_hot). A lone pulse is cut about 20 ps early, so beyond about 75 ps of
-   error at ff_cold and 105 ps at tt the charge is the cut-off's.
+   half of it the 40 kOhm by 4 fF timer and half the rvt gates of the detector
+   and gating, now lvt. On NOR(up, dn) the timer also cut an error plus the
+   PFD's reset pulse (-1.028 fC at +100 ps against -1.739 fC at +40 ps, and the
+   settling run's error grew from +101.9 to +532 ps in 300 ns). The timer
+   charges only while exactly one of UP and DN is high (a static XNOR) and is
+   21 kOhm by 4 fF (22k gave 181 / 199 ps at ss_hot). A lone pulse is cut about
+   20 ps early, so beyond about 75 ps of error at ff_cold and 105 ps at tt the
+   charge is the cut-off's.
 
    ========================================  ==========  ==========  ==========
    guard, timer (UP / DN)                    tt (ps)     ss_hot      ff_cold
@@ -516,63 +479,49 @@ Guard cut-off and timer (pump bench, loop bench at tt and run C, 2026-12-22)
    XNOR(up, dn), 21k 4f (kept)               128 / 142   176 / 195   93 / 105
    ========================================  ==========  ==========  ==========
 
-Lock band runs lacked cells (run C)
-   The pump bench's cell list lacked div23_cell and clock_gate, which the
-   ring's lock band runs had gained ("unknown subckt"). Both are listed.
-
-Spur decks without an operating point (pump bench, 2026-12-22)
-   With ref and fb low the PFD's TSPC nodes are held by keepers alone, so
-   some seeds found no operating point (seed 3 at tt, seeds 4 and 5 at
-   ff_cold with the passives at 1.15, seed 1 at ss with -40 C). The decks
-   solve the circuit with kit inverters holding UP and DN low in place of
-   the PFD and start the transient from ``.ic`` on every node, not ``uic``,
-   under which the inner nodes pulled vc 6 mV down.
-
 PFD decks stop at 5 ps or more (pump bench, 2026-12-22 and 2026-12-24)
-   At 5 ps every PFD transient at ff_cold stopped at its first reference
-   edge (1.0325 ns), also with 20 fF on vbn, a 10 GOhm shunt or gear, and at
-   tt the PFD alone stopped the same way unless its evaluate stages or output
-   inverters were taken out, while the bias nodes stayed put to 1 uV. The
-   PFD decks run once at 2 ps, about half of the bench's time.
+   At 5 ps every PFD transient at ff_cold stopped at its first reference edge
+   (1.0325 ns), also with 20 fF on vbn, a 10 GOhm shunt or gear, and at tt the
+   PFD alone stopped the same way unless its evaluate stages or output
+   inverters were taken out, while the bias nodes stayed put to 1 uV. The PFD
+   decks run once at 2 ps, about half of the bench's time.
 
 No lock band at 4.0 GHz (pump bench, ss with -40 C and ss_cold)
-   At ss with -40 C band 15 reaches only 3.07 GHz at code 96 (see Ring
-   slower cold than hot), and the bench stopped. The lock point is then the
-   largest N*fref that band 15 reaches at code 96, logged, with ``lock_n``
-   printed (N = 12 at ss_cold), and the matching rows come from
-   ``pump_match``, the currents deck alone.
+   At ss with -40 C band 15 reaches only 3.07 GHz at code 96 (see Ring slower
+   cold than hot), and the bench stopped. The lock point is then the largest
+   N*fref that band 15 reaches at code 96, logged, with ``lock_n`` printed (N =
+   12 at ss_cold), and the matching rows come from ``pump_match``, the currents
+   deck alone.
 
 Pump bench time (2026-12-22 to 2026-12-24)
-   The bench took 11.7 to 21.6 CPU minutes a corner with the unit-cell DAC
-   and 5.81 to 7.60 on 2026-12-24, with a lock search in strides (commits
-   8aeb055 and b468c51), 3 ns ring runs (within 31 ppm of 5 ns) and spur
-   decks of two settling cycles (within 0.15 dB). Source stepping ended at
-   NaN in the pump_match deck at ff_cold, so it keeps gmin stepping.
+   The bench took 11.7 to 21.6 CPU minutes a corner with the unit-cell DAC and
+   5.81 to 7.60 on 2026-12-24, with a lock search in strides (commits 8aeb055
+   and b468c51), 3 ns ring runs (within 31 ppm of 5 ns) and spur decks of two
+   settling cycles (within 0.15 dB). Source stepping ended at NaN in the
+   pump_match deck at ff_cold, so it keeps gmin stepping.
 
-DAC
----
+DAC ---
 
 The DAC holds bit k as one cell of 2^k units (commit 4e70440). The unit is a
-one-fin, l = 40n sink degenerated by 625 kOhm with its steering switch, and
-a fixed offset sink keeps vc at code 0 about 0.1 V below VDD. It sinks from
-vc, which R_L = 10 kOhm ties to VDD with C_p = 0.62 pF. ``spice/dac.sp`` is
-written by ``scripts/dac_netlist.py`` and checked against it by
-``tests/test_dac.py``.
+one-fin, l = 40n sink degenerated by 625 kOhm with its steering switch, and a
+fixed offset sink keeps vc at code 0 about 0.1 V below VDD. It sinks from vc,
+which R_L = 10 kOhm ties to VDD with C_p = 0.62 pF. ``spice/dac.sp`` is written
+by ``scripts/dac_netlist.py`` and checked against it by ``tests/test_dac.py``.
 
 vc pole over 8.6 ns at ss_hot (dac bench, 2026-12-22)
    C_p went from 1 pF to 0.65 pF, which puts R_L*C_p at 8.60 ns with both
-   passives at +15 %, but the dac bench read 8.89 ns at ss_hot, since the
-   DAC's steering drains, the offset sink and the ring gates add about 25 fF
-   to vc. C_p is 0.62 pF (step_tau_ns 6.46 at tt, 8.50 at ss_hot and 4.69 at
-   ff_cold). Run T gives vc_pole 8.502 ns at ss_hot and 8.506 ns at ss_cold.
+   passives at +15 %, but the dac bench read 8.89 ns at ss_hot, since the DAC's
+   steering drains, the offset sink and the ring gates add about 25 fF to vc.
+   C_p is 0.62 pF (step_tau_ns 6.46 at tt, 8.50 at ss_hot and 4.69 at ff_cold).
+   Run T gives vc_pole 8.502 ns at ss_hot and 8.506 ns at ss_cold.
 
 Merged units broke the loading rules (design review T10)
-   The first DAC simulated each bit's 2^k units as one sink, which made a
-   lock band run 17 % faster. The units were drawn apart with their own wire
-   loads, and delvtrand was checked on one nmos_lvt device (4.14 uA with
-   none, 5.08 uA with +15 mV, 3.30 uA with -15 mV at tt). Each model bench
-   ring run then took about 55 s against 15 to 20 s, so the model bench
-   measures the DAC's vc against code once and drives vc from a source.
+   The first DAC simulated each bit's 2^k units as one sink, which made a lock
+   band run 17 % faster. The units were drawn apart with their own wire loads,
+   and delvtrand was checked on one nmos_lvt device (4.14 uA with none, 5.08 uA
+   with +15 mV, 3.30 uA with -15 mV at tt). Each model bench ring run then took
+   about 55 s against 15 to 20 s, so the model bench measures the DAC's vc
+   against code once and drives vc from a source.
 
 Transfer sweep errors (dac bench, 2026-12-22)
    The bit levels came from a control vector of the first operating point's
@@ -584,18 +533,18 @@ Transfer sweep errors (dac bench, 2026-12-22)
 
 Time constant misread (dac bench at tt, 2026-12-22)
    The 63.2 % point of the step gave 9.54 ns, because the carry glitch first
-   moves vc the wrong way. A single exponential with a free final level,
-   fitted from 3 ns after the step, gave 6.54 ns.
+   moves vc the wrong way. A single exponential with a free final level, fitted
+   from 3 ns after the step, gave 6.54 ns.
 
 DAC cells
 ~~~~~~~~~
 
-The 127 unit cells doubled every deck that holds them (CI took 122 minutes
-at three corners, design review V2), so the DAC became seven weighted cells
-(commit 4e70440), each transistor's offset drawn at sigma_vt/sqrt(nfin).
-Both DACs ran the dac bench at tt with the same five seeds, which draw
-different offsets in the two (weighted 2026-12-24 01:46, units on a copy
-with ``spice/dac.sp`` of commit 91944ff at 01:49).
+The 127 unit cells doubled every deck that holds them (CI took 122 minutes at
+three corners, design review V2), so the DAC became seven weighted cells
+(commit 4e70440), each transistor's offset drawn at sigma_vt/sqrt(nfin). Both
+DACs ran the dac bench at tt with the same five seeds, which draw different
+offsets in the two (weighted 2026-12-24 01:46, units on a copy with
+``spice/dac.sp`` of commit 91944ff at 01:49).
 
 =======================  ==========  ==========
 dac bench, tt            unit cells  weighted
@@ -619,24 +568,24 @@ seed  units: min  units: max  weighted:   weighted:   weighted:
 5     0.662       2.301       0.523       0.892       1.659
 ====  ==========  ==========  ==========  ==========  ==========
 
-Steps are in LSB of each seed's end-point line, and near a carry means
-within two codes of 32, 64 or 96.
+Steps are in LSB of each seed's end-point line, and near a carry means within
+two codes of 32, 64 or 96.
 
 Weighted DAC not monotonic (open, dac_monotonic)
-   Seed 3 falls 1.632 LSB from code 63 to 64 at tt, since it draws -5.3 mV
-   on the 64-fin sink of bit 6, 2.8 times its sigma of 1.9 mV. A unit sink
-   moves about 10 % for one sigma of threshold, which gives the 63/64 step a
-   spread of about 1 LSB in either DAC. Run T gives -1.631 LSB at tt and
-   -1.341 to -1.9 over the corners. Design review X3 sizes the cause.
+   Seed 3 falls 1.632 LSB from code 63 to 64 at tt, since it draws -5.3 mV on
+   the 64-fin sink of bit 6, 2.8 times its sigma of 1.9 mV. A unit sink moves
+   about 10 % for one sigma of threshold, which gives the 63/64 step a spread
+   of about 1 LSB in either DAC. Run T gives -1.631 LSB at tt and -1.341 to
+   -1.9 over the corners. Design review X3 sizes the cause.
 
 Long sinks held vc low in the loop bench (open, run S and dac@5f2e490)
-   Sinks of 16 fins and 640 nm a unit quarter each sink's threshold spread,
-   but raised vc's time constant to 8.59 ns at ss_hot, so C_p went to
-   0.58 pF (commit ad03fb4). In run S the lock code run, started under
-   ``uic``, saw vc at tt fall from 0.445 to 0.296 V, the code-127 level,
-   through its 16 ns at code 63, and the bench stopped ("the fit gives no vc
-   for the target frequency"). The sinks went back to one fin a unit and C_p
-   to 0.62 pF (commit 438d546).
+   Sinks of 16 fins and 640 nm a unit quarter each sink's threshold spread, but
+   raised vc's time constant to 8.59 ns at ss_hot, so C_p went to 0.58 pF
+   (commit ad03fb4). In run S the lock code run, started under ``uic``, saw vc
+   at tt fall from 0.445 to 0.296 V, the code-127 level, through its 16 ns at
+   code 63, and the bench stopped ("the fit gives no vc for the target
+   frequency"). The sinks went back to one fin a unit and C_p to 0.62 pF
+   (commit 438d546).
 
    =======================  ==========  ==========  ==========
    dac bench (2026-12-24)   tt, 0.62p   ss_hot,     ss_hot,
@@ -648,11 +597,11 @@ Long sinks held vc low in the loop bench (open, run S and dac@5f2e490)
    step_tau_ns              6.526       8.588       8.068
    =======================  ==========  ==========  ==========
 
-   The second attempt (dac@5f2e490) kept the unit's old width-to-length
-   ratio, current and degeneration, with the switches at one fin a unit and
-   C_p at 0.62 pF (8 fins would bring ss_cold's -1.9 LSB only to about 0).
-   Over the same five seeds it meets dac_monotonic at five corners, with
-   vc_pole 0.012 ns inside its limit at ss_hot:
+   The second attempt (dac@5f2e490) kept the unit's old width-to-length ratio,
+   current and degeneration, with the switches at one fin a unit and C_p at
+   0.62 pF (8 fins would bring ss_cold's -1.9 LSB only to about 0). Over the
+   same five seeds it meets dac_monotonic at five corners, with vc_pole 0.012
+   ns inside its limit at ss_hot:
 
    =========  ===========  =======  =============  ============  =====
    Corner     drop, mV     pole ns  monotonic LSB  carry, LSB    CPU
@@ -665,21 +614,20 @@ Long sinks held vc low in the loop bench (open, run S and dac@5f2e490)
    =========  ===========  =======  =============  ============  =====
 
    It is not landed, since under the loop decks' uic start the large sinks'
-   channel charge lifts vref by about 80 mV (0.377 to 0.461 V at tt) for a
-   4.5 us recovery through the 2 MOhm filter, and a whole-top run at code 67
-   ran 360 MHz off the ring's curve (4.362 GHz, vc 0.284 V), while the sinks'
-   source nodes settle in about 0.17 ns. The long sinks wait on loop decks
-   that start from an operating point (see Review repairs).
+   channel charge lifts vref by about 80 mV (0.377 to 0.461 V at tt) for a 4.5
+   us recovery through the 2 MOhm filter, and a whole-top run at code 67 ran
+   360 MHz off the ring's curve (4.362 GHz, vc 0.284 V), while the sinks'
+   source nodes settle in about 0.17 ns. The long sinks wait on loop decks that
+   start from an operating point (see Review repairs).
 
 DAC crossings (dac bench)
-   The unit-cell DAC ran at the four crossings (2026-12-22), its smallest
-   step 0.236 LSB at ss with -40 C and its tau 8.56 ns at ff_cold with the
-   passives at 1.15, and the weighted DAC at ff with 0.665 V and 125 C
-   (commit 06ff888, 2026-12-24 06:00, 2.54 CPU minutes) gave dn_headroom
-   99.2 mV, vc_pole 4.67 ns, dac_carry_step 1.86 LSB and dac_monotonic
-   -1.55 LSB. The passive crossings were started as ``--at
-   rscale=0.85,cscale=0.85``, which signoff takes as a list of values for
-   rscale alone, so they were stopped and are not run.
+   The unit-cell DAC ran at the four crossings (2026-12-22), its smallest step
+   0.236 LSB at ss with -40 C and its tau 8.56 ns at ff_cold with the passives
+   at 1.15. The weighted DAC at ff with 0.665 V and 125 C (commit 06ff888,
+   2026-12-24 06:00, 2.54 CPU minutes) gave dn_headroom 99.2 mV, vc_pole 4.67
+   ns, dac_carry_step 1.86 LSB and dac_monotonic -1.55 LSB. Its passive
+   crossings, started as ``--at rscale=0.85,cscale=0.85``, which signoff reads
+   as rscale values alone, were stopped and are not run.
 
 Loop bench
 ----------
@@ -687,288 +635,268 @@ Loop bench
 The loop bench runs the specification's two-run form at every corner. The
 settling run holds bias, PFD, pump, DAC and flop on transistors with a
 behavioural ring and divider, steps the reference by 100 ps and compares the
-result with the edge model. The transistor pair runs the whole analog top
-with the logic's top in d_cosim, started in lock 40 ps late and 40 ps early,
-and is judged on ten reference cycles.
+result with the edge model. The transistor pair runs the whole analog top with
+the logic's top in d_cosim, started in lock 40 ps late and 40 ps early, and is
+judged on ten reference cycles.
 
 Start state of the whole top (first loop, open, loop_start_internal)
-   The divider, the PFD and the clock gate hold dynamic nodes, so the
-   assembled top has no DC operating point, and the loop decks start with
-   ``uic`` from every node of a small deck's operating point (bias, DAC,
-   idle pump, ring and buffer). At ff_cold the lock band runs stopped on the
-   inner node of the TIEHI cell driving ``fast``, so the static bits come
-   from sources through 1 kOhm and the start-state deck carries a 10 GOhm
-   shunt. The lock code run, the start run and the pair still start under
-   ``uic``, with the device models' internal nodes and the DAC's source
-   nodes at 0 V.
+   The divider, the PFD and the clock gate hold dynamic nodes, so the assembled
+   top has no DC operating point, and the loop decks start with ``uic`` from
+   every node of a small deck's operating point (bias, DAC, idle pump, ring and
+   buffer). At ff_cold the lock band runs stopped on the inner node of the
+   TIEHI cell driving ``fast``, so the static bits come from sources through 1
+   kOhm and the start-state deck carries a 10 GOhm shunt. The lock code run,
+   the start run and the pair start under ``uic`` with the models' internal
+   nodes and the DAC's source nodes at 0 V.
 
 Supplies started at 0 V (loop bench and run C, 2026-12-22)
    Under ``uic`` vdd started at 0 V, so the pump's Cz (2.5 pF from vz to vdd)
-   threw vbl to about 1.0 V, vx sat 52 mV below vc, and the pump runs gave
-   -1.28 to -1.42 fC a cycle at zero error and a mean Icp of 4.4 uA against
-   about 11 uA. ``.ic`` lines start vdd, vddl, every tie and every inverter
-   chain at its driven level (checked by ``tests/test_loop_decks.py``), which
-   gave -0.253 fC and 9.77 uA at tt (2026-12-22 20:30, commit 5736a43). With
-   the pump enabled from rest the charge at zero error settled at -1.43 fC
-   only after six cycles, so the pump runs measure after seven cycles and
-   the settling run runs the pump for 40 ns before the step.
-
-Settling run kicked by the device models' inner nodes (run tt1, 2026-12-22)
-   BSIM-CMG's internal nodes (1784 of the 2474 nodes of the tt bias point)
-   cannot take an ``.ic`` and start at 0 V under ``uic``, so in run tt1
-   (commit 5736a43, 33.6 ps over the last 32 cycles) vbp was 0.810 V at the
-   first step against 0.489 V and vref relaxed over the run (about 0.37 us)
-   against the integral path. The settling run and its trials start from
-   the transient's own operating point with the bias point held by ``.ic``,
-   the DAC bits at their preset for 100 ps, the wrapper in reset until the
-   first reference edge and a 100 pS shunt on every node (commit 1edf30c),
-   and in run tt3 vref moved by -0.0007 mV. tt1's pair runs drifted late by
-   about 6 ps a cycle, since the lock code run counted while vref was still
-   high and at a 1 ps step, so every run of the top takes the same 2 ps
+   threw vbl to about 1.0 V and vx sat 52 mV below vc, giving -1.28 to -1.42 fC
+   a cycle at zero error and a mean Icp of 4.4 uA against about 11 uA. ``.ic``
+   lines start vdd, vddl, every tie and inverter chain at its driven level
+   (``tests/test_loop_decks.py``), which gave -0.253 fC and 9.77 uA at tt
+   (2026-12-22 20:30, commit 5736a43). From rest the enabled pump's charge at
+   zero error settled at -1.43 fC only after six cycles, so the pump runs
+   measure after seven and the settling run runs the pump 40 ns before the
    step.
 
+Settling run kicked by the device models' inner nodes (run tt1, 2026-12-22)
+   BSIM-CMG's internal nodes (1784 of the 2474 of the tt bias point) take no
+   ``.ic`` and start at 0 V under ``uic``, so in run tt1 (commit 5736a43, 33.6
+   ps over the last 32 cycles) vbp was 0.810 V at the first step against 0.489
+   V and vref relaxed against the integral path over about 0.37 us. The
+   settling run and its trials start from the transient's own operating point
+   with the bias point held by ``.ic``, the DAC bits at their preset for 100
+   ps, the wrapper in reset until the first reference edge and a 100 pS shunt
+   on every node (commit 1edf30c), and in run tt3 vref moved by -0.0007 mV.
+   tt1's pair runs drifted late by about 6 ps a cycle, since the lock code run
+   counted at a 1 ps step while vref was high, so every run of the top takes
+   the same 2 ps step.
+
 vc moves when the ring runs (loop bench at tt, first loop)
-   With the ring running vc settles 3 to 4 mV (1.5 LSB) below its static
-   point within about 8 ns, so the lock band runs last 16 ns and count over
-   the last 6 ns.
+   With the ring running vc settles 3 to 4 mV (1.5 LSB) below its static point
+   within about 8 ns, so the lock band runs last 16 ns and count over the last
+   6 ns.
 
 Lock code from the ring's curve (pump and loop bench at tt, 2026-12-22)
-   The line through codes 32 and 96 put 4.0 GHz at code 43.1 in band 11,
-   12 mV of vc from the ring's lock point between 47 and 48. The pump bench
-   interpolates between two codes 8 apart (48.0 at tt, within 0.2 mV), and
-   the loop bench measures about each new bracket until an adjacent pair
-   holds the target, its fit shifted by one run of the top (11.9 MHz,
-   1.6 LSB, faster than the ring bench's curve at code 48).
+   The line through codes 32 and 96 put 4.0 GHz at code 43.1 in band 11, 12 mV
+   of vc from the ring's lock point between 47 and 48. The pump bench
+   interpolates between two codes 8 apart (48.0 at tt, within 0.2 mV), and the
+   loop bench measures about each new bracket until an adjacent pair holds the
+   target, its fit shifted by one run of the top (11.9 MHz, 1.6 LSB, faster
+   than the ring bench's curve at code 48).
 
 Lock code and the step (first loop, 2026-12-22, and 2026-12-24)
    With the lock band runs at 2 ps in place of 1 ps the lock code at tt came
-   out 0.46 LSB higher (46.81), and the loop started half an LSB below it
-   ran on to -155 ps at 300 ns (77 CPU minutes). The first closed loop had
-   stopped at 4 ps between 2.9 and 6.4 ns on ``fast``, whatever the tie
-   cell, band line load, method, gmin or tolerances. Every run of the whole
-   top takes ``STEP`` = 2 ps, chosen on copies of the tt lock code deck
-   (band 11, code 64, 16 ns):
+   out 0.46 LSB higher (46.81), and the loop started half an LSB below it ran
+   on to -155 ps at 300 ns (77 CPU minutes). The first closed loop had stopped
+   at 4 ps between 2.9 and 6.4 ns on ``fast``, whatever the tie cell, band line
+   load, method, gmin or tolerances. In run ff1 (2026-12-22 20:30) the second
+   settling trial stopped at 8.066 ns, where the flop's arbiter nodes ``ar1``
+   and ``d1`` stepped 0.2 V in one step with the two edges within about a
+   picosecond, and copies stopped under gear, a 10 GOhm shunt or reltol 1e-4
+   and ran to 38.9 ns at 3 ps (80 CPU s) and 2 ps (126 CPU s). Every run of the
+   whole top, the settling run and its trials included, takes ``STEP`` = 2 ps,
+   chosen on copies of the tt lock code deck (band 11, code 64, 16 ns).
 
-   =========  ==========================================  ===============
-   step       result                                      CPU seconds
-   =========  ==========================================  ===============
-   2 ps       ran to 16 ns, 500 time points a ns          230 (16 ns)
-   3 ps       stopped at 3.937 ns                         49 (3.9 ns)
-   4 ps       stopped at 4.065 ns                         43 (4.1 ns)
-   5 ps       stopped at 0.131 ns                         11 (0.13 ns)
-   =========  ==========================================  ===============
+   At 2 ps it ran to 16 ns, 500 time points a ns, in 230 CPU seconds, while 3
+   ps stopped at 3.937 ns (49 s), 4 ps at 4.065 ns (43 s) and 5 ps at 0.131 ns
+   (11 s).
 
 Start band from the corner's name (commit df5bf4b)
-   A bisection over the sixteen bands at code 64 on the ring's curve now
-   gives the lowest band at or above N*fref, and a search that runs off
-   either end measures that end, logs it and fails.
+   A bisection over the sixteen bands at code 64 on the ring's curve now gives
+   the lowest band at or above N*fref, and a search that runs off either end
+   measures that end, logs it and fails.
 
 Start code of the settling run (loop bench at tt, 2026-12-22 and 2026-12-23)
-   The first settling run began +0.76 LSB fast instead of 0.2 LSB slow,
-   since the alignment took the reference buffer as 25 ps (15 ps) and the
-   feedback inverter as 8 ps (10 ps). Trial runs up to the enable, at the
-   start code and 0.5 LSB either side (commit b943c96), now set the start
-   code by a line through their steps, aiming at -0.15 LSB, but the steps
-   are not linear (0.54 LSB a half code, then 0.04), so run tt3 started
-   +0.004 LSB. The row turns on the start code, since the phase error
-   hovers at the 15 ps band for about 120 ns: on 2026-12-23 the run at 17:11
-   settled in 276 ns against the model's 152 ns (44.93 %), and the run at
-   18:37 from a start 0.01 LSB away in 148 ns (2.7 %).
+   The first settling run began +0.76 LSB fast instead of 0.2 LSB slow, since
+   the alignment took the reference buffer as 25 ps (15 ps) and the feedback
+   inverter as 8 ps (10 ps). Trial runs up to the enable at the start code and
+   0.5 LSB either side (commit b943c96) set the start code by a line through
+   their steps, aiming at -0.15 LSB, but the steps are not linear (0.54 LSB a
+   half code, then 0.04), so run tt3 started +0.004 LSB. The row turns on the
+   start code, since the phase error hovers at the 15 ps band for about 120 ns
+   (2026-12-23: 276 ns against the model's 152 ns, 44.93 %, at 17:11, and 148
+   ns, 2.7 %, at 18:37 from a start 0.01 LSB away).
 
 Judged edge without its feedback edge (loop bench, 2026-12-22)
    A reference edge 10 ps before the run's end was paired with the previous
    feedback edge (lock_phase_ps = 3468), so a judged edge needs its feedback
    edge inside the run.
 
-Settling trial stopped at ff_cold (run ff1, 2026-12-22 20:30)
-   The second trial stopped at 8.066 ns, where the flop's arbiter nodes
-   ``ar1`` and ``d1`` stepped 0.2 V in one step with the two edges within
-   about a picosecond. Copies stopped under gear, a 10 GOhm shunt or reltol
-   1e-4 and ran to 38.9 ns at 3 ps (80 CPU s) and 2 ps (126 CPU s), so the
-   settling run and trials take the 2 ps step of the other runs.
-
 Pulse guard held the settling run at ff_cold (run ff2, 2026-12-22 21:28)
-   The phase error went from +101.8 ps to 78 ps in 30 cycles and back to
-   94 ps at 300 ns (95.9 ps, commit 5819cd9), since the guard cuts a lone UP
-   pulse after about 75 ps of error there and a 100 ps start gets about the
-   charge of a 50 ps error.
+   The phase error went from +101.8 ps to 78 ps in 30 cycles and back to 94 ps
+   at 300 ns (95.9 ps, commit 5819cd9), since the guard cuts a lone UP pulse
+   after about 75 ps of error there and a 100 ps start gets about the charge of
+   a 50 ps error.
 
 Settling run out of reach of a fixed gear (open, run T)
    At tt the settling run ends 26.9 ps from zero after 300 ns with the fixed
    gear KI = 7, chosen on the model, which settles in 288 ns, so
-   lock_typical_phase is unmet (run R's 12.7 ps came from the start that
-   kicked the bias). The fixed run length, the silent fallback to the
-   fastest gear and the gain the chip would not choose are design review X2
-   and X5. The attempts on this row are listed under Settling runs.
+   lock_typical_phase is unmet (run R's 12.7 ps came from the start that kicked
+   the bias). The fixed run length, the silent fallback to the fastest gear and
+   the gain the chip would not choose are design review X2 and X5. The attempts
+   on this row are listed under Settling runs.
 
 Model settling time infinite (run tt3, 2026-12-24)
    The model's run never entered the 15 ps band, and the bench stopped on an
-   infinite settling time with its pair runs. Since commit 745e7e1 no
-   settling comparison is made when the model does not settle.
+   infinite settling time with its pair runs. Since commit 745e7e1 no settling
+   comparison is made when the model does not settle.
 
 Overshoot on a frequency step (design review V9)
-   The overshoot as the frequency's swing past N*fref over a step of about
-   0.15 LSB read 618 to 678 %. It is the phase error's largest swing past
-   zero as a share of the 100 ps step, for transistors and model alike.
+   The overshoot as the frequency's swing past N*fref over a step of about 0.15
+   LSB read 618 to 678 %. It is the phase error's largest swing past zero as a
+   share of the 100 ps step, for transistors and model alike.
 
 XSPICE cuts trtol (2026-12-24)
-   ngspice cuts trtol from 7 to 1 in every deck that holds an XSPICE device,
-   so every loop deck sets ``xtrtol`` to 7 to match the lock code run.
+   ngspice cuts trtol from 7 to 1 in every deck that holds an XSPICE device, so
+   every loop deck sets ``xtrtol`` to 7 to match the lock code run.
 
 pump_en check caught the start's kick (commit 62335c6, 2026-12-23)
-   The supplies kick the pin to 0.42 V at 2 ps under ``uic``, so the first
-   run with the logic in the pair stopped with "pump_en rose 2 times or was
-   high before the enable". The check leaves out the first nanosecond
-   (commit e145b77), and the logic's own rise came 13.0 ps after the enable.
+   The supplies kick the pin to 0.42 V at 2 ps under ``uic``, so the first run
+   with the logic in the pair stopped with "pump_en rose 2 times or was high
+   before the enable". The check leaves out the first nanosecond (commit
+   e145b77), and the logic's own rise came 13.0 ps after the enable.
 
 Gain preset against the logic's rule (2026-12-23)
-   At tt band 11's slope of 31 (385 and 416 counts) makes the logic pick
-   g = 5, while every pump run ties g = 4, so the wrapper presets a slope of
-   35 (open, loop_gain_rule, design review X5).
+   At tt band 11's slope of 31 (385 and 416 counts) makes the logic pick g = 5,
+   while every pump run ties g = 4, so the wrapper presets a slope of 35 (open,
+   loop_gain_rule, design review X5).
 
 Loop bench time (open, cpu_budget)
-   The loop bench took 79.6 CPU minutes at tt in run B, 120.7 in run E and
-   75.4 in run T against 30, about 20 CPU seconds a nanosecond of the whole
-   top at 2 ps. The pair stops after its ten judged cycles (``pair_stop``,
-   about 53 ns against 62 ns), independent runs run side by side, and the
-   bench stops as soon as a pair run fails. A pair started from a snapshot
-   of the start run is not built.
+   The loop bench took 79.6 CPU minutes at tt in run B, 120.7 in run E and 75.4
+   in run T against 30, about 20 CPU seconds a nanosecond of the whole top at 2
+   ps. The pair stops after its ten judged cycles (``pair_stop``, about 53 ns
+   against 62 ns), independent runs run side by side, and the bench stops as
+   soon as a pair run fails. A pair started from a snapshot of the start run is
+   not built.
 
 Model bench
 -----------
 
-The model bench measures every block at its corner, fits the edge model and
-the linearised loop to them, and runs the logic's relock sweep and
-reference-loss case around that fit. Each ring run drives vc from a source
-through 100 Ohm onto the capacitance the DAC puts on vc.
+The model bench measures every block at its corner, fits the edge model and the
+linearised loop to them, and runs the logic's relock sweep and reference-loss
+case around that fit. Each ring run drives vc from a source through 100 Ohm
+onto the capacitance the DAC puts on vc.
 
 No lock window for N = 8 to 10 at ss_hot (first ring, 2026-12-22)
-   On the first ring no window of codes 32 to 96 held 2.0 to 2.5 GHz at
-   ss_hot (design review T2), and the bench extrapolated the code. An N that
-   no band reaches is now logged and left out, the jitter runs at the
-   highest N reached, and an N reached outside the window is counted in
-   ``window_misses`` (4 at ss_cold and 2 at ff_hot on 2026-12-24).
+   On the first ring no window of codes 32 to 96 held 2.0 to 2.5 GHz at ss_hot
+   (design review T2), and the bench extrapolated the code. An N that no band
+   reaches is now logged and left out, the jitter runs at the highest N
+   reached, and an N reached outside the window is counted in ``window_misses``
+   (4 at ss_cold and 2 at ff_hot on 2026-12-24).
 
 Gear choice on the model (first loop and ss_hot, 2026-12-22)
-   The first edge model had one cycle of decision latency and no pole on vc,
-   and chose KI = 6, where the transistor loop swung to -37 ps (36.6 ps). The model
-   now holds the three cycles from the flop's edge to the DAC bits and the
-   R_L*C_p lag, follows that run within 8.8 ps rms and chose KI = 8. No KI
-   from 4 to 12 settled within 150 ns from a 0.2 LSB code error, since a
-   gear fine enough for the limit cycle moves the code 1/256 LSB a cycle, so
-   the settling run starts at the closed-loop code (KI = 8 settled in 92 ns
-   on tt figures, 88 ns at ss_hot).
+   The first edge model had one cycle of decision latency and no pole on vc and
+   chose KI = 6, where the transistor loop swung to -37 ps (36.6 ps). With the
+   three cycles from the flop's edge to the DAC bits and the R_L*C_p lag it
+   follows that run within 8.8 ps rms and chose KI = 8. No KI from 4 to 12
+   settled within 150 ns from a 0.2 LSB code error, since a gear fine enough
+   for the limit cycle moves the code 1/256 LSB a cycle, so the settling run
+   starts at the closed-loop code (KI = 8 settled in 92 ns on tt figures, 88 ns
+   at ss_hot).
 
 Staircase windows (2026-12-22)
-   Windows 1.2 ns long with a check on their halves put one edge in a half
-   on band 0 at ss_hot (1.34 GHz), and windows of 2.2 cycles held two or
-   three edges by phase (band 9 at ss_hot gave two). Windows are 3.1 cycles
-   of a guessed frequency, and a window whose first and last periods differ
-   by more than 0.2 % is refused.
+   Windows 1.2 ns long with a check on their halves put one edge in a half on
+   band 0 at ss_hot (1.34 GHz), and windows of 2.2 cycles held two or three
+   edges by phase (band 9 at ss_hot gave two). Windows are 3.1 cycles of a
+   guessed frequency, and a window whose first and last periods differ by more
+   than 0.2 % is refused.
 
 Last window past the deck's stop (run T, fixed in model@7086bb0)
-   The ring bench's ``window_mean`` refuses a window outside the run and
-   allows a millionth of the run past it, but at ff_cold the deck's stop was
-   written to six digits, which put the last staircase window 32 fs past the
-   run, so the bench stopped at ff_cold in run T. Every stop, step and PWL
-   time is now written at full precision, the ring decks stop a fifth of a
-   cycle past their last window, and a run that ends before its last window
-   fails (figures under Review repairs).
+   The ring bench's ``window_mean`` refuses a window outside the run and allows
+   a millionth of the run past it, but at ff_cold the deck's stop was written
+   to six digits, which put the last staircase window 32 fs past the run, so
+   the bench stopped at ff_cold in run T. Every stop, step and PWL time is now
+   written at full precision, the ring decks stop a fifth of a cycle past their
+   last window, and a run that ends before its last window fails (figures under
+   Review repairs).
 
 Stage noise deck (2026-12-22)
    The ``.noise`` deck held all 624 lone devices of the 16 bias points, and
-   each analysis solved the whole deck, over 4.5 CPU minutes at ss_hot. It
-   is one deck a point of the cycle.
+   each analysis solved the whole deck, over 4.5 CPU minutes at ss_hot. It is
+   one deck a point of the cycle.
 
 Bench faults met while building (2026-12-22)
    ``benches/model.py`` shadowed the ``model`` package, so the package has an
-   ``__init__.py`` and benches are loaded by path. ngspice names plots by
-   one global count, so the decks run ``.noise`` first and print each
-   operating point to a file. Clock to q comes from a second, toggling flop,
-   since the flop's q moves once over the vernier. The first sensitivity run
-   drifted as much as its steps, so it warms up 8 ns with 0.5 fC kicks
-   alternating in sign.
-
-Operating points without a shunt (ff_cold 2026-12-23 03:30, ss_cold 2026-12-24)
-   ``pump_currents`` at ff_cold ended in "Transient op failed" on
-   ``xbias.nb``, and at ss_cold the DAC curve deck met a singular matrix on
-   ``xbias.mob`` (the vbn filter's off bypass), so the pump currents, DAC
-   and PFD decks carry ``rshunt=1e10`` (the currents moved by under 0.1 %).
-   At ss_cold a nan iterate of the plain Newton start then seeded every later
-   homotopy of the ring and PFD decks, so the ring, sensitivity and PFD decks
-   set ``noopiter`` (band 4 the same to 1e-9 with and without it).
+   ``__init__.py`` and benches are loaded by path. ngspice names plots by one
+   global count, so the decks run ``.noise`` first and print each operating
+   point to a file. Clock to q comes from a second, toggling flop. The first
+   sensitivity run drifted as much as its steps, so it warms up 8 ns with 0.5
+   fC kicks of alternating sign.
 
 Bandwidth at ss_hot (open, bandwidth_low)
    The ring's local Kvco at ss_hot is 1.09 to 1.60 GHz/V, and N = 14 has a
-   single band whose window holds it, so even the pump's top code gave
-   bw_min 1.54 MHz at N = 14 against 2.0 MHz (2026-12-22 21:35). Run T gives
-   1.523 MHz (band 14, code 88.19, Kvco 1.081 GHz/V), and the RTL's gain rule
-   also takes the top code (band 14, k = 7). The gain range sized on the
-   measured Kvco is design review V4 and not built (loop_gain_range).
+   single band whose window holds it, so even the pump's top code gave bw_min
+   1.54 MHz at N = 14 against 2.0 MHz (2026-12-22 21:35). Run T gives 1.523 MHz
+   (band 14, code 88.19, Kvco 1.081 GHz/V), and the RTL's gain rule also takes
+   the top code (band 14, k = 7). The gain range sized on the measured Kvco is
+   design review V4 and not built (loop_gain_range).
 
 Jitter rose between runs D and E (open)
-   The jitter estimate at ss_hot rose from run D's 5.49 ps to 8.21 ps in run
-   E (ring 5.39 ps, bias on vbn 5.82 ps), with N = 16 in band 14 at code 88.
-   The ring runs had moved from 3 ps to 1.5 ps steps in between, and the
-   cause has not been isolated.
+   The jitter estimate at ss_hot rose from run D's 5.49 ps to 8.21 ps in run E
+   (ring 5.39 ps, bias on vbn 5.82 ps), with N = 16 in band 14 at code 88. The
+   ring runs had moved from 3 ps to 1.5 ps steps in between, and the cause has
+   not been isolated.
 
 Logic step without its folder (2026-12-23 03:12 and 03:28)
    The ss_hot and ff_cold runs stopped in their logic step, since the logic
-   run's folder was not made (commit 5850059). A sequence that runs but
-   never reaches its figure now prints none, and its row fails as not
-   measured.
+   run's folder was not made (commit 5850059). A sequence that runs but never
+   reaches its figure now prints none, and its row fails as not measured.
 
 Logic
 -----
 
-The logic is checked by ``make rtl-lint``, the unit bench, the reset
-testbench and the logic bench, which runs each case in a simulator of its
-own around the plant fitted at a corner (``tests/cases/model_fit_*.json``).
-Verilator's one waiver is the unused fraction of the integral path's code.
+The logic is checked by ``make rtl-lint``, the unit bench, the reset testbench
+and the logic bench, which runs each case in a simulator of its own around the
+plant fitted at a corner (``tests/cases/model_fit_*.json``). Verilator's one
+waiver is the unused fraction of the integral path's code.
 
 False loss of reference during the band table (commit acf0ce3)
    The watchdog sampled a toggle of ref_clk on div_clk, which aliases near
    fref/2, so the flag rose at cycle 26 and restarted the table for good.
-   Reference edges cross as a 4-bit Gray count (commit a30486b), counted
-   only after a first edge is seen (flag 6.1 to 7.0 periods after the last
-   edge at div_clk = fref).
+   Reference edges cross as a 4-bit Gray count (commit a30486b), counted only
+   after a first edge is seen (flag 6.1 to 7.0 periods after the last edge at
+   div_clk = fref). Since the table is counted at N = 16, the six div_clk
+   cycles then exceeded eight reference periods once the ring was below about
+   3.4 GHz (design review X6), so the watchdog now runs on the divider's second
+   cell (logic@35cb7f1, under Review repairs).
 
 Lock held 9 % off frequency (first logic top)
-   The flop's decision alternates in runs of about 1/(2d) cycles at an error
-   d, so after a 9 % step the slip check never fired and the ring stayed
-   8.8 % off with the gate open. A check of the PFD decision against the
-   flop's previous one fired even in a noiseless settled loop and stays in
-   the LOCK register, off by default. Lost lock is judged by counting
-   div_clk edges over every 256 reference cycles (commits a30486b and
-   2a5466f).
+   The flop's decision alternates in runs of about 1/(2d) cycles at an error d,
+   so after a 9 % step the slip check never fired and the ring stayed 8.8 % off
+   with the gate open. A check of the PFD decision against the flop's previous
+   one fired even in a noiseless settled loop and stays in the LOCK register,
+   off by default. Lost lock is judged by counting div_clk edges over every 256
+   reference cycles (commits a30486b and 2a5466f).
 
 Gate opened 63 cycles after lock (commit fd9c7c3)
    The sequencer counted 64 cycles from its locked state, one cycle ahead of
-   the locked output, so every start-up case failed one check. The gate
-   counts from the locked output (commit ca2a4fb).
+   the locked output, so every start-up case failed one check. The gate counts
+   from the locked output (commit ca2a4fb).
 
 Lock declared before the phase settled (2026-12-23)
    Lock came after a single sign change of the flop decision in the KI = 12
-   gear, and the relock sweep gave -37 to -42 ps at tt (commit e29e683) and
-   57 to 73 ps at ff_cold (n_range 79 ps after its step to 8). The lock
-   count (register 0xC, lock_changes) resets to 16, the register's reset
-   going from 0x0106 to 0x1006, and with 8 and 32 n_range at ff_cold gave 8
-   to 10 ps in every step.
+   gear, and the relock sweep gave -37 to -42 ps at tt (commit e29e683) and 57
+   to 73 ps at ff_cold (n_range 79 ps after its step to 8). The lock count
+   (register 0xC, lock_changes) resets to 16, the register's reset going from
+   0x0106 to 0x1006, and with 8 and 32 n_range at ff_cold gave 8 to 10 ps in
+   every step.
 
 No relock from 10 to 9 at ff_cold (n_low, commit 1bce275)
    The table's line through codes 32 and 96 overstated band 0 mid-range by
    about 7 %, so each confirm correction was right for the band measured and
    wrong for the band chosen next. After a correction the measured band is
-   taken again while its corrected line reaches N. The logic bench then gave
-   0 failures in 28 cases (4.42 CPU minutes), the worst relock 1.66 us.
+   taken again while its corrected line reaches N. The logic bench then gave 0
+   failures in 28 cases (4.42 CPU minutes), the worst relock 1.66 us.
 
 Sequencer faults found on the behavioural loop (2026-12-23)
    A request during a table correction left part of the table moved, so the
-   correction runs its sixteen cycles to the end. Gear 2 was skipped, so a
-   gear counts from its third cycle. A ring drifting faster than the KI = 10
-   gear left the loop in acquisition, so acquisition searches again after
-   16,384 cycles. The neighbour band is offered again after every lock, and
-   at a group crossing the table is first moved by the locked code's error.
+   correction runs its sixteen cycles to the end. Gear 2 was skipped, so a gear
+   counts from its third cycle. A ring drifting faster than the KI = 10 gear
+   left the loop in acquisition, so acquisition searches again after 16,384
+   cycles. The neighbour band is offered again after every lock, and at a group
+   crossing the table is first moved by the locked code's error.
 
 div_clk flops unknown after reset
    Icarus resets an asynchronous flop only on its clock edge while reset is
@@ -976,84 +904,73 @@ div_clk flops unknown after reset
    counter at x. A testbench must run div_clk during reset.
 
 Logic too large (first synthesis)
-   The first synthesis gave 15,100 cells, 9,000 of them in the band table's
-   32 saturating adders and two gain selections. The correction walks the
-   bands through the search port and the gain counts midpoints (10,700
-   cells, 11,600 after the later fixes).
+   The first synthesis gave 15,100 cells, 9,000 of them in the band table's 32
+   saturating adders and two gain selections. The correction walks the bands
+   through the search port and the gain counts midpoints (10,700 cells, 11,600
+   after the later fixes).
 
 Logic bench cases (2026-12-23)
-   With every case in one simulation n_range at tt passed or failed (42 ps)
-   by the order of the cases, so each case runs in its own simulator (commit
+   With every case in one simulation n_range at tt passed or failed (42 ps) by
+   the order of the cases, so each case runs in its own simulator (commit
    1bce275). The railed case moves the ring as acquisition starts, since the
-   tracking gear cannot follow a step in lock. In the temperature ramp a dac
-   of 16 and below (112 and above, heating) counts as a drift step, and the
+   tracking gear cannot follow a step in lock. In the temperature ramp a dac of
+   16 and below (112 and above, heating) counts as a drift step, and the
    trim-step check applies only where the start band cannot hold N*fref
    (``band_holds``).
 
 Planted fault seen only in the reject case (2026-12-23)
-   ``tests/faults/logic_port_range.patch`` gave failures = 7 on commit
-   b2c544d, all in the reject case, and 9 on commit 1bce275, where the two
-   ff_cold misses then standing failed the row without the fault too.
-
-Loss-of-reference flag late during the table (logic@35cb7f1)
-   The table is counted at N = 16, so the watchdog's six div_clk cycles
-   exceeded eight reference periods once the ring was below about 3.4 GHz
-   (design review X6). The watchdog now runs on the divider's second cell,
-   under review repairs below.
+   ``tests/faults/logic_port_range.patch`` gave failures = 7 on commit b2c544d,
+   all in the reject case, and 9 on commit 1bce275, where the two ff_cold
+   misses then standing failed the row without the fault too.
 
 Open points of the logic
    The gear defaults and the lock count of 16 were chosen on plants without
-   noise, and acquisition took 1.2 to 4.5 us on the behavioural loop, most
-   of it in the KI = 10 and 12 gears. Both need checking with a noisy flop.
+   noise, and acquisition took 1.2 to 4.5 us on the behavioural loop, most of
+   it in the KI = 10 and 12 gears. Both need checking with a noisy flop.
 
 Logic flow
 ~~~~~~~~~~
 
 Hold repair ran out of buffers (stand-in top, first flow run)
    Input delays with ``-min 0`` against the ideal clock edge met a tree of
-   about 50 ps, and the repair at CTS stopped with RSZ-0060 at -15 ps. The
-   port delays count from the mean clock arrival and the repair runs after
-   the tree (SKIP_CTS_REPAIR_TIMING with a POST_CTS_TCL that sources the SDC
-   again), which ended at +31 ps with 93 buffers.
+   about 50 ps, and the repair at CTS stopped with RSZ-0060 at -15 ps. The port
+   delays count from the mean clock arrival and the repair runs after the tree
+   (SKIP_CTS_REPAIR_TIMING with a POST_CTS_TCL that sources the SDC again),
+   which ended at +31 ps with 93 buffers.
 
 Register read through the gain products (early logic top)
-   Reading a band's pump gain back through the gain selection's products
-   took about 3.9 ns at the slow corner against 3.2 ns (setup -0.76 ns at
-   CTS). The committed logic does not read the gain back through that path.
+   Reading a band's pump gain back through the gain selection's products took
+   about 3.9 ns at the slow corner against 3.2 ns (setup -0.76 ns at CTS). The
+   committed logic does not read the gain back through that path.
 
 Crossings unchecked between the clocks (run P)
    With ref_clk and div_clk as asynchronous groups the Gray bits and the
    div_clk paths to lor and pump_en were not timed. Every path between the
-   clocks has a maximum delay of one divider period (2 ns, latency ignored)
-   and no hold check, and run P met it.
-
-Flow over its time limit (run E)
-   The flow bench was stopped by its 30-minute limit in its third
-   detailed-route iteration beside the ring, loop and model benches. Alone
-   it took 18.5 wall and 44.5 CPU minutes, and its limit is 90 minutes.
+   clocks has a maximum delay of one divider period (2 ns, latency ignored) and
+   no hold check, and run P met it.
 
 CI and tools
 ------------
 
 "Timestep too small" names the wrong node
    ngspice retries a failed time point from the last Newton iterate, and its
-   OSDI load evaluates the BSIM-CMG devices, which have no ``$limit``, at
-   that iterate. One nan iterate at a fast edge therefore fails every later
-   cut of the step, down to 1e-23 s, and the node named is the first of the
-   matrix (``xbias.nb``, ``vc``, ``fast``) rather than the fault. A deck
-   runs once, and a stop is traced to its edge, not rerun at another step.
+   OSDI load evaluates the BSIM-CMG devices, which have no ``$limit``, at that
+   iterate. One nan iterate at a fast edge therefore fails every later cut of
+   the step, down to 1e-23 s, and the node named is the first of the matrix
+   (``xbias.nb``, ``vc``, ``fast``) rather than the fault. A deck runs once,
+   and a stop is traced to its edge, not rerun at another step.
 
 Repeated time rows (first loop)
    ngspice writes two rows with one time at XSPICE breakpoints. The waveform
-   reader takes ``repeated_times`` to keep the later row and still rejects
-   time that goes backwards.
+   reader takes ``repeated_times`` to keep the later row and still rejects time
+   that goes backwards.
 
 d_cosim and its bridges (first loop)
    d_cosim's default 1 ns delay is set to ``delay=10p``, and since it reports
-   only changes the wrapper holds its outputs at zero in reset, puts the
-   preset out at the release and drops its reset at 5 ps. Both adc_bridge
-   thresholds sit at VDD/2 (apart they counted an edge twice), and the step
-   is 10 ps or less (at 100 ps the cosim bench stopped at an output edge).
+   only changes the wrapper holds its outputs at zero in reset, puts the preset
+   out at the release and drops its reset at 5 ps. Both adc_bridge thresholds
+   sit at VDD/2 (apart they counted an edge twice), and the step is 10 ps or
+   less (at 100 ps the cosim bench stopped at an output edge).
 
 CPU minutes in wall time (2026-12-24)
    ngspice 45 as built here times its analyses in wall time (7.10 s against
@@ -1061,22 +978,22 @@ CPU minutes in wall time (2026-12-24)
    prints ``cpu_minutes`` from ``/proc`` (``tests/test_deck_cpu.py``).
 
 Benches at their limits and out of order (open, ci_time)
-   The loop bench's limit went from 75 minutes (the first CI run failed
-   after 4552 s) to 110 and then 150 after run E (106 wall minutes at tt and
-   ss_hot). One ring deck took 40.6 CPU s alone and 56.5 s each with sixteen
-   copies (2026-12-23), so every ngspice run takes a slot of a machine-wide
-   pool (``farin/slots.py``, one a core), the loop bench never the last two.
-   signoff starts benches in the order of the rows that read them, so the CI
-   run of commit a23c322 passed 7200 s, and the divider's rows now come
-   first, but the loop bench's late start still sets run T's tail. ``-j 12``
-   (commit 5d477da) ended run R in time-outs and was taken back.
+   The loop bench's limit went from 75 minutes (the first CI run failed after
+   4552 s) to 110 and then 150 after run E (106 wall minutes at tt and ss_hot).
+   One ring deck took 40.6 CPU s alone and 56.5 s each with sixteen copies
+   (2026-12-23), so every ngspice run takes a slot of a machine-wide pool
+   (``farin/slots.py``, one a core), the loop bench never the last two. signoff
+   starts benches in the order of the rows that read them, so the CI run of
+   commit a23c322 passed 7200 s. The divider's rows now come first, but the
+   loop bench's late start still sets run T's tail. ``-j 12`` (commit 5d477da)
+   ended run R in time-outs and was taken back.
 
 Merge faults of the five-corner work (run S)
-   The pump bench runs the ring deck to its own stop, so the ring deck's new
-   autostop cut every lock band run at the seventh edge, and the pump bench
-   takes it out (``with_stop``, tested on the ring bench's deck). The ring
-   bench's ``window_mean`` refused the model bench's last window (see Model
-   bench), and the DAC's long sinks stopped the loop bench (see DAC cells).
+   The ring deck's new autostop cut every lock band run of the pump bench at
+   the seventh edge, so the pump bench takes it out (``with_stop``, tested on
+   the ring bench's deck). The ring bench's ``window_mean`` refused the model
+   bench's last window (see Model bench), and the DAC's long sinks stopped the
+   loop bench (see DAC cells).
 
 Planted faults
    ``tests/faults/bias_reference_resistor.patch`` gave Iu*R_L of 12.74 mV at
@@ -1088,10 +1005,12 @@ Planted faults
    runs would add about 20 wall minutes to CI (fault_circuit_model).
 
 Datasheet sources missing from run E
-   The loop bench's exit at ff_cold left signoff no value of the loop rows
-   at tt or ss_hot either, and the flow's time-out none of the flow's. The
-   datasheet reads such figures from the benches' logs, or says that the
-   report holds none.
+   The loop bench's exit at ff_cold left signoff no value of the loop rows at
+   tt or ss_hot either. The flow bench was stopped by its 30-minute limit in
+   its third detailed-route iteration beside the ring, loop and model benches,
+   which left none of the flow's (alone it took 18.5 wall and 44.5 CPU minutes,
+   and its limit is now 90 minutes). The datasheet reads such figures from the
+   benches' logs, or says that the report holds none.
 
 Run records
 -----------
@@ -1321,19 +1240,19 @@ PLACE_DENSITY 0.40, 217 buffers).
 Review repairs
 --------------
 
-These notes cover the repairs of design review X2 to X8, each bench run at
-one corner with ``signoff sim`` on 2026-12-24 beside other benches.
+These notes cover the repairs of design review X2 to X8, each bench run at one
+corner with ``signoff sim`` on 2026-12-24 beside other benches.
 
 Gain target for a 4 MHz crossover
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The register block's gain target resets to 64 counts (was 35) for a 4 MHz
 crossover, with I_lsb/Iu = 2.40 mV/6.04 mV from the tt fit. The model bench
-applies the RTL's rule (``model/gain.py``, tested against the RTL's reset
-value and table length) to each band's own counts at codes 32 and 96. At tt
-the slopes are 29 to 47 counts, so every N takes the top code 7, and at
-ff_cold the codes run 1 to 5. The loop bench still ties code 4 and makes up
-the code-96 count for it (open, loop_gain_rule).
+applies the RTL's rule (``model/gain.py``, tested against the RTL's reset value
+and table length) to each band's own counts at codes 32 and 96. At tt the
+slopes are 29 to 47 counts, so every N takes the top code 7, and at ff_cold the
+codes run 1 to 5. The loop bench still ties code 4 and makes up the code-96
+count for it (open, loop_gain_rule).
 
 Model bench on the RTL's rule (model@7086bb0)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1401,46 +1320,38 @@ deck ran at 2.5 ps and stopped at 3 ps.
 chgtol in the small decks (divider@8b82c3a)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The pfd, gate and bias decks set chgtol 1e-16. At tt they gave run T's
-figures (bias_iu_rl 6.815 mV, pfd reset pulse 10.43 ps, hold 61.21 ps, dead
-zone 99.16 %), apart from gate_pulse at 124.8 ps against 124.6.
+The pfd, gate and bias decks set chgtol 1e-16. At tt they gave run T's figures
+(bias_iu_rl 6.815 mV, pfd reset pulse 10.43 ps, hold 61.21 ps, dead zone 99.16
+%), apart from gate_pulse at 124.8 ps against 124.6.
 
 PFD arm nodes without a static path (open, pfd@add6c6c taken out)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The whole top's operating point at ss_hot, with the divider's nodes
-shunted in a scratch copy, solved only with the PFD taken out, since with
-fb high dnarm has no static path (Mdnar off with fb high, Mdncl off with
-rst low), and uparm likewise with ref high. Each arm node got a weak
-keeper, a 1-fin sense inverter and an l = 80n feedback pair:
-
-=========  ============  ===========  ==========
-Corner     reset pulse   reset hold   dead zone
-=========  ============  ===========  ==========
-ss_hot     26.79 ps      95.617 ps    101.64 %
-ff_cold    5.716 ps      45.794 ps    89.672 %
-=========  ============  ===========  ==========
+The whole top's operating point at ss_hot, with the divider's nodes shunted in
+a scratch copy, solved only without the PFD, since with fb high dnarm has no
+static path (Mdnar off with fb high, Mdncl off with rst low), and uparm
+likewise with ref high. Each arm node got a weak keeper, a 1-fin sense inverter
+and an l = 80n feedback pair, which gave a reset pulse of 26.79 ps, a reset
+hold of 95.617 ps and a dead zone of 101.64 % at ss_hot, and 5.716 ps, 45.794
+ps and 89.672 % at ff_cold.
 
 Run T gave 22.36, 91.15 and 101.8 at ss_hot and 2.468, 42.64 and 92.16 at
 ff_cold. In run U the model bench's pfd deck at ss_cold found no operating
-point by any stepping method and ran with the keepers taken out, since the
-keeper's latch gives the operating point a second solution. The keepers
-were taken out again (commit e559d10, their other effects under Run U). A
-100 MOhm leaker from each arm node to vss (about 7 nA) ran that deck by
-hand, and its bench runs are in the next notes.
+point by any stepping method, since the keeper's latch gives it a second
+solution, and ran with the keepers out. They were taken out again (commit
+e559d10, other effects under Run U). A 100 MOhm leaker from each arm node to
+vss (about 7 nA) ran that deck by hand (bench runs in the next notes).
 
 Loop decks from an operating point (failed, loopdecks@d3a4db9)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every loop deck was moved to an operating-point start, the ring kicked by
-a current pulse into its output, with chgtol in every deck. The whole top
-then has no operating point at tt, ss_hot or ff_cold, because of the
-divider cell, the kit flop and the PFD's arm nodes, and with the divider
-out and the PFD keepers in it solves at tt and ss_hot only. The pump deck
-at ff_cold solved only with its .ic lines left out. A 5 ps step went to
-nan at the clock gate's first latch edge at ff_cold, and 4 ps ran 16 ns at
-tt and ff_cold. The next attempt, with static paths in the divider and the
-PFD, follows.
+Every loop deck was moved to an operating-point start, the ring kicked by a
+current pulse into its output, with chgtol in every deck. The whole top then
+has no operating point at tt, ss_hot or ff_cold, because of the divider cell,
+the kit flop and the PFD's arm nodes, and without the divider and with the PFD
+keepers it solves at tt and ss_hot only. The pump deck at ff_cold solved only
+without its .ic lines. A 5 ps step went to nan at the clock gate's first latch
+edge at ff_cold, and 4 ps ran 16 ns at tt and ff_cold.
 
 Whole top's operating point with the leakers (failed, loopop@4416d29)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1497,38 +1408,29 @@ start (dac_monotonic +0.354 LSB at tt on loopop@4416d29).
 Settling run through the logic's gears (attempt, not landed)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The settling run was built with the logic's own gain (band 11 counted 383
-and 413, so code 7) and gear schedule, for the model's worst settling time
-plus 25 % and the 32 judged cycles (311 reference cycles), the model's
-gears matching the RTL's edge by edge. The loop bench at tt on
-loopsettle@56a1fc2 gave:
+The settling run was built with the logic's own gain (band 11 counted 383 and
+413, so code 7) and gear schedule, for the model's worst settling time plus 25
+% and the 32 judged cycles (311 reference cycles), the model's gears matching
+the RTL's edge by edge. The loop bench at tt on loopsettle@56a1fc2 gave
+lock_phase_ps 21.03, lock_freq_ppm 38.07, overshoot_error_pct 23.24 (375.8 %
+against 288.5), no settling_error_pct figure (model 844 ns),
+pair_decay_error_pct 2.46 and power_mw 1.93 in 116.84 CPU minutes.
 
-=======================  ==============================
-lock_phase_ps            21.03
-lock_freq_ppm            38.07
-overshoot_error_pct      23.24 (375.8 % against 288.5)
-settling_error_pct       no figure, model 844 ns
-pair_decay_error_pct     2.46
-power_mw                 1.93
-cpu_minutes              116.84
-=======================  ==============================
-
-Gears 0 and 1 (1 and 1/4 LSB a cycle on the PFD) take the 100 ps step out
-to about -370 ps on transistors and -284 ps on the model, and the run ends
-in gear 4 (KI = 8), short of the tracking gear. The DAC steps (2.358 to
-2.371 mV a code near 64) and the ring curve's slope (5 % on the model's
-settling) do not explain the gap, so the pump charge fit, made from
-+/-40 ps runs with the guard high, is the likely cause. The attempt would
-break model_overshoot at tt (1.88 % in run T) and costs 117 CPU minutes a
-corner, so it was not landed.
+Gears 0 and 1 (1 and 1/4 LSB a cycle on the PFD) take the 100 ps step out to
+about -370 ps on transistors and -284 ps on the model, and the run ends in gear
+4 (KI = 8), short of the tracking gear. The DAC steps (2.358 to 2.371 mV a code
+near 64) and the ring curve's slope (5 % on the model's settling) do not
+explain the gap, so the likely cause is the pump charge fit, made from +/-40 ps
+runs with the guard high. The attempt would break model_overshoot at tt (1.88 %
+in run T) and costs 117 CPU minutes a corner, so it was not landed.
 
 Watchdog on the divider's second cell (logic@35cb7f1)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The watchdog is clocked from c2 (the ring over 4 at N = 16, 4 to 7 ring
-cycles below) with a quiet limit of about 2.75 reference periods at the
-tap's rate measured on ref_clk, and a forecast of the new rate at each band
-load. The first attempts missed setup at the slow corner of the flow:
+The watchdog is clocked from c2 (the ring over 4 at N = 16, 4 to 7 ring cycles
+below) with a quiet limit of about 2.75 reference periods at the tap's rate,
+measured on ref_clk and forecast at each band load. The first attempts missed
+setup at the flow's slow corner:
 
 ==========  ===========  ==================================================
 Commit      Setup, ns    Path
@@ -1539,45 +1441,37 @@ Commit      Setup, ns    Path
 35cb7f1     +0.0284      the mask load's enable into quiet_mask
 ==========  ===========  ==================================================
 
-In 35cb7f1 the synchronised count's compare is registered before the
-history and the flag, which makes the flag a tap cycle later, so the slow
-bound of the limit went from (W - 10)/2 to (W - 12)/2 and its floor below
-W = 14 from 2 to 1. The tap count's crossing to ref_clk is timed at the tap
-period again, since it is a Gray count, and the flag's output ports and
-rst_n into the tap's reset synchroniser take a divider period, in place of
-4755db4's divider period for every tap to ref_clk path and its false path
-on rst_n. The flow at both corners on the tree of 35cb7f1 (2026-12-24)
-gave 0 route violations, setup +0.0284 ns (slow) and +0.1904 ns (fast),
-hold +0.0624 and +0.0154 ns, 1645 um2, and 11.7 mW slow and 22.4 mW fast,
-against 2.6 to 3.8 mW for the div_clk watchdog, since 45 history and mask
-flops run at the tap (48.67 CPU minutes, 20.55 wall).
+35cb7f1 registers the synchronised count's compare ahead of the history and the
+flag, a tap cycle later, so the limit's slow bound went from (W - 10)/2 to (W -
+12)/2 and its floor below W = 14 from 2 to 1. The tap count crosses to ref_clk
+as a Gray count timed at the tap period, and the flag's outputs and rst_n into
+the tap's reset synchroniser take a divider period (4755db4 gave every tap to
+ref_clk path a divider period and rst_n a false path). The flow at both corners
+(2026-12-24, 48.67 CPU minutes, 20.55 wall) gave 0 route violations, setup
++0.0284 ns slow and +0.1904 ns fast, hold +0.0624 and +0.0154 ns, 1645 um2, and
+11.7 mW slow and 22.4 mW fast against 2.6 to 3.8 mW for the div_clk watchdog,
+with 45 history and mask flops on the tap.
 
-The logic bench's table_loss case (reference lost half way through band
-0's count at code 32, the table's slowest state, where the fitted plant's
-tap runs 1.47 to 1.71 times fref) flagged after 6.46 periods
-at tt, 6.51 at ss_hot and 5.41 at ff_cold, against 5.79, 5.83 and 5.41 in
-d96bb87, and reference_loss after 4.25 at tt, with the bench's 32 cases
-passing and no false flag in any (13.25 CPU minutes). Until the first
-window or forecast after reset reaches the tap side the mask is full (45
-taps), so a loss in the first periods after reset is flagged later. The
-unit bench's loss 14 periods after reset is flagged within 8. The model
-bench at tt on 35cb7f1, with the tap port, gave lor_flag 4.25 periods and
-lor_hold 0.0317 % (19.78 CPU minutes).
+The logic bench's table_loss case (reference lost half way through band 0's
+count at code 32, where the fitted plant's tap runs 1.47 to 1.71 times fref)
+flagged after 6.46 periods at tt, 6.51 at ss_hot and 5.41 at ff_cold (5.79,
+5.83 and 5.41 in d96bb87), and reference_loss after 4.25 at tt, with the 32
+cases passing and no false flag (13.25 CPU minutes). Until the first window or
+forecast after reset reaches the tap side the mask is full (45 taps), so a loss
+just after reset is flagged later, and the unit bench's loss 14 periods after
+reset within 8. The model bench at tt gave lor_flag 4.25 periods and lor_hold
+0.0317 % (19.78 CPU minutes).
 
 Quiet count on the tap (logic@7fb8e14, reverted)
-   A 6-bit saturating count of tap cycles since the last reference edge
-   replaced the history and mask, with the edges crossing as a toggle and
-   the limit read from a ref_clk register on two tap cycles in a row, which
-   left 21 flops on tap_clk. It gave the same flags as 35cb7f1 (table_loss
-   6.46 periods at tt, 6.51 at ss_hot and 5.41 at ff_cold, reference_loss
-   4.25 at tt, 32 cases passing, no false flag, 13.72 CPU minutes). The
-   flow's run was stopped at detail routing by a kill of every sign-off run. Its global
-   route reports still read 12.4 mW slow and 21.1 mW fast, 95 % of it
-   combinational, with 0.27 mW sequential and 0.34 mW clock at slow, so the
-   history and mask flops were not the cause of the rise from 2.6 to
-   3.8 mW. The likely cause is the default switching activity of the power
-   report, which scales with the clocks and rose with the 400 ps tap clock.
-   That run also missed setup by 157 ps at slow in the count's compare into
-   lor (tap to tap) and by 122 ps from the limit register into lor (the
-   400 ps crossing), so the change was reverted. Registering both compares
-   ahead of the flag would cut those paths.
+   A 6-bit saturating count of tap cycles since the last reference edge, with
+   the edges crossing as a toggle and the limit read from a ref_clk register on
+   two tap cycles in a row, left 21 flops on tap_clk and gave 35cb7f1's flags
+   (13.72 CPU minutes). Its flow run was stopped at detail routing when every
+   sign-off run was killed. At global route it missed setup at slow by 157 ps
+   in the count's compare into lor (tap to tap) and by 122 ps from the limit
+   register into lor (the 400 ps crossing), so it was reverted, and registering
+   both compares ahead of the flag would cut those paths. Power still read 12.4
+   mW slow and 21.1 mW fast, 95 % combinational (0.27 mW sequential, 0.34 mW
+   clock at slow), so the tap flops do not cause the rise from 2.6 to 3.8 mW.
+   The likely cause is the power report's default switching activity, which
+   scales with the clocks and rose with the 400 ps tap clock.
