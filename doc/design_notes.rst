@@ -812,18 +812,15 @@ Last window past the deck's stop (run T, fixed in model@7086bb0)
    last window, and a run that ends before its last window fails (figures under
    Review repairs).
 
-Stage noise deck (2026-12-22)
-   The ``.noise`` deck held all 624 lone devices of the 16 bias points, and
-   each analysis solved the whole deck, over 4.5 CPU minutes at ss_hot. It is
-   one deck a point of the cycle.
-
 Bench faults met while building (2026-12-22)
    ``benches/model.py`` shadowed the ``model`` package, so the package has an
    ``__init__.py`` and benches are loaded by path. ngspice names plots by one
    global count, so the decks run ``.noise`` first and print each operating
-   point to a file. Clock to q comes from a second, toggling flop. The first
-   sensitivity run drifted as much as its steps, so it warms up 8 ns with 0.5
-   fC kicks of alternating sign.
+   point to a file. The ``.noise`` deck held all 624 lone devices of the 16
+   bias points, each analysis solving the whole deck (over 4.5 CPU minutes at
+   ss_hot), so it is one deck a point of the cycle. Clock to q comes from a
+   second, toggling flop. The first sensitivity run drifted as much as its
+   steps, so it warms up 8 ns with 0.5 fC kicks of alternating sign.
 
 Bandwidth at ss_hot (open, bandwidth_low)
    The ring's local Kvco at ss_hot is 1.09 to 1.60 GHz/V, and N = 14 has a
@@ -1333,14 +1330,13 @@ static path (Mdnar off with fb high, Mdncl off with rst low), and uparm
 likewise with ref high. Each arm node got a weak keeper, a 1-fin sense inverter
 and an l = 80n feedback pair, which gave a reset pulse of 26.79 ps, a reset
 hold of 95.617 ps and a dead zone of 101.64 % at ss_hot, and 5.716 ps, 45.794
-ps and 89.672 % at ff_cold.
-
-Run T gave 22.36, 91.15 and 101.8 at ss_hot and 2.468, 42.64 and 92.16 at
-ff_cold. In run U the model bench's pfd deck at ss_cold found no operating
-point by any stepping method, since the keeper's latch gives it a second
-solution, and ran with the keepers out. They were taken out again (commit
-e559d10, other effects under Run U). A 100 MOhm leaker from each arm node to
-vss (about 7 nA) ran that deck by hand (bench runs in the next notes).
+ps and 89.672 % at ff_cold. Run T gave 22.36, 91.15 and 101.8 at ss_hot and
+2.468, 42.64 and 92.16 at ff_cold. In run U the model bench's pfd deck at
+ss_cold found no operating point by any stepping method, since the keeper's
+latch gives it a second solution, and ran with the keepers out. They were taken
+out again (commit e559d10, other effects under Run U). A 100 MOhm leaker from
+each arm node to vss (about 7 nA) ran that deck by hand (bench runs in the next
+notes).
 
 Loop decks from an operating point (failed, loopdecks@d3a4db9)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1450,17 +1446,16 @@ ref_clk path a divider period and rst_n a false path). The flow at both corners
 (2026-12-24, 48.67 CPU minutes, 20.55 wall) gave 0 route violations, setup
 +0.0284 ns slow and +0.1904 ns fast, hold +0.0624 and +0.0154 ns, 1645 um2, and
 11.7 mW slow and 22.4 mW fast against 2.6 to 3.8 mW for the div_clk watchdog,
-with 45 history and mask flops on the tap.
-
-The logic bench's table_loss case (reference lost half way through band 0's
-count at code 32, where the fitted plant's tap runs 1.47 to 1.71 times fref)
-flagged after 6.46 periods at tt, 6.51 at ss_hot and 5.41 at ff_cold (5.79,
-5.83 and 5.41 in d96bb87), and reference_loss after 4.25 at tt, with the 32
-cases passing and no false flag (13.25 CPU minutes). Until the first window or
-forecast after reset reaches the tap side the mask is full (45 taps), so a loss
-just after reset is flagged later, and the unit bench's loss 14 periods after
-reset within 8. The model bench at tt gave lor_flag 4.25 periods and lor_hold
-0.0317 % (19.78 CPU minutes).
+with 45 history and mask flops on the tap. The logic bench's table_loss case
+(reference lost half way through band 0's count at code 32, where the fitted
+plant's tap runs 1.47 to 1.71 times fref) flagged after 6.46 periods at tt,
+6.51 at ss_hot and 5.41 at ff_cold (5.79, 5.83 and 5.41 in d96bb87), and
+reference_loss after 4.25 at tt, with the 32 cases passing and no false flag
+(13.25 CPU minutes). Until the first window or forecast after reset reaches the
+tap side the mask is full (45 taps), so a loss just after reset is flagged
+later, and the unit bench's loss 14 periods after reset within 8. The model
+bench at tt gave lor_flag 4.25 periods and lor_hold 0.0317 % (19.78 CPU
+minutes).
 
 Quiet count on the tap (logic@7fb8e14, reverted)
    A 6-bit saturating count of tap cycles since the last reference edge, with
