@@ -48,9 +48,11 @@ WINDOW_CYCLES = MIN_CYCLES
 # runs to its ceiling and fails on too few edges
 FLOOR_HZ = 0.4e9
 KICK_END = 90e-12
-# the operating point by source stepping with a 1 Gohm shunt on every node;
-# with 10 Gohm, ss_cold decks took up to 81 s or failed on xbias.nb, and
-# gmin stepping took 9 to 13 s a deck there
+# the operating point by source stepping takes about 340 Newton iterations
+# against 2600 by gmin stepping at ss_hot, but fails on some ss_cold decks
+# even with the divider cell's leakers (on xbias.nb), and every later run of
+# the process then keeps gmin stepping
+source_stepping = True
 
 SEED_STEP_DEG = 60.0
 SEED_SWING_V = 0.15
@@ -321,7 +323,7 @@ def interpolate_power(points, target=TARGET_HZ):
 
 # decks
 
-def deck(band, code, header, netlist, vco, kit_inverter, seeded=False, step=2e-12, vdd=0.7):
+def deck(band, code, header, netlist, vco, kit_inverter, seeded=False, sources=False, step=2e-12, vdd=0.7):
     name = run_name(band, code, seeded)
     lines = [
         f"ring band {band} code {code}{' seeded' if seeded else ''}",
@@ -366,10 +368,12 @@ def deck(band, code, header, netlist, vco, kit_inverter, seeded=False, step=2e-1
         lines += ["* start-up kick in place of noise", "Ikick 0 outp pwl(0 0 50p 0 60p 20u 80p 20u 90p 0)"]
     lines += [
         "",
-        ".option rshunt=1e9",
+        "* the bias cell's operating point needs a hint at ff_cold",
+        ".nodeset v(vbn)=0.35 v(xbias.nb)=0.35",
+        ".option rshunt=1e10",
         f".option chgtol={CHARGE_TOLERANCE:g}",
         f".tran {step:.4g} {ceiling(seeded):.4g} 0 {step:.4g}",
-        ".options method=trap autostop gminsteps=0",
+        ".options method=trap autostop" + (" gminsteps=0" if sources else ""),
         "* the run ends at the window's last edge",
         f".meas tran last_edge when v(out)={vdd / 2:.4f} rise={window_edges(seeded)[1]}",
         ".control",
@@ -387,24 +391,33 @@ def run_name(band, code, seeded=False):
 
 
 def simulate(workdir, band, code, texts, seeded=False, step=MAX_STEP, vdd=0.7):
-    """One run from the operating point; any stop is a failure."""
+    """One run; falls back to gmin stepping only when source stepping finds no operating point."""
+    global source_stepping
     name = run_name(band, code, seeded)
     stop = ceiling(seeded)
     path = workdir / f"{name}.sp"
     data = workdir / f"{name}.txt"
     log_path = workdir / f"{name}.log"
-    path.write_text(deck(band, code, *texts, seeded=seeded, step=step, vdd=vdd))
-    if data.exists():
-        data.unlink()
-    with open(log_path, "w") as out, slots.slot():
-        status = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, stdout=out, stderr=subprocess.STDOUT).returncode
-    if status != 0 or not data.exists() or data.stat().st_size == 0:
-        raise RuntimeError(f"{name}: " + (f"ngspice exit {status}" if status != 0 else "no data"))
-    t, values = read_wrdata(data)
-    end = run_end(log_path.read_text(errors="replace"))
-    if t[-1] >= stop * (1 - 1e-6) or (end is not None and t[-1] >= end):
-        return t, values
-    raise RuntimeError(f"{name}: stopped at {t[-1]:.4g} s before its last window edge")
+    sources = source_stepping
+    while True:
+        path.write_text(deck(band, code, *texts, seeded=seeded, sources=sources, step=step, vdd=vdd))
+        if data.exists():
+            data.unlink()
+        with open(log_path, "w") as out, slots.slot():
+            status = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, stdout=out, stderr=subprocess.STDOUT).returncode
+        rows = data.exists() and data.stat().st_size > 0
+        if status == 0 and rows:
+            t, values = read_wrdata(data)
+            end = run_end(log_path.read_text(errors="replace"))
+            if t[-1] >= stop * (1 - 1e-6) or (end is not None and t[-1] >= end):
+                return t, values
+            raise RuntimeError(f"{name}: stopped at {t[-1]:.4g} s before its last window edge")
+        failure = f"ngspice exit {status}" if status != 0 else "no data"
+        # a transient that started and then stopped is a failure, not an operating point to retry
+        if rows or not sources:
+            raise RuntimeError(f"{name}: {failure}")
+        source_stepping = sources = False
+        log(f"ring: {name} by source stepping: {failure}; this and later runs take gmin stepping")
 
 
 def figures_of(t, values, vdd, seeded=False):

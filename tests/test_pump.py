@@ -464,4 +464,4 @@ def test_with_stop_runs_the_ring_deck_to_its_stop():
     assert "autostop" not in text
     assert ".meas" not in text
     assert "\n.tran 2e-12 3e-09 0 2e-12\n" in text
-    assert "\n.options method=trap gminsteps=0\n" in text
+    assert "\n.options method=trap\n" in text

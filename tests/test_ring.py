@@ -388,10 +388,9 @@ def test_deck_sets_its_step_and_stops_at_the_last_edge():
 
 # operating point and tolerances
 
-def test_deck_by_source_stepping_on_a_shunt():
-    for seeded in (False, True):
-        text = ring.deck(9, 96, "h.sp", "n.sp", "vco.sp", False, seeded=seeded)
-        assert "gminsteps=0" in text and ".option rshunt=1e9\n" in text
+def test_deck_by_source_stepping_sets_no_gmin_steps():
+    assert "gminsteps=0" in ring.deck(9, 96, "h.sp", "n.sp", "vco.sp", False, sources=True)
+    assert "gminsteps" not in ring.deck(9, 96, "h.sp", "n.sp", "vco.sp", False)
 
 
 @pytest.mark.parametrize("seeded", [False, True])
@@ -437,23 +436,32 @@ def fake_ngspice(monkeypatch, fails, stop_at=None, edge=True):
         return Done(0)
 
     monkeypatch.setattr(ring.subprocess, "run", run)
+    monkeypatch.setattr(ring, "source_stepping", True)
     # the machine-wide simulator slots are left out of these fake runs
     monkeypatch.setattr(ring.slots, "slot", contextlib.nullcontext)
     return decks
 
 
-def test_failed_operating_point_raises_without_a_rerun(monkeypatch, tmp_path):
-    decks = fake_ngspice(monkeypatch, [".tran"])
-    with pytest.raises(RuntimeError, match="band4_code64"):
-        ring.simulate(tmp_path, 4, 64, ("h.sp", "n.sp", "vco.sp", False))
-    assert len(decks) == 1
+def test_failed_source_stepping_reruns_and_sticks(monkeypatch, tmp_path):
+    decks = fake_ngspice(monkeypatch, ["gminsteps=0"])
+    texts = ("h.sp", "n.sp", "vco.sp", False)
+    ring.simulate(tmp_path, 4, 64, texts)
+    ring.simulate(tmp_path, 4, 96, texts)
+    assert ["gminsteps=0" in text for text in decks] == [True, False, False]
+    assert ring.source_stepping is False
 
 
-def test_a_run_that_works_runs_once(monkeypatch, tmp_path):
+def test_source_stepping_stays_while_it_works(monkeypatch, tmp_path):
     decks = fake_ngspice(monkeypatch, [])
     t, values = ring.simulate(tmp_path, 4, 64, ("h.sp", "n.sp", "vco.sp", False))
-    assert len(decks) == 1
+    assert len(decks) == 1 and "gminsteps=0" in decks[0] and ring.source_stepping is True
     assert values.shape[1] == 6
+
+
+def test_gmin_stepping_that_fails_raises(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, [".tran"])
+    with pytest.raises(RuntimeError):
+        ring.simulate(tmp_path, 4, 64, ("h.sp", "n.sp", "vco.sp", False))
 
 
 def test_a_run_ended_at_its_last_edge_is_taken(monkeypatch, tmp_path):
@@ -466,7 +474,7 @@ def test_a_transient_that_stops_early_is_not_rerun(monkeypatch, tmp_path):
     decks = fake_ngspice(monkeypatch, [], stop_at=0.18e-9, edge=False)
     with pytest.raises(RuntimeError, match="stopped"):
         ring.simulate(tmp_path, 4, 64, ("h.sp", "n.sp", "vco.sp", False))
-    assert len(decks) == 1
+    assert len(decks) == 1 and ring.source_stepping is True
 
 
 # scheduling
