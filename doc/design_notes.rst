@@ -1290,19 +1290,16 @@ weaker keepers (l over 60n, shared limiters)       half-rail solutions at ff_col
                                                    0.47 V, failures at tt and ss_cold
 =================================================  ==========================================
 
-The shunts to vss fail because they make every stage of the toggle loop
-static with the clock stopped, and the a loop (a, ab, fax, fay, faz) then
-inverts five times, so its one solution is mid-rail. The cell now has
-100 MOhm leakers on its twelve storage nodes, each to the level it holds in
-one state: x to vss and y and z to vdd in each flop, and a, b and modout to
-vss. With the clock low the z nodes are then high and the outputs low, and
-with it high the x nodes are low and the outputs high, whatever the inputs,
-so either clock level gives one operating point with every node at a rail.
-A held node moves under 2 mV in a slow cell's half period. With the decks'
-10 GOhm shunt on the stack nodes, the four-cell chain in a scratch deck
-solves at ss_cold and ff_cold with the clock low, but not yet with it held
-high, and the kit flop (DFFHQNx1) solves at tt with that shunt, where it
-had none without it.
+Shunts to vss make every stage of the toggle loop static with the clock
+stopped, and the a loop (a, ab, fax, fay, faz) then inverts five times, so
+its one solution is mid-rail. The cell now has 100 MOhm leakers on its
+twelve storage nodes, each to its level in one state (x to vss, y and z to
+vdd, a, b and modout to vss), so the outputs are low with the clock low and
+high with it high, one operating point at a rail whatever the inputs. A
+held node moves under 2 mV in a slow cell's half period. The stack nodes
+have 10 MOhm leakers to their rail (100 MOhm left a ss_cold deck without a
+solution); a stack node joins a floating storage node only where that
+node's leaker pulls the same way.
 
 The ring bench at ff_cold on divider@4dfb538 (2026-12-24 16:38) then ran
 every deck from its operating point by source stepping, with no second run:
@@ -1313,6 +1310,30 @@ ring_tail_headroom 0.2415 V, ring_window_cover 121.36 %, ring_mode 0, in
 three times the fundamental, while the step was 50 a cycle of the
 fundamental. Seeded decks now step at 50 a cycle of the seeded mode; that
 deck ran at 2.5 ps and stopped at 3 ps.
+
+At ff_hot the same single method ran every deck (divider@997eaac, range_low
+2.208 GHz, window cover -122.2 %, as in run T). At ss_cold it did not, and
+each fix moved the failure to another deck, always "trouble with node
+xbias.nb" at the initial point:
+
+==================================================  ==============================
+Ring deck operating point (2026-12-24)              First failure
+==================================================  ==============================
+source stepping, 10 GOhm shunt, bias hint           ss_cold band 0 code 96
+the same, stack nodes on 100 MOhm leakers           ss_cold band 1 code 96
+the same, stack leakers at 10 MOhm                  ss_cold band 0 code 64
+the same, bias hint taken out                       ss_cold band 0 code 32
+gmin then source stepping in one analysis           ss_cold band 7 code 64
+source stepping on a 1 GOhm shunt                   tt band 1 code 0, ss_cold
+                                                    band 13 code 32
+==================================================  ==============================
+
+Alone, each failed deck solved by another method (gmin stepping in 9 to
+13 s, source stepping on 1 GOhm in 1 to 3 s), so the bias cell's
+multiplier, whose start-up gives the homotopy a fold, is the likely cause,
+not a floating node. The bench keeps source stepping with its gmin rerun
+(ring_op_rerun), and the cell keeps its leakers, which the ring bench at
+ff_cold needs.
 
 chgtol in the small decks (divider@8b82c3a)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1338,22 +1359,14 @@ out again (commit e559d10, other effects under Run U). A 100 MOhm leaker from
 each arm node to vss (about 7 nA) ran that deck by hand (bench runs in the next
 notes).
 
-Loop decks from an operating point (failed, loopdecks@d3a4db9)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-Every loop deck was moved to an operating-point start, the ring kicked by a
-current pulse into its output, with chgtol in every deck. The whole top then
-has no operating point at tt, ss_hot or ff_cold, because of the divider cell,
-the kit flop and the PFD's arm nodes, and without the divider and with the PFD
-keepers it solves at tt and ss_hot only. The pump deck at ff_cold solved only
-without its .ic lines. A 5 ps step went to nan at the clock gate's first latch
-edge at ff_cold, and 4 ps ran 16 ns at tt and ff_cold.
-
 Whole top's operating point with the leakers (failed, loopop@4416d29)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the divider cell's leakers, the PFD's arm leakers and the DAC sinks of
-16 fins, the loop bench at tt stopped in its first run of the whole top
+Every loop deck was moved to an operating-point start (loopdecks@d3a4db9:
+the ring kicked by a current pulse, chgtol in every deck, 4 ps, since 5 ps
+went to nan at the clock gate's first edge at ff_cold). With the divider
+cell's leakers, the PFD's arm leakers and the DAC sinks of 16 fins, the
+loop bench at tt stopped in its first run of the whole top
 (band 11, code 64, 16 ns). Dynamic gmin, true gmin and source stepping
 failed, and every node ended at nan, so the log names only the first tie
 (``fast``). The bias, pump, vc load and divider delay decks solved. Each
