@@ -49,9 +49,9 @@ WINDOW_CYCLES = MIN_CYCLES
 FLOOR_HZ = 0.4e9
 KICK_END = 90e-12
 # the operating point by source stepping takes about 340 Newton iterations
-# against 2600 by gmin stepping at ss_hot, but fails on some ss_cold decks
-# even with the divider cell's leakers (on xbias.nb), and every later run of
-# the process then keeps gmin stepping
+# against 2600 by gmin stepping at ss_hot, but fails at ss_cold, ff_hot and
+# ff_cold while the divider cell's dynamic nodes have no static path, and
+# every later run of the process then keeps gmin stepping
 source_stepping = True
 
 SEED_STEP_DEG = 60.0
@@ -90,11 +90,6 @@ def group_lines(band):
     for name, bit in band_bits(band).items():
         lines += [f"V{name} {name}_d 0 {{{bit}*vdd}}", f"R{name} {name}_d {name} {{1k*rscale}}"]
     return lines
-
-
-def seed_mode_ratio(step_deg=SEED_STEP_DEG):
-    """Frequency of the seeded mode over the fundamental's, whose stages are 180/STAGES degrees apart."""
-    return step_deg / (180.0 / STAGES)
 
 
 def seed_levels(vdd, step_deg=SEED_STEP_DEG, swing=SEED_SWING_V):
@@ -459,8 +454,6 @@ def measure(workdir, header, netlist, jobs, vdd, workers=WORKERS, seeded=False, 
 
     def one(job, period):
         band, code = job
-        if seeded and period is not None:
-            period = period / seed_mode_ratio()
         t, values = simulate(workdir, band, code, texts, seeded, time_step(period), vdd)
         try:
             return figures_of(t, values, vdd, seeded)

@@ -1270,8 +1270,8 @@ lor_hold_pct           0.0936           0.0215        0.0335
 cpu_minutes            18.00            18.90         22.29
 =====================  ===============  ============  ===========
 
-Divider cell static paths (divider@8905d14)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Divider cell static paths (divider@8905d14, taken out)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A single div23_cell has no operating point at tt, ss_cold or ff_cold for
 either clock level, since its TSPC storage nodes and the stack nodes
@@ -1332,8 +1332,10 @@ Alone, each failed deck solved by another method (gmin stepping in 9 to
 13 s, source stepping on 1 GOhm in 1 to 3 s), so the bias cell's
 multiplier, whose start-up gives the homotopy a fold, is the likely cause,
 not a floating node. The bench keeps source stepping with its gmin rerun
-(ring_op_rerun), and the cell keeps its leakers, which the ring bench at
-ff_cold needs.
+(ring_op_rerun). The first CI start with the leakers (dce393c) then found
+no operating point by any method in the pump bench's ring deck at ss_hot
+(band 14, code 92), a row met without them, so the leakers and the ring
+bench's changes were taken out again and CI was started afresh.
 
 chgtol in the small decks (divider@8b82c3a)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

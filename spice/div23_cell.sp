@@ -113,47 +113,6 @@ Mcop clkout ab vdd vdd pmos_rvt l=20n nfin=3
 * nfin 2: nmos is stronger, matched edges
 Mcon clkout ab vss vss nmos_rvt l=20n nfin=2
 
-* leakers, so no node floats with the clock stopped
-* Each storage node leaks to the level it holds in one state of the cell, the
-* outputs low with the clock low and high with it high, so the operating point
-* is that one state. Keepers made each node bistable, and the solver settled
-* on their midpoint. At 100 Mohm a held node moves under 2 mV in a slow cell's
-* half period.
-Rlax fax vss {100meg*rscale}
-Rlay fay vdd {100meg*rscale}
-Rlaz faz vdd {100meg*rscale}
-Rlaq a vss {100meg*rscale}
-Rlbx fbx vss {100meg*rscale}
-Rlby fby vdd {100meg*rscale}
-Rlbz fbz vdd {100meg*rscale}
-Rlbq b vss {100meg*rscale}
-Rlmx fmx vss {100meg*rscale}
-Rlmy fmy vdd {100meg*rscale}
-Rlmz fmz vdd {100meg*rscale}
-Rlmq modout vss {100meg*rscale}
-
-* stack nodes to their rail, since at ss_cold two off devices leave them
-* to leakage alone
-* 10 Mohm: 100 Mohm still left source stepping without a solution at ss_cold.
-* A stack node holds no state, and whenever it joins a floating storage node
-* it leaks toward the level that node's own leaker holds.
-Rlapu fapu vdd {10meg*rscale}
-Rlapv fapv vdd {10meg*rscale}
-Rlas0 fas0 vss {10meg*rscale}
-Rlanz fanz vss {10meg*rscale}
-Rlanq fanq vss {10meg*rscale}
-Rlbpu fbpu vdd {10meg*rscale}
-Rlbpv fbpv vdd {10meg*rscale}
-Rlbs0 fbs0 vss {10meg*rscale}
-Rlbnz fbnz vss {10meg*rscale}
-Rlbnq fbnq vss {10meg*rscale}
-Rlbs1 fbs1 vss {10meg*rscale}
-Rlmpu fmpu vdd {10meg*rscale}
-Rlmpv fmpv vdd {10meg*rscale}
-Rlms0 fms0 vss {10meg*rscale}
-Rlmnz fmnz vss {10meg*rscale}
-Rlmnq fmnq vss {10meg*rscale}
-
 * wiring
 Cw1 fas0 vss {cwire*cscale}
 Cw2 fapu vss {cwire*cscale}

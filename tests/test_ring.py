@@ -521,10 +521,8 @@ def test_measure_takes_a_given_period_first(monkeypatch, tmp_path):
     monkeypatch.setattr(ring, "simulate", simulate)
     netlist = tmp_path / "n.sp"
     netlist.write_text("* cells\n")
-    ring.measure(tmp_path, "h.sp", netlist, [(0, 64), (1, 64)], VDD, periods={(1, 64): 0.25e-9})
-    assert steps[1, 64] == pytest.approx(0.25e-9 / ring.STEPS_PER_CYCLE)
     ring.measure(tmp_path, "h.sp", netlist, [(0, 64), (1, 64)], VDD, seeded=True, periods={(1, 64): 0.25e-9})
-    assert steps[1, 64] == pytest.approx(0.25e-9 / 3 / ring.STEPS_PER_CYCLE)
+    assert steps[1, 64] == pytest.approx(0.25e-9 / ring.STEPS_PER_CYCLE)
 
 
 def test_window_mean_takes_a_window_ending_a_rounding_past_the_run():
@@ -533,8 +531,3 @@ def test_window_mean_takes_a_window_ending_a_rounding_past_the_run():
     assert ring.window_mean(t, v, 3.4e-9, 4.9500000000000005e-09) == pytest.approx(0.4)
     with pytest.raises(ValueError):
         ring.window_mean(t, v, 3.4e-9, 5.0e-9)
-
-
-def test_seeded_mode_runs_three_times_the_fundamental():
-    assert ring.seed_mode_ratio() == pytest.approx(3.0)
-    assert ring.seed_mode_ratio(40.0) == pytest.approx(2.0)
