@@ -1050,6 +1050,18 @@ loop bench's start run at ss_hot and its early pair run at ff_cold stop with
 at tt ends 26.9 ps from zero with KI = 7 while the model settles in 288 ns,
 and that bias_iu_rl misses at ff_hot (7.507 mV).
 
+Run V
+~~~~~
+
+Run V is ``.ci/run`` in a clean clone of f9cb756 on 2026-12-24 with HOME
+empty and CI=true, started at 18:53 after a first start on dce393c was
+stopped (the divider cell's leakers). By 20:14 the loop bench at tt had
+given lock_typical_phase 15.25 ps, lock_typical_frequency 101.9 ppm, power
+1.925 mW and model_overshoot 207.5 % (79.14 CPU minutes, 42.5 wall). The
+ring bench took 21.2 to 38.9 CPU minutes a corner, the model bench 20.5 to
+24.0 and the pump bench 9.8 to 11.5. The run had not ended when this was
+written, so its time and verdict are not recorded here.
+
 Run U
 ~~~~~
 
