@@ -209,42 +209,42 @@ pfd_dn and bb_q are sampled by ref_clk flops directly, as decisions, without a s
 
 ## Results
 
-Every figure below comes from run T, `.ci/run` (`make test`) in a clean clone of commit 438d546 on 2026-12-24 with HOME empty and CI=true, unless named otherwise. Transistor figures come from hand-written schematics with estimated wire loads and no layout; model figures come from the edge-by-edge model and the linearised loop fitted at the corner; jitter is an estimate. "No figure" means the bench stopped or could not reach the row's condition at that corner, and the reason stands in `signoff/pending`. Run T took 95.6 wall minutes on 8 cores and 698 CPU minutes, and ended SIGNOFF FAIL only because the pending list had been written before it; every item that failed in it is now listed. Run U (`.ci/run` in a clean clone of 5de541d, 2026-12-24) took 85.3 wall minutes and about 600 CPU minutes; it carried keepers on the PFD's arm nodes that were taken out after it (design notes, review repairs), so its figures are not quoted here.
+Every figure below comes from run V, `.ci/run` (`make test`) in a clean clone of commit f9cb756 on 2026-12-24 with HOME empty and CI=true, unless named otherwise. Transistor figures come from hand-written schematics with estimated wire loads and no layout; model figures come from the edge-by-edge model and the linearised loop fitted at the corner; jitter is an estimate. "No figure" means the bench stopped or could not reach the row's condition at that corner, and the reason stands in `signoff/pending`. Run V took 102.3 wall minutes on 8 cores and 763 CPU minutes and ended SIGNOFF OPEN, with every failed item listed. The same tree with only the pending list and the design notes changed (7777049) failed in the project's CI after 7071 s; the part of that CI's output that was kept shows no failing item, and the divider deck's 25 to 28 wall minutes in run V against its 30-minute time-out is the likely cause (design notes, CI time).
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| range_low | ≤ 2 GHz | 1.327 | 1.229 | no figure | 0.8167 | 2.209 | ring (transistors) | unmet at ff_hot; no figure at ff_cold |
-| range_high | ≥ 4 GHz | 5.121 | 4.247 | no figure | 3.246 | 8.241 | ring (transistors) | unmet at ss_cold; no figure at ff_cold |
-| band_overlap | ≥ 5 % | 10.48 | 6.043 | no figure | 18.06 | 12.6 | ring (transistors) | no figure at ff_cold |
-| ref_spur | ≤ -35 dBc | -51.7 | -58.55 | -42.99 | -62.06 | -46.07 | pump (transistors) | met |
-| gate_pulse | ≥ 90 ps | 124.6 | 123.6 | 123.8 | 124.4 | 124.2 | gate (transistors) | met |
-| jitter | ≤ 5 ps rms |  | 8.521 |  | no figure |  | model bench (model) | unmet at ss_hot; no figure at ss_cold |
-| jitter_stretch | ≤ 3.5 ps rms |  | 8.521 |  | no figure |  | model bench (model) | stretch: unmet at ss_hot; no figure at ss_cold |
-| jitter_every_corner | ≤ 5 ps rms | 9.548 | 8.521 | no figure | no figure | 5.821 | model bench (model) | stretch: unmet at tt, ss_hot, ff_hot; no figure at ff_cold, ss_cold |
-| bandwidth_low | ≥ 2 MHz | 2.713 | 1.523 | no figure | 2.714 | 3.05 | model bench (model) | unmet at ss_hot; no figure at ff_cold |
-| bandwidth_high | ≤ 8 MHz | 3.441 | 2.357 | no figure | 3.594 | 3.322 | model bench (model) | no figure at ff_cold |
-| phase_margin | ≥ 50 deg | 82.22 | 82.17 | no figure | 79.91 | 82.66 | model bench (model) | no figure at ff_cold |
-| relock | ≤ 2 us | 0.532 | 0.572 | no figure | no figure | no figure | model bench (model) | no figure at ff_cold, ss_cold, ff_hot |
-| relock_stretch | ≤ 1 us | 0.532 | 0.572 | no figure | no figure | no figure | model bench (model) | stretch: no figure at ff_cold, ss_cold, ff_hot |
-| sequence_pulse | ≥ 90 ps | 124.8 | 125 | no figure | 166.3 | 124.4 | model bench (model) | no figure at ff_cold |
-| lor_flag | ≤ 8 periods | 7 | 6 | no figure | no figure | 6.01 | model bench (model) | no figure at ff_cold, ss_cold |
-| lor_hold | ≤ 1 % | 0.0211 | 0.0335 | no figure | no figure | 0.0686 | model bench (model) | no figure at ff_cold, ss_cold |
-| lock_typical_phase | ≤ 20 ps | 26.89 |  |  |  |  | loop (transistors) | unmet at tt |
-| lock_typical_frequency | ≤ 1000 ppm | 334.9 |  |  |  |  | loop (transistors) | met |
-| lock_phase | ≤ 20 ps | 26.89 | no figure | no figure | no figure | 4.934 | loop (transistors) | unmet at tt; no figure at ss_hot, ff_cold, ss_cold |
-| lock_frequency | ≤ 1000 ppm | 334.9 | no figure | no figure | no figure | 13.58 | loop (transistors) | no figure at ss_hot, ff_cold, ss_cold |
-| power | ≤ 12 mW | 1.923 |  |  |  |  | loop (transistors) | met |
+| range_low | ≤ 2 GHz | 1.327 | 1.229 | no figure | 0.8166 | 2.208 | ring (transistors) | unmet at ff_hot; no figure at ff_cold |
+| range_high | ≥ 4 GHz | 5.111 | 4.243 | no figure | 3.243 | 8.228 | ring (transistors) | unmet at ss_cold; no figure at ff_cold |
+| band_overlap | ≥ 5 % | 10.44 | 6.024 | no figure | 18.05 | 12.57 | ring (transistors) | no figure at ff_cold |
+| ref_spur | ≤ -35 dBc | -51.7 | -58.56 | -42.98 | -62.06 | -46.08 | pump (transistors) | met |
+| gate_pulse | ≥ 90 ps | 124.8 | 123.8 | 124.6 | 124.4 | 124.3 | gate (transistors) | met |
+| jitter | ≤ 5 ps rms |  | 8.527 |  | no figure |  | model bench (model) | unmet at ss_hot; no figure at ss_cold |
+| jitter_stretch | ≤ 3.5 ps rms |  | 8.527 |  | no figure |  | model bench (model) | stretch: unmet at ss_hot; no figure at ss_cold |
+| jitter_every_corner | ≤ 5 ps rms | 9.536 | 8.527 | 10.73 | no figure | 4.479 | model bench (model) | stretch: unmet at tt, ss_hot, ff_cold; no figure at ss_cold |
+| bandwidth_low | ≥ 2 MHz | 2.715 | 1.522 | 3.79 | 2.713 | 4.022 | model bench (model) | unmet at ss_hot |
+| bandwidth_high | ≤ 8 MHz | 4.539 | 2.356 | 5.179 | 3.594 | 5.032 | model bench (model) | met |
+| phase_margin | ≥ 50 deg | 80.71 | 82.17 | 81.85 | 79.91 | 81.6 | model bench (model) | met |
+| relock | ≤ 2 us | 0.508 | 0.576 | 1.104 | no figure | no figure | model bench (model) | no figure at ss_cold, ff_hot |
+| relock_stretch | ≤ 1 us | 0.508 | 0.576 | 1.104 | no figure | no figure | model bench (model) | stretch: unmet at ff_cold; no figure at ss_cold, ff_hot |
+| sequence_pulse | ≥ 90 ps | 124.8 | 125 | 124.7 | 166.3 | 124.5 | model bench (model) | met |
+| lor_flag | ≤ 8 periods | 4.25 | 4.25 | 4.26 | no figure | 4.01 | model bench (model) | no figure at ss_cold |
+| lor_hold | ≤ 1 % | 0.0317 | 0.0388 | 0.0965 | no figure | 0.0747 | model bench (model) | no figure at ss_cold |
+| lock_typical_phase | ≤ 20 ps | 15.25 |  |  |  |  | loop (transistors) | met |
+| lock_typical_frequency | ≤ 1000 ppm | 101.9 |  |  |  |  | loop (transistors) | met |
+| lock_phase | ≤ 20 ps | 15.25 | no figure | no figure | no figure | 5.416 | loop (transistors) | no figure at ss_hot, ff_cold, ss_cold |
+| lock_frequency | ≤ 1000 ppm | 101.9 | no figure | no figure | no figure | 67.16 | loop (transistors) | no figure at ss_hot, ff_cold, ss_cold |
+| power | ≤ 12 mW | 1.925 |  |  |  |  | loop (transistors) | met |
 | lock_cycles | ≥ 10 cycles | 10 | no figure | no figure | no figure | 10 | loop (transistors) | no figure at ss_hot, ff_cold, ss_cold |
 | lock_count | ≤ 0 | 0 | no figure | no figure | no figure | 0 | loop (transistors) | no figure at ss_hot, ff_cold, ss_cold |
 | lock_correction | ≤ 0 | 0 | no figure | no figure | no figure | 0 | loop (transistors) | no figure at ss_hot, ff_cold, ss_cold |
-| model_settling | ≤ 20 % | no figure | no figure | no figure | no figure | 24.14 | loop (transistors) | unmet at ff_hot; no figure at tt, ss_hot, ff_cold, ss_cold |
-| model_overshoot | ≤ 20 % | 1.88 | no figure | no figure | no figure | 7.75 | loop (transistors) | no figure at ss_hot, ff_cold, ss_cold |
+| model_settling | ≤ 20 % | no figure | no figure | no figure | no figure | 0 | loop (transistors) | no figure at tt, ss_hot, ff_cold, ss_cold |
+| model_overshoot | ≤ 20 % | 207.5 | no figure | no figure | no figure | 13.45 | loop (transistors) | unmet at tt; no figure at ss_hot, ff_cold, ss_cold |
 | logic_bench | ≤ 0 | 0 |  |  |  |  | logic bench (Icarus) | met |
-| logic_cases | ≥ 5 | 29 |  |  |  |  | logic bench (Icarus) | met |
+| logic_cases | ≥ 5 | 32 |  |  |  |  | logic bench (Icarus) | met |
 | logic_reset | ≤ 0 | 0 |  |  |  |  | logic bench (Icarus) | met |
 | flow_routing | ≤ 0 | 0 |  |  |  |  | stock flow | met |
-| flow_setup | ≥ 0 ns | 0.4235 |  |  |  |  | stock flow | met |
-| flow_hold | ≥ 0 ns | 0.0177 |  |  |  |  | stock flow | met |
+| flow_setup | ≥ 0 ns | 0.0284 |  |  |  |  | stock flow | met |
+| flow_hold | ≥ 0 ns | 0.0154 |  |  |  |  | stock flow | met |
 | divider_count | ≤ 0 | 0 | 0 | 0 | 0 | 0 | divider (transistors) | met |
 | divider_duty_low | ≥ 40 % | 44.32 | 44.21 | 44.36 | 44.32 | 44.32 | divider (transistors) | met |
 | divider_duty_high | ≤ 60 % | 54.35 | 54.48 | 54.22 | 54.53 | 54.23 | divider (transistors) | met |
@@ -253,27 +253,27 @@ Every figure below comes from run T, `.ci/run` (`make test`) in a clean clone of
 | pump_match_top_n16 | ≤ 5 % | 0.9084 | 2.785 | 0.6018 | 0.2838 | 3.705 | pump_match (transistors) | met |
 | pump_guard_cutoff | ≤ 200 ps | 141.6 | 195.1 | 104.8 | 182.5 | 113.5 | pump (transistors) | met |
 | pump_static_charge | ≤ 0.5 fC | 0.2817 | 0.1728 | 0.2307 | 0.1658 | 0.3912 | pump (transistors) | met |
-| pump_stopped_reference | ≤ 0.7 % | 0.04157 | 0.03 | 0.08964 | 0.07581 | 0.07602 | pump (transistors) | met |
-| loop_pair_decay | ≤ 20 % | 2.12 | no figure | no figure | no figure | 1.52 | loop (transistors) | no figure at ss_hot, ff_cold, ss_cold |
+| pump_stopped_reference | ≤ 0.7 % | 0.04156 | 0.02998 | 0.08975 | 0.07581 | 0.07598 | pump (transistors) | met |
+| loop_pair_decay | ≤ 20 % | 1.81 | no figure | no figure | no figure | 1.86 | loop (transistors) | no figure at ss_hot, ff_cold, ss_cold |
 | vc_pole | ≤ 8.6 ns | 6.46 | 8.502 | 4.684 | 8.506 | 4.677 | dac (transistors) | met |
 | dac_monotonic | ≥ 0 LSB | -1.631 | -1.566 | -1.627 | -1.9 | -1.341 | dac (transistors) | unmet at tt, ss_hot, ff_cold, ss_cold, ff_hot |
 | dac_carry_step | ≤ 3 LSB | 1.875 | 1.859 | 1.873 | 1.971 | 1.784 | dac (transistors) | met |
 | pfd_reset_pulse | ≥ 0 ps | 10.43 | 22.36 | 2.468 | 21.57 | 2.232 | pfd (transistors) | met |
 | pfd_reset_hold | ≥ 20 ps | 61.21 | 91.15 | 42.64 | 76.86 | 51.13 | pfd (transistors) | met |
 | pfd_dead_zone | ≥ 80 % | 99.16 | 101.8 | 92.16 | 102 | 100.6 | pfd (transistors) | met |
-| bbpd_offset | ≥ -3 and ≤ 3 ps | -0.05 | -0.085 | -0.055 | -0.105 | -0.055 | bbpd (transistors) | met |
+| bbpd_offset | ≥ -3 and ≤ 3 ps | 0.95 | 0.94 | -0.09 | 0.91 | -0.075 | bbpd (transistors) | met |
 | bbpd_single_flip | ≥ 1 and ≤ 1 | 1 | 1 | 1 | 1 | 1 | bbpd (transistors) | met |
 | bias_iu_rl | ≥ 6.2 and ≤ 7.5 mV | 6.815 | 6.667 | 7.068 | 6.253 | 7.507 | bias (transistors) | unmet at ff_hot |
 | bias_power | ≤ 100 uW | 39.69 | 37.62 | 42.99 | 26.2 | 65.12 | bias (transistors) | met |
-| ring_tail_headroom | ≥ 0.12 V | 0.1971 | 0.1692 | no figure | 0.1761 | 0.2178 | ring (transistors) | no figure at ff_cold |
-| ring_window_cover | ≥ 20 % | 33.26 | 0.73 | no figure | -1066 | -122.3 | ring (transistors) | unmet at ss_hot, ss_cold, ff_hot; no figure at ff_cold |
+| ring_tail_headroom | ≥ 0.12 V | 0.1972 | 0.1692 | no figure | 0.1761 | 0.2179 | ring (transistors) | no figure at ff_cold |
+| ring_window_cover | ≥ 20 % | 33.1 | 0.47 | no figure | -1069 | -122.3 | ring (transistors) | unmet at ss_hot, ss_cold, ff_hot; no figure at ff_cold |
 | ring_mode | ≤ 0 | 0 | 0 | no figure | 0 | 0 | ring (transistors) | no figure at ff_cold |
 
 The ring runs slower cold than hot, so at ss_cold no band reaches 4.0 GHz (band 15 reaches 3.25 GHz at code 127) and at ff_hot no band reaches 2.0 GHz (band 0 runs 2.21 GHz at code 0). The calibrated ring that holds both ends is not built yet. The pump bench judges its rows at ss_cold at N = 12, the fastest N·fref a band reaches there, and says so in its log. At ff_cold the ring bench finds no operating point at band 2, code 127: with the buffer's output low, several of the divider cell's dynamic nodes are held by leakage alone at −40 °C.
 
-The jitter is an estimate from simulated impulse sensitivities and device noise at the cycle's bias points, and ngspice's devices are silent in transient, so no loop run says anything about random jitter. At tt the bias on vbn gives 8.51 ps of the 9.55 ps, and the ring's own device noise 4.31 ps.
+The jitter is an estimate from simulated impulse sensitivities and device noise at the cycle's bias points, and ngspice's devices are silent in transient, so no loop run says anything about random jitter. At tt the bias on vbn gives 8.50 ps of the 9.54 ps, and the ring's own device noise 4.30 ps.
 
-The settling run now starts from an operating point with the DAC bits at their preset, so the bias and pump are settled before the phase step, and the overshoot is taken as the phase error's largest swing past zero as a share of the 100 ps step. At tt the transistors' phase error is still outside 15 ps at the end of the run (26.9 ps over the last 32 cycles), so no settling time is compared with the model, while the overshoots agree within 1.9 %. The loop bench's transistor pair at ff_cold and its start run at ss_hot stop with "timestep too small" at a divider edge, and at ss_cold no band brackets 4.0 GHz, so the loop rows have no figure there.
+The settling run starts from an operating point with the DAC bits at their preset, so the bias and pump are settled before the phase step, and the overshoot is taken as the phase error's largest swing past zero as a share of the 100 ps step. At tt the transistors' phase error ends at 15.25 ps over the last 32 cycles, inside the row, while the model's phase error is still outside 15 ps at the end of the run, so no settling time is compared with it. The model's overshoot at tt is near zero, so model_overshoot, a ratio to it, comes out at 207.5 %. The loop bench's transistor pair at ff_cold and its start run at ss_hot stop with "timestep too small" at a divider edge, and at ss_cold no band brackets 4.0 GHz, so the loop rows have no figure there.
 
 ![Settling run at tt against the model, run T](doc/lock_tt.png)
 
@@ -303,11 +303,11 @@ The specification asks for a fourth fault in the layout, where there is one. Not
 
 | Command | What it does | Time on 8 cores |
 |---|---|---|
-| `make loop` | the main job: the loop bench at tt in its two-run form (`signoff sim signoff/farin.toml loop --corner tt`) | 41.6 wall and 75.4 CPU minutes in run T beside every other bench |
-| `make test` | the tests: pytest on the measurement code, the model and the RTL, then `signoff run signoff/farin.toml` whole at five corners, then prints `signoff/pending` | 95.6 wall minutes in run T (the specification 5382 s, the faults 324 s, 698 CPU minutes) |
+| `make loop` | the main job: the loop bench at tt in its two-run form (`signoff sim signoff/farin.toml loop --corner tt`) | 42.5 wall and 79.1 CPU minutes in run V beside every other bench |
+| `make test` | the tests: pytest on the measurement code, the model and the RTL, then `signoff run signoff/farin.toml` whole at five corners, then prints `signoff/pending` | 102.3 wall minutes in run V (the specification 5677 s, the faults 430 s, 763 CPU minutes) |
 | `make datasheet REPORT=path RUN=label COMMIT=hash DATE=day` | writes doc/datasheet.rst from a run's sign-off report, with the area estimate (scripts/datasheet.py, scripts/area.py) | seconds |
 
-`.ci/run` installs what the tests use (apt and pip packages) and calls `make test`. `make rtl-lint` lints and synthesises the logic, and `make flow` runs it through the stock OpenROAD flow for asap7 (16 to 19 wall and 38 to 45 CPU minutes alone, runs F and H). The logic bench takes 9.4 CPU and 5.5 wall minutes with its temperature ramp, its cases in four simulator processes (run T). Other targets are `make ring` (22 to 39 CPU minutes a corner in run T), `make model CORNER=ss_hot` (the model bench, 19 to 22 CPU minutes a corner in run T), `make loop-whole` (the whole transistor loop at tt, over an hour), `make bench BENCH=name CORNER=tt`, `make plots` and `make lock` (copies the locked limits from the shared lock).
+`.ci/run` installs what the tests use (apt and pip packages) and calls `make test`. `make rtl-lint` lints and synthesises the logic, and `make flow` runs it through the stock OpenROAD flow for asap7 (16 to 19 wall and 38 to 45 CPU minutes alone, runs F and H). The logic bench takes 15.5 CPU and 19.0 wall minutes beside the other benches, its cases in four simulator processes (run V). Other targets are `make ring` (21 to 39 CPU minutes a corner in run V), `make model CORNER=ss_hot` (the model bench, 20 to 24 CPU minutes a corner in run V), `make loop-whole` (the whole transistor loop at tt, over an hour), `make bench BENCH=name CORNER=tt`, `make plots` and `make lock` (copies the locked limits from the shared lock).
 
 The tools are ngspice 45 with the d_cosim code model and Icarus Verilog's ivlng library, Icarus Verilog 13, Python 3.11 with the packages of `requirements.txt`, the ASAP7 kit under `$PDK_ROOT`, and `signoff`.
 
