@@ -983,7 +983,11 @@ Benches at their limits and out of order (open, ci_time)
    starts benches in the order of the rows that read them, so the CI run of
    commit a23c322 passed 7200 s. The divider's rows now come first, but the
    loop bench's late start still sets run T's tail. ``-j 12`` (commit 5d477da)
-   ended run R in time-outs and was taken back.
+   ended run R in time-outs and was taken back. The CI run of 7777049 (run
+   V's tree) failed after 7071 s with no failing item in the part of its
+   output that was kept. The divider deck ran 24.8 to 27.7 wall minutes in
+   run V against signoff's 30-minute default, so the divider, logic and
+   model benches now have time-outs with room over their run V wall time.
 
 Merge faults of the five-corner work (run S)
    The ring deck's new autostop cut every lock band run of the pump bench at
@@ -1012,55 +1016,42 @@ Datasheet sources missing from run E
 Run records
 -----------
 
-Run T
-~~~~~
-
-Run T is ``.ci/run`` in a clean clone of commit 438d546 (2026-12-24 from
-04:19, HOME empty, CI=true). It took 95.6 wall minutes (the specification
-5382 s, the faults 324 s) and 698 CPU minutes (``/usr/bin/time``) on 8
-cores, and 27 of the specification's 52 items passed. Every figure of the
-README's Results section and of the datasheet comes from it unless named
-otherwise. The CPU minutes each bench printed, beside every other bench
-("stopped" where the bench failed before printing):
-
-==========  ======  =======  =======  =======  ======
-bench       tt      ss_hot   ff_cold  ss_cold  ff_hot
-==========  ======  =======  =======  =======  ======
-ring        22.4    23.6     stopped  38.6     25.9
-model       21.5    22.1     stopped  20.5     18.8
-loop        75.4    stopped  stopped  stopped  76.0
-pump        7.4     8.1      9.0      10.0     10.1
-pump_match  1.7     0.7      1.2      1.4      1.0
-dac         2.9     1.8      3.2      3.2      3.1
-divider     16.6    16.8     16.2     18.0     16.3
-pfd         3.3     3.4      3.2      2.9      3.0
-bbpd        0.6     0.6      0.6      0.6      0.5
-gate        0.1     0.1      0.1      0.1      0.1
-bias        0.0     0.0      0.0      0.0      0.0
-==========  ======  =======  =======  =======  ======
-
-The flow took 51.8 and the logic bench 9.4 CPU minutes. Every bench is over
-its budget except the gate, flop and bias decks. The loop bench, whose rows
-follow the ring, pump, gate and model rows, started between 18 and
-28 minutes into the run and ended the specification check at ff_hot
-(41.6 wall minutes at tt). Beyond the listed misses, run T found that the
-loop bench's start run at ss_hot and its early pair run at ff_cold stop with
-"timestep too small", that the loop locks at ff_hot in band 4 (4.93 ps,
-13.6 ppm, 116 ns against the model's 144 ns, 24.1 %), that the settling run
-at tt ends 26.9 ps from zero with KI = 7 while the model settles in 288 ns,
-and that bias_iu_rl misses at ff_hot (7.507 mV).
-
 Run V
 ~~~~~
 
 Run V is ``.ci/run`` in a clean clone of f9cb756 on 2026-12-24 with HOME
 empty and CI=true, started at 18:53 after a first start on dce393c was
-stopped (the divider cell's leakers). By 20:14 the loop bench at tt had
-given lock_typical_phase 15.25 ps, lock_typical_frequency 101.9 ppm, power
-1.925 mW and model_overshoot 207.5 % (79.14 CPU minutes, 42.5 wall). The
-ring bench took 21.2 to 38.9 CPU minutes a corner, the model bench 20.5 to
-24.0 and the pump bench 9.8 to 11.5. The run had not ended when this was
-written, so its time and verdict are not recorded here.
+stopped (the divider cell's leakers). It took 102.3 wall minutes (the
+specification 5677 s, the faults 430 s) and 763 CPU minutes on 8 cores,
+ended SIGNOFF OPEN, and 31 of the specification's 52 items passed. Every
+figure of the README's Results section and of the datasheet comes from it
+unless named otherwise. The CPU minutes each bench printed, beside every
+other bench ("stopped" where the bench failed before printing):
+
+==========  ======  =======  =======  =======  ======
+bench       tt      ss_hot   ff_cold  ss_cold  ff_hot
+==========  ======  =======  =======  =======  ======
+ring        21.2    21.6     stopped  38.9     27.4
+model       24.0    23.9     23.2     21.8     20.5
+loop        79.1    stopped  stopped  stopped  80.8
+pump        9.8     11.4     11.5     11.5     10.5
+pump_match  1.8     0.8      1.1      1.3      1.1
+dac         3.1     1.5      3.0      3.3      3.3
+divider     17.6    17.2     16.8     17.4     16.0
+pfd         3.2     3.2      3.1      2.8      3.1
+bbpd        0.5     0.5      0.5      0.5      0.5
+gate        0.1     0.1      0.1      0.1      0.1
+==========  ======  =======  =======  =======  ======
+
+The flow took 61.6 and the logic bench 15.5 CPU minutes. The loop bench
+started 22.6 to 38.5 minutes into the run, since its rows follow the ring,
+pump, gate and model rows, and at ff_cold it ran 50.4 wall minutes although
+its early pair run had stopped after 24 of them. The divider deck took 24.8
+to 27.7 wall minutes a corner beside the other benches, against signoff's
+30-minute default. The loop at tt gave lock_typical_phase 15.25 ps,
+lock_typical_frequency 101.9 ppm, power 1.925 mW and model_overshoot
+207.5 %. Run T (commit 438d546, 95.6 wall and 698 CPU minutes, SIGNOFF FAIL
+on pending rows written before it) had given 26.9 ps at tt.
 
 Run U
 ~~~~~
@@ -1129,6 +1120,13 @@ Run R (commit 5d477da, 2026-12-23 from 19:59)
 Run S (commit e3d1e57, 2026-12-24 from 03:52)
    Stopped at 04:18 on three merge faults (see "Merge faults of the
    five-corner work").
+
+Run T (commit 438d546, 2026-12-24 from 04:19)
+   95.6 wall minutes (the specification 5382 s, the faults 324 s) and 698
+   CPU minutes, 27 of 52 items passed. Ring 22.4 to 38.6 CPU minutes a
+   corner, model 18.8 to 22.1, loop 75.4 at tt and 76.0 at ff_hot. The loop
+   locked at ff_hot in band 4 (4.93 ps, 13.6 ppm, 116 ns against the model's
+   144 ns) and ended 26.9 ps from zero at tt.
 
 Run Q is the ring bench once at each crossing (commit a7cb35e, 2026-12-23):
 
