@@ -8,7 +8,6 @@ started in lock with the feedback 40 ps early and 40 ps late. LOOP_FORM=whole
 runs the whole transistor loop instead.
 """
 
-import concurrent.futures
 import importlib.util
 import math
 import os
@@ -23,7 +22,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from farin import measure, slots  # noqa: E402
+from farin import measure, runs, slots  # noqa: E402
 from model import edge_loop  # noqa: E402
 
 # the ring bench by path, since benches/ also holds a module named model
@@ -108,10 +107,6 @@ BEHAVIOURAL = ("vco", "vco_buffer", "divider", "clock_gate", "driver")
 
 class BenchError(RuntimeError):
     pass
-
-
-# simulator runs still going, stopped when the bench fails so that it ends at once
-RUNNING = set()
 
 
 def log(message):
@@ -299,14 +294,7 @@ def ring_kick():
 def run_spice(deck, data=True):
     log_path = deck.with_suffix(".log")
     with open(log_path, "w") as handle:
-        with slots.slot():
-            process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=deck.parent,
-                                       stdout=handle, stderr=subprocess.STDOUT)
-            RUNNING.add(process)
-            try:
-                returncode = process.wait()
-            finally:
-                RUNNING.discard(process)
+        returncode = runs.run(["ngspice", "-b", str(deck)], deck.parent, handle)
     text = log_path.read_text(errors="replace")
     if returncode != 0:
         raise BenchError(f"ngspice failed on {deck.name}: exit {returncode}")
@@ -476,7 +464,7 @@ def ring_frequency(env, band, code, ports):
 
 
 def measure_codes(env, band, codes, ports):
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with runs.Pool(max_workers=WORKERS) as pool:
         futures = {code: pool.submit(ring_frequency, env, band, code, ports) for code in codes}
         return {code: future.result()[0] for code, future in futures.items()}
 
@@ -948,7 +936,7 @@ def pump_charge(env, band, code, ports, voltages):
         charge = measure.cycle_charge(time_axis, values["i(vpump_meter)"], ref, PERIOD)
         return float(np.mean(charge))
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with runs.Pool(max_workers=WORKERS) as pool:
         return dict(zip(PUMP_SKEWS, pool.map(one, PUMP_SKEWS)))
 
 
@@ -1170,7 +1158,7 @@ def two_run(env, ports):
     # the top's run, vc's load, the divider and the pump side by side, since
     # none needs another's result
     top_code = int(round(ring_code))
-    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
+    with runs.Pool(max_workers=4) as pool:
         top_run = pool.submit(ring_frequency, env, band, top_code, ports)
         loads = [pool.submit(admittance, env, band, top_code, ports, with_ring) for with_ring in (True, False)]
         delay_run = pool.submit(divider_delay, env)
@@ -1247,7 +1235,7 @@ def two_run(env, ports):
         return read_signals(run_spice(deck), pair_signals, t_pair)
 
     pair_items = [("late", delays[0]), ("early", delays[1])]
-    pair_pool = concurrent.futures.ThreadPoolExecutor(max_workers=max(1, WORKERS - 1))
+    pair_pool = runs.Pool(max_workers=max(1, WORKERS - 1))
     pair_runs = [pair_pool.submit(pair_run, item) for item in pair_items] if WORKERS > 1 else []
 
     # runs of the settling deck up to the enable measure the frequency that
@@ -1269,12 +1257,6 @@ def two_run(env, ports):
         values, time_axis = read_signals(run_spice(deck), signals, stop)
         return preset, enable, values, time_axis
 
-    def pair_stopped():
-        # a pair run that failed ends the bench now, not after the settling run
-        for future in pair_runs:
-            if future.done() and future.exception() is not None:
-                raise BenchError(f"transistor pair: {future.exception()}")
-
     def settling_trial(item):
         name, code = item
         preset, enable, values, time_axis = settling_case(name, code, True)
@@ -1288,9 +1270,8 @@ def two_run(env, ports):
 
     trials = []
     centre = start_code
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(TRIAL_OFFSETS)) as pool:
+    with runs.Pool(max_workers=len(TRIAL_OFFSETS)) as pool:
         for round_index in range(TRIAL_ROUNDS):
-            pair_stopped()
             items = [(f"settling_trial{round_index * len(TRIAL_OFFSETS) + k + 1}", centre + offset)
                      for k, offset in enumerate(TRIAL_OFFSETS)]
             trials += pool.map(settling_trial, items)
@@ -1301,7 +1282,6 @@ def two_run(env, ports):
                 break
             centre = start_code
     shift = min(trials, key=lambda t: abs(t[0] - start_code))[2]
-    pair_stopped()
     preset, enable, values, time_axis = settling_case("settling", start_code, False)
     part("settling run" if not pair_runs else "settling run, with the transistor pair beside it")
 
@@ -1495,10 +1475,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, ValueError) as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
-        for process in list(RUNNING):
-            process.kill()
-        sys.exit(1)
+    runs.main(main, "loop bench")

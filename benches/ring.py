@@ -2,9 +2,8 @@ import math
 import os
 import re
 import resource
-import subprocess
 import sys
-from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
+from concurrent.futures import FIRST_COMPLETED, wait
 from pathlib import Path
 
 import numpy as np
@@ -12,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from farin import slots  # noqa: E402
+from farin import runs  # noqa: E402
 from farin.measure import crossings, mean_frequency, read_wrdata  # noqa: E402
 
 STAGES = 9
@@ -398,8 +397,8 @@ def simulate(workdir, band, code, texts, seeded=False, step=MAX_STEP, vdd=0.7):
         path.write_text(deck(band, code, *texts, seeded=seeded, sources=sources, step=step, vdd=vdd))
         if data.exists():
             data.unlink()
-        with open(log_path, "w") as out, slots.slot():
-            status = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, stdout=out, stderr=subprocess.STDOUT).returncode
+        with open(log_path, "w") as out:
+            status = runs.run(["ngspice", "-b", path.name], workdir, out)
         rows = data.exists() and data.stat().st_size > 0
         if status == 0 and rows:
             t, values = read_wrdata(data)
@@ -463,7 +462,7 @@ def measure(workdir, header, netlist, jobs, vdd, workers=WORKERS, seeded=False, 
     results = {}
     waiting = sorted(jobs)
     running = {}
-    with ThreadPoolExecutor(max_workers=workers) as pool:
+    with runs.Pool(max_workers=workers) as pool:
         while waiting or running:
             for job in list(waiting):
                 guide = None if job in expected else guide_of(job, jobs)

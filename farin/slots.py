@@ -36,6 +36,10 @@ def core_count():
         return os.cpu_count() or 1
 
 
+class Cancelled(RuntimeError):
+    pass
+
+
 def _alive(pid):
     try:
         os.kill(pid, 0)
@@ -119,13 +123,18 @@ class Pool:
 
     # slots
 
-    def acquire(self):
-        """Block until this waiter's turn and a free slot; returns the held file."""
+    def acquire(self, stop=None):
+        """Block until this waiter's turn and a free slot; returns the held file.
+
+        The wait ends with Cancelled once the event stop is set.
+        """
         name = f"{self.priority}-{self._ticket():012d}-{os.getpid()}-{threading.get_ident()}"
         mark = self.queue / name
         mark.touch()
         try:
             while True:
+                if stop is not None and stop.is_set():
+                    raise Cancelled("the wait for a simulator slot was cancelled")
                 waiting = self._waiting()
                 mine = [entry for entry in waiting if entry[0] == self.priority]
                 if not mine or min(mine)[2] == name:
@@ -144,8 +153,8 @@ class Pool:
         handle.close()
 
     @contextlib.contextmanager
-    def slot(self):
-        handle = self.acquire()
+    def slot(self, stop=None):
+        handle = self.acquire(stop)
         try:
             yield
         finally:
@@ -173,5 +182,5 @@ def set_priority(priority):
     pool().priority = priority
 
 
-def slot():
-    return pool().slot()
+def slot(stop=None):
+    return pool().slot(stop)

@@ -1,4 +1,3 @@
-import contextlib
 import importlib.util
 import math
 import re
@@ -415,15 +414,11 @@ def fake_ngspice(monkeypatch, fails, stop_at=None, edge=True):
     """
     decks = []
 
-    class Done:
-        def __init__(self, code):
-            self.returncode = code
-
-    def run(argv, cwd, stdout, stderr):
+    def run(argv, cwd, stdout):
         text = (Path(cwd) / argv[-1]).read_text()
         decks.append(text)
         if any(marker in text for marker in fails):
-            return Done(1)
+            return 1
         end = stop_at or ring.ceiling(".ic" in text)
         t = np.arange(0.0, end + 1e-13, 1e-12)
         columns = [t, 0.35 + 0.35 * np.sin(2 * np.pi * 3e9 * t)]
@@ -433,12 +428,11 @@ def fake_ngspice(monkeypatch, fails, stop_at=None, edge=True):
         np.savetxt(Path(cwd) / name, np.column_stack(columns))
         if edge:
             stdout.write(f"last_edge           =   {t[-1] - 1e-13:.6e}\n")
-        return Done(0)
+        return 0
 
-    monkeypatch.setattr(ring.subprocess, "run", run)
-    monkeypatch.setattr(ring, "source_stepping", True)
     # the machine-wide simulator slots are left out of these fake runs
-    monkeypatch.setattr(ring.slots, "slot", contextlib.nullcontext)
+    monkeypatch.setattr(ring.runs, "run", run)
+    monkeypatch.setattr(ring, "source_stepping", True)
     return decks
 
 

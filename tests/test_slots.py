@@ -164,3 +164,26 @@ def test_a_pool_needs_a_whole_positive_count(tmp_path, count):
 def test_an_unknown_priority_is_refused(tmp_path):
     with pytest.raises(ValueError):
         slots.Pool(tmp_path, 2, priority=3)
+
+
+def test_a_wait_ends_when_its_stop_is_set(tmp_path):
+    pool = slots.Pool(tmp_path, 1)
+    held = pool.acquire()
+    stop = threading.Event()
+    record = {}
+
+    def run():
+        try:
+            pool.acquire(stop)
+        except slots.Cancelled as error:
+            record["error"] = error
+
+    thread = threading.Thread(target=run, daemon=True)
+    thread.start()
+    thread.join(1.0)
+    assert thread.is_alive()
+    stop.set()
+    thread.join(2.0)
+    assert not thread.is_alive() and "error" in record
+    assert not list((tmp_path / "queue").iterdir())
+    pool.release(held)
