@@ -93,7 +93,7 @@ def test_a_failing_run_stops_the_long_one(tmp_path, failing, long):
     # the queued run never started
     assert not (tmp_path / "queued.pid").exists()
     last = result.stderr.strip().splitlines()[-1]
-    assert last == (f"loop bench failed: ngspice reported 'Timestep too small' in {failing}.log; "
+    assert last == (f"loop bench failed on its first error: ngspice reported 'Timestep too small' in {failing}.log; "
                     f"the other runs were stopped ({long}.cir)")
     assert "cpu_minutes = " in result.stdout and "figure" not in result.stdout
 
@@ -103,7 +103,7 @@ def test_an_exit_status_is_named_as_the_first_failure(tmp_path, failing, other):
     result, seconds = run_bench(tmp_path, {failing: quick(status=1), other: LONG, "queued": LONG})
     assert result.returncode == 1 and seconds < 3
     assert result.stderr.strip().splitlines()[-1].startswith(
-        f"loop bench failed: ngspice failed on {failing}.cir: exit 1; the other runs were stopped ({other}.cir")
+        f"loop bench failed on its first error: ngspice failed on {failing}.cir: exit 1; the other runs were stopped ({other}.cir")
 
 
 def test_a_failure_with_no_other_run_going_says_so(tmp_path):
@@ -111,7 +111,7 @@ def test_a_failure_with_no_other_run_going_says_so(tmp_path):
                                      "queued": quick()})
     assert result.returncode == 1
     assert result.stderr.strip().splitlines()[-1] == \
-        "loop bench failed: ngspice failed on main.cir: exit 2; no other run was going"
+        "loop bench failed on its first error: ngspice failed on main.cir: exit 2; no other run was going"
 
 
 def test_runs_that_succeed_leave_the_others_running(tmp_path):
