@@ -1114,7 +1114,7 @@ def whole_loop(env, ports):
     if math.isfinite(settling):
         figures["settling_ns"] = (f"{settling * 1e9:.2f}", run)
     else:
-        log("phase error still outside 15 ps at the end of the run")
+        log("phase still outside 15 ps at the end of the run")
     for code_point, frequency in sorted(points.items()):
         log(f"f_code{code_point}_ghz = {frequency / 1e9:.5f}")
     return figures
@@ -1201,7 +1201,7 @@ def two_run(env, ports):
     static_slope = (vc_b - vc_a) / 2
     # pump charge drawn off vc at zero error acts as a higher code
     static_codes = -charge[0.0] * FREF * r_eff / abs(static_slope)
-    log(f"pump: {charge[0.0] * 1e15:+.3f} fC a cycle at zero error ({static_codes:+.3f} LSB), "
+    log(f"pump: {charge[0.0] * 1e15:+.3f} fC a cycle at zero skew ({static_codes:+.3f} LSB), "
         f"Icp {icp * 1e6:.2f} uA from the charge at +-40 ps; DAC {static_slope * 1e3:.3f} mV a code")
 
     # closed-loop code of the behavioural oscillator on the DAC's static vc
@@ -1351,7 +1351,7 @@ def two_run(env, ports):
     else:
         unsettled = " and ".join(name for name, value in (("the transistors'", settle_t), ("the model's", settle_m))
                                  if not math.isfinite(value))
-        log(f"settling run: {unsettled} phase error still outside {SETTLE_BAND * 1e12:.0f} ps at the end, "
+        log(f"settling run: {unsettled} phase still outside {SETTLE_BAND * 1e12:.0f} ps at the end, "
             "so settling_error_pct has no figure")
     figures["overshoot_error_pct"] = (f"{measure.comparison_pct(over_m, over_t, 0.10):.2f}",
                                       "from the settling run against the model's run")

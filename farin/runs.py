@@ -111,7 +111,7 @@ def main(entry, bench):
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
         others = f"the other runs were stopped ({', '.join(stopped)})" if stopped else "no other run was going"
-        # signoff quoted an earlier log line holding the word error in place
-        # of the last line, so this line holds it too
+        # signoff quoted the first log line holding the word error, not the
+        # last line, so this line holds it and the loop bench's other lines avoid it
         print(f"{bench} failed on its first error: {first_failure()}; {others}", file=sys.stderr)
         sys.exit(1)
