@@ -4,7 +4,6 @@ import json
 import os
 import subprocess
 import sys
-import textwrap
 import time
 from pathlib import Path
 
@@ -12,7 +11,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# a stand-in for ngspice: the deck gives its sleep, its log line and its exit status
+# a stand-in for ngspice: the deck gives its sleep, its log line, its exit
+# status and whether it writes its data
 SIMULATOR = """\
 import json, os, sys, time
 from pathlib import Path
@@ -21,6 +21,8 @@ job = json.loads(deck.read_text())
 deck.with_suffix(".pid").write_text(str(os.getpid()))
 time.sleep(job["seconds"])
 print(job["line"])
+if job.get("data", True):
+    deck.with_suffix(".dat").write_text("0 0\\n1e-9 0\\n")
 deck.with_suffix(".done").touch()
 sys.exit(job["status"])
 """
@@ -36,11 +38,14 @@ loop = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(loop)
 folder = Path(sys.argv[2])
 
+def run(name):
+    return loop.read_signals(loop.run_spice(folder / f"{name}.cir"), ["v(x)"], 1e-9)
+
 def bench():
     with loop.runs.Pool(max_workers=1) as pool:
-        beside = pool.submit(loop.run_spice, folder / "beside.cir")
-        queued = pool.submit(loop.run_spice, folder / "queued.cir")
-        loop.run_spice(folder / "main.cir")
+        beside = pool.submit(run, "beside")
+        queued = pool.submit(run, "queued")
+        run("main")
         beside.result()
         queued.result()
     print("figure = 1")
@@ -104,6 +109,15 @@ def test_an_exit_status_is_named_as_the_first_failure(tmp_path, failing, other):
     assert result.returncode == 1 and seconds < 3
     assert result.stderr.strip().splitlines()[-1].startswith(
         f"loop bench failed on its first error: ngspice failed on {failing}.cir: exit 1; the other runs were stopped ({other}.cir")
+
+
+@pytest.mark.parametrize("failing, other", [("beside", "main"), ("main", "beside")])
+def test_a_run_without_its_data_stops_the_others(tmp_path, failing, other):
+    result, seconds = run_bench(tmp_path, {failing: {**quick(), "data": False}, other: LONG, "queued": LONG})
+    assert result.returncode == 1 and seconds < 3
+    assert result.stderr.strip().splitlines()[-1] == (
+        f"loop bench failed on its first error: no wrdata file at {tmp_path / failing}.dat; "
+        f"the other runs were stopped ({other}.cir)")
 
 
 def test_a_failure_with_no_other_run_going_says_so(tmp_path):
