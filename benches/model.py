@@ -52,20 +52,38 @@ F_POINTS = np.geomspace(1e3, 125e6, 400)
 BOLTZMANN = 1.380649e-23
 WORKERS = int(os.environ.get("MODEL_WORKERS", "2"))
 
-# ring runs with vc stepped, as measured in the ring's first runs at ss_hot:
-# the period settles within three cycles of the start and two of a step
+# ring runs with vc and the band stepped
 # The runs hold the buffer, divider and gate, whose edges of 5 to 10 ps stop
 # ngspice above about 2 ps whatever the band (design notes, "Ring step"), so
 # every ring run takes its step from the top lock frequency's period.
 RING_STEPS_PER_CYCLE = 160
-RING_START = 0.6e-9
-RING_WINDOW_CYCLES = 3.1
-RING_SETTLE_CYCLES = 1.5
+
+# Times are in cycles of each level's guessed frequency, a lower bound. From
+# the seeded start the period is within 5e-4 of its level after 1.3 cycles,
+# after a band switch at one vc within 2e-4 after 0.9 cycles, and after a
+# vc step of codes 32 to 96 within 2e-3 after 1.0 cycle (run V's ring runs
+# at five corners, and a run with both steps at tt).
+RING_START_CYCLES = 1.5
+RING_SETTLE_CYCLES = 1.2
+BAND_SETTLE_CYCLES = 1.0
 RING_TAIL_CYCLES = 0.2
-GROUP_FLOOR = {0: 1.5e9, 8: 2.0e9}
+# three rising edges at the guessed frequency or above
+RING_WINDOW_CYCLES = 3.1
 RING_SETTLED = 2e-3
 VC_RAMP = 50e-12
+BIT_RAMP = 20e-12
 VC_DRIVE_R = 100
+
+# guesses
+# The first band of each group runs on a floor below its slowest corner. The
+# next take their neighbour's measured frequency at the same code, moved on
+# by the last measured band ratio, and the slope codes the line through the
+# band's codes 32 and 96, each times GUESS_MARGIN.
+GROUP_FLOOR = {0: 1.5e9, 8: 1.8e9}
+GUESS_MARGIN = 0.85
+BAND_RATIO = {"slow": (0.7, 1.0, 0.85), "fast": (1.0, 1.3, 1.0)}
+TABLE_BANDS_PER_RUN = 2
+SLOPE_BANDS_PER_RUN = 3
 
 KICK_CHARGE = 0.5e-15
 KICK_WIDTH = 2e-12
@@ -281,25 +299,32 @@ def read_prints(path):
 
 # ring
 
-def level_windows(count, f_guess):
-    """Measurement windows of a staircase of count vc levels, and the run's stop time.
+def level_windows(levels):
+    """Measurement windows of a staircase, and the run's stop time.
 
-    Times are in cycles of f_guess, the lowest frequency the run may show.
-    The run goes on a fifth of a cycle past its last window, so a window
-    never ends at the run's last point.
+    levels holds (f_guess, settle_cycles) for each level in order, f_guess
+    being the lowest frequency the level may show, and each window lasts
+    RING_WINDOW_CYCLES of its own level's guess. The first settle counts
+    from the seeded start, and a later one from the end of the window before
+    it, in cycles of the slower of the two guesses. The run goes on a fifth
+    of a cycle past its last window, so a window never ends at the run's
+    last point.
     """
-    if count < 1:
-        raise BenchError("a ring run needs at least one vc level")
-    if not f_guess > 0:
-        raise BenchError(f"frequency guess {f_guess!r} is not positive")
-    period = 1 / f_guess
-    window, settle = RING_WINDOW_CYCLES * period, RING_SETTLE_CYCLES * period
+    if not levels:
+        raise BenchError("a ring run needs at least one level")
     windows = []
-    begin = RING_START + period
-    for _ in range(count):
-        windows.append((begin, begin + window))
-        begin += window + settle
-    return windows, windows[-1][1] + RING_TAIL_CYCLES * period
+    end = 0.0
+    previous = None
+    for f_guess, settle in levels:
+        if not (f_guess > 0 and math.isfinite(f_guess)):
+            raise BenchError(f"frequency guess {f_guess!r} is not positive")
+        if not settle > 0:
+            raise BenchError(f"settle of {settle!r} cycles")
+        period = 1 / f_guess
+        begin = end + settle * max(period, previous or 0.0)
+        windows.append((begin, begin + RING_WINDOW_CYCLES * period))
+        end, previous = windows[-1][1], period
+    return windows, end + RING_TAIL_CYCLES * previous
 
 
 def staircase_figures(t, out, vc, lead, lag, vdd, windows):
@@ -340,19 +365,52 @@ def duty_fraction(t, v, level, begin, end):
     return float(np.mean(highs) / np.mean(np.diff(rises)))
 
 
-def ring_deck(env, band, levels, c_vc, name, f_guess):
-    """The ring with its bias, buffer and buffer loads, vc stepped through levels.
+def settle_cycles(before, after):
+    """Cycles to wait before a level: a vc step settles slower than a band switch at one vc."""
+    if before is None:
+        return RING_START_CYCLES
+    if before["vc"] != after["vc"]:
+        return RING_SETTLE_CYCLES
+    return BAND_SETTLE_CYCLES
 
-    vc comes from a source through VC_DRIVE_R onto the DAC's own measured
+
+def bit_source(env, name, values, switches):
+    """A band bit's tie, stepped at the given times when the band changes within the run."""
+    if all(value == values[0] for value in values):
+        return tie(name, values[0])
+    vdd = env["vdd"]
+    points = [f"0 {values[0] * vdd:.4f}"]
+    for when, before, after in zip(switches, values[:-1], values[1:]):
+        if after != before:
+            points += [f"{seconds(when)} {before * vdd:.4f}", f"{seconds(when + BIT_RAMP)} {after * vdd:.4f}"]
+    return [f"Vtie_{name} {name}_source 0 pwl({' '.join(points)})",
+            f"Rtie_{name} {name}_source {name} {{1k*rscale}}"]
+
+
+def ring_deck(env, levels, c_vc, name):
+    """The ring with its bias, buffer and buffer loads, stepped through levels.
+
+    Each level holds band, vc and guess (Hz). Only bands of one group share
+    a run, since the group bit changes the stage's topology. vc comes from a
+    source through VC_DRIVE_R onto the DAC's own measured
     capacitance, so the ring's kicks on vc meet the DAC's impedance at its
     frequency while each level settles within a few ring cycles.
     """
-    windows, stop = level_windows(len(levels), f_guess)
-    points = [f"0 {levels[0]:.5f}"]
-    for (_, end), level in zip(windows[:-1], levels[1:]):
-        points.append(f"{seconds(end)} {points[-1].split()[1]}")
-        points.append(f"{seconds(end + VC_RAMP)} {level:.5f}")
-    lines = head(env, f"ring band {band} vc levels {' '.join(f'{v:.4f}' for v in levels)}")
+    groups = {band // 8 for band in (level["band"] for level in levels)}
+    if len(groups) != 1:
+        raise BenchError(f"{name}: bands of both groups in one run")
+    timing = []
+    for index, level in enumerate(levels):
+        before = levels[index - 1] if index else None
+        timing.append((level["guess"], settle_cycles(before, level)))
+    windows, stop = level_windows(timing)
+    switches = [end for _, end in windows[:-1]]
+    points = [f"0 {levels[0]['vc']:.5f}"]
+    for when, before, after in zip(switches, levels[:-1], levels[1:]):
+        if after["vc"] != before["vc"]:
+            points += [f"{seconds(when)} {before['vc']:.5f}", f"{seconds(when + VC_RAMP)} {after['vc']:.5f}"]
+    title = " ".join(f"{level['band']}/{level['vc']:.4f}" for level in levels)
+    lines = head(env, f"ring band/vc levels {title}")
     lines += [f".include {ROOT / 'spice' / 'vco.sp'}",
               f"Vvc vc_drive 0 pwl({' '.join(points)})", f"Rvc vc_drive vc {VC_DRIVE_R}",
               f"Cvc vc vss {c_vc:.5e}",
@@ -361,8 +419,9 @@ def ring_deck(env, band, levels, c_vc, name, f_guess):
               "Xdiv vdd vss out vdd vss c1 m0 div23_cell", "Xgate vdd vss out gate_en gated clock_gate",
               "Cwc1 c1 vss {cwire*cscale}", "Cwm0 m0 vss {cwire*cscale}", "Cwgated gated vss {cwire*cscale}"]
     lines += tie("gate_en", 1)
-    for bit, level in ring.band_bits(band).items():
-        lines += tie(bit, level)
+    bits = [ring.band_bits(level["band"]) for level in levels]
+    for bit in bits[0]:
+        lines += bit_source(env, bit, [row[bit] for row in bits], switches)
     # started on the fundamental's pattern, so the amplitude need not grow from a kick
     seed = ring.seed_levels(env["vdd"], step_deg=ring.FUNDAMENTAL_DEG)
     lines.append(".ic " + " ".join(f"v({node})={value:.4f}" if node.startswith("out") else f"v(xvco.{node})={value:.4f}"
@@ -377,21 +436,34 @@ def ring_deck(env, band, levels, c_vc, name, f_guess):
     return lines, windows, stop
 
 
-def ring_levels(env, jobs, dac, guesses):
-    """Ring frequency at each (band, code), one staircase run a band, vc from the DAC curve.
+def run_name(levels):
+    parts = []
+    for level in levels:
+        if not parts or parts[-1][0] != level["band"]:
+            parts.append((level["band"], []))
+        parts[-1][1].append(str(level["code"]))
+    return "ring_" + "_".join(f"band{band}_" + "_".join(codes) for band, codes in parts)
 
-    guesses maps each band to the lowest frequency its run may show, which
-    sets the run's windows.
+
+def serpentine(bands, codes_by_band):
+    """Levels in run order: codes rise on one band and fall on the next, so a band switch keeps vc."""
+    order = []
+    for index, band in enumerate(bands):
+        codes = sorted(codes_by_band[band], reverse=bool(index % 2))
+        order += [(band, code) for code in codes]
+    return order
+
+
+def ring_levels(env, runs, dac):
+    """Ring frequency at each (band, code) of each run.
+
+    runs is a list of runs, each a list of (band, code, guess).
     """
-    by_band = {}
-    for band, code in jobs:
-        by_band.setdefault(band, []).append(code)
-
-    def one(band):
-        codes = sorted(set(by_band[band]))
-        levels = [float(dac["vc"][code]) for code in codes]
-        name = f"ring_band{band}_" + "_".join(str(code) for code in codes)
-        lines, windows, stop = ring_deck(env, band, levels, dac["c_vc"], name, guesses[band])
+    def one(run):
+        levels = [{"band": band, "code": code, "vc": float(dac["vc"][code]), "guess": guess}
+                  for band, code, guess in run]
+        name = run_name(levels)
+        lines, windows, stop = ring_deck(env, levels, dac["c_vc"], name)
         (env["dir"] / f"{name}.txt").unlink(missing_ok=True)
         run_spice(env, name, lines)
         t, values = read_wrdata(env["dir"] / f"{name}.txt")
@@ -401,45 +473,61 @@ def ring_levels(env, jobs, dac, guesses):
             figures = staircase_figures(t, *values.T, env["vdd"], windows)
         except BenchError as error:
             raise BenchError(f"{name}: {error}") from error
-        return {(band, code): figure for code, figure in zip(codes, figures)}
+        return {(level["band"], level["code"]): figure for level, figure in zip(levels, figures)}
 
     results = {}
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        for part in pool.map(one, sorted(by_band)):
+        for part in pool.map(one, runs):
             results.update(part)
     return results
+
+
+def table_guess(table, walked, group, band, code):
+    """Lower bound on a band's frequency at a code, from the bands of its group already measured."""
+    if not walked:
+        return GROUP_FLOOR[8 * (band // 8)]
+    low, high, default = BAND_RATIO[group]
+    last = table[walked[-1]][code]["f_hz"]
+    ratio = table[walked[-1]][code]["f_hz"] / table[walked[-2]][code]["f_hz"] if len(walked) > 1 else default
+    ratio = min(max(ratio, low), high)
+    return GUESS_MARGIN * last * ratio ** abs(band - walked[-1])
 
 
 def band_table(env, dac):
     """Codes 32 and 96 of every band that the band choice can take.
 
     Bands rise with the trim inside each group, so the slow group is walked
-    down from its top and the fast group up from its bottom, two bands a
-    step, until a band's window lies wholly outside N = 8 to 16. That band
-    stays in the table as the nearest outside, and the ones past it cannot
-    be chosen. Each step's windows are timed on the frequencies already
-    measured.
+    down from its top and the fast group up from its bottom, one band in the
+    first step and TABLE_BANDS_PER_RUN in one run a step after it, until a
+    band's window lies wholly outside N = 8 to 16. That band stays in the
+    table as the nearest outside, and the ones past it cannot be chosen.
     """
     low_target, high_target = min(DIVISIONS) * FREF, max(DIVISIONS) * FREF
     table = {}
     walks = {"slow": [7, 6, 5, 4, 3, 2, 1, 0], "fast": [8, 9, 10, 11, 12, 13, 14, 15]}
-    guesses = {"slow": GROUP_FLOOR[0], "fast": GROUP_FLOOR[8]}
+    walked = {"slow": [], "fast": []}
     while any(walks.values()):
-        step = {group: bands[:2] for group, bands in walks.items() if bands}
-        jobs = [(band, code) for bands in step.values() for band in bands for code in WINDOW]
-        timing = {band: guesses[group] for group, bands in step.items() for band in bands}
-        results = ring_levels(env, jobs, dac, timing)
+        step = {}
+        for group, bands in walks.items():
+            if bands:
+                step[group] = bands[:TABLE_BANDS_PER_RUN if walked[group] else 1]
+        runs = []
         for group, bands in step.items():
-            walks[group] = walks[group][2:]
+            order = serpentine(bands, {band: WINDOW for band in bands})
+            runs.append([(band, code, table_guess(table, walked[group], group, band, code))
+                         for band, code in order])
+        results = ring_levels(env, runs, dac)
+        for group, bands in step.items():
+            walks[group] = walks[group][len(bands):]
             for band in bands:
                 low, high = results[band, WINDOW[0]], results[band, WINDOW[1]]
                 if not low["f_hz"] < high["f_hz"]:
                     raise BenchError(f"band {band} does not rise from code 32 to 96")
                 table[band] = {WINDOW[0]: low, WINDOW[1]: high}
+                walked[group].append(band)
                 if (group == "slow" and high["f_hz"] < low_target) or (group == "fast" and low["f_hz"] > high_target):
                     walks[group] = []
-            lows = [table[band][WINDOW[0]]["f_hz"] for band in bands]
-            guesses[group] = 0.75 * min(lows) if group == "slow" else 0.9 * min(lows)
+                    break
     for group in ((0, 8), (8, 16)):
         bands = [band for band in range(*group) if band in table]
         centres = [table[band][WINDOW[0]]["f_hz"] + table[band][WINDOW[1]]["f_hz"] for band in bands]
@@ -503,20 +591,38 @@ def local_slope(low, high, span=2 * SLOPE_SPAN):
             "lsb_hz": (high["f_hz"] - low["f_hz"]) / span, "vc": 0.5 * (low["vc_v"] + high["vc_v"])}
 
 
+def slope_guess(points, code):
+    """Lower bound on a band's frequency at a code, from the line through its codes 32 and 96."""
+    low, high = points[WINDOW[0]]["f_hz"], points[WINDOW[1]]["f_hz"]
+    return GUESS_MARGIN * (low + (code - WINDOW[0]) * (high - low) / (WINDOW[1] - WINDOW[0]))
+
+
 def local_slopes(env, table, choices, dac):
-    """Kvco and LSB at each chosen lock code from codes SLOPE_SPAN either side."""
-    jobs = set()
+    """Kvco and LSB at each chosen lock code from codes SLOPE_SPAN either side.
+
+    Codes the table already holds are not run again. The rest go in runs of
+    up to SLOPE_BANDS_PER_RUN bands of one group.
+    """
+    codes = {}
     for band, code, _ in choices.values():
-        jobs.update((band, c) for c in slope_codes(code))
-    guesses = {band: 0.9 * table[band][WINDOW[0]]["f_hz"] for band in table}
-    results = ring_levels(env, sorted(jobs), dac, guesses)
+        for c in slope_codes(code):
+            if c not in table[band]:
+                codes.setdefault(band, set()).add(c)
+    runs = []
+    for group in ((0, 8), (8, 16)):
+        bands = [band for band in sorted(codes) if group[0] <= band < group[1]]
+        for first in range(0, len(bands), SLOPE_BANDS_PER_RUN):
+            chunk = bands[first:first + SLOPE_BANDS_PER_RUN]
+            runs.append([(band, code, slope_guess(table[band], code))
+                         for band, code in serpentine(chunk, codes)])
+    results = ring_levels(env, runs, dac)
     for (band, code), figure in results.items():
         table[band][code] = figure
     slopes = {}
     for n, (band, code, _) in choices.items():
         low, high = slope_codes(code)
         try:
-            slopes[n] = local_slope(results[band, low], results[band, high])
+            slopes[n] = local_slope(table[band][low], table[band][high])
         except BenchError as error:
             raise BenchError(f"band {band} near code {int(round(code))}: {error}") from error
     return slopes

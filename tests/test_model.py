@@ -297,23 +297,31 @@ def staircase(frequencies, windows, vdd=0.7, step=1e-12, lag_deg=20.0, jump=None
 
 
 def test_level_windows_in_cycles():
-    windows, stop = bench.level_windows(2, 2e9)
-    period = 0.5e-9
-    assert windows[0][0] == pytest.approx(bench.RING_START + period)
-    assert windows[0][1] - windows[0][0] == pytest.approx(bench.RING_WINDOW_CYCLES * period)
-    assert windows[1][0] - windows[0][1] == pytest.approx(bench.RING_SETTLE_CYCLES * period)
-    assert stop == pytest.approx(windows[1][1] + bench.RING_TAIL_CYCLES * period)
-    assert stop > windows[1][1]
+    levels = [(2e9, bench.RING_START_CYCLES), (2.5e9, bench.RING_SETTLE_CYCLES), (4e9, bench.BAND_SETTLE_CYCLES)]
+    windows, stop = bench.level_windows(levels)
+    cycles = bench.RING_WINDOW_CYCLES
+    assert windows[0][0] == pytest.approx(bench.RING_START_CYCLES * 0.5e-9)
+    assert windows[0][1] - windows[0][0] == pytest.approx(cycles * 0.5e-9)
+    # a settle counts in cycles of the slower of the two levels
+    assert windows[1][0] - windows[0][1] == pytest.approx(bench.RING_SETTLE_CYCLES * 0.5e-9)
+    assert windows[1][1] - windows[1][0] == pytest.approx(cycles * 0.4e-9)
+    assert windows[2][0] - windows[1][1] == pytest.approx(bench.BAND_SETTLE_CYCLES * 0.4e-9)
+    assert windows[2][1] - windows[2][0] == pytest.approx(cycles * 0.25e-9)
+    assert stop == pytest.approx(windows[2][1] + bench.RING_TAIL_CYCLES * 0.25e-9)
     # a window always holds three rising edges at the guessed frequency or above
     assert bench.RING_WINDOW_CYCLES >= 3
-    with pytest.raises(bench.BenchError):
-        bench.level_windows(0, 2e9)
-    with pytest.raises(bench.BenchError):
-        bench.level_windows(2, 0.0)
+    for bad in ([], [(0.0, 1.5)], [(2e9, 0.0)], [(2e9, -1.0)], [(float("nan"), 1.5)]):
+        with pytest.raises(bench.BenchError):
+            bench.level_windows(bad)
+
+
+def table_windows(count, f_guess):
+    levels = [(f_guess, bench.RING_SETTLE_CYCLES) for _ in range(count)]
+    return bench.level_windows(levels)
 
 
 def test_staircase_figures_recover_each_level():
-    windows, _ = bench.level_windows(2, 2.5e9)
+    windows, _ = table_windows(2, 2.5e9)
     t, out, vc, lead, lag = staircase([3.0e9, 3.3e9], windows)
     figures = bench.staircase_figures(t, out, vc, lead, lag, 0.7, windows)
     assert [f["f_hz"] for f in figures] == [pytest.approx(3.0e9, rel=1e-4), pytest.approx(3.3e9, rel=1e-4)]
@@ -326,7 +334,7 @@ def test_staircase_figures_recover_each_level():
 
 
 def test_staircase_figures_refuse_a_moving_ring_a_higher_mode_and_garbage():
-    windows, _ = bench.level_windows(1, 2.5e9)
+    windows, _ = table_windows(1, 2.5e9)
     middle = 0.5 * sum(windows[0])
     t, out, vc, lead, lag = staircase([3.0e9], windows, jump=(middle, 1.01))
     with pytest.raises(bench.BenchError, match="not settled"):
@@ -382,10 +390,10 @@ def test_band_table_skips_only_bands_past_the_targets(monkeypatch):
     def fake_ring(starts):
         runs = []
 
-        def ring_levels(env, jobs, dac, guesses):
-            runs.append(sorted({band for band, _ in jobs}))
+        def ring_levels(env, decks, dac):
+            runs.append(sorted({level[0] for deck in decks for level in deck}))
             return {(band, code): {"f_hz": starts[band] + (code - 32) * 3e6, "vc_v": 0.5 - code * 1e-3}
-                    for band, code in jobs}
+                    for deck in decks for band, code, _ in deck}
         return ring_levels, runs
 
     # slow group 1.3 to 2.9 GHz, fast group 2.8 to 4.5 GHz, 0.2 GHz a band
@@ -394,19 +402,21 @@ def test_band_table_skips_only_bands_past_the_targets(monkeypatch):
     ring_levels, runs = fake_ring(starts)
     monkeypatch.setattr(bench, "ring_levels", ring_levels)
     table = bench.band_table({}, {})
-    # band 3's window ends at 2.092 GHz, band 2's at 1.892 GHz: the walk stops there
-    assert sorted(table) == [2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15]
-    assert runs[0] == [6, 7, 8, 9]
+    # band 3's window ends at 2.092 GHz, band 2's at 1.892 GHz: the walk stops there,
+    # and band 1, run beside band 2, stays out of the table; band 14 starts at 4.12 GHz
+    assert sorted(table) == [2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14]
+    assert runs[0] == [7, 8]
+    assert runs[1] == [5, 6, 9, 10]
     chosen = {n: bench.choose_band(table, n * 250e6) for n in range(8, 17)}
     full = {band: {32: {"f_hz": f}, 96: {"f_hz": f + 192e6}} for band, f in starts.items()}
     assert chosen == {n: bench.choose_band(full, n * 250e6) for n in range(8, 17)}
 
-    # a fast group above 4.0 GHz from band 13 on is not run past it
+    # a fast group above 4.0 GHz from band 12 on is not run past it
     starts.update({band: 3.1e9 + 0.3e9 * (band - 8) for band in range(8, 16)})
     ring_levels, runs = fake_ring(starts)
     monkeypatch.setattr(bench, "ring_levels", ring_levels)
     table = bench.band_table({}, {})
-    assert max(table) == 13 and 14 not in table
+    assert max(table) == 12 and 13 not in table
 
     # a group that does not rise with the trim is refused
     starts[5], starts[6] = starts[6], starts[5]
@@ -467,12 +477,92 @@ def test_ring_deck_steps_from_the_period_and_skips_the_plain_newton():
     env = {"header": "header.spice", "netlist": "cells.spice", "vdd": 0.7,
            "ports": {"bias": list(bench.EXPECTED["bias"]),
                      "vco_buffer": list(bench.EXPECTED["vco_buffer"])}}
-    lines, windows, stop = bench.ring_deck(env, 8, [0.52, 0.37], 0.6e-12, "ring", 2.0e9)
+    levels = [{"band": 8, "vc": 0.52, "guess": 2.0e9}, {"band": 8, "vc": 0.37, "guess": 2.0e9}]
+    lines, windows, stop = bench.ring_deck(env, levels, 0.6e-12, "ring")
     assert f"tran {bench.RING_STEP!r} {stop!r} 0 {bench.RING_STEP!r}" in lines
     assert float(bench.seconds(stop)) == stop and stop > windows[-1][1]
     assert bench.CHARGE_TOLERANCE in lines
     assert ".option method=trap noopiter" in lines
     assert any(line.startswith(".ic ") for line in lines)
+
+
+def deck_env():
+    return {"header": "header.spice", "netlist": "cells.spice", "vdd": 0.7,
+            "ports": {"bias": list(bench.EXPECTED["bias"]), "vco_buffer": list(bench.EXPECTED["vco_buffer"])}}
+
+
+def test_ring_deck_switches_bands_of_one_group_at_one_vc():
+    levels = [{"band": 4, "vc": 0.52, "guess": 2.0e9}, {"band": 4, "vc": 0.37, "guess": 2.0e9},
+              {"band": 3, "vc": 0.37, "guess": 1.6e9}]
+    lines, windows, stop = bench.ring_deck(deck_env(), levels, 0.6e-12, "ring")
+    # vc steps once, the band switch waits the shorter settle in the slower band's cycles
+    assert windows[1][0] - windows[0][1] == pytest.approx(bench.RING_SETTLE_CYCLES / 2.0e9)
+    assert windows[2][0] - windows[1][1] == pytest.approx(bench.BAND_SETTLE_CYCLES / 1.6e9)
+    vc = next(line for line in lines if line.startswith("Vvc "))
+    assert vc.count(" 0.37000") == 1
+    # band 4 is trim 100 and band 3 is trim 011: each trim bit steps at the second window's end
+    when = bench.seconds(windows[1][1])
+    trim = {name: next(line for line in lines if line.startswith(f"Vtie_{name} ")) for name in ("trim0", "trim2")}
+    assert f"{when} 0.0000" in trim["trim0"] and trim["trim0"].endswith("0.7000)")
+    assert f"{when} 0.7000" in trim["trim2"] and trim["trim2"].endswith("0.0000)")
+    assert "Vtie_fast fast_source 0 {0*vdd}" in lines
+    with pytest.raises(bench.BenchError, match="both groups"):
+        bench.ring_deck(deck_env(), levels + [{"band": 8, "vc": 0.37, "guess": 3e9}], 0.6e-12, "ring")
+
+
+def test_serpentine_keeps_vc_across_a_band_switch():
+    assert bench.serpentine([7, 6, 5], {7: (32, 96), 6: (96, 32), 5: (32, 96)}) == [
+        (7, 32), (7, 96), (6, 96), (6, 32), (5, 32), (5, 96)]
+    assert bench.serpentine([9], {9: {44, 38}}) == [(9, 38), (9, 44)]
+
+
+def test_run_name_lists_bands_and_codes():
+    levels = [{"band": 7, "code": 32}, {"band": 7, "code": 96}, {"band": 6, "code": 96}]
+    assert bench.run_name(levels) == "ring_band7_32_96_band6_96"
+
+
+def test_table_guess_from_the_measured_neighbours():
+    table = {7: {32: {"f_hz": 3.0e9}, 96: {"f_hz": 3.4e9}}, 6: {32: {"f_hz": 2.7e9}, 96: {"f_hz": 3.1e9}},
+             8: {32: {"f_hz": 3.2e9}, 96: {"f_hz": 3.5e9}}, 9: {32: {"f_hz": 3.4e9}, 96: {"f_hz": 3.7e9}}}
+    assert bench.table_guess(table, [], "slow", 7, 32) == bench.GROUP_FLOOR[0]
+    assert bench.table_guess(table, [], "fast", 8, 96) == bench.GROUP_FLOOR[8]
+    margin = bench.GUESS_MARGIN
+    assert bench.table_guess(table, [7], "slow", 5, 96) == pytest.approx(margin * 3.4e9 * 0.85 ** 2)
+    assert bench.table_guess(table, [7, 6], "slow", 4, 32) == pytest.approx(margin * 2.7e9 * 0.9 ** 2)
+    assert bench.table_guess(table, [8], "fast", 9, 32) == pytest.approx(margin * 3.2e9)
+    assert bench.table_guess(table, [8, 9], "fast", 11, 96) == pytest.approx(margin * 3.7e9 * (3.7 / 3.5) ** 2)
+    # a group measured the wrong way round is not extrapolated past its neighbour
+    assert bench.table_guess(table, [6, 7], "slow", 5, 32) == pytest.approx(margin * 3.0e9)
+    assert bench.table_guess(table, [9, 8], "fast", 10, 32) == pytest.approx(margin * 3.2e9 * 1.0 ** 2)
+
+
+def test_slope_guess_below_the_line_through_the_table():
+    points = {32: {"f_hz": 3.0e9}, 96: {"f_hz": 3.64e9}}
+    assert bench.slope_guess(points, 64) == pytest.approx(bench.GUESS_MARGIN * 3.32e9)
+    assert bench.slope_guess(points, 0) == pytest.approx(bench.GUESS_MARGIN * 2.68e9)
+
+
+def test_local_slopes_run_only_codes_the_table_lacks(monkeypatch):
+    table = {band: {32: {"f_hz": 1.0e9 + 0.25e9 * band, "vc_v": 0.6 - 32 * 2e-3},
+                    96: {"f_hz": 1.3e9 + 0.25e9 * band, "vc_v": 0.6 - 96 * 2e-3}} for band in range(16)}
+    decks = []
+
+    def ring_levels(env, runs, dac):
+        decks.extend(runs)
+        return {(band, code): {"f_hz": table[band][32]["f_hz"] + code * 4e6, "vc_v": 0.6 - code * 2e-3}
+                for run in runs for band, code, _ in run}
+
+    monkeypatch.setattr(bench, "ring_levels", ring_levels)
+    choices = {8: (1, 60.2, True), 9: (2, 34.6, True), 10: (3, 50.0, True), 11: (4, 70.0, True),
+               14: (9, 40.0, True)}
+    slopes = bench.local_slopes({}, table, choices, {})
+    # code 32 of band 2 comes from the table; four slow bands make two runs, band 9 its own
+    assert [sorted({level[0] for level in deck}) for deck in decks] == [[1, 2, 3], [4], [9]]
+    assert (2, 32) not in [(level[0], level[1]) for deck in decks for level in deck]
+    assert all(level[2] == pytest.approx(bench.slope_guess(table[level[0]], level[1])) for deck in decks for level in deck)
+    assert slopes[8]["lsb_hz"] == pytest.approx(4e6)
+    # band 2's code 38 from the fake run, 38 * 4 MHz above the table's code 32
+    assert slopes[9]["lsb_hz"] == pytest.approx(38 * 4e6 / 6)
 
 
 def test_stop_written_to_every_digit():
