@@ -48,11 +48,13 @@ Vn2 n2 0 pwl(0 0 {t4} 0 {t4+20p} {vdd} {t8} {vdd} {t8+20p} 0)
 Vn3 n3 0 pwl(0 {vdd} {t8} {vdd} {t8+20p} 0)
 Vn4 n4 0 pwl(0 0 {t8} 0 {t8+20p} {vdd})
 
-Xdiv vddd vss clk n0 n1 n2 n3 n4 out divider
-* next stage, the pfd, flop and watchdog inputs
+Xdiv vddd vss clk n0 n1 n2 n3 n4 out tap divider
+* next stage, the pfd, flop and edge counter inputs
 Xload1 vss vdd out ld1 INVx1_ASAP7_75t_R
 Xload2 vss vdd out ld2 INVx1_ASAP7_75t_R
 Xload3 vss vdd out ld3 INVx1_ASAP7_75t_R
+* the watchdog's clock input on the tap
+Xload4 vss vdd tap ld4 INVx1_ASAP7_75t_R
 
 .control
 set noaskquit
