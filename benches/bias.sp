@@ -21,6 +21,10 @@ Rpu sp 0 {220.8k*rscale}
 vps ps 0 {vdd-0.25}
 Nps ps vbp vdd vdd pmos_lvt l=40n nfin=8
 
+* wire load on the unit sources
+Cwdu su 0 {cwire*cscale}
+Cwpu sp 0 {cwire*cscale}
+
 .csparam vsup={vdd}
 .csparam rl={10k*rscale}
 
