@@ -276,6 +276,20 @@ One transient for every ratio (2026-12-24, commit 0433282)
    ns), ss_cold (3.668 ns) and ff_cold (36.44 ns), and chgtol = 1e-16 C on the
    whole deck at ff_cold at 78.93 ns.
 
+   A cut of the deck's CPU failed (divcpu, 2026-12-24). At 50 steps a cycle
+   the present deck stopped at ff_cold at 78.929 ns, 59 ps into the N = 13
+   segment, as cell 2's fmz rose 0.41 V in one step, and at 60 a cycle at
+   23.43 ns. Four periods a segment miscounted 18 to 20 times from N = 12
+   on, since cell 3 had sampled its old ratio bit when cells 1 and 2 took
+   the new ones. Saving two vectors alone left the CPU as it was.
+
+Tap for the watchdog (tapport@62af2ef)
+   The watchdog's tap_clk is the second cell's output through an INVx1 and
+   an INVx2. The divider bench loads it with a kit inverter and counts four
+   input periods a tap rise at N = 16. A testbench tap at 16 cycles a
+   reference period wrapped the watchdog's 4-bit Gray count and raised lor
+   within 9 periods; the real tap runs at most 10 cycles a period.
+
 Fourth cell's edge stops the loop's whole top (open, runs R and T)
    The loop bench's start run stopped with "timestep too small" at ff_cold in
    run R (4.245 ns) and at ss_hot in run T (7.0 ns, ``vddl#branch`` named), as
@@ -989,12 +1003,29 @@ Benches at their limits and out of order (open, ci_time)
    run V against signoff's 30-minute default, so the divider, logic and
    model benches now have time-outs with room over their run V wall time.
 
+Runs of a bench stop together (loopfast@9d4e2e5)
+   At ff_cold in run V the loop bench ran 19.5 minutes past its pair run's
+   stop, since its other runs went on. Its runs, and the ring bench's, now go
+   through farin/runs.py, which on the first failure kills the bench's own
+   ngspice children, cancels runs still waiting for a slot and names the
+   failure; ff_cold then ended 3 s after the stop (35.0 wall and 51.1 CPU
+   minutes). signoff quotes the first log line that holds "error", the
+   pump's "zero error" line, so the bench's log lines avoid the word.
+
+Model bench's ring runs (modelcpu@d4047ae)
+   The band table and local slopes put several bands and trims into one run,
+   time each level in cycles of its predicted frequency and end the table
+   at the first band wholly outside N = 8 to 16, with the same band chosen
+   at every N. Ring runs fell from 15 to 23 to 8 to 13 a corner and the
+   bench from 26.1 to 18.5 CPU minutes at tt under like load; every row met
+   in run V held. Windows timed on both edges moved band 11, code 32, by
+   5e-4 and were dropped.
+
 Merge faults of the five-corner work (run S)
-   The ring deck's new autostop cut every lock band run of the pump bench at
-   the seventh edge, so the pump bench takes it out (``with_stop``, tested on
-   the ring bench's deck). The ring bench's ``window_mean`` refused the model
-   bench's last window (see Model bench), and the DAC's long sinks stopped the
-   loop bench (see DAC cells).
+   The ring deck's autostop cut the pump bench's lock band runs at the
+   seventh edge (``with_stop`` takes it out there), the ring bench's
+   ``window_mean`` refused the model bench's last window, and the DAC's long
+   sinks stopped the loop bench (see DAC cells).
 
 Planted faults
    ``tests/faults/bias_reference_resistor.patch`` gave Iu*R_L of 12.74 mV at
@@ -1006,12 +1037,10 @@ Planted faults
    runs would add about 20 wall minutes to CI (fault_circuit_model).
 
 Datasheet sources missing from run E
-   The loop bench's exit at ff_cold left signoff no value of the loop rows at
-   tt or ss_hot either. The flow bench was stopped by its 30-minute limit in
-   its third detailed-route iteration beside the ring, loop and model benches,
-   which left none of the flow's (alone it took 18.5 wall and 44.5 CPU minutes,
-   and its limit is now 90 minutes). The datasheet reads such figures from the
-   benches' logs, or says that the report holds none.
+   The loop bench's exit at ff_cold left signoff no loop figure at tt or
+   ss_hot either, and the flow bench's 30-minute limit (now 90) stopped it
+   beside the ring, loop and model benches. The datasheet reads such figures
+   from the benches' logs, or says that the report holds none.
 
 Run records
 -----------
@@ -1056,17 +1085,10 @@ on pending rows written before it) had given 26.9 ps at tt.
 Run U
 ~~~~~
 
-Run U was ``.ci/run`` in a clean clone of 5de541d on 2026-12-24 with HOME
-empty and CI=true. It took 85.3 wall minutes (5119 s) on 8 cores and about
-600 CPU minutes by the machine's own count, which also held one model bench
-run beside it. It ended SIGNOFF FAIL on ref_spur at ff_cold (-33.95 dBc) and
-on pending rows written before it. The PFD's arm-node keepers in it moved
-lock_typical_phase at tt to 15.92 ps, model_overshoot at tt to 206 % and
-ref_spur at ff_cold, and stopped the model bench's pfd deck at ss_cold, so
-they were taken out after it (commit e559d10). The ring bench took 19.2 CPU
-minutes at tt, 19.7 at ss_hot, 34.9 at ss_cold and 25.9 at ff_hot, the model
-bench 20.2 to 23.2, the pump bench 7.9 to 11.2 and the loop bench 71.4 at
-tt. The final commit has had no whole CI run of its own.
+Run U (5de541d, 2026-12-24) took 85.3 wall and about 600 CPU minutes and
+ended SIGNOFF FAIL on ref_spur at ff_cold (-33.95 dBc) and on pending rows
+written before it. Its PFD arm keepers, taken out after it (e559d10), had
+moved lock_typical_phase at tt to 15.92 ps and model_overshoot to 206 %.
 
 Earlier clean-clone runs
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1074,36 +1096,13 @@ Earlier clean-clone runs
 Run A (first loop, another machine)
    The whole tt loop bench took 15.1 CPU minutes and locked from code 45.85.
 
-Run B (``make test`` in a clean clone, 2026-12-22)
-   The loop bench took 79.6 CPU and 74.2 wall minutes at tt and 78.1 CPU
-   minutes at ss_hot, of which the 312 ns closed loop alone took 53 wall
-   minutes.
-
-Run C (commit 3a9523e, 2026-12-22)
-   ``make test`` with the model bench outside CI took 4867 s for the benches
-   and 89 minutes in all. Ring 90.5, 96.1 and 94.4 CPU minutes at tt, ss_hot
-   and ff_cold, loop 73.0 and 73.1 (stopped at ff_cold), dac 8.3, 8.2 and
-   11.3. The settling run ran away to 240.5 ps at tt (125.6 ps at ss_hot).
-
-Run D (commit 9315210, 2026-12-22)
-   The first run with the vref and vbn filters found the bias hint at
-   ff_cold, and the bias fault was caught by bias_iu_rl at tt, ss_hot and
-   ff_cold. Ring 99.9 and 105.8 CPU minutes at tt and ss_hot, model 16.4,
-   16.2 and 21.9, pump 14.2 and 17.9. On the mended commit the ring bench
-   alone at ff_cold gave f_low 1.426 GHz, f_high 6.137 GHz, overlap 18.5 %,
-   window margin 121 %, tail 0.241 V, 0 mode errors and Kvco spread 57.9 %
-   (86.6 CPU minutes), the dac bench a drop at code 0 of 104.9 mV, tau
-   4.68 ns, smallest step 0.302 LSB and carry step 2.60 LSB, and the pump
-   bench a spur of -50.2 dBc, guard 104.8 ps, static charge 0.347 fC and
-   stopped reference 0.064 %. The loop bench there held 6.2 ps in its
-   settling run and then stopped in the transistor pair.
-
-Run E (commit 1830881, 2026-12-23)
-   141 minutes, 8166 s for the specification and 264 s for the two faults,
-   both caught, and SIGNOFF FAIL on the flow bench's 30-minute limit. Ring
-   97.9, 105.2 and 104.9 CPU minutes, model 21.0, 20.0 and 21.5, loop 120.7
-   and 122.2 (stopped at ff_cold), logic 5.0. The settling run at ss_hot
-   held 23.3 ps.
+Runs B to E (2026-12-22 and 23)
+   Run B's loop bench took 79.6 CPU minutes at tt, 53 wall minutes of it the
+   312 ns closed loop. Runs C (3a9523e, 89 minutes) and D (9315210) had ring
+   benches of 90 to 106 CPU minutes a corner before the DAC's units were
+   merged. Run D found the bias hint at ff_cold and caught the bias fault at
+   tt, ss_hot and ff_cold. Run E (1830881) took 141 minutes and failed on the
+   flow bench's 30-minute limit, with both faults caught.
 
 Run P (logic of commit 0ff0a18, 2026-12-23)
    The flow with the clock crossings bounded gave 0 route violations, setup
@@ -1128,19 +1127,50 @@ Run T (commit 438d546, 2026-12-24 from 04:19)
    locked at ff_hot in band 4 (4.93 ps, 13.6 ppm, 116 ns against the model's
    144 ns) and ended 26.9 ps from zero at tt.
 
-Run Q is the ring bench once at each crossing (commit a7cb35e, 2026-12-23):
+Crossings
+~~~~~~~~~
 
-===============================  =========  ==========  ========  =======  ==========
-Crossing                         f_low      f_high      overlap   tail     window
-===============================  =========  ==========  ========  =======  ==========
-ss, 0.665 V, -40 C               stopped    stopped     stopped   stopped  stopped
-ff, 0.665 V, 125 C               1.956 GHz  7.199 GHz   12.54 %   0.183 V  -50.9 %
-ss_hot, rscale = cscale = 0.85   1.631 GHz  5.353 GHz   8.03 %    0.154 V  19.77 %
-ff_cold, rscale = cscale = 1.15  stopped    stopped     stopped   stopped  stopped
-===============================  =========  ==========  ========  =======  ==========
+Each block's bench ran once at the crossings that no corner covers
+(crossings@acf32fb, 2026-12-24 22:55 to 00:11, ``--at`` once a parameter:
+``--at rscale=0.85 --at cscale=0.85``; one ``--at`` with a comma is a sweep
+of one name). "0.85" and "1.15" are rscale = cscale. The divider ran before
+its tap buffer was added. Figures that miss a row are starred.
 
-No mode error was found where the bench ran. The ring's crossings have not
-been run on the present decks.
+======================  ====================================================  ====
+Bench, crossing         Rows                                                  CPU
+======================  ====================================================  ====
+pump, ff 0.665 V 125 C  spur -48.68 dBc, guard 118.7 ps, 0.241 fC, 0.063 %    11.8
+pump, ss_hot 0.85       -52.65, 144.6, 0.232, 0.051                           9.0
+pump, ss_cold 0.85      -41.98, 132.6, 0.262, 0.109                           10.1
+pump, ff_cold 1.15      -55.35, 147.7, 0.261, 0.162 at N = 14                 9.3
+pump, ff_hot 1.15       stopped: no band brackets 4.0 GHz in codes 32-96      5.0
+divider, ff 0.665 V     0 errors, duty 44.30 to 54.28 %                       13.7
+divider, ss_hot 0.85    0, 44.21 to 54.47 %                                   14.6
+divider, ss_cold 0.85   0, 44.32 to 54.51 %                                   15.9
+divider, ff_hot 1.15    0, 44.32 to 54.24 %                                   15.1
+divider, ff_cold 1.15   stopped on clk at 128.59 ns (N = 16, 4.8 GHz)         11.1
+bias, ss_hot 0.85       6.627 mV, 45.40 uW                                    0.0
+bias, ss_cold 0.85      6.256 mV, 38.40 uW                                    0.0
+bias, ff_cold 1.15      7.078 mV, 33.08 uW                                    0.0
+bias, ff_hot 1.15       7.543 mV*, 50.93 uW                                   0.0
+dac, ss_hot 0.85        97.72 mV, 4.653 ns, -1.552 LSB*, 1.857 LSB            2.5
+dac, ss_cold 0.85       93.47 mV, 4.65 ns, -1.876 LSB*, 1.966 LSB             3.3
+dac, ff_cold 1.15       105.01 mV, 8.556 ns, -1.641 LSB*, 1.875 LSB           3.2
+dac, ff_hot 1.15        110.54 mV, 8.536 ns, -1.351 LSB*, 1.785 LSB           2.7
+ring, ff 0.665 V 125 C  1.955/7.183 GHz, 12.51 %, 0.183 V, -50.61 %*          16.4
+ring, ss_hot 0.85       1.630/5.345 GHz, 7.99 %, 0.154 V, 19.86 %*            16.0
+ring, ff_cold 1.15      stopped at band 0, code 127                           --
+======================  ====================================================  ====
+
+The pump at ff_hot with 1.15 finds 4.0 GHz in a 25 MHz gap between band 8
+(3.992 GHz at code 96) and band 9 (4.017 GHz at code 32), for want of the
+band plan on the lock windows. The ring at ff_cold with 1.15 swung 0.142 V
+differential at band 0, code 127, too little to toggle the buffer, and every
+deck there took gmin stepping. The divider's stop has the signature of its
+ff_cold stop at 50 steps a cycle. vc_pole at 1.15 (8.556 ns) and bias_iu_rl
+at ss_cold with 0.85 (6.256 mV) sit within 1 % of their limits. The bias
+deck gained wire loads scaled by cscale on its unit sources, without which
+signoff refused ``--at cscale`` (tt unchanged to 1e-6).
 
 Ring bench at five corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1285,20 +1315,12 @@ Divider cell static paths (divider@8905d14, taken out)
 
 A single div23_cell has no operating point at tt, ss_cold or ff_cold for
 either clock level, since its TSPC storage nodes and the stack nodes
-between two off devices are held by leakage alone. Three attempts failed:
-
-=================================================  ==========================================
-Static path                                        Result
-=================================================  ==========================================
-about 44 keepers, 1 fin, l = 40n                   operating point at four corners, but each
-                                                   keeper carries about 15 uA against the
-                                                   1-fin b and modout stacks, so N = 15
-                                                   counted 8 at 6 GHz at ff_hot
-weaker keepers (l over 60n, shared limiters)       half-rail solutions at ff_cold, since a
-                                                   weak latch's midpoint is also a solution
-100 MOhm from every node to vss                    a and ab at 0.36 V at ff_hot, clkout
-                                                   0.47 V, failures at tt and ss_cold
-=================================================  ==========================================
+between two off devices are held by leakage alone. About 44 one-fin
+keepers at l = 40n gave an operating point at four corners, but each
+carried about 15 uA against the 1-fin b and modout stacks, so N = 15
+counted 8 at 6 GHz at ff_hot. Weaker keepers left half-rail solutions at
+ff_cold, since a weak latch's midpoint is also a solution, and 100 MOhm from
+every node to vss left a and ab at 0.36 V at ff_hot.
 
 Shunts to vss make every stage of the toggle loop static with the clock
 stopped, and the a loop (a, ab, fax, fay, faz) then inverts five times, so
@@ -1324,19 +1346,11 @@ deck ran at 2.5 ps and stopped at 3 ps.
 At ff_hot the same single method ran every deck (divider@997eaac, range_low
 2.208 GHz, window cover -122.2 %, as in run T). At ss_cold it did not, and
 each fix moved the failure to another deck, always "trouble with node
-xbias.nb" at the initial point:
-
-==================================================  ==============================
-Ring deck operating point (2026-12-24)              First failure
-==================================================  ==============================
-source stepping, 10 GOhm shunt, bias hint           ss_cold band 0 code 96
-the same, stack nodes on 100 MOhm leakers           ss_cold band 1 code 96
-the same, stack leakers at 10 MOhm                  ss_cold band 0 code 64
-the same, bias hint taken out                       ss_cold band 0 code 32
-gmin then source stepping in one analysis           ss_cold band 7 code 64
-source stepping on a 1 GOhm shunt                   tt band 1 code 0, ss_cold
-                                                    band 13 code 32
-==================================================  ==============================
+xbias.nb" at the initial point: source stepping on a 10 GOhm shunt with the
+bias hint (band 0, code 96), stack leakers at 100 MOhm (band 1, code 96) or
+10 MOhm (band 0, code 64), the hint taken out (band 0, code 32), gmin then
+source stepping in one analysis (band 7, code 64), and a 1 GOhm shunt (tt
+band 1, code 0, and ss_cold band 13, code 32).
 
 Alone, each failed deck solved by another method (gmin stepping in 9 to
 13 s, source stepping on 1 GOhm in 1 to 3 s), so the bias cell's
