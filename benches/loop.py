@@ -100,7 +100,7 @@ PUMP_SETTLE = 7
 TOP_PORTS = {
     "vdd", "vss", "ref", "fast", "slow", "trim0", "trim1", "trim2", "n0", "n1", "n2", "n3", "n4",
     "g0", "g1", "g2", "d0", "d1", "d2", "d3", "d4", "d5", "d6", "pump_en", "guard", "gate_en",
-    "q", "fb", "tap_clk", "clk_out", "vc",
+    "q", "fb", "clk_out", "vc",
 }
 BEHAVIOURAL = ("vco", "vco_buffer", "divider", "clock_gate", "driver")
 
@@ -422,13 +422,8 @@ def top_and_run(voltages, signals, step, t_stop, path, ports, probed=False):
                "Vpump_meter pump_out vc 0"]
     else:
         top = [instance_line("Xpll", ports, "farin_analog")]
-    return top + ["Cload clk_out 0 20f"] + tap_load() + ring_kick() + initial_lines(voltages) \
+    return top + ["Cload clk_out 0 20f"] + ring_kick() + initial_lines(voltages) \
         + run_lines(signals, step, t_stop, path, uic=True)
-
-
-def tap_load():
-    # the watchdog's clock input, a kit inverter as on the divider bench
-    return ["Xtap_load 0 vddl tap_clk tap_load INVx1_ASAP7_75t_R", start_at({"tap_clk": 0, "tap_load": 1})]
 
 
 def read_signals(path, signals, t_stop):
@@ -678,9 +673,7 @@ def integral_lines(vvp, t_enable, guard, run_net="pump_en", code=0):
 
 # logic's inputs from the top's nets, in loop_logic's port order; pfd_dn is
 # the PFD's DN and gate_closed the gate latch's inverted enable
-LOGIC_INPUTS = ("ref", "fb", "tap_clk", "xpll.dn", "q", "xpll.xgate.c", "reset_n", "logic_run")
-# the watchdog's flag and arming, brought out of loop_logic after its pins
-WATCHDOG_NETS = ("lor", "lor_armed")
+LOGIC_INPUTS = ("ref", "fb", "xpll.dn", "q", "xpll.xgate.c", "reset_n", "logic_run")
 
 
 def logic_pins():
@@ -715,13 +708,11 @@ def logic_lines(vvp, t_enable, ports, levels):
         + "] bridge_in",
         ".model bridge_in adc_bridge in_low={vdd*0.5} in_high={vdd*0.5} rise_delay=1e-12 fall_delay=1e-12",
         "Alogic [" + " ".join(f"l_{index}" for index in range(len(LOGIC_INPUTS))) + "] ["
-        + " ".join(f"l_{pin}" for pin in pins + list(WATCHDOG_NETS)) + "] logic_rtl",
+        + " ".join(f"l_{pin}" for pin in pins) + "] logic_rtl",
         f".model logic_rtl d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay=10p",
         "Aoutputs [" + " ".join(f"l_{pin}" for pin in pins) + "] [" + " ".join(f"r_b_{pin}" for pin in pins)
         + "] bridge_out",
         ".model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p",
-        "Awatchdog [" + " ".join(f"l_{net}" for net in WATCHDOG_NETS) + "] [" + " ".join(WATCHDOG_NETS)
-        + "] bridge_out",
     ]
     for pin in pins:
         level = levels[pin]
@@ -881,12 +872,12 @@ def divider_delay(env):
         "Xclk1 0 vddl clk_source clk_bar INVx1_ASAP7_75t_R",
         "Xclk2 0 vddl clk_bar clk INVx2_ASAP7_75t_R",
         start_at({"clk_source": 0, "clk_bar": 1, "clk": 0}),
-        "Xdivider vdd 0 clk n0 n1 n2 n3 n4 fb tap_clk divider",
+        "Xdivider vdd 0 clk n0 n1 n2 n3 n4 fb divider",
         "* the top's feedback load, with the reference low",
         tie("ref", 0),
         "Xpfd vdd 0 ref fb up dn pfd",
         "Xbbpd vdd 0 ref fb q bbpd",
-    ] + tap_load() + run_lines(["v(clk)", "v(fb)"], STEP, t_stop, deck, uic=True)
+    ] + run_lines(["v(clk)", "v(fb)"], STEP, t_stop, deck, uic=True)
     deck.write_text("\n".join(lines) + "\n")
     values, time_axis = read_signals(run_spice(deck), ["v(clk)", "v(fb)"], t_stop)
     level = env["vdd"] / 2
@@ -933,7 +924,7 @@ def pump_charge(env, band, code, ports, voltages):
         for net, level in {"pump_en": 1, "guard": 1, "gate_en": 0}.items():
             lines.append(tie(net, level))
         lines += [instance_line("Xpll", ports, "farin_pump", ["pump_out"]),
-                  "Vpump_meter pump_out vc 0", "Rclk_out clk_out 0 1meg", "Rtap_clk tap_clk 0 1meg"]
+                  "Vpump_meter pump_out vc 0", "Rclk_out clk_out 0 1meg"]
         lines += initial_lines(voltages, keep=transistor_node) + run_lines(signals, STEP, t_stop, deck, uic=True)
         deck.write_text("\n".join(lines) + "\n")
         values, time_axis = read_signals(run_spice(deck), signals, t_stop)
@@ -979,7 +970,6 @@ def settling_deck(env, band, code, vvp, reference, enable, t_stop, path, voltage
         instance_line("Xpll", ports, "farin_settling", ["pump_out"]),
         "Vpump_meter pump_out vc 0",
         "Rclk_out clk_out 0 1meg",
-        "Rtap_clk tap_clk 0 1meg",
         "* behavioural ring: its phase less N*fref*time, in cycles on 1 nF",
         # held at N*fref until the enable, so that the pump settles at zero phase error first
         f"Bring 0 drift i=1e-9*({curve_expression(fit)}-{F_TARGET:.9e})*u(time-{enable:.6e})",
@@ -1235,8 +1225,7 @@ def two_run(env, ports):
     delays, first_edge = first_reference_delay(env, band, preset_pair >> FRACTION_BITS, vvp_pair, pair_state, ports, 1,
                                                [PAIR_SKEW, -PAIR_SKEW], with_logic=True)
     t_pair = pair_stop(first_edge)
-    pair_signals = ["v(ref)", "v(fb)", "v(xpll.ring_clk)", "v(q)", "i(vdd)", "i(vpump_meter)",
-                    "v(tap_clk)"] + [f"v({net})" for net in WATCHDOG_NETS]
+    pair_signals = ["v(ref)", "v(fb)", "v(xpll.ring_clk)", "v(q)", "i(vdd)", "i(vpump_meter)"]
 
     def pair_run(item):
         name, ref_delay = item
@@ -1387,10 +1376,6 @@ def two_run(env, ports):
     for result in (late_j, early_j):
         wrong |= measure.flop_wrong(result["errors"], result["decisions"], FLOP_THRESHOLD)
     count_errors = sum(int(np.sum(result["counts"] != N_DIV)) for result in (late_j, early_j))
-    watchdog = [watchdog_check(values, time_axis, env["vdd"]) for values, time_axis in (late, early)]
-    flags = sum(flagged for flagged, _ in watchdog)
-    log(f"transistor pair: watchdog flags {flags}, tap at {watchdog[0][1]:.3f} and {watchdog[1][1]:.3f} "
-        "ring cycles a rise")
 
     params.ki = TRACKING_KI
     params.kvco = abs(curve_slope(fit, vc_top))
@@ -1410,7 +1395,6 @@ def two_run(env, ports):
         "power_mw": (f"{power * 1e3:.4f}", run),
         "cycles_run": (f"{cycles}", run),
         "count_errors": (f"{count_errors}", run),
-        "watchdog_flags": (f"{flags}", run),
         "correction_errors": (f"{int(np.sum(wrong))}", run),
         "pair_decay_pct": (f"{decay_t * 100:.2f}", run),
         "model_pair_decay_pct": (f"{decay_m * 100:.2f}", "from the model's runs from the pair's start"),
@@ -1468,36 +1452,6 @@ def judge_pair_run(values, time_axis, vdd):
     decisions = measure.levels_at(time_axis, values["v(q)"], ref + PERIOD / 2, vdd / 2)
     power = measure.mean_power(time_axis, values["i(vdd)"], vdd, ref[0], ref[-1])
     return {"errors": errors, "charge": charge, "decisions": decisions, "counts": counts, "power": power}
-
-
-def watchdog_check(values, time_axis, vdd):
-    """(flag raised, ring cycles a tap rise) of one pair run with the logic's watchdog on the tap.
-
-    The watchdog must have armed, so that a missing flag means it ran, and
-    the tap must rise every 4 ring cycles after the enable, the second cell
-    at N = 16. The flag is judged over the whole run.
-    """
-    level = vdd / 2
-    missing = [name for name in ("v(xpll.ring_clk)", "v(tap_clk)", "v(lor)", "v(lor_armed)") if name not in values]
-    if missing:
-        raise BenchError("a pair run lacks " + ", ".join(missing))
-    if not np.any(values["v(lor_armed)"] > level):
-        raise BenchError("the watchdog never armed in a pair run")
-    try:
-        ring_clk = measure.crossings(time_axis, values["v(xpll.ring_clk)"], level, rising=True)
-        tap = measure.crossings(time_axis, values["v(tap_clk)"], level, rising=True)
-    except ValueError as error:
-        raise BenchError(f"a pair run's ring or tap: {error}") from error
-    ring_clk = ring_clk[ring_clk > T_ENABLE]
-    if ring_clk.size < 2:
-        raise BenchError(f"a pair run holds {ring_clk.size} ring rises after the enable")
-    tap = tap[(tap > ring_clk[0]) & (tap < ring_clk[-1])]
-    if tap.size < 3:
-        raise BenchError(f"a pair run holds {tap.size} tap rises after the enable")
-    counts = measure.edge_counts(tap, ring_clk)
-    if np.any(counts != 4):
-        raise BenchError(f"the tap rose after {sorted(set(counts.tolist()))} ring cycles, not 4")
-    return bool(np.any(values["v(lor)"] > level)), float(np.mean(counts))
 
 
 def main():

@@ -11,7 +11,6 @@ module loop_logic #(
 ) (
     input  logic       ref_clk,
     input  logic       div_clk,
-    input  logic       tap_clk,
     input  logic       pfd_dn,
     input  logic       bb_q,
     input  logic       gate_closed,
@@ -25,9 +24,7 @@ module loop_logic #(
     output logic [2:0] pump_gain,
     output logic       pump_en,
     output logic       guard,
-    output logic       gate_en,
-    output logic       lor,
-    output logic       lor_armed
+    output logic       gate_en
 );
 
     localparam logic [18:0] PRESET_CODE = 19'(PRESET);
@@ -43,13 +40,12 @@ module loop_logic #(
     logic       logic_pump_en;
     logic       logic_guard;
     logic       logic_gate_en;
-    logic       logic_lor;
 
     farin_logic dut (
         .ref_clk     (ref_clk),
         .rst_n       (logic_rst_n),
         .div_clk     (div_clk),
-        .tap_clk     (tap_clk),
+        .tap_clk     (1'b0),
         .pfd_dn      (pfd_dn),
         .bb_q        (bb_q),
         .gate_closed (gate_closed),
@@ -63,7 +59,7 @@ module loop_logic #(
         .reg_rdata   (),
         .locked      (),
         .error       (),
-        .lor         (logic_lor),
+        .lor         (),
         .reject      (),
         .gate_en     (logic_gate_en),
         .fast        (logic_fast),
@@ -81,8 +77,8 @@ module loop_logic #(
 
     // tracking state at the reset release: locked in the last gear, gate
     // open, guard asserted, the lock band and code loaded and the watchdog
-    // reset and not yet armed; it arms on the first reference edge that
-    // crosses to the divider's tap
+    // reset and not yet armed; the tap is held low, so the watchdog stays in
+    // reset, since the loop bench runs no loss of reference
     always @(posedge rst_n) begin
         dut.div_reset_sync.first      = 1'b1;
         dut.div_reset_sync.q          = 1'b1;
@@ -143,8 +139,6 @@ module loop_logic #(
             pump_en   = 1'b0;
             guard     = 1'b0;
             gate_en   = 1'b0;
-            lor       = 1'b0;
-            lor_armed = 1'b0;
         end else begin
             dac       = logic_dac;
             fast      = logic_fast;
@@ -155,8 +149,6 @@ module loop_logic #(
             pump_en   = logic_pump_en && run;
             guard     = logic_guard;
             gate_en   = logic_gate_en;
-            lor       = logic_lor;
-            lor_armed = dut.watchdog.armed;
         end
 
 endmodule

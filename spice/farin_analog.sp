@@ -1,5 +1,5 @@
 .subckt farin_analog vdd vss ref fast slow trim0 trim1 trim2 n0 n1 n2 n3 n4
-+ g0 g1 g2 d0 d1 d2 d3 d4 d5 d6 pump_en guard gate_en q fb tap_clk clk_out vc
++ g0 g1 g2 d0 d1 d2 d3 d4 d5 d6 pump_en guard gate_en q fb clk_out vc
 
 * bias
 Xbias vdd vss vbn vbp vref bias
@@ -9,7 +9,7 @@ Xvco vdd vss vc vbn fast slow trim0 trim1 trim2 outp outn vco
 Xbuffer vdd vss outp outn ring_clk vco_buffer
 
 * feedback
-Xdivider vdd vss ring_clk n0 n1 n2 n3 n4 fb tap_clk divider
+Xdivider vdd vss ring_clk n0 n1 n2 n3 n4 fb divider
 
 * proportional path
 Xpfd vdd vss ref fb up dn pfd

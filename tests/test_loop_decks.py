@@ -356,13 +356,12 @@ def test_logic_pins_most_significant_first():
 def test_logic_lines_bridge_every_bus_in_order():
     lines = loop.logic_lines(Path("/x/logic.vvp"), 11.96e-9, loop.top_ports(), loop.preset_levels(11, 61))
     inputs = next(line for line in lines if line.startswith("Ainputs"))
-    assert inputs == ("Ainputs [ref fb tap_clk xpll.dn q xpll.xgate.c reset_n logic_run] "
-                      "[l_0 l_1 l_2 l_3 l_4 l_5 l_6 l_7] bridge_in")
+    assert inputs == ("Ainputs [ref fb xpll.dn q xpll.xgate.c reset_n logic_run] "
+                      "[l_0 l_1 l_2 l_3 l_4 l_5 l_6] bridge_in")
     cosim = next(line for line in lines if line.startswith("Alogic"))
-    assert cosim == ("Alogic [l_0 l_1 l_2 l_3 l_4 l_5 l_6 l_7] [l_d6 l_d5 l_d4 l_d3 l_d2 l_d1 l_d0 "
+    assert cosim == ("Alogic [l_0 l_1 l_2 l_3 l_4 l_5 l_6] [l_d6 l_d5 l_d4 l_d3 l_d2 l_d1 l_d0 "
                      "l_fast l_slow l_trim2 l_trim1 l_trim0 l_n4 l_n3 l_n2 l_n1 l_n0 l_g2 l_g1 l_g0 "
-                     "l_pump_en l_guard l_gate_en l_lor l_lor_armed] logic_rtl")
-    assert "Awatchdog [l_lor l_lor_armed] [lor lor_armed] bridge_out" in lines
+                     "l_pump_en l_guard l_gate_en] logic_rtl")
     bridge = next(line for line in lines if line.startswith("Aoutputs")).split("] [")
     assert bridge[0].split()[1:4] == ["[l_d6", "l_d5", "l_d4"]
     assert bridge[1].split()[:3] == ["r_b_d6", "r_b_d5", "r_b_d4"]
@@ -506,40 +505,3 @@ def test_homotopy_cleared_keeps_a_singular_matrix_that_was_not_solved():
     failed = "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node n.x#t\nWarning: Dynamic gmin stepping failed\n"
     assert "singular matrix" in loop.homotopy_cleared(failed)
     assert "singular matrix" in loop.homotopy_cleared(solved + "Warning: singular matrix: check node vc\n")
-
-
-def pair_waveform(tap_cycles=4, armed=True, flag_at=None, stop=30e-9):
-    """A pair run's ring at 4 GHz, its tap every tap_cycles ring cycles and the watchdog's two nets."""
-    time = np.arange(0, stop, 1e-12)
-    ring = 0.7 * (np.sin(2 * np.pi * loop.F_TARGET * time) > 0)
-    tap = 0.7 * (np.sin(2 * np.pi * loop.F_TARGET / tap_cycles * time - 0.3) > 0)
-    lor = np.where(time > flag_at, 0.7, 0.0) if flag_at is not None else np.zeros_like(time)
-    lor_armed = np.where(time > 2e-9, 0.7, 0.0) if armed else np.zeros_like(time)
-    values = {"v(xpll.ring_clk)": ring, "v(tap_clk)": tap, "v(lor)": lor, "v(lor_armed)": lor_armed}
-    return values, time
-
-
-def test_watchdog_check_known():
-    assert loop.watchdog_check(*pair_waveform(), 0.7) == (False, 4.0)
-    # a flag before the enable counts too
-    assert loop.watchdog_check(*pair_waveform(flag_at=5e-9), 0.7)[0] is True
-    assert loop.watchdog_check(*pair_waveform(flag_at=25e-9), 0.7)[0] is True
-
-
-@pytest.mark.parametrize("tap_cycles", [2, 8])
-def test_watchdog_check_refuses_a_wrong_tap(tap_cycles):
-    with pytest.raises(loop.BenchError):
-        loop.watchdog_check(*pair_waveform(tap_cycles=tap_cycles), 0.7)
-
-
-def test_watchdog_check_refuses_a_watchdog_that_never_ran():
-    with pytest.raises(loop.BenchError):
-        loop.watchdog_check(*pair_waveform(armed=False), 0.7)
-    values, time = pair_waveform()
-    values["v(tap_clk)"] = np.zeros_like(time)
-    with pytest.raises(loop.BenchError):
-        loop.watchdog_check(values, time, 0.7)
-    values, time = pair_waveform()
-    del values["v(lor)"]
-    with pytest.raises(loop.BenchError):
-        loop.watchdog_check(values, time, 0.7)

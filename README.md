@@ -30,7 +30,6 @@ The logic (`rtl/`) runs on ref_clk and holds the sequencer, the band table and s
 | gate_en | in | opens the output clock gate |
 | q | out | sampling flop decision |
 | fb | out | divider output to the PFD and flop |
-| tap_clk | out | divider's second cell, the ring over 4 at N = 16, buffered for the logic's watchdog |
 | clk_out | out | gated tile clock, 20 fF load |
 | vc | inout | latch-control node, for test |
 
