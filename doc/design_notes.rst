@@ -283,12 +283,12 @@ One transient for every ratio (2026-12-24, commit 0433282)
    on, since cell 3 had sampled its old ratio bit when cells 1 and 2 took
    the new ones. Saving two vectors alone left the CPU as it was.
 
-Tap for the watchdog (tapport@62af2ef)
-   The watchdog's tap_clk is the second cell's output through an INVx1 and
-   an INVx2. The divider bench loads it with a kit inverter and counts four
-   input periods a tap rise at N = 16. A testbench tap at 16 cycles a
-   reference period wrapped the watchdog's 4-bit Gray count and raised lor
-   within 9 periods; the real tap runs at most 10 cycles a period.
+Tap for the watchdog (tapport@62af2ef, not landed)
+   The second cell's output through an INVx1 and an INVx2 as the analog top's
+   tap_clk met every divider row at five corners, and the loop's watchdog on
+   it armed with no flag at tt (15.48 ps). With it the start run at ss_hot no
+   longer stopped, so the loop bench ran whole there (lock_phase 20.25 ps,
+   76.8 CPU minutes) and run W took 109.2 minutes, so it was taken out.
 
 Fourth cell's edge stops the loop's whole top (open, runs R and T)
    The loop bench's start run stopped with "timestep too small" at ff_cold in
@@ -1082,6 +1082,18 @@ lock_typical_frequency 101.9 ppm, power 1.925 mW and model_overshoot
 207.5 %. Run T (commit 438d546, 95.6 wall and 698 CPU minutes, SIGNOFF FAIL
 on pending rows written before it) had given 26.9 ps at tt.
 
+Run W
+~~~~~
+
+Run W is ``.ci/run`` in a clean clone of bc910c8 on 2026-12-25 (HOME
+empty, CI=true). It took 109.2 wall minutes (the specification 6075 s, the
+faults 444 s) and 762 CPU minutes, ended SIGNOFF OPEN with 31 of 52 items,
+and carried the divider's tap port, which the landed tree leaves out. The
+model bench took 15.2 to 19.2 CPU minutes a corner, the loop bench 79.5 at
+tt and 76.8 at ss_hot, and at ff_cold it stopped 3 s after its pair run.
+The loop bench at ff_hot, started 39.9 minutes in behind the other three
+loop corners, ran alone for its last 25 minutes and set the tail.
+
 Run U
 ~~~~~
 
@@ -1396,27 +1408,13 @@ loop bench at tt stopped in its first run of the whole top
 (band 11, code 64, 16 ns). Dynamic gmin, true gmin and source stepping
 failed, and every node ended at nan, so the log names only the first tie
 (``fast``). The bias, pump, vc load and divider delay decks solved. Each
-operating point below was run once at tt with rshunt 1e10 and the deck's
-ties:
-
-=====================================================  ==========================
-Deck                                                   Operating point
-=====================================================  ==========================
-whole top, rshunt 1e8, ring not kicked                 failed
-divider alone, clock low or high                       failed
-divider without its four kit flops, clock low          solved
-four div23_cell in a chain, clock low                  solved
-three div23_cell in a chain, clock high                failed (two cells solved)
-one div23_cell, either clock level                     solved
-kit DFFHQNx1 alone, clock and D at either level        solved
-divider, 100 MOhm on each flop's two latch nodes       solved clock low only
-the same divider in the whole top                      failed
-whole top with the cells and select logic only         solved
-the same with the retiming kit flop added              failed
-whole top without the divider, fb tied low             solved in 3 s, vc 0.442 V
-ring, buffer and bias alone, supply 0.15 to 0.7 V      ring_clk below 2 mV
-PFD alone, ref and fb low                              up = dn = 0.367 V
-=====================================================  ==========================
+operating point was then run once at tt with rshunt 1e10. The whole top
+failed, also at rshunt 1e8 with the ring not kicked, and so did the divider
+alone at either clock level. The divider without its four kit flops, the
+four cells in a chain with the clock low, one cell at either level, and one
+kit DFFHQNx1 alone at any input level all solved. The whole top without the
+divider (fb low) solved in 3 s with vc at 0.442 V, and the PFD alone with
+ref and fb low sat at up = dn = 0.367 V.
 
 Because a 100 MOhm shunt on every node did not help, no node simply floats.
 In the whole top, with fb taken off the PFD and the flop, the four cells

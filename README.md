@@ -209,7 +209,7 @@ pfd_dn and bb_q are sampled by ref_clk flops directly, as decisions, without a s
 
 ## Results
 
-Every figure below comes from run V, `.ci/run` (`make test`) in a clean clone of commit f9cb756 on 2026-12-24 with HOME empty and CI=true, unless named otherwise. Transistor figures come from hand-written schematics with estimated wire loads and no layout; model figures come from the edge-by-edge model and the linearised loop fitted at the corner; jitter is an estimate. "No figure" means the bench stopped or could not reach the row's condition at that corner, and the reason stands in `signoff/pending`. Run V took 102.3 wall minutes on 8 cores and 763 CPU minutes and ended SIGNOFF OPEN, with every failed item listed. The same tree with only the pending list and the design notes changed (7777049) failed in the project's CI after 7071 s; the part of that CI's output that was kept shows no failing item, and the divider deck's 25 to 28 wall minutes in run V against its 30-minute time-out is the likely cause (design notes, CI time).
+Every figure below comes from run V, `.ci/run` (`make test`) in a clean clone of commit f9cb756 on 2026-12-24 with HOME empty and CI=true, unless named otherwise. Transistor figures come from hand-written schematics with estimated wire loads and no layout; model figures come from the edge-by-edge model and the linearised loop fitted at the corner; jitter is an estimate. "No figure" means the bench stopped or could not reach the row's condition at that corner, and the reason stands in `signoff/pending`. Run V took 102.3 wall minutes on 8 cores and 763 CPU minutes and ended SIGNOFF OPEN, with every failed item listed. The same tree with only the pending list and the design notes changed (7777049) failed in the project's CI after 7071 s; the part of that CI's output that was kept shows no failing item, and the divider deck's 25 to 28 wall minutes in run V against its 30-minute time-out is the likely cause (design notes, benches at their limits). Run W (`.ci/run` in a clean clone of bc910c8, 2026-12-25, which also carried the divider's tap port) took 109.2 wall minutes and 762 CPU minutes and ended SIGNOFF OPEN; the tap port was taken out again before landing, since with it the loop bench ran whole at ss_hot and CI came too near its 120-minute limit. The landed tree is run W's without the tap port, and has had no whole CI run of its own.
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|---|---|
