@@ -8,6 +8,7 @@ started in lock with the feedback 40 ps early and 40 ps late. LOOP_FORM=whole
 runs the whole transistor loop instead.
 """
 
+import dataclasses
 import importlib.util
 import math
 import os
@@ -96,6 +97,13 @@ FLOP_THRESHOLD = 5e-12
 PUMP_SKEWS = (0.0, PAIR_SKEW, -PAIR_SKEW)
 PUMP_CYCLES = 10
 PUMP_SETTLE = 7
+
+# dac carries: the code steps up over three carries and back, 64 ns a code,
+# over seven of vc's time constants, and each level is read over its last ns
+CARRY_STEPS = (-1, 0, 1, 2, 1, 0, -1)
+CARRY_DWELL = 64e-9
+CARRY_SETTLED = 1e-9
+CARRY_STEP = 10e-12
 
 TOP_PORTS = {
     "vdd", "vss", "ref", "fast", "slow", "trim0", "trim1", "trim2", "n0", "n1", "n2", "n3", "n4",
@@ -940,6 +948,115 @@ def pump_charge(env, band, code, ports, voltages):
         return dict(zip(PUMP_SKEWS, pool.map(one, PUMP_SKEWS)))
 
 
+def carry_deck(env, band, code, ports, c_ring, path):
+    """DAC and bias with the pump idle, the code stepped over three carries and back."""
+    codes = [code + step for step in CARRY_STEPS]
+    gain = " g0 g1 g2" if "g0" in ports else ""
+    lines = [f"dac carries about code {code}"] + common_lines(env)[:3] + [
+        ".subckt carry_load vdd vss ref fast slow trim0 trim1 trim2 n0 n1 n2 n3 n4" + gain,
+        "+ d0 d1 d2 d3 d4 d5 d6 pump_en guard vc",
+        "Xbias vdd vss vbn vbp vref bias",
+        pump_instance(ports),
+        "Xdac vdd vss d0 d1 d2 d3 d4 d5 d6 vref vc dac",
+        "Xup_low vss vdd vdd up INVx1_ASAP7_75t_R",
+        "Xdn_low vss vdd vdd dn INVx1_ASAP7_75t_R",
+        ".ends carry_load",
+        "Vdd vdd 0 {vdd}",
+        "Vddl vddl 0 {vdd}",
+    ] + static_ties(band, N_DIV, ports)
+    lines.append("* code bits as the settling run drives them, every bit switching at once")
+    for bit in range(7):
+        corners = [f"0 {{{(codes[0] >> bit) & 1}*vdd}}"]
+        for index in range(1, len(codes)):
+            start = index * CARRY_DWELL
+            corners += [f"{start:.6e} {{{(codes[index - 1] >> bit) & 1}*vdd}}",
+                        f"{start + 20e-12:.6e} {{{(codes[index] >> bit) & 1}*vdd}}"]
+        lines += [f"Vbit{bit} db{bit} 0 pwl(" + " ".join(corners) + ")",
+                  f"Xbit{bit}a 0 vddl db{bit} dn{bit} INVx1_ASAP7_75t_R",
+                  f"Xbit{bit}b 0 vddl dn{bit} d{bit} INVx2_ASAP7_75t_R"]
+    for net in ("ref", "pump_en", "guard"):
+        lines.append(tie(net, 0))
+    lines += [
+        "Xpll vdd 0 ref fast slow trim0 trim1 trim2 n0 n1 n2 n3 n4" + gain,
+        "+ d0 d1 d2 d3 d4 d5 d6 pump_en guard vc carry_load",
+        f"Cring vc 0 {c_ring:.6e}",
+        ".option rshunt=1e10 chgtol=1e-16",
+    ] + run_lines(["v(vc)"], CARRY_STEP, len(codes) * CARRY_DWELL, path)
+    path.write_text("\n".join(lines) + "\n")
+    return codes
+
+
+def carry_charges(env, band, code, ports, c_ring, r_eff):
+    """Charge onto vc at the DAC steps between code - 1 and code + 2, pump idle."""
+    deck = env["dir"] / "dac_carries.cir"
+    codes = carry_deck(env, band, code, ports, c_ring, deck)
+    values, time_axis = read_signals(run_spice(deck), ["v(vc)"], len(codes) * CARRY_DWELL)
+    charges, areas = carry_fit(time_axis, values["v(vc)"], codes, r_eff)
+    for lower, charge in charges.items():
+        log(f"dac carry {lower} to {lower + 1}: {charge * 1e15:+.3f} fC onto vc, areas "
+            + " and ".join(f"{area * 1e12:+.2f}" for area in areas[lower]) + " mV ns")
+    return charges
+
+
+def carry_fit(time_axis, vc, codes, r_eff):
+    """Charge of each carry from vc's steps, each code held CARRY_DWELL.
+
+    The area of vc above its settled level after a step up is the step's own
+    decay plus the carry's charge times R_L, and after the step back down the
+    decay has the other sign, so the mean of the two areas is the charge's.
+    Returns ({lower code: charge}, {lower code: [areas]}).
+    """
+    settled = [period_mean(time_axis, vc, (index + 1) * CARRY_DWELL - CARRY_SETTLED, (index + 1) * CARRY_DWELL)
+               for index in range(len(codes))]
+    areas = {}
+    for index in range(1, len(codes)):
+        if abs(codes[index] - codes[index - 1]) != 1:
+            raise BenchError(f"codes {codes[index - 1]} and {codes[index]} are not one carry apart")
+        inside = (time_axis >= index * CARRY_DWELL) & (time_axis <= (index + 1) * CARRY_DWELL)
+        area = float(np.trapezoid(vc[inside] - settled[index], time_axis[inside]))
+        areas.setdefault(min(codes[index - 1], codes[index]), []).append(area)
+    charges = {}
+    for lower, pair in sorted(areas.items()):
+        if len(pair) != 2:
+            raise BenchError(f"the carry from code {lower} was stepped {len(pair)} times, not up and down once")
+        charges[lower] = (pair[0] + pair[1]) / 2 / r_eff
+    return charges, areas
+
+
+def held_modulator(preset, before, enable):
+    """The integral path's DAC code and sigma-delta state from the reset to the settling run's enable.
+
+    The path loads the preset at its second reference edge and its modulator
+    sums the loaded fraction from the third on, carries included, so the
+    DAC dithers while the run is held. before holds the reference edges
+    before the enable. Returns the mean code over the held periods that
+    held_frequency reads, the modulator's state after the first edge past
+    the enable (LSB) and that edge's carry.
+    """
+    one = 1 << FRACTION_BITS
+    integer, fraction = divmod(preset, one)
+    if before.size < 3:
+        raise BenchError(f"{before.size} reference edges before the enable, too few for the preset's load")
+    residue = 0
+    codes = []
+    for index in range(before.size):
+        carry = 0
+        if index >= 2:
+            residue += fraction
+            carry = int(residue >= one)
+            residue -= one * carry
+        codes.append(integer + carry)
+    residue += fraction
+    first_carry = int(residue >= one)
+    residue -= one * first_carry
+
+    bounds = np.append(before, enable)
+    start = enable - HOLD_PERIODS * PERIOD
+    weights = [max(0.0, min(stop, enable) - max(begin, start)) for begin, stop in zip(bounds[:-1], bounds[1:])]
+    held = float(np.dot(weights, codes) / np.sum(weights))
+    return held, residue / one, first_carry
+
+
 def transistor_node(node):
     removed = ("xpll.xvco.", "xpll.xbuffer.", "xpll.xdivider.", "xpll.xgate.", "xpll.xdriver.")
     return not node.startswith(removed) and node not in (
@@ -1282,7 +1399,12 @@ def two_run(env, ports):
                 break
             centre = start_code
     shift = min(trials, key=lambda t: abs(t[0] - start_code))[2]
-    preset, enable, values, time_axis = settling_case("settling", start_code, False)
+    # the DAC's carries about the start code, beside the settling run
+    start_integer = int(round(start_code * (1 << FRACTION_BITS))) >> FRACTION_BITS
+    with runs.Pool(max_workers=1) as carry_pool:
+        carry_run = carry_pool.submit(carry_charges, env, band, start_integer, ports, c_ring, r_eff)
+        preset, enable, values, time_axis = settling_case("settling", start_code, False)
+        charges = carry_run.result()
     part("settling run" if not pair_runs else "settling run, with the transistor pair beside it")
 
     vdd = env["vdd"]
@@ -1322,7 +1444,17 @@ def two_run(env, ports):
             f"beyond {STEP_LIMIT} LSB")
     settle_t, over_t = step_response(ref_edges, errors)
 
-    model = edge_loop.run(params, code_error, errors[0], ref_edges.size - 1)
+    # the model starts where the transistors' integral path stands: its DAC
+    # held about the preset's integer, its accumulator at the preset and its
+    # modulator part way, with the DAC's carries measured on the block
+    held, residue, first_carry = held_modulator(preset, before, enable)
+    fitted = dataclasses.replace(
+        params, r_l=r_eff, lock_code=held - code_error, code_offset=preset / (1 << FRACTION_BITS) - held,
+        residue=residue, first_carry=first_carry, carry_charge=tuple(sorted(charges.items())))
+    log(f"model from the settling run's start: held code {held:.4f}, lock code {fitted.lock_code:.4f}, "
+        f"accumulator {fitted.code_offset:+.4f} LSB above the held code, sigma-delta at {residue:.4f} LSB, "
+        f"first carry {first_carry}")
+    model = edge_loop.run(fitted, code_error, errors[0], ref_edges.size - 1)
     model_times = np.concatenate(([0.0], model.time)) + ref_edges[0]
     model_phase = np.concatenate(([errors[0]], model.phase))
     settle_m, over_m = step_response(model_times, model_phase)

@@ -7,7 +7,8 @@ vc and speeds the ring). Between edges vc relaxes through R_L*C_p towards
 the DAC's voltage for the present code, and the ring runs at f(vc) of the
 band's curve. The divider's edge comes after N ring cycles. The sampling
 flop's sign(e) moves the accumulator, and its sigma-delta carry reaches
-the DAC bits `latency` reference cycles after the flop's edge.
+the DAC bits `latency` reference cycles after the flop's edge. A DAC step
+across a measured carry puts that carry's charge on vc with the pump's.
 
 Without measured curves, f(vc) and the DAC are straight lines through the
 lock point with slopes kvco and lsb_hz/kvco, which is the small-signal
@@ -42,6 +43,10 @@ class LoopParams:
     curve_vc: tuple = ()         # band's measured f(vc), ascending vc
     curve_f: tuple = ()
     dac_vc: tuple = ()           # measured vc at each code 0..127
+    carry_charge: tuple = ()     # (code k, C onto vc at a step between k and k + 1)
+    code_offset: float = 0.0     # LSB the accumulator starts above the code vc was held at
+    residue: float = 0.0         # sigma-delta's state at the start, LSB
+    first_carry: int = 0         # its carry into the first cycle's code
 
     def __post_init__(self):
         for name in ("fref", "kvco", "iu_rl", "lsb_hz", "tau", "gain", "r_l"):
@@ -58,6 +63,13 @@ class LoopParams:
             raise ValueError("curve_vc must rise and hold two points or more")
         if self.dac_vc and len(self.dac_vc) != 128:
             raise ValueError("dac_vc must hold a voltage for every code 0..127")
+        if not 0 <= self.residue < 1 or self.first_carry not in (0, 1):
+            raise ValueError(f"residue = {self.residue!r} must lie in [0, 1) and "
+                             f"first_carry = {self.first_carry!r} be 0 or 1")
+        for entry in self.carry_charge:
+            if len(entry) != 2 or not isinstance(entry[0], int) or not 0 <= entry[0] < 127 \
+                    or not math.isfinite(entry[1]):
+                raise ValueError(f"carry_charge entry {entry!r} is not (code, charge)")
 
 
 @dataclass
@@ -107,6 +119,12 @@ class Ring:
         return float(self.dac_table[int(min(max(code, 0), 127))])
 
 
+def carry_charge(params, old, new):
+    """Charge onto vc when the DAC steps from code old to code new."""
+    table = dict(params.carry_charge)
+    return sum(table.get(code, 0.0) for code in range(min(old, new), max(old, new)))
+
+
 def run(params, code_error_lsb, phase0, cycles, flop_noise=None):
     """Start code_error_lsb from the lock code with phase error phase0.
 
@@ -123,18 +141,23 @@ def run(params, code_error_lsb, phase0, cycles, flop_noise=None):
     decay = math.exp(-period / SUBSTEPS / params.tau)
     substep_tau = params.tau * SUBSTEPS / period
 
-    accumulator = int(round((params.lock_code + code_error_lsb) * one))
+    held = int(round((params.lock_code + code_error_lsb) * one))
+    accumulator = held + int(round(params.code_offset * one))
     integer, fraction = divmod(accumulator, one)
-    sigma_delta = 0
-    dac_code = integer
-    # vc starts settled at the start code's DAC voltage, read between the codes
-    vc = ring.dac(integer) + (ring.dac(integer + 1) - ring.dac(integer)) * fraction / one
+    sigma_delta = int(round(params.residue * one)) % one
+    dac_code = min(integer + params.first_carry, 127)
+    # vc starts settled at the held code's DAC voltage, read between the codes
+    held_integer, held_fraction = divmod(held, one)
+    vc = ring.dac(held_integer) + (ring.dac(held_integer + 1) - ring.dac(held_integer)) * held_fraction / one
     decisions = [0] * params.latency
     error = phase0
     result = LoopRun()
+    last_code = integer
     for cycle in range(cycles):
-        # pump charge at the edge, UP sinks from vc
+        # pump charge at the edge, UP sinks from vc, and the DAC's carry
         vc -= (icp * error - params.static_charge) / c_p
+        vc += carry_charge(params, last_code, dac_code) / c_p
+        last_code = dac_code
 
         # vc towards the DAC's voltage, ring cycles counted over the period
         target = ring.dac(dac_code)

@@ -505,3 +505,77 @@ def test_homotopy_cleared_keeps_a_singular_matrix_that_was_not_solved():
     failed = "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node n.x#t\nWarning: Dynamic gmin stepping failed\n"
     assert "singular matrix" in loop.homotopy_cleared(failed)
     assert "singular matrix" in loop.homotopy_cleared(solved + "Warning: singular matrix: check node vc\n")
+
+
+# dac carries
+
+def carry_wave(codes, charges, tau=6e-9, step_v=-2.4e-3, r_eff=1e4, dt=2e-12):
+    """vc of a first-order DAC stepping through codes, each carry adding its charge."""
+    time = np.arange(0, len(codes) * loop.CARRY_DWELL + dt / 2, dt)
+    c = tau / r_eff
+    vc = np.empty_like(time)
+    level = 0.45
+    index = 0
+    for k, now in enumerate(time):
+        held = min(int(now / loop.CARRY_DWELL), len(codes) - 1)
+        if held != index:
+            level += charges[min(codes[held], codes[index])] / c
+            index = held
+        target = 0.45 + step_v * (codes[index] - codes[0])
+        level = target + (level - target) * np.exp(-dt / tau)
+        vc[k] = level
+    return time, vc
+
+
+def test_carry_fit_known_charges():
+    codes = [62 + step for step in loop.CARRY_STEPS]
+    charges = {61: 0.05e-15, 62: 0.2e-15, 63: 0.65e-15}
+    time, vc = carry_wave(codes, charges)
+    found, areas = loop.carry_fit(time, vc, codes, 1e4)
+    assert sorted(found) == [61, 62, 63]
+    for lower, charge in charges.items():
+        assert found[lower] == pytest.approx(charge, abs=0.01e-15)
+    # the step's own decay has opposite signs up and down
+    assert areas[62][0] > 0 > areas[62][1]
+    # a glitch that pulls vc down reads negative
+    time, vc = carry_wave(codes, {key: -value for key, value in charges.items()})
+    assert loop.carry_fit(time, vc, codes, 1e4)[0][63] == pytest.approx(-0.65e-15, abs=0.01e-15)
+
+
+def test_carry_fit_refuses_garbled_steps():
+    time, vc = carry_wave([62, 63, 64], {62: 0.1e-15, 63: 0.1e-15})
+    with pytest.raises(loop.BenchError):
+        loop.carry_fit(time, vc, [62, 63, 64], 1e4)
+    with pytest.raises(loop.BenchError):
+        loop.carry_fit(time, vc, [62, 64, 62], 1e4)
+    with pytest.raises(loop.BenchError):
+        loop.carry_fit(time[:10], vc[:10], [62, 63, 62], 1e4)
+
+
+def test_carry_deck_steps_every_bit(tmp_path):
+    deck = tmp_path / "dac_carries.cir"
+    codes = loop.carry_deck(ENV, 11, 63, loop.top_ports(), 1e-15, deck)
+    assert codes == [62, 63, 64, 65, 64, 63, 62]
+    text = deck.read_text()
+    for bit in range(7):
+        line = re.search(rf"^Vbit{bit} db{bit} 0 pwl\((.*)\)$", text, re.M).group(1)
+        levels = [int(level) for level in re.findall(r"\{(\d)\*vdd\}", line)]
+        # the first level, then each step's from and to levels
+        assert levels[0] == (62 >> bit) & 1
+        assert levels[2::2] == [(code >> bit) & 1 for code in codes[1:]]
+    assert "chgtol=1e-16" in text and " uic" not in text
+
+
+def test_held_modulator_known():
+    edges = 0.112e-9 + 4e-9 * np.arange(1, 10)
+    enable = 38e-9
+    # a fraction of 215/4096 sums to 1505 over seven held edges, then 1720
+    held, residue, first = loop.held_modulator(63 * 4096 + 215, edges, enable)
+    assert held == pytest.approx(63.0)
+    assert residue == pytest.approx(1720 / 4096) and first == 0
+    # 1070/4096 carries at the fourth sum, inside the held periods, and at the first edge run
+    held, residue, first = loop.held_modulator(38 * 4096 + 1070, edges, enable)
+    assert held == pytest.approx(38.25)
+    assert residue == pytest.approx(368 / 4096) and first == 1
+    with pytest.raises(loop.BenchError):
+        loop.held_modulator(63 * 4096, edges[:2], enable)

@@ -1,3 +1,4 @@
+import dataclasses
 import importlib.util
 import math
 import sys
@@ -579,3 +580,49 @@ def test_every_deck_head_sets_the_charge_tolerance():
     assert bench.CHARGE_TOLERANCE == ".option chgtol=1e-16"
     assert bench.CHARGE_TOLERANCE in bench.head(env, "title")
     assert bench.CHARGE_TOLERANCE in bench.dac_deck(env, "dac")
+
+
+def test_edge_model_carry_charge_slows_the_cycle_it_steps_in():
+    # the first cycle steps from 63 to 64, and the carry's charge raises vc by q/C_p,
+    # which lowers that cycle's mean frequency by kvco*q/C_p*(1 - e^(-T/tau))*tau/T
+    params = edge_loop.LoopParams(kvco=2.0e9, iu_rl=6.0e-3, lsb_hz=4.4e6, ki=30, tau=6e-9, r_l=1e4,
+                                  lock_code=63.0, first_carry=1)
+    charge = 0.65e-15
+    plain = edge_loop.run(params, 0.0, 0.0, 3)
+    slowed = edge_loop.run(dataclasses.replace(params, carry_charge=((63, charge),)), 0.0, 0.0, 3)
+    period = 4e-9
+    drop = 2.0e9 * charge / 0.6e-12 * (1 - math.exp(-period / 6e-9)) * 6e-9 / period
+    assert plain.dac[0] == 64
+    assert slowed.freq_error[0] - plain.freq_error[0] == pytest.approx(-drop, rel=1e-3)
+    # a carry away from the step puts nothing on vc
+    aside = edge_loop.run(dataclasses.replace(params, carry_charge=((62, charge), (64, charge))), 0.0, 0.0, 3)
+    assert aside.freq_error[0] == pytest.approx(plain.freq_error[0], abs=1e-3)
+
+
+def test_carry_charge_sums_the_carries_crossed():
+    params = edge_loop.LoopParams(carry_charge=((62, 1e-16), (63, 5e-16)))
+    assert edge_loop.carry_charge(params, 62, 64) == pytest.approx(6e-16)
+    assert edge_loop.carry_charge(params, 64, 63) == pytest.approx(5e-16)
+    assert edge_loop.carry_charge(params, 64, 64) == 0.0
+    assert edge_loop.carry_charge(params, 40, 41) == 0.0
+
+
+def test_edge_model_start_of_the_integral_path():
+    params = edge_loop.LoopParams(kvco=2.0e9, iu_rl=6.0e-3, lsb_hz=4.4e6, ki=30, tau=6e-9, lock_code=62.9,
+                                  code_offset=0.05)
+    # vc is held at 63.0, the accumulator starts 0.05 above it
+    result = edge_loop.run(params, 0.1, 0.0, 2)
+    assert result.code[0] == pytest.approx(63.05, abs=1e-3)
+    assert result.freq_error[0] == pytest.approx(0.1 * 4.4e6, rel=1e-3)
+    assert result.dac[0] == 63
+    # the modulator's state decides the second cycle's carry
+    assert edge_loop.run(dataclasses.replace(params, residue=0.96), 0.1, 0.0, 2).dac[1] == 64
+    assert edge_loop.run(dataclasses.replace(params, residue=0.9), 0.1, 0.0, 2).dac[1] == 63
+
+
+@pytest.mark.parametrize("change", [{"residue": 1.0}, {"residue": -0.1}, {"first_carry": 2},
+                                    {"carry_charge": ((63.0, 1e-16),)}, {"carry_charge": ((63, float("nan")),)},
+                                    {"carry_charge": ((127, 1e-16),)}, {"carry_charge": ((63,),)}])
+def test_edge_model_refuses_a_garbled_start(change):
+    with pytest.raises(ValueError):
+        edge_loop.LoopParams(**change)
