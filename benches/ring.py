@@ -317,6 +317,11 @@ def interpolate_power(points, target=TARGET_HZ):
 
 # decks
 
+# columns of a run's data, after time
+WRITTEN = ("v(out)", "v(xvco.p1)-v(xvco.n1)", "v(xvco.p2)-v(xvco.n2)", "v(vc)", "v(xvco.xs1.tail)", "i(Vring)")
+SAVED = ("v(out)", "v(xvco.p1)", "v(xvco.n1)", "v(xvco.p2)", "v(xvco.n2)", "v(vc)", "v(xvco.xs1.tail)", "i(Vring)")
+
+
 def deck(band, code, header, netlist, vco, kit_inverter, seeded=False, sources=False, step=2e-12, vdd=0.7):
     name = run_name(band, code, seeded)
     lines = [
@@ -370,9 +375,11 @@ def deck(band, code, header, netlist, vco, kit_inverter, seeded=False, sources=F
         ".options method=trap autostop" + (" gminsteps=0" if sources else ""),
         "* the run ends at the window's last edge",
         f".meas tran last_edge when v(out)={vdd / 2:.4f} rise={window_edges(seeded)[1]}",
+        "* only the written vectors are kept, not the model's internal nodes",
+        ".save " + " ".join(SAVED),
         ".control",
         "run",
-        f"wrdata {name}.txt v(out) v(xvco.p1)-v(xvco.n1) v(xvco.p2)-v(xvco.n2) v(vc) v(xvco.xs1.tail) i(Vring)",
+        f"wrdata {name}.txt {' '.join(WRITTEN)}",
         "quit",
         ".endc",
         ".end",
@@ -563,8 +570,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (RuntimeError, ValueError, KeyError, OSError) as error:
-        log(f"ring: {error}")
-        sys.exit(1)
+    runs.main(main, "ring bench")

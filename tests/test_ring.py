@@ -1,12 +1,16 @@
 import importlib.util
 import math
+import os
 import re
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-spec = importlib.util.spec_from_file_location("ring_bench", Path(__file__).resolve().parent.parent / "benches" / "ring.py")
+ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("ring_bench", ROOT / "benches" / "ring.py")
 ring = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(ring)
 
@@ -385,6 +389,18 @@ def test_deck_sets_its_step_and_stops_at_the_last_edge():
     assert "autostop" in text
 
 
+@pytest.mark.parametrize("seeded", [False, True])
+def test_deck_saves_every_vector_it_writes_and_no_other(seeded):
+    text = ring.deck(9, 96, "h.sp", "n.sp", "vco.sp", False, seeded=seeded)
+    (saved,) = re.findall(r"^\.save (.*)$", text, re.M)
+    (written,) = re.findall(r"^wrdata \S+ (.*)$", text, re.M)
+    used = re.findall(r"[vi]\([^()]+\)", written)
+    assert len(used) == 8
+    assert {name.lower() for name in saved.split()} == {name.lower() for name in used}
+    # the measure that ends the run reads out, which must stay saved
+    assert "v(out)" in saved.split()
+
+
 # operating point and tolerances
 
 def test_deck_by_source_stepping_sets_no_gmin_steps():
@@ -525,3 +541,13 @@ def test_window_mean_takes_a_window_ending_a_rounding_past_the_run():
     assert ring.window_mean(t, v, 3.4e-9, 4.9500000000000005e-09) == pytest.approx(0.4)
     with pytest.raises(ValueError):
         ring.window_mean(t, v, 3.4e-9, 5.0e-9)
+
+
+def test_a_bench_without_its_netlist_fails_and_prints_its_cpu(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment["SIGNOFF_DIR"] = str(tmp_path)
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "ring.py")], capture_output=True, text=True,
+                            env=environment, timeout=60)
+    assert result.returncode == 1
+    assert re.search(r"^cpu_minutes = \d+\.\d\d$", result.stdout, re.M)
+    assert "ring bench failed on its first error" in result.stderr
