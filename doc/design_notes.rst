@@ -152,6 +152,15 @@ Steps past the buffer's edges (open, cpu_budget)
    ring runs take 160 steps a 4.0 GHz cycle (1.5625 ps), and the sensitivity
    run 200 a cycle of its own frequency.
 
+   A profile at five corners (ringcpu, 2026-12-25) found 96 decks a corner at
+   the 3 ps cap, 76 to 181 points a cycle, about 80 % of the time in the
+   device model and 38 to 68 % of a deck's iterations in gmin stepping at
+   ss_cold and ff_hot. Saving only the written vectors (ringcpu@673b60c) cut a
+   run's memory from 82 to 18 MB and left its instruction count as it was, and
+   KLU took 2 % more. A later start of the rest window saves about a fifth of
+   the points but moved window cover at ss_hot from 0.47 to 0.72 and was not
+   taken.
+
 Bias
 ----
 
@@ -290,32 +299,36 @@ Tap for the watchdog (tapport@62af2ef, not landed)
    longer stopped, so the loop bench ran whole there (lock_phase 20.25 ps,
    76.8 CPU minutes) and run W took 109.2 minutes, so it was taken out.
 
-Fourth cell's edge stops the loop's whole top (open, runs R and T)
+Fourth cell's edge stops the loop's whole top (open, runs R, T and V)
    The loop bench's start run stopped with "timestep too small" at ff_cold in
-   run R (4.245 ns) and at ss_hot in run T (7.0 ns, ``vddl#branch`` named), as
-   did run T's early pair run at ff_cold, so the loop rows have no figure
-   there. Every stop lies 0.15 to 0.25 ns into a divider cycle, where ``c4`` of
-   the fourth div23 cell and the AO22 select rise from 0 to 0.44 V, and ngspice
-   reports no failing iterate.
+   run R (4.245 ns) and at ss_hot in runs T and V (7.0 ns, ``vddl#branch``
+   named), and the early pair run at ff_cold in runs T and V (24.1 ns). Every
+   stop lay 0.15 to 0.25 ns into a divider cycle, where ``c4`` of the fourth
+   2/3 cell and the AO22 select rose. That cell has p tied low, so its
+   ``fbs0`` and ``fbs1`` float for good (design review X4), and tolerances,
+   gear, shunts and the logic's pins held through 1 kOhm did not move the
+   stop. A static divide-by-two in the fourth place (the static flop below
+   with QN to D, clocked by ``c3``, m4 its QN, divstatic@e1567a7) removed the
+   stop: the start run at ss_hot ran to its end, and the loop bench ran whole
+   at ss_hot and ff_cold (see Run records, 2026-12-25). It is not landed,
+   since with the loop whole at those corners CI would take about as long as
+   run W (divider_static).
 
-   Pair decks to 62 ns (2026-12-23, commit 91944ff) stopped at 12.191 ns late
-   at trap 2 ps as built ("cause unrecorded", 4.3 CPU min), early at trap 2 ps,
-   and late and early in the bench with rshunt 1e12, at 12.188 ns late at trap
-   1.686 ps, at 16.243 ns late under gear at 2 ps, and at 20.203 ns early and
-   36.191 ns late at trap 2 ps with rshunt 1e10. Late at trap 2 ps, a 14 ns run
-   with xmu 0.45 stopped at 4.161 ns, and 17 ns runs with rshunt 1e10, 1e12 or
-   no shunt ran to 17 ns. Gear also ran the ring 0.29 % slow (about 1.5 LSB),
-   and a 1 pS shunt in every run of the whole top (commit 85d352a) still
-   stopped at 12.191 ns and was taken out. With the logic's top in the pair the
-   late run stops at 4.150 ns (2026-12-24, band 9, lock code 55.99), while the
-   lock code run with pins tied through 1 kOhm passes the edge. Copies of the
-   late run to 8 ns (2026-12-24) stopped at 4.150 ns with ``n4`` tied through 1
-   kOhm rather than from the logic, and also with no XSPICE device (every pin
-   held at its preset level through its kit inverters, on ``xref1.n_m0_d``).
-   With the reference also held low, or every pin through 1 kOhm, they ran to 8
-   ns. The stop needs neither the logic nor d_cosim. The fourth cell has p tied
-   low, so ``fbs0`` and ``fbs1`` float for good (design review X4). A keeper or
-   a plain divide-by-two cell there is not built.
+Kit flop without an operating point (loopop@1275ce9, open)
+   In the whole top at tt one kit DFFHQNx1 made the operating point fail even
+   with its clock and D tied low and 100 MOhm on ten of its nodes. A
+   transmission-gate master-slave flop whose feedback inverters are always
+   driven (spice/static_flop.sp on divstatic@c203f95) replaces the four kit
+   flops there. Clock to QN at 5 GHz is 31.7 ps at ff_cold to 58.7 ps at
+   ss_hot against the kit cell's 48.4 to 88.1 ps (scratch decks), it toggles
+   at 8 GHz at five corners, and the divider counts 16, 15 and 8 at 1.2 times
+   each corner's ring top (9.87 GHz at ff_hot). With it and the divide-by-two
+   the divider rows met at five corners (count errors 0, duty 44.29 to 44.35
+   and 54.17 to 54.48 %) in 8.7 to 10.2 CPU minutes a corner against 16.0 to
+   17.6 in run V. The divider alone still has no operating point, on the 2/3
+   cells' a loop (``x1.fapu``) and on extracted kit gates at ff_cold and
+   ss_cold. A version with skewed latch thresholds solved more operating
+   points but stopped the divider bench at ff_cold at 125.26 ns on ``clk``.
 
 PFD, sampling flop and clock gate
 ---------------------------------
@@ -752,6 +765,21 @@ Settling run out of reach of a fixed gear (open, run T)
    the gain the chip would not choose are design review X2 and X5. The attempts
    on this row are listed under Settling runs.
 
+Model on the wrong carry (runs V and W, mended)
+   At tt the model ran past zero to about -20 ps and stayed there, while the
+   transistors settled in 184 ns without overshoot (run W: 21.77 against 0 %,
+   overshoot_error 217.72 %). The model dithered between codes 64 and 65 from
+   an idle modulator, and the transistors' DAC dithered across the 63 to 64
+   carry, where all seven bits switch and every step puts about +0.67 fC on
+   vc, taking back most of the carries' pull (+0.005 fC at the carries either
+   side). A carry deck beside the settling run (bias and DAC, pump idle,
+   codes stepped over three carries and back, 64 ns a code) now measures those
+   charges, and the model starts from the held code, the preset's fraction
+   and the modulator's state at the enable (fit@2a92901). At tt
+   overshoot_error came to 0 % and settling_error to 2.22 % (176 against 180
+   ns), with lock_phase 15.246 ps (loop bench, 2026-12-25 04:37). The carry
+   glitch itself is a DAC matter and is not changed.
+
 Model settling time infinite (run tt3, 2026-12-24)
    The model's run never entered the 15 ps band, and the bench stopped on an
    infinite settling time with its pair runs. Since commit 745e7e1 no settling
@@ -1105,32 +1133,17 @@ moved lock_typical_phase at tt to 15.92 ps and model_overshoot to 206 %.
 Earlier clean-clone runs
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-Run A (first loop, another machine)
-   The whole tt loop bench took 15.1 CPU minutes and locked from code 45.85.
+Runs A to E (first loop to 2026-12-23)
+   Run A's whole tt loop bench took 15.1 CPU minutes on another machine, run
+   B's 79.6. Runs C (3a9523e, 89 minutes) and D (9315210) had ring benches of
+   90 to 106 CPU minutes a corner before the DAC's units were merged. Run E
+   (1830881) took 141 minutes and failed on the flow bench's 30-minute limit.
 
-Runs B to E (2026-12-22 and 23)
-   Run B's loop bench took 79.6 CPU minutes at tt, 53 wall minutes of it the
-   312 ns closed loop. Runs C (3a9523e, 89 minutes) and D (9315210) had ring
-   benches of 90 to 106 CPU minutes a corner before the DAC's units were
-   merged. Run D found the bias hint at ff_cold and caught the bias fault at
-   tt, ss_hot and ff_cold. Run E (1830881) took 141 minutes and failed on the
-   flow bench's 30-minute limit, with both faults caught.
-
-Run P (logic of commit 0ff0a18, 2026-12-23)
-   The flow with the clock crossings bounded gave 0 route violations, setup
-   0.4235 ns, hold 0.0177 ns, 1410.4 um2 of cells and 4.32 mW, in 29.2 wall
-   and 39.5 CPU minutes beside other runs.
-
-Run R (commit 5d477da, 2026-12-23 from 19:59)
-   With ``-j 12`` the specification check took 6061 s and ended in error
-   with 26 of 52 items passed, every error a bench time-out. The loop bench
-   took 65.8 wall and 117.7 CPU minutes at tt and 61.5 and 112.7 at ss_hot,
-   where it held 21.65 ps with settling and overshoot 4.08 and 17.09 % from
-   the model. At ff_cold its start run stopped at 4.245 ns.
-
-Run S (commit e3d1e57, 2026-12-24 from 03:52)
-   Stopped at 04:18 on three merge faults (see "Merge faults of the
-   five-corner work").
+Runs P to S (2026-12-23 and 24)
+   Run P's flow (0ff0a18) gave setup 0.4235 ns and 4.32 mW in 39.5 CPU
+   minutes. Run R (5d477da) with ``-j 12`` ended in error on bench time-outs,
+   its loop bench taking 117.7 CPU minutes at tt. Run S (e3d1e57) stopped on
+   three merge faults.
 
 Run T (commit 438d546, 2026-12-24 from 04:19)
    95.6 wall minutes (the specification 5382 s, the faults 324 s) and 698
@@ -1397,46 +1410,39 @@ out again (commit e559d10, other effects under Run U). A 100 MOhm leaker from
 each arm node to vss (about 7 nA) ran that deck by hand (bench runs in the next
 notes).
 
-Whole top's operating point with the leakers (failed, loopop@4416d29)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Whole top's operating point (open, loopop@4416d29 and opstart@cc54642)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Every loop deck was moved to an operating-point start (loopdecks@d3a4db9:
 the ring kicked by a current pulse, chgtol in every deck, 4 ps, since 5 ps
 went to nan at the clock gate's first edge at ff_cold). With the divider
-cell's leakers, the PFD's arm leakers and the DAC sinks of 16 fins, the
-loop bench at tt stopped in its first run of the whole top
-(band 11, code 64, 16 ns). Dynamic gmin, true gmin and source stepping
-failed, and every node ended at nan, so the log names only the first tie
-(``fast``). The bias, pump, vc load and divider delay decks solved. Each
-operating point was then run once at tt with rshunt 1e10. The whole top
-failed, also at rshunt 1e8 with the ring not kicked, and so did the divider
-alone at either clock level. The divider without its four kit flops, the
-four cells in a chain with the clock low, one cell at either level, and one
-kit DFFHQNx1 alone at any input level all solved. The whole top without the
-divider (fb low) solved in 3 s with vc at 0.442 V, and the PFD alone with
-ref and fb low sat at up = dn = 0.367 V.
+cell's leakers, the PFD's arm leakers and the 16-fin DAC sinks the loop
+bench at tt stopped in its first run of the whole top, every node at nan.
+The top without the divider solved in 3 s, and one kit DFFHQNx1 added to
+the four cells made it fail even with its clock and D tied low and 100 MOhm
+on ten of its nodes (see Divider).
 
-Because a 100 MOhm shunt on every node did not help, no node simply floats.
-In the whole top, with fb taken off the PFD and the flop, the four cells
-and the select logic solved by source stepping. The retiming flop added
-alone (a kit DFFHQNx1) made it fail, also with its clock and D tied to vss
-and with 100 MOhm on its four latch and six stack nodes, although the same
-flop solves alone at every input level. The loop through the pump is
-therefore not the cause. The flop leakers reach the kit cell's nodes by
-hierarchical name and were not landed.
+Op-only copies of the lock code deck (band 11, code 64, 2026-12-25) on the
+divstatic divider, with the cell's leakers back and a, b and modout at 10
+MOhm (at 100 MOhm the off output pmos lifted a to 0.30 V at ss_hot), found:
 
-The PFD with both inputs low settles on the midpoint of its up and dn
-latches, since the arm leakers act only while ref or fb is high. 100 MOhm
-from upb and dnb to vdd moved the PFD alone to up = dn = 0, but not in the
-whole top, and the top without the divider solves with the midpoint.
+* the top without divider and PFD solves at five corners;
+* with the 2/3 cells it solves at tt, ss_hot and ff_cold, at ff_hot only
+  with the chain's clock apart from ``ring_clk`` (the still buffer rests at
+  its symmetric point), and not at ss_cold;
+* with the static flops it solves at tt and ss_hot only with the divider's
+  clock and fb tied apart, and one static flop alone with clock and d low
+  rests its slave latch at the midpoint at ff_cold (qn 0.358 V);
+* the PFD with ref and fb low rests at the midpoint of its up and dn latches
+  (0.367 V at tt) and stops the top at ff_cold, where the PFD alone solves
+  at up = dn = 0.
 
-The loop bench cannot start from operating points while the divider holds
-kit flops. A hand-written flop with a static path on each node is the next
-attempt (loop_start_internal). The PFD's arm leakers met the pfd rows at tt
-(10.42 ps, 61.20 ps, 99.16 %) and ff_cold (2.464 ps, 42.63 ps, 92.22 %) and
-ref_spur at ff_cold (-42.75 dBc), but are not landed, since nothing on the
-landed loop bench needs them. The 16-fin DAC stays on its branch for the same
-start (dac_monotonic +0.354 LSB at tt on loopop@4416d29).
+A latch's midpoint is a solution whatever its leakers, so the flops and the
+PFD need a reset that holds one state while the loop is disabled (open,
+loop_start_internal). The PFD's arm leakers met the pfd rows at tt and
+ff_cold and ref_spur at ff_cold (-42.75 dBc), and the 16-fin DAC met
+dac_monotonic (+0.354 LSB at tt on loopop@4416d29), but both wait on this
+start.
 
 Settling run through the logic's gears (attempt, not landed)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
