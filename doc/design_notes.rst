@@ -1122,6 +1122,36 @@ tt and 76.8 at ss_hot, and at ff_cold it stopped 3 s after its pair run.
 The loop bench at ff_hot, started 39.9 minutes in behind the other three
 loop corners, ran alone for its last 25 minutes and set the tail.
 
+Loop bench on the static divider (2026-12-25)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/farin.toml loop --corner C`` on land@142dc57 (main
+with the static divider of divstatic@e1567a7, the carry-charge model of
+fit@2a92901 and the ring decks' saved vectors), the four corners side by
+side from 05:28 beside five model bench runs. The static divider is not
+landed (divider_static).
+
+======================  ========  ========  ========  ========
+figure                  tt        ss_hot    ff_cold   ff_hot
+======================  ========  ========  ========  ========
+lock band, KI           11, 7     15, 7     9, 8      4, 10
+lock_phase_ps           15.256    20.257    11.999    5.416
+lock_freq_ppm           101.95    106.57    130.84    67.20
+settling_error_pct      2.22      \-        15.38     3.12
+overshoot_error_pct     0.00      23.62     39.67     13.65
+power_mw                1.9178    1.9071    1.8887    2.1611
+cycles, count, correct  10, 0, 0  10, 0, 0  10, 0, 0  10, 0, 0
+pair_decay_error_pct    1.85      0.64      1.66      2.01
+cpu_minutes             71.09     66.68     66.52     68.34
+======================  ========  ========  ========  ========
+
+At ss_hot the transistors' phase error is still outside 15 ps at the end of
+the settling run (overshoot 20.22 % against the model's 15.44 %), and at
+ff_cold they overshoot 6.50 % against 2.54 %. The model bench on the same
+tree without the carry model (land@6c87456, 14.8 to 18.9 CPU minutes a
+corner) met every model row that run W met, with bandwidth_low 2.7098 MHz at
+tt and 1.5308 at ss_hot.
+
 Run U
 ~~~~~
 
