@@ -1073,54 +1073,47 @@ Datasheet sources missing from run E
 Run records
 -----------
 
+Run X
+~~~~~
+
+Run X is ``.ci/run`` in a clean clone of 31c5afe on 2026-12-25 with HOME
+empty and CI=true, started at 06:13 while four loop bench runs finished
+beside it for about 10 minutes. It took 89.6 wall minutes (the
+specification 4971 s, the faults 363 s) and 628 CPU minutes on 8 cores,
+ended SIGNOFF OPEN, and 31 of the specification's 52 items passed. Every
+figure of the README's Results section and of the datasheet comes from it.
+The loop bench took 77.6 CPU minutes at tt and 70.6 at ff_hot, stopped in
+its start run at ss_hot (14.1) and in its early pair run at ff_cold (49.0),
+and found no band at ss_cold. The ring bench took 15.4 to 27.5 CPU minutes a
+corner (3.0 at ff_cold, where it stops), the model bench 16.6 to 18.9, the divider deck 13.9 to 14.8, the
+pump bench 7.5 to 8.8, the flow 51.3 and the logic bench 13.5. The loop's
+corners started 18 to 36 minutes in, and the last of them (ff_hot) ended 82
+minutes in. At tt lock_typical_phase was 15.25 ps, model_settling 2.22 %
+and model_overshoot 0 %, and at ff_hot 3.12 % and 13.72 %.
+
 Run V
 ~~~~~
 
-Run V is ``.ci/run`` in a clean clone of f9cb756 on 2026-12-24 with HOME
-empty and CI=true, started at 18:53 after a first start on dce393c was
-stopped (the divider cell's leakers). It took 102.3 wall minutes (the
-specification 5677 s, the faults 430 s) and 763 CPU minutes on 8 cores,
-ended SIGNOFF OPEN, and 31 of the specification's 52 items passed. Every
-figure of the README's Results section and of the datasheet comes from it
-unless named otherwise. The CPU minutes each bench printed, beside every
-other bench ("stopped" where the bench failed before printing):
-
-==========  ======  =======  =======  =======  ======
-bench       tt      ss_hot   ff_cold  ss_cold  ff_hot
-==========  ======  =======  =======  =======  ======
-ring        21.2    21.6     stopped  38.9     27.4
-model       24.0    23.9     23.2     21.8     20.5
-loop        79.1    stopped  stopped  stopped  80.8
-pump        9.8     11.4     11.5     11.5     10.5
-pump_match  1.8     0.8      1.1      1.3      1.1
-dac         3.1     1.5      3.0      3.3      3.3
-divider     17.6    17.2     16.8     17.4     16.0
-pfd         3.2     3.2      3.1      2.8      3.1
-bbpd        0.5     0.5      0.5      0.5      0.5
-gate        0.1     0.1      0.1      0.1      0.1
-==========  ======  =======  =======  =======  ======
-
-The flow took 61.6 and the logic bench 15.5 CPU minutes. The loop bench
-started 22.6 to 38.5 minutes into the run, since its rows follow the ring,
-pump, gate and model rows, and at ff_cold it ran 50.4 wall minutes although
-its early pair run had stopped after 24 of them. The divider deck took 24.8
-to 27.7 wall minutes a corner beside the other benches, against signoff's
-30-minute default. The loop at tt gave lock_typical_phase 15.25 ps,
-lock_typical_frequency 101.9 ppm, power 1.925 mW and model_overshoot
-207.5 %. Run T (commit 438d546, 95.6 wall and 698 CPU minutes, SIGNOFF FAIL
-on pending rows written before it) had given 26.9 ps at tt.
+Run V is ``.ci/run`` in a clean clone of f9cb756 on 2026-12-24. It took
+102.3 wall minutes (the specification 5677 s, the faults 430 s) and 763 CPU
+minutes, ended SIGNOFF OPEN with 31 of 52 items, and the project's CI
+stopped the same tree (7777049) after 7071 s. The ring bench took 21.2 to
+38.9 CPU minutes a corner, the model bench 20.5 to 24.0, the loop bench 79.1
+at tt and 80.8 at ff_hot, the divider deck 16.0 to 17.6 (24.8 to 27.7 wall
+minutes against signoff's 30-minute default then), the pump bench 9.8 to
+11.5 and the flow 61.6. At ff_cold the loop bench ran 50.4 wall minutes
+although its early pair run had stopped after 24 of them. The loop at tt
+gave lock_typical_phase 15.25 ps and model_overshoot 207.5 %.
 
 Run W
 ~~~~~
 
-Run W is ``.ci/run`` in a clean clone of bc910c8 on 2026-12-25 (HOME
-empty, CI=true). It took 109.2 wall minutes (the specification 6075 s, the
-faults 444 s) and 762 CPU minutes, ended SIGNOFF OPEN with 31 of 52 items,
-and carried the divider's tap port, which the landed tree leaves out. The
-model bench took 15.2 to 19.2 CPU minutes a corner, the loop bench 79.5 at
-tt and 76.8 at ss_hot, and at ff_cold it stopped 3 s after its pair run.
-The loop bench at ff_hot, started 39.9 minutes in behind the other three
-loop corners, ran alone for its last 25 minutes and set the tail.
+Run W is ``.ci/run`` in a clean clone of bc910c8 on 2026-12-25, which
+carried the divider's tap port. It took 109.2 wall minutes (the
+specification 6075 s, the faults 444 s) and 762 CPU minutes and ended
+SIGNOFF OPEN with 31 of 52 items. The loop bench ran whole at ss_hot (76.8
+CPU minutes, lock_phase 20.25 ps), and at ff_hot, started 39.9 minutes in,
+ran alone for its last 25 minutes.
 
 Loop bench on the static divider (2026-12-25)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1227,58 +1220,17 @@ at ss_cold with 0.85 (6.256 mV) sit within 1 % of their limits. The bias
 deck gained wire loads scaled by cscale on its unit sources, without which
 signoff refused ``--at cscale`` (tt unchanged to 1e-6).
 
-Ring bench at five corners
-~~~~~~~~~~~~~~~~~~~~~~~~~~
+Ring and model benches at five corners (2026-12-24)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff sim signoff/farin.toml ring --corner C``, 2026-12-24, one corner
-at a time beside other work, commit f546575. The ff_cold column comes from
-commit 696425e with the divider hint, which was taken out again, and the
-last column is the copy with 1 fF on ``dum`` and a 5 ps ceiling.
-
-=====================  ========  ========  ========  ========  ========  ==========
-figure                 tt        ss_cold   ff_hot    ss_hot    ff_cold   tt, dum
-                                                                         1 fF, 5 ps
-=====================  ========  ========  ========  ========  ========  ==========
-f_low (GHz)            1.327     0.8167    2.2092    1.2292    1.4262    1.3257
-f_high (GHz)           5.1209    3.2462    8.2408    4.2466    6.1364    5.0952
-overlap_min (%)        10.485    18.06     12.595    6.043     18.522    10.366
-window margin (%)      33.26     -1066.1   -122.33   0.73      120.95    32.82
-tail_min (V)           0.1971    0.1761    0.2178    0.1692    0.2413    0.1974
-mode errors            0         0         0         0         0         0
-Kvco spread (%)        33.57     51.52     39.31     26.28     57.90     33.92
-CPU minutes            16.69     30.86     22.34     20.08     21.12     10.38
-=====================  ========  ========  ========  ========  ========  ==========
-
-At tt the figures are those of run D within 0.1 % (window margin 33.32 %).
-Steps of 50 a cycle under 5 ps moved f_high 0.50 % and the margins about 1 %
-of their value.
-
-Model bench at five corners
-~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-``signoff sim signoff/farin.toml model --corner C``, 2026-12-24, tt on
-commit c25ceb7, ss_cold on 0f24ffa, the others on 2093192. A dash is a
-figure the bench did not print.
-
-=====================  ==========  ==========  ==========  ==========  ==========
-figure                 tt          ss_cold     ff_hot      ss_hot      ff_cold
-=====================  ==========  ==========  ==========  ==========  ==========
-N without a band       none        13 to 16    8           none        none
-bw_min_mhz             2.7251      2.7136      3.0496      1.5232      2.8726
-bw_max_mhz             3.4442      3.5936      3.3222      2.3569      3.5781
-pm_min_deg             82.21       79.91       82.66       82.17       82.48
-jitter_ps              9.5231      \-          5.8208      8.5212      11.7928
-relock_us              0.5320      \-          \-          0.5720      1.6440
-seq_min_pulse_ps       124.83      166.26      124.44      124.95      124.68
-lor_flag_periods       7.01        \-          6.01        6.00        6.01
-lor_hold_pct           0.0910      \-          0.0686      0.0335      0.0892
-window_misses          0           4           2           0           0
-cpu_minutes            17.34       17.05       14.85       17.91       17.75
-=====================  ==========  ==========  ==========  ==========  ==========
-
-At tt the jitter splits into ring 4.28 ps and bias 8.49 ps (vbn 8.28, vc
-1.90). At ss_cold the figures cover N = 8 to 12, and the jitter at N = 12 is
-7.67 ps. At ff_hot N = 9 locks on band 0 at code 6.21.
+``signoff sim`` one corner at a time on commits f546575 (ring) and c25ceb7,
+0f24ffa and 2093192 (model) gave the figures that run V then reproduced
+within 0.1 %. With 1 fF on the buffer's ``dum`` and a 5 ps ceiling the tt
+ring decks took 10.38 CPU minutes against 16.69, and 50 steps a cycle under
+5 ps moved f_high 0.50 % and the margins about 1 % of their value. At tt the
+jitter splits into ring 4.28 ps and bias 8.49 ps (vbn 8.28, vc 1.90). At
+ss_cold the model's figures cover N = 8 to 12 (jitter 7.67 ps at N = 12),
+and at ff_hot N = 9 locks on band 0 at code 6.21.
 
 Model bench for the phase noise plot
    The phase noise plot comes from the ss_hot run of 2026-12-22 22:14 (3 ps

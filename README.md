@@ -209,7 +209,7 @@ pfd_dn and bb_q are sampled by ref_clk flops directly, as decisions, without a s
 
 ## Results
 
-Every figure below comes from run V, `.ci/run` (`make test`) in a clean clone of commit f9cb756 on 2026-12-24 with HOME empty and CI=true, unless named otherwise. Transistor figures come from hand-written schematics with estimated wire loads and no layout; model figures come from the edge-by-edge model and the linearised loop fitted at the corner; jitter is an estimate. "No figure" means the bench stopped or could not reach the row's condition at that corner, and the reason stands in `signoff/pending`. Run V took 102.3 wall minutes on 8 cores and 763 CPU minutes and ended SIGNOFF OPEN, with every failed item listed. The same tree with only the pending list and the design notes changed (7777049) failed in the project's CI after 7071 s; the part of that CI's output that was kept shows no failing item, and the divider deck's 25 to 28 wall minutes in run V against its 30-minute time-out is the likely cause (design notes, benches at their limits). Run W (`.ci/run` in a clean clone of bc910c8, 2026-12-25, which also carried the divider's tap port) took 109.2 wall minutes and 762 CPU minutes and ended SIGNOFF OPEN; the tap port was taken out again before landing, since with it the loop bench ran whole at ss_hot and CI came too near its 120-minute limit. The landed tree is run W's without the tap port, and has had no whole CI run of its own.
+Every figure below comes from run X, `.ci/run` (`make test`) in a clean clone of commit 31c5afe on 2026-12-25 with HOME empty and CI=true, unless named otherwise. Transistor figures come from hand-written schematics with estimated wire loads and no layout; model figures come from the edge-by-edge model and the linearised loop fitted at the corner; jitter is an estimate. "No figure" means the bench stopped or could not reach the row's condition at that corner, and the reason stands in `signoff/pending`. Run X took 89.6 wall minutes on 8 cores (the specification 4971 s, the faults 363 s) and 628 CPU minutes, and ended SIGNOFF OPEN with 31 of 52 items passed and every failed item listed; its first 10 minutes shared the machine with the end of four loop bench runs. Run V (f9cb756, 2026-12-24) took 102.3 wall minutes locally, and the project's CI stopped the same tree after 7071 s. Run W (bc910c8, 2026-12-25, with the divider's tap port) took 109.2 minutes. The landed tree is run X's with only documents changed after it (the datasheet, this table and the design notes).
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -218,17 +218,17 @@ Every figure below comes from run V, `.ci/run` (`make test`) in a clean clone of
 | band_overlap | ≥ 5 % | 10.44 | 6.024 | no figure | 18.05 | 12.57 | ring (transistors) | no figure at ff_cold |
 | ref_spur | ≤ -35 dBc | -51.7 | -58.56 | -42.98 | -62.06 | -46.08 | pump (transistors) | met |
 | gate_pulse | ≥ 90 ps | 124.8 | 123.8 | 124.6 | 124.4 | 124.3 | gate (transistors) | met |
-| jitter | ≤ 5 ps rms |  | 8.527 |  | no figure |  | model bench (model) | unmet at ss_hot; no figure at ss_cold |
-| jitter_stretch | ≤ 3.5 ps rms |  | 8.527 |  | no figure |  | model bench (model) | stretch: unmet at ss_hot; no figure at ss_cold |
-| jitter_every_corner | ≤ 5 ps rms | 9.536 | 8.527 | 10.73 | no figure | 4.479 | model bench (model) | stretch: unmet at tt, ss_hot, ff_cold; no figure at ss_cold |
-| bandwidth_low | ≥ 2 MHz | 2.715 | 1.522 | 3.79 | 2.713 | 4.022 | model bench (model) | unmet at ss_hot |
-| bandwidth_high | ≤ 8 MHz | 4.539 | 2.356 | 5.179 | 3.594 | 5.032 | model bench (model) | met |
-| phase_margin | ≥ 50 deg | 80.71 | 82.17 | 81.85 | 79.91 | 81.6 | model bench (model) | met |
+| jitter | ≤ 5 ps rms |  | 8.481 |  | no figure |  | model bench (model) | unmet at ss_hot; no figure at ss_cold |
+| jitter_stretch | ≤ 3.5 ps rms |  | 8.481 |  | no figure |  | model bench (model) | stretch: unmet at ss_hot; no figure at ss_cold |
+| jitter_every_corner | ≤ 5 ps rms | 9.721 | 8.481 | 10.7 | no figure | 4.484 | model bench (model) | stretch: unmet at tt, ss_hot, ff_cold; no figure at ss_cold |
+| bandwidth_low | ≥ 2 MHz | 2.71 | 1.531 | 3.791 | 2.704 | 4.032 | model bench (model) | unmet at ss_hot |
+| bandwidth_high | ≤ 8 MHz | 4.536 | 2.355 | 5.191 | 3.579 | 5.035 | model bench (model) | met |
+| phase_margin | ≥ 50 deg | 80.72 | 82.16 | 81.84 | 79.94 | 81.6 | model bench (model) | met |
 | relock | ≤ 2 us | 0.508 | 0.576 | 1.104 | no figure | no figure | model bench (model) | no figure at ss_cold, ff_hot |
 | relock_stretch | ≤ 1 us | 0.508 | 0.576 | 1.104 | no figure | no figure | model bench (model) | stretch: unmet at ff_cold; no figure at ss_cold, ff_hot |
 | sequence_pulse | ≥ 90 ps | 124.8 | 125 | 124.7 | 166.3 | 124.5 | model bench (model) | met |
-| lor_flag | ≤ 8 periods | 4.25 | 4.25 | 4.26 | no figure | 4.01 | model bench (model) | no figure at ss_cold |
-| lor_hold | ≤ 1 % | 0.0317 | 0.0388 | 0.0965 | no figure | 0.0747 | model bench (model) | no figure at ss_cold |
+| lor_flag | ≤ 8 periods | 4.25 | 4.25 | 4 | no figure | 4.01 | model bench (model) | no figure at ss_cold |
+| lor_hold | ≤ 1 % | 0.0216 | 0.0372 | 0.1477 | no figure | 0.0735 | model bench (model) | no figure at ss_cold |
 | lock_typical_phase | ≤ 20 ps | 15.25 |  |  |  |  | loop (transistors) | met |
 | lock_typical_frequency | ≤ 1000 ppm | 101.9 |  |  |  |  | loop (transistors) | met |
 | lock_phase | ≤ 20 ps | 15.25 | no figure | no figure | no figure | 5.416 | loop (transistors) | no figure at ss_hot, ff_cold, ss_cold |
@@ -237,8 +237,8 @@ Every figure below comes from run V, `.ci/run` (`make test`) in a clean clone of
 | lock_cycles | ≥ 10 cycles | 10 | no figure | no figure | no figure | 10 | loop (transistors) | no figure at ss_hot, ff_cold, ss_cold |
 | lock_count | ≤ 0 | 0 | no figure | no figure | no figure | 0 | loop (transistors) | no figure at ss_hot, ff_cold, ss_cold |
 | lock_correction | ≤ 0 | 0 | no figure | no figure | no figure | 0 | loop (transistors) | no figure at ss_hot, ff_cold, ss_cold |
-| model_settling | ≤ 20 % | no figure | no figure | no figure | no figure | 0 | loop (transistors) | no figure at tt, ss_hot, ff_cold, ss_cold |
-| model_overshoot | ≤ 20 % | 207.5 | no figure | no figure | no figure | 13.45 | loop (transistors) | unmet at tt; no figure at ss_hot, ff_cold, ss_cold |
+| model_settling | ≤ 20 % | 2.22 | no figure | no figure | no figure | 3.12 | loop (transistors) | no figure at ss_hot, ff_cold, ss_cold |
+| model_overshoot | ≤ 20 % | 0 | no figure | no figure | no figure | 13.72 | loop (transistors) | no figure at ss_hot, ff_cold, ss_cold |
 | logic_bench | ≤ 0 | 0 |  |  |  |  | logic bench (Icarus) | met |
 | logic_cases | ≥ 5 | 32 |  |  |  |  | logic bench (Icarus) | met |
 | logic_reset | ≤ 0 | 0 |  |  |  |  | logic bench (Icarus) | met |
@@ -303,11 +303,11 @@ The specification asks for a fourth fault in the layout, where there is one. Not
 
 | Command | What it does | Time on 8 cores |
 |---|---|---|
-| `make loop` | the main job: the loop bench at tt in its two-run form (`signoff sim signoff/farin.toml loop --corner tt`) | 42.5 wall and 79.1 CPU minutes in run V beside every other bench |
-| `make test` | the tests: pytest on the measurement code, the model and the RTL, then `signoff run signoff/farin.toml` whole at five corners, then prints `signoff/pending` | 102.3 wall minutes in run V (the specification 5677 s, the faults 430 s, 763 CPU minutes) |
+| `make loop` | the main job: the loop bench at tt in its two-run form (`signoff sim signoff/farin.toml loop --corner tt`) | 42.7 wall and 77.6 CPU minutes in run X beside every other bench |
+| `make test` | the tests: pytest on the measurement code, the model and the RTL, then `signoff run signoff/farin.toml` whole at five corners, then prints `signoff/pending` | 89.6 wall minutes in run X (the specification 4971 s, the faults 363 s, 628 CPU minutes) |
 | `make datasheet REPORT=path RUN=label COMMIT=hash DATE=day` | writes doc/datasheet.rst from a run's sign-off report, with the area estimate (scripts/datasheet.py, scripts/area.py) | seconds |
 
-`.ci/run` installs what the tests use (apt and pip packages) and calls `make test`. `make rtl-lint` lints and synthesises the logic, and `make flow` runs it through the stock OpenROAD flow for asap7 (16 to 19 wall and 38 to 45 CPU minutes alone, runs F and H). The logic bench takes 15.5 CPU and 19.0 wall minutes beside the other benches, its cases in four simulator processes (run V). Other targets are `make ring` (21 to 39 CPU minutes a corner in run V), `make model CORNER=ss_hot` (the model bench, 20 to 24 CPU minutes a corner in run V), `make loop-whole` (the whole transistor loop at tt, over an hour), `make bench BENCH=name CORNER=tt`, `make plots` and `make lock` (copies the locked limits from the shared lock).
+`.ci/run` installs what the tests use (apt and pip packages) and calls `make test`. `make rtl-lint` lints and synthesises the logic, and `make flow` runs it through the stock OpenROAD flow for asap7 (16 to 19 wall and 38 to 45 CPU minutes alone, runs F and H). The logic bench takes 13.5 CPU minutes beside the other benches, its cases in four simulator processes (run X). Other targets are `make ring` (15 to 28 CPU minutes a corner in run X), `make model CORNER=ss_hot` (the model bench, 17 to 19 CPU minutes a corner in run X), `make loop-whole` (the whole transistor loop at tt, over an hour), `make bench BENCH=name CORNER=tt`, `make plots` and `make lock` (copies the locked limits from the shared lock).
 
 The tools are ngspice 45 with the d_cosim code model and Icarus Verilog's ivlng library, Icarus Verilog 13, Python 3.11 with the packages of `requirements.txt`, the ASAP7 kit under `$PDK_ROOT`, and `signoff`.
 
