@@ -778,7 +778,10 @@ Model on the wrong carry (runs V and W, mended)
    and the modulator's state at the enable (fit@2a92901). At tt
    overshoot_error came to 0 % and settling_error to 2.22 % (176 against 180
    ns), with lock_phase 15.246 ps (loop bench, 2026-12-25 04:37). The carry
-   glitch itself is a DAC matter and is not changed.
+   glitch itself is a DAC matter and is not changed. The first carry deck held
+   each code 32 ns and read the charges 2.4 % low, since a level was taken
+   before the last step's decay had settled, so each code is held 64 ns, over
+   seven of vc's time constants.
 
 Model settling time infinite (run tt3, 2026-12-24)
    The model's run never entered the 15 ps band, and the bench stopped on an
