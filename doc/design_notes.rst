@@ -318,17 +318,23 @@ Kit flop without an operating point (loopop@1275ce9, open)
    In the whole top at tt one kit DFFHQNx1 made the operating point fail even
    with its clock and D tied low and 100 MOhm on ten of its nodes. A
    transmission-gate master-slave flop whose feedback inverters are always
-   driven (spice/static_flop.sp on divstatic@c203f95) replaces the four kit
-   flops there. Clock to QN at 5 GHz is 31.7 ps at ff_cold to 58.7 ps at
-   ss_hot against the kit cell's 48.4 to 88.1 ps (scratch decks), it toggles
-   at 8 GHz at five corners, and the divider counts 16, 15 and 8 at 1.2 times
-   each corner's ring top (9.87 GHz at ff_hot). With it and the divide-by-two
-   the divider rows met at five corners (count errors 0, duty 44.29 to 44.35
-   and 54.17 to 54.48 %) in 8.7 to 10.2 CPU minutes a corner against 16.0 to
-   17.6 in run V. The divider alone still has no operating point, on the 2/3
-   cells' a loop (``x1.fapu``) and on extracted kit gates at ff_cold and
-   ss_cold. A version with skewed latch thresholds solved more operating
-   points but stopped the divider bench at ff_cold at 125.26 ns on ``clk``.
+   driven (spice/static_flop.sp on divstatic@c203f95) replaced the four kit
+   flops there and, with the divide-by-two, met the divider rows at five
+   corners in 8.7 to 10.2 CPU minutes a corner against 16.0 to 17.6 in run V.
+   The divider alone still has no operating point, on the 2/3 cells' a loop
+   (``x1.fapu``) and on extracted kit gates at ff_cold and ss_cold.
+
+Static flop's feedback at ff_cold (divstatic@06c4e81, not landed)
+   That branch did not reach the present checkout, and the flop was rebuilt.
+   As the divide-by-two, flops with l = 20n feedback stopped the divider deck
+   at ff_cold on ``clk`` with the step at 2.6e-24 s: at 145.7 ns with a local
+   true clock, at 13.196 ns with the input as the true clock, at 3.196 ns as
+   a clocked-inverter flop and at 6.53 ns with only the feedback inverters at
+   40n. Each ran ff_cold with a 2/3 cell in the fourth place. With the
+   feedback inverters and gates at l = 40n the divider rows met at five
+   corners (count errors 0, duty 44.47 to 44.59 and 54.32 to 54.82 %), but
+   the model bench's divider deck stopped on ``clk`` at ff_cold (run Y), so
+   the latch's regeneration within a step at ff_cold is not yet removed.
 
 PFD, sampling flop and clock gate
 ---------------------------------
@@ -1118,35 +1124,32 @@ SIGNOFF OPEN with 31 of 52 items. The loop bench ran whole at ss_hot (76.8
 CPU minutes, lock_phase 20.25 ps), and at ff_hot, started 39.9 minutes in,
 ran alone for its last 25 minutes.
 
-Loop bench on the static divider (2026-12-25)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Loop bench on the first static divider (2026-12-25)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff sim signoff/farin.toml loop --corner C`` on land@142dc57 (main
-with the static divider of divstatic@e1567a7, the carry-charge model of
-fit@2a92901 and the ring decks' saved vectors), the four corners side by
-side from 05:28 beside five model bench runs. The static divider is not
-landed (divider_static).
+On land@142dc57 (main with divstatic@e1567a7) the loop bench gave
+lock_phase 15.256, 20.257, 11.999 and 5.416 ps at tt, ss_hot, ff_cold and
+ff_hot, overshoot_error 0.00, 23.62, 39.67 and 13.65 %, every pair row met,
+in 66.5 to 71.1 CPU minutes a corner (``signoff sim``, from 05:28).
 
-======================  ========  ========  ========  ========
-figure                  tt        ss_hot    ff_cold   ff_hot
-======================  ========  ========  ========  ========
-lock band, KI           11, 7     15, 7     9, 8      4, 10
-lock_phase_ps           15.256    20.257    11.999    5.416
-lock_freq_ppm           101.95    106.57    130.84    67.20
-settling_error_pct      2.22      \-        15.38     3.12
-overshoot_error_pct     0.00      23.62     39.67     13.65
-power_mw                1.9178    1.9071    1.8887    2.1611
-cycles, count, correct  10, 0, 0  10, 0, 0  10, 0, 0  10, 0, 0
-pair_decay_error_pct    1.85      0.64      1.66      2.01
-cpu_minutes             71.09     66.68     66.52     68.34
-======================  ========  ========  ========  ========
+Run Y, the rebuilt static divider (divstatic@06c4e81, not landed)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At ss_hot the transistors' phase error is still outside 15 ps at the end of
-the settling run (overshoot 20.22 % against the model's 15.44 %), and at
-ff_cold they overshoot 6.50 % against 2.54 %. The model bench on the same
-tree without the carry model (land@6c87456, 14.8 to 18.9 CPU minutes a
-corner) met every model row that run W met, with bandwidth_low 2.7098 MHz at
-tt and 1.5308 at ss_hot.
+Run Y is ``.ci/run`` in a clean clone of divstatic@06c4e81 on 2026-12-25
+from 20:41, on a machine of 2.0 GHz Xeon cores where the benches ran at
+about half run X's speed (the ring bench 169 CPU minutes over five corners
+against 83, the pump bench 87 against about 40). The specification took
+7910 s, and 28 of its 52 items passed. The loop bench ran whole at tt
+(lock_typical_phase 15.270 ps, model_settling 2.22 %, model_overshoot 0 %,
+pair decay error 1.50 %, 108.6 CPU minutes), at ss_hot (lock_phase 20.263
+ps, model_overshoot 23.66 %, every pair row met, 99.4) and at ff_hot (5.417
+ps, 3.13 %, 13.67 %, 93.1), stopped in its start run at ff_cold at 4.145
+ns, and found no band at ss_cold. The divider deck took 15.3 to 15.9 CPU
+minutes a corner against 13.9 to 14.8 in run X on the faster machine. The
+model bench's divider deck at ff_cold stopped on ``clk`` at 12.05 ns, as
+the divider bench's had before the flop's feedback was weakened (Divider),
+so bandwidth_high, phase_margin and sequence_pulse, met at ff_cold in run
+X, had no figure there, and the branch is not landed.
 
 Run U
 ~~~~~
