@@ -333,8 +333,12 @@ Static flop's feedback at ff_cold (divstatic@06c4e81, not landed)
    40n. Each ran ff_cold with a 2/3 cell in the fourth place. With the
    feedback inverters and gates at l = 40n the divider rows met at five
    corners (count errors 0, duty 44.47 to 44.59 and 54.32 to 54.82 %), but
-   the model bench's divider deck stopped on ``clk`` at ff_cold (run Y), so
-   the latch's regeneration within a step at ff_cold is not yet removed.
+   the model bench's divider deck stopped on ``clk`` at ff_cold (run Y). A
+   copy of that deck ran to its end with the feedback at l = 60n, and with a
+   2/3 cell in the fourth place. At 60n (divstatic60@346ab05) the divider
+   rows met at five corners (count errors 0, duty 44.47 to 44.58 and 54.32
+   to 54.81 %, 13.0 to 13.6 CPU minutes, ``signoff sim``, 2026-12-25 23:02);
+   the loop and model benches have not run on it.
 
 PFD, sampling flop and clock gate
 ---------------------------------
@@ -1138,8 +1142,9 @@ Run Y, the rebuilt static divider (divstatic@06c4e81, not landed)
 Run Y is ``.ci/run`` in a clean clone of divstatic@06c4e81 on 2026-12-25
 from 20:41, on a machine of 2.0 GHz Xeon cores where the benches ran at
 about half run X's speed (the ring bench 169 CPU minutes over five corners
-against 83, the pump bench 87 against about 40). The specification took
-7910 s, and 28 of its 52 items passed. The loop bench ran whole at tt
+against 83, the pump bench 87 against about 40). It took 148.2 wall
+minutes (the specification 7910 s, the faults 929 s) and 1053 CPU minutes,
+and ended SIGNOFF FAIL with 28 of 52 items passed. The loop bench ran whole at tt
 (lock_typical_phase 15.270 ps, model_settling 2.22 %, model_overshoot 0 %,
 pair decay error 1.50 %, 108.6 CPU minutes), at ss_hot (lock_phase 20.263
 ps, model_overshoot 23.66 %, every pair row met, 99.4) and at ff_hot (5.417
