@@ -330,7 +330,7 @@ Static flop's feedback at ff_cold (divstatic@06c4e81, not landed)
    at ff_cold on ``clk`` with the step at 2.6e-24 s: at 145.7 ns with a local
    true clock, at 13.196 ns with the input as the true clock, at 3.196 ns as
    a clocked-inverter flop and at 6.53 ns with only the feedback inverters at
-   40n. Each ran ff_cold with a 2/3 cell in the fourth place. With the
+   40n. The first two ran ff_cold with a 2/3 cell in the fourth place. With the
    feedback inverters and gates at l = 40n the divider rows met at five
    corners (count errors 0, duty 44.47 to 44.59 and 54.32 to 54.82 %), but
    the model bench's divider deck stopped on ``clk`` at ff_cold (run Y). A
@@ -1144,8 +1144,8 @@ from 20:41, on a machine of 2.0 GHz Xeon cores where the benches ran at
 about half run X's speed (the ring bench 169 CPU minutes over five corners
 against 83, the pump bench 87 against about 40). It took 148.2 wall
 minutes (the specification 7910 s, the faults 929 s) and 1053 CPU minutes,
-and ended SIGNOFF FAIL with 28 of 52 items passed. The loop bench ran whole at tt
-(lock_typical_phase 15.270 ps, model_settling 2.22 %, model_overshoot 0 %,
+and ended SIGNOFF FAIL with 28 of 52 items passed. The loop bench ran whole
+at tt (lock_typical_phase 15.270 ps, model_settling 2.22 %, model_overshoot 0 %,
 pair decay error 1.50 %, 108.6 CPU minutes), at ss_hot (lock_phase 20.263
 ps, model_overshoot 23.66 %, every pair row met, 99.4) and at ff_hot (5.417
 ps, 3.13 %, 13.67 %, 93.1), stopped in its start run at ff_cold at 4.145
