@@ -21,7 +21,7 @@ lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
 loop: setup
-	signoff sim $(CONFIG) loop --corner $(CORNER)
+	LOOP_ALL_CORNERS=1 signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # the whole closed loop on transistors at tt, over an hour, outside CI
 loop-whole: setup

@@ -42,6 +42,10 @@ LOCK_CYCLES = 32
 # simulator slots (farin/slots.py) bound the runs of all benches together
 WORKERS = int(os.environ.get("LOOP_WORKERS", "3"))
 
+# CI's 120 minutes on eight cores hold the closed loop at tt alone, so at the
+# other corners it runs only when LOOP_ALL_CORNERS=1 (make loop CORNER=...)
+CI_CORNERS = ("tt",)
+
 # whole transistor loop
 KI = 8
 PHASE_START = 100e-12
@@ -51,6 +55,9 @@ T_RUN = 300e-9
 # one maximum step for every run of the top, since the step alone moved the
 # ring by 0.46 LSB between the lock code run and the pair
 STEP = 2e-12
+# the settling run's oscillator and divider are behavioural, so its step can
+# be twice the top's: at 4 ps lock_phase moved from 15.27 to 14.49 ps at tt
+SETTLE_STEP = 4e-12
 T_CODE = 16e-9
 SEARCH_CODE = 64
 BAND_TRIES = 6
@@ -103,7 +110,7 @@ PUMP_SETTLE = 7
 CARRY_STEPS = (-1, 0, 1, 2, 1, 0, -1)
 CARRY_DWELL = 64e-9
 CARRY_SETTLED = 1e-9
-CARRY_STEP = 10e-12
+CARRY_STEP = 20e-12
 
 TOP_PORTS = {
     "vdd", "vss", "ref", "fast", "slow", "trim0", "trim1", "trim2", "n0", "n1", "n2", "n3", "n4",
@@ -306,7 +313,8 @@ def run_spice(deck, data=True):
     text = log_path.read_text(errors="replace")
     if returncode != 0:
         raise BenchError(f"ngspice failed on {deck.name}: exit {returncode}")
-    for marker in ("Error", "error:", "Timestep too small"):
+    # ngspice lowers the case of d_cosim's file name and only warns when it cannot open it
+    for marker in ("Error", "error:", "Timestep too small", "Unable to open input file", "mismatched XSPICE"):
         if marker in text:
             raise BenchError(f"ngspice reported '{marker}' in {log_path.name}")
     if "singular matrix" in homotopy_cleared(text):
@@ -1107,7 +1115,7 @@ def settling_deck(env, band, code, vvp, reference, enable, t_stop, path, voltage
         # nodes have no path but leakage and left the matrix singular
         ".option rshunt=1e10",
     ]
-    lines += run_lines(SETTLING_SIGNALS, STEP, t_stop, path)
+    lines += run_lines(SETTLING_SIGNALS, SETTLE_STEP, t_stop, path)
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -1586,6 +1594,10 @@ def judge_pair_run(values, time_axis, vdd):
     return {"errors": errors, "charge": charge, "decisions": decisions, "counts": counts, "power": power}
 
 
+def runs_at(corner, environ):
+    return corner in CI_CORNERS or environ.get("LOOP_ALL_CORNERS") == "1"
+
+
 def main():
     started = time.time()
     # the longest chain of runs in CI takes a free simulator slot first
@@ -1594,6 +1606,9 @@ def main():
     if form not in ("two_run", "whole"):
         raise BenchError(f"LOOP_FORM is {form}, not two_run or whole")
     env = environment()
+    if not runs_at(env["corner"], os.environ):
+        raise BenchError(f"the closed loop runs at {', '.join(CI_CORNERS)} in CI; LOOP_ALL_CORNERS=1 "
+                         f"runs it at {env['corner']} (signoff/pending, loop_corners)")
     env["dir"].mkdir(parents=True, exist_ok=True)
     (env["dir"] / ".spiceinit").write_text(f"set num_threads=1\nosdi {env['osdi']}\n")
     ports = top_ports()

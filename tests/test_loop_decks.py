@@ -579,3 +579,30 @@ def test_held_modulator_known():
     assert residue == pytest.approx(368 / 4096) and first == 1
     with pytest.raises(loop.BenchError):
         loop.held_modulator(63 * 4096, edges[:2], enable)
+
+
+def test_closed_loop_corners():
+    assert loop.runs_at("tt", {})
+    assert not loop.runs_at("ff_hot", {})
+    assert not loop.runs_at("ss_hot", {"LOOP_ALL_CORNERS": "0"})
+    assert loop.runs_at("ff_hot", {"LOOP_ALL_CORNERS": "1"})
+
+
+def fake_ngspice(monkeypatch, text):
+    def run(command, folder, handle):
+        handle.write(text)
+        return 0
+    monkeypatch.setattr(loop.runs, "run", run)
+
+
+def test_unloaded_logic_stops_the_run(tmp_path, monkeypatch):
+    deck = tmp_path / "loop_start.cir"
+    deck.write_text("title\n.end\n")
+    fake_ngspice(monkeypatch, "Circuit: closed loop\nNo. of Data Rows : 10\nngspice-45 done\n")
+    assert loop.run_spice(deck) == tmp_path / "loop_start.dat"
+    fake_ngspice(monkeypatch, "/work/wt/a/pair_logic.vvp: Unable to open input file.\nNo. of Data Rows : 10\n")
+    with pytest.raises(loop.BenchError, match="Unable to open"):
+        loop.run_spice(deck)
+    fake_ngspice(monkeypatch, "Warning: mismatched XSPICE/co-simulator input counts: 7/0.\n")
+    with pytest.raises(loop.BenchError, match="mismatched"):
+        loop.run_spice(deck)
