@@ -31,7 +31,10 @@ CASES = (
     + [f"{name}@tt" for name in ("failed_search", "reference_loss", "reject",
                                  "second_request", "railed", "lock_loss", "residual", "drift", "stale_table",
                                  "reset_states", "heating_n16")]
+    + ["edge_band_n9@ff_hot"]
 )
+# corners without a fit, whose plant takes the band table of a case file
+TABLE_CORNERS = {"ff_hot": "band_table_ff_hot.json"}
 TOP = "logic_cosim_top"
 LOGIC_TOP = "farin_logic"
 COSIM_TOP = ROOT / "benches" / "logic_cosim_top.sv"
@@ -68,6 +71,47 @@ def cosim_sources():
     if not COSIM_TOP.is_file():
         raise BenchError(f"no {COSIM_TOP.relative_to(ROOT)}")
     return [str(Path(f).resolve()) for f in sources() + [COSIM_TOP]]
+
+
+def band_table_fit(path):
+    """A fit from a band table case file: its bands' frequencies over its base fit's other figures.
+
+    Each band's points take the base fit's vc at the table's codes, and its
+    duty from the nearest band the base fit measured.
+    """
+    path = Path(path)
+    try:
+        table = json.loads(path.read_text())
+        base = json.loads((path.parent / table["base"]).read_text())
+        codes = [int(code) for code in table["codes"]]
+        frequencies = {int(band): [float(f) * 1e9 for f in row] for band, row in table["bands_ghz"].items()}
+        measured = {int(band): sum(point[3] for point in rows) / len(rows) for band, rows in base["bands"].items()}
+    except (OSError, json.JSONDecodeError, KeyError, TypeError, ValueError, ZeroDivisionError) as error:
+        raise plant.FitError(f"{path.name}: {error}") from error
+    if sorted(frequencies) != list(range(plant.BANDS)):
+        raise plant.FitError(f"{path.name}: the table does not give every band from 0 to {plant.BANDS - 1}")
+    if any(len(row) != len(codes) for row in frequencies.values()) or not all(0 <= c <= 127 for c in codes):
+        raise plant.FitError(f"{path.name}: a band's frequencies do not match the codes {codes}")
+    if not measured:
+        raise plant.FitError(f"{table['base']} holds no band")
+    bands = {}
+    for band, row in frequencies.items():
+        duty = measured[min(measured, key=lambda b: (abs(b - band), b))]
+        bands[str(band)] = [[code, base["dac_vc"][code], f, duty] for code, f in zip(codes, row)]
+    fit = {key: value for key, value in base.items() if key != "lock"}
+    fit.update(run=table["run"], bands=bands)
+    plant.parse_fit(fit)
+    return fit
+
+
+def fit_files(workdir):
+    """Every corner's fit file: the case files' fits, and the band tables' made in workdir."""
+    fits = {corner: ROOT / "tests" / "cases" / f"model_fit_{corner}.json" for corner in CORNERS}
+    for corner, name in TABLE_CORNERS.items():
+        path = workdir / f"band_table_fit_{corner}.json"
+        path.write_text(json.dumps(band_table_fit(ROOT / "tests" / "cases" / name), indent=1))
+        fits[corner] = path
+    return fits
 
 
 def work_dir():
@@ -223,8 +267,9 @@ def chosen_cases(argv):
     """The cases named on the command line (name@corner), or the bench's own list."""
     for case in argv:
         name, _, corner = case.partition("@")
-        if not re.fullmatch(r"\w+", name) or corner not in CORNERS:
-            raise BenchError(f"{case!r} is not a case as name@corner, with a corner of " + ", ".join(CORNERS))
+        if not re.fullmatch(r"\w+", name) or (corner not in CORNERS and corner not in TABLE_CORNERS):
+            raise BenchError(f"{case!r} is not a case as name@corner, with a corner of "
+                             + ", ".join(CORNERS + tuple(TABLE_CORNERS)))
     return list(argv) or list(CASES)
 
 
@@ -232,10 +277,11 @@ def main(argv):
     started = time.time()
     cases = chosen_cases(argv)
     workdir = work_dir()
-    fits = {corner: ROOT / "tests" / "cases" / f"model_fit_{corner}.json" for corner in CORNERS}
+    fits = fit_files(workdir)
     for corner, path in fits.items():
         fit = plant.load_fit(path)
-        log(f"fit {corner}: {path.relative_to(ROOT)}, from the {fit.run['bench']} bench at "
+        source = f"tests/cases/{TABLE_CORNERS[corner]}" if corner in TABLE_CORNERS else path.relative_to(ROOT)
+        log(f"fit {corner}: {source}, from the {fit.run['bench']} bench at "
             f"{fit.run['corner']} on {fit.run['date']}" + (f" ({fit.run['note']})" if fit.run.get("note") else ""))
     records = run_cases(cases, fits, workdir)
     failures = tally(records)

@@ -51,6 +51,8 @@ TEMPERATURE_COEFFICIENT = -7.7e-4
 # frequency scale a reference cycle, 71.4 C/us, 577,500 cycles from end to end; at N = 16 and
 # 4.33 GHz in bands 12 and 13 the code must climb 2.0e-4 LSB a cycle, 0.81 of the tracking gear's 1/4096
 RAMP_RATE = 2.2e-7
+# 16 us, more than ten of the 1.44 us drift-step searches that kept the gate shut at ff_hot
+EDGE_HOLD_CYCLES = 4000
 # a trim step comes once the integral code's whole part leaves 16 to 111; the dac shows the
 # modulator's floor or floor + 1, so 16 (code 15.x) or 112 and above
 DRIFT_CODES = (16, 112)
@@ -799,6 +801,46 @@ async def case_stale_table(loop, check):
     check("relocks with a stale table", result is not None)
 
 
+async def case_edge_band(loop, check, figures, old_n, new_n):
+    """A step to an N that one band alone reaches, at a code outside 16 to 111: it must lock and hold."""
+    row = await start_up(loop, old_n)
+    if not check(f"start-up lock at N = {old_n}", row is not None):
+        return
+    await settle(loop)
+    start = len(loop.rows)
+    result = await step_n(loop, check, new_n, f"step {old_n} to {new_n}")
+    rows = loop.rows[start:]
+    locks = sum(1 for before, after in zip(rows, rows[1:]) if after["locked"] and not before["locked"])
+    acked = next((r for r in rows if r["dvfs_ack"]), None)
+    figures["locks"] = locks
+    if acked is not None:
+        figures["ack_us"] = (acked["time"] - rows[0]["time"]) * 1e6
+    # the 2 us limit is on the relock to 1 %, not on the ack, which waits for lock and 64 cycles more
+    check(f"dvfs_ack within {RELOCK_LIMIT} cycles of the request", acked is not None,
+          f"{figures['ack_us']:.3f} us" if acked is not None else
+          f"no ack in {len(rows)} cycles, {locks} locks, gate open in {sum(r['gate_en'] for r in rows)} cycles, "
+          f"error {rows[-1]['error']}, nack {rows[-1]['dvfs_nack']}, band {8 * rows[-1]['fast'] + rows[-1]['trim']}")
+    if result is None:
+        return
+    figures["relock_us"] = result * 1e6
+    check("relock to 1 % within 2 us", result <= 2e-6, f"{result * 1e6:.3f} us")
+
+    # the held lock
+    band = 8 * loop.rows[-1]["fast"] + loop.rows[-1]["trim"]
+    figures["band"] = band
+    figures["code"] = loop.rows[-1]["dac"]
+    held_from = len(loop.rows)
+    await loop.run(EDGE_HOLD_CYCLES)
+    held = loop.rows[held_from:]
+    lost = next((r for r in held if not (r["locked"] and r["gate_en"]) or r["error"]
+                 or 8 * r["fast"] + r["trim"] != band), None)
+    check(f"lock held {EDGE_HOLD_CYCLES} cycles in band {band}, gate open, no error", lost is None,
+          "" if lost is None else f"at cycle {lost['cycle']}: locked {lost['locked']} gate_en {lost['gate_en']} "
+          f"error {lost['error']} band {8 * lost['fast'] + lost['trim']} code {lost['dac']}")
+    figures["held_codes"] = f"{min(r['dac'] for r in held)} to {max(r['dac'] for r in held)}"
+    locked_at(loop, check, new_n, "after the hold")
+
+
 async def case_reset_states(loop, check):
     """Reset in each state of the sequencer, the gate closing before band and code move (R13)."""
     await loop.start()
@@ -939,6 +981,7 @@ CASES = {
     "stale_table": lambda loop, check, figures: case_stale_table(loop, check),
     "reset_states": lambda loop, check, figures: case_reset_states(loop, check),
     "relock_sweep": case_relock_sweep,
+    "edge_band_n9": lambda loop, check, figures: case_edge_band(loop, check, figures, 16, 9),
     "heating_n16": lambda loop, check, figures: case_temperature_ramp(loop, check, figures, 16, -40, 125),
     "cooling_n16": lambda loop, check, figures: case_temperature_ramp(loop, check, figures, 16, 125, -40),
     "heating_n8": lambda loop, check, figures: case_temperature_ramp(loop, check, figures, 8, -40, 125),

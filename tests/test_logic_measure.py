@@ -1,4 +1,5 @@
 import importlib.util
+import json
 import math
 import sys
 from pathlib import Path
@@ -116,6 +117,34 @@ def test_chosen_cases():
     for bad in (["cooling_n8"], ["cooling_n8@nokit"], ["@tt"], ["a b@tt"], ["cooling_n8@tt@tt"]):
         with pytest.raises(bench.BenchError):
             bench.chosen_cases(bad)
+
+
+def test_chosen_cases_take_a_band_table_corner():
+    assert bench.chosen_cases(["edge_band_n9@ff_hot"]) == ["edge_band_n9@ff_hot"]
+    with pytest.raises(bench.BenchError):
+        bench.chosen_cases(["edge_band_n9@ss_cold"])
+
+
+def test_band_table_fit_takes_the_table_over_its_base():
+    table = ROOT / "tests" / "cases" / "band_table_ff_hot.json"
+    fit = bench.plant.parse_fit(bench.band_table_fit(table))
+    base = bench.plant.load_fit(ROOT / "tests" / "cases" / "model_fit_ff_cold.json")
+    assert fit.corner == "ff_hot"
+    assert fit.code_frequency(0, 0) == pytest.approx(2.208e9)
+    assert fit.code_frequency(0, 64) == pytest.approx(2.660e9)
+    assert fit.code_frequency(15, 127) == pytest.approx(8.228e9)
+    assert fit.measured == set(range(16))
+    assert list(fit.dac_vc) == list(base.dac_vc)
+    assert fit.r_l == base.r_l and fit.duty[15] == base.duty[11]
+
+
+def test_band_table_fit_refuses_a_missing_band(tmp_path):
+    table = json.loads((ROOT / "tests" / "cases" / "band_table_ff_hot.json").read_text())
+    del table["bands_ghz"]["7"]
+    (tmp_path / "model_fit_ff_cold.json").write_text((ROOT / "tests" / "cases" / "model_fit_ff_cold.json").read_text())
+    (tmp_path / "table.json").write_text(json.dumps(table))
+    with pytest.raises(bench.plant.FitError):
+        bench.band_table_fit(tmp_path / "table.json")
 
 
 def test_run_cases_refuses_a_missing_fit(tmp_path):
