@@ -31,7 +31,7 @@ CASES = (
     + [f"{name}@tt" for name in ("failed_search", "reference_loss", "reject",
                                  "second_request", "railed", "lock_loss", "residual", "drift", "stale_table",
                                  "reset_states", "heating_n16")]
-    + ["edge_band_n9@ff_hot"]
+    + ["edge_band_n9@ff_hot", "rail_band0_n9@ff_hot", "rail_band15_n16@tt", "group_edge_n13@tt"]
 )
 # corners without a fit, whose plant takes the band table of a case file
 TABLE_CORNERS = {"ff_hot": "band_table_ff_hot.json"}

@@ -5,6 +5,7 @@ as case@corner, LOGIC_FITS maps each corner to its fit file, and every
 case's checks go to the JSON file LOGIC_RESULTS.
 """
 
+import dataclasses
 import json
 import math
 import os
@@ -53,6 +54,12 @@ TEMPERATURE_COEFFICIENT = -7.7e-4
 RAMP_RATE = 2.2e-7
 # 16 us, more than ten of the 1.44 us drift-step searches that kept the gate shut at ff_hot
 EDGE_HOLD_CYCLES = 4000
+# the ring's drift in lock by band, 0.5 to 0.7 of the tracking gear's slew: 4.3e-7 a cycle in band 0
+# at ff_hot and N = 9, 2.8e-7 in band 8 at tt and N = 13, 2.4e-7 in band 15 at tt and N = 16
+RAIL_RATES = {0: 3.0e-7, 8: 2.0e-7, 15: 1.5e-7}
+RAIL_LIMIT = 100000
+# slows the slow group so that none of its bands reaches N = 13 at tt
+GAP_FACTOR = 0.85
 # a trim step comes once the integral code's whole part leaves 16 to 111; the dac shows the
 # modulator's floor or floor + 1, so 16 (code 15.x) or 112 and above
 DRIFT_CODES = (16, 112)
@@ -841,6 +848,121 @@ async def case_edge_band(loop, check, figures, old_n, new_n):
     locked_at(loop, check, new_n, "after the hold")
 
 
+def slowed_group(fit, group, factor):
+    """The fit with every band of one group slowed by factor."""
+    bands = {band: (vcs, fs * factor if band // plant.GROUP == group else fs) for band, (vcs, fs) in fit.bands.items()}
+    return dataclasses.replace(fit, bands=bands)
+
+
+def band_of(row):
+    return 8 * row["fast"] + row["trim"]
+
+
+def in_window(code):
+    return DRIFT_CODES[0] <= code < DRIFT_CODES[1]
+
+
+async def hold(loop, check, band, label):
+    """EDGE_HOLD_CYCLES more periods, all locked in band with the gate open and no error."""
+    start = len(loop.rows)
+    await loop.run(EDGE_HOLD_CYCLES)
+    lost = next((r for r in loop.rows[start:] if not (r["locked"] and r["gate_en"] and r["dvfs_ack"])
+                 or r["error"] or band_of(r) != band), None)
+    check(f"{label}: lock and ack held {EDGE_HOLD_CYCLES} cycles in band {band}", lost is None,
+          "" if lost is None else f"at cycle {lost['cycle']}: locked {lost['locked']} gate_en {lost['gate_en']} "
+          f"ack {lost['dvfs_ack']} error {lost['error']} band {band_of(lost)} code {lost['dac']}")
+
+
+async def case_held_rail(loop, check, figures, start_n, n, band, code, sense):
+    """N reached by one band alone, locked at a code outside 16 to 111, then the ring drifts until the code rails.
+
+    The lock must hold with the gate open, and the rail must end in error and
+    dvfs_nack with the gate closed (R7). sense is +1 for a ring that slows,
+    whose code climbs to 127. N is reached from start_n by a request.
+    """
+    loop.plant.scale = n * FREF / loop.fit.code_frequency(band, code)
+    row = await start_up(loop, start_n)
+    if not check(f"start-up lock at N = {start_n}", row is not None):
+        return
+    await settle(loop)
+    if n != start_n and await step_n(loop, check, n, f"step {start_n} to {n}") is None:
+        return
+    row = loop.rows[-1]
+    figures["band"], figures["code"] = band_of(row), row["dac"]
+    check(f"locked in band {band} outside 16 to 111", band_of(row) == band and not in_window(row["dac"]),
+          f"band {band_of(row)} code {row['dac']}")
+    await hold(loop, check, band_of(row), "at the start")
+
+    # drift to the rail
+    rail = 127 if sense > 0 else 0
+    start = len(loop.rows)
+    raised = None
+    for _ in range(RAIL_LIMIT):
+        loop.plant.scale -= sense * RAIL_RATES[band]
+        await loop.step()
+        if loop.rows[-1]["error"]:
+            raised = loop.rows[-1]
+            break
+    rows = loop.rows[start:]
+    check("error raised once the code rails", raised is not None,
+          f"code {rows[-1]['dac']} locked {rows[-1]['locked']} after {len(rows)} cycles")
+    if raised is None:
+        return
+    figures["error_cycles"] = len(rows)
+    # the dac shows the modulator's floor or floor + 1
+    railed = next((i for i, r in enumerate(rows) if abs(r["dac"] - rail) <= 1), None)
+    closed = next((i for i, r in enumerate(rows) if not r["gate_en"]), None)
+    check(f"gate open until the code is at {rail}", railed is not None and closed is not None and closed >= railed,
+          f"code at {rail} from cycle {railed}, gate shut at {closed}")
+    check(f"band {band} kept on the way to the error", all(band_of(r) == band for r in rows))
+    await loop.run(200)
+    after = loop.rows[-200:]
+    wrong = next((r for r in after if not (r["error"] and r["dvfs_nack"]) or r["gate_en"] or r["dvfs_ack"]), None)
+    check("error and dvfs_nack held, gate closed, no ack", wrong is None,
+          "" if wrong is None else f"at cycle {wrong['cycle']}: error {wrong['error']} nack {wrong['dvfs_nack']} "
+          f"gate_en {wrong['gate_en']} ack {wrong['dvfs_ack']}")
+    loop.drop_request()
+    await loop.run(8)
+    check("dvfs_nack drops with the request", loop.rows[-1]["dvfs_nack"] == 0)
+
+
+async def case_group_edge(loop, check, figures, n, band, code):
+    """The code passes 16 at a group's edge whose other group cannot reach N: one search, then a hold."""
+    loop.fit = slowed_group(loop.fit, 1 - band // plant.GROUP, GAP_FACTOR)
+    loop.plant = plant.Plant(loop.fit, vc=loop.fit.dac_vc[0])
+    loop.plant.scale = n * FREF / loop.fit.code_frequency(band, code)
+    row = await start_up(loop, n)
+    if not check(f"start-up lock at N = {n}", row is not None):
+        return
+    await settle(loop)
+    row = loop.rows[-1]
+    check(f"locked in band {band} inside 16 to 111", band_of(row) == band and in_window(row["dac"]),
+          f"band {band_of(row)} code {row['dac']}")
+
+    # a faster ring until the drift step closes the gate
+    start = len(loop.rows)
+    row = None
+    for _ in range(RAIL_LIMIT):
+        loop.plant.scale += RAIL_RATES[band]
+        await loop.step()
+        if not loop.rows[-1]["gate_en"]:
+            row = loop.rows[-1]
+            break
+    check("gate closes once the code passes 16", row is not None and loop.rows[-2]["dac"] <= DRIFT_CODES[0],
+          f"code {loop.rows[-2]['dac']}")
+    if row is None:
+        return
+    figures["drift_cycles"] = len(loop.rows) - start
+    row = await loop.until(lambda r: r["gate_en"] and r["locked"], RELOCK_LIMIT)
+    check(f"relocks in band {band}, the search's only band", row is not None and band_of(row) == band,
+          "no relock" if row is None else f"band {band_of(row)} code {row['dac']}")
+    if row is None:
+        return
+    figures["code"] = row["dac"]
+    await hold(loop, check, band, "after the search")
+    locked_at(loop, check, n, "after the hold")
+
+
 async def case_reset_states(loop, check):
     """Reset in each state of the sequencer, the gate closing before band and code move (R13)."""
     await loop.start()
@@ -982,6 +1104,9 @@ CASES = {
     "reset_states": lambda loop, check, figures: case_reset_states(loop, check),
     "relock_sweep": case_relock_sweep,
     "edge_band_n9": lambda loop, check, figures: case_edge_band(loop, check, figures, 16, 9),
+    "rail_band0_n9": lambda loop, check, figures: case_held_rail(loop, check, figures, 16, 9, 0, 6, -1),
+    "rail_band15_n16": lambda loop, check, figures: case_held_rail(loop, check, figures, 16, 16, 15, 122, 1),
+    "group_edge_n13": lambda loop, check, figures: case_group_edge(loop, check, figures, 13, 8, 26),
     "heating_n16": lambda loop, check, figures: case_temperature_ramp(loop, check, figures, 16, -40, 125),
     "cooling_n16": lambda loop, check, figures: case_temperature_ramp(loop, check, figures, 16, 125, -40),
     "heating_n8": lambda loop, check, figures: case_temperature_ramp(loop, check, figures, 8, -40, 125),

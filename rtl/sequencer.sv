@@ -161,6 +161,9 @@ module sequencer (
     logic               drift_up;
     logic               drift_down;
     logic               railed;
+    logic               window_seen;
+    logic               group_edge;
+    logic               drift_hold;
 
     function automatic logic signed [11:0] table_shift(input logic signed [22:0] difference);
         logic signed [22:0] rounded;
@@ -218,6 +221,23 @@ module sequencer (
     assign drift_up   = code > 7'd111;
     assign drift_down = code < 7'd16;
     assign railed     = (code == 7'd0) || (code == 7'd127);
+    assign group_edge = (drift_up && band[2:0] == 3'd7) || (drift_down && band[2:0] == 3'd0);
+
+    // a lock outside 16 to 111 is held when no band lies beyond it: at band
+    // 0 or 15, or at a group's edge until the code has been from 24 to 104
+    // in this band, since the search that loaded the band chose it over the
+    // other group and would choose it again. The narrower window keeps a
+    // code that wanders across 16 or 111 from searching again.
+    assign drift_hold = (drift_up && band == 4'd15) || (drift_down && band == 4'd0)
+                     || (group_edge && !window_seen);
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            window_seen <= 1'b0;
+        else if (band_load)
+            window_seen <= 1'b0;
+        else if (state == LOCKED && code >= 7'd24 && code <= 7'd104)
+            window_seen <= 1'b1;
 
     assign running = (state == ACQUIRE_START) || (state == ACQUIRE) || (state == LOCKED);
 
@@ -543,6 +563,7 @@ module sequencer (
                         acquire_cycles <= acquire_cycles + 14'd1;
                         if (lock_reached) begin
                             timer           <= '0;
+                            rail_count      <= '0;
                             neighbour_tried <= 1'b0;
                             state           <= LOCKED;
                         end else if (acquire_cycles == ACQUIRE_LIMIT)
@@ -559,11 +580,13 @@ module sequencer (
                     else
                         timer <= timer + 9'd1;
 
+                    rail_count <= railed ? rail_count + 5'd1 : 5'd0;
+
                     // drift steps the trim inside its group with the gate closed,
                     // and a group edge searches again
-                    if (drift_up || drift_down) begin
+                    if ((drift_up || drift_down) && !drift_hold) begin
                         gate_en <= 1'b0;
-                        if ((drift_up && band[2:0] == 3'd7) || (drift_down && band[2:0] == 3'd0)) begin
+                        if (group_edge) begin
                             // the locked code measures the table's error at
                             // N*fref exactly, so the search corrects it first
                             correction   <= table_shift(23'(goal_n) - 23'(code_frequency));
@@ -574,6 +597,18 @@ module sequencer (
                             solve_goal   <= code_frequency;
                             solve_return <= AFTER_ACQUIRE;
                             state        <= DRIFT;
+                        end
+                    end else if (railed && rail_count == RAIL_CYCLES - 5'd1) begin
+                        // a held code at its rail is an error at band 0 or 15,
+                        // and at a group's edge the search is tried once more
+                        gate_en <= 1'b0;
+                        if ((code == 7'd0 && band == 4'd0) || (code == 7'd127 && band == 4'd15)) begin
+                            search_failed <= 1'b1;
+                            state         <= ERROR;
+                        end else begin
+                            correction   <= table_shift(23'(goal_n) - 23'(code_frequency));
+                            correct_next <= 1'b1;
+                            state        <= CLOSE;
                         end
                     end else if (monitor_lost) begin
                         // a frequency off by this much is searched again, so

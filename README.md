@@ -94,7 +94,7 @@ For an N the band is chosen from the table. The target is 25·N counts. A band r
 
 Acquisition then starts with the pump on, in gear 0, and steps through the gears on counts of decision sign changes. Lock is declared only in the last gear, after its count of sign changes (16 by default), and the gate opens 64 cycles later. A single sign change comes while the phase is still settling, so it is not taken as lock. A code that sits at 0 or 127 for 16 cycles during acquisition loads the neighbouring band (one band faster at 127, one slower at 0) at the table's code for N and restarts the gears. A second railed code before lock, or a railed code with no band beyond it, raises the error flag. An acquisition that has not locked after 16,384 cycles searches again.
 
-In lock the running code is watched. A code above 111 or below 16 closes the gate and releases the guard, steps the trim by one within its group, loads the new band at the table's code for the frequency of the old band at the running code, and runs the gears from gear 0. At the edge of a group (trim 7 going up, trim 0 going down) the table is first moved by the error that the locked code shows (the table's frequency at that code against N·fref), and the search runs again. Either way the gate reopens 64 cycles after lock.
+In lock the running code is watched. A code above 111 or below 16 closes the gate and releases the guard, steps the trim by one within its group, loads the new band at the table's code for the frequency of the old band at the running code, and runs the gears from gear 0. At the edge of a group (trim 7 going up, trim 0 going down) the table is first moved by the error that the locked code shows (the table's frequency at that code against N·fref), and the search runs again. Either way the gate reopens 64 cycles after lock. No step is taken where no band lies beyond the code, and the lock then holds with the gate open. That is band 0 going down, band 15 going up, and the edge of a group until the code has been from 24 to 104 in the present band, since the search that loaded the band chose it over the other group and would choose it again. A held code whose whole part stays at 0 or 127 for 16 cycles closes the gate. In band 0 or 15 it raises the error flag, and dvfs_nack while a port request is held, and at the edge of a group it moves the table by the locked code's error and searches again.
 
 Loss of lock is judged on frequency. In lock the div_clk edges in every 256 reference cycles are counted, and a count more than 2 from 256 (0.8 %, or three slipped cycles) closes the gate and searches again. A phase-slip check (the PFD and flop decisions disagreeing for a set number of cycles) can be enabled in the LOCK register, and then reacquires in the same band. It is off by default, because a noiseless loop can settle with its phase between the two decisions' thresholds and hold them apart indefinitely.
 
