@@ -1,7 +1,8 @@
 """Logic bench: the RTL in closed loop with the plant, and its reset test.
 
 The plant is fitted from tests/cases/model_fit_<corner>.json, the files that
-scripts/fit_from_log.py wrote from the model bench's runs. Every check of
+scripts/fit_from_log.py wrote from the model bench's runs, and at ff_hot it
+takes the band table of tests/cases/band_table_ff_hot.json. Every check of
 every case is logged; a failed check counts in logic.failures and the bench
 still exits 0, while a simulation that cannot run makes it exit non-zero.
 Cases named on the command line (name@corner) run in place of the list.

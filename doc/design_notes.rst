@@ -901,7 +901,8 @@ Logic
 
 The logic is checked by ``make rtl-lint``, the unit bench, the reset testbench
 and the logic bench, which runs each case in a simulator of its own around the
-plant fitted at a corner (``tests/cases/model_fit_*.json``). Verilator's one
+plant fitted at a corner (``tests/cases/model_fit_*.json``), or at ff_hot
+around the datasheet's band table over the ff_cold fit. Verilator's one
 waiver is the unused fraction of the integral path's code.
 
 False loss of reference during the band table (commit acf0ce3)
@@ -974,6 +975,25 @@ Planted fault seen only in the reject case (2026-12-23)
    ``tests/faults/logic_port_range.patch`` gave failures = 7 on commit b2c544d,
    all in the reject case, and 9 on commit 1bce275, where the two ff_cold
    misses then standing failed the row without the fault too.
+
+No relock from 16 to 9 at ff_hot (edge_band_n9, commit 58a8a3c)
+   On the datasheet's ff_hot band table band 0 alone reaches N = 9, near code
+   6. The search takes a band whose line reaches N at any code from 0 to 127,
+   but in lock a code under 16 took a drift step, and at the group's edge the
+   step's search returned band 0 at the same code. The gate closed after every
+   lock, with no ack, nack or error in 80 us. A lock outside 16 to 111 now
+   holds where no band lies beyond it, that is in band 0 going down, in band 15
+   going up, and at a group's edge until the code has been from 24 to 104 in
+   its band. With 16 to 111 there too, a code wandering across 16 searched
+   again within the case's hold (group_edge_n13, first version). A held code at
+   0 or 127 for 16 cycles raises the error flag in band 0 or 15 and searches
+   once more at a group's edge. The cases rail_band0_n9, rail_band15_n16 and
+   group_edge_n13 cover the rails and the group's edge, and fail on the old
+   sequencer. The logic bench then passed all 36 cases (33.7 CPU minutes), and
+   edge_band_n9 relocked to 1 % in 0.424 us, acked after 3.95 us and held band
+   0 at code 5 to 6 (logic bench on issue26@b7aa94c, 2026-12-26). From reset at
+   N = 9 on the same plant, gear 0 drove the code from 7 to 0 and raised the
+   error flag, a rail in acquisition that stays open.
 
 Open points of the logic
    The gear defaults and the lock count of 16 were chosen on plants without
