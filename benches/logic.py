@@ -44,6 +44,10 @@ RESET_LINE = re.compile(r"^\s*(?:logic\.)?reset_unknowns\s*=\s*(\d+)\s*$", re.M)
 SIM_TIMEOUT = 1800
 # simulator processes side by side
 GROUPS = 4
+# CPU seconds of the longest cases (logic bench on issue26@b7aa94c, 2026-12-26), which start first
+CASE_CPU_S = {"heating_n16": 735, "drift": 301, "relock_sweep": 150, "group_edge_n13": 86, "rail_band0_n9": 80,
+              "rail_band15_n16": 61, "reset_states": 58}
+SHORT_CASE_S = 25
 RESET_TIMEOUT = 120
 
 
@@ -148,7 +152,7 @@ def run_cases(cases, fits, workdir, timeout=SIM_TIMEOUT):
     run_script(script, workdir, env, workdir / "build.log", timeout)
     script = workdir / "run_cocotb.py"
     script.write_text(RUNNER.format(top=TOP, build=str(build), sources=cosim_sources()))
-    groups = [cases[index::GROUPS] for index in range(min(GROUPS, len(cases)))]
+    groups = case_groups(cases, GROUPS)
 
     def run_group(index):
         group_results = workdir / f"cases_{index}.json"
@@ -171,6 +175,17 @@ def run_cases(cases, fits, workdir, timeout=SIM_TIMEOUT):
         missing = [case for case in cases if case not in done]
         raise BenchError("cases without a record: " + ", ".join(missing))
     return records
+
+
+def case_groups(cases, count):
+    """Cases dealt longest first, each to the group with the least CPU time so far."""
+    groups = [[] for _ in range(min(count, len(cases)))]
+    loads = [0] * len(groups)
+    for case in sorted(cases, key=lambda c: -CASE_CPU_S.get(c.split("@")[0], SHORT_CASE_S)):
+        index = loads.index(min(loads))
+        groups[index].append(case)
+        loads[index] += CASE_CPU_S.get(case.split("@")[0], SHORT_CASE_S)
+    return groups
 
 
 def run_script(script, workdir, env, log_path, timeout):

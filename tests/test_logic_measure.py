@@ -147,6 +147,21 @@ def test_band_table_fit_refuses_a_missing_band(tmp_path):
         bench.band_table_fit(tmp_path / "table.json")
 
 
+def test_case_groups_start_the_longest_first():
+    groups = bench.case_groups(list(bench.CASES), 4)
+    assert groups[0] == ["heating_n16@tt"]
+    assert groups[1][0] == "drift@tt"
+    assert sorted(case for group in groups for case in group) == sorted(bench.CASES)
+    for group in groups:
+        costs = [bench.CASE_CPU_S.get(case.split("@")[0], bench.SHORT_CASE_S) for case in group]
+        assert costs == sorted(costs, reverse=True)
+
+
+def test_case_groups_keep_the_order_of_equal_cases():
+    assert bench.case_groups(["a@tt", "b@tt", "c@tt"], 4) == [["a@tt"], ["b@tt"], ["c@tt"]]
+    assert bench.case_groups(["a@tt", "drift@tt", "b@tt"], 2) == [["drift@tt"], ["a@tt", "b@tt"]]
+
+
 def test_run_cases_refuses_a_missing_fit(tmp_path):
     with pytest.raises(Exception) as caught:
         bench.run_cases(["startup_n16@tt"], {"tt": tmp_path / "absent.json"}, tmp_path)
