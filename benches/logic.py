@@ -5,7 +5,8 @@ scripts/fit_from_log.py wrote from the model bench's runs, and at ff_hot it
 takes the band table of tests/cases/band_table_ff_hot.json. Every check of
 every case is logged; a failed check counts in logic.failures and the bench
 still exits 0, while a simulation that cannot run makes it exit non-zero.
-Cases named on the command line (name@corner) run in place of the list.
+Cases named on the command line (name@corner) run in place of the list,
+and --drift runs the two long drift cases alone.
 """
 
 import concurrent.futures
@@ -30,10 +31,13 @@ CASES = (
     [f"{name}@{corner}" for corner in CORNERS
      for name in ("startup_n8", "startup_n12", "startup_n16", "n_range", "n_group", "n_low", "table_loss")]
     + [f"{name}@tt" for name in ("failed_search", "reference_loss", "reject",
-                                 "second_request", "railed", "lock_loss", "residual", "drift", "stale_table",
-                                 "reset_states", "heating_n16")]
+                                 "second_request", "railed", "lock_loss", "residual", "stale_table",
+                                 "reset_states")]
     + ["edge_band_n9@ff_hot", "rail_band0_n9@ff_hot", "rail_band15_n16@tt", "group_edge_n13@tt"]
 )
+# the two long cases run as a bench of their own (logic_drift), so that
+# neither bench waits on them alone, under a planted fault above all
+DRIFT_CASES = ("heating_n16@tt", "drift@tt")
 # corners without a fit, whose plant takes the band table of a case file
 TABLE_CORNERS = {"ff_hot": "band_table_ff_hot.json"}
 TOP = "logic_cosim_top"
@@ -281,6 +285,8 @@ def tally(records):
 
 def chosen_cases(argv):
     """The cases named on the command line (name@corner), or the bench's own list."""
+    if argv == ["--drift"]:
+        return list(DRIFT_CASES)
     for case in argv:
         name, _, corner = case.partition("@")
         if not re.fullmatch(r"\w+", name) or (corner not in CORNERS and corner not in TABLE_CORNERS):

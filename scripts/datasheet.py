@@ -28,6 +28,7 @@ SOURCES = {
 BENCH_SOURCE = {
     "model": "model",
     "logic": "rtl",
+    "logic_drift": "rtl",
     "flow": "layout",
 }
 ROW_SOURCE = {
@@ -49,6 +50,7 @@ GROUPS = {
     "model": "Loop model",
     "loop": "Loop on transistors",
     "logic": "Logic bench",
+    "logic_drift": "Logic bench",
     "flow": "Logic in the stock flow",
     "dac": "DAC and vc node",
     "pfd": "PFD",

@@ -119,6 +119,13 @@ def test_chosen_cases():
             bench.chosen_cases(bad)
 
 
+def test_drift_cases_run_apart():
+    assert bench.chosen_cases(["--drift"]) == ["heating_n16@tt", "drift@tt"]
+    assert not set(bench.DRIFT_CASES) & set(bench.CASES)
+    with pytest.raises(bench.BenchError):
+        bench.chosen_cases(["--drift", "drift@tt"])
+
+
 def test_chosen_cases_take_a_band_table_corner():
     assert bench.chosen_cases(["edge_band_n9@ff_hot"]) == ["edge_band_n9@ff_hot"]
     with pytest.raises(bench.BenchError):
@@ -148,10 +155,11 @@ def test_band_table_fit_refuses_a_missing_band(tmp_path):
 
 
 def test_case_groups_start_the_longest_first():
-    groups = bench.case_groups(list(bench.CASES), 4)
+    every = list(bench.CASES) + list(bench.DRIFT_CASES)
+    groups = bench.case_groups(every, 4)
     assert groups[0] == ["heating_n16@tt"]
     assert groups[1][0] == "drift@tt"
-    assert sorted(case for group in groups for case in group) == sorted(bench.CASES)
+    assert sorted(case for group in groups for case in group) == sorted(every)
     for group in groups:
         costs = [bench.CASE_CPU_S.get(case.split("@")[0], bench.SHORT_CASE_S) for case in group]
         assert costs == sorted(costs, reverse=True)
