@@ -1103,6 +1103,32 @@ Datasheet sources missing from run E
    beside the ring, loop and model benches. The datasheet reads such figures
    from the benches' logs, or says that the report holds none.
 
+d_cosim's file name in lower case (2026-12-26)
+   ngspice lowers the case of d_cosim's ``sim_args``. In a folder named with
+   capitals the logic did not load, ngspice only warned ("Unable to open input
+   file", "mismatched XSPICE/co-simulator input counts: 7/0"), and the start
+   run failed later on pump_en. The loop bench now stops a run on either line.
+
+CI on the 2.0 GHz machine (open, ci_time)
+   Run Y took 148.2 wall minutes here, and the project's CI stopped the tree
+   of d5f7a04 at 7200 s. Three changes cut the time. The loop bench runs its
+   closed loop at tt alone in CI (loop_corners). The settling run, whose ring
+   and divider are behavioural, takes a 4 ps step and the carry run 20 ps
+   (settle4 runs, the loop bench at tt and ff_hot on a542b54 with these
+   steps, 2026-12-26): lock_phase 14.49 ps at tt against 15.27 in
+   run Y and 5.25 ps at ff_hot against 5.42, with the settling part of the
+   bench at 21.6 CPU minutes against about 47. The logic bench's drift and
+   heating cases form a bench of their own (logic_drift), so the planted
+   fault's run of the logic bench no longer waits 13 minutes on heating_n16.
+   These did not help. The whole top at 3 ps stopped the divider delay deck
+   at ff_hot ("timestep too small"). The pump's spur runs stopped at 5 ps on
+   xbias.nb at ff_cold, and at 3 ps saved 2.5 CPU minutes a corner, too
+   little to carry the risk. The flow at a placement density of 0.30 left
+   3032 violations after the router's first pass (3016 at 0.40) and was
+   stopped. Nodesets from the op of a neighbouring code or band, optran,
+   spice3 gmin stepping and source stepping alone all left the ring decks at
+   ss_cold on dynamic gmin stepping.
+
 Run records
 -----------
 
