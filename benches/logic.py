@@ -4,7 +4,9 @@ The plant is fitted from tests/cases/model_fit_<corner>.json, the files that
 scripts/fit_from_log.py wrote from the model bench's runs. Every check of
 every case is logged; a failed check counts in logic.failures and the bench
 still exits 0, while a simulation that cannot run makes it exit non-zero.
-Cases named on the command line (name@corner) run in place of the list.
+The cases on the analog top as built are judged by their own figures and
+stay out of logic.failures. Cases named on the command line (name@corner)
+run in place of the list.
 """
 
 import concurrent.futures
@@ -41,6 +43,8 @@ SIM_TIMEOUT = 1800
 # simulator processes side by side
 GROUPS = 4
 RESET_TIMEOUT = 120
+# each logic input from its port on the analog top, or tied low without one
+TOP_CASES = ("reference_loss_top@tt",)
 
 
 class BenchError(RuntimeError):
@@ -219,6 +223,20 @@ def tally(records):
     return failures
 
 
+def top_flags(records):
+    """lor_top_flags of the top's loss-of-reference case, or None where it did not run or gave none."""
+    found = [r for r in records if f"{r['case']}@{r['corner']}" in TOP_CASES]
+    if not found:
+        return None
+    value = found[0]["figures"].get("lor_top_flags")
+    if value is None:
+        log(f"no lor_top_flags: {found[0]['case']} stopped before its figure")
+        return None
+    if isinstance(value, bool) or value not in (0, 1):
+        raise BenchError(f"lor_top_flags = {value!r} is not 0 or 1")
+    return int(value)
+
+
 def chosen_cases(argv):
     """The cases named on the command line (name@corner), or the bench's own list."""
     for case in argv:
@@ -230,7 +248,7 @@ def chosen_cases(argv):
 
 def main(argv):
     started = time.time()
-    cases = chosen_cases(argv)
+    cases = chosen_cases(argv) if argv else list(CASES + TOP_CASES)
     workdir = work_dir()
     fits = {corner: ROOT / "tests" / "cases" / f"model_fit_{corner}.json" for corner in CORNERS}
     for corner, path in fits.items():
@@ -238,11 +256,18 @@ def main(argv):
         log(f"fit {corner}: {path.relative_to(ROOT)}, from the {fit.run['bench']} bench at "
             f"{fit.run['corner']} on {fit.run['date']}" + (f" ({fit.run['note']})" if fit.run.get("note") else ""))
     records = run_cases(cases, fits, workdir)
-    failures = tally(records)
+    top = [r for r in records if f"{r['case']}@{r['corner']}" in TOP_CASES]
+    failures = tally([r for r in records if r not in top])
+    if top:
+        log("on the analog top as built, not counted in failures:")
+        tally(top)
+    flags = top_flags(records)
     unknowns = reset_test(workdir)
     print(f"failures = {failures}")
     print(f"cases = {len(records)}")
     print(f"reset_unknowns = {unknowns}")
+    if flags is not None:
+        print(f"lor_top_flags = {flags}")
     print(f"cpu_minutes = {cpu_minutes():.2f}")
     log(f"wall minutes {(time.time() - started) / 60:.2f}")
 

@@ -8,6 +8,7 @@ case's checks go to the JSON file LOGIC_RESULTS.
 import json
 import math
 import os
+import re
 import sys
 import time
 import traceback
@@ -39,6 +40,11 @@ LOCK_PHASE = 20e-12
 FREQUENCY_TOLERANCE = 0.01
 HOLD_TIME = 10e-6
 LOR_FLAG_PERIODS = 8
+# 12 us of stopped reference in the top's case
+TOP_STOP_CYCLES = 3000
+ANALOG_TOP = ROOT / "spice" / "farin_analog.sp"
+# logic inputs that only the analog top can drive, each with its port there
+TOP_PORTS = {"div_clk": "fb", "bb_q": "q", "tap_clk": "tap", "pfd_dn": "dn", "gate_closed": "gate_closed"}
 # half way through band 0's count at code 32, which runs from about cycle 27 to 427
 TABLE_LOSS_CYCLE = 220
 BAD_N = (0, 7, 17, 31)
@@ -96,18 +102,24 @@ class Loop:
         self.watch_unknowns = False
         # sees every row as it is made, for runs too long to keep
         self.watch = None
+        # inputs the plant drives; one without a port on the analog top is tied low, as on the chip
+        self.wired = set(TOP_PORTS)
 
     async def start(self):
         dut = self.dut
         for name, value in (("ref_clk", 0), ("div_clk", 0), ("rst_n", 0), ("pfd_dn", 0), ("bb_q", 0),
-                            ("gate_closed", 1), ("dvfs_req", 0), ("dvfs_n", 16), ("reg_addr", 0),
-                            ("reg_wdata", 0), ("reg_we", 0), ("tap_edges", 0), ("tap_count", 0),
+                            ("gate_closed", self.fed("gate_closed", 1)), ("dvfs_req", 0), ("dvfs_n", 16),
+                            ("reg_addr", 0), ("reg_wdata", 0), ("reg_we", 0), ("tap_edges", 0), ("tap_count", 0),
                             ("tap_start", 0)):
             getattr(dut, name).value = value
         await Timer(PERIOD_PS, unit="ps")
         self.now_ps = 0
         # the top's times count from the simulator's start
         self.origin_ps = int(get_sim_time(unit="ps"))
+
+    def fed(self, name, level):
+        """The level the logic input name sees: the plant's, or low without a port on the analog top."""
+        return int(level) if name in self.wired else 0
 
     def read(self):
         out = {}
@@ -151,7 +163,7 @@ class Loop:
         interval = self.plant.advance((edge_ps + PERIOD_PS) * 1e-12, inputs)
         events = [(int(round(t * 1e12)), level) for t, level in interval.edges]
         dn, q = self.plant.decisions()
-        self._taps(interval.taps, edge_ps + 1)
+        self._taps(interval.taps if "tap_clk" in self.wired else [], edge_ps + 1)
 
         # falling reference edge half way, divider edges where the plant put them
         fall_ps = edge_ps + PERIOD_PS // 2
@@ -162,14 +174,14 @@ class Loop:
             if kind == "ref":
                 dut.ref_clk.value = 0
             else:
-                dut.div_clk.value = int(level)
+                dut.div_clk.value = self.fed("div_clk", level)
                 if level:
                     rising.append(at_ps * 1e-12)
         await self._wait_until(edge_ps + PERIOD_PS - DECISION_LEAD_PS)
         self._see_lor()
-        dut.pfd_dn.value = int(dn)
-        dut.bb_q.value = int(q)
-        dut.gate_closed.value = int(interval.gate_closed)
+        dut.pfd_dn.value = self.fed("pfd_dn", dn)
+        dut.bb_q.value = self.fed("bb_q", q)
+        dut.gate_closed.value = self.fed("gate_closed", interval.gate_closed)
         await self._wait_until(edge_ps + PERIOD_PS)
 
         self.rows.append({
@@ -272,6 +284,39 @@ def flag_periods(last_edge, flagged, fref=FREF):
     if flagged <= last_edge:
         raise ValueError(f"the flag at {flagged} s is not after the last reference edge at {last_edge} s")
     return (flagged - last_edge) * fref
+
+
+def top_ports(path=ANALOG_TOP, name="farin_analog"):
+    """Port names of the subcircuit name in the netlist at path, continuation lines joined."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"no netlist at {path}")
+    lines = [line.split() for line in re.sub(r"\n\+", " ", path.read_text()).splitlines()]
+    heads = [i for i, fields in enumerate(lines) if fields[:1] and fields[0].lower() == ".subckt"
+             and fields[1:2] and fields[1].lower() == name]
+    if len(heads) != 1:
+        raise ValueError(f"{path.name}: {len(heads)} .subckt lines for {name}, not one")
+    fields = lines[heads[0]]
+    ends = [i for i, f in enumerate(lines) if i > heads[0] and f[:1] and f[0].lower() == ".ends"]
+    if not ends:
+        raise ValueError(f"{path.name}: no .ends after .subckt {name}")
+    ports = []
+    for field in fields[2:]:
+        if "=" in field or field.lower() == "params:":
+            break
+        if not re.fullmatch(r"[A-Za-z_]\w*", field):
+            raise ValueError(f"{path.name}: port {field!r} of {name} is not a net name")
+        ports.append(field.lower())
+    if not ports or len(set(ports)) != len(ports):
+        raise ValueError(f"{path.name}: .subckt {name} has no ports or a port twice: {ports}")
+    return ports
+
+
+def wired_inputs(ports):
+    """The logic inputs whose port the analog top has."""
+    if isinstance(ports, (str, bytes)):
+        raise ValueError(f"ports {ports!r} are not a list")
+    return {name for name, port in TOP_PORTS.items() if port in set(ports)}
 
 
 def tap_word(taps, start_ps):
@@ -571,6 +616,12 @@ async def case_reference_loss(loop, check, figures):
     periods = flag_periods(last_edge, loop.lor_time if loop.lor_time is not None else flag["time"])
     figures["lor_flag_periods"] = periods
     check("flag within 8 reference periods", periods <= LOR_FLAG_PERIODS, f"{periods:.2f} periods")
+    await hold(loop, check, figures, flag, code)
+    await reference_return(loop, check, stopped)
+
+
+async def hold(loop, check, figures, flag, code):
+    """10 us from the flag's row with the reference stopped: pump off, code frozen, frequency held."""
     check("pump off with the flag", flag["pump_en"] == 0)
     hold_start = len(loop.rows) - 1
     await loop.run(int(HOLD_TIME * FREF) - 1)
@@ -582,7 +633,9 @@ async def case_reference_loss(loop, check, figures):
     check("output keeps running", all(not r["gate_closed"] for r in held))
     check("flag sticky", all(r["lor"] for r in held))
 
-    # reference back at another phase
+
+async def reference_return(loop, check, stopped):
+    """The reference back at another phase: the gate closes, the flag clears and the loop relocks."""
     await Timer(1234, unit="ps")
     loop.now_ps += 1234
     loop.reference = True
@@ -598,6 +651,40 @@ async def case_reference_loss(loop, check, figures):
         await settle(loop, 100)
         locked_at(loop, check, 16, "after return")
     pulse(loop, check, stopped)
+
+
+async def case_reference_loss_top(loop, check, figures):
+    """The reference stops for 12 us in lock at N = 16, each logic input taken from its port on the analog top."""
+    loop.wired = wired_inputs(top_ports())
+    figures["tied_low"] = " ".join(name for name in TOP_PORTS if name not in loop.wired) or "none"
+    row = await start_up(loop, 16)
+    last = loop.rows[-1]
+    locked = check("start-up lock", row is not None, "" if row else
+                   f"no lock in {LOCK_LIMIT} cycles: band {8 * last['fast'] + last['trim']} code {last['dac']} "
+                   f"pump_en {last['pump_en']} gate_en {last['gate_en']} error {last['error']}")
+    if locked:
+        await settle(loop)
+
+    # the watchdog runs whatever the sequencer's state, so the reference stops without a lock too
+    code = loop.rows[-1]["dac"]
+    loop.reference = False
+    stopped = len(loop.rows)
+    last_edge = loop.last_reference_s
+    flag = await loop.until(lambda r: r["lor"], TOP_STOP_CYCLES)
+    periods = math.inf
+    if flag is not None:
+        periods = flag_periods(last_edge, loop.lor_time if loop.lor_time is not None else flag["time"])
+    figures["lor_top_flags"] = int(locked and periods <= LOR_FLAG_PERIODS)
+    missing = f"no flag in {TOP_STOP_CYCLES} reference periods"
+    if not check("lor flag raised", flag is not None, "" if flag else missing):
+        return
+    check("flag within 8 reference periods", periods <= LOR_FLAG_PERIODS, f"{periods:.2f} periods")
+    if not locked:
+        return
+    figures["lor_flag_periods"] = periods
+    await hold(loop, check, figures, flag, code)
+    await loop.run(max(0, TOP_STOP_CYCLES - (len(loop.rows) - stopped)))
+    await reference_return(loop, check, stopped)
 
 
 async def case_table_loss(loop, check, figures):
@@ -929,6 +1016,7 @@ CASES = {
     "n_low": lambda loop, check, figures: case_n_steps(loop, check, [16, 9, 10, 9]),
     "failed_search": lambda loop, check, figures: case_failed_search(loop, check),
     "reference_loss": case_reference_loss,
+    "reference_loss_top": case_reference_loss_top,
     "table_loss": case_table_loss,
     "reject": lambda loop, check, figures: case_reject(loop, check),
     "second_request": lambda loop, check, figures: case_second_request(loop, check),
