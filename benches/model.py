@@ -1381,12 +1381,15 @@ def sequence_figures(env, fit):
     """Relock, the sequences' shortest output phase and loss of reference, with the RTL in the loop.
 
     The logic runs under cocotb around the plant fitted from this run's own
-    figures, written to this run's folder.
+    figures, written to this run's folder. The relock sweep takes every logic
+    input from the plant, as the documents describe the analog top, while the
+    loss of reference takes only those that the analog top as built has a
+    port for and ties the others low.
     """
     path = env["dir"] / "model_fit.json"
     path.write_text(json.dumps(fit))
     try:
-        records = logic.run_cases(["relock_sweep@" + env["corner"], "reference_loss@" + env["corner"]],
+        records = logic.run_cases(["relock_sweep@" + env["corner"], "reference_loss_top@" + env["corner"]],
                                   {env["corner"]: path}, env["dir"] / "logic")
     except (logic.BenchError, logic.plant.FitError) as error:
         raise BenchError(str(error)) from error
