@@ -237,6 +237,11 @@ def top_flags(records):
     return int(value)
 
 
+def every_case():
+    """The bench's own list, the cases on the analog top as built last."""
+    return list(CASES) + list(TOP_CASES)
+
+
 def chosen_cases(argv):
     """The cases named on the command line (name@corner), or the bench's own list."""
     for case in argv:
@@ -248,7 +253,7 @@ def chosen_cases(argv):
 
 def main(argv):
     started = time.time()
-    cases = chosen_cases(argv) if argv else list(CASES + TOP_CASES)
+    cases = chosen_cases(argv) if argv else every_case()
     workdir = work_dir()
     fits = {corner: ROOT / "tests" / "cases" / f"model_fit_{corner}.json" for corner in CORNERS}
     for corner, path in fits.items():

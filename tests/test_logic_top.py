@@ -113,3 +113,4 @@ def test_top_case_is_in_the_full_list_and_a_case_of_its_own():
     assert all(case.split("@")[0] in cosim.CASES for case in bench.TOP_CASES)
     assert not set(bench.TOP_CASES) & set(bench.CASES)
     assert bench.chosen_cases(list(bench.TOP_CASES)) == list(bench.TOP_CASES)
+    assert bench.every_case() == list(bench.CASES) + list(bench.TOP_CASES)
