@@ -914,6 +914,26 @@ False loss of reference during the band table (commit acf0ce3)
    3.4 GHz (design review X6), so the watchdog now runs on the divider's second
    cell (logic@35cb7f1, under Review repairs).
 
+No loss-of-reference flag on the analog top as built (open, issue25@0318b05)
+   The analog top brings out ref as its only clock input and q, fb, clk_out
+   and vc as outputs, so the logic's tap_clk, pfd_dn and gate_closed have no
+   driver on a chip wired as shipped. The benches drove them from the plant,
+   so run X's lor_flag and lor_hold figures belong to a top with a divider tap
+   port, such as run W's, which did not land. The logic bench's
+   reference_loss_top case takes each logic input from its port on
+   ``farin_analog`` and ties the others low. There the sequencer waits from
+   reset for the gate's report and never locks, and the watchdog's tap domain
+   stays in reset, so no flag came in the 12 us the reference was stopped
+   (lor_top_flags 0). In scratch copies of the top, a tap port alone gave a
+   flag 39.45 periods after the last edge without a lock, tap and gate_closed
+   ports ended start-up in error at band 12, code 127 with pfd_dn low, and all
+   three ports met every check of the case (4.25 periods, hold 0.066 %). The
+   model bench now runs this case for loss of reference, while its relock
+   sweep keeps every input on the plant. On issue25@0318b05 (2026-12-26) the
+   logic bench gave 0 failures in its other 32 cases (29.76 CPU minutes), and
+   the model bench at tt gave relock_us 0.508, seq_min_pulse_ps 124.81 and no
+   lor figure (31.12 CPU minutes). The ports are not built yet.
+
 Lock held 9 % off frequency (first logic top)
    The flop's decision alternates in runs of about 1/(2d) cycles at an error d,
    so after a 9 % step the slip check never fired and the ring stayed 8.8 % off

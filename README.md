@@ -58,10 +58,10 @@ The logic (rtl/farin_logic.sv and the modules it instantiates, one a file in rtl
 | ref_clk | in | 1 | | 250 MHz reference |
 | rst_n | in | 1 | async | reset, active low |
 | div_clk | in | 1 | | divider output, 50 % duty |
-| tap_clk | in | 1 | | the divider's second cell, a rise every 4 ring cycles at N = 16 |
-| pfd_dn | in | 1 | ref_clk | PFD DN output, sampled at the rising edge, 1 when the feedback leads |
+| tap_clk | in | 1 | | the divider's second cell, a rise every 4 ring cycles at N = 16. The analog top as built has no such port, and without tap_clk the watchdog stays in reset and never flags |
+| pfd_dn | in | 1 | ref_clk | PFD DN output, sampled at the rising edge, 1 when the feedback leads. The analog top as built has no such port, and held low it drives the code to 127 in acquisition's first gears, so start-up ends in error |
 | bb_q | in | 1 | ref_clk | sampling flop output, 1 when the feedback leads |
-| gate_closed | in | 1 | async | the clock gate holds its output low |
+| gate_closed | in | 1 | async | the clock gate holds its output low. The analog top as built has no such port, and held low it keeps the sequencer waiting from reset for the gate's report |
 | dvfs_req | in | 1 | async | scaling request, level |
 | dvfs_n | in | 5 | async | requested N, stable while dvfs_req is high |
 | dvfs_ack | out | 1 | | locked, gate open, div_n equal to dvfs_n and dvfs_req high |
@@ -209,7 +209,7 @@ pfd_dn and bb_q are sampled by ref_clk flops directly, as decisions, without a s
 
 ## Results
 
-Every figure below comes from run X, `.ci/run` (`make test`) in a clean clone of commit 31c5afe on 2026-12-25 with HOME empty and CI=true, unless named otherwise. Transistor figures come from hand-written schematics with estimated wire loads and no layout; model figures come from the edge-by-edge model and the linearised loop fitted at the corner; jitter is an estimate. "No figure" means the bench stopped or could not reach the row's condition at that corner, and the reason stands in `signoff/pending`. Run X took 89.6 wall minutes on 8 cores (the specification 4971 s, the faults 363 s) and 628 CPU minutes, and ended SIGNOFF OPEN with 31 of 52 items passed and every failed item listed; its first 10 minutes shared the machine with the end of four loop bench runs. Run V (f9cb756, 2026-12-24) took 102.3 wall minutes locally, and the project's CI stopped the same tree after 7071 s. Run W (bc910c8, 2026-12-25, with the divider's tap port) took 109.2 minutes. The landed tree is run X's with only documents changed after it (the datasheet, this table and the design notes).
+Every figure below comes from run X, `.ci/run` (`make test`) in a clean clone of commit 31c5afe on 2026-12-25 with HOME empty and CI=true, unless named otherwise. Transistor figures come from hand-written schematics with estimated wire loads and no layout; model figures come from the edge-by-edge model and the linearised loop fitted at the corner; jitter is an estimate. "No figure" means the bench stopped or could not reach the row's condition at that corner, and the reason stands in `signoff/pending`. Run X took 89.6 wall minutes on 8 cores (the specification 4971 s, the faults 363 s) and 628 CPU minutes, and ended SIGNOFF OPEN with 31 of 52 items passed and every failed item listed; its first 10 minutes shared the machine with the end of four loop bench runs. Run V (f9cb756, 2026-12-24) took 102.3 wall minutes locally, and the project's CI stopped the same tree after 7071 s. Run W (bc910c8, 2026-12-25, with the divider's tap port) took 109.2 minutes. The landed tree is run X's with documents changed after it (the datasheet, this table and the design notes) and with the loss-of-reference case on the analog top as built added to the logic and model benches.
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -227,8 +227,8 @@ Every figure below comes from run X, `.ci/run` (`make test`) in a clean clone of
 | relock | ≤ 2 us | 0.508 | 0.576 | 1.104 | no figure | no figure | model bench (model) | no figure at ss_cold, ff_hot |
 | relock_stretch | ≤ 1 us | 0.508 | 0.576 | 1.104 | no figure | no figure | model bench (model) | stretch: unmet at ff_cold; no figure at ss_cold, ff_hot |
 | sequence_pulse | ≥ 90 ps | 124.8 | 125 | 124.7 | 166.3 | 124.5 | model bench (model) | met |
-| lor_flag | ≤ 8 periods | 4.25 | 4.25 | 4 | no figure | 4.01 | model bench (model) | no figure at ss_cold |
-| lor_hold | ≤ 1 % | 0.0216 | 0.0372 | 0.1477 | no figure | 0.0735 | model bench (model) | no figure at ss_cold |
+| lor_flag | ≤ 8 periods | no figure | no figure | no figure | no figure | no figure | model bench (model) | unmet: no figure, the top has no tap port |
+| lor_hold | ≤ 1 % | no figure | no figure | no figure | no figure | no figure | model bench (model) | unmet: no figure, the top has no tap port |
 | lock_typical_phase | ≤ 20 ps | 15.25 |  |  |  |  | loop (transistors) | met |
 | lock_typical_frequency | ≤ 1000 ppm | 101.9 |  |  |  |  | loop (transistors) | met |
 | lock_phase | ≤ 20 ps | 15.25 | no figure | no figure | no figure | 5.416 | loop (transistors) | no figure at ss_hot, ff_cold, ss_cold |
@@ -242,6 +242,7 @@ Every figure below comes from run X, `.ci/run` (`make test`) in a clean clone of
 | logic_bench | ≤ 0 | 0 |  |  |  |  | logic bench (Icarus) | met |
 | logic_cases | ≥ 5 | 32 |  |  |  |  | logic bench (Icarus) | met |
 | logic_reset | ≤ 0 | 0 |  |  |  |  | logic bench (Icarus) | met |
+| lor_top_flags | ≥ 1 | 0 |  |  |  |  | logic bench (Icarus) on issue25@0318b05, 2026-12-26 | unmet |
 | flow_routing | ≤ 0 | 0 |  |  |  |  | stock flow | met |
 | flow_setup | ≥ 0 ns | 0.0284 |  |  |  |  | stock flow | met |
 | flow_hold | ≥ 0 ns | 0.0154 |  |  |  |  | stock flow | met |
@@ -270,6 +271,8 @@ Every figure below comes from run X, `.ci/run` (`make test`) in a clean clone of
 | ring_mode | ≤ 0 | 0 | 0 | no figure | 0 | 0 | ring (transistors) | no figure at ff_cold |
 
 The ring runs slower cold than hot, so at ss_cold no band reaches 4.0 GHz (band 15 reaches 3.25 GHz at code 127) and at ff_hot no band reaches 2.0 GHz (band 0 runs 2.21 GHz at code 0). The calibrated ring that holds both ends is not built yet. The pump bench judges its rows at ss_cold at N = 12, the fastest N·fref a band reaches there, and says so in its log. At ff_cold the ring bench finds no operating point at band 2, code 127: with the buffer's output low, several of the divider cell's dynamic nodes are held by leakage alone at −40 °C.
+
+The logic bench's reference_loss_top case and the model bench's loss-of-reference case take each logic input from its port on the analog top and tie the others low, as on a chip wired as shipped, so lor_flag and lor_hold have no figure (model bench at tt on issue25@0318b05, 2026-12-26; the other corners were not run, and their case is wired the same way). Run X's figures for those rows came from a plant with the ring-over-4 tap, which the shipped top does not have. The relock rows are still judged with every logic input driven by the plant, through the ports that the logic's port table describes and the shipped top lacks.
 
 The jitter is an estimate from simulated impulse sensitivities and device noise at the cycle's bias points, and ngspice's devices are silent in transient, so no loop run says anything about random jitter. At tt the bias on vbn gives 8.50 ps of the 9.54 ps, and the ring's own device noise 4.30 ps.
 
