@@ -1170,29 +1170,14 @@ corners started 18 to 36 minutes in, and the last of them (ff_hot) ended 82
 minutes in. At tt lock_typical_phase was 15.25 ps, model_settling 2.22 %
 and model_overshoot 0 %, and at ff_hot 3.12 % and 13.72 %.
 
-Run V
-~~~~~
+Runs V and W
+~~~~~~~~~~~~
 
-Run V is ``.ci/run`` in a clean clone of f9cb756 on 2026-12-24. It took
-102.3 wall minutes (the specification 5677 s, the faults 430 s) and 763 CPU
-minutes, ended SIGNOFF OPEN with 31 of 52 items, and the project's CI
-stopped the same tree (7777049) after 7071 s. The ring bench took 21.2 to
-38.9 CPU minutes a corner, the model bench 20.5 to 24.0, the loop bench 79.1
-at tt and 80.8 at ff_hot, the divider deck 16.0 to 17.6 (24.8 to 27.7 wall
-minutes against signoff's 30-minute default then), the pump bench 9.8 to
-11.5 and the flow 61.6. At ff_cold the loop bench ran 50.4 wall minutes
-although its early pair run had stopped after 24 of them. The loop at tt
-gave lock_typical_phase 15.25 ps and model_overshoot 207.5 %.
-
-Run W
-~~~~~
-
-Run W is ``.ci/run`` in a clean clone of bc910c8 on 2026-12-25, which
-carried the divider's tap port. It took 109.2 wall minutes (the
-specification 6075 s, the faults 444 s) and 762 CPU minutes and ended
-SIGNOFF OPEN with 31 of 52 items. The loop bench ran whole at ss_hot (76.8
-CPU minutes, lock_phase 20.25 ps), and at ff_hot, started 39.9 minutes in,
-ran alone for its last 25 minutes.
+Run V (f9cb756, 2026-12-24) took 102.3 wall and 763 CPU minutes, ended
+SIGNOFF OPEN with 31 of 52 items, and the project's CI stopped the same
+tree (7777049) after 7071 s. Run W (bc910c8, 2026-12-25, with the
+divider's tap port) took 109.2 wall and 762 CPU minutes, and its loop bench
+ran whole at ss_hot (lock_phase 20.25 ps).
 
 Loop bench on the first static divider (2026-12-25)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1222,14 +1207,6 @@ the divider bench's had before the flop's feedback was weakened (Divider),
 so bandwidth_high, phase_margin and sequence_pulse, met at ff_cold in run
 X, had no figure there, and the branch is not landed.
 
-Run U
-~~~~~
-
-Run U (5de541d, 2026-12-24) took 85.3 wall and about 600 CPU minutes and
-ended SIGNOFF FAIL on ref_spur at ff_cold (-33.95 dBc) and on pending rows
-written before it. Its PFD arm keepers, taken out after it (e559d10), had
-moved lock_typical_phase at tt to 15.92 ps and model_overshoot to 206 %.
-
 Earlier clean-clone runs
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1239,11 +1216,12 @@ Runs A to E (first loop to 2026-12-23)
    90 to 106 CPU minutes a corner before the DAC's units were merged. Run E
    (1830881) took 141 minutes and failed on the flow bench's 30-minute limit.
 
-Runs P to S (2026-12-23 and 24)
+Runs P to U (2026-12-23 and 24)
    Run P's flow (0ff0a18) gave setup 0.4235 ns and 4.32 mW in 39.5 CPU
    minutes. Run R (5d477da) with ``-j 12`` ended in error on bench time-outs,
    its loop bench taking 117.7 CPU minutes at tt. Run S (e3d1e57) stopped on
-   three merge faults.
+   three merge faults. Run U (5de541d) ended SIGNOFF FAIL on ref_spur at
+   ff_cold (-33.95 dBc) with the PFD arm keepers since taken out.
 
 Run T (commit 438d546, 2026-12-24 from 04:19)
    95.6 wall minutes (the specification 5382 s, the faults 324 s) and 698
