@@ -949,7 +949,7 @@ def in_window(code):
     return DRIFT_CODES[0] <= code < DRIFT_CODES[1]
 
 
-async def hold(loop, check, band, label):
+async def hold_lock(loop, check, band, label):
     """EDGE_HOLD_CYCLES more periods, all locked in band with the gate open and no error."""
     start = len(loop.rows)
     await loop.run(EDGE_HOLD_CYCLES)
@@ -978,7 +978,7 @@ async def case_held_rail(loop, check, figures, start_n, n, band, code, sense):
     figures["band"], figures["code"] = band_of(row), row["dac"]
     check(f"locked in band {band} outside 16 to 111", band_of(row) == band and not in_window(row["dac"]),
           f"band {band_of(row)} code {row['dac']}")
-    await hold(loop, check, band_of(row), "at the start")
+    await hold_lock(loop, check, band_of(row), "at the start")
 
     # drift to the rail
     rail = 127 if sense > 0 else 0
@@ -1046,7 +1046,7 @@ async def case_group_edge(loop, check, figures, n, band, code):
     if row is None:
         return
     figures["code"] = row["dac"]
-    await hold(loop, check, band, "after the search")
+    await hold_lock(loop, check, band, "after the search")
     locked_at(loop, check, n, "after the hold")
 
 

@@ -1381,22 +1381,25 @@ def sequence_figures(env, fit):
     """Relock, the sequences' shortest output phase and loss of reference, with the RTL in the loop.
 
     The logic runs under cocotb around the plant fitted from this run's own
-    figures, written to this run's folder. The relock sweep takes every logic
-    input from the plant, as the documents describe the analog top, while the
-    loss of reference takes only those that the analog top as built has a
-    port for and ties the others low.
+    figures, written to this run's folder. The relock sweep and the first
+    loss of reference take every logic input from the plant, as the documents
+    describe the analog top, and give the sequences' shortest output phase.
+    The loss-of-reference figures come from the second run, which takes only
+    the inputs that the analog top as built has a port for and ties the others
+    low.
     """
     path = env["dir"] / "model_fit.json"
     path.write_text(json.dumps(fit))
     try:
-        records = logic.run_cases(["relock_sweep@" + env["corner"], "reference_loss_top@" + env["corner"]],
+        records = logic.run_cases(["relock_sweep@" + env["corner"], "reference_loss@" + env["corner"],
+                                   "reference_loss_top@" + env["corner"]],
                                   {env["corner"]: path}, env["dir"] / "logic")
     except (logic.BenchError, logic.plant.FitError) as error:
         raise BenchError(str(error)) from error
     logic.tally(records)
-    sweep, loss = records
+    sweep, documented, loss = records
     figures = {**loss["figures"], **sweep["figures"]}
-    shortest = min(record["min_phase_s"] for record in records)
+    shortest = min(record["min_phase_s"] for record in (sweep, documented))
     if math.isfinite(shortest):
         print(f"seq_min_pulse_ps = {shortest * 1e12:.2f}")
     else:
