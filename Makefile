@@ -51,7 +51,7 @@ plots: setup
 datasheet:
 	@test -n "$(REPORT)" -a -n "$(RUN)" -a -n "$(COMMIT)" -a -n "$(DATE)" || \
 		{ echo "datasheet: give REPORT, RUN, COMMIT and DATE" >&2; exit 1; }
-	$(PYTHON) scripts/datasheet.py "$(REPORT)" --run "$(RUN)" --commit "$(COMMIT)" --date "$(DATE)"
+	$(PYTHON) scripts/datasheet.py "$(REPORT)" --run "$(RUN)" --commit "$(COMMIT)" --date "$(DATE)" --note "$(NOTE)"
 
 # the logic through the asap7 flow, in build/flow
 flow:

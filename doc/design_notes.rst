@@ -1152,6 +1152,22 @@ CI on the 2.0 GHz machine (open, ci_time)
 Run records
 -----------
 
+Run Z
+~~~~~
+
+Run Z is ``.ci/run`` in a clean clone of 9d63e98 on 2026-12-26 from 03:09,
+on eight 2.0 GHz cores. It took 121.8 wall minutes (the specification
+6965 s, the faults 290 s) and 923 CPU minutes, and ended SIGNOFF FAIL on two
+merge faults mended in 241a406: the issue 25 and 26 branches each added a
+``hold`` to benches/logic_cosim.py, so reference_loss called the later one
+and logic_bench read 1, and the model bench took the sequence pulse from the
+top's loss-of-reference case alone, which never opens the gate, so
+sequence_pulse had no figure at ff_hot (124.50 ps from the documented
+plant's case after the mend). logic_drift ran at five corners for want of
+``corners = ["tt"]`` (18.0 to 20.3 CPU minutes each). The loop bench took
+104.9 CPU minutes at tt (lock_typical_phase 14.49 ps) and exited at once
+elsewhere, and the flow met setup by 0.0367 ns on the new sequencer.
+
 Run X
 ~~~~~
 
@@ -1159,9 +1175,7 @@ Run X is ``.ci/run`` in a clean clone of 31c5afe on 2026-12-25 with HOME
 empty and CI=true, started at 06:13 while four loop bench runs finished
 beside it for about 10 minutes. It took 89.6 wall minutes (the
 specification 4971 s, the faults 363 s) and 628 CPU minutes on 8 cores,
-ended SIGNOFF OPEN, and 31 of the specification's 52 items passed. Every
-figure of the README's Results section and of the datasheet comes from it.
-The loop bench took 77.6 CPU minutes at tt and 70.6 at ff_hot, stopped in
+ended SIGNOFF OPEN, and 31 of the specification's 52 items passed. The loop bench took 77.6 CPU minutes at tt and 70.6 at ff_hot, stopped in
 its start run at ss_hot (14.1) and in its early pair run at ff_cold (49.0),
 and found no band at ss_cold. The ring bench took 15.4 to 27.5 CPU minutes a
 corner (3.0 at ff_cold, where it stops), the model bench 16.6 to 18.9, the divider deck 13.9 to 14.8, the

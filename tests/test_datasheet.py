@@ -79,6 +79,13 @@ def test_datasheet_gives_values_and_margins(tmp_path):
     assert "Area (estimate)" in text
 
 
+def test_note_follows_the_source_line(tmp_path):
+    report, rows = make_run(tmp_path)
+    text = datasheet.datasheet(report, "run T", "abc1234", "2026-12-23", note="Two figures come from later runs.")
+    assert "not this file. Two figures come from later runs." in text
+    assert "not this file.\n" in datasheet.datasheet(report, "run T", "abc1234", "2026-12-23")
+
+
 def test_unmet_row_is_marked(tmp_path):
     report, rows = make_run(tmp_path)
     path = tmp_path / "spec" / "values.csv"
