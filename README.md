@@ -226,7 +226,7 @@ Every figure below comes from run Z, `.ci/run` (`make test`) in a clean clone of
 | phase_margin | ≥ 50 deg | 80.72 | 82.16 | 81.84 | 79.94 | 81.6 | model bench (model) | met |
 | relock | ≤ 2 us | 0.508 | 0.576 | 1.104 | no figure | no figure | model bench (model) | no figure at ss_cold, ff_hot |
 | relock_stretch | ≤ 1 us | 0.508 | 0.576 | 1.104 | no figure | no figure | model bench (model) | stretch: unmet at ff_cold; no figure at ss_cold, ff_hot |
-| sequence_pulse | ≥ 90 ps | 124.8 | 125 | 124.7 | 166.3 | no figure | model bench (model) | no figure at ff_hot |
+| sequence_pulse | ≥ 90 ps | 124.8 | 125 | 124.7 | 166.3 | 124.5 | model bench (model), ff_hot on 241a406 | met |
 | lor_flag | ≤ 8 periods | no figure | no figure | no figure | no figure | no figure | model bench (model) | no figure at tt, ss_hot, ff_cold, ss_cold, ff_hot |
 | lor_hold | ≤ 1 % | no figure | no figure | no figure | no figure | no figure | model bench (model) | no figure at tt, ss_hot, ff_cold, ss_cold, ff_hot |
 | lock_typical_phase | ≤ 20 ps | 14.49 |  |  |  |  | loop (transistors) | met |
@@ -239,7 +239,7 @@ Every figure below comes from run Z, `.ci/run` (`make test`) in a clean clone of
 | lock_correction | ≤ 0 | 0 | no figure | no figure | no figure | no figure | loop (transistors) | no figure at ss_hot, ff_cold, ss_cold, ff_hot |
 | model_settling | ≤ 20 % | 0 | no figure | no figure | no figure | no figure | loop (transistors) | no figure at ss_hot, ff_cold, ss_cold, ff_hot |
 | model_overshoot | ≤ 20 % | 0 | no figure | no figure | no figure | no figure | loop (transistors) | no figure at ss_hot, ff_cold, ss_cold, ff_hot |
-| logic_bench | ≤ 0 | 1 |  |  |  |  | logic bench (Icarus) | unmet at tt |
+| logic_bench | ≤ 0 | 0 |  |  |  |  | logic bench (Icarus) on 241a406 | met |
 | logic_cases | ≥ 5 | 35 |  |  |  |  | logic bench (Icarus) | met |
 | logic_reset | ≤ 0 | 0 |  |  |  |  | logic bench (Icarus) | met |
 | flow_routing | ≤ 0 | 0 |  |  |  |  | stock flow | met |
