@@ -56,7 +56,7 @@ T_RUN = 300e-9
 # ring by 0.46 LSB between the lock code run and the pair
 STEP = 2e-12
 # the settling run's oscillator and divider are behavioural, so its step can
-# be twice the top's: at 4 ps lock_phase moved from 15.27 to 14.49 ps at tt
+# be twice the top's: at 4 ps lock_phase at tt was 14.49 ps against 15.25 at 2 ps (run X)
 SETTLE_STEP = 4e-12
 T_CODE = 16e-9
 SEARCH_CODE = 64

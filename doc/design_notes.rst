@@ -1135,9 +1135,9 @@ CI on the 2.0 GHz machine (open, ci_time)
    closed loop at tt alone in CI (loop_corners). The settling run, whose ring
    and divider are behavioural, takes a 4 ps step and the carry run 20 ps
    (settle4 runs, the loop bench at tt and ff_hot on a542b54 with these
-   steps, 2026-12-26): lock_phase 14.49 ps at tt against 15.27 in
-   run Y and 5.25 ps at ff_hot against 5.42, with the settling part of the
-   bench at 21.6 CPU minutes against about 47. The logic bench's drift and
+   steps, 2026-12-26): lock_phase 14.49 ps at tt against 15.25 at
+   2 ps in run X and 5.25 ps at ff_hot against 5.42, with the settling part of the
+   bench at 21.6 CPU minutes against about 47 in run Y. The logic bench's drift and
    heating cases form a bench of their own (logic_drift), so the planted
    fault's run of the logic bench no longer waits 13 minutes on heating_n16.
    These did not help. The whole top at 3 ps stopped the divider delay deck

@@ -600,7 +600,8 @@ module sequencer (
                         end
                     end else if (railed && rail_count == RAIL_CYCLES - 5'd1) begin
                         // a held code at its rail is an error at band 0 or 15,
-                        // and at a group's edge the search is tried once more
+                        // and at a group's edge the table takes the railed
+                        // code's error and the band is searched again
                         gate_en <= 1'b0;
                         if ((code == 7'd0 && band == 4'd0) || (code == 7'd127 && band == 4'd15)) begin
                             search_failed <= 1'b1;
