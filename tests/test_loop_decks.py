@@ -600,7 +600,7 @@ def test_unloaded_logic_stops_the_run(tmp_path, monkeypatch):
     deck.write_text("title\n.end\n")
     fake_ngspice(monkeypatch, "Circuit: closed loop\nNo. of Data Rows : 10\nngspice-45 done\n")
     assert loop.run_spice(deck) == tmp_path / "loop_start.dat"
-    fake_ngspice(monkeypatch, "/work/wt/a/pair_logic.vvp: Unable to open input file.\nNo. of Data Rows : 10\n")
+    fake_ngspice(monkeypatch, "build/loop/pair_logic.vvp: Unable to open input file.\nNo. of Data Rows : 10\n")
     with pytest.raises(loop.BenchError, match="Unable to open"):
         loop.run_spice(deck)
     fake_ngspice(monkeypatch, "Warning: mismatched XSPICE/co-simulator input counts: 7/0.\n")
