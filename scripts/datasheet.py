@@ -641,6 +641,55 @@ def plots(doc):
     return out
 
 
+README_SOURCE = {
+    "model": "model bench (model)",
+    "estimate": "model bench (model)",
+    "rtl": "logic bench (Icarus)",
+    "layout": "stock flow",
+}
+
+
+def readme_status(entry):
+    parts = []
+    if entry["missed"]:
+        parts.append("unmet at " + ", ".join(entry["missed"]))
+    if entry["empty"]:
+        parts.append("no figure at " + ", ".join(entry["empty"]))
+    text = "; ".join(parts) or "met"
+    return f"stretch: {text}" if entry["stretch"] else text
+
+
+def readme_table(judged, corners):
+    """The README's results table, one line a row of the specification and the project."""
+    names = [corner["name"] for corner in corners]
+    out = ["| Row | Limit | " + " | ".join(names) + " | Source | Status |",
+           "|---|---|" + "---|" * len(names) + "---|---|"]
+    for entry in judged:
+        row = entry["row"]
+        bench = row["figure"].split(".")[0]
+        source = README_SOURCE.get(source_of(row), f"{bench} (transistors)")
+        if bench == "logic_drift":
+            source = "logic_drift (Icarus)"
+        cells = []
+        for corner in names:
+            cell = entry["cells"][corner]
+            cells.append("" if cell is None else "no figure" if cell == () else number(cell[0]))
+        out.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells)
+                   + f" | {source} | {readme_status(entry)} |")
+    return "\n".join(out) + "\n"
+
+
+def judged_report(report_path, root=ROOT):
+    report_path = Path(report_path)
+    run_folder = report_path.parent
+    report = load_report(report_path)
+    values = load_values(run_folder / "spec" / "values.csv")
+    corners, rows = load_rows(root / "signoff" / f"{NAME}.toml")
+    values = printed_values(run_folder, rows, [c["name"] for c in corners], values)
+    pending = load_pending(root / "signoff" / "pending", rows)
+    return corners, judge_rows(rows, corners, report, values, pending)
+
+
 def datasheet(report_path, run, commit, date, root=ROOT, note=""):
     report_path = Path(report_path)
     run_folder = report_path.parent
@@ -677,7 +726,16 @@ def main(argv=None):
     parser.add_argument("--date", required=True)
     parser.add_argument("--out", default=str(ROOT / "doc" / "datasheet.rst"))
     parser.add_argument("--note", default="", help="a sentence on figures that differ from the run's")
+    parser.add_argument("--readme", action="store_true", help="print the README's results table instead")
     args = parser.parse_args(argv)
+    if args.readme:
+        try:
+            corners, judged = judged_report(args.report)
+        except (ValueError, OSError) as error:
+            print(f"datasheet: {error}", file=sys.stderr)
+            return 1
+        print(readme_table(judged, corners), end="")
+        return 0
     try:
         text = datasheet(args.report, args.run, args.commit, args.date, note=args.note)
     except (ValueError, OSError) as error:

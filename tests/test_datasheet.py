@@ -174,3 +174,31 @@ def test_a_row_left_out_of_values_is_read_from_its_bench_log(tmp_path):
     garbled.parent.mkdir(parents=True)
     garbled.write_text("f_low_ghz = nan\n")
     assert ("range_low", "tt") not in datasheet.printed_values(tmp_path, rows, list(CORNERS), datasheet.load_values(path))
+
+
+def readme_line(text, name):
+    return next(line for line in text.splitlines() if line.startswith(f"| {name} |"))
+
+
+def test_readme_table_gives_each_corner_and_status(tmp_path):
+    report, rows = make_run(tmp_path)
+    path = tmp_path / "spec" / "values.csv"
+    lines = [line.replace("range_high,ss_hot,5.5", "range_high,ss_hot,3.75") for line in path.read_text().splitlines()]
+    lines = [line for line in lines if not line.startswith("range_low,ff_cold,")]
+    path.write_text("\n".join(lines) + "\n")
+    corners, judged = datasheet.judged_report(report)
+    text = datasheet.readme_table(judged, corners)
+    assert text.splitlines()[0] == "| Row | Limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | Source | Status |"
+    assert readme_line(text, "range_high") == (
+        "| range_high | ≥ 4 GHz | 5.5 | 3.75 | 5.5 | 5.5 | 5.5 | ring (transistors) | unmet at ss_hot |")
+    assert readme_line(text, "range_low").endswith("| 1.5 | 1.5 | no figure | 1.5 | 1.5 | ring (transistors) "
+                                                   "| no figure at ff_cold |")
+    # a row judged at tt alone leaves the other corners blank
+    assert readme_line(text, "power") == "| power | ≤ 12 mW | 11.5 |  |  |  |  | loop (transistors) | met |"
+    assert "| model bench (model) | stretch: met |" in readme_line(text, "jitter_stretch")
+
+
+def test_readme_table_of_a_missing_report_fails(tmp_path, capsys):
+    assert datasheet.main([str(tmp_path / "report.json"), "--run", "r", "--commit", "c", "--date", "d",
+                           "--readme"]) == 1
+    assert "no report" in capsys.readouterr().err
