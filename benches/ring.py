@@ -47,11 +47,21 @@ WINDOW_CYCLES = MIN_CYCLES
 # runs to its ceiling and fails on too few edges
 FLOOR_HZ = 0.4e9
 KICK_END = 90e-12
-# the operating point by source stepping takes about 340 Newton iterations
-# against 2600 by gmin stepping at ss_hot, but fails at ss_cold, ff_hot and
-# ff_cold while the divider cell's dynamic nodes have no static path, and
-# every later run of the process then keeps gmin stepping
-source_stepping = True
+
+# shared operating point
+# One op deck a code and band group solves the bias, DAC, divider cell and
+# clock gate, which do not depend on the band within a group. Each run holds
+# those nodes with .ic during its own operating point and takes the ring and
+# buffer nodes as a nodeset, so Newton needs some tens of iterations. The
+# divider cell's dynamic nodes have no static path and made a run's own
+# operating point fail at ss_cold, ff_hot and ff_cold.
+REFERENCE_BANDS = {0: 4, 1: 12}
+HELD_PREFIXES = ("xbias.", "xdac.", "xdiv.", "xgate.")
+HELD_NETS = ("vbn", "vbp", "vref", "vc", "c1", "m0", "gated")
+GUESSED_PREFIXES = ("xvco.", "xbuf.")
+GUESSED_NETS = ("out", "outp", "outn")
+# by (folder, header, netlist), then (reference band, code)
+shared_starts = {}
 
 SEED_STEP_DEG = 60.0
 SEED_SWING_V = 0.15
@@ -322,10 +332,8 @@ WRITTEN = ("v(out)", "v(xvco.p1)-v(xvco.n1)", "v(xvco.p2)-v(xvco.n2)", "v(vc)", 
 SAVED = ("v(out)", "v(xvco.p1)", "v(xvco.n1)", "v(xvco.p2)", "v(xvco.n2)", "v(vc)", "v(xvco.xs1.tail)", "i(Vring)")
 
 
-def deck(band, code, header, netlist, vco, kit_inverter, seeded=False, sources=False, step=2e-12, vdd=0.7):
-    name = run_name(band, code, seeded)
+def circuit_lines(band, code, header, netlist, vco, kit_inverter):
     lines = [
-        f"ring band {band} code {code}{' seeded' if seeded else ''}",
         f".include {header}",
         f".include {netlist}",
         f".include {vco}",
@@ -358,21 +366,57 @@ def deck(band, code, header, netlist, vco, kit_inverter, seeded=False, sources=F
         else:
             lines += [f"Vd{k} dd{k} 0 {{{bit}*vdd}}", f"Rd{k} dd{k} d{k} {{1k*rscale}}"]
     lines.append("")
+    return lines
+
+
+BIAS_HINT = [
+    "* the bias cell's operating point needs a hint at ff_cold",
+    ".nodeset v(vbn)=0.35 v(xbias.nb)=0.35",
+]
+
+
+def start_lines(start, seeded_nodes=()):
+    """.ic of the held nodes and .nodeset of the ring and buffer nodes from a shared operating point."""
+    held = {name: value for name, value in start.items()
+            if name.startswith(HELD_PREFIXES) or name in HELD_NETS}
+    guessed = {name: value for name, value in start.items()
+               if (name.startswith(GUESSED_PREFIXES) or name in GUESSED_NETS) and name not in held}
+    if not all(name in held for name in ("vbn", "vc", "vref")) or not guessed:
+        raise ValueError("the operating point lacks the bias, vc or ring nodes")
+    guessed = {name: value for name, value in guessed.items() if name not in seeded_nodes}
+    if not all(math.isfinite(value) for value in start.values()):
+        raise ValueError("the operating point holds a garbled voltage")
+    lines = [
+        "* bias, dac, divider cell and gate held at the shared operating point",
+        ".ic " + " ".join(f"v({name})={value:.9g}" for name, value in sorted(held.items())),
+    ]
+    if guessed:
+        lines += [
+            "* ring and buffer from the group's reference band",
+            ".nodeset " + " ".join(f"v({name})={value:.9g}" for name, value in sorted(guessed.items())),
+        ]
+    return lines
+
+
+def deck(band, code, header, netlist, vco, kit_inverter, seeded=False, step=2e-12, vdd=0.7, start=None):
+    name = run_name(band, code, seeded)
+    lines = [f"ring band {band} code {code}{' seeded' if seeded else ''}"]
+    lines += circuit_lines(band, code, header, netlist, vco, kit_inverter)
+    seeded_nodes = ()
     if seeded:
         levels = seed_levels(vdd)
+        seeded_nodes = tuple(f"xvco.{node}" if node.startswith(("p", "n")) else node for node in levels)
         lines.append("* higher-mode seed, 60 degrees a stage")
-        lines.append(".ic " + " ".join(f"v(xvco.{node})={value:.4f}" if node.startswith(("p", "n"))
-                                        else f"v({node})={value:.4f}" for node, value in levels.items()))
+        lines.append(".ic " + " ".join(f"v({node})={value:.4f}" for node, value in zip(seeded_nodes, levels.values())))
     else:
         lines += ["* start-up kick in place of noise", "Ikick 0 outp pwl(0 0 50p 0 60p 20u 80p 20u 90p 0)"]
+    lines.append("")
+    lines += BIAS_HINT if start is None else start_lines(start, seeded_nodes)
     lines += [
-        "",
-        "* the bias cell's operating point needs a hint at ff_cold",
-        ".nodeset v(vbn)=0.35 v(xbias.nb)=0.35",
         ".option rshunt=1e10",
         f".option chgtol={CHARGE_TOLERANCE:g}",
         f".tran {step:.4g} {ceiling(seeded):.4g} 0 {step:.4g}",
-        ".options method=trap autostop" + (" gminsteps=0" if sources else ""),
+        ".options method=trap autostop",
         "* the run ends at the window's last edge",
         f".meas tran last_edge when v(out)={vdd / 2:.4f} rise={window_edges(seeded)[1]}",
         "* only the written vectors are kept, not the model's internal nodes",
@@ -387,38 +431,99 @@ def deck(band, code, header, netlist, vco, kit_inverter, seeded=False, sources=F
     return "\n".join(lines) + "\n"
 
 
+def op_deck(band, code, header, netlist, vco, kit_inverter):
+    lines = [f"ring operating point band {band} code {code}"]
+    lines += circuit_lines(band, code, header, netlist, vco, kit_inverter)
+    lines += BIAS_HINT
+    lines += [
+        ".option rshunt=1e10",
+        ".control",
+        "op",
+        "set filetype=ascii",
+        f"write {op_name(band, code)}.raw",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
 def run_name(band, code, seeded=False):
     return f"band{band}_code{code}{'_seeded' if seeded else ''}"
 
 
-def simulate(workdir, band, code, texts, seeded=False, step=MAX_STEP, vdd=0.7):
-    """One run; falls back to gmin stepping only when source stepping finds no operating point."""
-    global source_stepping
+def op_name(band, code):
+    return f"op_band{band}_code{code}"
+
+
+def reference_band(band):
+    return REFERENCE_BANDS[band_bits(band)["fast"]]
+
+
+def read_operating_point(path):
+    """Node voltages of an ASCII raw file holding one operating point, keyed by node name."""
+    text = Path(path).read_text(errors="replace")
+    if not re.search(r"^Plotname:\s*Operating Point\s*$", text, re.M):
+        raise ValueError(f"{path}: not an operating point")
+    count = re.search(r"^No\. Variables:\s*(\d+)\s*$", text, re.M)
+    points = re.search(r"^No\. Points:\s*(\d+)\s*$", text, re.M)
+    if not count or not points or int(points[1]) != 1:
+        raise ValueError(f"{path}: no single-point header")
+    head, found, body = text.partition("\nValues:\n")
+    if not found:
+        raise ValueError(f"{path}: no values")
+    variables = re.findall(r"^\s*(\d+)\s+(\S+)\s+(\S+)\s*$", head.split("\nVariables:\n", 1)[-1], re.M)
+    numbers = body.split()
+    # the values start with the point's index
+    if len(variables) != int(count[1]) or len(numbers) != int(count[1]) + 1 or numbers[0] != "0":
+        raise ValueError(f"{path}: {len(variables)} names and {len(numbers) - 1} values for {count[1]} variables")
+    result = {}
+    for (index, name, kind), number in zip(variables, numbers[1:]):
+        value = float(number)
+        if not math.isfinite(value):
+            raise ValueError(f"{path}: {name} is {number}")
+        match = re.fullmatch(r"v\((.+)\)", name)
+        if kind == "voltage" and match and "#" not in match[1]:
+            result[match[1].lower()] = value
+    if not result:
+        raise ValueError(f"{path}: no node voltage")
+    return result
+
+
+def operating_point(workdir, band, code, texts):
+    """Node voltages of one op deck, run once."""
+    name = op_name(band, code)
+    path = workdir / f"{name}.sp"
+    raw = workdir / f"{name}.raw"
+    path.write_text(op_deck(band, code, *texts))
+    if raw.exists():
+        raw.unlink()
+    with open(workdir / f"{name}.log", "w") as out:
+        status = runs.run(["ngspice", "-b", path.name], workdir, out)
+    if status != 0 or not raw.exists():
+        raise RuntimeError(f"{name}: {'ngspice exit ' + str(status) if status else 'no operating point written'}")
+    return read_operating_point(raw)
+
+
+def simulate(workdir, band, code, texts, seeded=False, step=MAX_STEP, vdd=0.7, start=None):
+    """One run from the shared operating point when given; a failure is not rerun."""
     name = run_name(band, code, seeded)
     stop = ceiling(seeded)
     path = workdir / f"{name}.sp"
     data = workdir / f"{name}.txt"
     log_path = workdir / f"{name}.log"
-    sources = source_stepping
-    while True:
-        path.write_text(deck(band, code, *texts, seeded=seeded, sources=sources, step=step, vdd=vdd))
-        if data.exists():
-            data.unlink()
-        with open(log_path, "w") as out:
-            status = runs.run(["ngspice", "-b", path.name], workdir, out)
-        rows = data.exists() and data.stat().st_size > 0
-        if status == 0 and rows:
-            t, values = read_wrdata(data)
-            end = run_end(log_path.read_text(errors="replace"))
-            if t[-1] >= stop * (1 - 1e-6) or (end is not None and t[-1] >= end):
-                return t, values
-            raise RuntimeError(f"{name}: stopped at {t[-1]:.4g} s before its last window edge")
-        failure = f"ngspice exit {status}" if status != 0 else "no data"
-        # a transient that started and then stopped is a failure, not an operating point to retry
-        if rows or not sources:
-            raise RuntimeError(f"{name}: {failure}")
-        source_stepping = sources = False
-        log(f"ring: {name} by source stepping: {failure}; this and later runs take gmin stepping")
+    path.write_text(deck(band, code, *texts, seeded=seeded, step=step, vdd=vdd, start=start))
+    if data.exists():
+        data.unlink()
+    with open(log_path, "w") as out:
+        status = runs.run(["ngspice", "-b", path.name], workdir, out)
+    if status != 0 or not (data.exists() and data.stat().st_size > 0):
+        raise RuntimeError(f"{name}: {'ngspice exit ' + str(status) if status else 'no data'}")
+    t, values = read_wrdata(data)
+    end = run_end(log_path.read_text(errors="replace"))
+    if t[-1] >= stop * (1 - 1e-6) or (end is not None and t[-1] >= end):
+        return t, values
+    raise RuntimeError(f"{name}: stopped at {t[-1]:.4g} s before its last window edge")
 
 
 def figures_of(t, values, vdd, seeded=False):
@@ -451,6 +556,8 @@ def measure(workdir, header, netlist, jobs, vdd, workers=WORKERS, seeded=False, 
     measure the ring at their own corner, so its keys stay put. periods maps
     a job to its expected period; a job without one takes the period of the
     band below at the same code once that is measured, or the step ceiling.
+    The shared operating points stay for later calls with the same folder,
+    header and netlist, so no op deck runs twice.
     """
     workdir = Path(workdir)
     kit_inverter = "INVx1_ASAP7_75t_R" in Path(netlist).read_text()
@@ -458,22 +565,29 @@ def measure(workdir, header, netlist, jobs, vdd, workers=WORKERS, seeded=False, 
     jobs = list(dict.fromkeys(jobs))
     expected = dict(periods or {})
 
+    def start_of(job):
+        band, code = job
+        return reference_band(band), code
+
     def one(job, period):
         band, code = job
-        t, values = simulate(workdir, band, code, texts, seeded, time_step(period), vdd)
+        t, values = simulate(workdir, band, code, texts, seeded, time_step(period), vdd, starts[start_of(job)])
         try:
             return figures_of(t, values, vdd, seeded)
         except ValueError as error:
             raise ValueError(f"{run_name(band, code, seeded)}: {error}") from error
 
     results = {}
+    starts = shared_starts.setdefault((str(workdir.resolve()), str(header), str(netlist)), {})
     waiting = sorted(jobs)
     running = {}
     with runs.Pool(max_workers=workers) as pool:
+        for key in sorted(set(map(start_of, jobs)) - set(starts)):
+            running[pool.submit(operating_point, workdir, *key, texts)] = ("op", key)
         while waiting or running:
             for job in list(waiting):
                 guide = None if job in expected else guide_of(job, jobs)
-                if guide is not None and guide not in results:
+                if start_of(job) not in starts or (guide is not None and guide not in results):
                     continue
                 period = expected.get(job) if guide is None else 1 / results[guide]["f_hz"]
                 running[pool.submit(one, job, period)] = job
@@ -482,7 +596,11 @@ def measure(workdir, header, netlist, jobs, vdd, workers=WORKERS, seeded=False, 
                 raise RuntimeError(f"ring: no job can start among {waiting}")
             finished, _ = wait(running, return_when=FIRST_COMPLETED)
             for future in finished:
-                results[running.pop(future)] = future.result()
+                job = running.pop(future)
+                if job[0] == "op":
+                    starts[job[1]] = future.result()
+                else:
+                    results[job] = future.result()
     return {job: results[job] for job in jobs}
 
 

@@ -403,9 +403,115 @@ def test_deck_saves_every_vector_it_writes_and_no_other(seeded):
 
 # operating point and tolerances
 
-def test_deck_by_source_stepping_sets_no_gmin_steps():
-    assert "gminsteps=0" in ring.deck(9, 96, "h.sp", "n.sp", "vco.sp", False, sources=True)
-    assert "gminsteps" not in ring.deck(9, 96, "h.sp", "n.sp", "vco.sp", False)
+RAW = """Title: ring operating point band 4 code 64
+Date: Sat Dec 26 07:17:56  2026
+Plotname: Operating Point
+Flags: real
+No. Variables: 6
+No. Points: 1
+Variables:
+\t0\tv(vc)\tvoltage
+\t1\tv(xdiv.a)\tvoltage
+\t2\tv(xvco.p1)\tvoltage
+\t3\tv(n.xdiv.nmabn#di)\tvoltage
+\t4\ti(vdd)\tcurrent
+\t5\tv(vbn)\tvoltage
+Values:
+ 0\t4.461000000000000e-01
+\t3.321450000000000e-01
+\t4.100000000000000e-01
+\t7.814490000000000e-10
+\t-1.387300000000000e-04
+\t3.500000000000000e-01
+"""
+
+START = {"vc": 0.4461, "vbn": 0.35, "vref": 0.3, "xdiv.a": 0.332, "xbias.nb": 0.351, "xvco.p1": 0.41,
+         "outp": 0.42, "xbuf.dum": 0.02, "fast": 0.0, "trim0": 0.7, "d3": 0.7}
+
+
+def test_operating_point_of_a_known_raw_file(tmp_path):
+    path = tmp_path / "op.raw"
+    path.write_text(RAW)
+    voltages = ring.read_operating_point(path)
+    assert voltages == {"vc": pytest.approx(0.4461), "xdiv.a": pytest.approx(0.332145),
+                        "xvco.p1": pytest.approx(0.41), "vbn": pytest.approx(0.35)}
+
+
+@pytest.mark.parametrize("damage", [
+    lambda text: text.replace("Operating Point", "Transient Analysis"),
+    lambda text: text.replace("No. Points: 1", "No. Points: 2"),
+    lambda text: text.replace("No. Variables: 6", "No. Variables: 7"),
+    lambda text: text.rsplit("\t", 1)[0],
+    lambda text: text.replace("4.100000000000000e-01", "nan"),
+    lambda text: text.replace("Values:", "Binary:"),
+    lambda text: "",
+])
+def test_a_garbled_operating_point_raises(tmp_path, damage):
+    path = tmp_path / "op.raw"
+    path.write_text(damage(RAW))
+    with pytest.raises(ValueError):
+        ring.read_operating_point(path)
+
+
+def test_reference_band_is_in_the_band_group():
+    assert [ring.reference_band(band) for band in (0, 7, 8, 15)] == [4, 4, 12, 12]
+    with pytest.raises(ValueError):
+        ring.reference_band(16)
+
+
+def test_start_holds_the_band_free_nodes_and_guesses_the_ring():
+    ic, nodeset = [line for line in ring.start_lines(START) if not line.startswith("*")]
+    held = dict(re.findall(r"v\(([^)]+)\)=(\S+)", ic))
+    guessed = dict(re.findall(r"v\(([^)]+)\)=(\S+)", nodeset))
+    assert ic.startswith(".ic ") and nodeset.startswith(".nodeset ")
+    assert set(held) == {"vc", "vbn", "vref", "xdiv.a", "xbias.nb"}
+    assert set(guessed) == {"xvco.p1", "outp", "xbuf.dum"}
+    assert float(held["vc"]) == pytest.approx(0.4461)
+    # band and code bits follow the deck's own sources
+    assert not {"fast", "trim0", "d3"} & (set(held) | set(guessed))
+
+
+def test_start_leaves_the_seeded_nodes_to_the_seed():
+    lines = ring.start_lines(START, seeded_nodes=("xvco.p1", "outp"))
+    nodeset = [line for line in lines if line.startswith(".nodeset")][0]
+    assert "xvco.p1" not in nodeset and "outp" not in nodeset and "xbuf.dum" in nodeset
+    only_seeded = {name: value for name, value in START.items() if name not in ("xbuf.dum", "outp")}
+    lines = ring.start_lines(only_seeded, seeded_nodes=("xvco.p1",))
+    assert not [line for line in lines if line.startswith(".nodeset")]
+
+
+@pytest.mark.parametrize("damage", [
+    lambda start: {name: value for name, value in start.items() if name != "vc"},
+    lambda start: {name: value for name, value in start.items() if not name.startswith(("xvco", "xbuf", "out"))},
+    lambda start: {**start, "xdiv.a": float("nan")},
+])
+def test_a_start_without_its_nodes_raises(damage):
+    with pytest.raises(ValueError):
+        ring.start_lines(damage(START))
+
+
+@pytest.mark.parametrize("seeded", [False, True])
+def test_deck_from_a_shared_start_holds_it_and_drops_the_bias_hint(seeded):
+    text = ring.deck(9, 96, "h.sp", "n.sp", "vco.sp", False, seeded=seeded, start=START)
+    assert "v(xdiv.a)=0.332" in text and ".nodeset v(vbn)=0.35 v(xbias.nb)" not in text
+    assert "gminsteps" not in text and "uic" not in text
+    (nodeset,) = re.findall(r"^\.nodeset (.*)$", text, re.M)
+    ics = " ".join(re.findall(r"^\.ic (.*)$", text, re.M))
+    assert not set(re.findall(r"v\(([^)]+)\)", nodeset)) & set(re.findall(r"v\(([^)]+)\)", ics))
+    assert ("v(xvco.p1)=" in ics) == seeded
+
+
+def test_deck_without_a_start_keeps_the_bias_hint():
+    text = ring.deck(9, 96, "h.sp", "n.sp", "vco.sp", False)
+    assert ".nodeset v(vbn)=0.35 v(xbias.nb)=0.35" in text and "gminsteps" not in text
+
+
+def test_op_deck_solves_and_writes_one_operating_point():
+    text = ring.op_deck(12, 96, "h.sp", "n.sp", "vco.sp", False)
+    assert ".tran" not in text and "Ikick" not in text and ".ic" not in text
+    assert re.search(r"^op$", text, re.M) and "write op_band12_code96.raw" in text
+    assert "set filetype=ascii" in text
+    assert "Vfast fast_d 0 {1*vdd}" in text and "Vd6 dd6 0 {1*vdd}" in text
 
 
 @pytest.mark.parametrize("seeded", [False, True])
@@ -423,7 +529,7 @@ def test_buffer_dummy_output_carries_a_load_beyond_its_wire():
 
 
 def fake_ngspice(monkeypatch, fails, stop_at=None, edge=True):
-    """ngspice that writes a run unless the deck's text is in fails.
+    """ngspice that writes a run, or an op deck's raw file, unless the deck's text is in fails.
 
     A run ends at stop_at when given, else at the deck's ceiling; with edge
     the log gives the last window edge at the run's end.
@@ -435,7 +541,12 @@ def fake_ngspice(monkeypatch, fails, stop_at=None, edge=True):
         decks.append(text)
         if any(marker in text for marker in fails):
             return 1
-        end = stop_at or ring.ceiling(".ic" in text)
+        raw = re.search(r"^write (\S+)", text, re.M)
+        if raw:
+            (Path(cwd) / raw[1]).write_text(RAW.replace("No. Variables: 6", "No. Variables: 7").replace(
+                "\t5\tv(vbn)\tvoltage", "\t5\tv(vbn)\tvoltage\n\t6\tv(vref)\tvoltage") + "\t3.0e-01\n")
+            return 0
+        end = stop_at or ring.ceiling("seed" in text)
         t = np.arange(0.0, end + 1e-13, 1e-12)
         columns = [t, 0.35 + 0.35 * np.sin(2 * np.pi * 3e9 * t)]
         for values in (differential(t, 3e9), differential(t, 3e9, 20.0), 0.5 + 0 * t, 0.2 + 0 * t, -1e-3 + 0 * t):
@@ -448,43 +559,70 @@ def fake_ngspice(monkeypatch, fails, stop_at=None, edge=True):
 
     # the machine-wide simulator slots are left out of these fake runs
     monkeypatch.setattr(ring.runs, "run", run)
-    monkeypatch.setattr(ring, "source_stepping", True)
+    monkeypatch.setattr(ring, "shared_starts", {})
     return decks
 
 
-def test_failed_source_stepping_reruns_and_sticks(monkeypatch, tmp_path):
-    decks = fake_ngspice(monkeypatch, ["gminsteps=0"])
-    texts = ("h.sp", "n.sp", "vco.sp", False)
-    ring.simulate(tmp_path, 4, 64, texts)
-    ring.simulate(tmp_path, 4, 96, texts)
-    assert ["gminsteps=0" in text for text in decks] == [True, False, False]
-    assert ring.source_stepping is False
-
-
-def test_source_stepping_stays_while_it_works(monkeypatch, tmp_path):
-    decks = fake_ngspice(monkeypatch, [])
-    t, values = ring.simulate(tmp_path, 4, 64, ("h.sp", "n.sp", "vco.sp", False))
-    assert len(decks) == 1 and "gminsteps=0" in decks[0] and ring.source_stepping is True
-    assert values.shape[1] == 6
-
-
-def test_gmin_stepping_that_fails_raises(monkeypatch, tmp_path):
-    fake_ngspice(monkeypatch, [".tran"])
-    with pytest.raises(RuntimeError):
-        ring.simulate(tmp_path, 4, 64, ("h.sp", "n.sp", "vco.sp", False))
+def test_a_failed_run_raises_and_is_not_rerun(monkeypatch, tmp_path):
+    decks = fake_ngspice(monkeypatch, [".tran"])
+    with pytest.raises(RuntimeError, match="ngspice exit 1"):
+        ring.simulate(tmp_path, 4, 64, ("h.sp", "n.sp", "vco.sp", False), start=START)
+    assert len(decks) == 1
 
 
 def test_a_run_ended_at_its_last_edge_is_taken(monkeypatch, tmp_path):
     decks = fake_ngspice(monkeypatch, [], stop_at=3e-9)
-    t, _ = ring.simulate(tmp_path, 4, 64, ("h.sp", "n.sp", "vco.sp", False))
+    t, values = ring.simulate(tmp_path, 4, 64, ("h.sp", "n.sp", "vco.sp", False), start=START)
     assert t[-1] == pytest.approx(3e-9) and len(decks) == 1
+    assert values.shape[1] == 6 and "v(xdiv.a)=0.332" in decks[0]
 
 
 def test_a_transient_that_stops_early_is_not_rerun(monkeypatch, tmp_path):
     decks = fake_ngspice(monkeypatch, [], stop_at=0.18e-9, edge=False)
     with pytest.raises(RuntimeError, match="stopped"):
         ring.simulate(tmp_path, 4, 64, ("h.sp", "n.sp", "vco.sp", False))
-    assert len(decks) == 1 and ring.source_stepping is True
+    assert len(decks) == 1
+
+
+def test_operating_point_runs_once_and_reads_its_raw_file(monkeypatch, tmp_path):
+    decks = fake_ngspice(monkeypatch, [])
+    voltages = ring.operating_point(tmp_path, 12, 96, ("h.sp", "n.sp", "vco.sp", False))
+    assert len(decks) == 1 and voltages["xdiv.a"] == pytest.approx(0.332145)
+
+
+def test_an_operating_point_that_fails_raises(monkeypatch, tmp_path):
+    decks = fake_ngspice(monkeypatch, ["write op_"])
+    with pytest.raises(RuntimeError, match="op_band12_code96"):
+        ring.operating_point(tmp_path, 12, 96, ("h.sp", "n.sp", "vco.sp", False))
+    assert len(decks) == 1
+
+
+def test_measure_solves_each_shared_start_once(monkeypatch, tmp_path):
+    decks = fake_ngspice(monkeypatch, [])
+    netlist = tmp_path / "n.sp"
+    netlist.write_text("* cells\n")
+    jobs = [(0, 64), (3, 64), (9, 64), (9, 96)]
+    result = ring.measure(tmp_path, "h.sp", netlist, jobs, VDD, workers=2)
+    titles = [text.splitlines()[0] for text in decks]
+    assert sorted(t for t in titles if "operating point" in t) == [
+        "ring operating point band 12 code 64", "ring operating point band 12 code 96",
+        "ring operating point band 4 code 64"]
+    assert len(decks) == 7
+    assert result[9, 96]["f_hz"] == pytest.approx(3e9, rel=1e-3)
+    ring.measure(tmp_path, "h.sp", netlist, [(0, 64), (9, 64)], VDD, workers=2, seeded=True)
+    assert len(decks) == 9 and all("seed" in text for text in decks[7:])
+    # another corner's header solves its own
+    ring.measure(tmp_path, "h2.sp", netlist, [(9, 64)], VDD, workers=2)
+    assert len(decks) == 11 and "operating point band 12 code 64" in decks[9]
+
+
+def test_measure_stops_when_a_shared_start_fails(monkeypatch, tmp_path):
+    decks = fake_ngspice(monkeypatch, ["write op_band4"])
+    netlist = tmp_path / "n.sp"
+    netlist.write_text("* cells\n")
+    with pytest.raises(RuntimeError):
+        ring.measure(tmp_path, "h.sp", netlist, [(0, 64), (1, 64)], VDD, workers=1)
+    assert not any(text.startswith("ring band 0") or text.startswith("ring band 1") for text in decks)
 
 
 # scheduling
@@ -501,13 +639,15 @@ def test_measure_takes_each_step_from_the_band_below(monkeypatch, tmp_path):
     steps = {}
     frequencies = {0: 1e9, 1: 2e9, 2: 4e9}
 
-    def simulate(workdir, band, code, texts, seeded=False, step=None, vdd=0.7):
+    def simulate(workdir, band, code, texts, seeded=False, step=None, vdd=0.7, start=None):
         steps[band, code] = step
         t = times(12e-9, 2e-12)
         out = VDD / 2 * (1 + differential(t, frequencies[band]))
         return t, run_values(t, out, frequency=frequencies[band])
 
     monkeypatch.setattr(ring, "simulate", simulate)
+    monkeypatch.setattr(ring, "operating_point", lambda *args: dict(START))
+    monkeypatch.setattr(ring, "shared_starts", {})
     netlist = tmp_path / "n.sp"
     netlist.write_text("* cells\n")
     jobs = [(2, 64), (0, 64), (1, 64)]
@@ -523,12 +663,14 @@ def test_measure_takes_a_given_period_first(monkeypatch, tmp_path):
     monkeypatch.setattr(ring, "MAX_STEP", 1e-10)
     steps = {}
 
-    def simulate(workdir, band, code, texts, seeded=False, step=None, vdd=0.7):
+    def simulate(workdir, band, code, texts, seeded=False, step=None, vdd=0.7, start=None):
         steps[band, code] = step
         t = times(12e-9, 2e-12)
         return t, run_values(t, VDD / 2 * (1 + differential(t, 3e9)))
 
     monkeypatch.setattr(ring, "simulate", simulate)
+    monkeypatch.setattr(ring, "operating_point", lambda *args: dict(START))
+    monkeypatch.setattr(ring, "shared_starts", {})
     netlist = tmp_path / "n.sp"
     netlist.write_text("* cells\n")
     ring.measure(tmp_path, "h.sp", netlist, [(0, 64), (1, 64)], VDD, seeded=True, periods={(1, 64): 0.25e-9})
