@@ -50,11 +50,11 @@ KICK_END = 90e-12
 
 # shared operating point
 # One op deck a code and band group solves the bias, DAC, divider cell and
-# clock gate, which do not depend on the band within a group. Each run holds
-# those nodes with .ic during its own operating point and takes the ring and
-# buffer nodes as a nodeset, so Newton needs some tens of iterations. The
-# divider cell's dynamic nodes have no static path and made a run's own
-# operating point fail at ss_cold, ff_hot and ff_cold.
+# clock gate, which do not depend on the band. Each run holds those nodes
+# with .ic during its own operating point and takes the ring and buffer
+# nodes as a nodeset. The divider cell's dynamic nodes have no static path,
+# and solved in every run they made source stepping fail at ss_cold, ff_hot
+# and ff_cold and gmin stepping take five times the iterations.
 REFERENCE_BANDS = {0: 4, 1: 12}
 HELD_PREFIXES = ("xbias.", "xdac.", "xdiv.", "xgate.")
 HELD_NETS = ("vbn", "vbp", "vref", "vc", "c1", "m0", "gated")
