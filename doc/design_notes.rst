@@ -161,6 +161,92 @@ Steps past the buffer's edges (open, cpu_budget)
    the points but moved window cover at ss_hot from 0.47 to 0.72 and was not
    taken.
 
+Operating point by gmin stepping (closed, ring_op_rerun)
+   Each ring deck solved its own operating point by source stepping, and at
+   ss_cold, ff_hot and ff_cold, where the divider cell's dynamic nodes have no
+   static path, the bench ran a failed deck again by gmin stepping and kept
+   gmin stepping for the rest of the process. Single decks timed with
+   ngspice's ``rusage`` (copies of the bench's decks, 2026-12-26) put the
+   operating point at 4 % (band 0, code 0) to 17 % (band 15, code 127) of a
+   deck's CPU at tt by source stepping (340 to 450 Newton iterations) and at
+   18 to 43 % at ss_cold by gmin stepping (1700 to 1900 iterations), where a
+   failed source stepping cost another 4 s. With the divider cell and clock
+   gate held at a solved state, source stepping found the ss_cold operating
+   point in 364 iterations, and with every node held Newton found it in 40.
+
+   The bench now solves one operating point for each DAC code and band group
+   at a reference band (4 for the slow group, 12 for the fast), in one
+   ngspice run with its own order of Newton, gmin and source stepping, which
+   makes ten op decks a corner. Each run holds the bias, DAC, divider cell
+   and clock gate nodes at that solution with ``.ic`` (no ``uic``), so they
+   are fixed during the run's own operating point and free from its first
+   time step, and takes the ring and buffer nodes from it as a nodeset. Its
+   band and DAC bits come from its own sources, and the device models'
+   internal nodes are solved as before. The rest runs then converge by
+   Newton in about a dozen iterations at ss_hot and ff_hot, as do most runs
+   of bands 4 to 7 and 12 to 15 at the other corners. The seeded runs, and
+   at tt, ss_cold and ff_cold most runs of bands 0 to 3 and 8 to 11, still
+   take gmin stepping (about 250 iterations against 1700 before), since
+   Newton does not find their balanced ring from the reference band's or the
+   seed's. Holding the ring's stage outputs as well let a band 0 run at
+   ss_cold converge by Newton in 41 iterations, but band 9 still took gmin
+   stepping, with the buffer's pair then at a balanced input, and it moved a
+   run's frequency by up to 1.4e-4 (ss_cold, band 1, code 127), so it was
+   not taken. No deck runs twice, and ff_cold band 2, code 127, which had no
+   operating point by any method, now runs.
+
+   The runs below are ``signoff sim`` of the ring bench with two simulator
+   slots, on ffda84f (before) and ringop@f7e31b0 (after; at ff_hot
+   ringop@58e538e, which changes a comment only), 2026-12-26, on a machine
+   shared with other benches. Its load moved the CPU minutes by up to a fifth
+   (ss_cold before read 22.76 from 07:08 and 19.28 from 08:17), so the pairs
+   marked * ran side by side. Every row figure matched to its
+   printed digits but for those shown. Run by run, the frequency, vc, tail
+   voltage and power of each deck moved by 1.2e-5 or less at ss_cold, where
+   both benches solved by gmin stepping, and by up to 6.6e-5 at tt, 1.3e-4
+   at ss_hot and 3.7e-4 at ff_hot, where the old bench had solved every run
+   or 46 of them by source stepping. There the divider cell starts from
+   another of its leakage-held states, which most likely shifts its
+   divide-by-2 and 3 sequence, and with it the load each window cycle sees.
+   Two runs of one commit gave the same figures to the last digit (tt, 10.64
+   and 10.55 CPU minutes), while two
+   runs of the old bench at ff_hot differed by up to 3.2e-5 in a run's
+   frequency, since the run that first failed source stepping, and with it
+   which runs used gmin stepping, followed the threads' timing.
+
+   =========  ==========  ==========  ========================================
+   Corner     CPU before  CPU after   Row figures that moved
+   =========  ==========  ==========  ========================================
+   tt         12.02       10.64       none
+   ss_hot     13.31       11.35       none
+   ss_cold *  19.28       15.33       range_low 0.8166 to 0.8167 GHz, window
+                                      cover -1068.77 to -1068.72 %
+   ff_hot *   14.37       8.14        range_high 8.2284 to 8.2283 GHz, window
+                                      cover -122.28 to -122.19 %
+   ff_cold    3.14        11.46       no figure (see below)
+   =========  ==========  ==========  ========================================
+
+   Over tt, ss_hot, ss_cold and ff_hot the bench took 58.98 CPU minutes
+   before and 45.46 after, 23 % less, short of the third sought for CI. The
+   first unpaired runs before (22.76 at ss_cold, 20.14 at ff_hot) would make
+   it a third. ff_cold now runs every rest deck, which the old bench never
+   reached, so its share grows.
+
+Seeded run at ff_cold (open)
+   Before the shared operating point the ring bench stopped at ff_cold on band
+   2, code 127 ("no data", no operating point). With it every rest run at
+   ff_cold ran (range_low 1.4259 GHz, range_high 6.1186 GHz, overlap 18.456
+   %, window cover 121.45 %, tail 0.2415 V and 0 mode errors, read from the
+   run's rest decks with the bench's own functions), but the seeded run of
+   band 5, code 64 stopped at 0.17 ns with "timestep too small" on
+   ``xbias.nb`` at the 3 ps step, so the bench printed no figure. A copy of
+   that deck with the old start (the bias hint and gmin stepping) stopped at
+   the same time on ``d2``, so the step, not the start, is the cause, as on
+   divider@4dfb538. Copies of the sixteen seeded decks at 2.5 ps all ran at
+   ff_cold, with 0 mode errors (phases 19.83 to 19.93 degrees). A seeded step
+   of 2.5 ps is not built, since it would change every corner's seeded runs
+   and was not run there.
+
 Bias
 ----
 
@@ -248,10 +334,11 @@ Dynamic nodes without a static path (open, divider_keepers)
    stepping (``gminsteps=0``, 341 Newton iterations against 2611 by gmin
    stepping on one ss_hot deck) found no operating point at ff_cold (band 0,
    code 0), at ss_cold band 0 (every code) and in 38 of 80 rest decks at
-   ff_hot, each of which converges without the cell, so the ring bench reruns
-   such a deck with gmin stepping and keeps it for the rest of the process
-   (ss_cold, ff_hot and ff_cold in run T; open, ring_op_rerun). The keepers
-   tried are under Review repairs.
+   ff_hot, each of which converges without the cell, so the ring bench reran
+   such a deck with gmin stepping and kept it for the rest of the process
+   (ss_cold, ff_hot and ff_cold in run T) until its runs shared one operating
+   point a code and band group (Ring oscillator, operating point by gmin
+   stepping). The keepers tried are under Review repairs.
 
 Clock edge at ff_cold (first cut)
    The divider bench stopped with "timestep too small" in the kit inverter
@@ -1431,8 +1518,8 @@ band 1, code 0, and ss_cold band 13, code 32).
 Alone, each failed deck solved by another method (gmin stepping in 9 to
 13 s, source stepping on 1 GOhm in 1 to 3 s), so the bias cell's
 multiplier, whose start-up gives the homotopy a fold, is the likely cause,
-not a floating node. The bench keeps source stepping with its gmin rerun
-(ring_op_rerun). The first CI start with the leakers (dce393c) then found
+not a floating node. The bench kept source stepping with its gmin rerun
+(ring_op_rerun, since closed by the shared operating point). The first CI start with the leakers (dce393c) then found
 no operating point by any method in the pump bench's ring deck at ss_hot
 (band 14, code 92), a row met without them, so the leakers and the ring
 bench's changes were taken out again and CI was started afresh.
