@@ -32,9 +32,12 @@ MIN_CYCLES = 3
 # since at the default of 10 fC the step control does not see the 0.1 fC of a
 # lightly loaded node and Newton crosses a whole buffer edge in one step.
 # Even so a Newton iterate still goes to nan at the buffer's edge at 5 ps
-# (ff_hot, band 3 code 127) and 10 ps (tt), so the ceiling is 3 ps.
+# (ff_hot, band 3 code 127) and 10 ps (tt), so the ceiling is 3 ps. A seeded
+# run at ff_cold stopped at 3 ps with a time step too small in its first
+# cycles (band 5, code 64), so seeded runs take 2.5 ps.
 STEPS_PER_CYCLE = 50
 MAX_STEP = 3e-12
+SEEDED_MAX_STEP = 2.5e-12
 CHARGE_TOLERANCE = 1e-16
 
 # measurement window, in rising edges of the buffer output
@@ -178,14 +181,15 @@ def window_mean(t, v, start, stop):
     return float(np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2 / (stop - start))
 
 
-def time_step(period=None):
+def time_step(period=None, seeded=False):
     """Maximum step for a ring of the expected period, or the ceiling without one."""
+    top = SEEDED_MAX_STEP if seeded else MAX_STEP
     if period is None:
-        return MAX_STEP
+        return top
     period = float(period)
     if not (math.isfinite(period) and period > 0):
         raise ValueError(f"expected period {period} is not a positive time")
-    return min(period / STEPS_PER_CYCLE, MAX_STEP)
+    return min(period / STEPS_PER_CYCLE, top)
 
 
 def window_edges(seeded=False):
@@ -571,7 +575,7 @@ def measure(workdir, header, netlist, jobs, vdd, workers=WORKERS, seeded=False, 
 
     def one(job, period):
         band, code = job
-        t, values = simulate(workdir, band, code, texts, seeded, time_step(period), vdd, starts[start_of(job)])
+        t, values = simulate(workdir, band, code, texts, seeded, time_step(period, seeded), vdd, starts[start_of(job)])
         try:
             return figures_of(t, values, vdd, seeded)
         except ValueError as error:

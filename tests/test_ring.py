@@ -363,6 +363,14 @@ def test_step_is_held_at_its_ceiling():
     assert ring.time_step(100e-12) <= 100e-12 / ring.STEPS_PER_CYCLE
 
 
+def test_seeded_runs_take_the_lower_ceiling():
+    assert ring.SEEDED_MAX_STEP < ring.MAX_STEP
+    assert ring.time_step(1.25e-9, seeded=True) == ring.SEEDED_MAX_STEP
+    assert ring.time_step(None, seeded=True) == ring.SEEDED_MAX_STEP
+    # a fast ring is held by its period, seeded or not
+    assert ring.time_step(100e-12, seeded=True) == ring.time_step(100e-12) == pytest.approx(2e-12)
+
+
 @pytest.mark.parametrize("period", [0.0, -1e-10, float("nan"), float("inf")])
 def test_step_of_a_garbled_period_raises(period):
     with pytest.raises(ValueError):
@@ -661,6 +669,7 @@ def test_measure_takes_each_step_from_the_band_below(monkeypatch, tmp_path):
 
 def test_measure_takes_a_given_period_first(monkeypatch, tmp_path):
     monkeypatch.setattr(ring, "MAX_STEP", 1e-10)
+    monkeypatch.setattr(ring, "SEEDED_MAX_STEP", 1e-10)
     steps = {}
 
     def simulate(workdir, band, code, texts, seeded=False, step=None, vdd=0.7, start=None):
