@@ -232,20 +232,20 @@ Operating point by gmin stepping (closed, ring_op_rerun)
    it a third. ff_cold now runs every rest deck, which the old bench never
    reached, so its share grows.
 
-Seeded run at ff_cold (open)
+Seeded run at ff_cold (closed)
    Before the shared operating point the ring bench stopped at ff_cold on band
    2, code 127 ("no data", no operating point). With it every rest run at
-   ff_cold ran (range_low 1.4259 GHz, range_high 6.1186 GHz, overlap 18.456
-   %, window cover 121.45 %, tail 0.2415 V and 0 mode errors, read from the
-   run's rest decks with the bench's own functions), but the seeded run of
-   band 5, code 64 stopped at 0.17 ns with "timestep too small" on
-   ``xbias.nb`` at the 3 ps step, so the bench printed no figure. A copy of
-   that deck with the old start (the bias hint and gmin stepping) stopped at
-   the same time on ``d2``, so the step, not the start, is the cause, as on
-   divider@4dfb538. Copies of the sixteen seeded decks at 2.5 ps all ran at
-   ff_cold, with 0 mode errors (phases 19.83 to 19.93 degrees). A seeded step
-   of 2.5 ps is not built, since it would change every corner's seeded runs
-   and was not run there.
+   ff_cold ran, but the seeded run of band 5, code 64 stopped at 0.17 ns with
+   "timestep too small" on ``xbias.nb`` at the 3 ps step, so the bench
+   printed no figure. A copy of that deck with the old start (the bias hint
+   and gmin stepping) stopped at the same time on ``d2``, so the step, not
+   the start, is the cause, as on divider@4dfb538. Seeded runs now take a
+   2.5 ps ceiling. On ringop@ff8fd9d the ring bench ran whole at five corners
+   (``signoff sim``, 2026-12-26 from 08:39, five benches and a loop bench
+   sharing the machine): at ff_cold range_low 1.4259 GHz, range_high 6.1186
+   GHz, overlap 18.456 %, window cover 121.45 %, tail 0.2415 V and 0 mode
+   errors, every other corner's figures as on f7e31b0, in 10.4 (ff_hot) to
+   19.4 (ss_cold) CPU minutes.
 
 Bias
 ----
