@@ -19,6 +19,14 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 1
 export PLACE_DENSITY = 0.40
 
+# the platform sets its list after this file, so it is given whole here;
+# these cells put two or more input pins on neighbouring tracks, where the
+# vias break the M2 end-of-line keepout on the router's first pass
+override export DONT_USE_CELLS = *x1p*_ASAP7* *xp*_ASAP7* SDF* ICG* \
+    AND4x1_ASAP7_75t_R AO32x1_ASAP7_75t_R AO221x1_ASAP7_75t_R \
+    OA211x2_ASAP7_75t_R OA22x2_ASAP7_75t_R OA33x2_ASAP7_75t_R \
+    OAI22x1_ASAP7_75t_R OR4x1_ASAP7_75t_R
+
 export SETUP_SLACK_MARGIN = 20
 export HOLD_SLACK_MARGIN = 20
 export SKIP_LAST_GASP = 1

@@ -12,7 +12,8 @@ flow() {
     make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=3 "$@"
 }
 
-flow finish
+# the final report holds the layout and its extraction; no GDS is needed
+flow "$work/logs/asap7/farin/base/6_report.log" elapsed
 for corner in slow fast; do
     flow run RUN_SCRIPT="$root/flow/timing.tcl" RUN_LOG_NAME_STEM=timing_$corner FLOW_CORNER=$corner
 done
