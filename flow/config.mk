@@ -20,12 +20,14 @@ export CORE_MARGIN = 1
 export PLACE_DENSITY = 0.40
 
 # the platform sets its list after this file, so it is given whole here;
-# these cells put two or more input pins on neighbouring tracks, where the
-# vias break the M2 end-of-line keepout on the router's first pass
+# these cells put three or more input pins on neighbouring M1 tracks, whose
+# vias break the M2 end-of-line keepout on the router's first pass, and
+# every drive strength goes, since the mapper takes the next one otherwise
 override export DONT_USE_CELLS = *x1p*_ASAP7* *xp*_ASAP7* SDF* ICG* \
-    AND4x1_ASAP7_75t_R AO32x1_ASAP7_75t_R AO221x1_ASAP7_75t_R \
-    OA211x2_ASAP7_75t_R OA22x2_ASAP7_75t_R OA33x2_ASAP7_75t_R \
-    OAI22x1_ASAP7_75t_R OR4x1_ASAP7_75t_R
+    AND4x* AO22x* AO32x* AO221x* AOI22x* OA211x* OA22x* OA33x* OAI22x* OR4x*
+
+# the flow's own reports are not read; the timing script makes the figures
+export SKIP_REPORT_METRICS = 1
 
 export SETUP_SLACK_MARGIN = 20
 export HOLD_SLACK_MARGIN = 20
