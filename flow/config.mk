@@ -21,10 +21,11 @@ export PLACE_DENSITY = 0.40
 
 # the platform sets its list after this file, so it is given whole here;
 # these cells put three or more input pins on neighbouring M1 tracks, whose
-# vias break the M2 end-of-line keepout on the router's first pass, and
-# every drive strength goes, since the mapper takes the next one otherwise
+# vias break the M2 end-of-line keepout on the router's first pass
 override export DONT_USE_CELLS = *x1p*_ASAP7* *xp*_ASAP7* SDF* ICG* \
-    AND4x* AO22x* AO32x* AO221x* AOI22x* OA211x* OA22x* OA33x* OAI22x* OR4x*
+    AND4x1_ASAP7_75t_R AO32x1_ASAP7_75t_R AO221x1_ASAP7_75t_R \
+    OA211x2_ASAP7_75t_R OA22x2_ASAP7_75t_R OA33x2_ASAP7_75t_R \
+    OAI22x1_ASAP7_75t_R OR4x1_ASAP7_75t_R
 
 # the flow's own reports are not read; the timing script makes the figures
 export SKIP_REPORT_METRICS = 1
