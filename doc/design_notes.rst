@@ -1041,6 +1041,112 @@ Crossings unchecked between the clocks (run P)
    clocks has a maximum delay of one divider period (2 ns, latency ignored) and
    no hold check, and run P met it.
 
+Flow run time
+~~~~~~~~~~~~~
+
+Detailed routing takes three quarters of the flow bench's CPU time, and most
+of that goes to the router's first two passes over the whole die. The second
+pass costs as much as the first because the first leaves violations in almost
+every routing window, and each window that holds one is routed again. Those
+violations are pin access faults inside single cells. The kit's multi-input
+cells put their inputs on M1 tracks 54 nm apart, and the vias dropped on
+neighbouring pins break M2's end-of-line keepout, a rule that the router's
+pin access handles poorly. The first pass on 6465773 (iteration 0 alone, on
+that run's global route, 2026-12-26) left 2274 violations: 1190 between two
+nets on the pins of one cell, 205 between nets of two cells and 879 on one
+net or against a fixed shape, 556 of them marked for recheck. The cells with
+most faults of the first kind were:
+
+=============  =========  ==========  ==================
+Cell           Instances  Violations  Share of instances
+=============  =========  ==========  ==================
+AO21x1         1278       312         24 %
+FAx1           590        286         48 %
+AO22x1         543        77          14 %
+AO221x2        53         74          140 %
+DFFASRHQNx1    1121       57          5 %
+=============  =========  ==========  ==================
+
+The full adder is the worst, because its three inputs are M2 pins on
+neighbouring tracks across the cell. A smaller die, a higher placement
+density and fewer routing layers did not lower the count (see below), and the
+SDC sets no routing rule.
+
+The flow leaves the worst cell families out of synthesis and repair
+(DONT_USE_CELLS), builds no GDS, which the bench does not read, and skips the
+flow's own metric reports, which timed every stage in full and are not read
+either (2.3 CPU minutes outside the router, 6465773 against a28f505). The full
+adder stays, since as gates it added 17 % to the logic's area. Each run below
+is ``signoff sim signoff/farin.toml flow --corner tt`` on 2026-12-26, with CPU
+minutes per stage from the flow's logs and the router's passes from its own
+count (violations left in brackets). The passes are part of the detailed route.
+
+=================  ============  ============  ============  ============
+CPU minutes        ffda84f       6465773       bf9c9a8       a28f505
+=================  ============  ============  ============  ============
+synthesis          0.46          0.59          0.54          0.61
+floorplan          0.47          0.55          0.35          0.52
+placement          2.29          2.54          1.43          1.70
+clock tree         1.37          1.59          0.35          0.75
+global route       4.24          4.78          3.01          4.40
+detailed route     32.48         25.77         25.51         28.80
+pin access         2.23          2.20          1.80          2.18
+pass 0             11.50 (2926)  9.32 (2274)   9.53 (2248)   10.65 (2274)
+pass 1             12.93 (248)   10.93 (151)   10.95 (132)   12.40 (151)
+pass 2             4.27 (100)    2.27 (51)     2.25 (61)     2.50 (51)
+pass 3             0.85 (0)      0.38 (0)      0.33 (0)      0.43 (0)
+finish             1.30          1.09          0.65          0.85
+bench, CPU         43.43         37.57         32.59         38.57
+bench, wall        40.9          17.89         13.38         16.96
+=================  ============  ============  ============  ============
+
+The ffda84f run (in a worktree of main, started at 07:06) shared the machine
+with about a dozen simulations, at a load average of 14 to 17 on eight cores,
+so its wall time reads high. CPU minutes move with the load too: the same
+router work (2274 violations after the first pass, the same layout) took 9.32
+CPU minutes in its first pass on 6465773 and 10.65 on a28f505, which ran
+beside more simulations. The bench's cut therefore lies between 11 %
+(a28f505) and 25 % (bf9c9a8) of the CPU minutes.
+
+=================  ==========  ==========  ==========  ==========
+Figure             ffda84f     6465773     bf9c9a8     a28f505
+=================  ==========  ==========  ==========  ==========
+route violations   0           0           0           0
+setup slack, ns    0.0367      0.0207      0.0314      0.0207
+hold slack, ns     0.0167      0.0188      0.0191      0.0188
+area, um2          1662.7      1689.3      1710.7      1689.3
+power, mW          18.059      18.087      19.145      18.087
+=================  ==========  ==========  ==========  ==========
+
+Setup is worst at the slow corner and hold at the fast one in every run, and
+the power is the fast corner's. The cut falls short of half. What remains is
+mostly the router's first pass, whose cost follows the pins and their faults
+rather than the area, and a second pass over the windows that the first left
+dirty. Removing those faults needs cells whose inputs the router reaches
+cleanly or a router whose pin access respects the keepout, and neither is in
+the kit or the tools as installed.
+
+Smaller die and fewer layers (flowcut working tree, stopped)
+   CORE_UTILIZATION 45 with PLACE_DENSITY 0.55 (a 60.7 um die against
+   73.9 um) and MAX_ROUTING_LAYER M5 gave a first pass of 11.53 CPU minutes
+   with 3151 violations and a second of 11.50 with 333 left. The router's time
+   follows the pins, not the area, so the run was stopped in its third pass.
+
+No adder cells (flowcut working tree, stopped after synthesis)
+   With ADDER_MAP_FILE empty the logic synthesised to 14889 cells and
+   1880 um2, against 12589 and 1553 um2, so the router would have had more
+   pins to reach. Mapping only the full adders to gates and keeping the half
+   adders, with the cell list of 6465773, gave 15005 cells and 1852 um2
+   against 12995 and 1579 um2. Neither was routed.
+
+Every drive strength left out (bf9c9a8, undone in a28f505)
+   Leaving out only the x1 cells of the worst families (6465773) moved the
+   mapper to their x2 cells, and AO221x2 had 74 first-pass violations on 53
+   instances. Leaving out every drive strength, with AO22 and AOI22 as well,
+   gave 2248 first-pass violations against 2274 and the same detailed route
+   time, with 1.3 % more area and 5.8 % more power. The flow at a28f505 returns
+   to the x1 list and keeps the skipped reports.
+
 CI and tools
 ------------
 
