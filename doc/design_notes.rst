@@ -1147,6 +1147,12 @@ Every drive strength left out (bf9c9a8, undone in a28f505)
    time, with 1.3 % more area and 5.8 % more power. The flow at a28f505 returns
    to the x1 list and keeps the skipped reports.
 
+Sleeping OpenMP threads (a28f505 with OMP_WAIT_POLICY=PASSIVE, stopped)
+   With idle threads told to sleep, the router's first pass took 11.08 CPU
+   minutes for the same 2274 violations (9.32 and 10.65 before), so spinning
+   threads do not explain the rise with the load. The run was stopped in its
+   second pass and the setting left out.
+
 CI and tools
 ------------
 
