@@ -48,11 +48,13 @@ Vn2 n2 0 pwl(0 0 {t4} 0 {t4+20p} {vdd} {t8} {vdd} {t8+20p} 0)
 Vn3 n3 0 pwl(0 {vdd} {t8} {vdd} {t8+20p} 0)
 Vn4 n4 0 pwl(0 0 {t8} 0 {t8+20p} {vdd})
 
-Xdiv vddd vss clk n0 n1 n2 n3 n4 out divider
-* next stage, the pfd, flop and watchdog inputs
+Xdiv vddd vss clk n0 n1 n2 n3 n4 out tap divider
+* next stage, the pfd, flop and edge counter inputs
 Xload1 vss vdd out ld1 INVx1_ASAP7_75t_R
 Xload2 vss vdd out ld2 INVx1_ASAP7_75t_R
 Xload3 vss vdd out ld3 INVx1_ASAP7_75t_R
+* the watchdog's clock input on the tap
+Xload4 vss vdd tap ld4 INVx1_ASAP7_75t_R
 
 .control
 set noaskquit
@@ -142,6 +144,34 @@ while s < nseg
   let s = s + 1
 end
 
+* tap at N = 16, eight rises four input periods apart in each of its two segments
+let tap_errors = runs_short
+let s = 8
+while s < nseg
+  let f = fl[s]
+  let tw = ts[s] + 8/f
+  let last = -1
+  let k = 0
+  while k < 8
+    let kk = k + 1
+    let tr = -1
+    meas tran tr when v(tap)=$&vh rise=$&kk td=$&tw
+    if tr < 0 | tr > ts[s+1]
+      let tap_errors = tap_errors + 1
+      let tr = -1
+    else
+      if last > 0
+        if abs((tr - last)*f - 4) gt 0.25
+          let tap_errors = tap_errors + 1
+        end
+      end
+    end
+    let last = tr
+    let k = k + 1
+  end
+  let s = s + 1
+end
+
 let bad = bad + runs_short
 let count_errors = 9*mean(bad[0,8])
 let ratio_n8 = ratio[0]
@@ -172,6 +202,7 @@ print count_errors duty_min_pct duty_max_pct power_4g8_uw runs_short
 print ratio_n8 ratio_n9 ratio_n10 ratio_n11 ratio_n12 ratio_n13 ratio_n14 ratio_n15 ratio_n16
 print duty_n8_pct duty_n9_pct duty_n10_pct duty_n11_pct duty_n12_pct duty_n13_pct duty_n14_pct duty_n15_pct duty_n16_pct
 print errors_n16_2g duty_n16_2g_pct
+print tap_errors
 
 * cpu time of this ngspice process from the kernel
 * ngspice's own analysis timers read wall time in this build.

@@ -33,7 +33,9 @@ Xeninv vss vdds en0 en INVx1_ASAP7_75t_R
 Cwen en vss {cwire*cscale}
 
 * device under test
-Xgate vddg vss clk en gclk clock_gate
+Xgate vddg vss clk en gclk closed clock_gate
+* the logic's input on the closed report
+Xclosed_load vss vdds closed closed_load INVx1_ASAP7_75t_R
 Xdrv vddd vss gclk out driver
 Cload out vss {20f*cscale}
 
@@ -43,6 +45,7 @@ Cload out vss {20f*cscale}
 .ic v(xgate.a2)={vdd} v(xgate.a2k)=0 v(xgate.b2)=0 v(xgate.b2k)={vdd}
 .ic v(xgate.c)={vdd} v(xgate.l)=0 v(xgate.gn)={vdd} v(gclk)=0 v(xdrv.mid)={vdd} v(out)=0
 .ic v(clk)={vdd} v(xgate.clkb)=0 v(en)=0
+.ic v(xgate.closedb)=0 v(closed)={vdd} v(closed_load)=0
 
 .control
 let t0 = tper

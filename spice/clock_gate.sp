@@ -1,4 +1,4 @@
-.subckt clock_gate vdd vss clk en gclk
+.subckt clock_gate vdd vss clk en gclk closed
 * local inverse clock
 * nfin 3: drives the ten clkb gates
 Mcbp clkb clk vdd vdd pmos_rvt l=20n nfin=3
@@ -79,6 +79,12 @@ Mnbn nx l vss vss nmos_lvt l=20n nfin=4
 Mgop gclk gn vdd vdd pmos_lvt l=20n nfin=3
 Mgon gclk gn vss vss nmos_lvt l=20n nfin=3
 
+* closed report for the logic, high while the latch holds the output low
+* smallest kit input on the latch node, a small load beside its keeper
+Xclosed1 vss vdd c closedb INVx1_ASAP7_75t_R
+* two fins drive the logic's input and its wire, in phase with c
+Xclosed2 vss vdd closedb closed INVx2_ASAP7_75t_R
+
 * wire load
 Cw1 clkb vss {cwire*cscale}
 Cw2 a1 vss {cwire*cscale}
@@ -114,4 +120,6 @@ Cw31 f5n vss {cwire*cscale}
 Cw32 gn vss {cwire*cscale}
 Cw33 nx vss {cwire*cscale}
 Cw34 gclk vss {cwire*cscale}
+Cw35 closedb vss {cwire*cscale}
+Cw36 closed vss {cwire*cscale}
 .ends clock_gate

@@ -1,4 +1,4 @@
-.subckt divider vdd vss clk n0 n1 n2 n3 n4 out
+.subckt divider vdd vss clk n0 n1 n2 n3 n4 out tap
 * chain, cell one on the input clock
 X1 vdd vss clk m1 n0 c1 m0 div23_cell
 X2 vdd vss c1 m2 n1 c2 m1 div23_cell
@@ -35,6 +35,12 @@ Xthree vss vdd c1b three_d threeb DFFHQNx1_ASAP7_75t_R
 Xkeep vss vdd halfb oneb threeb keep AND3x1_ASAP7_75t_R
 Xout vss vdd keep outb out NAND2x2_ASAP7_75t_R
 
+* tap for the loss-of-reference watchdog, the ring over 4 at N = 16
+* smallest kit input on the second cell's clkout, beside cell three's clock
+Xtap1 vss vdd c2 tapb INVx1_ASAP7_75t_R
+* two fins drive the logic's clock input and its wire, tap in phase with c2
+Xtap2 vss vdd tapb tap INVx2_ASAP7_75t_R
+
 * wiring
 Cw1 c1 vss {cwire*cscale}
 Cw2 c2 vss {cwire*cscale}
@@ -59,4 +65,6 @@ Cw20 oneb vss {cwire*cscale}
 Cw21 three_d vss {cwire*cscale}
 Cw22 threeb vss {cwire*cscale}
 Cw23 keep vss {cwire*cscale}
+Cw24 tapb vss {cwire*cscale}
+Cw25 tap vss {cwire*cscale}
 .ends divider
