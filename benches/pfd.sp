@@ -54,10 +54,15 @@ Rg1 g1s g1 {1k*rscale}
 Vg2 g2s 0 {vdd}
 Rg2 g2s g2 {1k*rscale}
 
-* acquisition flop, samples dn on the reference edge
-Xacq vss vdd ref dn acqb DFFHQNx1_ASAP7_75t_R
+* dn to the logic through the top's buffer, and the logic's acquisition flop,
+* which samples it on the reference edge
+Xdn1 vss vdd dn dnb INVx1_ASAP7_75t_R
+Xdn2 vss vdd dnb pfd_dn INVx2_ASAP7_75t_R
+Cwdnb dnb vss {cwire*cscale}
+Cwpfd_dn pfd_dn vss {cwire*cscale}
+Xacq vss vdd ref pfd_dn acqb DFFHQNx1_ASAP7_75t_R
 Cwacq acqb vss {cwire*cscale}
-.nodeset v(vbn)=0.35 v(acqb)={vdd}
+.nodeset v(vbn)=0.35 v(acqb)={vdd} v(dnb)={vdd} v(pfd_dn)=0
 
 .control
 set noaskquit
