@@ -45,7 +45,7 @@ LOR_FLAG_PERIODS = 8
 TOP_STOP_CYCLES = 3000
 ANALOG_TOP = ROOT / "spice" / "farin_analog.sp"
 # logic inputs that only the analog top can drive, each with its port there
-TOP_PORTS = {"div_clk": "fb", "bb_q": "q", "tap_clk": "tap", "pfd_dn": "dn", "gate_closed": "gate_closed"}
+TOP_PORTS = {"div_clk": "fb", "bb_q": "q", "tap_clk": "tap_clk", "pfd_dn": "pfd_dn", "gate_closed": "gate_closed"}
 # half way through band 0's count at code 32, which runs from about cycle 27 to 427
 TABLE_LOSS_CYCLE = 220
 BAD_N = (0, 7, 17, 31)

@@ -115,8 +115,13 @@ CARRY_STEP = 20e-12
 TOP_PORTS = {
     "vdd", "vss", "ref", "fast", "slow", "trim0", "trim1", "trim2", "n0", "n1", "n2", "n3", "n4",
     "g0", "g1", "g2", "d0", "d1", "d2", "d3", "d4", "d5", "d6", "pump_en", "guard", "gate_en",
-    "q", "fb", "clk_out", "vc",
+    "q", "fb", "tap_clk", "pfd_dn", "gate_closed", "clk_out", "vc",
 }
+# outputs of the blocks that the settling and pump runs leave out, each on 1 MOhm
+DROPPED_OUTPUTS = ("tap_clk", "gate_closed", "clk_out")
+# the port buffers of the top, in step with their sources, which start at 0 V
+PFD_BUFFER_START = {"xpll.dnb": 1, "pfd_dn": 0}
+BLOCK_BUFFER_START = {"xpll.xdivider.tapb": 1, "tap_clk": 0, "xpll.xgate.closedb": 1, "gate_closed": 0}
 BEHAVIOURAL = ("vco", "vco_buffer", "divider", "clock_gate", "driver")
 
 
@@ -438,8 +443,13 @@ def top_and_run(voltages, signals, step, t_stop, path, ports, probed=False):
                "Vpump_meter pump_out vc 0"]
     else:
         top = [instance_line("Xpll", ports, "farin_analog")]
-    return top + ["Cload clk_out 0 20f"] + ring_kick() + initial_lines(voltages) \
+    return top + ["Cload clk_out 0 20f", start_at({**PFD_BUFFER_START, **BLOCK_BUFFER_START})] + ring_kick() \
+        + initial_lines(voltages) \
         + run_lines(signals, step, t_stop, path, uic=True)
+
+
+def dropped_outputs():
+    return [f"R{net} {net} 0 1meg" for net in DROPPED_OUTPUTS] + [start_at(PFD_BUFFER_START)]
 
 
 def read_signals(path, signals, t_stop):
@@ -687,9 +697,8 @@ def integral_lines(vvp, t_enable, guard, run_net="pump_en", code=0):
         start_at({f"db{bit}": level, f"dn{bit}": 1 - level, f"d{bit}": level}))]
 
 
-# logic's inputs from the top's nets, in loop_logic's port order; pfd_dn is
-# the PFD's DN and gate_closed the gate latch's inverted enable
-LOGIC_INPUTS = ("ref", "fb", "xpll.dn", "q", "xpll.xgate.c", "reset_n", "logic_run")
+# logic's inputs from the top's ports, in loop_logic's port order
+LOGIC_INPUTS = ("ref", "fb", "tap_clk", "pfd_dn", "q", "gate_closed", "reset_n", "logic_run")
 
 
 def logic_pins():
@@ -888,7 +897,7 @@ def divider_delay(env):
         "Xclk1 0 vddl clk_source clk_bar INVx1_ASAP7_75t_R",
         "Xclk2 0 vddl clk_bar clk INVx2_ASAP7_75t_R",
         start_at({"clk_source": 0, "clk_bar": 1, "clk": 0}),
-        "Xdivider vdd 0 clk n0 n1 n2 n3 n4 fb divider",
+        "Xdivider vdd 0 clk n0 n1 n2 n3 n4 fb tap_clk divider",
         "* the top's feedback load, with the reference low",
         tie("ref", 0),
         "Xpfd vdd 0 ref fb up dn pfd",
@@ -939,8 +948,8 @@ def pump_charge(env, band, code, ports, voltages):
             lines.append(tie(bit, level))
         for net, level in {"pump_en": 1, "guard": 1, "gate_en": 0}.items():
             lines.append(tie(net, level))
-        lines += [instance_line("Xpll", ports, "farin_pump", ["pump_out"]),
-                  "Vpump_meter pump_out vc 0", "Rclk_out clk_out 0 1meg"]
+        lines += [instance_line("Xpll", ports, "farin_pump", ["pump_out"]), "Vpump_meter pump_out vc 0"]
+        lines += dropped_outputs()
         lines += initial_lines(voltages, keep=transistor_node) + run_lines(signals, STEP, t_stop, deck, uic=True)
         deck.write_text("\n".join(lines) + "\n")
         values, time_axis = read_signals(run_spice(deck), signals, t_stop)
@@ -1094,7 +1103,7 @@ def settling_deck(env, band, code, vvp, reference, enable, t_stop, path, voltage
         tie("gate_en", 0),
         instance_line("Xpll", ports, "farin_settling", ["pump_out"]),
         "Vpump_meter pump_out vc 0",
-        "Rclk_out clk_out 0 1meg",
+    ] + dropped_outputs() + [
         "* behavioural ring: its phase less N*fref*time, in cycles on 1 nF",
         # held at N*fref until the enable, so that the pump settles at zero phase error first
         f"Bring 0 drift i=1e-9*({curve_expression(fit)}-{F_TARGET:.9e})*u(time-{enable:.6e})",

@@ -11,6 +11,7 @@ module loop_logic #(
 ) (
     input  logic       ref_clk,
     input  logic       div_clk,
+    input  logic       tap_clk,
     input  logic       pfd_dn,
     input  logic       bb_q,
     input  logic       gate_closed,
@@ -45,7 +46,7 @@ module loop_logic #(
         .ref_clk     (ref_clk),
         .rst_n       (logic_rst_n),
         .div_clk     (div_clk),
-        .tap_clk     (1'b0),
+        .tap_clk     (tap_clk),
         .pfd_dn      (pfd_dn),
         .bb_q        (bb_q),
         .gate_closed (gate_closed),
@@ -76,9 +77,9 @@ module loop_logic #(
     initial logic_rst_n = 1'b0;
 
     // tracking state at the reset release: locked in the last gear, gate
-    // open, guard asserted, the lock band and code loaded and the watchdog
-    // reset and not yet armed; the tap is held low, so the watchdog stays in
-    // reset, since the loop bench runs no loss of reference
+    // open, guard asserted and the lock band and code loaded. The watchdog
+    // leaves its reset on the tap's own edges and arms on the first
+    // reference edge that crosses to the tap.
     always @(posedge rst_n) begin
         dut.div_reset_sync.first      = 1'b1;
         dut.div_reset_sync.q          = 1'b1;

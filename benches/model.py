@@ -200,7 +200,7 @@ EXPECTED = {
     + tuple(f"n{b}" for b in range(5)) + tuple(f"g{b}" for b in range(3)),
     "pfd": ("vdd", "vss", "ref", "fb", "up", "dn"),
     "bbpd": ("vdd", "vss", "ref", "fb", "q"),
-    "divider": ("vdd", "vss", "clk", "out") + tuple(f"n{b}" for b in range(5)),
+    "divider": ("vdd", "vss", "clk", "out", "tap") + tuple(f"n{b}" for b in range(5)),
     "vco_buffer": ("vdd", "vss", "inp", "inn", "out"),
 }
 
@@ -416,7 +416,7 @@ def ring_deck(env, levels, c_vc, name):
               f"Cvc vc vss {c_vc:.5e}",
               "Xvco vdd vss vc vbn fast slow trim0 trim1 trim2 outp outn vco",
               instance(env, "buf", "vco_buffer", {"inp": "outp", "inn": "outn", "out": "out"}),
-              "Xdiv vdd vss out vdd vss c1 m0 div23_cell", "Xgate vdd vss out gate_en gated clock_gate",
+              "Xdiv vdd vss out vdd vss c1 m0 div23_cell", "Xgate vdd vss out gate_en gated gate_closed clock_gate",
               "Cwc1 c1 vss {cwire*cscale}", "Cwm0 m0 vss {cwire*cscale}", "Cwgated gated vss {cwire*cscale}"]
     lines += tie("gate_en", 1)
     bits = [ring.band_bits(level["band"]) for level in levels]
@@ -910,7 +910,7 @@ def divider_delay(env, n=16):
         lines.append(f"Vn{bit} n{bit} 0 {{{(n >> bit) & 1}*vdd}}")
     lines += [f".include {ROOT / 'spice' / 'divider.sp'}", instance(env, "div", "divider", nets),
               "Xl1 vss vdd out l1 INVx1_ASAP7_75t_R", "Xl2 vss vdd out l2 INVx1_ASAP7_75t_R",
-              "Xl3 vss vdd out l3 INVx1_ASAP7_75t_R", ".option method=trap",
+              "Xl3 vss vdd out l3 INVx1_ASAP7_75t_R", "Xl4 vss vdd tap l4 INVx1_ASAP7_75t_R", ".option method=trap",
               # the dynamic cells have no operating point at tt, so the run starts from zero
               ".control", f"tran 2p {seconds(stop)} 0 2p uic", "wrdata divider.txt v(clk) v(out)",
               "quit", ".endc", ".end"]

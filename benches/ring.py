@@ -341,7 +341,7 @@ def deck(band, code, header, netlist, vco, kit_inverter, seeded=False, sources=F
         "",
         "* divider's first cell and the clock gate, as in the analog top",
         "Xdiv vdd vss out vdd vss c1 m0 div23_cell",
-        "Xgate vdd vss out gate_en gated clock_gate",
+        "Xgate vdd vss out gate_en gated gate_closed clock_gate",
         "Vgate gate_end 0 {vdd}",
         "Rgate gate_end gate_en {1k*rscale}",
         "Cwc1 c1 vss {cwire*cscale}",

@@ -7,6 +7,8 @@ module loop_logic_tb;
 
     logic       ref_clk = 1'b0;
     logic       div_clk = 1'b0;
+    logic       tap_clk = 1'b0;
+    logic       ref_on = 1'b1;
     logic       bb_q = 1'b1;
     logic       rst_n = 1'b0;
     logic       run = 1'b0;
@@ -30,6 +32,7 @@ module loop_logic_tb;
     ) wrapper (
         .ref_clk     (ref_clk),
         .div_clk     (div_clk),
+        .tap_clk     (tap_clk),
         .pfd_dn      (1'b0),
         .bb_q        (bb_q),
         .gate_closed (1'b0),
@@ -46,7 +49,10 @@ module loop_logic_tb;
         .gate_en     (gate_en)
     );
 
-    always #(PERIOD / 2) ref_clk = !ref_clk;
+    always #(PERIOD / 2) if (ref_on) ref_clk = !ref_clk;
+
+    // the divider's tap, 4 ring cycles at N = 16
+    always #(PERIOD / 8) tap_clk = !tap_clk;
 
     // feedback 300 ps behind the reference
     always @(ref_clk) div_clk <= #300 ref_clk;
@@ -107,6 +113,13 @@ module loop_logic_tb;
         expect_value("state after ten cycles", wrapper.dut.control.state_code, 17);
         expect_value("lor", wrapper.dut.lor, 0);
         expect_value("code after ten cycles", wrapper.dut.code, PRESET + 1 - 12);
+
+        // a reference stopped low for 20 periods raises the flag and stops the pump
+        @(negedge ref_clk);
+        ref_on = 1'b0;
+        #(20 * PERIOD);
+        expect_value("lor without the reference", wrapper.dut.lor, 1);
+        expect_value("pump_en without the reference", pump_en, 0);
 
         $display("loop_logic_failures = %0d", failures);
         $finish;

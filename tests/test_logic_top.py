@@ -8,7 +8,8 @@ bench = load("logic_bench", "benches/logic.py")
 
 SHIPPED = ["vdd", "vss", "ref", "fast", "slow", "trim0", "trim1", "trim2", "n0", "n1", "n2", "n3", "n4",
            "g0", "g1", "g2", "d0", "d1", "d2", "d3", "d4", "d5", "d6", "pump_en", "guard", "gate_en",
-           "q", "fb", "clk_out", "vc"]
+           "q", "fb", "tap_clk", "pfd_dn", "gate_closed", "clk_out", "vc"]
+TIED = ["vdd", "vss", "ref", "q", "fb", "clk_out", "vc"]
 
 
 def netlist(tmp_path, text):
@@ -47,13 +48,14 @@ def test_top_ports_refuse_a_missing_file(tmp_path):
         cosim.top_ports(tmp_path / "none.sp")
 
 
-def test_shipped_top_drives_only_the_divider_output_and_the_flop():
-    assert cosim.wired_inputs(SHIPPED) == {"div_clk", "bb_q"}
+def test_shipped_top_drives_every_logic_input():
+    assert cosim.wired_inputs(SHIPPED) == set(cosim.TOP_PORTS)
 
 
-def test_every_input_is_wired_once_the_top_has_its_port():
-    assert cosim.wired_inputs(SHIPPED + ["tap", "dn", "gate_closed"]) == set(cosim.TOP_PORTS)
-    assert cosim.wired_inputs(["tap"]) == {"tap_clk"}
+def test_an_input_is_wired_only_where_the_top_has_its_port():
+    assert cosim.wired_inputs(TIED) == {"div_clk", "bb_q"}
+    assert cosim.wired_inputs(["tap_clk"]) == {"tap_clk"}
+    assert cosim.wired_inputs(["tap", "dn", "xpll.dn"]) == set()
 
 
 def test_wired_inputs_refuse_a_string():

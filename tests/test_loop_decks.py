@@ -109,8 +109,8 @@ def test_probed_top_moves_the_pump_pin_only():
     assert dac.split()[-2] == "vc"
     assert lines[0].endswith(" vc pump_out")
     kept = loop.probed_top("bare", ports, drop=loop.BEHAVIOURAL)
-    cells = {line.split()[-1] for line in kept[1:-1]}
-    assert cells == {"bias", "pfd", "charge_pump", "dac", "bbpd"}
+    cells = {line.split()[-1] for line in kept[1:-1] if not line.startswith("C")}
+    assert cells == {"bias", "pfd", "charge_pump", "dac", "bbpd", "INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"}
 
 
 def test_fit_and_curve_known():
@@ -280,8 +280,15 @@ def source_start(line):
 def check_start_state(text):
     levels = start_levels(text)
     assert levels["vdd"] == 1 and levels["vddl"] == 1
+    inside = False
     for line in text.splitlines():
         fields = line.split()
+        # a copy of the top's body names its own nets, checked through the instance
+        if fields[:1] in ([".subckt"], [".ends"]):
+            inside = fields[0] == ".subckt"
+            continue
+        if inside:
+            continue
         if line.startswith("V") and fields[2] == "0" and fields[1] not in ("vdd", "vddl"):
             if "meter" in fields[0]:
                 continue
@@ -315,6 +322,9 @@ def test_loop_deck_starts_every_driven_net(tmp_path):
                    guard=1, probed=True)
     levels = check_start_state(deck.read_text())
     assert (levels["ref"], levels["pump_en"], levels["guard"], levels["d6"], levels["d0"]) == (0, 0, 1, 0, 1)
+    # the top's port buffers start in step with dn, the tap and the gate latch at 0 V
+    assert (levels["xpll.dnb"], levels["pfd_dn"], levels["xpll.xdivider.tapb"], levels["tap_clk"],
+            levels["xpll.xgate.closedb"], levels["gate_closed"]) == (1, 0, 1, 0, 1, 0)
 
 
 def test_settling_deck_starts_every_driven_net(tmp_path):
@@ -329,6 +339,11 @@ def test_settling_deck_starts_every_driven_net(tmp_path):
         levels = check_start_state(text)
         assert (levels["fb_edge"], levels["fb"]) == (edge, 1 - edge)
         assert (levels["pump_en"], levels["integral_run"], levels["gate_en"]) == (1, 0, 0)
+        # the divider and gate are left out, so their ports hang on resistors and only dn's buffer starts
+        assert (levels["xpll.dnb"], levels["pfd_dn"]) == (1, 0)
+        assert "xpll.xdivider.tapb" not in levels and "xpll.xgate.closedb" not in levels
+        for net in ("tap_clk", "gate_closed", "clk_out"):
+            assert f"R{net} {net} 0 1meg" in text.splitlines()
 
 
 def test_held_frequency_averages_the_hold():
@@ -356,10 +371,11 @@ def test_logic_pins_most_significant_first():
 def test_logic_lines_bridge_every_bus_in_order():
     lines = loop.logic_lines(Path("/x/logic.vvp"), 11.96e-9, loop.top_ports(), loop.preset_levels(11, 61))
     inputs = next(line for line in lines if line.startswith("Ainputs"))
-    assert inputs == ("Ainputs [ref fb xpll.dn q xpll.xgate.c reset_n logic_run] "
-                      "[l_0 l_1 l_2 l_3 l_4 l_5 l_6] bridge_in")
+    assert inputs == ("Ainputs [ref fb tap_clk pfd_dn q gate_closed reset_n logic_run] "
+                      "[l_0 l_1 l_2 l_3 l_4 l_5 l_6 l_7] bridge_in")
+    assert not any("xpll." in net for net in loop.LOGIC_INPUTS)
     cosim = next(line for line in lines if line.startswith("Alogic"))
-    assert cosim == ("Alogic [l_0 l_1 l_2 l_3 l_4 l_5 l_6] [l_d6 l_d5 l_d4 l_d3 l_d2 l_d1 l_d0 "
+    assert cosim == ("Alogic [l_0 l_1 l_2 l_3 l_4 l_5 l_6 l_7] [l_d6 l_d5 l_d4 l_d3 l_d2 l_d1 l_d0 "
                      "l_fast l_slow l_trim2 l_trim1 l_trim0 l_n4 l_n3 l_n2 l_n1 l_n0 l_g2 l_g1 l_g0 "
                      "l_pump_en l_guard l_gate_en] logic_rtl")
     bridge = next(line for line in lines if line.startswith("Aoutputs")).split("] [")
