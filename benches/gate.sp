@@ -144,6 +144,37 @@ if hi*1000 > closed_max_mv
 end
 print closed_max_mv
 
+* closed report high in each closed window and low in each open one, from
+* four clk cycles after each enable edge, by when the latch has taken it
+compose shut_from values 4 20.5 37.3 53 68.5
+compose shut_to values 8.4 24.7 40.9 56.4 76
+compose open_from values 12 28.5 44.5 60
+compose open_to values 16.5 33.2 48.9 64.4
+let report_errors = 0
+let k = 0
+while k < length(shut_from)
+  let wa = shut_from[k]*t0
+  let wb = shut_to[k]*t0
+  let lo = -1
+  meas tran lo min v(closed) from=$&wa to=$&wb
+  if lo < vhi
+    let report_errors = report_errors + 1
+  end
+  let k = k + 1
+end
+let k = 0
+while k < length(open_from)
+  let wa = open_from[k]*t0
+  let wb = open_to[k]*t0
+  let hi = 2*vsup
+  meas tran hi max v(closed) from=$&wa to=$&wb
+  if hi > vlo
+    let report_errors = report_errors + 1
+  end
+  let k = k + 1
+end
+print report_errors
+
 * first output edge after the first opening, in clk cycles
 let wa = 8.5*t0
 let topen = -1
