@@ -30,6 +30,9 @@ The logic (`rtl/`) runs on ref_clk and holds the sequencer, the band table and s
 | gate_en | in | opens the output clock gate |
 | q | out | sampling flop decision |
 | fb | out | divider output to the PFD and flop |
+| tap_clk | out | divider's second cell, a rise every 4 ring cycles at N = 16, to the logic's watchdog |
+| pfd_dn | out | PFD's DN, to the logic |
+| gate_closed | out | high while the clock gate holds clk_out low, to the logic |
 | clk_out | out | gated tile clock, 20 fF load |
 | vc | inout | latch-control node, for test |
 
@@ -58,10 +61,10 @@ The logic (rtl/farin_logic.sv and the modules it instantiates, one a file in rtl
 | ref_clk | in | 1 | | 250 MHz reference |
 | rst_n | in | 1 | async | reset, active low |
 | div_clk | in | 1 | | divider output, 50 % duty |
-| tap_clk | in | 1 | | the divider's second cell, a rise every 4 ring cycles at N = 16. The analog top as built has no such port, and without tap_clk the watchdog stays in reset and never flags |
-| pfd_dn | in | 1 | ref_clk | PFD DN output, sampled at the rising edge, 1 when the feedback leads. The analog top as built has no such port, and held low it drives the code to 127 in acquisition's first gears, so start-up ends in error |
+| tap_clk | in | 1 | | the divider's second cell, a rise every 4 ring cycles at N = 16 |
+| pfd_dn | in | 1 | ref_clk | PFD DN output, sampled at the rising edge, 1 when the feedback leads |
 | bb_q | in | 1 | ref_clk | sampling flop output, 1 when the feedback leads |
-| gate_closed | in | 1 | async | the clock gate holds its output low. The analog top as built has no such port, and held low it keeps the sequencer waiting from reset for the gate's report |
+| gate_closed | in | 1 | async | the clock gate holds its output low |
 | dvfs_req | in | 1 | async | scaling request, level |
 | dvfs_n | in | 5 | async | requested N, stable while dvfs_req is high |
 | dvfs_ack | out | 1 | | locked, gate open, div_n equal to dvfs_n and dvfs_req high |
@@ -229,15 +232,15 @@ Every figure below comes from run Z, `.ci/run` (`make test`) in a clean clone of
 | sequence_pulse | ≥ 90 ps | 124.8 | 125 | 124.7 | 166.3 | 124.5 | model bench (model), ff_hot on 241a406 | met |
 | lor_flag | ≤ 8 periods | no figure | no figure | no figure | no figure | no figure | model bench (model) | no figure at tt, ss_hot, ff_cold, ss_cold, ff_hot |
 | lor_hold | ≤ 1 % | no figure | no figure | no figure | no figure | no figure | model bench (model) | no figure at tt, ss_hot, ff_cold, ss_cold, ff_hot |
-| lock_typical_phase | ≤ 20 ps | 14.49 |  |  |  |  | loop (transistors) | met |
-| lock_typical_frequency | ≤ 1000 ppm | 95.77 |  |  |  |  | loop (transistors) | met |
-| lock_phase | ≤ 20 ps | 14.49 | no figure | no figure | no figure | no figure | loop (transistors) | no figure at ss_hot, ff_cold, ss_cold, ff_hot |
-| lock_frequency | ≤ 1000 ppm | 95.77 | no figure | no figure | no figure | no figure | loop (transistors) | no figure at ss_hot, ff_cold, ss_cold, ff_hot |
-| power | ≤ 12 mW | 1.925 |  |  |  |  | loop (transistors) | met |
+| lock_typical_phase | ≤ 20 ps | 18.65 |  |  |  |  | loop (transistors), tt on ports25@b4ed7c7 | met |
+| lock_typical_frequency | ≤ 1000 ppm | 130.4 |  |  |  |  | loop (transistors), tt on ports25@b4ed7c7 | met |
+| lock_phase | ≤ 20 ps | 18.65 | no figure | no figure | no figure | no figure | loop (transistors), tt on ports25@b4ed7c7 | no figure at ss_hot, ff_cold, ss_cold, ff_hot |
+| lock_frequency | ≤ 1000 ppm | 130.4 | no figure | no figure | no figure | no figure | loop (transistors), tt on ports25@b4ed7c7 | no figure at ss_hot, ff_cold, ss_cold, ff_hot |
+| power | ≤ 12 mW | 1.927 |  |  |  |  | loop (transistors), tt on ports25@b4ed7c7 | met |
 | lock_cycles | ≥ 10 cycles | 10 | no figure | no figure | no figure | no figure | loop (transistors) | no figure at ss_hot, ff_cold, ss_cold, ff_hot |
 | lock_count | ≤ 0 | 0 | no figure | no figure | no figure | no figure | loop (transistors) | no figure at ss_hot, ff_cold, ss_cold, ff_hot |
 | lock_correction | ≤ 0 | 0 | no figure | no figure | no figure | no figure | loop (transistors) | no figure at ss_hot, ff_cold, ss_cold, ff_hot |
-| model_settling | ≤ 20 % | 0 | no figure | no figure | no figure | no figure | loop (transistors) | no figure at ss_hot, ff_cold, ss_cold, ff_hot |
+| model_settling | ≤ 20 % | 15.52 | no figure | no figure | no figure | no figure | loop (transistors), tt on ports25@b4ed7c7 | no figure at ss_hot, ff_cold, ss_cold, ff_hot |
 | model_overshoot | ≤ 20 % | 0 | no figure | no figure | no figure | no figure | loop (transistors) | no figure at ss_hot, ff_cold, ss_cold, ff_hot |
 | logic_bench | ≤ 0 | 0 |  |  |  |  | logic bench (Icarus) on 241a406 | met |
 | logic_cases | ≥ 5 | 35 |  |  |  |  | logic bench (Icarus) | met |
@@ -248,6 +251,8 @@ Every figure below comes from run Z, `.ci/run` (`make test`) in a clean clone of
 | divider_count | ≤ 0 | 0 | 0 | 0 | 0 | 0 | divider (transistors) | met |
 | divider_duty_low | ≥ 40 % | 44.32 | 44.21 | 44.36 | 44.32 | 44.32 | divider (transistors) | met |
 | divider_duty_high | ≤ 60 % | 54.35 | 54.48 | 54.22 | 54.53 | 54.23 | divider (transistors) | met |
+| divider_tap | ≤ 0 | 0 | 0 | 0 | 0 | 0 | divider (transistors) on ports25@b4ed7c7 | met |
+| gate_report | ≤ 0 | 0 | 0 | 0 | 0 | 0 | gate (transistors) on ports25@b4ed7c7 | met |
 | logic_drift | ≤ 0 | 0 |  |  |  |  | logic_drift (Icarus) | met |
 | dn_headroom | ≥ 80 mV | 100.9 | 98.2 | 104.8 | 93.54 | 110.2 | dac (transistors) | met |
 | pump_match_top_n8 | ≤ 5 % | 1.103 | 3.914 | 0.7144 | 0.4072 | 4.699 | pump_match (transistors) | met |
@@ -255,7 +260,7 @@ Every figure below comes from run Z, `.ci/run` (`make test`) in a clean clone of
 | pump_guard_cutoff | ≤ 200 ps | 141.6 | 195.1 | 104.8 | 182.5 | 113.5 | pump (transistors) | met |
 | pump_static_charge | ≤ 0.5 fC | 0.2817 | 0.1728 | 0.2307 | 0.1658 | 0.3912 | pump (transistors) | met |
 | pump_stopped_reference | ≤ 0.7 % | 0.04156 | 0.02998 | 0.08975 | 0.07581 | 0.07598 | pump (transistors) | met |
-| loop_pair_decay | ≤ 20 % | 1.81 | no figure | no figure | no figure | no figure | loop (transistors) | no figure at ss_hot, ff_cold, ss_cold, ff_hot |
+| loop_pair_decay | ≤ 20 % | 2.04 | no figure | no figure | no figure | no figure | loop (transistors), tt on ports25@b4ed7c7 | no figure at ss_hot, ff_cold, ss_cold, ff_hot |
 | vc_pole | ≤ 8.6 ns | 6.46 | 8.502 | 4.684 | 8.506 | 4.677 | dac (transistors) | met |
 | dac_monotonic | ≥ 0 LSB | -1.631 | -1.566 | -1.627 | -1.9 | -1.341 | dac (transistors) | unmet at tt, ss_hot, ff_cold, ss_cold, ff_hot |
 | dac_carry_step | ≤ 3 LSB | 1.875 | 1.859 | 1.873 | 1.971 | 1.784 | dac (transistors) | met |
@@ -273,11 +278,11 @@ Every figure below comes from run Z, `.ci/run` (`make test`) in a clean clone of
 
 The ring runs slower cold than hot, so at ss_cold no band reaches 4.0 GHz (band 15 reaches 3.25 GHz at code 127) and at ff_hot no band reaches 2.0 GHz (band 0 runs 2.21 GHz at code 0). The calibrated ring that holds both ends is not built yet. The pump bench judges its rows at ss_cold at N = 12, the fastest N·fref a band reaches there, and says so in its log. At ff_cold the ring bench finds no operating point at band 2, code 127: with the buffer's output low, several of the divider cell's dynamic nodes are held by leakage alone at −40 °C.
 
-The logic bench's reference_loss_top case and the model bench's loss-of-reference case take each logic input from its port on the analog top and tie the others low, as on a chip wired as shipped, so lor_flag and lor_hold have no figure (model bench at tt on issue25@0318b05, 2026-12-26; the other corners were not run, and their case is wired the same way). Run X's figures for those rows came from a plant with the ring-over-4 tap, which the shipped top does not have. The relock rows are still judged with every logic input driven by the plant, through the ports that the logic's port table describes and the shipped top lacks.
+The logic bench's reference_loss_top case and the model bench's loss-of-reference case take each logic input from its port on the analog top, which brings out the divider's tap, the PFD's DN and the gate's closed report as tap_clk, pfd_dn and gate_closed, so a chip wired as shipped flags a lost reference. The relock rows take every logic input from the plant.
 
 The jitter is an estimate from simulated impulse sensitivities and device noise at the cycle's bias points, and ngspice's devices are silent in transient, so no loop run says anything about random jitter. At tt the bias on vbn gives 8.50 ps of the 9.54 ps, and the ring's own device noise 4.30 ps.
 
-The settling run starts from an operating point with the DAC bits at their preset, so the bias and pump are settled before the phase step, and the overshoot is taken as the phase error's largest swing past zero as a share of the 100 ps step. Its ring and divider are behavioural, so it takes a 4 ps step against the 2 ps of the runs of the whole top. At tt the transistors' phase error ends at 14.49 ps over the last 32 cycles and settles within 15 ps in 176 ns, as the model does, with no overshoot in either. In CI the closed loop runs at tt alone, since at five corners the benches would not end within CI's 120 minutes on eight 2.0 GHz cores (loop_corners in `signoff/pending`). `make loop CORNER=ff_hot` runs it elsewhere: at ff_hot it gave 5.25 ps, 71.8 ppm, model_settling 8.82 % and model_overshoot 4.54 %, with every pair row met (settle4 run, 2026-12-26). Earlier whole runs stopped with "timestep too small" at a divider edge at ff_cold and ss_hot, and at ss_cold no band brackets 4.0 GHz.
+The settling run starts from an operating point with the DAC bits at their preset, so the bias and pump are settled before the phase step, and the overshoot is taken as the phase error's largest swing past zero as a share of the 100 ps step. Its ring and divider are behavioural, so it takes a 4 ps step against the 2 ps of the runs of the whole top. At tt the transistors' phase error ends at 18.65 ps over the last 32 cycles and settles within 15 ps in 232 ns against the model's 268 ns, with no overshoot in either (loop bench at tt on ports25@b4ed7c7). In CI the closed loop runs at tt alone, since at five corners the benches would not end within CI's 120 minutes on eight 2.0 GHz cores (loop_corners in `signoff/pending`). `make loop CORNER=ff_hot` runs it elsewhere: at ff_hot it gave 5.25 ps, 71.8 ppm, model_settling 8.82 % and model_overshoot 4.54 %, with every pair row met (settle4 run, 2026-12-26). Earlier whole runs stopped with "timestep too small" at a divider edge at ff_cold and ss_hot, and at ss_cold no band brackets 4.0 GHz.
 
 ![Settling run at tt against the model, run T](doc/lock_tt.png)
 
