@@ -919,30 +919,33 @@ No loss-of-reference flag on the analog top (issue25@0318b05, fixed on ports25)
    The analog top brought out ref as its only clock input and q, fb, clk_out
    and vc as outputs, so the logic's tap_clk, pfd_dn and gate_closed had no
    driver on a chip wired as shipped. The loop bench read ``xpll.dn`` and
-   ``xpll.xgate.c`` and tied tap_clk low, and the other benches drove the
-   three from the plant. The logic bench's reference_loss_top case, which
-   takes each input from its port on ``farin_analog``, gave lor_top_flags 0:
-   the sequencer waited from reset for the gate's report and the watchdog's
-   tap domain stayed in reset. The top now brings out the divider's second
-   cell, the PFD's DN and the gate latch's node c as tap_clk, pfd_dn and
-   gate_closed, each through a kit INVx1 and INVx2 (the tap buffer is
-   tapport@62af2ef's), and the loop bench takes the logic's inputs from these
-   ports. The divider bench counts the tap's rises at N = 16 (divider_tap)
-   and the gate bench checks the report in each open and closed window
-   (gate_report). Runs on ports25@b4ed7c7 (2026-12-26): the divider, pfd and
-   gate benches met every row at five corners, divider_tap and gate_report 0
-   everywhere (the divider 9.1 to 12.6 CPU minutes a corner), and
-   pfd_reset_pulse read 10.18, 22.05, 2.41, 21.21 and 2.06 ps at tt, ss_hot,
-   ff_cold, ss_cold and ff_hot against run Z's 10.43 to 2.23, with the
-   buffer's input on dn in place of the acquisition flop's. The loop bench at tt
-   met every row (65.4 CPU minutes): lock_typical_phase 18.65 ps against
-   14.49 on main (the loop bench at tt on ffda84f, 2026-12-26), model_settling
-   15.52 % (232 ns against the model's 268 ns, both 176 ns on main). The
-   pump's charge at zero skew moved from -0.254 to -0.245 fC and the settling
-   run started at code 63.080 against 63.028, with the sigma-delta at 0.64 LSB
-   against 0.23, and the model's own settling from that start moved too. The
-   model bench at tt gave lor_flag 4.25 periods and
-   lor_hold 0.0216 % with no input tied low (12.4 CPU minutes).
+   ``xpll.xgate.c`` and tied tap_clk low, and the other benches drove the three
+   from the plant. The logic bench's reference_loss_top case, which takes each
+   input from its port on ``farin_analog``, gave lor_top_flags 0: the sequencer
+   waited from reset for the gate's report and the watchdog's tap domain stayed
+   in reset. The top now brings out the divider's second cell, the PFD's DN and
+   the gate latch's node c as tap_clk, pfd_dn and gate_closed, each through a
+   kit INVx1 and INVx2 (the tap buffer is tapport@62af2ef's), and the loop
+   bench takes the logic's inputs from these ports. The divider bench counts
+   the tap's rises at N = 16 (divider_tap) and the gate bench checks the report
+   in each open and closed window (gate_report). Runs on ports25@b4ed7c7
+   (2026-12-26): the divider, pfd and gate benches met every row at five
+   corners, with divider_tap and gate_report 0 everywhere (the divider 9.1 to
+   12.6 CPU minutes a corner). pfd_reset_pulse read 10.18, 22.05, 2.41, 21.21
+   and 2.06 ps at tt, ss_hot, ff_cold, ss_cold and ff_hot against run Z's
+   10.43, 22.36, 2.47, 21.57 and 2.23, with the buffer's input on dn in place
+   of the acquisition flop's. The logic bench gave lor_top_flags 1 and 0
+   failures in 35 cases (5.8 CPU minutes). The model bench gave lor_flag 4.25
+   periods and lor_hold 0.0216 % at tt (12.4 CPU minutes) and 4.25 periods and
+   0.0226 % at ss_hot, and no figure at ss_cold, where no band reaches N = 16
+   and start-up ends in error (13.1 CPU minutes); ff_cold and ff_hot were not
+   run. The loop bench at tt met every row (65.4 CPU minutes):
+   lock_typical_phase 18.65 ps against 14.49 on main (the loop bench at tt on
+   ffda84f, 2026-12-26) and model_settling 15.52 % (232 ns against the model's
+   268 ns, both 176 ns on main). The pump's charge at zero skew moved from
+   -0.254 to -0.245 fC and the settling run started at code 63.080 against
+   63.028, with the sigma-delta at 0.64 LSB against 0.23, and the model's own
+   settling from that start moved too.
 
 Lock held 9 % off frequency (first logic top)
    The flop's decision alternates in runs of about 1/(2d) cycles at an error d,

@@ -230,8 +230,8 @@ Every figure below comes from run Z, `.ci/run` (`make test`) in a clean clone of
 | relock | ≤ 2 us | 0.508 | 0.576 | 1.104 | no figure | no figure | model bench (model) | no figure at ss_cold, ff_hot |
 | relock_stretch | ≤ 1 us | 0.508 | 0.576 | 1.104 | no figure | no figure | model bench (model) | stretch: unmet at ff_cold; no figure at ss_cold, ff_hot |
 | sequence_pulse | ≥ 90 ps | 124.8 | 125 | 124.7 | 166.3 | 124.5 | model bench (model), ff_hot on 241a406 | met |
-| lor_flag | ≤ 8 periods | no figure | no figure | no figure | no figure | no figure | model bench (model) | no figure at tt, ss_hot, ff_cold, ss_cold, ff_hot |
-| lor_hold | ≤ 1 % | no figure | no figure | no figure | no figure | no figure | model bench (model) | no figure at tt, ss_hot, ff_cold, ss_cold, ff_hot |
+| lor_flag | ≤ 8 periods | 4.25 | 4.25 | no figure | no figure | no figure | model bench (model), tt, ss_hot and ss_cold on ports25@b4ed7c7 | no figure at ss_cold; not run at ff_cold, ff_hot |
+| lor_hold | ≤ 1 % | 0.0216 | 0.0226 | no figure | no figure | no figure | model bench (model), tt, ss_hot and ss_cold on ports25@b4ed7c7 | no figure at ss_cold; not run at ff_cold, ff_hot |
 | lock_typical_phase | ≤ 20 ps | 18.65 |  |  |  |  | loop (transistors), tt on ports25@b4ed7c7 | met |
 | lock_typical_frequency | ≤ 1000 ppm | 130.4 |  |  |  |  | loop (transistors), tt on ports25@b4ed7c7 | met |
 | lock_phase | ≤ 20 ps | 18.65 | no figure | no figure | no figure | no figure | loop (transistors), tt on ports25@b4ed7c7 | no figure at ss_hot, ff_cold, ss_cold, ff_hot |
@@ -274,11 +274,11 @@ Every figure below comes from run Z, `.ci/run` (`make test`) in a clean clone of
 | ring_tail_headroom | ≥ 0.12 V | 0.1972 | 0.1692 | no figure | 0.1761 | 0.2179 | ring (transistors) | no figure at ff_cold |
 | ring_window_cover | ≥ 20 % | 33.1 | 0.47 | no figure | -1069 | -122.3 | ring (transistors) | unmet at ss_hot, ss_cold, ff_hot; no figure at ff_cold |
 | ring_mode | ≤ 0 | 0 | 0 | no figure | 0 | 0 | ring (transistors) | no figure at ff_cold |
-| lor_top_flags | ≥ 1 | 0 |  |  |  |  | logic bench (Icarus) | unmet at tt |
+| lor_top_flags | ≥ 1 | 1 |  |  |  |  | logic bench (Icarus) on ports25@b4ed7c7 | met |
 
 The ring runs slower cold than hot, so at ss_cold no band reaches 4.0 GHz (band 15 reaches 3.25 GHz at code 127) and at ff_hot no band reaches 2.0 GHz (band 0 runs 2.21 GHz at code 0). The calibrated ring that holds both ends is not built yet. The pump bench judges its rows at ss_cold at N = 12, the fastest N·fref a band reaches there, and says so in its log. At ff_cold the ring bench finds no operating point at band 2, code 127: with the buffer's output low, several of the divider cell's dynamic nodes are held by leakage alone at −40 °C.
 
-The logic bench's reference_loss_top case and the model bench's loss-of-reference case take each logic input from its port on the analog top, which brings out the divider's tap, the PFD's DN and the gate's closed report as tap_clk, pfd_dn and gate_closed, so a chip wired as shipped flags a lost reference. The relock rows take every logic input from the plant.
+The logic bench's reference_loss_top case and the model bench's loss-of-reference case take each logic input from its port on the analog top, which brings out the divider's tap, the PFD's DN and the gate's closed report as tap_clk, pfd_dn and gate_closed, so a chip wired as shipped flags a lost reference. At ss_cold no band reaches N = 16, so the case ends start-up in error and gives no figure. The relock rows take every logic input from the plant.
 
 The jitter is an estimate from simulated impulse sensitivities and device noise at the cycle's bias points, and ngspice's devices are silent in transient, so no loop run says anything about random jitter. At tt the bias on vbn gives 8.50 ps of the 9.54 ps, and the ring's own device noise 4.30 ps.
 
