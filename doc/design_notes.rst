@@ -936,10 +936,10 @@ No loss-of-reference flag on the analog top (issue25@0318b05, fixed on ports25)
    10.43, 22.36, 2.47, 21.57 and 2.23, with the buffer's input on dn in place
    of the acquisition flop's. The logic bench gave lor_top_flags 1 and 0
    failures in 35 cases (5.8 CPU minutes). The model bench gave lor_flag 4.25
-   periods and lor_hold 0.0216 % at tt (12.4 CPU minutes) and 4.25 periods and
-   0.0226 % at ss_hot, and no figure at ss_cold, where no band reaches N = 16
-   and start-up ends in error (13.1 CPU minutes); ff_cold and ff_hot were not
-   run. The loop bench at tt met every row (65.4 CPU minutes):
+   periods and lor_hold 0.0216 % at tt (12.4 CPU minutes), 4.25 and 0.0226 %
+   at ss_hot, 4.26 and 0.0971 % at ff_cold (13.9) and 4.01 and 0.0735 % at
+   ff_hot (11.5), and no figure at ss_cold, where no band reaches N = 16 and
+   start-up ends in error (13.1 CPU minutes). The loop bench at tt met every row (65.4 CPU minutes):
    lock_typical_phase 18.65 ps against 14.49 on main (the loop bench at tt on
    ffda84f, 2026-12-26) and model_settling 15.52 % (232 ns against the model's
    268 ns, both 176 ns on main). The pump's charge at zero skew moved from

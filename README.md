@@ -230,8 +230,8 @@ Every figure below comes from run Z, `.ci/run` (`make test`) in a clean clone of
 | relock | ≤ 2 us | 0.508 | 0.576 | 1.104 | no figure | no figure | model bench (model) | no figure at ss_cold, ff_hot |
 | relock_stretch | ≤ 1 us | 0.508 | 0.576 | 1.104 | no figure | no figure | model bench (model) | stretch: unmet at ff_cold; no figure at ss_cold, ff_hot |
 | sequence_pulse | ≥ 90 ps | 124.8 | 125 | 124.7 | 166.3 | 124.5 | model bench (model), ff_hot on 241a406 | met |
-| lor_flag | ≤ 8 periods | 4.25 | 4.25 | no figure | no figure | no figure | model bench (model), tt, ss_hot and ss_cold on ports25@b4ed7c7 | no figure at ss_cold; not run at ff_cold, ff_hot |
-| lor_hold | ≤ 1 % | 0.0216 | 0.0226 | no figure | no figure | no figure | model bench (model), tt, ss_hot and ss_cold on ports25@b4ed7c7 | no figure at ss_cold; not run at ff_cold, ff_hot |
+| lor_flag | ≤ 8 periods | 4.25 | 4.25 | 4.26 | no figure | 4.01 | model bench (model) on ports25@b4ed7c7 | no figure at ss_cold |
+| lor_hold | ≤ 1 % | 0.0216 | 0.0226 | 0.0971 | no figure | 0.0735 | model bench (model) on ports25@b4ed7c7 | no figure at ss_cold |
 | lock_typical_phase | ≤ 20 ps | 18.65 |  |  |  |  | loop (transistors), tt on ports25@b4ed7c7 | met |
 | lock_typical_frequency | ≤ 1000 ppm | 130.4 |  |  |  |  | loop (transistors), tt on ports25@b4ed7c7 | met |
 | lock_phase | ≤ 20 ps | 18.65 | no figure | no figure | no figure | no figure | loop (transistors), tt on ports25@b4ed7c7 | no figure at ss_hot, ff_cold, ss_cold, ff_hot |
