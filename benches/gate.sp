@@ -33,7 +33,9 @@ Xeninv vss vdds en0 en INVx1_ASAP7_75t_R
 Cwen en vss {cwire*cscale}
 
 * device under test
-Xgate vddg vss clk en gclk clock_gate
+Xgate vddg vss clk en gclk closed clock_gate
+* the logic's input on the closed report
+Xclosed_load vss vdds closed closed_load INVx1_ASAP7_75t_R
 Xdrv vddd vss gclk out driver
 Cload out vss {20f*cscale}
 
@@ -43,6 +45,7 @@ Cload out vss {20f*cscale}
 .ic v(xgate.a2)={vdd} v(xgate.a2k)=0 v(xgate.b2)=0 v(xgate.b2k)={vdd}
 .ic v(xgate.c)={vdd} v(xgate.l)=0 v(xgate.gn)={vdd} v(gclk)=0 v(xdrv.mid)={vdd} v(out)=0
 .ic v(clk)={vdd} v(xgate.clkb)=0 v(en)=0
+.ic v(xgate.closedb)=0 v(closed)={vdd} v(closed_load)=0
 
 .control
 let t0 = tper
@@ -140,6 +143,37 @@ if hi*1000 > closed_max_mv
   let closed_max_mv = hi*1000
 end
 print closed_max_mv
+
+* closed report high in each closed window and low in each open one, from
+* four clk cycles after each enable edge, by when the latch has taken it
+compose shut_from values 4 20.5 37.3 53 68.5
+compose shut_to values 8.4 24.7 40.9 56.4 76
+compose open_from values 12 28.5 44.5 60
+compose open_to values 16.5 33.2 48.9 64.4
+let report_errors = 0
+let k = 0
+while k < length(shut_from)
+  let wa = shut_from[k]*t0
+  let wb = shut_to[k]*t0
+  let lo = -1
+  meas tran lo min v(closed) from=$&wa to=$&wb
+  if lo < vhi
+    let report_errors = report_errors + 1
+  end
+  let k = k + 1
+end
+let k = 0
+while k < length(open_from)
+  let wa = open_from[k]*t0
+  let wb = open_to[k]*t0
+  let hi = 2*vsup
+  meas tran hi max v(closed) from=$&wa to=$&wb
+  if hi > vlo
+    let report_errors = report_errors + 1
+  end
+  let k = k + 1
+end
+print report_errors
 
 * first output edge after the first opening, in clk cycles
 let wa = 8.5*t0
