@@ -680,25 +680,18 @@ def readme_table(judged, corners):
 
 
 def judged_report(report_path, root=ROOT):
-    report_path = Path(report_path)
-    run_folder = report_path.parent
+    """Run folder, corners, per-corner values, pending reasons and judged rows of a run's report."""
+    run_folder = Path(report_path).parent
     report = load_report(report_path)
     values = load_values(run_folder / "spec" / "values.csv")
     corners, rows = load_rows(root / "signoff" / f"{NAME}.toml")
     values = printed_values(run_folder, rows, [c["name"] for c in corners], values)
     pending = load_pending(root / "signoff" / "pending", rows)
-    return corners, judge_rows(rows, corners, report, values, pending)
+    return run_folder, corners, values, pending, judge_rows(rows, corners, report, values, pending)
 
 
 def datasheet(report_path, run, commit, date, root=ROOT, note=""):
-    report_path = Path(report_path)
-    run_folder = report_path.parent
-    report = load_report(report_path)
-    values = load_values(run_folder / "spec" / "values.csv")
-    corners, rows = load_rows(root / "signoff" / f"{NAME}.toml")
-    values = printed_values(run_folder, rows, [c["name"] for c in corners], values)
-    pending = load_pending(root / "signoff" / "pending", rows)
-    judged = judge_rows(rows, corners, report, values, pending)
+    run_folder, corners, values, pending, judged = judged_report(report_path, root)
     area = load_area()
 
     title = "FARIN datasheet"
@@ -730,7 +723,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.readme:
         try:
-            corners, judged = judged_report(args.report)
+            _, corners, _, _, judged = judged_report(args.report)
         except (ValueError, OSError) as error:
             print(f"datasheet: {error}", file=sys.stderr)
             return 1

@@ -186,7 +186,7 @@ def test_readme_table_gives_each_corner_and_status(tmp_path):
     lines = [line.replace("range_high,ss_hot,5.5", "range_high,ss_hot,3.75") for line in path.read_text().splitlines()]
     lines = [line for line in lines if not line.startswith("range_low,ff_cold,")]
     path.write_text("\n".join(lines) + "\n")
-    corners, judged = datasheet.judged_report(report)
+    _, corners, _, _, judged = datasheet.judged_report(report)
     text = datasheet.readme_table(judged, corners)
     assert text.splitlines()[0] == "| Row | Limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | Source | Status |"
     assert readme_line(text, "range_high") == (

@@ -1,9 +1,8 @@
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from bench_modules import printed_figure
 
 ROOT = Path(__file__).resolve().parents[1]
 F_IN = 4.8e9
@@ -16,7 +15,6 @@ def tap_block():
 
 
 def tap_errors(tmp_path, source):
-    assert shutil.which("ngspice"), "ngspice is not installed"
     deck = tmp_path / "tap.sp"
     deck.write_text(
         "tap check on a pulse\n"
@@ -35,11 +33,7 @@ def tap_errors(tmp_path, source):
         "print tap_errors\n"
         ".endc\n"
         ".end\n")
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    assert result.returncode == 0, result.stdout + result.stderr
-    found = re.findall(r"^tap_errors = ([-+0-9.e]+)$", result.stdout, re.M)
-    assert len(found) == 1, result.stdout[-2000:]
-    return float(found[0])
+    return printed_figure(deck, "tap_errors")
 
 
 def pulse(cycles):

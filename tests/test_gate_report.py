@@ -1,9 +1,8 @@
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from bench_modules import printed_figure
 
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 0.25e-9
@@ -20,7 +19,6 @@ def report_block():
 
 
 def report_errors(tmp_path, source):
-    assert shutil.which("ngspice"), "ngspice is not installed"
     deck = tmp_path / "report.sp"
     deck.write_text(
         "closed report check on a source\n"
@@ -36,11 +34,7 @@ def report_errors(tmp_path, source):
         "print report_errors\n"
         ".endc\n"
         ".end\n")
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    assert result.returncode == 0, result.stdout + result.stderr
-    found = re.findall(r"^report_errors = ([-+0-9.e]+)$", result.stdout, re.M)
-    assert len(found) == 1, result.stdout[-2000:]
-    return float(found[0])
+    return printed_figure(deck, "report_errors")
 
 
 def report(lag, inverted=False):
