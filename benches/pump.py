@@ -729,10 +729,18 @@ def ring_frequencies(workdir, header, netlist, vdd, jobs, target):
     texts = (header, netlist, str(ROOT / "spice" / "vco.sp"), kit_inverter)
     start, stop = ring_window(target)
 
+    # the ring bench's shared operating point, since at ff_cold a run's own op
+    # finds none with the gate's closed report on its latch node
+    workdir = Path(workdir)
+    starts = ring.shared_starts.setdefault((str(workdir.resolve()), str(header), str(netlist)), {})
+    keys = sorted({(ring.reference_band(band), code) for band, code in jobs} - set(starts))
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        starts.update(zip(keys, pool.map(lambda key: ring.operating_point(workdir, *key, texts), keys)))
+
     def one(job):
         band, code = job
         name = ring.run_name(band, code)
-        text = with_stop(ring.deck(band, code, *texts), stop)
+        text = with_stop(ring.deck(band, code, *texts, start=starts[ring.reference_band(band), code]), stop)
         t, values = run_transient(workdir, name, text, f"{name}.txt", stop)
         # the deck writes out, two stage phases, vc, the tail and the ring's current
         try:
