@@ -624,6 +624,17 @@ Pump bench time (2026-12-22 to 2026-12-24)
    settling cycles (within 0.15 dB). Source stepping ended at NaN in the
    pump_match deck at ff_cold, so it keeps gmin stepping.
 
+Pump's ring runs at ff_cold with the gate's report (first clean-clone run of 54915a0)
+   The pump bench finds its lock point on the ring bench's deck, which holds
+   the clock gate. With the gate's closed report on its latch node, the
+   deck's own operating point at ff_cold failed by dynamic gmin, true gmin
+   and source stepping, and the transient stopped at its first point on
+   ``xbias.nb`` (band 11, code 96), so ref_spur and the pump rows had no
+   figure at ff_cold. The same deck with the gate as before solved by dynamic
+   gmin stepping. The pump's ring runs now start from the ring bench's shared
+   operating point for the code and band group, as the ring bench's own runs
+   do.
+
 DAC ---
 
 The DAC holds bit k as one cell of 2^k units (commit 4e70440). The unit is a
