@@ -1371,8 +1371,31 @@ CI on the 2.0 GHz machine (open, ci_time)
    spice3 gmin stepping and source stepping alone all left the ring decks at
    ss_cold on dynamic gmin stepping.
 
+   On eight AMD EPYC cores the benches ran at about twice run Z's speed (the
+   pump bench 5.4 CPU minutes at tt against 15.4 a corner, the model bench
+   13.6 against 28.3 to 35.6). The ring bench's shared operating point and
+   the flow's shorter cell list cut those two benches (Operating point by
+   gmin stepping, Flow run time), and run AA took 53.0 wall minutes. A divider deck at 70
+   steps a cycle against 100 met the divider rows at ff_cold, ss_cold and
+   ff_hot in 12.7 to 13.3 CPU minutes beside other runs, no clear cut
+   against 10.5 at tt alone, so it was not taken.
+
 Run records
 -----------
+
+Run AA
+~~~~~~
+
+Run AA is ``.ci/run`` in a clean clone of e3f8d78 on 2026-12-26 from 10:09,
+on eight AMD EPYC cores. It took 53.0 wall minutes (the specification 3067
+s, the faults 84 s) and about 375 CPU minutes, and ended SIGNOFF OPEN with 38
+of the specification's 56 items passed. The loop bench at tt started about
+16 minutes in, ended last and took 59.5 CPU minutes (lock_typical_phase
+18.63 ps, model_settling 12.07 %). The ring bench took 11.3 to 20.4 CPU
+minutes a corner, the model bench 11.8 to 14.3, the divider deck 11.4 to
+12.2, the pump bench 4.9 to 6.7 and the flow 37.4 (21.7 wall). A first run
+of 54915a0 from 09:25 was stopped after 38 minutes, when the pump bench had
+stopped at ff_cold (Charge pump, the pump's ring runs at ff_cold).
 
 Run Z
 ~~~~~

@@ -212,77 +212,77 @@ pfd_dn and bb_q are sampled by ref_clk flops directly, as decisions, without a s
 
 ## Results
 
-Every figure below comes from run Z, `.ci/run` (`make test`) in a clean clone of commit 9d63e98 on 2026-12-26 with HOME empty and CI=true, unless named otherwise. Transistor figures come from hand-written schematics with estimated wire loads and no layout; model figures come from the edge-by-edge model and the linearised loop fitted at the corner; jitter is an estimate. "No figure" means the bench stopped, could not reach the row's condition or was not run at that corner, and the reason stands in `signoff/pending`. Run Z took 121.8 wall minutes on eight 2.0 GHz cores (the specification 6965 s, the faults 290 s) and 923 CPU minutes. It ended SIGNOFF FAIL on two merge faults that were mended after it: logic_bench read 1 (the reference_loss case called a function that another branch had renamed) and sequence_pulse had no figure at ff_hot. Their figures below come from the logic bench at tt and the model bench at ff_hot on 241a406 (2026-12-26). Run Z also ran the logic_drift bench at all five corners, 76 CPU minutes that the landed tree spends at tt alone. Run X (31c5afe, 2026-12-25) took 89.6 wall minutes on a faster machine, and the project's CI stopped the tree of d5f7a04 with three later document commits at 7200 s.
+Every figure below comes from run AA, `.ci/run` (`make test`) in a clean clone of commit e3f8d78 on 2026-12-26 with HOME empty and CI=true. Transistor figures come from hand-written schematics with estimated wire loads and no layout; model figures come from the edge-by-edge model and the linearised loop fitted at the corner; jitter is an estimate. "No figure" means the bench stopped, could not reach the row's condition or was not run at that corner, and the reason stands in `signoff/pending`. Run AA took 53.0 wall minutes on eight AMD EPYC cores (the specification 3067 s, the faults 84 s) and about 375 CPU minutes, and ended SIGNOFF OPEN with 38 of the specification's 56 items passed. Run Z (9d63e98) took 121.8 wall minutes on eight 2.0 GHz cores, where the benches ran at about half this speed, and the project's CI stopped the tree of d5f7a04 at 7200 s. The table is printed by `python3 scripts/datasheet.py REPORT --run RUN --commit COMMIT --date DATE --readme`.
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| range_low | ≤ 2 GHz | 1.327 | 1.229 | no figure | 0.8166 | 2.208 | ring (transistors) | unmet at ff_hot; no figure at ff_cold |
-| range_high | ≥ 4 GHz | 5.111 | 4.243 | no figure | 3.243 | 8.228 | ring (transistors) | unmet at ss_cold; no figure at ff_cold |
-| band_overlap | ≥ 5 % | 10.44 | 6.024 | no figure | 18.05 | 12.57 | ring (transistors) | no figure at ff_cold |
-| ref_spur | ≤ -35 dBc | -51.7 | -58.56 | -42.98 | -62.06 | -46.08 | pump (transistors) | met |
-| gate_pulse | ≥ 90 ps | 124.8 | 123.8 | 124.6 | 124.4 | 124.3 | gate (transistors) | met |
-| jitter | ≤ 5 ps rms |  | 8.481 |  | no figure |  | model bench (model) | unmet at ss_hot; no figure at ss_cold |
-| jitter_stretch | ≤ 3.5 ps rms |  | 8.481 |  | no figure |  | model bench (model) | stretch: unmet at ss_hot; no figure at ss_cold |
-| jitter_every_corner | ≤ 5 ps rms | 9.721 | 8.481 | 10.7 | no figure | 4.484 | model bench (model) | stretch: unmet at tt, ss_hot, ff_cold; no figure at ss_cold |
-| bandwidth_low | ≥ 2 MHz | 2.71 | 1.531 | 3.791 | 2.704 | 4.032 | model bench (model) | unmet at ss_hot |
-| bandwidth_high | ≤ 8 MHz | 4.536 | 2.355 | 5.191 | 3.579 | 5.035 | model bench (model) | met |
-| phase_margin | ≥ 50 deg | 80.72 | 82.16 | 81.84 | 79.94 | 81.6 | model bench (model) | met |
-| relock | ≤ 2 us | 0.508 | 0.576 | 1.104 | no figure | no figure | model bench (model) | no figure at ss_cold, ff_hot |
-| relock_stretch | ≤ 1 us | 0.508 | 0.576 | 1.104 | no figure | no figure | model bench (model) | stretch: unmet at ff_cold; no figure at ss_cold, ff_hot |
-| sequence_pulse | ≥ 90 ps | 124.8 | 125 | 124.7 | 166.3 | 124.5 | model bench (model), ff_hot on 241a406 | met |
-| lor_flag | ≤ 8 periods | 4.25 | 4.25 | 4.26 | no figure | 4.01 | model bench (model) on ports25@b4ed7c7 | no figure at ss_cold |
-| lor_hold | ≤ 1 % | 0.0216 | 0.0226 | 0.0971 | no figure | 0.0735 | model bench (model) on ports25@b4ed7c7 | no figure at ss_cold |
-| lock_typical_phase | ≤ 20 ps | 18.65 |  |  |  |  | loop (transistors), tt on ports25@b4ed7c7 | met |
-| lock_typical_frequency | ≤ 1000 ppm | 130.4 |  |  |  |  | loop (transistors), tt on ports25@b4ed7c7 | met |
-| lock_phase | ≤ 20 ps | 18.65 | no figure | no figure | no figure | no figure | loop (transistors), tt on ports25@b4ed7c7 | no figure at ss_hot, ff_cold, ss_cold, ff_hot |
-| lock_frequency | ≤ 1000 ppm | 130.4 | no figure | no figure | no figure | no figure | loop (transistors), tt on ports25@b4ed7c7 | no figure at ss_hot, ff_cold, ss_cold, ff_hot |
-| power | ≤ 12 mW | 1.927 |  |  |  |  | loop (transistors), tt on ports25@b4ed7c7 | met |
+| range_low | ≤ 2 GHz | 1.327 | 1.229 | 1.426 | 0.8166 | 2.208 | ring (transistors) | unmet at ff_hot |
+| range_high | ≥ 4 GHz | 5.111 | 4.242 | 6.12 | 3.243 | 8.228 | ring (transistors) | unmet at ss_cold |
+| band_overlap | ≥ 5 % | 10.44 | 6.024 | 18.47 | 18.05 | 12.57 | ring (transistors) | met |
+| ref_spur | ≤ -35 dBc | -51.7 | -58.56 | -42.98 | -62.05 | -46.08 | pump (transistors) | met |
+| gate_pulse | ≥ 90 ps | 124.8 | 123.7 | 124.6 | 124.5 | 124.3 | gate (transistors) | met |
+| jitter | ≤ 5 ps rms |  | 8.336 |  | no figure |  | model bench (model) | unmet at ss_hot; no figure at ss_cold |
+| jitter_stretch | ≤ 3.5 ps rms |  | 8.336 |  | no figure |  | model bench (model) | stretch: unmet at ss_hot; no figure at ss_cold |
+| jitter_every_corner | ≤ 5 ps rms | 9.721 | 8.336 | 10.69 | no figure | 4.495 | model bench (model) | stretch: unmet at tt, ss_hot, ff_cold; no figure at ss_cold |
+| bandwidth_low | ≥ 2 MHz | 2.71 | 1.528 | 3.791 | 2.704 | 4.031 | model bench (model) | unmet at ss_hot |
+| bandwidth_high | ≤ 8 MHz | 4.536 | 2.354 | 5.191 | 3.579 | 5.034 | model bench (model) | met |
+| phase_margin | ≥ 50 deg | 80.72 | 82.14 | 81.84 | 79.94 | 81.61 | model bench (model) | met |
+| relock | ≤ 2 us | 0.508 | 0.564 | 1.112 | no figure | no figure | model bench (model) | no figure at ss_cold, ff_hot |
+| relock_stretch | ≤ 1 us | 0.508 | 0.564 | 1.112 | no figure | no figure | model bench (model) | stretch: unmet at ff_cold; no figure at ss_cold, ff_hot |
+| sequence_pulse | ≥ 90 ps | 124.8 | 124.9 | 124.7 | 166.3 | 124.5 | model bench (model) | met |
+| lor_flag | ≤ 8 periods | 4.25 | 4.25 | 4.26 | no figure | 4.01 | model bench (model) | no figure at ss_cold |
+| lor_hold | ≤ 1 % | 0.0216 | 0.0226 | 0.0971 | no figure | 0.0735 | model bench (model) | no figure at ss_cold |
+| lock_typical_phase | ≤ 20 ps | 18.63 |  |  |  |  | loop (transistors) | met |
+| lock_typical_frequency | ≤ 1000 ppm | 126.5 |  |  |  |  | loop (transistors) | met |
+| lock_phase | ≤ 20 ps | 18.63 | no figure | no figure | no figure | no figure | loop (transistors) | no figure at ss_hot, ff_cold, ss_cold, ff_hot |
+| lock_frequency | ≤ 1000 ppm | 126.5 | no figure | no figure | no figure | no figure | loop (transistors) | no figure at ss_hot, ff_cold, ss_cold, ff_hot |
+| power | ≤ 12 mW | 1.927 |  |  |  |  | loop (transistors) | met |
 | lock_cycles | ≥ 10 cycles | 10 | no figure | no figure | no figure | no figure | loop (transistors) | no figure at ss_hot, ff_cold, ss_cold, ff_hot |
 | lock_count | ≤ 0 | 0 | no figure | no figure | no figure | no figure | loop (transistors) | no figure at ss_hot, ff_cold, ss_cold, ff_hot |
 | lock_correction | ≤ 0 | 0 | no figure | no figure | no figure | no figure | loop (transistors) | no figure at ss_hot, ff_cold, ss_cold, ff_hot |
-| model_settling | ≤ 20 % | 15.52 | no figure | no figure | no figure | no figure | loop (transistors), tt on ports25@b4ed7c7 | no figure at ss_hot, ff_cold, ss_cold, ff_hot |
+| model_settling | ≤ 20 % | 12.07 | no figure | no figure | no figure | no figure | loop (transistors) | no figure at ss_hot, ff_cold, ss_cold, ff_hot |
 | model_overshoot | ≤ 20 % | 0 | no figure | no figure | no figure | no figure | loop (transistors) | no figure at ss_hot, ff_cold, ss_cold, ff_hot |
-| logic_bench | ≤ 0 | 0 |  |  |  |  | logic bench (Icarus) on 241a406 | met |
+| logic_bench | ≤ 0 | 0 |  |  |  |  | logic bench (Icarus) | met |
 | logic_cases | ≥ 5 | 35 |  |  |  |  | logic bench (Icarus) | met |
 | logic_reset | ≤ 0 | 0 |  |  |  |  | logic bench (Icarus) | met |
 | flow_routing | ≤ 0 | 0 |  |  |  |  | stock flow | met |
-| flow_setup | ≥ 0 ns | 0.0367 |  |  |  |  | stock flow | met |
-| flow_hold | ≥ 0 ns | 0.0167 |  |  |  |  | stock flow | met |
+| flow_setup | ≥ 0 ns | 0.0207 |  |  |  |  | stock flow | met |
+| flow_hold | ≥ 0 ns | 0.0188 |  |  |  |  | stock flow | met |
 | divider_count | ≤ 0 | 0 | 0 | 0 | 0 | 0 | divider (transistors) | met |
 | divider_duty_low | ≥ 40 % | 44.32 | 44.21 | 44.36 | 44.32 | 44.32 | divider (transistors) | met |
 | divider_duty_high | ≤ 60 % | 54.35 | 54.48 | 54.22 | 54.53 | 54.23 | divider (transistors) | met |
-| divider_tap | ≤ 0 | 0 | 0 | 0 | 0 | 0 | divider (transistors) on ports25@b4ed7c7 | met |
-| gate_report | ≤ 0 | 0 | 0 | 0 | 0 | 0 | gate (transistors) on ports25@b4ed7c7 | met |
+| divider_tap | ≤ 0 | 0 | 0 | 0 | 0 | 0 | divider (transistors) | met |
+| gate_report | ≤ 0 | 0 | 0 | 0 | 0 | 0 | gate (transistors) | met |
 | logic_drift | ≤ 0 | 0 |  |  |  |  | logic_drift (Icarus) | met |
 | dn_headroom | ≥ 80 mV | 100.9 | 98.2 | 104.8 | 93.54 | 110.2 | dac (transistors) | met |
 | pump_match_top_n8 | ≤ 5 % | 1.103 | 3.914 | 0.7144 | 0.4072 | 4.699 | pump_match (transistors) | met |
 | pump_match_top_n16 | ≤ 5 % | 0.9084 | 2.785 | 0.6018 | 0.2838 | 3.705 | pump_match (transistors) | met |
 | pump_guard_cutoff | ≤ 200 ps | 141.6 | 195.1 | 104.8 | 182.5 | 113.5 | pump (transistors) | met |
 | pump_static_charge | ≤ 0.5 fC | 0.2817 | 0.1728 | 0.2307 | 0.1658 | 0.3912 | pump (transistors) | met |
-| pump_stopped_reference | ≤ 0.7 % | 0.04156 | 0.02998 | 0.08975 | 0.07581 | 0.07598 | pump (transistors) | met |
-| loop_pair_decay | ≤ 20 % | 2.04 | no figure | no figure | no figure | no figure | loop (transistors), tt on ports25@b4ed7c7 | no figure at ss_hot, ff_cold, ss_cold, ff_hot |
+| pump_stopped_reference | ≤ 0.7 % | 0.04156 | 0.02998 | 0.08974 | 0.07582 | 0.07596 | pump (transistors) | met |
+| loop_pair_decay | ≤ 20 % | 2.04 | no figure | no figure | no figure | no figure | loop (transistors) | no figure at ss_hot, ff_cold, ss_cold, ff_hot |
 | vc_pole | ≤ 8.6 ns | 6.46 | 8.502 | 4.684 | 8.506 | 4.677 | dac (transistors) | met |
 | dac_monotonic | ≥ 0 LSB | -1.631 | -1.566 | -1.627 | -1.9 | -1.341 | dac (transistors) | unmet at tt, ss_hot, ff_cold, ss_cold, ff_hot |
 | dac_carry_step | ≤ 3 LSB | 1.875 | 1.859 | 1.873 | 1.971 | 1.784 | dac (transistors) | met |
-| pfd_reset_pulse | ≥ 0 ps | 10.43 | 22.36 | 2.468 | 21.57 | 2.232 | pfd (transistors) | met |
-| pfd_reset_hold | ≥ 20 ps | 61.21 | 91.15 | 42.64 | 76.86 | 51.13 | pfd (transistors) | met |
-| pfd_dead_zone | ≥ 80 % | 99.16 | 101.8 | 92.16 | 102 | 100.6 | pfd (transistors) | met |
+| pfd_reset_pulse | ≥ 0 ps | 10.18 | 22.05 | 2.408 | 21.21 | 2.064 | pfd (transistors) | met |
+| pfd_reset_hold | ≥ 20 ps | 61.21 | 91.16 | 42.63 | 76.88 | 51.12 | pfd (transistors) | met |
+| pfd_dead_zone | ≥ 80 % | 101.1 | 103 | 93.44 | 104.1 | 103.9 | pfd (transistors) | met |
 | bbpd_offset | -3 to 3 ps | 0.95 | 0.94 | -0.09 | 0.91 | -0.075 | bbpd (transistors) | met |
 | bbpd_single_flip | = 1 | 1 | 1 | 1 | 1 | 1 | bbpd (transistors) | met |
 | bias_iu_rl | 6.2 to 7.5 mV | 6.815 | 6.667 | 7.068 | 6.253 | 7.507 | bias (transistors) | unmet at ff_hot |
 | bias_power | ≤ 100 uW | 39.69 | 37.62 | 42.99 | 26.2 | 65.12 | bias (transistors) | met |
-| ring_tail_headroom | ≥ 0.12 V | 0.1972 | 0.1692 | no figure | 0.1761 | 0.2179 | ring (transistors) | no figure at ff_cold |
-| ring_window_cover | ≥ 20 % | 33.1 | 0.47 | no figure | -1069 | -122.3 | ring (transistors) | unmet at ss_hot, ss_cold, ff_hot; no figure at ff_cold |
-| ring_mode | ≤ 0 | 0 | 0 | no figure | 0 | 0 | ring (transistors) | no figure at ff_cold |
-| lor_top_flags | ≥ 1 | 1 |  |  |  |  | logic bench (Icarus) on ports25@b4ed7c7 | met |
+| ring_tail_headroom | ≥ 0.12 V | 0.1972 | 0.1692 | 0.2415 | 0.1761 | 0.2179 | ring (transistors) | met |
+| ring_window_cover | ≥ 20 % | 33.11 | 0.48 | 121.1 | -1068 | -122.2 | ring (transistors) | unmet at ss_hot, ss_cold, ff_hot |
+| ring_mode | ≤ 0 | 0 | 0 | 0 | 0 | 0 | ring (transistors) | met |
+| lor_top_flags | ≥ 1 | 1 |  |  |  |  | logic bench (Icarus) | met |
 
-The ring runs slower cold than hot, so at ss_cold no band reaches 4.0 GHz (band 15 reaches 3.25 GHz at code 127) and at ff_hot no band reaches 2.0 GHz (band 0 runs 2.21 GHz at code 0). The calibrated ring that holds both ends is not built yet. The pump bench judges its rows at ss_cold at N = 12, the fastest N·fref a band reaches there, and says so in its log. At ff_cold the ring bench finds no operating point at band 2, code 127: with the buffer's output low, several of the divider cell's dynamic nodes are held by leakage alone at −40 °C.
+The ring runs slower cold than hot, so at ss_cold no band reaches 4.0 GHz (band 15 reaches 3.25 GHz at code 127) and at ff_hot no band reaches 2.0 GHz (band 0 runs 2.21 GHz at code 0). The calibrated ring that holds both ends is not built yet. The pump bench judges its rows at ss_cold at N = 12, the fastest N·fref a band reaches there, and says so in its log. The ring bench and the pump's ring runs start each run from one operating point a DAC code and band group, solved once, since with the buffer's output low several of the divider cell's dynamic nodes are held by leakage alone, and a run's own operating point found none at ff_cold.
 
 The logic bench's reference_loss_top case and the model bench's loss-of-reference case take each logic input from its port on the analog top, which brings out the divider's tap, the PFD's DN and the gate's closed report as tap_clk, pfd_dn and gate_closed, so a chip wired as shipped flags a lost reference. At ss_cold no band reaches N = 16, so the case ends start-up in error and gives no figure. The relock rows take every logic input from the plant.
 
-The jitter is an estimate from simulated impulse sensitivities and device noise at the cycle's bias points, and ngspice's devices are silent in transient, so no loop run says anything about random jitter. At tt the bias on vbn gives 8.50 ps of the 9.54 ps, and the ring's own device noise 4.30 ps.
+The jitter is an estimate from simulated impulse sensitivities and device noise at the cycle's bias points, and ngspice's devices are silent in transient, so no loop run says anything about random jitter. At tt in run AA the bias gives 8.70 ps of the 9.72 ps, and the ring's own device noise 4.31 ps.
 
-The settling run starts from an operating point with the DAC bits at their preset, so the bias and pump are settled before the phase step, and the overshoot is taken as the phase error's largest swing past zero as a share of the 100 ps step. Its ring and divider are behavioural, so it takes a 4 ps step against the 2 ps of the runs of the whole top. At tt the transistors' phase error ends at 18.65 ps over the last 32 cycles and settles within 15 ps in 232 ns against the model's 268 ns, with no overshoot in either (loop bench at tt on ports25@b4ed7c7). In CI the closed loop runs at tt alone, since at five corners the benches would not end within CI's 120 minutes on eight 2.0 GHz cores (loop_corners in `signoff/pending`). `make loop CORNER=ff_hot` runs it elsewhere: at ff_hot it gave 5.25 ps, 71.8 ppm, model_settling 8.82 % and model_overshoot 4.54 %, with every pair row met (settle4 run, 2026-12-26). Earlier whole runs stopped with "timestep too small" at a divider edge at ff_cold and ss_hot, and at ss_cold no band brackets 4.0 GHz.
+The settling run starts from an operating point with the DAC bits at their preset, so the bias and pump are settled before the phase step, and the overshoot is taken as the phase error's largest swing past zero as a share of the 100 ps step. Its ring and divider are behavioural, so it takes a 4 ps step against the 2 ps of the runs of the whole top. At tt the transistors' phase error ends at 18.63 ps over the last 32 cycles and settles within 15 ps in 232 ns against the model's 260 ns, with no overshoot in either. In CI the closed loop runs at tt alone, since at five corners the benches would not end within CI's 120 minutes on eight 2.0 GHz cores (loop_corners in `signoff/pending`). `make loop CORNER=ff_hot` runs it elsewhere: at ff_hot it gave 5.25 ps, 71.8 ppm, model_settling 8.82 % and model_overshoot 4.54 %, with every pair row met (settle4 run, 2026-12-26). Earlier whole runs stopped with "timestep too small" at a divider edge at ff_cold and ss_hot, and at ss_cold no band brackets 4.0 GHz.
 
 ![Settling run at tt against the model, run T](doc/lock_tt.png)
 
@@ -312,11 +312,11 @@ The specification asks for a fourth fault in the layout, where there is one. Not
 
 | Command | What it does | Time on 8 cores |
 |---|---|---|
-| `make loop` | the main job: the loop bench in its two-run form at CORNER (tt unless given), which CI runs at tt alone (`LOOP_ALL_CORNERS=1 signoff sim signoff/farin.toml loop --corner tt`) | 66.2 wall and 104.9 CPU minutes at tt in run Z beside every other bench |
-| `make test` | the tests: pytest on the measurement code, the model and the RTL, then `signoff run signoff/farin.toml` whole at five corners, then prints `signoff/pending` | 121.8 wall minutes in run Z (the specification 6965 s, the faults 290 s, 923 CPU minutes), which ran logic_drift at five corners |
+| `make loop` | the main job: the loop bench in its two-run form at CORNER (tt unless given), which CI runs at tt alone (`LOOP_ALL_CORNERS=1 signoff sim signoff/farin.toml loop --corner tt`) | 37.5 wall and 59.5 CPU minutes at tt in run AA beside every other bench |
+| `make test` | the tests: pytest on the measurement code, the model and the RTL, then `signoff run signoff/farin.toml` whole at five corners, then prints `signoff/pending` | 53.0 wall minutes in run AA (the specification 3067 s, the faults 84 s, about 375 CPU minutes) |
 | `make datasheet REPORT=path RUN=label COMMIT=hash DATE=day` | writes doc/datasheet.rst from a run's sign-off report, with the area estimate (scripts/datasheet.py, scripts/area.py) | seconds |
 
-`.ci/run` installs what the tests use (apt and pip packages) and calls `make test`. `make rtl-lint` lints and synthesises the logic, and `make flow` runs it through the stock OpenROAD flow for asap7 (54.3 wall and 94.2 CPU minutes beside the other benches in run Z). The logic bench takes 18.6 CPU minutes in run Z, its cases in four simulator processes with the longest started first, and its two long cases (the code drift and the temperature ramp) run beside it as the logic_drift bench (about 19 CPU minutes). Other targets are `make ring` (9.1 to 51.8 CPU minutes a corner in run Z), `make model CORNER=ss_hot` (the model bench, 28.3 to 35.6 CPU minutes a corner in run Z), `make loop-whole` (the whole transistor loop at tt, over an hour), `make bench BENCH=name CORNER=tt`, `make plots` and `make lock` (copies the locked limits from the shared lock).
+`.ci/run` installs what the tests use (apt and pip packages) and calls `make test`. `make rtl-lint` lints and synthesises the logic, and `make flow` runs it through the stock OpenROAD flow for asap7 (21.7 wall and 37.4 CPU minutes beside the other benches in run AA). The logic bench takes 5.7 CPU minutes in run AA, its cases in four simulator processes with the longest started first, and its two long cases (the code drift and the temperature ramp) run beside it as the logic_drift bench (5.5 CPU minutes). Other targets are `make ring` (11.3 to 20.4 CPU minutes a corner in run AA), `make model CORNER=ss_hot` (the model bench, 11.8 to 14.3 CPU minutes a corner in run AA), `make loop-whole` (the whole transistor loop at tt, over an hour), `make bench BENCH=name CORNER=tt`, `make plots` and `make lock` (copies the locked limits from the shared lock).
 
 The tools are ngspice 45 with the d_cosim code model and Icarus Verilog's ivlng library, Icarus Verilog 13, Python 3.11 with the packages of `requirements.txt`, the ASAP7 kit under `$PDK_ROOT`, and `signoff`.
 
