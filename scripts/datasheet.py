@@ -643,7 +643,9 @@ def plots(doc):
 
 README_SOURCE = {
     "model": "model bench (model)",
-    "estimate": "model bench (model)",
+    "estimate": "model bench (estimate)",
+    "settling": "loop settling run (ring and divider behavioural)",
+    "against": "loop (transistors and model)",
     "rtl": "logic bench (Icarus)",
     "layout": "stock flow",
 }

@@ -195,7 +195,9 @@ def test_readme_table_gives_each_corner_and_status(tmp_path):
                                                    "| no figure at ff_cold |")
     # a row judged at tt alone leaves the other corners blank
     assert readme_line(text, "power") == "| power | ≤ 12 mW | 11.5 |  |  |  |  | loop (transistors) | met |"
-    assert "| model bench (model) | stretch: met |" in readme_line(text, "jitter_stretch")
+    assert "| model bench (estimate) | stretch: met |" in readme_line(text, "jitter_stretch")
+    assert "| loop settling run (ring and divider behavioural) | met |" in readme_line(text, "lock_typical_phase")
+    assert "| loop (transistors and model) | met |" in readme_line(text, "model_settling")
 
 
 def test_readme_table_of_a_missing_report_fails(tmp_path, capsys):

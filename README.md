@@ -221,8 +221,8 @@ Every figure below comes from run AA, `.ci/run` (`make test`) in a clean clone o
 | band_overlap | ≥ 5 % | 10.44 | 6.024 | 18.47 | 18.05 | 12.57 | ring (transistors) | met |
 | ref_spur | ≤ -35 dBc | -51.7 | -58.56 | -42.98 | -62.05 | -46.08 | pump (transistors) | met |
 | gate_pulse | ≥ 90 ps | 124.8 | 123.7 | 124.6 | 124.5 | 124.3 | gate (transistors) | met |
-| jitter | ≤ 5 ps rms |  | 8.336 |  | no figure |  | model bench (model) | unmet at ss_hot; no figure at ss_cold |
-| jitter_stretch | ≤ 3.5 ps rms |  | 8.336 |  | no figure |  | model bench (model) | stretch: unmet at ss_hot; no figure at ss_cold |
+| jitter | ≤ 5 ps rms |  | 8.336 |  | no figure |  | model bench (estimate) | unmet at ss_hot; no figure at ss_cold |
+| jitter_stretch | ≤ 3.5 ps rms |  | 8.336 |  | no figure |  | model bench (estimate) | stretch: unmet at ss_hot; no figure at ss_cold |
 | jitter_every_corner | ≤ 5 ps rms | 9.721 | 8.336 | 10.69 | no figure | 4.495 | model bench (model) | stretch: unmet at tt, ss_hot, ff_cold; no figure at ss_cold |
 | bandwidth_low | ≥ 2 MHz | 2.71 | 1.528 | 3.791 | 2.704 | 4.031 | model bench (model) | unmet at ss_hot |
 | bandwidth_high | ≤ 8 MHz | 4.536 | 2.354 | 5.191 | 3.579 | 5.034 | model bench (model) | met |
@@ -232,16 +232,16 @@ Every figure below comes from run AA, `.ci/run` (`make test`) in a clean clone o
 | sequence_pulse | ≥ 90 ps | 124.8 | 124.9 | 124.7 | 166.3 | 124.5 | model bench (model) | met |
 | lor_flag | ≤ 8 periods | 4.25 | 4.25 | 4.26 | no figure | 4.01 | model bench (model) | no figure at ss_cold |
 | lor_hold | ≤ 1 % | 0.0216 | 0.0226 | 0.0971 | no figure | 0.0735 | model bench (model) | no figure at ss_cold |
-| lock_typical_phase | ≤ 20 ps | 18.63 |  |  |  |  | loop (transistors) | met |
-| lock_typical_frequency | ≤ 1000 ppm | 126.5 |  |  |  |  | loop (transistors) | met |
-| lock_phase | ≤ 20 ps | 18.63 | no figure | no figure | no figure | no figure | loop (transistors) | no figure at ss_hot, ff_cold, ss_cold, ff_hot |
-| lock_frequency | ≤ 1000 ppm | 126.5 | no figure | no figure | no figure | no figure | loop (transistors) | no figure at ss_hot, ff_cold, ss_cold, ff_hot |
+| lock_typical_phase | ≤ 20 ps | 18.63 |  |  |  |  | loop settling run (ring and divider behavioural) | met |
+| lock_typical_frequency | ≤ 1000 ppm | 126.5 |  |  |  |  | loop settling run (ring and divider behavioural) | met |
+| lock_phase | ≤ 20 ps | 18.63 | no figure | no figure | no figure | no figure | loop settling run (ring and divider behavioural) | no figure at ss_hot, ff_cold, ss_cold, ff_hot |
+| lock_frequency | ≤ 1000 ppm | 126.5 | no figure | no figure | no figure | no figure | loop settling run (ring and divider behavioural) | no figure at ss_hot, ff_cold, ss_cold, ff_hot |
 | power | ≤ 12 mW | 1.927 |  |  |  |  | loop (transistors) | met |
 | lock_cycles | ≥ 10 cycles | 10 | no figure | no figure | no figure | no figure | loop (transistors) | no figure at ss_hot, ff_cold, ss_cold, ff_hot |
 | lock_count | ≤ 0 | 0 | no figure | no figure | no figure | no figure | loop (transistors) | no figure at ss_hot, ff_cold, ss_cold, ff_hot |
 | lock_correction | ≤ 0 | 0 | no figure | no figure | no figure | no figure | loop (transistors) | no figure at ss_hot, ff_cold, ss_cold, ff_hot |
-| model_settling | ≤ 20 % | 12.07 | no figure | no figure | no figure | no figure | loop (transistors) | no figure at ss_hot, ff_cold, ss_cold, ff_hot |
-| model_overshoot | ≤ 20 % | 0 | no figure | no figure | no figure | no figure | loop (transistors) | no figure at ss_hot, ff_cold, ss_cold, ff_hot |
+| model_settling | ≤ 20 % | 12.07 | no figure | no figure | no figure | no figure | loop (transistors and model) | no figure at ss_hot, ff_cold, ss_cold, ff_hot |
+| model_overshoot | ≤ 20 % | 0 | no figure | no figure | no figure | no figure | loop (transistors and model) | no figure at ss_hot, ff_cold, ss_cold, ff_hot |
 | logic_bench | ≤ 0 | 0 |  |  |  |  | logic bench (Icarus) | met |
 | logic_cases | ≥ 5 | 35 |  |  |  |  | logic bench (Icarus) | met |
 | logic_reset | ≤ 0 | 0 |  |  |  |  | logic bench (Icarus) | met |
@@ -260,7 +260,7 @@ Every figure below comes from run AA, `.ci/run` (`make test`) in a clean clone o
 | pump_guard_cutoff | ≤ 200 ps | 141.6 | 195.1 | 104.8 | 182.5 | 113.5 | pump (transistors) | met |
 | pump_static_charge | ≤ 0.5 fC | 0.2817 | 0.1728 | 0.2307 | 0.1658 | 0.3912 | pump (transistors) | met |
 | pump_stopped_reference | ≤ 0.7 % | 0.04156 | 0.02998 | 0.08974 | 0.07582 | 0.07596 | pump (transistors) | met |
-| loop_pair_decay | ≤ 20 % | 2.04 | no figure | no figure | no figure | no figure | loop (transistors) | no figure at ss_hot, ff_cold, ss_cold, ff_hot |
+| loop_pair_decay | ≤ 20 % | 2.04 | no figure | no figure | no figure | no figure | loop (transistors and model) | no figure at ss_hot, ff_cold, ss_cold, ff_hot |
 | vc_pole | ≤ 8.6 ns | 6.46 | 8.502 | 4.684 | 8.506 | 4.677 | dac (transistors) | met |
 | dac_monotonic | ≥ 0 LSB | -1.631 | -1.566 | -1.627 | -1.9 | -1.341 | dac (transistors) | unmet at tt, ss_hot, ff_cold, ss_cold, ff_hot |
 | dac_carry_step | ≤ 3 LSB | 1.875 | 1.859 | 1.873 | 1.971 | 1.784 | dac (transistors) | met |
