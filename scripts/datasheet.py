@@ -34,6 +34,7 @@ BENCH_SOURCE = {
 ROW_SOURCE = {
     "jitter": "estimate",
     "jitter_stretch": "estimate",
+    "jitter_every_corner": "estimate",
     "lock_typical_phase": "settling",
     "lock_typical_frequency": "settling",
     "lock_phase": "settling",

@@ -223,7 +223,7 @@ Every figure below comes from run AA, `.ci/run` (`make test`) in a clean clone o
 | gate_pulse | ≥ 90 ps | 124.8 | 123.7 | 124.6 | 124.5 | 124.3 | gate (transistors) | met |
 | jitter | ≤ 5 ps rms |  | 8.336 |  | no figure |  | model bench (estimate) | unmet at ss_hot; no figure at ss_cold |
 | jitter_stretch | ≤ 3.5 ps rms |  | 8.336 |  | no figure |  | model bench (estimate) | stretch: unmet at ss_hot; no figure at ss_cold |
-| jitter_every_corner | ≤ 5 ps rms | 9.721 | 8.336 | 10.69 | no figure | 4.495 | model bench (model) | stretch: unmet at tt, ss_hot, ff_cold; no figure at ss_cold |
+| jitter_every_corner | ≤ 5 ps rms | 9.721 | 8.336 | 10.69 | no figure | 4.495 | model bench (estimate) | stretch: unmet at tt, ss_hot, ff_cold; no figure at ss_cold |
 | bandwidth_low | ≥ 2 MHz | 2.71 | 1.528 | 3.791 | 2.704 | 4.031 | model bench (model) | unmet at ss_hot |
 | bandwidth_high | ≤ 8 MHz | 4.536 | 2.354 | 5.191 | 3.579 | 5.034 | model bench (model) | met |
 | phase_margin | ≥ 50 deg | 80.72 | 82.14 | 81.84 | 79.94 | 81.61 | model bench (model) | met |
