@@ -1393,7 +1393,10 @@ of the specification's 56 items passed. The loop bench at tt started about
 16 minutes in, ended last and took 59.5 CPU minutes (lock_typical_phase
 18.63 ps, model_settling 12.07 %). The ring bench took 11.3 to 20.4 CPU
 minutes a corner, the model bench 11.8 to 14.3, the divider deck 11.4 to
-12.2, the pump bench 4.9 to 6.7 and the flow 37.4 (21.7 wall). A first run
+12.2, the pump bench 4.9 to 6.7, the bbpd bench 2.1 to 2.3, the pfd deck
+2.1 to 2.4, the dac bench 1.1 to 2.1, pump_match 0.4 to 1.1, the gate deck
+under 0.1, the bias deck under 0.02, the logic bench 5.7, logic_drift 5.5
+and the flow 37.4 (21.7 wall). A first run
 of 54915a0 from 09:25 was stopped after 38 minutes, when the pump bench had
 stopped at ff_cold (Charge pump, the pump's ring runs at ff_cold).
 
