@@ -465,3 +465,46 @@ def test_with_stop_runs_the_ring_deck_to_its_stop():
     assert ".meas" not in text
     assert "\n.tran 2e-12 3e-09 0 2e-12\n" in text
     assert "\n.options method=trap\n" in text
+
+
+def test_ring_runs_start_from_one_shared_operating_point_a_group_and_code(monkeypatch, tmp_path):
+    solved, decks = [], {}
+    start = {"vbn": 0.35, "vc": 0.4, "vref": 0.38, "xvco.p1": 0.3}
+
+    def operating_point(workdir, band, code, texts):
+        solved.append((band, code))
+        return dict(start, vc=0.4 + code / 1000)
+
+    def run_transient(workdir, name, text, data, stop):
+        decks[name] = text
+        t = np.linspace(0, stop, 4001)
+        out = 0.35 * (1 + np.sin(2 * math.pi * 3e9 * t))
+        zeros = np.zeros_like(t)
+        return t, np.column_stack([out, zeros, zeros, np.full_like(t, 0.4), zeros, zeros])
+
+    monkeypatch.setattr(pump.ring, "operating_point", operating_point)
+    monkeypatch.setattr(pump.ring, "shared_starts", {})
+    monkeypatch.setattr(pump, "run_transient", run_transient)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    jobs = [(11, 96), (10, 96), (11, 32), (3, 96)]
+    found = pump.ring_frequencies(tmp_path, "header.spice", str(netlist), 0.7, jobs, 3e9)
+    # bands 10 and 11 share the fast group's op at code 96, band 3 takes the slow group's
+    assert sorted(solved) == [(4, 96), (12, 32), (12, 96)]
+    assert found[11, 96]["f_hz"] == pytest.approx(3e9, rel=1e-3)
+    assert "v(vc)=0.496" in decks["band11_code96"] and "v(vc)=0.432" in decks["band11_code32"]
+    # a second call in the same folder solves nothing again
+    pump.ring_frequencies(tmp_path, "header.spice", str(netlist), 0.7, [(12, 96)], 3e9)
+    assert len(solved) == 3
+
+
+def test_ring_runs_stop_when_a_shared_operating_point_fails(monkeypatch, tmp_path):
+    def operating_point(workdir, band, code, texts):
+        raise RuntimeError("op_band12_code96: no operating point written")
+
+    monkeypatch.setattr(pump.ring, "operating_point", operating_point)
+    monkeypatch.setattr(pump.ring, "shared_starts", {})
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    with pytest.raises(RuntimeError, match="no operating point"):
+        pump.ring_frequencies(tmp_path, "header.spice", str(netlist), 0.7, [(11, 96)], 3e9)
