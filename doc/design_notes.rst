@@ -1527,6 +1527,16 @@ ring, ss_hot 0.85       1.630/5.345 GHz, 7.99 %, 0.154 V, 19.86 %*            16
 ring, ff_cold 1.15      stopped at band 0, code 127                           --
 ======================  ====================================================  ====
 
+With the port buffers (``signoff sim`` on the tree of run AA, 2026-12-26 from
+11:09) the divider rows and divider_tap met at the five crossings, ff_cold
+with 1.15 included, which stopped on clk before (count errors 0, duty 44.22
+to 44.36 and 54.23 to 54.51 %, 10.4 to 10.8 CPU minutes). The pfd rows met
+there (reset pulse 3.13 ps at ff_hot with 1.15 the least, hold 46.5 ps at
+ff_cold with 1.15, dead zone 101.3 to 104.1 %). The gate deck takes no
+rscale, and with cscale alone it met at four crossings (124.45 to 124.74 ps,
+report errors 0) and stopped at ff_cold with 1.15 at 6.79 ns on its clock
+inverter's drain (gate_crossings).
+
 The pump at ff_hot with 1.15 finds 4.0 GHz in a 25 MHz gap between band 8
 (3.992 GHz at code 96) and band 9 (4.017 GHz at code 32), for want of the
 band plan on the lock windows. The ring at ff_cold with 1.15 swung 0.142 V
